@@ -22,8 +22,8 @@ minutes. Stimulus: ref starts high (DC point), falls, and rises half a period la
 edge is that rise. The half period is 4 x the stage delay (T / 2 in lock): a starved stack's inner
 node recovers for about that long after the previous edge, so a shorter half period reads the
 stage fast. The switched-off banks' bottom nodes start where a periodic run keeps them (.ic; see
-docs/failures/line-first-edge.md), and pbias starts at the bias block's own DC value (.nodeset;
-docs/failures/line-op-convergence.md). A point whose delay is off its stimulus' guess by more than
+doc/failures/line-first-edge.md), and pbias starts at the bias block's own DC value (.nodeset;
+doc/failures/line-op-convergence.md). A point whose delay is off its stimulus' guess by more than
 30 % is run again. Points: each band at the window's two edges (range and overlap need no more:
 8d falls monotonically with vctl, checked wherever a band has interior points), plus interior
 points in the bands that may hold 8d = 833 ps with the most margin (1667 ps: the band with the most

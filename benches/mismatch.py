@@ -17,7 +17,7 @@ Tap spacing error = each adjacent buffered-tap interval (tap 0..8, rising edges)
 
 Stimulus: ref high at the DC point, falls, rises at T / 2: the measured edge is that first rise,
 with the switched-off banks' bottom nodes set where a periodic run keeps them (.ic; see
-docs/failures/line-first-edge.md). Step 1 ps at most. Two ngspice runs at a time; about 25 runs
+doc/failures/line-first-edge.md). Step 1 ps at most. Two ngspice runs at a time; about 25 runs
 of the full line (about 440 devices, 1.45 ns each, 20 s of a core each: 9 minutes of one core).
 
 Figures:
@@ -223,7 +223,7 @@ def main():
         cells = folder / f"cells_{tag}.sp"
         text, top, _ = line_copy(library, seed)
         cells.write_text(text)
-        # a DC point that fails is tried from another start of pbias (docs/failures/line-op-convergence.md)
+        # a DC point that fails is tried from another start of pbias (doc/failures/line-op-convergence.md)
         run_dc_safe(lambda shift: deck(header, netlist, cells, top, vctl, vdd, pbias + shift, tag, tstop), folder, tag)
         times, energy = rises(folder / f"{tag}.txt", vdd)
         if times is None:

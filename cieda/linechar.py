@@ -27,7 +27,7 @@ EDGE = 20e-12  # ideal reference edge, 0 to 100 %
 LOCAL = 0.03  # V: a lock point counts once measured points within 2 x LOCAL bracket it
 REFINE_RUNS = 4  # interior points at most, a band and lock point
 REFINE = 0.08  # V: at 1.2 GHz, bands whose estimated margin is within this of the best are measured
-# inside (the log-linear estimate from the window's edges is off by up to 60 mV: docs/failures/
+# inside (the log-linear estimate from the window's edges is off by up to 60 mV: doc/failures/
 # line-lock-interpolation.md); at 600 MHz, for K_line, the best estimate only
 CHAIN_TOL = 0.02  # chain 8 x S1 against the full line's 8d
 STAGES = ["xdin"] + [f"xs{k}" for k in range(1, 9)] + ["xdld"]  # dline's stage instances
@@ -47,7 +47,7 @@ def bias_table(header, netlist, folder, vdd):
     """pbias over vctl (0..vdd, 5 mV steps) from the bias block alone: (vctl, pbias) arrays.
 
     Every deck below starts its DC point from this pbias (.nodeset): with a full chain the DC
-    point otherwise fails to converge at an odd vctl (docs/failures/line-op-convergence.md).
+    point otherwise fails to converge at an odd vctl (doc/failures/line-op-convergence.md).
     """
     deck = (
         "* line bench: the bias block's pbias over vctl\n"
@@ -73,7 +73,7 @@ def run_dc_safe(make, folder, name):
     """spice.run of make(shift), the deck with pbias started shift volts off its DC value.
 
     The DC point of a line deck converges, or not, chaotically (a change of one unit in the last
-    place of vctl decides it: docs/failures/line-op-convergence.md); a failed DC point is tried
+    place of vctl decides it: doc/failures/line-op-convergence.md); a failed DC point is tried
     again from two other starts, which move no result.
     """
     for shift in NODESET_SHIFTS:
@@ -179,7 +179,7 @@ def bank_ic(stages, band, vdd):
     bottom node o<bit> floats behind its off switch: the DC point leaves it at 0 V, the capacitor
     charged to vdd, while in a periodic run it follows the tap, the capacitor near 0 V. Without
     this the first fall drags the bottom node below vss, the off switch conducts, and the bank
-    loads that edge (docs/failures/line-first-edge.md). The first inverters' outputs are low at the
+    loads that edge (doc/failures/line-first-edge.md). The first inverters' outputs are low at the
     DC point, where a periodic run keeps their bottom nodes too.
     """
     nodes = [f"v({stage}.o{bit})={vdd:g}" for stage in stages for bit in range(3) if not band_bits(band)[bit]]

@@ -1,0 +1,63 @@
+* dline_model: the delay line as B-sources, ten equal stages with the delay fitted at the corner
+* The model bench fits every band's stage delay across the pump window from the transistor line
+* and writes, in the corner's parameter file:
+*   dl_d(x)   stage delay (ps) at x = vctl + 2 band: band b's table over vctl lies on [2b - 0.5,
+*             2b + 1.0], held flat beyond its sweep, so one table serves all eight bands
+*   dl_fix    reference to buffered tap 0 (D_in and the tap buffer), a fixed delay (s)
+* Equations:
+*   band  = (b0 + 2 b1 + 4 b2) / vdd                 (0 fastest)
+*   d     = dl_d(vctl + 2 band)
+*   t0    = ref delayed by dl_fix;  t(k) = t(k-1) delayed by d   (8d = T in lock)
+* Each stage is a ramp node that slews from rail to rail at (vdd/2)/d toward the level of the
+* stage before it, and switches where that stage's ramp crosses vdd/2: tap k is the crossing of
+* vdd/2 by node t(k). Both edges of the reference pass with the same delay, so the line keeps the
+* reference's duty. Every switch is linear over dl_vsx either side of vdd/2, a few time steps, so
+* the trapezoidal rule places the edges between time points. Nodes are to ground; the model draws
+* no supply current.
+
+.param dl_vsx = 4m    ; half the switching span of a ramp's threshold: 2 to 8 ps of the next start
+.param dl_dv  = 20m   ; ramp limiter: slews at full rate until dl_dv from the rail
+.param dl_cn  = 1p    ; ramp node capacitor: its charge far above chgtol, so the step control sees it
+.param dl_rh  = 1g    ; holds a ramp node at DC
+
+.subckt dline_model ref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vctl b0 b1 b2
+.func sw(x) {max(0, min(1, (x - vdd/2)/(2*dl_vsx) + 0.5))}
+.func lim(x) {max(-1, min(1, x/dl_dv))}
+* band code and the ramp rate (vdd/2)/d, in V/ps
+Bband band 0 V = (v(b0) + 2*v(b1) + 4*v(b2))/vdd
+Rband band 0 1g
+Brate rate 0 V = vdd/2/dl_d(v(vctl) + 2*v(band))
+Rrate rate 0 1g
+* D_in and the tap buffer: a fixed delay from the reference
+Bt0 0 t0 I = dl_cn*vdd/2/dl_fix*lim(vdd*sw(v(ref)) - v(t0))
+Ct0 t0 0 {dl_cn}
+Rt0 t0 0 {dl_rh}
+* S1..S8 and D_ld: delay d each
+Bt1 0 t1 I = dl_cn*1e12*v(rate)*lim(vdd*sw(v(t0)) - v(t1))
+Ct1 t1 0 {dl_cn}
+Rt1 t1 0 {dl_rh}
+Bt2 0 t2 I = dl_cn*1e12*v(rate)*lim(vdd*sw(v(t1)) - v(t2))
+Ct2 t2 0 {dl_cn}
+Rt2 t2 0 {dl_rh}
+Bt3 0 t3 I = dl_cn*1e12*v(rate)*lim(vdd*sw(v(t2)) - v(t3))
+Ct3 t3 0 {dl_cn}
+Rt3 t3 0 {dl_rh}
+Bt4 0 t4 I = dl_cn*1e12*v(rate)*lim(vdd*sw(v(t3)) - v(t4))
+Ct4 t4 0 {dl_cn}
+Rt4 t4 0 {dl_rh}
+Bt5 0 t5 I = dl_cn*1e12*v(rate)*lim(vdd*sw(v(t4)) - v(t5))
+Ct5 t5 0 {dl_cn}
+Rt5 t5 0 {dl_rh}
+Bt6 0 t6 I = dl_cn*1e12*v(rate)*lim(vdd*sw(v(t5)) - v(t6))
+Ct6 t6 0 {dl_cn}
+Rt6 t6 0 {dl_rh}
+Bt7 0 t7 I = dl_cn*1e12*v(rate)*lim(vdd*sw(v(t6)) - v(t7))
+Ct7 t7 0 {dl_cn}
+Rt7 t7 0 {dl_rh}
+Bt8 0 t8 I = dl_cn*1e12*v(rate)*lim(vdd*sw(v(t7)) - v(t8))
+Ct8 t8 0 {dl_cn}
+Rt8 t8 0 {dl_rh}
+Bt9 0 t9 I = dl_cn*1e12*v(rate)*lim(vdd*sw(v(t8)) - v(t9))
+Ct9 t9 0 {dl_cn}
+Rt9 t9 0 {dl_rh}
+.ends dline_model

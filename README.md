@@ -74,9 +74,9 @@ most 8.0 ps (tap_max_ps, mismatch bench, tt); the pump's leakage costs at most 0
 cycle at 1.2 GHz and 0.157 ps at 600 MHz (leak_ps_1g2, leak_ps_600, pump bench, ss); the delay
 line is 446 devices drawing 59 uW at 1.2 GHz (mismatch bench, tt).
 
-Plots: docs/tuning-tt.png (the line bench's measured points at tt) and docs/loop-lock-tt.png
+Plots: doc/tuning-tt.png (the line bench's measured points at tt) and doc/loop-lock-tt.png
 (vctl, arm, locked and tap 8's phase error in the loop bench at tt) were made by
-`python -m cieda.plots` from the run folders of that same CI run; docs/flow-layout.png is the logic's routed layout from the flow.
+`python -m cieda.plots` from the run folders of that same CI run; doc/flow-layout.png is the logic's routed layout from the flow.
 
 ## Use
 
@@ -114,8 +114,8 @@ symbols; `spice/` the blocks (one hand-written subcircuit a file), the delay lin
 every block, for closing the loop block by block; `benches/` signoff command benches;
 `cieda/` Python measurements, deck builders and bench helpers, with `tests/`; `flow/` the
 logic's flow configuration, SDC and script; `signoff/` the configuration, the locked limits'
-copy and the pending list; `docs/` the review table, design failure notes and plots.
+copy and the pending list; `doc/` the review table, design failure notes and plots.
 
 The design's documents are the specification, the architecture, the design review and the
-notes on this machine's tools, kept outside the repository; docs/review.md answers the design
+notes on this machine's tools, kept outside the repository; doc/review.md answers the design
 review finding by finding.
