@@ -1,5 +1,5 @@
 # Cieda: build, benches and tests.
-#   make build              xschem netlists of the leaf cells, the logic for d_cosim
+#   make build              xschem netlists of the leaf cells, the logic for d_cosim, the model's filter (OpenVAF)
 #   make loop CORNER=tt     the whole transistor loop at 1.2 GHz (hold mode): fout, static phase error, DJ, duty
 #   make line CORNER=tt     the delay line's bands over the pump's control window
 #   make mismatch           tap spacing under 15 mV threshold mismatch, 20 fixed seeds, typical corner
@@ -17,10 +17,11 @@ CORNER     ?= tt
 XSCHEM_SCH := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/xschem/%.spice,$(XSCHEM_SCH))
 RTL        := $(wildcard rtl/*.sv)
+OSDI       := $(BUILD)/model/lpf_model.osdi
 
-.PHONY: build netlists logic venv flow test pytest signoff pending loop line mismatch model budget wireload datasheet check-corner clean
+.PHONY: build netlists logic osdi venv flow test pytest signoff pending loop line mismatch model budget wireload datasheet check-corner clean
 
-build: netlists logic
+build: netlists logic osdi
 
 # xschem needs a .xschem folder in HOME, so it gets one of its own under build/.
 $(BUILD)/xschem/%.spice: cells/%.sch cells/xschemrc $(wildcard cells/*.sym)
@@ -35,6 +36,13 @@ logic: $(BUILD)/rtl/cieda_ctrl_cosim.vvp
 $(BUILD)/rtl/cieda_ctrl_cosim.vvp: $(RTL)
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ -s cieda_ctrl_cosim $(RTL)
+
+# the model's Verilog-A filter, compiled for ngspice (signoff/cieda.toml lists it in [spice] osdi)
+osdi: $(OSDI)
+
+$(OSDI): model/lpf_model.va
+	@mkdir -p $(BUILD)/model
+	openvaf $< -o $@
 
 venv: $(PY)
 $(PY):

@@ -72,7 +72,7 @@ def _spice_value(value):
     return text if text.startswith("{") else "{" + text + "}"
 
 
-def cosim_lines(vdd, nodes=None, cfg=None, vvp=VVP, name="ctl", t_cq="30p", vss="0", wire_load="{cwire}"):
+def cosim_lines(vdd, nodes=None, cfg=None, vvp=VVP, name="ctl", t_cq="30p", vss="0", wire_load="{cwire}", digital=()):
     """SPICE lines (a list of strings) that instantiate the logic between its bridges.
 
     vdd       the supply: a number in volts, or an expression such as "vdd" (the header's .param)
@@ -86,6 +86,8 @@ def cosim_lines(vdd, nodes=None, cfg=None, vvp=VVP, name="ctl", t_cq="30p", vss=
     t_cq      d_cosim's output delay (the flops' clock-to-output time)
     vss       the ground node of the wire loads
     wire_load value of the one wire load on each output net, or None for none
+    digital   signals whose nodes are XSPICE digital nodes already (the model's ports): they
+              connect to d_cosim directly, with no bridge and no wire load
     """
     vvp = Path(vvp)
     if not vvp.is_file():
@@ -103,11 +105,15 @@ def cosim_lines(vdd, nodes=None, cfg=None, vvp=VVP, name="ctl", t_cq="30p", vss=
         raise ValueError(f"no such configuration register: {', '.join(unknown)}")
 
     node = {**DEFAULT_NODES, **nodes}
+    digital_nodes = set(digital)
+    unknown = sorted(digital_nodes - known)
+    if unknown:
+        raise ValueError(f"no such logic signal: {', '.join(unknown)}")
     supply = _spice_value(vdd)
     half = "{(" + supply.strip("{}") + ")/2}"
 
     # digital node of each input bit: from an analog node through adc_bridge, or a constant
-    bridged, digital = [], {}
+    bridged, digital = [], {bit: node[bit] for bit in INPUTS if bit in digital_nodes}
     for register, (width, reset) in CONFIG.items():
         value = cfg.get(register, reset)
         if value is None:
@@ -129,7 +135,8 @@ def cosim_lines(vdd, nodes=None, cfg=None, vvp=VVP, name="ctl", t_cq="30p", vss=
                 raise ValueError(f"input {bit} has no node")
             bridged.append(bit)
             digital[bit] = f"{name}_d_{bit.replace('[', '').replace(']', '')}"
-    d_out = [f"{name}_q_{bit.replace('[', '').replace(']', '')}" for bit in OUTPUTS]
+    d_out = [node[bit] if bit in digital_nodes else f"{name}_q_{bit.replace('[', '').replace(']', '')}" for bit in OUTPUTS]
+    dac_out = [bit for bit in OUTPUTS if bit not in digital_nodes]
 
     lines = [
         f"* cieda_ctrl through d_cosim (Icarus): analog -> adc_bridge -> d_cosim -> dac_bridge -> analog",
@@ -142,11 +149,13 @@ def cosim_lines(vdd, nodes=None, cfg=None, vvp=VVP, name="ctl", t_cq="30p", vss=
         f".model {name}_pd d_pulldown load=1f",
         f"a{name}_one {name}_one {name}_pu",
         f"a{name}_zero {name}_zero {name}_pd",
-        f"a{name}_adc [{' '.join(node[bit] for bit in bridged)}] [{' '.join(digital[bit] for bit in bridged)}] {name}_adc",
         f"a{name} [{' '.join(digital[bit] for bit in INPUTS)}] [{' '.join(d_out)}] {name}_cosim",
-        f"a{name}_dac [{' '.join(d_out)}] [{' '.join(node[bit] for bit in OUTPUTS)}] {name}_dac",
     ]
+    if bridged:
+        lines.append(f"a{name}_adc [{' '.join(node[bit] for bit in bridged)}] [{' '.join(digital[bit] for bit in bridged)}] {name}_adc")
+    if dac_out:
+        lines.append(f"a{name}_dac [{' '.join(d_out[OUTPUTS.index(bit)] for bit in dac_out)}] [{' '.join(node[bit] for bit in dac_out)}] {name}_dac")
     if wire_load is not None:
-        for bit in OUTPUTS:
+        for bit in dac_out:
             lines.append(f"C{name}_{node[bit]} {node[bit]} {vss} {wire_load}")
     return lines

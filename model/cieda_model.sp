@@ -14,6 +14,10 @@
 .subckt cieda_model ref vctl_rst coarse_en fine_en arm b0 b1 b2 i0 i1
 + clk_l ref_ok early win_ok vhi vlo vih vil c2i c2q clk4x vctl vdd vss
 
+* ref's input load: the gates of D_in, div4 and refdet (about 14 fins). Without it the driver's
+* output node held a few tenths of a fF and the time step collapsed at a reference edge.
+Cref ref vss 1f
+
 * logic controls into the analog blocks
 actl [vctl_rst b0 b1 b2 i0 i1] [arst ab0 ab1 ab2 ai0 ai1] m_dac
 

@@ -1,0 +1,213 @@
+"""The model's parameters at one corner, and the parameter file that the model's blocks read.
+
+The model bench (and the loop and logic benches, which run the model too) fit these from the
+transistor blocks at the corner in their own run (cieda.modelfit); this module holds them, derives
+the loop gain from them, and writes the .param and .func lines that model/*.sp name:
+
+    dl_d(x), dl_fix                        model/dline_model.sp
+    cp_q(c), cp_qc, cp_up(v), cp_dn(v)     model/cpump_model.sp
+    vw_hi, vw_ih, vw_il, vw_lo, vw_h       model/vwin_model.sp
+    lf_c, lf_gleak, lf_gpre                model/lpf_model.va (through model/cieda_model.sp)
+    pf_tcq, pf_trst, cd_tcq, cd_tg, ec_tp, ec_tcq, xo_td, ob_td, dv_tcq, rd_tfall, rd_trise
+                                           the digital blocks' delays
+
+Units are SI (s, A, F, V, S), but dl_d, which the line reads in ps.
+
+The line: each band's measured stage delays d(vctl) are fitted, for the loop gain, by a
+polynomial in vctl to ln d (Line.fit), and the model's table samples that fit at TABLE_POINTS
+points across the band's measured span, held flat beyond it. Loop gain a reference cycle:
+
+    G = cp_q(code) |K_line| / lf_c,   K_line = d(8d)/dvctl = 8 dd/dvctl
+
+(the pump's fitted charge already holds the transistor pfd's gain, the design review R13), and
+the closed loop's bandwidth over the reference is -ln(1 - G) / 2 pi (R9).
+"""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+BANDS = 8
+CODES = 4
+TABLE_POINTS = 12   # points of each band's table across its measured span
+FLAT = (-0.5, 1.0)  # vctl at which each band's table is held flat, below and above its span (V)
+FIT_DEGREE = 3      # polynomial degree of ln d against vctl, at most (points - 1)
+
+DELAYS = ("pf_tcq", "pf_trst", "cd_tcq", "cd_tg", "ec_tp", "ec_tcq", "xo_td", "ob_td", "dv_tcq", "rd_tfall", "rd_trise")
+
+
+class ParamError(ValueError):
+    """A parameter set that the model cannot use (missing, non-finite or out of order)."""
+
+
+def _finite(name, value, positive=True):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ParamError(f"{name} = {value!r} is not a number") from None
+    if not np.isfinite(value) or (positive and value <= 0):
+        raise ParamError(f"{name} = {value!r} must be a {'positive ' if positive else ''}finite number")
+    return value
+
+
+@dataclass
+class Line:
+    """Every band's measured stage delays and the fixed delay ahead of tap 0."""
+    points: dict          # band -> (vctl array, stage delay d array in s), vctl increasing
+    dl_fix: float         # reference to buffered tap 0 (s)
+    coef: dict = field(default_factory=dict, repr=False)
+
+    def __post_init__(self):
+        if sorted(self.points) != list(range(BANDS)):
+            raise ParamError(f"the line needs bands 0..{BANDS - 1}, not {sorted(self.points)}")
+        _finite("dl_fix", self.dl_fix)
+        for band, (v, d) in self.points.items():
+            v, d = np.asarray(v, float), np.asarray(d, float)
+            if v.ndim != 1 or v.shape != d.shape or v.size < 2:
+                raise ParamError(f"band {band}: vctl and d must be equal 1-D arrays of two points or more")
+            if not (np.all(np.isfinite(v)) and np.all(np.isfinite(d)) and np.all(d > 0)):
+                raise ParamError(f"band {band}: non-finite or non-positive points")
+            if np.any(np.diff(v) <= 0):
+                raise ParamError(f"band {band}: vctl must increase")
+            self.points[band] = (v, d)
+            self.coef[band] = np.polyfit(v, np.log(d), min(FIT_DEGREE, v.size - 1))
+
+    def d(self, band, vctl):
+        """Stage delay (s) by the band's fit; vctl clipped to its measured span."""
+        v = self.points[band][0]
+        return np.exp(np.polyval(self.coef[band], np.clip(vctl, v[0], v[-1])))
+
+    def kline(self, band, vctl):
+        """K_line = d(8d)/dvctl (s/V, negative) by the band's fit, inside its measured span."""
+        v = self.points[band][0]
+        x = np.clip(vctl, v[0], v[-1])
+        return 8 * self.d(band, x) * np.polyval(np.polyder(self.coef[band]), x)
+
+    def residual(self):
+        """Largest |fit / measured - 1| over every measured point."""
+        return max(float(np.max(np.abs(self.d(b, v) / d - 1))) for b, (v, d) in self.points.items())
+
+    def table(self):
+        """The model's table dl_d(x), x = vctl + 2 band: (x, d in ps) pairs, x increasing."""
+        rows = []
+        for band in range(BANDS):
+            v = self.points[band][0]
+            grid = np.linspace(v[0], v[-1], TABLE_POINTS)
+            d = self.d(band, grid) * 1e12
+            rows += [(2 * band + FLAT[0], d[0])] + list(zip(2 * band + grid, d)) + [(2 * band + FLAT[1], d[-1])]
+        return rows
+
+
+@dataclass
+class Pump:
+    """The pump at the corner: fitted charge a second of phase error by code, coarse leg, shapes."""
+    q: tuple              # A, code 0..3: net charge per second of error, pfd gain included
+    qc: float             # A, coarse DN leg at v_lock
+    v_lock: float         # V, where q and qc were measured
+    shape_v: np.ndarray   # V, increasing
+    shape_up: np.ndarray  # UP current over its value at v_lock
+    shape_dn: np.ndarray  # DN current over its value at v_lock
+
+    def __post_init__(self):
+        if len(self.q) != CODES:
+            raise ParamError(f"the pump needs {CODES} codes' charge, not {len(self.q)}")
+        self.q = tuple(_finite(f"cp_q{k}", x) for k, x in enumerate(self.q))
+        self.qc = _finite("cp_qc", self.qc)
+        self.v_lock = _finite("v_lock", self.v_lock)
+        for name in ("shape_v", "shape_up", "shape_dn"):
+            setattr(self, name, np.asarray(getattr(self, name), float))
+        if not (self.shape_v.ndim == 1 and self.shape_v.size >= 2
+                and self.shape_v.shape == self.shape_up.shape == self.shape_dn.shape):
+            raise ParamError("the pump's shapes must be equal 1-D arrays of two points or more")
+        if np.any(np.diff(self.shape_v) <= 0) or not np.all(np.isfinite(self.shape_up)) or not np.all(np.isfinite(self.shape_dn)):
+            raise ParamError("the pump's shapes must have increasing vctl and finite values")
+        if np.any(self.shape_up < 0) or np.any(self.shape_dn < 0):
+            raise ParamError("the pump's shapes must not be negative")
+
+
+@dataclass
+class Window:
+    """Trip points of the window comparators (V), each with vctl moving into its region, and hysteresis."""
+    hi: float
+    ih: float
+    il: float
+    lo: float
+    h: float
+
+    def __post_init__(self):
+        for name in ("hi", "ih", "il", "lo", "h"):
+            setattr(self, name, _finite(f"vw_{name}", getattr(self, name)))
+        if not self.lo < self.il < self.ih < self.hi:
+            raise ParamError(f"window trip points out of order: lo {self.lo} il {self.il} ih {self.ih} hi {self.hi}")
+
+
+@dataclass
+class Filter:
+    c: float      # F on vctl
+    gleak: float  # S to vss
+    gpre: float   # S, the precharge switch on
+
+    def __post_init__(self):
+        self.c = _finite("lf_c", self.c)
+        self.gleak = _finite("lf_gleak", self.gleak, positive=False)
+        if self.gleak < 0:
+            raise ParamError(f"lf_gleak = {self.gleak} must not be negative")
+        self.gpre = _finite("lf_gpre", self.gpre)
+
+
+@dataclass
+class ModelParams:
+    corner: str
+    line: Line
+    pump: Pump
+    window: Window
+    filter: Filter
+    delays: dict  # name of DELAYS -> s
+    notes: list = field(default_factory=list)  # what each fit came from, written into the file
+
+    def __post_init__(self):
+        missing = [name for name in DELAYS if name not in self.delays]
+        if missing:
+            raise ParamError(f"delays missing: {', '.join(missing)}")
+        unknown = sorted(set(self.delays) - set(DELAYS))
+        if unknown:
+            raise ParamError(f"no such delay: {', '.join(unknown)}")
+        self.delays = {name: _finite(name, self.delays[name]) for name in DELAYS}
+        if self.delays["pf_trst"] <= 3e-12:
+            raise ParamError("pf_trst must exceed the two 1 ps gates of the reset path")
+
+    def gain(self, band, vctl, code):
+        """Loop gain G a reference cycle at (band, vctl) with pump code code."""
+        return self.pump.q[code] * abs(self.line.kline(band, vctl)) / self.filter.c
+
+    def text(self):
+        """The parameter file's text."""
+        def pwl(pairs):
+            return ", ".join(f"{x:.6g},{y:.6g}" for x, y in pairs)
+
+        q = self.pump.q
+        lines = [f"* Model parameters at corner {self.corner}, fitted in this run (cieda.modelfit); generated"]
+        lines += [f"* {note}" for note in self.notes]
+        lines += [
+            f".func dl_d(x) {{pwl(x, {pwl(self.line.table())})}}",
+            f".param dl_fix = {self.line.dl_fix:.6g}",
+            f".func cp_q(c) {{pwl(c, {pwl([(-1, q[0])] + list(enumerate(q)) + [(CODES, q[-1])])})}}",
+            f".param cp_qc = {self.pump.qc:.6g}",
+            f".func cp_up(v) {{pwl(v, {pwl(_flat(self.pump.shape_v, self.pump.shape_up))})}}",
+            f".func cp_dn(v) {{pwl(v, {pwl(_flat(self.pump.shape_v, self.pump.shape_dn))})}}",
+            f".param vw_hi = {self.window.hi:.6g} vw_ih = {self.window.ih:.6g} vw_il = {self.window.il:.6g} "
+            f"vw_lo = {self.window.lo:.6g} vw_h = {self.window.h:.6g}",
+            f".param lf_c = {self.filter.c:.6g} lf_gleak = {self.filter.gleak:.6g} lf_gpre = {self.filter.gpre:.6g}",
+            ".param " + " ".join(f"{name} = {value:.6g}" for name, value in self.delays.items()),
+        ]
+        return "\n".join(lines) + "\n"
+
+    def write(self, path):
+        Path(path).write_text(self.text())
+        return Path(path)
+
+
+def _flat(v, y):
+    """(v, y) pairs held flat a volt beyond either end, so that pwl does not extrapolate."""
+    return [(v[0] - 1.0, y[0])] + list(zip(v, y)) + [(v[-1] + 1.0, y[-1])]
