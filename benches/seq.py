@@ -1,8 +1,9 @@
 """seq: the control logic's sequence cases (tests/rtl/seq_tb.sv), in Icarus.
 
 A signoff command bench with no corner. seq_tb drives cieda_ctrl against a crude stand-in of the
-loop (see its header): hold entry, lock, loss of lock, reference loss, auto searches at 0.6, 0.9
-and 1.2 GHz with 40, 50 and 60 % duty, out-of-range references and manual bands. It is not the
+loop (see its header): hold entry, lock, loss of lock, reference loss, restarts after a hold-mode
+run (auto searches until rst_n, the design review R17), auto searches at 0.6, 0.9 and 1.2 GHz
+with 40, 50 and 60 % duty, out-of-range references and manual bands. It is not the
 logic bench of the architecture (loops closed around the model of the analog blocks), which is
 not built yet. It compiles rtl/*.sv with the test bench into $SIGNOFF_DIR, runs it once and prints
 
@@ -12,8 +13,9 @@ not built yet. It compiles rtl/*.sv with the test bench into $SIGNOFF_DIR, runs 
                                  passed: a band rejected in COARSE is still taken back by a FINE
                                  step (the plan's second review: only FINE marks a band rejected)
 
-It exits non-zero when Icarus cannot build or run the bench, when the run does not reach its
-summary line, when the summary disagrees with the case lines, or when that case is missing.
+It exits non-zero when Icarus cannot build or run the bench, when the logic's own invariants
+(its assertions) fail during the run, when the run does not reach its summary line, when the
+summary disagrees with the case lines, or when that case is missing.
 
 Run outside signoff: SIGNOFF_DIR=/tmp/NAME/seq build/venv/bin/python benches/seq.py
 """
@@ -61,6 +63,8 @@ def main():
     for name, verdict in results:
         if verdict == "FAIL":
             print(f"seq: case failed: {name}", file=sys.stderr)
+    if re.search(r"(?m)^(ERROR|FATAL)\b", text):
+        fail("the logic's invariants failed during the run (see seq_tb.log)")
 
     print(f"failures = {failures}")
     print(f"cases = {cases}")

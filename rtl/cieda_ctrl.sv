@@ -1,59 +1,60 @@
 // cieda_ctrl: Cieda's start-up sequencer, band search, lock and sticky loss-of-lock detection
 //
-// Clocked by clk_l = fref / 4 from the transistor divider (150 to 300 MHz). States (the
-// architecture, Sequence and band search):
-//   RESET  (0) vctl_rst high for ResetCycles logic cycles (hold mode: low, HoldResetCycles);
-//          the configuration is sampled here
-//   COARSE (1) coarse_en high: the coarse detector pulls vctl down from vdd until early falls
-//   FINE   (2) fine_en and arm high: the phase detector drives vctl; the band is judged here
-//   LOCKED (3) fine_en, arm and locked high; loss of lock is watched
-//   FAIL   (4) cal_fail high, arm low, vctl parked at vdd; left only by a reset
-// Modes (cfg_mode): 0 auto (band search), 1 manual band (cfg_band, no search), 2 hold (RESET
-// then FINE at once with cfg_band and cfg_icp, no COARSE: the warm start of the transistor
-// loop run, the design review R1), 3 reserved (acts as auto).
+// Purpose: bring the delay line to lock on the reference and keep watch. From a reset the
+// logic precharges vctl, lets the coarse detector pull it down to coarse lock, searches for a
+// band that holds the lock point inside the accept window, hands the loop to the phase
+// detector, raises locked once the lock has held, and restarts on loss of lock or when the
+// reference goes missing (the architecture, Sequence and band search). It runs on clk_l =
+// fref / 4 from the transistor divider (150 to 300 MHz); its outputs are flops (they change
+// only at clk_l's rising edge, R12 for arm) and every analog input passes a two-flop
+// synchroniser ("two samples" below are the last two synchronised samples).
 //
-// Configuration: cfg_* are the outputs of a register bank outside. They are sampled on every
-// logic cycle spent in RESET at the start of a search (reset, ref_ok loss, loss of lock) and
-// held constant everywhere else: a change takes effect at the next reset or loss of lock. The
-// bank's reset values, assumed by the reset test: cfg_mode 0 (auto), cfg_band 3 (mid range),
-// cfg_icp 1, cfg_lockcnt 32. cfg_lockcnt = 0 acts as 1. In auto mode cfg_band is the band
-// the search starts from.
+// States (state output):
+//   RESET  (0) vctl_rst high, ResetCycles (hold mode: low, HoldResetCycles); configuration sampled
+//   COARSE (1) coarse_en: the coarse detector pulls vctl down from vdd until early falls
+//   FINE   (2) fine_en, arm: the phase detector drives vctl; the band is judged here
+//   LOCKED (3) fine_en, arm, locked; loss of lock watched
+//   FAIL   (4) cal_fail, arm low, vctl parked at vdd; left only by a reset
 //
-// Reset: rst_n and ref_ok each assert asynchronously and release synchronously (two flops).
-// rst_n clears everything; ref_ok low clears the sequencer but not the status (lol), and sets
-// lol at once if the loop was locked (the design review R7).
+// Modes (cfg_mode): 0 auto (band search from cfg_band), 1 manual band (cfg_band, no search;
+// where auto mode would step, manual mode fails), 2 hold, 3 reserved (acts as auto). Hold mode
+// is the warm start of the transistor loop run (the design review R1): RESET lasts
+// HoldResetCycles (the synchronisers' flush) without precharge, then FINE at once with
+// cfg_band and cfg_icp, from the vctl that was there, with no band judgement and no time-out.
+// It serves one start: the step from hold mode's RESET to FINE sets hold_ran_q, and while it
+// is set every restart (loss of lock, ref_ok low) is an auto search with precharge, whatever
+// cfg_mode says (the design review R17: a hold restart would start FINE again from a harmonic
+// lock, or from the floor that a stopped reference leaves on vctl). hold_ran_q is status, like
+// lol: only rst_n clears it, so the first start after rst_n takes cfg_mode again.
 //
-// Band search (auto mode; the architecture, Sequence and band search, and the second review,
-// issue 4): COARSE restarts one band faster when early has fallen while vhi is still set
-// (band too slow at full drive), one band slower when vlo is set while early is still 1
-// (band too fast at the floor); these restarts mark no band as rejected. FINE judges the band
-// at its fine lock point (R6): it steps one band toward the accept window, staying in FINE,
-// when vctl leaves the accept window after having been inside it, reaches the outer window
-// (vhi, vlo) after FineSettleCycles, or settles outside the accept window with win_ok held for
-// cfg_lockcnt cycles. Only a FINE step marks the band left as rejected. A band whose
-// neighbour on the step's side was rejected by FINE is accepted as it stands (LOCKED then
-// needs vctl inside the outer window only). FAIL when a step would pass band 0 or band 7,
-// after MaxRestarts coarse restarts, or on the COARSE or FINE time-out (watchdogs against a
-// stuck analog side; decisions never come from elapsed time, R5).
-// Manual band mode: COARSE ends on any of its three outcomes and FINE never steps; where auto
-// mode would step, manual mode goes to FAIL.
-// Hold mode: no COARSE, no band judgement and no time-out: FINE waits for lock. RESET does
-// not precharge vctl in hold mode and lasts only HoldResetCycles (the synchronisers' flush),
-// so FINE starts from the vctl that was there: the warm start from a preset vctl that the
-// transistor loop run needs (the design review R1). vctl_rst leaves reset low and rises at
-// the first clocked cycle of RESET in the other modes, so a hold-mode start never precharges.
+// Configuration: cfg_* come from a register bank outside; RESET samples them on each of its
+// cycles at the start of a search (after rst_n, ref_ok low or loss of lock) and they are held
+// everywhere else. The bank's reset values, which the reset test assumes: cfg_mode 0,
+// cfg_band 3, cfg_icp 1, cfg_lockcnt 32 (0 acts as 1).
 //
-// Loss of lock (LOCKED): win_ok low or vctl outside the outer window (vhi or vlo) for
-// LossCycles consecutive logic cycles sets sticky lol and restarts from RESET with a fresh
-// search. lol clears only on rst_n.
+// Resets: rst_n and ref_ok each assert asynchronously and release through two flops. rst_n
+// clears everything; ref_ok low clears the sequencer but not the status (lol, hold_ran_q), and
+// sets lol at once if the loop was locked (lost_q, clocked by ref_ok's fall; R7). vctl_rst
+// leaves reset low and rises at RESET's first clocked cycle unless the mode is hold.
 //
-// Outputs are flops (they change only at clk_l's rising edge, R12 for arm). Every analog
-// input passes a two-flop synchroniser; decisions that say "two samples" use the last two
-// synchronised samples.
+// Band search (auto mode): COARSE restarts one band faster when early falls while vhi is still
+// set, one band slower when vlo is set while early is still 1; these restarts reject no band.
+// FINE judges the band at its fine lock point (R6) and steps one band toward the accept window,
+// staying in FINE, when vctl leaves the accept window after being inside it, reaches vhi or vlo
+// after FineSettleCycles, or settles outside it with win_ok for cfg_lockcnt cycles; only such a
+// step rejects the band it leaves. A band whose neighbour on the step's side was rejected is
+// accepted as it stands (LOCKED then needs vctl inside the outer window only). FAIL past band 0
+// or band 7, after MaxRestarts coarse restarts, or on the COARSE or FINE watchdog (against a
+// stuck analog side; no decision comes from elapsed time, R5).
 //
-// Pump code: hold mode uses cfg_icp; auto and manual modes take it from IcpByBand, one code a
-// band (first cut: faster bands have a smaller K_line and get a larger code; to be set from
-// the line bench so that the loop gain G stays in 0.03..0.26, the architecture, Budgets).
+// Lock: LOCKED after win_ok with vctl in the lock window for cfg_lockcnt cycles. Loss of lock:
+// win_ok low or vctl past vhi or vlo for LossCycles consecutive cycles sets sticky lol and
+// restarts from RESET with a fresh search (an auto one after a hold-mode run, precharging from
+// RESET's first cycle). lol clears only on rst_n.
+//
+// Pump code: hold mode uses cfg_icp; every other run takes it from IcpByBand, one code a band
+// (first cut: faster bands have a smaller K_line and get a larger code; to be set from the line
+// bench so that the loop gain G stays in 0.03..0.26, the architecture, Budgets).
 
 `timescale 1ps / 1ps
 
@@ -198,6 +199,7 @@ module cieda_ctrl #(
   logic       locked_q, locked_d;
   logic       cal_fail_q, cal_fail_d;
   logic       lol_q, lol_d;           // loss of lock seen by the sequencer
+  logic       hold_ran_q, hold_ran_d; // the sequencer ran in hold mode since rst_n: restarts search (R17)
   logic       lost_q, lost_d;         // reference lost while locked (captured on ref_ok's fall)
 
   // ---- Next state ----
@@ -241,12 +243,14 @@ module cieda_ctrl #(
     cicp_d     = cicp_q;
     lockcnt_d  = lockcnt_q;
     lol_d      = lol_q;
+    hold_ran_d = hold_ran_q;
 
     unique case (state_q)
-      // RESET: precharge vctl; at the start of a search, take the configuration
+      // RESET: precharge vctl; at the start of a search, take the configuration (auto mode
+      // after a hold-mode run, R17)
       StReset: begin
         if (!search_q) begin
-          mode_d     = cfg_mode;
+          mode_d     = hold_ran_q ? ModeAuto : cfg_mode;
           band_d     = cfg_band;
           cicp_d     = cfg_icp;
           lockcnt_d  = cfg_lockcnt;
@@ -254,8 +258,12 @@ module cieda_ctrl #(
           restarts_d = '0;
         end
         if (cnt_q >= 8'((mode_d == ModeHold ? HoldResetCycles : ResetCycles) - 1)) begin
-          if (mode_q == ModeHold) state_d = StFine;    // warm start: FINE from the present vctl
-          else                    state_d = StCoarse;
+          if (mode_q == ModeHold) begin
+            state_d    = StFine;                       // warm start: FINE from the present vctl
+            hold_ran_d = 1'b1;
+          end else begin
+            state_d    = StCoarse;
+          end
           cnt_d    = '0;
           good_d   = '0;
           out_d    = '0;
@@ -337,6 +345,7 @@ module cieda_ctrl #(
           search_d = 1'b0;
           state_d  = StReset;
           cnt_d    = '0;
+          if (mode_q == ModeHold) mode_d = ModeAuto;    // R17: precharge from RESET's first cycle
         end
       end
 
@@ -413,10 +422,15 @@ module cieda_ctrl #(
     end
   end
 
-  // sticky loss of lock, cleared only by rst_n
+  // status: sticky loss of lock and the memory of a hold-mode run, cleared only by rst_n
   always_ff @(posedge clk_l or negedge rst_stat_n) begin
-    if (!rst_stat_n) lol_q <= 1'b0;
-    else             lol_q <= lol_d;
+    if (!rst_stat_n) begin
+      lol_q      <= 1'b0;
+      hold_ran_q <= 1'b0;
+    end else begin
+      lol_q      <= lol_d;
+      hold_ran_q <= hold_ran_d;
+    end
   end
 
   // reference lost while locked: the clock stops with the reference, so ref_ok's fall itself
@@ -450,6 +464,13 @@ module cieda_ctrl #(
       assert (!(coarse_en_q && fine_en_q))   else $error("cieda_ctrl: coarse and fine detectors both enabled");
       assert (!locked_q || (fine_en_q && arm_q)) else $error("cieda_ctrl: locked without fine_en and arm");
       assert (!(cal_fail_q && arm_q))        else $error("cieda_ctrl: arm in FAIL");
+      // after a hold-mode run every restart is an auto search (R17): RESET precharges from its
+      // second cycle on (the first after ref_ok's release starts from the reset value) and
+      // leads to COARSE, never straight to FINE
+      assert (!(hold_ran_q && state_q == StReset && cnt_q != '0) || vctl_rst_q)
+        else $error("cieda_ctrl: RESET without precharge after a hold-mode run");
+      assert (!(hold_ran_q && state_q == StReset && state_d == StFine))
+        else $error("cieda_ctrl: FINE straight from RESET after a hold-mode run");
       assert (state_q == StReset || state_q == StCoarse || state_q == StFine || state_q == StLocked
               || state_q == StFail)
         else $error("cieda_ctrl: illegal state %0d", state_q);

@@ -7,7 +7,9 @@
 //      reset is asynchronous), then on each of ResetHoldCycles cycles in reset;
 //   2. releases rst_n and checks on each of RunCycles cycles (through RESET, COARSE and FINE
 //      to wherever the sequence goes with those inputs);
-//   3. drops ref_ok between edges (the sequencer's asynchronous reset) and repeats 1 and 2.
+//   3. drops ref_ok between edges (the sequencer's asynchronous reset) and repeats 1 and 2
+//      (in hold mode the sequencer has entered FINE by then, so this restart is an auto search:
+//      the design review R17).
 // It prints "unknown <output> at <time> (<phase>)" for each unknown output bit it finds, then
 // "reset_tb mode=N unknown_bits=K" (K: output bits found unknown at least once) and
 // "reset_tb done".

@@ -7,9 +7,12 @@
 // toward the fine lock point (8d = T), held at the floor (the pump's DN legs are cut while vlo).
 // Line: 8d = D0 x K^band x (1 + A x (Vhi - vctl)); early when 4d < duty x T; win_ok when
 // |8d - T| < T/9 and no harmonic (8d < 1.5 T). Windows: outer [Vlo, Vhi], accept [Vlo + M, Vhi - M].
-// Cases: hold entry, lock, loss of lock and reference loss; auto searches at 0.6, 0.9 and
-// 1.2 GHz with 40, 50 and 60 % duty; a band rejected in COARSE taken back by FINE; references
-// out of range both ways (FAIL); manual band right and wrong.
+// Cases: hold entry, lock, loss of lock and reference loss; restarts after a hold-mode run
+// (a reference step 0.6 to 1.2 GHz and a reference stop that leaves vctl on the floor) are
+// auto searches with precharge until rst_n, which brings hold mode back (the design review
+// R17); auto searches at 0.6, 0.9 and 1.2 GHz with 40, 50 and 60 % duty; a band rejected in
+// COARSE taken back by FINE; references out of range both ways (FAIL); manual band right and
+// wrong.
 // Prints "seq_tb case <name>: pass|FAIL ..." a case, then "seq_tb failures=N cases=M".
 
 `timescale 1ps / 1ps
@@ -87,9 +90,10 @@ module seq_tb;
 
   // invariants seen from outside
   int failures = 0, cases = 0;
-  logic saw_coarse = 1'b0;
+  logic saw_coarse = 1'b0, saw_rst = 1'b0;
   always @(negedge clk_l) begin
     if (coarse_en) saw_coarse = 1'b1;
+    if (vctl_rst) saw_rst = 1'b1;
     if (arm && !(state == 3'd2 || state == 3'd3)) begin
       $display("seq_tb: arm high in state %0d at %0t", state, $time);
       failures++;
@@ -143,6 +147,62 @@ module seq_tb;
     end
   endtask
 
+  // the logic's pump code for a band outside hold mode
+  function automatic logic [1:0] table_icp(input logic [2:0] b);
+    return u_dut.IcpByBand[2 * b +: 2];
+  endfunction
+
+  // after rst_n in hold mode: RESET without precharge, FINE at once with cfg_band and cfg_icp,
+  // then lock with no COARSE
+  task automatic expect_hold_start(input string name);
+    int n, rst_cycles;
+    logic entry_ok;
+    saw_coarse = 1'b0;
+    n = 0;
+    rst_cycles = 0;
+    while (state == 3'd0 && n < 50) begin
+      @(posedge clk_l);
+      #1 n++;
+      if (vctl_rst) rst_cycles++;
+    end
+    entry_ok = state == 3'd2 && fine_en && arm && band == cfg_band && icp == cfg_icp;
+    n = 0;
+    while (!locked && n < 200) begin
+      @(negedge clk_l);
+      n++;
+    end
+    cases++;
+    if (rst_cycles == 0 && entry_ok && locked && !saw_coarse && !lol) begin
+      $display("seq_tb case %s: pass (band %0d icp %0d vctl %.3f)", name, band, icp, vctl);
+    end else begin
+      $display("seq_tb case %s: FAIL (precharged cycles %0d, FINE entry %b, locked %b, COARSE %b, lol %b)",
+               name, rst_cycles, entry_ok, locked, saw_coarse, lol);
+      failures++;
+    end
+  endtask
+
+  // after a restart out of a hold-mode run: an auto search (precharge, COARSE, the table's pump
+  // code) that locks inside the accept window (or in a band accepted as it stands), with lol
+  // sticky; from_band >= 0: the search must leave that band. saw_rst and saw_coarse are cleared
+  // by the caller before the restart's cause
+  task automatic expect_search_restart(input string name, input int from_band);
+    int n;
+    n = 0;
+    while (!locked && state != 3'd4 && n < 400) begin
+      @(negedge clk_l);
+      n++;
+    end
+    cases++;
+    if (locked && lol && saw_rst && saw_coarse && icp == table_icp(band)
+        && ((!vih && !vil) || u_dut.asis_q) && (from_band < 0 || band != from_band[2:0])) begin
+      $display("seq_tb case %s: pass (band %0d icp %0d vctl %.3f after %0d cycles)", name, band, icp, vctl, n);
+    end else begin
+      $display("seq_tb case %s: FAIL (state %0d band %0d icp %0d locked %b lol %b precharge %b COARSE %b after %0d cycles)",
+               name, state, band, icp, locked, lol, saw_rst, saw_coarse, n);
+      failures++;
+    end
+  endtask
+
   task automatic setup(input logic [1:0] mode, input logic [2:0] b, input real t, input real d, input real kk);
     cfg_mode = mode;
     cfg_band = b;
@@ -185,6 +245,8 @@ module seq_tb;
     force_bad = 1'b0;
     repeat (3) @(negedge clk_l);
     check("loss: three bad cycles keep lock", locked && !lol);
+    saw_rst = 1'b0;
+    saw_coarse = 1'b0;
     force_bad = 1'b1;
     n = 0;
     while (!lol && n < 12) begin
@@ -200,6 +262,8 @@ module seq_tb;
       n++;
     end
     check("loss: relock with lol sticky", locked && lol);
+    check("loss in hold mode: the restart precharged, ran COARSE, took the table's code (R17)",
+          saw_rst && saw_coarse && icp == table_icp(band));
 
     // ---- reference loss while locked: lol and RESET at once, with the clock stopped ----
     reset_dut();
@@ -222,6 +286,53 @@ module seq_tb;
       n++;
     end
     check("ref: relock after the reference returns, lol sticky", locked && lol);
+
+    // ---- restarts after a hold-mode run are auto searches until rst_n (the design review R17) ----
+    // hold mode locked at 0.6 GHz in band 6; rst_n has cleared the memory of the run above.
+    // A lock count of 8 lets the stand-in's FINE settle before LOCKED, as in the auto cases.
+    cfg_icp = 2'd2;
+    cfg_lockcnt = 6'd8;
+    setup(2'd2, 3'd6, 1666.7, 0.5, 1.12);
+    expect_hold_start("hold after rst_n: no precharge, FINE in cfg_band, locked");
+    // (a) the reference steps to 1.2 GHz: no lock point in band 6 (8d stays near 2T at vdd);
+    // hold mode's FINE would wait there for ever
+    saw_rst = 1'b0;
+    saw_coarse = 1'b0;
+    @(negedge clk_l);
+    t_ref = 833.3;
+    period = 3333;
+    n = 0;
+    while (!lol && n < 20) begin
+      @(negedge clk_l);
+      n++;
+    end
+    check("hold, reference step 0.6 to 1.2 GHz: lol, RESET precharges from its first cycle",
+          lol && state == 3'd0 && vctl_rst && !arm);
+    expect_search_restart("hold, reference step 0.6 to 1.2 GHz: COARSE, search leaves band 6, locks", 6);
+    // a second loss of lock, after the auto run: still a search
+    saw_rst = 1'b0;
+    saw_coarse = 1'b0;
+    force_bad = 1'b1;
+    repeat (8) @(negedge clk_l);
+    force_bad = 1'b0;
+    expect_search_restart("hold, second loss of lock: a search again", -1);
+    // (c) rst_n: hold mode again
+    setup(2'd2, 3'd6, 1666.7, 0.5, 1.12);
+    expect_hold_start("rst_n after a hold restart: hold mode again, no precharge");
+    // (b) ref_ok low while locked in hold mode; the stopped reference leaves DN set, which pulls
+    // vctl to the floor
+    saw_rst = 1'b0;
+    saw_coarse = 1'b0;
+    @(posedge clk_l);
+    #200 clk_run = 1'b0;
+    ref_ok = 1'b0;
+    #2500 vctl = Vlo - 0.005;
+    #2500 ref_ok = 1'b1;
+    clk_run = 1'b1;
+    expect_search_restart("hold, ref_ok low while locked: precharge, COARSE, locks", -1);
+    // (c) rst_n after that: hold mode again
+    setup(2'd2, 3'd6, 1666.7, 0.5, 1.12);
+    expect_hold_start("rst_n after a ref_ok restart: hold mode again, no precharge");
 
     // ---- auto mode searches ----
     cfg_lockcnt = 6'd8;
