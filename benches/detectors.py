@@ -1,9 +1,13 @@
 """Detectors bench: the phase detector (pfd), the coarse-lock detector (cdet) and the missing-edge
-detector (refdet), each on ideal stimulus, at one corner.
+detector (refdet), at one corner.
 
-Ideal taps: PWL sources with 15 ps edges (0 to 100 %), 50 % duty, crossing vdd/2 at the times
-written here. The tap buffer is not in these decks: the taps are sources, so each block's tap
-inputs see an ideal edge rather than a tap buffer's.
+Ideal taps, on purpose: PWL sources with 15 ps edges (0 to 100 %), 50 % duty, crossing vdd/2 at
+the times written here, so that each case sets its phase error or 8d exactly. They are taps, not
+the reference: the tap buffer is not in these decks, so each block's tap inputs see an ideal edge
+rather than a tap buffer's. refdet's input is the reference itself, so it comes through the
+reference's driver (benches/refdrv.sp: kit devices behind a stated 200 ohm source resistance, the
+architecture, Benches and rows) from an ideal PWL source, and refdet's times are measured from
+the driver's output, ref.
 
 pfd (1.2 GHz, then 600 MHz): tap 0 and tap 4 from an ideal reference, tap 8 of cycle k at tap 0 of
 cycle k+1 plus a chosen error per cycle; each output loaded by 4 fins of gate (the pump's switch).
@@ -31,7 +35,8 @@ cdet (1.2 GHz, then 600 MHz): a uniform line, tap k at k x d after tap 0, with 8
   cdet_dnc_blocked    1 if dnc stays low while vlo is high, while en is low, and at 8d = 7/6 T and 1.2 T
   cdet_power_uw       supply power at lock, en high
   at 600 MHz (8d = 0.8 T, T, 1.2 T, 2 T) the same figures where they apply, with suffix _600
-refdet: 600 MHz reference at 40 % duty, stopped low, restarted at 1.2 GHz, stopped high, restarted:
+refdet: 600 MHz reference at 40 % duty (at the source), stopped low, restarted at 1.2 GHz,
+stopped high, restarted; every time from ref's crossing of vdd/2, after the driver:
   refdet_ok_running   1 if ref_ok stayed high through the running 600 MHz reference
   refdet_fall_ns      last reference edge to ref_ok falling (the smaller of the two stops;
                       at least 3.3 ns wanted at the fastest corner)
@@ -500,15 +505,16 @@ def refdet_stimulus():
 
 
 def refdet_deck(header, netlist, st):
-    return f"""* detectors bench: refdet on an ideal reference
+    return f"""* detectors bench: refdet on the reference through its driver
 .include {header}
 .include {netlist}
 .param trise={TRISE * 1e12:g}p tstep={STEP_REFDET * 1e12:g}p tend={st["t_end"] * 1e12:.1f}p
-* reference: PWL from benches/detectors.py, {REF_DUTY * 100:g} % duty at 600 MHz, stops of {REF_STOP * 1e9:g} ns
+* reference: PWL from benches/detectors.py, {REF_DUTY * 100:g} % duty at 600 MHz, stops of {REF_STOP * 1e9:g} ns,
+* into the reference's driver; refdet sees its output, ref
 vdd  vdd 0 {{vdd}}
 vddr vddr 0 {{vdd}}
-vref ref 0 {pwl(st["rises"], st["falls"], st["t_end"])}
-xrdet ref ref_ok vddr 0 refdet
+vsrc refsrc 0 {pwl(st["rises"], st["falls"], st["t_end"])}
+{spice.reference_driver("refsrc", "ref")}xrdet ref ref_ok vddr 0 refdet
 xlo  ref_ok ref_ok_l vdd 0 inv
 .options method=trap
 .tran {{tstep}} {{tend}} 0 {{tstep}} uic
@@ -523,17 +529,32 @@ wrdata refdet.txt v(ref) v(ref_ok) i(vddr)
 REFDET_WAVES = ["ref", "ref_ok", "idd"]
 
 
+DRIVER_MAX = 100e-12  # the driver's output edge follows the source's within this, or the run is wrong
+
+
+def at_ref(w, vdd, t_source, edge):
+    """ref's crossing of vdd/2 (the driver's output) that answers the source's edge at t_source."""
+    t = first_after(edges(w, "ref", vdd, edge), t_source - 1e-12)
+    if t is None or t - t_source > DRIVER_MAX:
+        fail(f"refdet: ref has no {edge} within {DRIVER_MAX * 1e12:g} ps of the source's at {t_source * 1e9:.3f} ns")
+    return t
+
+
 def refdet_measure(w, st, vdd):
     ok_r, ok_f = edges(w, "ref_ok", vdd, "rise"), edges(w, "ref_ok", vdd, "fall")
     lo, hi = st["parts"]["run1"]
     first_rise = first_after(ok_r, 0.0)
     if first_rise is None or first_rise > lo + 3 * T_SLOW:
         fail("refdet: ref_ok did not rise within three cycles of the running reference")
-    running = bool(np.all(w["ref_ok"][(w["time"] > first_rise + 50e-12) & (w["time"] < st["stop_low"])] > vdd / 2))
-    back1, back2 = st["parts"]["back1"], st["parts"]["back2"]
-    running = running and bool(np.all(w["ref_ok"][(w["time"] > back1 + 1e-9) & (w["time"] < st["stop_high"])] > vdd / 2))
+    # the stops and returns as refdet sees them: ref's edges after the driver
+    stop_low, stop_high = at_ref(w, vdd, st["stop_low"], "fall"), at_ref(w, vdd, st["stop_high"], "rise")
+    back1, back2 = at_ref(w, vdd, st["parts"]["back1"], "rise"), at_ref(w, vdd, st["parts"]["back2"], "fall")
+    print(f"refdet: the driver's delay, source to ref, {(stop_low - st['stop_low']) * 1e12:.1f} ps falling, "
+          f"{(back1 - st['parts']['back1']) * 1e12:.1f} ps rising", file=sys.stderr)
+    running = bool(np.all(w["ref_ok"][(w["time"] > first_rise + 50e-12) & (w["time"] < stop_low)] > vdd / 2))
+    running = running and bool(np.all(w["ref_ok"][(w["time"] > back1 + 1e-9) & (w["time"] < stop_high)] > vdd / 2))
     falls, rises = [], []
-    for stop, back in ((st["stop_low"], back1), (st["stop_high"], back2)):
+    for stop, back in ((stop_low, back1), (stop_high, back2)):
         f = first_after(ok_f, stop)
         r = first_after(ok_r, back - 1e-12)
         if f is None or f > back:
@@ -547,7 +568,7 @@ def refdet_measure(w, st, vdd):
         "refdet_fall_ns": min(falls) * 1e9,
         "refdet_fall_max_ns": max(falls) * 1e9,
         "refdet_rise_ns": max(rises) * 1e9,
-        "refdet_power_uw": measure.power(w["time"], w["idd"], vdd, first_rise + T_SLOW, st["stop_low"] - T_SLOW) * 1e6,
+        "refdet_power_uw": measure.power(w["time"], w["idd"], vdd, first_rise + T_SLOW, stop_low - T_SLOW) * 1e6,
     }
 
 

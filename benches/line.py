@@ -18,10 +18,12 @@ Run size (the architecture, Run sizes: at most 3 minutes of one core a corner). 
 about 450 devices at 16 s of core per simulated ns, so 16 window-edge points of 2 to 6 ns each
 would take 10 to 20 minutes; the short chain is about 130 devices, 3.4 s per ns,
 and needs one edge through two stages, not ten: about 30 to 55 ns in 25 to 30 runs, 2 to 3
-minutes. Stimulus: ref starts high (DC point), falls, and rises half a period later; the measured
-edge is that rise. The half period is 4 x the stage delay (T / 2 in lock): a starved stack's inner
-node recovers for about that long after the previous edge, so a shorter half period reads the
-stage fast. The switched-off banks' bottom nodes start where a periodic run keeps them (.ic; see
+minutes. Stimulus: ref comes from the reference's driver (benches/refdrv.sp: kit devices behind a
+stated 200 ohm source resistance, the architecture, Benches and rows) fed by an ideal source; it
+starts high (DC point), falls, and rises half a period later; the measured edge is that rise,
+timed from tap 0, so the driver's delay moves no delay measured. The half period is 4 x the
+stage delay (T / 2 in lock): a starved stack's inner node recovers for about that long after the
+previous edge, so a shorter half period reads the stage fast. The switched-off banks' bottom nodes start where a periodic run keeps them (.ic; see
 doc/failures/line-first-edge.md), and pbias starts at the bias block's own DC value (.nodeset;
 doc/failures/line-op-convergence.md). A point whose delay is off its stimulus' guess by more than
 30 % is run again. Points: each band at the window's two edges (range and overlap need no more:

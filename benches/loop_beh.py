@@ -7,7 +7,7 @@ of the netlist instead and every other block stays behavioural: the swap runs th
 block by block. Two decks:
 
   preset   the line alone (as in the loop) at fref, band BAND (or --band), at a few held vctl
-           values: 8d against vctl, and the vctl0 at which tap 8 is late by PRESET_ERROR
+           values, the reference through its driver (benches/refdrv.sp) as in the loop deck: 8d against vctl, and the vctl0 at which tap 8 is late by PRESET_ERROR
            (8d = T + PRESET_ERROR)
   loop     cieda.loopbench.closed_loop: the closed loop from vctl0 in hold mode (cfg_band as the
            preset, cfg_icp ICP, cfg_lockcnt 4), CYCLES reference cycles; figures over the last 16
@@ -31,7 +31,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from cieda import loopbench, loopdeck, measure
-from cieda.spice import SpiceError, environment, figures, param, read_wrdata, run
+from cieda.spice import SpiceError, environment, figures, param, read_wrdata, reference_drivers, run
 
 FREF = loopbench.FREF   # reference, Hz
 BAND = 3                # the behavioural line's middle band: 8d = T at mid-window at 1.2 GHz
@@ -60,7 +60,9 @@ def preset_deck(header, netlist, folder, beh, band):
         parts.text,
         f".param fref={FREF:g} tref={{1/fref}} tedge=20p tstop={{{PRESET_CYCLES}*tref}}",
         "Vsup vdd 0 {vdd}",
-        "Vref ref 0 PULSE(0 {vdd} {tref/2} {tedge} {tedge} {tref/2-tedge} {tref})",
+        "Vsrc refsrc 0 PULSE(0 {vdd} {tref/2} {tedge} {tedge} {tref/2-tedge} {tref})",
+        "* one driver a copy, so that each line's D_in sees the reference's edges as in the loop",
+        reference_drivers([(f"xdrv{k}", "refsrc", f"ref{k}", "vdd") for k in range(len(PRESET_VCTL))]).rstrip("\n"),
         *[f"Vb{k} b{k} 0 {{{'vdd' if (band >> k) & 1 else '0'}}}" for k in range(3)],
     ]
     for k, vctl in enumerate(PRESET_VCTL):
@@ -69,7 +71,7 @@ def preset_deck(header, netlist, folder, beh, band):
             f"Vc{k} vc{k} 0 {vctl:g}",
             f"xb{k} vc{k} pb{k} ir{k} vdd 0 {parts.bias}",
             f"Rir{k} vdd ir{k} 30k",
-            f"xl{k} ref {taps} vc{k} pb{k} b0 b1 b2 vdd 0 {parts.line}",
+            f"xl{k} ref{k} {taps} vc{k} pb{k} b0 b1 b2 vdd 0 {parts.line}",
         ]
     vectors = " ".join(f"v(t{j}_{k})" for k in range(len(PRESET_VCTL)) for j in range(9))
     lines += [".options method=trap", ".tran 1p {tstop} 0 1p uic", ".control", "run",

@@ -15,8 +15,10 @@ T / 8d. The seeds farthest from lock (CHECKED) are run again at their lock vctl 
 largest difference between the two is printed (lock_check_ps) and must stay under CHECK_TOL.
 Tap spacing error = each adjacent buffered-tap interval (tap 0..8, rising edges) less T / 8.
 
-Stimulus: ref high at the DC point, falls, rises at T / 2: the measured edge is that first rise,
-with the switched-off banks' bottom nodes set where a periodic run keeps them (.ic; see
+Stimulus: the reference through its driver (benches/refdrv.sp, kit devices behind 200 ohm, on the
+bench's vdd, free of mismatch: it is the system's, not the line's) from an ideal source that is
+high at the DC point, falls, and rises at T / 2: the measured edge is that first rise, timed from
+tap 0, with the switched-off banks' bottom nodes set where a periodic run keeps them (.ic; see
 doc/failures/line-first-edge.md). Step 1 ps at most. Two ngspice runs at a time; about 25 runs
 of the full line (about 440 devices, 1.45 ns each, 20 s of a core each: 9 minutes of one core).
 
@@ -53,7 +55,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cieda import spice  # noqa: E402
-from cieda.linechar import CONSUMER, CONSUMERS, EDGE, STAGES, bank_ic, run_dc_safe  # noqa: E402
+from cieda.linechar import CONSUMER, CONSUMERS, DRIVER, EDGE, STAGES, bank_ic, run_dc_safe  # noqa: E402
 
 T = 1 / 1.2e9  # reference period, s
 BAND = 1  # the 1.2 GHz band at tt (the line bench's band_1g2)
@@ -61,8 +63,8 @@ VCTL_RANGE = (0.25, 0.50)  # V: the nominal lock must fall here, well inside the
 SIGMA = 0.015  # V, threshold offset per device instance (the specification)
 SEEDS = range(1, 21)
 LOCK_TOL = 0.5e-12  # s, |8d - T| accepted before the intervals' scaling
-TSTOP = T / 2 + EDGE + 10 * T / 8 + 80e-12  # nominal runs: the rise through tap 9 (power)
-SEED_STOP = T / 2 + EDGE + 9 * T / 8 + 60e-12  # seed runs: the rise through tap 8's buffer
+TSTOP = T / 2 + EDGE + DRIVER + 10 * T / 8 + 80e-12  # nominal runs: the rise through tap 9 (power)
+SEED_STOP = T / 2 + EDGE + DRIVER + 9 * T / 8 + 60e-12  # seed runs: the rise through tap 8's buffer
 CHECKED = 2  # seeds farthest from lock, run again at their lock vctl
 CHECK_TOL = 0.3e-12  # s, largest move of a spacing error from the first-order lock to the locked run
 
@@ -160,7 +162,8 @@ def deck(header, netlist, cells, top, vctl, vdd, pbias, tag, tstop):
         *[f"Vb{bit} b{bit} 0 {{{bits[bit]}*vdd}}" for bit in range(3)],
         "Vir ir 0 {vdd-0.35} ; the pump's PMOS diode holds iref near vdd - 0.35 V",
         "xbias vctl pbias ir vdd 0 bias",
-        f"Vref ref 0 pulse({{vdd}} 0 {EDGE:.4g} {EDGE:.4g} {EDGE:.4g} {T / 2 - EDGE:.6g} {2 * T:.6g})",
+        f"Vsrc refsrc 0 pulse({{vdd}} 0 {EDGE:.4g} {EDGE:.4g} {EDGE:.4g} {T / 2 - EDGE:.6g} {2 * T:.6g})",
+        spice.reference_driver("refsrc", "ref").rstrip("\n"),
         f"xdl ref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vctl pbias b0 b1 b2 vddl 0 {top}",
         *[f"xc{tap}_{k} t{tap} vdd 0 ln_cons" for tap, count in CONSUMERS.items() for k in range(count)],
         bank_ic([f"xdl.{stage}" for stage in STAGES], BAND, vdd),

@@ -1,10 +1,14 @@
 """Output path bench: the two edge combiners (ecomb), the static XOR (xor2s), the output buffer
-(obuf) and the reference divider (div4), on ideal stimulus, at one corner.
+(obuf) and the reference divider (div4), at one corner.
 
-Ideal taps: eight pulse sources at 1.2 GHz, tap k crossing vdd/2 at tstart + k T/8 + n T, 50 %
-duty, 25 ps edges 20-80 % (about the tap buffers'). Combiner A takes taps 0 2 4 6, B taps 1 3 5 7,
-as in the top; the XOR and the buffer follow, with 10 fF on clk4x. The tap buffer is not in these
-decks (the taps are sources). arm rises mid-run, at tstart + 1.3 T.
+Ideal taps, on purpose: eight pulse sources at 1.2 GHz, tap k crossing vdd/2 at tstart + k T/8 +
+n T, 50 % duty, 25 ps edges 20-80 % (about the tap buffers'), so that the combiners' own skew and
+the jitter a tap error causes are read without the line's. They are taps, not the reference.
+Combiner A takes taps 0 2 4 6, B taps 1 3 5 7, as in the top; the XOR and the buffer follow, with
+10 fF on clk4x. The tap buffer is not in these decks (the taps are sources). arm rises mid-run, at
+tstart + 1.3 T. div4's clock is the reference itself, so each divider copy gets it through a
+reference driver of its own (benches/refdrv.sp: kit devices behind a stated 200 ohm source
+resistance, the architecture, Benches and rows), fed by an ideal pulse source.
 
 comb (1.2 GHz, arm mid-run, 16 reference cycles measured after arm and one cycle of settling):
   arm_hold_ok          1 if c2i, c2q and clk4x stay below vdd/10 (c2ib, c2qb above 0.9 vdd) from
@@ -267,7 +271,7 @@ def div_deck(header, netlist, name, fref, states):
     lines, ics = [], []
     for inst, state in states.items():
         supply = "vddd" if inst == "d0" else "vdd"
-        lines.append(f"x{inst} ck q{inst} {supply} 0 div4")
+        lines.append(f"x{inst} ck{inst} q{inst} {supply} 0 div4")
         lines.append(f"c{inst} q{inst} 0 {{cwire}}")
         if state:
             for node, level in zip(("xf1.a", "xf1.c", "xf2.a", "xf2.c"), state):
@@ -281,8 +285,9 @@ def div_deck(header, netlist, name, fref, states):
 .param tstop={{{DIV_CYCLES}*T}} tstep={STEP_DIV * 1e12:g}p
 vdd vdd 0 {{vdd}}
 vddd vddd 0 {{vdd}}
-vck ck 0 pulse(0 {{vdd}} {{tstart}} {{tlogic}} {{tlogic}} {{T/2-tlogic}} {{T}})
-* the q loads: the logic's input bridge has none; each output carries its wire load
+* the reference: an ideal source into one driver a divider copy (benches/refdrv.sp)
+vsrc refsrc 0 pulse(0 {{vdd}} {{tstart}} {{tlogic}} {{tlogic}} {{T/2-tlogic}} {{T}})
+{spice.reference_drivers([(f"xdrv{inst}", "refsrc", f"ck{inst}", "vdd") for inst in states])}* the q loads: the logic's input bridge has none; each output carries its wire load
 {chr(10).join(lines)}
 {ic}
 .options method=trap

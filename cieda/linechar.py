@@ -23,7 +23,9 @@ T_600 = 1 / 0.6e9  # and at 600 MHz
 HALF = 4.0  # half period of the stimulus in stage delays: T / 2 = 4d in lock (see the docstring)
 NODESET_SHIFTS = (0.0, 0.03, -0.03)  # V: starts of pbias for the DC point, tried in turn
 GUESS_TOL = 0.3  # a point is rerun when its delay is off the stimulus' guess by more
-EDGE = 20e-12  # ideal reference edge, 0 to 100 %
+EDGE = 20e-12  # the ideal source's edge, 0 to 100 %, before the reference's driver
+DRIVER = 40e-12  # stop-time allowance for the driver's delay, source to ref: 11 ps at tt, 14 at ss
+# (the driver alone into 14 fins of gate, run outside signoff)
 LOCAL = 0.03  # V: a lock point counts once measured points within 2 x LOCAL bracket it
 REFINE_RUNS = 4  # interior points at most, a band and lock point
 REFINE = 0.08  # V: at 1.2 GHz, bands whose estimated margin is within this of the best are measured
@@ -113,8 +115,11 @@ CONSUMER = (
 
 
 def reference(half):
-    """ref: high at the DC point, falls at EDGE, rises at half + EDGE (the measured edge)."""
-    return f"Vref ref 0 pulse({{vdd}} 0 {EDGE:.4g} {EDGE:.4g} {EDGE:.4g} {half - EDGE:.6g} {4 * half:.6g})\n"
+    """The reference through its driver: the ideal source at refsrc is high at the DC point, falls
+    at EDGE and rises at half + EDGE; ref, the driver's output (benches/refdrv.sp), follows it by
+    the driver's delay. The measured edge is that rise, timed at tap 0, never at the source."""
+    return (f"Vsrc refsrc 0 pulse({{vdd}} 0 {EDGE:.4g} {EDGE:.4g} {EDGE:.4g} {half - EDGE:.6g} {4 * half:.6g})\n"
+            + spice.reference_driver("refsrc", "ref"))
 
 
 def chain_deck(header, netlist, band, vctl, half, tstop, vdd, pbias, shift=0.0):
@@ -214,7 +219,7 @@ def chain_point(header, netlist, folder, band, vctl, d_guess, vdd, pbias, runs):
     """
     for attempt in range(3):
         half = HALF * d_guess
-        tstop = half + EDGE + 2.6 * d_guess + 60e-12  # two stages and a buffer, with the guess' slack
+        tstop = half + EDGE + DRIVER + 2.6 * d_guess + 60e-12  # the driver, two stages and a buffer, with the guess' slack
         name = f"chain_b{band}_v{vctl * 1000:.0f}_{attempt}"
         run_dc_safe(lambda shift: chain_deck(header, netlist, band, vctl, half, tstop, vdd, pbias, shift), folder, name)
         runs.append(tstop)
@@ -336,7 +341,7 @@ def full_line_8d(header, netlist, folder, vdd, pbias, band, vctl, period, runs):
     """The full dline's 8d (s), buffered tap 0 to buffered tap 8, every tap with its consumer
     loads, at (band, vctl) with the reference at the given period."""
     half = period / 2
-    tstop = half + EDGE + 9.5 * period / 8 + 80e-12
+    tstop = half + EDGE + DRIVER + 9.5 * period / 8 + 80e-12
     run_dc_safe(lambda shift: line_deck(header, netlist, band, vctl, half, tstop, vdd, pbias, shift), folder,
                 f"line_b{band}_v{vctl * 1000:.0f}")
     runs.append(tstop)

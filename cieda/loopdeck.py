@@ -3,9 +3,10 @@
 The deck holds: the corner's header and the blocks' netlist (signoff's files), the behavioural
 stand-ins asked for (model/beh/NAME_beh.sp), the delay line level (spice/dline.sp, or dline_beh),
 a copy of the top (spice/cieda_top.sp) whose instance lines name NAME_beh for each behavioural
-block, the supply from a source whose current is probed, the reference as a pulse source, a
-10 fF load on clk4x, and the logic (rtl/cieda_ctrl_cosim.sv, compiled by make logic) through
-d_cosim between its bridges (cieda.ctrlbits).
+block, the supply from a source whose current is probed, the reference from a pulse source
+through its driver (benches/refdrv.sp, on a supply of its own: the system's buffer, outside the
+power measured), a 10 fF load on clk4x, and the logic (rtl/cieda_ctrl_cosim.sv, compiled by make
+logic) through d_cosim between its bridges (cieda.ctrlbits).
 
 Blocks are the leaf cells of the sign-off list (BLOCKS) and the line's level, "dline". Any block
 may be behavioural; "all" stands for every one. dline behavioural means the whole line is
@@ -40,6 +41,7 @@ from pathlib import Path
 
 from cieda import ctrlbits
 from cieda.spice import ROOT, SpiceError, read_wrdata
+from cieda.spice import reference_driver as spice_reference_driver
 from cieda.spice import run as spice_run
 
 BLOCKS = ("dl_stage", "tapbuf", "bias", "pfd", "cdet", "cpump", "lpf", "vwin", "refdet", "ecomb", "xor2s", "obuf", "div4")
@@ -275,9 +277,12 @@ def build(header, netlist, folder, *, fref, cycles, beh=(), mode="hold", band, i
         *params,
         parts.text,
         "",
-        "* supply, reference (50 % duty, tedge edges), reset of the logic, the top and its output load",
+        "* supply, reference (50 % duty, tedge edges at the source, then the driver), reset of the logic,",
+        "* the top and its output load",
         "Vsup vdd 0 {vdd}",
-        "Vref ref 0 PULSE(0 {vdd} {tref/2} {tedge} {tedge} {tref/2-tedge} {tref})",
+        "Vdrv vddrv 0 {vdd} ; the reference driver's own supply: the system's, not in isup",
+        "Vsrc refsrc 0 PULSE(0 {vdd} {tref/2} {tedge} {tedge} {tref/2-tedge} {tref})",
+        spice_reference_driver("refsrc", "ref", "vddrv").rstrip("\n"),
         "Vrst rst_n 0 PWL(0 0 {trst} 0 {trst+tedge} {vdd})",
         "xtop ref vctl_rst coarse_en fine_en arm b0 b1 b2 i0 i1 clk_l ref_ok early win_ok vhi vlo vih vil",
         "+ c2i c2q clk4x vctl vdd 0 cieda_top",

@@ -4,8 +4,9 @@
 
 Each row of the specification (signoff/cieda.limits.toml) and of the project's own configuration
 (signoff/cieda.toml) that has a value in the run gets a line: its limit, the bench that made it
-(from its figure, BENCH.NAME) and the value at each corner the run gave it. RUN_NAME names the
-run in the table's caption. Rows with no value in the run are left out here; signoff/pending
+(from its figure, BENCH.NAME), the source of its figure (source(): the schematic's transistors,
+the model, the logic's simulation, its routed layout or an estimate) and the value at each corner
+the run gave it. RUN_NAME names the run in the table's caption. Rows with no value in the run are left out here; signoff/pending
 lists them. A missing or unreadable file stops with an error and prints nothing.
 """
 
@@ -16,6 +17,40 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = (ROOT / "signoff" / "cieda.limits.toml", ROOT / "signoff" / "cieda.toml")
+
+
+# Where each bench's figures come from: the one place that says so. A bench missing here stops
+# the table, so a new bench is placed before its rows are printed.
+SCHEMATIC = "schematic (transistors)"
+SOURCES = {
+    "line": SCHEMATIC,
+    "mismatch": SCHEMATIC,
+    "loop": SCHEMATIC,
+    "loop600": SCHEMATIC,
+    "pump": SCHEMATIC,
+    "detectors": SCHEMATIC,
+    "outpath": SCHEMATIC,
+    "spe_mismatch": SCHEMATIC,
+    "model": "model",
+    "logic": "logic simulation (RTL)",
+    "seq": "logic simulation (RTL)",
+    "reset": "logic simulation (RTL)",
+    "flow": "routed logic",
+    "budget": "estimate",
+}
+# rows whose figure is not the bench's own kind: the loop bench's agreement compares the two
+ROW_SOURCES = {"model_agreement": "schematic and model"}
+
+
+def source(row):
+    """Where a row's figure comes from, by its bench (SOURCES) or, for a row that compares two
+    kinds, by its name (ROW_SOURCES); a bench not listed raises KeyError."""
+    if row["name"] in ROW_SOURCES:
+        return ROW_SOURCES[row["name"]]
+    bench = row["figure"].split(".")[0]
+    if bench not in SOURCES:
+        raise KeyError(f"bench {bench!r} (row {row['name']}) has no source in cieda.results.SOURCES")
+    return SOURCES[bench]
 
 
 def config(key):
@@ -45,17 +80,19 @@ def table(values_csv, run_name):
             values[(record["row"], record["where"])] = float(record["value"])
     corners = [c["name"] for c in config("corner")]
     lines = [
-        f"Figures of {run_name} (table made by `python -m cieda.results` from that run's spec/values.csv).",
+        f"Figures of {run_name} (table made by `python -m cieda.results` from that run's spec/values.csv; "
+        "source: where each row's figure comes from).",
         "",
-        "| row | limit | bench | " + " | ".join(corners) + " |",
-        "|---|---|---|" + "---|" * len(corners),
+        "| row | limit | bench | source | " + " | ".join(corners) + " |",
+        "|---|---|---|---|" + "---|" * len(corners),
     ]
     for row in rows():
         cells = [f"{values[(row['name'], c)]:.5g}" if (row['name'], c) in values else "" for c in corners]
         if not any(cells):
             continue
         stretch = " (stretch)" if row.get("stretch") else ""
-        lines.append(f"| {row['name']}{stretch} | {limit(row)} | {row['figure'].split('.')[0]} | " + " | ".join(cells) + " |")
+        lines.append(f"| {row['name']}{stretch} | {limit(row)} | {row['figure'].split('.')[0]} | {source(row)} | "
+                     + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 

@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+REFDRV = ROOT / "benches" / "refdrv.sp"  # the reference's driver of kit devices (the architecture, Benches and rows)
 
 # Lines of an ngspice log that make its results worthless. A singular-matrix warning during gmin
 # stepping is not among them: an operating point that then fails says so in its own error line.
@@ -69,6 +70,26 @@ def number(text):
     if not match:
         raise SpiceError(f"{text!r} is not a SPICE number")
     return float(match[1]) * _SCALE[match[2]]
+
+
+def reference_driver(source, out="ref", supply="vdd", name="xdrv"):
+    """Deck lines putting the reference's driver (benches/refdrv.sp: a 200 ohm source resistance and
+    a clock buffer of kit devices) between an ideal source's node and out, the net the blocks see.
+
+    The architecture, Benches and rows: benches drive the reference through a real source
+    impedance with real edges, never an ideal source straight onto the line's input. A deck with
+    several drivers takes them from reference_drivers, which includes the file once.
+    """
+    return reference_drivers([(name, source, out, supply)])
+
+
+def reference_drivers(instances):
+    """The .include of benches/refdrv.sp and one driver a (name, source, out, supply) of instances."""
+    if not REFDRV.is_file():
+        raise SpiceError(f"the reference's driver {REFDRV} does not exist")
+    lines = [f'.include "{REFDRV}"']
+    lines += [f"{name} {source} {out} {supply} 0 refdrv" for name, source, out, supply in instances]
+    return "\n".join(lines) + "\n"
 
 
 def run(deck, folder, name, minutes=60):

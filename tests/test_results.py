@@ -1,0 +1,60 @@
+"""Tests of cieda.results: each row's source (schematic, model, logic, estimate) and the table's columns."""
+
+import pytest
+
+from cieda import results
+
+
+@pytest.mark.parametrize("name, figure, answer", [
+    ("range_low", "line.fout_low_ghz", "schematic (transistors)"),
+    ("tap_spacing", "mismatch.tap_rms_ps", "schematic (transistors)"),
+    ("static_phase_error", "loop.spe_ps", "schematic (transistors)"),
+    ("static_phase_error_600", "loop600.spe_ps", "schematic (transistors)"),
+    ("accept_margin_low", "pump.accept_margin_lo_mv", "schematic (transistors)"),
+    ("static_phase_error_mismatch", "spe_mismatch.spe_max_ps", "schematic (transistors)"),
+    ("model_agreement", "loop.model_err_pct", "schematic and model"),
+    ("loop_bandwidth", "model.bw_ratio", "model"),
+    ("logic_cases", "logic.cases", "logic simulation (RTL)"),
+    ("sequence_cases", "seq.failures", "logic simulation (RTL)"),
+    ("logic_reset", "reset.unknown_outputs", "logic simulation (RTL)"),
+    ("flow_setup_slow", "flow.setup_slack_slow_ns", "routed logic"),
+    ("random_jitter", "budget.rj_rms_ps", "estimate"),
+])
+def test_source_by_bench_and_row(name, figure, answer):
+    assert results.source({"name": name, "figure": figure}) == answer
+
+
+def test_every_configured_row_has_a_source():
+    for row in results.rows():
+        assert results.source(row)
+
+
+def test_a_bench_not_in_the_mapping_fails():
+    with pytest.raises(KeyError, match="no source"):
+        results.source({"name": "made_up", "figure": "nobench.value"})
+
+
+def _values(path, records):
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{r},{w},{v},GHz,schematic\n" for r, w, v in records))
+    return path
+
+
+def test_table_names_each_rows_source(tmp_path):
+    csv = _values(tmp_path / "values.csv", [("range_low", "tt", 1.15167), ("range_low", "ss", 0.69176),
+                                            ("flow_period", "tt", 3.333)])
+    lines = results.table(csv, "a test run").split("\n")
+    assert lines[2].startswith("| row | limit | bench | source | tt |")
+    assert "| range_low | <= 2.4 GHz | line | schematic (transistors) | 1.1517 | 0.69176 |  |  |" in lines
+    assert any(line.startswith("| flow_period | <= 3.334 ns | flow | routed logic | 3.333 |") for line in lines)
+    assert len(lines) == 6  # caption, blank, head, rule, two rows: rows without a value are left out
+
+
+def test_a_row_of_an_unknown_bench_stops_the_table(tmp_path, monkeypatch, capsys):
+    csv = _values(tmp_path / "values.csv", [("made_up", "tt", 1.0)])
+    monkeypatch.setattr(results, "rows", lambda: [{"name": "made_up", "figure": "nobench.value", "max": 2}])
+    with pytest.raises(KeyError):
+        results.table(csv, "a test run")
+    monkeypatch.setattr("sys.argv", ["results", str(csv), "a test run"])
+    assert results.main() == 1
+    out = capsys.readouterr()
+    assert out.out == "" and "no source" in out.err

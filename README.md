@@ -25,6 +25,11 @@ circuit, the logic is synthesisable SystemVerilog.
 ## Results
 
 Figures of the CI run (.ci/run) on a clean clone of commit 8564778, 2026-12-20 (table made by `python -m cieda.results` from that run's spec/values.csv).
+`python -m cieda.results` names each row's source: the schematic (the transistor circuits), the
+model, the logic's simulation (RTL), the routed logic, or an estimate; the loop bench's
+model_agreement compares the schematic with the model. The table below was made before that
+column: its line, loop, mismatch and pump rows come from the schematic, seq and reset from the
+logic's simulation, flow from the routed logic; the next CI run's table carries the column.
 
 | row | limit | bench | tt | ss | ff | ff_cold |
 |---|---|---|---|---|---|---|
@@ -104,7 +109,9 @@ figure and reason) and every row, block and fault of the specification not built
 signoff's kind "models" does not check that every corner ran, that blocks are transistors, or
 that a figure comes from a simulation; the benches see to those themselves (each runs at every
 corner signoff gives it, instantiates only the listed transistor blocks and prints only what its
-simulations measured).
+simulations measured). Every bench that feeds the reference (the line's input, div4, refdet)
+drives it through benches/refdrv.sp, a clock buffer of kit devices behind a stated 200 ohm
+source resistance that stands for the system's driver, never from an ideal source.
 
 ## Layout of the repository
 
@@ -114,8 +121,9 @@ symbols; `spice/` the blocks (one hand-written subcircuit a file), the delay lin
 every block, for closing the loop block by block; `benches/` signoff command benches;
 `cieda/` Python measurements, deck builders and bench helpers, with `tests/`; `flow/` the
 logic's flow configuration, SDC and script; `signoff/` the configuration, the locked limits'
-copy and the pending list; `doc/` the review table, design failure notes and plots.
+copy and the pending list; `doc/` the design review table, design failure notes and plots.
 
 The design's documents are the specification, the architecture, the design review and the
-notes on this machine's tools, kept outside the repository; doc/review.md answers the design
-review finding by finding.
+notes on this machine's tools, kept outside the repository; the design review table (in `doc/`)
+answers the design review finding by finding: its fix, severity, the run that shows it, or what
+is pending.
