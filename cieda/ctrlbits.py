@@ -159,3 +159,22 @@ def cosim_lines(vdd, nodes=None, cfg=None, vvp=VVP, name="ctl", t_cq="30p", vss=
         for bit in dac_out:
             lines.append(f"C{name}_{node[bit]} {node[bit]} {vss} {wire_load}")
     return lines
+
+
+CTRL = ROOT / "rtl" / "cieda_ctrl.sv"
+
+
+def icp_table(path=CTRL):
+    """The logic's pump code of each band, [band 0 .. band 7], read from IcpByBand in rtl/cieda_ctrl.sv
+    (written as {code of band 7, ..., code of band 0}, two bits a band): the one table the logic and
+    the benches use. A parameter that cannot be read raises ValueError."""
+    import re
+
+    text = Path(path).read_text()
+    match = re.search(r"parameter\s+logic\s*\[15:0\]\s*IcpByBand\s*=\s*\{([^}]*)\}", text)
+    if not match:
+        raise ValueError(f"{path} holds no IcpByBand parameter of 16 bits")
+    codes = [word.strip() for word in match[1].split(",")]
+    if len(codes) != 8 or not all(re.fullmatch(r"2'd[0-3]", code) for code in codes):
+        raise ValueError(f"IcpByBand in {path} is not eight 2'dN codes: {match[1]!r}")
+    return [int(code[-1]) for code in reversed(codes)]

@@ -9,10 +9,12 @@ architecture's loop bench and the design review R1, R2 and R10:
           at its edges on the short chain, the band holding 8d = T with the most margin and its
           lock vctl and K_line = d(8d)/dvctl, then the full dline at that point. vctl0 moves the
           full line's 8d to T + PRESET_ERROR (tap 8 late): vctl0 = v_lock + (T + e - 8d_line) / K.
-  code    the pump code whose loop gain G = gain_pfd x Icp x |K_line| / C_F (per cycle) lies
-          nearest G_AIM, from the blocks' design values: Icp = (1 + code) x 20 uA / res_scale
+  code    the logic's table code for the band (cieda.ctrlbits.icp_table: the code the chip runs
+          there, the design review R18), and the loop gain it gives, G = gain_pfd x Icp x |K_line|
+          / C_F (per cycle), from the blocks' design values: Icp = (1 + code) x 20 uA / res_scale
           (the pump's header), C_F = 0.7 pF x cap_scale (the filter's), gain_pfd = 1.17 (net UP
-          less DN width over the error, the detectors bench). The run measures G afresh.
+          less DN width over the error, the detectors bench), for sizing the run. The run
+          measures G afresh.
   cycles  sized by count from that G (cycles()): arm, then the larger of settling plus the
           measured window and the lock count's run to locked.
   loop    the closed loop from vctl0 in hold mode (cfg_band, cfg_icp as chosen, cfg_lockcnt =
@@ -49,7 +51,7 @@ import time
 
 import numpy as np
 
-from cieda import linechar, loopdeck, measure
+from cieda import ctrlbits, linechar, loopdeck, measure
 from cieda.spice import SpiceError, environment, figures, param
 
 FREF = 1.2e9             # reference, Hz
@@ -58,7 +60,6 @@ WINDOW = 16              # reference cycles measured, at the end
 PRESET_ERROR = 22e-12    # tap 8 late by this at the start (the architecture: 20 to 40 ps; the preset
                          # lands within about 1.5 ps of it, and a smaller one settles in fewer cycles)
 SETTLE_LIMIT = 0.5e-12   # error still to be removed at the end, at most (measure.settled)
-G_AIM = 0.2              # loop gain per cycle aimed at (R9: 0.03 .. 0.26); higher settles in fewer cycles
 ARM_CYCLES = 18          # reference cycles to arm: rst_n low 2, then the reset synchroniser (2 logic
                          # cycles of 4 reference cycles) and hold mode's RESET (2); arm rose at cycle
                          # 16.6 in the behavioural loop and one cycle later on transistors
@@ -106,12 +107,11 @@ def cycles_for(gain):
     return min(MAX_CYCLES, ARM_CYCLES + max(settle - WINDOW // 2 + WINDOW, LOCK_CYCLES + 4))
 
 
-def pump_code(kline):
-    """(code, G expected) nearest G_AIM, from the blocks' design values at this corner."""
+def pump_code(band, kline):
+    """(code, G expected): the logic's table code for the band, and its G from the design values."""
+    code = ctrlbits.icp_table()[band]
     res, cap = param("res_scale", 1.0), param("cap_scale", 1.0)
-    gains = [GAIN_PFD * (1 + code) * IUNIT_PUMP / res * abs(kline) / (C_F * cap) for code in range(4)]
-    code = int(np.argmin([abs(g - G_AIM) for g in gains]))
-    return code, gains[code]
+    return code, GAIN_PFD * (1 + code) * IUNIT_PUMP / res * abs(kline) / (C_F * cap)
 
 
 def loop_gain(errors):
@@ -192,7 +192,7 @@ def main():
     log(f"transistor blocks: {', '.join(loopdeck.BLOCKS)}; behavioural: none")
     start = time.time()
     band, vctl0, kline = preset(header, netlist, folder, vdd)
-    icp, g_design = pump_code(kline)
+    icp, g_design = pump_code(band, kline)
     cycles = cycles_for(g_design)
     log(f"band {band}, vctl0 {vctl0:.4f} V, K_line {kline * 1e12:.0f} ps/V, pump code {icp} (G expected "
         f"{g_design:.3f}): {cycles} reference cycles; preset took {time.time() - start:.0f} s")

@@ -253,20 +253,24 @@ def power(t, i_supply, vdd, t_from, t_to):
     return mean
 
 
-def step_response_error(t_a, y_a, t_b, y_b, step):
-    """Largest difference of two phase-step responses as a share of the step (0.2 = 20 %).
+def phase_step_error(reference, test, tail):
+    """Largest cycle-by-cycle difference of two phase-step responses, as a share of the step (0.2 = 20 %).
 
-    Both responses are interpolated linearly onto the union of their time points inside the span both
-    cover; that span must be more than an instant.
+    reference and test are phase errors, one a reference cycle, from the first pair the detector
+    compares after arm (cycle 0 holds the preset's step). Each response less its own settled value
+    (the mean of its last `tail` cycles: the static phase error, which the comparison leaves out)
+    is compared with the other over the cycles both cover; the step is the reference's first error
+    less its settled value.
     """
-    t_a, y_a = _waveform(t_a, y_a, "t_a", "y_a")
-    t_b, y_b = _waveform(t_b, y_b, "t_b", "y_b")
-    step = _number("step", step)
-    if step == 0:
-        raise ValueError("step must not be zero")
-    lo, hi = max(t_a[0], t_b[0]), min(t_a[-1], t_b[-1])
-    if hi <= lo:
-        raise ValueError(f"the responses share no time span (a: {t_a[0]:.6g}..{t_a[-1]:.6g} s, b: {t_b[0]:.6g}..{t_b[-1]:.6g} s)")
-    grid = np.union1d(t_a, t_b)
-    grid = grid[(grid >= lo) & (grid <= hi)]
-    return float(np.max(np.abs(np.interp(grid, t_a, y_a) - np.interp(grid, t_b, y_b))) / abs(step))
+    reference = _array("reference", reference, least=2)
+    test = _array("test", test, least=2)
+    if isinstance(tail, bool) or not isinstance(tail, (int, np.integer)) or tail < 1:
+        raise ValueError(f"tail must be a whole number of cycles, at least 1, not {tail!r}")
+    n = min(reference.size, test.size)
+    if tail >= n:
+        raise ValueError(f"tail of {tail} cycles leaves no step: the responses share {n} cycles")
+    ref = reference[:n] - np.mean(reference[-tail:])
+    tst = test[:n] - np.mean(test[-tail:])
+    if ref[0] == 0:
+        raise ValueError("the reference holds no step: its first error equals its settled value")
+    return float(np.max(np.abs(tst - ref)) / abs(ref[0]))

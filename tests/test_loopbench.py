@@ -1,4 +1,4 @@
-"""cieda.loopbench's pure parts: the loop gain read from a decay, the cycle count, the pump code."""
+"""cieda.loopbench's pure parts: the loop gain read from a decay, the cycle count, the table's pump code."""
 
 import numpy as np
 import pytest
@@ -39,11 +39,12 @@ def test_cycles_cover_settling_to_half_the_limit_at_mid_window():
     assert loopbench.PRESET_ERROR * (1 - gain) ** mid_window <= loopbench.SETTLE_LIMIT / 2
 
 
-def test_pump_code_aims_at_the_gain(monkeypatch):
+def test_pump_code_is_the_tables(monkeypatch):
     monkeypatch.delenv("SIGNOFF_RES_SCALE", raising=False)
     monkeypatch.delenv("SIGNOFF_CAP_SCALE", raising=False)
-    # K_line chosen so that code 1 gives G = G_AIM exactly at res_scale = cap_scale = 1
-    kline = loopbench.G_AIM * loopbench.C_F / (loopbench.GAIN_PFD * 2 * loopbench.IUNIT_PUMP)
-    code, gain = loopbench.pump_code(-kline)
-    assert code == 1
-    assert gain == pytest.approx(loopbench.G_AIM)
+    monkeypatch.setattr(loopbench.ctrlbits, "icp_table", lambda: [3, 2, 1, 0, 0, 1, 2, 3])
+    kline = -2e-9  # s/V
+    for band, code in ((0, 3), (3, 0), (6, 2)):
+        got, gain = loopbench.pump_code(band, kline)
+        assert got == code
+        assert gain == pytest.approx(loopbench.GAIN_PFD * (1 + code) * loopbench.IUNIT_PUMP * 2e-9 / loopbench.C_F)

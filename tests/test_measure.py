@@ -343,21 +343,41 @@ def test_power_rejects_bad_waveforms():
 
 # ---- step responses ----
 
-def test_step_response_error_on_different_grids():
-    t_a = np.array([0.0, 1.0, 2.0, 3.0])
-    y_a = np.array([20.0, 10.0, 5.0, 2.5]) * 1e-12
-    t_b = np.array([0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0])
-    y_b = np.interp(t_b, t_a, y_a)
-    y_b[3] += 1.5e-12                    # b departs from a by 1.5 ps at t = 1.5 only
-    assert m.step_response_error(t_a, y_a, t_b, y_b, 20e-12) == pytest.approx(0.075, rel=1e-12)
-    assert m.step_response_error(t_b, y_b, t_a, y_a, -30e-12) == pytest.approx(0.05, rel=1e-12)
-    assert m.step_response_error(t_a, y_a, t_a, y_a, 20e-12) == 0.0
+def _decay(step, gain, n=40, offset=0.0):
+    return step * (1 - gain) ** np.arange(n) + offset
 
 
-def test_step_response_error_rejects_bad_input():
-    with pytest.raises(ValueError, match="no time span"):
-        m.step_response_error([0.0, 1.0], [1.0, 0.0], [2.0, 3.0], [1.0, 0.0], 1.0)
-    with pytest.raises(ValueError, match="step"):
-        m.step_response_error([0.0, 1.0], [1.0, 0.0], [0.0, 1.0], [1.0, 0.0], 0.0)
-    with pytest.raises(ValueError, match="equal"):
-        m.step_response_error([0.0, 1.0], [1.0, 0.0, 0.0], [0.0, 1.0], [1.0, 0.0], 1.0)
+def test_phase_step_error_known_answer():
+    ref = _decay(20e-12, 0.2, offset=1e-12)
+    test = ref.copy()
+    test[3] += 2e-12                      # one cycle 2 ps off a 20 ps step: 10 %
+    assert m.phase_step_error(ref, test, 8) == pytest.approx(0.1, rel=1e-3)
+    assert m.phase_step_error(ref, ref, 8) == 0.0
+    # a static offset of its own is left out
+    assert m.phase_step_error(ref, ref + 0.7e-12, 8) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_phase_step_error_catches_a_factor_of_two_in_gain():
+    ref, test = _decay(22e-12, 0.18), _decay(22e-12, 0.36)
+    error = m.phase_step_error(ref, test, 8)
+    k = np.arange(40)
+    assert error == pytest.approx(np.max(np.abs(0.82 ** k - 0.64 ** k)), rel=1e-2)
+    assert error > 0.2
+
+
+def test_phase_step_error_catches_a_swapped_sign():
+    ref = _decay(22e-12, 0.2)
+    assert m.phase_step_error(ref, -ref, 8) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_phase_step_error_rejects_missing_or_garbled_input():
+    ref = _decay(22e-12, 0.2)
+    for bad in ([], [1e-12], None, [np.nan] * 10, ["a"] * 10, np.ones((4, 4))):
+        with pytest.raises((ValueError, TypeError)):
+            m.phase_step_error(ref, bad, 4)
+    with pytest.raises(ValueError):
+        m.phase_step_error(ref, ref, 40)          # the tail leaves no step
+    with pytest.raises(ValueError):
+        m.phase_step_error(ref, ref, 0)
+    with pytest.raises(ValueError):
+        m.phase_step_error(np.ones(10), np.ones(10), 3)   # no step at all

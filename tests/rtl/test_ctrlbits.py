@@ -90,3 +90,17 @@ def test_bad_input_is_refused(vvp, kwargs):
 def test_missing_vvp(tmp_path):
     with pytest.raises(FileNotFoundError):
         ctrlbits.cosim_lines("vdd", vvp=tmp_path / "none.vvp")
+
+
+def test_icp_table_reads_the_logic(tmp_path):
+    table = ctrlbits.icp_table()
+    assert len(table) == 8 and all(code in (0, 1, 2, 3) for code in table)
+    rtl = tmp_path / "ctrl.sv"
+    rtl.write_text("parameter logic [15:0] IcpByBand = {2'd3, 2'd2, 2'd1, 2'd0, 2'd0, 2'd1, 2'd2, 2'd3} // x\n")
+    assert ctrlbits.icp_table(rtl) == [3, 2, 1, 0, 0, 1, 2, 3]
+    rtl.write_text("parameter logic [15:0] IcpByBand = {2'd3, 2'd2}\n")
+    with pytest.raises(ValueError):
+        ctrlbits.icp_table(rtl)
+    rtl.write_text("no table here\n")
+    with pytest.raises(ValueError):
+        ctrlbits.icp_table(rtl)
