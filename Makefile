@@ -2,6 +2,7 @@
 #   make build              xschem netlists of the leaf cells, the logic for d_cosim, the model's filter (OpenVAF)
 #   make loop CORNER=tt     the whole transistor loop at 1.2 GHz (hold mode): fout, static phase error, DJ, duty
 #   make line CORNER=tt     the delay line's bands over the pump's control window
+#   make model CORNER=ff    the behavioural model fitted at the corner: cold starts and band search, lock cycles, bandwidth
 #   make mismatch           tap spacing under 15 mV threshold mismatch, 20 fixed seeds, typical corner
 #   make flow               the logic through the stock ASAP7 flow, timed at slow and fast (build/flow/report.txt)
 #   make test               pytest, then signoff run (whole), then the pending list
@@ -19,7 +20,7 @@ NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/xschem/%.spice,$(XSCHEM_SCH))
 RTL        := $(wildcard rtl/*.sv)
 OSDI       := $(BUILD)/model/lpf_model.osdi
 
-.PHONY: build netlists logic osdi venv flow test pytest signoff pending loop line mismatch model budget wireload datasheet check-corner clean
+.PHONY: build netlists logic osdi venv flow test pytest signoff pending loop line model mismatch budget wireload datasheet check-corner clean
 
 build: netlists logic osdi
 
@@ -52,7 +53,7 @@ $(PY):
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-loop line: check-corner build venv
+loop line model: check-corner build venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 mismatch: build venv
@@ -61,7 +62,7 @@ mismatch: build venv
 flow:
 	flow/run.sh
 
-model budget wireload datasheet:
+budget wireload datasheet:
 	@echo "error: make $@ is not built yet; see signoff/pending" >&2; exit 2
 
 pytest: venv

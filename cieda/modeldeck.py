@@ -4,8 +4,9 @@ in ngspice.
 The deck holds the corner's header (signoff's: models, temperature, vdd, res_scale, cap_scale,
 cwire), the model's parameter file (cieda.modelparams, fitted in the same run), the model's blocks
 (model/*.sp and model/cieda_model.sp; the filter is model/lpf_model.va, which signoff loads from
-[spice] osdi), the reference's driver of kit devices (benches/refdrv.sp: the design review R21) fed
-by a PWL source, the reset of the logic, and the logic (rtl/cieda_ctrl.sv through d_cosim) on the
+[spice] osdi), the reference from a PWL source through a stated source resistance (RSRC into the
+model's input load on ref: real edges, as the architecture's benches require, the design review
+R21; a driver of kit devices there cost the model almost half its run time), the reset of the logic, and the logic (rtl/cieda_ctrl.sv through d_cosim) on the
 model's digital ports. Analog probes go to folder/NAME.txt (wrdata), digital ones to
 folder/NAME.vcd (eprvcd).
 
@@ -21,10 +22,34 @@ while the reference is high first takes it low at its start. Edges are TEDGE, 0 
 
 resets are (time, length) pulses of rst_n low after the power-up's own (rst_n low for RST_TIME).
 stop_on_lock ends the run when locked rises. Every failure raises cieda.spice.SpiceError.
+
+A script drives a run by what the loop does rather than by fixed times (the logic bench: a
+reference step or stop, or a reset, a set time after lock, whenever lock came). It is a list of
+steps done in order, each from where the one before ended; the run ends where the script ends, or
+at tstop, which bounds it (the steps not reached are left undone):
+
+    Until(node, level=1)   run on to the next rise (level 1) or fall (level 0) of a status output
+                           of the logic (WATCH)
+    Wait(time)             run on for time (s)
+    Switch(to)             hand the reference over to references[to - 1] (to = 0: the segments;
+                           None: stopped, held low) at the first instant at which both the old and
+                           the new source are low, so that no runt edge is made. Every source it
+                           joins must be one clock from time 0 (a single Segment at 0), and the
+                           clocks must share a period of at most SYNC_MAX
+    Reset(level)           rst_n to level at once (0 asserted, 1 released)
+
+Result.marks holds the time each step ended (None for a step not reached); a Switch ends where the
+source changed. vvp names the compiled logic (default: build/rtl/cieda_ctrl_cosim.vvp from make
+logic), so that a bench can run the logic it compiled itself.
 """
 
-from dataclasses import dataclass
+import math
+import re
+from dataclasses import dataclass, field
+from fractions import Fraction
 from pathlib import Path
+
+import numpy as np
 
 from cieda import ctrlbits, vcd
 from cieda.spice import ROOT, SpiceError, read_wrdata
@@ -33,12 +58,15 @@ from cieda.spice import run as spice_run
 MODEL = ROOT / "model"
 BLOCKS = ("dline_model", "cpump_model", "vwin_model", "pfd_model", "cdet_model", "ecomb_model", "xor2s_model",
           "obuf_model", "div4_model", "refdet_model", "cieda_model")
-REFDRV = ROOT / "benches" / "refdrv.sp"
 OSDI = ROOT / "build" / "model" / "lpf_model.osdi"
 
-TEDGE = 30e-12      # the ideal source's edges ahead of the driver, 0 to 100 %
+TEDGE = 30e-12      # the source's edges, 0 to 100 %
+RSRC = 200          # ohm, the source's output resistance (stated), into the model's 1 fF on ref
 RST_TIME = 2e-9     # rst_n low from power-up
-TMAX = 10e-12       # largest time step: the line's edges span a few steps (model/dline_model.sp)
+TMAX = 10e-12       # largest time step of a cold start: the line's 8d is up to 2 % off its table at
+                    # it, which moves a lock point by millivolts and no decision of the logic
+TMAX_FINE = 2e-12   # where the loop's phase is compared (the loop bench's step response): the line's
+                    # 8d within 0.1 % of its table (model/dline_model.sp)
 T_CQ = "30p"        # the logic's clock to output (d_cosim's delay)
 PROBES = ("vctl", "xtop.t0", "xtop.t8")
 DIGITAL = ("vctl_rst", "coarse_en", "fine_en", "arm", "b2", "b1", "b0", "i1", "i0", "locked", "lol", "cal_fail",
@@ -46,6 +74,9 @@ DIGITAL = ("vctl_rst", "coarse_en", "fine_en", "arm", "b2", "b1", "b0", "i1", "i
            "c2i", "c2q")
 # the logic's signals are the model's digital ports (cieda.ctrlbits names band and code bits alike)
 LOGIC_DIGITAL = [bit for bit in ctrlbits.INPUTS[:9] + ctrlbits.OUTPUTS if bit != "rst_n"]
+WATCH = ("locked", "cal_fail", "lol", "arm", "ref_ok")  # nodes a script's Until may wait on
+SYNC_MAX = 1e-6     # longest common period of the clocks a Switch joins (s)
+SYNC_MARGIN = 50e-12  # least distance of a Switch's instant from any edge of its two sources (s)
 
 
 @dataclass
@@ -59,7 +90,29 @@ class Segment:
 class Result:
     wave: dict     # probe -> array, "time" first
     digital: dict  # node -> cieda.vcd.Trace
-    tend: float    # s, where the run ended (stop_on_lock may end it early)
+    tend: float    # s, where the run ended (stop_on_lock or a script may end it early)
+    marks: list = field(default_factory=list)  # s, where each step of the script ended (None: not reached)
+
+
+@dataclass
+class Until:
+    node: str
+    level: int = 1
+
+
+@dataclass
+class Wait:
+    time: float
+
+
+@dataclass
+class Switch:
+    to: object  # 0 the segments, k references[k - 1], None stopped
+
+
+@dataclass
+class Reset:
+    level: int
 
 
 def reference_points(segments, tstop, tedge=TEDGE):
@@ -95,7 +148,8 @@ def reference_points(segments, tstop, tedge=TEDGE):
 
 
 def _pwl(name, node, points, scale="vdd"):
-    body = " ".join(f"{t:.6g} {{{v:g}*{scale}}}" if v else f"{t:.6g} 0" for t, v in points)
+    # 12 digits: at 6 an edge past 1 us was placed to the nearest 10 ps (reference jitter)
+    body = " ".join(f"{t:.12g} {{{v:g}*{scale}}}" if v else f"{t:.12g} 0" for t, v in points)
     words = body.split(" ")
     lines, line = [], f"{name} {node} 0 PWL("
     for k in range(0, len(words), 2):
@@ -119,10 +173,132 @@ def _reset_points(resets, tstop):
     return points
 
 
-def build(header, params, folder, *, segments, tstop, mode="auto", band=3, icp=1, lockcnt=32, vctl0=0.0,
-          resets=(), probes=PROBES, digital=DIGITAL, stop_on_lock=False, name="model"):
+def _clock(segments):
+    """(fref, duty) of a source that is one clock from time 0; ValueError otherwise."""
+    if len(segments) != 1 or segments[0].start != 0 or segments[0].fref is None:
+        raise ValueError("a source that a Switch joins must be one clock from time 0 (a single running Segment at 0)")
+    return segments[0].fref, segments[0].duty
+
+
+def switch_timing(old, new, tedge=TEDGE):
+    """(period, offset) of the instants at which the sources old and new, each (fref, duty) or None
+    (stopped, low), are both low farthest from any edge: offset + k period, k whole. ValueError where
+    they share no period up to SYNC_MAX or are never both low with SYNC_MARGIN to spare."""
+    clocks = [c for c in (old, new) if c is not None]
+    if not clocks:
+        raise ValueError("a Switch from a stopped reference to a stopped one changes nothing")
+    # the common period, in fs, from each period as a fraction
+    period = None
+    for fref, _ in clocks:
+        p = Fraction(1e15 / fref).limit_denominator(1000)
+        period = p if period is None else (Fraction(math.lcm(period.numerator * p.denominator, p.numerator * period.denominator),
+                                                    period.denominator * p.denominator))
+    tc = float(period) * 1e-15
+    if tc > SYNC_MAX:
+        raise ValueError(f"the references ({', '.join(f'{f:g} Hz' for f, _ in clocks)}) share no period up to {SYNC_MAX:g} s")
+    # 1 ps grid over one common period: where every source is low (rise at T/2 + kT, fall duty T
+    # later, each edge tedge long)
+    t = np.arange(0.0, tc, 1e-12)
+    low = np.ones(t.size, bool)
+    for fref, duty in clocks:
+        T = 1 / fref
+        phase = np.mod(t - T / 2, T)
+        low &= phase > duty * T + tedge
+    if not low.any():
+        raise ValueError("the two references are never low together")
+    if low.all():
+        return tc, 0.0
+    # longest run of low samples, taken round the period
+    k0 = int(np.argmin(low))       # a high sample: start there so that no run wraps
+    ring = np.roll(low, -k0)
+    best, start, run = (0, 0), None, 0
+    for k, v in enumerate(np.append(ring, False)):
+        if v and start is None:
+            start = k
+        elif not v and start is not None:
+            if k - start > best[0]:
+                best = (k - start, start)
+            start = None
+    length, first = best
+    margin = length / 2 * 1e-12
+    if margin < SYNC_MARGIN:
+        raise ValueError(f"the two references are low together for only {2 * margin * 1e12:.0f} ps")
+    offset = ((k0 + first) % t.size + length / 2) * 1e-12
+    return tc, offset % tc
+
+
+def _script_lines(script, sources, guard):
+    """The .control lines of a script (see the module's notes), and the Vsel sources' names."""
+    lines, first, now = [], True, 0     # now: the source feeding the reference (0 the segments)
+    for k, step in enumerate(script):
+        def advance(stops):
+            nonlocal first
+            if first:
+                first = False
+                return [*stops, "run"]
+            return ["let tnow = vecmax(time)", f"if tnow < {guard:.12g}", "delete all", *stops, "resume", "end"]
+
+        if isinstance(step, Until):
+            if step.node not in WATCH or step.level not in (0, 1):
+                raise ValueError(f"step {k}: Until({step.node!r}, {step.level!r}): a node of {', '.join(WATCH)}, level 0 or 1")
+            before, after = ("<", ">") if step.level else (">", "<")
+            lines += advance([f"stop when v({step.node}_a) {before} 0.5"])
+            lines += advance([f"stop when v({step.node}_a) {after} 0.5"])
+        elif isinstance(step, Wait):
+            if not step.time > 0:
+                raise ValueError(f"step {k}: Wait({step.time!r}) must be positive")
+            if first:
+                lines += [f"stop when time > {step.time:.12g}", "run"]
+                first = False
+            else:
+                lines += ["let tnow = vecmax(time)", f"if tnow < {guard:.12g}", "delete all",
+                          f"let tev = tnow + {step.time:.12g}", "stop when time > $&tev", "resume", "end"]
+        elif isinstance(step, Switch):
+            if first:
+                raise ValueError("a script starts by running (Until or Wait), not with a Switch")
+            if step.to is not None and not (isinstance(step.to, int) and 0 <= step.to < len(sources)):
+                raise ValueError(f"step {k}: Switch({step.to!r}): no such reference")
+            if step.to == now:
+                raise ValueError(f"step {k}: Switch({step.to!r}) to the source already feeding the reference")
+            tc, offset = switch_timing(None if now is None else _clock(sources[now]),
+                                       None if step.to is None else _clock(sources[step.to]))
+            lines += ["let tnow = vecmax(time)", f"if tnow < {guard:.12g}", "delete all",
+                      f"let tsw = ceil((tnow + 20e-12 - {offset:.12g})/{tc:.12g})*{tc:.12g} + {offset:.12g}",
+                      "stop when time > $&tsw", "resume", "end",
+                      "let tnow = vecmax(time)", f"if tnow < {guard:.12g}",
+                      *([f"alter vsel{now} dc = 0"] if now is not None else []),
+                      *([f"alter vsel{step.to} dc = 1"] if step.to is not None else []),
+                      "end"]
+            now = step.to
+        elif isinstance(step, Reset):
+            if first:
+                raise ValueError("a script starts by running (Until or Wait), not with a Reset")
+            if step.level not in (0, 1):
+                raise ValueError(f"step {k}: Reset({step.level!r}): level 0 or 1")
+            lines += ["let tnow = vecmax(time)", f"if tnow < {guard:.12g}", f"alter vrg dc = {step.level}", "end"]
+        else:
+            raise ValueError(f"step {k}: {step!r} is not a step of a script")
+        lines += ["let tnow = vecmax(time)", f"if tnow < {guard:.12g}", f"let mark{k} = tnow", f"print mark{k}", "end"]
+    return lines
+
+
+def read_marks(text, count):
+    """The marks a script printed in the log (see _script_lines): a list of count times or None."""
+    marks = [None] * count
+    for k, value in re.findall(r"(?m)^mark(\d+)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        if int(k) >= count:
+            raise SpiceError(f"the log holds mark{k}, past the script's {count} steps")
+        marks[int(k)] = float(value)
+    return marks
+
+
+def build(header, params, folder, *, segments, tstop, mode="auto", band=3, icp=1, lockcnt=32, vctl0=0.0, tmax=TMAX,
+          resets=(), probes=PROBES, digital=DIGITAL, stop_on_lock=False, name="model", references=(), script=None,
+          vvp=None):
     header, params, folder = Path(header), Path(params), Path(folder)
-    for path, what in ((header, "header"), (params, "parameter file"), (REFDRV, "reference driver")):
+    if not (isinstance(tmax, float) and 0 < tmax <= 20e-12):
+        raise ValueError(f"tmax {tmax!r} must be a time step of 20 ps or less, in s")
+    for path, what in ((header, "header"), (params, "parameter file")):
         if not path.is_file():
             raise SpiceError(f"the {what} {path} does not exist")
     if not folder.is_dir():
@@ -132,26 +308,59 @@ def build(header, params, folder, *, segments, tstop, mode="auto", band=3, icp=1
         raise SpiceError(f"the model has no {', '.join(missing)} in {MODEL}")
     if not tstop > RST_TIME:
         raise ValueError(f"tstop {tstop!r} must exceed the power-up reset of {RST_TIME:g} s")
+    if stop_on_lock and script is not None:
+        raise ValueError("give stop_on_lock or a script, not both")
     cfg = {"cfg_mode": mode, "cfg_band": band, "cfg_icp": icp, "cfg_lockcnt": lockcnt}
-    logic = ctrlbits.cosim_lines("vdd", cfg=cfg, t_cq=T_CQ, name="ctl", wire_load=None, digital=LOGIC_DIGITAL)
+    logic = ctrlbits.cosim_lines("vdd", cfg=cfg, t_cq=T_CQ, name="ctl", wire_load=None, digital=LOGIC_DIGITAL,
+                                 vvp=ctrlbits.VVP if vvp is None else vvp)
     analog = " ".join(f"v({p})" for p in probes)
     stop = []
     if stop_on_lock:
         stop = [".model stop_dac dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p",
                 "astop [locked] [locked_a] stop_dac"]
+    sources = [list(segments), *[list(ref) for ref in references]]
+    script = None if script is None else list(script)
+    control = ["stop when v(locked_a) > 0.5", "run"] if stop_on_lock else ["run"]
+    switched = reset_moved = False
+    if script is not None:
+        if not script:
+            raise ValueError("an empty script")
+        control = _script_lines(script, sources, tstop - 1e-12)
+        switched = any(isinstance(step, Switch) for step in script)
+        reset_moved = any(isinstance(step, Reset) for step in script)
+        watch = [node for node in WATCH if any(isinstance(step, Until) and step.node == node for step in script)]
+        if watch:
+            stop = [".model stop_dac dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p",
+                    f"astop [{' '.join(watch)}] [{' '.join(f'{node}_a' for node in watch)}] stop_dac"]
+    if references and not switched:
+        raise ValueError("references are given but no Switch uses them")
+    if switched:
+        # every source runs from time 0; a DC select on each, moved by the script, picks the one on src
+        refsrc = []
+        for k, seg in enumerate(sources):
+            refsrc += _pwl(f"Vsrc{k}", f"src{k}", reference_points(seg, tstop))
+            refsrc.append(f"Vsel{k} sel{k} 0 dc {1 if k == 0 else 0}")
+        refsrc.append("Bsrc src 0 V = " + " + ".join(f"v(src{k})*v(sel{k})" for k in range(len(sources))))
+    else:
+        refsrc = _pwl("Vsrc", "src", reference_points(segments, tstop))
+    if reset_moved:
+        # the power-up's and the listed pulses, gated by a DC source that the script moves
+        rst = [*_pwl("Vrst", "rstp", _reset_points(resets, tstop)), "Vrg rg 0 dc 1",
+               "Brst rstg 0 V = v(rstp)*v(rg)", "Rrst rstg rst_n 1k", "Crst rst_n 0 10f"]  # 10 ps edges
+    else:
+        rst = _pwl("Vrst", "rst_n", _reset_points(resets, tstop))
     lines = [
         f"* {name}: Cieda's behavioural model with the logic, {mode} mode, cfg_band {band}, cfg_icp {icp}, "
         f"cfg_lockcnt {lockcnt}",
         f".include {header.resolve()}",
         f".include {params.resolve()}",
         *[f".include {MODEL / f'{block}.sp'}" for block in BLOCKS],
-        f".include {REFDRV}",
         "",
-        "* supply, the reference through its driver, the logic's reset, the model",
+        "* supply, the reference through its source resistance, the logic's reset, the model",
         "Vsup vdd 0 {vdd}",
-        *_pwl("Vsrc", "src", reference_points(segments, tstop)),
-        "xdrv src ref vdd 0 refdrv",
-        *_pwl("Vrst", "rst_n", _reset_points(resets, tstop)),
+        *refsrc,
+        f"Rsrc src ref {RSRC:g}",
+        *rst,
         "xtop ref vctl_rst coarse_en fine_en arm b0 b1 b2 i0 i1 clk_l ref_ok early win_ok vhi vlo vih vil",
         "+ c2i c2q clk4x vctl vdd 0 cieda_model",
         f".ic v(vctl)={vctl0:.6g}",
@@ -160,10 +369,9 @@ def build(header, params, folder, *, segments, tstop, mode="auto", band=3, icp=1
         *stop,
         "",
         ".options method=trap xtrtol=7",
-        f".tran 1p {tstop:.6g} 0 {TMAX:g} uic",
+        f".tran 1p {tstop:.12g} 0 {tmax:g} uic",   # as written: a script's guard compares with it
         ".control",
-        *(["stop when v(locked_a) > 0.5"] if stop_on_lock else []),
-        "run",
+        *control,
         f"wrdata {(folder / f'{name}.txt').resolve()} {analog}",
         f"eprvcd {' '.join(digital)} > {(folder / f'{name}.vcd').resolve()}",
         ".endc",
@@ -177,10 +385,16 @@ def run(header, params, folder, *, name="model", minutes=30, **keywords):
     """Build the deck, run it in folder, and return its Result."""
     probes = tuple(keywords.get("probes", PROBES))
     deck = build(header, params, folder, name=name, **keywords)
-    spice_run(deck, folder, name, minutes=minutes)
+    text = spice_run(deck, folder, name, minutes=minutes)
+    return read(folder, name, probes, text, len(keywords.get("script") or ()))
+
+
+def read(folder, name, probes, text, steps=0):
+    """The Result of a run already made in folder (its waveforms, its VCD, and the marks of a
+    script of steps steps from its log's text)."""
     wave = read_wrdata(Path(folder) / f"{name}.txt", probes)
     try:
         traces = vcd.read(Path(folder) / f"{name}.vcd")
     except vcd.VcdError as error:
         raise SpiceError(str(error)) from None
-    return Result(wave, traces, float(wave["time"][-1]))
+    return Result(wave, traces, float(wave["time"][-1]), read_marks(text, steps))

@@ -13,9 +13,15 @@ the loop gain from them, and writes the .param and .func lines that model/*.sp n
 
 Units are SI (s, A, F, V, S), but dl_d, which the line reads in ps.
 
-The line: each band's measured stage delays d(vctl) are fitted, for the loop gain, by a
-polynomial in vctl to ln d (Line.fit), and the model's table samples that fit at TABLE_POINTS
-points across the band's measured span, held flat beyond it. Loop gain a reference cycle:
+The line: the bands share the shape of d(vctl) (the banks scale a stage's load, hardly its
+dependence on vctl), which bends sharply where the starve devices leave the fixed leg's floor and
+which no low polynomial follows across the window (the design failure note model-line-fit). So
+the band with the most measured points gives the shape S(vctl): ln d
+through its points by a monotone piecewise cubic (Fritsch and Carlson's, so S never turns). Every
+band's ln d is S plus a polynomial correction in vctl fitted to its own points by least squares,
+of degree FIT_DEGREE at most (points - 1); the shape band's correction is zero. The model's table
+samples that fit at TABLE_POINTS points across each band's measured span, held flat beyond it.
+Loop gain a reference cycle:
 
     G = cp_q(code) |K_line| / lf_c,   K_line = d(8d)/dvctl = 8 dd/dvctl
 
@@ -32,7 +38,7 @@ BANDS = 8
 CODES = 4
 TABLE_POINTS = 12   # points of each band's table across its measured span
 FLAT = (-0.5, 1.0)  # vctl at which each band's table is held flat, below and above its span (V)
-FIT_DEGREE = 3      # polynomial degree of ln d against vctl, at most (points - 1)
+FIT_DEGREE = 2      # degree of a band's correction to the shape, at most (points - 1)
 
 DELAYS = ("pf_tcq", "pf_trst", "cd_tcq", "cd_tg", "ec_tp", "ec_tcq", "xo_td", "ob_td", "dv_tcq", "rd_tfall", "rd_trise")
 
@@ -56,7 +62,8 @@ class Line:
     """Every band's measured stage delays and the fixed delay ahead of tap 0."""
     points: dict          # band -> (vctl array, stage delay d array in s), vctl increasing
     dl_fix: float         # reference to buffered tap 0 (s)
-    coef: dict = field(default_factory=dict, repr=False)
+    coef: dict = field(default_factory=dict, repr=False)   # band -> its correction's coefficients
+    shape_band: int = field(default=None, init=False, repr=False)  # the band whose points give the shape
 
     def __post_init__(self):
         if sorted(self.points) != list(range(BANDS)):
@@ -71,18 +78,34 @@ class Line:
             if np.any(np.diff(v) <= 0):
                 raise ParamError(f"band {band}: vctl must increase")
             self.points[band] = (v, d)
-            self.coef[band] = np.polyfit(v, np.log(d), min(FIT_DEGREE, v.size - 1))
+        self.shape_band = max(range(BANDS), key=lambda b: (self.points[b][0].size, -b))
+        v, d = self.points[self.shape_band]
+        if np.any(np.diff(d) >= 0):
+            raise ParamError(f"band {self.shape_band}, the shape's: d must fall as vctl rises")
+        self._shape = (v, np.log(d), _pchip_slopes(v, np.log(d)))
+        for band, (vb, db) in self.points.items():
+            if vb[0] < v[0] - 1e-9 or vb[-1] > v[-1] + 1e-9:
+                raise ParamError(f"band {band}: its points span {vb[0]:.4g}..{vb[-1]:.4g} V, outside the shape's "
+                                 f"{v[0]:.4g}..{v[-1]:.4g} V")
+            if band == self.shape_band:
+                self.coef[band] = np.zeros(1)
+            else:
+                self.coef[band] = np.polyfit(vb, np.log(db) - self._s(vb), min(FIT_DEGREE, vb.size - 1))
+
+    def _s(self, x, derivative=False):
+        return _pchip(*self._shape, x, derivative)
 
     def d(self, band, vctl):
         """Stage delay (s) by the band's fit; vctl clipped to its measured span."""
         v = self.points[band][0]
-        return np.exp(np.polyval(self.coef[band], np.clip(vctl, v[0], v[-1])))
+        x = np.clip(vctl, v[0], v[-1])
+        return np.exp(self._s(x) + np.polyval(self.coef[band], x))
 
     def kline(self, band, vctl):
         """K_line = d(8d)/dvctl (s/V, negative) by the band's fit, inside its measured span."""
         v = self.points[band][0]
         x = np.clip(vctl, v[0], v[-1])
-        return 8 * self.d(band, x) * np.polyval(np.polyder(self.coef[band]), x)
+        return 8 * self.d(band, x) * (self._s(x, True) + np.polyval(np.polyder(self.coef[band]), x))
 
     def residual(self):
         """Largest |fit / measured - 1| over every measured point."""
@@ -97,6 +120,41 @@ class Line:
             d = self.d(band, grid) * 1e12
             rows += [(2 * band + FLAT[0], d[0])] + list(zip(2 * band + grid, d)) + [(2 * band + FLAT[1], d[-1])]
         return rows
+
+
+def _pchip_slopes(x, y):
+    """Slopes at the knots of the monotone piecewise cubic through (x, y) (Fritsch and Carlson's,
+    with the three-point ends that keep it monotone)."""
+    h, delta = np.diff(x), np.diff(y) / np.diff(x)
+    m = np.zeros_like(y)
+    if x.size == 2:
+        return np.full_like(y, delta[0])
+    for k in range(1, x.size - 1):
+        if delta[k - 1] * delta[k] > 0:
+            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+            m[k] = (w1 + w2) / (w1 / delta[k - 1] + w2 / delta[k])
+    for end, (h0, h1, d0, d1) in ((0, (h[0], h[1], delta[0], delta[1])), (-1, (h[-1], h[-2], delta[-1], delta[-2]))):
+        slope = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1)
+        if np.sign(slope) != np.sign(d0):
+            slope = 0.0
+        elif np.sign(d0) != np.sign(d1) and abs(slope) > abs(3 * d0):
+            slope = 3 * d0
+        m[end] = slope
+    return m
+
+
+def _pchip(x, y, m, xi, derivative=False):
+    """The piecewise cubic through (x, y) with knot slopes m at xi (clipped to x's span), or its
+    derivative."""
+    xi = np.clip(np.asarray(xi, float), x[0], x[-1])
+    k = np.clip(np.searchsorted(x, xi) - 1, 0, x.size - 2)
+    h = x[k + 1] - x[k]
+    t = (xi - x[k]) / h
+    if derivative:
+        return ((6 * t ** 2 - 6 * t) / h * (y[k] - y[k + 1]) + (3 * t ** 2 - 4 * t + 1) * m[k]
+                + (3 * t ** 2 - 2 * t) * m[k + 1])
+    return ((2 * t ** 3 - 3 * t ** 2 + 1) * y[k] + (t ** 3 - 2 * t ** 2 + t) * h * m[k]
+            + (-2 * t ** 3 + 3 * t ** 2) * y[k + 1] + (t ** 3 - t ** 2) * h * m[k + 1])
 
 
 @dataclass
@@ -136,8 +194,12 @@ class Window:
     h: float
 
     def __post_init__(self):
-        for name in ("hi", "ih", "il", "lo", "h"):
+        for name in ("hi", "ih", "il", "lo"):
             setattr(self, name, _finite(f"vw_{name}", getattr(self, name)))
+        # the transistor comparators show no static hysteresis (DC sweeps up and down agree), so 0 is valid
+        self.h = _finite("vw_h", self.h, positive=False)
+        if self.h < 0:
+            raise ParamError(f"vw_h = {self.h} must not be negative")
         if not self.lo < self.il < self.ih < self.hi:
             raise ParamError(f"window trip points out of order: lo {self.lo} il {self.il} ih {self.ih} hi {self.hi}")
 
@@ -206,6 +268,21 @@ class ModelParams:
     def write(self, path):
         Path(path).write_text(self.text())
         return Path(path)
+
+    def record(self):
+        """What was fitted, as plain numbers (for the run folder's model_fit.json: the tuning curves
+        and tables of the datasheet read it)."""
+        return {
+            "corner": self.corner,
+            "line": {"dl_fix": self.line.dl_fix,
+                     "points": {str(b): {"vctl": v.tolist(), "d": d.tolist()} for b, (v, d) in self.line.points.items()}},
+            "pump": {"q": list(self.pump.q), "qc": self.pump.qc, "v_lock": self.pump.v_lock},
+            "window": {"hi": self.window.hi, "ih": self.window.ih, "il": self.window.il, "lo": self.window.lo,
+                       "h": self.window.h},
+            "filter": {"c": self.filter.c, "gleak": self.filter.gleak, "gpre": self.filter.gpre},
+            "delays": dict(self.delays),
+            "notes": list(self.notes),
+        }
 
 
 def _flat(v, y):

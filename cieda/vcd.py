@@ -6,6 +6,9 @@
 
 A file that is missing, has no $timescale or no $enddefinitions, names a node twice, or holds a
 line that is not VCD raises VcdError: nothing is guessed.
+
+    write(path, traces, t0, t1, nodes=None, comment="") writes the traces' window [t0, t1] as a VCD
+                  (1 fs), time shifted so that t0 is 0: a snippet of a run for a test's input
 """
 
 import re
@@ -89,3 +92,32 @@ def read(path):
             raise VcdError(f"{path}: {name} has no initial value")
         traces[name] = Trace(name, times, values)
     return traces
+
+
+def write(path, traces, t0, t1, nodes=None, comment=""):
+    """Write traces (read's {node: Trace}) over [t0, t1] to path, t0 at time 0, in 1 fs units."""
+    nodes = list(traces) if nodes is None else list(nodes)
+    missing = [node for node in nodes if node not in traces]
+    if missing:
+        raise VcdError(f"no trace of {', '.join(missing)}")
+    if not t1 > t0:
+        raise VcdError(f"an empty window {t0!r} to {t1!r}")
+    codes = {node: chr(33 + k) for k, node in enumerate(nodes)}
+    if len(nodes) > 90:
+        raise VcdError("more nodes than one-character codes")
+    lines = [f"$comment {comment} $end"] if comment else []
+    lines += ["$timescale 1 fs $end"]
+    lines += [f"$var wire 1 {codes[node]} {node} $end" for node in nodes]
+    lines += ["$enddefinitions $end", "#0", "$dumpvars"]
+    lines += [f"{traces[node].at(t0)}{codes[node]}" for node in nodes]
+    lines.append("$end")
+    changes = sorted((t, node, v) for node in nodes for t, v in zip(traces[node].times, traces[node].values)
+                     if t0 < t <= t1)
+    now = None
+    for t, node, v in changes:
+        stamp = int(round((t - t0) * 1e15))
+        if stamp != now:
+            lines.append(f"#{stamp}")
+            now = stamp
+        lines.append(f"{v}{codes[node]}")
+    Path(path).write_text("\n".join(lines) + "\n")

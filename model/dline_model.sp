@@ -8,56 +8,57 @@
 *   band  = (b0 + 2 b1 + 4 b2) / vdd                 (0 fastest)
 *   d     = dl_d(vctl + 2 band)
 *   t0    = ref delayed by dl_fix;  t(k) = t(k-1) delayed by d   (8d = T in lock)
-* Each stage is a ramp node that slews from rail to rail at (vdd/2)/d toward the level of the
-* stage before it, and switches where that stage's ramp crosses vdd/2: tap k is the crossing of
-* vdd/2 by node t(k). Both edges of the reference pass with the same delay, so the line keeps the
-* reference's duty. Every switch is linear over dl_vsx either side of vdd/2, a few time steps, so
-* the trapezoidal rule places the edges between time points. Nodes are to ground; the model draws
-* no supply current.
+* Each stage is a ramp node that slews from rail to rail toward the level of the stage before
+* it: its drive turns from one direction to the other where that stage's ramp crosses vdd/2,
+* linearly over dl_vsx, so a stage starts half a turn (dl_vsx / 2 of ramp) late, and
+*   rate = (vdd + dl_vsx) / (2 d)      (V/s: the ramp's slew, so that vdd/2 is crossed d after)
+* Tap k is the crossing of vdd/2 by node t(k). Both edges pass with the same delay, so the line
+* keeps the reference's duty. Each turn spans a few time steps, so the trapezoidal rule places the
+* edges between time points. Nodes are to ground; the model draws no supply current.
 
-.param dl_vsx = 4m    ; half the switching span of a ramp's threshold: 2 to 8 ps of the next start
-.param dl_dv  = 20m   ; ramp limiter: slews at full rate until dl_dv from the rail
+.param dl_vsx = 4m    ; a stage's drive turns over this much of the stage before's ramp: 1 to 3 ps
+.param dl_dv  = 20m   ; rail limiter: slews at full rate until dl_dv from the rail
 .param dl_cn  = 1p    ; ramp node capacitor: its charge far above chgtol, so the step control sees it
 .param dl_rh  = 1g    ; holds a ramp node at DC
 
 .subckt dline_model ref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vctl b0 b1 b2
-.func sw(x) {max(0, min(1, (x - vdd/2)/(2*dl_vsx) + 0.5))}
-.func lim(x) {max(-1, min(1, x/dl_dv))}
-* band code and the ramp rate (vdd/2)/d, in V/ps
+.func drive(x) {max(-1, min(1, (x - vdd/2)/dl_vsx))}
+.func slew(x, y) {max(0, drive(x))*min(1, (vdd - y)/dl_dv) + min(0, drive(x))*min(1, y/dl_dv)}
+* band code and the ramp rate, in V/ps
 Bband band 0 V = (v(b0) + 2*v(b1) + 4*v(b2))/vdd
 Rband band 0 1g
-Brate rate 0 V = vdd/2/dl_d(v(vctl) + 2*v(band))
+Brate rate 0 V = (vdd + dl_vsx)/2/dl_d(v(vctl) + 2*v(band))
 Rrate rate 0 1g
 * D_in and the tap buffer: a fixed delay from the reference
-Bt0 0 t0 I = dl_cn*vdd/2/dl_fix*lim(vdd*sw(v(ref)) - v(t0))
+Bt0 0 t0 I = dl_cn*vdd/2/dl_fix*slew(v(ref), v(t0))
 Ct0 t0 0 {dl_cn}
 Rt0 t0 0 {dl_rh}
 * S1..S8 and D_ld: delay d each
-Bt1 0 t1 I = dl_cn*1e12*v(rate)*lim(vdd*sw(v(t0)) - v(t1))
+Bt1 0 t1 I = dl_cn*1e12*v(rate)*slew(v(t0), v(t1))
 Ct1 t1 0 {dl_cn}
 Rt1 t1 0 {dl_rh}
-Bt2 0 t2 I = dl_cn*1e12*v(rate)*lim(vdd*sw(v(t1)) - v(t2))
+Bt2 0 t2 I = dl_cn*1e12*v(rate)*slew(v(t1), v(t2))
 Ct2 t2 0 {dl_cn}
 Rt2 t2 0 {dl_rh}
-Bt3 0 t3 I = dl_cn*1e12*v(rate)*lim(vdd*sw(v(t2)) - v(t3))
+Bt3 0 t3 I = dl_cn*1e12*v(rate)*slew(v(t2), v(t3))
 Ct3 t3 0 {dl_cn}
 Rt3 t3 0 {dl_rh}
-Bt4 0 t4 I = dl_cn*1e12*v(rate)*lim(vdd*sw(v(t3)) - v(t4))
+Bt4 0 t4 I = dl_cn*1e12*v(rate)*slew(v(t3), v(t4))
 Ct4 t4 0 {dl_cn}
 Rt4 t4 0 {dl_rh}
-Bt5 0 t5 I = dl_cn*1e12*v(rate)*lim(vdd*sw(v(t4)) - v(t5))
+Bt5 0 t5 I = dl_cn*1e12*v(rate)*slew(v(t4), v(t5))
 Ct5 t5 0 {dl_cn}
 Rt5 t5 0 {dl_rh}
-Bt6 0 t6 I = dl_cn*1e12*v(rate)*lim(vdd*sw(v(t5)) - v(t6))
+Bt6 0 t6 I = dl_cn*1e12*v(rate)*slew(v(t5), v(t6))
 Ct6 t6 0 {dl_cn}
 Rt6 t6 0 {dl_rh}
-Bt7 0 t7 I = dl_cn*1e12*v(rate)*lim(vdd*sw(v(t6)) - v(t7))
+Bt7 0 t7 I = dl_cn*1e12*v(rate)*slew(v(t6), v(t7))
 Ct7 t7 0 {dl_cn}
 Rt7 t7 0 {dl_rh}
-Bt8 0 t8 I = dl_cn*1e12*v(rate)*lim(vdd*sw(v(t7)) - v(t8))
+Bt8 0 t8 I = dl_cn*1e12*v(rate)*slew(v(t7), v(t8))
 Ct8 t8 0 {dl_cn}
 Rt8 t8 0 {dl_rh}
-Bt9 0 t9 I = dl_cn*1e12*v(rate)*lim(vdd*sw(v(t8)) - v(t9))
+Bt9 0 t9 I = dl_cn*1e12*v(rate)*slew(v(t8), v(t9))
 Ct9 t9 0 {dl_cn}
 Rt9 t9 0 {dl_rh}
 .ends dline_model

@@ -1,0 +1,146 @@
+"""model: the behavioural model at one corner, fitted from the transistor blocks, then cold starts.
+
+The signoff bench `model` (rows lock_time and loop_bandwidth; `make model CORNER=ff`). Every block
+the fit needs is in its `cell` list. Three steps, all in this run at this corner:
+
+  fit     cieda.modelfit.fit: the blocks' simulations (every band across the pump window, the pump's
+          charge per second of phase error on a pfd plus cpump run at every code, the window's trip
+          points, the filter, the detectors' delays) and the model's parameter file
+          (model_params.sp; model_fit.json holds the fitted numbers and every band's points)
+  cases   cold starts from reset in auto mode with the logic's reset values (cfg_lockcnt 32) at
+          0.6, 0.75, 0.9, 1.05 and 1.2 GHz with 50 % duty, and at 0.6 and 1.2 GHz with 40 and 60 %
+          duty (the design review R5, R6), each run until locked rises or MAX_CYCLES
+  gain    the loop gain G = cp_q(code) |K_line| / C_F at every lock point of an in-range reference
+          (8d from 0.833 to 1.667 ns) across the outer window [vlo, vhi], each band at the logic's
+          table code (cieda.ctrlbits.icp_table), and the bandwidth over the reference
+          -ln(1 - G) / 2 pi (the design review R9, R19)
+
+Figures:
+  lock_cycles            worst over the cases: reference cycles from rst_n's release to locked; a
+                         case that never locked counts its whole run (MAX_CYCLES), over the limit
+  bw_ratio               worst bandwidth over reference (G_max's)
+  g_max, g_min           largest and least G over the lock points, and g_max_band, g_max_vctl,
+                         g_min_band, g_min_vctl where they lie
+  TAG_cycles, TAG_band, TAG_code   each case's cycles to lock and the band and pump code it
+                         locked in (TAG: f0g6_d50 for 0.6 GHz at 50 % duty)
+  code_mismatch          cases whose code at lock differs from the table's for their band (0)
+  fit_residual_pct       the line fit's worst error at a measured point
+
+Exits non-zero when a fit or a simulation fails or cannot be read.
+"""
+
+import json
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cieda import ctrlbits, modeldeck, modelfit, modelparams  # noqa: E402
+from cieda.spice import SpiceError, environment, figures  # noqa: E402
+
+CASES = [(0.6e9, 0.5), (0.75e9, 0.5), (0.9e9, 0.5), (1.05e9, 0.5), (1.2e9, 0.5),
+         (0.6e9, 0.4), (0.6e9, 0.6), (1.2e9, 0.4), (1.2e9, 0.6)]
+MAX_CYCLES = 1100    # the row's 1000 and a margin: a case not locked by then reads over the limit
+FREF_RANGE = (0.6e9, 1.2e9)
+GRID = 200           # lock points a band across the outer window
+PARALLEL = 2         # cases run at a time
+
+
+def note(text):
+    print(f"model: {text}", file=sys.stderr, flush=True)
+
+
+def tag(fref, duty):
+    return f"f{fref / 1e9:g}".replace(".", "g") + f"_d{duty * 100:.0f}"
+
+
+def cold_start(header, params, folder, fref, duty):
+    """One case: (cycles from rst_n's release to locked, or MAX_CYCLES; band; code; locked)."""
+    name = tag(fref, duty)
+    start = time.time()
+    result = modeldeck.run(header, params, folder, name=name, segments=[modeldeck.Segment(0.0, fref, duty)],
+                           tstop=MAX_CYCLES / fref + modeldeck.RST_TIME, mode="auto", lockcnt=32,
+                           stop_on_lock=True, probes=("vctl",))
+    rises = result.digital["locked"].rises()
+    locked = rises.size > 0
+    t_end = rises[0] if locked else result.tend
+    cycles = (t_end - modeldeck.RST_TIME) * fref
+    band = sum(int(result.digital[f"b{k}"].at(t_end) == "1") << k for k in range(3))
+    code = sum(int(result.digital[f"i{k}"].at(t_end) == "1") << k for k in range(2))
+    note(f"{name}: {'locked' if locked else 'NOT locked'} after {cycles:.0f} reference cycles in band {band}, "
+         f"code {code} ({time.time() - start:.0f} s)")
+    return (cycles if locked else float(MAX_CYCLES)), band, code, locked
+
+
+def gains(params, table):
+    """(G, band, vctl) at every lock point of an in-range reference inside the outer window."""
+    points = []
+    for band in range(modelparams.BANDS):
+        v_meas = params.line.points[band][0]
+        lo, hi = max(params.window.lo, v_meas[0]), min(params.window.hi, v_meas[-1])
+        if hi <= lo:
+            continue
+        for v in np.linspace(lo, hi, GRID):
+            d8 = 8 * params.line.d(band, v)
+            if 1 / FREF_RANGE[1] <= d8 <= 1 / FREF_RANGE[0]:
+                points.append((params.gain(band, v, table[band]), band, float(v)))
+    if not points:
+        raise SpiceError("no band holds an in-range reference inside the outer window")
+    return points
+
+
+def main():
+    header, netlist, folder = environment()
+    start = time.time()
+    params = modelfit.fit(header, netlist, folder, note=note)
+    path = params.write(folder / "model_params.sp")
+    (folder / "model_fit.json").write_text(json.dumps(params.record(), indent=1))
+    note(f"fit took {time.time() - start:.0f} s; parameters in {path}")
+
+    table = ctrlbits.icp_table()
+    points = gains(params, table)
+    g_max = max(points)
+    g_min = min(points)
+    out = {
+        "bw_ratio": -math.log(1 - g_max[0]) / (2 * math.pi),
+        "g_max": g_max[0], "g_max_band": g_max[1], "g_max_vctl": g_max[2],
+        "g_min": g_min[0], "g_min_band": g_min[1], "g_min_vctl": g_min[2],
+    }
+    note(f"table codes by band {table}; G {g_min[0]:.3f} (band {g_min[1]}, {g_min[2]:.3f} V) to "
+         f"{g_max[0]:.3f} (band {g_max[1]}, {g_max[2]:.3f} V)")
+
+    cases_start = time.time()
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        runs = list(pool.map(lambda case: cold_start(header, path, folder, *case), CASES))
+    note(f"cases took {time.time() - cases_start:.0f} s of wall time")
+    worst = 0.0
+    mismatch = 0
+    for (fref, duty), (cycles, band, code, locked) in zip(CASES, runs):
+        name = tag(fref, duty)
+        out[f"{name}_cycles"] = round(cycles, 1)
+        out[f"{name}_band"] = band
+        out[f"{name}_code"] = code
+        worst = max(worst, cycles)
+        if locked and code != table[band]:
+            mismatch += 1
+            note(f"{name}: locked with code {code}, the table gives {table[band]} for band {band}")
+    out["lock_cycles"] = round(worst, 1)
+    out["code_mismatch"] = mismatch
+    out["fit_residual_pct"] = 100 * params.line.residual()
+    figures(out)
+    note(f"the bench took {time.time() - start:.0f} s of wall time")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SpiceError, ValueError) as error:
+        note(f"error: {error}")
+        sys.exit(1)
