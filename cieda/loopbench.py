@@ -1,25 +1,23 @@
-"""The closed-loop bench: preset, hold-mode run and figures, for the transistor loop and its stand-ins.
+"""The loop bench: the whole loop on transistors from a preset phase error, and the model from the same preset.
 
-benches/loop.py runs it on transistors (every block of the netlist, no behavioural element but
-the sources, the ideal R and C and the logic); benches/loop_beh.py runs closed_loop() with
-behavioural blocks (all, or all but those being swapped in) after its own preset. Both follow the
-architecture's loop bench and the design review R1, R2 and R10:
+benches/loop.py runs it (the architecture's loop bench, the design review R1, R2, R10, R13, R18):
 
-  preset  the line bench's method (cieda.linechar) at this corner: the pump's window, every band
-          at its edges on the short chain, the band holding 8d = T with the most margin and its
-          lock vctl and K_line = d(8d)/dvctl, then the full dline at that point. vctl0 moves the
-          full line's 8d to T + PRESET_ERROR (tap 8 late): vctl0 = v_lock + (T + e - 8d_line) / K.
+  fit     cieda.modelfit.fit at this corner, in this run: the model's parameters from the
+          transistor blocks, and the line's 1.2 GHz lock point (the band holding 8d = T with the most
+          margin, its lock vctl, K_line = d(8d)/dvctl and the full dline's 8d there)
+  preset  vctl0 moves the full line's 8d to T + PRESET_ERROR (tap 8 late):
+          vctl0 = v_lock + (T + e - 8d_line) / K_line
   code    the logic's table code for the band (cieda.ctrlbits.icp_table: the code the chip runs
-          there, the design review R18), and the loop gain it gives, G = gain_pfd x Icp x |K_line|
-          / C_F (per cycle), from the blocks' design values: Icp = (1 + code) x 20 uA / res_scale
-          (the pump's header), C_F = 0.7 pF x cap_scale (the filter's), gain_pfd = 1.17 (net UP
-          less DN width over the error, the detectors bench), for sizing the run. The run
-          measures G afresh.
-  cycles  sized by count from that G (cycles()): arm, then the larger of settling plus the
-          measured window and the lock count's run to locked.
-  loop    the closed loop from vctl0 in hold mode (cfg_band, cfg_icp as chosen, cfg_lockcnt =
-          LOCKCNT = 4: the design review R1), at 1 ps steps at most; every figure over the last
-          WINDOW reference cycles, which must lie after arm's rise.
+          there, R18), and the loop gain it gives by the fit, G = cp_q(code) |K_line| / C_F
+  cycles  sized by count from that G (cycles_for): arm, then the larger of settling plus the
+          measured window and the lock count's run to locked
+  loop    the closed loop on transistors from vctl0 in hold mode (cfg_band, cfg_icp as chosen,
+          cfg_lockcnt = LOCKCNT = 4: R1), at 1 ps steps at most; every figure over the last WINDOW
+          reference cycles, which must lie after arm's rise
+  model   the model (cieda.modeldeck) from the same preset vctl0, band, code and logic, at 2 ps
+          steps at most; its phase error a cycle after arm against the transistors'
+          (cieda.measure.phase_step_error: each response less its settled value, over its own
+          step, compared cycle by cycle)
 
 Figures (stdout, as signoff reads them):
     locked        1 if locked rose after arm and stayed high to the end, else 0
@@ -27,7 +25,7 @@ Figures (stdout, as signoff reads them):
     spe_ps        |static phase error|: tap 8 against the next tap 0, mean over the window
     spe_signed_ps the same with its sign (positive: tap 8 late)
     djpp_ps       clk4x period jitter, peak to peak over the window's rising edges (same run as
-                  spe_ps: the design review R2)
+                  spe_ps: R2)
     duty_pct      clk4x's duty cycle over the window
     quad_lag_ps   c2q's rise after c2i's (T/8 = 104.2 ps at 1.2 GHz: R10; 3T/8 is the wrong sign)
     power_mw      supply power over the window (every transistor block; the logic is outside)
@@ -35,14 +33,19 @@ Figures (stdout, as signoff reads them):
                   SETTLE_LIMIT to remove (the plan's second review: a static phase
                   error is read only once settled), else 0
     drift_ps      the phase error's drift per reference cycle over the window
-    loop_gain     G per reference cycle, from the error's decay after arm
-    g_design      G expected from the design values above
+    loop_gain     G per reference cycle, from the transistors' decay after arm toward their
+                  settled error
+    g_fit         G at the lock point by the fit (the model's G)
+    model_gain    G from the model's decay, read alike
+    model_err_pct the model's step response against the transistors', largest difference over
+                  the step (row model_agreement)
     band, icp     the configuration the run used; vctl0_v, preset_ps: the preset and the first
-                  compared pair's error after arm; kline_ps_per_v the line's gain at the preset
+                  compared pair's error after arm; kline_ps_per_v the line's gain at the lock point
     arm_cycle     the reference cycle at which arm rose
     cycles        reference cycles simulated (cycles_for)
 
-A run that fails, or in which arm never rises, the combiners never toggle or the window begins
+The phase errors a cycle after arm, transistors and model, go to step.csv in the run folder. A
+run that fails, or in which arm never rises, the combiners never toggle or the window begins
 before arm, raises SpiceError: the bench exits non-zero.
 """
 
@@ -51,7 +54,7 @@ import time
 
 import numpy as np
 
-from cieda import ctrlbits, linechar, loopdeck, measure
+from cieda import ctrlbits, loopdeck, measure, modeldeck, modelfit
 from cieda.spice import SpiceError, environment, figures, param
 
 FREF = 1.2e9             # reference, Hz
@@ -69,33 +72,25 @@ LOCK_CYCLES = 4 * (LOCKCNT + 1)  # reference cycles from arm to locked: the sync
 MAX_CYCLES = 58          # at most, so that a corner's run stays near 30 minutes of one core (32 to
                          # 36 s of core a reference cycle on transistors, in CI); a corner whose
                          # loop gain needs more reads unsettled, and the row loop_settled says so
-GAIN_PFD = 1.17          # net UP-DN width over the phase error (detectors bench)
-IUNIT_PUMP = 20e-6       # A, pump unit current at res_scale = 1 (cpump's header)
-C_F = 0.7e-12            # F, filter capacitor at cap_scale = 1 (lpf's header)
+GAIN_FLOOR = 2e-12       # the decay's G is read while the error is this far from its settled value
 
 
 def log(text):
     print(f"loop: {text}", file=sys.stderr, flush=True)
 
 
-def preset(header, netlist, folder, vdd):
-    """(band, vctl0, K_line in s/V, 8d of the full line at vctl0 by the fit): see the module's notes."""
+def preset(params):
+    """(band, vctl0, K_line in s/V, v_lock) from the fit's 1.2 GHz lock point: see the module's notes."""
+    lock = params.lock
+    band, v_lock, kline, d8_line = lock["band"], lock["vctl"], lock["kline"], lock["d8_line"]
     period = 1 / FREF
-    vlo, vhi = linechar.window(header, netlist, folder)
-    log(f"pump window {vlo:.3f} .. {vhi:.3f} V")
-    pbias = linechar.bias_table(header, netlist, folder, vdd)
-    runs = []
-    d = linechar.band_edges(header, netlist, folder, vdd, pbias, vlo, vhi, runs)
-    band, v_lock, kline, margin = linechar.lock_point(header, netlist, folder, vdd, pbias, d, vlo, vhi, period,
-                                                      linechar.REFINE, runs)
-    d8_line = linechar.full_line_8d(header, netlist, folder, vdd, pbias, band, v_lock, period, runs)
     vctl0 = v_lock + (period + PRESET_ERROR - d8_line) / kline
-    log(f"lock point band {band} at {v_lock:.4f} V (margin {margin * 1e3:.0f} mV); full line 8d there "
-        f"{d8_line * 1e12:.1f} ps; vctl0 {vctl0:.4f} V for tap 8 late by {PRESET_ERROR * 1e12:.0f} ps "
-        f"({len(runs)} preset runs, {sum(runs) * 1e9:.1f} ns)")
-    if not vlo < vctl0 < vhi:
-        raise SpiceError(f"the preset vctl0 {vctl0:.4f} V lies outside the pump window {vlo:.3f} .. {vhi:.3f} V")
-    return band, vctl0, kline
+    v = params.line.points[band][0]
+    log(f"lock point band {band} at {v_lock:.4f} V; full line 8d there {d8_line * 1e12:.1f} ps, K_line "
+        f"{kline * 1e12:.0f} ps/V; vctl0 {vctl0:.4f} V for tap 8 late by {PRESET_ERROR * 1e12:.0f} ps")
+    if not v[0] < vctl0 < v[-1]:
+        raise SpiceError(f"the preset vctl0 {vctl0:.4f} V lies outside the pump window {v[0]:.3f} .. {v[-1]:.3f} V")
+    return band, vctl0, kline, v_lock
 
 
 def cycles_for(gain):
@@ -107,30 +102,26 @@ def cycles_for(gain):
     return min(MAX_CYCLES, ARM_CYCLES + max(settle - WINDOW // 2 + WINDOW, LOCK_CYCLES + 4))
 
 
-def pump_code(band, kline):
-    """(code, G expected): the logic's table code for the band, and its G from the design values."""
-    code = ctrlbits.icp_table()[band]
-    res, cap = param("res_scale", 1.0), param("cap_scale", 1.0)
-    return code, GAIN_PFD * (1 + code) * IUNIT_PUMP / res * abs(kline) / (C_F * cap)
-
-
-def loop_gain(errors):
-    """G per cycle from the decay of the phase error after arm, while it is over 2 ps."""
-    e = np.abs(errors)
-    big = e > 2e-12
+def loop_gain(errors, settled=0.0):
+    """G per cycle from the decay of the phase error after arm toward its settled value, while it is
+    over GAIN_FLOOR from it."""
+    e = np.abs(np.asarray(errors, float) - settled)
+    big = e > GAIN_FLOOR
     n = int(np.argmin(big)) if not big.all() else e.size
     if n < 4:
-        raise SpiceError(f"too few cycles with an error over 2 ps after arm ({n}) to read the loop gain")
+        raise SpiceError(f"too few cycles with an error over {GAIN_FLOOR * 1e12:g} ps from its settled value after "
+                         f"arm ({n}) to read the loop gain")
     slope = np.polyfit(np.arange(n, dtype=float), np.log(e[:n]), 1)[0]
     return float(1 - np.exp(slope))
 
 
-def closed_loop(header, netlist, folder, vdd, *, beh, band, icp, vctl0, cycles, name):
-    """Run the closed loop (hold mode, from vctl0) and return its figures over the last WINDOW cycles."""
+def closed_loop(header, netlist, folder, vdd, *, band, icp, vctl0, cycles, name):
+    """Run the closed loop on transistors (hold mode, from vctl0): (its figures over the last WINDOW
+    cycles, its phase error a cycle after arm)."""
     half, period = vdd / 2, 1 / FREF
     start = time.time()
     probes = loopdeck.PROBES + ("fine_en",)
-    w = loopdeck.run(header, netlist, folder, name=name, minutes=60, fref=FREF, cycles=cycles, beh=beh,
+    w = loopdeck.run(header, netlist, folder, name=name, minutes=60, fref=FREF, cycles=cycles,
                      mode="hold", band=band, icp=icp, lockcnt=LOCKCNT, vctl0=vctl0, probes=probes)
     log(f"loop run of {cycles} reference cycles took {time.time() - start:.0f} s")
     t = w["time"]
@@ -157,8 +148,8 @@ def closed_loop(header, netlist, folder, vdd, *, beh, band, icp, vctl0, cycles, 
     r8 = measure.crossings(t, w["t8"], half, "rise")
     errors = measure.phase_errors(r0, r8, period, arm[0], tend)
     log("phase error a cycle after arm, ps: " + " ".join(f"{e * 1e12:.2f}" for e in errors))
-    gain = loop_gain(errors)
     window_errors = measure.phase_errors(r0, r8, period, t_from, tend)
+    gain = loop_gain(errors, float(np.mean(window_errors)))
     ok, drift, remaining = measure.settled(window_errors, gain, SETTLE_LIMIT)
     log(f"loop gain {gain:.3f} a cycle; drift over the window {drift * 1e12:.4f} ps a cycle, {remaining * 1e12:.3f} ps to go")
 
@@ -182,24 +173,54 @@ def closed_loop(header, netlist, folder, vdd, *, beh, band, icp, vctl0, cycles, 
         "preset_ps": float(errors[0]) * 1e12,
         "arm_cycle": arm[0] * FREF,
         "cycles": cycles,
-    }
+    }, errors
+
+
+def model_step(header, params_path, folder, vdd, *, band, icp, vctl0, cycles):
+    """The model from the same preset, logic and run length: its phase error a cycle after arm."""
+    start = time.time()
+    period = 1 / FREF
+    r = modeldeck.run(header, params_path, folder, name="model_step", segments=[modeldeck.Segment(0.0, FREF)],
+                      tstop=(cycles + 4) * period, mode="hold", band=band, icp=icp, lockcnt=LOCKCNT, vctl0=vctl0,
+                      tmax=modeldeck.TMAX_FINE, probes=("vctl", "xtop.t0", "xtop.t8"))
+    arm = r.digital["arm"].rises()
+    if arm.size == 0:
+        raise SpiceError("arm never rose in the model's run")
+    t = r.wave["time"]
+    r0 = measure.crossings(t, r.wave["xtop.t0"], vdd / 2, "rise")
+    r8 = measure.crossings(t, r.wave["xtop.t8"], vdd / 2, "rise")
+    errors = measure.phase_errors(r0, r8, period, arm[0], r.tend)
+    log(f"model from the same preset ({time.time() - start:.0f} s): arm at cycle {arm[0] * FREF:.1f}; phase error a "
+        "cycle after arm, ps: " + " ".join(f"{e * 1e12:.2f}" for e in errors))
+    return errors
 
 
 def main():
-    """The transistor loop bench: preset, code and cycles at this corner, the run; prints the figures."""
+    """The loop bench: fit and preset at this corner, the transistor run, the model's; prints the figures."""
     header, netlist, folder = environment()
     vdd = param("vdd")
     log(f"transistor blocks: {', '.join(loopdeck.BLOCKS)}; behavioural: none")
     start = time.time()
-    band, vctl0, kline = preset(header, netlist, folder, vdd)
-    icp, g_design = pump_code(band, kline)
-    cycles = cycles_for(g_design)
-    log(f"band {band}, vctl0 {vctl0:.4f} V, K_line {kline * 1e12:.0f} ps/V, pump code {icp} (G expected "
-        f"{g_design:.3f}): {cycles} reference cycles; preset took {time.time() - start:.0f} s")
-    out = closed_loop(header, netlist, folder, vdd, beh=frozenset(), band=band, icp=icp, vctl0=vctl0,
-                      cycles=cycles, name="loop")
-    out.update({"g_design": g_design, "band": band, "icp": icp, "vctl0_v": vctl0, "kline_ps_per_v": kline * 1e12})
+    params = modelfit.fit(header, netlist, folder, note=log)
+    params_path = params.write(folder / "model_params.sp")
+    band, vctl0, kline, v_lock = preset(params)
+    icp = ctrlbits.icp_table()[band]
+    g_fit = params.gain(band, v_lock, icp)
+    cycles = cycles_for(g_fit)
+    log(f"band {band}, vctl0 {vctl0:.4f} V, pump code {icp} (the table's; G by the fit {g_fit:.3f}): {cycles} "
+        f"reference cycles; fit and preset took {time.time() - start:.0f} s")
+    out, errors = closed_loop(header, netlist, folder, vdd, band=band, icp=icp, vctl0=vctl0, cycles=cycles, name="loop")
+    model = model_step(header, params_path, folder, vdd, band=band, icp=icp, vctl0=vctl0, cycles=cycles)
+    n = min(errors.size, model.size)
+    rows = ["cycle,transistor_ps,model_ps"] + [f"{k},{errors[k] * 1e12:.4f},{model[k] * 1e12:.4f}" for k in range(n)]
+    (folder / "step.csv").write_text("\n".join(rows) + "\n")
+    out.update({
+        "model_err_pct": 100 * measure.phase_step_error(errors, model, WINDOW),
+        "model_gain": loop_gain(model, float(np.mean(model[n - WINDOW:n]))),
+        "g_fit": g_fit, "band": band, "icp": icp, "vctl0_v": vctl0, "kline_ps_per_v": kline * 1e12,
+    })
     figures(out)
+    log(f"the bench took {time.time() - start:.0f} s of wall time")
     return 0
 
 

@@ -1,18 +1,11 @@
-"""The closed-loop deck: Cieda's top with the logic, any set of blocks behavioural, run in ngspice.
+"""The closed-loop deck: Cieda's top on transistors with the logic, run in ngspice.
 
-The deck holds: the corner's header and the blocks' netlist (signoff's files), the behavioural
-stand-ins asked for (model/beh/NAME_beh.sp), the delay line level (spice/dline.sp, or dline_beh),
-a copy of the top (spice/cieda_top.sp) whose instance lines name NAME_beh for each behavioural
-block, the supply from a source whose current is probed, the reference from a pulse source
-through its driver (benches/refdrv.sp, on a supply of its own: the system's buffer, outside the
-power measured), a 10 fF load on clk4x, and the logic (rtl/cieda_ctrl_cosim.sv, compiled by make
-logic) through d_cosim between its bridges (cieda.ctrlbits).
-
-Blocks are the leaf cells of the sign-off list (BLOCKS) and the line's level, "dline". Any block
-may be behavioural; "all" stands for every one. dline behavioural means the whole line is
-dline_beh, which hides dl_stage and tapbuf; with dline as transistors, dl_stage and tapbuf are
-each transistor or behavioural by the set (a rewritten copy of spice/dline.sp). all_but(NAME)
-gives every block behavioural but NAME, as swapping one block in needs.
+The deck holds: the corner's header and the blocks' netlist (signoff's files), the delay line
+level (spice/dline.sp) and the top (spice/cieda_top.sp), the supply from a source whose current
+is probed, the reference from a pulse source through its driver (benches/refdrv.sp, on a supply
+of its own: the system's buffer, outside the power measured), a 10 fF load on clk4x, and the
+logic (rtl/cieda_ctrl_cosim.sv, compiled by make logic) through d_cosim between its bridges
+(cieda.ctrlbits). The behavioural model of the same loop is cieda.modeldeck's.
 
 Start: a power-up from 0 V (.tran ... uic, no operating point: the flip-flops are bistable and
 the pump's switched-off stacks leave nodes that a DC solution does not settle), with vctl at
@@ -20,16 +13,13 @@ vctl0 where a preset is given (.ic). Warm start (hold mode, the design review R1
 RESET does not precharge vctl, and the detectors are off until fine_en, so vctl holds vctl0 until
 the logic enters FINE.
 
-Interface (benches/loop.py and benches/loop_beh.py call it):
+Interface (cieda.loopbench calls it):
 
-    build(header, netlist, folder, *, fref, cycles, beh=(), mode="hold", band, icp, lockcnt=4,
+    build(header, netlist, folder, *, fref, cycles, mode="hold", band, icp, lockcnt=4,
           vctl0=None, tstep=1e-12, probes=PROBES, extra="", name="loop") -> deck text
     run(header, netlist, folder, *, name="loop", minutes=60, **build's keywords)
         -> {probe: array} with "time" first (the log is folder/NAME.log)
-    behavioural(beh) -> frozenset of block names;  all_but(*names) -> frozenset
-    subcircuits(netlist, beh) -> Parts: the definitions alone (text), for decks of parts of the loop
-    check_ports(netlist_text) -> list of faults: a behavioural model whose ports differ from its
-        circuit's (name and order); subcircuits() refuses to build on any
+    subcircuits(netlist) -> the definitions alone (text): the netlist, the line and the top
 
 Probes name top-level nets (ref, vctl, c2i, c2q, clk4x, the logic's signals: arm, locked, lol, ...),
 nets inside the top (t0..t9, up, dn, pbias, ... as xtop.NAME), dotted hierarchical names as they
@@ -45,12 +35,9 @@ from cieda.spice import reference_driver as spice_reference_driver
 from cieda.spice import run as spice_run
 
 BLOCKS = ("dl_stage", "tapbuf", "bias", "pfd", "cdet", "cpump", "lpf", "vwin", "refdet", "ecomb", "xor2s", "obuf", "div4")
-ALL = frozenset(BLOCKS + ("dline",))
-LINE_CELLS = ("dl_stage", "tapbuf")
 
 TOP = ROOT / "spice" / "cieda_top.sp"
 DLINE = ROOT / "spice" / "dline.sp"
-BEH = ROOT / "model" / "beh"
 
 # nets of the deck's own level (the top's ports as the deck names them, and the logic's nets)
 TOP_NETS = ("ref", "vctl_rst", "coarse_en", "fine_en", "arm", "b0", "b1", "b2", "i0", "i1", "clk_l", "ref_ok",
@@ -62,30 +49,6 @@ CLOAD = 10e-15      # load on clk4x (the specification's output load)
 TEDGE = 20e-12      # reference edges
 RST_CYCLES = 2      # reference cycles with rst_n low (asynchronous reset of the logic; the synchronisers release on clk_l)
 T_CQ = "30p"        # the logic's clock-to-output time (d_cosim delay)
-
-
-def behavioural(beh):
-    """The set of behavioural blocks: beh is "all", or names of BLOCKS and "dline" (and "all")."""
-    if isinstance(beh, str):
-        beh = (beh,)
-    names = set()
-    for name in beh:
-        if not isinstance(name, str):
-            raise ValueError(f"{name!r} is not a block name")
-        names |= ALL if name == "all" else {name}
-    unknown = sorted(names - ALL)
-    if unknown:
-        raise ValueError(f"no such block: {', '.join(unknown)} (blocks: {', '.join(sorted(ALL))}, or all)")
-    return frozenset(names)
-
-
-def all_but(*names):
-    """Every block behavioural but the ones named; naming dl_stage or tapbuf puts the line level
-    back to transistors (spice/dline.sp) so that they can take part."""
-    out = behavioural(names) if names else frozenset()
-    if out & set(LINE_CELLS):
-        out |= {"dline"}
-    return ALL - out
 
 
 def _number(name, value, positive=True):
@@ -112,54 +75,8 @@ def _absolute_includes(text, folder):
     return re.sub(r"(?im)^(\.include\s+)(\S+)", fix, text)
 
 
-def _rename(text, names):
-    """text with every instance line (x...) whose subcircuit is in names pointed at NAME_beh.
-
-    An instance's subcircuit is its last word that is no parameter (name=value), on its last
-    continuation line (+), before any comment. Returns (text, instances renamed).
-    """
-    lines, count, k = text.split("\n"), 0, 0
-    while k < len(lines):
-        if re.match(r"\s*x", lines[k], re.I):
-            j = k
-            while j + 1 < len(lines) and lines[j + 1].lstrip().startswith("+"):
-                j += 1
-            body, sep, comment = lines[j].partition(";")
-            words = [word for word in body.split() if "=" not in word and word != "+"]
-            if words and words[-1].lower() in names:
-                at = body.rindex(words[-1])
-                lines[j] = body[:at] + words[-1] + "_beh" + body[at + len(words[-1]):] + sep + comment
-                count += 1
-            k = j
-        k += 1
-    return "\n".join(lines), count
-
-
 def _subckts(text):
     return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
-
-
-def _ports(text, name):
-    """The port list of subcircuit name in text (continuation lines joined), or None."""
-    text = re.sub(r"\n\s*\+", " ", text)
-    match = re.search(rf"(?im)^\s*\.subckt\s+{re.escape(name)}\s+([^\n;]*)", text)
-    return None if match is None else [word.lower() for word in match[1].split() if "=" not in word and word.lower() != "params:"]
-
-
-def check_ports(netlist_text):
-    """Every behavioural model's ports against its circuit's, where both exist: a list of faults."""
-    faults = []
-    for cell in BLOCKS + ("dline",):
-        beh_file = BEH / f"{cell}_beh.sp"
-        circuit = _ports(netlist_text, cell)
-        if circuit is None and cell == "dline" and DLINE.is_file():
-            circuit = _ports(DLINE.read_text(), cell)
-        if circuit is None or not beh_file.is_file():
-            continue
-        model = _ports(beh_file.read_text(), f"{cell}_beh")
-        if model != circuit:
-            faults.append(f"{cell}_beh has ports {' '.join(model or [])}, {cell} has {' '.join(circuit)}")
-    return faults
 
 
 def _probe(name):
@@ -172,66 +89,31 @@ def _probe(name):
     return f"v(xtop.{name})"
 
 
-class Parts:
-    """What a deck needs to define the top: text (the includes and copied subcircuits, top last), the
-    blocks behavioural and as transistors, and the names of the line's and the bias's subcircuits."""
-
-    def __init__(self, text, behavioural, transistor, line, bias):
-        self.text, self.behavioural, self.transistor, self.line, self.bias = text, behavioural, transistor, line, bias
-
-
-def subcircuits(netlist, beh):
-    """The subcircuit definitions for a deck with the blocks in beh behavioural (a Parts).
-
-    Includes the netlist (the transistor blocks, from signoff), each behavioural model needed, the
-    line level (dline_beh, or a copy of spice/dline.sp with dl_stage and tapbuf as asked) and a copy
-    of the top with NAME_beh for each behavioural block. Raises SpiceError where the netlist lacks
-    a transistor block or a file is missing.
-    """
+def subcircuits(netlist):
+    """The subcircuit definitions of the loop: the netlist (the transistor blocks, from signoff), a
+    copy of the line level and of the top. Raises SpiceError where the netlist lacks a block or a
+    file is missing."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SpiceError(f"the netlist {netlist} does not exist")
-    beh = behavioural(beh)
-    line_beh = "dline" in beh
-    used = set(BLOCKS) - (set(LINE_CELLS) if line_beh else set())
-    transistor = sorted(used - beh)
-    behave = sorted((used & beh) | ({"dline", "dl_stage"} if line_beh else set()))
-    netlist_text = netlist.read_text()
-    faults = check_ports(netlist_text)
-    if faults:
-        raise SpiceError("a behavioural model does not fit its circuit: " + "; ".join(faults))
-    missing = [cell for cell in transistor if cell not in _subckts(netlist_text)]
+    missing = [cell for cell in BLOCKS if cell not in _subckts(netlist.read_text())]
     if missing:
-        raise SpiceError(f"the netlist {netlist} defines no {', '.join(missing)}: make them behavioural or list them in the bench's cells")
-    beh_files = [BEH / f"{cell}_beh.sp" for cell in behave]
-    for path in beh_files:
+        raise SpiceError(f"the netlist {netlist} defines no {', '.join(missing)}: list them in the bench's cells")
+    for path in (DLINE, TOP):
         if not path.is_file():
-            raise SpiceError(f"the behavioural model {path} does not exist")
-
-    # the line level and the top, copied with behavioural names where asked
-    if line_beh:
-        line = "* the delay line: dline_beh (model/beh/dline_beh.sp)"
-    else:
-        if not DLINE.is_file():
-            raise SpiceError(f"{DLINE} does not exist: the line can only be behavioural (beh holding dline)")
-        line, count = _rename(_absolute_includes(DLINE.read_text(), DLINE.parent), set(LINE_CELLS) & beh)
-        if set(LINE_CELLS) & beh and not count:
-            raise SpiceError(f"{DLINE} has no instance of {', '.join(sorted(set(LINE_CELLS) & beh))} to make behavioural")
-        line = f"* the delay line: a copy of {DLINE}" + (f", with {', '.join(sorted(set(LINE_CELLS) & beh))} behavioural" if count else "") + "\n" + line
-    top, count = _rename(_absolute_includes(TOP.read_text(), TOP.parent), (beh & set(BLOCKS)) | ({"dline"} if line_beh else set()))
-    text = "\n".join([
+            raise SpiceError(f"{path} does not exist")
+    return "\n".join([
         f".include {netlist.resolve()}",
-        *[f".include {path}" for path in beh_files],
         "",
-        line,
+        f"* the delay line: a copy of {DLINE}",
+        _absolute_includes(DLINE.read_text(), DLINE.parent),
         "",
-        f"* the top: a copy of {TOP}" + (f", {count} instances behavioural" if count else ""),
-        top,
+        f"* the top: a copy of {TOP}",
+        _absolute_includes(TOP.read_text(), TOP.parent),
     ])
-    return Parts(text, behave, transistor, "dline_beh" if line_beh else "dline", "bias_beh" if "bias" in beh else "bias")
 
 
-def build(header, netlist, folder, *, fref, cycles, beh=(), mode="hold", band, icp, lockcnt=4, vctl0=None,
+def build(header, netlist, folder, *, fref, cycles, mode="hold", band, icp, lockcnt=4, vctl0=None,
           tstep=1e-12, probes=PROBES, extra="", name="loop"):
     """The text of a closed-loop deck (see the module's notes); the waveforms go to folder/NAME.txt."""
     header, folder = Path(header), Path(folder)
@@ -257,7 +139,7 @@ def build(header, netlist, folder, *, fref, cycles, beh=(), mode="hold", band, i
         raise ValueError(f"probes {probes!r} must be distinct names, at least one")
     vectors = [_probe(p) for p in probes]
 
-    parts = subcircuits(netlist, beh)
+    parts = subcircuits(netlist)
 
     cfg = {"cfg_mode": mode, "cfg_band": band, "cfg_icp": icp, "cfg_lockcnt": lockcnt}
     logic = ctrlbits.cosim_lines("vdd", cfg=cfg, t_cq=T_CQ)
@@ -272,10 +154,10 @@ def build(header, netlist, folder, *, fref, cycles, beh=(), mode="hold", band, i
     text = [
         f"* {name}: Cieda's closed loop, {mode} mode, fref {fref / 1e9:.6g} GHz, band {band}, pump code {icp}, "
         f"lock count {lockcnt}, {cycles} reference cycles",
-        f"* behavioural: {', '.join(parts.behavioural) or 'none'}; transistors: {', '.join(parts.transistor) or 'none'}",
+        f"* transistors: {', '.join(BLOCKS)}",
         f".include {header.resolve()}",
         *params,
-        parts.text,
+        parts,
         "",
         "* supply, reference (50 % duty, tedge edges at the source, then the driver), reset of the logic,",
         "* the top and its output load",

@@ -254,13 +254,14 @@ def power(t, i_supply, vdd, t_from, t_to):
 
 
 def phase_step_error(reference, test, tail):
-    """Largest cycle-by-cycle difference of two phase-step responses, as a share of the step (0.2 = 20 %).
+    """Largest cycle-by-cycle difference of two phase-step responses, each over its own step (0.2 = 20 %).
 
     reference and test are phase errors, one a reference cycle, from the first pair the detector
-    compares after arm (cycle 0 holds the preset's step). Each response less its own settled value
-    (the mean of its last `tail` cycles: the static phase error, which the comparison leaves out)
-    is compared with the other over the cycles both cover; the step is the reference's first error
-    less its settled value.
+    compares after arm (cycle 0 holds the preset's step). Over the cycles both cover, each response
+    less its settled value (the mean of its last `tail` cycles: the static phase error, which the
+    comparison leaves out) is divided by the size of its own step (its first error less its settled
+    value), and the two are compared cycle by cycle: a difference in loop gain or in sign shows, a
+    difference in the preset's size or in the static error does not.
     """
     reference = _array("reference", reference, least=2)
     test = _array("test", test, least=2)
@@ -269,8 +270,10 @@ def phase_step_error(reference, test, tail):
     n = min(reference.size, test.size)
     if tail >= n:
         raise ValueError(f"tail of {tail} cycles leaves no step: the responses share {n} cycles")
-    ref = reference[:n] - np.mean(reference[-tail:])
-    tst = test[:n] - np.mean(test[-tail:])
-    if ref[0] == 0:
-        raise ValueError("the reference holds no step: its first error equals its settled value")
-    return float(np.max(np.abs(tst - ref)) / abs(ref[0]))
+    responses = []
+    for name, values in (("reference", reference[:n]), ("test", test[:n])):
+        values = values - np.mean(values[-tail:])
+        if values[0] == 0:
+            raise ValueError(f"the {name} holds no step: its first error equals its settled value")
+        responses.append(values / abs(values[0]))
+    return float(np.max(np.abs(responses[1] - responses[0])))

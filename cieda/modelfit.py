@@ -964,7 +964,8 @@ def _fit(header, netlist, folder, note):
     notes.append("stated, not measured here: " + "; ".join(f"{name} {value * 1e12:g} ps, {why}"
                                                           for name, (value, why) in STATED.items()))
     try:
-        result = ModelParams(corner=corner, line=line, pump=pump, window=window, filter=filt, delays=delays, notes=notes)
+        result = ModelParams(corner=corner, line=line, pump=pump, window=window, filter=filt, delays=delays, notes=notes,
+                             lock={"band": band, "vctl": v_lock, "kline": kline, "d8_line": d8_line})
     except ParamError as error:
         raise SpiceError(f"the model's parameters: {error}") from None
     core = core_seconds() - core0

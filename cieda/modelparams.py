@@ -227,6 +227,8 @@ class ModelParams:
     filter: Filter
     delays: dict  # name of DELAYS -> s
     notes: list = field(default_factory=list)  # what each fit came from, written into the file
+    lock: dict = field(default_factory=dict)   # the 1.2 GHz lock point the fit found: band, vctl, kline
+                                               # (s/V), d8_line (the full line's 8d there, s)
 
     def __post_init__(self):
         missing = [name for name in DELAYS if name not in self.delays]
@@ -281,6 +283,7 @@ class ModelParams:
                        "h": self.window.h},
             "filter": {"c": self.filter.c, "gleak": self.filter.gleak, "gpre": self.filter.gpre},
             "delays": dict(self.delays),
+            "lock": dict(self.lock),
             "notes": list(self.notes),
         }
 

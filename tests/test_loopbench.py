@@ -1,4 +1,4 @@
-"""cieda.loopbench's pure parts: the loop gain read from a decay, the cycle count, the table's pump code."""
+"""cieda.loopbench's pure parts: the loop gain read from a decay, the cycle count, the preset."""
 
 import numpy as np
 import pytest
@@ -39,12 +39,29 @@ def test_cycles_cover_settling_to_half_the_limit_at_mid_window():
     assert loopbench.PRESET_ERROR * (1 - gain) ** mid_window <= loopbench.SETTLE_LIMIT / 2
 
 
-def test_pump_code_is_the_tables(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_RES_SCALE", raising=False)
-    monkeypatch.delenv("SIGNOFF_CAP_SCALE", raising=False)
-    monkeypatch.setattr(loopbench.ctrlbits, "icp_table", lambda: [3, 2, 1, 0, 0, 1, 2, 3])
-    kline = -2e-9  # s/V
-    for band, code in ((0, 3), (3, 0), (6, 2)):
-        got, gain = loopbench.pump_code(band, kline)
-        assert got == code
-        assert gain == pytest.approx(loopbench.GAIN_PFD * (1 + code) * loopbench.IUNIT_PUMP * 2e-9 / loopbench.C_F)
+def test_loop_gain_reads_the_decay_toward_the_settled_error():
+    errors = 20e-12 * (1 - 0.25) ** np.arange(40) + 1.5e-12   # settles at a static error of 1.5 ps
+    assert loopbench.loop_gain(errors, 1.5e-12) == pytest.approx(0.25, rel=1e-9)
+    assert loopbench.loop_gain(errors) < 0.25                  # read toward 0 it comes out low
+
+
+class _Params:
+    """The parts of a ModelParams that the preset reads."""
+    def __init__(self, lock, span):
+        self.lock = lock
+        self.line = type("L", (), {"points": {1: (np.array(span), np.array([2e-10, 1e-10]))}})()
+
+
+def test_preset_moves_the_full_line_to_the_preset_error():
+    period = 1 / loopbench.FREF
+    lock = {"band": 1, "vctl": 0.37, "kline": -2.8e-9, "d8_line": period + 1e-12}
+    band, vctl0, kline, v_lock = loopbench.preset(_Params(lock, [0.19, 0.57]))
+    assert (band, kline, v_lock) == (1, -2.8e-9, 0.37)
+    # 8d at vctl0 by the line's slope: T + PRESET_ERROR
+    assert lock["d8_line"] + kline * (vctl0 - 0.37) == pytest.approx(period + loopbench.PRESET_ERROR, rel=1e-12)
+
+
+def test_preset_outside_the_window_fails():
+    lock = {"band": 1, "vctl": 0.195, "kline": -2.8e-9, "d8_line": 1 / loopbench.FREF}   # vctl0 0.187 V
+    with pytest.raises(SpiceError):
+        loopbench.preset(_Params(lock, [0.19, 0.57]))

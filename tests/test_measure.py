@@ -353,8 +353,11 @@ def test_phase_step_error_known_answer():
     test[3] += 2e-12                      # one cycle 2 ps off a 20 ps step: 10 %
     assert m.phase_step_error(ref, test, 8) == pytest.approx(0.1, rel=1e-3)
     assert m.phase_step_error(ref, ref, 8) == 0.0
-    # a static offset of its own is left out
+    # a static offset of its own is left out, and so is the preset's size
     assert m.phase_step_error(ref, ref + 0.7e-12, 8) == pytest.approx(0.0, abs=1e-12)
+    assert m.phase_step_error(ref, _decay(26e-12, 0.2, offset=-0.4e-12), 8) == pytest.approx(0.0, abs=1e-6)
+    # the responses are compared over the cycles both cover, each settled over its own last cycles
+    assert m.phase_step_error(ref, _decay(20e-12, 0.2, n=60, offset=1e-12), 8) == pytest.approx(0.0, abs=1e-6)
 
 
 def test_phase_step_error_catches_a_factor_of_two_in_gain():

@@ -111,14 +111,16 @@ that a figure comes from a simulation; the benches see to those themselves (each
 corner signoff gives it, instantiates only the listed transistor blocks and prints only what its
 simulations measured). Every bench that feeds the reference (the line's input, div4, refdet)
 drives it through benches/refdrv.sp, a clock buffer of kit devices behind a stated 200 ohm
-source resistance that stands for the system's driver, never from an ideal source.
+source resistance that stands for the system's driver, never from an ideal source; the model's
+deck, whose blocks draw nothing, drives it through the stated 200 ohm alone.
 
 ## Layout of the repository
 
 `cells/` xschem leaf cells (gates, flip-flops, starved inverter) with the project's device
 symbols; `spice/` the blocks (one hand-written subcircuit a file), the delay line level
-(dline.sp) and the top (cieda_top.sp); `rtl/` the logic; `model/beh/` behavioural stand-ins of
-every block, for closing the loop block by block; `benches/` signoff command benches;
+(dline.sp) and the top (cieda_top.sp); `rtl/` the logic; `model/` the behavioural model, one
+file a block (B-sources, the Verilog-A filter, XSPICE digital) and its top; `benches/` signoff
+command benches;
 `cieda/` Python measurements, deck builders and bench helpers, with `tests/`; `flow/` the
 logic's flow configuration, SDC and script; `signoff/` the configuration, the locked limits'
 copy and the pending list; `doc/` the design review table, design failure notes and plots.
