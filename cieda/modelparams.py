@@ -23,7 +23,9 @@ of degree FIT_DEGREE at most (points - 1); the shape band's correction is zero. 
 samples that fit at TABLE_POINTS points across each band's measured span, held flat beyond it.
 Loop gain a reference cycle:
 
-    G = cp_q(code) |K_line| / lf_c,   K_line = d(8d)/dvctl = 8 dd/dvctl
+    G = cp_q(code) s(vctl) |K_line| / lf_c,   K_line = d(8d)/dvctl = 8 dd/dvctl
+
+with s the mean of cp_up and cp_dn (1 at the lock vctl where cp_q was fitted)
 
 (the pump's fitted charge already holds the transistor pfd's gain, the design review R13), and
 the closed loop's bandwidth over the reference is -ln(1 - G) / 2 pi (R9).
@@ -242,8 +244,11 @@ class ModelParams:
             raise ParamError("pf_trst must exceed the two 1 ps gates of the reset path")
 
     def gain(self, band, vctl, code):
-        """Loop gain G a reference cycle at (band, vctl) with pump code code."""
-        return self.pump.q[code] * abs(self.line.kline(band, vctl)) / self.filter.c
+        """Loop gain G a reference cycle at (band, vctl) with pump code code: the pump's charge there is
+        its fitted charge at v_lock times the mean of its UP and DN shapes at vctl, as the model's."""
+        shape = (np.interp(vctl, self.pump.shape_v, self.pump.shape_up)
+                 + np.interp(vctl, self.pump.shape_v, self.pump.shape_dn)) / 2
+        return self.pump.q[code] * shape * abs(self.line.kline(band, vctl)) / self.filter.c
 
     def text(self):
         """The parameter file's text."""
