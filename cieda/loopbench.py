@@ -14,7 +14,7 @@ benches/loop.py runs it (the architecture's loop bench, the design review R1, R2
   loop    the closed loop on transistors from vctl0 in hold mode (cfg_band, cfg_icp as chosen,
           cfg_lockcnt = LOCKCNT = 4: R1), at 1 ps steps at most; every figure over the last WINDOW
           reference cycles, which must lie after arm's rise
-  model   the model (cieda.modeldeck) from the same preset vctl0, band, code and logic, at 2 ps
+  model   the model (cieda.modeldeck) from the same preset vctl0, band, code and logic, at 0.5 ps
           steps at most; its phase error a cycle after arm against the transistors'
           (cieda.measure.phase_step_error: each response less its settled value, over its own
           step, compared cycle by cycle)

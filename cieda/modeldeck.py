@@ -65,8 +65,10 @@ RSRC = 200          # ohm, the source's output resistance (stated), into the mod
 RST_TIME = 2e-9     # rst_n low from power-up
 TMAX = 10e-12       # largest time step of a cold start: the line's 8d is up to 2 % off its table at
                     # it, which moves a lock point by millivolts and no decision of the logic
-TMAX_FINE = 2e-12   # where the loop's phase is compared (the loop bench's step response): the line's
-                    # 8d within 0.1 % of its table (model/dline_model.sp)
+TMAX_FINE = 0.5e-12 # where the loop's phase is compared (the loop bench's step response): the line's
+                    # 8d within 0.1 % of its table, and the taps' crossings reach the digital
+                    # detector within a fraction of a ps (at 2 ps steps its corrections jumped by
+                    # 3 ps a cycle and stalled 0.4 ps short: the loop bench at tt)
 T_CQ = "30p"        # the logic's clock to output (d_cosim's delay)
 PROBES = ("vctl", "xtop.t0", "xtop.t8")
 DIGITAL = ("vctl_rst", "coarse_en", "fine_en", "arm", "b2", "b1", "b0", "i1", "i0", "locked", "lol", "cal_fail",
