@@ -1,8 +1,9 @@
 """Pump bench (signoff bench `pump`): the charge pump (cpump), the filter (lpf), the window comparators
 (vwin) and the bias block's reference sink, at one corner.
 
-The reference current on node iref comes from the bias block (its sink, 10 uA / res_scale) once
-spice/bias.sp exists, else from an ideal 10 uA / res_scale sink (cieda.pumpwindow.iref_source).
+The reference current on node iref comes from the bias block (its sink, a seventh of the line's
+pull-down current at vctl, so Icp follows vctl) once spice/bias.sp exists, else from an ideal
+10 uA / res_scale sink (cieda.pumpwindow.iref_source).
 
 Figures (SI-prefixed units as named):
   win_lo_v, win_hi_v, win_mid_v  the pump's control window: UP and DN within 10 % at every code
@@ -12,8 +13,13 @@ Figures (SI-prefixed units as named):
   leak_na                        net current into vctl with everything off (pump at each code, filter
                                  with rst low, comparators, the bias block's vctl input), the largest
                                  magnitude over the window, signed (+ charges vctl)
-  leak_ps_1g2, leak_ps_600       the R3 figure |I_leak| x T / Icp at the least code used at 1.2 GHz
-                                 (code 3) and at 600 MHz (code 1), by the code table in cpump's header
+  leak_ps_1g2, leak_ps_600       the R3 figure |I_leak| x T / Icp at 1.2 GHz and at 600 MHz, the
+                                 largest over the window, each vctl's leakage over that vctl's Icp (the
+                                 window sweep's), at the least code of the logic's table (IcpByBand,
+                                 cieda.ctrlbits.icp_table): Icp follows vctl, so the least Icp is at
+                                 the window's lower edge, the worst leakage mostly at its upper
+  leak_code                      that code
+  icp_least_ua                   Icp of that code at the window's lower edge, the least used
   vhi_v, vih_v                   vctl rising, where vhi and vih rise (slow ramp, 200 ns from 0 to vdd)
   vlo_v, vil_v                   vctl falling, where vlo and vil rise
   accept_margin_lo_mv            vil less vlo: how far the accept window's lower edge lies inside the
@@ -21,14 +27,15 @@ Figures (SI-prefixed units as named):
                                  second review: a band is accepted only inside the accept window)
   accept_margin_hi_mv            vhi less vih, the same at the upper edge
   hyst_mv                        the largest hysteresis of the four comparators
-  pump_power_uw                  cpump's static supply power, idle (its 10 uA reference included), the
+  pump_power_uw                  cpump's static supply power, idle (its reference current included), the
                                  largest over the codes
   vwin_power_uw, bias_power_uw   the comparators' and the bias block's static power (bias: 0 with the
                                  ideal sink, which draws nothing from vdd)
   pump_offset_ps_1g2, _600       static phase error the pump alone would cause: net charge of one
                                  cycle of simultaneous 40 ps UP and DN pulses (the worst reset overlap,
                                  R3) at the window's middle, over Icp; code 3 at 1.2 GHz, code 1 at
-                                 600 MHz (+: UP delivers more, the loop settles with tap 8 early)
+                                 600 MHz (the largest code, and a middle one, at the two ends of the
+                                 range; +: UP delivers more, the loop settles with tap 8 early)
   icoarse_ua                     the coarse DN leg's current at the window's middle (dnc high)
   dn_cut_na                      DN current with dn and dnc high while vlo is high (R7: all DN cut)
   precharge_ns                   rst high, vctl from 0 to vdd - 10 mV
@@ -44,11 +51,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cieda import pumpwindow, spice  # noqa: E402
+from cieda import ctrlbits, pumpwindow, spice  # noqa: E402
 
-IUNIT = 10e-6  # the bias block's Iunit at tt, A
-CODE_1G2 = 3  # least code used at 1.2 GHz (cpump's code table)
-CODE_600 = 1  # least code used at 600 MHz
+IUNIT = 10e-6  # the ideal sink's current at tt, A (cieda.pumpwindow.IUNIT_REF)
+CODE_1G2 = 3  # pulse balance at 1.2 GHz: the largest code
+CODE_600 = 1  # pulse balance at 600 MHz: a middle code
 OVERLAP = 40e-12  # UP and DN pulse width at lock: the reset overlap at most (R3)
 EDGE = 10e-12  # pfd output edges, 0 to 100 %
 RAMP = 200e-9  # vwin ramp, 0 to vdd and back
@@ -58,6 +65,10 @@ DC_POINTS = 41  # leakage sweep points over the window
 def fail(message):
     print(f"pump: {message}", file=sys.stderr)
     raise SystemExit(1)
+
+
+def note(message):
+    print(f"pump: {message}", file=sys.stderr)
 
 
 def includes(header, netlist):
@@ -101,6 +112,7 @@ def static(header, netlist, folder, win, kind):
     """DC sweep over the window with everything off: leakage, static power, coarse leg, DN cut."""
     deck = ["* pump bench: leakage into vctl and static currents over the window\n", includes(header, netlist)]
     deck.append(f".param win_lo={win.lo:.6f} win_hi={win.hi:.6f} win_mid={win.mid:.6f}\n")
+    deck.append(".options klu\n")  # and SPARSE where KLU finds no DC point (spice.run_dc)
     deck.append("Vddb vddb 0 {vdd}\nVddf vddf 0 {vdd}\nVddw vddw 0 {vdd}\nVhi hi 0 {vdd}\n")
     deck.append("Vx x 0 0\nVs0 s0 0 {win_lo}\nEs s s0 x 0 {win_hi - win_lo}\nVm m 0 {win_mid}\n")
     for code in pumpwindow.CODES:
@@ -131,7 +143,7 @@ def static(header, netlist, folder, win, kind):
         ".endc",
         ".end",
     ]
-    log = spice.run("".join(deck) + "\n".join(control) + "\n", folder, "static")
+    log = spice.run_dc("".join(deck) + "\n".join(control) + "\n", folder, "static", note=note)
     data = rows(log, "pumpstatic", len(names))
     col = {name: data[:, k] for k, name in enumerate(names)}
     if abs(col["v_"][0] - win.lo) > 1e-3 or abs(col["v_"][-1] - win.hi) > 1e-3:
@@ -235,6 +247,11 @@ def main():
 
     worst = {c: float(stat["leak"][c][np.argmax(np.abs(stat["leak"][c]))]) for c in pumpwindow.CODES}
     leak = max(worst.values(), key=abs)
+    least = min(ctrlbits.icp_table())
+    icp_least = np.interp(stat["vctl"], win.vctl, (win.iup[least] + win.idn[least]) / 2)
+    if np.any(icp_least <= 0):
+        fail(f"code {least} has no current somewhere in the window")
+    leak_per_icp = float(np.max(np.abs(stat["leak"][least]) / icp_least))
     vdd = spice.param("vdd")
     figures = {
         "win_lo_v": win.lo,
@@ -243,8 +260,10 @@ def main():
         "updn_mismatch_pct": 100 * win.mismatch_mid,
         **{f"icp{c}_ua": 1e6 * win.icp_mid[c] for c in pumpwindow.CODES},
         "leak_na": 1e9 * leak,
-        "leak_ps_1g2": 1e12 * abs(worst[CODE_1G2]) / 1.2e9 / win.icp_mid[CODE_1G2],
-        "leak_ps_600": 1e12 * abs(worst[CODE_600]) / 0.6e9 / win.icp_mid[CODE_600],
+        "leak_ps_1g2": 1e12 * leak_per_icp / 1.2e9,
+        "leak_ps_600": 1e12 * leak_per_icp / 0.6e9,
+        "leak_code": least,
+        "icp_least_ua": 1e6 * float(np.interp(win.lo, win.vctl, (win.iup[least] + win.idn[least]) / 2)),
         "vhi_v": ths["vhi_on"],
         "vih_v": ths["vih_on"],
         "vlo_v": ths["vlo_on"],

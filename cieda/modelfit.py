@@ -68,8 +68,10 @@ block simulations in folder, one at a time, and fits every parameter that model/
            bench's blocks and do not bear on the loop's dynamics; fit() states each with its
            source (STATED).
 
-The runs' counts, simulated time and core time go to note() step by step. Every failure raises
-cieda.spice.SpiceError with what failed.
+The runs' counts, simulated time and core time go to note() step by step. The runs that start
+from a DC point (window, static, filter, vwin) go through cieda.spice.run_dc, which tries the other
+sparse solver where the first finds no point (at ff_cold, design failure note
+pump-static-convergence). Every failure raises cieda.spice.SpiceError with what failed.
 """
 
 import os
@@ -844,8 +846,8 @@ def _fit(header, netlist, folder, note):
 
     # ---- window: the line bench's, its sweep kept for the pump's shapes ----
     step = Step("window", note)
-    pw = pumpwindow.parse(spice.run(with_klu(pumpwindow.deck(header, netlist, iref="bias", step=WINDOW_STEP)),
-                                    folder, "pumpwindow"))
+    pw = pumpwindow.parse(spice.run_dc(with_klu(pumpwindow.deck(header, netlist, iref="bias", step=WINDOW_STEP)),
+                                       folder, "pumpwindow", note=note))
     vlo, vhi = pw.lo, pw.hi
     step.add()
     pbias = linechar.bias_table(header, netlist, folder, vdd)
@@ -894,7 +896,7 @@ def _fit(header, netlist, folder, note):
     # ---- static: coarse leg, leakage, precharge ----
     step = Step("static", note)
     v_mid = (vlo + vhi) / 2
-    static = static_parse(spice.run(static_deck(header, netlist, v_mid, v_lock), folder, "static"))
+    static = static_parse(spice.run_dc(static_deck(header, netlist, v_mid, v_lock), folder, "static", note=note))
     step.add()
     worst = max(range(CODES), key=lambda c: abs(static["leak"][c]))
     leak = static["leak"][worst]
@@ -916,7 +918,7 @@ def _fit(header, netlist, folder, note):
 
     # ---- filter ----
     step = Step("filter", note)
-    spice.run(cap_deck(header, netlist, v_mid), folder, "cap")
+    spice.run_dc(cap_deck(header, netlist, v_mid), folder, "cap", note=note)
     step.add(C_END)
     w = spice.read_wrdata(folder / "cap.txt", ["ia", "ib"])
     c_f, c_all = capacitance(w["time"], w["ia"]), capacitance(w["time"], w["ib"])
@@ -932,7 +934,7 @@ def _fit(header, netlist, folder, note):
 
     # ---- window comparators ----
     step = Step("vwin", note)
-    spice.run(vwin_deck(header, netlist, vdd), folder, "vwin")
+    spice.run_dc(vwin_deck(header, netlist, vdd), folder, "vwin", note=note)
     step.add()
     window = vwin_trips(spice.read_wrdata(folder / "vwin_up.txt", VWIN_WAVES),
                         spice.read_wrdata(folder / "vwin_down.txt", VWIN_WAVES), vdd)

@@ -276,14 +276,41 @@ class ModelParams:
         Path(path).write_text(self.text())
         return Path(path)
 
+    @classmethod
+    def from_record(cls, record):
+        """The parameters back from record()'s numbers (a run folder's model_fit.json); ParamError
+        when a part is missing or unusable (a record written before the pump's shapes were kept has
+        none, and the loop gain needs them)."""
+        try:
+            pump = record["pump"]
+            if "shape_v" not in pump:
+                raise ParamError("the record holds no pump shapes (shape_v, shape_up, shape_dn): "
+                                 "it was written before model_fit.json kept them; run the model bench again")
+            points = {int(b): (v["vctl"], v["d"]) for b, v in record["line"]["points"].items()}
+            return cls(
+                corner=str(record["corner"]),
+                line=Line(points=points, dl_fix=record["line"]["dl_fix"]),
+                pump=Pump(q=tuple(pump["q"]), qc=pump["qc"], v_lock=pump["v_lock"], shape_v=pump["shape_v"],
+                          shape_up=pump["shape_up"], shape_dn=pump["shape_dn"]),
+                window=Window(**{k: record["window"][k] for k in ("hi", "ih", "il", "lo", "h")}),
+                filter=Filter(**{k: record["filter"][k] for k in ("c", "gleak", "gpre")}),
+                delays=dict(record["delays"]),
+                notes=list(record.get("notes", [])),
+                lock=dict(record.get("lock", {})),
+            )
+        except (KeyError, TypeError, AttributeError) as error:
+            raise ParamError(f"the record lacks or garbles {error}") from None
+
     def record(self):
         """What was fitted, as plain numbers (for the run folder's model_fit.json: the tuning curves
-        and tables of the datasheet read it)."""
+        and tables of the datasheet read it, cieda.codetable the loop gain)."""
         return {
             "corner": self.corner,
             "line": {"dl_fix": self.line.dl_fix,
                      "points": {str(b): {"vctl": v.tolist(), "d": d.tolist()} for b, (v, d) in self.line.points.items()}},
-            "pump": {"q": list(self.pump.q), "qc": self.pump.qc, "v_lock": self.pump.v_lock},
+            "pump": {"q": list(self.pump.q), "qc": self.pump.qc, "v_lock": self.pump.v_lock,
+                     "shape_v": self.pump.shape_v.tolist(), "shape_up": self.pump.shape_up.tolist(),
+                     "shape_dn": self.pump.shape_dn.tolist()},
             "window": {"hi": self.window.hi, "ih": self.window.ih, "il": self.window.il, "lo": self.window.lo,
                        "h": self.window.h},
             "filter": {"c": self.filter.c, "gleak": self.filter.gleak, "gpre": self.filter.gpre},

@@ -43,7 +43,7 @@ from cieda.spice import ROOT, SpiceError
 
 LIMIT = 0.10  # |m| inside the window
 CODES = (0, 1, 2, 3)
-IUNIT_REF = 10e-6  # the bias block's Iunit at tt, A (the contract on node iref)
+IUNIT_REF = 10e-6  # the ideal sink's current at tt, A (the bias block's before its Iunit followed vctl)
 
 
 def iref_source(iref=None):

@@ -115,6 +115,48 @@ def run(deck, folder, name, minutes=60):
     return text
 
 
+# A DC point that could not be found, or a run whose transient operating point went on for ever
+_NO_DC = re.compile(r"operating point could not be simulated|ran over [\d.]+ minutes", re.I)
+DC_MINUTES = 5  # a deck run by run_dc takes seconds; the guard ends a solver that stalls
+
+
+def other_solver(deck):
+    """The deck with the other sparse solver: KLU where its .options name none, SPARSE (ngspice's
+    default) where they name KLU (the word dropped, and a line left empty with it)."""
+    if re.search(r"(?im)^\.options\b.*\bklu\b", deck):
+        out = []
+        for line in deck.split("\n"):
+            if re.match(r"(?i)\.options\b", line):
+                line = re.sub(r"(?i)\s+klu\b", "", line)
+                if re.fullmatch(r"(?i)\.options\s*", line):
+                    continue
+            out.append(line)
+        return "\n".join(out)
+    new, count = re.subn(r"(?m)^(\.control|\.end)\b", ".options klu\n\\1", deck, count=1)
+    if count != 1:
+        raise SpiceError("the deck has no .control or .end line to put '.options klu' before")
+    return new
+
+
+def run_dc(deck, folder, name, minutes=DC_MINUTES, note=None):
+    """run() of a deck that starts from a DC operating point, and where none is found (or the
+    solver stalls past minutes), once more with the other sparse solver as name_other.
+
+    At ff_cold (-40 C) the operating points of decks holding several pumps, bias blocks, the filter
+    and the comparators converge, or not, chaotically with either solver (singular-matrix warnings
+    at nodes driven by devices that are on; design failure note pump-static-convergence), as the
+    line decks' do from one start or another (line-op-convergence). The point is unique: the other
+    solver moves no result."""
+    try:
+        return run(deck, folder, name, minutes)
+    except SpiceError as error:
+        if not _NO_DC.search(str(error)):
+            raise
+        if note:
+            note(f"{name}: no operating point (see {name}.log); once more with the other solver as {name}_other")
+    return run(other_solver(deck), folder, f"{name}_other", minutes)
+
+
 def measures(text):
     """{name: value} of the 'name = value' lines that .meas and print write; a failed measure is absent."""
     found = {}

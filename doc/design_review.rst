@@ -63,9 +63,12 @@ gives.
      - partly: the model and logic-bench steps pending
    * - R9 loop gain above fref/20
      - medium
-     - G = gain_pfd x Icp x K_line / C_F held in 0.03 to 0.26 by the pump code
-     - loop bench in CI: ``loop_gain`` 0.109 to 0.253 over the corners; pending: ``loop_bandwidth`` (the model bench)
-     - partly
+     - G = gain_pfd x Icp x K_line / C_F held in 0.03 to 0.26: the pump's unit current follows the
+       line's own current (bias), and each band's code is set by cieda.codetable from the model
+       bench's fits at every corner
+     - model bench at the four corners (signoff sim, 2026-12-21): ``loop_bandwidth`` 0.026 to 0.044,
+       G 0.033 to 0.243; loop bench in CI (before the change): ``loop_gain`` 0.109 to 0.253
+     - partly: the transistor loop bench to run again with the self-biased pump
    * - R10 the quadrature sign left to power-up
      - medium
      - both combiners held low while arm is low
@@ -142,7 +145,9 @@ gives.
      - high
      - G at most 0.26 with no overshoot at every crossing: a self-biased pump, no second pole near
        the bandwidth
-     - pending: the crossings record and a row on a short bench at -40 C
+     - the pump is self-biased (bias; model bench at the four corners, 2026-12-21: G at most 0.243);
+       iref's pole, 38 to 148 MHz over the corners (AC runs of bias and cpump at each 1.2 GHz lock
+       point, 2026-12-21), only delays Icp's tracking of vctl and is no pole of the loop; pending: the crossings record and a row on a short bench at -40 C
      - pending
    * - case 1: bands rejected in COARSE block the step FINE needs
      - high

@@ -52,9 +52,9 @@
 // restarts from RESET with a fresh search (an auto one after a hold-mode run, precharging from
 // RESET's first cycle). lol clears only on rst_n.
 //
-// Pump code: hold mode uses cfg_icp; every other run takes it from IcpByBand, one code a band
-// (first cut: faster bands have a smaller K_line and get a larger code; to be set from the line
-// bench so that the loop gain G stays in 0.03..0.26, the architecture, Budgets).
+// Pump code: hold mode uses cfg_icp; every other run takes it from IcpByBand, one code a band,
+// the code that keeps the loop gain G of every lock point of the band in 0.03..0.26 at every
+// corner with the most margin (the architecture, Budgets), as cieda.codetable finds it.
 
 `timescale 1ps / 1ps
 
@@ -67,7 +67,7 @@ module cieda_ctrl #(
   parameter int unsigned CoarseTimeoutCycles = 250,  // COARSE watchdog, logic cycles (a sweep takes about 30), at most 255
   parameter int unsigned FineTimeoutCycles   = 250,  // FINE watchdog, logic cycles (lock takes about 40 + cfg_lockcnt), at most 255
   parameter int unsigned MaxRestarts         = 7,    // coarse restarts in one search before FAIL, at most 7
-  parameter logic [15:0] IcpByBand           = {2'd0, 2'd0, 2'd1, 2'd1, 2'd2, 2'd2, 2'd3, 2'd3}  // pump code of band 7 .. band 0, two bits a band
+  parameter logic [15:0] IcpByBand           = {2'd0, 2'd0, 2'd0, 2'd0, 2'd1, 2'd1, 2'd2, 2'd3}  // pump code of band 7 .. band 0, two bits a band: set by cieda.codetable from the model bench's fits at tt, ss, ff and ff_cold (signoff sim model, 2026-12-21): G 0.033 to 0.243
 ) (
   // clock and resets
   input  logic       clk_l,        // fref / 4 from the transistor divider

@@ -5,7 +5,8 @@
 * dnb    in   complement of dn: one inv load (a dummy, as dn's)
 * dnc    in   coarse DN pulse (high), one a reference cycle from cdet: one inv load
 * i1 i0  in   pump code: Icp = (1 + code) x Iunit_pump, static between logic clock edges
-* iref   io   bias sinks Iunit = 10 uA / res_scale here; held near vdd - 0.35 V by the PMOS diode below
+* iref   io   bias sinks Iunit here, a seventh of the line's pull-down current at vctl; held near
+*             vdd - 0.35 V by the PMOS diode below
 * vlo    in   vctl below the window floor (high): every DN leg's switches, fine and coarse, held off (R7)
 * vctl   out  control voltage, pumped into the filter capacitor
 * vdd vss     supply
@@ -17,12 +18,13 @@
 * the leg is off, so the switch next to the mirror has its gate at the rail and both ends near vctl,
 * reverse-biased by 0.1 V or more across the window. One PMOS switch at Vgs = 0 leaks 30 nA a unit
 * at ff 125 C, which the mirror passes into vctl; the T leaves under 4 nA for the whole pump (R3).
-* Units: Iunit_pump = 20 uA = 2 x Iunit (each unit mirror 24 fins against the 12-fin diode); legs
+* Units: Iunit_pump = 2 x Iunit (each unit mirror 24 fins against the 12-fin diode); legs
 * base (1 unit), i0 (1 unit), i1 (2 units): Icp = (1 + code) x Iunit_pump; the coarse DN leg is 2
 * units on dnc. The code gates each leg's driver (NAND for UP, NOR for DN) and every mirror gate
 * stays biased: a leg with its mirror gate at the rail left a floating node (design failure note
 * pump-floating-leg). vlo holds every DN driver off, fine and coarse (R7).
-* Mirrors: l = 60n in weak inversion (0.8 uA a fin) for headroom and low DIBL. The DN reference
+* Mirrors: l = 60n in weak inversion (0.3 to 1.7 uA a fin over the window) for headroom and low
+* DIBL. The DN reference
 * copies 11/12 of iref, so DN runs 8 % under UP at full headroom: the +-10 % window then reaches
 * 0.51 V at ss, where UP runs out of headroom first, and 0.19 V below.
 * Each off leg's mirror source floats between a reverse-biased switch and a stopped mirror; 1 Gohm
@@ -32,34 +34,31 @@
 * Drivers: each pfd output sees one inv; two inverters at fanout 2..3 and the leg's NAND or NOR
 * follow, sized so that 40 ps UP and DN pulses together deliver equal charge (bench pump_offset).
 *
-* Loop gain (R9) with C_F = 0.7 pF x cap_scale (lpf) and K_line = 800 ps/V x 1.2 GHz / fref (the
-* line designer's assumed 800 ps/V at 1.2 GHz and 1600 ps/V at 600 MHz): G = Icp x K_line / C_F.
-* Code table, fref -> code (a band takes the code of the reference that locks it mid-window):
-*   fref            code  Icp at tt   G: tt          ss            ff            ff_cold
-*   below 750 MHz    1     39 uA        0.072..0.090   0.050..0.063  0.114..0.143  0.112..0.140
-*   750..1050 MHz    2     59 uA        0.077..0.108   0.054..0.075  0.123..0.172  0.120..0.169
-*   1050 MHz and up  3     79 uA        0.090..0.103   0.063..0.072  0.143..0.164  0.140..0.160
-* So G stays in 0.03..0.26 for a K_line from 0.6 to 1.5 times the assumed one. Code 0 (20 uA) is
-* spare: at 600 MHz it gives G = 0.031 at ss.
+* Loop gain (R9): G = Icp x K_line / C_F, C_F = 0.7 pF x cap_scale (lpf). Iunit follows the line's
+* own current (bias), so G keeps the line's gm/Id and loses its current and capacitance; each
+* band's code is the logic's table (IcpByBand), which cieda.codetable sets from the model bench's
+* fits at every corner.
 *
-* Pump bench (benches/pump.py through signoff sim, in a scratch copy of the project with an
-* ideal 10 uA / res_scale sink standing in for spice/bias.sp, which does not exist yet), 2026-12-20:
+* Pump bench (benches/pump.py through signoff sim, the self-biased bias block on iref), 2026-12-21:
 *                                   tt       ss       ff       ff_cold
-*   window, UP/DN within 10 % (V)   0.187    0.195    0.186    0.179
-*                                   0.571    0.507    0.572    0.622
-*   mismatch at its middle (%)      +3.0     +2.8     +2.0     +2.8
-*   Icp code 0 / code 3 (uA)        19.6/79  16.4/66  25.0/100 24.6/98
-*   coarse leg (uA)                 39       32       50       48
-*   leakage into vctl, worst (nA)   -0.37    -2.6     -4.4     -0.60   (pump, filter, comparators)
-*   R3: leak x T / Icp, 1.2 GHz     0.004    0.033    0.036    0.005   ps (0.5 allowed)
-*                       600 MHz     0.016    0.13     0.15     0.020   ps (0.5 allowed)
-*   40 ps UP+DN pulses: code 3 at   +0.40    +0.37    +0.58    -0.16   ps of phase error
-*   1.2 GHz / code 1 at 600 MHz     -0.90    -1.39    -0.62    -1.29
-*   DN with vlo high (nA)           0.03     0.04     0.07     0.05
-*   static power (uW)               13.7     11.4     19.3     18.0
-* The +-1.4 ps of the pulse figures holds at the window's middle; toward the window's edges the
-* DC mismatch (up to 10 %) adds up to 4 ps at a 40 ps overlap (the architecture's 1.2 ps item
-* assumes 3 % at the lock point).
+*   window, UP/DN within 10 % (V)   0.184    0.168    0.166    0.189
+*                                   0.564    0.514    0.567    0.606
+*   mismatch at its middle (%)      +2.7     +2.1     +1.6     +2.7
+*   Icp code 0 / code 3 (uA)        11.1/44  6.9/28   14.8/59  17.8/71   (window's middle)
+*   Icp code 0 at the lower edge    7.5      4.7      9.6      11.9      uA
+*   coarse leg (uA)                 22       14       29       35
+*   leakage into vctl, worst (nA)   -0.34    -3.2     -3.8     -0.49   (pump, filter, comparators)
+*   R3: leak x T / Icp, 1.2 GHz     0.013    0.20     0.19     0.011   ps (0.5 allowed; code 0,
+*                       600 MHz     0.026    0.40     0.39     0.023   each vctl's own Icp)
+*   40 ps UP+DN pulses: code 3 at   +2.09    +3.80    +2.31    +0.54   ps of phase error
+*   1.2 GHz / code 1 at 600 MHz     +0.74    +2.22    +1.09    -0.68
+*   DN with vlo high (nA)           0.03     0.03     0.07     0.05
+*   static power (uW)               16.1     9.6      22.0     27.5
+* The pulse figures are charge-balance errors that do not scale with Icp (the drivers' and switches'
+* own charge): they were balanced for a fixed 10 uA Iunit, and with Iunit from 2 to 18 uA over the
+* corners and the window they reach 3.8 ps at ss (rebalancing them is the static phase error's
+* mismatch step). Toward the window's edges the DC mismatch (up to 10 %) adds up to 4 ps at a 40 ps
+* overlap (the architecture's 1.2 ps item assumes 3 % at the lock point).
 
 .include ../build/xschem/inv.spice
 .include ../build/xschem/nand2.spice

@@ -4,9 +4,8 @@
 * vdd vss     supply
 *
 * C_F = 0.7 pF x cap_scale. Loop gain per cycle G = Icp x K_line / C_F (the architecture,
-* Budgets): with Iunit_pump = 20 uA and the code table in cpump's header, G = 0.07..0.11 at tt,
-* 0.05..0.08 at ss and 0.11..0.17 at ff and ff_cold (K_line assumed 800 ps/V at 1.2 GHz, 1600 ps/V
-* at 600 MHz), inside R9's 0.03..0.26 for a K_line from 0.6 to 1.5 times the assumed one.
+* Budgets): the pump's unit current follows the line's own current (bias) and each band's code is
+* the logic's table (IcpByBand, set by cieda.codetable), which keeps G in R9's 0.03..0.26.
 *
 * The precharge is a T switch: two PMOS in series, and while rst is low their middle node is held
 * at vss, so the device on vctl has its gate at vdd and both ends at or below vctl: reverse-biased,
@@ -19,7 +18,7 @@
 
 .subckt lpf vctl rst vdd vss
 xr rst rstb vdd vss inv
-Cf vctl vss {0.7p*cap_scale} ; C_F: G in R9's range with cpump's code table
+Cf vctl vss {0.7p*cap_scale} ; C_F: G in R9's range with the logic's code table
 Cvctl vctl vss {cwire} ; vctl's one wire load: the filter holds the node
 Npa pm rstb vdd vdd pmos_lvt l=20n nfin=8 ; upper precharge switch
 Npk pm rstb vss vss nmos_lvt l=20n nfin=1 ; off: middle node to vss, reverse-biasing the lower switch

@@ -10,13 +10,19 @@
 * (cieda.pumpwindow). Two replica nodes find it. On node X an eighth of a UP leg (switches on,
 * mirror at the pump's current density) sources into an eighth of a DN leg; the DN replica is
 * biased 9 % under the pump's own DN/UP ratio (11/12), so X settles where UP has lost 9 % to its
-* headroom: the upper edge. On node Y the DN replica is biased 6 % over the pump's ratio, so Y
-* settles where DN has lost headroom: at or just above the lower edge. The lower edge lies where
-* the mismatch curve is flat (DN droops slowly), so a few % of bias moves Y by tens of mV; 6 % (not
-* the 10 % of the definition) keeps Y at or above the edge at 125 C, where vwin's own reference
-* differs most from the bias block's. The replicas track process, supply and temperature as the
-* pump does; only their bias current differs: vwin has no iref, so its reference is (vdd - Vgs)/R
-* (x res_scale), up to 20 % from the bias block's 10 uA / res_scale (ff).
+* headroom: the upper edge. On node Y the DN replica is biased 4 % over the pump's ratio, so Y
+* settles where DN has lost headroom: above the lower edge. The lower edge lies where the mismatch
+* curve is flat (DN droops slowly), so a few % of bias moves Y by tens of mV; 4 % (not the 10 % of
+* the definition) keeps Y about 25 mV over the edge at 125 C, where the line's gm/Id, and with it
+* the loop gain, falls steeply toward the window's floor (design failure note vwin-tracking-replica),
+* and 80 to 110 mV over it at 25 C and -40 C. The replicas track process,
+* supply and temperature as the pump does, and their current follows vctl as the pump's does: the
+* pump's unit current is a seventh of the line's pull-down current at vctl (bias), and the window's
+* edges move with the current (an edge where UP runs out of headroom sits lower at a larger current),
+* so the replicas are biased from a copy of the bias block's sink at vctl, a quarter of it into each
+* replica branch, through nq and pt, which stand for nb and pb in the same mirror steps (a step
+* more or less moves a ratio by a few % through the devices' output conductance, and Y by
+* hundreds of mV). The comparators' tails and margins keep the (vdd - Vgs) / R reference.
 *
 * Drift margin m (second review finding, issue 4, case 2). A running part keeps its band while the
 * temperature moves, and at fixed frequency vctl then moves by as much as the starve devices' gate
@@ -28,8 +34,9 @@
 * m_lo + m_hi = 85 mV, 27 % of the narrowest window (ss, 0.31 V), and 27 % + 10 % = 37 %.
 * Each margin is a resistor in the source of a comparator's threshold-side input, carrying half
 * the tail current: m = (I_tail / 2) x R, with R x res_scale against a current of 1/(R x res_scale),
-* so m follows (vdd - Vgs): measured m_lo = 63, 67, 82, 65 mV and m_hi = 25, 25, 30, 27 mV at tt,
-* ss, ff, ff_cold (the differences of the thresholds below).
+* so m follows (vdd - Vgs). The replica nodes move with vctl (their current follows it), so a
+* margin in vctl is m / (1 - dX/dvctl): X falls by about 0.15 V a volt near the top, so m_hi is
+* set at 28 mV for 25 mV of vctl; Y rises with vctl, so m_lo in vctl comes out a few mV over its m.
 *
 * Comparators: a differential pair with a cross-coupled load (internal hysteresis: the cross
 * devices are a quarter of the diode loads), then a second stage and an inv. The pair type is
@@ -37,23 +44,25 @@
 * lower ones (0.15..0.30 V). Topology: the comparator with internal hysteresis in Allen and
 * Holberg, CMOS Analog Circuit Design, section 8.4.
 *
-* Pump bench (slow ramp, vctl rising for vhi and vih, falling for vlo and vil), 2026-12-20:
+* Pump bench (slow ramp, vctl rising for vhi and vih, falling for vlo and vil), 2026-12-21:
 *                                   tt       ss       ff       ff_cold
-*   pump window (V)                 0.187    0.195    0.186    0.179
-*                                   0.571    0.507    0.572    0.622
-*   vhi / vih asserts at (V)        0.564    0.488    0.541    0.617
-*                                   0.539    0.464    0.512    0.590
-*   vlo / vil asserts at (V)        0.242    0.202    0.206    0.258
-*                                   0.304    0.269    0.288    0.323
-*   hysteresis, largest (mV)        18       15       13       19
-*   static power (uW)               21       19       36       33
-* Hysteresis: 13 to 19 mV on each comparator, against the pump's ripple of under 1 mV a cycle.
+*   pump window (V)                 0.184    0.168    0.166    0.189
+*                                   0.564    0.514    0.567    0.606
+*   vhi / vih asserts at (V)        0.560    0.499    0.544    0.604
+*                                   0.535    0.474    0.513    0.577
+*   vlo / vil asserts at (V)        0.256    0.184    0.187    0.286
+*                                   0.321    0.252    0.275    0.357
+*   hysteresis, largest (mV)        30       29       17       21
+*   static power (uW)               34       20       52       49
+* The ramp reads each comparator late in its direction, the more so where the replica node follows
+* vctl (Y's tracking reference at under 1 uA near the floor): DC sweeps up and down agree within
+* 1 mV (the model bench's vwin fit), against the pump's ripple of under 1 mV a cycle.
 
 .include ../build/xschem/inv.spice
 
 .subckt vwin vctl vhi vlo vih vil vdd vss
 
-* ---- reference: 2.5 uA at tt from (vdd - Vgs) / R ----
+* ---- comparators' reference: 2.5 uA at tt from (vdd - Vgs) / R ----
 Rref vdd nb {160k*res_scale} ; 2.5 uA at tt: (0.7 - 0.3) V / 160 kohm
 Nnb nb nb vss vss nmos_lvt l=60n nfin=3 ; reference diode, 2.5 uA
 Npbs pb nb vss vss nmos_lvt l=60n nfin=3 ; 2.5 uA into the PMOS diode
@@ -63,17 +72,64 @@ Cpbd pb vdd {10f*cap_scale} ; as Cnbd
 Cnb nb vss {cwire}
 Cpb pb vss {cwire}
 
-* ---- replica biases at an eighth of the pump's reference densities ----
-Npr1 pr1 vss vdd vdd pmos_lvt l=20n nfin=1 ; replica of cpump's on UP switches (4 + 4 fins at 10 uA)
+* ---- tracking reference: the pump's unit current Iunit at vctl, a copy of the bias block's sink ----
+Nqs1 pq vdd qb1 vss nmos_lvt l=20n nfin=12 ; as bias: switch, 4x the sinv's
+Nqv1 qb1 vctl qa1 vss nmos_lvt l=40n nfin=3 ; as bias: the three starve legs
+Nqf1 qb1 vdd qa1 vss nmos_lvt l=80n nfin=1 ; as bias: the fixed leg
+Nqs2 qa1 vdd qb2 vss nmos_lvt l=20n nfin=12 ; segment 2
+Nqv2 qb2 vctl qa2 vss nmos_lvt l=40n nfin=3 ; segment 2
+Nqf2 qb2 vdd qa2 vss nmos_lvt l=80n nfin=1 ; segment 2
+Nqs3 qa2 vdd qb3 vss nmos_lvt l=20n nfin=12 ; segment 3
+Nqv3 qb3 vctl qa3 vss nmos_lvt l=40n nfin=3 ; segment 3
+Nqf3 qb3 vdd qa3 vss nmos_lvt l=80n nfin=1 ; segment 3
+Nqs4 qa3 vdd qb4 vss nmos_lvt l=20n nfin=12 ; segment 4
+Nqv4 qb4 vctl qa4 vss nmos_lvt l=40n nfin=3 ; segment 4
+Nqf4 qb4 vdd qa4 vss nmos_lvt l=80n nfin=1 ; segment 4
+Nqs5 qa4 vdd qb5 vss nmos_lvt l=20n nfin=12 ; segment 5
+Nqv5 qb5 vctl qa5 vss nmos_lvt l=40n nfin=3 ; segment 5
+Nqf5 qb5 vdd qa5 vss nmos_lvt l=80n nfin=1 ; segment 5
+Nqs6 qa5 vdd qb6 vss nmos_lvt l=20n nfin=12 ; segment 6
+Nqv6 qb6 vctl qa6 vss nmos_lvt l=40n nfin=3 ; segment 6
+Nqf6 qb6 vdd qa6 vss nmos_lvt l=80n nfin=1 ; segment 6
+Nqs7 qa6 vdd qb7 vss nmos_lvt l=20n nfin=12 ; segment 7
+Nqv7 qb7 vctl vss vss nmos_lvt l=40n nfin=3 ; segment 7
+Nqf7 qb7 vdd vss vss nmos_lvt l=80n nfin=1 ; segment 7
+Npq pq pq vdd vdd pmos_lvt l=60n nfin=12 ; diode, Iunit
+Nqc nq pq vdd vdd pmos_lvt l=60n nfin=3 ; Iunit / 4 into nq
+Nqd nq nq vss vss nmos_lvt l=60n nfin=3 ; NMOS diode at Iunit / 4: stands for nb
+Nqp pt nq vss vss nmos_lvt l=60n nfin=3 ; Iunit / 4 into pt, as Npbs
+Npt pt pt vdd vdd pmos_lvt l=60n nfin=12 ; PMOS diode at Iunit / 4: stands for pb, 12 fins for fine ratios
+Cpqd pq vdd {10f*cap_scale} ; as Cpbd
+Cnqd nq vss {10f*cap_scale} ; as Cnbd
+Cptd pt vdd {10f*cap_scale} ; as Cpbd
+Cpt pt vss {cwire}
+Cpq pq vss {cwire}
+Cnq nq vss {cwire}
+Cqb1 qb1 vss {cwire}
+Cqb2 qb2 vss {cwire}
+Cqb3 qb3 vss {cwire}
+Cqb4 qb4 vss {cwire}
+Cqb5 qb5 vss {cwire}
+Cqb6 qb6 vss {cwire}
+Cqb7 qb7 vss {cwire}
+Cqa1 qa1 vss {cwire}
+Cqa2 qa2 vss {cwire}
+Cqa3 qa3 vss {cwire}
+Cqa4 qa4 vss {cwire}
+Cqa5 qa5 vss {cwire}
+Cqa6 qa6 vss {cwire}
+
+* ---- replica biases at a quarter of the pump's reference current, its densities ----
+Npr1 pr1 vss vdd vdd pmos_lvt l=20n nfin=1 ; replica of cpump's on UP switches (4 + 4 fins at Iunit)
 Npr2 pr2 vss pr1 vdd pmos_lvt l=20n nfin=1 ; second replica switch
-Nprd pr pr pr2 vdd pmos_lvt l=60n nfin=3 ; replica of cpump's iref diode (12 fins at 10 uA)
-Nprs pr nb vss vss nmos_lvt l=60n nfin=3 ; 2.5 uA through it
-Nnxs nx pb vdd vdd pmos_lvt l=60n nfin=10 ; 2.08 uA: DN/UP 0.83 on node X, 9 % under the pump's 11/12
+Nprd pr pr pr2 vdd pmos_lvt l=60n nfin=3 ; replica of cpump's iref diode (12 fins at Iunit)
+Nprs pr nq vss vss nmos_lvt l=60n nfin=3 ; Iunit / 4 through it
+Nnxs nx pt vdd vdd pmos_lvt l=60n nfin=10 ; 10/12 of pt: DN/UP 0.83 on node X, 9 % under the pump's 11/12
 Nnxd nx nx nx2 vss nmos_lvt l=60n nfin=3 ; replica of cpump's vgn diode (12 fins)
 Nnx2 nx2 vdd nx1 vss nmos_lvt l=20n nfin=1 ; replica of cpump's on DN switches
 Nnx1 nx1 vdd vss vss nmos_lvt l=20n nfin=1 ; second replica switch
-Nnys ny pb vdd vdd pmos_lvt l=60n nfin=11 ; with Nnys2 2.42 uA: DN/UP 0.97 on node Y, 6 % over the pump's 11/12
-Nnys2 ny pb vdd vdd pmos_lvt l=90n nfin=1 ; trim: about 0.6 of a fin
+Nnys ny pt vdd vdd pmos_lvt l=60n nfin=11 ; with Nnys2 11.4/12 of pt: DN/UP 0.95 on node Y, 4 % over the pump's 11/12
+Nnys2 ny pt vdd vdd pmos_lvt l=140n nfin=1 ; trim: about 0.4 of a fin, vlo 25 mV over the window's edge at 125 C
 Nnyd ny ny ny2 vss nmos_lvt l=60n nfin=3 ; replica of cpump's vgn diode
 Nny2 ny2 vdd ny1 vss nmos_lvt l=20n nfin=1 ; replica switch
 Nny1 ny1 vdd vss vss nmos_lvt l=20n nfin=1 ; second replica switch
@@ -130,7 +186,7 @@ Cha2 ha2 vss {cwire}
 Nit it nb vss vss nmos_lvt l=60n nfin=1 ; tail
 Ni1 ia1 vctl it vss nmos_lvt l=60n nfin=4 ; input vctl
 Ni2 ia2 x is vss nmos_lvt l=60n nfin=4 ; input threshold
-Ris is it {60k*res_scale} ; m_hi = 0.42 uA (half the tail) x 60 kohm = 25 mV
+Ris is it {68k*res_scale} ; m_hi = 0.42 uA (half the tail) x 68 kohm = 28 mV, 25 mV in vctl
 Cis is vss {cwire}
 Nil1 ia1 ia1 vdd vdd pmos_lvt l=60n nfin=4 ; diode load
 Nil2 ia2 ia2 vdd vdd pmos_lvt l=60n nfin=4 ; diode load

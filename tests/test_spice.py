@@ -1,9 +1,11 @@
-"""Tests of cieda.spice's parsers: SPICE numbers, the 'name = value' lines of a log, wrdata files."""
+"""Tests of cieda.spice's parsers: SPICE numbers, the 'name = value' lines of a log, wrdata files; and
+of the second solver run_dc tries where a DC point is not found."""
 
 import numpy as np
 import pytest
 
-from cieda.spice import SpiceError, measures, number, read_wrdata
+from cieda import spice
+from cieda.spice import SpiceError, measures, number, other_solver, read_wrdata
 
 
 @pytest.mark.parametrize("text, value", [
@@ -87,3 +89,40 @@ def test_read_wrdata_rejects_bad_files(tmp_path, text, names, words):
 def test_read_wrdata_rejects_a_missing_file(tmp_path):
     with pytest.raises(SpiceError, match="was not written"):
         read_wrdata(tmp_path / "absent.txt", ["v"])
+
+
+DECK = "* t\nR1 a 0 1\n.options method=trap\n.control\nop\n.endc\n.end\n"
+
+
+def test_other_solver_toggles_klu():
+    klu = other_solver(DECK)
+    assert ".options klu\n.control" in klu
+    assert other_solver(klu) == DECK
+    assert other_solver(DECK.replace("method=trap", "method=trap klu")) == DECK
+    assert ".options" not in other_solver("* t\n.options klu\n.end\n")
+    with pytest.raises(SpiceError, match="no .control or .end"):
+        other_solver("* t\nR1 a 0 1\n")
+
+
+def test_run_dc_tries_the_other_solver_once(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(deck, folder, name, minutes=60):
+        calls.append((name, ".options klu" in deck))
+        if len(calls) == 1:
+            raise SpiceError("ngspice x.sp failed (exit 1): Error: The operating point could not be simulated successfully.")
+        return "ok"
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    notes = []
+    assert spice.run_dc(DECK, tmp_path, "cap", note=notes.append) == "ok"
+    assert calls == [("cap", False), ("cap_other", True)] and len(notes) == 1
+
+
+def test_run_dc_passes_other_failures(monkeypatch, tmp_path):
+    def fake_run(deck, folder, name, minutes=60):
+        raise SpiceError("ngspice x.sp failed (exit 1): Error: unknown subckt")
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(SpiceError, match="unknown subckt"):
+        spice.run_dc(DECK, tmp_path, "cap")
