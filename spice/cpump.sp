@@ -74,7 +74,7 @@ xe2 i1 vlob e2b vdd vss nand2
 * ---- UP reference: PMOS diode holding iref, behind a replica of a leg's two on switches ----
 Nprs1 prs1 vss vdd vdd pmos_lvt l=20n nfin=4 ; replica of a unit's upper UP switch at half current
 Nprs2 prs2 vss prs1 vdd pmos_lvt l=20n nfin=4 ; replica of a unit's lower UP switch
-Npd iref iref prs2 vdd pmos_lvt l=60n nfin=12 ; 10 uA diode: half a unit mirror (ratio 2)
+Npd iref iref prs2 vdd pmos_lvt l=60n nfin=12 ; Iunit diode: half a unit mirror (ratio 2)
 Ciref iref vss {cwire}
 Cirefd iref vdd {200f*cap_scale} ; holds iref against the legs' switching kicks (Cgs x source swing)
 Cprs1 prs1 vss {cwire}
@@ -159,7 +159,7 @@ Cda2m da2m vss {cwire}
 Nu0a u0a ub0 vdd vdd pmos_lvt l=20n nfin=8 ; upper switch, one unit: 23 mV drop at ss
 Nu0k u0a ub0 vss vss nmos_lvt l=20n nfin=1 ; off: middle node to vss
 Nu0b u0s ub0 u0a vdd pmos_lvt l=20n nfin=8 ; lower switch
-Nu0m vctl iref u0s vdd pmos_lvt l=60n nfin=24 ; unit mirror, 20 uA in weak inversion: headroom
+Nu0m vctl iref u0s vdd pmos_lvt l=60n nfin=24 ; unit mirror, 2 Iunit in weak inversion: headroom
 Nu1a u1a ub1 vdd vdd pmos_lvt l=20n nfin=8 ; upper switch, one unit
 Nu1k u1a ub1 vss vss nmos_lvt l=20n nfin=1 ; off: middle node to vss
 Nu1b u1s ub1 u1a vdd pmos_lvt l=20n nfin=8 ; lower switch
@@ -184,7 +184,7 @@ Ru1s u1s vctl {1g*res_scale} ; 1 nS: holds the off leg's mirror source for the s
 Ru2s u2s vctl {1g*res_scale} ; 1 nS: holds the off leg's mirror source for the solver
 
 * ---- DN legs, the NMOS image: middle node to vdd while off ----
-Nd0m vctl vgn d0s vss nmos_lvt l=60n nfin=24 ; unit mirror, 20 uA
+Nd0m vctl vgn d0s vss nmos_lvt l=60n nfin=24 ; unit mirror, 2 Iunit
 Nd0b d0s db0 d0a vss nmos_lvt l=20n nfin=8 ; upper switch, one unit
 Nd0k d0a db0 vdd vdd pmos_lvt l=20n nfin=1 ; off: middle node to vdd
 Nd0a d0a db0 vss vss nmos_lvt l=20n nfin=8 ; lower switch
