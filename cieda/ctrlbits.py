@@ -164,6 +164,18 @@ def cosim_lines(vdd, nodes=None, cfg=None, vvp=VVP, name="ctl", t_cq="30p", vss=
 CTRL = ROOT / "rtl" / "cieda_ctrl.sv"
 
 
+def search_band(path=CTRL):
+    """The band an auto search starts at, read from SearchBand in rtl/cieda_ctrl.sv. A parameter that
+    cannot be read raises ValueError."""
+    import re
+
+    text = Path(path).read_text()
+    match = re.search(r"parameter\s+int\s+unsigned\s+SearchBand\s*=\s*(\d+)\s*,", text)
+    if not match or not 0 <= int(match[1]) <= 7:
+        raise ValueError(f"{path} holds no SearchBand parameter of 0 to 7")
+    return int(match[1])
+
+
 def icp_table(path=CTRL):
     """The logic's pump code of each band, [band 0 .. band 7], read from IcpByBand in rtl/cieda_ctrl.sv
     (written as {code of band 7, ..., code of band 0}, two bits a band): the one table the logic and

@@ -30,6 +30,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
+from cieda import ctrlbits
 from cieda import modeldeck as md
 from cieda import modelparams as mp
 
@@ -48,7 +49,7 @@ INSIDE = 10e-3       # a neighbour's lock point at least this far inside the acc
 SLOPE = 4.0          # least d ln d / dvctl (1/V) where a case places a lock point in a margin zone
 FREQS = (0.6e9, 0.75e9, 0.9e9, 1.05e9, 1.2e9)
 F_SEARCH = 1.2e9     # the search cases' reference (the design review R15: inside 0.6 to 1.2 GHz)
-START_BAND = 3       # cfg_band's reset value: where an auto search starts
+START_BAND = ctrlbits.search_band()  # where an auto search starts (the logic's SearchBand)
 
 
 def lock_bound(lockcnt):
@@ -665,24 +666,27 @@ def runs(params, table):
                               f"{k_at(high, k, 'high_from_above')}); cfg_lockcnt {LOCKCNT_RESET}. Rule: FINE steps one band "
                               f"faster (to {k - 1}, which holds the reference inside its accept window), staying in FINE, "
                               f"and never back"))
-    # the gap: the line of search_margin_low, then band k + 1 alone scaled and steepened so that
-    # its lock point lies between vih and vhi
-    gap, sc_gap, t_gap = placed_band(low, k + 1, z["high_from_below"][0], T, SLOPE)
-    p_gap = p_low
-    if p_gap is None and z["high_from_below"][1] < ZONE_MIN:
-        p_gap = f"the upper margin zone is {z['high_from_below'][1] * 1e3:.1f} mV wide, under {ZONE_MIN * 1e3:.0f} mV"
-    others = [b for b in range(mp.BANDS) if b not in (k, k + 1)
+    # the gap: the line of search_margin_high (band k's lock point between vih and vhi), then band
+    # k - 1 alone scaled so that its lock point lies between vlo and vil. The step is made toward
+    # the faster band, where 8d at the step's vctl falls short of T and the phase detector pulls it
+    # on to its lock point (a step toward the slower band with a steepened line would land near a
+    # harmonic of T)
+    gap, sc_gap, t_gap = placed_band(high, k - 1, z["low"][0], T, SLOPE)
+    p_gap = p_high
+    if p_gap is None and z["low"][1] < ZONE_MIN:
+        p_gap = f"the lower margin zone is {z['low'][1] * 1e3:.1f} mV wide, under {ZONE_MIN * 1e3:.0f} mV"
+    others = [b for b in range(mp.BANDS) if b not in (k, k - 1)
               and lock_vctl(gap, b, T, w.il + w.h, w.ih - w.h) is not None]
     cases.append(_search_case("search_gap", add(Run("search_gap", F_SEARCH, steps=search_steps, lockcnt=LOCKCNT_RESET,
                                                     edit=lambda p, l=gap: with_line(p, l)), p_gap),
-                              [k, k + 1], "outer",
-                              f"the line of search_margin_low (band {k}'s lock point between vlo and vil), and band {k + 1} "
-                              f"alone scaled by {sc_gap:.3f} and steepened by {t_gap:.2f} /V about its lock point, which "
-                              f"then lies between vih and vhi ({z['high_from_below'][0]:.3f} V, "
-                              f"{k_at(gap, k + 1, 'high_from_below')}): a gap between the two bands' accept windows around "
-                              f"the reference (bands that would still hold it, never visited: {others or 'none'}); "
-                              f"cfg_lockcnt {LOCKCNT_RESET}. Rule: FINE steps {k} -> {k + 1}, then would step back into the "
-                              f"band it rejected, and instead accepts band {k + 1} as it stands: locked with vctl outside "
-                              f"the accept window but inside the outer one"))
+                              [k, k - 1], "outer",
+                              f"the line of search_margin_high (band {k}'s lock point between vih and vhi), and band "
+                              f"{k - 1} alone scaled by {sc_gap:.3f} and steepened by {t_gap:.2f} /V about its lock "
+                              f"point, which then lies between vlo and vil ({z['low'][0]:.3f} V, "
+                              f"{k_at(gap, k - 1, 'low')}): a gap between the two bands' accept windows around the "
+                              f"reference (bands that would still hold it, never visited: {others or 'none'}); "
+                              f"cfg_lockcnt {LOCKCNT_RESET}. Rule: FINE steps {k} -> {k - 1}, then would step back into "
+                              f"the band it rejected, and instead accepts band {k - 1} as it stands: locked with vctl "
+                              f"outside the accept window but inside the outer one"))
     cases.append(_rst_case(1.2e9, up))
     return out, cases

@@ -37,15 +37,21 @@
 // sets lol at once if the loop was locked (lost_q, clocked by ref_ok's fall; R7). vctl_rst
 // leaves reset low and rises at RESET's first clocked cycle unless the mode is hold.
 //
-// Band search (auto mode): COARSE restarts one band faster when early falls while vhi is still
-// set, one band slower when vlo is set while early is still 1; these restarts reject no band.
-// FINE judges the band at its fine lock point (R6) and steps one band toward the accept window,
-// staying in FINE, when vctl leaves the accept window after being inside it, reaches vhi or vlo
-// after FineSettleCycles, or settles outside it with win_ok for cfg_lockcnt cycles; only such a
-// step rejects the band it leaves. A band whose neighbour on the step's side was rejected is
-// accepted as it stands (LOCKED then needs vctl inside the outer window only). FAIL past band 0
-// or band 7, after MaxRestarts coarse restarts, or on the COARSE or FINE watchdog (against a
-// stuck analog side; no decision comes from elapsed time, R5).
+// Band search (auto mode): the search starts at band SearchBand, whose 8d at full drive stays
+// under 2T, so that early (tap 0 at tap 4's rise) reads without alias. COARSE restarts one band
+// faster when early falls while vhi is still set, one band slower when vlo is set while early is
+// still 1; these restarts reject no band;
+// at band 0 or band 7 such an outcome goes on to FINE instead (the coarse point sits at 8d =
+// 2 x duty x T, the fine one at T), with arm held low until vctl has left vhi and vlo, and the
+// edge judged only after EndSettleCycles. FINE judges the band at its fine lock point (R6) and steps
+// one band toward the accept window, staying in FINE, when vctl leaves the accept window after
+// being inside it, reaches vhi or vlo after FineSettleCycles, or settles outside it with win_ok
+// for cfg_lockcnt cycles; only such a step rejects the band it leaves. A band whose neighbour on
+// the step's side was rejected, or that has no neighbour there (band 0, band 7), is accepted as it
+// stands (LOCKED then needs vctl inside the outer window only). FAIL when vctl reaches vhi in band
+// 0 or vlo in band 7 (the reference is out of the line's reach), after MaxRestarts coarse
+// restarts, or on the COARSE or FINE watchdog (against a stuck analog side; no decision comes
+// from elapsed time, R5).
 //
 // Lock: LOCKED after win_ok with vctl in the lock window for cfg_lockcnt cycles. Loss of lock:
 // win_ok low or vctl past vhi or vlo for LossCycles consecutive cycles sets sticky lol and
@@ -63,10 +69,12 @@ module cieda_ctrl #(
   parameter int unsigned HoldResetCycles     = 2,    // logic cycles in RESET in hold mode (no precharge)
   parameter int unsigned CoarseSettleCycles  = 4,    // logic cycles before COARSE trusts early, vhi, vlo (2 synchroniser + 2 samples)
   parameter int unsigned FineSettleCycles    = 4,    // logic cycles before FINE judges vhi, vlo (the loop leaves the coarse point)
+  parameter int unsigned EndSettleCycles     = 32,   // the same for an end band entered from COARSE at vhi or vlo: the phase detector slews vctl off the edge at a few mV a reference cycle (about 30 reference cycles from vdd to vhi at ss, band 0, code 3)
   parameter int unsigned LossCycles          = 4,    // consecutive bad logic cycles for loss of lock
   parameter int unsigned CoarseTimeoutCycles = 250,  // COARSE watchdog, logic cycles (a sweep takes about 30), at most 255
   parameter int unsigned FineTimeoutCycles   = 250,  // FINE watchdog, logic cycles (lock takes about 40 + cfg_lockcnt), at most 255
   parameter int unsigned MaxRestarts         = 7,    // coarse restarts in one search before FAIL, at most 7
+  parameter int unsigned SearchBand          = 2,    // an auto search's first band: the slowest whose 8d at full drive stays under 2T at 1.2 GHz at every corner (1368 ps at ss against 1667), so that early reads without alias (band 3 at ss sits at 2T: its sweep read early through the alias and locked at 8d = 3T, the model bench at ss)
   parameter logic [15:0] IcpByBand           = {2'd0, 2'd0, 2'd0, 2'd0, 2'd1, 2'd1, 2'd2, 2'd3}  // pump code of band 7 .. band 0, two bits a band: set by cieda.codetable from the model bench's fits at tt, ss, ff and ff_cold (signoff sim model, 2026-12-21): G 0.033 to 0.243
 ) (
   // clock and resets
@@ -162,13 +170,14 @@ module cieda_ctrl #(
   // synchronised present sample, and "both of the last two samples" high or low
   // (meas3_q's win_ok bit is unused: win_ok is read one sample at a time)
   logic win_ok_s, vhi_s, vlo_s, vih_s, vil_s;
-  logic early_hi2, early_lo2, vhi_hi2, vhi_lo2, vlo_hi2, vih_hi2, vih_lo2, vil_hi2, vil_lo2;
+  logic early_hi2, early_lo2, vhi_hi2, vhi_lo2, vlo_hi2, vlo_lo2, vih_hi2, vih_lo2, vil_hi2, vil_lo2;
   assign {win_ok_s, vhi_s, vlo_s, vih_s, vil_s} = meas2_q[4:0];
   assign early_hi2 =  meas2_q[5] &  meas3_q[5];
   assign early_lo2 = ~meas2_q[5] & ~meas3_q[5];
   assign vhi_hi2   =  meas2_q[3] &  meas3_q[3];
   assign vhi_lo2   = ~meas2_q[3] & ~meas3_q[3];
   assign vlo_hi2   =  meas2_q[2] &  meas3_q[2];
+  assign vlo_lo2   = ~meas2_q[2] & ~meas3_q[2];
   assign vih_hi2   =  meas2_q[1] &  meas3_q[1];
   assign vih_lo2   = ~meas2_q[1] & ~meas3_q[1];
   assign vil_hi2   =  meas2_q[0] &  meas3_q[0];
@@ -184,6 +193,7 @@ module cieda_ctrl #(
   logic       search_q, search_d;     // a search is under way: RESET keeps band and configuration
   logic       inside_q, inside_d;     // vctl was inside the accept window in this FINE band
   logic       asis_q, asis_d;         // band accepted as it stands: lock window is the outer one
+  logic       endw_q, endw_d;         // an end band in FINE on trial: arm waits until vctl leaves vhi and vlo
   logic [7:0] rej_q, rej_d;           // bands rejected by FINE at their fine lock point
   logic [2:0] band_q, band_d;
   logic [1:0] mode_q, mode_d;
@@ -221,10 +231,17 @@ module cieda_ctrl #(
   assign coarse_fast = early_hi2 & vlo_hi2;   // vctl at the floor with early still set
   assign coarse_done = early_lo2 & vhi_lo2;   // early fell inside the window (or at its floor)
 
+  // FINE: vctl has reached the outer window's edge (the band cannot hold the loop at all)
+  logic outer_high, outer_low;
+  logic [7:0] edge_wait;
+  assign edge_wait  = endw_q ? 8'(EndSettleCycles) : 8'(FineSettleCycles);
+  assign outer_high = vhi_hi2 & (cnt_q >= edge_wait);
+  assign outer_low  = vlo_hi2 & (cnt_q >= edge_wait);
+
   // FINE: the band cannot hold the loop at a lock point inside the accept window
-  assign want_faster = (vih_hi2 & inside_q) | (vhi_hi2 & (cnt_q >= 8'(FineSettleCycles)))
+  assign want_faster = (vih_hi2 & inside_q) | outer_high
                      | (vih_s & outside_now & (out_q + 6'd1 >= lock_target));
-  assign want_slower = (vil_hi2 & inside_q) | (vlo_hi2 & (cnt_q >= 8'(FineSettleCycles)))
+  assign want_slower = (vil_hi2 & inside_q) | outer_low
                      | (vil_s & outside_now & (out_q + 6'd1 >= lock_target));
 
   always_comb begin
@@ -237,6 +254,7 @@ module cieda_ctrl #(
     search_d   = search_q;
     inside_d   = inside_q;
     asis_d     = asis_q;
+    endw_d     = endw_q;
     rej_d      = rej_q;
     band_d     = band_q;
     mode_d     = mode_q;
@@ -249,9 +267,10 @@ module cieda_ctrl #(
       // RESET: precharge vctl; at the start of a search, take the configuration (auto mode
       // after a hold-mode run, R17)
       StReset: begin
+        endw_d = 1'b0;
         if (!search_q) begin
           mode_d     = hold_ran_q ? ModeAuto : cfg_mode;
-          band_d     = cfg_band;
+          band_d     = (mode_d == ModeAuto) ? 3'(SearchBand) : cfg_band;
           cicp_d     = cfg_icp;
           lockcnt_d  = cfg_lockcnt;
           rej_d      = '0;
@@ -281,10 +300,18 @@ module cieda_ctrl #(
             // wrong band for a coarse lock: step and restart, marking nothing rejected
             if (restarts_q >= 3'(MaxRestarts)) begin
               state_d = StFail;
-            end else if (coarse_slow && band_q == 3'd0) begin
-              state_d = StFail;
-            end else if (coarse_fast && band_q == 3'd7) begin
-              state_d = StFail;
+            end else if ((coarse_slow && band_q == 3'd0) || (coarse_fast && band_q == 3'd7)) begin
+              // an end band, too slow or too fast for the coarse point (which the reference's
+              // duty moves off 8d = T): FINE judges it at its fine lock point, arm held low until
+              // vctl leaves the outer window's edge (a line that cannot hold the reference fails
+              // with no clk4x edge)
+              state_d  = StFine;
+              cnt_d    = '0;
+              good_d   = '0;
+              out_d    = '0;
+              inside_d = 1'b0;
+              asis_d   = 1'b0;
+              endw_d   = 1'b1;
             end else begin
               band_d     = coarse_slow ? band_q - 3'd1 : band_q + 3'd1;
               restarts_d = restarts_q + 3'd1;
@@ -300,6 +327,7 @@ module cieda_ctrl #(
             out_d    = '0;
             inside_d = 1'b0;
             asis_d   = 1'b0;
+            endw_d   = 1'b0;
           end
         end
       end
@@ -309,6 +337,7 @@ module cieda_ctrl #(
         good_d   = good_now ? good_q + 6'd1 : '0;
         out_d    = outside_now ? out_q + 6'd1 : '0;
         inside_d = inside_q | (vih_lo2 & vil_lo2);
+        endw_d   = endw_q & ~(vhi_lo2 & vlo_lo2);
         if (good_now && (good_q + 6'd1 >= lock_target)) begin
           state_d = StLocked;
           bad_d   = '0;
@@ -318,10 +347,13 @@ module cieda_ctrl #(
           end else if (!asis_q && (want_faster || want_slower)) begin
             if (!searching) begin
               state_d = StFail;                                  // manual band cannot hold
-            end else if (want_faster && band_q == 3'd0) begin
-              state_d = StFail;                                  // past the fastest band
-            end else if (want_slower && band_q == 3'd7) begin
-              state_d = StFail;                                  // past the slowest band
+            end else if ((want_faster && band_q == 3'd0) || (want_slower && band_q == 3'd7)) begin
+              if (want_faster ? outer_high : outer_low) begin
+                state_d = StFail;                                // past an end band: out of reach
+              end else begin
+                asis_d = 1'b1;                                   // an end band, its lock point in a
+                good_d = '0;                                     // margin zone: kept as it stands
+              end
             end else if (want_faster ? rej_q[band_q - 3'd1] : rej_q[band_q + 3'd1]) begin
               asis_d = 1'b1;                                     // neighbour rejected: keep this band
               good_d = '0;
@@ -367,7 +399,7 @@ module cieda_ctrl #(
     vctl_rst_d  = (state_d == StReset && mode_d != ModeHold) || (state_d == StFail);
     coarse_en_d = (state_d == StCoarse);
     fine_en_d   = (state_d == StFine) || (state_d == StLocked);
-    arm_d       = (state_d == StFine) || (state_d == StLocked);
+    arm_d       = ((state_d == StFine) && !endw_d) || (state_d == StLocked);
     locked_d    = (state_d == StLocked);
     cal_fail_d  = (state_d == StFail);
     icp_d       = (mode_d == ModeHold) ? cicp_d : IcpByBand[2 * band_d +: 2];
@@ -385,6 +417,7 @@ module cieda_ctrl #(
       search_q    <= 1'b0;
       inside_q    <= 1'b0;
       asis_q      <= 1'b0;
+      endw_q      <= 1'b0;
       rej_q       <= '0;
       band_q      <= CfgBandReset;
       mode_q      <= CfgModeReset;
@@ -407,6 +440,7 @@ module cieda_ctrl #(
       search_q    <= search_d;
       inside_q    <= inside_d;
       asis_q      <= asis_d;
+      endw_q      <= endw_d;
       rej_q       <= rej_d;
       band_q      <= band_d;
       mode_q      <= mode_d;

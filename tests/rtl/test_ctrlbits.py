@@ -104,3 +104,14 @@ def test_icp_table_reads_the_logic(tmp_path):
     rtl.write_text("no table here\n")
     with pytest.raises(ValueError):
         ctrlbits.icp_table(rtl)
+
+
+def test_search_band_reads_the_logic(tmp_path):
+    assert 0 <= ctrlbits.search_band() <= 7
+    rtl = tmp_path / "ctrl.sv"
+    rtl.write_text("  parameter int unsigned SearchBand          = 2,    // first band\n")
+    assert ctrlbits.search_band(rtl) == 2
+    for text in ("  parameter int unsigned SearchBand = 9,\n", "no parameter here\n"):
+        rtl.write_text(text)
+        with pytest.raises(ValueError):
+            ctrlbits.search_band(rtl)
