@@ -12,7 +12,7 @@ benches/loop.py runs it (the architecture's loop bench, the design review R1, R2
   cycles  sized by count from that G (cycles_for): arm, then the larger of settling plus the
           measured window and the lock count's run to locked
   loop    the closed loop on transistors from vctl0 in hold mode (cfg_band, cfg_icp as chosen,
-          cfg_lockcnt = LOCKCNT = 4: R1), at 1 ps steps at most; every figure over the last WINDOW
+          cfg_lockcnt = LOCKCNT = 4: R1), at TSTEP = 2 ps steps at most; every figure over the last WINDOW
           reference cycles, which must lie after arm's rise
   model   the model (cieda.modeldeck) from the same preset vctl0, band, code and logic, at 0.5 ps
           steps at most; its phase error a cycle after arm against the transistors'
@@ -69,9 +69,13 @@ ARM_CYCLES = 18          # reference cycles to arm: rst_n low 2, then the reset 
 LOCK_CYCLES = 4 * (LOCKCNT + 1)  # reference cycles from arm to locked: the synchronised count of LOCKCNT
                          # logic cycles (4 reference cycles each); locked rose 20 cycles after arm in the
                          # behavioural loop with cfg_lockcnt 4
-MAX_CYCLES = 58          # at most, so that a corner's run stays near 30 minutes of one core (32 to
-                         # 36 s of core a reference cycle on transistors, in CI); a corner whose
-                         # loop gain needs more reads unsettled, and the row loop_settled says so
+TSTEP = 2e-12            # largest time step of the transistor run: the run is step-bound (1 ps steps cost
+                         # 44 s of core a cycle, 2 ps 24 s, 4 ps 15 s, five cycles at tt with 8 runs
+                         # sharing the machine), and tap 8's edge moves 0.03 ps from 1 ps to 2 ps steps
+                         # (0.2 ps at 4 ps), against the 0.5 ps settling limit and the 2.5 ps error budget
+MAX_CYCLES = 84          # at most: the slowest corner's G by the fit (0.081 at ss, band 0 at code 3) settles
+                         # from the preset in 81 cycles; at about 24 s of core a cycle, near 35 minutes;
+                         # a corner whose loop gain needs more reads unsettled, and loop_settled says so
 GAIN_FLOOR = 2e-12       # the decay's G is read while the error is this far from its settled value
 
 
@@ -121,7 +125,7 @@ def closed_loop(header, netlist, folder, vdd, *, band, icp, vctl0, cycles, name)
     half, period = vdd / 2, 1 / FREF
     start = time.time()
     probes = loopdeck.PROBES + ("fine_en",)
-    w = loopdeck.run(header, netlist, folder, name=name, minutes=60, fref=FREF, cycles=cycles,
+    w = loopdeck.run(header, netlist, folder, name=name, minutes=60, fref=FREF, cycles=cycles, tstep=TSTEP,
                      mode="hold", band=band, icp=icp, lockcnt=LOCKCNT, vctl0=vctl0, probes=probes)
     log(f"loop run of {cycles} reference cycles took {time.time() - start:.0f} s")
     t = w["time"]
