@@ -43,32 +43,43 @@ gives.
    * - R5 the band search read vctl from elapsed time
      - high
      - window comparators (vwin) on vctl; decisions by vhi, vlo, early; a band whose neighbour was
-       rejected is accepted as it stands
-     - seq bench's auto searches at 0.6, 0.9, 1.2 GHz and out of range; ``band_overlap`` (line bench, CI)
-     - partly: the model's cold starts pending (the model bench)
+       rejected is accepted as it stands; an auto search starts at band 2, whose 8d at full drive
+       stays under 2T (a start in band 3 locked at 8d = 3T at ss: failure note
+       logic-search-start-alias)
+     - model bench, cold starts at 0.6, 0.75, 0.9, 1.05 and 1.2 GHz at every corner (signoff sim at each corner, 2026-12-21):
+       ``lock_time`` 491 (tt), 382 (ss), 759 (ff), 787 (ff_cold) reference cycles; logic bench's
+       search cases at tt; seq bench's auto searches; ``band_overlap`` (line bench)
+     - fixed
    * - R6 a duty away from 50 % put the lock outside the band
      - high
-     - the band judged at the fine lock point by vwin, not in COARSE
-     - seq bench cases at 40 and 60 % duty
-     - partly: the model's cold starts pending (the model bench)
+     - the band judged at the fine lock point by vwin, not in COARSE; an end band too slow or too
+       fast for the coarse point goes on to FINE (arm held low until vctl leaves vhi and vlo)
+     - model bench's cold starts at 0.6 and 1.2 GHz with 40 and 60 % duty at every corner (signoff sim at each corner, 2026-12-21);
+       logic bench cases duty40_0g6 and duty60_1g2 (8d within 2 % of T); seq bench cases
+     - fixed
    * - R7 a stopped reference hung the loop
      - high
      - DN cut off at vlo; en low clears the pfd; div4 on the reference; refdet resets the logic
-     - detectors bench (refdet, signoff sim at every corner); the seq bench's three reference cases
-     - partly: the model's stop case pending (the model bench)
+     - logic bench case ref_stop_0g75 at tt (stop for 200 ns, return, new search, relock; signoff sim,
+       2026-12-21); detectors bench (refdet); the seq bench's three reference cases
+     - fixed
    * - R8 harmonic false lock
      - high
-     - harmonic check in cdet, part of win_ok
-     - detectors bench (``cdet_win_ok_harm`` at 2 T, signoff sim)
-     - partly: the model and logic-bench steps pending
+     - harmonic check in cdet, part of win_ok; the search's first band below the alias (R5)
+     - logic bench cases step_auto_0g6_1g2, step_auto_1g2_0g6 and the two hold-mode steps at tt
+       (lol, a new search, relock, clk4x at 4 x fref; signoff sim, 2026-12-21); detectors bench
+       (``cdet_win_ok_harm`` at 2 T)
+     - partly: no 0.9 to 1.2 GHz step case in the logic bench
    * - R9 loop gain above fref/20
      - medium
      - G = gain_pfd x Icp x K_line / C_F held in 0.03 to 0.26: the pump's unit current follows the
        line's own current (bias), and each band's code is set by cieda.codetable from the model
        bench's fits at every corner
      - model bench at the four corners (signoff sim, 2026-12-21): ``loop_bandwidth`` 0.026 to 0.044,
-       G 0.033 to 0.243; loop bench in CI (before the change): ``loop_gain`` 0.109 to 0.253
-     - partly: the transistor loop bench to run again with the self-biased pump
+       G 0.033 to 0.243; loop bench at tt with the self-biased pump (signoff sim, 2026-12-21):
+       ``loop_gain`` 0.286 read from the step's decay, against 0.171 by the fit
+     - partly: the transistor loop's step reads a G over 0.26 at tt, from the pump's state after
+       the step's long UP pulses (signoff/pending, model_agreement; R23)
    * - R10 the quadrature sign left to power-up
      - medium
      - both combiners held low while arm is low
@@ -86,20 +97,26 @@ gives.
      - fixed
    * - R13 the model's detector gain 1.00, the transistors' 1.17
      - medium
-     - the model's pump scaled by the pfd and cpump's measured charge per ps of error at the corner
-     - pending: the model bench's ``model_agreement`` and ``loop_bandwidth``
-     - pending
+     - the model's pump scaled by the pfd and cpump's measured charge per ps of error at the corner,
+       each code, small errors of both signs at the lock vctl
+     - model bench and loop bench fits (gain_pfd 1.29 to 1.38 at tt); ``loop_bandwidth`` met at
+       every corner; ``model_agreement`` missed at tt (36.9 %, loop bench, signoff sim, 2026-12-21)
+     - partly: the transistor loop's step carries a pump state the model lacks (signoff/pending)
    * - R14 the transistor loop runs do not fit their time
      - medium
-     - runs sized by count from the corner's G, started near lock, a shorter hold-mode reset; the
-       specification's two runs where still too long
-     - pending: the loop bench's sizing and loop600; the closing note's cycles and CI's wall time
-     - pending
+     - runs sized by count from the corner's G by the fit; 2 ps steps (24 s of core a cycle against
+       44 at 1 ps before arm); the specification's two runs where still too long
+     - loop bench at tt (signoff sim, 2026-12-21): 50 cycles, 35 minutes with the machine shared;
+       the closing note's cycles and CI's wall and processor time
+     - pending: over 25 minutes a corner (signoff/pending, loop_runtime); the two-run method and a
+       shorter hold-mode reset are the next issue's
    * - R15 the logic bench's search cases are decided by the line
      - medium
-     - each search case made in the model's fitted line (no band holds 8d = T, a gap, margin zones)
-     - pending: the logic bench (``logic_bench``, ``logic_cases``)
-     - pending
+     - each search case made in the model's fitted line: no band holds 8d = T (cal_fail, arm low, no
+       clk4x edge), a gap between two bands (accepted as it stands), lock points in each margin zone
+     - logic bench at tt (signoff sim, 2026-12-21): 19 cases, 0 failures (``logic_bench``,
+       ``logic_cases``); the fault logic_no_rejection is caught by its gap case
+     - fixed
    * - R16 the pump's mirrors decide the static phase error under mismatch
      - high
      - sigma(Iup/Idn) x overlap at most 2.3 ps: low gm/Id or degenerated mirrors, a shorter overlap
@@ -109,18 +126,23 @@ gives.
    * - R17 hold mode has no way out of a harmonic lock
      - medium
      - every restart out of hold mode is an auto RESET with precharge and band search
-     - pending: the seq bench's hold restart cases (a reference step, a stop) and the logic bench
-     - pending
+     - logic bench cases step_hold_0g6_1g2 and step_hold_1g2_0g6 at tt (signoff sim, 2026-12-21);
+       the seq bench's hold restart cases
+     - fixed
    * - R18 the loop rows ran a pump code the chip never uses
      - high
-     - the logic's code table set from the measured line gains; loop and loop600 run the table's code
-     - pending: the loop bench runs the table's code and prints band and code; ``loop_bandwidth``
-     - pending
+     - the logic's code table set from the measured line gains (cieda.codetable); loop and loop600
+       run the table's code
+     - loop bench prints band and code (band 1, code 2 at tt, signoff sim, 2026-12-21); the model
+       bench's cases run the logic's table; ``loop_bandwidth`` met at every corner
+     - fixed for the loop bench; loop600 not built
    * - R19 the bandwidth judged over the wrong lock points
      - medium
-     - bw_ratio the worst G over the lock points of in-range references, across the outer window
-     - pending: the model bench's ``loop_bandwidth``
-     - pending
+     - bw_ratio the worst G over the lock points of in-range references, across the outer window,
+       each band at its table code
+     - model bench at every corner (signoff sim at each corner, 2026-12-21): ``loop_bandwidth`` 0.036 (tt), 0.026 (ss), 0.032 (ff),
+       0.044 (ff_cold); G 0.033 to 0.243
+     - fixed
    * - R20 the transistor loop deck fails away from its point
      - medium
      - find the cause (a source breakpoint meeting a bridge's edge); ``make loop`` takes reference
@@ -135,7 +157,7 @@ gives.
        before and after the driver: the rows moved under 0.1 % (``range_high`` 8.6064 to 8.6053 GHz,
        ``band_overlap`` 68.226 to 68.212 %, ``tap_spacing`` 3.1055 to 3.1046 ps), refdet's times by
        2 ps at most; the pump bench has no reference input
-     - pending: the loop bench with the driver (the lead's run) and every corner in CI
+     - fixed: the loop bench with the driver at tt (signoff sim, 2026-12-21) and at every corner in CI
    * - R22 period jitter and duty under mismatch never computed
      - medium
      - the mismatch bench prints the 4x clock's period jitter and duty from each seed's taps

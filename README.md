@@ -90,14 +90,37 @@ Two commands:
     make loop CORNER=tt     # the main job: the whole loop on transistors at 1.2 GHz in hold mode,
                             # from a preset vctl and phase error; prints output frequency, static
                             # phase error, period jitter and duty cycle (corners: tt ss ff ff_cold)
+    make model CORNER=ff    # the behavioural model fitted at the corner from the transistor blocks:
+                            # cold starts from reset in auto mode at 0.6 to 1.2 GHz (40, 50, 60 %
+                            # duty), each case's cycles to lock, band and pump code; the bandwidth
     make test               # the tests: pytest, then `signoff run signoff/cieda.toml` whole,
                             # then the pending list (signoff/pending)
 
 `make loop CORNER=xx` with a corner that does not exist stops with an error that lists the
 corners. Other targets: `make line`, `make mismatch` (one bench each, through signoff),
 `make flow` (the logic through the stock ASAP7 flow), `make build` (xschem netlists of the leaf
-cells, the logic for d_cosim). `make model`, `make budget`, `make wireload` and
-`make datasheet` are not built yet: they stop with an error and are listed in signoff/pending.
+cells, the logic for d_cosim, the model's Verilog-A filter through OpenVAF). `make budget`,
+`make wireload` and `make datasheet` are not built yet: they stop with an error and are listed in
+signoff/pending.
+
+## Model and logic bench
+
+`model/` holds the behavioural model, one block a file: the delay line as B-sources (each stage
+two ramps, as the circuit's two inverters, its delay a table d(vctl, band) fitted at the corner),
+the pump and the window comparators as B-sources at their measured charge per ps of phase error
+and thresholds, the filter in Verilog-A (compiled by OpenVAF), and the pfd, cdet, combiners, XOR,
+output buffer, div4 and refdet in XSPICE digital with every delay set from the transistor blocks.
+The logic runs through d_cosim as in the transistor loop. `cieda.modelfit` fits the model from the
+transistor blocks at the corner, in the bench that uses it (no result is shared between benches).
+The model bench (`make model CORNER=xx`) runs nine cold starts from reset in auto mode and prints
+each one's cycles to lock, band and code, and `bw_ratio`, the worst loop bandwidth over the lock
+points of every in-range reference with each band at the logic's table code. The logic bench
+closes the model's loop around the RTL in 19 self-checking cases (locks at five references, 40
+and 60 % duty, a reference stop, steps in auto and hold mode, manual bands right and wrong, a
+reset while locked, and search cases made in the fitted line: no band holds the reference, a gap,
+lock points in each margin zone); each case states what it expects, and a miss stays listed. The
+loop bench runs the model from the transistor run's preset and compares the two phase-step
+responses (model_agreement).
 
 ## Sign-off
 
