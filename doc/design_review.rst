@@ -106,8 +106,8 @@ gives.
      - medium
      - runs sized by count from the corner's G by the fit; 2 ps steps (24 s of core a cycle against
        44 at 1 ps before arm); the specification's two runs where still too long
-     - loop bench at tt (signoff sim, 2026-12-21): 50 cycles, 35 minutes with the machine shared;
-       the closing note's cycles and CI's wall and processor time
+     - .ci/run on a clean clone of commit fb07a9c (2026-12-21): the loop bench 34, 45 and 34 minutes
+       at tt, ss and ff (50, 79, 53 cycles); CI 262 minutes of core on 8 cores
      - pending: over 25 minutes a corner (signoff/pending, loop_runtime); the two-run method and a
        shorter hold-mode reset are the next issue's
    * - R15 the logic bench's search cases are decided by the line
@@ -147,7 +147,8 @@ gives.
      - medium
      - find the cause (a source breakpoint meeting a bridge's edge); ``make loop`` takes reference
        and duty
-     - pending: the loop deck's fix and a recorded sweep of reference and duty
+     - pending: the loop deck's fix and a recorded sweep of reference and duty; the loop bench's
+       deck at ff_cold stops alike after arm (failure note loop-timestep-ff-cold)
      - pending
    * - R21 the reference an ideal source on the line's input
      - low
