@@ -46,7 +46,7 @@ gives.
        rejected is accepted as it stands; an auto search starts at band 2, whose 8d at full drive
        stays under 2T (a start in band 3 locked at 8d = 3T at ss: failure note
        logic-search-start-alias)
-     - model bench, cold starts at 0.6, 0.75, 0.9, 1.05 and 1.2 GHz at every corner (signoff sim at each corner, 2026-12-21):
+     - model bench, cold starts at 0.6, 0.75, 0.9, 1.05 and 1.2 GHz at every corner (signoff sim at each corner and .ci/run on a clean clone of commit d62af91, 2026-12-21):
        ``lock_time`` 491 (tt), 382 (ss), 759 (ff), 787 (ff_cold) reference cycles; logic bench's
        search cases at tt; seq bench's auto searches; ``band_overlap`` (line bench)
      - fixed
@@ -54,7 +54,7 @@ gives.
      - high
      - the band judged at the fine lock point by vwin, not in COARSE; an end band too slow or too
        fast for the coarse point goes on to FINE (arm held low until vctl leaves vhi and vlo)
-     - model bench's cold starts at 0.6 and 1.2 GHz with 40 and 60 % duty at every corner (signoff sim at each corner, 2026-12-21);
+     - model bench's cold starts at 0.6 and 1.2 GHz with 40 and 60 % duty at every corner (signoff sim at each corner and .ci/run on a clean clone of commit d62af91, 2026-12-21);
        logic bench cases duty40_0g6 and duty60_1g2 (8d within 2 % of T); seq bench cases
      - fixed
    * - R7 a stopped reference hung the loop
@@ -106,8 +106,8 @@ gives.
      - medium
      - runs sized by count from the corner's G by the fit; 2 ps steps (24 s of core a cycle against
        44 at 1 ps before arm); the specification's two runs where still too long
-     - .ci/run on a clean clone of commit fb07a9c (2026-12-21): the loop bench 34, 45 and 34 minutes
-       at tt, ss and ff (50, 79, 53 cycles); CI 262 minutes of core on 8 cores
+     - .ci/run on a clean clone of commit d62af91 (2026-12-21): the loop bench 27, 37 and 28 minutes
+       at tt, ss and ff (50, 79, 53 cycles); CI 228 minutes of core on 8 cores
      - pending: over 25 minutes a corner (signoff/pending, loop_runtime); the two-run method and a
        shorter hold-mode reset are the next issue's
    * - R15 the logic bench's search cases are decided by the line
@@ -140,7 +140,7 @@ gives.
      - medium
      - bw_ratio the worst G over the lock points of in-range references, across the outer window,
        each band at its table code
-     - model bench at every corner (signoff sim at each corner, 2026-12-21): ``loop_bandwidth`` 0.036 (tt), 0.026 (ss), 0.032 (ff),
+     - model bench at every corner (signoff sim at each corner and .ci/run on a clean clone of commit d62af91, 2026-12-21): ``loop_bandwidth`` 0.036 (tt), 0.026 (ss), 0.032 (ff),
        0.044 (ff_cold); G 0.033 to 0.243
      - fixed
    * - R20 the transistor loop deck fails away from its point

@@ -24,68 +24,73 @@ circuit, the logic is synthesisable SystemVerilog.
 
 ## Results
 
-Figures of the CI run (.ci/run) on a clean clone of commit 8564778, 2026-12-20 (table made by `python -m cieda.results` from that run's spec/values.csv).
-`python -m cieda.results` names each row's source: the schematic (the transistor circuits), the
-model, the logic's simulation (RTL), the routed logic, or an estimate; the loop bench's
-model_agreement compares the schematic with the model. The table below was made before that
-column: its line, loop, mismatch and pump rows come from the schematic, seq and reset from the
-logic's simulation, flow from the routed logic; the next CI run's table carries the column.
+Figures of .ci/run on a clean clone of commit d62af91 (table made by `python -m cieda.results` from that run's spec/values.csv; source: where each row's figure comes from).
 
-| row | limit | bench | tt | ss | ff | ff_cold |
-|---|---|---|---|---|---|---|
-| range_low | <= 2.4 GHz | line | 1.1517 | 0.69176 | 1.8061 | 2.0279 |
-| range_high | >= 4.8 GHz | line | 8.6064 | 5.2276 | 11.373 | 13.968 |
-| band_overlap | >= 10 % | line | 68.226 | 58.551 | 71.509 | 75.198 |
-| locked | >= 1 | loop | 1 | 1 | 1 | 1 |
-| output_frequency | 4.79 to 4.81 GHz | loop | 4.8002 | 4.7999 | 4.8001 | 4.8002 |
-| static_phase_error | <= 6 ps | loop | 0.96753 | 1.3973 | 0.60557 | 1.6466 |
-| period_jitter_dj | <= 10 ps | loop | 2.2743 | 2.4049 | 1.7468 | 2.5398 |
-| duty_cycle | 45 to 55 % | loop | 50.071 | 49.614 | 50.193 | 50.33 |
-| power | <= 13 mW | loop | 0.2169 |  |  |  |
-| power_stretch (stretch) | <= 7 mW | loop | 0.2169 |  |  |  |
-| tap_spacing | <= 4 ps | mismatch | 3.1055 |  |  |  |
-| logic_reset | <= 0 | reset | 0 |  |  |  |
-| flow_period | <= 3.334 ns | flow | 3.333 |  |  |  |
-| flow_derate | >= 5 % | flow | 5 |  |  |  |
-| flow_violations | <= 0 | flow | 0 |  |  |  |
-| flow_setup_slow | >= 0 ns | flow | 0.0193 |  |  |  |
-| flow_hold_slow | >= 0 ns | flow | 0.0393 |  |  |  |
-| flow_setup_fast | >= 0 ns | flow | 0.1053 |  |  |  |
-| flow_hold_fast | >= 0 ns | flow | 0.019 |  |  |  |
-| loop_settled | >= 1 | loop | 1 | 1 | 1 | 1 |
-| quadrature_order | 78 to 130 ps | loop | 104.94 | 105.21 | 104.9 | 104.92 |
-| accept_margin_low | >= 20 mV | pump | 62.767 | 66.509 | 81.965 | 64.479 |
-| accept_margin_high | >= 20 mV | pump | 25.706 | 24.521 | 29.537 | 27.259 |
-| band_search_coarse_rejection | >= 1 | seq | 1 |  |  |  |
-| sequence_cases | <= 0 | seq | 0 |  |  |  |
+| row | limit | bench | source | tt | ss | ff | ff_cold |
+|---|---|---|---|---|---|---|---|
+| range_low | <= 2.4 GHz | line | schematic (transistors) | 1.151 | 0.6816 | 1.7773 | 2.0288 |
+| range_high | >= 4.8 GHz | line | schematic (transistors) | 8.5787 | 5.2416 | 11.373 | 13.897 |
+| band_overlap | >= 10 % | line | schematic (transistors) | 68.053 | 60.005 | 72.408 | 74.956 |
+| lock_time | <= 1000 cycles | model | model (fitted to the transistor blocks at the corner) | 491.4 | 382.2 | 759.4 | 787.4 |
+| loop_bandwidth | <= 0.05 | model | model (fitted to the transistor blocks at the corner) | 0.036283 | 0.026128 | 0.031899 | 0.044363 |
+| locked_typical | >= 1 | loop | schematic (transistors) | 1 |  |  |  |
+| power | <= 13 mW | loop | schematic (transistors) | 0.20875 |  |  |  |
+| power_stretch (stretch) | <= 7 mW | loop | schematic (transistors) | 0.20875 |  |  |  |
+| tap_spacing | <= 4 ps | mismatch | schematic (transistors) | 3.1046 |  |  |  |
+| logic_bench | <= 0 | logic | model with the logic (RTL) | 0 |  |  |  |
+| logic_cases | >= 6 | logic | model with the logic (RTL) | 19 |  |  |  |
+| logic_reset | <= 0 | reset | logic simulation (RTL) | 0 |  |  |  |
+| flow_period | <= 3.334 ns | flow | routed logic | 3.333 |  |  |  |
+| flow_derate | >= 5 % | flow | routed logic | 5 |  |  |  |
+| flow_violations | <= 0 | flow | routed logic | 0 |  |  |  |
+| flow_setup_slow | >= 0 ns | flow | routed logic | 0.0313 |  |  |  |
+| flow_hold_slow | >= 0 ns | flow | routed logic | 0.0443 |  |  |  |
+| flow_setup_fast | >= 0 ns | flow | routed logic | 0.1106 |  |  |  |
+| flow_hold_fast | >= 0 ns | flow | routed logic | 0.02 |  |  |  |
+| accept_margin_low | >= 20 mV | pump | schematic (transistors) | 65.763 | 67.696 | 87.651 | 70.582 |
+| accept_margin_high | >= 20 mV | pump | schematic (transistors) | 25.402 | 25.063 | 30.845 | 26.906 |
+| band_search_coarse_rejection | >= 1 | seq | logic simulation (RTL) | 1 |  |  |  |
+| sequence_cases | <= 0 | seq | logic simulation (RTL) | 0 |  |  |  |
 
-Rows of the specification not in this table have no figure yet; `signoff/pending` lists each with
-its reason (the model, loop600, budget and logic benches, the faults). The verdict of that run
-was SIGNOFF OPEN: every row that failed is on the pending list; nothing is signed off.
+The run was made on 2026-12-21. Rows of the specification not in this table have no figure from that run; `signoff/pending` lists each with its reason and figures. At ff_cold the loop bench's deck stops with "Timestep too small" about a cycle after arm, so the loop rows, which signoff judges over every corner, have no value in the table; their figures at tt, ss and ff are on the pending list (failure note loop-timestep-ff-cold). The verdict of that run was SIGNOFF OPEN: every row that failed is on the pending list; nothing is signed off.
 
-The loop bench in that run (every analog block as transistors, 1205 transistors, the logic through
-d_cosim; hold mode at 1.2 GHz, cfg_lockcnt = 4, preset 22 ps late, 1 ps maximum step, figures over
-the last 16 reference cycles; arm rose at reference cycle 17.6 at every corner):
+The loop bench in that run (every analog block as transistors, the logic through d_cosim; hold mode at 1.2 GHz, cfg_lockcnt = 4, preset 22 ps late, 2 ps maximum step, figures over the last 16 reference cycles; arm rose at reference cycle 17.6):
 
-| corner | band, pump code | reference cycles | loop gain a cycle | static phase error, signed | preset run + loop run (s) |
-|---|---|---|---|---|---|
-| tt | 1, 1 | 48 | 0.178 | +0.97 ps | 125 + 1574 |
-| ss | 0, 3 | 58 | 0.128 | +1.40 ps | 143 + 1822 |
-| ff | 3, 1 | 44 | 0.253 | +0.61 ps | 101 + 1449 |
-| ff_cold | 4, 0 | 57 | 0.109 | +1.65 ps | 96 + 1950 |
+| corner | band, pump code | reference cycles | G by the fit | G from the transistors' decay | model's G | model_err_pct | static phase error, signed | loop run, bench (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1, 2 | 50 | 0.171 | 0.286 | 0.173 | 36.9 % | -2.03 ps | 1343, 1624 |
+| ss | 0, 3 | 79 | 0.081 | 0.195 | 0.083 | 33.1 % | -0.22 ps | 1892, 2199 |
+| ff | 3, 1 | 53 | 0.154 | 0.154 | 0.169 | 7.9 % | -0.42 ps | 1432, 1676 |
+| ff_cold | 4, 0 | 65 (sized) | 0.111 | stopped: Timestep too small | | | | |
 
-The CI run took 2074 s of wall time on 8 cores. Other figures of the same run: tap spacing at
-most 8.0 ps (tap_max_ps, mismatch bench, tt); the pump's leakage costs at most 0.039 ps of phase a
-cycle at 1.2 GHz and 0.157 ps at 600 MHz (leak_ps_1g2, leak_ps_600, pump bench, ss); the delay
-line is 446 devices drawing 59 uW at 1.2 GHz (mismatch bench, tt).
+The model bench in that run (cold starts from reset in auto mode; cycles to lock, band, pump code):
+
+| case | tt | ss | ff | ff_cold |
+|---|---|---|---|---|
+| 0.6 GHz | 491 (band 4, code 0) | 223 (band 2, code 1) | 715 (band 6, code 0) | 787 (band 7, code 0) |
+| 0.75 GHz | 383 (band 3, code 1) | 299 (band 1, code 2) | 591 (band 5, code 0) | 767 (band 7, code 0) |
+| 0.9 GHz | 227 (band 2, code 1) | 267 (band 1, code 2) | 523 (band 4, code 0) | 675 (band 6, code 0) |
+| 1.05 GHz | 222 (band 2, code 1) | 358 (band 0, code 3) | 374 (band 3, code 1) | 470 (band 4, code 0) |
+| 1.2 GHz | 210 (band 2, code 1) | 334 (band 0, code 3) | 230 (band 2, code 1) | 498 (band 4, code 0) |
+| 0.6 GHz, 40 % | 407 (band 4, code 0) | 307 (band 1, code 2) | 759 (band 6, code 0) | 783 (band 7, code 0) |
+| 0.6 GHz, 60 % | 459 (band 4, code 0) | 255 (band 2, code 1) | 679 (band 6, code 0) | 787 (band 7, code 0) |
+| 1.2 GHz, 40 % | 266 (band 1, code 2) | 330 (band 0, code 3) | 226 (band 2, code 1) | 494 (band 4, code 0) |
+| 1.2 GHz, 60 % | 234 (band 2, code 1) | 382 (band 0, code 3) | 250 (band 2, code 1) | 474 (band 4, code 0) |
+| bw_ratio | 0.0363 | 0.0261 | 0.0319 | 0.0444 |
+| G over the lock points | 0.034 to 0.204 | 0.039 to 0.151 | 0.035 to 0.182 | 0.033 to 0.243 |
+| bench wall time (s) | 381 | 372 | 441 | 707 |
 
 Plots: doc/tuning-tt.png (the line bench's measured points at tt) and doc/loop-lock-tt.png
 (vctl, arm, locked and tap 8's phase error in the loop bench at tt) were made by
-`python -m cieda.plots` from the run folders of that same CI run; doc/flow-layout.png is the logic's routed layout from the flow.
+`python -m cieda.plots` from the run folders of that same CI run; the loop plot shows the step's
+overshoot at tt that keeps model_agreement on the pending list. doc/flow-layout.png is the
+logic's routed layout from the flow. The CI run took 2896 s of wall time on 8 cores and 13725 s
+of processor time (228 minutes of one core); the loop and model tables come from its bench logs
+by `python -m cieda.runtables`.
 
 ## Use
 
-Two commands:
+The main commands:
 
     make loop CORNER=tt     # the main job: the whole loop on transistors at 1.2 GHz in hold mode,
                             # from a preset vctl and phase error; prints output frequency, static
