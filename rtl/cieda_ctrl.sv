@@ -230,6 +230,8 @@ module cieda_ctrl #(
   assign coarse_slow = early_lo2 & vhi_hi2;   // early fell with vctl still above the window
   assign coarse_fast = early_hi2 & vlo_hi2;   // vctl at the floor with early still set
   assign coarse_done = early_lo2 & vhi_lo2;   // early fell inside the window (or at its floor)
+  logic end_band;                             // no band beyond on the outcome's side
+  assign end_band    = (coarse_slow && band_q == 3'd0) || (coarse_fast && band_q == 3'd7);
 
   // FINE: vctl has reached the outer window's edge (the band cannot hold the loop at all)
   logic outer_high, outer_low;
@@ -296,38 +298,28 @@ module cieda_ctrl #(
         if (cnt_q >= 8'(CoarseTimeoutCycles)) begin
           state_d = StFail;
         end else if (cnt_q >= 8'(CoarseSettleCycles)) begin
-          if (searching && (coarse_slow || coarse_fast)) begin
+          if (searching && (coarse_slow || coarse_fast) && restarts_q >= 3'(MaxRestarts)) begin
+            state_d = StFail;
+          end else if (searching && (coarse_slow || coarse_fast) && !end_band) begin
             // wrong band for a coarse lock: step and restart, marking nothing rejected
-            if (restarts_q >= 3'(MaxRestarts)) begin
-              state_d = StFail;
-            end else if ((coarse_slow && band_q == 3'd0) || (coarse_fast && band_q == 3'd7)) begin
-              // an end band, too slow or too fast for the coarse point (which the reference's
-              // duty moves off 8d = T): FINE judges it at its fine lock point, arm held low until
-              // vctl leaves the outer window's edge (a line that cannot hold the reference fails
-              // with no clk4x edge)
-              state_d  = StFine;
-              cnt_d    = '0;
-              good_d   = '0;
-              out_d    = '0;
-              inside_d = 1'b0;
-              asis_d   = 1'b0;
-              endw_d   = 1'b1;
-            end else begin
-              band_d     = coarse_slow ? band_q - 3'd1 : band_q + 3'd1;
-              restarts_d = restarts_q + 3'd1;
-              search_d   = 1'b1;
-              state_d    = StReset;
-              cnt_d      = '0;
-            end
+            band_d     = coarse_slow ? band_q - 3'd1 : band_q + 3'd1;
+            restarts_d = restarts_q + 3'd1;
+            search_d   = 1'b1;
+            state_d    = StReset;
+            cnt_d      = '0;
           end else if (coarse_done || coarse_slow || coarse_fast) begin
-            // coarse lock (manual mode takes any outcome): arm, hand over to the phase detector
+            // coarse lock (manual mode takes any outcome): arm, hand over to the phase detector.
+            // An end band in a search, too slow or too fast for the coarse point (which the
+            // reference's duty moves off 8d = T), goes on too: FINE judges it at its fine lock
+            // point, arm held low until vctl leaves the outer window's edge (a line that cannot
+            // hold the reference fails with no clk4x edge)
             state_d  = StFine;
             cnt_d    = '0;
             good_d   = '0;
             out_d    = '0;
             inside_d = 1'b0;
             asis_d   = 1'b0;
-            endw_d   = 1'b0;
+            endw_d   = searching && end_band;
           end
         end
       end

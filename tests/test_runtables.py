@@ -10,20 +10,22 @@ def test_missing_folder_fails(tmp_path):
         runtables.loop_table(tmp_path / "none")
 
 
-def test_log_without_the_sizing_fails(tmp_path):
+def logs(folder, bench, text):
+    """The same command.log for bench at every corner, under folder."""
     for corner in runtables.CORNERS:
-        (tmp_path / "loop" / corner).mkdir(parents=True)
-        (tmp_path / "loop" / corner / "command.log").write_text("loop: nothing here\n")
+        (folder / bench / corner).mkdir(parents=True)
+        (folder / bench / corner / "command.log").write_text(text)
+    return folder
+
+
+def test_log_without_the_sizing_fails(tmp_path):
     with pytest.raises(ValueError, match="sizing"):
-        runtables.loop_table(tmp_path)
+        runtables.loop_table(logs(tmp_path, "loop", "loop: nothing here\n"))
 
 
 def test_model_log_without_a_case_fails(tmp_path):
-    for corner in runtables.CORNERS:
-        (tmp_path / "model" / corner).mkdir(parents=True)
-        (tmp_path / "model" / corner / "command.log").write_text("bw_ratio = 0.03\nmodel: the bench took 5 s\n")
     with pytest.raises(ValueError, match="lacks the figure"):
-        runtables.model_table(tmp_path)
+        runtables.model_table(logs(tmp_path, "model", "bw_ratio = 0.03\nmodel: the bench took 5 s\n"))
 
 
 def test_figures_reads_name_value_lines():
