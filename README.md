@@ -52,7 +52,7 @@ Figures of .ci/run on a clean clone of commit d62af91 (table made by `python -m 
 | band_search_coarse_rejection | >= 1 | seq | logic simulation (RTL) | 1 |  |  |  |
 | sequence_cases | <= 0 | seq | logic simulation (RTL) | 0 |  |  |  |
 
-The run was made on 2026-12-21. Rows of the specification not in this table have no figure from that run; `signoff/pending` lists each with its reason and figures. At ff_cold the loop bench's deck stops with "Timestep too small" about a cycle after arm, so the loop rows, which signoff judges over every corner, have no value in the table; their figures at tt, ss and ff are on the pending list (failure note loop-timestep-ff-cold). The verdict of that run was SIGNOFF OPEN: every row that failed is on the pending list; nothing is signed off.
+The run was made on 2026-12-21; the commits after it leave the pump fault out of signoff's fault list, write the logic bench's test snippets from formulas and merge two equal branches of the logic, and were checked by pytest, the seq, reset, logic (tt) and flow benches and a whole .ci/run of commit 0b968e1, not by a whole run of the last commit. Rows of the specification not in this table have no figure from that run; `signoff/pending` lists each with its reason and figures. At ff_cold the loop bench's deck stops with "Timestep too small" about a cycle after arm, so the loop rows, which signoff judges over every corner, have no value in the table; their figures at tt, ss and ff are on the pending list (failure note loop-timestep-ff-cold). The verdict of that run was SIGNOFF OPEN: every row that failed is on the pending list; nothing is signed off.
 
 The loop bench in that run (every analog block as transistors, the logic through d_cosim; hold mode at 1.2 GHz, cfg_lockcnt = 4, preset 22 ps late, 2 ps maximum step, figures over the last 16 reference cycles; arm rose at reference cycle 17.6):
 
