@@ -1,9 +1,12 @@
 # Cieda: build, benches and tests.
 #   make build              xschem netlists of the leaf cells, the logic for d_cosim, the model's filter (OpenVAF)
-#   make loop CORNER=tt     the whole transistor loop at 1.2 GHz (hold mode): fout, static phase error, DJ, duty
+#   make loop CORNER=tt     the whole transistor loop at 1.2 GHz: fout, static phase error, DJ, duty
+#                           (FREF=0.9e9 DUTY=0.45: another reference in 0.6..1.2 GHz and duty in 0.4..0.6)
+#   make loop600 CORNER=tt  the whole transistor loop at 600 MHz in the band that the search settles on
 #   make line CORNER=tt     the delay line's bands over the pump's control window
 #   make model CORNER=ff    the behavioural model fitted at the corner: cold starts and band search, lock cycles, bandwidth
 #   make mismatch           tap spacing under 15 mV threshold mismatch, 20 fixed seeds, typical corner
+#   make wireload           every transistor row rerun with cwire doubled: each margin's move (runs/wireload.md)
 #   make flow               the logic through the stock ASAP7 flow, timed at slow and fast (build/flow/report.txt)
 #   make test               pytest, then signoff run (whole), then the pending list
 # Every bench runs through signoff, which supplies the models, the corner and the blocks' netlists.
@@ -20,7 +23,7 @@ NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/xschem/%.spice,$(XSCHEM_SCH))
 RTL        := $(wildcard rtl/*.sv)
 OSDI       := $(BUILD)/model/lpf_model.osdi
 
-.PHONY: build netlists logic osdi venv flow test pytest signoff pending loop line model mismatch budget wireload datasheet check-corner clean
+.PHONY: build netlists logic osdi venv flow test pytest signoff pending loop loop600 line model mismatch spe_mismatch budget wireload datasheet check-corner check-reference clean
 
 build: netlists logic osdi
 
@@ -53,7 +56,17 @@ $(PY):
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-loop line model: check-corner build venv
+FREF       ?=
+DUTY       ?=
+
+# the reference and duty that make loop passes to the bench, checked before signoff empties its folder
+check-reference: venv
+	@LOOP_FREF="$(FREF)" LOOP_DUTY="$(DUTY)" $(PY) -m cieda.loopbench
+
+loop: check-corner check-reference build venv
+	LOOP_FREF="$(FREF)" LOOP_DUTY="$(DUTY)" signoff sim $(CONFIG) loop --corner $(CORNER)
+
+loop600 line model spe_mismatch: check-corner build venv
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 mismatch: build venv
@@ -62,8 +75,13 @@ mismatch: build venv
 flow:
 	flow/run.sh
 
-budget wireload datasheet:
+budget datasheet:
 	@echo "error: make $@ is not built yet; see signoff/pending" >&2; exit 2
+
+# the transistor rows rerun with cwire doubled (0.3 fF) and their margins against the corners' 0.15 fF
+# (NOMINAL=build/signoff/cieda takes the 0.15 fF figures from that run; CORES=4 gives signoff sim -j 4)
+wireload: build venv
+	$(PY) -m cieda.wireload $(if $(NOMINAL),--nominal $(NOMINAL)) $(if $(CORES),--cores $(CORES))
 
 pytest: venv
 	$(PY) -m pytest -q tests

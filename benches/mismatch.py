@@ -34,6 +34,16 @@ Figures:
   line_power_uw       dline's supply power at 1.2 GHz, nominal lock (tap buffers included,
                       consumers and bias not)
 
+Figures of the 4x clock that each seed's locked taps give, for the datasheet (the design review
+R22; no row): rises on taps 0, 2, 4, 6 and falls on taps 1, 3, 5, 7, the combiners, XOR and buffer
+taken as ideal, over a reference cycle whose last period runs from tap 6 to the next tap 0
+(cieda.tapclock). Duties in %, as the loop bench's duty_pct (high time over the cycle):
+  djpp_mismatch_ps    peak-to-peak period jitter, the worst seed
+  duty_mismatch_pct   duty over the reference cycle, the seed farthest from 50 %
+  duty_period_min_pct, duty_period_max_pct   the least and largest duty of a single 4x period,
+                      over the seeds
+  djpp_nominal_ps, duty_nominal_pct   the same without mismatch
+
 Exits non-zero when a simulation fails, a tap edge is missing, or a line does not lock.
 
 Not built yet (the plan's second review; on the pending list as spe_mismatch): the static phase
@@ -54,7 +64,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cieda import spice  # noqa: E402
+from cieda import spice, tapclock  # noqa: E402
 from cieda.linechar import CONSUMER, CONSUMERS, DRIVER, EDGE, STAGES, bank_ic, run_dc_safe  # noqa: E402
 
 T = 1 / 1.2e9  # reference period, s
@@ -301,6 +311,12 @@ def main():
              f"spacing error {' '.join(f'{e * 1e12:+.2f}' for e in error)} ps")
     _, _, n_dev = line_copy(library, 1)
     note(f"{n_dev} device instances a line, each with its own 15 mV draw")
+    clocks = [tapclock.from_intervals(T / 8 + error) for error in errors]  # locked: the intervals add up to T
+    clock_nominal = tapclock.from_intervals(T / 8 + nominal)
+    for (seed, *_), clock in zip(results, clocks):
+        note(f"seed {seed:2d}: 4x clock periods {' '.join(f'{p * 1e12:.2f}' for p in clock.periods)} ps, "
+             f"period jitter {clock.djpp * 1e12:.2f} ps pp, duty {clock.duty * 100:.2f} % "
+             f"({clock.duty_min * 100:.2f} to {clock.duty_max * 100:.2f} % a period)")
     spice.figures({
         "tap_rms_ps": float(np.sqrt(np.mean(errors ** 2)) * 1e12),
         "tap_max_ps": float(np.max(np.abs(errors)) * 1e12),
@@ -312,6 +328,12 @@ def main():
         "line_power_uw": float(power * 1e6),
         "line_devices": n_dev,
         "lock_check_ps": check * 1e12,
+        "djpp_mismatch_ps": max(c.djpp for c in clocks) * 1e12,
+        "duty_mismatch_pct": tapclock.farthest_duty([c.duty for c in clocks]) * 100,
+        "duty_period_min_pct": min(c.duty_min for c in clocks) * 100,
+        "duty_period_max_pct": max(c.duty_max for c in clocks) * 100,
+        "djpp_nominal_ps": clock_nominal.djpp * 1e12,
+        "duty_nominal_pct": clock_nominal.duty * 100,
     })
 
 

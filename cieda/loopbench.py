@@ -1,68 +1,88 @@
-"""The loop bench: the whole loop on transistors from a preset phase error, and the model from the same preset.
+"""The loop benches: the whole loop on transistors from a preset phase error, and the model from the same preset.
 
-benches/loop.py runs it (the architecture's loop bench, the design review R1, R2, R10, R13, R18):
+benches/loop.py (1.2 GHz, or the reference and duty that `make loop` passes) and benches/loop600.py
+(600 MHz) run it (the architecture's loop and loop600 benches; the design review R1, R2, R4, R10,
+R13, R14, R18, R20):
 
   fit     cieda.modelfit.fit at this corner, in this run: the model's parameters from the
           transistor blocks, and the line's 1.2 GHz lock point (the band holding 8d = T with the most
           margin, its lock vctl, K_line = d(8d)/dvctl and the full dline's 8d there)
-  preset  vctl0 moves the full line's 8d to T + PRESET_ERROR (tap 8 late):
-          vctl0 = v_lock + (T + e - 8d_line) / K_line
+  band    at 1.2 GHz and 50 % duty the fit's lock band; at any other reference or duty the band that
+          the search settles on: a cold start of the model in auto mode (search_band), then the
+          fitted line's lock vctl in that band and one full dline run there at that reference
+  preset  vctl0 moves the full line's 8d to T + e (tap 8 late by e): vctl0 = v_lock + (T + e - 8d_line) / K_line
   code    the logic's table code for the band (cieda.ctrlbits.icp_table: the code the chip runs
           there, R18), and the loop gain it gives by the fit, G = cp_q(code) |K_line| / C_F
-  cycles  sized by count from that G (cycles_for): arm, then the larger of settling plus the
-          measured window and the lock count's run to locked
-  loop    the closed loop on transistors from vctl0 in hold mode (cfg_band, cfg_icp as chosen,
-          cfg_lockcnt = LOCKCNT = 4: R1), at TSTEP = 2 ps steps at most; every figure over the last WINDOW
-          reference cycles, which must lie after arm's rise
-  model   the model (cieda.modeldeck) from the same preset vctl0, band, code and logic, at 0.5 ps
-          steps at most; its phase error a cycle after arm against the transistors'
-          (cieda.measure.phase_step_error: each response less its settled value, over its own
-          step, compared cycle by cycle)
+  form    by count (R14): the single run's reference cycles from that G (cycles_for) at
+          CYCLE_CORE seconds of core a cycle, with the fit and the model, against RUN_BUDGET. Where it
+          fits, one transistor run with the logic; where it does not, the specification's two runs:
 
-Figures (stdout, as signoff reads them):
-    locked        1 if locked rose after arm and stayed high to the end, else 0
-    fout_ghz      clk4x's mean frequency over the window
-    spe_ps        |static phase error|: tap 8 against the next tap 0, mean over the window
+  single  the closed loop on transistors with the logic (hold mode from vctl0, cfg_lockcnt =
+          LOCKCNT), TSTEP steps; every figure over its last WINDOW reference cycles after settling
+  two     (a) the settling run: the model (behavioural line, dividers and detectors, the logic
+          through d_cosim), hold mode from the PRESET_ERROR preset until settled and locked: locked,
+          settled and the model's step response; (b) ten reference cycles on transistors alone,
+          started in lock (the logic's outputs as sources in their lock state, cieda.loopdeck
+          lock_state_lines), from the model's settled error plus STEP_B, at TSTEP steps: the count
+          (fout), the correction's sign and the static phase error as the offset at which the pump's
+          net charge a cycle is zero (zero_charge_offset: each cycle's vctl change against its phase
+          error, fitted by a line), period jitter, duty, quadrature and power
+
+Figures (stdout, as signoff reads them; each names its run in the log, and `form` says which):
+    locked        1 if locked rose after arm and stayed high to the end (single run; two runs: the
+                  settling run, or at a band from the search, the search's own run from reset), else 0
+    fout_ghz      clk4x's mean frequency over the window (transistors)
+    spe_ps        |static phase error| (transistors): single run, tap 8 against the next tap 0, mean
+                  over the window; two runs, the offset of zero net charge a cycle
     spe_signed_ps the same with its sign (positive: tap 8 late)
-    djpp_ps       clk4x period jitter, peak to peak over the window's rising edges (same run as
-                  spe_ps: R2)
+    djpp_ps       clk4x period jitter, peak to peak over the window's rising edges (R2)
     duty_pct      clk4x's duty cycle over the window
-    quad_lag_ps   c2q's rise after c2i's (T/8 = 104.2 ps at 1.2 GHz: R10; 3T/8 is the wrong sign)
+    quad_lag_ps   c2q's rise after c2i's (T/8: R10; 3T/8 is the wrong sign)
     power_mw      supply power over the window (every transistor block; the logic is outside)
-    settled       1 if the phase error's drift over the window, divided by G, leaves under
-                  SETTLE_LIMIT to remove (the plan's second review: a static phase
-                  error is read only once settled), else 0
-    drift_ps      the phase error's drift per reference cycle over the window
-    loop_gain     G per reference cycle, from the transistors' decay after arm toward their
-                  settled error
-    g_fit         G at the lock point by the fit (the model's G)
-    model_gain    G from the model's decay, read alike
-    model_err_pct the model's step response against the transistors', largest difference over
-                  the step (row model_agreement)
-    band, icp     the configuration the run used; vctl0_v, preset_ps: the preset and the first
-                  compared pair's error after arm; kline_ps_per_v the line's gain at the lock point
-    arm_cycle     the reference cycle at which arm rose
-    cycles        reference cycles simulated (cycles_for)
+    settled       single run: 1 if the drift over the window over G leaves under SETTLE_LIMIT to
+                  remove; two runs: 1 if the settling run settled so (its own drift over the model's
+                  G) and the transistors' zero-charge offset is their loop's fixed point: each cycle's
+                  vctl change fits one line of the loop's sign against the phase error, within
+                  FIT_SHARE of the changes' span (the static phase error is that line's zero, read
+                  from the correction itself, not from an error still on its way)
+    correction    two runs: 1 if the transistors' vctl moves so as to shrink the phase error (the
+                  fitted charge against error has the loop's sign), else 0; single run: 1 if the error
+                  fell after arm
+    loop_gain     G a reference cycle on transistors (single: from the decay; two: from the fitted
+                  charge against error, G = -slope x K_line)
+    g_fit, model_gain   G at the lock point by the fit, and from the model's decay
+    model_err_pct the model's step response against the transistors', each less its own settled
+                  value and over its own step, largest difference over the cycles both cover
+    band, icp, vctl0_v, preset_ps, kline_ps_per_v, fref_ghz, duty_ref_pct, cycles, two_runs
 
-The phase errors a cycle after arm, transistors and model, go to step.csv in the run folder. A
-run that fails, or in which arm never rises, the combiners never toggle or the window begins
-before arm, raises SpiceError: the bench exits non-zero.
+The phase errors a cycle, transistors and model, go to step.csv in the run folder. A run that
+fails, or in which arm never rises, the combiners never toggle or the window begins before arm,
+raises SpiceError: the bench exits non-zero.
 """
 
+import os
+import re
 import sys
 import time
 
 import numpy as np
 
-from cieda import ctrlbits, loopdeck, measure, modeldeck, modelfit
-from cieda.spice import SpiceError, environment, figures, param
+from cieda import ctrlbits, linechar, loopdeck, measure, modeldeck, modelfit
+from cieda.spice import SpiceError, environment, figures, param, run_dc
 
-FREF = 1.2e9             # reference, Hz
-LOCKCNT = 4              # cfg_lockcnt, as the loop bench writes it (the design review R1)
-WINDOW = 16              # reference cycles measured, at the end
-PRESET_ERROR = 22e-12    # tap 8 late by this at the start (the architecture: 20 to 40 ps; the preset
-                         # lands within about 1.5 ps of it, and a smaller one settles in fewer cycles)
+FREF = 1.2e9             # the loop bench's reference, Hz
+FREF_RANGE = (0.6e9, 1.2e9)
+DUTY_RANGE = (0.4, 0.6)
+LOCKCNT = 4              # cfg_lockcnt, as the loop benches write it (the design review R1)
+WINDOW = 16              # reference cycles measured at the end of a single run
+PRESET_ERROR = 22e-12    # tap 8 late by this at the start (the architecture: 20 to 40 ps)
+STEP_B = 4e-12           # two runs: the transistor run starts this far late of the model's settled error
+CYCLES_B = 10            # two runs: reference cycles on transistors in lock (the specification's ten)
+ENABLE_B = 3             # two runs: reference cycles before fine_en and arm rise (the line fills from power-up)
 SETTLE_LIMIT = 0.5e-12   # error still to be removed at the end, at most (measure.settled)
+FIRST_PAIRS = 1          # two runs: pairs after en left out of the zero-charge fit (the pump's first switching)
+FIT_SHARE = 0.05         # two runs: the zero-charge line must fit each cycle's vctl change within this share
+                         # of their span (rms), or the offset it gives is not the loop's fixed point
 ARM_CYCLES = 18          # reference cycles to arm: rst_n low 2, then the reset synchroniser (2 logic
                          # cycles of 4 reference cycles) and hold mode's RESET (2); arm rose at cycle
                          # 16.6 in the behavioural loop and one cycle later on transistors
@@ -74,36 +94,71 @@ TSTEP = 2e-12            # largest time step of the transistor run: the run is s
                          # sharing the machine), and tap 8's edge moves 0.03 ps from 1 ps to 2 ps steps
                          # (0.2 ps at 4 ps), against the 0.5 ps settling limit and the 2.5 ps error budget
 MAX_CYCLES = 84          # at most: the slowest corner's G by the fit (0.081 at ss, band 0 at code 3) settles
-                         # from the preset in 81 cycles; at about 24 s of core a cycle, near 35 minutes;
-                         # a corner whose loop gain needs more reads unsettled, and loop_settled says so
+                         # from the preset in 81 cycles
 GAIN_FLOOR = 2e-12       # the decay's G is read while the error is this far from its settled value
+CYCLE_CORE = (24.0, 36.0)  # s of core a 1.2 GHz reference cycle of the transistor loop at TSTEP, before arm
+                         # and after (the output path toggles), eight runs sharing the machine (the CI
+                         # run of the loop bench, 2026-12-21); 2 ps steps make it time-bound, so a
+                         # cycle at f costs 1.2 GHz / f as much
+FIT_CORE = 300.0         # s of core of the fit and the model's runs, the most seen (ff_cold, same run)
+RUN_BUDGET = 25 * 60.0   # s of core a corner for the whole bench (the architecture, Benches and rows)
 
 
 def log(text):
     print(f"loop: {text}", file=sys.stderr, flush=True)
 
 
-def preset(params):
-    """(band, vctl0, K_line in s/V, v_lock) from the fit's 1.2 GHz lock point: see the module's notes."""
-    lock = params.lock
+def reference_from_environment():
+    """(fref, duty) for the loop bench: LOOP_FREF (Hz) and LOOP_DUTY (0..1) where `make loop` sets
+    them, else 1.2 GHz and 50 %; ValueError outside the specification's 0.6 to 1.2 GHz and 40 to 60 %."""
+    fref = _in_range("LOOP_FREF", os.environ.get("LOOP_FREF") or FREF, FREF_RANGE, "Hz")
+    duty = _in_range("LOOP_DUTY", os.environ.get("LOOP_DUTY") or 0.5, DUTY_RANGE, "")
+    return fref, duty
+
+
+def _in_range(name, value, span, unit):
+    try:
+        x = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} = {value!r} is not a number") from None
+    if not span[0] * (1 - 1e-9) <= x <= span[1] * (1 + 1e-9):
+        raise ValueError(f"{name} = {value!r} lies outside the specification's {span[0]:g} to {span[1]:g} {unit}".rstrip())
+    return x
+
+
+def vctl_for(lock, period, error):
+    """The preset vctl that moves the full line's 8d to period + error from the lock point
+    {vctl, kline, d8_line}: vctl0 = v_lock + (T + e - 8d_line) / K_line."""
+    return lock["vctl"] + (period + error - lock["d8_line"]) / lock["kline"]
+
+
+def preset(params, period=1 / FREF, lock=None, error=PRESET_ERROR):
+    """(band, vctl0, K_line in s/V, v_lock) from a lock point (the fit's 1.2 GHz one unless given)."""
+    lock = params.lock if lock is None else lock
     band, v_lock, kline, d8_line = lock["band"], lock["vctl"], lock["kline"], lock["d8_line"]
-    period = 1 / FREF
-    vctl0 = v_lock + (period + PRESET_ERROR - d8_line) / kline
+    vctl0 = vctl_for(lock, period, error)
     v = params.line.points[band][0]
     log(f"lock point band {band} at {v_lock:.4f} V; full line 8d there {d8_line * 1e12:.1f} ps, K_line "
-        f"{kline * 1e12:.0f} ps/V; vctl0 {vctl0:.4f} V for tap 8 late by {PRESET_ERROR * 1e12:.0f} ps")
+        f"{kline * 1e12:.0f} ps/V; vctl0 {vctl0:.4f} V for tap 8 late by {error * 1e12:.1f} ps")
     if not v[0] < vctl0 < v[-1]:
         raise SpiceError(f"the preset vctl0 {vctl0:.4f} V lies outside the pump window {v[0]:.3f} .. {v[-1]:.3f} V")
     return band, vctl0, kline, v_lock
 
 
 def cycles_for(gain):
-    """Reference cycles of the run, by count from the loop gain G expected: arm, then the larger of
-    (cycles for the preset error to fall under half SETTLE_LIMIT, less half the window, plus the
+    """Reference cycles of a single run, by count from the loop gain G expected: arm, then the larger
+    of (cycles for the preset error to fall under half SETTLE_LIMIT, less half the window, plus the
     window: the drift fitted over the window reads the error near its middle, and a little high)
     and (the lock count's run to locked, plus 4); at most MAX_CYCLES."""
     settle = int(np.ceil(np.log(PRESET_ERROR / (SETTLE_LIMIT / 2)) / -np.log(1 - gain)))
     return min(MAX_CYCLES, ARM_CYCLES + max(settle - WINDOW // 2 + WINDOW, LOCK_CYCLES + 4))
+
+
+def single_run_core(cycles, fref):
+    """Core seconds of a single run of cycles reference cycles at fref, by count (CYCLE_CORE), with the fit."""
+    pre, post = CYCLE_CORE
+    scale = FREF / fref
+    return FIT_CORE + scale * (min(cycles, ARM_CYCLES) * pre + max(cycles - ARM_CYCLES, 0) * post)
 
 
 def loop_gain(errors, settled=0.0):
@@ -119,14 +174,145 @@ def loop_gain(errors, settled=0.0):
     return float(1 - np.exp(slope))
 
 
-def closed_loop(header, netlist, folder, vdd, *, band, icp, vctl0, cycles, name):
-    """Run the closed loop on transistors (hold mode, from vctl0): (its figures over the last WINDOW
-    cycles, its phase error a cycle after arm)."""
-    half, period = vdd / 2, 1 / FREF
+def zero_charge_offset(errors, dv):
+    """(offset, slope, residual) of the line fitted to each cycle's vctl change dv (V) against its phase
+    error (s): offset the error at which dv is zero (the pump's net charge a cycle is zero: the static
+    phase error), slope dv/de in V/s, residual the fit's rms in V. SpiceError where the errors span
+    too little to fit (under 0.2 ps) or the fit is flat."""
+    e = np.asarray(errors, float)
+    dv = np.asarray(dv, float)
+    if e.size != dv.size or e.size < 3:
+        raise SpiceError(f"zero-charge fit: {e.size} errors against {dv.size} vctl changes (3 or more, as many)")
+    if np.ptp(e) < 0.2e-12:
+        raise SpiceError(f"zero-charge fit: the errors span {np.ptp(e) * 1e12:.3f} ps, too little to fit")
+    slope, icept = np.polyfit(e, dv, 1)
+    if slope == 0:
+        raise SpiceError("zero-charge fit: vctl's change does not follow the phase error")
+    residual = float(np.sqrt(np.mean((dv - (slope * e + icept)) ** 2)))
+    return float(-icept / slope), float(slope), residual
+
+
+def cycle_changes(t, v, pair_times, period):
+    """vctl's change over each detector pair: v at pair + T/2 less v at pair - T/2 (the pump acts
+    within tens of ps of the tap 0 edge, so both samples fall where it is off)."""
+    t_pair = np.asarray(pair_times, float)
+    before = np.interp(t_pair - period / 2, t, v)
+    after = np.interp(t_pair + period / 2, t, v)
+    inside = (t_pair - period / 2 >= t[0]) & (t_pair + period / 2 <= t[-1])
+    return (after - before)[inside], inside
+
+
+def bias_point(header, netlist, folder, vctl, icp):
+    """.ic lines that start the loop deck's bias and pump nodes at their operating point with vctl held
+    at vctl (the pump off, code icp): an .op of the bias block and the pump on their own. From a
+    power-up at 0 V the pump's mirror gates (200 fF each on iref and vgn) start near the wrong rail and
+    settle on Iunit alone over tens of ns, their UP and DN currents apart, so the loop's first cycles
+    would pump with a charge that follows no phase error (design failure note loop-bias-startup)."""
+    i1 = "vdd" if icp & 2 else "0"
+    i0 = "vdd" if icp & 1 else "0"
+    deck = "\n".join([
+        "* loop: the bias block's and the pump's operating point at the preset vctl (the loop deck's .ic)",
+        modelfit.includes(header, netlist).rstrip(),
+        "Vdd vdd 0 {vdd}",
+        f"Vc vctl 0 {vctl:.6f}",
+        f"xcp 0 vdd 0 vdd 0 {i1} {i0} iref 0 vctl vdd 0 cpump",
+        "xbias vctl pbias iref vdd 0 bias",
+        ".options klu",
+        ".control",
+        "op",
+        "print all",
+        ".endc",
+        ".end",
+        "",
+    ])
+    text = run_dc(deck, folder, "bias_point", note=log)
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?\d\.\d+e[-+]\d+)\s*$", text):
+        if name.lower() not in ("vctl", "vdd") and not name.lower().startswith("n."):
+            found[name.lower()] = float(value)
+    if "iref" not in found or "pbias" not in found:
+        raise SpiceError("the bias block's operating point gave no iref or pbias (see bias_point.log)")
+    log(f"bias point at vctl {vctl:.4f} V: iref {found['iref']:.4f} V, pbias {found['pbias']:.4f} V"
+        + (f", vgn {found['xcp.vgn']:.4f} V" if "xcp.vgn" in found else "") + f" ({len(found)} nodes set)")
+    nodes = [f"v(xtop.{name})={value:.6g}" for name, value in sorted(found.items())]
+    # the supplies too: with uic a capacitor to vdd starts from its nodes' initial values, so iref's
+    # 200 fF to vdd would start with 0 V across it and throw iref to iref + vdd as the supply comes up
+    return "\n".join(["* the bias block's and the pump's nodes at their operating point (bias_point), and the supplies",
+                      ".ic v(vdd)={vdd} v(vddrv)={vdd}"]
+                     + [".ic " + " ".join(nodes[k:k + 6]) for k in range(0, len(nodes), 6)])
+
+
+def search_band(header, params_path, folder, fref, duty):
+    """(band, code) that the logic's search settles on at fref and duty: a cold start of the model in
+    auto mode with the register bank's reset values (cieda.modeldeck; the model bench's case)."""
+    start = time.time()
+    result = modeldeck.run(header, params_path, folder, name="search", segments=[modeldeck.Segment(0.0, fref, duty)],
+                           tstop=1100 / fref + modeldeck.RST_TIME, mode="auto", lockcnt=32, stop_on_lock=True,
+                           probes=("vctl",))
+    rises = result.digital["locked"].rises()
+    if rises.size == 0:
+        raise SpiceError(f"the model's cold start at {fref / 1e9:g} GHz, {duty * 100:g} % duty, never locked")
+    t = rises[0]
+    band = sum(int(result.digital[f"b{k}"].at(t) == "1") << k for k in range(3))
+    code = sum(int(result.digital[f"i{k}"].at(t) == "1") << k for k in range(2))
+    log(f"search (the model's cold start, {time.time() - start:.0f} s): locked in band {band}, code {code} after "
+        f"{(t - modeldeck.RST_TIME) * fref:.0f} reference cycles")
+    return band, code
+
+
+def lock_in_band(header, netlist, folder, params, band, period):
+    """The lock point {band, vctl, kline, d8_line} of band at period: the fitted line's 8d = period
+    inside the outer window, then one full dline run there (its 8d, which must match the fit's
+    within cieda.linechar.CHAIN_TOL)."""
+    line, lo, hi = params.line, params.window.lo, params.window.hi
+    v = line.points[band][0]
+    lo, hi = max(lo, v[0]), min(hi, v[-1])
+    f = lambda x: 8 * float(line.d(band, x)) - period  # noqa: E731, falls with x
+    if not (lo < hi and f(lo) >= 0 >= f(hi)):
+        raise SpiceError(f"band {band} holds no 8d = {period * 1e12:.1f} ps inside {lo:.3f} .. {hi:.3f} V by the fit")
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if f(mid) > 0 else (lo, mid)
+    v_lock = (lo + hi) / 2
+    vdd = param("vdd")
+    pbias = linechar.bias_table(header, netlist, folder, vdd)
+    step = modelfit.Step("lock", log)
+    d8_line, _ = modelfit.full_line(header, netlist, folder, vdd, pbias, band, v_lock, step, log, period=period)
+    err = (8 * float(line.d(band, v_lock)) - d8_line) / d8_line
+    step.done(f"band {band}: fitted lock vctl {v_lock:.4f} V, full line 8d {d8_line * 1e12:.1f} ps (fit {100 * err:+.2f} %)")
+    if abs(err) > linechar.CHAIN_TOL:
+        raise SpiceError(f"at the lock point the fitted 8d differs from the full line's {d8_line * 1e12:.1f} ps by "
+                         f"{100 * err:+.2f} % (> {100 * linechar.CHAIN_TOL:.0f} %)")
+    return {"band": band, "vctl": v_lock, "kline": float(line.kline(band, v_lock)), "d8_line": d8_line}
+
+
+def waveform_figures(t, w, vdd, period, t_from, tend):
+    """The output figures over [t_from, tend]: fout, period jitter, duty, quadrature lag, power."""
+    half = vdd / 2
+    up = measure.crossings(t, w["clk4x"], half, "rise")
+    down = measure.crossings(t, w["clk4x"], half, "fall")
+    ci = measure.crossings(t, w["c2i"], half, "rise")
+    cq = measure.crossings(t, w["c2q"], half, "rise")
+    if up.size == 0 or ci.size == 0 or cq.size == 0:
+        raise SpiceError("the combiners never toggled (no c2i, c2q or clk4x edges)")
+    return {
+        "fout_ghz": measure.fout(up, t_from, tend) / 1e9,
+        "djpp_ps": measure.period_jitter_pp(measure.within(up, t_from, tend, least=3)) * 1e12,
+        "duty_pct": measure.duty(up, down, t_from, tend) * 100,
+        "quad_lag_ps": measure.quadrature_lag(ci, cq, t_from, tend) * 1e12,
+        "power_mw": measure.power(t, w["isup"], vdd, t_from, tend) * 1e3,
+    }
+
+
+def closed_loop(header, netlist, folder, vdd, *, fref, band, icp, vctl0, cycles, name):
+    """The single run: the closed loop on transistors with the logic (hold mode, from vctl0): (its
+    figures over the last WINDOW cycles, its phase error a cycle after arm)."""
+    half, period = vdd / 2, 1 / fref
     start = time.time()
     probes = loopdeck.PROBES + ("fine_en",)
-    w = loopdeck.run(header, netlist, folder, name=name, minutes=60, fref=FREF, cycles=cycles, tstep=TSTEP,
-                     mode="hold", band=band, icp=icp, lockcnt=LOCKCNT, vctl0=vctl0, probes=probes)
+    w = loopdeck.run(header, netlist, folder, name=name, minutes=60, fref=fref, cycles=cycles, tstep=TSTEP,
+                     mode="hold", band=band, icp=icp, lockcnt=LOCKCNT, vctl0=vctl0, probes=probes,
+                     extra=bias_point(header, netlist, folder, vctl0, icp))
     log(f"loop run of {cycles} reference cycles took {time.time() - start:.0f} s")
     t = w["time"]
     tend = t[-1]
@@ -137,16 +323,10 @@ def closed_loop(header, netlist, folder, vdd, *, band, icp, vctl0, cycles, name)
     if arm.size == 0:
         raise SpiceError("arm never rose")
     t_from = tend - WINDOW * period
-    log(f"arm rose at {arm[0] * 1e9:.3f} ns (cycle {arm[0] * FREF:.1f}); window {t_from * 1e9:.3f} to {tend * 1e9:.3f} ns")
+    log(f"arm rose at {arm[0] * 1e9:.3f} ns (cycle {arm[0] * fref:.1f}); window {t_from * 1e9:.3f} to {tend * 1e9:.3f} ns")
     if t_from <= arm[0]:
         raise SpiceError(f"the window starts at {t_from:.4g} s, before arm rose at {arm[0]:.4g} s")
-
-    up = measure.crossings(t, w["clk4x"], half, "rise")
-    down = measure.crossings(t, w["clk4x"], half, "fall")
-    ci = measure.crossings(t, w["c2i"], half, "rise")
-    cq = measure.crossings(t, w["c2q"], half, "rise")
-    if up.size == 0 or ci.size == 0 or cq.size == 0:
-        raise SpiceError("the combiners never toggled (no c2i, c2q or clk4x edges)")
+    out = waveform_figures(t, w, vdd, period, t_from, tend)
 
     r0 = measure.crossings(t, w["t0"], half, "rise")
     r8 = measure.crossings(t, w["t8"], half, "rise")
@@ -160,31 +340,82 @@ def closed_loop(header, netlist, folder, vdd, *, band, icp, vctl0, cycles, name)
     lock = measure.crossings(t, w["locked"], half, "rise")
     locked = int(lock.size > 0 and lock[0] > arm[0] and bool(np.all(w["locked"][t >= lock[-1]] > half)))
     if lock.size:
-        log(f"locked rose at {lock[0] * 1e9:.3f} ns (cycle {lock[0] * FREF:.1f})")
+        log(f"locked rose at {lock[0] * 1e9:.3f} ns (cycle {lock[0] * fref:.1f})")
     spe = measure.static_phase_error(r0, r8, period, t_from, tend)
-    return {
+    out.update({
         "locked": locked,
-        "fout_ghz": measure.fout(up, t_from, tend) / 1e9,
         "spe_ps": abs(spe) * 1e12,
         "spe_signed_ps": spe * 1e12,
-        "djpp_ps": measure.period_jitter_pp(measure.within(up, t_from, tend, least=3)) * 1e12,
-        "duty_pct": measure.duty(up, down, t_from, tend) * 100,
-        "quad_lag_ps": measure.quadrature_lag(ci, cq, t_from, tend) * 1e12,
-        "power_mw": measure.power(t, w["isup"], vdd, t_from, tend) * 1e3,
         "settled": int(ok),
+        "correction": int(abs(window_errors[-1] - spe) < abs(errors[0] - spe)),
         "drift_ps": drift * 1e12,
         "loop_gain": gain,
         "preset_ps": float(errors[0]) * 1e12,
-        "arm_cycle": arm[0] * FREF,
+        "arm_cycle": arm[0] * fref,
         "cycles": cycles,
-    }, errors
+    })
+    return out, errors
 
 
-def model_step(header, params_path, folder, vdd, *, band, icp, vctl0, cycles):
-    """The model from the same preset, logic and run length: its phase error a cycle after arm."""
+def transistors_in_lock(header, netlist, folder, vdd, *, fref, duty, band, icp, vctl0, kline, name):
+    """The two runs' transistor run: CYCLES_B reference cycles on transistors alone after ENABLE_B,
+    the logic's outputs as in lock. (figures, phase error a cycle from fine_en's rise)."""
+    half, period = vdd / 2, 1 / fref
+    cycles = ENABLE_B + CYCLES_B + 1
     start = time.time()
-    period = 1 / FREF
-    r = modeldeck.run(header, params_path, folder, name="model_step", segments=[modeldeck.Segment(0.0, FREF)],
+    probes = tuple(p for p in loopdeck.PROBES if p not in ("locked", "lol")) + ("fine_en",)  # no logic: no flags
+    keywords = {"duty": duty} if duty != 0.5 else {}
+    w = loopdeck.run(header, netlist, folder, name=name, minutes=60, fref=fref, cycles=cycles, tstep=TSTEP,
+                     band=band, icp=icp, vctl0=vctl0, probes=probes, logic=False, enable_cycles=ENABLE_B,
+                     extra=bias_point(header, netlist, folder, vctl0, icp), **keywords)
+    log(f"transistor run of {cycles} reference cycles (in lock from cycle {ENABLE_B}) took {time.time() - start:.0f} s")
+    t = w["time"]
+    tend = t[-1]
+    if tend < cycles * period * 0.999:
+        raise SpiceError(f"the loop deck stopped at {tend:.4g} s, short of {cycles} cycles")
+    en = measure.crossings(t, w["fine_en"], half, "rise")
+    if en.size == 0:
+        raise SpiceError("fine_en never rose")
+    r0 = measure.crossings(t, w["t0"], half, "rise")
+    r8 = measure.crossings(t, w["t8"], half, "rise")
+    r8 = r8[r8 > en[0] + period]  # the pfd takes en at tap 4's rise: the first pair after it left out
+    errors = measure.phase_errors(r0, r8, period, en[0], tend - period / 2)
+    pairs = measure.within(r8, en[0], tend - period / 2, least=1) - errors  # each pair's tap 0 edge
+    dv, inside = cycle_changes(t, w["vctl"], pairs, period)
+    e = errors[inside]
+    # the first pair after en: the pump's legs switch for the first time from rest (their source and
+    # switch nodes charge), several times a pair's charge at tt; left out of the fit
+    e, dv = e[FIRST_PAIRS:], dv[FIRST_PAIRS:]
+    log("phase error a cycle from fine_en, ps: " + " ".join(f"{x * 1e12:.2f}" for x in errors))
+    log("vctl's change over each pair, uV: " + " ".join(f"{x * 1e6:.1f}" for x in dv))
+    offset, slope, residual = zero_charge_offset(e, dv)
+    gain = float(-slope * kline) if kline else float("nan")
+    correct = int(slope > 0) if kline < 0 else int(slope < 0)  # late tap 8 must move vctl so 8d shrinks
+    sound = residual < FIT_SHARE * np.ptp(dv)
+    log(f"zero net charge at {offset * 1e12:+.3f} ps (fit rms {residual * 1e6:.2f} uV over {e.size} cycles, "
+        f"{'under' if sound else 'OVER'} {100 * FIT_SHARE:g} % of their span); "
+        f"dv/de {slope * 1e-12 * 1e6:.2f} uV/ps, G = -dv/de x K_line = {gain:.3f}; correction {'right' if correct else 'WRONG'}")
+    t_from = en[0] + 2 * period  # the detector's first pairs after en's retiming left out
+    out = waveform_figures(t, w, vdd, period, t_from, tend)
+    out.update({
+        "spe_ps": abs(offset) * 1e12,
+        "spe_signed_ps": offset * 1e12,
+        "spe_end_ps": float(errors[-1]) * 1e12,
+        "correction": correct,
+        "loop_gain": gain,
+        "zero_charge_rms_uv": residual * 1e6,
+        "preset_ps": float(errors[0]) * 1e12,
+        "cycles_b": cycles,
+    })
+    return out, errors, bool(sound and correct)
+
+
+def model_step(header, params_path, folder, vdd, *, fref, duty, band, icp, vctl0, cycles):
+    """The model from the preset, the logic in hold mode: (its phase error a cycle after arm, locked,
+    the time arm rose). The settling run of the two runs, the comparison of the single run."""
+    start = time.time()
+    period = 1 / fref
+    r = modeldeck.run(header, params_path, folder, name="model_step", segments=[modeldeck.Segment(0.0, fref, duty)],
                       tstop=(cycles + 4) * period, mode="hold", band=band, icp=icp, lockcnt=LOCKCNT, vctl0=vctl0,
                       tmax=modeldeck.TMAX_FINE, probes=("vctl", "xtop.t0", "xtop.t8"))
     arm = r.digital["arm"].rises()
@@ -194,34 +425,82 @@ def model_step(header, params_path, folder, vdd, *, band, icp, vctl0, cycles):
     r0 = measure.crossings(t, r.wave["xtop.t0"], vdd / 2, "rise")
     r8 = measure.crossings(t, r.wave["xtop.t8"], vdd / 2, "rise")
     errors = measure.phase_errors(r0, r8, period, arm[0], r.tend)
-    log(f"model from the same preset ({time.time() - start:.0f} s): arm at cycle {arm[0] * FREF:.1f}; phase error a "
-        "cycle after arm, ps: " + " ".join(f"{e * 1e12:.2f}" for e in errors))
-    return errors
+    lock = r.digital["locked"].rises()
+    falls = r.digital["locked"].falls()
+    locked = int(lock.size > 0 and lock[0] > arm[0] and not np.any(falls > lock[-1]))
+    log(f"model from the preset ({time.time() - start:.0f} s): arm at cycle {arm[0] * fref:.1f}"
+        + (f", locked at cycle {lock[0] * fref:.1f}" if lock.size else ", never locked")
+        + "; phase error a cycle after arm, ps: " + " ".join(f"{e * 1e12:.2f}" for e in errors))
+    return errors, locked
 
 
-def main():
-    """The loop bench: fit and preset at this corner, the transistor run, the model's; prints the figures."""
+def main(fref=FREF, duty=0.5, bench="loop"):
+    """A loop bench at fref and duty: fit, band, preset, form, the runs; prints the figures."""
     header, netlist, folder = environment()
     vdd = param("vdd")
-    log(f"transistor blocks: {', '.join(loopdeck.BLOCKS)}; behavioural: none")
+    period = 1 / fref
+    log(f"{bench}: reference {fref / 1e9:g} GHz, {duty * 100:g} % duty; transistor blocks: {', '.join(loopdeck.BLOCKS)}")
     start = time.time()
     params = modelfit.fit(header, netlist, folder, note=log)
     params_path = params.write(folder / "model_params.sp")
-    band, vctl0, kline, v_lock = preset(params)
+    searched = not (fref == FREF and duty == 0.5)
+    if not searched:
+        lock = params.lock
+    else:
+        band, _ = search_band(header, params_path, folder, fref, duty)
+        lock = lock_in_band(header, netlist, folder, params, band, period)
+    band, vctl0, kline, v_lock = preset(params, period, lock)
     icp = ctrlbits.icp_table()[band]
     g_fit = params.gain(band, v_lock, icp)
     cycles = cycles_for(g_fit)
-    log(f"band {band}, vctl0 {vctl0:.4f} V, pump code {icp} (the table's; G by the fit {g_fit:.3f}): {cycles} "
-        f"reference cycles; fit and preset took {time.time() - start:.0f} s")
-    out, errors = closed_loop(header, netlist, folder, vdd, band=band, icp=icp, vctl0=vctl0, cycles=cycles, name="loop")
-    model = model_step(header, params_path, folder, vdd, band=band, icp=icp, vctl0=vctl0, cycles=cycles)
+    single = single_run_core(cycles, fref)
+    two = single > RUN_BUDGET
+    log(f"band {band}, pump code {icp} (the table's; G by the fit {g_fit:.3f}): a single run would take {cycles} "
+        f"reference cycles, about {single / 60:.0f} minutes of core with the fit (by count, {CYCLE_CORE} s a 1.2 GHz "
+        f"cycle), {'over' if two else 'within'} the {RUN_BUDGET / 60:.0f} minutes: "
+        + ("the specification's two runs" if two else "one run") + f"; fit and preset took {time.time() - start:.0f} s")
+
+    model, locked_model = model_step(header, params_path, folder, vdd, fref=fref, duty=duty, band=band, icp=icp,
+                                     vctl0=vctl0, cycles=cycles)
+    tail = model[-WINDOW:]
+    model_settled = float(np.mean(tail))
+    model_gain = loop_gain(model, model_settled)
+    ok_model, drift_model, left_model = measure.settled(tail, model_gain, SETTLE_LIMIT)
+    log(f"model: settled error {model_settled * 1e12:+.3f} ps, G {model_gain:.3f}, {left_model * 1e12:.3f} ps to go")
+
+    if not two:
+        out, errors = closed_loop(header, netlist, folder, vdd, fref=fref, band=band, icp=icp, vctl0=vctl0,
+                                  cycles=cycles, name="loop")
+        err_pct = 100 * measure.phase_step_error(errors, model, WINDOW)
+    else:
+        error_b = model_settled + STEP_B
+        vctl_b = vctl_for(lock, period, error_b)
+        log(f"the transistor run starts from vctl {vctl_b:.4f} V, tap 8 late by {error_b * 1e12:.2f} ps by the line's fit "
+            f"(the model's settled error plus {STEP_B * 1e12:g} ps)")
+        out, errors, ok_b = transistors_in_lock(header, netlist, folder, vdd, fref=fref, duty=duty, band=band, icp=icp,
+                                                vctl0=vctl_b, kline=kline, name="loop")
+        # the lock flag: the settling run's; where the band was the search's, the search's own run
+        # (auto mode from reset locked there, or search_band raised): hold mode accepts a lock point
+        # only inside the accept window, auto mode keeps an end band's lock point as it stands
+        out["locked"] = 1 if searched else locked_model
+        if searched and not locked_model:
+            log("the hold-mode settling run did not set locked (its lock point lies outside the accept window, "
+                "which only the auto search keeps as it stands); locked is the search run's")
+        out["settled"] = int(ok_model and ok_b)
+        out["cycles"] = cycles
+        log(f"settled: the model's run {int(ok_model)} ({left_model * 1e12:.3f} ps to go); the transistors' charge "
+            f"against error {'fits a line of the right sign' if ok_b else 'does NOT fit a line of the right sign'}, "
+            f"their last error {abs(errors[-1] * 1e12 - out['spe_signed_ps']):.3f} ps from its zero-charge offset")
+        err_pct = 100 * measure.phase_step_error(errors, model, settled=(out["spe_signed_ps"] * 1e-12, model_settled))
     n = min(errors.size, model.size)
     rows = ["cycle,transistor_ps,model_ps"] + [f"{k},{errors[k] * 1e12:.4f},{model[k] * 1e12:.4f}" for k in range(n)]
     (folder / "step.csv").write_text("\n".join(rows) + "\n")
     out.update({
-        "model_err_pct": 100 * measure.phase_step_error(errors, model, WINDOW),
-        "model_gain": loop_gain(model, float(np.mean(model[n - WINDOW:n]))),
+        "model_err_pct": err_pct,
+        "model_gain": model_gain,
+        "model_spe_ps": model_settled * 1e12,
         "g_fit": g_fit, "band": band, "icp": icp, "vctl0_v": vctl0, "kline_ps_per_v": kline * 1e12,
+        "fref_ghz": fref / 1e9, "duty_ref_pct": duty * 100, "two_runs": int(two),
     })
     figures(out)
     log(f"the bench took {time.time() - start:.0f} s of wall time")
@@ -235,3 +514,12 @@ def entry(function):
     except (SpiceError, ValueError, FileNotFoundError) as error:
         log(f"error: {error}")
         return 1
+
+
+if __name__ == "__main__":
+    # python -m cieda.loopbench: checks LOOP_FREF and LOOP_DUTY as make loop passes them (exit 2 on bad input)
+    try:
+        reference_from_environment()
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(2)

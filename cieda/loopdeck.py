@@ -11,12 +11,17 @@ Start: a power-up from 0 V (.tran ... uic, no operating point: the flip-flops ar
 the pump's switched-off stacks leave nodes that a DC solution does not settle), with vctl at
 vctl0 where a preset is given (.ic). Warm start (hold mode, the design review R1): hold mode's
 RESET does not precharge vctl, and the detectors are off until fine_en, so vctl holds vctl0 until
-the logic enters FINE.
+the logic enters FINE. The bench adds .ic lines for the bias and pump nodes (extra): from 0 V the
+pump's mirror gates would settle over tens of ns (cieda.loopbench.bias_point).
+
+Transistors alone (logic=False, the specification's two runs): no logic and no XSPICE element; the
+logic's outputs stand as in lock (lock_state_lines), fine_en and arm rising after enable_cycles.
 
 Interface (cieda.loopbench calls it):
 
     build(header, netlist, folder, *, fref, cycles, mode="hold", band, icp, lockcnt=4,
-          vctl0=None, tstep=1e-12, probes=PROBES, extra="", name="loop") -> deck text
+          vctl0=None, tstep=1e-12, probes=PROBES, extra="", name="loop", duty=0.5, logic=True,
+          enable_cycles=3) -> deck text
     run(header, netlist, folder, *, name="loop", minutes=60, **build's keywords)
         -> {probe: array} with "time" first (the log is folder/NAME.log)
     subcircuits(netlist) -> the definitions alone (text): the netlist, the line and the top
@@ -49,6 +54,9 @@ CLOAD = 10e-15      # load on clk4x (the specification's output load)
 TEDGE = 20e-12      # reference edges
 RST_CYCLES = 2      # reference cycles with rst_n low (asynchronous reset of the logic; the synchronisers release on clk_l)
 T_CQ = "30p"        # the logic's clock-to-output time (d_cosim delay)
+CHGTOL = 1e-16      # C: the truncation-error control's charge floor, near the pump's fF node charges; at the
+                    # default 1e-14 it never acts, every step is the largest, and a 2 ps step through the pfd's
+                    # reset at ff_cold stopped the run (failure note loop-timestep-ff-cold)
 
 
 def _number(name, value, positive=True):
@@ -113,9 +121,33 @@ def subcircuits(netlist):
     ])
 
 
+def lock_state_lines(band, icp, enable_cycles):
+    """The logic's outputs as they stand in lock, as sources (the specification's two runs: ten
+    reference cycles on transistors alone, started in lock): band and pump code held, vctl_rst and
+    coarse_en low, fine_en and arm rising together after enable_cycles reference cycles (the line
+    fills from power-up first, the detectors off), each net with the logic's one wire load."""
+    band, icp = _code("band", band, 3), _code("icp", icp, 2)
+    if isinstance(enable_cycles, bool) or not isinstance(enable_cycles, int) or enable_cycles < 1:
+        raise ValueError(f"enable_cycles = {enable_cycles!r} must be a whole number of reference cycles, at least 1")
+    held = {"vctl_rst": 0, "coarse_en": 0, **{f"b{k}": (band >> k) & 1 for k in range(3)},
+            **{f"i{k}": (icp >> k) & 1 for k in range(2)}}
+    lines = [f"* the logic's outputs in lock: band {band}, pump code {icp}; fine_en and arm after "
+             f"{enable_cycles} reference cycles",
+             f".param ten={{({enable_cycles}+0.5)*tref+50p}}"]  # 50 ps after the reference's rise, as clk_l and t_cq put it
+    for net in ("fine_en", "arm"):
+        lines.append(f"Vlk_{net} {net} 0 PWL(0 0 {{ten}} 0 {{ten+tedge}} {{vdd}})")
+    for net, level in held.items():
+        lines.append(f"Vlk_{net} {net} 0 {{{'vdd' if level else 0}}}")
+    lines += [f"Clk_{net} {net} 0 {{cwire}}" for net in ("fine_en", "arm", *held)]
+    return lines
+
+
 def build(header, netlist, folder, *, fref, cycles, mode="hold", band, icp, lockcnt=4, vctl0=None,
-          tstep=1e-12, probes=PROBES, extra="", name="loop"):
-    """The text of a closed-loop deck (see the module's notes); the waveforms go to folder/NAME.txt."""
+          tstep=1e-12, probes=PROBES, extra="", name="loop", logic=True, enable_cycles=3, duty=0.5):
+    """The text of a closed-loop deck (see the module's notes); the waveforms go to folder/NAME.txt.
+    logic=False: no logic; its outputs stand as in lock (lock_state_lines), fine_en and arm after
+    enable_cycles reference cycles. duty: the reference's high time over its period (the
+    specification's 40 to 60 %), as the model's source has it: rise at T/2 + kT, fall duty x T later."""
     header, folder = Path(header), Path(folder)
     if not header.is_file():
         raise SpiceError(f"the header {header} does not exist")
@@ -123,6 +155,10 @@ def build(header, netlist, folder, *, fref, cycles, mode="hold", band, icp, lock
         raise SpiceError(f"the run folder {folder} does not exist")
     fref = _number("fref", fref)
     tstep = _number("tstep", tstep)
+    duty = _number("duty", duty)
+    if not (2 * TEDGE < duty / fref and 2 * TEDGE < (1 - duty) / fref):
+        raise ValueError(f"duty = {duty!r} at {fref / 1e9:g} GHz leaves a phase of the reference shorter than two "
+                         f"{TEDGE * 1e12:g} ps edges")
     if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < RST_CYCLES + 4:
         raise ValueError(f"cycles = {cycles!r} must be an integer of at least {RST_CYCLES + 4}")
     if mode not in ctrlbits.MODES:
@@ -142,11 +178,16 @@ def build(header, netlist, folder, *, fref, cycles, mode="hold", band, icp, lock
     parts = subcircuits(netlist)
 
     cfg = {"cfg_mode": mode, "cfg_band": band, "cfg_icp": icp, "cfg_lockcnt": lockcnt}
-    logic = ctrlbits.cosim_lines("vdd", cfg=cfg, t_cq=T_CQ)
+    if logic:
+        logic = ctrlbits.cosim_lines("vdd", cfg=cfg, t_cq=T_CQ)
+    else:
+        if not enable_cycles < cycles:
+            raise ValueError(f"enable_cycles = {enable_cycles!r} leaves no cycle of the {cycles} in lock")
+        logic = lock_state_lines(band, icp, enable_cycles)
 
     preset = ["* warm start: vctl preset", ".ic v(vctl)={vctl0}"] if vctl0 is not None else []
     params = [
-        f".param fref={fref:.9g} tref={{1/fref}} tedge={TEDGE:g} cycles={cycles}",
+        f".param fref={fref:.9g} tref={{1/fref}} tedge={TEDGE:g} duty={duty:.6g} cycles={cycles}",
         f".param trst={{{RST_CYCLES}*tref}} tstop={{cycles*tref}} tstep={tstep:g} cload={CLOAD:g}",
     ]
     if vctl0 is not None:
@@ -159,11 +200,11 @@ def build(header, netlist, folder, *, fref, cycles, mode="hold", band, icp, lock
         *params,
         parts,
         "",
-        "* supply, reference (50 % duty, tedge edges at the source, then the driver), reset of the logic,",
+        "* supply, reference (duty x tref high, tedge edges at the source, then the driver), reset of the logic,",
         "* the top and its output load",
         "Vsup vdd 0 {vdd}",
         "Vdrv vddrv 0 {vdd} ; the reference driver's own supply: the system's, not in isup",
-        "Vsrc refsrc 0 PULSE(0 {vdd} {tref/2} {tedge} {tedge} {tref/2-tedge} {tref})",
+        "Vsrc refsrc 0 PULSE(0 {vdd} {tref/2} {tedge} {tedge} {duty*tref-tedge} {tref})",
         spice_reference_driver("refsrc", "ref", "vddrv").rstrip("\n"),
         "Vrst rst_n 0 PWL(0 0 {trst} 0 {trst+tedge} {vdd})",
         "xtop ref vctl_rst coarse_en fine_en arm b0 b1 b2 i0 i1 clk_l ref_ok early win_ok vhi vlo vih vil",
@@ -174,7 +215,7 @@ def build(header, netlist, folder, *, fref, cycles, mode="hold", band, icp, lock
         *logic,
         "",
         extra,
-        ".options method=trap",
+        ".options method=trap chgtol={:g}".format(CHGTOL),
         ".tran {tstep} {tstop} 0 {tstep} uic",
         ".control",
         "run",

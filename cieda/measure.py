@@ -253,26 +253,33 @@ def power(t, i_supply, vdd, t_from, t_to):
     return mean
 
 
-def phase_step_error(reference, test, tail):
+def phase_step_error(reference, test, tail=None, settled=None):
     """Largest cycle-by-cycle difference of two phase-step responses, each over its own step (0.2 = 20 %).
 
     reference and test are phase errors, one a reference cycle, from the first pair the detector
     compares after arm (cycle 0 holds the preset's step). Over the cycles both cover, each response
-    less its settled value (the mean of its last `tail` cycles: the static phase error, which the
-    comparison leaves out) is divided by the size of its own step (its first error less its settled
+    less its settled value is divided by the size of its own step (its first error less its settled
     value), and the two are compared cycle by cycle: a difference in loop gain or in sign shows, a
-    difference in the preset's size or in the static error does not.
+    difference in the preset's size or in the static error does not. The settled values are the
+    means of each response's last `tail` cycles, or given as settled = (reference's, test's) where a
+    response ends before it settles (a run read for its offset of zero net charge).
     """
     reference = _array("reference", reference, least=2)
     test = _array("test", test, least=2)
-    if isinstance(tail, bool) or not isinstance(tail, (int, np.integer)) or tail < 1:
-        raise ValueError(f"tail must be a whole number of cycles, at least 1, not {tail!r}")
+    if (tail is None) == (settled is None):
+        raise ValueError("give tail or settled, one of them")
     n = min(reference.size, test.size)
-    if tail >= n:
-        raise ValueError(f"tail of {tail} cycles leaves no step: the responses share {n} cycles")
+    if settled is None:
+        if isinstance(tail, bool) or not isinstance(tail, (int, np.integer)) or tail < 1:
+            raise ValueError(f"tail must be a whole number of cycles, at least 1, not {tail!r}")
+        if tail >= n:
+            raise ValueError(f"tail of {tail} cycles leaves no step: the responses share {n} cycles")
+        settled = (np.mean(reference[:n][-tail:]), np.mean(test[:n][-tail:]))
+    elif len(settled) != 2:
+        raise ValueError(f"settled must be two values, the reference's and the test's, not {settled!r}")
     responses = []
-    for name, values in (("reference", reference[:n]), ("test", test[:n])):
-        values = values - np.mean(values[-tail:])
+    for name, values, final in (("reference", reference[:n], settled[0]), ("test", test[:n], settled[1])):
+        values = values - _number(f"the {name}'s settled value", final)
         if values[0] == 0:
             raise ValueError(f"the {name} holds no step: its first error equals its settled value")
         responses.append(values / abs(values[0]))

@@ -387,11 +387,12 @@ def lock_point(line, vlo, vhi, period=T_1G2):
     return best
 
 
-def full_line(header, netlist, folder, vdd, pbias, band, vctl, step, note):
-    """(8d, dl_fix) in s from one full dline run at (band, vctl), the reference at 1.2 GHz: buffered
-    tap 0 to buffered tap 8, and ref to buffered tap 0 (the line bench's deck, ref written too)."""
-    half = T_1G2 / 2
-    tstop = half + linechar.EDGE + 9.5 * T_1G2 / 8 + 80e-12  # as cieda.linechar.full_line_8d
+def full_line(header, netlist, folder, vdd, pbias, band, vctl, step, note, period=T_1G2):
+    """(8d, dl_fix) in s from one full dline run at (band, vctl), the reference at 1 / period (1.2 GHz
+    unless given): buffered tap 0 to buffered tap 8, and ref to buffered tap 0 (the line bench's
+    deck, ref written too)."""
+    half = period / 2
+    tstop = half + linechar.EDGE + 9.5 * period / 8 + 80e-12  # as cieda.linechar.full_line_8d
 
     def make(shift):
         deck = linechar.line_deck(header, netlist, band, vctl, half, tstop, vdd, pbias, shift)

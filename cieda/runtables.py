@@ -1,12 +1,14 @@
 """The README's loop and model tables, from a whole signoff run's bench logs.
 
-    python -m cieda.runtables SPEC_FOLDER      prints two tables (markdown) on stdout
+    python -m cieda.runtables SPEC_FOLDER      prints three tables (markdown) on stdout
 
 SPEC_FOLDER is a signoff run's spec folder (build/signoff/cieda/spec), which holds each bench's
-command.log by corner. The loop table gives, at each corner, the band and pump code the loop
-bench ran, its reference cycles, G by the fit, G from the transistors' decay and the model's,
-model_err_pct, the signed static phase error and the loop run's and the bench's seconds; a corner
-whose loop run stopped gets the sized run and the reason. The model table gives each cold start's
+command.log by corner. The loop tables (loop, then loop600) give, at each corner, the band and
+pump code, G by the fit, the form of the run (one run, or the specification's two runs with the
+single run's size), the settling run's cycles and G, the transistor run's cycles and preset, its
+offset of zero net charge, its G from charge against error and its correction's sign,
+model_err_pct and the transistor run's and the bench's seconds; a corner whose run stopped gets
+the sized run and the reason. The model table gives each cold start's
 cycles to lock, band and code, bw_ratio, G over the lock points and the bench's wall time. Every
 figure is read from the logs as the benches printed it. A missing folder or log, or a log that
 lacks a figure, stops with an error and prints nothing.
@@ -41,24 +43,38 @@ def find(pattern, text, what):
     return match
 
 
-def loop_table(folder):
-    rows = ["| corner | band, pump code | reference cycles | G by the fit | G from the transistors' decay | model's G "
-            "| model_err_pct | static phase error, signed | loop run, bench (s) |", "|---|---|---|---|---|---|---|---|---|"]
+def loop_table(folder, bench="loop"):
+    """The loop (or loop600) bench's runs at every corner, as cieda.loopbench printed them."""
+    rows = ["| corner | band, pump code | G by the fit | form | settling run (model): cycles, G | transistor run: cycles, "
+            "preset | zero-charge offset (static phase error) | G from charge against error | correction | "
+            "model_err_pct | transistor run, bench (s) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
-        text = log(folder, "loop", corner)
+        text = log(folder, bench, corner)
         f = figures(text)
-        sized = find(r"band (\d), vctl0 \S+ V, pump code (\d) \(the table's; G by the fit ([\d.]+)\): (\d+) reference",
-                     text, f"the loop bench's sizing at {corner}")
+        sized = find(r"band (\d), pump code (\d) \(the table's; G by the fit ([\d.]+)\): a single run would take (\d+) "
+                     r"reference cycles, about (\d+) minutes", text, f"the {bench} bench's sizing at {corner}")
         if "locked" not in f:
             stop = find(r"error: (.*?)(;|$)", text, f"a figure or an error at {corner}")[1]
             reason = "Timestep too small" if "Timestep too small" in stop else stop[:60]
-            rows.append(f"| {corner} | {sized[1]}, {sized[2]} | {sized[4]} (sized) | {sized[3]} | stopped: {reason} | | | | |")
+            rows.append(f"| {corner} | {sized[1]}, {sized[2]} | {sized[3]} | | | stopped: {reason} | | | | | |")
             continue
-        run = find(r"loop run of \d+ reference cycles took (\d+) s", text, f"the loop run's time at {corner}")
-        bench = find(r"the bench took (\d+) s", text, f"the bench's time at {corner}")
-        rows.append(f"| {corner} | {f['band']}, {f['icp']} | {f['cycles']} | {float(f['g_fit']):.3f} | "
-                    f"{float(f['loop_gain']):.3f} | {float(f['model_gain']):.3f} | {float(f['model_err_pct']):.1f} % | "
-                    f"{float(f['spe_signed_ps']):+.2f} ps | {run[1]}, {bench[1]} |")
+        bench_s = find(r"the bench took (\d+) s", text, f"the bench's time at {corner}")[1]
+        if f.get("two_runs") == "1":
+            run = find(r"transistor run of (\d+) reference cycles \(in lock from cycle (\d+)\) took (\d+) s", text,
+                       f"the transistor run's time at {corner}")
+            form = f"two runs (a single run: {sized[4]} cycles, about {sized[5]} minutes)"
+            transistor = f"{run[1]} ({run[2]} before en), {float(f['preset_ps']):+.1f} ps"
+            seconds = run[3]
+        else:
+            run = find(r"loop run of (\d+) reference cycles took (\d+) s", text, f"the loop run's time at {corner}")
+            form = "one run"
+            transistor = f"{run[1]}, {float(f['preset_ps']):+.1f} ps"
+            seconds = run[2]
+        err = f"{float(f['model_err_pct']):.1f} %" if "model_err_pct" in f else "-"
+        rows.append(f"| {corner} | {f['band']}, {f['icp']} | {float(f['g_fit']):.3f} | {form} | {f['cycles']}, "
+                    f"{float(f['model_gain']):.3f} | {transistor} | {float(f['spe_signed_ps']):+.2f} ps | "
+                    f"{float(f['loop_gain']):.3f} | {'right' if f['correction'] == '1' else 'WRONG'} | {err} | "
+                    f"{seconds}, {bench_s} |")
     return "\n".join(rows)
 
 
@@ -86,7 +102,7 @@ def main():
         print("usage: python -m cieda.runtables SPEC_FOLDER", file=sys.stderr)
         return 2
     try:
-        text = loop_table(sys.argv[1]) + "\n\n" + model_table(sys.argv[1])
+        text = "\n\n".join([loop_table(sys.argv[1]), loop_table(sys.argv[1], "loop600"), model_table(sys.argv[1])])
     except (OSError, ValueError) as error:
         print(f"runtables: error: {error}", file=sys.stderr)
         return 1

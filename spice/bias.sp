@@ -24,9 +24,17 @@
 * none floats with vctl low. Its switches are 4x the sinv's: the sink's drain sits near 0.35 V, where
 * 3 fins would throttle the stack at high vctl, as an edge's switch, its drain starting at the rail,
 * does not. Seven segments put G's spread where the logic's code table (cieda.codetable) keeps it in
-* 0.03..0.26 with the most margin. iref's pole (cpump's 200 fF on its diode's gm) delays Iunit's
-* tracking of vctl by a few ns; at lock the pump's net charge a cycle is near zero, so the lag only
-* scales the loop's gain by Icp's change over those cycles (under 1 %): no second pole (R23).
+* 0.03..0.26 with the most margin.
+*
+* Dynamics (the design review R23; the runs of the design failure note loop-second-pole, tt): pbias
+* settles on the replica diode's gm in about 0.13 ns: a 5 mV step of vctl moves the line's 8d by
+* 13.8 ps, all but 0.1 ps of it by the first edge after. Iunit moves 3.9 % per 10 mV of vctl at the
+* lock point, so the pump's mirror gates (cpump's 200 fF on each diode's gm: about 2.4 ns on iref,
+* 2.0 ns on vgn) lag it harmlessly: vctl ramped 2 mV a cycle moves the pump's charge at zero phase
+* error by under 0.01 fC, where 20 ps of error gives 0.78 fC. Neither makes a second pole near the
+* loop's bandwidth. From a power-up, though, those gates slew on Iunit alone (iref from vdd, vgn
+* from 0 V): about 25 ns at tt, 35 ns at ss with -40 C; a bench that starts the loop from 0 V
+* presets them (cieda.loopbench.bias_point) or its first cycles pump UP only.
 
 .subckt bias vctl pbias iref vdd vss
 * ---- replica of one sinv ----

@@ -65,3 +65,59 @@ def test_preset_outside_the_window_fails():
     lock = {"band": 1, "vctl": 0.195, "kline": -2.8e-9, "d8_line": 1 / loopbench.FREF}   # vctl0 0.187 V
     with pytest.raises(SpiceError):
         loopbench.preset(_Params(lock, [0.19, 0.57]))
+
+
+# ---- the specification's two runs ----
+
+def test_zero_charge_offset_is_where_the_cycle_change_crosses_zero():
+    e = np.array([6.0, 4.1, 2.9, 1.5, 0.2, -0.9]) * 1e-12
+    dv = 25.0 * (e - (-1.7e-12))          # 25 V/s of error: zero net charge 1.7 ps early
+    offset, slope, residual = loopbench.zero_charge_offset(e, dv)
+    assert offset == pytest.approx(-1.7e-12, rel=1e-9)
+    assert slope == pytest.approx(25.0, rel=1e-9) and residual < 1e-15
+
+
+def test_zero_charge_offset_needs_a_span_of_errors():
+    e = np.array([1.0, 1.05, 1.1]) * 1e-12
+    with pytest.raises(SpiceError):
+        loopbench.zero_charge_offset(e, e * 25)
+    with pytest.raises(SpiceError):
+        loopbench.zero_charge_offset(e[:2], e[:2])
+
+
+def test_cycle_changes_sample_half_a_period_either_side_of_each_pair():
+    period = 1e-9
+    t = np.linspace(0, 10e-9, 10001)
+    v = 0.3 + 1e-3 * np.floor(t / period)          # a 1 mV step at each whole ns
+    pairs = np.array([0.5e-9, 3.5e-9, 9.8e-9])     # the last one's after-sample falls past the end
+    dv, inside = cycle_changes = loopbench.cycle_changes(t, v, pairs, period)
+    assert list(inside) == [True, True, False]
+    assert dv == pytest.approx([1e-3, 1e-3], rel=1e-6)
+
+
+def test_vctl_for_moves_the_line_by_the_error():
+    lock = {"vctl": 0.37, "kline": -2.8e-9, "d8_line": 834e-12}
+    v = loopbench.vctl_for(lock, 1 / 1.2e9, 4e-12)
+    assert lock["d8_line"] + lock["kline"] * (v - 0.37) == pytest.approx(1 / 1.2e9 + 4e-12, rel=1e-12)
+
+
+def test_single_run_cost_counts_cycles_before_and_after_arm_and_scales_with_the_period():
+    pre, post = loopbench.CYCLE_CORE
+    base = loopbench.single_run_core(50, 1.2e9) - loopbench.FIT_CORE
+    assert base == pytest.approx(loopbench.ARM_CYCLES * pre + (50 - loopbench.ARM_CYCLES) * post)
+    assert loopbench.single_run_core(50, 0.6e9) - loopbench.FIT_CORE == pytest.approx(2 * base)
+
+
+def test_reference_from_the_environment(monkeypatch):
+    monkeypatch.delenv("LOOP_FREF", raising=False)
+    monkeypatch.delenv("LOOP_DUTY", raising=False)
+    assert loopbench.reference_from_environment() == (1.2e9, 0.5)
+    monkeypatch.setenv("LOOP_FREF", "0.9e9")
+    monkeypatch.setenv("LOOP_DUTY", "0.45")
+    assert loopbench.reference_from_environment() == (0.9e9, 0.45)
+    for name, value in (("LOOP_FREF", "1.4e9"), ("LOOP_FREF", "fast"), ("LOOP_DUTY", "0.7")):
+        monkeypatch.setenv(name, value)
+        with pytest.raises(ValueError):
+            loopbench.reference_from_environment()
+        monkeypatch.setenv("LOOP_FREF", "0.9e9")
+        monkeypatch.setenv("LOOP_DUTY", "0.45")

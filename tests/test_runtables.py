@@ -30,3 +30,34 @@ def test_model_log_without_a_case_fails(tmp_path):
 
 def test_figures_reads_name_value_lines():
     assert runtables.figures("a = 1\nloop: b = 2\nc = x3\n") == {"a": "1", "c": "x3"}
+
+
+TWO_RUNS = """loop: band 1, pump code 2 (the table's; G by the fit 0.171): a single run would take 50 reference cycles, about 31 minutes
+loop: transistor run of 14 reference cycles (in lock from cycle 3) took 304 s
+loop: the bench took 512 s of wall time
+locked = 1
+spe_signed_ps = -1.57
+loop_gain = 0.156
+correction = 1
+preset_ps = 9.08
+cycles = 50
+model_gain = 0.168
+model_err_pct = 12.5
+g_fit = 0.17056
+band = 1
+icp = 2
+two_runs = 1
+"""
+
+
+def test_loop_table_reads_the_two_runs(tmp_path):
+    table = runtables.loop_table(logs(tmp_path, "loop", TWO_RUNS))
+    row = table.splitlines()[2]
+    assert row.startswith("| tt | 1, 2 | 0.171 | two runs (a single run: 50 cycles, about 31 minutes) | 50, 0.168 |")
+    assert "| 14 (3 before en), +9.1 ps | -1.57 ps | 0.156 | right | 12.5 % | 304, 512 |" in row
+
+
+def test_loop600_table_without_the_agreement_figure(tmp_path):
+    text = TWO_RUNS.replace("model_err_pct = 12.5\n", "")
+    row = runtables.loop_table(logs(tmp_path, "loop600", text), "loop600").splitlines()[2]
+    assert "| right | - |" in row

@@ -1,0 +1,414 @@
+"""Static phase error under mismatch (signoff bench `spe_mismatch`; the architecture, Static phase
+error under mismatch; the design review R16).
+
+The untrimmed static phase error is the offset of tap 8 from the next tap 0 at which the pump's net
+charge a cycle is zero. Mismatch moves it through the tap 0 and tap 8 buffers, the pfd's two paths
+and the pump's UP/DN current ratio times the reset overlap. Every device instance of the pump
+(cpump), the pfd and the tap buffers of taps 0 and 8 gets a threshold offset `delvtrand` drawn from
+N(0, 15 mV) (ASAP7 has no mismatch models), one draw an instance in netlist order, 20 fixed seeds
+(1..20) of numpy's PCG64, each instance its own copy of its subcircuits (cieda.spe.draw, the
+mismatch bench's method). The bias block, which sets Iunit for UP and DN alike, the consumers'
+loads and the ideal taps carry no draw.
+
+Lock point: the pump's window (cieda.linechar.window), then the line bench's short chain
+(cieda.linechar.chain_deck at the step of cieda.modelfit.chain_tmax) at the window's middle in
+bands 0 and 7, a band estimated from them and its neighbour toward 8d = T: the band whose 8d at
+the middle lies nearest T (in ln), the band with the most margin from the window's edges as the
+loop bench picks it, to first order; then a secant in that band to |8d - T| < LOCK_TOL. The pump
+code is the logic's table code of that band (cieda.ctrlbits.icp_table), the code the chip runs
+there (R18). The chain's last run at the lock point gives the tap node's rise (S1's output,
+loaded as in the line), 20 to 80 %, which sets the ideal taps' edges into the tap buffers.
+
+Offset deck (one a seed): ideal tap nodes 0 and 8 (PWL with that edge) into two tap buffers, each
+buffer's output loaded by the pfd's input and two consumer inv loads (three, as in dline); tap 4
+ideal (15 ps edges) into ckm, which only retimes en; the pfd into cpump at the lock code, dnc and
+vlo low, iref from the bias block (as in cieda_top), vctl held at the lock vctl by a source whose
+current is integrated over each cycle (tap 0's edge -/+ T/2). en rises before tap 4's first rise
+(cieda.modelfit.pump_plan's timing). Pair 0 settles from the DC point at c, the nominal offset, and
+is not used (from the DC point it reads 1.5 ps of error off a settled pair at ss, the next pair
+0.15 ps: the mirror gates settle over a few ns); pairs 1 and 2 put tap 8 at c - E and c + E, and a
+seed's offset is the zero of the line through their charges (cieda.spe.zero_offset); one that lies
+over 3 E from c is measured again about that estimate (the charge is linear within 2.5 % over -/+ E
+at tt). The nominal deck (no draws, pairs NOMINAL) checks the settling (pair 1 against pair 3, both
+at zero error) and the charge's linearity over three errors. Largest step 2 ps: a seed's offset
+moved 0.1 ps from 1 ps steps (tt, development run) at half the core.
+
+Up/down ratio: one DC deck holds each seed's pump twice (the same copy, so the same draws), UP
+steadily on and DN steadily on, at the lock vctl, each with its own bias block.
+
+Figures:
+  spe_max_ps        largest |offset| over the 20 seeds (the row; each seed's offset holds the nominal)
+  spe_rms_ps        rms of the seeds' offsets (about zero)
+  spe_sigma_ps      their standard deviation (about their mean)
+  spe_nominal_ps    the offset without mismatch, signed (+: tap 8 late)
+  overlap_ps        the reset overlap at zero error, nominal (UP and DN at the pump's input, vdd/2)
+  ratio_sigma_pct   standard deviation of Iup/Idn over the seeds, DC at the lock vctl
+  ratio_min, ratio_max  its extremes; icp_ua the nominal (Iup + Idn) / 2 at the lock code
+  band, code, vctl_lock_v, tap_rise_ps  the lock point, its code and the tap node's 20-80 % rise
+  devices           device instances drawn a seed; core_s  the bench's ngspice core time
+
+Exits non-zero when a simulation fails, a pulse is missing or a charge record is unusable.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from cieda import ctrlbits, linechar, modelfit, spe, spice  # noqa: E402
+
+T = 1 / 1.2e9  # reference period, s
+SIGMA = 0.015  # V, threshold offset per device instance (the specification)
+SEEDS = range(1, 21)
+E = 4e-12  # s, tap 8 at c -/+ E in the pairs
+RETRY = 3  # a seed's offset over RETRY x E from the pairs' centre is measured again about it
+LOCK_TOL = 0.005  # |8d / T - 1| accepted for the lock point: 4 ps of 833, a few mV of vctl
+LOCK_RUNS = 5  # secant runs at most
+GUESS_BAND0 = 150e-12  # band 0's stage delay at the window's middle, first guess (s)
+TMAX = "2p"  # offset decks' largest step (cieda.modelfit.TMAX_PUMP), 1 ps where 2 stops
+STEP = [TMAX]  # the step the next offset run starts at: 1 ps once a run has stopped at TMAX
+NOMINAL = (0.0, 0.0, -E, 0.0, E)  # nominal deck's errors: pair 0 settles, pair 1 against pair 3
+SETTLE_TOL = 0.25e-12  # s: pair 1, after one settling pair, within this of pair 3 (as error)
+BLOCKS = ("tapbuf", "pfd", "cpump", "bias")
+
+
+def note(message):
+    print(f"spe_mismatch: {message}", file=sys.stderr, flush=True)
+
+
+def fail(message):
+    note(message)
+    raise SystemExit(1)
+
+
+def core_seconds():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+# ---- the block under draws, and the decks ----
+
+CORE = """* the mismatched blocks: tap buffers of taps 0 and 8, the pfd, the pump
+.subckt spe_core n0 n8 t4 en i1 i0 iref vctl vdd vss
+xtb0 n0 t0 vdd vss tapbuf
+xtb8 n8 t8 vdd vss tapbuf
+xl0a t0 vdd vss spe_load
+xl0b t0 vdd vss spe_load
+xl8a t8 vdd vss spe_load
+xl8b t8 vdd vss spe_load
+xpfd t0 t8 t4 en up upb dn dnb vdd vss pfd
+xcp up upb dn dnb vss i1 i0 iref vss vctl vdd vss cpump
+.ends spe_core
+"""
+
+LOAD = """* one consumer load of a tap buffer: an inv input (2 N + 2 P fins), its output with the wire load
+.subckt spe_load a vdd vss
+Nlp y a vdd vdd pmos_lvt l=20n nfin=2
+Nln y a vss vss nmos_lvt l=20n nfin=2
+Cy y vss {cwire}
+.ends spe_load
+"""
+
+
+def code_nodes(code):
+    return ("vdd" if code & 2 else "0"), ("vdd" if code & 1 else "0")
+
+
+def offset_deck(header, netlist, cells, top, v_lock, code, plan, edge, waves=False):
+    """A seed's offset deck; its tran line names {TMAX}."""
+    i1, i0 = code_nodes(code)
+    pwl = modelfit.clock_pwl
+    lines = [
+        "* spe_mismatch: ideal tap nodes 0 and 8 through the tap buffers, pfd and pump, vctl held",
+        modelfit.includes(header, netlist).rstrip(),
+        f'.include "{cells}"',
+        LOAD,
+        f".param vlock={v_lock:.6f}",
+        "Vdd vdd 0 {vdd}",
+        f"Vn0 n0 0 {pwl(plan['r0'], plan['f0'], plan['t_end'], edge)}",
+        f"Vn8 n8 0 {pwl(plan['r8'], plan['f8'], plan['t_end'], edge)}",
+        f"Vt4 t4 0 {pwl(plan['r4'], plan['f4'], plan['t_end'], modelfit.EDGE_PUMP)}",
+        "Ven en 0 pwl(0 0 20p 0 40p {vdd})",
+        f"xcore n0 n8 t4 en {i1} {i0} ir vc vdd 0 {top}",
+        "xb vc pb ir vdd 0 bias",
+        "Vc vc 0 {vlock}",
+        "* KLU: SPARSE failed the operating point of the pfd and pump at ff_cold (cieda.modelfit)",
+        ".options method=trap klu",
+        ".control",
+        f"tran 0.5p {plan['t_end'] * 1e12:.3f}p 0 {{TMAX}}",
+        "wrdata q.txt i(Vc)" + (" v(xcore.up) v(xcore.dn)" if waves else ""),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def charges(folder, plan, waves=False):
+    """Net charge into vctl over each pair (C), and the waveform when asked."""
+    names = ["i"] + (["up", "dn"] if waves else [])
+    w = spice.read_wrdata(Path(folder) / "q.txt", names)
+    # i(Vc) flows into the held source's + node from vctl: the pump's charge into vctl
+    q = [modelfit.integral(w["time"], w["i"], r0 - T / 2, r0 + T / 2) for r0 in plan["r0"]]
+    return np.array(q), w
+
+
+def overlap(w, plan, vdd):
+    """UP and DN overlap (s) at the nominal run's settled zero-error pair."""
+    from cieda import measure
+
+    t = w["time"]
+    ur, uf = measure.crossings(t, w["up"], vdd / 2, "rise"), measure.crossings(t, w["up"], vdd / 2, "fall")
+    dr, df = measure.crossings(t, w["dn"], vdd / 2, "rise"), measure.crossings(t, w["dn"], vdd / 2, "fall")
+    widths = []
+    for k, (r0, e) in enumerate(zip(plan["r0"], plan["errors"])):
+        if k != 3:
+            continue
+        u = modelfit.edge_near(ur, r0 + T / 8, T / 4)
+        d = modelfit.edge_near(dr, r0 + T / 8, T / 4)
+        if u is None or d is None:
+            fail(f"the nominal run's pair {k} has no single UP or DN pulse")
+        ue, de = uf[uf > u], df[df > d]
+        if ue.size == 0 or de.size == 0:
+            fail(f"the nominal run's pair {k}: UP or DN never fell")
+        widths.append(min(ue[0], de[0]) - max(u, d))
+    return float(np.mean(widths))
+
+
+def ratio_deck(header, netlist, cells, pumps, v_lock, code):
+    """One operating point: each seed's pump (pumps: {seed: copy name}) with UP on and with DN on."""
+    i1, i0 = code_nodes(code)
+    lines = [
+        "* spe_mismatch: each seed's pump at DC, UP alone and DN alone, vctl held",
+        modelfit.includes(header, netlist).rstrip(),
+        *[f'.include "{path}"' for path in cells],
+        f".param vlock={v_lock:.6f}",
+        "Vdd vdd 0 {vdd}",
+        "Vc vc 0 {vlock}",
+    ]
+    prints = []
+    for seed, name in pumps.items():
+        for way, ins in (("u", "vdd 0 0 vdd"), ("d", "0 vdd vdd 0")):
+            tag = f"{way}{seed}"
+            lines += [f"Va{tag} vc c{tag} 0",
+                      f"xp{tag} {ins} 0 {i1} {i0} ir{tag} 0 c{tag} vdd 0 {name}",
+                      f"xb{tag} c{tag} pb{tag} ir{tag} vdd 0 bias"]
+            prints.append(f"i{tag}")
+    lines += [".options klu", ".control", "op"]
+    lines += [f"let iu{s} = -i(Vau{s})" for s in pumps] + [f"let id{s} = i(Vad{s})" for s in pumps]
+    for k in range(0, len(prints), 8):
+        lines.append("print " + " ".join(prints[k:k + 8]))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---- the lock point ----
+
+def chain(header, netlist, folder, vdd, pbias, band, vctl, d_guess, runs):
+    """(S1's delay, the tap node's 20-80 % rise) on the line bench's short chain, as
+    cieda.modelfit.chain_point (rerun while the delay is off its guess by over GUESS_TOL)."""
+    for attempt in range(3):
+        half = linechar.HALF * d_guess
+        tstop = half + linechar.EDGE + modelfit.CHAIN_SLACK[0] * d_guess + modelfit.CHAIN_SLACK[1]
+
+        def make(shift):
+            deck = linechar.chain_deck(header, netlist, band, vctl, half, tstop, vdd, pbias, shift)
+            if deck.count(".endc") != 1:
+                raise spice.SpiceError("the chain deck has no single .endc: cieda.linechar's decks changed")
+            return deck.replace(".endc", "wrdata tapnode.txt v(n1)\n.endc")
+
+        name = f"chain_b{band}_v{vctl * 1000:.0f}_{attempt}"
+        modelfit.run_stepped(make, folder, name, modelfit.chain_tmax(d_guess), note)
+        runs.append(tstop)
+        delay = linechar.tap_delay(Path(folder) / "chain.txt", "t1", vdd, half)
+        if delay is None:
+            note(f"band {band} vctl {vctl:.3f}: no rise through tap 1; again with twice the time")
+            d_guess *= 2
+            continue
+        if abs(delay - d_guess) <= linechar.GUESS_TOL * delay:
+            w = spice.read_wrdata(Path(folder) / "tapnode.txt", ["n1"])
+            after = w["time"] > half
+            return delay, spe.rise_time(w["time"][after], w["n1"][after], vdd)
+        d_guess = delay
+    fail(f"band {band} at vctl {vctl:.3f} V: no steady rise through the chain in three runs")
+
+
+def lock(header, netlist, folder, vdd):
+    """(band, vctl, tap node rise) of the 1.2 GHz lock point (see the docstring)."""
+    runs = []
+    vlo, vhi = linechar.window(header, netlist, folder)
+    pbias = linechar.bias_table(header, netlist, folder, vdd)
+    mid = (vlo + vhi) / 2
+    at_mid = {0: chain(header, netlist, folder, vdd, pbias, 0, mid, GUESS_BAND0, runs)}
+    at_mid[7] = chain(header, netlist, folder, vdd, pbias, 7, mid, 2.5 * at_mid[0][0], runs)
+    step = (at_mid[7][0] - at_mid[0][0]) / 7
+    if not step > 0:
+        fail("band 7 is not slower than band 0 at the window's middle")
+    guess = int(np.clip(np.round((T / 8 - at_mid[0][0]) / step), 0, 7))
+    for _ in range(3):  # the band and its neighbour toward T, by measurement
+        if guess not in at_mid:
+            at_mid[guess] = chain(header, netlist, folder, vdd, pbias, guess, mid, at_mid[0][0] + guess * step, runs)
+        side = guess + (1 if 8 * at_mid[guess][0] < T else -1)
+        if 0 <= side <= 7 and side not in at_mid:
+            at_mid[side] = chain(header, netlist, folder, vdd, pbias, side, mid, at_mid[0][0] + side * step, runs)
+        best = min(at_mid, key=lambda b: abs(np.log(8 * at_mid[b][0] / T)))
+        if best == guess:
+            break
+        guess = best
+    band = best
+    vs, ds, rise = [mid], [at_mid[band][0]], at_mid[band][1]
+    v_next = mid + (0.03 if 8 * ds[0] > T else -0.03)  # slower than T: raise vctl
+    for _ in range(LOCK_RUNS):
+        if abs(8 * ds[-1] / T - 1) < LOCK_TOL:
+            break
+        if not vlo <= v_next <= vhi:
+            fail(f"band {band}: the lock search left the window ({v_next:.3f} V outside {vlo:.3f}..{vhi:.3f} V)")
+        d, rise = chain(header, netlist, folder, vdd, pbias, band, v_next, ds[-1], runs)
+        vs.append(v_next)
+        ds.append(d)
+        if ds[-1] == ds[-2]:
+            fail(f"band {band}: the stage delay does not move with vctl")
+        v_next = vs[-1] + (T / 8 - ds[-1]) * (vs[-1] - vs[-2]) / (ds[-1] - ds[-2])
+    else:
+        if abs(8 * ds[-1] / T - 1) >= LOCK_TOL:
+            fail(f"band {band}: no lock point in {LOCK_RUNS} runs (8d {8 * ds[-1] * 1e12:.1f} ps)")
+    note(f"window {vlo:.3f}..{vhi:.3f} V; 8d at its middle: "
+         + ", ".join(f"band {b} {8 * at_mid[b][0] * 1e12:.0f} ps" for b in sorted(at_mid))
+         + f"; lock in band {band} at {vs[-1]:.4f} V (8d {8 * ds[-1] * 1e12:.1f} ps), {len(runs)} chain runs")
+    return band, vs[-1], rise
+
+
+def offset_run(header, netlist, folder, library, seed, errors, tag, v_lock, code, edge, waves=False):
+    """One offset deck: (plan, charges a pair, waveform, Draw) of seed (None: no draws) at errors."""
+    drawn = spe.draw(library, "spe_core", seed, SIGMA)
+    cells = Path(folder) / f"cells_{tag}.sp"
+    cells.write_text(drawn.text)
+    plan = modelfit.pump_plan(errors)
+    deck = offset_deck(header, netlist, cells, drawn.top, v_lock, code, plan, edge, waves)
+    def tried(text, name):
+        # once a run stops with "timestep too small" at TMAX (most do at ff_cold), the rest start at
+        # 1 ps: a run that stops so has spent most of its core before it stops
+        if STEP[0] != "1p":
+            try:
+                return modelfit.run_own(text, folder, name, STEP[0], STEP[0], note)
+            except spice.SpiceError as error:
+                if "timestep too small" not in str(error).lower() or "operating point" in str(error).lower():
+                    raise
+                note(f"{name}: timestep too small at a {STEP[0]} step; this and the later runs at 1p")
+                STEP[0] = "1p"
+        return modelfit.run_own(text, folder, name, "1p", "1p", note)
+
+    try:
+        tried(deck, tag)
+    except spice.SpiceError as error:
+        if "operating point" not in str(error).lower():
+            raise
+        # ff_cold: an operating point found, or not, by the solver's luck (design failure note
+        # pump-static-convergence); the point is unique, so the other solver moves no result
+        note(f"{tag}: no operating point; once more with the other sparse solver as {tag}_other")
+        tried(spice.other_solver(deck), f"{tag}_other")
+    q, w = charges(folder, plan, waves)
+    return plan, q, w, drawn
+
+
+def seed_offset(run, seed, center):
+    """(offset, Draw, tag) of one seed: pairs at center -/+ E, again about the estimate where it
+    lies over RETRY x E from center."""
+    for attempt in range(2):
+        tag = f"seed{seed}_{attempt}"
+        plan, q, _, drawn = run(seed, (center, center - E, center + E), tag)
+        offset, _, _ = spe.zero_offset(plan["errors"][1:], q[1:])
+        if abs(offset - center) <= RETRY * E:
+            return offset, drawn, tag
+        center = offset
+    note(f"seed {seed}: the offset {offset * 1e12:+.2f} ps lies over {RETRY * E * 1e12:.0f} ps from the second run's centre; "
+         "linear extrapolation kept")
+    return offset, drawn, tag
+
+
+# ---- the bench ----
+
+def main():
+    header, netlist, folder = spice.environment()
+    folder = Path(folder)
+    vdd = spice.param("vdd")
+    corner = spice.corner() or "?"
+    library = spe.subcircuits(netlist.read_text())
+    library.update(spe.subcircuits(CORE))
+    missing = [name for name in BLOCKS if name not in library]
+    if missing:
+        fail(f"no subcircuit {', '.join(missing)} in the netlist")
+    core0 = core_seconds()
+
+    band, v_lock, rise = lock(header, netlist, folder, vdd)
+    code = ctrlbits.icp_table()[band]
+    edge = rise / 0.6  # the PWL's 0 to 100 % edge for that 20 to 80 % rise
+    core_lock = core_seconds() - core0
+    note(f"corner {corner}: band {band}, pump code {code} (the logic's table), vctl {v_lock:.4f} V, "
+         f"tap node rise {rise * 1e12:.1f} ps (20-80 %); lock search {core_lock:.0f} s of core")
+
+    def run(seed, errors, tag, waves=False):
+        return offset_run(header, netlist, folder, library, seed, errors, tag, v_lock, code, edge, waves)
+
+    # nominal: settling, linearity, overlap
+    plan, q, w, drawn = run(None, NOMINAL, "nominal", waves=True)
+    c_nom, slope, nonlin = spe.zero_offset(plan["errors"][2:], q[2:])
+    settle = abs(q[1] - q[3]) / slope
+    if settle > SETTLE_TOL:
+        fail(f"the nominal run's pair 1 reads {settle * 1e12:.3f} ps of error off pair 3 (> {SETTLE_TOL * 1e12:.2f} ps): "
+             "one settling pair is not enough")
+    t_ovl = overlap(w, plan, vdd)
+    note(f"nominal: offset {c_nom * 1e12:+.3f} ps, {slope * 1e6:.1f} aC a ps of error, nonlinearity {100 * nonlin:.2f} %, "
+         f"pair 1 {settle * 1e12:.3f} ps off pair 3, overlap {t_ovl * 1e12:.1f} ps; "
+         f"{drawn.devices} device instances drawn a seed")
+
+    offsets, pumps, cells = {}, {}, []
+    for seed in SEEDS:
+        offset, drawn, tag = seed_offset(run, seed, c_nom)
+        offsets[seed] = offset
+        pumps[seed] = f"cpump_{drawn.top.removeprefix('spe_core_')}_xcp"
+        cells.append(folder / f"cells_{tag}.sp")
+        note(f"seed {seed:2d}: offset {offset * 1e12:+7.2f} ps")
+
+    pumps_nom = {0: "cpump_nom_xcp"}
+    log = spice.run_dc(ratio_deck(header, netlist, cells + [folder / "cells_nominal.sp"], {**pumps_nom, **pumps},
+                                  v_lock, code), folder, "ratio", note=note)
+    found = spice.measures(log)
+    ratio = {}
+    for seed in [0, *SEEDS]:
+        iu, idn = found.get(f"iu{seed}"), found.get(f"id{seed}")
+        if iu is None or idn is None or not (iu > 0 and idn > 0):
+            fail(f"the DC run gave no positive UP and DN current for seed {seed} ({iu}, {idn})")
+        ratio[seed] = (iu / idn, (iu + idn) / 2)
+    seeds_ratio = np.array([ratio[s][0] for s in SEEDS])
+    for s in SEEDS:
+        note(f"seed {s:2d}: Iup/Idn {ratio[s][0]:.3f}, Icp {ratio[s][1] * 1e6:.2f} uA")
+    x = np.array(list(offsets.values()))
+    spice.figures({
+        "spe_max_ps": float(np.max(np.abs(x)) * 1e12),
+        "spe_rms_ps": float(np.sqrt(np.mean(x ** 2)) * 1e12),
+        "spe_sigma_ps": float(np.std(x) * 1e12),
+        "spe_nominal_ps": c_nom * 1e12,
+        "overlap_ps": t_ovl * 1e12,
+        "ratio_sigma_pct": float(100 * np.std(seeds_ratio)),
+        "ratio_min": float(np.min(seeds_ratio)),
+        "ratio_max": float(np.max(seeds_ratio)),
+        "ratio_nominal": ratio[0][0],
+        "icp_ua": ratio[0][1] * 1e6,
+        "band": band,
+        "code": code,
+        "vctl_lock_v": v_lock,
+        "tap_rise_ps": rise * 1e12,
+        "devices": drawn.devices,
+        "core_s": core_seconds() - core0,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, spe.SpeError) as error:
+        fail(str(error))

@@ -23,3 +23,9 @@ and two for DN, 200 fF on each mirror gate), and the line's pbias, which follows
 the loop's actuator slower than its detector. Not fixed here: the design review's R23 (a second
 pole in the loop) is the next issue's, and model_agreement stays on signoff/pending with its
 figures.
+
+Found since (design failure note loop-second-pole): neither lag is large enough to matter (pbias
+0.13 ns; the pump's mirror gates 2 to 2.4 ns, but Iunit moves 3.9 % per 10 mV of vctl). The charge
+that no error called for came from the loop deck's start from 0 V: the DN mirror gate was still
+charging when the detector came on, so the reset overlap pumped UP only. With the bias block's and
+the pump's nodes preset (cieda.loopbench.bias_point) the step decays without overshoot.
