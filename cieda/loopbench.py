@@ -23,7 +23,7 @@ R13, R14, R18, R20):
           through d_cosim), hold mode from the PRESET_ERROR preset until settled and locked: locked,
           settled and the model's step response; (b) ten reference cycles on transistors alone,
           started in lock (the logic's outputs as sources in their lock state, cieda.loopdeck
-          lock_state_lines), from the model's settled error plus STEP_B, at TSTEP steps: the count
+          lock_state_lines, after ENABLE_TIME), from the model's settled error plus STEP_B, at TSTEP steps: the count
           (fout), the correction's sign and the static phase error as the offset at which the pump's
           net charge a cycle is zero (zero_charge_offset: each cycle's vctl change against its phase
           error, fitted by a line), period jitter, duty, quadrature and power
@@ -52,7 +52,8 @@ Figures (stdout, as signoff reads them; each names its run in the log, and `form
                   charge against error, G = -slope x K_line)
     g_fit, model_gain   G at the lock point by the fit, and from the model's decay
     model_err_pct the model's step response against the transistors', each less its own settled
-                  value and over its own step, largest difference over the cycles both cover
+                  value and over its own step, largest difference over the cycles both cover (two
+                  runs: from the second pair that the detector compares, on both sides)
     band, icp, vctl0_v, preset_ps, kline_ps_per_v, fref_ghz, duty_ref_pct, cycles, two_runs
 
 The phase errors a cycle, transistors and model, go to step.csv in the run folder. A run that
@@ -76,9 +77,13 @@ DUTY_RANGE = (0.4, 0.6)
 LOCKCNT = 4              # cfg_lockcnt, as the loop benches write it (the design review R1)
 WINDOW = 16              # reference cycles measured at the end of a single run
 PRESET_ERROR = 22e-12    # tap 8 late by this at the start (the architecture: 20 to 40 ps)
-STEP_B = 4e-12           # two runs: the transistor run starts this far late of the model's settled error
+STEP_B = 2e-12           # two runs: the transistor run starts this far late of the model's settled error; vctl
+                         # also sags 1.5 to 1.8 mV as the line powers up (4 to 5 ps at 1.2 GHz, 10 at 600 MHz),
+                         # so the step is larger still: period jitter and duty are read on its way down
+                         # (9.8 ps of DJ at ff_cold with 4 ps here, loop bench, signoff sim, 2026-12-21)
 CYCLES_B = 10            # two runs: reference cycles on transistors in lock (the specification's ten)
-ENABLE_B = 3             # two runs: reference cycles before fine_en and arm rise (the line fills from power-up)
+ENABLE_TIME = 2.4e-9     # two runs: time before fine_en and arm rise, as whole reference cycles (3 at 1.2 GHz,
+                         # 2 at 600 MHz): the line fills from power-up and its edges reach their shape
 SETTLE_LIMIT = 0.5e-12   # error still to be removed at the end, at most (measure.settled)
 FIRST_PAIRS = 1          # two runs: pairs after en left out of the zero-charge fit (the pump's first switching)
 FIT_SHARE = 0.05         # two runs: the zero-charge line must fit each cycle's vctl change within this share
@@ -152,6 +157,11 @@ def cycles_for(gain):
     and (the lock count's run to locked, plus 4); at most MAX_CYCLES."""
     settle = int(np.ceil(np.log(PRESET_ERROR / (SETTLE_LIMIT / 2)) / -np.log(1 - gain)))
     return min(MAX_CYCLES, ARM_CYCLES + max(settle - WINDOW // 2 + WINDOW, LOCK_CYCLES + 4))
+
+
+def enable_cycles(fref):
+    """Reference cycles of the two runs' transistor run before fine_en and arm: ENABLE_TIME, rounded up."""
+    return max(1, int(np.ceil(ENABLE_TIME * fref - 1e-9)))
 
 
 def single_run_core(cycles, fref):
@@ -358,17 +368,18 @@ def closed_loop(header, netlist, folder, vdd, *, fref, band, icp, vctl0, cycles,
 
 
 def transistors_in_lock(header, netlist, folder, vdd, *, fref, duty, band, icp, vctl0, kline, name):
-    """The two runs' transistor run: CYCLES_B reference cycles on transistors alone after ENABLE_B,
+    """The two runs' transistor run: CYCLES_B reference cycles on transistors alone after enable_cycles(fref),
     the logic's outputs as in lock. (figures, phase error a cycle from fine_en's rise)."""
     half, period = vdd / 2, 1 / fref
-    cycles = ENABLE_B + CYCLES_B + 1
+    enable = enable_cycles(fref)
+    cycles = enable + CYCLES_B + 1
     start = time.time()
     probes = tuple(p for p in loopdeck.PROBES if p not in ("locked", "lol")) + ("fine_en",)  # no logic: no flags
     keywords = {"duty": duty} if duty != 0.5 else {}
     w = loopdeck.run(header, netlist, folder, name=name, minutes=60, fref=fref, cycles=cycles, tstep=TSTEP,
-                     band=band, icp=icp, vctl0=vctl0, probes=probes, logic=False, enable_cycles=ENABLE_B,
+                     band=band, icp=icp, vctl0=vctl0, probes=probes, logic=False, enable_cycles=enable,
                      extra=bias_point(header, netlist, folder, vctl0, icp), **keywords)
-    log(f"transistor run of {cycles} reference cycles (in lock from cycle {ENABLE_B}) took {time.time() - start:.0f} s")
+    log(f"transistor run of {cycles} reference cycles (in lock from cycle {enable}) took {time.time() - start:.0f} s")
     t = w["time"]
     tend = t[-1]
     if tend < cycles * period * 0.999:
@@ -491,7 +502,12 @@ def main(fref=FREF, duty=0.5, bench="loop"):
         log(f"settled: the model's run {int(ok_model)} ({left_model * 1e12:.3f} ps to go); the transistors' charge "
             f"against error {'fits a line of the right sign' if ok_b else 'does NOT fit a line of the right sign'}, "
             f"their last error {abs(errors[-1] * 1e12 - out['spe_signed_ps']):.3f} ps from its zero-charge offset")
-        err_pct = 100 * measure.phase_step_error(errors, model, settled=(out["spe_signed_ps"] * 1e-12, model_settled))
+        # the comparison from the same pair on both sides: the model's list starts at arm, with the pair
+        # that en's retiming leaves uncompared; the transistors' at the first compared pair, whose charge
+        # carries the pump's first switching from rest (FIRST_PAIRS, as the zero-charge fit)
+        model = model[1:]
+        err_pct = 100 * measure.phase_step_error(errors[FIRST_PAIRS:], model[FIRST_PAIRS:],
+                                                 settled=(out["spe_signed_ps"] * 1e-12, model_settled))
     n = min(errors.size, model.size)
     rows = ["cycle,transistor_ps,model_ps"] + [f"{k},{errors[k] * 1e12:.4f},{model[k] * 1e12:.4f}" for k in range(n)]
     (folder / "step.csv").write_text("\n".join(rows) + "\n")

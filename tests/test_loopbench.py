@@ -121,3 +121,9 @@ def test_reference_from_the_environment(monkeypatch):
             loopbench.reference_from_environment()
         monkeypatch.setenv("LOOP_FREF", "0.9e9")
         monkeypatch.setenv("LOOP_DUTY", "0.45")
+
+
+def test_enable_cycles_cover_the_same_time_at_either_reference():
+    assert loopbench.enable_cycles(1.2e9) == 3
+    assert loopbench.enable_cycles(0.6e9) == 2
+    assert loopbench.enable_cycles(0.9e9) * (1 / 0.9e9) >= loopbench.ENABLE_TIME

@@ -92,9 +92,12 @@ by `python -m cieda.runtables`.
 
 The main commands:
 
-    make loop CORNER=tt     # the main job: the whole loop on transistors at 1.2 GHz in hold mode,
-                            # from a preset vctl and phase error; prints output frequency, static
-                            # phase error, period jitter and duty cycle (corners: tt ss ff ff_cold)
+    make loop CORNER=tt     # the main job: the whole loop on transistors at 1.2 GHz from a preset
+                            # vctl and phase error; prints output frequency, static phase error,
+                            # period jitter and duty cycle (corners: tt ss ff ff_cold);
+                            # FREF=0.9e9 DUTY=0.45 runs another reference (0.6 to 1.2 GHz) and
+                            # duty (40 to 60 %) in the band that the logic's search settles on
+    make loop600 CORNER=tt  # the same at 600 MHz in, 2.4 GHz out
     make model CORNER=ff    # the behavioural model fitted at the corner from the transistor blocks:
                             # cold starts from reset in auto mode at 0.6 to 1.2 GHz (40, 50, 60 %
                             # duty), each case's cycles to lock, band and pump code; the bandwidth
@@ -102,11 +105,27 @@ The main commands:
                             # then the pending list (signoff/pending)
 
 `make loop CORNER=xx` with a corner that does not exist stops with an error that lists the
-corners. Other targets: `make line`, `make mismatch` (one bench each, through signoff),
-`make flow` (the logic through the stock ASAP7 flow), `make build` (xschem netlists of the leaf
-cells, the logic for d_cosim, the model's Verilog-A filter through OpenVAF). `make budget`,
-`make wireload` and `make datasheet` are not built yet: they stop with an error and are listed in
-signoff/pending.
+corners, and a reference or duty outside the specification's ranges stops before anything runs.
+Other targets: `make line`, `make mismatch`, `make spe_mismatch` (one bench each, through
+signoff), `make wireload` (every transistor row rerun with the wire loads doubled, the margins
+at 0.15 and 0.3 fF side by side, recorded in runs/wireload.md), `make flow` (the logic through the
+stock ASAP7 flow), `make build` (xschem netlists of the leaf cells, the logic for d_cosim, the
+model's Verilog-A filter through OpenVAF). `python -m cieda.loopsweep` runs the loop bench at
+other references and duties (runs/loop-sweep.md) and `python -m cieda.crossings` the block
+benches at the crossings of the specification's ranges (runs/crossings.md). `make budget` and
+`make datasheet` are not built yet: they stop with an error and are listed in signoff/pending.
+
+How the transistor loop runs. A single transistor run with the logic, from reset in hold mode
+through arm, settling and 16 measured cycles, is 50 to 80 reference cycles at 1.2 GHz (over 30
+minutes of core at ss) and more at 600 MHz, beyond the 25 minutes a corner that the architecture
+gives each run; each loop bench therefore sizes that run by count and, where it is over, runs the
+specification's two runs: the settling run, the behavioural model fitted in the same bench with
+the logic through d_cosim, from a phase step until settled and locked (the lock flag and the
+settling), and ten reference cycles on transistors alone, started in lock (the logic's outputs as
+sources in their lock state), from the model's settled error plus 2 ps (and the 1.5 to 1.8 mV that vctl sags as the line powers up). The transistor run shows
+the count (fout), the correction's sign, and the static phase error as its own fixed point: the
+offset at which the pump's net charge a cycle is zero, from each cycle's vctl change against its
+phase error. Each figure names its run in the bench's log.
 
 ## Model and logic bench
 
