@@ -213,20 +213,23 @@ def cycle_changes(t, v, pair_times, period):
 
 
 def bias_point(header, netlist, folder, vctl, icp):
-    """.ic lines that start the loop deck's bias and pump nodes at their operating point with vctl held
-    at vctl (the pump off, code icp): an .op of the bias block and the pump on their own. From a
-    power-up at 0 V the pump's mirror gates (200 fF each on iref and vgn) start near the wrong rail and
-    settle on Iunit alone over tens of ns, their UP and DN currents apart, so the loop's first cycles
-    would pump with a charge that follows no phase error (design failure note loop-bias-startup)."""
+    """.ic lines that start the loop deck's bias, pump and window-comparator nodes at their operating
+    point with vctl held at vctl (the pump off, code icp): an .op of the three blocks on their own.
+    From a power-up at 0 V the pump's mirror gates (200 fF each on iref and vgn) start near the wrong
+    rail and settle on Iunit alone over tens of ns, their UP and DN currents apart, so the loop's
+    first cycles would pump with a charge that follows no phase error (design failure note
+    loop-bias-startup); at -40 C the comparators were still settling when fine_en rose, vlo high,
+    every DN leg held off for a pair (failure note loop-fine-en-kick-cold)."""
     i1 = "vdd" if icp & 2 else "0"
     i0 = "vdd" if icp & 1 else "0"
     deck = "\n".join([
-        "* loop: the bias block's and the pump's operating point at the preset vctl (the loop deck's .ic)",
+        "* loop: the bias block's, the pump's and the window comparators' operating point at the preset vctl (the loop deck's .ic)",
         modelfit.includes(header, netlist).rstrip(),
         "Vdd vdd 0 {vdd}",
         f"Vc vctl 0 {vctl:.6f}",
         f"xcp 0 vdd 0 vdd 0 {i1} {i0} iref 0 vctl vdd 0 cpump",
         "xbias vctl pbias iref vdd 0 bias",
+        "xvwin vctl vhi vlo vih vil vdd 0 vwin",
         ".options klu",
         ".control",
         "op",
@@ -244,10 +247,11 @@ def bias_point(header, netlist, folder, vctl, icp):
         raise SpiceError("the bias block's operating point gave no iref or pbias (see bias_point.log)")
     log(f"bias point at vctl {vctl:.4f} V: iref {found['iref']:.4f} V, pbias {found['pbias']:.4f} V"
         + (f", vgn {found['xcp.vgn']:.4f} V" if "xcp.vgn" in found else "") + f" ({len(found)} nodes set)")
-    nodes = [f"v(xtop.{name})={value:.6g}" for name, value in sorted(found.items())]
+    top = ("vhi", "vlo", "vih", "vil")  # the window comparators' outputs are the top's ports, the deck's own nets
+    nodes = [f"v({name if name in top else 'xtop.' + name})={value:.6g}" for name, value in sorted(found.items())]
     # the supplies too: with uic a capacitor to vdd starts from its nodes' initial values, so iref's
     # 200 fF to vdd would start with 0 V across it and throw iref to iref + vdd as the supply comes up
-    return "\n".join(["* the bias block's and the pump's nodes at their operating point (bias_point), and the supplies",
+    return "\n".join(["* the bias block's, the pump's and the window comparators' nodes at their operating point (bias_point), and the supplies",
                       ".ic v(vdd)={vdd} v(vddrv)={vdd}"]
                      + [".ic " + " ".join(nodes[k:k + 6]) for k in range(0, len(nodes), 6)])
 
