@@ -380,9 +380,20 @@ def transistors_in_lock(header, netlist, folder, vdd, *, fref, duty, band, icp, 
     start = time.time()
     probes = tuple(p for p in loopdeck.PROBES if p not in ("locked", "lol")) + ("fine_en",)  # no logic: no flags
     keywords = {"duty": duty} if duty != 0.5 else {}
-    w = loopdeck.run(header, netlist, folder, name=name, minutes=60, fref=fref, cycles=cycles, tstep=TSTEP,
-                     band=band, icp=icp, vctl0=vctl0, probes=probes, logic=False, enable_cycles=enable,
-                     extra=bias_point(header, netlist, folder, vctl0, icp), **keywords)
+    extra = bias_point(header, netlist, folder, vctl0, icp)
+    for tstep in (TSTEP, TSTEP / 2):
+        try:
+            w = loopdeck.run(header, netlist, folder, name=name, minutes=60, fref=fref, cycles=cycles, tstep=tstep,
+                             band=band, icp=icp, vctl0=vctl0, probes=probes, logic=False, enable_cycles=enable,
+                             extra=extra, **keywords)
+            break
+        except SpiceError as error:
+            if "Timestep too small" not in str(error) or tstep < TSTEP:
+                raise
+            # the pump's switching at the pfd's reset can still defeat a 2 ps step at ff_cold (failure
+            # note loop-timestep-ff-cold): the same run once more at half the step
+            log(f"the transistor run stopped at a {tstep * 1e12:g} ps step ({str(error)[:160]}); again at "
+                f"{tstep * 1e12 / 2:g} ps")
     log(f"transistor run of {cycles} reference cycles (in lock from cycle {enable}) took {time.time() - start:.0f} s")
     t = w["time"]
     tend = t[-1]

@@ -54,9 +54,10 @@ CLOAD = 10e-15      # load on clk4x (the specification's output load)
 TEDGE = 20e-12      # reference edges
 RST_CYCLES = 2      # reference cycles with rst_n low (asynchronous reset of the logic; the synchronisers release on clk_l)
 T_CQ = "30p"        # the logic's clock-to-output time (d_cosim delay)
-CHGTOL = 1e-16      # C: the truncation-error control's charge floor, near the pump's fF node charges; at the
+CHGTOL = 1e-17      # C: the truncation-error control's charge floor, under the pump's fF node charges; at the
                     # default 1e-14 it never acts, every step is the largest, and a 2 ps step through the pfd's
-                    # reset at ff_cold stopped the run (failure note loop-timestep-ff-cold)
+                    # reset at ff_cold stopped the run; 1e-16 still stopped the 600 MHz run there (failure note
+                    # loop-timestep-ff-cold)
 
 
 def _number(name, value, positive=True):

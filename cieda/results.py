@@ -38,8 +38,13 @@ SOURCES = {
     "flow": "routed logic",
     "budget": "estimate",
 }
-# rows whose figure is not the bench's own kind: the loop bench's agreement compares the two
-ROW_SOURCES = {"model_agreement": "schematic and model"}
+# rows whose figure is not the bench's own kind: the loop bench's agreement compares the two; in the
+# specification's two runs the lock flag and the settling come from the settling run (the model,
+# with the logic), the other loop figures from the transistor run
+SETTLING = "model's settling run (two runs; the search's run at loop600)"
+ROW_SOURCES = {"model_agreement": "schematic and model", "locked": SETTLING, "locked_typical": SETTLING,
+               "locked_600": SETTLING, "loop_settled": "model's settling run and the transistor run",
+               "loop600_settled": "model's settling run and the transistor run"}
 
 
 def source(row):

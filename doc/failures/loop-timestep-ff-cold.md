@@ -46,10 +46,14 @@ every node saved). With 1 ps steps the same instant passes (a7). The stop comes 
 with an idle truncation control is too coarse for the pump's switching at ff_cold, the fastest
 corner.
 
-Fix. The loop deck sets chgtol = 1e-16 C (cieda.loopdeck CHGTOL), near the nodes' charges, so
+Fix. The loop deck sets chgtol = 1e-17 C (cieda.loopdeck CHGTOL), under the nodes' charges, so
 that the truncation control shortens the step through the pump's edges. Shown on the loop bench's
 two-run transistor deck at ff_cold (band 4, code 0, 14 reference cycles; it had stopped at 6.42 ns,
 "trouble with node xdrv.a", in signoff sim of the loop bench, 2026-12-21), rerun outside signoff
 once with chgtol 1e-16 at 2 ps and once with 1 ps steps: both ran through, their phase errors a
 cycle agree within 0.1 ps (9.56, 8.71 ... 5.07 against 9.46, 8.67 ... 5.00 ps), at 28 and 45 s of
-core a cycle. The loop rows at ff_cold then come from the loop bench in CI.
+core a cycle. With 1e-16 the loop600 bench's transistor run at ff_cold (band 7, 600 MHz) still
+stopped, at 9.435 ns (.ci/run on a clean clone of commit ba3efb3, 2026-12-21); its deck rerun
+outside signoff ran through with chgtol 1e-17 (799 s of core) and with 1e-16 and trtol 1 (871 s),
+so the deck takes 1e-17. Should a run still stop, the loop bench reruns it once at 1 ps steps
+(cieda.loopbench, transistors_in_lock) and says so in its log.
