@@ -1,6 +1,6 @@
 """Wire loads doubled: every transistor row rerun with cwire = 0.3 fF, and how each margin moves.
 
-    python -m cieda.wireload [--nominal RUN_FOLDER] [--only BENCH ...] [--corners CORNER ...] [--cores N]
+    python -m cieda.wireload [--nominal RUN_FOLDER] [--only BENCH ...] [--corners CORNER ...] [--cores N] [--together K]
 
 The corners carry cwire = 0.15 fF, the wire load on every local net (the specification's
 corners). For each transistor bench (BENCHES) this runs
@@ -31,6 +31,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -388,10 +389,13 @@ def main(argv=None):
     parser.add_argument("--only", nargs="+", metavar="BENCH", help=f"these benches of {', '.join(BENCHES)}")
     parser.add_argument("--corners", nargs="+", metavar="CORNER", help="these corners (default: every row's own)")
     parser.add_argument("--cores", type=int, default=1, help=f"signoff sim's -j, 1 to {MAX_CORES} (default 1)")
+    parser.add_argument("--together", type=int, default=1, help="benches run side by side, 1 to 4 (default 1)")
     args = parser.parse_args(argv)
     try:
         if not 1 <= args.cores <= MAX_CORES:
             raise WireloadError(f"--cores takes 1 to {MAX_CORES}")
+        if not 1 <= args.together <= 4:
+            raise WireloadError("--together takes 1 to 4")
         plan = make_plan(load_config(), args.only, args.corners)
         given = nominal_folder(args.nominal) if args.nominal else None
         if plan.runs and not shutil.which("signoff"):
@@ -406,18 +410,26 @@ def main(argv=None):
         print(f"wireload: bench {bench} not run: its rows run only at "
               f"{', '.join(sorted({c for row in rows for c in row.corners}))}")
     nominal, doubled, why_nominal, why_doubled, folders = {}, {}, {}, {}, {}
-    for bench, corners, _ in plan.runs:
+
+    def one(run):
+        bench, corners, _ = run
         folders[bench, True] = f"{OUT}/{bench}"
         doubled[bench], found = run_bench(bench, corners, folders[bench, True], args.cores, True, ROOT / f"{OUT}/{bench}.log")
-        why_doubled |= found
+        why_doubled.update(found)
         if given is None:
             folders[bench, False] = f"{OUT_NOMINAL}/{bench}"
             nominal[bench], found = run_bench(bench, corners, folders[bench, False], args.cores, False,
                                               ROOT / f"{OUT_NOMINAL}/{bench}.log")
-            why_nominal |= found
+            why_nominal.update(found)
         else:
             nominal[bench] = given
             why_nominal[bench] = f"not in {args.nominal}/spec/values.csv"
+
+    # benches side by side (--together), each signoff sim with --cores: at most together x cores at once
+    longest = ("loop600", "loop", "mismatch", "spe_mismatch", "line", "pump")  # the longest first
+    order = sorted(plan.runs, key=lambda run: longest.index(run[0]) if run[0] in longest else len(longest))
+    with ThreadPoolExecutor(args.together) as pool:
+        list(pool.map(one, order))
     lines = lines_of(plan, nominal, doubled, why_nominal, why_doubled)
 
     print()

@@ -34,12 +34,14 @@ gives.
      - high
      - leakage at most 0.06 % / 0.03 % of the least Icp at 125 C; reset overlap at most 40 ps at ss
      - pump bench in CI, every corner: ``leak_ps_1g2``, ``leak_ps_600``
-     - fixed in the block bench; closed loop pending: loop600 not built
+     - fixed in the block bench; the closed loop at 600 MHz: loop600 in CI (``static_phase_error_600``)
    * - R4 static phase error checked only at 1.2 GHz
      - high
-     - bench loop600 in the slowest band that holds 600 MHz
-     - pending: rows ``locked_600``, ``static_phase_error_600`` (loop600 not built)
-     - pending
+     - bench loop600: the whole loop at 600 MHz in the band that the logic's search settles on at the
+       corner (a cold start of the model fitted in the same run), the table's code, 2 ps steps, the
+       static phase error as the transistors' offset of zero net charge
+     - loop600 at every corner (.ci/run on a clean clone of commit c185baf, 2026-12-21): ``static_phase_error_600`` 1.69 (tt, band 4), 4.29 (ss, band 2), 2.85 (ff, band 6), 0.61 ps (ff_cold, band 7); ``locked_600`` at each
+     - fixed
    * - R5 the band search read vctl from elapsed time
      - high
      - window comparators (vwin) on vctl; decisions by vhi, vlo, early; a band whose neighbour was
@@ -75,11 +77,10 @@ gives.
      - G = gain_pfd x Icp x K_line / C_F held in 0.03 to 0.26: the pump's unit current follows the
        line's own current (bias), and each band's code is set by cieda.codetable from the model
        bench's fits at every corner
-     - model bench at the four corners (signoff sim, 2026-12-21): ``loop_bandwidth`` 0.026 to 0.044,
-       G 0.033 to 0.243; loop bench at tt with the self-biased pump (signoff sim, 2026-12-21):
-       ``loop_gain`` 0.286 read from the step's decay, against 0.171 by the fit
-     - partly: the transistor loop's step reads a G over 0.26 at tt, from the pump's state after
-       the step's long UP pulses (signoff/pending, model_agreement; R23)
+     - model bench at the four corners (``loop_bandwidth``, CI); the transistors' own G from their
+       charge against error in the loop bench (.ci/run on a clean clone of commit c185baf, 2026-12-21: 0.152, 0.065, 0.136, 0.086 at tt, ss, ff, ff_cold, against 0.171, 0.081, 0.154, 0.111 by the fit); at the crossings, G at most 0.226
+       (runs/crossings.md) and the row ``loop_gain_slow_cold`` (ss at -40 C)
+     - fixed (the 0.286 read before was the loop deck's start-up, R23)
    * - R10 the quadrature sign left to power-up
      - medium
      - both combiners held low while arm is low
@@ -100,16 +101,18 @@ gives.
      - the model's pump scaled by the pfd and cpump's measured charge per ps of error at the corner,
        each code, small errors of both signs at the lock vctl
      - model bench and loop bench fits (gain_pfd 1.29 to 1.38 at tt); ``loop_bandwidth`` met at
-       every corner; ``model_agreement`` missed at tt (36.9 %, loop bench, signoff sim, 2026-12-21)
-     - partly: the transistor loop's step carries a pump state the model lacks (signoff/pending)
+       every corner; ``model_agreement`` 3.7, 12.4, 7.0, 13.2 % at tt, ss, ff, ff_cold (.ci/run on a clean clone of commit c185baf, 2026-12-21)
+     - fixed
    * - R14 the transistor loop runs do not fit their time
      - medium
-     - runs sized by count from the corner's G by the fit; 2 ps steps (24 s of core a cycle against
-       44 at 1 ps before arm); the specification's two runs where still too long
-     - .ci/run on a clean clone of commit d62af91 (2026-12-21): the loop bench 27, 37 and 28 minutes
-       at tt, ss and ff (50, 79, 53 cycles); CI 228 minutes of core on 8 cores
-     - pending: over 25 minutes a corner (signoff/pending, loop_runtime); the two-run method and a
-       shorter hold-mode reset are the next issue's
+     - each loop bench sizes its single run by count from the corner's G by the fit (arm, settling,
+       16 measured cycles) and, where it exceeds 25 minutes a corner, runs the specification's two
+       runs: the model's settling run with the logic, and ten reference cycles on transistors alone
+       started in lock, the logic's outputs as sources (no pre-arm reset at all); the bias and pump
+       nodes preset at their operating point (bias_point)
+     - loop and loop600 at every corner (.ci/run on a clean clone of commit c185baf, 2026-12-21): transistor runs 324 to 499 s (loop) and 508 to 691 s (loop600), benches 654 to 854 and 789 to 988 s of wall time with 8 benches on 8 cores; every single run sized at 49 to 79 cycles,
+       31 to 72 minutes, so two runs at every corner
+     - fixed for each run (within 25 minutes a corner); CI as a whole took 207 minutes of processor time, over the 200 (signoff/pending, ci_runtime)
    * - R15 the logic bench's search cases are decided by the line
      - medium
      - each search case made in the model's fitted line: no band holds 8d = T (cal_fail, arm low, no
@@ -120,9 +123,13 @@ gives.
    * - R16 the pump's mirrors decide the static phase error under mismatch
      - high
      - sigma(Iup/Idn) x overlap at most 2.3 ps: low gm/Id or degenerated mirrors, a shorter overlap
-     - pending: the spe_mismatch bench, every corner (``static_phase_error_mismatch``), with the
-       pump's resizing
-     - pending
+     - spe_mismatch bench, every corner (.ci/run on a clean clone of commit c185baf, 2026-12-21): worst
+       of 20 seeds 26.25 (tt), 17.23 (ss), 10.96 (ff), 13.30 ps (ff_cold), against 6; drawn one group at
+       a time at tt (signoff sim), the pump alone gives 7.0 ps sigma; three
+       resizings recorded (failure note spe-mismatch-row), the third meets tt (5.54 ps) but leaves
+       the pump window's DC sweep without an operating point and raises the pfd's gain 46 %
+     - pending: ``static_phase_error_mismatch`` missed (signoff/pending), the pump to be redesigned
+       with its window, the pfd's gain and the code table
    * - R17 hold mode has no way out of a harmonic lock
      - medium
      - every restart out of hold mode is an auto RESET with precharge and band search
@@ -133,9 +140,9 @@ gives.
      - high
      - the logic's code table set from the measured line gains (cieda.codetable); loop and loop600
        run the table's code
-     - loop bench prints band and code (band 1, code 2 at tt, signoff sim, 2026-12-21); the model
-       bench's cases run the logic's table; ``loop_bandwidth`` met at every corner
-     - fixed for the loop bench; loop600 not built
+     - loop and loop600 print band and code at every corner (CI); the model bench's cases run the
+       logic's table; ``loop_bandwidth`` met at every corner
+     - fixed
    * - R19 the bandwidth judged over the wrong lock points
      - medium
      - bw_ratio the worst G over the lock points of in-range references, across the outer window,
@@ -145,11 +152,14 @@ gives.
      - fixed
    * - R20 the transistor loop deck fails away from its point
      - medium
-     - find the cause (a source breakpoint meeting a bridge's edge); ``make loop`` takes reference
-       and duty
-     - pending: the loop deck's fix and a recorded sweep of reference and duty; the loop bench's
-       deck at ff_cold stops alike after arm (failure note loop-timestep-ff-cold)
-     - pending
+     - the cause is the pump's switching at the pfd's reset taken in one 2 ps step while the
+       truncation control idles at the default charge tolerance (not the source's breakpoints, the
+       bridges or the logic: one change a run, failure note loop-timestep-ff-cold); chgtol 1e-16 C;
+       ``make loop`` takes FREF and DUTY, and the loop bench runs in the band of the search there
+     - the ff_cold deck rerun with chgtol (and with 1 ps steps: within 0.1 ps); loop and loop600 at
+       ff_cold (.ci/run on a clean clone of commit c185baf, 2026-12-21: the loop rows met at every corner); the sweep at 0.75, 0.9, 1.05 GHz and 1.2 GHz at 40 and 60 % at tt
+       (runs/loop-sweep.md)
+     - fixed
    * - R21 the reference an ideal source on the line's input
      - low
      - the reference's driver of kit devices behind 200 ohm (benches/refdrv.sp) in every bench
@@ -162,16 +172,21 @@ gives.
    * - R22 period jitter and duty under mismatch never computed
      - medium
      - the mismatch bench prints the 4x clock's period jitter and duty from each seed's taps
-     - pending: the mismatch bench's figures (not built yet)
-     - pending
+       (cieda.tapclock)
+     - mismatch bench at tt (signoff sim, 2026-12-21): 20.5 ps of period jitter at the worst seed,
+       6 seeds over 10 ps; duty 47.3 to 52.7 % a period; 0.16 ps and 50.0 % without mismatch
+     - fixed as figures; the jitter they show is on signoff/pending (djpp_mismatch)
    * - R23 the loop rings at slow and cold
      - high
-     - G at most 0.26 with no overshoot at every crossing: a self-biased pump, no second pole near
-       the bandwidth
-     - the pump is self-biased (bias; model bench at the four corners, 2026-12-21: G at most 0.243);
-       iref's pole, 38 to 148 MHz over the corners (AC runs of bias and cpump at each 1.2 GHz lock
-       point, 2026-12-21), only delays Icp's tracking of vctl and is no pole of the loop; pending: the crossings record and a row on a short bench at -40 C
-     - pending
+     - the loop has no second pole: pbias follows vctl in 0.13 ns, iref in 2.3 ns and vgn 2 ns later,
+       and Iunit moves 3.9 % per 10 mV (failure note loop-second-pole); the ringing came from the
+       loop deck's power-up, which left the pump's mirror gates tens of ns from their bias so that
+       DN was nearly off when the detector came on; the loop deck now starts the bias and pump
+       nodes at their operating point (bias_point, failure note loop-bias-startup)
+     - cut loops from the preset (tt G 0.183, ss 0.082 against 0.171, 0.081 by the fit; ss at -40 C
+       from -41.4 ps with no overshoot), the whole loop with the logic at tt (G 0.17, no overshoot);
+       loop bench in CI at every corner (``model_agreement`` 3.7 to 13.2 %, .ci/run on a clean clone of commit c185baf, 2026-12-21); the row ``loop_gain_slow_cold`` (model bench at ss and -40 C: G 0.201, same run); crossings (runs/crossings.md)
+     - fixed
    * - case 1: bands rejected in COARSE block the step FINE needs
      - high
      - only a FINE step marks a band rejected
@@ -184,11 +199,13 @@ gives.
      - fixed; the 20 mV floor is a first cut, the drift over temperature not measured
    * - case 3: static phase error runs can end before the error settles
      - medium
-     - runs sized by count from the loop gain; the bench prints ``settled``
-     - loop bench in CI, every corner: ``loop_settled``
-     - fixed at 1.2 GHz; loop600 pending
+     - runs sized by count from the loop gain; the bench prints ``settled``; in the two runs the
+       static phase error is the transistors' offset of zero net charge, read from the correction
+       itself (each cycle's vctl change against its error), not from an error still on its way
+     - loop and loop600 in CI, every corner: ``loop_settled``, ``loop600_settled``
+     - fixed
    * - case 4: static phase error never run under mismatch
      - high
      - fixed-seed mismatch run of the pump's mirrors, the pfd and the tap buffers at held vctl
-     - pending: the spe_mismatch bench (as R16)
-     - pending
+     - spe_mismatch bench in CI, every corner (as R16)
+     - built; the row is missed (R16)

@@ -24,7 +24,7 @@ circuit, the logic is synthesisable SystemVerilog.
 
 ## Results
 
-Figures of .ci/run on a clean clone of commit d62af91 (table made by `python -m cieda.results` from that run's spec/values.csv; source: where each row's figure comes from).
+Figures of .ci/run on a clean clone of commit c185baf (table made by `python -m cieda.results` from that run's spec/values.csv; source: where each row's figure comes from).
 
 | row | limit | bench | source | tt | ss | ff | ff_cold |
 |---|---|---|---|---|---|---|---|
@@ -33,35 +33,59 @@ Figures of .ci/run on a clean clone of commit d62af91 (table made by `python -m 
 | band_overlap | >= 10 % | line | schematic (transistors) | 68.053 | 60.005 | 72.408 | 74.956 |
 | lock_time | <= 1000 cycles | model | model (fitted to the transistor blocks at the corner) | 491.4 | 382.2 | 759.4 | 787.4 |
 | loop_bandwidth | <= 0.05 | model | model (fitted to the transistor blocks at the corner) | 0.036283 | 0.026128 | 0.031899 | 0.044363 |
-| locked_typical | >= 1 | loop | schematic (transistors) | 1 |  |  |  |
-| power | <= 13 mW | loop | schematic (transistors) | 0.20875 |  |  |  |
-| power_stretch (stretch) | <= 7 mW | loop | schematic (transistors) | 0.20875 |  |  |  |
+| locked | >= 1 | loop | model's settling run (two runs; the search's run at loop600) | 1 | 1 | 1 | 1 |
+| locked_typical | >= 1 | loop | model's settling run (two runs; the search's run at loop600) | 1 |  |  |  |
+| output_frequency | 4.79 to 4.81 GHz | loop | schematic (transistors) | 4.8001 | 4.7994 | 4.7999 | 4.7995 |
+| static_phase_error | <= 6 ps | loop | schematic (transistors) | 1.7162 | 0.70247 | 0.97363 | 0.36399 |
+| locked_600 | >= 1 | loop600 | model's settling run (two runs; the search's run at loop600) | 1 | 1 | 1 | 1 |
+| static_phase_error_600 | <= 6 ps | loop600 | schematic (transistors) | 1.6896 | 4.2908 | 2.8453 | 0.61374 |
+| period_jitter_dj | <= 10 ps | loop | schematic (transistors) | 6.397 | 5.4217 | 6.7692 | 7.8825 |
+| duty_cycle | 45 to 55 % | loop | schematic (transistors) | 50.155 | 49.73 | 50.345 | 50.532 |
+| model_agreement | <= 20 % | loop | schematic and model | 3.6561 | 12.425 | 6.9826 | 13.163 |
+| power | <= 13 mW | loop | schematic (transistors) | 0.20972 |  |  |  |
+| power_stretch (stretch) | <= 7 mW | loop | schematic (transistors) | 0.20972 |  |  |  |
 | tap_spacing | <= 4 ps | mismatch | schematic (transistors) | 3.1046 |  |  |  |
+| static_phase_error_mismatch | <= 6 ps | spe_mismatch | schematic (transistors) | 26.254 | 17.226 | 10.96 | 13.299 |
 | logic_bench | <= 0 | logic | model with the logic (RTL) | 0 |  |  |  |
 | logic_cases | >= 6 | logic | model with the logic (RTL) | 19 |  |  |  |
 | logic_reset | <= 0 | reset | logic simulation (RTL) | 0 |  |  |  |
 | flow_period | <= 3.334 ns | flow | routed logic | 3.333 |  |  |  |
 | flow_derate | >= 5 % | flow | routed logic | 5 |  |  |  |
 | flow_violations | <= 0 | flow | routed logic | 0 |  |  |  |
-| flow_setup_slow | >= 0 ns | flow | routed logic | 0.0313 |  |  |  |
-| flow_hold_slow | >= 0 ns | flow | routed logic | 0.0443 |  |  |  |
-| flow_setup_fast | >= 0 ns | flow | routed logic | 0.1106 |  |  |  |
-| flow_hold_fast | >= 0 ns | flow | routed logic | 0.02 |  |  |  |
+| flow_setup_slow | >= 0 ns | flow | routed logic | 0.0282 |  |  |  |
+| flow_hold_slow | >= 0 ns | flow | routed logic | 0.0417 |  |  |  |
+| flow_setup_fast | >= 0 ns | flow | routed logic | 0.1082 |  |  |  |
+| flow_hold_fast | >= 0 ns | flow | routed logic | 0.0181 |  |  |  |
+| loop_settled | >= 1 | loop | model's settling run and the transistor run | 1 | 1 | 1 | 1 |
+| loop_correction | >= 1 | loop | schematic (transistors) | 1 | 1 | 1 | 1 |
+| loop600_settled | >= 1 | loop600 | model's settling run and the transistor run | 1 | 1 | 1 | 1 |
+| loop600_correction | >= 1 | loop600 | schematic (transistors) | 1 | 1 | 1 | 1 |
+| output_frequency_600 | 2.395 to 2.405 GHz | loop600 | schematic (transistors) | 2.3999 | 2.3998 | 2.4001 | 2.4001 |
+| quadrature_order | 78 to 130 ps | loop | schematic (transistors) | 105.11 | 105.43 | 105.21 | 105.37 |
 | accept_margin_low | >= 20 mV | pump | schematic (transistors) | 65.763 | 67.696 | 87.651 | 70.582 |
 | accept_margin_high | >= 20 mV | pump | schematic (transistors) | 25.402 | 25.063 | 30.845 | 26.906 |
 | band_search_coarse_rejection | >= 1 | seq | logic simulation (RTL) | 1 |  |  |  |
 | sequence_cases | <= 0 | seq | logic simulation (RTL) | 0 |  |  |  |
 
-The run was made on 2026-12-21; the commits after it leave the pump fault out of signoff's fault list, write the logic bench's test snippets from formulas and merge two equal branches of the logic, and were checked by pytest, the seq, reset, logic (tt) and flow benches and a whole .ci/run of commit 0b968e1, not by a whole run of the last commit. Rows of the specification not in this table have no figure from that run; `signoff/pending` lists each with its reason and figures. At ff_cold the loop bench's deck stops with "Timestep too small" about a cycle after arm, so the loop rows, which signoff judges over every corner, have no value in the table; their figures at tt, ss and ff are on the pending list (failure note loop-timestep-ff-cold). The verdict of that run was SIGNOFF OPEN: every row that failed is on the pending list; nothing is signed off.
+The run was made on 2026-12-21 (its verdict SIGNOFF OPEN: the rows that failed, static_phase_error_mismatch and random_jitter, are on the pending list; nothing is signed off; both planted faults were caught). The row loop_gain_slow_cold, the model bench at the slow corner but -40 C, read G 0.201 (at most 0.26) in the same run. Rows of the specification not in this table have no figure from that run; `signoff/pending` lists each with its reason and figures. The run took 1976 s of wall time on 8 cores and 12455 s of processor time (207 minutes of one core). The commits after it change documents, records under runs/ and the wire-load script's scheduling only.
 
-The loop bench in that run (every analog block as transistors, the logic through d_cosim; hold mode at 1.2 GHz, cfg_lockcnt = 4, preset 22 ps late, 2 ps maximum step, figures over the last 16 reference cycles; arm rose at reference cycle 17.6):
+The loop and loop600 benches in that run (every analog block as transistors; the specification's two runs at every corner, as each single run was sized over 25 minutes; the settling run is the model fitted in the same bench with the logic through d_cosim, hold mode from a 22 ps step, cfg_lockcnt 4; the transistor run is 10 reference cycles in lock after 2 or 3 cycles of power-up, 2 ps steps, its static phase error the offset of zero net charge):
 
-| corner | band, pump code | reference cycles | G by the fit | G from the transistors' decay | model's G | model_err_pct | static phase error, signed | loop run, bench (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1, 2 | 50 | 0.171 | 0.286 | 0.173 | 36.9 % | -2.03 ps | 1343, 1624 |
-| ss | 0, 3 | 79 | 0.081 | 0.195 | 0.083 | 33.1 % | -0.22 ps | 1892, 2199 |
-| ff | 3, 1 | 53 | 0.154 | 0.154 | 0.169 | 7.9 % | -0.42 ps | 1432, 1676 |
-| ff_cold | 4, 0 | 65 (sized) | 0.111 | stopped: Timestep too small | | | | |
+| corner | band, pump code | G by the fit | form | settling run (model): cycles, G | transistor run: cycles, preset | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1, 2 | 0.171 | two runs (a single run: 50 cycles, about 31 minutes) | 50, 0.168 | 14 (3 before en), +7.0 ps | -1.72 ps | 0.152 | right | 3.7 % | 411, 711 |
+| ss | 0, 3 | 0.081 | two runs (a single run: 79 cycles, about 49 minutes) | 79, 0.081 | 14 (3 before en), +4.9 ps | -0.70 ps | 0.065 | right | 12.4 % | 324, 654 |
+| ff | 3, 1 | 0.154 | two runs (a single run: 53 cycles, about 33 minutes) | 53, 0.168 | 14 (3 before en), +7.2 ps | -0.97 ps | 0.136 | right | 7.0 % | 425, 670 |
+| ff_cold | 4, 0 | 0.111 | two runs (a single run: 65 cycles, about 40 minutes) | 65, 0.128 | 14 (3 before en), +7.8 ps | +0.36 ps | 0.086 | right | 13.2 % | 499, 854 |
+
+loop600:
+
+| corner | band, pump code | G by the fit | form | settling run (model): cycles, G | transistor run: cycles, preset | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4, 0 | 0.118 | two runs (a single run: 62 cycles, about 72 minutes) | 62, 0.131 | 13 (2 before en), +12.3 ps | -1.69 ps | 0.083 | right | 16.1 % | 604, 900 |
+| ss | 2, 1 | 0.104 | two runs (a single run: 67 cycles, about 78 minutes) | 67, 0.113 | 13 (2 before en), +8.9 ps | -4.29 ps | 0.055 | right | 21.0 % | 508, 789 |
+| ff | 6, 0 | 0.134 | two runs (a single run: 57 cycles, about 66 minutes) | 57, 0.134 | 13 (2 before en), +11.8 ps | -2.85 ps | 0.116 | right | 6.8 % | 604, 846 |
+| ff_cold | 7, 0 | 0.181 | two runs (a single run: 49 cycles, about 57 minutes) | 49, 0.181 | 13 (2 before en), +13.3 ps | -0.61 ps | 0.145 | right | 9.4 % | 691, 988 |
 
 The model bench in that run (cold starts from reset in auto mode; cycles to lock, band, pump code):
 
@@ -78,15 +102,15 @@ The model bench in that run (cold starts from reset in auto mode; cycles to lock
 | 1.2 GHz, 60 % | 234 (band 2, code 1) | 382 (band 0, code 3) | 250 (band 2, code 1) | 474 (band 4, code 0) |
 | bw_ratio | 0.0363 | 0.0261 | 0.0319 | 0.0444 |
 | G over the lock points | 0.034 to 0.204 | 0.039 to 0.151 | 0.035 to 0.182 | 0.033 to 0.243 |
-| bench wall time (s) | 381 | 372 | 441 | 707 |
+| bench wall time (s) | 363 | 368 | 434 | 627 |
+
+Recorded outside CI, each with its generator: runs/crossings.md (`python -m cieda.crossings`: every block bench and the model at five crossings of the specification's ranges, and the whole loop at the slow corner and -40 C; every row met, G at most 0.226), runs/loop-sweep.md (`python -m cieda.loopsweep`: the loop bench at 0.75, 0.9 and 1.05 GHz and at 1.2 GHz with 40 and 60 % duty, at tt; each locked, its static phase error within 1.8 ps), runs/wireload.md (`make wireload`: every transistor row with the wire loads doubled).
 
 Plots: doc/tuning-tt.png (the line bench's measured points at tt) and doc/loop-lock-tt.png
-(vctl, arm, locked and tap 8's phase error in the loop bench at tt) were made by
-`python -m cieda.plots` from the run folders of that same CI run; the loop plot shows the step's
-overshoot at tt that keeps model_agreement on the pending list. doc/flow-layout.png is the
-logic's routed layout from the flow. The CI run took 2896 s of wall time on 8 cores and 13725 s
-of processor time (228 minutes of one core); the loop and model tables come from its bench logs
-by `python -m cieda.runtables`.
+(vctl, arm, locked and tap 8's phase error in the single-run loop bench at tt) were made by
+`python -m cieda.plots` from the run folders of the CI run of commit d62af91, before the loop
+deck's bias nodes were preset: the overshoot it shows was that start-up's (the design review R23).
+doc/flow-layout.png is the logic's routed layout from the flow.
 
 ## Use
 
@@ -170,7 +194,9 @@ file a block (B-sources, the Verilog-A filter, XSPICE digital) and its top; `ben
 command benches;
 `cieda/` Python measurements, deck builders and bench helpers, with `tests/`; `flow/` the
 logic's flow configuration, SDC and script; `signoff/` the configuration, the locked limits'
-copy and the pending list; `doc/` the design review table, design failure notes and plots.
+copy and the pending list; `doc/` the design review table, design failure notes and plots;
+`runs/` recorded results of make targets and sweeps run outside CI, each naming its generator,
+commit and command.
 
 The design's documents are the specification, the architecture, the design review and the
 notes on this machine's tools, kept outside the repository; the design review table (in `doc/`)

@@ -5,7 +5,9 @@ decks run outside signoff with draws on one group of blocks at a time, or with r
 (tt: band 1, code 2, vctl 0.3725 V, the tap node's rise 65.5 ps), 2026-12-21.
 
 What happened: with every device of the pump, the pfd and the tap 0 and 8 buffers drawn at 15 mV,
-the worst of 20 seeds read 26.3 ps at tt, 17.2 at ss, 16.6 at ff and 13.3 at ff_cold (row: 6),
+the worst of 20 seeds read 26.3 ps at tt, 17.2 at ss, 16.6 at ff and 13.3 at ff_cold (row: 6; the ff
+run came before the bench's last two changes, and .ci/run on a clean clone of commit c185baf read
+26.25, 17.23, 10.96 and 13.30 ps),
 rms 6.8 to 8.8 ps; Iup/Idn at the lock vctl spread 0.65 to 2.61 at tt (43 % sigma, code 2) and
 0.46 to 3.54 at ff_cold (76 %, code 0, one leg a side). Drawn one group at a time (tt):
 the pump alone gave 7.0 ps sigma, the pfd alone 1.36, the two tap buffers alone 1.48. The pump's
