@@ -206,6 +206,7 @@ def _guard(monkeypatch, tmp_path):
     (["--corners", "ff_hot"], "unknown corner ff_hot"),
     (["--nominal", "build/signoff/no_such_run"], "no_such_run does not exist"),
     (["--cores", "8"], "--cores takes 1 to 4"),
+    (["--together", "5"], "--together takes 1 to 4"),
 ])
 def test_main_stops_on_bad_input_before_running_or_writing(monkeypatch, tmp_path, capsys, argv, words):
     _guard(monkeypatch, tmp_path)

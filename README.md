@@ -104,7 +104,7 @@ The model bench in that run (cold starts from reset in auto mode; cycles to lock
 | G over the lock points | 0.034 to 0.204 | 0.039 to 0.151 | 0.035 to 0.182 | 0.033 to 0.243 |
 | bench wall time (s) | 363 | 368 | 434 | 627 |
 
-Recorded outside CI, each with its generator: runs/crossings.md (`python -m cieda.crossings`: every block bench and the model at five crossings of the specification's ranges, and the whole loop at the slow corner and -40 C; every row met, G at most 0.226), runs/loop-sweep.md (`python -m cieda.loopsweep`: the loop bench at 0.75, 0.9 and 1.05 GHz and at 1.2 GHz with 40 and 60 % duty, at tt; each locked, its static phase error within 1.8 ps), runs/wireload.md (`make wireload`: every transistor row with the wire loads doubled).
+Recorded outside CI, each with its generator: runs/crossings.md (`python -m cieda.crossings`: every block bench and the model at five crossings of the specification's ranges, and the whole loop at the slow corner and -40 C; every row met, G at most 0.226), runs/loop-sweep.md (`python -m cieda.loopsweep`: the loop bench at 0.75, 0.9 and 1.05 GHz and at 1.2 GHz with 40 and 60 % duty, at tt; each locked, its static phase error within 1.8 ps), runs/wireload.md (`make wireload`: every transistor bench with the wire loads doubled; at ss the line no longer reaches 1.2 GHz inside the pump window and at tt the loop benches' line fit stops on its check, so those runs give no figure; at ff and ff_cold every loop row holds; signoff/pending, wireload, and failure note wireload-ss-range).
 
 Plots: doc/tuning-tt.png (the line bench's measured points at tt) and doc/loop-lock-tt.png
 (vctl, arm, locked and tap 8's phase error in the single-run loop bench at tt) were made by
