@@ -43,8 +43,9 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
+
+from cieda import wireload
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/cieda.toml"
@@ -164,30 +165,12 @@ class Row:
 # ---- the configuration ----
 
 def load_config(path=CONFIG, root=None):
-    """{'spec', 'corner', 'bench'}: the lists of the configuration and of the files it includes."""
-    root = ROOT if root is None else root
-    found = {"spec": [], "corner": [], "bench": []}
-    seen = set()
-
-    def read(name):
-        file = Path(root) / name
-        if file in seen:
-            return
-        seen.add(file)
-        if not file.is_file():
-            raise CrossingsError(f"{name} does not exist")
-        try:
-            data = tomllib.loads(file.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise CrossingsError(f"{name} is not readable TOML: {error}") from None
-        for key in found:
-            found[key] += data.get(key, [])
-        include = data.get("include", [])
-        for other in [include] if isinstance(include, str) else include:
-            read(other)
-
-    read(path)
-    return found
+    """{'spec', 'corner', 'bench'}: the lists of the configuration and of the files it includes
+    (cieda.wireload's reader; its errors as CrossingsError)."""
+    try:
+        return wireload.load_config(path, ROOT if root is None else root)
+    except wireload.WireloadError as error:
+        raise CrossingsError(str(error)) from None
 
 
 def read_rows(specs):
