@@ -7,7 +7,10 @@
 #   make model CORNER=ff    the behavioural model fitted at the corner: cold starts and band search, lock cycles, bandwidth
 #   make mismatch           tap spacing under 15 mV threshold mismatch, 20 fixed seeds, typical corner
 #   make wireload           every transistor row rerun with cwire doubled: each margin's move (runs/wireload.md)
+#   make datasheet          doc/datasheet.md and the README's results, from the recorded runs under runs/
+#   make plots RUN=...      the datasheet's PNG plots from the recorded runs and a whole signoff run's folder
 #   make flow               the logic through the stock ASAP7 flow, timed at slow and fast (build/flow/report.txt)
+#   make budget             the random-jitter ESTIMATE at ss (CORNER=tt for another): runs/budget.md, doc/phase-noise-ss.png
 #   make test               pytest, then signoff run (whole), then the pending list
 # Every bench runs through signoff, which supplies the models, the corner and the blocks' netlists.
 
@@ -23,7 +26,7 @@ NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/xschem/%.spice,$(XSCHEM_SCH))
 RTL        := $(wildcard rtl/*.sv)
 OSDI       := $(BUILD)/model/lpf_model.osdi
 
-.PHONY: build netlists logic osdi venv flow test pytest signoff pending loop loop600 line model mismatch spe_mismatch budget wireload datasheet check-corner check-reference clean
+.PHONY: build netlists logic osdi venv flow test pytest signoff pending loop loop600 line model mismatch spe_mismatch budget wireload datasheet plots check-corner check-reference clean
 
 build: netlists logic osdi
 
@@ -75,8 +78,31 @@ mismatch: build venv
 flow:
 	flow/run.sh
 
-budget datasheet:
-	@echo "error: make $@ is not built yet; see signoff/pending" >&2; exit 2
+# the random-jitter estimate: the budget bench at the slow corner (the row's) unless CORNER is given,
+# then its record and its phase-noise plot from the bench's run folder
+BUDGET_RUN := $(BUILD)/signoff/cieda.sim.budget/spec/budget
+budget: CORNER = ss
+budget: check-corner build venv
+	signoff sim $(CONFIG) budget --corner $(CORNER)
+	$(PY) -m cieda.budgetrecord $(BUDGET_RUN)/$(CORNER) runs/budget.md
+	$(PY) -m cieda.plots noise $(BUDGET_RUN)/$(CORNER) doc/phase-noise-$(CORNER).png
+
+# the datasheet's plots: tuning curves from the recorded run (runs/signoff), the cold start and the
+# layout from that run's own folder (RUN=build/signoff/cieda, a whole signoff run), the phase noise
+# from make budget's run
+RUN        ?= build/signoff/cieda
+plots: venv
+	@test -d "$(RUN)/spec/model/tt" || { echo "error: RUN=$(RUN) is not a whole signoff run's folder" >&2; exit 2; }
+	$(PY) -m cieda.plots tuning runs/signoff/spec/model/tt doc/tuning-tt.png
+	$(PY) -m cieda.plots tuning runs/signoff/spec/model/ss doc/tuning-ss.png
+	$(PY) -m cieda.plots coldstart $(RUN)/spec/model/tt doc/lock-coldstart-tt.png
+	$(PY) -m cieda.plots layout $(RUN)/spec/flow doc/flow-layout.png
+	$(PY) -m cieda.plots noise $(BUDGET_RUN)/ss doc/phase-noise-ss.png
+
+# doc/datasheet.md and the README's results from the recorded runs under runs/ (python -m cieda.datasheet
+# record SPEC_FOLDER --run NAME records a whole signoff run there first)
+datasheet: venv
+	$(PY) -m cieda.datasheet
 
 # the transistor rows rerun with cwire doubled (0.3 fF) and their margins against the corners' 0.15 fF
 # (NOMINAL=build/signoff/cieda takes the 0.15 fF figures from that run; CORES=4 gives signoff sim -j 4)

@@ -1,5 +1,6 @@
-"""Pump bench (signoff bench `pump`): the charge pump (cpump), the filter (lpf), the window comparators
-(vwin) and the bias block's reference sink, at one corner.
+"""Pump bench (signoff bench `pump`): the charge pump (cpump) and the filter (lpf) with the bias
+block's reference sink, at one corner; the window comparators (vwin) load vctl in the leakage sweep.
+Their trip points, margins, hysteresis and power are the vwin bench's (benches/vwin.sp).
 
 The reference current on node iref comes from the bias block (its sink, a seventh of the line's
 pull-down current at vctl, so Icp follows vctl) once spice/bias.sp exists, else from an ideal
@@ -20,17 +21,10 @@ Figures (SI-prefixed units as named):
                                  the window's lower edge, the worst leakage mostly at its upper
   leak_code                      that code
   icp_least_ua                   Icp of that code at the window's lower edge, the least used
-  vhi_v, vih_v                   vctl rising, where vhi and vih rise (slow ramp, 200 ns from 0 to vdd)
-  vlo_v, vil_v                   vctl falling, where vlo and vil rise
-  accept_margin_lo_mv            vil less vlo: how far the accept window's lower edge lies inside the
-                                 outer window (the room the lock point keeps for drift, the plan's
-                                 second review: a band is accepted only inside the accept window)
-  accept_margin_hi_mv            vhi less vih, the same at the upper edge
-  hyst_mv                        the largest hysteresis of the four comparators
   pump_power_uw                  cpump's static supply power, idle (its reference current included), the
                                  largest over the codes
-  vwin_power_uw, bias_power_uw   the comparators' and the bias block's static power (bias: 0 with the
-                                 ideal sink, which draws nothing from vdd)
+  bias_power_uw                  the bias block's static power (0 with the ideal sink, which draws
+                                 nothing from vdd)
   pump_offset_ps_1g2, _600       static phase error the pump alone would cause: net charge of one
                                  cycle of simultaneous 40 ps UP and DN pulses (the worst reset overlap,
                                  R3) at the window's middle, over Icp; code 3 at 1.2 GHz, code 1 at
@@ -58,7 +52,6 @@ CODE_1G2 = 3  # pulse balance at 1.2 GHz: the largest code
 CODE_600 = 1  # pulse balance at 600 MHz: a middle code
 OVERLAP = 40e-12  # UP and DN pulse width at lock: the reset overlap at most (R3)
 EDGE = 10e-12  # pfd output edges, 0 to 100 %
-RAMP = 200e-9  # vwin ramp, 0 to vdd and back
 DC_POINTS = 41  # leakage sweep points over the window
 
 
@@ -126,7 +119,7 @@ def static(header, netlist, folder, win, kind):
     # coarse leg alone (code 0, dnc high) and every DN leg with vlo high, at the window's middle
     deck.append("Vddc vddc 0 {vdd}\nVac m cc 0\nxpc 0 hi 0 hi hi 0 0 irc 0 cc vddc 0 cpump\n" + sink("c", "cc", kind))
     deck.append("Vddk vddk 0 {vdd}\nVak m ck 0\nxpk 0 hi hi 0 hi hi hi irk hi ck vddk 0 cpump\n" + sink("k", "ck", kind))
-    names = ["v_", "lf_", "lw_", "ic_", "ik_", "pb_", "pw_"] + [f"l{c}_" for c in pumpwindow.CODES] + [f"p{c}_" for c in pumpwindow.CODES]
+    names = ["v_", "lf_", "lw_", "ic_", "ik_", "pb_"] + [f"l{c}_" for c in pumpwindow.CODES] + [f"p{c}_" for c in pumpwindow.CODES]
     control = [
         ".control",
         f"dc Vx 0 1 {1 / (DC_POINTS - 1):g}",
@@ -136,7 +129,6 @@ def static(header, netlist, folder, win, kind):
         "let ic_ = i(Vac)",
         "let ik_ = i(Vak)",
         "let pb_ = -i(Vddb)",
-        "let pw_ = -i(Vddw)",
         *[f"let l{c}_ = i(Va{c})" for c in pumpwindow.CODES],
         *[f"let p{c}_ = -i(Vdd{c})" for c in pumpwindow.CODES],
         echo_loop(names, "pumpstatic"),
@@ -156,39 +148,11 @@ def static(header, netlist, folder, win, kind):
     return {
         "leak": leak,
         "pump_power": power,
-        "vwin_power": float(np.max(col["pw_"])),
         "bias_power": float(np.max(col["pb_"])) / (len(pumpwindow.CODES) + 2) if kind == "bias" else 0.0,
         "icoarse": float(np.median(col["ic_"])),
         "dn_cut": float(np.max(np.abs(col["ik_"]))),
         "vctl": col["v_"],
     }
-
-
-def thresholds(header, netlist, folder):
-    """A slow ramp of vctl, 0 to vdd and back: where each comparator switches."""
-    deck = f"""* pump bench: vwin thresholds on a slow ramp
-{includes(header, netlist)}.param tramp={RAMP:g}
-Vdd vdd 0 {{vdd}}
-Vc vctl 0 pwl(0 0 {{tramp}} {{vdd}} {{2*tramp}} 0)
-xw vctl vhi vlo vih vil vdd 0 vwin
-.options method=trap
-.tran 50p {{2*tramp}} 0 50p
-.meas tran vhi_on find v(vctl) when v(vhi)={{vdd/2}} rise=1
-.meas tran vhi_off find v(vctl) when v(vhi)={{vdd/2}} fall=1
-.meas tran vih_on find v(vctl) when v(vih)={{vdd/2}} rise=1
-.meas tran vih_off find v(vctl) when v(vih)={{vdd/2}} fall=1
-.meas tran vlo_off find v(vctl) when v(vlo)={{vdd/2}} fall=1
-.meas tran vlo_on find v(vctl) when v(vlo)={{vdd/2}} rise=1
-.meas tran vil_off find v(vctl) when v(vil)={{vdd/2}} fall=1
-.meas tran vil_on find v(vctl) when v(vil)={{vdd/2}} rise=1
-.end
-"""
-    found = spice.measures(spice.run(deck, folder, "thresholds"))
-    names = ("vhi_on", "vhi_off", "vih_on", "vih_off", "vlo_on", "vlo_off", "vil_on", "vil_off")
-    missing = [name for name in names if name not in found]
-    if missing:
-        fail(f"the comparators never switched for {', '.join(missing)} on the ramp")
-    return found
 
 
 def offset(header, netlist, folder, win, kind, code, period):
@@ -240,7 +204,6 @@ def main():
     print(f"pump: corner {spice.corner() or '?'}, reference from {'the bias block' if kind == 'bias' else 'an ideal 10 uA / res_scale sink'}", file=sys.stderr)
     win = window(header, netlist, folder)
     stat = static(header, netlist, folder, win, kind)
-    ths = thresholds(header, netlist, folder)
     q1g2 = offset(header, netlist, folder, win, kind, CODE_1G2, 1 / 1.2e9)
     q600 = offset(header, netlist, folder, win, kind, CODE_600, 1 / 0.6e9)
     t_pre = precharge(header, netlist, folder)
@@ -264,16 +227,7 @@ def main():
         "leak_ps_600": 1e12 * leak_per_icp / 0.6e9,
         "leak_code": least,
         "icp_least_ua": 1e6 * float(np.interp(win.lo, win.vctl, (win.iup[least] + win.idn[least]) / 2)),
-        "vhi_v": ths["vhi_on"],
-        "vih_v": ths["vih_on"],
-        "vlo_v": ths["vlo_on"],
-        "vil_v": ths["vil_on"],
-        "accept_margin_lo_mv": 1e3 * (ths["vil_on"] - ths["vlo_on"]),
-        "accept_margin_hi_mv": 1e3 * (ths["vhi_on"] - ths["vih_on"]),
-        "hyst_mv": 1e3 * max(ths["vhi_on"] - ths["vhi_off"], ths["vih_on"] - ths["vih_off"],
-                             ths["vlo_off"] - ths["vlo_on"], ths["vil_off"] - ths["vil_on"]),
         "pump_power_uw": 1e6 * vdd * max(stat["pump_power"].values()),
-        "vwin_power_uw": 1e6 * vdd * stat["vwin_power"],
         "bias_power_uw": 1e6 * vdd * stat["bias_power"] + 0.0,
         "pump_offset_ps_1g2": 1e12 * q1g2 / win.icp_mid[CODE_1G2],
         "pump_offset_ps_600": 1e12 * q600 / win.icp_mid[CODE_600],

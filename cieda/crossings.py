@@ -10,17 +10,18 @@ ranges allow (CROSSINGS):
   X2    fast and hot at low supply: ff at 0.665 V (125 C, res/cap x0.8)
   X3    passives against transistors: ss with res/cap x0.8; ff and ff_cold with res/cap x1.2
 
-Each point runs the benches line, pump, detectors, outpath and model once, and X1 the whole loop
+Each point runs the benches line, pump, vwin, pfd, cdet, refdet, outpath, div4 and model once, and X1 the whole loop
 bench too, each as `signoff sim signoff/cieda.toml BENCH --corner C --at NAME=VALUE ... -j 1
 --out build/signoff/xing_TAG_BENCH`, with stdout, exit status and the run's seconds of core in
 build/signoff/xing_TAG_BENCH.log. At most --cores (1 to 3) at a time; the model bench runs two
 cases at a time, so it counts two. With --collect nothing runs: the run folders and logs already
 there are read.
 
-From each run: the figures it printed (spec/BENCH/POINT/command.log, `name = number`), its
+From each run: the figures it printed (spec/BENCH/POINT/command.log of a command bench, run.log
+and post.log of a deck bench: `name = number`, ngspice's measure lines too), its
 spec/values.csv rows, each judged against its [[spec]] limit (signoff/cieda.toml and the files it
-includes: met, MISSED, or not measured with the reason); for the benches with no row (detectors,
-outpath) the benches' own stated expectations (EXPECT); the model bench's lock_cycles and g_max,
+includes: met, MISSED, or not measured with the reason); for the benches with no row (pfd, cdet,
+refdet, outpath, div4) the benches' own stated expectations (EXPECT); the model bench's lock_cycles and g_max,
 and at X1 the loop bench's loop_gain and its phase error a cycle, against the design review R23's
 G <= 0.26. The table goes to runs/crossings.md with the commit (and whether the tree had changes
 not committed), the date and the command.
@@ -79,45 +80,51 @@ CROSSINGS = {
         Point("X3", "x3ffcold", "ff_cold", (("res_scale", "1.2"), ("cap_scale", "1.2"))),
     ]),
 }
-BLOCK_BENCHES = ("line", "pump", "detectors", "outpath", "model")
+BLOCK_BENCHES = ("line", "pump", "vwin", "pfd", "cdet", "refdet", "outpath", "div4", "model")
 LOOP_AT = "x1"            # the whole loop bench runs at X1 only
 CORES = {"model": 2}      # benches/model.py runs two cases at a time (PARALLEL)
 
 # The benches with no [[spec]] row state what they expect in their own docstrings; each check is
 # (figure, min, max, source). None: no bound on that side.
 EXPECT = {
-    "detectors": [
-        ("pfd_first_pair_ok", 1, 1, "detectors bench: 1 expected"),
-        ("pfd_sign_600_ok", 1, 1, "detectors bench: 1 expected"),
-        ("pfd_overlap_ps", None, 40, "detectors bench: limit 40 ps at ss"),
-        ("cdet_early_08", 1, 1, "detectors bench: 1 expected"),
-        ("cdet_early_12", 0, 0, "detectors bench: 0 expected"),
-        ("cdet_win_ok_lock", 1, 1, "detectors bench: 1 expected"),
-        ("cdet_win_ok_late12", 1, 1, "detectors bench: 1 expected"),
-        ("cdet_win_ok_late6", 0, 0, "detectors bench: 0 expected"),
-        ("cdet_win_ok_early12", 1, 1, "detectors bench: 1 expected"),
-        ("cdet_win_ok_early6", 0, 0, "detectors bench: 0 expected"),
-        ("cdet_win_ok_harm", 0, 0, "detectors bench: 0 expected"),
-        ("cdet_dnc_count_08", 2, 2, "detectors bench: 2 expected"),
-        ("cdet_dnc_blocked", 1, 1, "detectors bench: 1 expected"),
-        ("cdet_early_08_600", 1, 1, "detectors bench: 1 expected"),
-        ("cdet_early_12_600", 0, 0, "detectors bench: 0 expected"),
-        ("cdet_win_ok_lock_600", 1, 1, "detectors bench: 1 expected"),
-        ("cdet_win_ok_harm_600", 0, 0, "detectors bench: 0 expected"),
-        ("cdet_dnc_count_08_600", 2, 2, "detectors bench: 2 expected"),
-        ("cdet_dnc_blocked_600", 1, 1, "detectors bench: 1 expected"),
-        ("refdet_ok_running", 1, 1, "detectors bench: 1 expected"),
-        ("refdet_fall_ns", 3.3, None, "detectors bench: at least 3.3 ns wanted at the fastest corner"),
+    "pfd": [
+        ("pfd_first_pair_ok", 1, 1, "pfd bench: 1 expected"),
+        ("pfd_sign_600_ok", 1, 1, "pfd bench: 1 expected"),
+        ("pfd_overlap_ps", None, 40, "pfd bench: limit 40 ps at ss"),
+    ],
+    "cdet": [
+        ("cdet_early_08", 1, 1, "cdet bench: 1 expected"),
+        ("cdet_early_12", 0, 0, "cdet bench: 0 expected"),
+        ("cdet_win_ok_lock", 1, 1, "cdet bench: 1 expected"),
+        ("cdet_win_ok_late12", 1, 1, "cdet bench: 1 expected"),
+        ("cdet_win_ok_late6", 0, 0, "cdet bench: 0 expected"),
+        ("cdet_win_ok_early12", 1, 1, "cdet bench: 1 expected"),
+        ("cdet_win_ok_early6", 0, 0, "cdet bench: 0 expected"),
+        ("cdet_win_ok_harm", 0, 0, "cdet bench: 0 expected"),
+        ("cdet_dnc_count_08", 2, 2, "cdet bench: 2 expected"),
+        ("cdet_dnc_blocked", 1, 1, "cdet bench: 1 expected"),
+        ("cdet_early_08_600", 1, 1, "cdet bench: 1 expected"),
+        ("cdet_early_12_600", 0, 0, "cdet bench: 0 expected"),
+        ("cdet_win_ok_lock_600", 1, 1, "cdet bench: 1 expected"),
+        ("cdet_win_ok_harm_600", 0, 0, "cdet bench: 0 expected"),
+        ("cdet_dnc_count_08_600", 2, 2, "cdet bench: 2 expected"),
+        ("cdet_dnc_blocked_600", 1, 1, "cdet bench: 1 expected"),
+    ],
+    "refdet": [
+        ("refdet_ok_running", 1, 1, "refdet bench: 1 expected"),
+        ("refdet_fall_ns", 3.3, None, "refdet bench: at least 3.3 ns wanted at the fastest corner"),
     ],
     "outpath": [
         ("arm_hold_ok", 1, 1, "outpath bench: 1 expected"),
         ("first_toggle_ok", 1, 1, "outpath bench: 1 expected"),
-        ("div4_start_ok", 1, 1, "outpath bench: 1 expected"),
-        ("div4_mhz", 299.7, 300.3, "outpath bench: 300 expected (within 0.1 %)"),
-        ("div4_mhz_600", 149.85, 150.15, "outpath bench: 150 expected (within 0.1 %)"),
         ("quad_lag_ps", 78, 130, "the loop's row quadrature_order, on ideal taps"),
         ("duty_pct", 45, 55, "the loop's row duty_cycle, on ideal taps"),
         ("djpp_ps", None, 10, "the loop's row period_jitter_dj, on ideal taps"),
+    ],
+    "div4": [
+        ("div4_start_ok", 1, 1, "div4 bench: 1 expected"),
+        ("div4_mhz", 299.7, 300.3, "div4 bench: 300 expected (within 0.1 %)"),
+        ("div4_mhz_600", 149.85, 150.15, "div4 bench: 150 expected (within 0.1 %)"),
     ],
     "model": [("g_max", None, G_LIMIT, "the design review R23: G <= 0.26")],
     "loop": [("loop_gain", None, G_LIMIT, "the design review R23: G <= 0.26")],
@@ -268,6 +275,10 @@ def make_jobs(only=None, built=None):
 # ---- reading a run ----
 
 FIGURE = re.compile(r"(?m)^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+# a deck's measure: 'name   =  1.234e-09' (no space before '=' after a long name) and perhaps
+# 'at=', 'from= ... to=' after the number
+MEASURE = re.compile(r"(?m)^([A-Za-z_][A-Za-z0-9_]*) *= +(\S+)(?:\s+(?:at|from|targ)=.*)?\s*$")
+LOGS = ("command.log", "run.log", "post.log")  # a command bench's; a deck bench's and its post's
 SEQUENCES = {
     "transistor_from_fine_en": re.compile(r"(?m)^loop: phase error a cycle from fine_en, ps: (.*)$"),
     "transistor_after_arm": re.compile(r"(?m)^loop: phase error a cycle after arm, ps: (.*)$"),
@@ -282,7 +293,7 @@ def parse_figures(text):
     """{name: float} of the `name = number` lines a bench printed; a later line wins. A value that is
     not a number (none, nan) is kept as nan."""
     found = {}
-    for name, value in FIGURE.findall(text):
+    for name, value in FIGURE.findall(text) + MEASURE.findall(text):
         try:
             found[name] = float(value)
         except ValueError:
@@ -359,7 +370,7 @@ def read_run(job, root=None):
         run.finished = datetime.datetime.fromtimestamp(log.stat().st_mtime).strftime("%Y-%m-%d %H:%M")
     run.status, run.core, run.wall = parse_log(said)
     run.reasons = dict(REASON.findall(said))
-    logs = sorted(folder.glob(f"spec/{job.bench}/*/command.log"))
+    logs = sorted(path for name in LOGS for path in folder.glob(f"spec/{job.bench}/*/{name}"))
     text = "\n".join(path.read_text(errors="replace") for path in logs)
     run.figures = parse_figures(text)
     run.sequences = parse_sequences(text)
@@ -372,7 +383,7 @@ def read_run(job, root=None):
         except CrossingsError as error:
             run.problem = str(error)
     if not logs:
-        run.problem = run.problem or f"no spec/{job.bench}/*/command.log in {job.folder}"
+        run.problem = run.problem or f"no spec/{job.bench}/*/command.log or run.log in {job.folder}"
     elif run.status is None:
         run.problem = run.problem or f"{job.log} holds no exit status (the run was cut short?)"
     if run.status not in (None, 0) and not run.figures:
@@ -514,7 +525,7 @@ def markdown(runs, rows, argv, commit, dirty, when):
         "(command, exit status and seconds of core in the run's log beside its folder). Rows: each [[spec]] row of "
         "the bench (signoff/cieda.toml and signoff/cieda.limits.toml) from the run's spec/values.csv; a row stated "
         "at tt only is judged here for information. Checks: the bench's own stated expectations, from its "
-        "printed figures (the detectors and outpath benches have no row), and the design review R23's G <= 0.26.",
+        "printed figures (the pfd, cdet, refdet, outpath and div4 benches have no row), and the design review R23's G <= 0.26.",
         "",
     ]
     for crossing, (title, points) in CROSSINGS.items():

@@ -24,8 +24,7 @@ HALF = 4.0  # half period of the stimulus in stage delays: T / 2 = 4d in lock (s
 NODESET_SHIFTS = (0.0, 0.03, -0.03)  # V: starts of pbias for the DC point, tried in turn
 GUESS_TOL = 0.3  # a point is rerun when its delay is off the stimulus' guess by more
 EDGE = 20e-12  # the ideal source's edge, 0 to 100 %, before the reference's driver
-DRIVER = 40e-12  # stop-time allowance for the driver's delay, source to ref: 11 ps at tt, 14 at ss
-# (the driver alone into 14 fins of gate, run outside signoff)
+DRIVER = 40e-12  # stop-time allowance for the driver's delay, source to ref (about three times it)
 LOCAL = 0.03  # V: a lock point counts once measured points within 2 x LOCAL bracket it
 REFINE_RUNS = 4  # interior points at most, a band and lock point
 REFINE = 0.08  # V: at 1.2 GHz, bands whose estimated margin is within this of the best are measured

@@ -52,8 +52,8 @@ block simulations in folder, one at a time, and fits every parameter that model/
            the last, so a hysteresis would show): vw_hi and vw_ih where vhi and vih rise with
            vctl rising, vw_lo and vw_il where vlo and vil rise with vctl falling, vw_h the
            largest difference between a comparator's trip points in the two directions; the
-           order lo < il < ih < hi is checked. The pump bench's 200 ns ramp (benches/pump.py,
-           thresholds) reads each comparator late in the direction the ramp moves (5 mV for vhi
+           order lo < il < ih < hi is checked. The vwin bench's 200 ns ramp (benches/vwin.sp)
+           reads each comparator late in the direction the ramp moves (5 mV for vhi
            and vih, 9 mV for vlo and vil at tt: their delay at 3.5 mV/ns), which that bench
            reports as hysteresis; on DC the two directions agree within a fraction of a mV, so
            vw_h comes out near 0. The ramp cost 15 s of core at tt, these sweeps about 2
@@ -105,7 +105,7 @@ WINDOW_STEP = 0.01              # V, the window sweep's step: cieda.linechar.win
 GUESS_FIRST = 150e-12           # band 0's stage delay at vlo, first guess (cieda.linechar.band_edges)
 CHAIN_SLACK = (2.6, 60e-12)     # a chain run lasts half + EDGE + a d_guess + b (cieda.linechar.chain_point)
 
-EDGE_PUMP = 15e-12              # ideal tap edges, 0 to 100 % (the detectors bench's)
+EDGE_PUMP = 15e-12              # ideal tap edges, 0 to 100 % (the pfd and cdet benches')
 T4_FIRST = 100e-12              # tap 4's first rise, which retimes en (high from 30 ps)
 PUMP_E = 3e-12                  # phase error of the +e and -e pairs (tap 8 late: +)
 PUMP_ERRORS = (0.0, PUMP_E, -PUMP_E, 0.0)  # pair 0 settles from the DC point and is not fitted
@@ -127,7 +127,7 @@ STOP_CYCLES = 20                # refdet: the stop, in 1.2 GHz periods (16.7 ns;
 BACK_CYCLES = 2                 # refdet: cycles after the reference returns
 # refdet's timing is in nanoseconds, but the driver's input node (200 ohm into its gates) stopped
 # runs with "timestep too small" at 6 to 10 ps steps (tt, ff) and at 5 ps (ff_cold): 5 ps as the
-# detectors bench, then finer for a run that stops so
+# refdet bench, then finer for a run that stops so
 TMAX_REFDET = ("5p", "2p")
 CDET_RATIOS = (0.8, 0.8, 1.2)   # cdet: 8d / T of each cycle; early 1, 1, then 0
 TMAX_CDET = ("4p", "2p")        # the samplers decide with tens of ps of margin; 2 ps where 4 stops
@@ -136,7 +136,7 @@ TMAX_CDET = ("4p", "2p")        # the samplers decide with tens of ps of margin;
 # shapes clk4x and the divider only clocks the logic, which synchronises what it reads.
 STATED = {
     "ec_tp": (31e-12, "ecomb's pulse width at tt (its header: 25 ps ff_cold to 42 ps ss)"),
-    "ec_tcq": (27e-12, "ecomb's tap to out crossing at tt (its header, outpath bench: 21 to 35 ps)"),
+    "ec_tcq": (27e-12, "ecomb's tap to out crossing at tt (the outpath bench: 21 to 35 ps over the corners)"),
     "xo_td": (10e-12, "xor2s, one gate's delay into the buffer (its header: about 7 ps edges), not measured"),
     "ob_td": (15e-12, "obuf, two inverters into 10 fF (its header: 17 ps edges at tt), not measured"),
     "dv_tcq": (30e-12, "div4, a static flip-flop's clock to output, not measured"),
@@ -350,6 +350,35 @@ def line_points(header, netlist, folder, vdd, pbias, vlo, vhi, step, note):
         points[band] = (np.array(vs), d)
         note(f"band {band}: 8d " + ", ".join(f"{8 * x * 1e12:.1f}" for x in d) + " ps")
     return points
+
+
+def tuning_sweep(header, netlist, folder, line, note):
+    """Every band at the shape band's SHAPE_POINTS shares of the window, for the datasheet's tuning
+    curves: the points the fit measured, and the others on the same short chain, each guessed from
+    the fit. {band: (vctl array, 8d array)} in s, sorted by vctl."""
+    vdd = header_params(header)["vdd"]
+    pbias = linechar.bias_table(header, netlist, folder, vdd)
+    step = Step("tuning sweep", note)
+    table = {}
+    for band, (v_fit, d_fit) in line.points.items():
+        vs = np.linspace(v_fit[0], v_fit[-1], SHAPE_POINTS)
+        d = {float(v): float(x) for v, x in zip(v_fit, d_fit)}
+        for v in vs:
+            if min(abs(v - known) for known in d) > 1e-4:
+                d[float(v)] = chain_point(header, netlist, folder, band, float(v), float(line.d(band, v)), vdd, pbias,
+                                          step, note)
+        v_all = np.array(sorted(d))
+        table[band] = (v_all, 8 * np.array([d[v] for v in v_all]))
+    step.done(f"{sum(v.size for v, _ in table.values())} points over {len(table)} bands")
+    return table
+
+
+def write_tuning(table, path, title):
+    """A tuning table as cieda.tuning.read_table reads it: band,vctl_v,d8_s."""
+    lines = [f"# {title}", "band,vctl_v,d8_s"]
+    for band, (v, d8) in sorted(table.items()):
+        lines += [f"{band},{x:.6g},{y:.6g}" for x, y in zip(v, d8)]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def check_line(line):

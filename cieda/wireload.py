@@ -39,8 +39,8 @@ CONFIG = "signoff/cieda.toml"
 OUT = "build/signoff/wireload"
 OUT_NOMINAL = "build/signoff/wireload_nominal"
 RECORD = "runs/wireload.md"
-# the transistor benches: the architecture's line, mismatch, loop, loop600 and budget, and spe_mismatch
-BENCHES = ("line", "pump", "mismatch", "spe_mismatch", "loop", "loop600", "budget")
+# the transistor benches: the architecture's line, mismatch, loop, loop600 and budget; spe_mismatch; vwin (the accept margins)
+BENCHES = ("line", "vwin", "mismatch", "spe_mismatch", "loop", "loop600", "budget")
 CWIRE = "0.15f"           # every corner's wire load
 DOUBLED = "0.3f"          # twice it
 MAX_CORES = 4
@@ -229,6 +229,50 @@ def figure(values, row, corner, changes):
     return min(found, key=row.margin) if found else None
 
 
+def log_values(folder, bench, rows, corners, changes=""):
+    """{(row, corner, changes): [value]} from each corner's command.log in a signoff run folder, for the
+    bench's rows whose figure it printed ('name = value'). signoff's values.csv holds none of a bench's
+    figures when one of its corners failed; the logs still hold the corners that ran."""
+    values = {}
+    suffix = "_" + changes.replace("=", "_") if changes else ""
+    for corner in corners:
+        log = Path(folder) / "spec" / bench / f"{corner}{suffix}" / "command.log"
+        if not log.is_file():
+            continue
+        printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
+        for row in rows:
+            if row.bench == bench and row.quantity in printed:
+                try:
+                    values[(row.name, corner, changes)] = [float(printed[row.quantity])]
+                except ValueError:
+                    raise WireloadError(f"{log}: {row.quantity} = {printed[row.quantity]!r} is not a number") from None
+    return values
+
+
+def log_reasons(folder, bench, corners, changes=""):
+    """{(bench, corner): the last error line} of each corner's command.log that has one."""
+    reasons = {}
+    suffix = "_" + changes.replace("=", "_") if changes else ""
+    for corner in corners:
+        log = Path(folder) / "spec" / bench / f"{corner}{suffix}" / "command.log"
+        if log.is_file():
+            lines = [line.strip() for line in log.read_text().splitlines() if line.strip()]
+            errors = [line for line in lines if "error:" in line]
+            if errors:
+                reasons[(bench, corner)] = errors[-1][:200]
+            elif lines and not re.match(r"^\w+ = \S+$", lines[-1]):
+                reasons[(bench, corner)] = lines[-1][:200]  # a bench that stopped says why last
+    return reasons
+
+
+def with_logs(values, folder, bench, rows, corners, changes=""):
+    """values, each (row, corner) that it lacks taken from the corner's log (log_values)."""
+    merged = dict(values)
+    for key, found in log_values(folder, bench, rows, corners, changes).items():
+        merged.setdefault(key, found)
+    return merged
+
+
 # ---- the table ----
 
 @dataclasses.dataclass
@@ -291,9 +335,11 @@ def lines_of(plan, nominal, doubled, why_nominal, why_doubled):
                 found.append(Line(row, corner, at_nominal, figure(doubled.get(bench, {}), row, corner, f"cwire={DOUBLED}")))
                 line = found[-1]
                 if line.nominal is None:
-                    line.why_nominal = why_nominal.get((bench, row.name)) or why_nominal.get(bench) or "no value"
+                    line.why_nominal = (why_nominal.get((bench, row.name)) or why_nominal.get((bench, corner))
+                                        or why_nominal.get(bench) or "no value")
                 if line.doubled is None:
-                    line.why_doubled = why_doubled.get((bench, row.name)) or why_doubled.get(bench) or "no value"
+                    line.why_doubled = (why_doubled.get((bench, row.name)) or why_doubled.get((bench, corner))
+                                        or why_doubled.get(bench) or "no value")
     for bench, rows in plan.not_built:
         for row in rows:
             for corner in row_corners(row, plan.corners):
@@ -320,8 +366,11 @@ def text(lines):
 REASON = re.compile(r"(?m)^row (\S+), not measured: (.*)$")
 
 
-def run_bench(bench, corners, out, cores, doubled, log):
-    """Run signoff sim; ({(row, corner, changes): [values]}, {key: why missing}) of the run."""
+def run_bench(bench, corners, rows, out, cores, doubled, log, collect=False):
+    """Run signoff sim (or, with collect, read the folder of an earlier run); ({(row, corner, changes):
+    [values]}, {key: why missing}) of the run, values.csv's figures and those of each corner's log."""
+    if collect:
+        return collected(bench, corners, rows, out, doubled)
     words = command(bench, corners, out, cores, doubled)
     print("$ " + shlex.join(words), flush=True)
     Path(log).parent.mkdir(parents=True, exist_ok=True)
@@ -339,13 +388,29 @@ def run_bench(bench, corners, out, cores, doubled, log):
         status = process.wait()
         handle.write(f"exit status {status}\n")
     why = {(bench, name): f"{reason} (signoff sim exit {status})" for name, reason in REASON.findall("".join(said))}
+    changes = f"cwire={DOUBLED}" if doubled else ""
     file = ROOT / out / "spec" / "values.csv"
-    if not file.is_file():
-        return {}, why | {bench: f"signoff sim exited {status} with no spec/values.csv; see {log}"}
     try:
-        return parse_values(file.read_text(), str(file)), why | {bench: f"no value (signoff sim exit {status}); see {log}"}
+        found = parse_values(file.read_text(), str(file)) if file.is_file() else {}
+        found = with_logs(found, ROOT / out, bench, rows, corners, changes)
     except WireloadError as error:
         return {}, why | {bench: f"unreadable: {error}"}
+    return found, why | log_reasons(ROOT / out, bench, corners, changes) | {bench: f"no value (signoff sim exit {status}); see {log}"}
+
+
+def collected(bench, corners, rows, out, doubled):
+    """An earlier run's figures from its folder, without running anything."""
+    changes = f"cwire={DOUBLED}" if doubled else ""
+    folder = ROOT / out
+    if not folder.is_dir():
+        return {}, {bench: f"no run folder {out} to collect"}
+    file = folder / "spec" / "values.csv"
+    try:
+        found = parse_values(file.read_text(), str(file)) if file.is_file() else {}
+        found = with_logs(found, folder, bench, rows, corners, changes)
+    except WireloadError as error:
+        return {}, {bench: f"unreadable: {error}"}
+    return found, log_reasons(folder, bench, corners, changes) | {bench: f"no value in the earlier run in {out}"}
 
 
 def git(*words):
@@ -355,14 +420,20 @@ def git(*words):
         return None
 
 
-def header(argv, plan, folders, nominal_path):
+def header(argv, plan, folders, nominal_path, collect=False, previous=None):
     commit = git("rev-parse", "HEAD") or "unknown (git rev-parse HEAD failed)"
     dirty = git("status", "--porcelain")
+    made = (f"Commit {commit}" + (" with changes not committed in the working tree" if dirty else "")
+            + f"; made {datetime.datetime.now().strftime('%Y-%m-%d %H:%M')} by `{shlex.join(['python', '-m', 'cieda.wireload', *argv])}`.")
+    if collect:
+        made = (f"Collected {datetime.datetime.now().strftime('%Y-%m-%d %H:%M')} by "
+                f"`{shlex.join(['python', '-m', 'cieda.wireload', *argv])}` (commit {commit}) from the run folders "
+                "below, which an earlier run made; nothing was simulated in this step."
+                + (f" That run's own line: {previous}" if previous else ""))
     lines = [
         "# Wire loads doubled",
         "",
-        f"Commit {commit}" + (" with changes not committed in the working tree" if dirty else "")
-        + f"; made {datetime.datetime.now().strftime('%Y-%m-%d %H:%M')} by `{shlex.join(['python', '-m', 'cieda.wireload', *argv])}`.",
+        made,
         f"Each row's figure at the corners' cwire = 0.15 fF and at 0.3 fF (`signoff sim ... --at cwire={DOUBLED}`); "
         "margin: distance to the limit in the row's unit, positive inside; moved: margin at 0.3 fF less margin at 0.15 fF.",
         "",
@@ -390,6 +461,8 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", metavar="CORNER", help="these corners (default: every row's own)")
     parser.add_argument("--cores", type=int, default=1, help=f"signoff sim's -j, 1 to {MAX_CORES} (default 1)")
     parser.add_argument("--together", type=int, default=1, help="benches run side by side, 1 to 4 (default 1)")
+    parser.add_argument("--collect", action="store_true", help="run nothing: read the folders of an earlier run "
+                        f"({OUT}/BENCH, and the nominal folder) and write the record again")
     args = parser.parse_args(argv)
     try:
         if not 1 <= args.cores <= MAX_CORES:
@@ -398,7 +471,9 @@ def main(argv=None):
             raise WireloadError("--together takes 1 to 4")
         plan = make_plan(load_config(), args.only, args.corners)
         given = nominal_folder(args.nominal) if args.nominal else None
-        if plan.runs and not shutil.which("signoff"):
+        if args.collect and not args.nominal:
+            raise WireloadError("--collect needs --nominal: the 0.15 fF run's folder")
+        if plan.runs and not args.collect and not shutil.which("signoff"):
             raise WireloadError("signoff is not on the PATH")
     except WireloadError as error:
         print(f"wireload: error: {error}", file=sys.stderr)
@@ -412,21 +487,22 @@ def main(argv=None):
     nominal, doubled, why_nominal, why_doubled, folders = {}, {}, {}, {}, {}
 
     def one(run):
-        bench, corners, _ = run
+        bench, corners, rows = run
         folders[bench, True] = f"{OUT}/{bench}"
-        doubled[bench], found = run_bench(bench, corners, folders[bench, True], args.cores, True, ROOT / f"{OUT}/{bench}.log")
+        doubled[bench], found = run_bench(bench, corners, rows, folders[bench, True], args.cores, True,
+                                          ROOT / f"{OUT}/{bench}.log", args.collect)
         why_doubled.update(found)
         if given is None:
             folders[bench, False] = f"{OUT_NOMINAL}/{bench}"
-            nominal[bench], found = run_bench(bench, corners, folders[bench, False], args.cores, False,
+            nominal[bench], found = run_bench(bench, corners, rows, folders[bench, False], args.cores, False,
                                               ROOT / f"{OUT_NOMINAL}/{bench}.log")
             why_nominal.update(found)
         else:
-            nominal[bench] = given
-            why_nominal[bench] = f"not in {args.nominal}/spec/values.csv"
+            nominal[bench] = with_logs(given, Path(args.nominal), bench, rows, corners)
+            why_nominal[bench] = f"not in {args.nominal}/spec/values.csv or its logs"
 
     # benches side by side (--together), each signoff sim with --cores: at most together x cores at once
-    longest = ("loop600", "loop", "mismatch", "spe_mismatch", "line", "pump")  # the longest first
+    longest = ("loop600", "loop", "mismatch", "spe_mismatch", "line", "vwin")  # the longest first
     order = sorted(plan.runs, key=lambda run: longest.index(run[0]) if run[0] in longest else len(longest))
     with ThreadPoolExecutor(args.together) as pool:
         list(pool.map(one, order))
@@ -436,7 +512,12 @@ def main(argv=None):
     print(text(lines))
     record = ROOT / RECORD
     record.parent.mkdir(parents=True, exist_ok=True)
-    record.write_text("\n".join(header(argv, plan, folders, args.nominal) + ["", markdown(lines), ""]))
+    previous = None
+    if args.collect and record.is_file():
+        first = [line for line in record.read_text().splitlines()[1:] if line.strip()]
+        previous = next((line for line in first if line.startswith("Commit ")), None)
+    record.write_text("\n".join(header(argv, plan, folders, args.nominal, args.collect, previous)
+                                + ["", markdown(lines), ""]))
     missing = [line for line in lines if line.nominal is None or line.doubled is None]
     failing = [line for line in lines if line.doubled is not None and line.margins()[1] < 0]
     print(f"\nwireload: {len(lines)} row-corners; {len(failing)} fail at 0.3 fF"

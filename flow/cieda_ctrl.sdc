@@ -109,10 +109,11 @@ set level_out_ps [expr {$clk_l_period_ps - $level_ps}]     ;# ps, 1666: its outp
 # 3 T / 4 (the design review R12). That edge is tap 0's: tap 6 is six stages after it. Tap 0 is
 # the reference through the input dummy stage, one stage delay d after the reference pin that
 # clocks div4, and d is least at coarse lock with the least duty (8 d = 2 x duty x T, 0.8 T at
-# 40 %; a band too fast to reach coarse lock, which only manual mode arms, aside). div4 is a ripple of two flops that drives this block's clock root directly: a hand run
-# at ss (0.665 V, 125 C, 1.2 GHz) into 3 fF (the BUFx12f root's 2.2 fF and its route) gave 70 ps
-# from the reference's midpoint to clk_l's (2026-12-20); div4_ps keeps 5 ps over that. From this
-# block's clk_l pin the logic therefore has
+# 40 %; a band too fast to reach coarse lock, which only manual mode arms, aside). div4 is a
+# ripple of two flops that drives this block's clock root directly: a hand run at ss (0.665 V,
+# 125 C, 1.2 GHz) into 3 fF (the BUFx12f root's 2.2 fF and its route) gave 70 ps from the
+# reference's midpoint to clk_l's; div4_ps keeps 5 ps over that. From this block's clk_l pin the
+# logic therefore has
 #   d + T / 4 - div4_ps - edge_ps / 2 = 83.3 + 208.3 - 75 - 10 = 206 ps
 # for the clock tree, the flop and the output driver; the output delay is the rest of the period.
 set d_min_ps   [expr {2 * $duty_min_pct / 100.0 * $t_ref_ps / 8}]                      ;# ps, 83.3

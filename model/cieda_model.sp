@@ -1,12 +1,6 @@
-* cieda_model: Cieda's behavioural model, every block replaced by what sets its timing
-* The same ports as cieda_top, but those to the logic are XSPICE digital nodes, so the logic
-* (cieda_ctrl through d_cosim) connects to them directly; ref, vctl and the clocks are analog.
-* The blocks: dline_model and cpump_model (B-sources), vwin_model (B-source comparators),
-* lpf_model (Verilog-A), pfd_model, cdet_model, ecomb_model, xor2s_model, obuf_model,
-* div4_model and refdet_model (XSPICE digital). The bias and the tap buffers have no model of
-* their own: the line's fitted delay holds the bias's pbias and the buffers' delay, the pump's
-* fitted charge the bias's unit current. Parameters: the corner's parameter file.
+* cieda_model: the behavioural model of cieda_top, one model a block
 
+* bridges; the fitted filter
 .model m_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model m_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
 .model lpf_fit lpf_model cf={lf_c} gleak={lf_gleak} gpre={lf_gpre}
@@ -14,14 +8,14 @@
 .subckt cieda_model ref vctl_rst coarse_en fine_en arm b0 b1 b2 i0 i1
 + clk_l ref_ok early win_ok vhi vlo vih vil c2i c2q clk4x vctl vdd vss
 
-* ref's input load: the gates of D_in, div4 and refdet (about 14 fins). Without it the driver's
-* output node held a few tenths of a fF and the time step collapsed at a reference edge.
+* ref's input load, about 14 fins of gate: without it the driver's node held a few tenths of a fF
+* and the time step collapsed at a reference edge.
 Cref ref vss 1f
 
 * logic controls into the analog blocks
 actl [vctl_rst b0 b1 b2 i0 i1] [arst ab0 ab1 ab2 ai0 ai1] m_dac
 
-* delay line, its taps to the digital blocks
+* delay line, its fitted delay holding the bias and the tap buffers
 xdl ref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vctl ab0 ab1 ab2 dline_model
 ataps [ref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9] [dref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9] m_adc
 
@@ -36,10 +30,10 @@ awin [avhi avlo avih avil] [vhi vlo vih vil] m_adc
 xrdet dref ref_ok refdet_model
 xdiv dref clk_l div4_model
 
-* multiplier: A takes taps 0 2 4 6, B taps 1 3 5 7; XOR gives 4x
+* multiplier: A on taps 0 2 4 6, B on taps 1 3 5 7
 xea d0 d2 d4 d6 arm c2i ecomb_model
 xeb d1 d3 d5 d7 arm c2q ecomb_model
 xxor c2i c2q x4 xor2s_model
 xob x4 clk4x obuf_model
-* the outputs stay digital: c2i c2q clk4x are digital nodes here
+* outputs c2i, c2q, clk4x stay digital
 .ends cieda_model

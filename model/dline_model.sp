@@ -1,45 +1,32 @@
-* dline_model: the delay line as B-sources, ten equal stages with the delay fitted at the corner
-* The model bench fits every band's stage delay across the pump window from the transistor line
-* and writes, in the corner's parameter file:
-*   dl_d(x)   stage delay (ps) at x = vctl + 2 band: band b's table over vctl lies on [2b - 0.5,
-*             2b + 1.0], held flat beyond its sweep, so one table serves all eight bands
-*   dl_fix    reference to buffered tap 0 (D_in and the tap buffer), a fixed delay (s)
-* Equations:
-*   band  = (b0 + 2 b1 + 4 b2) / vdd                 (0 fastest)
-*   d     = dl_d(vctl + 2 band)
-*   t0    = ref delayed by dl_fix;  t(k) = t(k-1) delayed by d   (8d = T in lock)
-* Each stage is two ramp nodes in series, as the circuit's two inverters: each slews from rail to
-* rail toward the level of the node before it, its drive turning from one direction to the other
-* where that node crosses vdd/2, linearly over dl_vsx, so each starts half a turn (dl_vsx / 2 of
-* ramp) late, and
-*   rate = (vdd + dl_vsx) / d      (V/s: each half crosses vdd/2 d/2 after the one before)
-* Tap k is the crossing of vdd/2 by node t(k). Both edges pass with the same delay, so the line
-* keeps the reference's duty, and a pulse passes while it is wider than about d (one ramp a stage
-* swallowed pulses under 2 d that the circuit passes: the design failure note
-* model-line-narrow-pulse). Each turn spans a few time steps, so the trapezoidal rule places the
-* edges between time points. Nodes are to ground; the model draws no supply current.
+* dline_model: delay line as B-sources, delay fitted at the corner
 
-.param dl_vsx = 4m    ; a half's drive turns over this much of the ramp before it: under 2 ps
-.param dl_dv  = 20m   ; rail limiter: slews at full rate until dl_dv from the rail
-.param dl_cn  = 1p    ; ramp node capacitor: its charge far above chgtol, so the step control sees it
-.param dl_rh  = 1g    ; holds a ramp node at DC
+.param dl_vsx = 4m    ; a half's turn: under 2 ps
+.param dl_dv  = 20m   ; rail limiter: full rate until here
+.param dl_cn  = 1p    ; ramp node: charge far above chgtol
+.param dl_rh  = 1g    ; a ramp node's DC path
 
 .subckt dline_model ref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vctl b0 b1 b2
+* nodes to ground, no supply current
+* a half's drive turns from -1 to 1 as the node before it crosses vdd/2, over dl_vsx
 .func drive(x) {max(-1, min(1, (x - vdd/2)/dl_vsx))}
 .func slew(x, y) {max(0, drive(x))*min(1, (vdd - y)/dl_dv) + min(0, drive(x))*min(1, y/dl_dv)}
-* band code and the half stages' ramp rate, in V/ps
+* band = (b0 + 2 b1 + 4 b2) / vdd, band 0 fastest
 Bband band 0 V = (v(b0) + 2*v(b1) + 4*v(b2))/vdd
 Rband band 0 1g
+* rate = (vdd + dl_vsx) / d in V/ps, d = dl_d(vctl + 2 band) the fitted stage delay in ps
+* dl_d: band b's table on [2b - 0.5, 2b + 1.0] of its argument, flat beyond its sweep
 Brate rate 0 V = (vdd + dl_vsx)/dl_d(v(vctl) + 2*v(band))
 Rrate rate 0 1g
-* D_in and the tap buffer: a fixed delay from the reference, two half ramps
+* t0 = ref delayed by dl_fix (D_in and the tap buffer), two half ramps
 Bh0 0 h0 I = dl_cn*vdd/dl_fix*slew(v(ref), v(h0))
 Ch0 h0 0 {dl_cn}
 Rh0 h0 0 {dl_rh}
 Bt0 0 t0 I = dl_cn*vdd/dl_fix*slew(v(h0), v(t0))
 Ct0 t0 0 {dl_cn}
 Rt0 t0 0 {dl_rh}
-* S1..S8 and D_ld: delay d each, two half ramps
+* t(k) = t(k-1) delayed by d (S1..S8, D_ld), two half ramps a stage
+* One ramp a stage swallowed pulses under 2 d that the circuit passes (design failure note
+* model-line-narrow-pulse): two ramps, as the circuit's two inverters, pass pulses over about d.
 Bh1 0 h1 I = dl_cn*1e12*v(rate)*slew(v(t0), v(h1))
 Ch1 h1 0 {dl_cn}
 Rh1 h1 0 {dl_rh}

@@ -1,8 +1,6 @@
 * ecomb_model: the edge combiner with its trigger, in XSPICE digital
-* Digital ports. Delays: ec_tp, the pulse each input's rise makes; ec_tcq, a tap's rise to out
-* (the corner's parameter file). Equations: the rises of i0 and i2 set out, of i1 and i3 reset
-* it; arm sampled at i3's rise opens the latch, and out is held low while arm is low.
 
+* delays from the corner's parameter file: ec_tp, each input's pulse; ec_tcq, a tap's rise to out
 .model ec_dly d_inverter rise_delay={ec_tp} fall_delay={ec_tp}
 .model ec_and d_and rise_delay=1p fall_delay=1p
 .model ec_or d_or rise_delay=1p fall_delay=1p
@@ -21,9 +19,10 @@ ad2 i2 i2d ec_dly
 ap2 [i2 i2d] p2 ec_and
 ad3 i3 i3d ec_dly
 ap3 [i3 i3d] p3 ec_and
+* set on i0 and i2, reset on i1 and i3
 aset [p0 p2] s ec_or
 ares [p1 p3] r ec_or
-* trigger: arm at i3's rise, cleared while arm is low
+* trigger: arm at i3's rise opens the latch; arm low holds out low
 aarmb arm armb ec_inv
 aen arm i3 NULL armb en enb ec_dff
 alat s r en NULL enb out NULL ec_lat

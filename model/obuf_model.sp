@@ -1,4 +1,4 @@
-* obuf_model: the output buffer in XSPICE digital, y = a after ob_td (digital ports)
+* obuf_model: the output buffer in XSPICE digital, y = a after ob_td
 
 .model ob_buf d_buffer rise_delay={ob_td} fall_delay={ob_td}
 

@@ -1,4 +1,4 @@
-* xor2s_model: the static XOR in XSPICE digital, y = a xor b after xo_td (digital ports)
+* xor2s_model: the static XOR in XSPICE digital, y = a xor b after xo_td
 
 .model xo_xor d_xor rise_delay={xo_td} fall_delay={xo_td}
 

@@ -1,136 +1,82 @@
-// cieda_ctrl: Cieda's start-up sequencer, band search, lock and sticky loss-of-lock detection
+// cieda_ctrl: start-up sequencer, band search, lock and loss of lock
 //
-// Purpose: bring the delay line to lock on the reference and keep watch. From a reset the
-// logic precharges vctl, lets the coarse detector pull it down to coarse lock, searches for a
-// band that holds the lock point inside the accept window, hands the loop to the phase
-// detector, raises locked once the lock has held, and restarts on loss of lock or when the
-// reference goes missing (the architecture, Sequence and band search). It runs on clk_l =
-// fref / 4 from the transistor divider (150 to 300 MHz); its outputs are flops (they change
-// only at clk_l's rising edge, R12 for arm) and every analog input passes a two-flop
-// synchroniser ("two samples" below are the last two synchronised samples).
-//
-// States (state output):
-//   RESET  (0) vctl_rst high, ResetCycles (hold mode: low, HoldResetCycles); configuration sampled
-//   COARSE (1) coarse_en: the coarse detector pulls vctl down from vdd until early falls
-//   FINE   (2) fine_en, arm: the phase detector drives vctl; the band is judged here
-//   LOCKED (3) fine_en, arm, locked; loss of lock watched
-//   FAIL   (4) cal_fail, arm low, vctl parked at vdd; left only by a reset
-//
-// Modes (cfg_mode): 0 auto (band search from cfg_band), 1 manual band (cfg_band, no search;
-// where auto mode would step, manual mode fails), 2 hold, 3 reserved (acts as auto). Hold mode
-// is the warm start of the transistor loop run (the design review R1): RESET lasts
-// HoldResetCycles (the synchronisers' flush) without precharge, then FINE at once with
-// cfg_band and cfg_icp, from the vctl that was there, with no band judgement and no time-out.
-// It serves one start: the step from hold mode's RESET to FINE sets hold_ran_q, and while it
-// is set every restart (loss of lock, ref_ok low) is an auto search with precharge, whatever
-// cfg_mode says (the design review R17: a hold restart would start FINE again from a harmonic
-// lock, or from the floor that a stopped reference leaves on vctl). hold_ran_q is status, like
-// lol: only rst_n clears it, so the first start after rst_n takes cfg_mode again.
-//
-// Configuration: cfg_* come from a register bank outside; RESET samples them on each of its
-// cycles at the start of a search (after rst_n, ref_ok low or loss of lock) and they are held
-// everywhere else. The bank's reset values, which the reset test assumes: cfg_mode 0,
-// cfg_band 3, cfg_icp 1, cfg_lockcnt 32 (0 acts as 1).
-//
-// Resets: rst_n and ref_ok each assert asynchronously and release through two flops. rst_n
-// clears everything; ref_ok low clears the sequencer but not the status (lol, hold_ran_q), and
-// sets lol at once if the loop was locked (lost_q, clocked by ref_ok's fall; R7). vctl_rst
-// leaves reset low and rises at RESET's first clocked cycle unless the mode is hold.
-//
-// Band search (auto mode): the search starts at band SearchBand, whose 8d at full drive stays
-// under 2T, so that early (tap 0 at tap 4's rise) reads without alias. COARSE restarts one band
-// faster when early falls while vhi is still set, one band slower when vlo is set while early is
-// still 1; these restarts reject no band;
-// at band 0 or band 7 such an outcome goes on to FINE instead (the coarse point sits at 8d =
-// 2 x duty x T, the fine one at T), with arm held low until vctl has left vhi and vlo, and the
-// edge judged only after EndSettleCycles. FINE judges the band at its fine lock point (R6) and steps
-// one band toward the accept window, staying in FINE, when vctl leaves the accept window after
-// being inside it, reaches vhi or vlo after FineSettleCycles, or settles outside it with win_ok
-// for cfg_lockcnt cycles; only such a step rejects the band it leaves. A band whose neighbour on
-// the step's side was rejected, or that has no neighbour there (band 0, band 7), is accepted as it
-// stands (LOCKED then needs vctl inside the outer window only). FAIL when vctl reaches vhi in band
-// 0 or vlo in band 7 (the reference is out of the line's reach), after MaxRestarts coarse
-// restarts, or on the COARSE or FINE watchdog (against a stuck analog side; no decision comes
-// from elapsed time, R5).
-//
-// Lock: LOCKED after win_ok with vctl in the lock window for cfg_lockcnt cycles. Loss of lock:
-// win_ok low or vctl past vhi or vlo for LossCycles consecutive cycles sets sticky lol and
-// restarts from RESET with a fresh search (an auto one after a hold-mode run, precharging from
-// RESET's first cycle). lol clears only on rst_n.
-//
-// Pump code: hold mode uses cfg_icp; every other run takes it from IcpByBand, one code a band,
-// the code that keeps the loop gain G of every lock point of the band in 0.03..0.26 at every
-// corner with the most margin (the architecture, Budgets), as cieda.codetable finds it.
+// Brings the delay line to lock on the reference and keeps watch: from a reset it precharges vctl,
+// lets the coarse detector pull it down to coarse lock, searches for a band whose lock point lies
+// inside the accept window, hands the loop to the phase detector and raises locked once the lock
+// has held. Loss of lock or a missing reference sets sticky lol and restarts the search. It runs on
+// clk_l = fref / 4 from the transistor divider; every output is a flop and every analog input
+// passes a two-flop synchroniser (the architecture, Sequence and band search).
 
 `timescale 1ps / 1ps
 
 module cieda_ctrl #(
-  parameter int unsigned ResetCycles         = 8,    // logic cycles in RESET with vctl_rst high
-  parameter int unsigned HoldResetCycles     = 2,    // logic cycles in RESET in hold mode (no precharge)
-  parameter int unsigned CoarseSettleCycles  = 4,    // logic cycles before COARSE trusts early, vhi, vlo (2 synchroniser + 2 samples)
-  parameter int unsigned FineSettleCycles    = 4,    // logic cycles before FINE judges vhi, vlo (the loop leaves the coarse point)
-  parameter int unsigned EndSettleCycles     = 32,   // the same for an end band entered from COARSE at vhi or vlo: the phase detector slews vctl off the edge at a few mV a reference cycle (about 30 reference cycles from vdd to vhi at ss, band 0, code 3)
-  parameter int unsigned LossCycles          = 4,    // consecutive bad logic cycles for loss of lock
-  parameter int unsigned CoarseTimeoutCycles = 250,  // COARSE watchdog, logic cycles (a sweep takes about 30), at most 255
-  parameter int unsigned FineTimeoutCycles   = 250,  // FINE watchdog, logic cycles (lock takes about 40 + cfg_lockcnt), at most 255
-  parameter int unsigned MaxRestarts         = 7,    // coarse restarts in one search before FAIL, at most 7
-  parameter int unsigned SearchBand          = 2,    // an auto search's first band: the slowest whose 8d at full drive stays under 2T at 1.2 GHz at every corner (1368 ps at ss against 1667), so that early reads without alias (band 3 at ss sits at 2T: its sweep read early through the alias and locked at 8d = 3T, the model bench at ss)
-  parameter logic [15:0] IcpByBand           = {2'd0, 2'd0, 2'd0, 2'd0, 2'd1, 2'd1, 2'd2, 2'd3}  // pump code of band 7 .. band 0, two bits a band: set by cieda.codetable from the model bench's fits at tt, ss, ff and ff_cold (signoff sim model, 2026-12-21): G 0.033 to 0.243
+  // counts in logic cycles
+  parameter int unsigned ResetCycles         = 8,    // RESET with vctl_rst high
+  parameter int unsigned HoldResetCycles     = 2,    // hold mode's RESET, no precharge
+  parameter int unsigned CoarseSettleCycles  = 4,    // 2 synchroniser + 2 samples
+  parameter int unsigned FineSettleCycles    = 4,    // FINE's settling before vhi, vlo
+  parameter int unsigned EndSettleCycles     = 32,   // an end band's settling, a slow slew
+  parameter int unsigned LossCycles          = 4,    // bad cycles for loss of lock
+  parameter int unsigned CoarseTimeoutCycles = 250,  // COARSE watchdog, at most 255
+  parameter int unsigned FineTimeoutCycles   = 250,  // FINE watchdog, at most 255
+  parameter int unsigned MaxRestarts         = 7,    // coarse restarts before FAIL (3 bits)
+  parameter int unsigned SearchBand          = 2,    // first band: 8d at full drive under 2T, no alias of early
+  parameter logic [15:0] IcpByBand           = {2'd0, 2'd0, 2'd0, 2'd0, 2'd1, 2'd1, 2'd2, 2'd3}  // codes of band 7..0, cieda.codetable
 ) (
   // clock and resets
   input  logic       clk_l,        // fref / 4 from the transistor divider
   input  logic       rst_n,        // system reset, active low
-  input  logic       ref_ok,       // reference present (missing-edge detector); low resets the sequencer
+  input  logic       ref_ok,       // reference present; low resets the sequencer
 
-  // analog-side status (each through a two-flop synchroniser)
+  // analog-side status, asynchronous
   input  logic       early,        // coarse: tap 4 rises before tap 0 falls
-  input  logic       win_ok,       // lock windows good and no harmonic lock
-  input  logic       vhi,          // vctl above the pump's control window (outer upper edge)
-  input  logic       vlo,          // vctl below the pump's control window (outer lower edge)
-  input  logic       vih,          // vctl above the accept window (upper edge less the margin)
-  input  logic       vil,          // vctl below the accept window (lower edge plus the margin)
+  input  logic       win_ok,       // lock windows good, no harmonic
+  input  logic       vhi,          // vctl above the control window
+  input  logic       vlo,          // vctl below the control window
+  input  logic       vih,          // vctl above the accept window
+  input  logic       vil,          // vctl below the accept window
 
-  // configuration registers (outside), sampled in RESET
-  input  logic [1:0] cfg_mode,     // 0 auto, 1 manual band, 2 hold, 3 reserved (auto)
-  input  logic [2:0] cfg_band,     // manual and hold band; start band of the auto search
+  // configuration registers, outside
+  input  logic [1:0] cfg_mode,     // 0 auto, 1 manual, 2 hold, 3 as auto
+  input  logic [2:0] cfg_band,     // band in manual and hold mode
   input  logic [1:0] cfg_icp,      // pump code in hold mode
-  input  logic [5:0] cfg_lockcnt,  // logic cycles of good lock before LOCKED (0 acts as 1)
+  input  logic [5:0] cfg_lockcnt,  // good cycles before LOCKED, 0 as 1
 
   // analog controls
-  output logic       vctl_rst,     // precharge vctl to vdd (RESET, FAIL)
+  output logic       vctl_rst,     // vctl precharge (RESET, FAIL)
   output logic       coarse_en,    // coarse detector enabled (COARSE)
   output logic       fine_en,      // phase detector enabled (FINE, LOCKED)
-  output logic       arm,          // combiners may toggle (FINE, LOCKED)
+  output logic       arm,          // combiners enabled (FINE, LOCKED)
   output logic [2:0] band,         // delay line band, band 0 fastest
   output logic [1:0] icp,          // pump code, Icp = (1 + code) x Iunit
 
   // status
   output logic       locked,       // LOCKED
   output logic       lol,          // sticky loss of lock since rst_n
-  output logic       cal_fail,     // FAIL: the band search found no band
-  output logic [2:0] state         // sequencer state (encoding above)
+  output logic       cal_fail,     // FAIL: no band found
+  output logic [2:0] state         // sequencer state (state_e)
 );
 
   // ---- States and modes ----
   typedef enum logic [2:0] {
-    StReset  = 3'd0,
-    StCoarse = 3'd1,
-    StFine   = 3'd2,
-    StLocked = 3'd3,
-    StFail   = 3'd4
+    StReset  = 3'd0,  // vctl_rst high; the configuration sampled
+    StCoarse = 3'd1,  // coarse_en: vctl down to coarse lock
+    StFine   = 3'd2,  // fine_en, arm: band judged
+    StLocked = 3'd3,  // fine_en, arm, locked
+    StFail   = 3'd4   // cal_fail, vctl at vdd, until reset
   } state_e;
 
-  localparam logic [1:0] ModeAuto   = 2'd0;
-  localparam logic [1:0] ModeManual = 2'd1;
-  localparam logic [1:0] ModeHold   = 2'd2;
+  localparam logic [1:0] ModeAuto   = 2'd0;  // search from SearchBand
+  localparam logic [1:0] ModeManual = 2'd1;  // cfg_band, no search
+  localparam logic [1:0] ModeHold   = 2'd2;  // warm start, cfg_band and cfg_icp (R1)
 
-  localparam logic [1:0] CfgModeReset    = ModeAuto;  // the register bank's reset values
+  localparam logic [1:0] CfgModeReset    = ModeAuto;  // register bank's reset values (reset test)
   localparam logic [2:0] CfgBandReset    = 3'd3;
   localparam logic [1:0] CfgIcpReset     = 2'd1;
   localparam logic [5:0] CfgLockcntReset = 6'd32;
 
   // ---- Reset synchronisers: assert asynchronously, release on clk_l ----
-  // rst_core_n clears the sequencer (rst_n or ref_ok low); rst_stat_n clears the status (rst_n).
+  // rst_core_n clears the sequencer (rst_n or ref_ok low); rst_stat_n the status (rst_n only)
   logic       arst_core_n;
   logic [1:0] rst_core_q, rst_stat_q;
   logic       rst_core_n, rst_stat_n;
@@ -185,16 +131,16 @@ module cieda_ctrl #(
 
   // ---- Sequencer registers ----
   state_e     state_q, state_d;
-  logic [7:0] cnt_q, cnt_d;           // cycles in the present state (RESET length, settle, watchdogs)
-  logic [5:0] good_q, good_d;         // consecutive cycles of win_ok with vctl in the lock window
-  logic [5:0] out_q, out_d;           // consecutive cycles of win_ok with vctl outside the accept window
+  logic [7:0] cnt_q, cnt_d;           // cycles in this state
+  logic [5:0] good_q, good_d;         // good cycles: win_ok, in lock window
+  logic [5:0] out_q, out_d;           // win_ok cycles outside the accept window
   logic [2:0] bad_q, bad_d;           // consecutive bad cycles while LOCKED
   logic [2:0] restarts_q, restarts_d; // coarse restarts in this search
-  logic       search_q, search_d;     // a search is under way: RESET keeps band and configuration
-  logic       inside_q, inside_d;     // vctl was inside the accept window in this FINE band
-  logic       asis_q, asis_d;         // band accepted as it stands: lock window is the outer one
-  logic       endw_q, endw_d;         // an end band in FINE on trial: arm waits until vctl leaves vhi and vlo
-  logic [7:0] rej_q, rej_d;           // bands rejected by FINE at their fine lock point
+  logic       search_q, search_d;     // search under way, band kept
+  logic       inside_q, inside_d;     // vctl inside the accept window once
+  logic       asis_q, asis_d;         // accepted as it stands: outer window
+  logic       endw_q, endw_d;         // end band on trial: arm held
+  logic [7:0] rej_q, rej_d;           // bands rejected by FINE
   logic [2:0] band_q, band_d;
   logic [1:0] mode_q, mode_d;
   logic [1:0] cicp_q, cicp_d;         // sampled cfg_icp
@@ -208,9 +154,9 @@ module cieda_ctrl #(
   logic [1:0] icp_q, icp_d;
   logic       locked_q, locked_d;
   logic       cal_fail_q, cal_fail_d;
-  logic       lol_q, lol_d;           // loss of lock seen by the sequencer
-  logic       hold_ran_q, hold_ran_d; // the sequencer ran in hold mode since rst_n: restarts search (R17)
-  logic       lost_q, lost_d;         // reference lost while locked (captured on ref_ok's fall)
+  logic       lol_q, lol_d;           // sequencer's loss of lock
+  logic       hold_ran_q, hold_ran_d; // hold mode ran since rst_n (R17)
+  logic       lost_q, lost_d;         // reference lost while locked
 
   // ---- Next state ----
   logic [5:0] lock_target;
@@ -226,21 +172,21 @@ module cieda_ctrl #(
   assign bad_now     = ~win_ok_s | vhi_s | vlo_s;
   assign searching   = (mode_q != ModeManual) && (mode_q != ModeHold);
 
-  // COARSE outcomes, read from two synchronised samples
-  assign coarse_slow = early_lo2 & vhi_hi2;   // early fell with vctl still above the window
-  assign coarse_fast = early_hi2 & vlo_hi2;   // vctl at the floor with early still set
-  assign coarse_done = early_lo2 & vhi_lo2;   // early fell inside the window (or at its floor)
-  logic end_band;                             // no band beyond on the outcome's side
+  // COARSE outcomes, two samples
+  assign coarse_slow = early_lo2 & vhi_hi2;   // band too slow: vhi still set
+  assign coarse_fast = early_hi2 & vlo_hi2;   // band too fast: vlo, early set
+  assign coarse_done = early_lo2 & vhi_lo2;   // coarse lock inside the window
+  logic end_band;                             // no band beyond on that side
   assign end_band    = (coarse_slow && band_q == 3'd0) || (coarse_fast && band_q == 3'd7);
 
-  // FINE: vctl has reached the outer window's edge (the band cannot hold the loop at all)
+  // FINE: vctl at the outer window's edge
   logic outer_high, outer_low;
   logic [7:0] edge_wait;
   assign edge_wait  = endw_q ? 8'(EndSettleCycles) : 8'(FineSettleCycles);
   assign outer_high = vhi_hi2 & (cnt_q >= edge_wait);
   assign outer_low  = vlo_hi2 & (cnt_q >= edge_wait);
 
-  // FINE: the band cannot hold the loop at a lock point inside the accept window
+  // FINE: lock point outside the accept window
   assign want_faster = (vih_hi2 & inside_q) | outer_high
                      | (vih_s & outside_now & (out_q + 6'd1 >= lock_target));
   assign want_slower = (vil_hi2 & inside_q) | outer_low
@@ -266,8 +212,9 @@ module cieda_ctrl #(
     hold_ran_d = hold_ran_q;
 
     unique case (state_q)
-      // RESET: precharge vctl; at the start of a search, take the configuration (auto mode
-      // after a hold-mode run, R17)
+      // RESET: precharge; configuration at a search's start
+      // After a hold-mode run every restart is an auto search with precharge (R17): a hold restart
+      // would start FINE again from a harmonic lock, or from the floor a stopped reference leaves.
       StReset: begin
         endw_d = 1'b0;
         if (!search_q) begin
@@ -280,7 +227,7 @@ module cieda_ctrl #(
         end
         if (cnt_q >= 8'((mode_d == ModeHold ? HoldResetCycles : ResetCycles) - 1)) begin
           if (mode_q == ModeHold) begin
-            state_d    = StFine;                       // warm start: FINE from the present vctl
+            state_d    = StFine;                       // warm start from the present vctl
             hold_ran_d = 1'b1;
           end else begin
             state_d    = StCoarse;
@@ -293,7 +240,9 @@ module cieda_ctrl #(
         end
       end
 
-      // COARSE: coarse DN pulses take vctl down from vdd until early falls
+      // COARSE: coarse DN pulses from vdd
+      // A restart steps one band faster when early falls with vhi still set, one band slower when
+      // vlo sets with early still 1, and rejects no band; no decision comes from elapsed time (R5).
       StCoarse: begin
         if (cnt_q >= 8'(CoarseTimeoutCycles)) begin
           state_d = StFail;
@@ -301,18 +250,16 @@ module cieda_ctrl #(
           if (searching && (coarse_slow || coarse_fast) && restarts_q >= 3'(MaxRestarts)) begin
             state_d = StFail;
           end else if (searching && (coarse_slow || coarse_fast) && !end_band) begin
-            // wrong band for a coarse lock: step and restart, marking nothing rejected
+            // wrong band: step, restart, reject none
             band_d     = coarse_slow ? band_q - 3'd1 : band_q + 3'd1;
             restarts_d = restarts_q + 3'd1;
             search_d   = 1'b1;
             state_d    = StReset;
             cnt_d      = '0;
           end else if (coarse_done || coarse_slow || coarse_fast) begin
-            // coarse lock (manual mode takes any outcome): arm, hand over to the phase detector.
-            // An end band in a search, too slow or too fast for the coarse point (which the
-            // reference's duty moves off 8d = T), goes on too: FINE judges it at its fine lock
-            // point, arm held low until vctl leaves the outer window's edge (a line that cannot
-            // hold the reference fails with no clk4x edge)
+            // coarse lock, or any outcome in manual mode
+            // An end band goes on too, since the duty moves the coarse point off 8d = T: FINE
+            // judges it at its fine lock point, arm held low until vctl leaves the outer edge.
             state_d  = StFine;
             cnt_d    = '0;
             good_d   = '0;
@@ -324,7 +271,9 @@ module cieda_ctrl #(
         end
       end
 
-      // FINE: phase detector on; lock count; band judged at the fine lock point
+      // FINE: phase detector on; lock count; band judged at the fine lock point (R6)
+      // A step goes one band toward the accept window and rejects the band it leaves; a band whose
+      // neighbour on that side was rejected, or that has none, is accepted as it stands.
       StFine: begin
         good_d   = good_now ? good_q + 6'd1 : '0;
         out_d    = outside_now ? out_q + 6'd1 : '0;
@@ -373,7 +322,7 @@ module cieda_ctrl #(
         end
       end
 
-      // FAIL: calibration cannot succeed; wait for a reset
+      // FAIL: until a reset
       StFail: begin
         cnt_d = cnt_q;
       end
@@ -386,7 +335,7 @@ module cieda_ctrl #(
     endcase
   end
 
-  // outputs from the next state, so that each is a flop
+  // outputs from the next state: flops
   always_comb begin
     vctl_rst_d  = (state_d == StReset && mode_d != ModeHold) || (state_d == StFail);
     coarse_en_d = (state_d == StCoarse);
@@ -394,7 +343,7 @@ module cieda_ctrl #(
     arm_d       = ((state_d == StFine) && !endw_d) || (state_d == StLocked);
     locked_d    = (state_d == StLocked);
     cal_fail_d  = (state_d == StFail);
-    icp_d       = (mode_d == ModeHold) ? cicp_d : IcpByBand[2 * band_d +: 2];
+    icp_d       = (mode_d == ModeHold) ? cicp_d : IcpByBand[2 * band_d +: 2];  // hold mode: cfg_icp
   end
 
   // ---- Registers ----
@@ -448,7 +397,7 @@ module cieda_ctrl #(
     end
   end
 
-  // status: sticky loss of lock and the memory of a hold-mode run, cleared only by rst_n
+  // status, cleared only by rst_n
   always_ff @(posedge clk_l or negedge rst_stat_n) begin
     if (!rst_stat_n) begin
       lol_q      <= 1'b0;

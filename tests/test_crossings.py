@@ -124,7 +124,7 @@ def test_the_project_crossings_lie_inside_the_ranges():
 
 def test_jobs_and_their_commands():
     jobs = crossings.make_jobs()
-    assert len(jobs) == 5 * 5 + 1
+    assert len(jobs) == 5 * 9 + 1
     assert [job.bench for job in jobs if job.bench == "loop"] == ["loop"]
     assert jobs[0] == Job(X1, "loop")
     assert jobs[0].command() == ["signoff", "sim", "signoff/cieda.toml", "loop", "--corner", "ss", "--at", "temp=-40",
@@ -142,8 +142,18 @@ def test_bad_only_names_stop():
         crossings.make_jobs(["X7"])
     with pytest.raises(CrossingsError, match="leaves nothing"):
         crossings.make_jobs(["X2", "loop"])
-    with pytest.raises(CrossingsError, match="no \\[\\[bench\\]\\] detectors"):
-        crossings.make_jobs(["X2", "detectors"], built=["line"])
+    with pytest.raises(CrossingsError, match="no \\[\\[bench\\]\\] cdet"):
+        crossings.make_jobs(["X2", "cdet"], built=["line"])
+
+
+def test_parse_figures_of_a_deck():
+    """A deck bench's run.log: ngspice's measure lines, with their padding and window words."""
+    log = ("Circuit: * vwin bench\nvhi_v               =  5.600131e-01\n"
+           "vwin_power_uw       =  3.805e+01\noutpath_power_uw    =  5.78e+01 from=  1.0e-09 to=  2.0e-08\n"
+           "c2i_first           =  1.985e-09\ncdet_win_ok_lock_600=  1.000000e+00\n"
+           "Total analysis time (seconds) = 9.3\n")
+    assert crossings.parse_figures(log) == {"vhi_v": 0.5600131, "vwin_power_uw": 38.05, "outpath_power_uw": 57.8,
+                                            "c2i_first": 1.985e-09, "cdet_win_ok_lock_600": 1.0}
 
 
 def test_parse_figures_and_values():
@@ -208,14 +218,17 @@ def test_judge_rows(tmp_path):
 
 
 def test_judge_checks():
-    run = Run(Job(X1, "detectors"), status=0, figures={"pfd_first_pair_ok": 1.0, "cdet_early_12": 1.0,
-                                                       "refdet_fall_ns": 2.9, "pfd_sign_600_ok": math.nan})
-    found = {l.name: l for l in crossings.judge_checks(run)}
+    pfd = Run(Job(X1, "pfd"), status=0, figures={"pfd_first_pair_ok": 1.0, "pfd_sign_600_ok": math.nan})
+    found = {l.name: l for l in crossings.judge_checks(pfd)}
     assert found["pfd_first_pair_ok"].status == "met"
-    assert found["cdet_early_12"].status == "MISSED" and found["cdet_early_12"].limit == "= 0"
-    assert found["refdet_fall_ns"].status == "MISSED" and found["refdet_fall_ns"].limit == ">= 3.3"
     assert found["pfd_sign_600_ok"].status == "not measured" and "printed as none" in found["pfd_sign_600_ok"].note
+    cdet = Run(Job(X1, "cdet"), status=0, figures={"cdet_early_12": 1.0})
+    found = {l.name: l for l in crossings.judge_checks(cdet)}
+    assert found["cdet_early_12"].status == "MISSED" and found["cdet_early_12"].limit == "= 0"
     assert found["cdet_dnc_blocked"].status == "not measured" and "not printed" in found["cdet_dnc_blocked"].note
+    refdet = Run(Job(X1, "refdet"), status=0, figures={"refdet_fall_ns": 2.9})
+    found = {l.name: l for l in crossings.judge_checks(refdet)}
+    assert found["refdet_fall_ns"].status == "MISSED" and found["refdet_fall_ns"].limit == ">= 3.3"
     model = Run(Job(X1, "model"), figures={"g_max": 0.3})
     assert [l.status for l in crossings.judge_checks(model)] == ["MISSED"]
 

@@ -10,7 +10,7 @@ from cieda import results
     ("tap_spacing", "mismatch.tap_rms_ps", "schematic (transistors)"),
     ("static_phase_error", "loop.spe_ps", "schematic (transistors)"),
     ("static_phase_error_600", "loop600.spe_ps", "schematic (transistors)"),
-    ("accept_margin_low", "pump.accept_margin_lo_mv", "schematic (transistors)"),
+    ("accept_margin_low", "vwin.accept_margin_lo_mv", "schematic (transistors)"),
     ("static_phase_error_mismatch", "spe_mismatch.spe_max_ps", "schematic (transistors)"),
     ("model_agreement", "loop.model_err_pct", "schematic and model"),
     ("loop_bandwidth", "model.bw_ratio", "model (fitted to the transistor blocks at the corner)"),

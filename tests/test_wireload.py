@@ -68,10 +68,10 @@ name = "spe_mismatch"
 [[bench]]
 name = "loop600"
 [[bench]]
-name = "pump"
+name = "vwin"
 [[spec]]
 name = "accept_margin_low"
-figure = "pump.accept_margin_lo_mv"
+figure = "vwin.accept_margin_lo_mv"
 min = 20
 [[spec]]
 name = "loop_settled"
@@ -141,7 +141,7 @@ def test_limit_text():
 def test_plan_runs_each_bench_where_its_rows_run(config):
     plan = wireload.make_plan(config)
     runs = {bench: corners for bench, corners, _ in plan.runs}
-    assert runs == {"line": ["tt", "ss"], "pump": ["tt", "ss"], "mismatch": ["tt"], "spe_mismatch": ["tt", "ss"],
+    assert runs == {"line": ["tt", "ss"], "vwin": ["tt", "ss"], "mismatch": ["tt"], "spe_mismatch": ["tt", "ss"],
                     "loop": ["tt", "ss"], "loop600": ["tt", "ss"]}
     assert [bench for bench, _ in plan.not_built] == ["budget"]
     plan = wireload.make_plan(config, corners=["ss"])
@@ -279,7 +279,7 @@ def test_main_writes_the_record_and_exits_by_missing_figures(monkeypatch, tmp_pa
                                                         ("band_overlap", "tt", 68.053)))
     calls = []
 
-    def run(bench, corners, out, cores, doubled, log):
+    def run(bench, corners, rows, out, cores, doubled, log, collect=False):
         calls.append((bench, corners, out, doubled))
         return wireload.parse_values(values(("range_low", "tt cwire=0.3f", 1.1366), ("range_high", "tt cwire=0.3f", 4.5),
                                             ("band_overlap", "tt cwire=0.3f", 75.44))), {}
@@ -300,3 +300,22 @@ def test_main_writes_the_record_and_exits_by_missing_figures(monkeypatch, tmp_pa
     record = (tmp_path / "runs" / "wireload.md").read_text()
     assert "| range_low | line | tt | <= 2.4 GHz | 1.151 | missing | +1.249 | missing | missing |" in record
     assert "benches that could not run or gave no value: line" in capsys.readouterr().err
+
+
+def test_log_values_take_each_corner_that_ran(tmp_path):
+    rows = [wireload.Row("range_high", "line", "fout_high_ghz", min=4.8, unit="GHz")]
+    for corner, text in (("tt", "fout_high_ghz = 7.25\n"), ("ss", "line: no band gives 8d = 833 ps inside the window\n")):
+        folder = tmp_path / "spec" / "line" / f"{corner}_cwire_0.3f"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    found = wireload.log_values(tmp_path, "line", rows, ["tt", "ss"], "cwire=0.3f")
+    assert found == {("range_high", "tt", "cwire=0.3f"): [7.25]}
+    reasons = wireload.log_reasons(tmp_path, "line", ["tt", "ss"], "cwire=0.3f")
+    assert reasons == {("line", "ss"): "line: no band gives 8d = 833 ps inside the window"}
+    merged = wireload.with_logs({("range_high", "tt", "cwire=0.3f"): [7.0]}, tmp_path, "line", rows, ["tt"], "cwire=0.3f")
+    assert merged[("range_high", "tt", "cwire=0.3f")] == [7.0]   # values.csv's figure stands
+
+
+def test_collect_needs_the_nominal_folder(capsys):
+    assert wireload.main(["--collect"]) == 2
+    assert "--collect needs --nominal" in capsys.readouterr().err

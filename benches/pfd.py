@@ -1,13 +1,12 @@
-"""Detectors bench: the phase detector (pfd), the coarse-lock detector (cdet) and the missing-edge
-detector (refdet), at one corner.
+"""Phase detector bench (signoff bench `pfd`): the pfd on ideal taps, at one corner.
 
 Ideal taps, on purpose: PWL sources with 15 ps edges (0 to 100 %), 50 % duty, crossing vdd/2 at
-the times written here, so that each case sets its phase error or 8d exactly. They are taps, not
-the reference: the tap buffer is not in these decks, so each block's tap inputs see an ideal edge
-rather than a tap buffer's. refdet's input is the reference itself, so it comes through the
-reference's driver (benches/refdrv.sp: kit devices behind a stated 200 ohm source resistance, the
-architecture, Benches and rows) from an ideal PWL source, and refdet's times are measured from
-the driver's output, ref.
+the times written here, so that each cycle sets its phase error exactly. They are taps, not the
+reference: the tap buffer is not in this deck, so the pfd's inputs see an ideal edge rather than a
+tap buffer's. This bench stays a script where the coarse-lock and missing-edge detectors became
+plain decks (benches/cdet.sp, benches/refdet.sp): its stimulus is a plan of cycles, each with its
+own tap 8 error and en changes at chosen phases (a PWL written from the plan), and its dead zone
+and gain are a search and a fit over the swept errors.
 
 pfd (1.2 GHz, then 600 MHz): tap 0 and tap 4 from an ideal reference, tap 8 of cycle k at tap 0 of
 cycle k+1 plus a chosen error per cycle; each output loaded by 4 fins of gate (the pump's switch).
@@ -24,28 +23,8 @@ cycle k+1 plus a chosen error per cycle; each output loaded by 4 fins of gate (t
   pfd_en_clear_ps     en fall to a held DN pulse falling (en low clears at once)
   pfd_power_uw        supply power at 1.2 GHz, zero error, en high
   pfd_overlap_600_ps, pfd_sign_600_ok   at 600 MHz: overlap, and the net width's sign at +/-2 ps
-cdet (1.2 GHz, then 600 MHz): a uniform line, tap k at k x d after tap 0, with 8d stepped through
-0.8 T, 5/6 T, 11/12 T, T, 13/12 T, 7/6 T, 1.2 T and 2 T (harmonic):
-  cdet_early_08 / _12 early read at 8d = 0.8 T / 1.2 T (1 / 0 expected)
-  cdet_win_ok_lock, _late12, _late6, _early12, _early6, _harm
-                      win_ok at lock, tap 8 late by T/12 and T/6, early by T/12 and T/6, 8d = 2 T
-                      (1, 1, 0, 1, 0, 0 expected)
-  cdet_dnc_width_ps   dnc pulse width at 8d = 0.8 T (tap 0 rise to tap 1 rise: d = 83 ps)
-  cdet_dnc_count_08   dnc pulses in the two cycles at 8d = 0.8 T (2 expected)
-  cdet_dnc_blocked    1 if dnc stays low while vlo is high, while en is low, and at 8d = 7/6 T and 1.2 T
-  cdet_power_uw       supply power at lock, en high
-  at 600 MHz (8d = 0.8 T, T, 1.2 T, 2 T) the same figures where they apply, with suffix _600
-refdet: 600 MHz reference at 40 % duty (at the source), stopped low, restarted at 1.2 GHz,
-stopped high, restarted; every time from ref's crossing of vdd/2, after the driver:
-  refdet_ok_running   1 if ref_ok stayed high through the running 600 MHz reference
-  refdet_fall_ns      last reference edge to ref_ok falling (the smaller of the two stops;
-                      at least 3.3 ns wanted at the fastest corner)
-  refdet_fall_max_ns  the larger of the two
-  refdet_rise_ns      first returning edge to ref_ok rising (the larger of the two)
-  refdet_power_uw     supply power with the 600 MHz reference running
 
-Exits non-zero when a simulation fails or a block never did what is measured (no pulses, no
-fall of ref_ok, ...).
+Exits non-zero when a simulation fails or the pfd never did what is measured (no pulses, ...).
 """
 
 import re
@@ -60,14 +39,12 @@ sys.path.insert(0, str(ROOT))
 from cieda import measure, spice  # noqa: E402
 
 TRISE = 15e-12  # ideal tap edge, 0 to 100 %
-TEN = 20e-12  # logic signal edge (en, vlo)
+TEN = 20e-12  # logic signal edge (en)
 STEP_PFD = 1e-12  # max step where sub-picosecond errors are compared
-STEP_CDET = 2e-12  # the samplers decide with tens of ps of margin; widths interpolate
-STEP_REFDET = 5e-12  # refdet's timing is in nanoseconds
 
 
 def fail(message):
-    print(f"detectors: {message}", file=sys.stderr)
+    print(f"pfd: {message}", file=sys.stderr)
     raise SystemExit(1)
 
 
@@ -201,12 +178,12 @@ def pfd_stimulus(cycles, marks):
 
 
 def pfd_deck(header, netlist, s):
-    return f"""* detectors bench: pfd on ideal taps
+    return f"""* pfd bench: pfd on ideal taps
 .include {header}
 .include {netlist}
 .param trise={TRISE * 1e12:g}p ten={TEN * 1e12:g}p tstep={STEP_PFD * 1e12:g}p tend={s["t_end"] * 1e12:.1f}p
 .param nfin_switch=4
-* taps and en: PWL from benches/detectors.py (crossings at vdd/2 at the planned times)
+* taps and en: PWL from benches/pfd.py (crossings at vdd/2 at the planned times)
 vdd  vdd 0 {{vdd}}
 vddp vddp 0 {{vdd}}
 vt0  t0 0 {pwl(s["rise0"], s["fall0"], s["t_end"])}
@@ -341,264 +318,15 @@ def pfd_measure(w, s, marks, vdd):
     return out
 
 
-# ---------------------------------------------------------------- cdet
-
-CDET_SEGMENTS = {
-    # name: (8d / T, en, vlo, cycles)
-    "a1": (0.8, 1, 0, 2),          # early; dnc pulses
-    "a2": (0.8, 1, 1, 1),          # vlo high: no dnc
-    "a3": (0.8, 0, 0, 1),          # en low: no dnc
-    "early6": (5 / 6, 1, 0, 2),    # tap 8 early by T/6: outside the window (T/9)
-    "early12": (11 / 12, 1, 0, 2), # tap 8 early by T/12: inside
-    "lock": (1.0, 1, 0, 2),
-    "late12": (13 / 12, 1, 0, 2),  # tap 8 late by T/12: inside the window (T/7)
-    "late6": (7 / 6, 1, 0, 2),     # tap 8 late by T/6: outside
-    "e12": (1.2, 1, 0, 2),         # early low; no dnc
-    "harm": (2.0, 1, 0, 3),        # harmonic: tap 9's sample comes in the third cycle
-}
-CDET_ORDER = {T_FAST: ["a1", "a2", "a3", "early6", "early12", "lock", "late12", "late6", "e12", "harm"],
-              T_SLOW: ["a1", "lock", "e12", "harm"]}
-CDET_TAPS = (0, 1, 2, 4, 5, 8, 9)
-
-
-def cdet_stimulus(period):
-    """A uniform line on an ideal reference (50 % duty): tap k rises k x d after tap 0, with 8d per
-    segment (only growing, so no tap pulse is swallowed); en and vlo change half a cycle before
-    their segment, between dnc pulses. Cycles before the first segment fill the line at t = 0."""
-    cycles, marks = [], {}
-    for name in CDET_ORDER[period]:
-        ratio, en, vlo, n = CDET_SEGMENTS[name]
-        marks[name] = list(range(len(cycles), len(cycles) + n))
-        cycles += [(ratio, en, vlo)] * n
-    lead = 3
-    start = 200e-12
-    s0 = [start + (j - lead) * period for j in range(len(cycles) + lead + 1)]
-    ratios = [cycles[0][0]] * lead + [c[0] for c in cycles]
-    t_end = s0[-1] - 50e-12
-    taps = {}
-    for k in CDET_TAPS:
-        rises, falls = [], []
-        for j, ratio in enumerate(ratios):
-            d = ratio * period / 8
-            rises.append(s0[j] + k * d)
-            falls.append(s0[j] + period / 2 + k * d)
-        events = sorted([(t, 1) for t in rises] + [(t, 0) for t in falls])
-        before = [e for e in events if e[0] < TRISE]
-        kept = [e for e in events if TRISE <= e[0] < t_end - TRISE]
-        high = bool(before) and before[-1][1] == 1
-        taps[k] = pwl([t for t, v in kept if v], [t for t, v in kept if not v], t_end, high_first=high)
-    s = [t for t in s0[lead:]]
-    changes = {"en": [], "vlo": []}
-    level = {"en": 0, "vlo": 0}
-    for j, (_, en, vlo) in enumerate(cycles):
-        for name, value in (("en", en), ("vlo", vlo)):
-            if value != level[name]:
-                changes[name].append((max(s[j] - period / 2, 3 * TEN), value))
-                level[name] = value
-    return dict(cycles=cycles, marks=marks, s=s, taps=taps, t_end=t_end, period=period,
-                en=logic_pwl(changes["en"], t_end), vlo=logic_pwl(changes["vlo"], t_end))
-
-
-def cdet_deck(header, netlist, st, name):
-    taps = "\n".join(f"vt{k} t{k} 0 {st['taps'][k]}" for k in CDET_TAPS)
-    return f"""* detectors bench: cdet on an ideal line at {1e-9 / st['period']:.2f} GHz
-.include {header}
-.include {netlist}
-.param trise={TRISE * 1e12:g}p ten={TEN * 1e12:g}p tstep={STEP_CDET * 1e12:g}p tend={st["t_end"] * 1e12:.1f}p
-.param nfin_switch=4
-* taps, en, vlo: PWL from benches/detectors.py (crossings at vdd/2 at the planned times)
-vdd  vdd 0 {{vdd}}
-vddc vddc 0 {{vdd}}
-{taps}
-ven  en 0 {st["en"]}
-vvlo vlo 0 {st["vlo"]}
-xcdet t0 t1 t2 t4 t5 t8 t9 en dnc early win_ok vlo vddc 0 cdet
-* loads: the pump's coarse leg (4 fins of gate into a node at vdd/2); a synchroniser's inv each
-vmid vmid 0 {{vdd/2}}
-Nldnc vmid dnc 0 0 nmos_lvt l=20n nfin={{nfin_switch}}
-xle  early early_l vdd 0 inv
-xlw  win_ok win_l vdd 0 inv
-.options method=trap
-.tran {{tstep}} {{tend}} 0 {{tstep}} uic
-.control
-run
-wrdata {name}.txt v(t0) v(t1) v(en) v(vlo) v(dnc) v(early) v(win_ok) i(vddc)
-.endc
-.end
-"""
-
-
-CDET_WAVES = ["t0", "t1", "en", "vlo", "dnc", "early", "win_ok", "idd"]
-
-
-def cdet_measure(w, st, vdd, suffix):
-    s, marks, period = st["s"], st["marks"], st["period"]
-
-    def level(name, segment):
-        t = s[marks[segment][-1] + 1] - 30e-12
-        return int(np.interp(t, w["time"], w[name]) > vdd / 2)
-
-    def span(segment):
-        return s[marks[segment][0]], s[marks[segment][-1] + 1]
-
-    dnc = pulses(w, "dnc", vdd)
-    out = {}
-    out[f"cdet_early_08{suffix}"] = level("early", "a1")
-    out[f"cdet_early_12{suffix}"] = level("early", "e12")
-    for segment in ("lock", "late12", "late6", "early12", "early6", "harm"):
-        if segment in marks:
-            out[f"cdet_win_ok_{segment}{suffix}"] = level("win_ok", segment)
-    lo, hi = span("a1")
-    inside = [p for p in dnc if lo <= p[0] < hi]
-    if not inside:
-        fail(f"cdet: no dnc pulse at 8d = 0.8 T ({1e-9 / period:.2f} GHz)")
-    out[f"cdet_dnc_width_ps{suffix}"] = float(np.mean([p[1] - p[0] for p in inside])) * 1e12
-    out[f"cdet_dnc_count_08{suffix}"] = len(inside)
-    blocked = True
-    for segment in ("a2", "a3", "e12", "late6"):
-        if segment in marks:
-            lo, hi = span(segment)
-            extra = [p for p in dnc if lo <= p[0] < hi]
-            if extra:
-                print(f"cdet: {len(extra)} dnc pulses in segment {segment}", file=sys.stderr)
-                blocked = False
-    out[f"cdet_dnc_blocked{suffix}"] = int(blocked)
-    lo, hi = span("lock")
-    out[f"cdet_power_uw{suffix}"] = measure.power(w["time"], w["idd"], vdd, lo, hi) * 1e6
-    return out
-
-
-# ---------------------------------------------------------------- refdet
-
-REF_DUTY = 0.4
-REF_STOP = 20e-9  # each stop; longer than the slowest fall
-
-
-def refdet_stimulus():
-    """600 MHz at 40 % duty, stop low, 1.2 GHz at 50 %, stop high, 600 MHz at 40 % again."""
-    rises, falls, t = [], [], 200e-12
-    parts = {}
-
-    def run(n, period, duty):
-        nonlocal t
-        first = t
-        for _ in range(n):
-            rises.append(t)
-            falls.append(t + duty * period)
-            t += period
-        return first
-
-    parts["run1"] = (run(8, T_SLOW, REF_DUTY), t)
-    stop_low = falls[-1]
-    t = falls[-1] + REF_STOP
-    parts["back1"] = run(4, T_FAST, 0.5)
-    # stop high: a last rise and no fall
-    rises.append(t)
-    stop_high = t
-    t += REF_STOP
-    falls.append(t)
-    parts["back2"] = t
-    t += T_SLOW * (1 - REF_DUTY)
-    run(3, T_SLOW, REF_DUTY)
-    t_end = t + 100e-12
-    return dict(rises=rises, falls=falls, parts=parts, stop_low=stop_low, stop_high=stop_high, t_end=t_end)
-
-
-def refdet_deck(header, netlist, st):
-    return f"""* detectors bench: refdet on the reference through its driver
-.include {header}
-.include {netlist}
-.param trise={TRISE * 1e12:g}p tstep={STEP_REFDET * 1e12:g}p tend={st["t_end"] * 1e12:.1f}p
-* reference: PWL from benches/detectors.py, {REF_DUTY * 100:g} % duty at 600 MHz, stops of {REF_STOP * 1e9:g} ns,
-* into the reference's driver; refdet sees its output, ref
-vdd  vdd 0 {{vdd}}
-vddr vddr 0 {{vdd}}
-vsrc refsrc 0 {pwl(st["rises"], st["falls"], st["t_end"])}
-{spice.reference_driver("refsrc", "ref")}xrdet ref ref_ok vddr 0 refdet
-xlo  ref_ok ref_ok_l vdd 0 inv
-.options method=trap
-.tran {{tstep}} {{tend}} 0 {{tstep}} uic
-.control
-run
-wrdata refdet.txt v(ref) v(ref_ok) i(vddr)
-.endc
-.end
-"""
-
-
-REFDET_WAVES = ["ref", "ref_ok", "idd"]
-
-
-DRIVER_MAX = 100e-12  # the driver's output edge follows the source's within this, or the run is wrong
-
-
-def at_ref(w, vdd, t_source, edge):
-    """ref's crossing of vdd/2 (the driver's output) that answers the source's edge at t_source."""
-    t = first_after(edges(w, "ref", vdd, edge), t_source - 1e-12)
-    if t is None or t - t_source > DRIVER_MAX:
-        fail(f"refdet: ref has no {edge} within {DRIVER_MAX * 1e12:g} ps of the source's at {t_source * 1e9:.3f} ns")
-    return t
-
-
-def refdet_measure(w, st, vdd):
-    ok_r, ok_f = edges(w, "ref_ok", vdd, "rise"), edges(w, "ref_ok", vdd, "fall")
-    lo, hi = st["parts"]["run1"]
-    first_rise = first_after(ok_r, 0.0)
-    if first_rise is None or first_rise > lo + 3 * T_SLOW:
-        fail("refdet: ref_ok did not rise within three cycles of the running reference")
-    # the stops and returns as refdet sees them: ref's edges after the driver
-    stop_low, stop_high = at_ref(w, vdd, st["stop_low"], "fall"), at_ref(w, vdd, st["stop_high"], "rise")
-    back1, back2 = at_ref(w, vdd, st["parts"]["back1"], "rise"), at_ref(w, vdd, st["parts"]["back2"], "fall")
-    print(f"refdet: the driver's delay, source to ref, {(stop_low - st['stop_low']) * 1e12:.1f} ps falling, "
-          f"{(back1 - st['parts']['back1']) * 1e12:.1f} ps rising", file=sys.stderr)
-    running = bool(np.all(w["ref_ok"][(w["time"] > first_rise + 50e-12) & (w["time"] < stop_low)] > vdd / 2))
-    running = running and bool(np.all(w["ref_ok"][(w["time"] > back1 + 1e-9) & (w["time"] < stop_high)] > vdd / 2))
-    falls, rises = [], []
-    for stop, back in ((stop_low, back1), (stop_high, back2)):
-        f = first_after(ok_f, stop)
-        r = first_after(ok_r, back - 1e-12)
-        if f is None or f > back:
-            fail(f"refdet: ref_ok did not fall in the {REF_STOP * 1e9:g} ns stop after {stop * 1e9:.2f} ns")
-        if r is None:
-            fail(f"refdet: ref_ok did not rise after the reference returned at {back * 1e9:.2f} ns")
-        falls.append(f - stop)
-        rises.append(r - back)
-    return {
-        "refdet_ok_running": int(running),
-        "refdet_fall_ns": min(falls) * 1e9,
-        "refdet_fall_max_ns": max(falls) * 1e9,
-        "refdet_rise_ns": max(rises) * 1e9,
-        "refdet_power_uw": measure.power(w["time"], w["idd"], vdd, first_rise + T_SLOW, stop_low - T_SLOW) * 1e6,
-    }
-
-
 def main():
     header, netlist, folder = spice.environment()
     vdd = header_vdd(header)
-    figures = {}
-
     cycles, marks = pfd_plan()
     s = pfd_stimulus(cycles, marks)
     spice.run(pfd_deck(header, netlist, s), folder, "pfd", minutes=10)
     w = spice.read_wrdata(Path(folder) / "pfd.txt", PFD_WAVES)
     w["idd"] = -w["idd"]  # the current the supply delivers
-    figures.update(pfd_measure(w, s, marks, vdd))
-
-    for period, suffix in ((T_FAST, ""), (T_SLOW, "_600")):
-        st = cdet_stimulus(period)
-        name = "cdet" + suffix
-        spice.run(cdet_deck(header, netlist, st, name), folder, name, minutes=10)
-        w = spice.read_wrdata(Path(folder) / f"{name}.txt", CDET_WAVES)
-        w["idd"] = -w["idd"]
-        figures.update(cdet_measure(w, st, vdd, suffix))
-
-    st = refdet_stimulus()
-    spice.run(refdet_deck(header, netlist, st), folder, "refdet", minutes=10)
-    w = spice.read_wrdata(Path(folder) / "refdet.txt", REFDET_WAVES)
-    w["idd"] = -w["idd"]
-    figures.update(refdet_measure(w, st, vdd))
-
-    spice.figures(figures)
+    spice.figures(pfd_measure(w, s, marks, vdd))
 
 
 if __name__ == "__main__":

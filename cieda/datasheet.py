@@ -1,0 +1,398 @@
+"""Cieda's datasheet (doc/datasheet.md) and the README's results section, from recorded runs.
+
+    python -m cieda.datasheet record SPEC_FOLDER --run NAME
+        copies what a whole signoff run measured into runs/signoff/ (replacing the record there):
+        spec/values.csv, every bench's log (BENCH/CORNER/command.log), the model bench's tuning
+        sweeps and the budget's phase noise by source (a deck bench's run.log and post.log in place of
+        command.log), and run.md naming the run
+    python -m cieda.datasheet            (make datasheet)
+        writes doc/datasheet.md and the README's results section from runs/signoff/, the other
+        records under runs/, the hand-written sections under doc/datasheet/ and the signoff
+        configuration's rows
+    python -m cieda.datasheet --check
+        writes nothing; exits 1 when either file differs from what it would write
+
+Every figure comes from a recorded run and names it: the whole signoff run of runs/signoff/run.md
+for the rows, the loop and model tables and the mismatch figures; the records of make targets
+run outside CI (the random jitter budget, wire loads, crossings, the reference sweep) name their
+own. A missing
+record, log or figure stops with an error and writes nothing.
+"""
+
+import argparse
+import csv
+import io
+import re
+import shutil
+import sys
+import tomllib
+from pathlib import Path
+
+from cieda import results, runtables
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORD = ROOT / "runs" / "signoff"
+SECTIONS = ROOT / "doc" / "datasheet"
+DATASHEET = ROOT / "doc" / "datasheet.md"
+README = ROOT / "README.md"
+PENDING = ROOT / "signoff" / "pending"
+BEGIN = "<!-- results: made by `python -m cieda.datasheet` (make datasheet) from runs/signoff; not edited by hand -->"
+END = "<!-- end of results -->"
+
+# hand-written sections, in their order; ports.md and blocks.md hold every block's ports and design
+SECTION_FILES = ("overview.md", "operation.md", "ports.md", "blocks.md")
+# records of make targets run outside CI: (file, heading, sections left out as bookkeeping)
+RECORDS = (("budget.md", "Random jitter (estimate)", ()),
+           ("wireload.md", "Wire loads doubled", ()),
+           ("crossings.md", "Crossings of the specification's ranges", ("Runs",)),
+           ("loop-sweep.md", "The loop at other references and duties", ()))
+PLOTS = (("tuning-tt.png", "tuning curves: every band's 4 / 8d over the pump's window, the model bench's sweep at tt",
+          "{label}: the recorded runs/signoff/spec/model/tt/tuning.csv"),
+         ("tuning-ss.png", "the same at ss", "{label}: runs/signoff/spec/model/ss/tuning.csv"),
+         ("lock-coldstart-tt.png", "lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and "
+          "the band, the model bench at tt", "{label}: the model bench's run folder at tt (f1g2_d50)"),
+         ("phase-noise-ss.png", "phase noise of the 4x clock by source at ss, an estimate",
+          "make budget: the run that runs/budget.md names"),
+         ("flow-layout.png", "the logic's routed layout, the stock flow's own final picture",
+          "{label}: the flow bench's run folder"))
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    return path.read_text()
+
+
+# ---------------------------------------------------------------- record
+
+def record(spec_folder, run_name, label, out=RECORD):
+    """Copy a whole signoff run's spec folder's figures and logs into out, which is replaced; run_name
+    names the run in full, label in a table's run column."""
+    out = Path(out)
+    spec = Path(spec_folder)
+    values = spec / "values.csv"
+    if not values.is_file():
+        raise DatasheetError(f"{values} is missing: not a whole signoff run's spec folder")
+    logs = sorted(spec.glob("*/*/command.log")) + sorted(spec.glob("*/*/run.log")) + sorted(spec.glob("*/*/post.log"))
+    if not logs:
+        raise DatasheetError(f"{spec} holds no bench logs (BENCH/CORNER/command.log, or run.log of a deck)")
+    staged = Path(str(out) + ".new")
+    if staged.exists():
+        shutil.rmtree(staged)
+    (staged / "spec").mkdir(parents=True)
+    shutil.copy(values, staged / "spec" / "values.csv")
+    for log in logs:
+        target = staged / "spec" / log.relative_to(spec)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(log, target)
+        for extra in ("tuning.csv", "noise.csv"):
+            if (log.parent / extra).is_file():
+                shutil.copy(log.parent / extra, target.parent / extra)
+    (staged / "run.md").write_text(
+        "# The recorded signoff run\n\n"
+        f"{run_name}\n\n"
+        f"Label: {label}\n\n"
+        f"Recorded by `python -m cieda.datasheet record` from its spec folder: spec/values.csv and each bench's "
+        "command.log by corner, with the model bench's tuning.csv and the budget bench's noise.csv where the "
+        "run wrote them. doc/datasheet.md and the README's results are made from this record.\n")
+    if out.exists():
+        shutil.rmtree(out)
+    staged.rename(out)
+
+
+def run_name(folder=RECORD):
+    """(the run's name, its label) from run.md."""
+    text = read(Path(folder) / "run.md")
+    lines = [line for line in text.splitlines()[1:] if line.strip()]
+    label = re.search(r"(?m)^Label: (.+)$", text)
+    if not lines or not label:
+        raise DatasheetError(f"{folder}/run.md names no run or no label")
+    return lines[0].strip(), label[1].strip()
+
+
+# ---------------------------------------------------------------- rows
+
+def values(folder=RECORD):
+    """{(row, where): value} and {row: unit} of the recorded run."""
+    found, units = {}, {}
+    with io.StringIO(read(Path(folder) / "spec" / "values.csv")) as handle:
+        for line in csv.DictReader(handle):
+            try:
+                found[(line["row"], line["where"])] = float(line["value"])
+            except (KeyError, ValueError):
+                raise DatasheetError(f"values.csv has an unreadable line: {line}") from None
+    return found
+
+
+def corners():
+    return [c["name"] for c in results.config("corner")]
+
+
+def pending_keys():
+    keys = {}
+    for line in read(PENDING).splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            keys[key] = reason.strip()
+    return keys
+
+
+def margin(row, value):
+    """Distance to the limit in the row's unit, positive inside it."""
+    inside = []
+    if "min" in row:
+        inside.append(value - row["min"])
+    if "max" in row:
+        inside.append(row["max"] - value)
+    return min(inside)
+
+
+def pending_for(row, keys):
+    for key in keys:
+        parts = key.split(":")
+        if len(parts) == 3 and parts[2] == row["name"]:
+            return key
+        if key == row["name"]:
+            return key
+    return None
+
+
+def rows_table(found, name):
+    cs = corners()
+    keys = pending_keys()
+    lines = ["| row | limit | " + " | ".join(cs) + " | margin | source | run |",
+             "|---|---|" + "---|" * len(cs) + "---|---|---|"]
+    for row in results.rows():
+        cells, worst = [], None
+        for corner in cs:
+            hits = [(where, v) for (r, where), v in found.items() if r == row["name"] and where.split()[0] == corner]
+            text = []
+            for where, v in hits:
+                extra = where[len(corner):].strip()
+                text.append(f"{v:.4g}" + (f" ({extra})" if extra else ""))
+                m = margin(row, v)
+                worst = m if worst is None else min(worst, m)
+            cells.append(", ".join(text))
+        stretch = " (stretch)" if row.get("stretch") else ""
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        if worst is None:
+            key = pending_for(row, keys)
+            status = f"not measured; pending ({key})" if key else "not measured"
+            lines.append(f"| {row['name']}{stretch} | {results.limit(row)} | " + " | ".join(cells)
+                         + f" | {status} | {results.source(row)} | |")
+            continue
+        verdict = "" if worst >= 0 else " (missed)"
+        lines.append(f"| {row['name']}{stretch} | {results.limit(row)} | " + " | ".join(cells)
+                     + f" | {worst:+.3g}{unit}{verdict} | {results.source(row)} | {name} |")
+    return "\n".join(lines)
+
+
+def about_table():
+    lines = ["| row | what it holds |", "|---|---|"]
+    for row in results.rows():
+        lines.append(f"| {row['name']} | {row.get('about', '').replace('|', '/')} |")
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- bench figures
+
+def figures(bench, corner, folder=RECORD):
+    path = Path(folder) / "spec" / bench / corner / "command.log"
+    return runtables.figures(read(path))
+
+
+def need(f, name, where):
+    if name not in f:
+        raise DatasheetError(f"the {where} log lacks {name}")
+    return float(f[name])
+
+
+def mismatch_section(name):
+    f = figures("mismatch", "tt")
+    lines = [f"Figures of {name}; the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, "
+             "15 mV sigma threshold offset per device instance.", "",
+             "| figure | value |", "|---|---|",
+             f"| tap spacing error, rms over stages and seeds (row tap_spacing) | {need(f, 'tap_rms_ps', 'mismatch'):.2f} ps |",
+             f"| tap spacing error, largest | {need(f, 'tap_max_ps', 'mismatch'):.2f} ps |",
+             f"| 8d's sigma over seeds, at a fixed vctl | {need(f, 'd8_sigma_ps', 'mismatch'):.2f} ps |",
+             f"| 4x clock period jitter from each seed's tap times, worst seed (not a row; pending djpp_mismatch) | "
+             f"{need(f, 'djpp_mismatch_ps', 'mismatch'):.2f} ps (nominal {need(f, 'djpp_nominal_ps', 'mismatch'):.2f}) |",
+             f"| 4x clock duty, worst seed; one period's least and greatest | {need(f, 'duty_mismatch_pct', 'mismatch'):.1f} %; "
+             f"{need(f, 'duty_period_min_pct', 'mismatch'):.1f} to {need(f, 'duty_period_max_pct', 'mismatch'):.1f} % |",
+             "", "The spe_mismatch bench: the pump, the phase detector and the tap 0 and 8 buffers drawn at 15 mV, "
+             "20 fixed seeds, vctl held at the 1.2 GHz lock point; each seed's static phase error is its offset of "
+             "zero net charge.", "",
+             "| corner | worst seed (ps) | rms (ps) | nominal (ps) | Iup/Idn over seeds |", "|---|---|---|---|---|"]
+    for corner in corners():
+        g = figures("spe_mismatch", corner)
+        lines.append(f"| {corner} | {need(g, 'spe_max_ps', 'spe_mismatch'):.2f} | {need(g, 'spe_rms_ps', 'spe_mismatch'):.2f} | "
+                     f"{need(g, 'spe_nominal_ps', 'spe_mismatch'):+.2f} | {need(g, 'ratio_min', 'spe_mismatch'):.2f} to "
+                     f"{need(g, 'ratio_max', 'spe_mismatch'):.2f} |")
+    return "\n".join(lines)
+
+
+def flow_section(name):
+    text = read(RECORD / "spec" / "flow" / "tt" / "command.log")
+    cells = re.search(r"# cells \(no fill, decap or tap\): (\d+), ([\d.]+) um2", text)
+    f = runtables.figures(text)
+    lines = [f"The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells, timed at the slow "
+             f"and fast corners with a 5 % derate ({name}, the flow bench).", "",
+             "| figure | value |", "|---|---|"]
+    for key, what in (("period_ns", "clk_l period closed (ns)"), ("route_violations", "routing violations"),
+                      ("setup_slack_slow_ns", "setup slack, slow (ns)"), ("hold_slack_slow_ns", "hold slack, slow (ns)"),
+                      ("setup_slack_fast_ns", "setup slack, fast (ns)"), ("hold_slack_fast_ns", "hold slack, fast (ns)")):
+        lines.append(f"| {what} | {need(f, key, 'flow'):g} |")
+    if cells:
+        lines.append(f"| standard cells (no fill, decap or tap), their area | {cells[1]}, {cells[2]} um2 |")
+    lines += ["", "![The logic's routed layout](flow-layout.png)"]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- records made outside CI
+
+def demoted(text, drop=()):
+    """A record's body below its title, its headings two levels down, sections named in drop left out."""
+    out, skipping = [], False
+    for line in text.splitlines()[1:]:
+        heading = re.match(r"^(#+) (.*)$", line)
+        if heading:
+            skipping = heading[2].strip() in drop
+            if skipping:
+                continue
+            line = "#" * (len(heading[1]) + 1) + " " + heading[2]
+        if not skipping:
+            out.append(line)
+    return "\n".join(out).strip()
+
+
+def record_section(file, heading, drop):
+    path = ROOT / "runs" / file
+    if not path.is_file():
+        return f"## {heading}\n\nNot recorded yet (runs/{file} does not exist; see signoff/pending)."
+    return f"## {heading}\n\nFrom runs/{file}, which names its generator, commit and runs.\n\n" + demoted(path.read_text(), drop)
+
+
+# ---------------------------------------------------------------- the documents
+
+def sections():
+    found = []
+    for file in SECTION_FILES:
+        path = SECTIONS / file
+        if path.is_file():
+            found.append(path.read_text().strip())
+    if not found:
+        raise DatasheetError(f"{SECTIONS} holds none of {', '.join(SECTION_FILES)}")
+    return found
+
+
+def pending_section():
+    lines = ["| item | reason (first clause; the whole text in signoff/pending) |", "|---|---|"]
+    for key, reason in pending_keys().items():
+        first = re.split(r"(?<=[a-z0-9)]): |; ", reason)[0]
+        lines.append(f"| {key} | {first.replace('|', '/')} |")
+    return "\n".join(lines)
+
+
+def plots_section(label):
+    """Each plot, what it shows and the run it was drawn from (python -m cieda.plots; each plot's title
+    names its generator, bench and corner)."""
+    lines = ["| plot | what it shows | drawn from |", "|---|---|---|"]
+    for file, what, source in PLOTS:
+        status = "" if (ROOT / "doc" / file).is_file() else " (not drawn yet)"
+        lines.append(f"| [{file}]({file}){status} | {what} | {source.format(label=label)} |")
+    return "\n".join(lines)
+
+
+def datasheet():
+    name, label = run_name()
+    found = values()
+    spec = RECORD / "spec"
+    parts = ["# Cieda: datasheet",
+             "Made by `python -m cieda.datasheet` (`make datasheet`) from the recorded runs under runs/ and the "
+             "hand-written sections under doc/datasheet/; not edited by hand. "
+             f"Every figure names its run; the rows, loop, model and mismatch figures are those of {name} "
+             f"({label} in the tables).",
+             *sections(),
+             "## Rows of the specification and of the project",
+             f"Each row's figure at each corner, its margin (the worst corner's distance to the limit, in the row's unit, "
+             f"positive inside), its source and its run. Where a row reads a point other than the corner's own, the "
+             f"point is named beside the figure.",
+             rows_table(found, label),
+             "### What each row holds",
+             about_table(),
+             "## The transistor loop runs",
+             f"{name}: the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on "
+             "the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock).",
+             runtables.loop_table(spec),
+             "At 600 MHz in (loop600), in the band that the model's search settles on:",
+             runtables.loop_table(spec, "loop600"),
+             "## Cold start and band search (model)",
+             f"{name}: the model bench, cold starts from reset in auto mode; cycles to lock, band and pump code.",
+             runtables.model_table(spec),
+             "## Mismatch",
+             mismatch_section(name),
+             "## The logic's layout",
+             flow_section(name),
+             *[record_section(*r) for r in RECORDS],
+             "## Plots",
+             plots_section(label),
+             "## Open items",
+             "signoff/pending at the time of writing: every row not met and every item not built yet.",
+             pending_section()]
+    return "\n\n".join(p.strip() for p in parts) + "\n"
+
+
+def readme_results():
+    name, label = run_name()
+    found = values()
+    return "\n\n".join([BEGIN,
+                        f"Every row at every corner in {name} ({label}), with its margin, source and run; doc/datasheet.md "
+                        "carries the loop, model, mismatch, budget, wire-load and crossing tables and the plots.",
+                        rows_table(found, label),
+                        END])
+
+
+def readme(text):
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise DatasheetError("README.md has no single results section between its markers")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    return head + readme_results() + tail
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Cieda's datasheet and README results, from recorded runs")
+    sub = parser.add_subparsers(dest="command")
+    rec = sub.add_parser("record", help="record a whole signoff run's figures into runs/signoff")
+    rec.add_argument("spec_folder")
+    rec.add_argument("--run", required=True, help="the run's name, e.g. '.ci/run on a clean clone of commit X'")
+    rec.add_argument("--label", required=True, help="its short name for tables, e.g. 'CI X'")
+    parser.add_argument("--check", action="store_true", help="write nothing; exit 1 when a file would change")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "record":
+            record(args.spec_folder, args.run, args.label)
+            print(f"datasheet: recorded {args.spec_folder} in {RECORD.relative_to(ROOT)}")
+            return 0
+        made = {DATASHEET: datasheet(), README: readme(read(README))}
+    except (DatasheetError, ValueError, KeyError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"datasheet: error: {error}", file=sys.stderr)
+        return 1
+    changed = [path for path, text in made.items() if not path.is_file() or path.read_text() != text]
+    if args.check:
+        for path in changed:
+            print(f"datasheet: {path.relative_to(ROOT)} differs from what `make datasheet` writes", file=sys.stderr)
+        return 1 if changed else 0
+    for path, text in made.items():
+        path.write_text(text)
+    print("datasheet: wrote " + ", ".join(str(p.relative_to(ROOT)) for p in made))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

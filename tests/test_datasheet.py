@@ -1,0 +1,46 @@
+"""cieda.datasheet: the committed datasheet and README results are what `make datasheet` writes,
+and the generator's parts on cases written here."""
+
+import pytest
+
+from cieda import datasheet
+
+
+def test_committed_datasheet_is_what_make_datasheet_writes():
+    assert datasheet.main(["--check"]) == 0
+
+
+def test_margin_is_distance_inside_the_limit():
+    assert datasheet.margin({"max": 6}, 1.5) == pytest.approx(4.5)
+    assert datasheet.margin({"min": 20}, 25.4) == pytest.approx(5.4)
+    assert datasheet.margin({"min": 45, "max": 55}, 50.5) == pytest.approx(4.5)
+    assert datasheet.margin({"max": 6}, 26.25) < 0
+
+
+def test_demoted_drops_title_and_named_sections():
+    text = "# Title\n\nintro\n\n## Keep\n\na\n\n## Runs\n\nb\n\n## Also\n\nc\n"
+    out = datasheet.demoted(text, drop=("Runs",))
+    assert out.startswith("intro")
+    assert "### Keep" in out and "### Also" in out
+    assert "Runs" not in out and "\nb\n" not in out
+
+
+def test_record_of_a_folder_without_values_stops_and_changes_nothing(tmp_path):
+    out = tmp_path / "record"
+    out.mkdir()
+    (out / "run.md").write_text("# kept\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.record(tmp_path / "nowhere", "a run", "R", out=out)
+    assert (out / "run.md").read_text() == "# kept\n"
+
+
+def test_record_copies_values_and_logs(tmp_path):
+    spec = tmp_path / "spec"
+    (spec / "line" / "tt").mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\nrange_low,tt,1.15,GHz,schematic\n")
+    (spec / "line" / "tt" / "command.log").write_text("fout_low_ghz = 1.15\n")
+    out = tmp_path / "record"
+    datasheet.record(spec, "a run of the test", "T1", out=out)
+    assert (out / "spec" / "line" / "tt" / "command.log").read_text() == "fout_low_ghz = 1.15\n"
+    assert datasheet.run_name(out) == ("a run of the test", "T1")
+    assert datasheet.values(out) == {("range_low", "tt"): 1.15}

@@ -24,93 +24,57 @@ circuit, the logic is synthesisable SystemVerilog.
 
 ## Results
 
-Figures of .ci/run on a clean clone of commit c185baf (table made by `python -m cieda.results` from that run's spec/values.csv; source: where each row's figure comes from).
+<!-- results: made by `python -m cieda.datasheet` (make datasheet) from runs/signoff; not edited by hand -->
 
-| row | limit | bench | source | tt | ss | ff | ff_cold |
-|---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 GHz | line | schematic (transistors) | 1.151 | 0.6816 | 1.7773 | 2.0288 |
-| range_high | >= 4.8 GHz | line | schematic (transistors) | 8.5787 | 5.2416 | 11.373 | 13.897 |
-| band_overlap | >= 10 % | line | schematic (transistors) | 68.053 | 60.005 | 72.408 | 74.956 |
-| lock_time | <= 1000 cycles | model | model (fitted to the transistor blocks at the corner) | 491.4 | 382.2 | 759.4 | 787.4 |
-| loop_bandwidth | <= 0.05 | model | model (fitted to the transistor blocks at the corner) | 0.036283 | 0.026128 | 0.031899 | 0.044363 |
-| locked | >= 1 | loop | model's settling run (two runs; the search's run at loop600) | 1 | 1 | 1 | 1 |
-| locked_typical | >= 1 | loop | model's settling run (two runs; the search's run at loop600) | 1 |  |  |  |
-| output_frequency | 4.79 to 4.81 GHz | loop | schematic (transistors) | 4.8001 | 4.7994 | 4.7999 | 4.7995 |
-| static_phase_error | <= 6 ps | loop | schematic (transistors) | 1.7162 | 0.70247 | 0.97363 | 0.36399 |
-| locked_600 | >= 1 | loop600 | model's settling run (two runs; the search's run at loop600) | 1 | 1 | 1 | 1 |
-| static_phase_error_600 | <= 6 ps | loop600 | schematic (transistors) | 1.6896 | 4.2908 | 2.8453 | 0.61374 |
-| period_jitter_dj | <= 10 ps | loop | schematic (transistors) | 6.397 | 5.4217 | 6.7692 | 7.8825 |
-| duty_cycle | 45 to 55 % | loop | schematic (transistors) | 50.155 | 49.73 | 50.345 | 50.532 |
-| model_agreement | <= 20 % | loop | schematic and model | 3.6561 | 12.425 | 6.9826 | 13.163 |
-| power | <= 13 mW | loop | schematic (transistors) | 0.20972 |  |  |  |
-| power_stretch (stretch) | <= 7 mW | loop | schematic (transistors) | 0.20972 |  |  |  |
-| tap_spacing | <= 4 ps | mismatch | schematic (transistors) | 3.1046 |  |  |  |
-| static_phase_error_mismatch | <= 6 ps | spe_mismatch | schematic (transistors) | 26.254 | 17.226 | 10.96 | 13.299 |
-| logic_bench | <= 0 | logic | model with the logic (RTL) | 0 |  |  |  |
-| logic_cases | >= 6 | logic | model with the logic (RTL) | 19 |  |  |  |
-| logic_reset | <= 0 | reset | logic simulation (RTL) | 0 |  |  |  |
-| flow_period | <= 3.334 ns | flow | routed logic | 3.333 |  |  |  |
-| flow_derate | >= 5 % | flow | routed logic | 5 |  |  |  |
-| flow_violations | <= 0 | flow | routed logic | 0 |  |  |  |
-| flow_setup_slow | >= 0 ns | flow | routed logic | 0.0282 |  |  |  |
-| flow_hold_slow | >= 0 ns | flow | routed logic | 0.0417 |  |  |  |
-| flow_setup_fast | >= 0 ns | flow | routed logic | 0.1082 |  |  |  |
-| flow_hold_fast | >= 0 ns | flow | routed logic | 0.0181 |  |  |  |
-| loop_settled | >= 1 | loop | model's settling run and the transistor run | 1 | 1 | 1 | 1 |
-| loop_correction | >= 1 | loop | schematic (transistors) | 1 | 1 | 1 | 1 |
-| loop600_settled | >= 1 | loop600 | model's settling run and the transistor run | 1 | 1 | 1 | 1 |
-| loop600_correction | >= 1 | loop600 | schematic (transistors) | 1 | 1 | 1 | 1 |
-| output_frequency_600 | 2.395 to 2.405 GHz | loop600 | schematic (transistors) | 2.3999 | 2.3998 | 2.4001 | 2.4001 |
-| quadrature_order | 78 to 130 ps | loop | schematic (transistors) | 105.11 | 105.43 | 105.21 | 105.37 |
-| accept_margin_low | >= 20 mV | pump | schematic (transistors) | 65.763 | 67.696 | 87.651 | 70.582 |
-| accept_margin_high | >= 20 mV | pump | schematic (transistors) | 25.402 | 25.063 | 30.845 | 26.906 |
-| band_search_coarse_rejection | >= 1 | seq | logic simulation (RTL) | 1 |  |  |  |
-| sequence_cases | <= 0 | seq | logic simulation (RTL) | 0 |  |  |  |
+Every row at every corner in .ci/run on a clean clone of commit d9f21f7 (2026-12-21) (CI d9f21f7), with its margin, source and run; doc/datasheet.md carries the loop, model, mismatch, budget, wire-load and crossing tables and the plots.
 
-The run was made on 2026-12-21 (its verdict SIGNOFF OPEN: the rows that failed, static_phase_error_mismatch and random_jitter, are on the pending list; nothing is signed off; both planted faults were caught). The row loop_gain_slow_cold, the model bench at the slow corner but -40 C, read G 0.201 (at most 0.26) in the same run. Rows of the specification not in this table have no figure from that run; `signoff/pending` lists each with its reason and figures. The run took 1976 s of wall time on 8 cores and 12455 s of processor time (207 minutes of one core). The commits after it change documents, records under runs/ and the wire-load script's scheduling only.
+| row | limit | tt | ss | ff | ff_cold | margin | source | run |
+|---|---|---|---|---|---|---|---|---|
+| range_low | <= 2.4 GHz | 1.151 | 0.6816 | 1.777 | 2.029 | +0.371 GHz | schematic (transistors) | CI d9f21f7 |
+| range_high | >= 4.8 GHz | 8.579 | 5.242 | 11.37 | 13.9 | +0.442 GHz | schematic (transistors) | CI d9f21f7 |
+| band_overlap | >= 10 % | 68.05 | 60.01 | 72.41 | 74.96 | +50 % | schematic (transistors) | CI d9f21f7 |
+| lock_time | <= 1000 cycles | 491.4 | 382.2 | 759.4 | 787.4 | +213 cycles | model (fitted to the transistor blocks at the corner) | CI d9f21f7 |
+| loop_bandwidth | <= 0.05 | 0.03628 | 0.02613 | 0.0319 | 0.04436 | +0.00564 | model (fitted to the transistor blocks at the corner) | CI d9f21f7 |
+| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run (two runs; the search's run at loop600) | CI d9f21f7 |
+| locked_typical | >= 1 | 1 |  |  |  | +0 | model's settling run (two runs; the search's run at loop600) | CI d9f21f7 |
+| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.799 | 4.8 | 4.799 | +0.00939 GHz | schematic (transistors) | CI d9f21f7 |
+| static_phase_error | <= 6 ps | 1.716 | 0.7025 | 0.9736 | 0.364 | +4.28 ps | schematic (transistors) | CI d9f21f7 |
+| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run (two runs; the search's run at loop600) | CI d9f21f7 |
+| static_phase_error_600 | <= 6 ps | 1.69 | 4.291 | 2.845 | 0.6137 | +1.71 ps | schematic (transistors) | CI d9f21f7 |
+| period_jitter_dj | <= 10 ps | 6.397 | 5.422 | 6.769 | 7.883 | +2.12 ps | schematic (transistors) | CI d9f21f7 |
+| duty_cycle | 45 to 55 % | 50.16 | 49.73 | 50.35 | 50.53 | +4.47 % | schematic (transistors) | CI d9f21f7 |
+| model_agreement | <= 20 % | 3.656 | 12.43 | 6.983 | 13.16 | +6.84 % | schematic and model | CI d9f21f7 |
+| power | <= 13 mW | 0.2097 |  |  |  | +12.8 mW | schematic (transistors) | CI d9f21f7 |
+| power_stretch (stretch) | <= 7 mW | 0.2097 |  |  |  | +6.79 mW | schematic (transistors) | CI d9f21f7 |
+| tap_spacing | <= 4 ps | 3.105 |  |  |  | +0.895 ps | schematic (transistors) | CI d9f21f7 |
+| static_phase_error_mismatch | <= 6 ps | 26.25 | 17.23 | 10.96 | 13.3 | -20.3 ps (missed) | schematic (transistors) | CI d9f21f7 |
+| random_jitter | <= 5 ps |  |  |  |  | not measured | estimate | |
+| random_jitter_stretch (stretch) | <= 4 ps |  |  |  |  | not measured | estimate | |
+| logic_bench | <= 0 | 0 |  |  |  | +0 | model with the logic (RTL) | CI d9f21f7 |
+| logic_cases | >= 6 | 19 |  |  |  | +13 | model with the logic (RTL) | CI d9f21f7 |
+| logic_reset | <= 0 | 0 |  |  |  | +0 | logic simulation (RTL) | CI d9f21f7 |
+| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | routed logic | CI d9f21f7 |
+| flow_derate | >= 5 % | 5 |  |  |  | +0 % | routed logic | CI d9f21f7 |
+| flow_violations | <= 0 | 0 |  |  |  | +0 | routed logic | CI d9f21f7 |
+| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | routed logic | CI d9f21f7 |
+| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | routed logic | CI d9f21f7 |
+| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | routed logic | CI d9f21f7 |
+| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | routed logic | CI d9f21f7 |
+| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run and the transistor run | CI d9f21f7 |
+| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | model (fitted to the transistor blocks at the corner) | CI d9f21f7 |
+| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | schematic (transistors) | CI d9f21f7 |
+| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run and the transistor run | CI d9f21f7 |
+| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | schematic (transistors) | CI d9f21f7 |
+| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00484 GHz | schematic (transistors) | CI d9f21f7 |
+| quadrature_order | 78 to 130 ps | 105.1 | 105.4 | 105.2 | 105.4 | +24.6 ps | schematic (transistors) | CI d9f21f7 |
+| accept_margin_low | >= 20 mV | 65.76 | 67.7 | 87.65 | 70.58 | +45.8 mV | schematic (transistors) | CI d9f21f7 |
+| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.91 | +5.06 mV | schematic (transistors) | CI d9f21f7 |
+| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | logic simulation (RTL) | CI d9f21f7 |
+| sequence_cases | <= 0 | 0 |  |  |  | +0 | logic simulation (RTL) | CI d9f21f7 |
 
-The loop and loop600 benches in that run (every analog block as transistors; the specification's two runs at every corner, as each single run was sized over 25 minutes; the settling run is the model fitted in the same bench with the logic through d_cosim, hold mode from a 22 ps step, cfg_lockcnt 4; the transistor run is 10 reference cycles in lock after 2 or 3 cycles of power-up, 2 ps steps, its static phase error the offset of zero net charge):
+<!-- end of results -->
 
-| corner | band, pump code | G by the fit | form | settling run (model): cycles, G | transistor run: cycles, preset | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1, 2 | 0.171 | two runs (a single run: 50 cycles, about 31 minutes) | 50, 0.168 | 14 (3 before en), +7.0 ps | -1.72 ps | 0.152 | right | 3.7 % | 411, 711 |
-| ss | 0, 3 | 0.081 | two runs (a single run: 79 cycles, about 49 minutes) | 79, 0.081 | 14 (3 before en), +4.9 ps | -0.70 ps | 0.065 | right | 12.4 % | 324, 654 |
-| ff | 3, 1 | 0.154 | two runs (a single run: 53 cycles, about 33 minutes) | 53, 0.168 | 14 (3 before en), +7.2 ps | -0.97 ps | 0.136 | right | 7.0 % | 425, 670 |
-| ff_cold | 4, 0 | 0.111 | two runs (a single run: 65 cycles, about 40 minutes) | 65, 0.128 | 14 (3 before en), +7.8 ps | +0.36 ps | 0.086 | right | 13.2 % | 499, 854 |
-
-loop600:
-
-| corner | band, pump code | G by the fit | form | settling run (model): cycles, G | transistor run: cycles, preset | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4, 0 | 0.118 | two runs (a single run: 62 cycles, about 72 minutes) | 62, 0.131 | 13 (2 before en), +12.3 ps | -1.69 ps | 0.083 | right | 16.1 % | 604, 900 |
-| ss | 2, 1 | 0.104 | two runs (a single run: 67 cycles, about 78 minutes) | 67, 0.113 | 13 (2 before en), +8.9 ps | -4.29 ps | 0.055 | right | 21.0 % | 508, 789 |
-| ff | 6, 0 | 0.134 | two runs (a single run: 57 cycles, about 66 minutes) | 57, 0.134 | 13 (2 before en), +11.8 ps | -2.85 ps | 0.116 | right | 6.8 % | 604, 846 |
-| ff_cold | 7, 0 | 0.181 | two runs (a single run: 49 cycles, about 57 minutes) | 49, 0.181 | 13 (2 before en), +13.3 ps | -0.61 ps | 0.145 | right | 9.4 % | 691, 988 |
-
-The model bench in that run (cold starts from reset in auto mode; cycles to lock, band, pump code):
-
-| case | tt | ss | ff | ff_cold |
-|---|---|---|---|---|
-| 0.6 GHz | 491 (band 4, code 0) | 223 (band 2, code 1) | 715 (band 6, code 0) | 787 (band 7, code 0) |
-| 0.75 GHz | 383 (band 3, code 1) | 299 (band 1, code 2) | 591 (band 5, code 0) | 767 (band 7, code 0) |
-| 0.9 GHz | 227 (band 2, code 1) | 267 (band 1, code 2) | 523 (band 4, code 0) | 675 (band 6, code 0) |
-| 1.05 GHz | 222 (band 2, code 1) | 358 (band 0, code 3) | 374 (band 3, code 1) | 470 (band 4, code 0) |
-| 1.2 GHz | 210 (band 2, code 1) | 334 (band 0, code 3) | 230 (band 2, code 1) | 498 (band 4, code 0) |
-| 0.6 GHz, 40 % | 407 (band 4, code 0) | 307 (band 1, code 2) | 759 (band 6, code 0) | 783 (band 7, code 0) |
-| 0.6 GHz, 60 % | 459 (band 4, code 0) | 255 (band 2, code 1) | 679 (band 6, code 0) | 787 (band 7, code 0) |
-| 1.2 GHz, 40 % | 266 (band 1, code 2) | 330 (band 0, code 3) | 226 (band 2, code 1) | 494 (band 4, code 0) |
-| 1.2 GHz, 60 % | 234 (band 2, code 1) | 382 (band 0, code 3) | 250 (band 2, code 1) | 474 (band 4, code 0) |
-| bw_ratio | 0.0363 | 0.0261 | 0.0319 | 0.0444 |
-| G over the lock points | 0.034 to 0.204 | 0.039 to 0.151 | 0.035 to 0.182 | 0.033 to 0.243 |
-| bench wall time (s) | 363 | 368 | 434 | 627 |
-
-Recorded outside CI, each with its generator: runs/crossings.md (`python -m cieda.crossings`: every block bench and the model at five crossings of the specification's ranges, and the whole loop at the slow corner and -40 C; every row met, G at most 0.226), runs/loop-sweep.md (`python -m cieda.loopsweep`: the loop bench at 0.75, 0.9 and 1.05 GHz and at 1.2 GHz with 40 and 60 % duty, at tt; each locked, its static phase error within 1.8 ps), runs/wireload.md (`make wireload`: every transistor bench with the wire loads doubled; at ss the line no longer reaches 1.2 GHz inside the pump window and at tt the loop benches' line fit stops on its check, so those runs give no figure; at ff and ff_cold every loop row holds; signoff/pending, wireload, and failure note wireload-ss-range).
-
-Plots: doc/tuning-tt.png (the line bench's measured points at tt) and doc/loop-lock-tt.png
-(vctl, arm, locked and tap 8's phase error in the single-run loop bench at tt) were made by
-`python -m cieda.plots` from the run folders of the CI run of commit d62af91, before the loop
-deck's bias nodes were preset: the overshoot it shows was that start-up's (the design review R23).
-doc/flow-layout.png is the logic's routed layout from the flow.
+The datasheet, doc/datasheet.md, collects every figure with its run: the rows above, the transistor loop runs, the model's cold starts, the mismatch figures, the random jitter budget (an estimate), the wire-load and crossing records, the logic's layout and the plots. `make datasheet` writes it and this section from the recorded runs under runs/; `python -m cieda.datasheet record SPEC_FOLDER --run NAME` records a whole signoff run there.
 
 ## Use
 
@@ -136,8 +100,9 @@ at 0.15 and 0.3 fF side by side, recorded in runs/wireload.md), `make flow` (the
 stock ASAP7 flow), `make build` (xschem netlists of the leaf cells, the logic for d_cosim, the
 model's Verilog-A filter through OpenVAF). `python -m cieda.loopsweep` runs the loop bench at
 other references and duties (runs/loop-sweep.md) and `python -m cieda.crossings` the block
-benches at the crossings of the specification's ranges (runs/crossings.md). `make budget` and
-`make datasheet` are not built yet: they stop with an error and are listed in signoff/pending.
+benches at the crossings of the specification's ranges (runs/crossings.md). `make budget` runs
+the random jitter budget at ss (an estimate; runs/budget.md and doc/phase-noise-ss.png), and `make
+datasheet` writes doc/datasheet.md and this README's results from the recorded runs under runs/.
 
 How the transistor loop runs. A single transistor run with the logic, from reset in hold mode
 through arm, settling and 16 measured cycles, is 50 to 80 reference cycles at 1.2 GHz (over 30

@@ -46,8 +46,8 @@ bias_point's .ic lines at ss with -40 C, where the .op failed): tt 23.4, 20.8, 1
 with -40 C -41.4, -38.2, -33.8 ... -1.7 ps, G 0.12 to 0.13: no overshoot, no ring. The whole
 transistor loop with the logic at tt (cieda.loopdeck.build with bias_point's lines, 32 reference
 cycles, arm at 17.6): 27.8, 25.2, 21.3, 17.8, 14.8, 12.2, 10.0 ... 2.1, 1.5 ps, G 0.17 (fit 0.171),
-iref and vgn within 2 mV of their operating point throughout. The bias block's header now gives
-these time constants in place of its claim. What stays in the circuit: after vctl falls from vdd
+iref and vgn within 2 mV of their operating point throughout. The bias block's design notes (the
+datasheet's Blocks) now give these time constants in place of its claim. What stays in the circuit: after vctl falls from vdd
 (auto mode's precharge and COARSE; vctl moved from vdd to the lock point over eight cycles, the
 detector on at zero error, code 2) the gates lag by a few cycles and the pump's net charge leans DN
 by at most 0.13 fC at tt and 0.15 fC at ss with -40 C, gone in about eight cycles: a few ps of error

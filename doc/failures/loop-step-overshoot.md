@@ -21,7 +21,7 @@ Where it must be. In how the blocks follow vctl while it moves: the self-biased 
 (iref follows vctl through the bias block's seven-high sink, then one mirror step for UP
 and two for DN, 200 fF on each mirror gate), and the line's pbias, which follows vctl through the bias replica. Either lag makes
 the loop's actuator slower than its detector. Not fixed here: the design review's R23 (a second
-pole in the loop) is the next issue's, and model_agreement stays on signoff/pending with its
+pole in the loop) was left for later work, and model_agreement stays on signoff/pending with its
 figures.
 
 Found since (design failure note loop-second-pole): neither lag is large enough to matter (pbias

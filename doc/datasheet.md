@@ -1,0 +1,1136 @@
+# Cieda: datasheet
+
+Made by `python -m cieda.datasheet` (`make datasheet`) from the recorded runs under runs/ and the hand-written sections under doc/datasheet/; not edited by hand. Every figure names its run; the rows, loop, model and mismatch figures are those of .ci/run on a clean clone of commit d9f21f7 (2026-12-21) (CI d9f21f7 in the tables).
+
+Cieda is a multiplying DLL clock generator, to be placed beside each block of a system on chip
+that needs a fast clock. It takes a 0.6 to 1.2 GHz reference and gives a 2.4 to 4.8 GHz clock
+(4x) and two quadrature 2x clocks by triggered edge combining, on ASAP7 low-threshold FinFETs at
+0.7 V +/- 5 % from -40 to 125 C. It follows the triggered edge-combining clock generator of "A
+0.12GHz-1.4GHz DLL-based Clock Generator with a Multiplied 4-phase Clock Using a 0.18 um CMOS
+Process" (Chi, Lee, Sim and Park): a reference DLL with an extra detector for coarse lock
+(section II), edge combiners with trigger latches (section II, Fig. 6) and a static XOR (Fig. 8).
+
+It is a pre-layout design on the kit's predictive models. Every analog block is a hand-written
+transistor circuit (leaf cells in xschem); the control logic is synthesisable SystemVerilog,
+taken through the kit's stock OpenROAD flow. Resistors and capacitors are ideal with a 20 %
+spread over corners, every local net carries 0.15 fF, and mismatch is a 15 mV sigma threshold
+offset per device instance.
+
+## Block diagram
+
+```
+ ref -+->[D_in]-tap0->[S1]-tap1-> ... ->[S8]-tap8->[D_ld]-tap9     every stage: vctl pbias band[2:0]
+      +->[div4]-> clk_l ->[cieda_ctrl]-> vctl_rst coarse_en fine_en arm band icp ; status
+      +->[refdet]-> ref_ok (asynchronous reset of the logic)
+ tap0,tap8 (tap4 retimes en) -> [pfd] ---- up/dn --+
+ tap0..tap9 coarse, windows, harmonic -> [cdet] -dnc-+-> [cpump] -> vctl -> [lpf] ; [vwin] -> vhi vlo vih vil
+ vctl -> [bias] -> pbias, iref                           ^ icp[1:0]      ^ vctl_rst
+ taps 0,2,4,6 -> [ecomb A] -- c2i --+
+ taps 1,3,5,7 -> [ecomb B] -- c2q --+-> [xor2s] -> [obuf] -> clk4x (10 fF load)
+```
+
+The delay line has an input dummy (D_in), eight active stages of T/8 from tap 0 to tap 8 and a
+load dummy (D_ld); each stage is two current-starved inverters with a 3-bit switched capacitor
+bank (8 bands, band 0 fastest). The phase detector locks tap 8 to the next reference edge, the
+coarse detector brings the line there from the shortest delay, and the pump's current is set per
+band so that the loop's bandwidth stays at or below a twentieth of the reference. Combiner A
+toggles on the rises of taps 0, 2, 4 and 6, combiner B on taps 1, 3, 5 and 7; both wait for the
+trigger (arm) and start in quadrature, and their XOR gives the 4x clock.
+
+## Ports of the IP
+
+| port | direction | what it is |
+|---|---|---|
+| ref | in | reference clock, 0.6 to 1.2 GHz, 40 to 60 % duty |
+| rst_n | in | system reset of the logic, active low |
+| cfg_mode[1:0] | in | register: 0 auto, 1 manual band, 2 hold, 3 reserved (acts as auto); reset value 0 |
+| cfg_band[2:0] | in | register: band of manual and hold mode (an auto search starts at band 2); reset value 3 |
+| cfg_icp[1:0] | in | register: pump code in hold mode; reset value 1 |
+| cfg_lockcnt[5:0] | in | register: logic cycles of good lock before locked (0 acts as 1); reset value 32 |
+| clk4x | out | 4x clock, 2.4 to 4.8 GHz, into 10 fF |
+| c2i, c2q | out | 2x clocks in quadrature: c2q lags c2i by T/8 |
+| locked | out | status: the loop is locked |
+| lol | out | status: sticky loss of lock since rst_n |
+| cal_fail | out | status: the band search found no band that holds the reference |
+| state[2:0] | out | status: the sequencer's state (below) |
+| band[2:0], icp[1:0] | out | status: the band and pump code in use |
+| vdd, vss | supply | 0.7 V +/- 5 % |
+
+The configuration registers sit outside the IP, in the system's register bank; the logic samples
+them in RESET at the start of each search and holds them everywhere else.
+
+## Operating modes
+
+| cfg_mode | mode | what the logic does |
+|---|---|---|
+| 0 | auto | band search from band 2 (the slowest whose delay at full drive stays under two reference periods at every corner), coarse lock, fine lock, lock count |
+| 1 | manual band | cfg_band, no search: where auto mode would step to another band, manual mode fails |
+| 2 | hold | warm start: FINE at once from the present vctl with cfg_band and cfg_icp, no precharge, no band judgement; every later restart is an auto search with precharge |
+| 3 | reserved | acts as auto |
+
+## Start-up sequence
+
+| state (code) | outputs | leaves when |
+|---|---|---|
+| RESET (0) | vctl_rst high (precharge vctl to vdd, shortest delay), for 8 logic cycles | to COARSE (hold mode: to FINE after 2 cycles, no precharge) |
+| COARSE (1) | coarse_en: the coarse detector pulls vctl down monotonically | tap 4's rise meets tap 0's fall (early falls): to FINE; too slow at full drive or too fast: one band faster or slower, restart |
+| FINE (2) | fine_en, arm: the phase detector drives vctl, the pump code from the band's table entry | win_ok and vctl inside the window for cfg_lockcnt cycles: LOCKED; vctl leaves the accept window: one band toward it |
+| LOCKED (3) | fine_en, arm, locked | win_ok low or vctl outside the window for 4 logic cycles: lol, RESET with a fresh search |
+| FAIL (4) | cal_fail, arm low, vctl parked at vdd | rst_n only |
+
+The logic runs on clk_l, the reference divided by four in transistors (150 to 300 MHz). ref_ok
+(the missing-edge detector) low resets the sequencer at once and sets lol if the loop was
+locked. Arm rises on entry to FINE and the combiners start on the first tap 0 after it, both 2x
+outputs held low until then, so the quadrature order is fixed from every start.
+
+## Ports
+
+The analog blocks' ports, one table a block, in the order of the analog top. T is the reference
+period; tap k is the delay line's buffered tap k, which rises k stage delays d after tap 0.
+
+### cieda_top
+
+| port | direction | what it is |
+|---|---|---|
+| ref | in | reference clock, 0.6 to 1.2 GHz, 40 to 60 % duty |
+| vctl_rst | in | from the logic: precharge vctl to vdd (shortest delay) |
+| coarse_en | in | from the logic: coarse detector enabled |
+| fine_en | in | from the logic: phase detector enabled (its rise is retimed on tap 4 inside pfd) |
+| arm | in | from the logic: combiners may toggle (held low: both 2x outputs low) |
+| b0, b1, b2 | in | from the logic: band code, band 0 fastest (switched capacitor banks) |
+| i0, i1 | in | from the logic: pump code, Icp = (1 + code) x Iunit |
+| clk_l | out | reference / 4, the logic's clock (from the reference, never from the line) |
+| ref_ok | out | reference present (missing-edge detector) |
+| early | out | coarse: tap 4 rises before tap 0 falls |
+| win_ok | out | lock windows good and no harmonic lock |
+| vhi, vlo | out | vctl outside the pump's control window, above / below |
+| vih, vil | out | vctl outside the accept window (the control window less the drift margins), above / below |
+| c2i, c2q | out | 2x clocks in quadrature: c2q lags c2i by T/8 |
+| clk4x | out | 4x clock (buffered XOR of c2i and c2q) |
+| vctl | out | control voltage, for probing and presets |
+| vdd, vss | supply | supply and ground |
+
+### dline
+
+| port | direction | what it is |
+|---|---|---|
+| ref | in | reference clock, 0.6 to 1.2 GHz (D_in's input) |
+| t0 | out | buffered tap 0 (D_in's output): pfd ckr, cdet t0, ecomb A i0 |
+| t1 | out | buffered tap 1: ecomb B i0, cdet t1 |
+| t2 | out | buffered tap 2: ecomb A i1, cdet t2 |
+| t3 | out | buffered tap 3: ecomb B i1 |
+| t4 | out | buffered tap 4: pfd ckm, cdet t4, ecomb A i2 |
+| t5 | out | buffered tap 5: ecomb B i2, cdet t5 |
+| t6 | out | buffered tap 6: ecomb A i3 |
+| t7 | out | buffered tap 7: ecomb B i3 |
+| t8 | out | buffered tap 8 (S8's output): pfd ckf, cdet t8 |
+| t9 | out | buffered tap 9 (D_ld's output): cdet t9 |
+| vctl | in | NMOS starve gate (the loop's control voltage) |
+| pbias | in | PMOS leg gate, from bias |
+| b0, b1, b2 | in | band code b2b1b0, band 0 fastest |
+| vdd, vss | supply | supply and ground |
+
+### dl_stage
+
+| port | direction | what it is |
+|---|---|---|
+| in | in | tap k-1 (a stage output, or ref for the input dummy) |
+| out | out | tap k: the next stage's input and one tapbuf |
+| vctl | in | NMOS starve gate, the loop's control voltage (inside the pump's control window) |
+| pbias | in | PMOS leg gate from the bias replica: pull-up current equals pull-down current over vctl |
+| b0 | in | band bit 0: adds 1 x cu at each inverter output (full swing, static within a band) |
+| b1 | in | band bit 1: adds 2 x cu |
+| b2 | in | band bit 2: adds 4 x cu; band b2b1b0 = 0 is the fastest |
+| vdd, vss | supply | supply and ground |
+
+### tapbuf
+
+| port | direction | what it is |
+|---|---|---|
+| in | in | tap node inside the line (a slow starved edge) |
+| out | out | buffered tap: exactly three inv loads (consumers, padded by dummies in dline) |
+| vdd, vss | supply | supply and ground |
+
+### bias
+
+| port | direction | what it is |
+|---|---|---|
+| vctl | in | control voltage (the filter's node): gate of the replica's and the unit-current sink's starve legs |
+| pbias | out | PMOS leg gate of every sinv: pull-up current equals pull-down current at this vctl |
+| iref | out | sinks Iunit, about a seventh of one sinv's pull-down current at vctl, from the pump's PMOS diode, which holds the node near vdd - 0.35 V |
+| vdd, vss | supply | supply and ground |
+
+### pfd
+
+| port | direction | what it is |
+|---|---|---|
+| ckr | in | tap 0 (reference side): its rise sets UP |
+| ckf | in | tap 8 (line end): its rise sets DN |
+| ckm | in | tap 4: retimes the rise of en |
+| en | in | from the logic (fine_en), full swing: detector enabled; low clears UP and DN at once |
+| up | out | UP pulse (tap 0 leads: line too long, raise vctl), full swing, drives 4 fins of gate |
+| upb | out | complement of up, its crossing matched to up's (for the pump's PMOS switches) |
+| dn | out | DN pulse (tap 8 leads: line too short, lower vctl), as up |
+| dnb | out | complement of dn, as upb |
+| vdd, vss | supply | supply and ground |
+
+### cdet
+
+| port | direction | what it is |
+|---|---|---|
+| t0, t1, t2, t4, t5, t8, t9 | in | taps 0, 1, 2, 4, 5, 8 and 9 of the line |
+| en | in | from the logic (coarse_en), full swing: coarse detector enabled |
+| vlo | in | vctl below the pump's control window (vwin), full swing |
+| dnc | out | coarse DN pulses, one a cycle from tap 0's rise to tap 1's rise, while en and early and not vlo; drives 4 fins of gate (the pump's coarse leg) |
+| early | out | 1 while tap 4 rises before tap 0 falls (tap 0 sampled at tap 4's rise): 8d below 2 x duty x T |
+| win_ok | out | 1 when tap 8 is within its window (sampled high at the next cycle's tap 1: not late by over about T/7), tap 0 is high at tap 9 (not early by over about T/9), and the harmonic check reads 0 (a pulse from tap 0 to tap 2 sampled at tap 5: 0 at 8d = T, 1 at 8d = 2T) |
+| vdd, vss | supply | supply and ground |
+
+early and win_ok are full swing and change once a cycle, at taps 4, 1, 5 or 9; the logic takes
+them through two-flop synchronisers.
+
+### cpump
+
+| port | direction | what it is |
+|---|---|---|
+| up | in | UP request (high), full swing from pfd: one inv load (a dummy, as upb's) |
+| upb | in | complement of up: one inv, whose output drives the UP legs' NAND drivers |
+| dn | in | DN request (high): one inv, whose output drives the DN legs' NOR drivers |
+| dnb | in | complement of dn: one inv load (a dummy, as dn's) |
+| dnc | in | coarse DN pulse (high), one a reference cycle, from cdet: one inv load |
+| i1, i0 | in | pump code: Icp = (1 + code) x Iunit_pump, static between the logic's clock edges |
+| iref | io | bias sinks Iunit here, a seventh of the line's pull-down current at vctl; held near vdd - 0.35 V by the pump's PMOS diode |
+| vlo | in | vctl below the window's floor (high): every DN leg's switches, fine and coarse, held off (the design review R7) |
+| vctl | out | control voltage, pumped into the filter capacitor |
+| vdd, vss | supply | supply and ground |
+
+### lpf
+
+| port | direction | what it is |
+|---|---|---|
+| vctl | io | control voltage: C_F to vss, pumped by cpump |
+| rst | in | from the logic (vctl_rst): precharge vctl to vdd (shortest delay) while high |
+| vdd, vss | supply | supply and ground |
+
+### vwin
+
+| port | direction | what it is |
+|---|---|---|
+| vctl | in | control voltage (gate loads only) |
+| vhi | out | vctl above the pump window's upper edge (UP mirror out of headroom), full swing |
+| vlo | out | vctl below the lower edge (DN mirror out of headroom); cuts cpump's DN legs (the design review R7) |
+| vih | out | vctl above the upper edge less the margin m_hi: outside the accept window (the design review R5, R6) |
+| vil | out | vctl below the lower edge plus the margin m_lo: outside the accept window |
+| vdd, vss | supply | supply and ground |
+
+### refdet
+
+| port | direction | what it is |
+|---|---|---|
+| ref | in | reference clock, 0.6 to 1.2 GHz, 40 to 60 % duty |
+| ref_ok | out | 1 while reference edges come; 0 once none has come for the timer's time (over 3.3 ns), full swing |
+| vdd, vss | supply | supply and ground |
+
+### div4
+
+| port | direction | what it is |
+|---|---|---|
+| ck | in | reference, 0.6 to 1.2 GHz, 40 to 60 % duty; one inv's load (the dff's clock inverter) |
+| q | out | reference / 4, 150 to 300 MHz, the logic's clock (clk_l) |
+| vdd, vss | supply | supply and ground |
+
+### ecomb
+
+| port | direction | what it is |
+|---|---|---|
+| i0 | in | tap 0 (A) or 1 (B): its rise sets out high |
+| i1 | in | tap 2 (A) or 3 (B): its rise sets out low |
+| i2 | in | tap 4 (A) or 5 (B): its rise sets out high |
+| i3 | in | tap 6 (A) or 7 (B): its rise sets out low, and samples arm |
+| arm | in | from the logic, full swing: combiner may toggle; low holds out low and outb high at once |
+| out | out | 2x clock (2/T): rises on i0 and i2, falls on i1 and i3; drives the XOR's a or b pair |
+| outb | out | complement of out, its crossing matched to out's (the XOR's rise follows falling inputs) |
+| vdd, vss | supply | supply and ground |
+
+### xor2s
+
+| port | direction | what it is |
+|---|---|---|
+| a | in | c2i, combiner A's 2x clock (its edges make y rise) |
+| ab | in | complement of a, crossing matched |
+| b | in | c2q, combiner B's 2x clock, T/8 after A (its edges make y fall) |
+| bb | in | complement of b, crossing matched |
+| y | out | 4x clock (4.8 GHz at 1.2 GHz in), into the output buffer |
+| vdd, vss | supply | supply and ground |
+
+Each input loads one 3-fin NMOS and one 4-fin PMOS gate.
+
+### obuf
+
+| port | direction | what it is |
+|---|---|---|
+| a | in | 4x clock from the XOR |
+| y | out | clk4x, the 4x clock (a's polarity), into 10 fF plus wire |
+| vdd, vss | supply | supply and ground |
+
+## Blocks
+
+The design rationale of each block, in the order of the analog top. The topology follows the
+triggered edge-combining clock generator of "A 0.12GHz-1.4GHz DLL-based Clock Generator with a
+Multiplied 4-phase Clock Using a 0.18 um CMOS Process" (Chi, Lee, Sim and Park), called the paper
+below. The reasons for each device's size sit beside the device in its file; figures from runs
+are in the datasheet's tables, each with its run.
+
+### cieda_top
+
+The architecture's block diagram as a netlist, a level above the listed blocks. Benches include
+it after the blocks' netlist and the delay line's level; the logic (cieda_ctrl) runs in the bench,
+through d_cosim and bridges. Combiner A takes taps 0, 2, 4 and 6, combiner B taps 1, 3, 5 and 7,
+so B lags A by T/8 and their XOR gives the 4x clock.
+
+### dline
+
+Ten equal stages: the input dummy D_in (ref to tap 0), S1 to S8 (tap 0 to tap 8, 8d = T in lock)
+and the load dummy D_ld (tap 8 to tap 9), each tap with one tap buffer. Every tap node sees the
+next stage's input and one tap buffer; tap 9 sees one tap buffer and a dummy stage input (the
+3 N + 3 P fins of a sinv's input switches), so all ten taps carry the same load. Every tap buffer
+drives exactly three inv loads: its consumers plus dummy inv inputs, each dummy's output node
+carrying the wire load.
+
+### dl_stage
+
+Two current-starved inverters (the sinv leaf cell) make a non-inverting stage: a rising tap edge
+passes one pull-down and one pull-up, a falling edge the other two, so both tap edges see the same
+kinds of device and the line keeps the reference's duty cycle. Each inverter's output carries a
+fixed load cf (band 0) and a binary bank of 1, 2 and 4 cu, each a capacitor from the output to a
+bottom node and an NMOS switch from that node to vss: the switch's source at vss gives it full gate
+drive when on, and when off the bottom node floats and takes the capacitor out of the way. cf and
+cu set the band plan: eight bands, adjacent bands overlapping by at least 40 % at every corner
+over the pump's window (the architecture, Budgets, range).
+
+### tapbuf
+
+Two static inverters. The first is light on the tap (3 N + 3 P fins of gate, as the next stage's
+input) and split into 1-fin instances: on a slow tap edge its trip point sets when the buffer
+switches, and tap spacing sees the difference of two buffers' trip points, so three instances a
+side average the threshold offsets. Equal N and P instances put the trip point near mid-supply;
+the second inverter, 3 N fins against 2 P, takes up the rest, so the buffer's rise and fall
+delays match and the buffered taps keep the line's duty cycle.
+
+### bias
+
+The replica bias of the architecture: one sinv's pull-down stack, switches on, its starve legs at
+vctl and its fixed leg at vdd, sinks the current of a diode-connected copy of the sinv's pull-up
+stack (switches on, fixed leg off, the pbias legs' gate tied to the stack's common node). Each leg
+is one device with the fins of the sinv's instances summed, so the copy is 1:1; the sinv's pbias
+legs repeat the diode's current, and each inverter's pull-up equals its pull-down across vctl and
+corners.
+
+The pump's unit current is self-biased (the design review R9, R23). With a fixed Iunit the loop
+gain G = Icp x K_line / C_F followed the line's current and capacitance (K_line = 8 dd/dvctl,
+about 8 d gm/Id with the stage delay d = C V / I) many times over within a band; with Iunit a copy
+of the line's own pull-down current at vctl both cancel, and G keeps only the line's gm/Id. The
+sink is the sinv's pull-down stack seven times in series: series devices act as one seven times as
+long, seven starve instances average for matching, and every inner node has a device on, so none
+floats with vctl low. Its switches are four times the sinv's, since the sink's drain sits near
+0.35 V, where 3 fins would throttle the stack at high vctl. Seven segments put G's spread where
+the logic's code table keeps it in 0.03 to 0.26 with the most margin.
+
+pbias settles on the replica diode's gm within a fraction of a nanosecond, and the pump's mirror
+gates, held by 200 fF each, lag a change of Iunit by a few nanoseconds; Iunit moves only a few
+per cent for 10 mV of vctl, so neither makes a second pole near the loop's bandwidth (the design
+review R23). From power-up those gates slew on Iunit alone for tens of nanoseconds, so a bench
+that starts the loop from 0 V presets them.
+
+### pfd
+
+The paper's reference-DLL phase detector (section II, Fig. 2), built as the three-state detector
+of "Charge-Pump Phase-Lock Loops" (Gardner): two reset flip-flops with D = 1, tap 0 setting UP and
+tap 8 setting DN, both cleared together through an AND reset of three gates (q, NAND2, NAND2 with
+en, r) with no added delay. An extra input ckm (tap 4), beyond the architecture's port list,
+retimes only the rise of en, so the first pair compared after en rises is tap 8 of cycle k with tap
+0 of cycle k+1; en low clears both flip-flops at once (the design review R7). Each tap goes first
+into one inv leaf cell (the delay line pads every tap buffer to three such loads), and a second inv
+restores the tap's polarity for the rising-edge flip-flop. up is the keeper inverter's output
+through an inv and upb is q through an always-on transmission gate and an inv, so the two cross
+together; dn and dnb alike.
+
+### cdet
+
+The paper's extra phase detector for coarse lock (section II, Fig. 4): tap 4's rise against tap
+0's fall, pulling vctl down monotonically from the shortest delay, with the lock windows and the
+harmonic check of the architecture (Blocks and ports; the design review R8). Its samplers are
+rewritten every cycle and need no reset. dnc's pulses stop in the analog domain as soon as early
+falls or vlo rises. Each tap goes first into one inv leaf cell, and a second inv restores the
+tap's polarity where a rising edge clocks a flip-flop.
+
+### cpump
+
+Plain switched current sources (the architecture, Blocks and ports): the UP legs are PMOS mirrors
+of iref, the DN legs NMOS mirrors of vgn (a PMOS copy of iref into an NMOS diode), each leg switched
+at its source, so vctl sees only mirror drains and no switch node shares charge with it. Each leg's
+switch is a T: two switches in series whose middle node is held at the far rail while the leg is
+off, so the switch next to the mirror has its gate at the rail and both ends near vctl, reverse
+biased by 0.1 V or more across the window; a single switch at Vgs = 0 would leak into vctl through
+the mirror (the design review R3).
+
+Units: Iunit_pump = 2 x Iunit (each 24-fin unit mirror against the 12-fin diode); the legs are
+base (1 unit), i0 (1 unit) and i1 (2 units), so Icp = (1 + code) x Iunit_pump, and the coarse DN
+leg is 2 units on dnc. The code gates each leg's driver (NAND for UP, NOR for DN) while every
+mirror gate stays biased, since a leg with its mirror gate at the rail left a floating node; vlo
+holds every DN driver off, fine and coarse (the design review R7). The mirrors run at l = 60n in
+weak inversion, for headroom and low DIBL. The DN reference copies 11/12 of iref, so DN runs 8 %
+under UP at full headroom, which centres the window where UP and DN agree within 10 %. The drivers
+(one inv on each pfd output, two inverters at fan-out 2 to 3, then the leg's NAND or NOR) are
+sized so that equal UP and DN pulses deliver equal charge.
+
+Loop gain (the design review R9): G = Icp x K_line / C_F with C_F = 0.7 pF x cap_scale (lpf).
+Iunit follows the line's own current (bias), so G keeps the line's gm/Id and loses its current
+and capacitance; each band's code is the logic's table (IcpByBand), which cieda.codetable sets
+from the model bench's fits at every corner.
+
+### lpf
+
+The filter is C_F = 0.7 pF x cap_scale on vctl; with the logic's code table and the self-biased
+pump it keeps the loop gain in 0.03 to 0.26 (the design review R9). The precharge to vdd is a T
+switch: two PMOS in series whose middle node is held at vss while rst is low, so the device on
+vctl has its gate at vdd and both ends at or below vctl, reverse biased, and leaks far less than
+one PMOS at Vgs = 0 (the design review R3). The precharge fits inside RESET's 32 reference cycles
+at every corner.
+
+### vwin
+
+Thresholds (the design review R5, R6). A window edge is where cpump's UP and DN currents differ by
+10 % (cieda.pumpwindow), and two replica nodes find it. On node X an eighth of a UP leg (switches
+on, mirror at the pump's current density) sources into an eighth of a DN leg whose replica is
+biased 9 % under the pump's own DN/UP ratio (11/12), so X settles where UP has lost 9 % to its
+headroom: the upper edge. On node Y the DN replica is biased 4 % over the pump's ratio, so Y
+settles where DN has lost headroom, above the lower edge. The lower edge lies where the mismatch
+curve is flat, so a few per cent of bias moves Y by tens of mV; 4 % rather than 10 % keeps Y a
+little over the edge at 125 C, where the line's gm/Id, and with it the loop gain, falls steeply
+toward the window's floor. The replicas track process, supply and temperature as the pump does,
+and their current follows vctl as the pump's does: they are biased from a copy of the bias
+block's unit-current sink, a quarter of it into each replica branch, through nq and pt, which
+stand for nb and pb in the same mirror steps (a step more or less moves a ratio by a few per cent
+through the devices' output conductance). The comparators' tails and margins keep a
+(vdd - Vgs) / R reference.
+
+Drift margins (the plan's second review, case 2; the design review R5). A running part keeps its
+band while the temperature moves, and at a fixed frequency vctl then moves by as much as the starve
+devices' gate voltage at fixed current: from -40 to 125 C, about 60 mV near the window's floor
+(where hot is faster, so vctl falls as the part warms) and 15 to 40 mV near its top (past the
+zero-temperature-coefficient point near 0.45 V). So m_lo = 60 mV above the lower edge and m_hi = 25
+mV below the upper edge; the architecture's band overlap of about 40 % spends 2 m plus 10 % drift.
+Each margin is a resistor in the source of a comparator's threshold-side input, carrying half the
+tail current, m = (I_tail / 2) x R, so m follows (vdd - Vgs). The replica nodes move with vctl, so
+a margin in vctl is m / (1 - dX/dvctl): X falls with vctl near the top, so m_hi is set a few mV
+over its 25 mV.
+
+Comparators: the comparator with internal hysteresis of Allen and Holberg, "CMOS Analog Circuit
+Design", section 8.4: a differential pair with a cross-coupled load (the cross devices a quarter
+of the diode loads), a second stage and an inv. NMOS inputs serve the upper thresholds (0.45 to
+0.62 V), PMOS inputs the lower ones (0.15 to 0.30 V), for headroom.
+
+### refdet
+
+ref_ok falls when no reference edge comes for over 3.3 ns (two of the longest periods, 600 MHz)
+and rises again when edges return; it resets the logic asynchronously (the design review R7). Two
+timers, each a weak (current-starved) inverter charging an ideal capacitor: timer A charges while
+ref is low and is cleared while ref is high, timer B the other way. Each phase of the reference
+clears one timer fully, so a running reference of any duty keeps both low, and a stopped one, high
+or low, lets one timer charge past the NOR's threshold. The current comes from four series 1-fin
+PMOS, so the time follows the devices and cap_scale, and is longest at the slow corner. A 1-fin
+PMOS per timer, gated by the NOR's output, gives positive feedback: the timer snaps through the
+NOR's threshold instead of crawling through it (no chatter, no stiff slow crossing).
+
+### div4
+
+A ripple divider of two static toggle flip-flops, each with D = its own qb; the second is clocked
+by the first's q. Every state of the two flip-flops lies on the count, so the divider starts from
+any power-up state and needs no reset. It is clocked by the reference ahead of the delay line, so
+the logic's clock never depends on vctl (the design review R7).
+
+### ecomb
+
+The paper's frequency multiplier of edge combiner and trigger latch (section II, Fig. 6): each
+input's rise makes a short pulse, the pulses toggle a latch, and the latch is held until a
+trigger, then opens on the last input's rise. Here the pulses set and reset the latch directly
+(i0 and i2 set, i1 and i3 reset), so the output's edges come from rising tap edges only and its
+state never depends on power-up; a rising-edge flip-flop samples arm on i3's rise (the trigger),
+so the first toggle is on i0 (the design review R10, R12).
+
+Pulse: input k makes t_k (the tap's polarity, two gates after the tap) and, through two oc_dly
+gates, c_k (the tap's polarity, late) and d_k (its complement, later). The NMOS pair t_k, d_k
+conducts from t_k's rise to d_k's fall, the PMOS pair ib_k, c_k from ib_k's fall to c_k's rise,
+under T/8 at 1.2 GHz (the architecture, Blocks). Latch: a set drives qb down (NMOS pair) and q up
+(PMOS pair) at once, a reset the other way, so neither node waits on the 1-fin keeper's
+regeneration; the set and reset halves are mirror images, and every input sees the same load (i3's
+flip-flop clock input is matched by a dummy inv on t0, t1 and t2). The set pairs reach the latch
+only through en (NMOS) and enn (PMOS); while arm is low the flip-flop is cleared and enn also pulls
+q low.
+
+### xor2s
+
+The paper's static XOR (Fig. 8): y = a xor b from both polarities of each input, eight devices,
+each input placed where its node is precharged or discharged before the output switches. A's edges
+(a, ab) always make y rise, through a PMOS at the output whose series partner (b or bb, from B,
+T/8 earlier) is already on; B's edges (b, bb) always make y fall, through an NMOS at the output
+likewise. So every rise takes the same path shape as every other rise, and every fall the same as
+every fall.
+
+### obuf
+
+A tapered pair of inverters: the first loads the XOR lightly (5 fins), the second drives 10 fF plus
+wire at 4.8 GHz. PMOS fins are about 1.25 times the NMOS fins in each, so rise and fall match (a
+PMOS fin carries about 0.8 of an NMOS fin's current here).
+
+### cieda_ctrl
+
+The logic brings the delay line to lock on the reference and keeps watch (the architecture,
+Sequence and band search). From a reset it precharges vctl, lets the coarse detector pull it down
+to coarse lock, searches for a band that holds the lock point inside the accept window, hands the
+loop to the phase detector, raises locked once the lock has held, and restarts on loss of lock or
+when the reference goes missing. It runs on clk_l, the reference divided by four in transistors;
+its outputs are flops, and every analog input passes a two-flop synchroniser.
+
+An auto search starts at band 2, the slowest band whose 8d at full drive stays under 2T at 1.2 GHz
+at every corner, so that early reads without alias. COARSE restarts one band faster when early
+falls while vhi is still set, one band slower when vlo is set while early is still 1, and rejects
+no band; at band 0 or band 7 such an outcome goes on to FINE instead, with arm held low until vctl
+has left vhi and vlo. FINE judges the band at its fine lock point (the design review R6) and steps
+one band toward the accept window when vctl leaves it after being inside, reaches vhi or vlo, or
+settles outside it with win_ok; only such a step rejects the band it leaves. A band whose
+neighbour on the step's side was rejected, or that has none there, is accepted as it stands. FAIL
+comes when vctl reaches vhi in band 0 or vlo in band 7, after too many coarse restarts, or on a
+watchdog; no decision comes from elapsed time (the design review R5).
+
+Hold mode is the warm start of the transistor loop run (the design review R1): FINE at once with
+cfg_band and cfg_icp from the vctl that was there. It serves one start: after it, every restart is
+an auto search with precharge (the design review R17), since a hold restart would start FINE again
+from a harmonic lock or from the floor that a stopped reference leaves on vctl. The pump code
+elsewhere comes from IcpByBand, one code a band, the code that keeps the loop gain of every lock
+point of the band in 0.03 to 0.26 at every corner with the most margin (the architecture,
+Budgets).
+
+## Rows of the specification and of the project
+
+Each row's figure at each corner, its margin (the worst corner's distance to the limit, in the row's unit, positive inside), its source and its run. Where a row reads a point other than the corner's own, the point is named beside the figure.
+
+| row | limit | tt | ss | ff | ff_cold | margin | source | run |
+|---|---|---|---|---|---|---|---|---|
+| range_low | <= 2.4 GHz | 1.151 | 0.6816 | 1.777 | 2.029 | +0.371 GHz | schematic (transistors) | CI d9f21f7 |
+| range_high | >= 4.8 GHz | 8.579 | 5.242 | 11.37 | 13.9 | +0.442 GHz | schematic (transistors) | CI d9f21f7 |
+| band_overlap | >= 10 % | 68.05 | 60.01 | 72.41 | 74.96 | +50 % | schematic (transistors) | CI d9f21f7 |
+| lock_time | <= 1000 cycles | 491.4 | 382.2 | 759.4 | 787.4 | +213 cycles | model (fitted to the transistor blocks at the corner) | CI d9f21f7 |
+| loop_bandwidth | <= 0.05 | 0.03628 | 0.02613 | 0.0319 | 0.04436 | +0.00564 | model (fitted to the transistor blocks at the corner) | CI d9f21f7 |
+| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run (two runs; the search's run at loop600) | CI d9f21f7 |
+| locked_typical | >= 1 | 1 |  |  |  | +0 | model's settling run (two runs; the search's run at loop600) | CI d9f21f7 |
+| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.799 | 4.8 | 4.799 | +0.00939 GHz | schematic (transistors) | CI d9f21f7 |
+| static_phase_error | <= 6 ps | 1.716 | 0.7025 | 0.9736 | 0.364 | +4.28 ps | schematic (transistors) | CI d9f21f7 |
+| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run (two runs; the search's run at loop600) | CI d9f21f7 |
+| static_phase_error_600 | <= 6 ps | 1.69 | 4.291 | 2.845 | 0.6137 | +1.71 ps | schematic (transistors) | CI d9f21f7 |
+| period_jitter_dj | <= 10 ps | 6.397 | 5.422 | 6.769 | 7.883 | +2.12 ps | schematic (transistors) | CI d9f21f7 |
+| duty_cycle | 45 to 55 % | 50.16 | 49.73 | 50.35 | 50.53 | +4.47 % | schematic (transistors) | CI d9f21f7 |
+| model_agreement | <= 20 % | 3.656 | 12.43 | 6.983 | 13.16 | +6.84 % | schematic and model | CI d9f21f7 |
+| power | <= 13 mW | 0.2097 |  |  |  | +12.8 mW | schematic (transistors) | CI d9f21f7 |
+| power_stretch (stretch) | <= 7 mW | 0.2097 |  |  |  | +6.79 mW | schematic (transistors) | CI d9f21f7 |
+| tap_spacing | <= 4 ps | 3.105 |  |  |  | +0.895 ps | schematic (transistors) | CI d9f21f7 |
+| static_phase_error_mismatch | <= 6 ps | 26.25 | 17.23 | 10.96 | 13.3 | -20.3 ps (missed) | schematic (transistors) | CI d9f21f7 |
+| random_jitter | <= 5 ps |  |  |  |  | not measured | estimate | |
+| random_jitter_stretch (stretch) | <= 4 ps |  |  |  |  | not measured | estimate | |
+| logic_bench | <= 0 | 0 |  |  |  | +0 | model with the logic (RTL) | CI d9f21f7 |
+| logic_cases | >= 6 | 19 |  |  |  | +13 | model with the logic (RTL) | CI d9f21f7 |
+| logic_reset | <= 0 | 0 |  |  |  | +0 | logic simulation (RTL) | CI d9f21f7 |
+| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | routed logic | CI d9f21f7 |
+| flow_derate | >= 5 % | 5 |  |  |  | +0 % | routed logic | CI d9f21f7 |
+| flow_violations | <= 0 | 0 |  |  |  | +0 | routed logic | CI d9f21f7 |
+| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | routed logic | CI d9f21f7 |
+| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | routed logic | CI d9f21f7 |
+| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | routed logic | CI d9f21f7 |
+| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | routed logic | CI d9f21f7 |
+| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run and the transistor run | CI d9f21f7 |
+| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | model (fitted to the transistor blocks at the corner) | CI d9f21f7 |
+| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | schematic (transistors) | CI d9f21f7 |
+| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run and the transistor run | CI d9f21f7 |
+| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | schematic (transistors) | CI d9f21f7 |
+| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00484 GHz | schematic (transistors) | CI d9f21f7 |
+| quadrature_order | 78 to 130 ps | 105.1 | 105.4 | 105.2 | 105.4 | +24.6 ps | schematic (transistors) | CI d9f21f7 |
+| accept_margin_low | >= 20 mV | 65.76 | 67.7 | 87.65 | 70.58 | +45.8 mV | schematic (transistors) | CI d9f21f7 |
+| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.91 | +5.06 mV | schematic (transistors) | CI d9f21f7 |
+| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | logic simulation (RTL) | CI d9f21f7 |
+| sequence_cases | <= 0 | 0 |  |  |  | +0 | logic simulation (RTL) | CI d9f21f7 |
+
+### What each row holds
+
+| row | what it holds |
+|---|---|
+| range_low | Lowest output frequency covered (4 / longest line delay over all bands, inside the pump's control window) |
+| range_high | Highest output frequency covered (4 / shortest line delay over all bands, inside the pump's control window) |
+| band_overlap | Least overlap of adjacent bands, as a share of the narrower band's frequency span |
+| lock_time | Reference cycles from reset to lock, cold start with band search, worst over 600 MHz to 1.2 GHz |
+| loop_bandwidth | Closed-loop bandwidth over reference frequency, worst band at its lock point, from block benches |
+| locked | The logic's lock flag is set at the end of the transistor loop run (1 = locked) |
+| locked_typical | The logic's lock flag at the end of the transistor loop run at the typical corner (1 = locked) |
+| output_frequency | Mean output frequency over whole reference cycles after settling |
+| static_phase_error | Magnitude of the mean offset of tap 8 from the next tap 0 edge, untrimmed |
+| locked_600 | The logic's lock flag at the end of the transistor loop run at 600 MHz in, 2.4 GHz out (1 = locked) |
+| static_phase_error_600 | Magnitude of the mean offset of tap 8 from the next tap 0 edge at 600 MHz, slowest band that holds it, untrimmed |
+| period_jitter_dj | Deterministic period jitter, peak-to-peak, at 4.8 GHz |
+| duty_cycle | Output duty cycle at 4.8 GHz |
+| model_agreement | Largest difference of the model's phase-step response from the transistors', as a share of the step |
+| power | Supply power of every transistor block at 4.8 GHz |
+| power_stretch | Stretch: supply power at 4.8 GHz |
+| tap_spacing | Tap spacing error, rms over stages and seeds, line locked at 1.2 GHz |
+| static_phase_error_mismatch | Largest untrimmed static phase error over 20 fixed seeds of 15 mV sigma threshold offset per device (ASAP7 has no mismatch models), with every device of the pump, the phase detector and the tap buffers of taps 0 and 8 mismatched, at every corner since the reset overlap grows at the slow one |
+| random_jitter | Estimated random jitter, 10 kHz to 600 MHz, 4.8 GHz from 1.2 GHz |
+| random_jitter_stretch | Stretch: estimated random jitter |
+| logic_bench | Failed checks of the self-checking logic bench, loops closed around the model |
+| logic_cases | Cases that the logic bench ran, one of them a calibration that can't succeed |
+| logic_reset | Outputs that are unknown after reset, in Icarus |
+| flow_period | Clock period that the flow closes: a quarter of the 1.2 GHz reference |
+| flow_derate | On-chip-variation derate applied early and late |
+| flow_violations | Routing and design-rule violations of the routed logic |
+| flow_setup_slow | Worst setup slack at the slow corner |
+| flow_hold_slow | Worst hold slack at the slow corner |
+| flow_setup_fast | Worst setup slack at the fast corner |
+| flow_hold_fast | Worst hold slack at the fast corner |
+| loop_settled | The static phase error was read only once settled: in one run, its drift a cycle over the measured window, over the loop gain, leaves under 0.5 ps to remove; in the specification's two runs, the settling run settled so, and the static phase error is the transistor run's own fixed point: each cycle's vctl change fits one line of the loop's sign against its phase error within 5 % of their span, the error being that line's zero (1 = settled; the plan's second review) |
+| loop_gain_slow_cold | Loop gain G a reference cycle, largest over the lock points of every in-range reference with each band at its table code, at the slow corner but -40 C: at most 0.26, the bandwidth row's G, where the loop rang before its bias nodes were preset (the design review R23) |
+| loop_correction | The transistor loop corrects its phase error with the right sign: vctl moves so that tap 8 comes toward the next tap 0 (1 = right; the specification's two runs: a correction of the right sign) |
+| loop600_settled | At 600 MHz as at 1.2 GHz: the static phase error was read only once settled (1 = settled; see loop_settled) |
+| loop600_correction | The transistor loop at 600 MHz corrects its phase error with the right sign (1 = right) |
+| output_frequency_600 | The count at 600 MHz in: the mean output frequency over the measured cycles is four times the reference, within the 0.2 % that output_frequency allows at 4.8 GHz |
+| quadrature_order | c2q's rise after c2i's in the transistor loop: T/8 = 104 ps at 1.2 GHz within 25 %, where the wrong order reads 3T/8 = 313 ps (the design review R10) |
+| accept_margin_low | The accept window's lower edge (vil) lies inside the outer one (vlo), so a band is accepted with room for drift before the DN legs cut off (the plan's second review); 20 mV is a first-cut floor, the drift over temperature not yet measured |
+| accept_margin_high | The accept window's upper edge (vih) lies inside the outer one (vhi), the same at the top; 20 mV is a first-cut floor, the drift over temperature not yet measured |
+| band_search_coarse_rejection | A band rejected in COARSE is still taken back by a FINE step, only FINE marking a band rejected (the plan's second review; 1 = the sequence case passed) |
+| sequence_cases | Failed cases of the control logic's sequence test against its stand-in of the loop |
+
+## The transistor loop runs
+
+.ci/run on a clean clone of commit d9f21f7 (2026-12-21): the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock).
+
+| corner | band, pump code | G by the fit | form | settling run (model): cycles, G | transistor run: cycles, preset | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1, 2 | 0.171 | two runs (a single run: 50 cycles, about 31 minutes) | 50, 0.168 | 14 (3 before en), +7.0 ps | -1.72 ps | 0.152 | right | 3.7 % | 556, 840 |
+| ss | 0, 3 | 0.081 | two runs (a single run: 79 cycles, about 49 minutes) | 79, 0.081 | 14 (3 before en), +4.9 ps | -0.70 ps | 0.065 | right | 12.4 % | 437, 751 |
+| ff | 3, 1 | 0.154 | two runs (a single run: 53 cycles, about 33 minutes) | 53, 0.168 | 14 (3 before en), +7.2 ps | -0.97 ps | 0.136 | right | 7.0 % | 548, 788 |
+| ff_cold | 4, 0 | 0.111 | two runs (a single run: 65 cycles, about 40 minutes) | 65, 0.128 | 14 (3 before en), +7.8 ps | +0.36 ps | 0.086 | right | 13.2 % | 648, 1010 |
+
+At 600 MHz in (loop600), in the band that the model's search settles on:
+
+| corner | band, pump code | G by the fit | form | settling run (model): cycles, G | transistor run: cycles, preset | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4, 0 | 0.118 | two runs (a single run: 62 cycles, about 72 minutes) | 62, 0.131 | 13 (2 before en), +12.3 ps | -1.69 ps | 0.083 | right | 16.1 % | 794, 1134 |
+| ss | 2, 1 | 0.104 | two runs (a single run: 67 cycles, about 78 minutes) | 67, 0.113 | 13 (2 before en), +8.9 ps | -4.29 ps | 0.055 | right | 21.0 % | 678, 998 |
+| ff | 6, 0 | 0.134 | two runs (a single run: 57 cycles, about 66 minutes) | 57, 0.134 | 13 (2 before en), +11.8 ps | -2.85 ps | 0.116 | right | 6.8 % | 794, 1097 |
+| ff_cold | 7, 0 | 0.181 | two runs (a single run: 49 cycles, about 57 minutes) | 49, 0.181 | 13 (2 before en), +13.3 ps | -0.61 ps | 0.145 | right | 9.4 % | 900, 1329 |
+
+## Cold start and band search (model)
+
+.ci/run on a clean clone of commit d9f21f7 (2026-12-21): the model bench, cold starts from reset in auto mode; cycles to lock, band and pump code.
+
+| case | tt | ss | ff | ff_cold |
+|---|---|---|---|---|
+| 0.6 GHz | 491 (band 4, code 0) | 223 (band 2, code 1) | 715 (band 6, code 0) | 787 (band 7, code 0) |
+| 0.75 GHz | 383 (band 3, code 1) | 299 (band 1, code 2) | 591 (band 5, code 0) | 767 (band 7, code 0) |
+| 0.9 GHz | 227 (band 2, code 1) | 267 (band 1, code 2) | 523 (band 4, code 0) | 675 (band 6, code 0) |
+| 1.05 GHz | 222 (band 2, code 1) | 358 (band 0, code 3) | 374 (band 3, code 1) | 470 (band 4, code 0) |
+| 1.2 GHz | 210 (band 2, code 1) | 334 (band 0, code 3) | 230 (band 2, code 1) | 498 (band 4, code 0) |
+| 0.6 GHz, 40 % | 407 (band 4, code 0) | 307 (band 1, code 2) | 759 (band 6, code 0) | 783 (band 7, code 0) |
+| 0.6 GHz, 60 % | 459 (band 4, code 0) | 255 (band 2, code 1) | 679 (band 6, code 0) | 787 (band 7, code 0) |
+| 1.2 GHz, 40 % | 266 (band 1, code 2) | 330 (band 0, code 3) | 226 (band 2, code 1) | 494 (band 4, code 0) |
+| 1.2 GHz, 60 % | 234 (band 2, code 1) | 382 (band 0, code 3) | 250 (band 2, code 1) | 474 (band 4, code 0) |
+| bw_ratio | 0.0363 | 0.0261 | 0.0319 | 0.0444 |
+| G over the lock points | 0.034 to 0.204 | 0.039 to 0.151 | 0.035 to 0.182 | 0.033 to 0.243 |
+| bench wall time (s) | 378 | 369 | 440 | 657 |
+
+## Mismatch
+
+Figures of .ci/run on a clean clone of commit d9f21f7 (2026-12-21); the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, 15 mV sigma threshold offset per device instance.
+
+| figure | value |
+|---|---|
+| tap spacing error, rms over stages and seeds (row tap_spacing) | 3.10 ps |
+| tap spacing error, largest | 8.03 ps |
+| 8d's sigma over seeds, at a fixed vctl | 9.79 ps |
+| 4x clock period jitter from each seed's tap times, worst seed (not a row; pending djpp_mismatch) | 20.54 ps (nominal 0.16) |
+| 4x clock duty, worst seed; one period's least and greatest | 48.5 %; 47.3 to 52.7 % |
+
+The spe_mismatch bench: the pump, the phase detector and the tap 0 and 8 buffers drawn at 15 mV, 20 fixed seeds, vctl held at the 1.2 GHz lock point; each seed's static phase error is its offset of zero net charge.
+
+| corner | worst seed (ps) | rms (ps) | nominal (ps) | Iup/Idn over seeds |
+|---|---|---|---|---|
+| tt | 26.25 | 8.47 | -1.25 | 0.65 to 2.61 |
+| ss | 17.23 | 6.70 | +0.18 | 0.61 to 1.89 |
+| ff | 10.96 | 5.60 | -0.51 | 0.47 to 2.02 |
+| ff_cold | 13.30 | 6.80 | +1.53 | 0.46 to 3.54 |
+
+## The logic's layout
+
+The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells, timed at the slow and fast corners with a 5 % derate (.ci/run on a clean clone of commit d9f21f7 (2026-12-21), the flow bench).
+
+| figure | value |
+|---|---|
+| clk_l period closed (ns) | 3.333 |
+| routing violations | 0 |
+| setup slack, slow (ns) | 0.0282 |
+| hold slack, slow (ns) | 0.0417 |
+| setup slack, fast (ns) | 0.1082 |
+| hold slack, fast (ns) | 0.0181 |
+| standard cells (no fill, decap or tap), their area | 706, 93.0 um2 |
+
+![The logic's routed layout](flow-layout.png)
+
+## Random jitter (estimate)
+
+From runs/budget.md, which names its generator, commit and runs.
+
+Generator: `make budget` (`signoff sim signoff/cieda.toml budget --corner ss`, then `python -m cieda.budgetrecord` and `python -m cieda.plots noise`), run on 2026-12-21 at corner ss, commit 5ca7317 with uncommitted changes.
+
+An estimate, not a measurement: the 4x clock at 4.8 GHz from 1.2 GHz, integrated over 10 kHz to 600 MHz, built from each node's edge sensitivity (charge kicks in a transient) and its device noise at the cycle's bias points (.noise), the pump's and the bias block's noise through the loop at the measured G. The reference is taken as ideal; the detector's flip-flops, the supply and correlation between nodes are left out (cieda.budget).
+
+**rj = 0.786 ps rms (estimate)** against the specification's 5 ps (stretch 4 ps) at ss.
+
+| source group | what it holds | rj (ps rms) | share of the variance | allocation (ps) |
+|---|---|---|---|---|
+| line | the eight stages and the input dummy, high-passed by the loop where it reaches tap 8 | 0.754 | 92.0 % | 2 (line thermal) |
+| tapbuf | the tap buffers of taps 0, 2, 4, 6 (the 4x clock's) and 0, 8 (the detector's) | 0.121 | 2.4 % | in line thermal |
+| bias | pbias's noise from the bias block, through every stage | 0.120 | 2.3 % | 1 (pump and bias) |
+| pump | the pump's noise charge a cycle through the loop | 0.019 | 0.1 % | in pump and bias |
+| outpath | combiner A, the XOR and the output buffer | 0.142 | 3.3 % | 1.5 |
+
+Operating point and sensitivities: band 0, pump code 3, vctl 0.4295 V, K_line -1289 ps/V on the chain and -1292 ps/V through the edge sensitivity and the node currents, G 0.0807 a cycle.
+
+Phase noise L(f) by group (dBc/Hz, from noise.csv):
+
+| offset | line | tapbuf | bias | pump | outpath | total |
+|---|---|---|---|---|---|---|
+| 1e+04 Hz | -117.7 | -127.0 | -183.9 | -138.5 | -124.6 | -116.4 |
+| 9.99e+04 Hz | -123.7 | -133.3 | -173.3 | -141.0 | -133.2 | -122.8 |
+| 9.98e+05 Hz | -125.2 | -135.0 | -159.8 | -141.3 | -137.3 | -124.5 |
+| 9.97e+06 Hz | -124.6 | -136.1 | -143.1 | -142.8 | -138.1 | -124.0 |
+| 9.96e+07 Hz | -123.0 | -139.6 | -138.1 | -158.5 | -138.2 | -122.7 |
+| 6e+08 Hz | -125.0 | -139.8 | -142.1 | -172.4 | -138.2 | -124.6 |
+
+Every figure the bench printed:
+
+| figure | value |
+|---|---|
+| rj_rms_ps | 0.786185 |
+| rj_line_ps | 0.753986 |
+| rj_tapbuf_ps | 0.121479 |
+| rj_bias_ps | 0.119751 |
+| rj_pump_ps | 0.0193939 |
+| rj_outpath_ps | 0.141838 |
+| share_line_pct | 91.9766 |
+| share_tapbuf_pct | 2.38757 |
+| share_bias_pct | 2.32013 |
+| share_pump_pct | 0.060853 |
+| share_outpath_pct | 3.25488 |
+| band | 0 |
+| icp | 3 |
+| vctl_v | 0.429533 |
+| kline_ps_per_v | -1288.91 |
+| kline_isf_ps_per_v | -1291.52 |
+| kline_isf_err_pct | 0.202625 |
+| kpbias_ps_per_v | 128.032 |
+| g_loop | 0.0807221 |
+| cf_pf | 0.840234 |
+| q_ua | 52.6223 |
+| t_on_ps | 28.7808 |
+| stage_sigma_fs | 481.034 |
+| tapbuf_sigma_fs | 234.386 |
+| out_set_sigma_fs | 284.739 |
+| out_reset_sigma_fs | 281.295 |
+| d8_chain_ps | 833.23 |
+| isf_linearity_pct | 18.615 |
+
+## Wire loads doubled
+
+From runs/wireload.md, which names its generator, commit and runs.
+
+Collected 2026-12-21 17:30 by `python -m cieda.wireload --collect --nominal /tmp/ci5/cieda/build/signoff/cieda` (commit 5ca73170a20f2d8818ce3a898fe195a9798e0368) from the run folders below, which an earlier run made; nothing was simulated in this step. That run's own line: Commit 5cbb6ce0ec8d38120a14ac4d3649e5d0a03ed3a4 with changes not committed in the working tree; made 2026-12-21 15:50 by `python -m cieda.wireload --nominal /tmp/ci5/cieda/build/signoff/cieda --cores 4 --together 3`.
+Each row's figure at the corners' cwire = 0.15 fF and at 0.3 fF (`signoff sim ... --at cwire=0.3f`); margin: distance to the limit in the row's unit, positive inside; moved: margin at 0.3 fF less margin at 0.15 fF.
+
+Run folders:
+
+- line (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/line; 0.15 fF from /tmp/ci5/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- pump (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/pump; 0.15 fF from /tmp/ci5/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- mismatch (tt): 0.3 fF in build/signoff/wireload/mismatch; 0.15 fF from /tmp/ci5/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- spe_mismatch (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/spe_mismatch; 0.15 fF from /tmp/ci5/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- loop (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/loop; 0.15 fF from /tmp/ci5/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- loop600 (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/loop600; 0.15 fF from /tmp/ci5/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- budget: not built yet (no [[bench]] budget in signoff/cieda.toml); its rows random_jitter, random_jitter_stretch have no figure
+
+| row | bench | corner | limit | at 0.15 fF | at 0.3 fF | margin 0.15 fF | margin 0.3 fF | moved | note |
+|---|---|---|---|---|---|---|---|---|---|
+| range_low | line | tt | <= 2.4 GHz | 1.151 | 1.1366 | +1.249 | +1.2634 | +0.01436 | met |
+| range_low | line | ss | <= 2.4 GHz | 0.6816 | missing | +1.7184 | missing | missing | missing at 0.3 fF: line: no band gives 8d = 833 ps inside the window |
+| range_low | line | ff | <= 2.4 GHz | 1.7773 | 1.7494 | +0.62268 | +0.65058 | +0.0279 | met |
+| range_low | line | ff_cold | <= 2.4 GHz | 2.0288 | 1.9989 | +0.3712 | +0.40115 | +0.02995 | met |
+| range_high | line | tt | >= 4.8 GHz | 8.5787 | 7.2512 | +3.7787 | +2.4512 | -1.3274 | met |
+| range_high | line | ss | >= 4.8 GHz | 5.2416 | missing | +0.4416 | missing | missing | missing at 0.3 fF: line: no band gives 8d = 833 ps inside the window |
+| range_high | line | ff | >= 4.8 GHz | 11.373 | 9.5805 | +6.5731 | +4.7805 | -1.7926 | met |
+| range_high | line | ff_cold | >= 4.8 GHz | 13.897 | 11.684 | +9.0969 | +6.8835 | -2.2134 | met |
+| band_overlap | line | tt | >= 10 % | 68.053 | 75.44 | +58.053 | +65.44 | +7.3866 | met |
+| band_overlap | line | ss | >= 10 % | 60.005 | missing | +50.005 | missing | missing | missing at 0.3 fF: line: no band gives 8d = 833 ps inside the window |
+| band_overlap | line | ff | >= 10 % | 72.408 | 77.692 | +62.408 | +67.692 | +5.2844 | met |
+| band_overlap | line | ff_cold | >= 10 % | 74.956 | 79.731 | +64.956 | +69.731 | +4.7749 | met |
+| accept_margin_low | pump | tt | >= 20 mV | 65.763 | 65.935 | +45.763 | +45.935 | +0.1723 | met |
+| accept_margin_low | pump | ss | >= 20 mV | 67.696 | 67.813 | +47.696 | +47.813 | +0.1164 | met |
+| accept_margin_low | pump | ff | >= 20 mV | 87.651 | 87.744 | +67.651 | +67.744 | +0.0926 | met |
+| accept_margin_low | pump | ff_cold | >= 20 mV | 70.582 | 70.698 | +50.582 | +50.698 | +0.1155 | met |
+| accept_margin_high | pump | tt | >= 20 mV | 25.402 | 25.384 | +5.4025 | +5.3843 | -0.0182 | met |
+| accept_margin_high | pump | ss | >= 20 mV | 25.063 | 25.037 | +5.0633 | +5.0368 | -0.0265 | met |
+| accept_margin_high | pump | ff | >= 20 mV | 30.845 | 30.828 | +10.845 | +10.828 | -0.0169 | met |
+| accept_margin_high | pump | ff_cold | >= 20 mV | 26.906 | 26.893 | +6.9057 | +6.8932 | -0.0125 | met |
+| tap_spacing | mismatch | tt | <= 4 ps | 3.1046 | 2.9344 | +0.89538 | +1.0656 | +0.17018 | met |
+| static_phase_error_mismatch | spe_mismatch | tt | <= 6 ps | 26.254 | 26.626 | -20.254 | -20.626 | -0.3716 | FAILS at 0.3 fF and at 0.15 fF |
+| static_phase_error_mismatch | spe_mismatch | ss | <= 6 ps | 17.226 | missing | -11.226 | missing | missing | missing at 0.3 fF: spe_mismatch: the waveform never rises from 20% to 80% of vdd; fails at 0.15 fF only |
+| static_phase_error_mismatch | spe_mismatch | ff | <= 6 ps | 10.96 | 21.889 | -4.96 | -15.889 | -10.929 | FAILS at 0.3 fF and at 0.15 fF |
+| static_phase_error_mismatch | spe_mismatch | ff_cold | <= 6 ps | 13.299 | 29.299 | -7.2989 | -23.299 | -16 | FAILS at 0.3 fF and at 0.15 fF |
+| loop_settled | loop | tt | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
+| loop_settled | loop | ss | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| loop_settled | loop | ff | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| loop_settled | loop | ff_cold | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| loop_correction | loop | tt | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
+| loop_correction | loop | ss | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| loop_correction | loop | ff | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| loop_correction | loop | ff_cold | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| quadrature_order | loop | tt | 78 to 130 ps | 105.11 | missing | +24.889 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
+| quadrature_order | loop | ss | 78 to 130 ps | 105.43 | missing | +24.572 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| quadrature_order | loop | ff | 78 to 130 ps | 105.21 | 105.19 | +24.791 | +24.81 | +0.019 | met |
+| quadrature_order | loop | ff_cold | 78 to 130 ps | 105.37 | 105.07 | +24.633 | +24.932 | +0.299 | met |
+| locked | loop | tt | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
+| locked | loop | ss | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| locked | loop | ff | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| locked | loop | ff_cold | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| locked_typical | loop | tt | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
+| output_frequency | loop | tt | 4.79 to 4.81 GHz | 4.8001 | missing | +0.00992 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
+| output_frequency | loop | ss | 4.79 to 4.81 GHz | 4.7994 | missing | +0.00939 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| output_frequency | loop | ff | 4.79 to 4.81 GHz | 4.7999 | 4.8 | +0.0099 | +0.00997 | +7e-05 | met |
+| output_frequency | loop | ff_cold | 4.79 to 4.81 GHz | 4.7995 | 4.8 | +0.00947 | +0.00997 | +0.0005 | met |
+| static_phase_error | loop | tt | <= 6 ps | 1.7162 | missing | +4.2838 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
+| static_phase_error | loop | ss | <= 6 ps | 0.70247 | missing | +5.2975 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| static_phase_error | loop | ff | <= 6 ps | 0.97363 | 1.1284 | +5.0264 | +4.8716 | -0.15481 | met |
+| static_phase_error | loop | ff_cold | <= 6 ps | 0.36399 | 0.59522 | +5.636 | +5.4048 | -0.23123 | met |
+| period_jitter_dj | loop | tt | <= 10 ps | 6.397 | missing | +3.603 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
+| period_jitter_dj | loop | ss | <= 10 ps | 5.4217 | missing | +4.5783 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| period_jitter_dj | loop | ff | <= 10 ps | 6.7692 | 7.1228 | +3.2308 | +2.8772 | -0.35361 | met |
+| period_jitter_dj | loop | ff_cold | <= 10 ps | 7.8825 | 6.8613 | +2.1175 | +3.1387 | +1.0212 | met |
+| duty_cycle | loop | tt | 45 to 55 % | 50.155 | missing | +4.8448 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
+| duty_cycle | loop | ss | 45 to 55 % | 49.73 | missing | +4.7299 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| duty_cycle | loop | ff | 45 to 55 % | 50.345 | 50.205 | +4.6546 | +4.7955 | +0.1409 | met |
+| duty_cycle | loop | ff_cold | 45 to 55 % | 50.532 | 50.295 | +4.4677 | +4.705 | +0.2373 | met |
+| model_agreement | loop | tt | <= 20 % | 3.6561 | missing | +16.344 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
+| model_agreement | loop | ss | <= 20 % | 12.425 | missing | +7.5749 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| model_agreement | loop | ff | <= 20 % | 6.9826 | 7.7602 | +13.017 | +12.24 | -0.77757 | met |
+| model_agreement | loop | ff_cold | <= 20 % | 13.163 | 5.5186 | +6.8373 | +14.481 | +7.6441 | met |
+| power | loop | tt | <= 13 mW | 0.20972 | missing | +12.79 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
+| power_stretch (stretch) | loop | tt | <= 7 mW | 0.20972 | missing | +6.7903 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
+| loop600_settled | loop600 | tt | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
+| loop600_settled | loop600 | ss | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| loop600_settled | loop600 | ff | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| loop600_settled | loop600 | ff_cold | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| loop600_correction | loop600 | tt | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
+| loop600_correction | loop600 | ss | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| loop600_correction | loop600 | ff | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| loop600_correction | loop600 | ff_cold | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| output_frequency_600 | loop600 | tt | 2.395 to 2.405 GHz | 2.3999 | missing | +0.00488 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
+| output_frequency_600 | loop600 | ss | 2.395 to 2.405 GHz | 2.3998 | missing | +0.00484 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| output_frequency_600 | loop600 | ff | 2.395 to 2.405 GHz | 2.4001 | 2.4 | +0.00491 | +0.00498 | +7e-05 | met |
+| output_frequency_600 | loop600 | ff_cold | 2.395 to 2.405 GHz | 2.4001 | 2.4 | +0.00493 | +0.00499 | +6e-05 | met |
+| locked_600 | loop600 | tt | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
+| locked_600 | loop600 | ss | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| locked_600 | loop600 | ff | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| locked_600 | loop600 | ff_cold | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| static_phase_error_600 | loop600 | tt | <= 6 ps | 1.6896 | missing | +4.3104 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
+| static_phase_error_600 | loop600 | ss | <= 6 ps | 4.2908 | missing | +1.7092 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| static_phase_error_600 | loop600 | ff | <= 6 ps | 2.8453 | 2.4493 | +3.1547 | +3.5507 | +0.39606 | met |
+| static_phase_error_600 | loop600 | ff_cold | <= 6 ps | 0.61374 | 0.098946 | +5.3863 | +5.9011 | +0.51479 | met |
+| random_jitter | budget | ss | <= 5 ps | missing | missing | missing | missing | missing | missing: bench budget is not built yet |
+| random_jitter_stretch (stretch) | budget | ss | <= 4 ps | missing | missing | missing | missing | missing | missing: bench budget is not built yet |
+
+## Crossings of the specification's ranges
+
+From runs/crossings.md, which names its generator, commit and runs.
+
+Commit 91ee2af768598c9d2edb09d17e9c0301349bec3d with changes not committed in the working tree; made 2026-12-21 14:49 by `python -m cieda.crossings --collect`.
+
+The specification: 0.7 V +/- 5 %, -40 to 125 C, ideal R and C with a 20 % spread. Its corners pair these one way; the crossings pair them the other ways the ranges allow. Each run is one `signoff sim` outside CI (command, exit status and seconds of core in the run's log beside its folder). Rows: each [[spec]] row of the bench (signoff/cieda.toml and signoff/cieda.limits.toml) from the run's spec/values.csv; a row stated at tt only is judged here for information. Checks: the bench's own stated expectations, from its printed figures (the detectors and outpath benches have no row), and the design review R23's G <= 0.26.
+
+- X1, slow and cold: `ss temp=-40`
+- X2, fast and hot at low supply: `ff vdd=0.665`
+- X3, passives against transistors: `ss res_scale=0.8 cap_scale=0.8`; `ff res_scale=1.2 cap_scale=1.2`; `ff_cold res_scale=1.2 cap_scale=1.2`
+
+### Loop gain G and lock time
+
+| crossing | point | model g_max | model lock_cycles | model bw_ratio | loop loop_gain | R23 |
+|---|---|---|---|---|---|---|
+| X1 | ss temp=-40 | 0.20099 | 354.2 | 0.035711 | 0.13373 | G <= 0.26 |
+| X2 | ff vdd=0.665 | 0.18006 | 607.4 | 0.031596 | (not run here) | G <= 0.26 |
+| X3 | ss res_scale=0.8 cap_scale=0.8 | 0.17203 | 367.4 | 0.030046 | (not run here) | G <= 0.26 |
+| X3 | ff res_scale=1.2 cap_scale=1.2 | 0.18123 | 527.4 | 0.031823 | (not run here) | G <= 0.26 |
+| X3 | ff_cold res_scale=1.2 cap_scale=1.2 | 0.22583 | 715.4 | 0.040739 | (not run here) | G <= 0.26 |
+
+### X1: slow and cold
+
+| point | bench | row or check | limit | figure | status | note |
+|---|---|---|---|---|---|---|
+| ss temp=-40 | loop | loop_settled | >= 1 | 1 | met |  |
+| ss temp=-40 | loop | loop_correction | >= 1 | 1 | met |  |
+| ss temp=-40 | loop | quadrature_order | 78 to 130 ps | 105.14 | met |  |
+| ss temp=-40 | loop | locked | >= 1 | 1 | met |  |
+| ss temp=-40 | loop | locked_typical | >= 1 | 1 | met | stated at tt only |
+| ss temp=-40 | loop | output_frequency | 4.79 to 4.81 GHz | 4.7998 | met |  |
+| ss temp=-40 | loop | static_phase_error | <= 6 ps | 0.80612 | met |  |
+| ss temp=-40 | loop | period_jitter_dj | <= 10 ps | 5.3042 | met |  |
+| ss temp=-40 | loop | duty_cycle | 45 to 55 % | 50.103 | met |  |
+| ss temp=-40 | loop | model_agreement | <= 20 % | 13.368 | met |  |
+| ss temp=-40 | loop | power | <= 13 mW | 0.16214 | met | stated at tt only |
+| ss temp=-40 | loop | power_stretch (stretch) | <= 7 mW | 0.16214 | met | stated at tt only |
+| ss temp=-40 | loop | loop_gain | <= 0.26 | 0.13373 | met | the design review R23: G <= 0.26 |
+| ss temp=-40 | line | range_low | <= 2.4 GHz | 0.74994 | met |  |
+| ss temp=-40 | line | range_high | >= 4.8 GHz | 6.2421 | met |  |
+| ss temp=-40 | line | band_overlap | >= 10 % | 64.579 | met |  |
+| ss temp=-40 | pump | accept_margin_low | >= 20 mV | 43.401 | met |  |
+| ss temp=-40 | pump | accept_margin_high | >= 20 mV | 21.589 | met |  |
+| ss temp=-40 | detectors | pfd_first_pair_ok | = 1 | 1 | met | detectors bench: 1 expected |
+| ss temp=-40 | detectors | pfd_sign_600_ok | = 1 | 1 | met | detectors bench: 1 expected |
+| ss temp=-40 | detectors | pfd_overlap_ps | <= 40 | 25.238 | met | detectors bench: limit 40 ps at ss |
+| ss temp=-40 | detectors | cdet_early_08 | = 1 | 1 | met | detectors bench: 1 expected |
+| ss temp=-40 | detectors | cdet_early_12 | = 0 | 0 | met | detectors bench: 0 expected |
+| ss temp=-40 | detectors | cdet_win_ok_lock | = 1 | 1 | met | detectors bench: 1 expected |
+| ss temp=-40 | detectors | cdet_win_ok_late12 | = 1 | 1 | met | detectors bench: 1 expected |
+| ss temp=-40 | detectors | cdet_win_ok_late6 | = 0 | 0 | met | detectors bench: 0 expected |
+| ss temp=-40 | detectors | cdet_win_ok_early12 | = 1 | 1 | met | detectors bench: 1 expected |
+| ss temp=-40 | detectors | cdet_win_ok_early6 | = 0 | 0 | met | detectors bench: 0 expected |
+| ss temp=-40 | detectors | cdet_win_ok_harm | = 0 | 0 | met | detectors bench: 0 expected |
+| ss temp=-40 | detectors | cdet_dnc_count_08 | = 2 | 2 | met | detectors bench: 2 expected |
+| ss temp=-40 | detectors | cdet_dnc_blocked | = 1 | 1 | met | detectors bench: 1 expected |
+| ss temp=-40 | detectors | cdet_early_08_600 | = 1 | 1 | met | detectors bench: 1 expected |
+| ss temp=-40 | detectors | cdet_early_12_600 | = 0 | 0 | met | detectors bench: 0 expected |
+| ss temp=-40 | detectors | cdet_win_ok_lock_600 | = 1 | 1 | met | detectors bench: 1 expected |
+| ss temp=-40 | detectors | cdet_win_ok_harm_600 | = 0 | 0 | met | detectors bench: 0 expected |
+| ss temp=-40 | detectors | cdet_dnc_count_08_600 | = 2 | 2 | met | detectors bench: 2 expected |
+| ss temp=-40 | detectors | cdet_dnc_blocked_600 | = 1 | 1 | met | detectors bench: 1 expected |
+| ss temp=-40 | detectors | refdet_ok_running | = 1 | 1 | met | detectors bench: 1 expected |
+| ss temp=-40 | detectors | refdet_fall_ns | >= 3.3 | 10.296 | met | detectors bench: at least 3.3 ns wanted at the fastest corner |
+| ss temp=-40 | outpath | arm_hold_ok | = 1 | 1 | met | outpath bench: 1 expected |
+| ss temp=-40 | outpath | first_toggle_ok | = 1 | 1 | met | outpath bench: 1 expected |
+| ss temp=-40 | outpath | div4_start_ok | = 1 | 1 | met | outpath bench: 1 expected |
+| ss temp=-40 | outpath | div4_mhz | 299.7 to 300.3 | 300 | met | outpath bench: 300 expected (within 0.1 %) |
+| ss temp=-40 | outpath | div4_mhz_600 | 149.85 to 150.15 | 150 | met | outpath bench: 150 expected (within 0.1 %) |
+| ss temp=-40 | outpath | quad_lag_ps | 78 to 130 | 104.68 | met | the loop's row quadrature_order, on ideal taps |
+| ss temp=-40 | outpath | duty_pct | 45 to 55 | 49.926 | met | the loop's row duty_cycle, on ideal taps |
+| ss temp=-40 | outpath | djpp_ps | <= 10 | 0.22507 | met | the loop's row period_jitter_dj, on ideal taps |
+| ss temp=-40 | model | lock_time | <= 1000 cycles | 354.2 | met |  |
+| ss temp=-40 | model | loop_bandwidth | <= 0.05 | 0.035711 | met |  |
+| ss temp=-40 | model | g_max | <= 0.26 | 0.20099 | met | the design review R23: G <= 0.26 |
+
+### X2: fast and hot at low supply
+
+| point | bench | row or check | limit | figure | status | note |
+|---|---|---|---|---|---|---|
+| ff vdd=0.665 | line | range_low | <= 2.4 GHz | 1.5772 | met |  |
+| ff vdd=0.665 | line | range_high | >= 4.8 GHz | 9.9544 | met |  |
+| ff vdd=0.665 | line | band_overlap | >= 10 % | 70.698 | met |  |
+| ff vdd=0.665 | pump | accept_margin_low | >= 20 mV | 73.687 | met |  |
+| ff vdd=0.665 | pump | accept_margin_high | >= 20 mV | 27.129 | met |  |
+| ff vdd=0.665 | detectors | pfd_first_pair_ok | = 1 | 1 | met | detectors bench: 1 expected |
+| ff vdd=0.665 | detectors | pfd_sign_600_ok | = 1 | 1 | met | detectors bench: 1 expected |
+| ff vdd=0.665 | detectors | pfd_overlap_ps | <= 40 | 22.559 | met | detectors bench: limit 40 ps at ss |
+| ff vdd=0.665 | detectors | cdet_early_08 | = 1 | 1 | met | detectors bench: 1 expected |
+| ff vdd=0.665 | detectors | cdet_early_12 | = 0 | 0 | met | detectors bench: 0 expected |
+| ff vdd=0.665 | detectors | cdet_win_ok_lock | = 1 | 1 | met | detectors bench: 1 expected |
+| ff vdd=0.665 | detectors | cdet_win_ok_late12 | = 1 | 1 | met | detectors bench: 1 expected |
+| ff vdd=0.665 | detectors | cdet_win_ok_late6 | = 0 | 0 | met | detectors bench: 0 expected |
+| ff vdd=0.665 | detectors | cdet_win_ok_early12 | = 1 | 1 | met | detectors bench: 1 expected |
+| ff vdd=0.665 | detectors | cdet_win_ok_early6 | = 0 | 0 | met | detectors bench: 0 expected |
+| ff vdd=0.665 | detectors | cdet_win_ok_harm | = 0 | 0 | met | detectors bench: 0 expected |
+| ff vdd=0.665 | detectors | cdet_dnc_count_08 | = 2 | 2 | met | detectors bench: 2 expected |
+| ff vdd=0.665 | detectors | cdet_dnc_blocked | = 1 | 1 | met | detectors bench: 1 expected |
+| ff vdd=0.665 | detectors | cdet_early_08_600 | = 1 | 1 | met | detectors bench: 1 expected |
+| ff vdd=0.665 | detectors | cdet_early_12_600 | = 0 | 0 | met | detectors bench: 0 expected |
+| ff vdd=0.665 | detectors | cdet_win_ok_lock_600 | = 1 | 1 | met | detectors bench: 1 expected |
+| ff vdd=0.665 | detectors | cdet_win_ok_harm_600 | = 0 | 0 | met | detectors bench: 0 expected |
+| ff vdd=0.665 | detectors | cdet_dnc_count_08_600 | = 2 | 2 | met | detectors bench: 2 expected |
+| ff vdd=0.665 | detectors | cdet_dnc_blocked_600 | = 1 | 1 | met | detectors bench: 1 expected |
+| ff vdd=0.665 | detectors | refdet_ok_running | = 1 | 1 | met | detectors bench: 1 expected |
+| ff vdd=0.665 | detectors | refdet_fall_ns | >= 3.3 | 4.9138 | met | detectors bench: at least 3.3 ns wanted at the fastest corner |
+| ff vdd=0.665 | outpath | arm_hold_ok | = 1 | 1 | met | outpath bench: 1 expected |
+| ff vdd=0.665 | outpath | first_toggle_ok | = 1 | 1 | met | outpath bench: 1 expected |
+| ff vdd=0.665 | outpath | div4_start_ok | = 1 | 1 | met | outpath bench: 1 expected |
+| ff vdd=0.665 | outpath | div4_mhz | 299.7 to 300.3 | 300 | met | outpath bench: 300 expected (within 0.1 %) |
+| ff vdd=0.665 | outpath | div4_mhz_600 | 149.85 to 150.15 | 150 | met | outpath bench: 150 expected (within 0.1 %) |
+| ff vdd=0.665 | outpath | quad_lag_ps | 78 to 130 | 104.72 | met | the loop's row quadrature_order, on ideal taps |
+| ff vdd=0.665 | outpath | duty_pct | 45 to 55 | 50.011 | met | the loop's row duty_cycle, on ideal taps |
+| ff vdd=0.665 | outpath | djpp_ps | <= 10 | 0.20918 | met | the loop's row period_jitter_dj, on ideal taps |
+| ff vdd=0.665 | model | lock_time | <= 1000 cycles | 607.4 | met |  |
+| ff vdd=0.665 | model | loop_bandwidth | <= 0.05 | 0.031596 | met |  |
+| ff vdd=0.665 | model | g_max | <= 0.26 | 0.18006 | met | the design review R23: G <= 0.26 |
+
+### X3: passives against transistors
+
+| point | bench | row or check | limit | figure | status | note |
+|---|---|---|---|---|---|---|
+| ss res_scale=0.8 cap_scale=0.8 | line | range_low | <= 2.4 GHz | 0.99061 | met |  |
+| ss res_scale=0.8 cap_scale=0.8 | line | range_high | >= 4.8 GHz | 6.5288 | met |  |
+| ss res_scale=0.8 cap_scale=0.8 | line | band_overlap | >= 10 % | 67.852 | met |  |
+| ss res_scale=0.8 cap_scale=0.8 | pump | accept_margin_low | >= 20 mV | 63.956 | met |  |
+| ss res_scale=0.8 cap_scale=0.8 | pump | accept_margin_high | >= 20 mV | 24.173 | met |  |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | pfd_first_pair_ok | = 1 | 1 | met | detectors bench: 1 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | pfd_sign_600_ok | = 1 | 1 | met | detectors bench: 1 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | pfd_overlap_ps | <= 40 | 29.469 | met | detectors bench: limit 40 ps at ss |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_early_08 | = 1 | 1 | met | detectors bench: 1 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_early_12 | = 0 | 0 | met | detectors bench: 0 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_win_ok_lock | = 1 | 1 | met | detectors bench: 1 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_win_ok_late12 | = 1 | 1 | met | detectors bench: 1 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_win_ok_late6 | = 0 | 0 | met | detectors bench: 0 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_win_ok_early12 | = 1 | 1 | met | detectors bench: 1 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_win_ok_early6 | = 0 | 0 | met | detectors bench: 0 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_win_ok_harm | = 0 | 0 | met | detectors bench: 0 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_dnc_count_08 | = 2 | 2 | met | detectors bench: 2 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_dnc_blocked | = 1 | 1 | met | detectors bench: 1 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_early_08_600 | = 1 | 1 | met | detectors bench: 1 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_early_12_600 | = 0 | 0 | met | detectors bench: 0 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_win_ok_lock_600 | = 1 | 1 | met | detectors bench: 1 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_win_ok_harm_600 | = 0 | 0 | met | detectors bench: 0 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_dnc_count_08_600 | = 2 | 2 | met | detectors bench: 2 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_dnc_blocked_600 | = 1 | 1 | met | detectors bench: 1 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | refdet_ok_running | = 1 | 1 | met | detectors bench: 1 expected |
+| ss res_scale=0.8 cap_scale=0.8 | detectors | refdet_fall_ns | >= 3.3 | 8.1504 | met | detectors bench: at least 3.3 ns wanted at the fastest corner |
+| ss res_scale=0.8 cap_scale=0.8 | outpath | arm_hold_ok | = 1 | 1 | met | outpath bench: 1 expected |
+| ss res_scale=0.8 cap_scale=0.8 | outpath | first_toggle_ok | = 1 | 1 | met | outpath bench: 1 expected |
+| ss res_scale=0.8 cap_scale=0.8 | outpath | div4_start_ok | = 1 | 1 | met | outpath bench: 1 expected |
+| ss res_scale=0.8 cap_scale=0.8 | outpath | div4_mhz | 299.7 to 300.3 | 300 | met | outpath bench: 300 expected (within 0.1 %) |
+| ss res_scale=0.8 cap_scale=0.8 | outpath | div4_mhz_600 | 149.85 to 150.15 | 150 | met | outpath bench: 150 expected (within 0.1 %) |
+| ss res_scale=0.8 cap_scale=0.8 | outpath | quad_lag_ps | 78 to 130 | 104.76 | met | the loop's row quadrature_order, on ideal taps |
+| ss res_scale=0.8 cap_scale=0.8 | outpath | duty_pct | 45 to 55 | 49.465 | met | the loop's row duty_cycle, on ideal taps |
+| ss res_scale=0.8 cap_scale=0.8 | outpath | djpp_ps | <= 10 | 0.28399 | met | the loop's row period_jitter_dj, on ideal taps |
+| ss res_scale=0.8 cap_scale=0.8 | model | lock_time | <= 1000 cycles | 367.4 | met |  |
+| ss res_scale=0.8 cap_scale=0.8 | model | loop_bandwidth | <= 0.05 | 0.030046 | met |  |
+| ss res_scale=0.8 cap_scale=0.8 | model | g_max | <= 0.26 | 0.17203 | met | the design review R23: G <= 0.26 |
+| ff res_scale=1.2 cap_scale=1.2 | line | range_low | <= 2.4 GHz | 1.2323 | met |  |
+| ff res_scale=1.2 cap_scale=1.2 | line | range_high | >= 4.8 GHz | 9.2691 | met |  |
+| ff res_scale=1.2 cap_scale=1.2 | line | band_overlap | >= 10 % | 65.246 | met |  |
+| ff res_scale=1.2 cap_scale=1.2 | pump | accept_margin_low | >= 20 mV | 92.533 | met |  |
+| ff res_scale=1.2 cap_scale=1.2 | pump | accept_margin_high | >= 20 mV | 31.701 | met |  |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | pfd_first_pair_ok | = 1 | 1 | met | detectors bench: 1 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | pfd_sign_600_ok | = 1 | 1 | met | detectors bench: 1 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | pfd_overlap_ps | <= 40 | 20.708 | met | detectors bench: limit 40 ps at ss |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_early_08 | = 1 | 1 | met | detectors bench: 1 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_early_12 | = 0 | 0 | met | detectors bench: 0 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_lock | = 1 | 1 | met | detectors bench: 1 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_late12 | = 1 | 1 | met | detectors bench: 1 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_late6 | = 0 | 0 | met | detectors bench: 0 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_early12 | = 1 | 1 | met | detectors bench: 1 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_early6 | = 0 | 0 | met | detectors bench: 0 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_harm | = 0 | 0 | met | detectors bench: 0 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_dnc_count_08 | = 2 | 2 | met | detectors bench: 2 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_dnc_blocked | = 1 | 1 | met | detectors bench: 1 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_early_08_600 | = 1 | 1 | met | detectors bench: 1 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_early_12_600 | = 0 | 0 | met | detectors bench: 0 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_lock_600 | = 1 | 1 | met | detectors bench: 1 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_harm_600 | = 0 | 0 | met | detectors bench: 0 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_dnc_count_08_600 | = 2 | 2 | met | detectors bench: 2 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_dnc_blocked_600 | = 1 | 1 | met | detectors bench: 1 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | refdet_ok_running | = 1 | 1 | met | detectors bench: 1 expected |
+| ff res_scale=1.2 cap_scale=1.2 | detectors | refdet_fall_ns | >= 3.3 | 6.3171 | met | detectors bench: at least 3.3 ns wanted at the fastest corner |
+| ff res_scale=1.2 cap_scale=1.2 | outpath | arm_hold_ok | = 1 | 1 | met | outpath bench: 1 expected |
+| ff res_scale=1.2 cap_scale=1.2 | outpath | first_toggle_ok | = 1 | 1 | met | outpath bench: 1 expected |
+| ff res_scale=1.2 cap_scale=1.2 | outpath | div4_start_ok | = 1 | 1 | met | outpath bench: 1 expected |
+| ff res_scale=1.2 cap_scale=1.2 | outpath | div4_mhz | 299.7 to 300.3 | 300 | met | outpath bench: 300 expected (within 0.1 %) |
+| ff res_scale=1.2 cap_scale=1.2 | outpath | div4_mhz_600 | 149.85 to 150.15 | 150 | met | outpath bench: 150 expected (within 0.1 %) |
+| ff res_scale=1.2 cap_scale=1.2 | outpath | quad_lag_ps | 78 to 130 | 104.68 | met | the loop's row quadrature_order, on ideal taps |
+| ff res_scale=1.2 cap_scale=1.2 | outpath | duty_pct | 45 to 55 | 50.097 | met | the loop's row duty_cycle, on ideal taps |
+| ff res_scale=1.2 cap_scale=1.2 | outpath | djpp_ps | <= 10 | 0.18288 | met | the loop's row period_jitter_dj, on ideal taps |
+| ff res_scale=1.2 cap_scale=1.2 | model | lock_time | <= 1000 cycles | 527.4 | met |  |
+| ff res_scale=1.2 cap_scale=1.2 | model | loop_bandwidth | <= 0.05 | 0.031823 | met |  |
+| ff res_scale=1.2 cap_scale=1.2 | model | g_max | <= 0.26 | 0.18123 | met | the design review R23: G <= 0.26 |
+| ff_cold res_scale=1.2 cap_scale=1.2 | line | range_low | <= 2.4 GHz | 1.4043 | met |  |
+| ff_cold res_scale=1.2 cap_scale=1.2 | line | range_high | >= 4.8 GHz | 11.294 | met |  |
+| ff_cold res_scale=1.2 cap_scale=1.2 | line | band_overlap | >= 10 % | 68.683 | met |  |
+| ff_cold res_scale=1.2 cap_scale=1.2 | pump | accept_margin_low | >= 20 mV | 73.274 | met |  |
+| ff_cold res_scale=1.2 cap_scale=1.2 | pump | accept_margin_high | >= 20 mV | 27.432 | met |  |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | pfd_first_pair_ok | = 1 | 1 | met | detectors bench: 1 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | pfd_sign_600_ok | = 1 | 1 | met | detectors bench: 1 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | pfd_overlap_ps | <= 40 | 17.649 | met | detectors bench: limit 40 ps at ss |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_early_08 | = 1 | 1 | met | detectors bench: 1 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_early_12 | = 0 | 0 | met | detectors bench: 0 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_lock | = 1 | 1 | met | detectors bench: 1 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_late12 | = 1 | 1 | met | detectors bench: 1 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_late6 | = 0 | 0 | met | detectors bench: 0 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_early12 | = 1 | 1 | met | detectors bench: 1 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_early6 | = 0 | 0 | met | detectors bench: 0 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_harm | = 0 | 0 | met | detectors bench: 0 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_dnc_count_08 | = 2 | 2 | met | detectors bench: 2 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_dnc_blocked | = 1 | 1 | met | detectors bench: 1 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_early_08_600 | = 1 | 1 | met | detectors bench: 1 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_early_12_600 | = 0 | 0 | met | detectors bench: 0 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_lock_600 | = 1 | 1 | met | detectors bench: 1 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_harm_600 | = 0 | 0 | met | detectors bench: 0 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_dnc_count_08_600 | = 2 | 2 | met | detectors bench: 2 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_dnc_blocked_600 | = 1 | 1 | met | detectors bench: 1 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | refdet_ok_running | = 1 | 1 | met | detectors bench: 1 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | refdet_fall_ns | >= 3.3 | 5.4417 | met | detectors bench: at least 3.3 ns wanted at the fastest corner |
+| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | arm_hold_ok | = 1 | 1 | met | outpath bench: 1 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | first_toggle_ok | = 1 | 1 | met | outpath bench: 1 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | div4_start_ok | = 1 | 1 | met | outpath bench: 1 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | div4_mhz | 299.7 to 300.3 | 300 | met | outpath bench: 300 expected (within 0.1 %) |
+| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | div4_mhz_600 | 149.85 to 150.15 | 150 | met | outpath bench: 150 expected (within 0.1 %) |
+| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | quad_lag_ps | 78 to 130 | 104.61 | met | the loop's row quadrature_order, on ideal taps |
+| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | duty_pct | 45 to 55 | 50.182 | met | the loop's row duty_cycle, on ideal taps |
+| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | djpp_ps | <= 10 | 0.15663 | met | the loop's row period_jitter_dj, on ideal taps |
+| ff_cold res_scale=1.2 cap_scale=1.2 | model | lock_time | <= 1000 cycles | 715.4 | met |  |
+| ff_cold res_scale=1.2 cap_scale=1.2 | model | loop_bandwidth | <= 0.05 | 0.040739 | met |  |
+| ff_cold res_scale=1.2 cap_scale=1.2 | model | g_max | <= 0.26 | 0.22583 | met | the design review R23: G <= 0.26 |
+
+### The whole loop at X1 (ss temp=-40)
+
+- form: the specification's two runs; loop_gain (the transistors' G) 0.13373, G by the fit 0.15977, the model's G 0.19081; correction 1, settled 1
+- transistors' phase error a cycle, ps: 5.26 4.87 4.21 3.47 2.85 2.34 1.87 1.44 1.13; settled at -0.80612 ps; overshoot past it 0 ps (free of overshoot)
+- vctl's change over each pair after the first, uV: 257.7 228.9 198.7 172.0 150.1 124.0 103.9 81.6; the bench: zero net charge at -0.806 ps (fit rms 3.81 uV over 8 cycles, under 5 % of their span); dv/de 45.97 uV/ps, G = -dv/de x K_line = 0.134; correction right
+- the model's settling run from the preset, phase error a cycle after arm, ps: 23.77 23.77 19.58 15.82 12.61 10.00 8.18 6.48 5.23 4.12 3.14 2.59 1.94 1.57 1.21 0.79 0.60 0.41 0.37 0.32 0.25 0.13 -0.03 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18; settled at -0.18018 ps; overshoot past it 0 ps (free of overshoot)
+- what the figures mean here: the design failure note loop-fine-en-kick-cold
+
+### Missed or not measured
+
+- none
+
+## The loop at other references and duties
+
+From runs/loop-sweep.md, which names its generator, commit and runs.
+
+Generated by `python -m cieda.loopsweep --corner tt --points 7.5e+08:0.5,9e+08:0.5,1.05e+09:0.5,1.2e+09:0.4,1.2e+09:0.6` (cieda/loopsweep.py) on 2026-12-21, commit 91ee2af768598c9d2edb09d17e9c0301349bec3d with changes to tracked files not yet committed when the runs started; each point is `signoff sim signoff/cieda.toml loop --corner tt` with LOOP_FREF and LOOP_DUTY set, its run in build/signoff/sweep/TAG. Figures as the bench printed them (cieda.loopbench: band and code of the search, the form of the run, the settling run's lock flag, the transistors' figures).
+
+| reference | duty | band | icp | g_fit | two_runs | locked | fout_ghz | spe_signed_ps | settled | correction | loop_gain | djpp_ps | duty_pct | quad_lag_ps | model_err_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.75 GHz | 50 % | 3 | 1 | 0.188944 | 1 | 1 | 3.00001 | -0.92091 | 1 | 1 | 0.156647 | 8.93107 | 50.171 | 167.804 | 3.52077 |
+| 0.9 GHz | 50 % | 2 | 1 | 0.156856 | 1 | 1 | 3.59992 | -1.16748 | 1 | 1 | 0.125967 | 8.29607 | 50.2027 | 140.038 | 3.90309 |
+| 1.05 GHz | 50 % | 2 | 1 | 0.118357 | 1 | 1 | 4.19965 | -0.516787 | 1 | 1 | 0.0901638 | 7.13635 | 50.2464 | 120.24 | 11.1714 |
+| 1.2 GHz | 40 % | 1 | 2 | 0.17056 | 1 | 1 | 4.80031 | -1.80349 | 1 | 1 | 0.148294 | 5.93087 | 50.2141 | 105.112 | 3.36277 |
+| 1.2 GHz | 60 % | 2 | 1 | 0.0579474 | 1 | 1 | 4.79922 | 1.13523 | 1 | 1 | 0.0423743 | 6.49884 | 50.1852 | 105.455 | 11.1738 |
+
+## Plots
+
+| plot | what it shows | drawn from |
+|---|---|---|
+| [tuning-tt.png](tuning-tt.png) | tuning curves: every band's 4 / 8d over the pump's window, the model bench's sweep at tt | CI d9f21f7: the recorded runs/signoff/spec/model/tt/tuning.csv |
+| [tuning-ss.png](tuning-ss.png) (not drawn yet) | the same at ss | CI d9f21f7: runs/signoff/spec/model/ss/tuning.csv |
+| [lock-coldstart-tt.png](lock-coldstart-tt.png) (not drawn yet) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | CI d9f21f7: the model bench's run folder at tt (f1g2_d50) |
+| [phase-noise-ss.png](phase-noise-ss.png) | phase noise of the 4x clock by source at ss, an estimate | make budget: the run that runs/budget.md names |
+| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | CI d9f21f7: the flow bench's run folder |
+
+## Open items
+
+signoff/pending at the time of writing: every row not met and every item not built yet.
+
+| item | reason (first clause; the whole text in signoff/pending) |
+|---|---|
+| wireload | make wireload ran every transistor bench with cwire = 0.3 fF (runs/wireload.md, 2026-12-21 |
+| cieda:spec:static_phase_error_mismatch | missed |
+| model_runtime | the model bench took 363, 368, 434 and 627 s of wall time at tt, ss, ff and ff_cold with 8 benches sharing 8 cores (.ci/run on a clean clone of commit c185baf, 2026-12-21) |
+| djpp_mismatch | not a row |
+| ci_runtime | .ci/run on a clean clone of commit c185baf (2026-12-21) took 1976 s of wall time on 8 cores and 12455 s of processor time, 207 minutes of one core, and on commit d9f21f7 (the same benches, 2026-12-21) 2467 s and 15626 s, 260 minutes (its loop and loop600 benches 751 to 1329 s each, the slowest ss at 600 MHz), over the 200 that a 2-core machine allows within CI's 120 minutes. The benches' wall times in that run, which the processor time follows |

@@ -1,0 +1,238 @@
+## Blocks
+
+The design rationale of each block, in the order of the analog top. The topology follows the
+triggered edge-combining clock generator of "A 0.12GHz-1.4GHz DLL-based Clock Generator with a
+Multiplied 4-phase Clock Using a 0.18 um CMOS Process" (Chi, Lee, Sim and Park), called the paper
+below. The reasons for each device's size sit beside the device in its file; figures from runs
+are in the datasheet's tables, each with its run.
+
+### cieda_top
+
+The architecture's block diagram as a netlist, a level above the listed blocks. Benches include
+it after the blocks' netlist and the delay line's level; the logic (cieda_ctrl) runs in the bench,
+through d_cosim and bridges. Combiner A takes taps 0, 2, 4 and 6, combiner B taps 1, 3, 5 and 7,
+so B lags A by T/8 and their XOR gives the 4x clock.
+
+### dline
+
+Ten equal stages: the input dummy D_in (ref to tap 0), S1 to S8 (tap 0 to tap 8, 8d = T in lock)
+and the load dummy D_ld (tap 8 to tap 9), each tap with one tap buffer. Every tap node sees the
+next stage's input and one tap buffer; tap 9 sees one tap buffer and a dummy stage input (the
+3 N + 3 P fins of a sinv's input switches), so all ten taps carry the same load. Every tap buffer
+drives exactly three inv loads: its consumers plus dummy inv inputs, each dummy's output node
+carrying the wire load.
+
+### dl_stage
+
+Two current-starved inverters (the sinv leaf cell) make a non-inverting stage: a rising tap edge
+passes one pull-down and one pull-up, a falling edge the other two, so both tap edges see the same
+kinds of device and the line keeps the reference's duty cycle. Each inverter's output carries a
+fixed load cf (band 0) and a binary bank of 1, 2 and 4 cu, each a capacitor from the output to a
+bottom node and an NMOS switch from that node to vss: the switch's source at vss gives it full gate
+drive when on, and when off the bottom node floats and takes the capacitor out of the way. cf and
+cu set the band plan: eight bands, adjacent bands overlapping by at least 40 % at every corner
+over the pump's window (the architecture, Budgets, range).
+
+### tapbuf
+
+Two static inverters. The first is light on the tap (3 N + 3 P fins of gate, as the next stage's
+input) and split into 1-fin instances: on a slow tap edge its trip point sets when the buffer
+switches, and tap spacing sees the difference of two buffers' trip points, so three instances a
+side average the threshold offsets. Equal N and P instances put the trip point near mid-supply;
+the second inverter, 3 N fins against 2 P, takes up the rest, so the buffer's rise and fall
+delays match and the buffered taps keep the line's duty cycle.
+
+### bias
+
+The replica bias of the architecture: one sinv's pull-down stack, switches on, its starve legs at
+vctl and its fixed leg at vdd, sinks the current of a diode-connected copy of the sinv's pull-up
+stack (switches on, fixed leg off, the pbias legs' gate tied to the stack's common node). Each leg
+is one device with the fins of the sinv's instances summed, so the copy is 1:1; the sinv's pbias
+legs repeat the diode's current, and each inverter's pull-up equals its pull-down across vctl and
+corners.
+
+The pump's unit current is self-biased (the design review R9, R23). With a fixed Iunit the loop
+gain G = Icp x K_line / C_F followed the line's current and capacitance (K_line = 8 dd/dvctl,
+about 8 d gm/Id with the stage delay d = C V / I) many times over within a band; with Iunit a copy
+of the line's own pull-down current at vctl both cancel, and G keeps only the line's gm/Id. The
+sink is the sinv's pull-down stack seven times in series: series devices act as one seven times as
+long, seven starve instances average for matching, and every inner node has a device on, so none
+floats with vctl low. Its switches are four times the sinv's, since the sink's drain sits near
+0.35 V, where 3 fins would throttle the stack at high vctl. Seven segments put G's spread where
+the logic's code table keeps it in 0.03 to 0.26 with the most margin.
+
+pbias settles on the replica diode's gm within a fraction of a nanosecond, and the pump's mirror
+gates, held by 200 fF each, lag a change of Iunit by a few nanoseconds; Iunit moves only a few
+per cent for 10 mV of vctl, so neither makes a second pole near the loop's bandwidth (the design
+review R23). From power-up those gates slew on Iunit alone for tens of nanoseconds, so a bench
+that starts the loop from 0 V presets them.
+
+### pfd
+
+The paper's reference-DLL phase detector (section II, Fig. 2), built as the three-state detector
+of "Charge-Pump Phase-Lock Loops" (Gardner): two reset flip-flops with D = 1, tap 0 setting UP and
+tap 8 setting DN, both cleared together through an AND reset of three gates (q, NAND2, NAND2 with
+en, r) with no added delay. An extra input ckm (tap 4), beyond the architecture's port list,
+retimes only the rise of en, so the first pair compared after en rises is tap 8 of cycle k with tap
+0 of cycle k+1; en low clears both flip-flops at once (the design review R7). Each tap goes first
+into one inv leaf cell (the delay line pads every tap buffer to three such loads), and a second inv
+restores the tap's polarity for the rising-edge flip-flop. up is the keeper inverter's output
+through an inv and upb is q through an always-on transmission gate and an inv, so the two cross
+together; dn and dnb alike.
+
+### cdet
+
+The paper's extra phase detector for coarse lock (section II, Fig. 4): tap 4's rise against tap
+0's fall, pulling vctl down monotonically from the shortest delay, with the lock windows and the
+harmonic check of the architecture (Blocks and ports; the design review R8). Its samplers are
+rewritten every cycle and need no reset. dnc's pulses stop in the analog domain as soon as early
+falls or vlo rises. Each tap goes first into one inv leaf cell, and a second inv restores the
+tap's polarity where a rising edge clocks a flip-flop.
+
+### cpump
+
+Plain switched current sources (the architecture, Blocks and ports): the UP legs are PMOS mirrors
+of iref, the DN legs NMOS mirrors of vgn (a PMOS copy of iref into an NMOS diode), each leg switched
+at its source, so vctl sees only mirror drains and no switch node shares charge with it. Each leg's
+switch is a T: two switches in series whose middle node is held at the far rail while the leg is
+off, so the switch next to the mirror has its gate at the rail and both ends near vctl, reverse
+biased by 0.1 V or more across the window; a single switch at Vgs = 0 would leak into vctl through
+the mirror (the design review R3).
+
+Units: Iunit_pump = 2 x Iunit (each 24-fin unit mirror against the 12-fin diode); the legs are
+base (1 unit), i0 (1 unit) and i1 (2 units), so Icp = (1 + code) x Iunit_pump, and the coarse DN
+leg is 2 units on dnc. The code gates each leg's driver (NAND for UP, NOR for DN) while every
+mirror gate stays biased, since a leg with its mirror gate at the rail left a floating node; vlo
+holds every DN driver off, fine and coarse (the design review R7). The mirrors run at l = 60n in
+weak inversion, for headroom and low DIBL. The DN reference copies 11/12 of iref, so DN runs 8 %
+under UP at full headroom, which centres the window where UP and DN agree within 10 %. The drivers
+(one inv on each pfd output, two inverters at fan-out 2 to 3, then the leg's NAND or NOR) are
+sized so that equal UP and DN pulses deliver equal charge.
+
+Loop gain (the design review R9): G = Icp x K_line / C_F with C_F = 0.7 pF x cap_scale (lpf).
+Iunit follows the line's own current (bias), so G keeps the line's gm/Id and loses its current
+and capacitance; each band's code is the logic's table (IcpByBand), which cieda.codetable sets
+from the model bench's fits at every corner.
+
+### lpf
+
+The filter is C_F = 0.7 pF x cap_scale on vctl; with the logic's code table and the self-biased
+pump it keeps the loop gain in 0.03 to 0.26 (the design review R9). The precharge to vdd is a T
+switch: two PMOS in series whose middle node is held at vss while rst is low, so the device on
+vctl has its gate at vdd and both ends at or below vctl, reverse biased, and leaks far less than
+one PMOS at Vgs = 0 (the design review R3). The precharge fits inside RESET's 32 reference cycles
+at every corner.
+
+### vwin
+
+Thresholds (the design review R5, R6). A window edge is where cpump's UP and DN currents differ by
+10 % (cieda.pumpwindow), and two replica nodes find it. On node X an eighth of a UP leg (switches
+on, mirror at the pump's current density) sources into an eighth of a DN leg whose replica is
+biased 9 % under the pump's own DN/UP ratio (11/12), so X settles where UP has lost 9 % to its
+headroom: the upper edge. On node Y the DN replica is biased 4 % over the pump's ratio, so Y
+settles where DN has lost headroom, above the lower edge. The lower edge lies where the mismatch
+curve is flat, so a few per cent of bias moves Y by tens of mV; 4 % rather than 10 % keeps Y a
+little over the edge at 125 C, where the line's gm/Id, and with it the loop gain, falls steeply
+toward the window's floor. The replicas track process, supply and temperature as the pump does,
+and their current follows vctl as the pump's does: they are biased from a copy of the bias
+block's unit-current sink, a quarter of it into each replica branch, through nq and pt, which
+stand for nb and pb in the same mirror steps (a step more or less moves a ratio by a few per cent
+through the devices' output conductance). The comparators' tails and margins keep a
+(vdd - Vgs) / R reference.
+
+Drift margins (the plan's second review, case 2; the design review R5). A running part keeps its
+band while the temperature moves, and at a fixed frequency vctl then moves by as much as the starve
+devices' gate voltage at fixed current: from -40 to 125 C, about 60 mV near the window's floor
+(where hot is faster, so vctl falls as the part warms) and 15 to 40 mV near its top (past the
+zero-temperature-coefficient point near 0.45 V). So m_lo = 60 mV above the lower edge and m_hi = 25
+mV below the upper edge; the architecture's band overlap of about 40 % spends 2 m plus 10 % drift.
+Each margin is a resistor in the source of a comparator's threshold-side input, carrying half the
+tail current, m = (I_tail / 2) x R, so m follows (vdd - Vgs). The replica nodes move with vctl, so
+a margin in vctl is m / (1 - dX/dvctl): X falls with vctl near the top, so m_hi is set a few mV
+over its 25 mV.
+
+Comparators: the comparator with internal hysteresis of Allen and Holberg, "CMOS Analog Circuit
+Design", section 8.4: a differential pair with a cross-coupled load (the cross devices a quarter
+of the diode loads), a second stage and an inv. NMOS inputs serve the upper thresholds (0.45 to
+0.62 V), PMOS inputs the lower ones (0.15 to 0.30 V), for headroom.
+
+### refdet
+
+ref_ok falls when no reference edge comes for over 3.3 ns (two of the longest periods, 600 MHz)
+and rises again when edges return; it resets the logic asynchronously (the design review R7). Two
+timers, each a weak (current-starved) inverter charging an ideal capacitor: timer A charges while
+ref is low and is cleared while ref is high, timer B the other way. Each phase of the reference
+clears one timer fully, so a running reference of any duty keeps both low, and a stopped one, high
+or low, lets one timer charge past the NOR's threshold. The current comes from four series 1-fin
+PMOS, so the time follows the devices and cap_scale, and is longest at the slow corner. A 1-fin
+PMOS per timer, gated by the NOR's output, gives positive feedback: the timer snaps through the
+NOR's threshold instead of crawling through it (no chatter, no stiff slow crossing).
+
+### div4
+
+A ripple divider of two static toggle flip-flops, each with D = its own qb; the second is clocked
+by the first's q. Every state of the two flip-flops lies on the count, so the divider starts from
+any power-up state and needs no reset. It is clocked by the reference ahead of the delay line, so
+the logic's clock never depends on vctl (the design review R7).
+
+### ecomb
+
+The paper's frequency multiplier of edge combiner and trigger latch (section II, Fig. 6): each
+input's rise makes a short pulse, the pulses toggle a latch, and the latch is held until a
+trigger, then opens on the last input's rise. Here the pulses set and reset the latch directly
+(i0 and i2 set, i1 and i3 reset), so the output's edges come from rising tap edges only and its
+state never depends on power-up; a rising-edge flip-flop samples arm on i3's rise (the trigger),
+so the first toggle is on i0 (the design review R10, R12).
+
+Pulse: input k makes t_k (the tap's polarity, two gates after the tap) and, through two oc_dly
+gates, c_k (the tap's polarity, late) and d_k (its complement, later). The NMOS pair t_k, d_k
+conducts from t_k's rise to d_k's fall, the PMOS pair ib_k, c_k from ib_k's fall to c_k's rise,
+under T/8 at 1.2 GHz (the architecture, Blocks). Latch: a set drives qb down (NMOS pair) and q up
+(PMOS pair) at once, a reset the other way, so neither node waits on the 1-fin keeper's
+regeneration; the set and reset halves are mirror images, and every input sees the same load (i3's
+flip-flop clock input is matched by a dummy inv on t0, t1 and t2). The set pairs reach the latch
+only through en (NMOS) and enn (PMOS); while arm is low the flip-flop is cleared and enn also pulls
+q low.
+
+### xor2s
+
+The paper's static XOR (Fig. 8): y = a xor b from both polarities of each input, eight devices,
+each input placed where its node is precharged or discharged before the output switches. A's edges
+(a, ab) always make y rise, through a PMOS at the output whose series partner (b or bb, from B,
+T/8 earlier) is already on; B's edges (b, bb) always make y fall, through an NMOS at the output
+likewise. So every rise takes the same path shape as every other rise, and every fall the same as
+every fall.
+
+### obuf
+
+A tapered pair of inverters: the first loads the XOR lightly (5 fins), the second drives 10 fF plus
+wire at 4.8 GHz. PMOS fins are about 1.25 times the NMOS fins in each, so rise and fall match (a
+PMOS fin carries about 0.8 of an NMOS fin's current here).
+
+### cieda_ctrl
+
+The logic brings the delay line to lock on the reference and keeps watch (the architecture,
+Sequence and band search). From a reset it precharges vctl, lets the coarse detector pull it down
+to coarse lock, searches for a band that holds the lock point inside the accept window, hands the
+loop to the phase detector, raises locked once the lock has held, and restarts on loss of lock or
+when the reference goes missing. It runs on clk_l, the reference divided by four in transistors;
+its outputs are flops, and every analog input passes a two-flop synchroniser.
+
+An auto search starts at band 2, the slowest band whose 8d at full drive stays under 2T at 1.2 GHz
+at every corner, so that early reads without alias. COARSE restarts one band faster when early
+falls while vhi is still set, one band slower when vlo is set while early is still 1, and rejects
+no band; at band 0 or band 7 such an outcome goes on to FINE instead, with arm held low until vctl
+has left vhi and vlo. FINE judges the band at its fine lock point (the design review R6) and steps
+one band toward the accept window when vctl leaves it after being inside, reaches vhi or vlo, or
+settles outside it with win_ok; only such a step rejects the band it leaves. A band whose
+neighbour on the step's side was rejected, or that has none there, is accepted as it stands. FAIL
+comes when vctl reaches vhi in band 0 or vlo in band 7, after too many coarse restarts, or on a
+watchdog; no decision comes from elapsed time (the design review R5).
+
+Hold mode is the warm start of the transistor loop run (the design review R1): FINE at once with
+cfg_band and cfg_icp from the vctl that was there. It serves one start: after it, every restart is
+an auto search with precharge (the design review R17), since a hold restart would start FINE again
+from a harmonic lock or from the floor that a stopped reference leaves on vctl. The pump code
+elsewhere comes from IcpByBand, one code a band, the code that keeps the loop gain of every lock
+point of the band in 0.03 to 0.26 at every corner with the most margin (the architecture,
+Budgets).

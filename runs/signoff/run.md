@@ -1,0 +1,7 @@
+# The recorded signoff run
+
+.ci/run on a clean clone of commit d9f21f7 (2026-12-21)
+
+Label: CI d9f21f7
+
+Recorded by `python -m cieda.datasheet record` from its spec folder: spec/values.csv and each bench's command.log by corner, with the model bench's tuning.csv and the budget bench's noise.csv where the run wrote them. doc/datasheet.md and the README's results are made from this record.
