@@ -686,7 +686,7 @@ The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells,
 
 From runs/budget.md, which names its generator, commit and runs.
 
-Generator: `make budget` (`signoff sim signoff/cieda.toml budget --corner ss`, then `python -m cieda.budgetrecord` and `python -m cieda.plots noise`), run on 2026-12-21 at corner ss, commit 5ca7317 with uncommitted changes.
+Generator: `make budget` (`signoff sim signoff/cieda.toml budget --corner ss`, then `python -m cieda.budgetrecord` and `python -m cieda.plots noise`), run on 2026-12-21 at corner ss, commit a3ac15a.
 
 An estimate, not a measurement: the 4x clock at 4.8 GHz from 1.2 GHz, integrated over 10 kHz to 600 MHz, built from each node's edge sensitivity (charge kicks in a transient) and its device noise at the cycle's bias points (.noise), the pump's and the bias block's noise through the loop at the measured G. The reference is taken as ideal; the detector's flip-flops, the supply and correlation between nodes are left out (cieda.budget).
 
