@@ -9,6 +9,7 @@
 #   make wireload           every transistor row rerun with cwire doubled: each margin's move (runs/wireload.md)
 #   make datasheet          doc/datasheet.md and the README's results, from the recorded runs under runs/
 #   make plots RUN=...      the datasheet's PNG plots from the recorded runs and a whole signoff run's folder
+#   make blocks             the block benches at every corner, recorded for the datasheet (runs/blocks)
 #   make flow               the logic through the stock ASAP7 flow, timed at slow and fast (build/flow/report.txt)
 #   make budget             the random-jitter ESTIMATE at ss (CORNER=tt for another): runs/budget.md, doc/phase-noise-ss.png
 #   make test               pytest, then signoff run (whole), then the pending list
@@ -21,12 +22,13 @@ LIMITS     := signoff/cieda.limits.toml
 PY         := $(BUILD)/venv/bin/python
 CORNERS    := $(shell awk '/^\[\[corner\]\]/{c=1} c && /^name =/{gsub(/"/,"",$$3); print $$3; c=0}' $(LIMITS))
 CORNER     ?= tt
+comma      := ,
 XSCHEM_SCH := $(wildcard cells/*.sch)
 NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/xschem/%.spice,$(XSCHEM_SCH))
 RTL        := $(wildcard rtl/*.sv)
 OSDI       := $(BUILD)/model/lpf_model.osdi
 
-.PHONY: build netlists logic osdi venv flow test pytest signoff pending loop loop600 line model mismatch spe_mismatch budget wireload datasheet plots check-corner check-reference clean
+.PHONY: build netlists logic osdi venv flow test pytest signoff pending loop loop600 line model mismatch spe_mismatch budget wireload datasheet plots blocks check-corner check-reference clean
 
 build: netlists logic osdi
 
@@ -86,6 +88,13 @@ budget: check-corner build venv
 	signoff sim $(CONFIG) budget --corner $(CORNER)
 	$(PY) -m cieda.budgetrecord $(BUDGET_RUN)/$(CORNER) runs/budget.md
 	$(PY) -m cieda.plots noise $(BUDGET_RUN)/$(CORNER) doc/phase-noise-$(CORNER).png
+
+# the block benches at every corner, recorded for the datasheet's block figures (runs/blocks)
+blocks: build venv
+	signoff sim $(CONFIG) vwin pump pfd cdet refdet outpath div4 --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j 4 --out $(BUILD)/signoff/blocks
+	$(PY) -m cieda.datasheet record $(BUILD)/signoff/blocks/spec --out runs/blocks \
+	  --run "signoff sim of the block benches at every corner, commit $$(git rev-parse --short HEAD), $$(date +%F)" \
+	  --label "blocks $$(git rev-parse --short HEAD)"
 
 # the datasheet's plots: tuning curves from the recorded run (runs/signoff), the cold start and the
 # layout from that run's own folder (RUN=build/signoff/cieda, a whole signoff run), the phase noise

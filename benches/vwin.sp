@@ -9,6 +9,12 @@ Vc vctl 0 pwl(0 0 {tramp} {vdd} {2*tramp} 0)
 
 xw vctl vhi vlo vih vil vdd 0 vwin
 
+* outputs' wire loads, as every local net
+Cwhi vhi 0 {cwire}
+Cwlo vlo 0 {cwire}
+Cwih vih 0 {cwire}
+Cwil vil 0 {cwire}
+
 .options method=trap
 .tran {tstep} {2*tramp} 0 {tstep}
 

@@ -1,7 +1,7 @@
 """Cieda's datasheet (doc/datasheet.md) and the README's results section, from recorded runs.
 
-    python -m cieda.datasheet record SPEC_FOLDER --run NAME
-        copies what a whole signoff run measured into runs/signoff/ (replacing the record there):
+    python -m cieda.datasheet record SPEC_FOLDER --run NAME --label LABEL [--out FOLDER]
+        copies what a signoff run measured into runs/signoff/ (or FOLDER; replacing the record there):
         spec/values.csv, every bench's log (BENCH/CORNER/command.log), the model bench's tuning
         sweeps and the budget's phase noise by source (a deck bench's run.log and post.log in place of
         command.log), and run.md naming the run
@@ -32,6 +32,9 @@ from cieda import results, runtables
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "runs" / "signoff"
+BLOCKS = ROOT / "runs" / "blocks"          # make blocks: the block benches at every corner
+BLOCK_BENCHES = ("vwin", "pump", "pfd", "cdet", "refdet", "outpath", "div4")
+NUMBER = re.compile(r"(?m)^(\w+)\s*=\s*(-?\d+(?:\.\d*)?(?:[eE][+-]?\d+)?)\s*$")
 SECTIONS = ROOT / "doc" / "datasheet"
 DATASHEET = ROOT / "doc" / "datasheet.md"
 README = ROOT / "README.md"
@@ -253,6 +256,38 @@ def flow_section(name):
     return "\n".join(lines)
 
 
+def block_figures(folder, bench, corner):
+    """{name: text} of every 'name = number' line that a block bench's logs hold at a corner (a
+    command bench's command.log, a deck's run.log and its post script's post.log)."""
+    texts = [path.read_text() for name in ("command.log", "run.log", "post.log")
+             if (path := Path(folder) / "spec" / bench / corner / name).is_file()]
+    if not texts:
+        raise DatasheetError(f"{folder}/spec/{bench}/{corner} holds no log of the {bench} bench")
+    found = {}
+    for text in texts:
+        found.update({m[1]: m[2] for m in NUMBER.finditer(text)})
+    if not found:
+        raise DatasheetError(f"the {bench} bench's logs at {corner} hold no figure")
+    return found
+
+
+def blocks_section(folder=BLOCKS):
+    if not (Path(folder) / "run.md").is_file():
+        return "Not recorded yet: `make blocks` runs the block benches at every corner and records them in runs/blocks."
+    name, _ = run_name(folder)
+    cs = corners()
+    parts = [f"Every figure that each block bench printed, at each corner: {name}. The benches' files name what "
+             "each figure is (the decks' measures, the Python benches' docstrings)."]
+    for bench in BLOCK_BENCHES:
+        found = {c: block_figures(folder, bench, c) for c in cs}
+        names = list(dict.fromkeys(n for c in cs for n in found[c]))
+        lines = [f"### {bench}", "", "| figure | " + " | ".join(cs) + " |", "|---|" + "---|" * len(cs)]
+        for n in names:
+            lines.append(f"| {n} | " + " | ".join(f"{float(found[c][n]):.4g}" if n in found[c] else "" for c in cs) + " |")
+        parts.append("\n".join(lines))
+    return "\n\n".join(parts)
+
+
 # ---------------------------------------------------------------- records made outside CI
 
 def demoted(text, drop=()):
@@ -336,6 +371,8 @@ def datasheet():
              runtables.model_table(spec),
              "## Mismatch",
              mismatch_section(name),
+             "## Block figures",
+             blocks_section(),
              "## The logic's layout",
              flow_section(name),
              *[record_section(*r) for r in RECORDS],
@@ -372,12 +409,16 @@ def main(argv=None):
     rec.add_argument("spec_folder")
     rec.add_argument("--run", required=True, help="the run's name, e.g. '.ci/run on a clean clone of commit X'")
     rec.add_argument("--label", required=True, help="its short name for tables, e.g. 'CI X'")
+    rec.add_argument("--out", default=str(RECORD), help="the record's folder (default runs/signoff)")
     parser.add_argument("--check", action="store_true", help="write nothing; exit 1 when a file would change")
     args = parser.parse_args(argv)
     try:
         if args.command == "record":
-            record(args.spec_folder, args.run, args.label)
-            print(f"datasheet: recorded {args.spec_folder} in {RECORD.relative_to(ROOT)}")
+            out = Path(args.out).resolve()
+            if ROOT / "runs" not in out.parents:
+                raise DatasheetError(f"--out {args.out} is not a folder under runs/")
+            record(args.spec_folder, args.run, args.label, out)
+            print(f"datasheet: recorded {args.spec_folder} in {out.relative_to(ROOT)}")
             return 0
         made = {DATASHEET: datasheet(), README: readme(read(README))}
     except (DatasheetError, ValueError, KeyError, OSError, tomllib.TOMLDecodeError) as error:

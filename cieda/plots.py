@@ -200,6 +200,11 @@ def layout_plot(folder, png):
     fig.tight_layout()
     fig.savefig(png)
     plt.close(fig)
+    from PIL import Image  # matplotlib's own dependency
+
+    with Image.open(png) as full:  # a palette of 64 colours keeps the file small
+        small = full.convert("RGB").quantize(colors=64)
+    small.save(png, optimize=True)
 
 
 def main():

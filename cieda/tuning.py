@@ -188,7 +188,7 @@ def plot(table, path, title="Delay line tuning curves"):
         ax.plot(vctl, 4 / d8 / 1e9, marker=".", label=f"band {band}")
     ax.set_xlabel("vctl (V)")
     ax.set_ylabel("fout = 4 / 8d (GHz)")
-    ax.set_title(title)
+    ax.set_title(title, fontsize=9)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7, ncol=2)
     fig.tight_layout()

@@ -420,7 +420,7 @@ def git(*words):
         return None
 
 
-def header(argv, plan, folders, nominal_path, collect=False, previous=None):
+def header(argv, plan, folders, nominal_path, collect=False, previous=None, note=""):
     commit = git("rev-parse", "HEAD") or "unknown (git rev-parse HEAD failed)"
     dirty = git("status", "--porcelain")
     made = (f"Commit {commit}" + (" with changes not committed in the working tree" if dirty else "")
@@ -429,7 +429,7 @@ def header(argv, plan, folders, nominal_path, collect=False, previous=None):
         made = (f"Collected {datetime.datetime.now().strftime('%Y-%m-%d %H:%M')} by "
                 f"`{shlex.join(['python', '-m', 'cieda.wireload', *argv])}` (commit {commit}) from the run folders "
                 "below, which an earlier run made; nothing was simulated in this step."
-                + (f" That run's own line: {previous}" if previous else ""))
+                + (f" That run's own line: {previous}" if previous else "") + (f" {note}" if note else ""))
     lines = [
         "# Wire loads doubled",
         "",
@@ -463,6 +463,7 @@ def main(argv=None):
     parser.add_argument("--together", type=int, default=1, help="benches run side by side, 1 to 4 (default 1)")
     parser.add_argument("--collect", action="store_true", help="run nothing: read the folders of an earlier run "
                         f"({OUT}/BENCH, and the nominal folder) and write the record again")
+    parser.add_argument("--note", default="", help="with --collect: where the folders' runs came from, for the record")
     args = parser.parse_args(argv)
     try:
         if not 1 <= args.cores <= MAX_CORES:
@@ -516,7 +517,7 @@ def main(argv=None):
     if args.collect and record.is_file():
         first = [line for line in record.read_text().splitlines()[1:] if line.strip()]
         previous = next((line for line in first if line.startswith("Commit ")), None)
-    record.write_text("\n".join(header(argv, plan, folders, args.nominal, args.collect, previous)
+    record.write_text("\n".join(header(argv, plan, folders, args.nominal, args.collect, previous, args.note)
                                 + ["", markdown(lines), ""]))
     missing = [line for line in lines if line.nominal is None or line.doubled is None]
     failing = [line for line in lines if line.doubled is not None and line.margins()[1] < 0]

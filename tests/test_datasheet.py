@@ -44,3 +44,20 @@ def test_record_copies_values_and_logs(tmp_path):
     assert (out / "spec" / "line" / "tt" / "command.log").read_text() == "fout_low_ghz = 1.15\n"
     assert datasheet.run_name(out) == ("a run of the test", "T1")
     assert datasheet.values(out) == {("range_low", "tt"): 1.15}
+
+
+def test_block_figures_read_measures_and_printed_figures(tmp_path):
+    run = tmp_path / "spec" / "vwin" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("accept_margin_lo_mv =  6.57630e+01\naccept_margin_hi_mv=2.5402e+01\n"
+                                 "Stack = 0 bytes.\nNo. of Data Rows : 4003\n")
+    (run / "post.log").write_text("hyst_mv = 30.256\n")
+    found = datasheet.block_figures(tmp_path, "vwin", "tt")
+    assert found == {"accept_margin_lo_mv": "6.57630e+01", "accept_margin_hi_mv": "2.5402e+01", "hyst_mv": "30.256"}
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.block_figures(tmp_path, "vwin", "ss")
+
+
+def test_record_out_must_lie_under_runs(tmp_path, capsys):
+    assert datasheet.main(["record", str(tmp_path), "--run", "r", "--label", "l", "--out", str(tmp_path / "x")]) == 1
+    assert "not a folder under runs/" in capsys.readouterr().err

@@ -26,55 +26,55 @@ circuit, the logic is synthesisable SystemVerilog.
 
 <!-- results: made by `python -m cieda.datasheet` (make datasheet) from runs/signoff; not edited by hand -->
 
-Every row at every corner in .ci/run on a clean clone of commit d9f21f7 (2026-12-21) (CI d9f21f7), with its margin, source and run; doc/datasheet.md carries the loop, model, mismatch, budget, wire-load and crossing tables and the plots.
+Every row at every corner in .ci/run on a clean clone of commit 18661b2 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2394 s of wall time on 8 cores (CI 18661b2), with its margin, source and run; doc/datasheet.md carries the loop, model, mismatch, budget, wire-load and crossing tables and the plots.
 
 | row | limit | tt | ss | ff | ff_cold | margin | source | run |
 |---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 GHz | 1.151 | 0.6816 | 1.777 | 2.029 | +0.371 GHz | schematic (transistors) | CI d9f21f7 |
-| range_high | >= 4.8 GHz | 8.579 | 5.242 | 11.37 | 13.9 | +0.442 GHz | schematic (transistors) | CI d9f21f7 |
-| band_overlap | >= 10 % | 68.05 | 60.01 | 72.41 | 74.96 | +50 % | schematic (transistors) | CI d9f21f7 |
-| lock_time | <= 1000 cycles | 491.4 | 382.2 | 759.4 | 787.4 | +213 cycles | model (fitted to the transistor blocks at the corner) | CI d9f21f7 |
-| loop_bandwidth | <= 0.05 | 0.03628 | 0.02613 | 0.0319 | 0.04436 | +0.00564 | model (fitted to the transistor blocks at the corner) | CI d9f21f7 |
-| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run (two runs; the search's run at loop600) | CI d9f21f7 |
-| locked_typical | >= 1 | 1 |  |  |  | +0 | model's settling run (two runs; the search's run at loop600) | CI d9f21f7 |
-| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.799 | 4.8 | 4.799 | +0.00939 GHz | schematic (transistors) | CI d9f21f7 |
-| static_phase_error | <= 6 ps | 1.716 | 0.7025 | 0.9736 | 0.364 | +4.28 ps | schematic (transistors) | CI d9f21f7 |
-| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run (two runs; the search's run at loop600) | CI d9f21f7 |
-| static_phase_error_600 | <= 6 ps | 1.69 | 4.291 | 2.845 | 0.6137 | +1.71 ps | schematic (transistors) | CI d9f21f7 |
-| period_jitter_dj | <= 10 ps | 6.397 | 5.422 | 6.769 | 7.883 | +2.12 ps | schematic (transistors) | CI d9f21f7 |
-| duty_cycle | 45 to 55 % | 50.16 | 49.73 | 50.35 | 50.53 | +4.47 % | schematic (transistors) | CI d9f21f7 |
-| model_agreement | <= 20 % | 3.656 | 12.43 | 6.983 | 13.16 | +6.84 % | schematic and model | CI d9f21f7 |
-| power | <= 13 mW | 0.2097 |  |  |  | +12.8 mW | schematic (transistors) | CI d9f21f7 |
-| power_stretch (stretch) | <= 7 mW | 0.2097 |  |  |  | +6.79 mW | schematic (transistors) | CI d9f21f7 |
-| tap_spacing | <= 4 ps | 3.105 |  |  |  | +0.895 ps | schematic (transistors) | CI d9f21f7 |
-| static_phase_error_mismatch | <= 6 ps | 26.25 | 17.23 | 10.96 | 13.3 | -20.3 ps (missed) | schematic (transistors) | CI d9f21f7 |
-| random_jitter | <= 5 ps |  |  |  |  | not measured | estimate | |
-| random_jitter_stretch (stretch) | <= 4 ps |  |  |  |  | not measured | estimate | |
-| logic_bench | <= 0 | 0 |  |  |  | +0 | model with the logic (RTL) | CI d9f21f7 |
-| logic_cases | >= 6 | 19 |  |  |  | +13 | model with the logic (RTL) | CI d9f21f7 |
-| logic_reset | <= 0 | 0 |  |  |  | +0 | logic simulation (RTL) | CI d9f21f7 |
-| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | routed logic | CI d9f21f7 |
-| flow_derate | >= 5 % | 5 |  |  |  | +0 % | routed logic | CI d9f21f7 |
-| flow_violations | <= 0 | 0 |  |  |  | +0 | routed logic | CI d9f21f7 |
-| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | routed logic | CI d9f21f7 |
-| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | routed logic | CI d9f21f7 |
-| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | routed logic | CI d9f21f7 |
-| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | routed logic | CI d9f21f7 |
-| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run and the transistor run | CI d9f21f7 |
-| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | model (fitted to the transistor blocks at the corner) | CI d9f21f7 |
-| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | schematic (transistors) | CI d9f21f7 |
-| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run and the transistor run | CI d9f21f7 |
-| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | schematic (transistors) | CI d9f21f7 |
-| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00484 GHz | schematic (transistors) | CI d9f21f7 |
-| quadrature_order | 78 to 130 ps | 105.1 | 105.4 | 105.2 | 105.4 | +24.6 ps | schematic (transistors) | CI d9f21f7 |
-| accept_margin_low | >= 20 mV | 65.76 | 67.7 | 87.65 | 70.58 | +45.8 mV | schematic (transistors) | CI d9f21f7 |
-| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.91 | +5.06 mV | schematic (transistors) | CI d9f21f7 |
-| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | logic simulation (RTL) | CI d9f21f7 |
-| sequence_cases | <= 0 | 0 |  |  |  | +0 | logic simulation (RTL) | CI d9f21f7 |
+| range_low | <= 2.4 GHz | 1.151 | 0.6816 | 1.777 | 2.029 | +0.371 GHz | schematic (transistors) | CI 18661b2 |
+| range_high | >= 4.8 GHz | 8.579 | 5.242 | 11.37 | 13.9 | +0.442 GHz | schematic (transistors) | CI 18661b2 |
+| band_overlap | >= 10 % | 68.05 | 60.01 | 72.41 | 74.96 | +50 % | schematic (transistors) | CI 18661b2 |
+| lock_time | <= 1000 cycles | 491.4 | 382.2 | 759.4 | 787.4 | +213 cycles | model (fitted to the transistor blocks at the corner) | CI 18661b2 |
+| loop_bandwidth | <= 0.05 | 0.03628 | 0.02613 | 0.0319 | 0.04436 | +0.00564 | model (fitted to the transistor blocks at the corner) | CI 18661b2 |
+| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run (two runs; the search's run at loop600) | CI 18661b2 |
+| locked_typical | >= 1 | 1 |  |  |  | +0 | model's settling run (two runs; the search's run at loop600) | CI 18661b2 |
+| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.799 | 4.8 | 4.799 | +0.00939 GHz | schematic (transistors) | CI 18661b2 |
+| static_phase_error | <= 6 ps | 1.716 | 0.7025 | 0.9736 | 0.364 | +4.28 ps | schematic (transistors) | CI 18661b2 |
+| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run (two runs; the search's run at loop600) | CI 18661b2 |
+| static_phase_error_600 | <= 6 ps | 1.69 | 4.291 | 2.845 | 0.6137 | +1.71 ps | schematic (transistors) | CI 18661b2 |
+| period_jitter_dj | <= 10 ps | 6.397 | 5.422 | 6.769 | 7.883 | +2.12 ps | schematic (transistors) | CI 18661b2 |
+| duty_cycle | 45 to 55 % | 50.16 | 49.73 | 50.35 | 50.53 | +4.47 % | schematic (transistors) | CI 18661b2 |
+| model_agreement | <= 20 % | 3.656 | 12.43 | 6.983 | 13.16 | +6.84 % | schematic and model | CI 18661b2 |
+| power | <= 13 mW | 0.2097 |  |  |  | +12.8 mW | schematic (transistors) | CI 18661b2 |
+| power_stretch (stretch) | <= 7 mW | 0.2097 |  |  |  | +6.79 mW | schematic (transistors) | CI 18661b2 |
+| tap_spacing | <= 4 ps | 3.105 |  |  |  | +0.895 ps | schematic (transistors) | CI 18661b2 |
+| static_phase_error_mismatch | <= 6 ps | 26.25 | 17.23 | 10.96 | 13.3 | -20.3 ps (missed) | schematic (transistors) | CI 18661b2 |
+| random_jitter | <= 5 ps |  | 0.7862 |  |  | +4.21 ps | estimate | CI 18661b2 |
+| random_jitter_stretch (stretch) | <= 4 ps |  | 0.7862 |  |  | +3.21 ps | estimate | CI 18661b2 |
+| logic_bench | <= 0 | 0 |  |  |  | +0 | model with the logic (RTL) | CI 18661b2 |
+| logic_cases | >= 6 | 19 |  |  |  | +13 | model with the logic (RTL) | CI 18661b2 |
+| logic_reset | <= 0 | 0 |  |  |  | +0 | logic simulation (RTL) | CI 18661b2 |
+| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | routed logic | CI 18661b2 |
+| flow_derate | >= 5 % | 5 |  |  |  | +0 % | routed logic | CI 18661b2 |
+| flow_violations | <= 0 | 0 |  |  |  | +0 | routed logic | CI 18661b2 |
+| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | routed logic | CI 18661b2 |
+| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | routed logic | CI 18661b2 |
+| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | routed logic | CI 18661b2 |
+| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | routed logic | CI 18661b2 |
+| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run and the transistor run | CI 18661b2 |
+| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | model (fitted to the transistor blocks at the corner) | CI 18661b2 |
+| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | schematic (transistors) | CI 18661b2 |
+| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run and the transistor run | CI 18661b2 |
+| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | schematic (transistors) | CI 18661b2 |
+| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00484 GHz | schematic (transistors) | CI 18661b2 |
+| quadrature_order | 78 to 130 ps | 105.1 | 105.4 | 105.2 | 105.4 | +24.6 ps | schematic (transistors) | CI 18661b2 |
+| accept_margin_low | >= 20 mV | 65.76 | 67.7 | 87.65 | 70.58 | +45.8 mV | schematic (transistors) | CI 18661b2 |
+| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.91 | +5.06 mV | schematic (transistors) | CI 18661b2 |
+| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | logic simulation (RTL) | CI 18661b2 |
+| sequence_cases | <= 0 | 0 |  |  |  | +0 | logic simulation (RTL) | CI 18661b2 |
 
 <!-- end of results -->
 
-The datasheet, doc/datasheet.md, collects every figure with its run: the rows above, the transistor loop runs, the model's cold starts, the mismatch figures, the random jitter budget (an estimate), the wire-load and crossing records, the logic's layout and the plots. `make datasheet` writes it and this section from the recorded runs under runs/; `python -m cieda.datasheet record SPEC_FOLDER --run NAME` records a whole signoff run there.
+The datasheet, doc/datasheet.md, collects every figure with its run: the rows above, the transistor loop runs, the model's cold starts, the mismatch figures, the random jitter budget (an estimate), the wire-load and crossing records, the logic's layout and the plots. `make datasheet` writes it and this section from the recorded runs under runs/; `python -m cieda.datasheet record SPEC_FOLDER --run NAME --label LABEL` records a whole signoff run there.
 
 ## Use
 
@@ -101,8 +101,10 @@ stock ASAP7 flow), `make build` (xschem netlists of the leaf cells, the logic fo
 model's Verilog-A filter through OpenVAF). `python -m cieda.loopsweep` runs the loop bench at
 other references and duties (runs/loop-sweep.md) and `python -m cieda.crossings` the block
 benches at the crossings of the specification's ranges (runs/crossings.md). `make budget` runs
-the random jitter budget at ss (an estimate; runs/budget.md and doc/phase-noise-ss.png), and `make
-datasheet` writes doc/datasheet.md and this README's results from the recorded runs under runs/.
+the random jitter budget at ss (an estimate; runs/budget.md and doc/phase-noise-ss.png), `make
+datasheet` writes doc/datasheet.md and this README's results from the recorded runs under runs/,
+and `make plots RUN=build/signoff/cieda` draws the datasheet's plots from the recorded run and
+that run's folder.
 
 How the transistor loop runs. A single transistor run with the logic, from reset in hold mode
 through arm, settling and 16 measured cycles, is 50 to 80 reference cycles at 1.2 GHz (over 30
@@ -142,6 +144,12 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list, `signoff/pending`, which CI prints: every row not met yet (with its
 figure and reason) and every row, block and fault of the specification not built yet.
+Four planted faults (tests/faults/, each a patch whose first lines say it is a deliberate test
+bug) must each be caught by a row: a logic slip (FINE's step no longer rejects the band it
+leaves; row logic_bench), two circuit slips (the vih comparator's input at 1 fin instead of 4, row
+accept_margin_high; the filter capacitor at half its value, which moves the model's loop gain,
+row loop_gain_slow_cold) and a layout slip (the logic's SDC takes the reference's low end for
+clk_l's period, row flow_period).
 signoff's kind "models" does not check that every corner ran, that blocks are transistors, or
 that a figure comes from a simulation; the benches see to those themselves (each runs at every
 corner signoff gives it, instantiates only the listed transistor blocks and prints only what its
@@ -155,13 +163,17 @@ deck, whose blocks draw nothing, drives it through the stated 200 ohm alone.
 `cells/` xschem leaf cells (gates, flip-flops, starved inverter) with the project's device
 symbols; `spice/` the blocks (one hand-written subcircuit a file), the delay line level
 (dline.sp) and the top (cieda_top.sp); `rtl/` the logic; `model/` the behavioural model, one
-file a block (B-sources, the Verilog-A filter, XSPICE digital) and its top; `benches/` signoff
-command benches;
-`cieda/` Python measurements, deck builders and bench helpers, with `tests/`; `flow/` the
-logic's flow configuration, SDC and script; `signoff/` the configuration, the locked limits'
-copy and the pending list; `doc/` the design review table, design failure notes and plots;
-`runs/` recorded results of make targets and sweeps run outside CI, each naming its generator,
-commit and command.
+file a block (B-sources, the Verilog-A filter, XSPICE digital) and its top; `benches/` the
+benches: plain ngspice decks where a bench only measures (vwin, outpath, div4, cdet, refdet), and
+Python command benches where it searches, fits or sweeps (line, mismatch, spe_mismatch, loop,
+loop600, model, logic, budget, pump, pfd); `cieda/` Python measurements, fits, the budget, the
+datasheet's generator, deck builders and bench helpers, with `tests/`; `flow/` the logic's flow
+configuration, SDC and script; `signoff/` the configuration, the locked limits' copy and the
+pending list; `doc/` the datasheet (datasheet.md, made from runs/ and the hand-written sections in
+doc/datasheet/), the design review table, design failure notes and plots; `runs/` recorded
+results: the whole signoff run the datasheet reads (runs/signoff) and the make targets and sweeps
+run outside CI, each naming its generator, commit and command; `tests/faults/` the four planted
+faults, each a patch that signoff applies to a copy.
 
 The design's documents are the specification, the architecture, the design review and the
 notes on this machine's tools, kept outside the repository; the design review table (in `doc/`)

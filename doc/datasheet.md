@@ -1,6 +1,6 @@
 # Cieda: datasheet
 
-Made by `python -m cieda.datasheet` (`make datasheet`) from the recorded runs under runs/ and the hand-written sections under doc/datasheet/; not edited by hand. Every figure names its run; the rows, loop, model and mismatch figures are those of .ci/run on a clean clone of commit d9f21f7 (2026-12-21) (CI d9f21f7 in the tables).
+Made by `python -m cieda.datasheet` (`make datasheet`) from the recorded runs under runs/ and the hand-written sections under doc/datasheet/; not edited by hand. Every figure names its run; the rows, loop, model and mismatch figures are those of .ci/run on a clean clone of commit 18661b2 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2394 s of wall time on 8 cores (CI 18661b2 in the tables).
 
 Cieda is a multiplying DLL clock generator, to be placed beside each block of a system on chip
 that needs a fast clock. It takes a 0.6 to 1.2 GHz reference and gives a 2.4 to 4.8 GHz clock
@@ -83,7 +83,7 @@ The logic runs on clk_l, the reference divided by four in transistors (150 to 30
 locked. Arm rises on entry to FINE and the combiners start on the first tap 0 after it, both 2x
 outputs held low until then, so the quadrature order is fixed from every start.
 
-## Ports
+## Ports of the blocks
 
 The analog blocks' ports, one table a block, in the order of the analog top. T is the reference
 period; tap k is the delay line's buffered tap k, which rises k stage delays d after tap 0.
@@ -518,47 +518,47 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 
 | row | limit | tt | ss | ff | ff_cold | margin | source | run |
 |---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 GHz | 1.151 | 0.6816 | 1.777 | 2.029 | +0.371 GHz | schematic (transistors) | CI d9f21f7 |
-| range_high | >= 4.8 GHz | 8.579 | 5.242 | 11.37 | 13.9 | +0.442 GHz | schematic (transistors) | CI d9f21f7 |
-| band_overlap | >= 10 % | 68.05 | 60.01 | 72.41 | 74.96 | +50 % | schematic (transistors) | CI d9f21f7 |
-| lock_time | <= 1000 cycles | 491.4 | 382.2 | 759.4 | 787.4 | +213 cycles | model (fitted to the transistor blocks at the corner) | CI d9f21f7 |
-| loop_bandwidth | <= 0.05 | 0.03628 | 0.02613 | 0.0319 | 0.04436 | +0.00564 | model (fitted to the transistor blocks at the corner) | CI d9f21f7 |
-| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run (two runs; the search's run at loop600) | CI d9f21f7 |
-| locked_typical | >= 1 | 1 |  |  |  | +0 | model's settling run (two runs; the search's run at loop600) | CI d9f21f7 |
-| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.799 | 4.8 | 4.799 | +0.00939 GHz | schematic (transistors) | CI d9f21f7 |
-| static_phase_error | <= 6 ps | 1.716 | 0.7025 | 0.9736 | 0.364 | +4.28 ps | schematic (transistors) | CI d9f21f7 |
-| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run (two runs; the search's run at loop600) | CI d9f21f7 |
-| static_phase_error_600 | <= 6 ps | 1.69 | 4.291 | 2.845 | 0.6137 | +1.71 ps | schematic (transistors) | CI d9f21f7 |
-| period_jitter_dj | <= 10 ps | 6.397 | 5.422 | 6.769 | 7.883 | +2.12 ps | schematic (transistors) | CI d9f21f7 |
-| duty_cycle | 45 to 55 % | 50.16 | 49.73 | 50.35 | 50.53 | +4.47 % | schematic (transistors) | CI d9f21f7 |
-| model_agreement | <= 20 % | 3.656 | 12.43 | 6.983 | 13.16 | +6.84 % | schematic and model | CI d9f21f7 |
-| power | <= 13 mW | 0.2097 |  |  |  | +12.8 mW | schematic (transistors) | CI d9f21f7 |
-| power_stretch (stretch) | <= 7 mW | 0.2097 |  |  |  | +6.79 mW | schematic (transistors) | CI d9f21f7 |
-| tap_spacing | <= 4 ps | 3.105 |  |  |  | +0.895 ps | schematic (transistors) | CI d9f21f7 |
-| static_phase_error_mismatch | <= 6 ps | 26.25 | 17.23 | 10.96 | 13.3 | -20.3 ps (missed) | schematic (transistors) | CI d9f21f7 |
-| random_jitter | <= 5 ps |  |  |  |  | not measured | estimate | |
-| random_jitter_stretch (stretch) | <= 4 ps |  |  |  |  | not measured | estimate | |
-| logic_bench | <= 0 | 0 |  |  |  | +0 | model with the logic (RTL) | CI d9f21f7 |
-| logic_cases | >= 6 | 19 |  |  |  | +13 | model with the logic (RTL) | CI d9f21f7 |
-| logic_reset | <= 0 | 0 |  |  |  | +0 | logic simulation (RTL) | CI d9f21f7 |
-| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | routed logic | CI d9f21f7 |
-| flow_derate | >= 5 % | 5 |  |  |  | +0 % | routed logic | CI d9f21f7 |
-| flow_violations | <= 0 | 0 |  |  |  | +0 | routed logic | CI d9f21f7 |
-| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | routed logic | CI d9f21f7 |
-| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | routed logic | CI d9f21f7 |
-| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | routed logic | CI d9f21f7 |
-| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | routed logic | CI d9f21f7 |
-| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run and the transistor run | CI d9f21f7 |
-| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | model (fitted to the transistor blocks at the corner) | CI d9f21f7 |
-| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | schematic (transistors) | CI d9f21f7 |
-| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run and the transistor run | CI d9f21f7 |
-| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | schematic (transistors) | CI d9f21f7 |
-| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00484 GHz | schematic (transistors) | CI d9f21f7 |
-| quadrature_order | 78 to 130 ps | 105.1 | 105.4 | 105.2 | 105.4 | +24.6 ps | schematic (transistors) | CI d9f21f7 |
-| accept_margin_low | >= 20 mV | 65.76 | 67.7 | 87.65 | 70.58 | +45.8 mV | schematic (transistors) | CI d9f21f7 |
-| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.91 | +5.06 mV | schematic (transistors) | CI d9f21f7 |
-| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | logic simulation (RTL) | CI d9f21f7 |
-| sequence_cases | <= 0 | 0 |  |  |  | +0 | logic simulation (RTL) | CI d9f21f7 |
+| range_low | <= 2.4 GHz | 1.151 | 0.6816 | 1.777 | 2.029 | +0.371 GHz | schematic (transistors) | CI 18661b2 |
+| range_high | >= 4.8 GHz | 8.579 | 5.242 | 11.37 | 13.9 | +0.442 GHz | schematic (transistors) | CI 18661b2 |
+| band_overlap | >= 10 % | 68.05 | 60.01 | 72.41 | 74.96 | +50 % | schematic (transistors) | CI 18661b2 |
+| lock_time | <= 1000 cycles | 491.4 | 382.2 | 759.4 | 787.4 | +213 cycles | model (fitted to the transistor blocks at the corner) | CI 18661b2 |
+| loop_bandwidth | <= 0.05 | 0.03628 | 0.02613 | 0.0319 | 0.04436 | +0.00564 | model (fitted to the transistor blocks at the corner) | CI 18661b2 |
+| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run (two runs; the search's run at loop600) | CI 18661b2 |
+| locked_typical | >= 1 | 1 |  |  |  | +0 | model's settling run (two runs; the search's run at loop600) | CI 18661b2 |
+| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.799 | 4.8 | 4.799 | +0.00939 GHz | schematic (transistors) | CI 18661b2 |
+| static_phase_error | <= 6 ps | 1.716 | 0.7025 | 0.9736 | 0.364 | +4.28 ps | schematic (transistors) | CI 18661b2 |
+| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run (two runs; the search's run at loop600) | CI 18661b2 |
+| static_phase_error_600 | <= 6 ps | 1.69 | 4.291 | 2.845 | 0.6137 | +1.71 ps | schematic (transistors) | CI 18661b2 |
+| period_jitter_dj | <= 10 ps | 6.397 | 5.422 | 6.769 | 7.883 | +2.12 ps | schematic (transistors) | CI 18661b2 |
+| duty_cycle | 45 to 55 % | 50.16 | 49.73 | 50.35 | 50.53 | +4.47 % | schematic (transistors) | CI 18661b2 |
+| model_agreement | <= 20 % | 3.656 | 12.43 | 6.983 | 13.16 | +6.84 % | schematic and model | CI 18661b2 |
+| power | <= 13 mW | 0.2097 |  |  |  | +12.8 mW | schematic (transistors) | CI 18661b2 |
+| power_stretch (stretch) | <= 7 mW | 0.2097 |  |  |  | +6.79 mW | schematic (transistors) | CI 18661b2 |
+| tap_spacing | <= 4 ps | 3.105 |  |  |  | +0.895 ps | schematic (transistors) | CI 18661b2 |
+| static_phase_error_mismatch | <= 6 ps | 26.25 | 17.23 | 10.96 | 13.3 | -20.3 ps (missed) | schematic (transistors) | CI 18661b2 |
+| random_jitter | <= 5 ps |  | 0.7862 |  |  | +4.21 ps | estimate | CI 18661b2 |
+| random_jitter_stretch (stretch) | <= 4 ps |  | 0.7862 |  |  | +3.21 ps | estimate | CI 18661b2 |
+| logic_bench | <= 0 | 0 |  |  |  | +0 | model with the logic (RTL) | CI 18661b2 |
+| logic_cases | >= 6 | 19 |  |  |  | +13 | model with the logic (RTL) | CI 18661b2 |
+| logic_reset | <= 0 | 0 |  |  |  | +0 | logic simulation (RTL) | CI 18661b2 |
+| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | routed logic | CI 18661b2 |
+| flow_derate | >= 5 % | 5 |  |  |  | +0 % | routed logic | CI 18661b2 |
+| flow_violations | <= 0 | 0 |  |  |  | +0 | routed logic | CI 18661b2 |
+| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | routed logic | CI 18661b2 |
+| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | routed logic | CI 18661b2 |
+| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | routed logic | CI 18661b2 |
+| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | routed logic | CI 18661b2 |
+| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run and the transistor run | CI 18661b2 |
+| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | model (fitted to the transistor blocks at the corner) | CI 18661b2 |
+| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | schematic (transistors) | CI 18661b2 |
+| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run and the transistor run | CI 18661b2 |
+| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | schematic (transistors) | CI 18661b2 |
+| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00484 GHz | schematic (transistors) | CI 18661b2 |
+| quadrature_order | 78 to 130 ps | 105.1 | 105.4 | 105.2 | 105.4 | +24.6 ps | schematic (transistors) | CI 18661b2 |
+| accept_margin_low | >= 20 mV | 65.76 | 67.7 | 87.65 | 70.58 | +45.8 mV | schematic (transistors) | CI 18661b2 |
+| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.91 | +5.06 mV | schematic (transistors) | CI 18661b2 |
+| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | logic simulation (RTL) | CI 18661b2 |
+| sequence_cases | <= 0 | 0 |  |  |  | +0 | logic simulation (RTL) | CI 18661b2 |
 
 ### What each row holds
 
@@ -608,27 +608,27 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 
 ## The transistor loop runs
 
-.ci/run on a clean clone of commit d9f21f7 (2026-12-21): the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock).
+.ci/run on a clean clone of commit 18661b2 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2394 s of wall time on 8 cores: the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock).
 
 | corner | band, pump code | G by the fit | form | settling run (model): cycles, G | transistor run: cycles, preset | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1, 2 | 0.171 | two runs (a single run: 50 cycles, about 31 minutes) | 50, 0.168 | 14 (3 before en), +7.0 ps | -1.72 ps | 0.152 | right | 3.7 % | 556, 840 |
-| ss | 0, 3 | 0.081 | two runs (a single run: 79 cycles, about 49 minutes) | 79, 0.081 | 14 (3 before en), +4.9 ps | -0.70 ps | 0.065 | right | 12.4 % | 437, 751 |
-| ff | 3, 1 | 0.154 | two runs (a single run: 53 cycles, about 33 minutes) | 53, 0.168 | 14 (3 before en), +7.2 ps | -0.97 ps | 0.136 | right | 7.0 % | 548, 788 |
-| ff_cold | 4, 0 | 0.111 | two runs (a single run: 65 cycles, about 40 minutes) | 65, 0.128 | 14 (3 before en), +7.8 ps | +0.36 ps | 0.086 | right | 13.2 % | 648, 1010 |
+| tt | 1, 2 | 0.171 | two runs (a single run: 50 cycles, about 31 minutes) | 50, 0.168 | 14 (3 before en), +7.0 ps | -1.72 ps | 0.152 | right | 3.7 % | 486, 710 |
+| ss | 0, 3 | 0.081 | two runs (a single run: 79 cycles, about 49 minutes) | 79, 0.081 | 14 (3 before en), +4.9 ps | -0.70 ps | 0.065 | right | 12.4 % | 385, 647 |
+| ff | 3, 1 | 0.154 | two runs (a single run: 53 cycles, about 33 minutes) | 53, 0.168 | 14 (3 before en), +7.2 ps | -0.97 ps | 0.136 | right | 7.0 % | 505, 685 |
+| ff_cold | 4, 0 | 0.111 | two runs (a single run: 65 cycles, about 40 minutes) | 65, 0.128 | 14 (3 before en), +7.8 ps | +0.36 ps | 0.086 | right | 13.2 % | 554, 906 |
 
 At 600 MHz in (loop600), in the band that the model's search settles on:
 
 | corner | band, pump code | G by the fit | form | settling run (model): cycles, G | transistor run: cycles, preset | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4, 0 | 0.118 | two runs (a single run: 62 cycles, about 72 minutes) | 62, 0.131 | 13 (2 before en), +12.3 ps | -1.69 ps | 0.083 | right | 16.1 % | 794, 1134 |
-| ss | 2, 1 | 0.104 | two runs (a single run: 67 cycles, about 78 minutes) | 67, 0.113 | 13 (2 before en), +8.9 ps | -4.29 ps | 0.055 | right | 21.0 % | 678, 998 |
-| ff | 6, 0 | 0.134 | two runs (a single run: 57 cycles, about 66 minutes) | 57, 0.134 | 13 (2 before en), +11.8 ps | -2.85 ps | 0.116 | right | 6.8 % | 794, 1097 |
-| ff_cold | 7, 0 | 0.181 | two runs (a single run: 49 cycles, about 57 minutes) | 49, 0.181 | 13 (2 before en), +13.3 ps | -0.61 ps | 0.145 | right | 9.4 % | 900, 1329 |
+| tt | 4, 0 | 0.118 | two runs (a single run: 62 cycles, about 72 minutes) | 62, 0.131 | 13 (2 before en), +12.3 ps | -1.69 ps | 0.083 | right | 16.1 % | 651, 940 |
+| ss | 2, 1 | 0.104 | two runs (a single run: 67 cycles, about 78 minutes) | 67, 0.113 | 13 (2 before en), +8.9 ps | -4.29 ps | 0.055 | right | 21.0 % | 561, 836 |
+| ff | 6, 0 | 0.134 | two runs (a single run: 57 cycles, about 66 minutes) | 57, 0.134 | 13 (2 before en), +11.8 ps | -2.85 ps | 0.116 | right | 6.8 % | 662, 931 |
+| ff_cold | 7, 0 | 0.181 | two runs (a single run: 49 cycles, about 57 minutes) | 49, 0.181 | 13 (2 before en), +13.3 ps | -0.61 ps | 0.145 | right | 9.4 % | 743, 1138 |
 
 ## Cold start and band search (model)
 
-.ci/run on a clean clone of commit d9f21f7 (2026-12-21): the model bench, cold starts from reset in auto mode; cycles to lock, band and pump code.
+.ci/run on a clean clone of commit 18661b2 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2394 s of wall time on 8 cores: the model bench, cold starts from reset in auto mode; cycles to lock, band and pump code.
 
 | case | tt | ss | ff | ff_cold |
 |---|---|---|---|---|
@@ -643,11 +643,11 @@ At 600 MHz in (loop600), in the band that the model's search settles on:
 | 1.2 GHz, 60 % | 234 (band 2, code 1) | 382 (band 0, code 3) | 250 (band 2, code 1) | 474 (band 4, code 0) |
 | bw_ratio | 0.0363 | 0.0261 | 0.0319 | 0.0444 |
 | G over the lock points | 0.034 to 0.204 | 0.039 to 0.151 | 0.035 to 0.182 | 0.033 to 0.243 |
-| bench wall time (s) | 378 | 369 | 440 | 657 |
+| bench wall time (s) | 461 | 503 | 480 | 774 |
 
 ## Mismatch
 
-Figures of .ci/run on a clean clone of commit d9f21f7 (2026-12-21); the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, 15 mV sigma threshold offset per device instance.
+Figures of .ci/run on a clean clone of commit 18661b2 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2394 s of wall time on 8 cores; the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, 15 mV sigma threshold offset per device instance.
 
 | figure | value |
 |---|---|
@@ -666,9 +666,146 @@ The spe_mismatch bench: the pump, the phase detector and the tap 0 and 8 buffers
 | ff | 10.96 | 5.60 | -0.51 | 0.47 to 2.02 |
 | ff_cold | 13.30 | 6.80 | +1.53 | 0.46 to 3.54 |
 
+## Block figures
+
+Every figure that each block bench printed, at each corner: signoff sim of the block benches at every corner, 2026-12-21: pump, pfd, cdet, refdet, outpath and div4 on commit 18661b2, vwin on that commit with its outputs' wire loads added (the deck committed after it); no circuit differs. The benches' files name what each figure is (the decks' measures, the Python benches' docstrings).
+
+### vwin
+
+| figure | tt | ss | ff | ff_cold |
+|---|---|---|---|---|
+| vhi_v | 0.56 | 0.4987 | 0.5441 | 0.6043 |
+| vih_v | 0.5346 | 0.4736 | 0.5132 | 0.5774 |
+| vlo_v | 0.2556 | 0.1842 | 0.1874 | 0.286 |
+| vil_v | 0.3214 | 0.2519 | 0.2751 | 0.3566 |
+| vhi_back | 0.5487 | 0.4813 | 0.5325 | 0.5956 |
+| vih_back | 0.522 | 0.4541 | 0.5003 | 0.5675 |
+| vlo_back | 0.2776 | 0.2017 | 0.1997 | 0.3039 |
+| vil_back | 0.3517 | 0.2809 | 0.2924 | 0.3772 |
+| accept_margin_lo_mv | 65.76 | 67.69 | 87.65 | 70.58 |
+| accept_margin_hi_mv | 25.4 | 25.06 | 30.85 | 26.9 |
+| hyst_mv | 30.3 | 28.95 | 17.3 | 20.62 |
+| vwin_power_uw | 38.05 | 25.07 | 53.69 | 59.01 |
+
+### pump
+
+| figure | tt | ss | ff | ff_cold |
+|---|---|---|---|---|
+| win_lo_v | 0.1843 | 0.1682 | 0.1662 | 0.1887 |
+| win_hi_v | 0.5642 | 0.5137 | 0.5666 | 0.6058 |
+| win_mid_v | 0.3742 | 0.3409 | 0.3664 | 0.3972 |
+| updn_mismatch_pct | 2.703 | 2.055 | 1.59 | 2.671 |
+| icp0_ua | 11.05 | 6.943 | 14.79 | 17.77 |
+| icp1_ua | 22.1 | 13.89 | 29.57 | 35.54 |
+| icp2_ua | 33.15 | 20.83 | 44.36 | 53.3 |
+| icp3_ua | 44.21 | 27.77 | 59.15 | 71.07 |
+| leak_na | -0.3426 | -3.199 | -3.832 | -0.4858 |
+| leak_ps_1g2 | 0.01287 | 0.2004 | 0.1945 | 0.01129 |
+| leak_ps_600 | 0.02575 | 0.4009 | 0.389 | 0.02257 |
+| leak_code | 0 | 0 | 0 | 0 |
+| icp_least_ua | 7.462 | 4.738 | 9.609 | 11.88 |
+| pump_power_uw | 16.12 | 9.602 | 21.95 | 27.46 |
+| bias_power_uw | 25.59 | 14.99 | 34.45 | 43.46 |
+| pump_offset_ps_1g2 | 2.091 | 3.797 | 2.307 | 0.5371 |
+| pump_offset_ps_600 | 0.7436 | 2.223 | 1.086 | -0.684 |
+| icoarse_ua | 21.81 | 13.74 | 29.34 | 35.07 |
+| dn_cut_na | 0.03069 | 0.03206 | 0.06868 | 0.04795 |
+| precharge_ns | 6.507 | 11.94 | 4.573 | 3.628 |
+
+### pfd
+
+| figure | tt | ss | ff | ff_cold |
+|---|---|---|---|---|
+| pfd_overlap_ps | 22.23 | 29.47 | 20.71 | 17.65 |
+| pfd_skew_ps | -0.07629 | -0.08516 | -0.09096 | -0.07365 |
+| pfd_cross_ps | 0.3921 | 0.7147 | 0.4155 | 0.2719 |
+| pfd_delay_ps | 35.54 | 46.67 | 31.56 | 27.8 |
+| pfd_swing | 1.012 | 1.006 | 1.006 | 1.015 |
+| pfd_dead_zone_ps | 0.25 | 0.25 | 0.25 | 0.25 |
+| pfd_gain | 1.173 | 1.183 | 1.173 | 1.161 |
+| pfd_first_pair_ok | 1 | 1 | 1 | 1 |
+| pfd_en_clear_ps | 43.48 | 56.41 | 39.76 | 34.9 |
+| pfd_overlap_600_ps | 22.24 | 29.49 | 20.72 | 17.65 |
+| pfd_sign_600_ok | 1 | 1 | 1 | 1 |
+| pfd_power_uw | 9.648 | 8.703 | 13.09 | 11.42 |
+
+### cdet
+
+| figure | tt | ss | ff | ff_cold |
+|---|---|---|---|---|
+| cdet_early_08 | 1 | 1 | 1 | 1 |
+| cdet_early_12 | 0 | 0 | 0 | 0 |
+| cdet_win_ok_early6 | 0 | 0 | 0 | 0 |
+| cdet_win_ok_early12 | 1 | 1 | 1 | 1 |
+| cdet_win_ok_lock | 1 | 1 | 1 | 1 |
+| cdet_win_ok_late12 | 1 | 1 | 1 | 1 |
+| cdet_win_ok_late6 | 0 | 0 | 0 | 0 |
+| cdet_win_ok_harm | 0 | 0 | 0 | 0 |
+| cdet_early_08_600 | 1 | 1 | 1 | 1 |
+| cdet_early_12_600 | 0 | 0 | 0 | 0 |
+| cdet_win_ok_lock_600 | 1 | 1 | 1 | 1 |
+| cdet_win_ok_harm_600 | 0 | 0 | 0 | 0 |
+| dnc_r1 | 2.724e-09 | 2.73e-09 | 2.721e-09 | 2.719e-09 |
+| dnc_r2 | 3.557e-09 | 3.563e-09 | 3.555e-09 | 3.552e-09 |
+| dnc_r3 | 6.057e-09 | 6.063e-09 | 6.055e-09 | 6.052e-09 |
+| cdet_dnc_count_08 | 2 | 2 | 2 | 2 |
+| cdet_dnc_width_ps | 76.62 | 74.72 | 77.06 | 77.82 |
+| dnc_low_r1 | 5.224e-09 | 5.23e-09 | 5.221e-09 | 5.219e-09 |
+| dnc_low_r2 | 6.89e-09 | 6.896e-09 | 6.888e-09 | 6.886e-09 |
+| dnc_low_r3 | 8.557e-09 | 8.563e-09 | 8.555e-09 | 8.552e-09 |
+| cdet_dnc_count_08_600 | 2 | 2 | 2 | 2 |
+| cdet_dnc_width_ps_600 | 159.9 | 158.1 | 160.4 | 161.2 |
+| cdet_dnc_blocked | 1 | 1 | 1 | 1 |
+| cdet_dnc_blocked_600 | 1 | 1 | 1 | 1 |
+
+### refdet
+
+| figure | tt | ss | ff | ff_cold |
+|---|---|---|---|---|
+| ref_low | 1.254e-08 | 1.254e-08 | 1.254e-08 | 1.254e-08 |
+| ref_back1 | 3.254e-08 | 3.254e-08 | 3.254e-08 | 3.254e-08 |
+| ref_high | 3.587e-08 | 3.588e-08 | 3.587e-08 | 3.587e-08 |
+| ref_back2 | 5.588e-08 | 5.588e-08 | 5.587e-08 | 5.587e-08 |
+| ok_up | 8.314e-12 | 1.238e-11 | 6.892e-12 | 5.827e-12 |
+| ok_down1 | 1.929e-08 | 2.466e-08 | 1.679e-08 | 1.62e-08 |
+| ok_up1 | 3.282e-08 | 3.29e-08 | 3.273e-08 | 3.271e-08 |
+| ok_down2 | 4.287e-08 | 4.852e-08 | 4.036e-08 | 3.967e-08 |
+| ok_up2 | 5.615e-08 | 5.622e-08 | 5.606e-08 | 5.604e-08 |
+| refdet_ok_running | 1 | 1 | 1 | 1 |
+| refdet_fall_ns | 6.749 | 12.12 | 4.248 | 3.659 |
+| refdet_fall_max_ns | 7 | 12.64 | 4.484 | 3.799 |
+| refdet_rise_ns | 0.2763 | 0.3607 | 0.1939 | 0.1689 |
+
+### outpath
+
+| figure | tt | ss | ff | ff_cold |
+|---|---|---|---|---|
+| arm_hold_ok | 1 | 1 | 1 | 1 |
+| c2i_first | 1.794e-09 | 1.801e-09 | 1.791e-09 | 1.788e-09 |
+| c2q_first | 1.898e-09 | 1.906e-09 | 1.895e-09 | 1.893e-09 |
+| first_toggle_ok | 1 | 1 | 1 | 1 |
+| djpp_ps | 0.2023 | 0.284 | 0.1829 | 0.1566 |
+| duty_pct | 49.96 | 49.47 | 50.1 | 50.18 |
+| quad_lag_ps | 104.7 | 104.8 | 104.7 | 104.6 |
+| ecomb_asym_ps | -0.05084 | -0.07149 | -0.04616 | -0.03493 |
+| ecomb_skew_ps | 0.2319 | 0.5844 | 0.2906 | 0.1249 |
+| ecomb_spread_ps | 0.1187 | 0.1612 | 0.1132 | 0.08952 |
+| ecomb_delay_ps | 26.98 | 34.84 | 24.03 | 21.35 |
+| xorbuf_asym_ps | 0.3493 | 1.129 | 0.03556 | -0.04607 |
+| djpp_tap8err_ps | 5.57 | 5.702 | 5.558 | 5.435 |
+| dj_growth_ps | 5.368 | 5.418 | 5.375 | 5.278 |
+
+### div4
+
+| figure | tt | ss | ff | ff_cold |
+|---|---|---|---|---|
+| div4_mhz | 300 | 300 | 300 | 300 |
+| div4_start_ok | 1 | 1 | 1 | 1 |
+| div4_mhz_600 | 150 | 150 | 150 | 150 |
+
 ## The logic's layout
 
-The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells, timed at the slow and fast corners with a 5 % derate (.ci/run on a clean clone of commit d9f21f7 (2026-12-21), the flow bench).
+The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells, timed at the slow and fast corners with a 5 % derate (.ci/run on a clean clone of commit 18661b2 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2394 s of wall time on 8 cores, the flow bench).
 
 | figure | value |
 |---|---|
@@ -750,18 +887,18 @@ Every figure the bench printed:
 
 From runs/wireload.md, which names its generator, commit and runs.
 
-Collected 2026-12-21 17:30 by `python -m cieda.wireload --collect --nominal /tmp/ci5/cieda/build/signoff/cieda` (commit 5ca73170a20f2d8818ce3a898fe195a9798e0368) from the run folders below, which an earlier run made; nothing was simulated in this step. That run's own line: Commit 5cbb6ce0ec8d38120a14ac4d3649e5d0a03ed3a4 with changes not committed in the working tree; made 2026-12-21 15:50 by `python -m cieda.wireload --nominal /tmp/ci5/cieda/build/signoff/cieda --cores 4 --together 3`.
+Collected 2026-12-21 19:07 by `python -m cieda.wireload --collect --nominal /tmp/ci7/cieda/build/signoff/cieda --note 'The 0.3 fF folders of line, mismatch, spe_mismatch, loop and loop600 come from the run above (their circuits unchanged since: comments only); those of vwin and budget were run on 2026-12-21 on commit 18661b2 (vwin with wire loads on its outputs added) by signoff sim --at cwire=0.3f. The 0.15 fF figures are from .ci/run on a clean clone of commit 18661b2.'` (commit 18661b2f1e50c0c494874ac4718157408f5b1e47) from the run folders below, which an earlier run made; nothing was simulated in this step. That run's own line: Commit 5cbb6ce0ec8d38120a14ac4d3649e5d0a03ed3a4 with changes not committed in the working tree; made 2026-12-21 15:50 by `python -m cieda.wireload --nominal /tmp/ci5/cieda/build/signoff/cieda --cores 4 --together 3`. The 0.3 fF folders of line, mismatch, spe_mismatch, loop and loop600 come from the run above (their circuits unchanged since: comments only); those of vwin and budget were run on 2026-12-21 on commit 18661b2 (vwin with wire loads on its outputs added) by signoff sim --at cwire=0.3f. The 0.15 fF figures are from .ci/run on a clean clone of commit 18661b2.
 Each row's figure at the corners' cwire = 0.15 fF and at 0.3 fF (`signoff sim ... --at cwire=0.3f`); margin: distance to the limit in the row's unit, positive inside; moved: margin at 0.3 fF less margin at 0.15 fF.
 
 Run folders:
 
-- line (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/line; 0.15 fF from /tmp/ci5/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
-- pump (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/pump; 0.15 fF from /tmp/ci5/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
-- mismatch (tt): 0.3 fF in build/signoff/wireload/mismatch; 0.15 fF from /tmp/ci5/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
-- spe_mismatch (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/spe_mismatch; 0.15 fF from /tmp/ci5/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
-- loop (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/loop; 0.15 fF from /tmp/ci5/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
-- loop600 (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/loop600; 0.15 fF from /tmp/ci5/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
-- budget: not built yet (no [[bench]] budget in signoff/cieda.toml); its rows random_jitter, random_jitter_stretch have no figure
+- line (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/line; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- vwin (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/vwin; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- mismatch (tt): 0.3 fF in build/signoff/wireload/mismatch; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- spe_mismatch (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/spe_mismatch; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- loop (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/loop; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- loop600 (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/loop600; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- budget (ss): 0.3 fF in build/signoff/wireload/budget; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
 
 | row | bench | corner | limit | at 0.15 fF | at 0.3 fF | margin 0.15 fF | margin 0.3 fF | moved | note |
 |---|---|---|---|---|---|---|---|---|---|
@@ -777,14 +914,14 @@ Run folders:
 | band_overlap | line | ss | >= 10 % | 60.005 | missing | +50.005 | missing | missing | missing at 0.3 fF: line: no band gives 8d = 833 ps inside the window |
 | band_overlap | line | ff | >= 10 % | 72.408 | 77.692 | +62.408 | +67.692 | +5.2844 | met |
 | band_overlap | line | ff_cold | >= 10 % | 74.956 | 79.731 | +64.956 | +69.731 | +4.7749 | met |
-| accept_margin_low | pump | tt | >= 20 mV | 65.763 | 65.935 | +45.763 | +45.935 | +0.1723 | met |
-| accept_margin_low | pump | ss | >= 20 mV | 67.696 | 67.813 | +47.696 | +47.813 | +0.1164 | met |
-| accept_margin_low | pump | ff | >= 20 mV | 87.651 | 87.744 | +67.651 | +67.744 | +0.0926 | met |
-| accept_margin_low | pump | ff_cold | >= 20 mV | 70.582 | 70.698 | +50.582 | +50.698 | +0.1155 | met |
-| accept_margin_high | pump | tt | >= 20 mV | 25.402 | 25.384 | +5.4025 | +5.3843 | -0.0182 | met |
-| accept_margin_high | pump | ss | >= 20 mV | 25.063 | 25.037 | +5.0633 | +5.0368 | -0.0265 | met |
-| accept_margin_high | pump | ff | >= 20 mV | 30.845 | 30.828 | +10.845 | +10.828 | -0.0169 | met |
-| accept_margin_high | pump | ff_cold | >= 20 mV | 26.906 | 26.893 | +6.9057 | +6.8932 | -0.0125 | met |
+| accept_margin_low | vwin | tt | >= 20 mV | 65.763 | 65.933 | +45.763 | +45.933 | +0.1699 | met |
+| accept_margin_low | vwin | ss | >= 20 mV | 67.696 | 67.809 | +47.696 | +47.809 | +0.1124 | met |
+| accept_margin_low | vwin | ff | >= 20 mV | 87.651 | 87.742 | +67.651 | +67.742 | +0.0904 | met |
+| accept_margin_low | vwin | ff_cold | >= 20 mV | 70.582 | 70.695 | +50.582 | +50.695 | +0.1134 | met |
+| accept_margin_high | vwin | tt | >= 20 mV | 25.402 | 25.382 | +5.4024 | +5.3819 | -0.0205 | met |
+| accept_margin_high | vwin | ss | >= 20 mV | 25.063 | 25.034 | +5.0633 | +5.0338 | -0.0295 | met |
+| accept_margin_high | vwin | ff | >= 20 mV | 30.845 | 30.827 | +10.845 | +10.827 | -0.0186 | met |
+| accept_margin_high | vwin | ff_cold | >= 20 mV | 26.906 | 26.892 | +6.9056 | +6.8918 | -0.0138 | met |
 | tap_spacing | mismatch | tt | <= 4 ps | 3.1046 | 2.9344 | +0.89538 | +1.0656 | +0.17018 | met |
 | static_phase_error_mismatch | spe_mismatch | tt | <= 6 ps | 26.254 | 26.626 | -20.254 | -20.626 | -0.3716 | FAILS at 0.3 fF and at 0.15 fF |
 | static_phase_error_mismatch | spe_mismatch | ss | <= 6 ps | 17.226 | missing | -11.226 | missing | missing | missing at 0.3 fF: spe_mismatch: the waveform never rises from 20% to 80% of vdd; fails at 0.15 fF only |
@@ -849,8 +986,8 @@ Run folders:
 | static_phase_error_600 | loop600 | ss | <= 6 ps | 4.2908 | missing | +1.7092 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
 | static_phase_error_600 | loop600 | ff | <= 6 ps | 2.8453 | 2.4493 | +3.1547 | +3.5507 | +0.39606 | met |
 | static_phase_error_600 | loop600 | ff_cold | <= 6 ps | 0.61374 | 0.098946 | +5.3863 | +5.9011 | +0.51479 | met |
-| random_jitter | budget | ss | <= 5 ps | missing | missing | missing | missing | missing | missing: bench budget is not built yet |
-| random_jitter_stretch (stretch) | budget | ss | <= 4 ps | missing | missing | missing | missing | missing | missing: bench budget is not built yet |
+| random_jitter | budget | ss | <= 5 ps | 0.78619 | missing | +4.2138 | missing | missing | missing at 0.3 fF: budget: error: no band gives 8d = 833.3 ps inside the window 0.168 .. 0.514 V |
+| random_jitter_stretch (stretch) | budget | ss | <= 4 ps | 0.78619 | missing | +3.2138 | missing | missing | missing at 0.3 fF: budget: error: no band gives 8d = 833.3 ps inside the window 0.168 .. 0.514 V |
 
 ## Crossings of the specification's ranges
 
@@ -1117,11 +1254,11 @@ Generated by `python -m cieda.loopsweep --corner tt --points 7.5e+08:0.5,9e+08:0
 
 | plot | what it shows | drawn from |
 |---|---|---|
-| [tuning-tt.png](tuning-tt.png) | tuning curves: every band's 4 / 8d over the pump's window, the model bench's sweep at tt | CI d9f21f7: the recorded runs/signoff/spec/model/tt/tuning.csv |
-| [tuning-ss.png](tuning-ss.png) (not drawn yet) | the same at ss | CI d9f21f7: runs/signoff/spec/model/ss/tuning.csv |
-| [lock-coldstart-tt.png](lock-coldstart-tt.png) (not drawn yet) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | CI d9f21f7: the model bench's run folder at tt (f1g2_d50) |
+| [tuning-tt.png](tuning-tt.png) | tuning curves: every band's 4 / 8d over the pump's window, the model bench's sweep at tt | CI 18661b2: the recorded runs/signoff/spec/model/tt/tuning.csv |
+| [tuning-ss.png](tuning-ss.png) | the same at ss | CI 18661b2: runs/signoff/spec/model/ss/tuning.csv |
+| [lock-coldstart-tt.png](lock-coldstart-tt.png) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | CI 18661b2: the model bench's run folder at tt (f1g2_d50) |
 | [phase-noise-ss.png](phase-noise-ss.png) | phase noise of the 4x clock by source at ss, an estimate | make budget: the run that runs/budget.md names |
-| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | CI d9f21f7: the flow bench's run folder |
+| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | CI 18661b2: the flow bench's run folder |
 
 ## Open items
 
@@ -1131,6 +1268,6 @@ signoff/pending at the time of writing: every row not met and every item not bui
 |---|---|
 | wireload | make wireload ran every transistor bench with cwire = 0.3 fF (runs/wireload.md, 2026-12-21 |
 | cieda:spec:static_phase_error_mismatch | missed |
-| model_runtime | the model bench took 363, 368, 434 and 627 s of wall time at tt, ss, ff and ff_cold with 8 benches sharing 8 cores (.ci/run on a clean clone of commit c185baf, 2026-12-21) |
+| model_runtime | the model bench took 461, 503, 480 and 774 s of wall time at tt, ss, ff and ff_cold, and 505 s at ss with -40 C, with 8 benches sharing 8 cores (.ci/run on a clean clone of commit 18661b2, 2026-12-21) |
 | djpp_mismatch | not a row |
-| ci_runtime | .ci/run on a clean clone of commit c185baf (2026-12-21) took 1976 s of wall time on 8 cores and 12455 s of processor time, 207 minutes of one core, and on commit d9f21f7 (the same benches, 2026-12-21) 2467 s and 15626 s, 260 minutes (its loop and loop600 benches 751 to 1329 s each, the slowest ss at 600 MHz), over the 200 that a 2-core machine allows within CI's 120 minutes. The benches' wall times in that run, which the processor time follows |
+| ci_runtime | .ci/run on a clean clone of commit 18661b2 (2026-12-21) took 2394 s of wall time on 8 cores and 14909 s of processor time, 248 minutes of one core (c185baf |

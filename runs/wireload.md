@@ -1,17 +1,17 @@
 # Wire loads doubled
 
-Collected 2026-12-21 17:30 by `python -m cieda.wireload --collect --nominal /tmp/ci5/cieda/build/signoff/cieda` (commit 5ca73170a20f2d8818ce3a898fe195a9798e0368) from the run folders below, which an earlier run made; nothing was simulated in this step. That run's own line: Commit 5cbb6ce0ec8d38120a14ac4d3649e5d0a03ed3a4 with changes not committed in the working tree; made 2026-12-21 15:50 by `python -m cieda.wireload --nominal /tmp/ci5/cieda/build/signoff/cieda --cores 4 --together 3`.
+Collected 2026-12-21 19:07 by `python -m cieda.wireload --collect --nominal /tmp/ci7/cieda/build/signoff/cieda --note 'The 0.3 fF folders of line, mismatch, spe_mismatch, loop and loop600 come from the run above (their circuits unchanged since: comments only); those of vwin and budget were run on 2026-12-21 on commit 18661b2 (vwin with wire loads on its outputs added) by signoff sim --at cwire=0.3f. The 0.15 fF figures are from .ci/run on a clean clone of commit 18661b2.'` (commit 18661b2f1e50c0c494874ac4718157408f5b1e47) from the run folders below, which an earlier run made; nothing was simulated in this step. That run's own line: Commit 5cbb6ce0ec8d38120a14ac4d3649e5d0a03ed3a4 with changes not committed in the working tree; made 2026-12-21 15:50 by `python -m cieda.wireload --nominal /tmp/ci5/cieda/build/signoff/cieda --cores 4 --together 3`. The 0.3 fF folders of line, mismatch, spe_mismatch, loop and loop600 come from the run above (their circuits unchanged since: comments only); those of vwin and budget were run on 2026-12-21 on commit 18661b2 (vwin with wire loads on its outputs added) by signoff sim --at cwire=0.3f. The 0.15 fF figures are from .ci/run on a clean clone of commit 18661b2.
 Each row's figure at the corners' cwire = 0.15 fF and at 0.3 fF (`signoff sim ... --at cwire=0.3f`); margin: distance to the limit in the row's unit, positive inside; moved: margin at 0.3 fF less margin at 0.15 fF.
 
 Run folders:
 
-- line (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/line; 0.15 fF from /tmp/ci5/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
-- pump (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/pump; 0.15 fF from /tmp/ci5/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
-- mismatch (tt): 0.3 fF in build/signoff/wireload/mismatch; 0.15 fF from /tmp/ci5/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
-- spe_mismatch (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/spe_mismatch; 0.15 fF from /tmp/ci5/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
-- loop (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/loop; 0.15 fF from /tmp/ci5/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
-- loop600 (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/loop600; 0.15 fF from /tmp/ci5/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
-- budget: not built yet (no [[bench]] budget in signoff/cieda.toml); its rows random_jitter, random_jitter_stretch have no figure
+- line (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/line; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- vwin (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/vwin; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- mismatch (tt): 0.3 fF in build/signoff/wireload/mismatch; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- spe_mismatch (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/spe_mismatch; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- loop (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/loop; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- loop600 (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/loop600; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- budget (ss): 0.3 fF in build/signoff/wireload/budget; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
 
 | row | bench | corner | limit | at 0.15 fF | at 0.3 fF | margin 0.15 fF | margin 0.3 fF | moved | note |
 |---|---|---|---|---|---|---|---|---|---|
@@ -27,14 +27,14 @@ Run folders:
 | band_overlap | line | ss | >= 10 % | 60.005 | missing | +50.005 | missing | missing | missing at 0.3 fF: line: no band gives 8d = 833 ps inside the window |
 | band_overlap | line | ff | >= 10 % | 72.408 | 77.692 | +62.408 | +67.692 | +5.2844 | met |
 | band_overlap | line | ff_cold | >= 10 % | 74.956 | 79.731 | +64.956 | +69.731 | +4.7749 | met |
-| accept_margin_low | pump | tt | >= 20 mV | 65.763 | 65.935 | +45.763 | +45.935 | +0.1723 | met |
-| accept_margin_low | pump | ss | >= 20 mV | 67.696 | 67.813 | +47.696 | +47.813 | +0.1164 | met |
-| accept_margin_low | pump | ff | >= 20 mV | 87.651 | 87.744 | +67.651 | +67.744 | +0.0926 | met |
-| accept_margin_low | pump | ff_cold | >= 20 mV | 70.582 | 70.698 | +50.582 | +50.698 | +0.1155 | met |
-| accept_margin_high | pump | tt | >= 20 mV | 25.402 | 25.384 | +5.4025 | +5.3843 | -0.0182 | met |
-| accept_margin_high | pump | ss | >= 20 mV | 25.063 | 25.037 | +5.0633 | +5.0368 | -0.0265 | met |
-| accept_margin_high | pump | ff | >= 20 mV | 30.845 | 30.828 | +10.845 | +10.828 | -0.0169 | met |
-| accept_margin_high | pump | ff_cold | >= 20 mV | 26.906 | 26.893 | +6.9057 | +6.8932 | -0.0125 | met |
+| accept_margin_low | vwin | tt | >= 20 mV | 65.763 | 65.933 | +45.763 | +45.933 | +0.1699 | met |
+| accept_margin_low | vwin | ss | >= 20 mV | 67.696 | 67.809 | +47.696 | +47.809 | +0.1124 | met |
+| accept_margin_low | vwin | ff | >= 20 mV | 87.651 | 87.742 | +67.651 | +67.742 | +0.0904 | met |
+| accept_margin_low | vwin | ff_cold | >= 20 mV | 70.582 | 70.695 | +50.582 | +50.695 | +0.1134 | met |
+| accept_margin_high | vwin | tt | >= 20 mV | 25.402 | 25.382 | +5.4024 | +5.3819 | -0.0205 | met |
+| accept_margin_high | vwin | ss | >= 20 mV | 25.063 | 25.034 | +5.0633 | +5.0338 | -0.0295 | met |
+| accept_margin_high | vwin | ff | >= 20 mV | 30.845 | 30.827 | +10.845 | +10.827 | -0.0186 | met |
+| accept_margin_high | vwin | ff_cold | >= 20 mV | 26.906 | 26.892 | +6.9056 | +6.8918 | -0.0138 | met |
 | tap_spacing | mismatch | tt | <= 4 ps | 3.1046 | 2.9344 | +0.89538 | +1.0656 | +0.17018 | met |
 | static_phase_error_mismatch | spe_mismatch | tt | <= 6 ps | 26.254 | 26.626 | -20.254 | -20.626 | -0.3716 | FAILS at 0.3 fF and at 0.15 fF |
 | static_phase_error_mismatch | spe_mismatch | ss | <= 6 ps | 17.226 | missing | -11.226 | missing | missing | missing at 0.3 fF: spe_mismatch: the waveform never rises from 20% to 80% of vdd; fails at 0.15 fF only |
@@ -99,5 +99,5 @@ Run folders:
 | static_phase_error_600 | loop600 | ss | <= 6 ps | 4.2908 | missing | +1.7092 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
 | static_phase_error_600 | loop600 | ff | <= 6 ps | 2.8453 | 2.4493 | +3.1547 | +3.5507 | +0.39606 | met |
 | static_phase_error_600 | loop600 | ff_cold | <= 6 ps | 0.61374 | 0.098946 | +5.3863 | +5.9011 | +0.51479 | met |
-| random_jitter | budget | ss | <= 5 ps | missing | missing | missing | missing | missing | missing: bench budget is not built yet |
-| random_jitter_stretch (stretch) | budget | ss | <= 4 ps | missing | missing | missing | missing | missing | missing: bench budget is not built yet |
+| random_jitter | budget | ss | <= 5 ps | 0.78619 | missing | +4.2138 | missing | missing | missing at 0.3 fF: budget: error: no band gives 8d = 833.3 ps inside the window 0.168 .. 0.514 V |
+| random_jitter_stretch (stretch) | budget | ss | <= 4 ps | 0.78619 | missing | +3.2138 | missing | missing | missing at 0.3 fF: budget: error: no band gives 8d = 833.3 ps inside the window 0.168 .. 0.514 V |

@@ -1,4 +1,4 @@
-## Ports
+## Ports of the blocks
 
 The analog blocks' ports, one table a block, in the order of the analog top. T is the reference
 period; tap k is the delay line's buffered tap k, which rises k stage delays d after tap 0.
