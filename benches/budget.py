@@ -186,8 +186,7 @@ def pump_deck(header, netlist, v_lock, plan, code):
     """cieda.modelfit's pump run for one code: the pfd on ideal taps 0, 4, 8 into the pump with its
     bias block, vctl held at the lock by a source whose current is each pair's charge."""
     e = modelfit.EDGE_PUMP
-    i1 = "vdd" if code & 2 else "0"
-    i0 = "vdd" if code & 1 else "0"
+    i1, i0 = ctrlbits.code_rails(code)
     return "\n".join([
         "* budget: the pump's net charge a cycle per phase error at its code, pfd on ideal taps, vctl held",
         modelfit.includes(header, netlist).rstrip(),
@@ -312,6 +311,12 @@ def isf(kick_w, zero_w, vdd, kicks, read, span):
 
 # ---------------------------------------------------------------- the line
 
+def transient(tstop, tmax, name, probes, uic=False):
+    """A kicked deck's closing lines: the transient at steps of at most tmax, its probes to NAME.txt."""
+    return [".options method=trap", ".control", f"tran 0.1p {tstop:.6g} 0 {tmax}" + (" uic" if uic else ""),
+            f"wrdata {name}.txt " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
+
+
 def line_deck(header, netlist, band, vctl, pbias_v, vdd, tstop, kicks, scale, name, probes):
     bits = linechar.band_bits(band)
     e = linechar.EDGE
@@ -343,12 +348,7 @@ def line_deck(header, netlist, band, vctl, pbias_v, vdd, tstop, kicks, scale, na
         "Cl2b l2b 0 {cwire}",
         linechar.bank_ic(["xdin", "xs1", "xs2"], band, vdd),
         *kick_sources(kicks, scale),
-        ".options method=trap",
-        ".control",
-        f"tran 0.1p {tstop:.6g} 0 {TSTEP_LINE}",
-        f"wrdata {name}.txt " + " ".join(f"v({p})" for p in probes),
-        ".endc",
-        ".end",
+        *transient(tstop, TSTEP_LINE, name, probes),
     ]
     return "\n".join(lines) + "\n"
 
@@ -555,12 +555,7 @@ def out_deck(header, netlist, tstop, kicks, scale, name, probes):
         "xob x4 clk4x vdd 0 obuf",
         f"Cload clk4x 0 {CLOAD:.6g}",
         *kick_sources(kicks, scale),
-        ".options method=trap",
-        ".control",
-        f"tran 0.1p {tstop:.6g} 0 {TSTEP_OUT} uic",
-        f"wrdata {name}.txt " + " ".join(f"v({p})" for p in probes),
-        ".endc",
-        ".end",
+        *transient(tstop, TSTEP_OUT, name, probes, uic=True),
     ]
     return "\n".join(lines) + "\n"
 
@@ -661,8 +656,7 @@ def noise_table(folder, name):
 
 def pump_noise(header, netlist, folder, v_lock, code):
     """(f, S one-sided A^2/Hz): the pump's output current noise, UP and DN on, vctl held at the lock."""
-    i1 = "vdd" if code & 2 else "0"
-    i0 = "vdd" if code & 1 else "0"
+    i1, i0 = ctrlbits.code_rails(code)
     deck = "\n".join([
         "* budget: the pump's output current noise with UP and DN both on (the reset overlap), vctl held",
         modelfit.includes(header, netlist).rstrip(),

@@ -55,6 +55,11 @@ DEFAULT_NODES.update({f"state[{k}]": f"state{k}" for k in range(3)})
 VVP = ROOT / "build" / "rtl" / "cieda_ctrl_cosim.vvp"
 
 
+def code_rails(code):
+    """(i1, i0): the rails that tie cpump's code inputs to a fixed pump code in a block deck."""
+    return ("vdd" if code & 2 else "0"), ("vdd" if code & 1 else "0")
+
+
 def _bits(vector):
     width, _ = CONFIG[vector]
     return [f"{vector}[{k}]" for k in reversed(range(width))]

@@ -220,8 +220,7 @@ def bias_point(header, netlist, folder, vctl, icp):
     first cycles would pump with a charge that follows no phase error (design failure note
     loop-bias-startup); at -40 C the comparators were still settling when fine_en rose, vlo high,
     every DN leg held off for a pair (failure note loop-fine-en-kick-cold)."""
-    i1 = "vdd" if icp & 2 else "0"
-    i0 = "vdd" if icp & 1 else "0"
+    i1, i0 = ctrlbits.code_rails(icp)
     deck = "\n".join([
         "* loop: the bias block's, the pump's and the window comparators' operating point at the preset vctl (the loop deck's .ic)",
         modelfit.includes(header, netlist).rstrip(),

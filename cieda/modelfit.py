@@ -82,7 +82,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cieda import linechar, measure, pumpwindow, spice
+from cieda import ctrlbits, linechar, measure, pumpwindow, spice
 from cieda.modelparams import BANDS, CODES, DELAYS, Filter, Line, ModelParams, ParamError, Pump, Window
 from cieda.spice import SpiceError
 
@@ -475,8 +475,7 @@ def pump_deck(header, netlist, v_lock, plan):
         "* as iref, its vctl input on the held vctl, as in cieda_top.",
     ]
     for code in range(CODES):
-        i1 = "vdd" if code & 2 else "0"
-        i0 = "vdd" if code & 1 else "0"
+        i1, i0 = ctrlbits.code_rails(code)
         ins = ["up", "upb", "dn", "dnb"]
         if code:
             lines += [f"E{name}{code} {name}{code} 0 {name} 0 1" for name in ins]
@@ -583,8 +582,7 @@ def static_deck(header, netlist, v_mid, v_lock):
         "Vm vm 0 {vmid}",
     ]
     for code in range(CODES):
-        i1 = "vdd" if code & 2 else "0"
-        i0 = "vdd" if code & 1 else "0"
+        i1, i0 = ctrlbits.code_rails(code)
         lines += [f"Vl{code} vm l{code} 0",
                   f"xl{code} 0 vdd 0 vdd 0 {i1} {i0} lr{code} 0 l{code} vdd 0 cpump",
                   f"xlb{code} l{code} lp{code} lr{code} vdd 0 bias"]

@@ -1,17 +1,12 @@
-"""The README's results table, from a whole signoff run's spec/values.csv.
+"""The rows of the specification and of the project, and where each row's figure comes from.
 
-    python -m cieda.results VALUES_CSV RUN_NAME      prints the table (markdown) on stdout
-
-Each row of the specification (signoff/cieda.limits.toml) and of the project's own configuration
-(signoff/cieda.toml) that has a value in the run gets a line: its limit, the bench that made it
-(from its figure, BENCH.NAME), the source of its figure (source(): the schematic's transistors,
-the model, the logic's simulation, its routed layout or an estimate) and the value at each corner
-the run gave it. RUN_NAME names the run in the table's caption. Rows with no value in the run are left out here; signoff/pending
-lists them. A missing or unreadable file stops with an error and prints nothing.
+rows() reads every [[spec]] row of signoff/cieda.limits.toml (the specification) and of
+signoff/cieda.toml (the project's own), limit() writes a row's limit in words, and source() names
+where its figure comes from: the schematic's transistors, the model, the logic's simulation, its
+routed layout or an estimate. cieda.datasheet's tables (the datasheet and the README's results)
+read them.
 """
 
-import csv
-import sys
 import tomllib
 from pathlib import Path
 
@@ -80,42 +75,3 @@ def limit(row):
     if "min" in row:
         return f">= {row['min']:g}{unit}"
     return f"<= {row['max']:g}{unit}"
-
-
-def table(values_csv, run_name):
-    values = {}
-    with open(values_csv, newline="") as handle:
-        for record in csv.DictReader(handle):
-            values[(record["row"], record["where"])] = float(record["value"])
-    corners = [c["name"] for c in config("corner")]
-    lines = [
-        f"Figures of {run_name} (table made by `python -m cieda.results` from that run's spec/values.csv; "
-        "source: where each row's figure comes from).",
-        "",
-        "| row | limit | bench | source | " + " | ".join(corners) + " |",
-        "|---|---|---|---|" + "---|" * len(corners),
-    ]
-    for row in rows():
-        cells = [f"{values[(row['name'], c)]:.5g}" if (row['name'], c) in values else "" for c in corners]
-        if not any(cells):
-            continue
-        stretch = " (stretch)" if row.get("stretch") else ""
-        lines.append(f"| {row['name']}{stretch} | {limit(row)} | {row['figure'].split('.')[0]} | {source(row)} | "
-                     + " | ".join(cells) + " |")
-    return "\n".join(lines)
-
-
-def main():
-    if len(sys.argv) != 3:
-        print("usage: python -m cieda.results VALUES_CSV RUN_NAME", file=sys.stderr)
-        return 2
-    try:
-        print(table(sys.argv[1], sys.argv[2]))
-    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
-        print(f"results: error: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -34,6 +34,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from cieda import runtables
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/cieda.toml"
 OUT = "build/signoff/wireload"
@@ -229,17 +231,21 @@ def figure(values, row, corner, changes):
     return min(found, key=row.margin) if found else None
 
 
+def corner_logs(folder, bench, corners, changes=""):
+    """(corner, command.log) of each corner whose run folder (CORNER, or CORNER_cwire_0.3f under
+    --at cwire=0.3f) holds one."""
+    suffix = "_" + changes.replace("=", "_") if changes else ""
+    logs = [(corner, Path(folder) / "spec" / bench / f"{corner}{suffix}" / "command.log") for corner in corners]
+    return [(corner, log) for corner, log in logs if log.is_file()]
+
+
 def log_values(folder, bench, rows, corners, changes=""):
     """{(row, corner, changes): [value]} from each corner's command.log in a signoff run folder, for the
     bench's rows whose figure it printed ('name = value'). signoff's values.csv holds none of a bench's
     figures when one of its corners failed; the logs still hold the corners that ran."""
     values = {}
-    suffix = "_" + changes.replace("=", "_") if changes else ""
-    for corner in corners:
-        log = Path(folder) / "spec" / bench / f"{corner}{suffix}" / "command.log"
-        if not log.is_file():
-            continue
-        printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
+    for corner, log in corner_logs(folder, bench, corners, changes):
+        printed = runtables.figures(log.read_text())
         for row in rows:
             if row.bench == bench and row.quantity in printed:
                 try:
@@ -252,16 +258,13 @@ def log_values(folder, bench, rows, corners, changes=""):
 def log_reasons(folder, bench, corners, changes=""):
     """{(bench, corner): the last error line} of each corner's command.log that has one."""
     reasons = {}
-    suffix = "_" + changes.replace("=", "_") if changes else ""
-    for corner in corners:
-        log = Path(folder) / "spec" / bench / f"{corner}{suffix}" / "command.log"
-        if log.is_file():
-            lines = [line.strip() for line in log.read_text().splitlines() if line.strip()]
-            errors = [line for line in lines if "error:" in line]
-            if errors:
-                reasons[(bench, corner)] = errors[-1][:200]
-            elif lines and not re.match(r"^\w+ = \S+$", lines[-1]):
-                reasons[(bench, corner)] = lines[-1][:200]  # a bench that stopped says why last
+    for corner, log in corner_logs(folder, bench, corners, changes):
+        lines = [line.strip() for line in log.read_text().splitlines() if line.strip()]
+        errors = [line for line in lines if "error:" in line]
+        if errors:
+            reasons[(bench, corner)] = errors[-1][:200]
+        elif lines and not re.match(r"^\w+ = \S+$", lines[-1]):
+            reasons[(bench, corner)] = lines[-1][:200]  # a bench that stopped says why last
     return reasons
 
 

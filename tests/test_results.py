@@ -1,8 +1,8 @@
-"""Tests of cieda.results: each row's source (schematic, model, logic, estimate) and the table's columns."""
+"""Tests of cieda.results: each row's source (schematic, model, logic, estimate), as the datasheet's rows table gives it."""
 
 import pytest
 
-from cieda import results
+from cieda import datasheet, results
 
 
 @pytest.mark.parametrize("name, figure, answer", [
@@ -34,27 +34,15 @@ def test_a_bench_not_in_the_mapping_fails():
         results.source({"name": "made_up", "figure": "nobench.value"})
 
 
-def _values(path, records):
-    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{r},{w},{v},GHz,schematic\n" for r, w, v in records))
-    return path
+def test_rows_table_names_each_rows_source_and_margin():
+    found = {("range_low", "tt"): 1.15167, ("range_low", "ss"): 0.69176, ("flow_period", "tt"): 3.333}
+    lines = datasheet.rows_table(found, "a test run").split("\n")
+    assert lines[0].startswith("| row | limit | tt | ss |")
+    assert "| range_low | <= 2.4 GHz | 1.152 | 0.6918 |  |  | +1.25 GHz | schematic (transistors) | a test run |" in lines
+    assert any(line.startswith("| flow_period | <= 3.334 ns | 3.333 |") and "routed logic" in line for line in lines)
 
 
-def test_table_names_each_rows_source(tmp_path):
-    csv = _values(tmp_path / "values.csv", [("range_low", "tt", 1.15167), ("range_low", "ss", 0.69176),
-                                            ("flow_period", "tt", 3.333)])
-    lines = results.table(csv, "a test run").split("\n")
-    assert lines[2].startswith("| row | limit | bench | source | tt |")
-    assert "| range_low | <= 2.4 GHz | line | schematic (transistors) | 1.1517 | 0.69176 |  |  |" in lines
-    assert any(line.startswith("| flow_period | <= 3.334 ns | flow | routed logic | 3.333 |") for line in lines)
-    assert len(lines) == 6  # caption, blank, head, rule, two rows: rows without a value are left out
-
-
-def test_a_row_of_an_unknown_bench_stops_the_table(tmp_path, monkeypatch, capsys):
-    csv = _values(tmp_path / "values.csv", [("made_up", "tt", 1.0)])
+def test_a_row_of_an_unknown_bench_stops_the_table(monkeypatch):
     monkeypatch.setattr(results, "rows", lambda: [{"name": "made_up", "figure": "nobench.value", "max": 2}])
-    with pytest.raises(KeyError):
-        results.table(csv, "a test run")
-    monkeypatch.setattr("sys.argv", ["results", str(csv), "a test run"])
-    assert results.main() == 1
-    out = capsys.readouterr()
-    assert out.out == "" and "no source" in out.err
+    with pytest.raises(KeyError, match="no source"):
+        datasheet.rows_table({("made_up", "tt"): 1.0}, "a test run")
