@@ -45,10 +45,21 @@ END = "<!-- end of results -->"
 # hand-written sections, in their order; ports.md and blocks.md hold every block's ports and design
 SECTION_FILES = ("overview.md", "operation.md", "ports.md", "blocks.md")
 # records of make targets run outside CI: (file, heading, sections left out as bookkeeping)
-RECORDS = (("budget.md", "Random jitter (estimate)", ()),
-           ("wireload.md", "Wire loads doubled", ()),
-           ("crossings.md", "Crossings of the specification's ranges", ("Runs",)),
-           ("loop-sweep.md", "The loop at other references and duties", ()))
+RECORDS = (("budget.md", "Random jitter (estimate)", (), ""),
+           ("wireload.md", "Wire loads doubled", (),
+            "Its 0.3 fF runs of line, mismatch, spe_mismatch, loop and loop600 were made on commit 5cbb6ce: the "
+            "circuits, the model and the logic are this datasheet's (only comments changed since), and so are "
+            "those benches but for the model fit's tuning sweep, which they do not run."),
+           ("crossings.md", "Crossings of the specification's ranges", ("Runs",),
+            "Made on commit 91ee2af: the circuits, the model and the logic are this datasheet's (only comments "
+            "changed since); the loop deck has since tightened its charge tolerance and reruns a stopped "
+            "transistor run at 1 ps steps (the design review R20), and the window comparators', detectors' and "
+            "output path's benches have since become decks with the same figures (the pump bench's window "
+            "figures named here are the vwin deck's now)."),
+           ("loop-sweep.md", "The loop at other references and duties", (),
+            "Made on commit 91ee2af: the circuits, the model and the logic are this datasheet's (only comments "
+            "changed since); the loop deck has since tightened its charge tolerance and reruns a stopped "
+            "transistor run at 1 ps steps (the design review R20)."))
 PLOTS = (("tuning-tt.png", "tuning curves: every band's 4 / 8d over the pump's window, the model bench's sweep at tt",
           "{label}: the recorded runs/signoff/spec/model/tt/tuning.csv"),
          ("tuning-ss.png", "the same at ss", "{label}: runs/signoff/spec/model/ss/tuning.csv"),
@@ -168,8 +179,8 @@ def pending_for(row, keys):
 def rows_table(found, name):
     cs = corners()
     keys = pending_keys()
-    lines = ["| row | limit | " + " | ".join(cs) + " | margin | source | run |",
-             "|---|---|" + "---|" * len(cs) + "---|---|---|"]
+    lines = ["| row | limit | " + " | ".join(cs) + " | margin | bench | source | run |",
+             "|---|---|" + "---|" * len(cs) + "---|---|---|---|"]
     for row in results.rows():
         cells, worst = [], None
         for corner in cs:
@@ -183,15 +194,16 @@ def rows_table(found, name):
             cells.append(", ".join(text))
         stretch = " (stretch)" if row.get("stretch") else ""
         unit = f" {row['unit']}" if row.get("unit") else ""
+        bench = row["figure"].split(".")[0]
         if worst is None:
             key = pending_for(row, keys)
             status = f"not measured; pending ({key})" if key else "not measured"
             lines.append(f"| {row['name']}{stretch} | {results.limit(row)} | " + " | ".join(cells)
-                         + f" | {status} | {results.source(row)} | |")
+                         + f" | {status} | {bench} | {results.source(row)} | |")
             continue
         verdict = "" if worst >= 0 else " (missed)"
         lines.append(f"| {row['name']}{stretch} | {results.limit(row)} | " + " | ".join(cells)
-                     + f" | {worst:+.3g}{unit}{verdict} | {results.source(row)} | {name} |")
+                     + f" | {worst:+.3g}{unit}{verdict} | {bench} | {results.source(row)} | {name} |")
     return "\n".join(lines)
 
 
@@ -305,11 +317,12 @@ def demoted(text, drop=()):
     return "\n".join(out).strip()
 
 
-def record_section(file, heading, drop):
+def record_section(file, heading, drop, since):
     path = ROOT / "runs" / file
     if not path.is_file():
         return f"## {heading}\n\nNot recorded yet (runs/{file} does not exist; see signoff/pending)."
-    return f"## {heading}\n\nFrom runs/{file}, which names its generator, commit and runs.\n\n" + demoted(path.read_text(), drop)
+    return (f"## {heading}\n\nFrom runs/{file}, which names its generator, commit and runs."
+            + (f" {since}" if since else "") + "\n\n" + demoted(path.read_text(), drop))
 
 
 # ---------------------------------------------------------------- the documents
@@ -355,7 +368,7 @@ def datasheet():
              *sections(),
              "## Rows of the specification and of the project",
              f"Each row's figure at each corner, its margin (the worst corner's distance to the limit, in the row's unit, "
-             f"positive inside), its source and its run. Where a row reads a point other than the corner's own, the "
+             f"positive inside), the bench that printed it, its source and its run. Where a row reads a point other than the corner's own, the "
              f"point is named beside the figure.",
              rows_table(found, label),
              "### What each row holds",

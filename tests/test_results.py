@@ -38,7 +38,7 @@ def test_rows_table_names_each_rows_source_and_margin():
     found = {("range_low", "tt"): 1.15167, ("range_low", "ss"): 0.69176, ("flow_period", "tt"): 3.333}
     lines = datasheet.rows_table(found, "a test run").split("\n")
     assert lines[0].startswith("| row | limit | tt | ss |")
-    assert "| range_low | <= 2.4 GHz | 1.152 | 0.6918 |  |  | +1.25 GHz | schematic (transistors) | a test run |" in lines
+    assert "| range_low | <= 2.4 GHz | 1.152 | 0.6918 |  |  | +1.25 GHz | line | schematic (transistors) | a test run |" in lines
     assert any(line.startswith("| flow_period | <= 3.334 ns | 3.333 |") and "routed logic" in line for line in lines)
 
 

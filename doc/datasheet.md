@@ -417,7 +417,9 @@ through the devices' output conductance). The comparators' tails and margins kee
 
 Drift margins (the plan's second review, case 2; the design review R5). A running part keeps its
 band while the temperature moves, and at a fixed frequency vctl then moves by as much as the starve
-devices' gate voltage at fixed current: from -40 to 125 C, about 60 mV near the window's floor
+devices' gate voltage at fixed current (a design estimate from DC sweeps of the kit's NMOS at
+l = 20n and 40n at every process corner, made while sizing the comparators and not kept as a
+bench): from -40 to 125 C, about 60 mV near the window's floor
 (where hot is faster, so vctl falls as the part warms) and 15 to 40 mV near its top (past the
 zero-temperature-coefficient point near 0.45 V). So m_lo = 60 mV above the lower edge and m_hi = 25
 mV below the upper edge; the architecture's band overlap of about 40 % spends 2 m plus 10 % drift.
@@ -514,51 +516,51 @@ Budgets).
 
 ## Rows of the specification and of the project
 
-Each row's figure at each corner, its margin (the worst corner's distance to the limit, in the row's unit, positive inside), its source and its run. Where a row reads a point other than the corner's own, the point is named beside the figure.
+Each row's figure at each corner, its margin (the worst corner's distance to the limit, in the row's unit, positive inside), the bench that printed it, its source and its run. Where a row reads a point other than the corner's own, the point is named beside the figure.
 
-| row | limit | tt | ss | ff | ff_cold | margin | source | run |
-|---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 GHz | 1.151 | 0.6816 | 1.777 | 2.029 | +0.371 GHz | schematic (transistors) | CI 18661b2 |
-| range_high | >= 4.8 GHz | 8.579 | 5.242 | 11.37 | 13.9 | +0.442 GHz | schematic (transistors) | CI 18661b2 |
-| band_overlap | >= 10 % | 68.05 | 60.01 | 72.41 | 74.96 | +50 % | schematic (transistors) | CI 18661b2 |
-| lock_time | <= 1000 cycles | 491.4 | 382.2 | 759.4 | 787.4 | +213 cycles | model (fitted to the transistor blocks at the corner) | CI 18661b2 |
-| loop_bandwidth | <= 0.05 | 0.03628 | 0.02613 | 0.0319 | 0.04436 | +0.00564 | model (fitted to the transistor blocks at the corner) | CI 18661b2 |
-| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run (two runs; the search's run at loop600) | CI 18661b2 |
-| locked_typical | >= 1 | 1 |  |  |  | +0 | model's settling run (two runs; the search's run at loop600) | CI 18661b2 |
-| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.799 | 4.8 | 4.799 | +0.00939 GHz | schematic (transistors) | CI 18661b2 |
-| static_phase_error | <= 6 ps | 1.716 | 0.7025 | 0.9736 | 0.364 | +4.28 ps | schematic (transistors) | CI 18661b2 |
-| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run (two runs; the search's run at loop600) | CI 18661b2 |
-| static_phase_error_600 | <= 6 ps | 1.69 | 4.291 | 2.845 | 0.6137 | +1.71 ps | schematic (transistors) | CI 18661b2 |
-| period_jitter_dj | <= 10 ps | 6.397 | 5.422 | 6.769 | 7.883 | +2.12 ps | schematic (transistors) | CI 18661b2 |
-| duty_cycle | 45 to 55 % | 50.16 | 49.73 | 50.35 | 50.53 | +4.47 % | schematic (transistors) | CI 18661b2 |
-| model_agreement | <= 20 % | 3.656 | 12.43 | 6.983 | 13.16 | +6.84 % | schematic and model | CI 18661b2 |
-| power | <= 13 mW | 0.2097 |  |  |  | +12.8 mW | schematic (transistors) | CI 18661b2 |
-| power_stretch (stretch) | <= 7 mW | 0.2097 |  |  |  | +6.79 mW | schematic (transistors) | CI 18661b2 |
-| tap_spacing | <= 4 ps | 3.105 |  |  |  | +0.895 ps | schematic (transistors) | CI 18661b2 |
-| static_phase_error_mismatch | <= 6 ps | 26.25 | 17.23 | 10.96 | 13.3 | -20.3 ps (missed) | schematic (transistors) | CI 18661b2 |
-| random_jitter | <= 5 ps |  | 0.7862 |  |  | +4.21 ps | estimate | CI 18661b2 |
-| random_jitter_stretch (stretch) | <= 4 ps |  | 0.7862 |  |  | +3.21 ps | estimate | CI 18661b2 |
-| logic_bench | <= 0 | 0 |  |  |  | +0 | model with the logic (RTL) | CI 18661b2 |
-| logic_cases | >= 6 | 19 |  |  |  | +13 | model with the logic (RTL) | CI 18661b2 |
-| logic_reset | <= 0 | 0 |  |  |  | +0 | logic simulation (RTL) | CI 18661b2 |
-| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | routed logic | CI 18661b2 |
-| flow_derate | >= 5 % | 5 |  |  |  | +0 % | routed logic | CI 18661b2 |
-| flow_violations | <= 0 | 0 |  |  |  | +0 | routed logic | CI 18661b2 |
-| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | routed logic | CI 18661b2 |
-| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | routed logic | CI 18661b2 |
-| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | routed logic | CI 18661b2 |
-| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | routed logic | CI 18661b2 |
-| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run and the transistor run | CI 18661b2 |
-| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | model (fitted to the transistor blocks at the corner) | CI 18661b2 |
-| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | schematic (transistors) | CI 18661b2 |
-| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | model's settling run and the transistor run | CI 18661b2 |
-| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | schematic (transistors) | CI 18661b2 |
-| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00484 GHz | schematic (transistors) | CI 18661b2 |
-| quadrature_order | 78 to 130 ps | 105.1 | 105.4 | 105.2 | 105.4 | +24.6 ps | schematic (transistors) | CI 18661b2 |
-| accept_margin_low | >= 20 mV | 65.76 | 67.7 | 87.65 | 70.58 | +45.8 mV | schematic (transistors) | CI 18661b2 |
-| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.91 | +5.06 mV | schematic (transistors) | CI 18661b2 |
-| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | logic simulation (RTL) | CI 18661b2 |
-| sequence_cases | <= 0 | 0 |  |  |  | +0 | logic simulation (RTL) | CI 18661b2 |
+| row | limit | tt | ss | ff | ff_cold | margin | bench | source | run |
+|---|---|---|---|---|---|---|---|---|---|
+| range_low | <= 2.4 GHz | 1.151 | 0.6816 | 1.777 | 2.029 | +0.371 GHz | line | schematic (transistors) | CI 18661b2 |
+| range_high | >= 4.8 GHz | 8.579 | 5.242 | 11.37 | 13.9 | +0.442 GHz | line | schematic (transistors) | CI 18661b2 |
+| band_overlap | >= 10 % | 68.05 | 60.01 | 72.41 | 74.96 | +50 % | line | schematic (transistors) | CI 18661b2 |
+| lock_time | <= 1000 cycles | 491.4 | 382.2 | 759.4 | 787.4 | +213 cycles | model | model (fitted to the transistor blocks at the corner) | CI 18661b2 |
+| loop_bandwidth | <= 0.05 | 0.03628 | 0.02613 | 0.0319 | 0.04436 | +0.00564 | model | model (fitted to the transistor blocks at the corner) | CI 18661b2 |
+| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 18661b2 |
+| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 18661b2 |
+| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.799 | 4.8 | 4.799 | +0.00939 GHz | loop | schematic (transistors) | CI 18661b2 |
+| static_phase_error | <= 6 ps | 1.716 | 0.7025 | 0.9736 | 0.364 | +4.28 ps | loop | schematic (transistors) | CI 18661b2 |
+| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI 18661b2 |
+| static_phase_error_600 | <= 6 ps | 1.69 | 4.291 | 2.845 | 0.6137 | +1.71 ps | loop600 | schematic (transistors) | CI 18661b2 |
+| period_jitter_dj | <= 10 ps | 6.397 | 5.422 | 6.769 | 7.883 | +2.12 ps | loop | schematic (transistors) | CI 18661b2 |
+| duty_cycle | 45 to 55 % | 50.16 | 49.73 | 50.35 | 50.53 | +4.47 % | loop | schematic (transistors) | CI 18661b2 |
+| model_agreement | <= 20 % | 3.656 | 12.43 | 6.983 | 13.16 | +6.84 % | loop | schematic and model | CI 18661b2 |
+| power | <= 13 mW | 0.2097 |  |  |  | +12.8 mW | loop | schematic (transistors) | CI 18661b2 |
+| power_stretch (stretch) | <= 7 mW | 0.2097 |  |  |  | +6.79 mW | loop | schematic (transistors) | CI 18661b2 |
+| tap_spacing | <= 4 ps | 3.105 |  |  |  | +0.895 ps | mismatch | schematic (transistors) | CI 18661b2 |
+| static_phase_error_mismatch | <= 6 ps | 26.25 | 17.23 | 10.96 | 13.3 | -20.3 ps (missed) | spe_mismatch | schematic (transistors) | CI 18661b2 |
+| random_jitter | <= 5 ps |  | 0.7862 |  |  | +4.21 ps | budget | estimate | CI 18661b2 |
+| random_jitter_stretch (stretch) | <= 4 ps |  | 0.7862 |  |  | +3.21 ps | budget | estimate | CI 18661b2 |
+| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI 18661b2 |
+| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | CI 18661b2 |
+| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI 18661b2 |
+| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI 18661b2 |
+| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI 18661b2 |
+| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI 18661b2 |
+| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | CI 18661b2 |
+| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | CI 18661b2 |
+| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | CI 18661b2 |
+| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | CI 18661b2 |
+| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI 18661b2 |
+| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | model | model (fitted to the transistor blocks at the corner) | CI 18661b2 |
+| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI 18661b2 |
+| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI 18661b2 |
+| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI 18661b2 |
+| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00484 GHz | loop600 | schematic (transistors) | CI 18661b2 |
+| quadrature_order | 78 to 130 ps | 105.1 | 105.4 | 105.2 | 105.4 | +24.6 ps | loop | schematic (transistors) | CI 18661b2 |
+| accept_margin_low | >= 20 mV | 65.76 | 67.7 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | CI 18661b2 |
+| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.91 | +5.06 mV | vwin | schematic (transistors) | CI 18661b2 |
+| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI 18661b2 |
+| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI 18661b2 |
 
 ### What each row holds
 
@@ -885,7 +887,7 @@ Every figure the bench printed:
 
 ## Wire loads doubled
 
-From runs/wireload.md, which names its generator, commit and runs.
+From runs/wireload.md, which names its generator, commit and runs. Its 0.3 fF runs of line, mismatch, spe_mismatch, loop and loop600 were made on commit 5cbb6ce: the circuits, the model and the logic are this datasheet's (only comments changed since), and so are those benches but for the model fit's tuning sweep, which they do not run.
 
 Collected 2026-12-21 19:07 by `python -m cieda.wireload --collect --nominal /tmp/ci7/cieda/build/signoff/cieda --note 'The 0.3 fF folders of line, mismatch, spe_mismatch, loop and loop600 come from the run above (their circuits unchanged since: comments only); those of vwin and budget were run on 2026-12-21 on commit 18661b2 (vwin with wire loads on its outputs added) by signoff sim --at cwire=0.3f. The 0.15 fF figures are from .ci/run on a clean clone of commit 18661b2.'` (commit 18661b2f1e50c0c494874ac4718157408f5b1e47) from the run folders below, which an earlier run made; nothing was simulated in this step. That run's own line: Commit 5cbb6ce0ec8d38120a14ac4d3649e5d0a03ed3a4 with changes not committed in the working tree; made 2026-12-21 15:50 by `python -m cieda.wireload --nominal /tmp/ci5/cieda/build/signoff/cieda --cores 4 --together 3`. The 0.3 fF folders of line, mismatch, spe_mismatch, loop and loop600 come from the run above (their circuits unchanged since: comments only); those of vwin and budget were run on 2026-12-21 on commit 18661b2 (vwin with wire loads on its outputs added) by signoff sim --at cwire=0.3f. The 0.15 fF figures are from .ci/run on a clean clone of commit 18661b2.
 Each row's figure at the corners' cwire = 0.15 fF and at 0.3 fF (`signoff sim ... --at cwire=0.3f`); margin: distance to the limit in the row's unit, positive inside; moved: margin at 0.3 fF less margin at 0.15 fF.
@@ -991,7 +993,7 @@ Run folders:
 
 ## Crossings of the specification's ranges
 
-From runs/crossings.md, which names its generator, commit and runs.
+From runs/crossings.md, which names its generator, commit and runs. Made on commit 91ee2af: the circuits, the model and the logic are this datasheet's (only comments changed since); the loop deck has since tightened its charge tolerance and reruns a stopped transistor run at 1 ps steps (the design review R20), and the window comparators', detectors' and output path's benches have since become decks with the same figures (the pump bench's window figures named here are the vwin deck's now).
 
 Commit 91ee2af768598c9d2edb09d17e9c0301349bec3d with changes not committed in the working tree; made 2026-12-21 14:49 by `python -m cieda.crossings --collect`.
 
@@ -1238,7 +1240,7 @@ The specification: 0.7 V +/- 5 %, -40 to 125 C, ideal R and C with a 20 % spread
 
 ## The loop at other references and duties
 
-From runs/loop-sweep.md, which names its generator, commit and runs.
+From runs/loop-sweep.md, which names its generator, commit and runs. Made on commit 91ee2af: the circuits, the model and the logic are this datasheet's (only comments changed since); the loop deck has since tightened its charge tolerance and reruns a stopped transistor run at 1 ps steps (the design review R20).
 
 Generated by `python -m cieda.loopsweep --corner tt --points 7.5e+08:0.5,9e+08:0.5,1.05e+09:0.5,1.2e+09:0.4,1.2e+09:0.6` (cieda/loopsweep.py) on 2026-12-21, commit 91ee2af768598c9d2edb09d17e9c0301349bec3d with changes to tracked files not yet committed when the runs started; each point is `signoff sim signoff/cieda.toml loop --corner tt` with LOOP_FREF and LOOP_DUTY set, its run in build/signoff/sweep/TAG. Figures as the bench printed them (cieda.loopbench: band and code of the search, the form of the run, the settling run's lock flag, the transistors' figures).
 

@@ -142,7 +142,9 @@ through the devices' output conductance). The comparators' tails and margins kee
 
 Drift margins (the plan's second review, case 2; the design review R5). A running part keeps its
 band while the temperature moves, and at a fixed frequency vctl then moves by as much as the starve
-devices' gate voltage at fixed current: from -40 to 125 C, about 60 mV near the window's floor
+devices' gate voltage at fixed current (a design estimate from DC sweeps of the kit's NMOS at
+l = 20n and 40n at every process corner, made while sizing the comparators and not kept as a
+bench): from -40 to 125 C, about 60 mV near the window's floor
 (where hot is faster, so vctl falls as the part warms) and 15 to 40 mV near its top (past the
 zero-temperature-coefficient point near 0.45 V). So m_lo = 60 mV above the lower edge and m_hi = 25
 mV below the upper edge; the architecture's band overlap of about 40 % spends 2 m plus 10 % drift.
