@@ -670,7 +670,7 @@ The spe_mismatch bench: the pump, the phase detector and the tap 0 and 8 buffers
 
 ## Block figures
 
-Every figure that each block bench printed, at each corner: signoff sim of the block benches at every corner, 2026-12-21: pump, pfd, cdet, refdet, outpath and div4 on commit 18661b2, vwin on that commit with its outputs' wire loads added (the deck committed after it); no circuit differs. The benches' files name what each figure is (the decks' measures, the Python benches' docstrings).
+Every figure that each block bench printed, at each corner: signoff sim of the block benches at every corner, commit 718e124, 2026-12-21. The benches' files name what each figure is (the decks' measures, the Python benches' docstrings).
 
 ### vwin
 
@@ -825,7 +825,7 @@ The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells,
 
 From runs/budget.md, which names its generator, commit and runs.
 
-Generator: `make budget` (`signoff sim signoff/cieda.toml budget --corner ss`, then `python -m cieda.budgetrecord` and `python -m cieda.plots noise`), run on 2026-12-21 at corner ss, commit a3ac15a.
+Generator: `make budget` (`signoff sim signoff/cieda.toml budget --corner ss`, then `python -m cieda.budgetrecord` and `python -m cieda.plots noise`), run on 2026-12-21 at corner ss, commit 718e124.
 
 An estimate, not a measurement: the 4x clock at 4.8 GHz from 1.2 GHz, integrated over 10 kHz to 600 MHz, built from each node's edge sensitivity (charge kicks in a transient) and its device noise at the cycle's bias points (.noise), the pump's and the bias block's noise through the loop at the measured G. The reference is taken as ideal; the detector's flip-flops, the supply and correlation between nodes are left out (cieda.budget).
 
