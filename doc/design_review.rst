@@ -33,7 +33,7 @@ gives.
    * - R3 filter leakage 17 to 33 times the phase-error budget
      - high
      - leakage at most 0.06 % / 0.03 % of the least Icp at 125 C; reset overlap at most 40 ps at ss
-     - pump bench at every corner (make blocks on commit 18661b2, runs/blocks, 2026-12-21; the same
+     - pump bench at every corner (make blocks on commit 718e124, runs/blocks, 2026-12-21; the same
        figures as in .ci/run on a clean clone of commit d9f21f7, when the accept rows still read
        it; it gates no row since they moved to the vwin deck):
        ``leak_ps_1g2`` 0.013, 0.200, 0.194, 0.011 ps and ``leak_ps_600`` 0.026, 0.401, 0.389,
@@ -44,7 +44,7 @@ gives.
      - bench loop600: the whole loop at 600 MHz in the band that the logic's search settles on at the
        corner (a cold start of the model fitted in the same run), the table's code, 2 ps steps, the
        static phase error as the transistors' offset of zero net charge
-     - loop600 at every corner (.ci/run on clean clones of commits c185baf and 18661b2, 2026-12-21, the same figures): ``static_phase_error_600`` 1.69 (tt, band 4), 4.29 (ss, band 2), 2.85 (ff, band 6), 0.61 ps (ff_cold, band 7); ``locked_600`` at each
+     - loop600 at every corner (.ci/run on clean clones of commits c185baf, 18661b2 and a1eeb58, 2026-12-21, the same figures): ``static_phase_error_600`` 1.69 (tt, band 4), 4.29 (ss, band 2), 2.85 (ff, band 6), 0.61 ps (ff_cold, band 7); ``locked_600`` at each
      - fixed
    * - R5 the band search read vctl from elapsed time
      - high
@@ -52,7 +52,7 @@ gives.
        rejected is accepted as it stands; an auto search starts at band 2, whose 8d at full drive
        stays under 2T (a start in band 3 locked at 8d = 3T at ss: failure note
        logic-search-start-alias)
-     - model bench, cold starts at 0.6, 0.75, 0.9, 1.05 and 1.2 GHz at every corner (signoff sim at each corner and .ci/run on clean clones of commits d62af91 and 18661b2, 2026-12-21, the same figures):
+     - model bench, cold starts at 0.6, 0.75, 0.9, 1.05 and 1.2 GHz at every corner (signoff sim at each corner and .ci/run on clean clones of commits d62af91, 18661b2 and a1eeb58, 2026-12-21, the same figures):
        ``lock_time`` 491 (tt), 382 (ss), 759 (ff), 787 (ff_cold) reference cycles; logic bench's
        search cases at tt; seq bench's auto searches; ``band_overlap`` (line bench)
      - fixed
@@ -60,7 +60,7 @@ gives.
      - high
      - the band judged at the fine lock point by vwin, not in COARSE; an end band too slow or too
        fast for the coarse point goes on to FINE (arm held low until vctl leaves vhi and vlo)
-     - model bench's cold starts at 0.6 and 1.2 GHz with 40 and 60 % duty at every corner (signoff sim at each corner and .ci/run on clean clones of commits d62af91 and 18661b2, 2026-12-21, the same figures);
+     - model bench's cold starts at 0.6 and 1.2 GHz with 40 and 60 % duty at every corner (signoff sim at each corner and .ci/run on clean clones of commits d62af91, 18661b2 and a1eeb58, 2026-12-21, the same figures);
        logic bench cases duty40_0g6 and duty60_1g2 (8d within 2 % of T); seq bench cases
      - fixed
    * - R7 a stopped reference hung the loop
@@ -83,7 +83,7 @@ gives.
        line's own current (bias), and each band's code is set by cieda.codetable from the model
        bench's fits at every corner
      - model bench at the four corners (``loop_bandwidth``, CI); the transistors' own G from their
-       charge against error in the loop bench (.ci/run on clean clones of commits c185baf and 18661b2, 2026-12-21, the same figures: 0.152, 0.065, 0.136, 0.086 at tt, ss, ff, ff_cold, against 0.171, 0.081, 0.154, 0.111 by the fit); at the crossings, G at most 0.226
+       charge against error in the loop bench (.ci/run on clean clones of commits c185baf, 18661b2 and a1eeb58, 2026-12-21, the same figures: 0.152, 0.065, 0.136, 0.086 at tt, ss, ff, ff_cold, against 0.171, 0.081, 0.154, 0.111 by the fit); at the crossings, G at most 0.226
        (runs/crossings.md) and the row ``loop_gain_slow_cold`` (ss at -40 C)
      - fixed (the 0.286 read before was the loop deck's start-up, R23)
    * - R10 the quadrature sign left to power-up
@@ -106,7 +106,7 @@ gives.
      - the model's pump scaled by the pfd and cpump's measured charge per ps of error at the corner,
        each code, small errors of both signs at the lock vctl
      - model bench and loop bench fits (gain_pfd 1.29 to 1.38 at tt); ``loop_bandwidth`` met at
-       every corner; ``model_agreement`` 3.7, 12.4, 7.0, 13.2 % at tt, ss, ff, ff_cold (.ci/run on clean clones of commits c185baf and 18661b2, 2026-12-21, the same figures)
+       every corner; ``model_agreement`` 3.7, 12.4, 7.0, 13.2 % at tt, ss, ff, ff_cold (.ci/run on clean clones of commits c185baf, 18661b2 and a1eeb58, 2026-12-21, the same figures)
      - fixed
    * - R14 the transistor loop runs do not fit their time
      - medium
@@ -115,11 +115,11 @@ gives.
        runs: the model's settling run with the logic, and ten reference cycles on transistors alone
        started in lock, the logic's outputs as sources (no pre-arm reset at all); the bias and pump
        nodes preset at their operating point (bias_point)
-     - loop and loop600 at every corner (.ci/run on a clean clone of commit 18661b2, 2026-12-21):
-       transistor runs 385 to 554 s (loop) and 561 to 743 s (loop600), benches 647 to 906 and 837 to
-       1138 s of wall time with 8 benches on 8 cores; every single run sized at 49 to 79 cycles, 31
-       to 78 minutes, so two runs at every corner
-     - fixed for each run (within 25 minutes a corner); CI as a whole took 248 minutes of processor
+     - loop and loop600 at every corner (.ci/run on a clean clone of commit a1eeb58, 2026-12-21):
+       transistor runs of 14 reference cycles, 375 to 520 s (loop), and of 13, 535 to 749 s
+       (loop600); benches 632 to 870 and 784 to 1128 s of wall time with 8 benches on 8 cores;
+       every single run sized at 49 to 79 cycles, 31 to 78 minutes, so two runs at every corner
+     - fixed for each run (within 25 minutes a corner); CI as a whole took 253 minutes of processor
        time in that run, over the 200 (signoff/pending, ci_runtime)
    * - R15 the logic bench's search cases are decided by the line
      - medium
@@ -131,7 +131,7 @@ gives.
    * - R16 the pump's mirrors decide the static phase error under mismatch
      - high
      - sigma(Iup/Idn) x overlap at most 2.3 ps: low gm/Id or degenerated mirrors, a shorter overlap
-     - spe_mismatch bench, every corner (.ci/run on clean clones of commits c185baf and 18661b2, 2026-12-21, the same figures): worst
+     - spe_mismatch bench, every corner (.ci/run on clean clones of commits c185baf, 18661b2 and a1eeb58, 2026-12-21, the same figures): worst
        of 20 seeds 26.25 (tt), 17.23 (ss), 10.96 (ff), 13.30 ps (ff_cold), against 6; drawn one group at
        a time at tt (signoff sim), the pump alone gives 7.0 ps sigma; three
        resizings recorded (failure note spe-mismatch-row), the third meets tt (5.54 ps) but leaves
@@ -155,7 +155,7 @@ gives.
      - medium
      - bw_ratio the worst G over the lock points of in-range references, across the outer window,
        each band at its table code
-     - model bench at every corner (signoff sim at each corner and .ci/run on clean clones of commits d62af91 and 18661b2, 2026-12-21, the same figures): ``loop_bandwidth`` 0.036 (tt), 0.026 (ss), 0.032 (ff),
+     - model bench at every corner (signoff sim at each corner and .ci/run on clean clones of commits d62af91, 18661b2 and a1eeb58, 2026-12-21, the same figures): ``loop_bandwidth`` 0.036 (tt), 0.026 (ss), 0.032 (ff),
        0.044 (ff_cold); G 0.033 to 0.243
      - fixed
    * - R20 the transistor loop deck fails away from its point
@@ -166,7 +166,7 @@ gives.
        transistor run that still stops rerun once at 1 ps;
        ``make loop`` takes FREF and DUTY, and the loop bench runs in the band of the search there
      - the ff_cold deck rerun with chgtol (and with 1 ps steps: within 0.1 ps); loop and loop600 at
-       ff_cold (.ci/run on clean clones of commits c185baf and 18661b2, 2026-12-21, the same figures: the loop rows met at every corner); the sweep at 0.75, 0.9, 1.05 GHz and 1.2 GHz at 40 and 60 % at tt
+       ff_cold (.ci/run on clean clones of commits c185baf, 18661b2 and a1eeb58, 2026-12-21, the same figures: the loop rows met at every corner); the sweep at 0.75, 0.9, 1.05 GHz and 1.2 GHz at 40 and 60 % at tt
        (runs/loop-sweep.md)
      - fixed
    * - R21 the reference an ideal source on the line's input
@@ -195,7 +195,7 @@ gives.
        nodes at their operating point (bias_point, failure note loop-bias-startup)
      - cut loops from the preset (tt G 0.183, ss 0.082 against 0.171, 0.081 by the fit; ss at -40 C
        from -41.4 ps with no overshoot), the whole loop with the logic at tt (G 0.17, no overshoot);
-       loop bench in CI at every corner (``model_agreement`` 3.7 to 13.2 %, .ci/run on clean clones of commits c185baf and 18661b2, 2026-12-21, the same figures); the row ``loop_gain_slow_cold`` (model bench at ss and -40 C: G 0.201, same run); crossings (runs/crossings.md)
+       loop bench in CI at every corner (``model_agreement`` 3.7 to 13.2 %, .ci/run on clean clones of commits c185baf, 18661b2 and a1eeb58, 2026-12-21, the same figures); the row ``loop_gain_slow_cold`` (model bench at ss and -40 C: G 0.201, same run); crossings (runs/crossings.md)
      - fixed
    * - case 1: bands rejected in COARSE block the step FINE needs
      - high

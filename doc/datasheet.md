@@ -1,6 +1,6 @@
 # Cieda: datasheet
 
-Made by `python -m cieda.datasheet` (`make datasheet`) from the recorded runs under runs/ and the hand-written sections under doc/datasheet/; not edited by hand. Every figure names its run; the rows, loop, model and mismatch figures are those of .ci/run on a clean clone of commit 18661b2 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2394 s of wall time on 8 cores (CI 18661b2 in the tables).
+Made by `python -m cieda.datasheet` (`make datasheet`) from the recorded runs under runs/ and the hand-written sections under doc/datasheet/; not edited by hand. Every figure names its run; the rows, loop, model and mismatch figures are those of .ci/run on a clean clone of commit a1eeb58 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2455 s of wall time on 8 cores (CI a1eeb58 in the tables).
 
 Cieda is a multiplying DLL clock generator, to be placed beside each block of a system on chip
 that needs a fast clock. It takes a 0.6 to 1.2 GHz reference and gives a 2.4 to 4.8 GHz clock
@@ -520,47 +520,47 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 
 | row | limit | tt | ss | ff | ff_cold | margin | bench | source | run |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 GHz | 1.151 | 0.6816 | 1.777 | 2.029 | +0.371 GHz | line | schematic (transistors) | CI 18661b2 |
-| range_high | >= 4.8 GHz | 8.579 | 5.242 | 11.37 | 13.9 | +0.442 GHz | line | schematic (transistors) | CI 18661b2 |
-| band_overlap | >= 10 % | 68.05 | 60.01 | 72.41 | 74.96 | +50 % | line | schematic (transistors) | CI 18661b2 |
-| lock_time | <= 1000 cycles | 491.4 | 382.2 | 759.4 | 787.4 | +213 cycles | model | model (fitted to the transistor blocks at the corner) | CI 18661b2 |
-| loop_bandwidth | <= 0.05 | 0.03628 | 0.02613 | 0.0319 | 0.04436 | +0.00564 | model | model (fitted to the transistor blocks at the corner) | CI 18661b2 |
-| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 18661b2 |
-| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 18661b2 |
-| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.799 | 4.8 | 4.799 | +0.00939 GHz | loop | schematic (transistors) | CI 18661b2 |
-| static_phase_error | <= 6 ps | 1.716 | 0.7025 | 0.9736 | 0.364 | +4.28 ps | loop | schematic (transistors) | CI 18661b2 |
-| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI 18661b2 |
-| static_phase_error_600 | <= 6 ps | 1.69 | 4.291 | 2.845 | 0.6137 | +1.71 ps | loop600 | schematic (transistors) | CI 18661b2 |
-| period_jitter_dj | <= 10 ps | 6.397 | 5.422 | 6.769 | 7.883 | +2.12 ps | loop | schematic (transistors) | CI 18661b2 |
-| duty_cycle | 45 to 55 % | 50.16 | 49.73 | 50.35 | 50.53 | +4.47 % | loop | schematic (transistors) | CI 18661b2 |
-| model_agreement | <= 20 % | 3.656 | 12.43 | 6.983 | 13.16 | +6.84 % | loop | schematic and model | CI 18661b2 |
-| power | <= 13 mW | 0.2097 |  |  |  | +12.8 mW | loop | schematic (transistors) | CI 18661b2 |
-| power_stretch (stretch) | <= 7 mW | 0.2097 |  |  |  | +6.79 mW | loop | schematic (transistors) | CI 18661b2 |
-| tap_spacing | <= 4 ps | 3.105 |  |  |  | +0.895 ps | mismatch | schematic (transistors) | CI 18661b2 |
-| static_phase_error_mismatch | <= 6 ps | 26.25 | 17.23 | 10.96 | 13.3 | -20.3 ps (missed) | spe_mismatch | schematic (transistors) | CI 18661b2 |
-| random_jitter | <= 5 ps |  | 0.7862 |  |  | +4.21 ps | budget | estimate | CI 18661b2 |
-| random_jitter_stretch (stretch) | <= 4 ps |  | 0.7862 |  |  | +3.21 ps | budget | estimate | CI 18661b2 |
-| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI 18661b2 |
-| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | CI 18661b2 |
-| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI 18661b2 |
-| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI 18661b2 |
-| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI 18661b2 |
-| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI 18661b2 |
-| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | CI 18661b2 |
-| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | CI 18661b2 |
-| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | CI 18661b2 |
-| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | CI 18661b2 |
-| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI 18661b2 |
-| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | model | model (fitted to the transistor blocks at the corner) | CI 18661b2 |
-| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI 18661b2 |
-| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI 18661b2 |
-| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI 18661b2 |
-| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00484 GHz | loop600 | schematic (transistors) | CI 18661b2 |
-| quadrature_order | 78 to 130 ps | 105.1 | 105.4 | 105.2 | 105.4 | +24.6 ps | loop | schematic (transistors) | CI 18661b2 |
-| accept_margin_low | >= 20 mV | 65.76 | 67.7 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | CI 18661b2 |
-| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.91 | +5.06 mV | vwin | schematic (transistors) | CI 18661b2 |
-| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI 18661b2 |
-| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI 18661b2 |
+| range_low | <= 2.4 GHz | 1.151 | 0.6816 | 1.777 | 2.029 | +0.371 GHz | line | schematic (transistors) | CI a1eeb58 |
+| range_high | >= 4.8 GHz | 8.579 | 5.242 | 11.37 | 13.9 | +0.442 GHz | line | schematic (transistors) | CI a1eeb58 |
+| band_overlap | >= 10 % | 68.05 | 60.01 | 72.41 | 74.96 | +50 % | line | schematic (transistors) | CI a1eeb58 |
+| lock_time | <= 1000 cycles | 491.4 | 382.2 | 759.4 | 787.4 | +213 cycles | model | model (fitted to the transistor blocks at the corner) | CI a1eeb58 |
+| loop_bandwidth | <= 0.05 | 0.03628 | 0.02613 | 0.0319 | 0.04436 | +0.00564 | model | model (fitted to the transistor blocks at the corner) | CI a1eeb58 |
+| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI a1eeb58 |
+| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI a1eeb58 |
+| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.799 | 4.8 | 4.799 | +0.00939 GHz | loop | schematic (transistors) | CI a1eeb58 |
+| static_phase_error | <= 6 ps | 1.716 | 0.7025 | 0.9736 | 0.364 | +4.28 ps | loop | schematic (transistors) | CI a1eeb58 |
+| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI a1eeb58 |
+| static_phase_error_600 | <= 6 ps | 1.69 | 4.291 | 2.845 | 0.6137 | +1.71 ps | loop600 | schematic (transistors) | CI a1eeb58 |
+| period_jitter_dj | <= 10 ps | 6.397 | 5.422 | 6.769 | 7.883 | +2.12 ps | loop | schematic (transistors) | CI a1eeb58 |
+| duty_cycle | 45 to 55 % | 50.16 | 49.73 | 50.35 | 50.53 | +4.47 % | loop | schematic (transistors) | CI a1eeb58 |
+| model_agreement | <= 20 % | 3.656 | 12.43 | 6.983 | 13.16 | +6.84 % | loop | schematic and model | CI a1eeb58 |
+| power | <= 13 mW | 0.2097 |  |  |  | +12.8 mW | loop | schematic (transistors) | CI a1eeb58 |
+| power_stretch (stretch) | <= 7 mW | 0.2097 |  |  |  | +6.79 mW | loop | schematic (transistors) | CI a1eeb58 |
+| tap_spacing | <= 4 ps | 3.105 |  |  |  | +0.895 ps | mismatch | schematic (transistors) | CI a1eeb58 |
+| static_phase_error_mismatch | <= 6 ps | 26.25 | 17.23 | 10.96 | 13.3 | -20.3 ps (missed) | spe_mismatch | schematic (transistors) | CI a1eeb58 |
+| random_jitter | <= 5 ps |  | 0.7862 |  |  | +4.21 ps | budget | estimate | CI a1eeb58 |
+| random_jitter_stretch (stretch) | <= 4 ps |  | 0.7862 |  |  | +3.21 ps | budget | estimate | CI a1eeb58 |
+| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI a1eeb58 |
+| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | CI a1eeb58 |
+| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI a1eeb58 |
+| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI a1eeb58 |
+| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI a1eeb58 |
+| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI a1eeb58 |
+| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | CI a1eeb58 |
+| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | CI a1eeb58 |
+| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | CI a1eeb58 |
+| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | CI a1eeb58 |
+| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI a1eeb58 |
+| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | model | model (fitted to the transistor blocks at the corner) | CI a1eeb58 |
+| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI a1eeb58 |
+| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI a1eeb58 |
+| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI a1eeb58 |
+| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00484 GHz | loop600 | schematic (transistors) | CI a1eeb58 |
+| quadrature_order | 78 to 130 ps | 105.1 | 105.4 | 105.2 | 105.4 | +24.6 ps | loop | schematic (transistors) | CI a1eeb58 |
+| accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | CI a1eeb58 |
+| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | CI a1eeb58 |
+| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI a1eeb58 |
+| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI a1eeb58 |
 
 ### What each row holds
 
@@ -610,27 +610,27 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 
 ## The transistor loop runs
 
-.ci/run on a clean clone of commit 18661b2 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2394 s of wall time on 8 cores: the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock).
+.ci/run on a clean clone of commit a1eeb58 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2455 s of wall time on 8 cores: the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock).
 
 | corner | band, pump code | G by the fit | form | settling run (model): cycles, G | transistor run: cycles, preset | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1, 2 | 0.171 | two runs (a single run: 50 cycles, about 31 minutes) | 50, 0.168 | 14 (3 before en), +7.0 ps | -1.72 ps | 0.152 | right | 3.7 % | 486, 710 |
-| ss | 0, 3 | 0.081 | two runs (a single run: 79 cycles, about 49 minutes) | 79, 0.081 | 14 (3 before en), +4.9 ps | -0.70 ps | 0.065 | right | 12.4 % | 385, 647 |
-| ff | 3, 1 | 0.154 | two runs (a single run: 53 cycles, about 33 minutes) | 53, 0.168 | 14 (3 before en), +7.2 ps | -0.97 ps | 0.136 | right | 7.0 % | 505, 685 |
-| ff_cold | 4, 0 | 0.111 | two runs (a single run: 65 cycles, about 40 minutes) | 65, 0.128 | 14 (3 before en), +7.8 ps | +0.36 ps | 0.086 | right | 13.2 % | 554, 906 |
+| tt | 1, 2 | 0.171 | two runs (a single run: 50 cycles, about 31 minutes) | 50, 0.168 | 14 (3 before en), +7.0 ps | -1.72 ps | 0.152 | right | 3.7 % | 488, 715 |
+| ss | 0, 3 | 0.081 | two runs (a single run: 79 cycles, about 49 minutes) | 79, 0.081 | 14 (3 before en), +4.9 ps | -0.70 ps | 0.065 | right | 12.4 % | 375, 632 |
+| ff | 3, 1 | 0.154 | two runs (a single run: 53 cycles, about 33 minutes) | 53, 0.168 | 14 (3 before en), +7.2 ps | -0.97 ps | 0.136 | right | 7.0 % | 479, 680 |
+| ff_cold | 4, 0 | 0.111 | two runs (a single run: 65 cycles, about 40 minutes) | 65, 0.128 | 14 (3 before en), +7.8 ps | +0.36 ps | 0.086 | right | 13.2 % | 520, 870 |
 
 At 600 MHz in (loop600), in the band that the model's search settles on:
 
 | corner | band, pump code | G by the fit | form | settling run (model): cycles, G | transistor run: cycles, preset | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4, 0 | 0.118 | two runs (a single run: 62 cycles, about 72 minutes) | 62, 0.131 | 13 (2 before en), +12.3 ps | -1.69 ps | 0.083 | right | 16.1 % | 651, 940 |
-| ss | 2, 1 | 0.104 | two runs (a single run: 67 cycles, about 78 minutes) | 67, 0.113 | 13 (2 before en), +8.9 ps | -4.29 ps | 0.055 | right | 21.0 % | 561, 836 |
-| ff | 6, 0 | 0.134 | two runs (a single run: 57 cycles, about 66 minutes) | 57, 0.134 | 13 (2 before en), +11.8 ps | -2.85 ps | 0.116 | right | 6.8 % | 662, 931 |
-| ff_cold | 7, 0 | 0.181 | two runs (a single run: 49 cycles, about 57 minutes) | 49, 0.181 | 13 (2 before en), +13.3 ps | -0.61 ps | 0.145 | right | 9.4 % | 743, 1138 |
+| tt | 4, 0 | 0.118 | two runs (a single run: 62 cycles, about 72 minutes) | 62, 0.131 | 13 (2 before en), +12.3 ps | -1.69 ps | 0.083 | right | 16.1 % | 639, 923 |
+| ss | 2, 1 | 0.104 | two runs (a single run: 67 cycles, about 78 minutes) | 67, 0.113 | 13 (2 before en), +8.9 ps | -4.29 ps | 0.055 | right | 21.0 % | 535, 784 |
+| ff | 6, 0 | 0.134 | two runs (a single run: 57 cycles, about 66 minutes) | 57, 0.134 | 13 (2 before en), +11.8 ps | -2.85 ps | 0.116 | right | 6.8 % | 645, 891 |
+| ff_cold | 7, 0 | 0.181 | two runs (a single run: 49 cycles, about 57 minutes) | 49, 0.181 | 13 (2 before en), +13.3 ps | -0.61 ps | 0.145 | right | 9.4 % | 749, 1128 |
 
 ## Cold start and band search (model)
 
-.ci/run on a clean clone of commit 18661b2 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2394 s of wall time on 8 cores: the model bench, cold starts from reset in auto mode; cycles to lock, band and pump code.
+.ci/run on a clean clone of commit a1eeb58 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2455 s of wall time on 8 cores: the model bench, cold starts from reset in auto mode; cycles to lock, band and pump code.
 
 | case | tt | ss | ff | ff_cold |
 |---|---|---|---|---|
@@ -645,11 +645,11 @@ At 600 MHz in (loop600), in the band that the model's search settles on:
 | 1.2 GHz, 60 % | 234 (band 2, code 1) | 382 (band 0, code 3) | 250 (band 2, code 1) | 474 (band 4, code 0) |
 | bw_ratio | 0.0363 | 0.0261 | 0.0319 | 0.0444 |
 | G over the lock points | 0.034 to 0.204 | 0.039 to 0.151 | 0.035 to 0.182 | 0.033 to 0.243 |
-| bench wall time (s) | 461 | 503 | 480 | 774 |
+| bench wall time (s) | 482 | 547 | 523 | 777 |
 
 ## Mismatch
 
-Figures of .ci/run on a clean clone of commit 18661b2 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2394 s of wall time on 8 cores; the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, 15 mV sigma threshold offset per device instance.
+Figures of .ci/run on a clean clone of commit a1eeb58 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2455 s of wall time on 8 cores; the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, 15 mV sigma threshold offset per device instance.
 
 | figure | value |
 |---|---|
@@ -807,7 +807,7 @@ Every figure that each block bench printed, at each corner: signoff sim of the b
 
 ## The logic's layout
 
-The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells, timed at the slow and fast corners with a 5 % derate (.ci/run on a clean clone of commit 18661b2 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2394 s of wall time on 8 cores, the flow bench).
+The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells, timed at the slow and fast corners with a 5 % derate (.ci/run on a clean clone of commit a1eeb58 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2455 s of wall time on 8 cores, the flow bench).
 
 | figure | value |
 |---|---|
@@ -1256,11 +1256,11 @@ Generated by `python -m cieda.loopsweep --corner tt --points 7.5e+08:0.5,9e+08:0
 
 | plot | what it shows | drawn from |
 |---|---|---|
-| [tuning-tt.png](tuning-tt.png) | tuning curves: every band's 4 / 8d over the pump's window, the model bench's sweep at tt | CI 18661b2: the recorded runs/signoff/spec/model/tt/tuning.csv |
-| [tuning-ss.png](tuning-ss.png) | the same at ss | CI 18661b2: runs/signoff/spec/model/ss/tuning.csv |
-| [lock-coldstart-tt.png](lock-coldstart-tt.png) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | CI 18661b2: the model bench's run folder at tt (f1g2_d50) |
+| [tuning-tt.png](tuning-tt.png) | tuning curves: every band's 4 / 8d over the pump's window, the model bench's sweep at tt | CI a1eeb58: the recorded runs/signoff/spec/model/tt/tuning.csv |
+| [tuning-ss.png](tuning-ss.png) | the same at ss | CI a1eeb58: runs/signoff/spec/model/ss/tuning.csv |
+| [lock-coldstart-tt.png](lock-coldstart-tt.png) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | CI a1eeb58: the model bench's run folder at tt (f1g2_d50) |
 | [phase-noise-ss.png](phase-noise-ss.png) | phase noise of the 4x clock by source at ss, an estimate | make budget: the run that runs/budget.md names |
-| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | CI 18661b2: the flow bench's run folder |
+| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | CI a1eeb58: the flow bench's run folder |
 
 ## Open items
 
@@ -1270,6 +1270,6 @@ signoff/pending at the time of writing: every row not met and every item not bui
 |---|---|
 | wireload | make wireload ran every transistor bench with cwire = 0.3 fF (runs/wireload.md, 2026-12-21 |
 | cieda:spec:static_phase_error_mismatch | missed |
-| model_runtime | the model bench took 461, 503, 480 and 774 s of wall time at tt, ss, ff and ff_cold, and 505 s at ss with -40 C, with 8 benches sharing 8 cores (.ci/run on a clean clone of commit 18661b2, 2026-12-21) |
+| model_runtime | the model bench took 482, 547, 523 and 777 s of wall time at tt, ss, ff and ff_cold, and 490 s at ss with -40 C, with 8 benches sharing 8 cores (.ci/run on a clean clone of commit a1eeb58, 2026-12-21) |
 | djpp_mismatch | not a row |
-| ci_runtime | .ci/run on a clean clone of commit 18661b2 (2026-12-21) took 2394 s of wall time on 8 cores and 14909 s of processor time, 248 minutes of one core (c185baf |
+| ci_runtime | .ci/run on a clean clone of commit a1eeb58 (2026-12-21) took 2455 s of wall time on 8 cores and 15211 s of processor time, 253 minutes of one core (18661b2 |
