@@ -92,6 +92,16 @@ def reference_drivers(instances):
     return "\n".join(lines) + "\n"
 
 
+def cosim_paths_relative(deck, folder):
+    """The deck with each d_cosim sim_args path made relative to folder, where ngspice runs: ngspice
+    lowercases the deck's text, quoted strings too, so an absolute path with a capital letter
+    anywhere (a clone under mktemp's /tmp/tmp.AbC123) names no file. Below the paths' common folder
+    the project's own names are lower case."""
+    def relative(match):
+        return f'sim_args=["{os.path.relpath(match[1], Path(folder).resolve())}"]'
+    return re.sub(r'sim_args=\["(/[^"]+)"\]', relative, deck)
+
+
 def run(deck, folder, name, minutes=60):
     """Write deck as folder/name.sp, run ngspice in batch mode there, and return the log's text.
 
@@ -101,7 +111,7 @@ def run(deck, folder, name, minutes=60):
     """
     folder = Path(folder)
     path = folder / f"{name}.sp"
-    path.write_text(deck)
+    path.write_text(cosim_paths_relative(deck, folder))
     log = folder / f"{name}.log"
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)

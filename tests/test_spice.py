@@ -126,3 +126,11 @@ def test_run_dc_passes_other_failures(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "run", fake_run)
     with pytest.raises(SpiceError, match="unknown subckt"):
         spice.run_dc(DECK, tmp_path, "cap")
+
+
+def test_cosim_paths_become_relative_to_the_run_folder():
+    # ngspice lowercases the deck, quoted strings too: an absolute path with capitals names no file
+    deck = '.model c d_cosim simulation="ivlng" sim_args=["/tmp/tmp.AbC/cieda/build/rtl/x.vvp"] delay=30p\n'
+    out = spice.cosim_paths_relative(deck, "/tmp/tmp.AbC/cieda/build/signoff/cieda/spec/loop/tt")
+    assert 'sim_args=["../../../../../rtl/x.vvp"]' in out
+    assert out == out.lower() or "AbC" not in out
