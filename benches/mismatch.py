@@ -1,11 +1,14 @@
 """Mismatch bench (signoff bench `mismatch`): tap spacing of the locked line under threshold mismatch.
 
 The full delay line (dline of dl_stage and tapbuf, with bias) at 1.2 GHz in the 1.2 GHz band.
-ASAP7 has no mismatch models, so each device instance of the line (its ten stages, their sinv
-leaf cells, the ten tap buffers and dline's own dummy devices) gets a threshold offset
-`delvtrand` drawn from N(0, 15 mV) (the specification), 20 fixed seeds (1..20) of
-numpy.random.Generator, one draw a device in netlist order. Every instance gets its own copy of
-its subcircuits, rewritten into the run folder, so no two instances share a draw.
+ASAP7 has no mismatch models, so each device of the line (its ten stages, their sinv leaf cells,
+the ten tap buffers and dline's own dummy devices) gets a threshold offset `delvtrand` drawn from
+N(0, 15 mV) (the specification), 20 fixed seeds (1..20) of numpy.random.Generator, one draw a
+device in netlist order (cieda.spe.draw). Every instance gets its own copy of its subcircuits,
+rewritten into the run folder, so no two instances share a draw. Parallel devices written as one
+instance with m = N (sinv's legs and switches, the tap buffers' first inverters) are expanded
+into their N devices, each with its own 15 mV draw, in place: the draws are those of N separate
+instances, not one draw of 15 mV / sqrt(N).
 
 Lock: the loop forces tap 0 to tap 8 to the reference period T. Every seed's line runs at the
 nominal lock vctl v0; the loop would move vctl by (T - 8d) / K_line, a few mV, which changes every
@@ -30,7 +33,8 @@ Figures:
   vctl_lock_v         nominal lock vctl in BAND; kline_ps_per_v its d(8d)/dvctl
   dvctl_sigma_mv      spread of the seeds' lock vctl about it
   lock_check_ps       largest move of a spacing error from first-order lock to a locked run
-  line_devices        device instances of dline (what a loop run pays for)
+  line_devices        devices of dline, each drawn (an m = N instance counts N)
+  line_instances      device instances of dline's netlist (what a loop run pays for)
   line_power_uw       dline's supply power at 1.2 GHz, nominal lock (tap buffers included,
                       consumers and bias not)
 
@@ -54,7 +58,6 @@ phase error. Its spread over the seeds is held to the 6 ps row, and the pump's s
 reset overlap are set for it.
 """
 
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -64,7 +67,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cieda import spice, tapclock  # noqa: E402
+from cieda import spe, spice, tapclock  # noqa: E402
 from cieda.linechar import CONSUMER, CONSUMERS, DRIVER, EDGE, STAGES, bank_ic, run_dc_safe  # noqa: E402
 
 T = 1 / 1.2e9  # reference period, s
@@ -88,72 +91,28 @@ def note(message):
     print(f"mismatch: {message}", file=sys.stderr)
 
 
-# ---- netlist text: subcircuits, and per-instance copies with delvtrand ----
-
-def subcircuits(text):
-    """{name: [lines]} of every .subckt in text (continuations joined, ';' comments dropped)."""
-    joined = []
-    for raw in text.split("\n"):
-        line = raw.split(";")[0].rstrip()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
-    found, name = {}, None
-    for line in joined:
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            name = words[1].lower()
-            found[name] = [line]
-        elif name:
-            found[name].append(line)
-            if words[0].lower() == ".ends":
-                name = None
-    return found
-
-
-class Uniquifier:
-    """Copies of a subcircuit tree, one a instance, each device with its own delvtrand draw."""
-
-    def __init__(self, library, rng, sigma):
-        self.library, self.rng, self.sigma = library, rng, sigma
-        self.out, self.devices = [], 0
-
-    def copy(self, name, suffix):
-        body = self.library[name]
-        new = f"{name}_{suffix}"
-        lines = [re.sub(r"(?i)^\.subckt\s+\S+", f".subckt {new}", body[0])]
-        for line in body[1:]:
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            head = words[0][0].lower()
-            if head == "n":  # a device: its own threshold offset
-                line += f" delvtrand={self.rng.normal(0.0, self.sigma):.6f}"
-                self.devices += 1
-            elif head == "x":  # an instance: its own copies below it
-                child = words[-1].lower()
-                if child in self.library and child in CHAINED:
-                    words[-1] = self.copy(child, f"{suffix}_{words[0].lower()}")
-                    line = " ".join(words)
-            elif words[0].lower() == ".ends":
-                line = f".ends {new}"
-            lines.append(line)
-        self.out.append("\n".join(lines))
-        return new
-
+# ---- netlist text: per-instance copies with delvtrand (cieda.spe.draw) ----
 
 CHAINED = ("dline", "dl_stage", "sinv", "tapbuf")  # the subcircuits that are the line
 
 
 def line_copy(library, seed):
-    """Text of the per-instance subcircuits for one seed (sigma 0 for seed None) and its top name."""
-    rng = np.random.Generator(np.random.PCG64(seed if seed is not None else 0))
-    maker = Uniquifier(library, rng, SIGMA if seed is not None else 0.0)
-    top = maker.copy("dline", f"s{seed if seed is not None else 'nom'}")
-    return "\n".join(maker.out) + "\n", top, maker.devices
+    """Text of the per-instance subcircuits for one seed (sigma 0 for seed None), its top name and
+    the devices drawn (an m = N instance counts N: cieda.spe.draw expands it into N draws)."""
+    drawn = spe.draw(library, "dline", seed, SIGMA, only=CHAINED)
+    return drawn.text, drawn.top, drawn.devices
+
+
+def instances(library, name="dline"):
+    """Device instances (netlist lines) below name in the line's subcircuits: what a run pays for."""
+    count = 0
+    for line in library[name][1:]:
+        words = line.split()
+        if words[0][0].lower() == "n":
+            count += 1
+        elif words[0][0].lower() == "x" and words[-1].lower() in CHAINED:
+            count += instances(library, words[-1].lower())
+    return count
 
 
 # ---- decks ----
@@ -226,8 +185,8 @@ def main():
     vdd = spice.param("vdd")
     if corner != "tt":
         note(f"corner {corner}: the tap spacing row is stated at tt; this run is for information")
-    library = subcircuits(netlist.read_text())
-    library.update(subcircuits((ROOT / "spice" / "dline.sp").read_text()))
+    library = spe.subcircuits(netlist.read_text())
+    library.update(spe.subcircuits((ROOT / "spice" / "dline.sp").read_text()))
     for name in ("sinv", "dl_stage", "tapbuf", "bias", "dline"):
         if name not in library:
             fail(f"no subcircuit {name} in the netlist or spice/dline.sp")
@@ -310,7 +269,9 @@ def main():
         note(f"seed {seed:2d}: 8d {d8_first * 1e12:7.2f} ps at the nominal vctl, lock at {v_lock:.4f} V, "
              f"spacing error {' '.join(f'{e * 1e12:+.2f}' for e in error)} ps")
     _, _, n_dev = line_copy(library, 1)
-    note(f"{n_dev} device instances a line, each with its own 15 mV draw")
+    n_inst = instances(library)
+    note(f"{n_dev} devices a line, each with its own 15 mV draw ({n_inst} instances in the netlist: each m = N "
+         f"instance expanded into its N devices, not one draw of 15 mV / sqrt(N))")
     clocks = [tapclock.from_intervals(T / 8 + error) for error in errors]  # locked: the intervals add up to T
     clock_nominal = tapclock.from_intervals(T / 8 + nominal)
     for (seed, *_), clock in zip(results, clocks):
@@ -327,6 +288,7 @@ def main():
         "dvctl_sigma_mv": float(np.std([r[2] - v0 for r in results]) * 1e3),
         "line_power_uw": float(power * 1e6),
         "line_devices": n_dev,
+        "line_instances": n_inst,
         "lock_check_ps": check * 1e12,
         "djpp_mismatch_ps": max(c.djpp for c in clocks) * 1e12,
         "duty_mismatch_pct": tapclock.farthest_duty([c.duty for c in clocks]) * 100,

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=pmos
-format="@name @pinlist pmos_lvt l=@l nfin=@nfin ; @why"
-template="name=N1 l=20n nfin=1 why=\\"size reason\\""}
+format="@name @pinlist pmos_lvt l=@l nfin=@nfin m=@m ; @why"
+template="name=N1 l=20n nfin=1 m=1 why=\\"size reason\\""}
 V {}
 S {}
 E {}

@@ -61,6 +61,7 @@ fails, or in which arm never rises, the combiners never toggle or the window beg
 raises SpiceError: the bench exits non-zero.
 """
 
+import dataclasses
 import os
 import re
 import sys
@@ -68,7 +69,7 @@ import time
 
 import numpy as np
 
-from cieda import ctrlbits, linechar, loopdeck, measure, modeldeck, modelfit
+from cieda import ctrlbits, linechar, loopdeck, measure, modeldeck, modelfit, pumpwarm
 from cieda.spice import SpiceError, environment, figures, param, run_dc
 
 FREF = 1.2e9             # the loop bench's reference, Hz
@@ -77,10 +78,15 @@ DUTY_RANGE = (0.4, 0.6)
 LOCKCNT = 4              # cfg_lockcnt, as the loop benches write it (the design review R1)
 WINDOW = 16              # reference cycles measured at the end of a single run
 PRESET_ERROR = 22e-12    # tap 8 late by this at the start (the architecture: 20 to 40 ps)
-STEP_B = 2e-12           # two runs: the transistor run starts this far late of the model's settled error; vctl
-                         # also sags 1.5 to 1.8 mV as the line powers up (4 to 5 ps at 1.2 GHz, 10 at 600 MHz),
-                         # so the step is larger still: period jitter and duty are read on its way down
-                         # (9.8 ps of DJ at ff_cold with 4 ps here, loop bench, signoff sim, 2026-12-21)
+STEP_MAX = 2e-12         # two runs: the transistor run starts late of the model's settled error by a step (step_b)
+STEP_MIN = 1e-12         # of 1 to 2 ps, the loop's correction of it the sign the run shows; vctl is clamped at its
+                         # preset until the detector is enabled, since the line's power-up would sag it 1.5 to
+                         # 1.8 mV (4 to 10 ps of tap 8: cieda.loopdeck.preset_clamp_lines)
+LOCK_BAND = 1e-12        # two runs: period jitter and duty are read over the cycles whose error lies within this
+                         # of the zero-charge offset (the design review R24), the whole run's printed beside them
+LOCK_TAIL = 5            # two runs: the step is what the fitted G removes to within LOCK_BAND / 2 in this many
+                         # pairs, so that the later pairs of the ten lie inside LOCK_BAND
+START_TOL = 1e-12        # two runs: the first compared pair's error within this of the intended start
 CYCLES_B = 10            # two runs: reference cycles on transistors in lock (the specification's ten)
 ENABLE_TIME = 2.4e-9     # two runs: time before fine_en and arm rise, as whole reference cycles (3 at 1.2 GHz,
                          # 2 at 600 MHz): the line fills from power-up and its edges reach their shape
@@ -164,6 +170,39 @@ def enable_cycles(fref):
     return max(1, int(np.ceil(ENABLE_TIME * fref - 1e-9)))
 
 
+def step_b(gain):
+    """The two runs' step (s) from the model's settled error to the transistor run's start: what the
+    loop at gain G a cycle removes to within LOCK_BAND / 2 in LOCK_TAIL pairs, from STEP_MIN to STEP_MAX."""
+    gain = float(gain)
+    if not 0 < gain < 1:
+        raise ValueError(f"the loop gain G = {gain!r} must lie in (0, 1)")
+    return float(np.clip(LOCK_BAND / 2 / (1 - gain) ** LOCK_TAIL, STEP_MIN, STEP_MAX))
+
+
+def lock_window(errors, pair_times, offset, period, band=LOCK_BAND):
+    """(first, last) pair indices of the longest run of consecutive pairs whose error lies within band
+    of the zero-charge offset, and the time span (t_from, t_to) of their reference cycles: pair k's
+    cycle runs from its tap 0 edge less a period to its tap 0 edge (the 4x period that ends there
+    carries pair k's error whole, R2). None where no pair lies within band."""
+    e = np.asarray(errors, float)
+    inside = np.abs(e - offset) <= band
+    best, k = None, 0
+    while k < e.size:
+        if inside[k]:
+            j = k
+            while j + 1 < e.size and inside[j + 1]:
+                j += 1
+            if best is None or j - k > best[1] - best[0]:
+                best = (k, j)
+            k = j + 1
+        else:
+            k += 1
+    if best is None:
+        return None
+    t = np.asarray(pair_times, float)
+    return best, (float(t[best[0]] - period), float(t[best[1]]))
+
+
 def single_run_core(cycles, fref):
     """Core seconds of a single run of cycles reference cycles at fref, by count (CYCLE_CORE), with the fit."""
     pre, post = CYCLE_CORE
@@ -212,12 +251,12 @@ def cycle_changes(t, v, pair_times, period):
     return (after - before)[inside], inside
 
 
-def bias_point(header, netlist, folder, vctl, icp):
-    """.ic lines that start the loop deck's bias, pump and window-comparator nodes at their operating
-    point with vctl held at vctl (the pump off, code icp): an .op of the three blocks on their own.
-    From a power-up at 0 V the pump's mirror gates (200 fF each on iref and vgn) start near the wrong
-    rail and settle on Iunit alone over tens of ns, their UP and DN currents apart, so the loop's
-    first cycles would pump with a charge that follows no phase error (design failure note
+def operating_point(header, netlist, folder, vctl, icp):
+    """{node: V} of the bias block, the pump and the window comparators at their operating point with
+    vctl held at vctl (the pump off, code icp): an .op of the three blocks on their own. From a
+    power-up at 0 V the pump's mirror gates (200 fF each on iref and vgn) start near the wrong rail
+    and settle on Iunit alone over tens of ns, their UP and DN currents apart, so the loop's first
+    cycles would pump with a charge that follows no phase error (design failure note
     loop-bias-startup); at -40 C the comparators were still settling when fine_en rose, vlo high,
     every DN leg held off for a pair (failure note loop-fine-en-kick-cold)."""
     i1, i0 = ctrlbits.code_rails(icp)
@@ -245,14 +284,34 @@ def bias_point(header, netlist, folder, vctl, icp):
     if "iref" not in found or "pbias" not in found:
         raise SpiceError("the bias block's operating point gave no iref or pbias (see bias_point.log)")
     log(f"bias point at vctl {vctl:.4f} V: iref {found['iref']:.4f} V, pbias {found['pbias']:.4f} V"
-        + (f", vgn {found['xcp.vgn']:.4f} V" if "xcp.vgn" in found else "") + f" ({len(found)} nodes set)")
-    top = ("vhi", "vlo", "vih", "vil")  # the window comparators' outputs are the top's ports, the deck's own nets
-    nodes = [f"v({name if name in top else 'xtop.' + name})={value:.6g}" for name, value in sorted(found.items())]
+        + (f", vgn {found['xcp.vgn']:.4f} V" if "xcp.vgn" in found else "") + f" ({len(found)} nodes)")
+    return found
+
+
+def deck_net(name):
+    """A node of the blocks' own decks (operating_point, cieda.pumpwarm) as the loop deck names it."""
+    return name if name in ("vhi", "vlo", "vih", "vil") else f"xtop.{name}"  # the comparators' outputs: the top's ports
+
+
+def ic_lines(found, source="their operating point (bias_point)"):
+    """.ic lines starting the loop deck's nodes found ({node: V}, as operating_point names them), and the supplies."""
+    nodes = [f"v({deck_net(name)})={value:.6g}" for name, value in sorted(found.items())]
     # the supplies too: with uic a capacitor to vdd starts from its nodes' initial values, so iref's
     # 200 fF to vdd would start with 0 V across it and throw iref to iref + vdd as the supply comes up
-    return "\n".join(["* the bias block's, the pump's and the window comparators' nodes at their operating point (bias_point), and the supplies",
+    return "\n".join([f"* the bias block's, the pump's and the window comparators' nodes at {source}, and the supplies",
                       ".ic v(vdd)={vdd} v(vddrv)={vdd}"]
                      + [".ic " + " ".join(nodes[k:k + 6]) for k in range(0, len(nodes), 6)])
+
+
+def bias_point(header, netlist, folder, vctl, icp):
+    """.ic lines that start the loop deck's bias, pump and window-comparator nodes at their operating
+    point with vctl held at vctl (operating_point)."""
+    return ic_lines(operating_point(header, netlist, folder, vctl, icp))
+
+
+def pump_nodes(found):
+    """The nodes of found that belong to the pump and its bias block (what cieda.pumpwarm settles)."""
+    return [name for name in found if name in ("iref", "pbias") or name.startswith(("xcp.", "xbias."))]
 
 
 def search_band(header, params_path, folder, fref, duty):
@@ -370,21 +429,36 @@ def closed_loop(header, netlist, folder, vdd, *, fref, band, icp, vctl0, cycles,
     return out, errors
 
 
-def transistors_in_lock(header, netlist, folder, vdd, *, fref, duty, band, icp, vctl0, kline, name):
+def with_warm_pump(params, code, warm):
+    """params with the pump's charge and zero-charge error at code, pf_tcq and pf_trst, from the warm run."""
+    q, zero = list(params.pump.q), list(params.pump.zero)
+    q[code], zero[code] = warm.q, warm.zero
+    pump = dataclasses.replace(params.pump, q=tuple(q), zero=tuple(zero))
+    delays = dict(params.delays, pf_tcq=warm.tcq, pf_trst=warm.trst)
+    note = (f"pump at code {code} from its settled run (cieda.pumpwarm, {warm.pairs} pairs): q {warm.q * 1e6:.2f} uA, "
+            f"zero net charge at {warm.zero * 1e12:+.3f} ps, pf_tcq {warm.tcq * 1e12:.2f} ps, pf_trst {warm.trst * 1e12:.2f} ps")
+    return dataclasses.replace(params, pump=pump, delays=delays, notes=params.notes + [note])
+
+
+def transistors_in_lock(header, netlist, folder, vdd, *, fref, duty, band, icp, vctl0, kline, name, state, clamps):
     """The two runs' transistor run: CYCLES_B reference cycles on transistors alone after enable_cycles(fref),
-    the logic's outputs as in lock. (figures, phase error a cycle from fine_en's rise)."""
+    the logic's outputs as in lock, the bias block's, the pump's and the comparators' nodes started at
+    state ({node: V}, cieda.pumpwarm's settled pump), vctl clamped at vctl0 and the nets of clamps at
+    theirs until a quarter period before fine_en. (figures, phase error a cycle from fine_en's rise,
+    whether the zero-charge fit is sound)."""
     half, period = vdd / 2, 1 / fref
     enable = enable_cycles(fref)
     cycles = enable + CYCLES_B + 1
+    release = (enable + 0.5) * period + 50e-12 - period / 4  # fine_en rises at (enable + 1/2) T + 50 ps
     start = time.time()
     probes = tuple(p for p in loopdeck.PROBES if p not in ("locked", "lol")) + ("fine_en",)  # no logic: no flags
     keywords = {"duty": duty} if duty != 0.5 else {}
-    extra = bias_point(header, netlist, folder, vctl0, icp)
+    extra = ic_lines(state, "the settled pump's state (cieda.pumpwarm) and the comparators' operating point")
     for tstep in (TSTEP, TSTEP / 2):
         try:
             w = loopdeck.run(header, netlist, folder, name=name, minutes=60, fref=fref, cycles=cycles, tstep=tstep,
                              band=band, icp=icp, vctl0=vctl0, probes=probes, logic=False, enable_cycles=enable,
-                             extra=extra, **keywords)
+                             extra=extra, clamp_until=release, clamps=clamps, **keywords)
             break
         except SpiceError as error:
             if "Timestep too small" not in str(error) or tstep < TSTEP:
@@ -393,7 +467,8 @@ def transistors_in_lock(header, netlist, folder, vdd, *, fref, duty, band, icp, 
             # note loop-timestep-ff-cold): the same run once more at half the step
             log(f"the transistor run stopped at a {tstep * 1e12:g} ps step ({str(error)[:160]}); again at "
                 f"{tstep * 1e12 / 2:g} ps")
-    log(f"transistor run of {cycles} reference cycles (in lock from cycle {enable}) took {time.time() - start:.0f} s")
+    log(f"transistor run of {cycles} reference cycles (in lock from cycle {enable}, vctl clamped at its preset to "
+        f"{release * 1e9:.3f} ns) took {time.time() - start:.0f} s")
     t = w["time"]
     tend = t[-1]
     if tend < cycles * period * 0.999:
@@ -421,8 +496,30 @@ def transistors_in_lock(header, netlist, folder, vdd, *, fref, duty, band, icp, 
         f"{'under' if sound else 'OVER'} {100 * FIT_SHARE:g} % of their span); "
         f"dv/de {slope * 1e-12 * 1e6:.2f} uV/ps, G = -dv/de x K_line = {gain:.3f}; correction {'right' if correct else 'WRONG'}")
     t_from = en[0] + 2 * period  # the detector's first pairs after en's retiming left out
-    out = waveform_figures(t, w, vdd, period, t_from, tend)
+    whole = waveform_figures(t, w, vdd, period, t_from, tend)
+    found = lock_window(errors, pairs, offset, period)
+    if found is None:
+        raise SpiceError(f"no pair of the transistor run lies within {LOCK_BAND * 1e12:g} ps of its zero-charge offset "
+                         f"{offset * 1e12:+.3f} ps: period jitter and duty cannot be read at lock")
+    (k1, k2), (lock_from, lock_to) = found
+    # the window from the clk4x rise that the first cycle's tap 0 makes (through a combiner, the XOR and
+    # the buffer) to the one that the last pair's tap 0 makes: the cycles' four periods each
+    rises = measure.crossings(t, w["clk4x"], half, "rise")
+    first, last = rises[rises > lock_from], rises[rises > lock_to]
+    if first.size == 0 or last.size == 0:
+        raise SpiceError("clk4x has no rise after the lock window's tap 0 edges")
+    at_lock = waveform_figures(t, w, vdd, period, first[0] - period / 64, last[0] + period / 64)
+    log(f"at lock: pairs {k1} to {k2} of {errors.size} lie within {LOCK_BAND * 1e12:g} ps of the zero-charge offset "
+        f"({lock_from * 1e9:.3f} to {lock_to * 1e9:.3f} ns): period jitter {at_lock['djpp_ps']:.3f} ps, duty "
+        f"{at_lock['duty_pct']:.3f} %; over the whole run from {t_from * 1e9:.3f} ns: {whole['djpp_ps']:.3f} ps, "
+        f"{whole['duty_pct']:.3f} %")
+    out = dict(whole)
     out.update({
+        "djpp_ps": at_lock["djpp_ps"],
+        "duty_pct": at_lock["duty_pct"],
+        "djpp_run_ps": whole["djpp_ps"],
+        "duty_run_pct": whole["duty_pct"],
+        "lock_pairs": k2 - k1 + 1,
         "spe_ps": abs(offset) * 1e12,
         "spe_signed_ps": offset * 1e12,
         "spe_end_ps": float(errors[-1]) * 1e12,
@@ -476,6 +573,12 @@ def main(fref=FREF, duty=0.5, bench="loop"):
         lock = lock_in_band(header, netlist, folder, params, band, period)
     band, vctl0, kline, v_lock = preset(params, period, lock)
     icp = ctrlbits.icp_table()[band]
+    # the pump in its settled state at the lock point and code (cieda.pumpwarm): the transistor run
+    # starts from it, and the model's settling run takes its charge and static offset at this code
+    ops = operating_point(header, netlist, folder, v_lock, icp)
+    warm = pumpwarm.run(header, netlist, folder, vctl=v_lock, code=icp, fref=fref, nodes=pump_nodes(ops), note=log)
+    params = with_warm_pump(params, icp, warm)
+    params_path = params.write(folder / "model_params.sp")
     g_fit = params.gain(band, v_lock, icp)
     cycles = cycles_for(g_fit)
     single = single_run_core(cycles, fref)
@@ -498,12 +601,22 @@ def main(fref=FREF, duty=0.5, bench="loop"):
                                   cycles=cycles, name="loop")
         err_pct = 100 * measure.phase_step_error(errors, model, WINDOW)
     else:
-        error_b = model_settled + STEP_B
+        step = step_b(g_fit)
+        error_b = warm.zero + step
         vctl_b = vctl_for(lock, period, error_b)
         log(f"the transistor run starts from vctl {vctl_b:.4f} V, tap 8 late by {error_b * 1e12:.2f} ps by the line's fit "
-            f"(the model's settled error plus {STEP_B * 1e12:g} ps)")
+            f"(the settled pump's zero-charge error {warm.zero * 1e12:+.3f} ps plus {step * 1e12:.2f} ps, what G "
+            f"{g_fit:.3f} removes to within {LOCK_BAND * 1e12 / 2:g} ps in {LOCK_TAIL} pairs; the model settled at "
+            f"{model_settled * 1e12:+.3f} ps)")
+        start_state = dict(ops, **warm.state)
+        clamps = {deck_net(name): warm.state[name] for name in pumpwarm.SLOW}
         out, errors, ok_b = transistors_in_lock(header, netlist, folder, vdd, fref=fref, duty=duty, band=band, icp=icp,
-                                                vctl0=vctl_b, kline=kline, name="loop")
+                                                vctl0=vctl_b, kline=kline, name="loop", state=start_state,
+                                                clamps=clamps)
+        out["start_err_ps"] = float(errors[0] - error_b) * 1e12
+        out["step_b_ps"] = step * 1e12
+        log(f"the first compared pair's error {errors[0] * 1e12:+.3f} ps, {out['start_err_ps']:+.3f} ps from the intended "
+            f"start ({'within' if abs(errors[0] - error_b) <= START_TOL else 'OUTSIDE'} {START_TOL * 1e12:g} ps)")
         # the lock flag: the settling run's; where the band was the search's, the search's own run
         # (auto mode from reset locked there, or search_band raised): hold mode accepts a lock point
         # only inside the accept window, auto mode keeps an end band's lock point as it stands

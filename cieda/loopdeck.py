@@ -54,6 +54,9 @@ CLOAD = 10e-15      # load on clk4x (the specification's output load)
 TEDGE = 20e-12      # reference edges
 RST_CYCLES = 2      # reference cycles with rst_n low (asynchronous reset of the logic; the synchronisers release on clk_l)
 T_CQ = "30p"        # the logic's clock-to-output time (d_cosim delay)
+CLAMP_G = 0.01      # S, the preset clamps' conductance: 70 ps with the filter's 0.7 pF, 20 ps with a mirror
+                    # gate's 200 fF, against a power-up of hundreds of ps
+RELEASE_RAMP = 20e-12  # s, the clamp's release, a ramp so that no step of the solver meets a jump
 CHGTOL = 1e-17      # C: the truncation-error control's charge floor, under the pump's fF node charges; at the
                     # default 1e-14 it never acts, every step is the largest, and a 2 ps step through the pfd's
                     # reset at ff_cold stopped the run; 1e-16 still stopped the 600 MHz run there (failure note
@@ -143,12 +146,36 @@ def lock_state_lines(band, icp, enable_cycles):
     return lines
 
 
+def preset_clamp_lines(release, targets):
+    """Nodes held at their preset values through a conductance until release (s), then let go over
+    RELEASE_RAMP; targets: {net: V}, net as the deck names it (vctl, xtop.iref, ...). vctl: the line's
+    power-up from 0 V pulls charge out of it through the starve devices' gates (1.5 to 1.8 mV, 4 to
+    10 ps of tap 8 at the lock points), which the clamp supplies, so the run starts at its preset.
+    The pump's mirror gates: with the legs off until the detector is enabled they would slide from
+    their settled state (cieda.pumpwarm) back toward the DC point. Released before the detector is
+    enabled, the clamps carry no current in the measured cycles (an ideal element of the bench's
+    start, as the .ic lines are)."""
+    release = _number("release", release)
+    if not targets:
+        raise ValueError("a preset clamp needs at least one node")
+    lines = [f"* preset clamps until {release * 1e12:.0f} ps (the line's power-up), then released",
+             f"Vclamp_ctl clamp_ctl 0 PWL(0 1 {release - RELEASE_RAMP:.6g} 1 {release:.6g} 0)"]
+    for k, (net, value) in enumerate(targets.items()):
+        if not isinstance(net, str) or not re.fullmatch(r"[A-Za-z_][\w.]*", net):
+            raise ValueError(f"clamp node {net!r} is not a net name")
+        lines.append(f"Bclamp{k} {net} 0 I = {CLAMP_G:g}*(v({net}) - {_number(net, value):.6g})*v(clamp_ctl)")
+    return lines
+
+
 def build(header, netlist, folder, *, fref, cycles, mode="hold", band, icp, lockcnt=4, vctl0=None,
-          tstep=1e-12, probes=PROBES, extra="", name="loop", logic=True, enable_cycles=3, duty=0.5):
+          tstep=1e-12, probes=PROBES, extra="", name="loop", logic=True, enable_cycles=3, duty=0.5,
+          clamp_until=None, clamps=None):
     """The text of a closed-loop deck (see the module's notes); the waveforms go to folder/NAME.txt.
     logic=False: no logic; its outputs stand as in lock (lock_state_lines), fine_en and arm after
     enable_cycles reference cycles. duty: the reference's high time over its period (the
-    specification's 40 to 60 %), as the model's source has it: rise at T/2 + kT, fall duty x T later."""
+    specification's 40 to 60 %), as the model's source has it: rise at T/2 + kT, fall duty x T later.
+    clamp_until: a time (s) until which vctl is clamped at vctl0, and the nets of clamps ({net: V}) at
+    theirs (preset_clamp_lines); None for no clamp."""
     header, folder = Path(header), Path(folder)
     if not header.is_file():
         raise SpiceError(f"the header {header} does not exist")
@@ -187,6 +214,12 @@ def build(header, netlist, folder, *, fref, cycles, mode="hold", band, icp, lock
         logic = lock_state_lines(band, icp, enable_cycles)
 
     preset = ["* warm start: vctl preset", ".ic v(vctl)={vctl0}"] if vctl0 is not None else []
+    if clamp_until is not None:
+        if vctl0 is None:
+            raise ValueError("clamp_until needs a preset vctl0")
+        preset += preset_clamp_lines(clamp_until, {"vctl": vctl0, **(clamps or {})})
+    elif clamps:
+        raise ValueError("clamps need clamp_until")
     params = [
         f".param fref={fref:.9g} tref={{1/fref}} tedge={TEDGE:g} duty={duty:.6g} cycles={cycles}",
         f".param trst={{{RST_CYCLES}*tref}} tstop={{cycles*tref}} tstep={tstep:g} cload={CLOAD:g}",

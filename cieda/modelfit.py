@@ -518,9 +518,10 @@ def charge_slope(errors, charges):
     return float(slope), float(offset), nonlinearity
 
 
-def pump_measure(w, plan, vdd):
-    """From the pump run's waveforms: {q: per code (A), charges: per code per pair (C), tcq, trst,
-    width_gain (the pfd's net UP-DN width over the error)}."""
+def pump_measure(w, plan, vdd, codes=range(CODES)):
+    """From the pump run's waveforms: {q: per code (A), zero: per code, the error of zero net charge
+    (s, + tap 8 late), charges: per code per pair (C), tcq, trst, width_gain (the pfd's net UP-DN
+    width over the error)}, for the codes given (waves i<code>)."""
     t, T = w["time"], plan["period"]
     up_r, up_f = measure.crossings(t, w["up"], vdd / 2, "rise"), measure.crossings(t, w["up"], vdd / 2, "fall")
     dn_r, dn_f = measure.crossings(t, w["dn"], vdd / 2, "rise"), measure.crossings(t, w["dn"], vdd / 2, "fall")
@@ -535,20 +536,21 @@ def pump_measure(w, plan, vdd):
         pulses.append((ur, float(uf[0]), dr, float(df[0])))
     fitted = range(1, len(plan["errors"]))  # pair 0 settles from the DC point
     errors = plan["errors"][list(fitted)]
-    charges, q = {}, {}
-    for code in range(CODES):
+    charges, q, zero = {}, {}, {}
+    for code in codes:
         charges[code] = [integral(t, w[f"i{code}"], r0 - T / 2, r0 + T / 2) for r0 in plan["r0"]]
-        q[code] = charge_slope(errors, [charges[code][k] for k in fitted])[0]
-    zero = [k for k in fitted if plan["errors"][k] == 0]
-    if not zero:
+        q[code], offset, _ = charge_slope(errors, [charges[code][k] for k in fitted])
+        zero[code] = -offset / q[code]  # the error of zero net charge: the pump's and pfd's static offset
+    at_zero = [k for k in fitted if plan["errors"][k] == 0]
+    if not at_zero:
         raise SpiceError("the pump run has no zero-error pair after the settling one")
-    trst = float(np.mean([min(pulses[k][1], pulses[k][3]) - max(pulses[k][0], pulses[k][2]) for k in zero]))
+    trst = float(np.mean([min(pulses[k][1], pulses[k][3]) - max(pulses[k][0], pulses[k][2]) for k in at_zero]))
     tcq = float(np.mean([pulses[k][0] - plan["r0"][k] for k in fitted]))
     nets = [(p[1] - p[0]) - (p[3] - p[2]) for p in pulses]
     width_gain = float(np.polyfit(errors, [nets[k] for k in fitted], 1)[0])
     if not (trst > 0 and tcq > 0):
         raise SpiceError(f"the pump run's pfd timing is not causal: tcq {tcq * 1e12:.2f} ps, overlap {trst * 1e12:.2f} ps")
-    return dict(q=q, charges=charges, tcq=tcq, trst=trst, width_gain=width_gain)
+    return dict(q=q, zero=zero, charges=charges, tcq=tcq, trst=trst, width_gain=width_gain)
 
 
 def shapes(pw, v_lock, code=SHAPE_CODE):
@@ -919,7 +921,8 @@ def _fit(header, netlist, folder, note):
     gain = [found["q"][c] / icp[c] for c in range(CODES)]
     shape_v, shape_up, shape_dn, clip = shapes(pw, v_lock)
     step.done("q " + ", ".join(f"{found['q'][c] * 1e6:.2f}" for c in range(CODES)) + " uA; gain_pfd "
-              + ", ".join(f"{g:.3f}" for g in gain))
+              + ", ".join(f"{g:.3f}" for g in gain) + "; zero net charge at "
+              + ", ".join(f"{found['zero'][c] * 1e12:+.3f}" for c in range(CODES)) + " ps")
 
     # ---- static: coarse leg, leakage, precharge ----
     step = Step("static", note)
@@ -934,6 +937,7 @@ def _fit(header, netlist, folder, note):
               f"precharge {gpre * 1e3:.3f} mS")
     try:
         pump = Pump(q=tuple(found["q"][c] for c in range(CODES)), qc=static["icoarse"], v_lock=v_lock,
+                    zero=tuple(found["zero"][c] for c in range(CODES)),
                     shape_v=shape_v, shape_up=shape_up, shape_dn=shape_dn)
     except ParamError as error:
         raise SpiceError(f"the pump: {error}") from None
@@ -941,6 +945,8 @@ def _fit(header, netlist, folder, note):
                  + f" uA at codes 0..3 (pfd + cpump at vctl {v_lock:.4f} V, errors +-{PUMP_E * 1e12:g} ps); "
                  "Icp = " + ", ".join(f"{x * 1e6:.2f}" for x in icp) + " uA; gain_pfd = q / Icp = "
                  + ", ".join(f"{g:.3f}" for g in gain) + f" (the pfd's net width alone {found['width_gain']:.3f}); "
+                 "zero net charge at " + ", ".join(f"{found['zero'][c] * 1e12:+.3f}" for c in range(CODES))
+                 + " ps of error (the pump's and pfd's static offset, cp_z); "
                  f"coarse leg {static['icoarse'] * 1e6:.2f} uA; shapes of code {SHAPE_CODE}"
                  + (f", clipped at 0 by up to {100 * clip:.2f} % at a rail" if clip else ""))
 

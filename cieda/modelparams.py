@@ -5,7 +5,7 @@ transistor blocks at the corner in their own run (cieda.modelfit); this module h
 the loop gain from them, and writes the .param and .func lines that model/*.sp name:
 
     dl_d(x), dl_fix                        model/dline_model.sp
-    cp_q(c), cp_qc, cp_up(v), cp_dn(v)     model/cpump_model.sp
+    cp_q(c), cp_z(c), cp_qc, cp_up(v), cp_dn(v)     model/cpump_model.sp
     vw_hi, vw_ih, vw_il, vw_lo, vw_h       model/vwin_model.sp
     lf_c, lf_gleak, lf_gpre                model/lpf_model.va (through model/cieda_model.sp)
     pf_tcq, pf_trst, cd_tcq, cd_tg, ec_tp, ec_tcq, xo_td, ob_td, dv_tcq, rd_tfall, rd_trise
@@ -168,11 +168,15 @@ class Pump:
     shape_v: np.ndarray   # V, increasing
     shape_up: np.ndarray  # UP current over its value at v_lock
     shape_dn: np.ndarray  # DN current over its value at v_lock
+    zero: tuple = (0.0,) * CODES  # s, code 0..3: the error of zero net charge at v_lock (the static offset)
 
     def __post_init__(self):
         if len(self.q) != CODES:
             raise ParamError(f"the pump needs {CODES} codes' charge, not {len(self.q)}")
+        if len(self.zero) != CODES:
+            raise ParamError(f"the pump needs {CODES} codes' zero-charge errors, not {len(self.zero)}")
         self.q = tuple(_finite(f"cp_q{k}", x) for k, x in enumerate(self.q))
+        self.zero = tuple(_finite(f"cp_z{k}", x, positive=False) for k, x in enumerate(self.zero))
         self.qc = _finite("cp_qc", self.qc)
         self.v_lock = _finite("v_lock", self.v_lock)
         for name in ("shape_v", "shape_up", "shape_dn"):
@@ -255,13 +259,14 @@ class ModelParams:
         def pwl(pairs):
             return ", ".join(f"{x:.6g},{y:.6g}" for x, y in pairs)
 
-        q = self.pump.q
+        q, z = self.pump.q, self.pump.zero
         lines = [f"* Model parameters at corner {self.corner}, fitted in this run (cieda.modelfit); generated"]
         lines += [f"* {note}" for note in self.notes]
         lines += [
             f".func dl_d(x) {{pwl(x, {pwl(self.line.table())})}}",
             f".param dl_fix = {self.line.dl_fix:.6g}",
             f".func cp_q(c) {{pwl(c, {pwl([(-1, q[0])] + list(enumerate(q)) + [(CODES, q[-1])])})}}",
+            f".func cp_z(c) {{pwl(c, {pwl([(-1, z[0])] + list(enumerate(z)) + [(CODES, z[-1])])})}}",
             f".param cp_qc = {self.pump.qc:.6g}",
             f".func cp_up(v) {{pwl(v, {pwl(_flat(self.pump.shape_v, self.pump.shape_up))})}}",
             f".func cp_dn(v) {{pwl(v, {pwl(_flat(self.pump.shape_v, self.pump.shape_dn))})}}",
@@ -291,7 +296,8 @@ class ModelParams:
                 corner=str(record["corner"]),
                 line=Line(points=points, dl_fix=record["line"]["dl_fix"]),
                 pump=Pump(q=tuple(pump["q"]), qc=pump["qc"], v_lock=pump["v_lock"], shape_v=pump["shape_v"],
-                          shape_up=pump["shape_up"], shape_dn=pump["shape_dn"]),
+                          shape_up=pump["shape_up"], shape_dn=pump["shape_dn"],
+                          zero=tuple(pump.get("zero", (0.0,) * CODES))),
                 window=Window(**{k: record["window"][k] for k in ("hi", "ih", "il", "lo", "h")}),
                 filter=Filter(**{k: record["filter"][k] for k in ("c", "gleak", "gpre")}),
                 delays=dict(record["delays"]),
@@ -308,7 +314,7 @@ class ModelParams:
             "corner": self.corner,
             "line": {"dl_fix": self.line.dl_fix,
                      "points": {str(b): {"vctl": v.tolist(), "d": d.tolist()} for b, (v, d) in self.line.points.items()}},
-            "pump": {"q": list(self.pump.q), "qc": self.pump.qc, "v_lock": self.pump.v_lock,
+            "pump": {"q": list(self.pump.q), "zero": list(self.pump.zero), "qc": self.pump.qc, "v_lock": self.pump.v_lock,
                      "shape_v": self.pump.shape_v.tolist(), "shape_up": self.pump.shape_up.tolist(),
                      "shape_dn": self.pump.shape_dn.tolist()},
             "window": {"hi": self.window.hi, "ih": self.window.ih, "il": self.window.il, "lo": self.window.lo,

@@ -1,15 +1,20 @@
 """The static phase error under mismatch (the architecture, Static phase error under mismatch; the
 design review R16): threshold draws per device instance, and each seed's offset of zero net charge.
 
-ASAP7 has no mismatch models, so every device instance gets a threshold offset `delvtrand` drawn
-from N(0, sigma), one draw an instance in netlist order, as the mismatch bench draws the line's
-(benches/mismatch.py): every subcircuit instance below the top gets its own copy of its
-subcircuit, so no two instances share a draw, and a seed's copy text can be instantiated more than
-once with the same draws (the pump under pulses and the same pump at DC).
+ASAP7 has no mismatch models, so every device gets a threshold offset `delvtrand` drawn from
+N(0, sigma), one draw a device in netlist order, as the mismatch bench draws the line's
+(benches/mismatch.py, which uses the same draw): every subcircuit instance below the top gets its
+own copy of its subcircuit, so no two instances share a draw, and a seed's copy text can be
+instantiated more than once with the same draws (the pump under pulses and the same pump at DC).
+An instance written with m = N is N parallel devices: it is expanded into its N devices, each with
+its own 15 mV draw (not one draw of 15 mV / sqrt(N)), so the draws are those of N separate
+instances in the same netlist order.
 
     subcircuits(text) -> {name: [lines]}       every .subckt of a netlist (';' comments dropped)
-    draw(library, top, seed, sigma, suffix) -> Draw(text, top, devices)
-                                               per-instance copies of top's tree; seed None: sigma 0
+    draw(library, top, seed, sigma, suffix, only) -> Draw(text, top, devices)
+                                               per-instance copies of top's tree; seed None: sigma 0;
+                                               a device with m = N drawn as its N devices
+    parallel(line) -> [lines]                  a device line with m = N as its N devices
     zero_offset(errors, charges) -> (offset, slope, nonlinearity)
                                                the error of zero net charge, by the least-squares line
     rise_time(t, v, vdd) -> s                  the first full rise's 20 to 80 % time
@@ -74,9 +79,37 @@ class Draw:
     offsets: list  # the draws in netlist order, V
 
 
-def draw(library, top, seed, sigma, suffix=None):
-    """Per-instance copies of top and every subcircuit below it, each device line with its own
-    delvtrand from numpy's PCG64 generator seeded with seed (sigma 0 where seed is None)."""
+PARALLEL = re.compile(r"(?i)\s+m\s*=\s*(\S+)")
+
+
+def parallel(line):
+    """A device line as its parallel devices: one line a device, each without `m` (an instance with
+    m = N is N devices on the same four nodes, each drawing its own offset), named NAME_1 .. NAME_N;
+    a line without m (or m=1) as it stands."""
+    found = PARALLEL.findall(line)
+    if not found:
+        return [line]
+    if len(found) > 1:
+        raise SpeError(f"'{line.split()[0]}' sets m twice")
+    try:
+        count = float(found[0])
+    except ValueError:
+        raise SpeError(f"'{line.split()[0]}': m={found[0]} is not a number") from None
+    if count != int(count) or count < 1:
+        raise SpeError(f"'{line.split()[0]}': m={found[0]} is not a whole number of devices")
+    bare = PARALLEL.sub("", line)
+    if int(count) == 1:
+        return [bare]
+    name, rest = bare.split(None, 1)
+    return [f"{name}_{k} {rest}" for k in range(1, int(count) + 1)]
+
+
+def draw(library, top, seed, sigma, suffix=None, only=None):
+    """Per-instance copies of top and every subcircuit below it (those named in only, where given;
+    the rest stay shared and undrawn), each device with its own delvtrand from numpy's PCG64
+    generator seeded with seed (sigma 0 where seed is None). A device written with m = N is
+    expanded into its N devices, each with its own draw (cieda.spe.parallel), in place, so the
+    draws keep netlist order."""
     if top.lower() not in library:
         raise SpeError(f"no subcircuit {top} to draw")
     if seed is not None and (not isinstance(seed, int) or seed < 0):
@@ -94,15 +127,17 @@ def draw(library, top, seed, sigma, suffix=None):
         for line in body[1:]:
             words = line.split()
             head = words[0][0].lower()
-            if head == "n":  # a device: its own threshold offset
+            if head == "n":  # a device, or N parallel ones: each its own threshold offset
                 if re.search(r"(?i)\bdelvtrand\s*=", line):
                     raise SpeError(f"{name}: '{words[0]}' already sets delvtrand")
-                value = float(rng.normal(0.0, scale))
-                offsets.append(value)
-                line += f" delvtrand={value:.6f}"
-            elif head == "x":  # an instance: its own copy below it
+                for device in parallel(line):
+                    value = float(rng.normal(0.0, scale))
+                    offsets.append(value)
+                    lines.append(device + f" delvtrand={value:.6f}")
+                continue
+            if head == "x":  # an instance: its own copy below it
                 child = words[-1].lower()
-                if child in library:
+                if child in library and (only is None or child in only):
                     words[-1] = copy(child, f"{tag}_{words[0].lower()}")
                     line = " ".join(words)
             elif words[0].lower() == ".ends":

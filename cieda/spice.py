@@ -8,6 +8,7 @@ as well as the exit code, and any sign of a failed run raises SpiceError.
 
 import os
 import re
+import shutil
 import subprocess
 import warnings
 from pathlib import Path
@@ -93,13 +94,25 @@ def reference_drivers(instances):
 
 
 def cosim_paths_relative(deck, folder):
-    """The deck with each d_cosim sim_args path made relative to folder, where ngspice runs: ngspice
-    lowercases the deck's text, quoted strings too, so an absolute path with a capital letter
-    anywhere (a clone under mktemp's /tmp/tmp.AbC123) names no file. Below the paths' common folder
-    the project's own names are lower case."""
-    def relative(match):
-        return f'sim_args=["{os.path.relpath(match[1], Path(folder).resolve())}"]'
-    return re.sub(r'sim_args=\["(/[^"]+)"\]', relative, deck)
+    """The deck with each d_cosim sim_args file copied into folder, where ngspice runs, and named there
+    by its bare name: ngspice lowercases the deck's text, quoted strings too, so a path with a capital
+    letter anywhere (a clone under mktemp's /tmp/tmp.AbC123, or a run folder outside the clone, whose
+    relative path climbs through such a folder) names no file. A file already in folder is named as
+    it stands; one whose name has a capital letter is an error."""
+    folder = Path(folder).resolve()
+
+    def local(match):
+        source = Path(match[1])
+        if not source.is_absolute():
+            source = folder / source
+        if source.name != source.name.lower():
+            raise SpiceError(f"d_cosim's file {source} has a capital letter in its name, which ngspice lowercases")
+        if source.resolve().parent != folder:
+            if not source.is_file():
+                raise SpiceError(f"d_cosim's file {source} does not exist")
+            shutil.copyfile(source, folder / source.name)
+        return f'sim_args=["{source.name}"]'
+    return re.sub(r'sim_args=\["([^"]+)"\]', local, deck)
 
 
 def run(deck, folder, name, minutes=60):

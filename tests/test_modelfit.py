@@ -161,9 +161,10 @@ def test_charge_slope():
         mf.charge_slope(e[:2], q * e[:2])
 
 
-def pump_waves(plan, q, tcq, trst, ramp=2e-12, drop=None):
+def pump_waves(plan, q, tcq, trst, ramp=2e-12, drop=None, ratio=None):
     """Waveforms of an ideal pfd and pump: UP rises tcq after tap 0, DN tcq after tap 8, both fall
-    trst after the later; the pump sources q[code] while UP is high and sinks it while DN is."""
+    trst after the later; the pump sources q[code] (times ratio[code] where given) while UP is high
+    and sinks q[code] while DN is."""
     corners = {0.0, plan["t_end"]}
     pulses = []
     for k, (r0, r8) in enumerate(zip(plan["r0"], plan["r8"])):
@@ -183,7 +184,7 @@ def pump_waves(plan, q, tcq, trst, ramp=2e-12, drop=None):
     dn = sum(level(p[2], p[3]) for p in pulses)
     w = {"time": t, "up": 0.7 * up, "dn": 0.7 * dn}
     for code in range(CODES):
-        w[f"i{code}"] = q[code] * (up - dn)
+        w[f"i{code}"] = q[code] * ((ratio[code] if ratio else 1.0) * up - dn)
     return w
 
 
@@ -196,6 +197,26 @@ def test_pump_measure():
     assert found["tcq"] == pytest.approx(36e-12, abs=1e-15)
     assert found["trst"] == pytest.approx(22e-12, abs=1e-15)
     assert found["width_gain"] == pytest.approx(1.0, rel=1e-6)
+    for code in range(CODES):
+        assert found["zero"][code] == pytest.approx(0.0, abs=1e-16)
+
+
+def test_pump_measure_zero_charge_error():
+    """UP stronger than DN by r: the net charge at error e is q ((1 + r) w_up - w_dn), w_dn = trst at
+    e >= 0 and w_up = trst + e; zero where e = -r trst / (1 + r) (for e < 0 the roles swap, and the
+    fit over +-3 ps takes the line through both sides)."""
+    plan = mf.pump_plan()
+    q = [20e-6, 40e-6, 60e-6, 80e-6]
+    ratio = [1.0, 1.02, 0.95, 1.10]
+    trst = 22e-12
+    found = mf.pump_measure(pump_waves(plan, q, 36e-12, trst, ratio=ratio), plan, 0.7)
+    for code in range(CODES):
+        e = np.array(plan["errors"][1:])
+        charge = [q[code] * (ratio[code] * (trst + max(x, 0)) - (trst - min(x, 0))) for x in e]
+        slope, offset = np.polyfit(e, charge, 1)
+        assert found["zero"][code] == pytest.approx(-offset / slope, abs=2e-15)
+        if ratio[code] != 1.0:
+            assert np.sign(found["zero"][code]) == -np.sign(ratio[code] - 1)
 
 
 def test_pump_measure_missing_pulse():

@@ -118,3 +118,35 @@ def test_rise_time_of_a_ramp():
         spe.rise_time(t, falling, 0.7)
     with pytest.raises(spe.SpeError):
         spe.rise_time(t[::-1], v, 0.7)
+
+
+def test_parallel_expands_m_into_its_devices():
+    assert spe.parallel("NP1 y a vdd vdd pmos_lvt l=20n nfin=1 m=3") == [
+        "NP1_1 y a vdd vdd pmos_lvt l=20n nfin=1",
+        "NP1_2 y a vdd vdd pmos_lvt l=20n nfin=1",
+        "NP1_3 y a vdd vdd pmos_lvt l=20n nfin=1"]
+    assert spe.parallel("NN1 y a vss vss nmos_lvt l=20n nfin=2 m=1") == ["NN1 y a vss vss nmos_lvt l=20n nfin=2"]
+    assert spe.parallel("NN1 y a vss vss nmos_lvt nfin=2") == ["NN1 y a vss vss nmos_lvt nfin=2"]
+    for bad in ("NX y a 0 0 nmos_lvt m=2.5", "NX y a 0 0 nmos_lvt m=0", "NX y a 0 0 nmos_lvt m=two",
+                "NX y a 0 0 nmos_lvt m=2 m=3"):
+        with pytest.raises(spe.SpeError):
+            spe.parallel(bad)
+
+
+def test_draw_of_m_equals_the_draw_of_separate_instances():
+    """A device written with m = N draws as N separate devices in its place: the same offsets, in
+    the same netlist order, as the netlist with N instance lines."""
+    separate = ".subckt c a y vdd vss\nNPa y a vdd vdd pmos_lvt nfin=1\nNPb y a vdd vdd pmos_lvt nfin=1\n" \
+               "NPc y a vdd vdd pmos_lvt nfin=1\nNN y a vss vss nmos_lvt nfin=2\n.ends\n"
+    merged = ".subckt c a y vdd vss\nNP y a vdd vdd pmos_lvt nfin=1 m=3\nNN y a vss vss nmos_lvt nfin=2\n.ends\n"
+    a = spe.draw(spe.subcircuits(separate), "c", 7, 0.015)
+    b = spe.draw(spe.subcircuits(merged), "c", 7, 0.015)
+    assert a.devices == b.devices == 4
+    assert a.offsets == b.offsets
+    assert b.text.count("pmos_lvt") == 3 and " m=" not in b.text
+
+
+def test_draw_only_copies_the_named_subcircuits():
+    d = spe.draw(library(), "top", 3, 0.015, only=("top",))
+    assert "x1 in m vdd vss leaf" in d.text and ".subckt leaf_" not in d.text
+    assert d.devices == 1  # Nd alone

@@ -128,9 +128,21 @@ def test_run_dc_passes_other_failures(monkeypatch, tmp_path):
         spice.run_dc(DECK, tmp_path, "cap")
 
 
-def test_cosim_paths_become_relative_to_the_run_folder():
-    # ngspice lowercases the deck, quoted strings too: an absolute path with capitals names no file
-    deck = '.model c d_cosim simulation="ivlng" sim_args=["/tmp/tmp.AbC/cieda/build/rtl/x.vvp"] delay=30p\n'
-    out = spice.cosim_paths_relative(deck, "/tmp/tmp.AbC/cieda/build/signoff/cieda/spec/loop/tt")
-    assert 'sim_args=["../../../../../rtl/x.vvp"]' in out
-    assert out == out.lower() or "AbC" not in out
+def test_cosim_files_are_copied_into_the_run_folder(tmp_path):
+    # ngspice lowercases the deck, quoted strings too: a path with capitals, absolute or climbing
+    # through a folder such as mktemp's /tmp/tmp.AbC, names no file; the run folder's own copy does
+    build = tmp_path / "tmp.AbC" / "cieda" / "build" / "rtl"
+    build.mkdir(parents=True)
+    (build / "x.vvp").write_text("compiled logic")
+    run = tmp_path / "Runs" / "loop" / "tt"
+    run.mkdir(parents=True)
+    deck = f'.model c d_cosim simulation="ivlng" sim_args=["{build / "x.vvp"}"] delay=30p\n'
+    out = spice.cosim_paths_relative(deck, run)
+    assert 'sim_args=["x.vvp"]' in out
+    assert (run / "x.vvp").read_text() == "compiled logic"
+    assert spice.cosim_paths_relative('sim_args=["x.vvp"]', run) == 'sim_args=["x.vvp"]'
+    with pytest.raises(spice.SpiceError, match="does not exist"):
+        spice.cosim_paths_relative(f'sim_args=["{build / "y.vvp"}"]', run)
+    (build / "Y.vvp").write_text("")
+    with pytest.raises(spice.SpiceError, match="capital"):
+        spice.cosim_paths_relative(f'sim_args=["{build / "Y.vvp"}"]', run)
