@@ -32,7 +32,6 @@ where FILE.py defines PARAMS, a cieda.modelparams.ModelParams.
 
 import inspect
 import os
-import resource
 import runpy
 import subprocess
 import sys
@@ -44,7 +43,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from cieda import ctrlbits, logiccases, modeldeck, modelparams  # noqa: E402
-from cieda.spice import _FATAL, SpiceError, environment  # noqa: E402
+from cieda.spice import _FATAL, SpiceError, core_seconds, environment  # noqa: E402
 from cieda.vcd import VcdError  # noqa: E402
 
 PARALLEL = 2   # runs at a time (cores)
@@ -52,12 +51,6 @@ PARALLEL = 2   # runs at a time (cores)
 
 def note(text):
     print(f"logic: {text}", file=sys.stderr, flush=True)
-
-
-def cpu():
-    """CPU seconds of this process and its finished children."""
-    own, kids = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
 
 
 def compile_logic(folder):
@@ -179,10 +172,10 @@ def load_params(header, netlist, folder):
 
 def main():
     header, netlist, folder = environment()
-    start, c0 = time.time(), cpu()
+    start, c0 = time.time(), core_seconds()
     params = load_params(header, netlist, folder)
     path = params.write(folder / "model_params.sp")
-    c_fit = cpu() - c0
+    c_fit = core_seconds() - c0
     note(f"fit: {c_fit:.0f} s of CPU; parameters in {path}")
     vvp = compile_logic(folder)
     table = ctrlbits.icp_table()
@@ -190,7 +183,7 @@ def main():
     failures, count = run_cases(header, params, folder, vvp, table)
     print(f"failures = {failures}")
     print(f"cases = {count}")
-    note(f"CPU: fit {c_fit:.0f} s, cases {cpu() - c0 - c_fit:.0f} s, whole bench {cpu() - c0:.0f} s "
+    note(f"CPU: fit {c_fit:.0f} s, cases {core_seconds() - c0 - c_fit:.0f} s, whole bench {core_seconds() - c0:.0f} s "
          f"({time.time() - start:.0f} s of wall time)")
     return 0
 

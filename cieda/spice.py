@@ -4,10 +4,16 @@ A bench is a signoff command bench. signoff sets SIGNOFF_HEADER (models, tempera
 corner's parameters), SIGNOFF_NETLIST (the listed blocks' subcircuits) and SIGNOFF_DIR (the run's own
 folder); a bench writes only there. ngspice may abort on ASAP7 with exit code 0, so the log is read
 as well as the exit code, and any sign of a failed run raises SpiceError.
+
+Every command bench runs inside core_time() (signoff/cieda.toml runs each through cieda.timed), which
+prints the bench's processor time as its last figure, core_s; cieda.citime sums it over a whole
+signoff run.
 """
 
+import contextlib
 import os
 import re
+import resource
 import subprocess
 import warnings
 from pathlib import Path
@@ -208,3 +214,21 @@ def figures(values):
     """Print figures as 'name = value' lines, as signoff reads them."""
     for name, value in values.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def core_seconds():
+    """Processor seconds (user + system) of this process and of every child it has waited for (the
+    ngspice, Icarus and flow runs, and their own children that they waited for)."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+@contextlib.contextmanager
+def core_time():
+    """A bench's command inside `with core_time():` prints `core_s = N`, its processor seconds
+    (core_seconds()), as its very last figure, whether the command returns, raises or exits (a
+    bench killed from outside prints none)."""
+    try:
+        yield
+    finally:
+        print(f"core_s = {core_seconds():.1f}", flush=True)
