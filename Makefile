@@ -5,6 +5,7 @@
 #   make loop600 CORNER=tt  the whole transistor loop at 600 MHz in the band that the search settles on
 #   make line CORNER=tt     the delay line's bands over the pump's control window
 #   make model CORNER=ff    the behavioural model fitted at the corner: cold starts and band search, lock cycles, bandwidth
+#   make tuning             the delay line's tuning curves at tt and ss (CORNER=ff for one): runs/tuning/, doc/tuning-*.png
 #   make mismatch           tap spacing under 15 mV threshold mismatch, 20 fixed seeds, typical corner
 #   make wireload           every transistor row rerun with cwire doubled: each margin's move (runs/wireload.md)
 #   make datasheet          doc/datasheet.md and the README's results, from the recorded runs under runs/
@@ -28,7 +29,7 @@ NETLISTS   := $(patsubst cells/%.sch,$(BUILD)/xschem/%.spice,$(XSCHEM_SCH))
 RTL        := $(wildcard rtl/*.sv)
 OSDI       := $(BUILD)/model/lpf_model.osdi
 
-.PHONY: build netlists logic osdi venv flow test pytest signoff pending loop loop600 line model mismatch spe_mismatch budget wireload datasheet plots blocks check-corner check-reference clean
+.PHONY: build netlists logic osdi venv flow test pytest signoff pending loop loop600 line model mismatch spe_mismatch budget tuning wireload datasheet plots blocks check-corner check-reference clean
 
 build: netlists logic osdi
 
@@ -58,8 +59,10 @@ $(PY):
 	python3 -m venv $(BUILD)/venv
 	$(BUILD)/venv/bin/pip install --quiet numpy pytest matplotlib
 
+# every corner CORNER names (one, or a list where the target takes several) is one of the limits' corners
 check-corner:
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
+	@test -n "$(strip $(CORNER))" || { echo "error: no corner given; the corners are: $(CORNERS)" >&2; exit 2; }
+	@for c in $(CORNER); do case " $(CORNERS) " in *" $$c "*) ;; *) echo "error: unknown corner '$$c'; the corners are: $(CORNERS)" >&2; exit 2;; esac; done
 
 FREF       ?=
 DUTY       ?=
@@ -89,6 +92,20 @@ budget: check-corner build venv
 	$(PY) -m cieda.budgetrecord $(BUDGET_RUN)/$(CORNER) runs/budget.md
 	$(PY) -m cieda.plots noise $(BUDGET_RUN)/$(CORNER) doc/phase-noise-$(CORNER).png
 
+# the datasheet's tuning curves: the tuning bench (the fit, then every band at ten points over the pump's
+# window) at tt and ss unless CORNER names one, each corner's table recorded in runs/tuning/CORNER.csv with
+# its generator, commit and command, and drawn as doc/tuning-CORNER.png
+TUNING_RUN := $(BUILD)/signoff/cieda.sim.tuning/spec/tuning
+TUNING_SIM  = signoff sim $(CONFIG) tuning --corner $(subst $(eval) ,$(comma),$(strip $(CORNER))) -j 2
+tuning: CORNER = tt ss
+tuning: check-corner build venv
+	$(TUNING_SIM)
+	@for c in $(CORNER); do \
+	  echo "$(PY) -m cieda.tuningrecord $(TUNING_RUN)/$$c runs/tuning/$$c.csv"; \
+	  $(PY) -m cieda.tuningrecord $(TUNING_RUN)/$$c runs/tuning/$$c.csv --command "make tuning: $(TUNING_SIM)" || exit 1; \
+	  $(PY) -m cieda.plots tuning runs/tuning/$$c.csv doc/tuning-$$c.png || exit 1; \
+	done
+
 # the block benches at every corner, recorded for the datasheet's block figures (runs/blocks)
 blocks: build venv
 	signoff sim $(CONFIG) vwin pump pfd cdet refdet outpath div4 --corner $(subst $(eval) ,$(comma),$(CORNERS)) -j 4 --out $(BUILD)/signoff/blocks
@@ -96,14 +113,14 @@ blocks: build venv
 	  --run "signoff sim of the block benches at every corner, commit $$(git rev-parse --short HEAD), $$(date +%F)" \
 	  --label "blocks $$(git rev-parse --short HEAD)"
 
-# the datasheet's plots: tuning curves from the recorded run (runs/signoff), the cold start and the
-# layout from that run's own folder (RUN=build/signoff/cieda, a whole signoff run), the phase noise
-# from make budget's run
+# the datasheet's plots: tuning curves from make tuning's record (runs/tuning), the cold start and the
+# layout from a whole signoff run's own folder (RUN=build/signoff/cieda), the phase noise from make
+# budget's run
 RUN        ?= build/signoff/cieda
 plots: venv
 	@test -d "$(RUN)/spec/model/tt" || { echo "error: RUN=$(RUN) is not a whole signoff run's folder" >&2; exit 2; }
-	$(PY) -m cieda.plots tuning runs/signoff/spec/model/tt doc/tuning-tt.png
-	$(PY) -m cieda.plots tuning runs/signoff/spec/model/ss doc/tuning-ss.png
+	$(PY) -m cieda.plots tuning runs/tuning/tt.csv doc/tuning-tt.png
+	$(PY) -m cieda.plots tuning runs/tuning/ss.csv doc/tuning-ss.png
 	$(PY) -m cieda.plots coldstart $(RUN)/spec/model/tt doc/lock-coldstart-tt.png
 	$(PY) -m cieda.plots layout $(RUN)/spec/flow doc/flow-layout.png
 	$(PY) -m cieda.plots noise $(BUDGET_RUN)/ss doc/phase-noise-ss.png

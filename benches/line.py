@@ -44,8 +44,9 @@ Figures (ps, V, GHz, %):
   d8_line_1g2_ps              the full dline's 8d at (band_1g2, vctl_1g2)
   d8_chain_err_pct            8 x S1 of the chain less the full line's 8d, share of the latter
 
-The measured points go to $SIGNOFF_DIR/tuning.csv (band, vctl_v, d8_s), which cieda/plots.py
-draws as the tuning curves.
+The measured points go to $SIGNOFF_DIR/tuning.csv (band, vctl_v, d8_s), in the form of the tuning
+bench's table; the datasheet's tuning curves are the tuning bench's (make tuning, runs/tuning/),
+every band at ten points.
 
 Exits non-zero when a simulation fails, an edge is missing, a band is not monotonic, no band holds
 a lock point, or the chain and the full line disagree by more than 2 %.

@@ -7,8 +7,6 @@ the fit needs is in its `cell` list. Three steps, all in this run at this corner
           charge per second of phase error on a pfd plus cpump run at every code, the window's trip
           points, the filter, the detectors' delays) and the model's parameter file
           (model_params.sp; model_fit.json holds the fitted numbers and every band's points)
-  tuning  every band at the shape band's ten points over the pump's window on the same short chain
-          (the fit's points and the rest), written to tuning.csv for the datasheet's tuning curves
   cases   cold starts from reset in auto mode with the logic's reset values (cfg_lockcnt 32) at
           0.6, 0.75, 0.9, 1.05 and 1.2 GHz with 50 % duty, and at 0.6 and 1.2 GHz with 40 and 60 %
           duty (the design review R5, R6), each run until locked rises or MAX_CYCLES
@@ -27,6 +25,9 @@ Figures:
                          locked in (TAG: f0g6_d50 for 0.6 GHz at 50 % duty)
   code_mismatch          cases whose code at lock differs from the table's for their band (0)
   fit_residual_pct       the line fit's worst error at a measured point
+
+The datasheet's tuning curves (every band at ten points over the pump's window) are the tuning
+bench's (benches/tuning.py, `make tuning`), run outside CI; this bench does not sweep them.
 
 Exits non-zero when a fit or a simulation fails or cannot be read.
 """
@@ -104,9 +105,6 @@ def main():
     path = params.write(folder / "model_params.sp")
     (folder / "model_fit.json").write_text(json.dumps(params.record(), indent=1))
     note(f"fit took {time.time() - start:.0f} s; parameters in {path}")
-    sweep = modelfit.tuning_sweep(header, netlist, folder, params.line, note)
-    modelfit.write_tuning(sweep, folder / "tuning.csv", "the model bench's tuning sweep: 8d = 8 x the short "
-                          "chain's stage delay, every band at ten points over the pump's window (benches/model.py)")
 
     table = ctrlbits.icp_table()
     points = gains(params, table)

@@ -1,8 +1,9 @@
 """The project's PNG plots, each from a bench run's own output files (no figure is typed in).
 
-    python -m cieda.plots tuning RUN_FOLDER PNG    the model bench's tuning.csv (its sweep of every band
-                                                   over the pump's window): fout = 4 / 8d against vctl,
-                                                   one curve a band (cieda.tuning.plot)
+    python -m cieda.plots tuning RECORD PNG        the tuning bench's record (runs/tuning/CORNER.csv, make
+                                                   tuning: its sweep of every band over the pump's
+                                                   window): fout = 4 / 8d against vctl, one curve a
+                                                   band (cieda.tuning.plot)
     python -m cieda.plots coldstart RUN_FOLDER PNG the model bench's cold start at 1.2 GHz (f1g2_d50.txt and
                                                    .vcd): vctl, the sequencer's state and the band against
                                                    reference cycles, from reset to lock
@@ -17,8 +18,10 @@
                                                    over the integration band (an estimate)
 
 RUN_FOLDER is the bench's run folder under build/signoff/ (its corner is in header.spice's first
-line), or its record under runs/signoff/spec/BENCH/CORNER (the corner is the folder's name). The title of each plot names the generator, the bench and the corner. A missing or
-unreadable file stops with an error and writes nothing.
+line), or its record under runs/signoff/spec/BENCH/CORNER (the corner is the folder's name); a
+tuning RECORD names its corner and commit in its generator line (cieda.tuningrecord). The title
+of each plot names the generator, the bench and the corner. A missing or unreadable file stops
+with an error and writes nothing.
 """
 
 import argparse
@@ -52,9 +55,13 @@ def supply(folder):
     return number(found[1])
 
 
-def tuning_plot(folder, png):
-    table = tuning.read_table(Path(folder) / "tuning.csv")
-    tuning.plot(table, png, title=f"Tuning curves, model bench's sweep at {corner(folder)} (cieda/plots.py)")
+def tuning_plot(record, png):
+    # imported here: cieda.tuningrecord reaches this module through cieda.budgetrecord
+    from cieda.tuningrecord import provenance
+
+    where, _, commit = provenance(record)
+    table = tuning.read_table(record)
+    tuning.plot(table, png, title=f"Tuning curves, the tuning bench at {where}, commit {commit} (cieda/plots.py)")
 
 
 def lock_plot(folder, png):
