@@ -94,15 +94,14 @@ budget: check-corner build venv
 
 # the datasheet's tuning curves: the tuning bench (the fit, then every band at ten points over the pump's
 # window) at tt and ss unless CORNER names one, each corner's table recorded in runs/tuning/CORNER.csv with
-# its generator, commit and command, and drawn as doc/tuning-CORNER.png
+# its generator, command and commit (the tree as it stood before the run), and drawn as doc/tuning-CORNER.png
 TUNING_RUN := $(BUILD)/signoff/cieda.sim.tuning/spec/tuning
 TUNING_SIM  = signoff sim $(CONFIG) tuning --corner $(subst $(eval) ,$(comma),$(strip $(CORNER))) -j 2
 tuning: CORNER = tt ss
 tuning: check-corner build venv
-	$(TUNING_SIM)
-	@for c in $(CORNER); do \
-	  echo "$(PY) -m cieda.tuningrecord $(TUNING_RUN)/$$c runs/tuning/$$c.csv"; \
-	  $(PY) -m cieda.tuningrecord $(TUNING_RUN)/$$c runs/tuning/$$c.csv --command "make tuning: $(TUNING_SIM)" || exit 1; \
+	commit="$$($(PY) -c 'from cieda.budgetrecord import commit; print(commit())')" && $(TUNING_SIM) && \
+	for c in $(CORNER); do \
+	  $(PY) -m cieda.tuningrecord $(TUNING_RUN)/$$c runs/tuning/$$c.csv --command "make tuning: $(TUNING_SIM)" --commit "$$commit" && \
 	  $(PY) -m cieda.plots tuning runs/tuning/$$c.csv doc/tuning-$$c.png || exit 1; \
 	done
 

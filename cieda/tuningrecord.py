@@ -1,12 +1,14 @@
 """The record of a tuning bench run (make tuning): runs/tuning/CORNER.csv, the datasheet's tuning curves.
 
-    build/venv/bin/python -m cieda.tuningrecord RUN_FOLDER runs/tuning/CORNER.csv --command "COMMAND"
+    build/venv/bin/python -m cieda.tuningrecord RUN_FOLDER runs/tuning/CORNER.csv --command "COMMAND" --commit "COMMIT"
 
 RUN_FOLDER is the tuning bench's run folder at one corner
 (build/signoff/cieda.sim.tuning/spec/tuning/CORNER): its tuning.csv holds every band's points
 (band, vctl_v, d8_s) and its command.log the bench's figures. The record is that table, read and
 checked by cieda.tuning, under comment lines naming its generator, the command that ran the bench,
-the corner, the date of the run, the commit it ran on and the bench's figures; cieda.tuning.read_table
+the corner, the date of the run, the commit it ran on (as make tuning read the tree before the run,
+cieda.budgetrecord.commit: the records and plots it writes leave the tree changed) and the bench's
+figures; cieda.tuning.read_table
 reads it as it stands, and cieda.plots tuning and cieda.datasheet take their tuning curves from it.
 A missing file or figure, or a table that cieda.tuning rejects, stops with an error and writes nothing.
 """
@@ -18,13 +20,13 @@ import sys
 from pathlib import Path
 
 from cieda import tuning
-from cieda.budgetrecord import commit, figures
+from cieda.budgetrecord import figures
 
 FIGURES = ("points", "fout_low_ghz", "fout_high_ghz", "overlap_min_pct", "fit_residual_pct")
 GENERATOR = re.compile(r"(?m)^# Generator: .*?, run on (\d{4}-\d{2}-\d{2}) at corner (\w+), commit ([^.]+)\.$")
 
 
-def record(folder, command):
+def record(folder, command, commit):
     """The record's text from the bench's run folder at one corner."""
     folder = Path(folder)
     log, table_path = folder / "command.log", folder / "tuning.csv"
@@ -43,7 +45,7 @@ def record(folder, command):
     lines = [
         f"# Tuning curves of the delay line at {corner}: every band at ten points over the pump's window",
         f"# Generator: {command} (then python -m cieda.tuningrecord), run on {date} at corner {corner}, "
-        f"commit {commit()}.",
+        f"commit {commit}.",
         "# The tuning bench (benches/tuning.py): the model's fit from the transistor blocks at the corner, then "
         "cieda.modelfit.tuning_sweep on the fit's short chain; 8d = 8 x the chain's stage delay (s), vctl in V.",
         "# Its figures: " + ", ".join(f"{name} {found[name]:g}" for name in FIGURES) + ".",
@@ -70,9 +72,12 @@ def main(argv=None):
     parser.add_argument("folder")
     parser.add_argument("out")
     parser.add_argument("--command", required=True, help="the command that ran the bench, for the record")
+    parser.add_argument("--commit", required=True, help="the commit the bench ran on, as the tree stood before the run")
     args = parser.parse_args(argv)
     try:
-        text = record(args.folder, args.command)
+        if not re.fullmatch(r"[0-9a-f]{7,40}( with uncommitted changes)?|unknown \(no git\)", args.commit):
+            raise ValueError(f"--commit {args.commit!r} is not a commit as cieda.budgetrecord.commit writes it")
+        text = record(args.folder, args.command, args.commit)
     except ValueError as error:
         print(f"tuningrecord: error: {error}", file=sys.stderr)
         return 1
