@@ -2,9 +2,9 @@
 
     python -m cieda.datasheet record SPEC_FOLDER --run NAME --label LABEL [--out FOLDER]
         copies what a signoff run measured into runs/signoff/ (or FOLDER; replacing the record there):
-        spec/values.csv, every bench's log (BENCH/CORNER/command.log), the model bench's tuning
-        sweeps and the budget's phase noise by source (a deck bench's run.log and post.log in place of
-        command.log), and run.md naming the run
+        spec/values.csv, every bench's log (BENCH/CORNER/command.log), the line bench's measured
+        points (tuning.csv) and the budget's phase noise by source (a deck bench's run.log and
+        post.log in place of command.log), and run.md naming the run
     python -m cieda.datasheet            (make datasheet)
         writes doc/datasheet.md and the README's results section from runs/signoff/, the other
         records under runs/, the hand-written sections under doc/datasheet/ and the signoff
@@ -14,8 +14,8 @@
 
 Every figure comes from a recorded run and names it: the whole signoff run of runs/signoff/run.md
 for the rows, the loop and model tables and the mismatch figures; the records of make targets
-run outside CI (the random jitter budget, wire loads, crossings, the reference sweep) name their
-own. A missing
+run outside CI (the random jitter budget, wire loads, crossings, the reference sweep, the tuning
+curves of runs/tuning/) name their own. A missing
 record, log or figure stops with an error and writes nothing.
 """
 
@@ -29,9 +29,11 @@ import tomllib
 from pathlib import Path
 
 from cieda import results, runtables
+from cieda.tuningrecord import provenance
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORD = ROOT / "runs" / "signoff"
+TUNING = ROOT / "runs" / "tuning"          # make tuning: the tuning bench's tables, CORNER.csv
 BLOCKS = ROOT / "runs" / "blocks"          # make blocks: the block benches at every corner
 BLOCK_BENCHES = ("vwin", "pump", "pfd", "cdet", "refdet", "outpath", "div4")
 NUMBER = re.compile(r"(?m)^(\w+)\s*=\s*(-?\d+(?:\.\d*)?(?:[eE][+-]?\d+)?)\s*$")
@@ -60,9 +62,9 @@ RECORDS = (("budget.md", "Random jitter (estimate)", (), ""),
             "Made on commit 91ee2af: the circuits, the model and the logic are this datasheet's (only comments "
             "changed since); the loop deck has since tightened its charge tolerance and reruns a stopped "
             "transistor run at 1 ps steps (the design review R20)."))
-PLOTS = (("tuning-tt.png", "tuning curves: every band's 4 / 8d over the pump's window, the model bench's sweep at tt",
-          "{label}: the recorded runs/signoff/spec/model/tt/tuning.csv"),
-         ("tuning-ss.png", "the same at ss", "{label}: runs/signoff/spec/model/ss/tuning.csv"),
+PLOTS = (("tuning-tt.png", "tuning curves: every band's 4 / 8d over the pump's window, the tuning bench's sweep at tt",
+          "make tuning: runs/tuning/tt.csv (commit {tuning_tt})"),
+         ("tuning-ss.png", "the same at ss", "make tuning: runs/tuning/ss.csv (commit {tuning_ss})"),
          ("lock-coldstart-tt.png", "lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and "
           "the band, the model bench at tt", "{label}: the model bench's run folder at tt (f1g2_d50)"),
          ("phase-noise-ss.png", "phase noise of the 4x clock by source at ss, an estimate",
@@ -112,7 +114,7 @@ def record(spec_folder, run_name, label, out=RECORD):
         f"{run_name}\n\n"
         f"Label: {label}\n\n"
         f"Recorded by `python -m cieda.datasheet record` from its spec folder: spec/values.csv and each bench's "
-        "command.log by corner, with the model bench's tuning.csv and the budget bench's noise.csv where the "
+        "command.log by corner, with the line bench's tuning.csv and the budget bench's noise.csv where the "
         "run wrote them. doc/datasheet.md and the README's results are made from this record.\n")
     if out.exists():
         shutil.rmtree(out)
@@ -350,9 +352,10 @@ def plots_section(label):
     """Each plot, what it shows and the run it was drawn from (python -m cieda.plots; each plot's title
     names its generator, bench and corner)."""
     lines = ["| plot | what it shows | drawn from |", "|---|---|---|"]
+    tuning = {f"tuning_{c}": provenance(TUNING / f"{c}.csv")[2] for c in ("tt", "ss")}
     for file, what, source in PLOTS:
         status = "" if (ROOT / "doc" / file).is_file() else " (not drawn yet)"
-        lines.append(f"| [{file}]({file}){status} | {what} | {source.format(label=label)} |")
+        lines.append(f"| [{file}]({file}){status} | {what} | {source.format(label=label, **tuning)} |")
     return "\n".join(lines)
 
 
