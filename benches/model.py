@@ -10,10 +10,11 @@ the fit needs is in its `cell` list. Three steps, all in this run at this corner
   cases   cold starts from reset in auto mode with the logic's reset values (cfg_lockcnt 32) at
           0.6, 0.75, 0.9, 1.05 and 1.2 GHz with 50 % duty, and at 0.6 and 1.2 GHz with 40 and 60 %
           duty (the design review R5, R6), each run until locked rises or MAX_CYCLES
-  gain    the loop gain G = cp_q(code) |K_line| / C_F at every lock point of an in-range reference
-          (8d from 0.833 to 1.667 ns) across the outer window [vlo, vhi], each band at the logic's
-          table code (cieda.ctrlbits.icp_table), and the bandwidth over the reference
-          -ln(1 - G) / 2 pi (the design review R9, R19)
+  gain    cieda.loopgain: the loop gain G = cp_q(code) |K_line| / C_F at every lock point of an
+          in-range reference (8d from 0.833 to 1.667 ns) across the outer window [vlo, vhi], each band
+          at the logic's table code (cieda.ctrlbits.icp_table), and the bandwidth over the reference
+          -ln(1 - G) / 2 pi (the design review R9, R19); the gain bench (benches/gain.py) prints the
+          same figures from the same code for the row loop_gain_slow_cold
 
 Figures:
   lock_cycles            worst over the cases: reference cycles from rst_n's release to locked; a
@@ -33,25 +34,20 @@ Exits non-zero when a fit or a simulation fails or cannot be read.
 """
 
 import json
-import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cieda import ctrlbits, modeldeck, modelfit, modelparams  # noqa: E402
+from cieda import ctrlbits, loopgain, modeldeck, modelfit  # noqa: E402
 from cieda.spice import SpiceError, environment, figures  # noqa: E402
 
 CASES = [(0.6e9, 0.5), (0.75e9, 0.5), (0.9e9, 0.5), (1.05e9, 0.5), (1.2e9, 0.5),
          (0.6e9, 0.4), (0.6e9, 0.6), (1.2e9, 0.4), (1.2e9, 0.6)]
 MAX_CYCLES = 1100    # the row's 1000 and a margin: a case not locked by then reads over the limit
-FREF_RANGE = (0.6e9, 1.2e9)
-GRID = 200           # lock points a band across the outer window
 PARALLEL = 2         # cases run at a time
 
 
@@ -81,23 +77,6 @@ def cold_start(header, params, folder, fref, duty):
     return (cycles if locked else float(MAX_CYCLES)), band, code, locked
 
 
-def gains(params, table):
-    """(G, band, vctl) at every lock point of an in-range reference inside the outer window."""
-    points = []
-    for band in range(modelparams.BANDS):
-        v_meas = params.line.points[band][0]
-        lo, hi = max(params.window.lo, v_meas[0]), min(params.window.hi, v_meas[-1])
-        if hi <= lo:
-            continue
-        for v in np.linspace(lo, hi, GRID):
-            d8 = 8 * params.line.d(band, v)
-            if 1 / FREF_RANGE[1] <= d8 <= 1 / FREF_RANGE[0]:
-                points.append((params.gain(band, v, table[band]), band, float(v)))
-    if not points:
-        raise SpiceError("no band holds an in-range reference inside the outer window")
-    return points
-
-
 def main():
     header, netlist, folder = environment()
     start = time.time()
@@ -107,16 +86,8 @@ def main():
     note(f"fit took {time.time() - start:.0f} s; parameters in {path}")
 
     table = ctrlbits.icp_table()
-    points = gains(params, table)
-    g_max = max(points)
-    g_min = min(points)
-    out = {
-        "bw_ratio": -math.log(1 - g_max[0]) / (2 * math.pi),
-        "g_max": g_max[0], "g_max_band": g_max[1], "g_max_vctl": g_max[2],
-        "g_min": g_min[0], "g_min_band": g_min[1], "g_min_vctl": g_min[2],
-    }
-    note(f"table codes by band {table}; G {g_min[0]:.3f} (band {g_min[1]}, {g_min[2]:.3f} V) to "
-         f"{g_max[0]:.3f} (band {g_max[1]}, {g_max[2]:.3f} V)")
+    out = loopgain.figures(params, table)
+    note(loopgain.summary(table, out))
 
     cases_start = time.time()
     with ThreadPoolExecutor(PARALLEL) as pool:

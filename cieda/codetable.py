@@ -6,7 +6,7 @@ architecture, Budgets: bandwidth; the design review R9, R18, R19).
 Each RUN_FOLDER is a model bench run (signoff sim signoff/cieda.toml model --corner C --out
 FOLDER) or a folder inside one: the one model_fit.json under it holds the line, pump, window and
 filter fitted at that corner. A band's lock points are those of the model bench's loop_bandwidth
-row (benches/model.py, gains): every point of a GRID-point sweep across the outer window
+row (cieda.loopgain.gains): every point of a GRID-point sweep across the outer window
 [vw_lo, vw_hi], within the band's measured span, where 8d lies in the reference's range. At each
 the loop gain of each code is cieda.modelparams.ModelParams.gain (the pump's fitted charge and its
 shape over vctl, the line's K_line, C_F). A band's range at a code is the least and the largest
@@ -30,13 +30,12 @@ from pathlib import Path
 
 import numpy as np
 
+from cieda.loopgain import FREF_RANGE, GRID  # the model and gain benches' lock points
 from cieda.modelparams import BANDS, CODES, ModelParams, ParamError
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "cieda.limits.toml"
 G_LOW, G_HIGH = 0.03, 0.26       # the loop gain a cycle, every band, lock point and corner (R9)
-FREF_RANGE = (0.6e9, 1.2e9)      # in-range references: the model bench's
-GRID = 200                       # lock points a band across the outer window: the model bench's
 
 
 class TableError(ValueError):

@@ -31,6 +31,7 @@ SOURCES = {
     "div4": SCHEMATIC,
     "spe_mismatch": SCHEMATIC,
     "model": "model (fitted to the transistor blocks at the corner)",
+    "gain": "model (fitted to the transistor blocks at the corner)",
     "logic": "model with the logic (RTL)",
     "seq": "logic simulation (RTL)",
     "reset": "logic simulation (RTL)",

@@ -10,14 +10,13 @@ band 5 six times as steep, so band 5's span over tt and ff_cold is 12, past the 
 [0.03, 0.26] allows: no code fits it.
 """
 
-import importlib.util
 import json
 import math
 
 import numpy as np
 import pytest
 
-from cieda import codetable
+from cieda import codetable, loopgain
 from cieda.modelparams import BANDS, CODES
 
 T_MIN, T_MAX = 1 / 1.2e9, 1 / 0.6e9
@@ -81,14 +80,11 @@ def test_cases_are_current(case_dir):
         assert json.loads(path.read_text()) == json.loads(json.dumps(record)), f"{path} differs from case(): rewrite it"
 
 
-def test_lock_points_are_the_model_benchs(fits, case_dir):
-    """codetable's lock points and G are the model bench's (benches/model.py, gains)."""
-    spec = importlib.util.spec_from_file_location("model_bench", case_dir.parent.parent / "benches" / "model.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
+def test_lock_points_are_the_model_benchs(fits):
+    """codetable's lock points and G are the model and gain benches' (cieda.loopgain.gains)."""
     table = [0, 1, 2, 3, 0, 1, 2, 3]
     for params in fits.values():
-        theirs = sorted(bench.gains(params, table))
+        theirs = sorted(loopgain.gains(params, table))
         ours = sorted((float(params.gain(b, v, table[b])), b, float(v))
                       for b, vs in codetable.lock_points(params).items() for v in vs)
         assert len(ours) == len(theirs)

@@ -61,7 +61,7 @@ Every row at every corner in .ci/run on a clean clone of commit a1eeb58 (2026-12
 | flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | CI a1eeb58 |
 | flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | CI a1eeb58 |
 | loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI a1eeb58 |
-| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | model | model (fitted to the transistor blocks at the corner) | CI a1eeb58 |
+| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | gain | model (fitted to the transistor blocks at the corner) | CI a1eeb58 |
 | loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI a1eeb58 |
 | loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI a1eeb58 |
 | loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI a1eeb58 |

@@ -551,7 +551,7 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 | flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | CI a1eeb58 |
 | flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | CI a1eeb58 |
 | loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI a1eeb58 |
-| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | model | model (fitted to the transistor blocks at the corner) | CI a1eeb58 |
+| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | gain | model (fitted to the transistor blocks at the corner) | CI a1eeb58 |
 | loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI a1eeb58 |
 | loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI a1eeb58 |
 | loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI a1eeb58 |
@@ -597,7 +597,7 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 | flow_setup_fast | Worst setup slack at the fast corner |
 | flow_hold_fast | Worst hold slack at the fast corner |
 | loop_settled | The static phase error was read only once settled: in one run, its drift a cycle over the measured window, over the loop gain, leaves under 0.5 ps to remove; in the specification's two runs, the settling run settled so, and the static phase error is the transistor run's own fixed point: each cycle's vctl change fits one line of the loop's sign against its phase error within 5 % of their span, the error being that line's zero (1 = settled; the plan's second review) |
-| loop_gain_slow_cold | Loop gain G a reference cycle, largest over the lock points of every in-range reference with each band at its table code, at the slow corner but -40 C: at most 0.26, the bandwidth row's G, where the loop rang before its bias nodes were preset (the design review R23) |
+| loop_gain_slow_cold | Loop gain G a reference cycle, largest over the lock points of every in-range reference with each band at its table code, at the slow corner but -40 C: at most 0.26, the bandwidth row's G, where the loop rang before its bias nodes were preset (the design review R23). The gain bench, the model bench's fit and gain figures without its cold starts, is a bench of its own because this row and the fault lpf_half_filter_cap need the fit alone |
 | loop_correction | The transistor loop corrects its phase error with the right sign: vctl moves so that tap 8 comes toward the next tap 0 (1 = right; the specification's two runs: a correction of the right sign) |
 | loop600_settled | At 600 MHz as at 1.2 GHz: the static phase error was read only once settled (1 = settled; see loop_settled) |
 | loop600_correction | The transistor loop at 600 MHz corrects its phase error with the right sign (1 = right) |
