@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-One row for each finding of the design review (R1 to R23) and each case of the plan's second
+One row for each finding of the design review (R1 to R23, and R29 in part) and each case of the plan's second
 review (cases 1 to 4, read from the plan and the specification, nothing simulated). Severity is
 the finding's consequence had it stood: high, a row or a mode of the chip fails or reads false;
 medium, a figure or a budget is wrong, or a check costs too much to run; low, a statement is
@@ -197,6 +197,20 @@ gives.
        from -41.4 ps with no overshoot), the whole loop with the logic at tt (G 0.17, no overshoot);
        loop bench in CI at every corner (``model_agreement`` 3.7 to 13.2 %, .ci/run on clean clones of commits c185baf, 18661b2 and a1eeb58, 2026-12-21, the same figures); the row ``loop_gain_slow_cold`` (model bench at ss and -40 C: G 0.201, same run); crossings (runs/crossings.md)
      - fixed
+   * - R29 CI within 150 core-minutes did not add up
+     - medium
+     - these cuts: the tuning sweep out of CI (the tuning bench, ``make tuning``, recorded in
+       runs/tuning/); the row ``loop_gain_slow_cold`` and its fault ``lpf_half_filter_cap`` on the
+       gain bench, the fit alone (no cold starts), the model bench left at its four corners; each
+       command bench's processor time printed (``core_s``, through ``cieda.timed``) and summed by
+       bench against the share signoff/cieda.toml states for it (``python -m cieda.citime``, in
+       .ci/run after ``make test``). The rest of the finding's fix (each bench fitting only what its
+       runs use, parallel devices as m = N) is not in these cuts
+     - signoff sim at tt: the model bench 222.6 s of core with the tuning sweep (47.9 s of it in
+       ngspice), 202.7 s without it under a heavier load; the gain bench at ss and -40 C 102 s,
+       g_max 0.200987 (0.401861 with the fault's patch); .ci/run's processor-time line and
+       cieda.citime's table: not run yet
+     - built; CI not run yet
    * - case 1: bands rejected in COARSE block the step FINE needs
      - high
      - only a FINE step marks a band rejected

@@ -89,11 +89,14 @@ The main commands:
     make model CORNER=ff    # the behavioural model fitted at the corner from the transistor blocks:
                             # cold starts from reset in auto mode at 0.6 to 1.2 GHz (40, 50, 60 %
                             # duty), each case's cycles to lock, band and pump code; the bandwidth
+    make tuning             # the delay line's tuning curves for the datasheet: the tuning bench (the
+                            # fit, then every band at ten points over the pump's window) at tt and ss
+                            # (CORNER=ff for one), recorded in runs/tuning/ and drawn as doc/tuning-*.png
     make test               # the tests: pytest, then `signoff run signoff/cieda.toml` whole,
                             # then the pending list (signoff/pending)
 
-`make loop CORNER=xx` with a corner that does not exist stops with an error that lists the
-corners, and a reference or duty outside the specification's ranges stops before anything runs.
+`make loop CORNER=xx` (or `make tuning`) with a corner that does not exist stops with an error that
+lists the corners, and a reference or duty outside the specification's ranges stops before anything runs.
 Other targets: `make line`, `make mismatch`, `make spe_mismatch` (one bench each, through
 signoff), `make wireload` (every transistor row rerun with the wire loads doubled, the margins
 at 0.15 and 0.3 fF side by side, recorded in runs/wireload.md), `make flow` (the logic through the
@@ -103,8 +106,8 @@ other references and duties (runs/loop-sweep.md) and `python -m cieda.crossings`
 benches at the crossings of the specification's ranges (runs/crossings.md). `make budget` runs
 the random jitter budget at ss (an estimate; runs/budget.md and doc/phase-noise-ss.png), `make
 datasheet` writes doc/datasheet.md and this README's results from the recorded runs under runs/,
-and `make plots RUN=build/signoff/cieda` draws the datasheet's plots from the recorded run and
-that run's folder.
+and `make plots RUN=build/signoff/cieda` draws the datasheet's plots from the records (the tuning
+curves from runs/tuning/) and that run's folder.
 
 How the transistor loop runs. A single transistor run with the logic, from reset in hold mode
 through arm, settling and 16 measured cycles, is 50 to 80 reference cycles at 1.2 GHz (over 30
@@ -129,7 +132,11 @@ The logic runs through d_cosim as in the transistor loop. `cieda.modelfit` fits 
 transistor blocks at the corner, in the bench that uses it (no result is shared between benches).
 The model bench (`make model CORNER=xx`) runs nine cold starts from reset in auto mode and prints
 each one's cycles to lock, band and code, and `bw_ratio`, the worst loop bandwidth over the lock
-points of every in-range reference with each band at the logic's table code. The logic bench
+points of every in-range reference with each band at the logic's table code. The gain bench prints
+the same loop-gain figures (`g_max` and the rest, from the same code, `cieda.loopgain`) from the fit
+alone, without the cold starts, for the row loop_gain_slow_cold at ss and -40 C; the tuning bench
+(`make tuning`, outside CI) sweeps every band at ten points after the same fit for the datasheet's
+tuning curves. The logic bench
 closes the model's loop around the RTL in 19 self-checking cases (locks at five references, 40
 and 60 % duty, a reference stop, steps in auto and hold mode, manual bands right and wrong, a
 reset while locked, and search cases made in the fitted line: no band holds the reference, a gap,
@@ -148,8 +155,18 @@ Four planted faults (tests/faults/, each a patch whose first lines say it is a d
 bug) must each be caught by a row: a logic slip (FINE's step no longer rejects the band it
 leaves; row logic_bench), two circuit slips (the vih comparator's input at 1 fin instead of 4, row
 accept_margin_high; the filter capacitor at half its value, which moves the model's loop gain,
-row loop_gain_slow_cold) and a layout slip (the logic's SDC takes the reference's low end for
-clk_l's period, row flow_period).
+row loop_gain_slow_cold on the gain bench) and a layout slip (the logic's SDC takes the
+reference's low end for clk_l's period, row flow_period). `signoff run` runs only the benches that
+a row names (the block benches and the tuning bench have none), and a fault reruns its row's
+bench alone.
+
+CI's whole run must stay within 150 minutes of one core as `.ci/run` prints it. Every command
+bench runs through `cieda.timed` and prints its processor time last (`core_s`, user and system
+time of the bench and every child it waited for); a deck bench's is ngspice's elapsed time in its
+run.log. After `make test`, `.ci/run` runs `python -m cieda.citime build/signoff/cieda`, which sums
+each bench's over its corners, and the faults' over their runs, and prints them beside the share
+of the 150 that signoff/cieda.toml states for each (`# CI share: N core-minutes` in its
+[[bench]] table, and one for the faults); it fails where a bench has no measurement or no share.
 signoff's kind "models" does not check that every corner ran, that blocks are transistors, or
 that a figure comes from a simulation; the benches see to those themselves (each runs at every
 corner signoff gives it, instantiates only the listed transistor blocks and prints only what its
@@ -166,13 +183,13 @@ symbols; `spice/` the blocks (one hand-written subcircuit a file), the delay lin
 file a block (B-sources, the Verilog-A filter, XSPICE digital) and its top; `benches/` the
 benches: plain ngspice decks where a bench only measures (vwin, outpath, div4, cdet, refdet), and
 Python command benches where it searches, fits or sweeps (line, mismatch, spe_mismatch, loop,
-loop600, model, logic, budget, pump, pfd); `cieda/` Python measurements, fits, the budget, the
+loop600, model, gain, tuning, logic, budget, pump, pfd); `cieda/` Python measurements, fits, the budget, the
 datasheet's generator, deck builders and bench helpers, with `tests/`; `flow/` the logic's flow
 configuration, SDC and script; `signoff/` the configuration, the locked limits' copy and the
 pending list; `doc/` the datasheet (datasheet.md, made from runs/ and the hand-written sections in
 doc/datasheet/), the design review table, design failure notes and plots; `runs/` recorded
 results: the whole signoff run the datasheet reads (runs/signoff) and the make targets and sweeps
-run outside CI, each naming its generator, commit and command; `tests/faults/` the four planted
+run outside CI (runs/tuning/ among them), each naming its generator, commit and command; `tests/faults/` the four planted
 faults, each a patch that signoff applies to a copy.
 
 The design's documents are the specification, the architecture, the design review and the
