@@ -206,10 +206,10 @@ gives.
        bench against the share signoff/cieda.toml states for it (``python -m cieda.citime``, in
        .ci/run after ``make test``). The rest of the finding's fix (each bench fitting only what its
        runs use, parallel devices as m = N) is not in these cuts
-     - signoff sim at tt: the model bench 222.6 s of core with the tuning sweep (47.9 s of it in
-       ngspice), 202.7 s without it under a heavier load; the gain bench at ss and -40 C 102 s,
-       g_max 0.200987 (0.401861 with the fault's patch); .ci/run's processor-time line and
-       cieda.citime's table: not run yet
+     - signoff sim at tt, 2026-12-22: the model bench 222.6 s of core with the tuning sweep (47.9 s
+       of it in ngspice), 175.7 s without it (172 and 124 s of wall time); the gain bench at ss and
+       -40 C 102 s, g_max 0.200987 (0.401861 with the fault's patch); .ci/run's processor-time line
+       and cieda.citime's table: not run yet
      - built; CI not run yet
    * - case 1: bands rejected in COARSE block the step FINE needs
      - high
