@@ -5,9 +5,10 @@ The untrimmed static phase error is the offset of tap 8 from the next tap 0 at w
 charge a cycle is zero. Mismatch moves it through the tap 0 and tap 8 buffers, the pfd's two paths
 and the pump's UP/DN current ratio times the reset overlap. Every device instance of the pump
 (cpump), the pfd and the tap buffers of taps 0 and 8 gets a threshold offset `delvtrand` drawn from
-N(0, 15 mV) (ASAP7 has no mismatch models), one draw an instance in netlist order, 20 fixed seeds
+N(0, 15 mV) (ASAP7 has no mismatch models), one draw a device in netlist order, 20 fixed seeds
 (1..20) of numpy's PCG64, each instance its own copy of its subcircuits (cieda.spe.draw, the
-mismatch bench's method). The bias block, which sets Iunit for UP and DN alike, the consumers'
+mismatch bench's method). An instance written with m = N (the tap buffers' first inverters) is
+expanded into its N devices, each with its own 15 mV draw, not given one draw of 15 mV / sqrt(N). The bias block, which sets Iunit for UP and DN alike, the consumers'
 loads and the ideal taps carry no draw.
 
 Lock point: the pump's window (cieda.linechar.window), then the line bench's short chain
@@ -45,7 +46,7 @@ Figures:
   ratio_sigma_pct   standard deviation of Iup/Idn over the seeds, DC at the lock vctl
   ratio_min, ratio_max  its extremes; icp_ua the nominal (Iup + Idn) / 2 at the lock code
   band, code, vctl_lock_v, tap_rise_ps  the lock point, its code and the tap node's 20-80 % rise
-  devices           device instances drawn a seed; core_s  the bench's ngspice core time
+  devices           devices drawn a seed (an m = N instance counts N); ngspice_core_s  the bench's ngspice core time
 
 Exits non-zero when a simulation fails, a pulse is missing or a charge record is unusable.
 """
@@ -363,7 +364,7 @@ def main():
     t_ovl = overlap(w, plan, vdd)
     note(f"nominal: offset {c_nom * 1e12:+.3f} ps, {slope * 1e6:.1f} aC a ps of error, nonlinearity {100 * nonlin:.2f} %, "
          f"pair 1 {settle * 1e12:.3f} ps off pair 3, overlap {t_ovl * 1e12:.1f} ps; "
-         f"{drawn.devices} device instances drawn a seed")
+         f"{drawn.devices} devices drawn a seed (each m = N instance as its N devices)")
 
     offsets, pumps, cells = {}, {}, []
     for seed in SEEDS:
@@ -403,7 +404,7 @@ def main():
         "vctl_lock_v": v_lock,
         "tap_rise_ps": rise * 1e12,
         "devices": drawn.devices,
-        "core_s": core_seconds() - core0,
+        "ngspice_core_s": core_seconds() - core0,
     })
 
 

@@ -21,22 +21,37 @@ R13, R14, R18, R20):
           LOCKCNT), TSTEP steps; every figure over its last WINDOW reference cycles after settling
   two     (a) the settling run: the model (behavioural line, dividers and detectors, the logic
           through d_cosim), hold mode from the PRESET_ERROR preset until settled and locked: locked,
-          settled and the model's step response; (b) ten reference cycles on transistors alone,
+          settled and the model's step response, its pump at the lock point's code taken from the
+          pump's own run there (cieda.pumppoint); (b) ten reference cycles on transistors alone,
           started in lock (the logic's outputs as sources in their lock state, cieda.loopdeck
-          lock_state_lines, after ENABLE_TIME), from the model's settled error plus STEP_B, at TSTEP steps: the count
-          (fout), the correction's sign and the static phase error as the offset at which the pump's
-          net charge a cycle is zero (zero_charge_offset: each cycle's vctl change against its phase
-          error, fitted by a line), period jitter, duty, quadrature and power
+          lock_state_lines, the detector on from the first reference rise), at TSTEP steps: vctl
+          preset where the line's fit puts tap 8 at the pump's zero-charge error at the lock point,
+          and held there through the line's power-up with the pump's mirror gates at their operating
+          point (cieda.loopdeck.preset_clamp_lines, released after CLAMP_PAIRS of the detector's
+          pairs: the sag and the kicks that power-up gives them go into the clamps); then LOCK_PAIRS
+          pairs at lock, where the count (fout), period jitter, duty, quadrature and power are read
+          over the pairs within LOCK_BAND of the zero-charge offset (the whole run's jitter and duty
+          printed beside them, R24); then a FREQ_STEP step of the reference's period, whose
+          correction shows its sign, and the static phase error as the offset at which the pump's net
+          charge a pair is zero (zero_charge_offset: each pair's vctl change against its phase error,
+          fitted by a line over the pairs on both sides of the step)
 
 Figures (stdout, as signoff reads them; each names its run in the log, and `form` says which):
     locked        1 if locked rose after arm and stayed high to the end (single run; two runs: the
                   settling run, or at a band from the search, the search's own run from reset), else 0
-    fout_ghz      clk4x's mean frequency over the window (transistors)
+    fout_ghz      clk4x's mean frequency over the window (transistors; two runs: the pairs at lock)
     spe_ps        |static phase error| (transistors): single run, tap 8 against the next tap 0, mean
                   over the window; two runs, the offset of zero net charge a cycle
     spe_signed_ps the same with its sign (positive: tap 8 late)
-    djpp_ps       clk4x period jitter, peak to peak over the window's rising edges (R2)
-    duty_pct      clk4x's duty cycle over the window
+    djpp_ps       clk4x period jitter, peak to peak over the window's rising edges (R2; two runs: over
+                  the cycles of the pairs at lock within LOCK_BAND of the zero-charge offset, R24)
+    duty_pct      clk4x's duty cycle over the same window
+    djpp_run_ps, duty_run_pct   two runs: the same over the whole run after the release, the
+                  frequency step's cycles too
+    lock_pairs    two runs: the pairs that window holds
+    start_err_ps  two runs: the first measured pair's error less the intended start (the pump's
+                  zero-charge error at the lock point), within START_TOL
+    step_ps       two runs: the first pair after the frequency step, less the zero-charge offset
     quad_lag_ps   c2q's rise after c2i's (T/8: R10; 3T/8 is the wrong sign)
     power_mw      supply power over the window (every transistor block; the logic is outside)
     settled       single run: 1 if the drift over the window over G leaves under SETTLE_LIMIT to
@@ -53,8 +68,8 @@ Figures (stdout, as signoff reads them; each names its run in the log, and `form
     g_fit, model_gain   G at the lock point by the fit, and from the model's decay
     model_err_pct the model's step response against the transistors', each less its own settled
                   value and over its own step, largest difference over the cycles both cover (two
-                  runs: from the second pair that the detector compares, on both sides)
-    band, icp, vctl0_v, preset_ps, kline_ps_per_v, fref_ghz, duty_ref_pct, cycles, two_runs
+                  runs: the model's from its preset, the transistors' from the frequency step)
+    band, icp, vctl0_v, preset_ps, kline_ps_per_v, fref_ghz, duty_ref_pct, cycles, cycles_b, two_runs
 
 The phase errors a cycle, transistors and model, go to step.csv in the run folder. A run that
 fails, or in which arm never rises, the combiners never toggle or the window begins before arm,
@@ -69,7 +84,7 @@ import time
 
 import numpy as np
 
-from cieda import ctrlbits, linechar, loopdeck, measure, modeldeck, modelfit, pumpwarm
+from cieda import ctrlbits, linechar, loopdeck, measure, modeldeck, modelfit, pumppoint
 from cieda.spice import SpiceError, environment, figures, param, run_dc
 
 FREF = 1.2e9             # the loop bench's reference, Hz
@@ -78,20 +93,34 @@ DUTY_RANGE = (0.4, 0.6)
 LOCKCNT = 4              # cfg_lockcnt, as the loop benches write it (the design review R1)
 WINDOW = 16              # reference cycles measured at the end of a single run
 PRESET_ERROR = 22e-12    # tap 8 late by this at the start (the architecture: 20 to 40 ps)
-STEP_MAX = 2e-12         # two runs: the transistor run starts late of the model's settled error by a step (step_b)
-STEP_MIN = 1e-12         # of 1 to 2 ps, the loop's correction of it the sign the run shows; vctl is clamped at its
-                         # preset until the detector is enabled, since the line's power-up would sag it 1.5 to
-                         # 1.8 mV (4 to 10 ps of tap 8: cieda.loopdeck.preset_clamp_lines)
-LOCK_BAND = 1e-12        # two runs: period jitter and duty are read over the cycles whose error lies within this
-                         # of the zero-charge offset (the design review R24), the whole run's printed beside them
-LOCK_TAIL = 5            # two runs: the step is what the fitted G removes to within LOCK_BAND / 2 in this many
-                         # pairs, so that the later pairs of the ten lie inside LOCK_BAND
+LOCK_BAND = 1e-12        # two runs: period jitter and duty are read over the pairs whose error lies within this of
+                         # the zero-charge offset (the design review R24), the whole run's printed beside them
+LOCK_PAIRS = 4           # two runs: the transistor run starts at the pump's zero-charge error at the lock point
+                         # (cieda.pumppoint) and holds it for this many pairs, where period jitter, duty, the
+                         # count, quadrature and power are read; then the reference's frequency steps
+FREQ_STEP = 4e-12        # two runs: the step of the reference's period (toward the middle of 0.6 to 1.2 GHz:
+                         # longer at 1.2 GHz, 0.48 %; shorter at 600 MHz), which the loop corrects over the rest
+                         # of the run: the correction's sign, the transistors' G, the offset of zero net charge
+                         # over a span of 4 ps (small errors alone read the drift of a few uV a pair that the
+                         # pump's mirror gates leave) and the comparison with the model
 START_TOL = 1e-12        # two runs: the first compared pair's error within this of the intended start
-CYCLES_B = 10            # two runs: reference cycles on transistors in lock (the specification's ten)
-ENABLE_TIME = 2.4e-9     # two runs: time before fine_en and arm rise, as whole reference cycles (3 at 1.2 GHz,
-                         # 2 at 600 MHz): the line fills from power-up and its edges reach their shape
+SLOW = ("iref", "xcp.vgn")  # two runs: the pump's mirror gates (200 fF each), clamped at their operating point with
+                         # vctl through the line's power-up: the supply's and the pfd's outputs' rise from 0 V kicks
+                         # them 4 mV off, and they settle back over 10 to 20 ns (design failure note
+                         # loop-pump-gate-kick), pumping a charge a pair that drifts by ps of error
+CYCLES_B = 10            # two runs: measured pairs on transistors after the clamps let go (the specification's ten
+                         # reference cycles)
+ENABLE_TIME = 2.4e-9     # two runs: time before the preset clamps let go: the line fills from power-up and its
+                         # edges reach their shape (the release: cieda.loopbench.release_time)
+CLAMP_PAIRS = 2          # two runs: the detector is enabled at the first reference rise, and its first pairs act
+                         # only through the clamps: the pump's legs switch from rest there, which kicks its mirror
+                         # gates (iref +0.65 mV over two pairs at 600 MHz, ss), into the clamps rather than into the
+                         # measured pairs (design failure note loop-pump-gate-kick)
+RELEASE_PHASE = 0.9      # two runs: the clamps let go 0.9 of a period into the cycle, after the last clamped pair's
+                         # pulses and before the next pair's window (its tap 0 edge less T/2, 0.06 to 0.12 T on)
 SETTLE_LIMIT = 0.5e-12   # error still to be removed at the end, at most (measure.settled)
-FIRST_PAIRS = 1          # two runs: pairs after en left out of the zero-charge fit (the pump's first switching)
+FIRST_PAIRS = 0          # two runs: pairs after the release left out of the zero-charge fit (none: the pump's
+                         # first switching from rest is in the clamped pairs)
 FIT_SHARE = 0.05         # two runs: the zero-charge line must fit each cycle's vctl change within this share
                          # of their span (rms), or the offset it gives is not the loop's fixed point
 ARM_CYCLES = 18          # reference cycles to arm: rst_n low 2, then the reset synchroniser (2 logic
@@ -165,18 +194,18 @@ def cycles_for(gain):
     return min(MAX_CYCLES, ARM_CYCLES + max(settle - WINDOW // 2 + WINDOW, LOCK_CYCLES + 4))
 
 
-def enable_cycles(fref):
-    """Reference cycles of the two runs' transistor run before fine_en and arm: ENABLE_TIME, rounded up."""
-    return max(1, int(np.ceil(ENABLE_TIME * fref - 1e-9)))
+def release_time(fref):
+    """The two runs' transistor run: when its preset clamps let go (s), CLAMP_PAIRS of the detector's
+    pairs after it is enabled (at the first reference rise) and after ENABLE_TIME, and before the
+    first measured pair's window (its tap 0 edge, (k + 1/2) T plus the line's input delay, less T/2)."""
+    period = 1 / fref
+    cycles = max(CLAMP_PAIRS, int(np.ceil(ENABLE_TIME * fref - RELEASE_PHASE - 1e-9)))
+    return (cycles + RELEASE_PHASE) * period
 
 
-def step_b(gain):
-    """The two runs' step (s) from the model's settled error to the transistor run's start: what the
-    loop at gain G a cycle removes to within LOCK_BAND / 2 in LOCK_TAIL pairs, from STEP_MIN to STEP_MAX."""
-    gain = float(gain)
-    if not 0 < gain < 1:
-        raise ValueError(f"the loop gain G = {gain!r} must lie in (0, 1)")
-    return float(np.clip(LOCK_BAND / 2 / (1 - gain) ** LOCK_TAIL, STEP_MIN, STEP_MAX))
+def step_direction(fref):
+    """The frequency step's sign on the period: longer above the middle of 0.6 to 1.2 GHz, shorter below."""
+    return 1.0 if fref > sum(FREF_RANGE) / 2 else -1.0
 
 
 def lock_window(errors, pair_times, offset, period, band=LOCK_BAND):
@@ -251,16 +280,21 @@ def cycle_changes(t, v, pair_times, period):
     return (after - before)[inside], inside
 
 
-def operating_point(header, netlist, folder, vctl, icp):
+def operating_point(header, netlist, folder, vctl, icp, band=None):
     """{node: V} of the bias block, the pump and the window comparators at their operating point with
     vctl held at vctl (the pump off, code icp): an .op of the three blocks on their own. From a
     power-up at 0 V the pump's mirror gates (200 fF each on iref and vgn) start near the wrong rail
     and settle on Iunit alone over tens of ns, their UP and DN currents apart, so the loop's first
     cycles would pump with a charge that follows no phase error (design failure note
     loop-bias-startup); at -40 C the comparators were still settling when fine_en rose, vlo high,
-    every DN leg held off for a pair (failure note loop-fine-en-kick-cold)."""
+    every DN leg held off for a pair (failure note loop-fine-en-kick-cold). With band, the delay line
+    too (spice/dline.sp) in that band with the reference low, as the loop deck's source starts it:
+    powered up from 0 V, the line's nodes pull charge out of vctl through the starve devices' gates
+    for over 10 ns at ss (failure note loop-line-power-up-tail); a switched-off bank's bottom node
+    behind a first inverter, whose output is high with the reference low, is started high, where a
+    periodic run keeps it (the DC point leaves it at 0 V; cieda.linechar.bank_ic)."""
     i1, i0 = ctrlbits.code_rails(icp)
-    deck = "\n".join([
+    lines = [
         "* loop: the bias block's, the pump's and the window comparators' operating point at the preset vctl (the loop deck's .ic)",
         modelfit.includes(header, netlist).rstrip(),
         "Vdd vdd 0 {vdd}",
@@ -268,28 +302,36 @@ def operating_point(header, netlist, folder, vctl, icp):
         f"xcp 0 vdd 0 vdd 0 {i1} {i0} iref 0 vctl vdd 0 cpump",
         "xbias vctl pbias iref vdd 0 bias",
         "xvwin vctl vhi vlo vih vil vdd 0 vwin",
-        ".options klu",
-        ".control",
-        "op",
-        "print all",
-        ".endc",
-        ".end",
-        "",
-    ])
-    text = run_dc(deck, folder, "bias_point", note=log)
+    ]
+    if band is not None:
+        bits = linechar.band_bits(band)
+        lines += [f'.include "{loopdeck.DLINE}"', "Vref ref 0 0",
+                  *[f"Vb{k} b{k} 0 {{{bits[k]}*vdd}}" for k in range(3)],
+                  "xdl ref t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 vctl pbias b0 b1 b2 vdd 0 dline"]
+    text = run_dc("\n".join(lines + [".options klu", ".control", "op", "print all", ".endc", ".end", ""]), folder,
+                  "bias_point", note=log)
     found = {}
     for name, value in re.findall(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?\d\.\d+e[-+]\d+)\s*$", text):
-        if name.lower() not in ("vctl", "vdd") and not name.lower().startswith("n."):
+        if name.lower() not in ("vctl", "vdd", "ref", "b0", "b1", "b2") and not name.lower().startswith("n."):
             found[name.lower()] = float(value)
     if "iref" not in found or "pbias" not in found:
         raise SpiceError("the bias block's operating point gave no iref or pbias (see bias_point.log)")
+    if band is not None:
+        vdd = param("vdd")
+        off = [bit for bit in range(3) if not linechar.band_bits(band)[bit]]
+        for stage in linechar.STAGES:
+            for bit in off:
+                name = f"xdl.{stage}.m{bit}"
+                if name not in found:
+                    raise SpiceError(f"the line's operating point gave no {name} (see bias_point.log)")
+                found[name] = vdd
     log(f"bias point at vctl {vctl:.4f} V: iref {found['iref']:.4f} V, pbias {found['pbias']:.4f} V"
         + (f", vgn {found['xcp.vgn']:.4f} V" if "xcp.vgn" in found else "") + f" ({len(found)} nodes)")
     return found
 
 
 def deck_net(name):
-    """A node of the blocks' own decks (operating_point, cieda.pumpwarm) as the loop deck names it."""
+    """A node of operating_point's deck as the loop deck names it."""
     return name if name in ("vhi", "vlo", "vih", "vil") else f"xtop.{name}"  # the comparators' outputs: the top's ports
 
 
@@ -307,11 +349,6 @@ def bias_point(header, netlist, folder, vctl, icp):
     """.ic lines that start the loop deck's bias, pump and window-comparator nodes at their operating
     point with vctl held at vctl (operating_point)."""
     return ic_lines(operating_point(header, netlist, folder, vctl, icp))
-
-
-def pump_nodes(found):
-    """The nodes of found that belong to the pump and its bias block (what cieda.pumpwarm settles)."""
-    return [name for name in found if name in ("iref", "pbias") or name.startswith(("xcp.", "xbias."))]
 
 
 def search_band(header, params_path, folder, fref, duty):
@@ -429,36 +466,49 @@ def closed_loop(header, netlist, folder, vdd, *, fref, band, icp, vctl0, cycles,
     return out, errors
 
 
-def with_warm_pump(params, code, warm):
-    """params with the pump's charge and zero-charge error at code, pf_tcq and pf_trst, from the warm run."""
-    q, zero = list(params.pump.q), list(params.pump.zero)
-    q[code], zero[code] = warm.q, warm.zero
-    pump = dataclasses.replace(params.pump, q=tuple(q), zero=tuple(zero))
-    delays = dict(params.delays, pf_tcq=warm.tcq, pf_trst=warm.trst)
-    note = (f"pump at code {code} from its settled run (cieda.pumpwarm, {warm.pairs} pairs): q {warm.q * 1e6:.2f} uA, "
-            f"zero net charge at {warm.zero * 1e12:+.3f} ps, pf_tcq {warm.tcq * 1e12:.2f} ps, pf_trst {warm.trst * 1e12:.2f} ps")
+def with_pump_point(params, code, point, vctl):
+    """params with the pump's charge and zero-charge error at code, pf_tcq and pf_trst, from its run at
+    the lock point vctl (cieda.pumppoint): the shapes taken over their value at vctl, the other codes'
+    charge scaled by the shapes' mean there, so that every code's current over vctl stays the fit's."""
+    old = params.pump
+    up = float(np.interp(vctl, old.shape_v, old.shape_up))
+    dn = float(np.interp(vctl, old.shape_v, old.shape_dn))
+    if not (up > 0 and dn > 0):
+        raise SpiceError(f"the pump's shapes are zero at the lock vctl {vctl:.3f} V")
+    q = [x * (up + dn) / 2 for x in old.q]
+    zero = list(old.zero)
+    q[code], zero[code] = point.q, point.zero
+    pump = dataclasses.replace(old, q=tuple(q), zero=tuple(zero), v_lock=vctl, shape_up=old.shape_up / up,
+                               shape_dn=old.shape_dn / dn)
+    delays = dict(params.delays, pf_tcq=point.tcq, pf_trst=point.trst)
+    note = (f"pump at code {code} from its run at the lock point {vctl:.4f} V (cieda.pumppoint): q {point.q * 1e6:.2f} uA, "
+            f"zero net charge at {point.zero * 1e12:+.3f} ps, pf_tcq {point.tcq * 1e12:.2f} ps, pf_trst {point.trst * 1e12:.2f} ps")
     return dataclasses.replace(params, pump=pump, delays=delays, notes=params.notes + [note])
 
 
 def transistors_in_lock(header, netlist, folder, vdd, *, fref, duty, band, icp, vctl0, kline, name, state, clamps):
-    """The two runs' transistor run: CYCLES_B reference cycles on transistors alone after enable_cycles(fref),
-    the logic's outputs as in lock, the bias block's, the pump's and the comparators' nodes started at
-    state ({node: V}, cieda.pumpwarm's settled pump), vctl clamped at vctl0 and the nets of clamps at
-    theirs until a quarter period before fine_en. (figures, phase error a cycle from fine_en's rise,
-    whether the zero-charge fit is sound)."""
+    """The two runs' transistor run: transistors alone, the logic's outputs as in lock, the detector
+    enabled at the first reference rise; the bias block's, the pump's and the comparators' nodes
+    started at state ({node: V}, their operating point), vctl clamped at vctl0 and the nets of clamps
+    at theirs until release_time(fref); then CYCLES_B pairs, the first LOCK_PAIRS at the preset, the
+    rest after the reference's period steps by FREQ_STEP. (figures, phase error a pair from the first
+    whose window starts after the release, the number of pairs before the step, whether the
+    zero-charge fit is sound)."""
     half, period = vdd / 2, 1 / fref
-    enable = enable_cycles(fref)
-    cycles = enable + CYCLES_B + 1
-    release = (enable + 0.5) * period + 50e-12 - period / 4  # fine_en rises at (enable + 1/2) T + 50 ps
+    release = release_time(fref)
+    first_pair = int(np.ceil(release * fref - 1e-9))  # the reference rise whose tap 0 edge the first measured pair takes
+    cycles = first_pair + CYCLES_B + 1
+    step = (first_pair + LOCK_PAIRS, step_direction(fref) * FREQ_STEP)
+    rises, _ = loopdeck.reference_rises(fref, cycles, step)
+    t_step = rises[step[0]]
     start = time.time()
     probes = tuple(p for p in loopdeck.PROBES if p not in ("locked", "lol")) + ("fine_en",)  # no logic: no flags
-    keywords = {"duty": duty} if duty != 0.5 else {}
-    extra = ic_lines(state, "the settled pump's state (cieda.pumpwarm) and the comparators' operating point")
+    extra = ic_lines(state)
     for tstep in (TSTEP, TSTEP / 2):
         try:
             w = loopdeck.run(header, netlist, folder, name=name, minutes=60, fref=fref, cycles=cycles, tstep=tstep,
-                             band=band, icp=icp, vctl0=vctl0, probes=probes, logic=False, enable_cycles=enable,
-                             extra=extra, clamp_until=release, clamps=clamps, **keywords)
+                             band=band, icp=icp, vctl0=vctl0, probes=probes, logic=False, enable_cycles=0,
+                             extra=extra, clamp_until=release, clamps=clamps, duty=duty, step=step)
             break
         except SpiceError as error:
             if "Timestep too small" not in str(error) or tstep < TSTEP:
@@ -467,56 +517,61 @@ def transistors_in_lock(header, netlist, folder, vdd, *, fref, duty, band, icp, 
             # note loop-timestep-ff-cold): the same run once more at half the step
             log(f"the transistor run stopped at a {tstep * 1e12:g} ps step ({str(error)[:160]}); again at "
                 f"{tstep * 1e12 / 2:g} ps")
-    log(f"transistor run of {cycles} reference cycles (in lock from cycle {enable}, vctl clamped at its preset to "
-        f"{release * 1e9:.3f} ns) took {time.time() - start:.0f} s")
+    log(f"transistor run of {cycles} reference cycles (the detector on from the first, vctl and the pump's gates "
+        f"clamped at their preset to {release * 1e9:.3f} ns; the period {step[1] * 1e12:+g} ps from the rise at "
+        f"{t_step * 1e9:.3f} ns) took {time.time() - start:.0f} s")
     t = w["time"]
     tend = t[-1]
     if tend < cycles * period * 0.999:
         raise SpiceError(f"the loop deck stopped at {tend:.4g} s, short of {cycles} cycles")
-    en = measure.crossings(t, w["fine_en"], half, "rise")
-    if en.size == 0:
+    if measure.crossings(t, w["fine_en"], half, "rise").size == 0:
         raise SpiceError("fine_en never rose")
     r0 = measure.crossings(t, w["t0"], half, "rise")
     r8 = measure.crossings(t, w["t8"], half, "rise")
-    r8 = r8[r8 > en[0] + period]  # the pfd takes en at tap 4's rise: the first pair after it left out
-    errors = measure.phase_errors(r0, r8, period, en[0], tend - period / 2)
-    pairs = measure.within(r8, en[0], tend - period / 2, least=1) - errors  # each pair's tap 0 edge
+    # the measured pairs: every tap 8 rise whose pair's vctl window (its tap 0 edge -/+ T/2) lies after
+    # the release and inside the run
+    r8 = r8[(r8 > release + period / 4) & (r8 < tend - period / 4)]
+    errors = measure.phase_errors(r0, r8, period)
+    pairs = r8 - errors  # each pair's tap 0 edge
+    keep = (pairs - period / 2 >= release) & (pairs + period / 2 <= tend)
+    errors, pairs = errors[keep], pairs[keep]
+    before = int(np.sum(pairs < t_step))  # pairs whose tap 0 edge comes from a rise before the step
+    if before < 1 or errors.size - before < 3:
+        raise SpiceError(f"the transistor run holds {before} whole pairs before the frequency step and "
+                         f"{errors.size - before} after it (1 and 3 at least)")
     dv, inside = cycle_changes(t, w["vctl"], pairs, period)
     e = errors[inside]
-    # the first pair after en: the pump's legs switch for the first time from rest (their source and
-    # switch nodes charge), several times a pair's charge at tt; left out of the fit
     e, dv = e[FIRST_PAIRS:], dv[FIRST_PAIRS:]
-    log("phase error a cycle from fine_en, ps: " + " ".join(f"{x * 1e12:.2f}" for x in errors))
+    log("phase error a pair after the release, ps: " + " ".join(f"{x * 1e12:.2f}" for x in errors[:before]) + " | "
+        + " ".join(f"{x * 1e12:.2f}" for x in errors[before:]) + " (| the frequency step)")
     log("vctl's change over each pair, uV: " + " ".join(f"{x * 1e6:.1f}" for x in dv))
     offset, slope, residual = zero_charge_offset(e, dv)
     gain = float(-slope * kline) if kline else float("nan")
     correct = int(slope > 0) if kline < 0 else int(slope < 0)  # late tap 8 must move vctl so 8d shrinks
     sound = residual < FIT_SHARE * np.ptp(dv)
-    log(f"zero net charge at {offset * 1e12:+.3f} ps (fit rms {residual * 1e6:.2f} uV over {e.size} cycles, "
+    log(f"zero net charge at {offset * 1e12:+.3f} ps (fit rms {residual * 1e6:.2f} uV over {e.size} pairs, "
         f"{'under' if sound else 'OVER'} {100 * FIT_SHARE:g} % of their span); "
         f"dv/de {slope * 1e-12 * 1e6:.2f} uV/ps, G = -dv/de x K_line = {gain:.3f}; correction {'right' if correct else 'WRONG'}")
-    t_from = en[0] + 2 * period  # the detector's first pairs after en's retiming left out
+    t_from = pairs[0] - period  # the first measured pair's cycle
     whole = waveform_figures(t, w, vdd, period, t_from, tend)
-    found = lock_window(errors, pairs, offset, period)
+    found = lock_window(errors[:before], pairs[:before], offset, period)
     if found is None:
-        raise SpiceError(f"no pair of the transistor run lies within {LOCK_BAND * 1e12:g} ps of its zero-charge offset "
-                         f"{offset * 1e12:+.3f} ps: period jitter and duty cannot be read at lock")
+        raise SpiceError(f"no pair of the transistor run before the frequency step lies within {LOCK_BAND * 1e12:g} ps "
+                         f"of its zero-charge offset {offset * 1e12:+.3f} ps: period jitter and duty cannot be read at lock")
     (k1, k2), (lock_from, lock_to) = found
     # the window from the clk4x rise that the first cycle's tap 0 makes (through a combiner, the XOR and
     # the buffer) to the one that the last pair's tap 0 makes: the cycles' four periods each
-    rises = measure.crossings(t, w["clk4x"], half, "rise")
-    first, last = rises[rises > lock_from], rises[rises > lock_to]
+    rises4 = measure.crossings(t, w["clk4x"], half, "rise")
+    first, last = rises4[rises4 > lock_from], rises4[rises4 > lock_to]
     if first.size == 0 or last.size == 0:
         raise SpiceError("clk4x has no rise after the lock window's tap 0 edges")
     at_lock = waveform_figures(t, w, vdd, period, first[0] - period / 64, last[0] + period / 64)
-    log(f"at lock: pairs {k1} to {k2} of {errors.size} lie within {LOCK_BAND * 1e12:g} ps of the zero-charge offset "
-        f"({lock_from * 1e9:.3f} to {lock_to * 1e9:.3f} ns): period jitter {at_lock['djpp_ps']:.3f} ps, duty "
-        f"{at_lock['duty_pct']:.3f} %; over the whole run from {t_from * 1e9:.3f} ns: {whole['djpp_ps']:.3f} ps, "
-        f"{whole['duty_pct']:.3f} %")
-    out = dict(whole)
+    log(f"at lock: pairs {k1} to {k2} of the {before} before the step lie within {LOCK_BAND * 1e12:g} ps of the "
+        f"zero-charge offset ({lock_from * 1e9:.3f} to {lock_to * 1e9:.3f} ns): count {at_lock['fout_ghz']:.5f} GHz, "
+        f"period jitter {at_lock['djpp_ps']:.3f} ps, duty {at_lock['duty_pct']:.3f} %; over the whole run from "
+        f"{t_from * 1e9:.3f} ns, the step's cycles too: {whole['djpp_ps']:.3f} ps, {whole['duty_pct']:.3f} %")
+    out = dict(at_lock)
     out.update({
-        "djpp_ps": at_lock["djpp_ps"],
-        "duty_pct": at_lock["duty_pct"],
         "djpp_run_ps": whole["djpp_ps"],
         "duty_run_pct": whole["duty_pct"],
         "lock_pairs": k2 - k1 + 1,
@@ -527,9 +582,10 @@ def transistors_in_lock(header, netlist, folder, vdd, *, fref, duty, band, icp, 
         "loop_gain": gain,
         "zero_charge_rms_uv": residual * 1e6,
         "preset_ps": float(errors[0]) * 1e12,
+        "step_ps": float(errors[before] - offset) * 1e12,
         "cycles_b": cycles,
     })
-    return out, errors, bool(sound and correct)
+    return out, errors, before, bool(sound and correct)
 
 
 def model_step(header, params_path, folder, vdd, *, fref, duty, band, icp, vctl0, cycles):
@@ -573,11 +629,10 @@ def main(fref=FREF, duty=0.5, bench="loop"):
         lock = lock_in_band(header, netlist, folder, params, band, period)
     band, vctl0, kline, v_lock = preset(params, period, lock)
     icp = ctrlbits.icp_table()[band]
-    # the pump in its settled state at the lock point and code (cieda.pumpwarm): the transistor run
-    # starts from it, and the model's settling run takes its charge and static offset at this code
-    ops = operating_point(header, netlist, folder, v_lock, icp)
-    warm = pumpwarm.run(header, netlist, folder, vctl=v_lock, code=icp, fref=fref, nodes=pump_nodes(ops), note=log)
-    params = with_warm_pump(params, icp, warm)
+    # the pump at the lock point and code (cieda.pumppoint): the transistor run starts from its static
+    # offset, and the model's settling run takes its charge and offset at this code
+    pump = pumppoint.run(header, netlist, folder, vctl=v_lock, code=icp, note=log)
+    params = with_pump_point(params, icp, pump, v_lock)
     params_path = params.write(folder / "model_params.sp")
     g_fit = params.gain(band, v_lock, icp)
     cycles = cycles_for(g_fit)
@@ -601,20 +656,16 @@ def main(fref=FREF, duty=0.5, bench="loop"):
                                   cycles=cycles, name="loop")
         err_pct = 100 * measure.phase_step_error(errors, model, WINDOW)
     else:
-        step = step_b(g_fit)
-        error_b = warm.zero + step
+        error_b = pump.zero
         vctl_b = vctl_for(lock, period, error_b)
-        log(f"the transistor run starts from vctl {vctl_b:.4f} V, tap 8 late by {error_b * 1e12:.2f} ps by the line's fit "
-            f"(the settled pump's zero-charge error {warm.zero * 1e12:+.3f} ps plus {step * 1e12:.2f} ps, what G "
-            f"{g_fit:.3f} removes to within {LOCK_BAND * 1e12 / 2:g} ps in {LOCK_TAIL} pairs; the model settled at "
-            f"{model_settled * 1e12:+.3f} ps)")
-        start_state = dict(ops, **warm.state)
-        clamps = {deck_net(name): warm.state[name] for name in pumpwarm.SLOW}
-        out, errors, ok_b = transistors_in_lock(header, netlist, folder, vdd, fref=fref, duty=duty, band=band, icp=icp,
-                                                vctl0=vctl_b, kline=kline, name="loop", state=start_state,
-                                                clamps=clamps)
+        log(f"the transistor run starts from vctl {vctl_b:.4f} V, tap 8 late by {error_b * 1e12:+.3f} ps by the line's fit: "
+            f"the pump's zero-charge error at the lock point (the model settled at {model_settled * 1e12:+.3f} ps)")
+        ops = operating_point(header, netlist, folder, vctl_b, icp, band=band)
+        clamps = {deck_net(name): ops[name] for name in SLOW}
+        out, errors, before, ok_b = transistors_in_lock(header, netlist, folder, vdd, fref=fref, duty=duty, band=band,
+                                                        icp=icp, vctl0=vctl_b, kline=kline, name="loop", state=ops,
+                                                        clamps=clamps)
         out["start_err_ps"] = float(errors[0] - error_b) * 1e12
-        out["step_b_ps"] = step * 1e12
         log(f"the first compared pair's error {errors[0] * 1e12:+.3f} ps, {out['start_err_ps']:+.3f} ps from the intended "
             f"start ({'within' if abs(errors[0] - error_b) <= START_TOL else 'OUTSIDE'} {START_TOL * 1e12:g} ps)")
         # the lock flag: the settling run's; where the band was the search's, the search's own run
@@ -629,12 +680,12 @@ def main(fref=FREF, duty=0.5, bench="loop"):
         log(f"settled: the model's run {int(ok_model)} ({left_model * 1e12:.3f} ps to go); the transistors' charge "
             f"against error {'fits a line of the right sign' if ok_b else 'does NOT fit a line of the right sign'}, "
             f"their last error {abs(errors[-1] * 1e12 - out['spe_signed_ps']):.3f} ps from its zero-charge offset")
-        # the comparison from the same pair on both sides: the model's list starts at arm, with the pair
-        # that en's retiming leaves uncompared; the transistors' at the first compared pair, whose charge
-        # carries the pump's first switching from rest (FIRST_PAIRS, as the zero-charge fit)
+        # the comparison from the uncorrected step on both sides: the model's list starts at arm, with the
+        # pair that en's retiming leaves uncompared, then the preset's; the transistors' at the first pair
+        # after the frequency step
         model = model[1:]
-        err_pct = 100 * measure.phase_step_error(errors[FIRST_PAIRS:], model[FIRST_PAIRS:],
-                                                 settled=(out["spe_signed_ps"] * 1e-12, model_settled))
+        errors = errors[before:]
+        err_pct = 100 * measure.phase_step_error(model, errors, settled=(model_settled, out["spe_signed_ps"] * 1e-12))
     n = min(errors.size, model.size)
     rows = ["cycle,transistor_ps,model_ps"] + [f"{k},{errors[k] * 1e12:.4f},{model[k] * 1e12:.4f}" for k in range(n)]
     (folder / "step.csv").write_text("\n".join(rows) + "\n")

@@ -34,6 +34,8 @@ stand, or isup, the current the supply delivers (A).
 import re
 from pathlib import Path
 
+import numpy as np
+
 from cieda import ctrlbits
 from cieda.spice import ROOT, SpiceError, read_wrdata
 from cieda.spice import reference_driver as spice_reference_driver
@@ -128,11 +130,12 @@ def subcircuits(netlist):
 def lock_state_lines(band, icp, enable_cycles):
     """The logic's outputs as they stand in lock, as sources (the specification's two runs: ten
     reference cycles on transistors alone, started in lock): band and pump code held, vctl_rst and
-    coarse_en low, fine_en and arm rising together after enable_cycles reference cycles (the line
+    coarse_en low, fine_en and arm rising together after enable_cycles reference cycles (0: just after
+    the first reference rise; the line
     fills from power-up first, the detectors off), each net with the logic's one wire load."""
     band, icp = _code("band", band, 3), _code("icp", icp, 2)
-    if isinstance(enable_cycles, bool) or not isinstance(enable_cycles, int) or enable_cycles < 1:
-        raise ValueError(f"enable_cycles = {enable_cycles!r} must be a whole number of reference cycles, at least 1")
+    if isinstance(enable_cycles, bool) or not isinstance(enable_cycles, int) or enable_cycles < 0:
+        raise ValueError(f"enable_cycles = {enable_cycles!r} must be a whole number of reference cycles, 0 or more")
     held = {"vctl_rst": 0, "coarse_en": 0, **{f"b{k}": (band >> k) & 1 for k in range(3)},
             **{f"i{k}": (icp >> k) & 1 for k in range(2)}}
     lines = [f"* the logic's outputs in lock: band {band}, pump code {icp}; fine_en and arm after "
@@ -151,8 +154,9 @@ def preset_clamp_lines(release, targets):
     RELEASE_RAMP; targets: {net: V}, net as the deck names it (vctl, xtop.iref, ...). vctl: the line's
     power-up from 0 V pulls charge out of it through the starve devices' gates (1.5 to 1.8 mV, 4 to
     10 ps of tap 8 at the lock points), which the clamp supplies, so the run starts at its preset.
-    The pump's mirror gates: with the legs off until the detector is enabled they would slide from
-    their settled state (cieda.pumpwarm) back toward the DC point. Released before the detector is
+    The pump's mirror gates (200 fF each): the supply's and the pfd's outputs' rise from 0 V kicks
+    them millivolts off their operating point, from which they settle over 10 to 20 ns; clamped
+    there through the power-up, they start the pump at it. Released before the detector is
     enabled, the clamps carry no current in the measured cycles (an ideal element of the bench's
     start, as the .ic lines are)."""
     release = _number("release", release)
@@ -167,15 +171,45 @@ def preset_clamp_lines(release, targets):
     return lines
 
 
+def reference_rises(fref, cycles, step=None):
+    """The reference's rises (the start of each 0-to-100 % edge, s) and each cycle's period over
+    cycles cycles: the first at T/2, then a period of T; step = (k, dt): from rise k on, each period
+    T + dt (a frequency step: the pair that compares tap 0 of rise k with tap 8 of rise k - 1, and
+    every later one, sees 8d against T + dt)."""
+    period = 1 / _number("fref", fref)
+    periods = [period] * cycles
+    if step is not None:
+        k, dt = step
+        if isinstance(k, bool) or not isinstance(k, int) or not 1 <= k < cycles:
+            raise ValueError(f"the frequency step's rise {k!r} must be a whole number from 1 to {cycles - 1}")
+        if not abs(dt) < period / 10:
+            raise ValueError(f"the frequency step {dt!r} s must be under a tenth of the period")
+        periods = [period] * (k - 1) + [period + dt] * (cycles - k + 1)
+    rises = np.concatenate([[period / 2], period / 2 + np.cumsum(periods[:-1])])
+    return rises, np.array(periods)
+
+
+def reference_pwl(fref, duty, cycles, step=None):
+    """The reference source as PWL text: reference_rises's edges, TEDGE long, each cycle high for duty
+    of its own period (the PULSE source's shape where step is None)."""
+    rises, periods = reference_rises(fref, cycles, step)
+    points = ["0 0"]
+    for rise, period in zip(rises, periods):
+        fall = rise + duty * period
+        points += [f"{rise:.6e} 0", f"{rise + TEDGE:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + TEDGE:.6e} 0"]
+    return "PWL(" + " ".join(points) + ")"
+
+
 def build(header, netlist, folder, *, fref, cycles, mode="hold", band, icp, lockcnt=4, vctl0=None,
           tstep=1e-12, probes=PROBES, extra="", name="loop", logic=True, enable_cycles=3, duty=0.5,
-          clamp_until=None, clamps=None):
+          clamp_until=None, clamps=None, step=None):
     """The text of a closed-loop deck (see the module's notes); the waveforms go to folder/NAME.txt.
     logic=False: no logic; its outputs stand as in lock (lock_state_lines), fine_en and arm after
     enable_cycles reference cycles. duty: the reference's high time over its period (the
     specification's 40 to 60 %), as the model's source has it: rise at T/2 + kT, fall duty x T later.
     clamp_until: a time (s) until which vctl is clamped at vctl0, and the nets of clamps ({net: V}) at
-    theirs (preset_clamp_lines); None for no clamp."""
+    theirs (preset_clamp_lines); None for no clamp. step: (k, dt), a frequency step of the reference
+    from its rise k on (reference_rises); the reference is then a PWL source."""
     header, folder = Path(header), Path(folder)
     if not header.is_file():
         raise SpiceError(f"the header {header} does not exist")
@@ -238,7 +272,8 @@ def build(header, netlist, folder, *, fref, cycles, mode="hold", band, icp, lock
         "* the top and its output load",
         "Vsup vdd 0 {vdd}",
         "Vdrv vddrv 0 {vdd} ; the reference driver's own supply: the system's, not in isup",
-        "Vsrc refsrc 0 PULSE(0 {vdd} {tref/2} {tedge} {tedge} {duty*tref-tedge} {tref})",
+        ("Vsrc refsrc 0 PULSE(0 {vdd} {tref/2} {tedge} {tedge} {duty*tref-tedge} {tref})" if step is None
+         else f"Vsrc refsrc 0 {reference_pwl(fref, duty, cycles, step)}"),
         spice_reference_driver("refsrc", "ref", "vddrv").rstrip("\n"),
         "Vrst rst_n 0 PWL(0 0 {trst} 0 {trst+tedge} {vdd})",
         "xtop ref vctl_rst coarse_en fine_en arm b0 b1 b2 i0 i1 clk_l ref_ok early win_ok vhi vlo vih vil",

@@ -258,9 +258,10 @@ def phase_step_error(reference, test, tail=None, settled=None):
 
     reference and test are phase errors, one a reference cycle, from the first pair the detector
     compares after arm (cycle 0 holds the preset's step). Over the cycles both cover, each response
-    less its settled value is divided by the size of its own step (its first error less its settled
-    value), and the two are compared cycle by cycle: a difference in loop gain or in sign shows, a
-    difference in the preset's size or in the static error does not. The settled values are the
+    less its settled value is divided by its own step (its first error less its settled value, with
+    its sign, so that a step either way starts at 1), and the two are compared cycle by cycle: a
+    difference in loop gain shows, and so does a wrong sign (a response that grows from 1), a
+    difference in the step's size or direction or in the static error does not. The settled values are the
     means of each response's last `tail` cycles, or given as settled = (reference's, test's) where a
     response ends before it settles (a run read for its offset of zero net charge).
     """
@@ -282,5 +283,5 @@ def phase_step_error(reference, test, tail=None, settled=None):
         values = values - _number(f"the {name}'s settled value", final)
         if values[0] == 0:
             raise ValueError(f"the {name} holds no step: its first error equals its settled value")
-        responses.append(values / abs(values[0]))
+        responses.append(values / values[0])
     return float(np.max(np.abs(responses[1] - responses[0])))

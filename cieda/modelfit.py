@@ -501,10 +501,10 @@ def pump_deck(header, netlist, v_lock, plan):
 PUMP_WAVES = ["up", "dn"] + [f"i{code}" for code in range(CODES)]
 
 
-def charge_slope(errors, charges):
+def charge_slope(errors, charges, linearity=LINEARITY):
     """(slope, offset, nonlinearity) of charges against errors by least squares; nonlinearity is the
     largest residual over slope x the largest |error|. SpiceError unless the slope is positive
-    (more charge into vctl for a later tap 8) and the nonlinearity at most LINEARITY."""
+    (more charge into vctl for a later tap 8) and the nonlinearity at most linearity (None: any)."""
     x, y = np.asarray(errors, float), np.asarray(charges, float)
     if x.shape != y.shape or x.size < 3 or np.ptp(x) <= 0 or not np.all(np.isfinite(y)):
         raise SpiceError(f"the pump's charge needs three or more errors with finite charges, not {x.size}")
@@ -512,16 +512,16 @@ def charge_slope(errors, charges):
     if not slope > 0:
         raise SpiceError(f"the pump's net charge falls as tap 8 comes later ({slope:.3g} C/s): the sign is wrong")
     nonlinearity = float(np.max(np.abs(y - (offset + slope * x))) / (slope * np.max(np.abs(x))))
-    if nonlinearity > LINEARITY:
+    if linearity is not None and nonlinearity > linearity:
         raise SpiceError(f"the pump's net charge departs from its line by {100 * nonlinearity:.1f} % of the "
-                         f"charge at the largest error (> {100 * LINEARITY:.0f} %)")
+                         f"charge at the largest error (> {100 * linearity:.0f} %)")
     return float(slope), float(offset), nonlinearity
 
 
-def pump_measure(w, plan, vdd, codes=range(CODES)):
+def pump_measure(w, plan, vdd, codes=range(CODES), linearity=LINEARITY):
     """From the pump run's waveforms: {q: per code (A), zero: per code, the error of zero net charge
     (s, + tap 8 late), charges: per code per pair (C), tcq, trst, width_gain (the pfd's net UP-DN
-    width over the error)}, for the codes given (waves i<code>)."""
+    width over the error)}, for the codes given (waves i<code>); linearity as charge_slope's."""
     t, T = w["time"], plan["period"]
     up_r, up_f = measure.crossings(t, w["up"], vdd / 2, "rise"), measure.crossings(t, w["up"], vdd / 2, "fall")
     dn_r, dn_f = measure.crossings(t, w["dn"], vdd / 2, "rise"), measure.crossings(t, w["dn"], vdd / 2, "fall")
@@ -539,7 +539,7 @@ def pump_measure(w, plan, vdd, codes=range(CODES)):
     charges, q, zero = {}, {}, {}
     for code in codes:
         charges[code] = [integral(t, w[f"i{code}"], r0 - T / 2, r0 + T / 2) for r0 in plan["r0"]]
-        q[code], offset, _ = charge_slope(errors, [charges[code][k] for k in fitted])
+        q[code], offset, _ = charge_slope(errors, [charges[code][k] for k in fitted], linearity)
         zero[code] = -offset / q[code]  # the error of zero net charge: the pump's and pfd's static offset
     at_zero = [k for k in fitted if plan["errors"][k] == 0]
     if not at_zero:

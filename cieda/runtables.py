@@ -18,6 +18,8 @@ import re
 import sys
 from pathlib import Path
 
+from cieda.loopbench import WINDOW  # the single run's measured window, in reference cycles
+
 CORNERS = ("tt", "ss", "ff", "ff_cold")
 CASES = {"f0g6_d50": "0.6 GHz", "f0g75_d50": "0.75 GHz", "f0g9_d50": "0.9 GHz", "f1g05_d50": "1.05 GHz",
          "f1g2_d50": "1.2 GHz", "f0g6_d40": "0.6 GHz, 40 %", "f0g6_d60": "0.6 GHz, 60 %",
@@ -45,9 +47,10 @@ def find(pattern, text, what):
 
 def loop_table(folder, bench="loop"):
     """The loop (or loop600) bench's runs at every corner, as cieda.loopbench printed them."""
-    rows = ["| corner | band, pump code | G by the fit | form | settling run (model): cycles, G | transistor run: cycles, "
-            "preset | zero-charge offset (static phase error) | G from charge against error | correction | "
-            "model_err_pct | transistor run, bench (s) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    rows = ["| corner | band, pump code | G by the fit | form | settling run (model): cycles, G, settled error | "
+            "transistor run: cycles, first pair (from the intended start) | pairs at lock: period jitter, duty "
+            "(whole run) | zero-charge offset (static phase error) | G from charge against error | correction | "
+            "model_err_pct | transistor run, bench (s) |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         text = log(folder, bench, corner)
         f = figures(text)
@@ -56,25 +59,28 @@ def loop_table(folder, bench="loop"):
         if "locked" not in f:
             stop = find(r"error: (.*?)(;|$)", text, f"a figure or an error at {corner}")[1]
             reason = "Timestep too small" if "Timestep too small" in stop else stop[:60]
-            rows.append(f"| {corner} | {sized[1]}, {sized[2]} | {sized[3]} | | | stopped: {reason} | | | | | |")
+            rows.append(f"| {corner} | {sized[1]}, {sized[2]} | {sized[3]} | | | stopped: {reason} | | | | | | |")
             continue
         bench_s = find(r"the bench took (\d+) s", text, f"the bench's time at {corner}")[1]
+        model = f"{f['cycles']}, {float(f['model_gain']):.3f}, {float(f['model_spe_ps']):+.2f} ps"
         if f.get("two_runs") == "1":
-            run = find(r"transistor run of (\d+) reference cycles \(in lock from cycle (\d+)\) took (\d+) s", text,
+            run = find(r"transistor run of (\d+) reference cycles \(.*?\) took (\d+) s", text,
                        f"the transistor run's time at {corner}")
             form = f"two runs (a single run: {sized[4]} cycles, about {sized[5]} minutes)"
-            transistor = f"{run[1]} ({run[2]} before en), {float(f['preset_ps']):+.1f} ps"
-            seconds = run[3]
+            transistor = f"{run[1]}, {float(f['preset_ps']):+.2f} ps ({float(f['start_err_ps']):+.2f})"
+            lock = (f"{f['lock_pairs']}: {float(f['djpp_ps']):.2f} ps, {float(f['duty_pct']):.2f} % "
+                    f"({float(f['djpp_run_ps']):.2f} ps, {float(f['duty_run_pct']):.2f} %)")
+            seconds = run[2]
         else:
             run = find(r"loop run of (\d+) reference cycles took (\d+) s", text, f"the loop run's time at {corner}")
             form = "one run"
             transistor = f"{run[1]}, {float(f['preset_ps']):+.1f} ps"
+            lock = f"the last {WINDOW} cycles: {float(f['djpp_ps']):.2f} ps, {float(f['duty_pct']):.2f} %"
             seconds = run[2]
         err = f"{float(f['model_err_pct']):.1f} %" if "model_err_pct" in f else "-"
-        rows.append(f"| {corner} | {f['band']}, {f['icp']} | {float(f['g_fit']):.3f} | {form} | {f['cycles']}, "
-                    f"{float(f['model_gain']):.3f} | {transistor} | {float(f['spe_signed_ps']):+.2f} ps | "
-                    f"{float(f['loop_gain']):.3f} | {'right' if f['correction'] == '1' else 'WRONG'} | {err} | "
-                    f"{seconds}, {bench_s} |")
+        rows.append(f"| {corner} | {f['band']}, {f['icp']} | {float(f['g_fit']):.3f} | {form} | {model} | {transistor} | "
+                    f"{lock} | {float(f['spe_signed_ps']):+.2f} ps | {float(f['loop_gain']):.3f} | "
+                    f"{'right' if f['correction'] == '1' else 'WRONG'} | {err} | {seconds}, {bench_s} |")
     return "\n".join(rows)
 
 

@@ -123,7 +123,25 @@ def test_reference_from_the_environment(monkeypatch):
         monkeypatch.setenv("LOOP_DUTY", "0.45")
 
 
-def test_enable_cycles_cover_the_same_time_at_either_reference():
-    assert loopbench.enable_cycles(1.2e9) == 3
-    assert loopbench.enable_cycles(0.6e9) == 2
-    assert loopbench.enable_cycles(0.9e9) * (1 / 0.9e9) >= loopbench.ENABLE_TIME
+def test_release_comes_after_the_clamped_pairs_and_the_fill():
+    """The clamps let go 0.9 of a period into the cycle after CLAMP_PAIRS pairs and ENABLE_TIME: 2.9 T
+    at 1.2 GHz (2.42 ns, past the 2.4 ns fill) and at 600 MHz (the two clamped pairs)."""
+    assert loopbench.release_time(1.2e9) == pytest.approx(2.9 / 1.2e9)
+    assert loopbench.release_time(0.6e9) == pytest.approx(2.9 / 0.6e9)
+    assert loopbench.release_time(1.2e9) >= loopbench.ENABLE_TIME
+
+def test_the_frequency_step_moves_toward_the_middle_of_the_range():
+    assert loopbench.step_direction(1.2e9) == 1.0     # a longer period: 1.194 GHz
+    assert loopbench.step_direction(0.6e9) == -1.0    # a shorter one: 601.4 MHz
+    assert loopbench.step_direction(0.7e9) == -1.0
+
+
+def test_the_lock_window_is_the_longest_run_within_the_band():
+    T = 1 / 0.6e9
+    errors = np.array([2.0, 0.9, 0.4, -0.2, 1.5, 0.3, 0.1]) * 1e-12
+    pairs = 1e-9 + T * np.arange(errors.size)
+    (k1, k2), (t_from, t_to) = loopbench.lock_window(errors, pairs, 0.0, T)
+    assert (k1, k2) == (1, 3)
+    assert t_from == pytest.approx(pairs[1] - T) and t_to == pytest.approx(pairs[3])
+    assert loopbench.lock_window(errors + 5e-12, pairs, 0.0, T) is None
+    assert loopbench.lock_window(errors, pairs, 1.5e-12, T)[0] == (0, 1)  # offset 1.5 ps: 2.0 and 0.9 within 1 ps

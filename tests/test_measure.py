@@ -368,9 +368,19 @@ def test_phase_step_error_catches_a_factor_of_two_in_gain():
     assert error > 0.2
 
 
-def test_phase_step_error_catches_a_swapped_sign():
+def test_phase_step_error_catches_a_wrong_sign():
+    """A loop of the wrong sign drives its error away: its response grows from 1."""
     ref = _decay(22e-12, 0.2)
-    assert m.phase_step_error(ref, -ref, 8) == pytest.approx(2.0, rel=1e-3)
+    wrong = 22e-12 * 1.2 ** np.arange(40)
+    assert m.phase_step_error(ref, wrong, settled=(0.0, 0.0)) == pytest.approx(np.max(1.2 ** np.arange(40) - 0.8 ** np.arange(40)))
+    assert m.phase_step_error(ref, wrong, settled=(0.0, 0.0)) > 0.2
+
+
+def test_phase_step_error_takes_a_step_either_way():
+    """A frequency step that leaves tap 8 early decays as a late preset does: each over its own step."""
+    ref = _decay(22e-12, 0.2, offset=0.5e-12)
+    other = _decay(-4e-12, 0.2, offset=-1.2e-12)
+    assert m.phase_step_error(ref, other, settled=(0.5e-12, -1.2e-12)) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_phase_step_error_rejects_missing_or_garbled_input():

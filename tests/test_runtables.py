@@ -33,13 +33,20 @@ def test_figures_reads_name_value_lines():
 
 
 TWO_RUNS = """loop: band 1, pump code 2 (the table's; G by the fit 0.171): a single run would take 50 reference cycles, about 31 minutes
-loop: transistor run of 14 reference cycles (in lock from cycle 3) took 304 s
+loop: transistor run of 14 reference cycles (the detector on from the first, vctl and the pump's gates clamped at their preset to 2.417 ns; the period +4 ps from the rise at 6.254 ns) took 304 s
 loop: the bench took 512 s of wall time
 locked = 1
+djpp_ps = 1.71
+duty_pct = 49.95
+djpp_run_ps = 5.96
+duty_run_pct = 49.85
+lock_pairs = 4
+start_err_ps = -0.21
+model_spe_ps = -0.62
 spe_signed_ps = -1.57
 loop_gain = 0.156
 correction = 1
-preset_ps = 9.08
+preset_ps = -1.37
 cycles = 50
 model_gain = 0.168
 model_err_pct = 12.5
@@ -53,8 +60,9 @@ two_runs = 1
 def test_loop_table_reads_the_two_runs(tmp_path):
     table = runtables.loop_table(logs(tmp_path, "loop", TWO_RUNS))
     row = table.splitlines()[2]
-    assert row.startswith("| tt | 1, 2 | 0.171 | two runs (a single run: 50 cycles, about 31 minutes) | 50, 0.168 |")
-    assert "| 14 (3 before en), +9.1 ps | -1.57 ps | 0.156 | right | 12.5 % | 304, 512 |" in row
+    assert row.startswith("| tt | 1, 2 | 0.171 | two runs (a single run: 50 cycles, about 31 minutes) | 50, 0.168, -0.62 ps |")
+    assert ("| 14, -1.37 ps (-0.21) | 4: 1.71 ps, 49.95 % (5.96 ps, 49.85 %) | -1.57 ps | 0.156 | right | 12.5 % | 304, 512 |"
+            in row)
 
 
 def test_loop600_table_without_the_agreement_figure(tmp_path):
