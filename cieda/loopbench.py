@@ -26,9 +26,11 @@ R13, R14, R18, R20):
           started in lock (the logic's outputs as sources in their lock state, cieda.loopdeck
           lock_state_lines, the detector on from the first reference rise), at TSTEP steps: vctl
           preset where the line's fit puts tap 8 at the pump's zero-charge error at the lock point,
-          and held there through the line's power-up with the pump's mirror gates at their operating
-          point (cieda.loopdeck.preset_clamp_lines, released after CLAMP_PAIRS of the detector's
-          pairs: the sag and the kicks that power-up gives them go into the clamps); then LOCK_PAIRS
+          and held there through the line's power-up with the pump's mirror gates and its off legs'
+          floating sources at their operating point (cieda.loopdeck.preset_clamp_lines, released
+          after CLAMP_PAIRS of the detector's pairs: the sag and the kicks that power-up gives them go
+          into the clamps; the line, the bias block, the pump and the comparators start at their
+          operating point, the line in its band with the reference low); then LOCK_PAIRS
           pairs at lock, where the count (fout), period jitter, duty, quadrature and power are read
           over the pairs within LOCK_BAND of the zero-charge offset (the whole run's jitter and duty
           printed beside them, R24); then a FREQ_STEP step of the reference's period, whose
@@ -49,8 +51,8 @@ Figures (stdout, as signoff reads them; each names its run in the log, and `form
     djpp_run_ps, duty_run_pct   two runs: the same over the whole run after the release, the
                   frequency step's cycles too
     lock_pairs    two runs: the pairs that window holds
-    start_err_ps  two runs: the first measured pair's error less the intended start (the pump's
-                  zero-charge error at the lock point), within START_TOL
+    start_err_ps  two runs: |the first measured pair's error less the intended start| (the pump's
+                  zero-charge error at the lock point), within START_TOL (start_err_signed_ps: signed)
     step_ps       two runs: the first pair after the frequency step, less the zero-charge offset
     quad_lag_ps   c2q's rise after c2i's (T/8: R10; 3T/8 is the wrong sign)
     power_mw      supply power over the window (every transistor block; the logic is outside)
@@ -107,7 +109,8 @@ START_TOL = 1e-12        # two runs: the first compared pair's error within this
 SLOW = ("iref", "xcp.vgn")  # two runs: the pump's mirror gates (200 fF each), clamped at their operating point with
                          # vctl through the line's power-up: the supply's and the pfd's outputs' rise from 0 V kicks
                          # them 4 mV off, and they settle back over 10 to 20 ns (design failure note
-                         # loop-pump-gate-kick), pumping a charge a pair that drifts by ps of error
+                         # loop-pump-gate-kick), pumping a charge a pair that drifts by ps of error; and see
+                         # floating_nodes
 CYCLES_B = 10            # two runs: measured pairs on transistors after the clamps let go (the specification's ten
                          # reference cycles)
 ENABLE_TIME = 2.4e-9     # two runs: time before the preset clamps let go: the line fills from power-up and its
@@ -328,6 +331,18 @@ def operating_point(header, netlist, folder, vctl, icp, band=None):
     log(f"bias point at vctl {vctl:.4f} V: iref {found['iref']:.4f} V, pbias {found['pbias']:.4f} V"
         + (f", vgn {found['xcp.vgn']:.4f} V" if "xcp.vgn" in found else "") + f" ({len(found)} nodes)")
     return found
+
+
+def floating_nodes(icp):
+    """The pump's nodes that only 1 Gohm holds in the run at code icp: the mirror sources of the legs the
+    code leaves off and of the coarse leg (off in lock). Under uic a node's device capacitance starts
+    with no charge, so from the operating point (about vctl) these start at 45 to 60 mV and climb back
+    through 1 Gohm over tens of ns, drawing a charge from vctl through their mirrors that read as 40 uV
+    a pair at 600 MHz ss (design failure note loop-pump-floating-start); clamped at the operating point
+    with vctl, they start there."""
+    i1, i0 = (icp >> 1) & 1, icp & 1
+    off = [leg for leg, on in ((1, i0), (2, i1)) if not on]
+    return ["xcp.dcs"] + [f"xcp.{side}{leg}s" for leg in off for side in ("u", "d")]
 
 
 def deck_net(name):
@@ -661,12 +676,17 @@ def main(fref=FREF, duty=0.5, bench="loop"):
         log(f"the transistor run starts from vctl {vctl_b:.4f} V, tap 8 late by {error_b * 1e12:+.3f} ps by the line's fit: "
             f"the pump's zero-charge error at the lock point (the model settled at {model_settled * 1e12:+.3f} ps)")
         ops = operating_point(header, netlist, folder, vctl_b, icp, band=band)
-        clamps = {deck_net(name): ops[name] for name in SLOW}
+        held = list(SLOW) + floating_nodes(icp)
+        missing = [name for name in held if name not in ops]
+        if missing:
+            raise SpiceError(f"the operating point has no {', '.join(missing)}: the pump's nodes changed")
+        clamps = {deck_net(name): ops[name] for name in held}
         out, errors, before, ok_b = transistors_in_lock(header, netlist, folder, vdd, fref=fref, duty=duty, band=band,
                                                         icp=icp, vctl0=vctl_b, kline=kline, name="loop", state=ops,
                                                         clamps=clamps)
-        out["start_err_ps"] = float(errors[0] - error_b) * 1e12
-        log(f"the first compared pair's error {errors[0] * 1e12:+.3f} ps, {out['start_err_ps']:+.3f} ps from the intended "
+        out["start_err_signed_ps"] = float(errors[0] - error_b) * 1e12
+        out["start_err_ps"] = abs(out["start_err_signed_ps"])
+        log(f"the first compared pair's error {errors[0] * 1e12:+.3f} ps, {out['start_err_signed_ps']:+.3f} ps from the intended "
             f"start ({'within' if abs(errors[0] - error_b) <= START_TOL else 'OUTSIDE'} {START_TOL * 1e12:g} ps)")
         # the lock flag: the settling run's; where the band was the search's, the search's own run
         # (auto mode from reset locked there, or search_band raised): hold mode accepts a lock point

@@ -15,13 +15,16 @@ the logic enters FINE. The bench adds .ic lines for the bias and pump nodes (ext
 pump's mirror gates would settle over tens of ns (cieda.loopbench.bias_point).
 
 Transistors alone (logic=False, the specification's two runs): no logic and no XSPICE element; the
-logic's outputs stand as in lock (lock_state_lines), fine_en and arm rising after enable_cycles.
+logic's outputs stand as in lock (lock_state_lines), fine_en and arm rising after enable_cycles;
+the bench's start in lock holds vctl and the nodes it names at their preset until clamp_until
+(preset_clamp_lines), and may step the reference's period from one of its rises on
+(reference_rises: the reference is then a PWL source of the same shape).
 
 Interface (cieda.loopbench calls it):
 
     build(header, netlist, folder, *, fref, cycles, mode="hold", band, icp, lockcnt=4,
           vctl0=None, tstep=1e-12, probes=PROBES, extra="", name="loop", duty=0.5, logic=True,
-          enable_cycles=3) -> deck text
+          enable_cycles=3, clamp_until=None, clamps=None, step=None) -> deck text
     run(header, netlist, folder, *, name="loop", minutes=60, **build's keywords)
         -> {probe: array} with "time" first (the log is folder/NAME.log)
     subcircuits(netlist) -> the definitions alone (text): the netlist, the line and the top
@@ -156,9 +159,10 @@ def preset_clamp_lines(release, targets):
     10 ps of tap 8 at the lock points), which the clamp supplies, so the run starts at its preset.
     The pump's mirror gates (200 fF each): the supply's and the pfd's outputs' rise from 0 V kicks
     them millivolts off their operating point, from which they settle over 10 to 20 ns; clamped
-    there through the power-up, they start the pump at it. Released before the detector is
-    enabled, the clamps carry no current in the measured cycles (an ideal element of the bench's
-    start, as the .ic lines are)."""
+    there through the power-up, they start the pump at it; and its off legs' mirror sources, which
+    only 1 Gohm holds, and which uic starts with their device capacitance uncharged. Released before
+    the measured pairs, the clamps carry no current in them (an ideal element of the bench's start,
+    as the .ic lines are)."""
     release = _number("release", release)
     if not targets:
         raise ValueError("a preset clamp needs at least one node")

@@ -28,7 +28,8 @@ OUT = "build/signoff/sweep"
 RECORD = "runs/loop-sweep.md"
 POINTS = ((0.75e9, 0.5), (0.9e9, 0.5), (1.05e9, 0.5), (1.2e9, 0.4), (1.2e9, 0.6))
 COLUMNS = ("band", "icp", "g_fit", "two_runs", "locked", "fout_ghz", "spe_signed_ps", "settled", "correction",
-           "loop_gain", "djpp_ps", "duty_pct", "quad_lag_ps", "model_err_pct")
+           "loop_gain", "start_err_signed_ps", "lock_pairs", "djpp_ps", "djpp_run_ps", "duty_pct", "duty_run_pct",
+           "quad_lag_ps", "model_err_pct")
 CORNERS = ("tt", "ss", "ff", "ff_cold")
 
 

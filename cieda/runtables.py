@@ -67,7 +67,7 @@ def loop_table(folder, bench="loop"):
             run = find(r"transistor run of (\d+) reference cycles \(.*?\) took (\d+) s", text,
                        f"the transistor run's time at {corner}")
             form = f"two runs (a single run: {sized[4]} cycles, about {sized[5]} minutes)"
-            transistor = f"{run[1]}, {float(f['preset_ps']):+.2f} ps ({float(f['start_err_ps']):+.2f})"
+            transistor = f"{run[1]}, {float(f['preset_ps']):+.2f} ps ({float(f['start_err_signed_ps']):+.2f})"
             lock = (f"{f['lock_pairs']}: {float(f['djpp_ps']):.2f} ps, {float(f['duty_pct']):.2f} % "
                     f"({float(f['djpp_run_ps']):.2f} ps, {float(f['duty_run_pct']):.2f} %)")
             seconds = run[2]

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-One row for each finding of the design review (R1 to R23, and R29 in part) and each case of the plan's second
+One row for each finding of the design review (R1 to R29) and each case of the plan's second
 review (cases 1 to 4, read from the plan and the specification, nothing simulated). Severity is
 the finding's consequence had it stood: high, a row or a mode of the chip fails or reads false;
 medium, a figure or a budget is wrong, or a check costs too much to run; low, a statement is
@@ -197,20 +197,61 @@ gives.
        from -41.4 ps with no overshoot), the whole loop with the logic at tt (G 0.17, no overshoot);
        loop bench in CI at every corner (``model_agreement`` 3.7 to 13.2 %, .ci/run on clean clones of commits c185baf, 18661b2 and a1eeb58, 2026-12-21, the same figures); the row ``loop_gain_slow_cold`` (model bench at ss and -40 C: G 0.201, same run); crossings (runs/crossings.md)
      - fixed
+   * - R24 period jitter read before the loop has settled
+     - high
+     - the transistor run of the two runs starts at the pump's zero-charge error at the lock point and
+       code (cieda.pumppoint), vctl, the pump's mirror gates and its floating leg sources clamped at
+       their preset through the line's power-up and the detector's first two pairs (the sag and the
+       kicks power-up gives them go into the clamps); four pairs at lock, where period jitter, duty,
+       the count, quadrature and power are read over the pairs within 1 ps of the zero-charge offset,
+       the whole run's jitter and duty printed beside them; then a 4 ps step of the reference's
+       period, whose correction gives the sign, the gain, the offset of zero net charge and the
+       comparison with the model (failure notes loop-dj-start-error, loop-pump-gate-kick,
+       loop-pump-floating-start, loop-small-step-fit, pump-point-bend)
+     - loop and loop600 in CI, every corner: ``period_jitter_dj``, ``duty_cycle`` at lock, ``djpp_run_ps``
+       beside them, the project rows ``loop_start`` and ``loop600_start`` (the first pair within 1 ps of
+       the intended start) and ``loop_lock_pairs``, ``loop600_lock_pairs`` (CI figures: CI_R24)
+     - fixed
+   * - R25 the line's matching needs N of 4 to 6, and power to match
+     - high
+     - not built: the line's second cut (N parallel devices on every delay-setting device, the pads and
+       the replica scaled with it) is a later step of the plan (the architecture, Second cut: matching
+       and margin)
+     - the mismatch bench today: tap_spacing 3.10 ps rms, 20.5 ps of 4x period jitter at the worst seed
+       (signoff/pending djpp_mismatch)
+     - pending: the second cut of the line
+   * - R26 at the slow corner the window's top has 45 mV, spent twice
+     - high
+     - not built: band 0 faster at ss, degeneration where headroom allows, vwin's pairs and replicas
+       under N and drawn in a mismatch bench
+     - the wire-load record (runs/wireload.md): 1.2 GHz lost at ss with doubled loads (signoff/pending
+       wireload)
+     - pending: the second cut of the line and the pump
+   * - R27 on a mismatched die the loop gain leaves its range
+     - medium
+     - not built: the unit-current chain under N, a change of charge per ps absorbed by C_F, Icp and G
+       printed over the seeds
+     - the spe_mismatch bench today prints neither
+     - pending: the second cut of the pump
+   * - R28 the static phase error was budgeted at its easiest point
+     - high
+     - not built: the budget at code 0, ss's overlap and the measured nominal offset; the 600 MHz row
+     - static_phase_error_mismatch is missed (signoff/pending)
+     - pending: the second cut of the pump
    * - R29 CI within 150 core-minutes did not add up
      - medium
-     - these cuts: the tuning sweep out of CI (the tuning bench, ``make tuning``, recorded in
-       runs/tuning/); the row ``loop_gain_slow_cold`` and its fault ``lpf_half_filter_cap`` on the
-       gain bench, the fit alone (no cold starts), the model bench left at its four corners; each
-       command bench's processor time printed (``core_s``, through ``cieda.timed``) and summed by
-       bench against the share signoff/cieda.toml states for it (``python -m cieda.citime``, in
-       .ci/run after ``make test``). The rest of the finding's fix (each bench fitting only what its
-       runs use, parallel devices as m = N) is not in these cuts
-     - signoff sim at tt, 2026-12-22: the model bench 222.6 s of core with the tuning sweep (47.9 s
-       of it in ngspice), 175.7 s without it (172 and 124 s of wall time); the gain bench at ss and
-       -40 C 102 s, g_max 0.200987 (0.401861 with the fault's patch); .ci/run's processor-time line
-       and cieda.citime's table: not run yet
-     - built; CI not run yet
+     - the tuning sweep out of CI (the tuning bench, ``make tuning``, recorded in runs/tuning/); the
+       row ``loop_gain_slow_cold`` and its fault ``lpf_half_filter_cap`` on the gain bench, the fit
+       alone; parallel devices as m = N (sinv's legs and switches and the tap buffers' first inverters,
+       446 devices of the line in 246 instances; the mismatch benches expand each into its N draws, so
+       their figures stand: tap_spacing 3.10462 ps and spe_max_ps 26.254 ps at tt before and after);
+       the loop benches' transistor run of 13 or 14 cycles from a start in lock; each command bench's
+       processor time printed (``core_s``, through ``cieda.timed``) and summed by bench against the
+       share signoff/cieda.toml states (``python -m cieda.citime``, in .ci/run). Each loop bench still
+       fits every band: the 1.2 GHz bench's band choice and the 600 MHz bench's search read them, and
+       the measured total is within 150 without a narrower fit
+     - .ci/run's processor-time line and cieda.citime's table (CI figures: CI_R29)
+     - fixed
    * - case 1: bands rejected in COARSE block the step FINE needs
      - high
      - only a FINE step marks a band rejected

@@ -145,3 +145,11 @@ def test_the_lock_window_is_the_longest_run_within_the_band():
     assert t_from == pytest.approx(pairs[1] - T) and t_to == pytest.approx(pairs[3])
     assert loopbench.lock_window(errors + 5e-12, pairs, 0.0, T) is None
     assert loopbench.lock_window(errors, pairs, 1.5e-12, T)[0] == (0, 1)  # offset 1.5 ps: 2.0 and 0.9 within 1 ps
+
+
+def test_the_floating_nodes_are_the_off_legs_and_the_coarse_leg():
+    """Code 0 leaves legs 1 and 2 off, code 1 leg 2, code 2 leg 1, code 3 none; the coarse leg is off in lock."""
+    assert loopbench.floating_nodes(0) == ["xcp.dcs", "xcp.u1s", "xcp.d1s", "xcp.u2s", "xcp.d2s"]
+    assert loopbench.floating_nodes(1) == ["xcp.dcs", "xcp.u2s", "xcp.d2s"]
+    assert loopbench.floating_nodes(2) == ["xcp.dcs", "xcp.u1s", "xcp.d1s"]
+    assert loopbench.floating_nodes(3) == ["xcp.dcs"]

@@ -116,9 +116,15 @@ gives each run; each loop bench therefore sizes that run by count and, where it 
 specification's two runs: the settling run, the behavioural model fitted in the same bench with
 the logic through d_cosim, from a phase step until settled and locked (the lock flag and the
 settling), and ten reference cycles on transistors alone, started in lock (the logic's outputs as
-sources in their lock state), from the model's settled error plus 2 ps (and the 1.5 to 1.8 mV that vctl sags as the line powers up). The transistor run shows
-the count (fout), the correction's sign, and the static phase error as its own fixed point: the
-offset at which the pump's net charge a cycle is zero, from each cycle's vctl change against its
+sources in their lock state). The transistor run starts where the line's fit puts tap 8 at the
+pump's own zero-charge error at the lock point and code (measured in the same bench on the pump's
+block), with vctl and the pump's mirror gates held at their preset through the line's power-up
+and the detector's first two pairs, so that the run starts within a fraction of a ps of that
+point rather than the 4 to 10 ps that vctl's sag at power-up gave; period jitter, duty, the count,
+quadrature and power are read over the first pairs, within 1 ps of the zero-charge offset (the
+whole run's jitter and duty printed beside them); then the reference's period steps by 4 ps and
+the run shows the correction's sign and the static phase error as its own fixed point: the
+offset at which the pump's net charge a pair is zero, from each pair's vctl change against its
 phase error. Each figure names its run in the bench's log.
 
 ## Model and logic bench
@@ -126,7 +132,7 @@ phase error. Each figure names its run in the bench's log.
 `model/` holds the behavioural model, one block a file: the delay line as B-sources (each stage
 two ramps, as the circuit's two inverters, its delay a table d(vctl, band) fitted at the corner),
 the pump and the window comparators as B-sources at their measured charge per ps of phase error
-and thresholds, the filter in Verilog-A (compiled by OpenVAF), and the pfd, cdet, combiners, XOR,
+and static offset (the error of zero net charge, by code) and thresholds, the filter in Verilog-A (compiled by OpenVAF), and the pfd, cdet, combiners, XOR,
 output buffer, div4 and refdet in XSPICE digital with every delay set from the transistor blocks.
 The logic runs through d_cosim as in the transistor loop. `cieda.modelfit` fits the model from the
 transistor blocks at the corner, in the bench that uses it (no result is shared between benches).
