@@ -63,13 +63,18 @@ def loop_table(folder, bench="loop"):
             continue
         bench_s = find(r"the bench took (\d+) s", text, f"the bench's time at {corner}")[1]
         model = f"{f['cycles']}, {float(f['model_gain']):.3f}, {float(f['model_spe_ps']):+.2f} ps"
+        # the transistor run's line: "transistor run of N reference cycles (...) took S s"
         if f.get("two_runs") == "1":
             run = find(r"transistor run of (\d+) reference cycles \(.*?\) took (\d+) s", text,
                        f"the transistor run's time at {corner}")
             form = f"two runs (a single run: {sized[4]} cycles, about {sized[5]} minutes)"
-            transistor = f"{run[1]}, {float(f['preset_ps']):+.2f} ps ({float(f['start_err_signed_ps']):+.2f})"
-            lock = (f"{f['lock_pairs']}: {float(f['djpp_ps']):.2f} ps, {float(f['duty_pct']):.2f} % "
-                    f"({float(f['djpp_run_ps']):.2f} ps, {float(f['duty_run_pct']):.2f} %)")
+            if "lock_pairs" in f:
+                transistor = f"{run[1]}, {float(f['preset_ps']):+.2f} ps ({float(f['start_err_signed_ps']):+.2f})"
+                lock = (f"{f['lock_pairs']}: {float(f['djpp_ps']):.2f} ps, {float(f['duty_pct']):.2f} % "
+                        f"({float(f['djpp_run_ps']):.2f} ps, {float(f['duty_run_pct']):.2f} %)")
+            else:  # a record made before the run read its figures at lock: over the whole run
+                transistor = f"{run[1]}, {float(f['preset_ps']):+.2f} ps"
+                lock = f"not read at lock; the whole run: {float(f['djpp_ps']):.2f} ps, {float(f['duty_pct']):.2f} %"
             seconds = run[2]
         else:
             run = find(r"loop run of (\d+) reference cycles took (\d+) s", text, f"the loop run's time at {corner}")

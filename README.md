@@ -63,6 +63,10 @@ Every row at every corner in .ci/run on a clean clone of commit a1eeb58 (2026-12
 | loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI a1eeb58 |
 | loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | gain | model (fitted to the transistor blocks at the corner) | CI a1eeb58 |
 | loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI a1eeb58 |
+| loop_start | <= 1 ps |  |  |  |  | not measured | loop | schematic (transistors) | |
+| loop_lock_pairs | >= 3 |  |  |  |  | not measured | loop | schematic (transistors) | |
+| loop600_start | <= 1 ps |  |  |  |  | not measured | loop600 | schematic (transistors) | |
+| loop600_lock_pairs | >= 3 |  |  |  |  | not measured | loop600 | schematic (transistors) | |
 | loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI a1eeb58 |
 | loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI a1eeb58 |
 | output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00484 GHz | loop600 | schematic (transistors) | CI a1eeb58 |

@@ -553,6 +553,10 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 | loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI a1eeb58 |
 | loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | gain | model (fitted to the transistor blocks at the corner) | CI a1eeb58 |
 | loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI a1eeb58 |
+| loop_start | <= 1 ps |  |  |  |  | not measured | loop | schematic (transistors) | |
+| loop_lock_pairs | >= 3 |  |  |  |  | not measured | loop | schematic (transistors) | |
+| loop600_start | <= 1 ps |  |  |  |  | not measured | loop600 | schematic (transistors) | |
+| loop600_lock_pairs | >= 3 |  |  |  |  | not measured | loop600 | schematic (transistors) | |
 | loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI a1eeb58 |
 | loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI a1eeb58 |
 | output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00484 GHz | loop600 | schematic (transistors) | CI a1eeb58 |
@@ -599,6 +603,10 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 | loop_settled | The static phase error was read only once settled: in one run, its drift a cycle over the measured window, over the loop gain, leaves under 0.5 ps to remove; in the specification's two runs, the settling run settled so, and the static phase error is the transistor run's own fixed point: each cycle's vctl change fits one line of the loop's sign against its phase error within 5 % of their span, the error being that line's zero (1 = settled; the plan's second review) |
 | loop_gain_slow_cold | Loop gain G a reference cycle, largest over the lock points of every in-range reference with each band at its table code, at the slow corner but -40 C: at most 0.26, the bandwidth row's G, where the loop rang before its bias nodes were preset (the design review R23). The gain bench, the model bench's fit and gain figures without its cold starts, is a bench of its own because this row and the fault lpf_half_filter_cap need the fit alone |
 | loop_correction | The transistor loop corrects its phase error with the right sign: vctl moves so that tap 8 comes toward the next tap 0 (1 = right; the specification's two runs: a correction of the right sign) |
+| loop_start | The transistor run of the two runs starts where it was meant to: its first measured pair's error within 1 ps of the pump's zero-charge error at the lock point, which the line's fit turned into its preset vctl (vctl held at it through the line's power-up, which sagged it 1.5 to 1.8 mV, 4 to 10 ps: the design review R24) |
+| loop_lock_pairs | Period jitter, duty, the count, quadrature and power are read at lock: over at least three consecutive pairs (twelve 4x periods) within 1 ps of the transistors' zero-charge offset, before the reference's frequency step (the design review R24) |
+| loop600_start | At 600 MHz as at 1.2 GHz: the transistor run's first measured pair within 1 ps of its intended start (see loop_start) |
+| loop600_lock_pairs | At 600 MHz as at 1.2 GHz: the figures at lock read over at least three pairs within 1 ps of the zero-charge offset (see loop_lock_pairs) |
 | loop600_settled | At 600 MHz as at 1.2 GHz: the static phase error was read only once settled (1 = settled; see loop_settled) |
 | loop600_correction | The transistor loop at 600 MHz corrects its phase error with the right sign (1 = right) |
 | output_frequency_600 | The count at 600 MHz in: the mean output frequency over the measured cycles is four times the reference, within the 0.2 % that output_frequency allows at 4.8 GHz |
@@ -612,21 +620,21 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 
 .ci/run on a clean clone of commit a1eeb58 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2455 s of wall time on 8 cores: the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock).
 
-| corner | band, pump code | G by the fit | form | settling run (model): cycles, G | transistor run: cycles, preset | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1, 2 | 0.171 | two runs (a single run: 50 cycles, about 31 minutes) | 50, 0.168 | 14 (3 before en), +7.0 ps | -1.72 ps | 0.152 | right | 3.7 % | 488, 715 |
-| ss | 0, 3 | 0.081 | two runs (a single run: 79 cycles, about 49 minutes) | 79, 0.081 | 14 (3 before en), +4.9 ps | -0.70 ps | 0.065 | right | 12.4 % | 375, 632 |
-| ff | 3, 1 | 0.154 | two runs (a single run: 53 cycles, about 33 minutes) | 53, 0.168 | 14 (3 before en), +7.2 ps | -0.97 ps | 0.136 | right | 7.0 % | 479, 680 |
-| ff_cold | 4, 0 | 0.111 | two runs (a single run: 65 cycles, about 40 minutes) | 65, 0.128 | 14 (3 before en), +7.8 ps | +0.36 ps | 0.086 | right | 13.2 % | 520, 870 |
+| corner | band, pump code | G by the fit | form | settling run (model): cycles, G, settled error | transistor run: cycles, first pair (from the intended start) | pairs at lock: period jitter, duty (whole run) | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1, 2 | 0.171 | two runs (a single run: 50 cycles, about 31 minutes) | 50, 0.168, +0.47 ps | 14, +6.99 ps | not read at lock; the whole run: 6.40 ps, 50.16 % | -1.72 ps | 0.152 | right | 3.7 % | 488, 715 |
+| ss | 0, 3 | 0.081 | two runs (a single run: 79 cycles, about 49 minutes) | 79, 0.081, +0.25 ps | 14, +4.87 ps | not read at lock; the whole run: 5.42 ps, 49.73 % | -0.70 ps | 0.065 | right | 12.4 % | 375, 632 |
+| ff | 3, 1 | 0.154 | two runs (a single run: 53 cycles, about 33 minutes) | 53, 0.168, +0.01 ps | 14, +7.19 ps | not read at lock; the whole run: 6.77 ps, 50.35 % | -0.97 ps | 0.136 | right | 7.0 % | 479, 680 |
+| ff_cold | 4, 0 | 0.111 | two runs (a single run: 65 cycles, about 40 minutes) | 65, 0.128, +0.19 ps | 14, +7.83 ps | not read at lock; the whole run: 7.88 ps, 50.53 % | +0.36 ps | 0.086 | right | 13.2 % | 520, 870 |
 
 At 600 MHz in (loop600), in the band that the model's search settles on:
 
-| corner | band, pump code | G by the fit | form | settling run (model): cycles, G | transistor run: cycles, preset | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4, 0 | 0.118 | two runs (a single run: 62 cycles, about 72 minutes) | 62, 0.131 | 13 (2 before en), +12.3 ps | -1.69 ps | 0.083 | right | 16.1 % | 639, 923 |
-| ss | 2, 1 | 0.104 | two runs (a single run: 67 cycles, about 78 minutes) | 67, 0.113 | 13 (2 before en), +8.9 ps | -4.29 ps | 0.055 | right | 21.0 % | 535, 784 |
-| ff | 6, 0 | 0.134 | two runs (a single run: 57 cycles, about 66 minutes) | 57, 0.134 | 13 (2 before en), +11.8 ps | -2.85 ps | 0.116 | right | 6.8 % | 645, 891 |
-| ff_cold | 7, 0 | 0.181 | two runs (a single run: 49 cycles, about 57 minutes) | 49, 0.181 | 13 (2 before en), +13.3 ps | -0.61 ps | 0.145 | right | 9.4 % | 749, 1128 |
+| corner | band, pump code | G by the fit | form | settling run (model): cycles, G, settled error | transistor run: cycles, first pair (from the intended start) | pairs at lock: period jitter, duty (whole run) | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4, 0 | 0.118 | two runs (a single run: 62 cycles, about 72 minutes) | 62, 0.131, +0.23 ps | 13, +12.32 ps | not read at lock; the whole run: 11.95 ps, 50.24 % | -1.69 ps | 0.083 | right | 16.1 % | 639, 923 |
+| ss | 2, 1 | 0.104 | two runs (a single run: 67 cycles, about 78 minutes) | 67, 0.113, -0.40 ps | 13, +8.94 ps | not read at lock; the whole run: 9.47 ps, 49.96 % | -4.29 ps | 0.055 | right | 21.0 % | 535, 784 |
+| ff | 6, 0 | 0.134 | two runs (a single run: 57 cycles, about 66 minutes) | 57, 0.134, -0.53 ps | 13, +11.83 ps | not read at lock; the whole run: 10.21 ps, 50.26 % | -2.85 ps | 0.116 | right | 6.8 % | 645, 891 |
+| ff_cold | 7, 0 | 0.181 | two runs (a single run: 49 cycles, about 57 minutes) | 49, 0.181, -0.33 ps | 13, +13.32 ps | not read at lock; the whole run: 11.16 ps, 50.30 % | -0.61 ps | 0.145 | right | 9.4 % | 749, 1128 |
 
 ## Cold start and band search (model)
 
