@@ -50,18 +50,18 @@ SECTION_FILES = ("overview.md", "operation.md", "ports.md", "blocks.md")
 RECORDS = (("budget.md", "Random jitter (estimate)", (), ""),
            ("wireload.md", "Wire loads doubled", (),
             "Its 0.3 fF runs of line, mismatch, spe_mismatch, loop and loop600 were made on commit 5cbb6ce: the "
-            "circuits, the model and the logic are this datasheet's (only comments changed since), and so are "
-            "those benches but for the model fit's tuning sweep, which they do not run."),
+            "circuits and the logic are this datasheet's but for parallel devices now written as one instance with "
+            "m = N (the same devices); since then the model's pump carries its static offset, and the loop and "
+            "loop600 benches' transistor run starts in lock and reads its jitter and duty there (the design review "
+            "R24), so their 0.3 fF figures here are of the earlier method."),
            ("crossings.md", "Crossings of the specification's ranges", ("Runs",),
-            "Made on commit 91ee2af: the circuits, the model and the logic are this datasheet's (only comments "
-            "changed since); the loop deck has since tightened its charge tolerance and reruns a stopped "
-            "transistor run at 1 ps steps (the design review R20), and the window comparators', detectors' and "
-            "output path's benches have since become decks with the same figures (the pump bench's window "
-            "figures named here are the vwin deck's now)."),
-           ("loop-sweep.md", "The loop at other references and duties", (),
-            "Made on commit 91ee2af: the circuits, the model and the logic are this datasheet's (only comments "
-            "changed since); the loop deck has since tightened its charge tolerance and reruns a stopped "
-            "transistor run at 1 ps steps (the design review R20)."))
+            "Made on commit 91ee2af: the circuits and the logic are this datasheet's but for parallel devices now "
+            "written as one instance with m = N (the same devices); the model's pump has since carried its static "
+            "offset; the loop deck has since tightened its charge tolerance and reruns a stopped transistor run at "
+            "1 ps steps (the design review R20), and the window comparators', detectors' and output path's benches "
+            "have since become decks with the same figures (the pump bench's window figures named here are the "
+            "vwin deck's now)."),
+           ("loop-sweep.md", "The loop at other references and duties", (), ""))
 PLOTS = (("tuning-tt.png", "tuning curves: every band's 4 / 8d over the pump's window, the tuning bench's sweep at tt",
           "make tuning: runs/tuning/tt.csv (commit {tuning_tt})"),
          ("tuning-ss.png", "the same at ss", "make tuning: runs/tuning/ss.csv (commit {tuning_ss})"),
@@ -378,7 +378,10 @@ def datasheet():
              about_table(),
              "## The transistor loop runs",
              f"{name}: the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on "
-             "the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock).",
+             "the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock at the "
+             "pump's zero-charge error, with four pairs at lock, where period jitter and duty are read within 1 ps of the "
+             "zero-charge offset, and then a 4 ps step of the reference's period, whose correction gives the sign, the "
+             "offset and the comparison with the model).",
              runtables.loop_table(spec),
              "At 600 MHz in (loop600), in the band that the model's search settles on:",
              runtables.loop_table(spec, "loop600"),

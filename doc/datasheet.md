@@ -1,6 +1,6 @@
 # Cieda: datasheet
 
-Made by `python -m cieda.datasheet` (`make datasheet`) from the recorded runs under runs/ and the hand-written sections under doc/datasheet/; not edited by hand. Every figure names its run; the rows, loop, model and mismatch figures are those of .ci/run on a clean clone of commit a1eeb58 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2455 s of wall time on 8 cores (CI a1eeb58 in the tables).
+Made by `python -m cieda.datasheet` (`make datasheet`) from the recorded runs under runs/ and the hand-written sections under doc/datasheet/; not edited by hand. Every figure names its run; the rows, loop, model and mismatch figures are those of .ci/run on a clean clone of commit 5be315d (2026-12-22): exit 0, SIGNOFF OPEN, 42 of 43 spec items, faults 4 of 4, 1023 s of wall time on 8 cores, 6431 s of processor time (107 minutes of one core) (CI 5be315d in the tables).
 
 Cieda is a multiplying DLL clock generator, to be placed beside each block of a system on chip
 that needs a fast clock. It takes a 0.6 to 1.2 GHz reference and gives a 2.4 to 4.8 GHz clock
@@ -520,51 +520,51 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 
 | row | limit | tt | ss | ff | ff_cold | margin | bench | source | run |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 GHz | 1.151 | 0.6816 | 1.777 | 2.029 | +0.371 GHz | line | schematic (transistors) | CI a1eeb58 |
-| range_high | >= 4.8 GHz | 8.579 | 5.242 | 11.37 | 13.9 | +0.442 GHz | line | schematic (transistors) | CI a1eeb58 |
-| band_overlap | >= 10 % | 68.05 | 60.01 | 72.41 | 74.96 | +50 % | line | schematic (transistors) | CI a1eeb58 |
-| lock_time | <= 1000 cycles | 491.4 | 382.2 | 759.4 | 787.4 | +213 cycles | model | model (fitted to the transistor blocks at the corner) | CI a1eeb58 |
-| loop_bandwidth | <= 0.05 | 0.03628 | 0.02613 | 0.0319 | 0.04436 | +0.00564 | model | model (fitted to the transistor blocks at the corner) | CI a1eeb58 |
-| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI a1eeb58 |
-| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI a1eeb58 |
-| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.799 | 4.8 | 4.799 | +0.00939 GHz | loop | schematic (transistors) | CI a1eeb58 |
-| static_phase_error | <= 6 ps | 1.716 | 0.7025 | 0.9736 | 0.364 | +4.28 ps | loop | schematic (transistors) | CI a1eeb58 |
-| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI a1eeb58 |
-| static_phase_error_600 | <= 6 ps | 1.69 | 4.291 | 2.845 | 0.6137 | +1.71 ps | loop600 | schematic (transistors) | CI a1eeb58 |
-| period_jitter_dj | <= 10 ps | 6.397 | 5.422 | 6.769 | 7.883 | +2.12 ps | loop | schematic (transistors) | CI a1eeb58 |
-| duty_cycle | 45 to 55 % | 50.16 | 49.73 | 50.35 | 50.53 | +4.47 % | loop | schematic (transistors) | CI a1eeb58 |
-| model_agreement | <= 20 % | 3.656 | 12.43 | 6.983 | 13.16 | +6.84 % | loop | schematic and model | CI a1eeb58 |
-| power | <= 13 mW | 0.2097 |  |  |  | +12.8 mW | loop | schematic (transistors) | CI a1eeb58 |
-| power_stretch (stretch) | <= 7 mW | 0.2097 |  |  |  | +6.79 mW | loop | schematic (transistors) | CI a1eeb58 |
-| tap_spacing | <= 4 ps | 3.105 |  |  |  | +0.895 ps | mismatch | schematic (transistors) | CI a1eeb58 |
-| static_phase_error_mismatch | <= 6 ps | 26.25 | 17.23 | 10.96 | 13.3 | -20.3 ps (missed) | spe_mismatch | schematic (transistors) | CI a1eeb58 |
-| random_jitter | <= 5 ps |  | 0.7862 |  |  | +4.21 ps | budget | estimate | CI a1eeb58 |
-| random_jitter_stretch (stretch) | <= 4 ps |  | 0.7862 |  |  | +3.21 ps | budget | estimate | CI a1eeb58 |
-| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI a1eeb58 |
-| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | CI a1eeb58 |
-| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI a1eeb58 |
-| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI a1eeb58 |
-| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI a1eeb58 |
-| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI a1eeb58 |
-| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | CI a1eeb58 |
-| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | CI a1eeb58 |
-| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | CI a1eeb58 |
-| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | CI a1eeb58 |
-| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI a1eeb58 |
-| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | gain | model (fitted to the transistor blocks at the corner) | CI a1eeb58 |
-| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI a1eeb58 |
-| loop_start | <= 1 ps |  |  |  |  | not measured | loop | schematic (transistors) | |
-| loop_lock_pairs | >= 3 |  |  |  |  | not measured | loop | schematic (transistors) | |
-| loop600_start | <= 1 ps |  |  |  |  | not measured | loop600 | schematic (transistors) | |
-| loop600_lock_pairs | >= 3 |  |  |  |  | not measured | loop600 | schematic (transistors) | |
-| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI a1eeb58 |
-| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI a1eeb58 |
-| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00484 GHz | loop600 | schematic (transistors) | CI a1eeb58 |
-| quadrature_order | 78 to 130 ps | 105.1 | 105.4 | 105.2 | 105.4 | +24.6 ps | loop | schematic (transistors) | CI a1eeb58 |
-| accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | CI a1eeb58 |
-| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | CI a1eeb58 |
-| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI a1eeb58 |
-| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI a1eeb58 |
+| range_low | <= 2.4 GHz | 1.151 | 0.6816 | 1.777 | 2.029 | +0.371 GHz | line | schematic (transistors) | CI 5be315d |
+| range_high | >= 4.8 GHz | 8.579 | 5.242 | 11.37 | 13.9 | +0.442 GHz | line | schematic (transistors) | CI 5be315d |
+| band_overlap | >= 10 % | 68.05 | 60.01 | 72.41 | 74.96 | +50 % | line | schematic (transistors) | CI 5be315d |
+| lock_time | <= 1000 cycles | 491.4 | 382.2 | 759.4 | 787.4 | +213 cycles | model | model (fitted to the transistor blocks at the corner) | CI 5be315d |
+| loop_bandwidth | <= 0.05 | 0.03628 | 0.02613 | 0.0319 | 0.04445 | +0.00555 | model | model (fitted to the transistor blocks at the corner) | CI 5be315d |
+| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 5be315d |
+| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 5be315d |
+| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00995 GHz | loop | schematic (transistors) | CI 5be315d |
+| static_phase_error | <= 6 ps | 1.253 | 0.02178 | 0.6409 | 0.9934 | +4.75 ps | loop | schematic (transistors) | CI 5be315d |
+| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI 5be315d |
+| static_phase_error_600 | <= 6 ps | 0.332 | 0.7032 | 1.654 | 0.1647 | +4.35 ps | loop600 | schematic (transistors) | CI 5be315d |
+| period_jitter_dj | <= 10 ps | 1.709 | 1.369 | 0.9677 | 2.057 | +7.94 ps | loop | schematic (transistors) | CI 5be315d |
+| duty_cycle | 45 to 55 % | 49.95 | 49.55 | 50.12 | 50.32 | +4.55 % | loop | schematic (transistors) | CI 5be315d |
+| model_agreement | <= 20 % | 4.988 | 11.24 | 6.389 | 3.761 | +8.76 % | loop | schematic and model | CI 5be315d |
+| power | <= 13 mW | 0.2133 |  |  |  | +12.8 mW | loop | schematic (transistors) | CI 5be315d |
+| power_stretch (stretch) | <= 7 mW | 0.2133 |  |  |  | +6.79 mW | loop | schematic (transistors) | CI 5be315d |
+| tap_spacing | <= 4 ps | 3.105 |  |  |  | +0.895 ps | mismatch | schematic (transistors) | CI 5be315d |
+| static_phase_error_mismatch | <= 6 ps | 26.25 | 17.23 | 10.96 | 13.3 | -20.3 ps (missed) | spe_mismatch | schematic (transistors) | CI 5be315d |
+| random_jitter | <= 5 ps |  | 0.7862 |  |  | +4.21 ps | budget | estimate | CI 5be315d |
+| random_jitter_stretch (stretch) | <= 4 ps |  | 0.7862 |  |  | +3.21 ps | budget | estimate | CI 5be315d |
+| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI 5be315d |
+| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | CI 5be315d |
+| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI 5be315d |
+| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI 5be315d |
+| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI 5be315d |
+| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI 5be315d |
+| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | CI 5be315d |
+| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | CI 5be315d |
+| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | CI 5be315d |
+| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | CI 5be315d |
+| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI 5be315d |
+| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | gain | model (fitted to the transistor blocks at the corner) | CI 5be315d |
+| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI 5be315d |
+| loop_start | <= 1 ps | 0.2027 | 0.3592 | 0.4094 | 0.003018 | +0.591 ps | loop | schematic (transistors) | CI 5be315d |
+| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | CI 5be315d |
+| loop600_start | <= 1 ps | 0.1004 | 0.04853 | 0.05273 | 0.05962 | +0.9 ps | loop600 | schematic (transistors) | CI 5be315d |
+| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | CI 5be315d |
+| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI 5be315d |
+| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI 5be315d |
+| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00498 GHz | loop600 | schematic (transistors) | CI 5be315d |
+| quadrature_order | 78 to 130 ps | 104.6 | 105 | 104.7 | 104.9 | +25 ps | loop | schematic (transistors) | CI 5be315d |
+| accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | CI 5be315d |
+| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | CI 5be315d |
+| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI 5be315d |
+| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI 5be315d |
 
 ### What each row holds
 
@@ -618,46 +618,46 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 
 ## The transistor loop runs
 
-.ci/run on a clean clone of commit a1eeb58 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2455 s of wall time on 8 cores: the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock).
+.ci/run on a clean clone of commit 5be315d (2026-12-22): exit 0, SIGNOFF OPEN, 42 of 43 spec items, faults 4 of 4, 1023 s of wall time on 8 cores, 6431 s of processor time (107 minutes of one core): the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock at the pump's zero-charge error, with four pairs at lock, where period jitter and duty are read within 1 ps of the zero-charge offset, and then a 4 ps step of the reference's period, whose correction gives the sign, the offset and the comparison with the model).
 
 | corner | band, pump code | G by the fit | form | settling run (model): cycles, G, settled error | transistor run: cycles, first pair (from the intended start) | pairs at lock: period jitter, duty (whole run) | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1, 2 | 0.171 | two runs (a single run: 50 cycles, about 31 minutes) | 50, 0.168, +0.47 ps | 14, +6.99 ps | not read at lock; the whole run: 6.40 ps, 50.16 % | -1.72 ps | 0.152 | right | 3.7 % | 488, 715 |
-| ss | 0, 3 | 0.081 | two runs (a single run: 79 cycles, about 49 minutes) | 79, 0.081, +0.25 ps | 14, +4.87 ps | not read at lock; the whole run: 5.42 ps, 49.73 % | -0.70 ps | 0.065 | right | 12.4 % | 375, 632 |
-| ff | 3, 1 | 0.154 | two runs (a single run: 53 cycles, about 33 minutes) | 53, 0.168, +0.01 ps | 14, +7.19 ps | not read at lock; the whole run: 6.77 ps, 50.35 % | -0.97 ps | 0.136 | right | 7.0 % | 479, 680 |
-| ff_cold | 4, 0 | 0.111 | two runs (a single run: 65 cycles, about 40 minutes) | 65, 0.128, +0.19 ps | 14, +7.83 ps | not read at lock; the whole run: 7.88 ps, 50.53 % | +0.36 ps | 0.086 | right | 13.2 % | 520, 870 |
+| tt | 1, 2 | 0.170 | two runs (a single run: 50 cycles, about 31 minutes) | 50, 0.168, -0.62 ps | 14, -1.37 ps (-0.20) | 4: 1.71 ps, 49.95 % (6.08 ps, 49.85 %) | -1.25 ps | 0.154 | right | 5.0 % | 228, 344 |
+| ss | 0, 3 | 0.081 | two runs (a single run: 79 cycles, about 49 minutes) | 79, 0.082, +0.59 ps | 14, -0.04 ps (-0.36) | 4: 1.37 ps, 49.55 % (5.20 ps, 49.43 %) | +0.02 ps | 0.077 | right | 11.2 % | 192, 315 |
+| ff | 3, 1 | 0.154 | two runs (a single run: 53 cycles, about 33 minutes) | 53, 0.166, -0.39 ps | 14, -0.75 ps (-0.41) | 4: 0.97 ps, 50.12 % (5.32 ps, 50.02 %) | -0.64 ps | 0.148 | right | 6.4 % | 216, 324 |
+| ff_cold | 4, 0 | 0.109 | two runs (a single run: 65 cycles, about 40 minutes) | 65, 0.121, +1.29 ps | 14, +1.41 ps (+0.00) | 4: 2.06 ps, 50.32 % (4.42 ps, 50.20 %) | +0.99 ps | 0.110 | right | 3.8 % | 226, 402 |
 
 At 600 MHz in (loop600), in the band that the model's search settles on:
 
 | corner | band, pump code | G by the fit | form | settling run (model): cycles, G, settled error | transistor run: cycles, first pair (from the intended start) | pairs at lock: period jitter, duty (whole run) | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4, 0 | 0.118 | two runs (a single run: 62 cycles, about 72 minutes) | 62, 0.131, +0.23 ps | 13, +12.32 ps | not read at lock; the whole run: 11.95 ps, 50.24 % | -1.69 ps | 0.083 | right | 16.1 % | 639, 923 |
-| ss | 2, 1 | 0.104 | two runs (a single run: 67 cycles, about 78 minutes) | 67, 0.113, -0.40 ps | 13, +8.94 ps | not read at lock; the whole run: 9.47 ps, 49.96 % | -4.29 ps | 0.055 | right | 21.0 % | 535, 784 |
-| ff | 6, 0 | 0.134 | two runs (a single run: 57 cycles, about 66 minutes) | 57, 0.134, -0.53 ps | 13, +11.83 ps | not read at lock; the whole run: 10.21 ps, 50.26 % | -2.85 ps | 0.116 | right | 6.8 % | 645, 891 |
-| ff_cold | 7, 0 | 0.181 | two runs (a single run: 49 cycles, about 57 minutes) | 49, 0.181, -0.33 ps | 13, +13.32 ps | not read at lock; the whole run: 11.16 ps, 50.30 % | -0.61 ps | 0.145 | right | 9.4 % | 749, 1128 |
+| tt | 4, 0 | 0.118 | two runs (a single run: 62 cycles, about 72 minutes) | 62, 0.131, +0.87 ps | 14, +0.42 ps (-0.10) | 4: 1.17 ps, 50.03 % (5.22 ps, 50.08 %) | -0.33 ps | 0.111 | right | 5.2 % | 307, 466 |
+| ss | 2, 1 | 0.104 | two runs (a single run: 67 cycles, about 78 minutes) | 67, 0.111, -0.21 ps | 14, -0.45 ps (-0.05) | 4: 1.40 ps, 49.78 % (4.63 ps, 49.84 %) | -0.70 ps | 0.104 | right | 1.5 % | 260, 405 |
+| ff | 6, 0 | 0.136 | two runs (a single run: 57 cycles, about 66 minutes) | 57, 0.133, -0.95 ps | 14, -0.97 ps (+0.05) | 4: 1.10 ps, 50.07 % (4.10 ps, 50.12 %) | -1.65 ps | 0.143 | right | 1.6 % | 292, 437 |
+| ff_cold | 7, 0 | 0.185 | two runs (a single run: 48 cycles, about 55 minutes) | 48, 0.178, +0.66 ps | 14, +0.53 ps (-0.06) | 4: 1.20 ps, 50.14 % (5.21 ps, 50.18 %) | +0.16 ps | 0.187 | right | 3.8 % | 318, 507 |
 
 ## Cold start and band search (model)
 
-.ci/run on a clean clone of commit a1eeb58 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2455 s of wall time on 8 cores: the model bench, cold starts from reset in auto mode; cycles to lock, band and pump code.
+.ci/run on a clean clone of commit 5be315d (2026-12-22): exit 0, SIGNOFF OPEN, 42 of 43 spec items, faults 4 of 4, 1023 s of wall time on 8 cores, 6431 s of processor time (107 minutes of one core): the model bench, cold starts from reset in auto mode; cycles to lock, band and pump code.
 
 | case | tt | ss | ff | ff_cold |
 |---|---|---|---|---|
 | 0.6 GHz | 491 (band 4, code 0) | 223 (band 2, code 1) | 715 (band 6, code 0) | 787 (band 7, code 0) |
-| 0.75 GHz | 383 (band 3, code 1) | 299 (band 1, code 2) | 591 (band 5, code 0) | 767 (band 7, code 0) |
-| 0.9 GHz | 227 (band 2, code 1) | 267 (band 1, code 2) | 523 (band 4, code 0) | 675 (band 6, code 0) |
-| 1.05 GHz | 222 (band 2, code 1) | 358 (band 0, code 3) | 374 (band 3, code 1) | 470 (band 4, code 0) |
-| 1.2 GHz | 210 (band 2, code 1) | 334 (band 0, code 3) | 230 (band 2, code 1) | 498 (band 4, code 0) |
-| 0.6 GHz, 40 % | 407 (band 4, code 0) | 307 (band 1, code 2) | 759 (band 6, code 0) | 783 (band 7, code 0) |
+| 0.75 GHz | 379 (band 3, code 1) | 299 (band 1, code 2) | 591 (band 5, code 0) | 767 (band 7, code 0) |
+| 0.9 GHz | 227 (band 2, code 1) | 267 (band 1, code 2) | 535 (band 4, code 0) | 683 (band 6, code 0) |
+| 1.05 GHz | 218 (band 2, code 1) | 358 (band 0, code 3) | 374 (band 3, code 1) | 482 (band 4, code 0) |
+| 1.2 GHz | 214 (band 2, code 1) | 334 (band 0, code 3) | 230 (band 2, code 1) | 498 (band 4, code 0) |
+| 0.6 GHz, 40 % | 403 (band 4, code 0) | 307 (band 1, code 2) | 759 (band 6, code 0) | 783 (band 7, code 0) |
 | 0.6 GHz, 60 % | 459 (band 4, code 0) | 255 (band 2, code 1) | 679 (band 6, code 0) | 787 (band 7, code 0) |
-| 1.2 GHz, 40 % | 266 (band 1, code 2) | 330 (band 0, code 3) | 226 (band 2, code 1) | 494 (band 4, code 0) |
+| 1.2 GHz, 40 % | 298 (band 1, code 2) | 326 (band 0, code 3) | 226 (band 2, code 1) | 370 (band 4, code 0) |
 | 1.2 GHz, 60 % | 234 (band 2, code 1) | 382 (band 0, code 3) | 250 (band 2, code 1) | 474 (band 4, code 0) |
-| bw_ratio | 0.0363 | 0.0261 | 0.0319 | 0.0444 |
-| G over the lock points | 0.034 to 0.204 | 0.039 to 0.151 | 0.035 to 0.182 | 0.033 to 0.243 |
-| bench wall time (s) | 482 | 547 | 523 | 777 |
+| bw_ratio | 0.0363 | 0.0261 | 0.0319 | 0.0445 |
+| G over the lock points | 0.034 to 0.204 | 0.039 to 0.151 | 0.035 to 0.182 | 0.033 to 0.244 |
+| bench wall time (s) | 167 | 155 | 196 | 306 |
 
 ## Mismatch
 
-Figures of .ci/run on a clean clone of commit a1eeb58 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2455 s of wall time on 8 cores; the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, 15 mV sigma threshold offset per device instance.
+Figures of .ci/run on a clean clone of commit 5be315d (2026-12-22): exit 0, SIGNOFF OPEN, 42 of 43 spec items, faults 4 of 4, 1023 s of wall time on 8 cores, 6431 s of processor time (107 minutes of one core); the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, 15 mV sigma threshold offset per device instance.
 
 | figure | value |
 |---|---|
@@ -815,7 +815,7 @@ Every figure that each block bench printed, at each corner: signoff sim of the b
 
 ## The logic's layout
 
-The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells, timed at the slow and fast corners with a 5 % derate (.ci/run on a clean clone of commit a1eeb58 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2455 s of wall time on 8 cores, the flow bench).
+The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells, timed at the slow and fast corners with a 5 % derate (.ci/run on a clean clone of commit 5be315d (2026-12-22): exit 0, SIGNOFF OPEN, 42 of 43 spec items, faults 4 of 4, 1023 s of wall time on 8 cores, 6431 s of processor time (107 minutes of one core), the flow bench).
 
 | figure | value |
 |---|---|
@@ -833,7 +833,7 @@ The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells,
 
 From runs/budget.md, which names its generator, commit and runs.
 
-Generator: `make budget` (`signoff sim signoff/cieda.toml budget --corner ss`, then `python -m cieda.budgetrecord` and `python -m cieda.plots noise`), run on 2026-12-21 at corner ss, commit 718e124.
+Generator: `make budget` (`signoff sim signoff/cieda.toml budget --corner ss`, then `python -m cieda.budgetrecord` and `python -m cieda.plots noise`), run on 2026-12-22 at corner ss, commit 5be315d with uncommitted changes.
 
 An estimate, not a measurement: the 4x clock at 4.8 GHz from 1.2 GHz, integrated over 10 kHz to 600 MHz, built from each node's edge sensitivity (charge kicks in a transient) and its device noise at the cycle's bias points (.noise), the pump's and the bias block's noise through the loop at the measured G. The reference is taken as ideal; the detector's flip-flops, the supply and correlation between nodes are left out (cieda.budget).
 
@@ -864,38 +864,39 @@ Every figure the bench printed:
 
 | figure | value |
 |---|---|
-| rj_rms_ps | 0.786185 |
-| rj_line_ps | 0.753986 |
+| rj_rms_ps | 0.786184 |
+| rj_line_ps | 0.753985 |
 | rj_tapbuf_ps | 0.121479 |
 | rj_bias_ps | 0.119751 |
 | rj_pump_ps | 0.0193939 |
 | rj_outpath_ps | 0.141838 |
 | share_line_pct | 91.9766 |
-| share_tapbuf_pct | 2.38757 |
-| share_bias_pct | 2.32013 |
-| share_pump_pct | 0.060853 |
+| share_tapbuf_pct | 2.38756 |
+| share_bias_pct | 2.32012 |
+| share_pump_pct | 0.0608532 |
 | share_outpath_pct | 3.25488 |
 | band | 0 |
 | icp | 3 |
 | vctl_v | 0.429533 |
 | kline_ps_per_v | -1288.91 |
-| kline_isf_ps_per_v | -1291.52 |
-| kline_isf_err_pct | 0.202625 |
-| kpbias_ps_per_v | 128.032 |
-| g_loop | 0.0807221 |
+| kline_isf_ps_per_v | -1291.53 |
+| kline_isf_err_pct | 0.202754 |
+| kpbias_ps_per_v | 128.031 |
+| g_loop | 0.0807223 |
 | cf_pf | 0.840234 |
 | q_ua | 52.6223 |
 | t_on_ps | 28.7808 |
 | stage_sigma_fs | 481.034 |
-| tapbuf_sigma_fs | 234.386 |
+| tapbuf_sigma_fs | 234.385 |
 | out_set_sigma_fs | 284.739 |
 | out_reset_sigma_fs | 281.295 |
 | d8_chain_ps | 833.23 |
 | isf_linearity_pct | 18.615 |
+| core_s | 99.8 |
 
 ## Wire loads doubled
 
-From runs/wireload.md, which names its generator, commit and runs. Its 0.3 fF runs of line, mismatch, spe_mismatch, loop and loop600 were made on commit 5cbb6ce: the circuits, the model and the logic are this datasheet's (only comments changed since), and so are those benches but for the model fit's tuning sweep, which they do not run.
+From runs/wireload.md, which names its generator, commit and runs. Its 0.3 fF runs of line, mismatch, spe_mismatch, loop and loop600 were made on commit 5cbb6ce: the circuits and the logic are this datasheet's but for parallel devices now written as one instance with m = N (the same devices); since then the model's pump carries its static offset, and the loop and loop600 benches' transistor run starts in lock and reads its jitter and duty there (the design review R24), so their 0.3 fF figures here are of the earlier method.
 
 Collected 2026-12-21 19:07 by `python -m cieda.wireload --collect --nominal /tmp/ci7/cieda/build/signoff/cieda --note 'The 0.3 fF folders of line, mismatch, spe_mismatch, loop and loop600 come from the run above (their circuits unchanged since: comments only); those of vwin and budget were run on 2026-12-21 on commit 18661b2 (vwin with wire loads on its outputs added) by signoff sim --at cwire=0.3f. The 0.15 fF figures are from .ci/run on a clean clone of commit 18661b2.'` (commit 18661b2f1e50c0c494874ac4718157408f5b1e47) from the run folders below, which an earlier run made; nothing was simulated in this step. That run's own line: Commit 5cbb6ce0ec8d38120a14ac4d3649e5d0a03ed3a4 with changes not committed in the working tree; made 2026-12-21 15:50 by `python -m cieda.wireload --nominal /tmp/ci5/cieda/build/signoff/cieda --cores 4 --together 3`. The 0.3 fF folders of line, mismatch, spe_mismatch, loop and loop600 come from the run above (their circuits unchanged since: comments only); those of vwin and budget were run on 2026-12-21 on commit 18661b2 (vwin with wire loads on its outputs added) by signoff sim --at cwire=0.3f. The 0.15 fF figures are from .ci/run on a clean clone of commit 18661b2.
 Each row's figure at the corners' cwire = 0.15 fF and at 0.3 fF (`signoff sim ... --at cwire=0.3f`); margin: distance to the limit in the row's unit, positive inside; moved: margin at 0.3 fF less margin at 0.15 fF.
@@ -1001,7 +1002,7 @@ Run folders:
 
 ## Crossings of the specification's ranges
 
-From runs/crossings.md, which names its generator, commit and runs. Made on commit 91ee2af: the circuits, the model and the logic are this datasheet's (only comments changed since); the loop deck has since tightened its charge tolerance and reruns a stopped transistor run at 1 ps steps (the design review R20), and the window comparators', detectors' and output path's benches have since become decks with the same figures (the pump bench's window figures named here are the vwin deck's now).
+From runs/crossings.md, which names its generator, commit and runs. Made on commit 91ee2af: the circuits and the logic are this datasheet's but for parallel devices now written as one instance with m = N (the same devices); the model's pump has since carried its static offset; the loop deck has since tightened its charge tolerance and reruns a stopped transistor run at 1 ps steps (the design review R20), and the window comparators', detectors' and output path's benches have since become decks with the same figures (the pump bench's window figures named here are the vwin deck's now).
 
 Commit 91ee2af768598c9d2edb09d17e9c0301349bec3d with changes not committed in the working tree; made 2026-12-21 14:49 by `python -m cieda.crossings --collect`.
 
@@ -1248,17 +1249,17 @@ The specification: 0.7 V +/- 5 %, -40 to 125 C, ideal R and C with a 20 % spread
 
 ## The loop at other references and duties
 
-From runs/loop-sweep.md, which names its generator, commit and runs. Made on commit 91ee2af: the circuits, the model and the logic are this datasheet's (only comments changed since); the loop deck has since tightened its charge tolerance and reruns a stopped transistor run at 1 ps steps (the design review R20).
+From runs/loop-sweep.md, which names its generator, commit and runs.
 
-Generated by `python -m cieda.loopsweep --corner tt --points 7.5e+08:0.5,9e+08:0.5,1.05e+09:0.5,1.2e+09:0.4,1.2e+09:0.6` (cieda/loopsweep.py) on 2026-12-21, commit 91ee2af768598c9d2edb09d17e9c0301349bec3d with changes to tracked files not yet committed when the runs started; each point is `signoff sim signoff/cieda.toml loop --corner tt` with LOOP_FREF and LOOP_DUTY set, its run in build/signoff/sweep/TAG. Figures as the bench printed them (cieda.loopbench: band and code of the search, the form of the run, the settling run's lock flag, the transistors' figures).
+Generated by `python -m cieda.loopsweep --corner tt --points 7.5e+08:0.5,9e+08:0.5,1.05e+09:0.5,1.2e+09:0.4,1.2e+09:0.6` (cieda/loopsweep.py) on 2026-12-22, commit 5be315d6b08089bc9a1ed9a73ad7028c03a43037 with changes to tracked files not yet committed when the runs started; each point is `signoff sim signoff/cieda.toml loop --corner tt` with LOOP_FREF and LOOP_DUTY set, its run in build/signoff/sweep/TAG. Figures as the bench printed them (cieda.loopbench: band and code of the search, the form of the run, the settling run's lock flag, the transistors' figures).
 
-| reference | duty | band | icp | g_fit | two_runs | locked | fout_ghz | spe_signed_ps | settled | correction | loop_gain | djpp_ps | duty_pct | quad_lag_ps | model_err_pct |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0.75 GHz | 50 % | 3 | 1 | 0.188944 | 1 | 1 | 3.00001 | -0.92091 | 1 | 1 | 0.156647 | 8.93107 | 50.171 | 167.804 | 3.52077 |
-| 0.9 GHz | 50 % | 2 | 1 | 0.156856 | 1 | 1 | 3.59992 | -1.16748 | 1 | 1 | 0.125967 | 8.29607 | 50.2027 | 140.038 | 3.90309 |
-| 1.05 GHz | 50 % | 2 | 1 | 0.118357 | 1 | 1 | 4.19965 | -0.516787 | 1 | 1 | 0.0901638 | 7.13635 | 50.2464 | 120.24 | 11.1714 |
-| 1.2 GHz | 40 % | 1 | 2 | 0.17056 | 1 | 1 | 4.80031 | -1.80349 | 1 | 1 | 0.148294 | 5.93087 | 50.2141 | 105.112 | 3.36277 |
-| 1.2 GHz | 60 % | 2 | 1 | 0.0579474 | 1 | 1 | 4.79922 | 1.13523 | 1 | 1 | 0.0423743 | 6.49884 | 50.1852 | 105.455 | 11.1738 |
+| reference | duty | band | icp | g_fit | two_runs | locked | fout_ghz | spe_signed_ps | settled | correction | loop_gain | start_err_signed_ps | lock_pairs | djpp_ps | djpp_run_ps | duty_pct | duty_run_pct | quad_lag_ps | model_err_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.75 GHz | 50 % | 3 | 1 | 0.189016 | 1 | 1 | 3.00001 | -0.553943 | 1 | 1 | 0.186308 | -0.308627 | 4 | 0.776624 | 4.61348 | 50.0131 | 50.0651 | 167.263 | 3.38235 |
+| 0.9 GHz | 50 % | 2 | 1 | 0.156937 | 1 | 1 | 3.60001 | -0.523785 | 1 | 1 | 0.15639 | -0.309407 | 4 | 0.756462 | 4.58491 | 50.0108 | 50.0803 | 139.493 | 2.35864 |
+| 1.05 GHz | 50 % | 2 | 1 | 0.117686 | 1 | 1 | 4.20002 | 0.109846 | 1 | 1 | 0.112602 | -0.224075 | 4 | 1.13042 | 4.4089 | 50.0521 | 49.9493 | 119.757 | 5.74206 |
+| 1.2 GHz | 40 % | 1 | 2 | 0.170423 | 1 | 1 | 4.79998 | -1.28005 | 1 | 1 | 0.155427 | -0.348934 | 4 | 1.30972 | 5.23461 | 49.9817 | 49.8868 | 104.642 | 4.66699 |
+| 1.2 GHz | 60 % | 2 | 1 | 0.0570592 | 1 | 1 | 4.8 | 1.82878 | 1 | 1 | 0.0541896 | -0.458774 | 4 | 2.43059 | 4.00421 | 50.0009 | 49.8696 | 105.011 | 5.62328 |
 
 ## Plots
 
@@ -1266,9 +1267,9 @@ Generated by `python -m cieda.loopsweep --corner tt --points 7.5e+08:0.5,9e+08:0
 |---|---|---|
 | [tuning-tt.png](tuning-tt.png) | tuning curves: every band's 4 / 8d over the pump's window, the tuning bench's sweep at tt | make tuning: runs/tuning/tt.csv (commit a5b0163) |
 | [tuning-ss.png](tuning-ss.png) | the same at ss | make tuning: runs/tuning/ss.csv (commit a5b0163) |
-| [lock-coldstart-tt.png](lock-coldstart-tt.png) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | CI a1eeb58: the model bench's run folder at tt (f1g2_d50) |
+| [lock-coldstart-tt.png](lock-coldstart-tt.png) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | CI 5be315d: the model bench's run folder at tt (f1g2_d50) |
 | [phase-noise-ss.png](phase-noise-ss.png) | phase noise of the 4x clock by source at ss, an estimate | make budget: the run that runs/budget.md names |
-| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | CI a1eeb58: the flow bench's run folder |
+| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | CI 5be315d: the flow bench's run folder |
 
 ## Open items
 
@@ -1278,6 +1279,4 @@ signoff/pending at the time of writing: every row not met and every item not bui
 |---|---|
 | wireload | make wireload ran every transistor bench with cwire = 0.3 fF (runs/wireload.md, 2026-12-21 |
 | cieda:spec:static_phase_error_mismatch | missed |
-| model_runtime | the model bench took 482, 547, 523 and 777 s of wall time at tt, ss, ff and ff_cold, and 490 s at ss with -40 C, with 8 benches sharing 8 cores (.ci/run on a clean clone of commit a1eeb58, 2026-12-21) |
 | djpp_mismatch | not a row |
-| ci_runtime | .ci/run on a clean clone of commit a1eeb58 (2026-12-21) took 2455 s of wall time on 8 cores and 15211 s of processor time, 253 minutes of one core (18661b2 |

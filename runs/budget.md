@@ -1,6 +1,6 @@
 # Random jitter of the 4x clock: an ESTIMATE
 
-Generator: `make budget` (`signoff sim signoff/cieda.toml budget --corner ss`, then `python -m cieda.budgetrecord` and `python -m cieda.plots noise`), run on 2026-12-21 at corner ss, commit 718e124.
+Generator: `make budget` (`signoff sim signoff/cieda.toml budget --corner ss`, then `python -m cieda.budgetrecord` and `python -m cieda.plots noise`), run on 2026-12-22 at corner ss, commit 5be315d with uncommitted changes.
 
 An estimate, not a measurement: the 4x clock at 4.8 GHz from 1.2 GHz, integrated over 10 kHz to 600 MHz, built from each node's edge sensitivity (charge kicks in a transient) and its device noise at the cycle's bias points (.noise), the pump's and the bias block's noise through the loop at the measured G. The reference is taken as ideal; the detector's flip-flops, the supply and correlation between nodes are left out (cieda.budget).
 
@@ -31,31 +31,32 @@ Every figure the bench printed:
 
 | figure | value |
 |---|---|
-| rj_rms_ps | 0.786185 |
-| rj_line_ps | 0.753986 |
+| rj_rms_ps | 0.786184 |
+| rj_line_ps | 0.753985 |
 | rj_tapbuf_ps | 0.121479 |
 | rj_bias_ps | 0.119751 |
 | rj_pump_ps | 0.0193939 |
 | rj_outpath_ps | 0.141838 |
 | share_line_pct | 91.9766 |
-| share_tapbuf_pct | 2.38757 |
-| share_bias_pct | 2.32013 |
-| share_pump_pct | 0.060853 |
+| share_tapbuf_pct | 2.38756 |
+| share_bias_pct | 2.32012 |
+| share_pump_pct | 0.0608532 |
 | share_outpath_pct | 3.25488 |
 | band | 0 |
 | icp | 3 |
 | vctl_v | 0.429533 |
 | kline_ps_per_v | -1288.91 |
-| kline_isf_ps_per_v | -1291.52 |
-| kline_isf_err_pct | 0.202625 |
-| kpbias_ps_per_v | 128.032 |
-| g_loop | 0.0807221 |
+| kline_isf_ps_per_v | -1291.53 |
+| kline_isf_err_pct | 0.202754 |
+| kpbias_ps_per_v | 128.031 |
+| g_loop | 0.0807223 |
 | cf_pf | 0.840234 |
 | q_ua | 52.6223 |
 | t_on_ps | 28.7808 |
 | stage_sigma_fs | 481.034 |
-| tapbuf_sigma_fs | 234.386 |
+| tapbuf_sigma_fs | 234.385 |
 | out_set_sigma_fs | 284.739 |
 | out_reset_sigma_fs | 281.295 |
 | d8_chain_ps | 833.23 |
 | isf_linearity_pct | 18.615 |
+| core_s | 99.8 |

@@ -1,7 +1,7 @@
 # The recorded signoff run
 
-.ci/run on a clean clone of commit a1eeb58 (2026-12-21): exit 0, SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4, 2455 s of wall time on 8 cores
+.ci/run on a clean clone of commit 5be315d (2026-12-22): exit 0, SIGNOFF OPEN, 42 of 43 spec items, faults 4 of 4, 1023 s of wall time on 8 cores, 6431 s of processor time (107 minutes of one core)
 
-Label: CI a1eeb58
+Label: CI 5be315d
 
-Recorded by `python -m cieda.datasheet record` from its spec folder: spec/values.csv and each bench's command.log by corner, with the model bench's tuning.csv and the budget bench's noise.csv where the run wrote them. doc/datasheet.md and the README's results are made from this record.
+Recorded by `python -m cieda.datasheet record` from its spec folder: spec/values.csv and each bench's command.log by corner, with the line bench's tuning.csv and the budget bench's noise.csv where the run wrote them. doc/datasheet.md and the README's results are made from this record.
