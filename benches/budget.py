@@ -66,7 +66,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cieda import budget, ctrlbits, linechar, measure, modelfit, spice  # noqa: E402
+from cieda import budget, ctrlbits, linechar, measure, modelfit, pumppoint, spice  # noqa: E402
 from cieda.spice import SpiceError  # noqa: E402
 
 FREF = 1.2e9
@@ -182,51 +182,23 @@ def refine_band(header, netlist, folder, vdd, pbias, band, v, edge, vlo, vhi, st
     return found
 
 
-def pump_deck(header, netlist, v_lock, plan, code):
-    """cieda.modelfit's pump run for one code: the pfd on ideal taps 0, 4, 8 into the pump with its
-    bias block, vctl held at the lock by a source whose current is each pair's charge."""
-    e = modelfit.EDGE_PUMP
-    i1, i0 = ctrlbits.code_rails(code)
-    return "\n".join([
-        "* budget: the pump's net charge a cycle per phase error at its code, pfd on ideal taps, vctl held",
-        modelfit.includes(header, netlist).rstrip(),
-        "Vdd vdd 0 {vdd}",
-        f"Vt0 t0 0 {modelfit.clock_pwl(plan['r0'], plan['f0'], plan['t_end'], e)}",
-        f"Vt4 t4 0 {modelfit.clock_pwl(plan['r4'], plan['f4'], plan['t_end'], e)}",
-        f"Vt8 t8 0 {modelfit.clock_pwl(plan['r8'], plan['f8'], plan['t_end'], e)}",
-        "Ven en 0 pwl(0 0 20p 0 40p {vdd})",
-        "xpfd t0 t8 t4 en up upb dn dnb vdd 0 pfd",
-        f"xcp up upb dn dnb 0 {i1} {i0} ir 0 vc vdd 0 cpump",
-        "xb vc pb ir vdd 0 bias",
-        f"Vc vc 0 {v_lock:.6f}",
-        ".options method=trap klu",
-        ".control",
-        f"tran 0.5p {plan['t_end'] * 1e12:.3f}p 0 {{TMAX}}",
-        "wrdata pump.txt v(up) v(dn) i(Vc)",
-        ".endc",
-        ".end",
-        "",
-    ])
-
-
 def loop_gain(header, netlist, folder, vdd, v_lock, code, kline, vlo, vhi):
-    """(G, q in A, t_on in s, C_F in F) at the lock vctl: the pump's charge per second of error
-    (pairs at 0, +e, -e, 0 after a settling pair, as cieda.modelfit), the UP and DN overlap at zero
-    error (the pump's on-time a cycle), and C_F from cieda.modelfit's filter run."""
-    plan = modelfit.pump_plan()
-    modelfit.run_own(pump_deck(header, netlist, v_lock, plan, code), folder, "pump", modelfit.TMAX_PUMP,
-                     modelfit.TMAX_FINE, log)
-    w = spice.read_wrdata(Path(folder) / "pump.txt", ["up", "dn", "i"])
-    one = dict(w, **{f"i{c}": w["i"] for c in range(modelfit.CODES)})  # pump_measure reads every code's column
-    found = modelfit.pump_measure(one, plan, vdd)
+    """(G, q in A, t_on in s, C_F in F) at the lock vctl: the pump's charge per second of error at its
+    code (cieda.pumppoint: pairs at 0, +e, -e, 0 after a settling pair, as cieda.modelfit, and the
+    same linearity as the fit asks), the UP and DN overlap at zero error (the pump's on-time a
+    cycle), and C_F from cieda.modelfit's filter run."""
+    point = pumppoint.run(header, netlist, folder, vctl=v_lock, code=code, note=log)
+    if point.bend > modelfit.LINEARITY:
+        fail(f"the pump's net charge departs from its line by {100 * point.bend:.1f} % of the charge at the largest "
+             f"error (> {100 * modelfit.LINEARITY:.0f} %)")
     spice.run_dc(modelfit.cap_deck(header, netlist, (vlo + vhi) / 2), folder, "cap", note=log)
     w = spice.read_wrdata(Path(folder) / "cap.txt", ["ia", "ib"])
     c_f = modelfit.capacitance(w["time"], w["ia"])
-    q = found["q"][code]
+    q = point.q
     g = q * abs(kline) / c_f
-    log(f"loop: q {q * 1e6:.2f} uA at code {code}, reset overlap {found['trst'] * 1e12:.1f} ps, C_F {c_f * 1e12:.4f} pF, "
+    log(f"loop: q {q * 1e6:.2f} uA at code {code}, reset overlap {point.trst * 1e12:.1f} ps, C_F {c_f * 1e12:.4f} pF, "
         f"G = q |K_line| / C_F = {g:.4f}")
-    return g, q, found["trst"], c_f
+    return g, q, point.trst, c_f
 
 
 # ---------------------------------------------------------------- kicks
