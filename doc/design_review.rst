@@ -210,8 +210,8 @@ gives.
        loop-pump-floating-start, loop-small-step-fit, pump-point-bend)
      - loop and loop600 in CI, every corner: ``period_jitter_dj``, ``duty_cycle`` at lock, ``djpp_run_ps``
        beside them, the project rows ``loop_start`` and ``loop600_start`` (the first pair within 1 ps of
-       the intended start) and ``loop_lock_pairs``, ``loop600_lock_pairs`` in .ci/run on a clean clone of commit
-       5be315d (2026-12-22): DJ at lock 1.71, 1.37, 0.97, 2.06 ps at 1.2 GHz (tt, ss, ff, ff_cold) and
+       the intended start) and ``loop_lock_pairs``, ``loop600_lock_pairs`` in .ci/run on clean clones of commits
+       5be315d and 6180468 (2026-12-22, the same figures): DJ at lock 1.71, 1.37, 0.97, 2.06 ps at 1.2 GHz (tt, ss, ff, ff_cold) and
        1.17, 1.40, 1.10, 1.20 ps at 600 MHz, against 4.4 to 6.1 ps over the whole run with the step's
        cycles; duty 49.55 to 50.32 %; the first pair 0.003 to 0.41 ps from its intended start; four
        pairs at lock everywhere; every zero-charge fit under 5 % of its span (0.34 to 3.13 uV rms),
@@ -255,10 +255,11 @@ gives.
        share signoff/cieda.toml states (``python -m cieda.citime``, in .ci/run). Each loop bench still
        fits every band: the 1.2 GHz bench's band choice and the 600 MHz bench's search read them, and
        the measured total is within 150 without a narrower fit
-     - .ci/run's processor-time line and cieda.citime's table : .ci/run on a clean clone of commit 5be315d
-       (2026-12-22), 1023 s of wall time on 8 cores, 6431 s of processor time, 107 minutes of one core
-       (a0caffa: 119 on this machine); by bench: loop600 28.0, loop 20.2, model 17.0, spe_mismatch 9.6,
-       mismatch 5.6, logic 4.2, flow 4.2, line 3.8, budget 1.8, gain 1.2, vwin 0.4, the faults 10.6
+     - .ci/run's processor-time line and cieda.citime's table : .ci/run on a clean clone of commit 6180468
+       (2026-12-22), 1034 s of wall time on 8 cores, 6459 s of processor time, 107 minutes of one core
+       (5be315d: 107 as well; a0caffa: 119 on this machine); by bench: loop600 28.3, loop 20.1, model
+       16.3, spe_mismatch 9.5, mismatch 5.7, logic 4.6, flow 4.5, line 3.7, budget 1.7, gain 1.3, vwin
+       0.5, the faults 11.1
      - fixed
    * - case 1: bands rejected in COARSE block the step FINE needs
      - high
