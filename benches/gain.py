@@ -20,7 +20,6 @@ Figures, as the model bench prints them:
 Exits non-zero when the fit or a simulation fails or cannot be read.
 """
 
-import json
 import sys
 import time
 from pathlib import Path
@@ -39,10 +38,7 @@ def note(text):
 def main():
     header, netlist, folder = environment()
     start = time.time()
-    params = modelfit.fit(header, netlist, folder, note=note)
-    path = params.write(folder / "model_params.sp")
-    (folder / "model_fit.json").write_text(json.dumps(params.record(), indent=1))
-    note(f"fit took {time.time() - start:.0f} s; parameters in {path}")
+    params, _ = modelfit.fit_into(header, netlist, folder, note=note)
     table = ctrlbits.icp_table()
     out = loopgain.figures(params, table)
     note(loopgain.summary(table, out))

@@ -33,7 +33,6 @@ bench's (benches/tuning.py, `make tuning`), run outside CI; this bench does not 
 Exits non-zero when a fit or a simulation fails or cannot be read.
 """
 
-import json
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -80,10 +79,7 @@ def cold_start(header, params, folder, fref, duty):
 def main():
     header, netlist, folder = environment()
     start = time.time()
-    params = modelfit.fit(header, netlist, folder, note=note)
-    path = params.write(folder / "model_params.sp")
-    (folder / "model_fit.json").write_text(json.dumps(params.record(), indent=1))
-    note(f"fit took {time.time() - start:.0f} s; parameters in {path}")
+    params, path = modelfit.fit_into(header, netlist, folder, note=note)
 
     table = ctrlbits.icp_table()
     out = loopgain.figures(params, table)

@@ -74,6 +74,7 @@ sparse solver where the first finds no point (at ff_cold, design failure note
 pump-static-convergence). Every failure raises cieda.spice.SpiceError with what failed.
 """
 
+import json
 import os
 import re
 import sys
@@ -855,6 +856,17 @@ def fit(header, netlist, folder, *, note=print_to_stderr):
         return _fit(Path(header), Path(netlist), Path(folder), note)
     except ValueError as error:  # a waveform, plan or parameter that could not be measured or used
         raise SpiceError(f"the model's fit: {error}") from error
+
+
+def fit_into(header, netlist, folder, *, note=print_to_stderr):
+    """fit() at the corner, its parameter file written to folder/model_params.sp and its fitted numbers
+    to folder/model_fit.json (the record that cieda.codetable and the datasheet read): (params, path)."""
+    start = time.time()
+    params = fit(header, netlist, folder, note=note)
+    path = params.write(Path(folder) / "model_params.sp")
+    (Path(folder) / "model_fit.json").write_text(json.dumps(params.record(), indent=1))
+    note(f"fit took {time.time() - start:.0f} s; parameters in {path}")
+    return params, path
 
 
 def _fit(header, netlist, folder, note):

@@ -124,7 +124,8 @@ sources in their lock state). The transistor run starts where the line's fit put
 pump's own zero-charge error at the lock point and code (measured in the same bench on the pump's
 block), with vctl and the pump's mirror gates held at their preset through the line's power-up
 and the detector's first two pairs, so that the run starts within a fraction of a ps of that
-point rather than the 4 to 10 ps that vctl's sag at power-up gave; period jitter, duty, the count,
+point rather than the 4.9 to 13.3 ps off lock that its first pair read in CI a1eeb58 (vctl's sag at power-up
+and a 2 ps step); period jitter, duty, the count,
 quadrature and power are read over the first pairs, within 1 ps of the zero-charge offset (the
 whole run's jitter and duty printed beside them); then the reference's period steps by 4 ps and
 the run shows the correction's sign and the static phase error as its own fixed point: the
