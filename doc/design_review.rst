@@ -257,7 +257,8 @@ gives.
        the measured total is within 150 without a narrower fit
      - .ci/run's processor-time line and cieda.citime's table : .ci/run on a clean clone of commit 6180468
        (2026-12-22), 1034 s of wall time on 8 cores, 6459 s of processor time, 107 minutes of one core
-       (5be315d: 107 as well; a0caffa: 119 on this machine); by bench: loop600 28.3, loop 20.1, model
+       (5be315d: 107 as well; 0e27d10, the same benches and figures: 120; a0caffa: 119 on this
+       machine); by bench: loop600 28.3, loop 20.1, model
        16.3, spe_mismatch 9.5, mismatch 5.7, logic 4.6, flow 4.5, line 3.7, budget 1.7, gain 1.3, vwin
        0.5, the faults 11.1
      - fixed
