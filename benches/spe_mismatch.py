@@ -60,9 +60,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cieda import ctrlbits, linechar, modelfit, spe, spice  # noqa: E402
+from cieda import ctrlbits, linechar, loopgain, modelfit, spe, spice  # noqa: E402
 
-T = 1 / 1.2e9  # reference period, s
 SIGMA = 0.015  # V, threshold offset per device instance (the specification)
 SEEDS = range(1, 21)
 E = 4e-12  # s, tap 8 at c -/+ E in the pairs
@@ -74,7 +73,18 @@ TMAX = "2p"  # offset decks' largest step (cieda.modelfit.TMAX_PUMP), 1 ps where
 STEP = [TMAX]  # the step the next offset run starts at: 1 ps once a run has stopped at TMAX
 NOMINAL = (0.0, 0.0, -E, 0.0, E)  # nominal deck's errors: pair 0 settles, pair 1 against pair 3
 SETTLE_TOL = 0.25e-12  # s: pair 1, after one settling pair, within this of pair 3 (as error)
-BLOCKS = ("tapbuf", "pfd", "cpump", "bias")
+BLOCKS = ("tapbuf", "pfd", "cpump", "bias", "vwin")
+GROUPS = {  # the groups drawn alone at GROUP_CORNERS: each the subcircuits whose devices are drawn
+    "pump": ("spe_core", "cpump", "bias", "inv", "nand2", "nor2"),
+    "pfd": ("spe_core", "pfd", "inv", "dffr"),
+    "buffers": ("spe_core", "tapbuf"),
+}
+GROUP_CORNERS = ("tt",)
+CORNERS_600 = ("tt", "ss")  # the 600 MHz lock point's project row
+VWIN_STEP = 0.002  # V, the comparators' DC sweep step: a trip read within it (0.2 s of core a point at tt)
+# the sweeps as shares of vdd, each from a rail: a start inside the window finds no operating point
+# (the comparators' hysteresis latches), at tt
+VWIN_SWEEP = {"up": (0.0, 1.0), "down": (1.0, 0.0)}
 
 
 def note(message):
@@ -93,8 +103,8 @@ def core_seconds():
 
 # ---- the block under draws, and the decks ----
 
-CORE = """* the mismatched blocks: tap buffers of taps 0 and 8, the pfd, the pump
-.subckt spe_core n0 n8 t4 en i1 i0 iref vctl vdd vss
+CORE = """* the mismatched blocks: tap buffers of taps 0 and 8, the pfd, the pump and its bias block
+.subckt spe_core n0 n8 t4 en i1 i0 vctl vdd vss
 xtb0 n0 t0 vdd vss tapbuf
 xtb8 n8 t8 vdd vss tapbuf
 xl0a t0 vdd vss spe_load
@@ -103,6 +113,7 @@ xl8a t8 vdd vss spe_load
 xl8b t8 vdd vss spe_load
 xpfd t0 t8 t4 en up upb dn dnb vdd vss pfd
 xcp up upb dn dnb vss i1 i0 iref vss vctl vdd vss cpump
+xb vctl pb iref vdd vss bias
 .ends spe_core
 """
 
@@ -134,8 +145,7 @@ def offset_deck(header, netlist, cells, top, v_lock, code, plan, edge, waves=Fal
         f"Vn8 n8 0 {pwl(plan['r8'], plan['f8'], plan['t_end'], edge)}",
         f"Vt4 t4 0 {pwl(plan['r4'], plan['f4'], plan['t_end'], modelfit.EDGE_PUMP)}",
         "Ven en 0 pwl(0 0 20p 0 40p {vdd})",
-        f"xcore n0 n8 t4 en {i1} {i0} ir vc vdd 0 {top}",
-        "xb vc pb ir vdd 0 bias",
+        f"xcore n0 n8 t4 en {i1} {i0} vc vdd 0 {top}",
         "Vc vc 0 {vlock}",
         "* KLU: SPARSE failed the operating point of the pfd and pump at ff_cold (cieda.modelfit)",
         ".options method=trap klu",
@@ -153,7 +163,8 @@ def charges(folder, plan, waves=False):
     names = ["i"] + (["up", "dn"] if waves else [])
     w = spice.read_wrdata(Path(folder) / "q.txt", names)
     # i(Vc) flows into the held source's + node from vctl: the pump's charge into vctl
-    q = [modelfit.integral(w["time"], w["i"], r0 - T / 2, r0 + T / 2) for r0 in plan["r0"]]
+    half = plan["period"] / 2
+    q = [modelfit.integral(w["time"], w["i"], r0 - half, r0 + half) for r0 in plan["r0"]]
     return np.array(q), w
 
 
@@ -164,12 +175,12 @@ def overlap(w, plan, vdd):
     t = w["time"]
     ur, uf = measure.crossings(t, w["up"], vdd / 2, "rise"), measure.crossings(t, w["up"], vdd / 2, "fall")
     dr, df = measure.crossings(t, w["dn"], vdd / 2, "rise"), measure.crossings(t, w["dn"], vdd / 2, "fall")
-    widths = []
+    widths, period = [], plan["period"]
     for k, (r0, e) in enumerate(zip(plan["r0"], plan["errors"])):
         if k != 3:
             continue
-        u = modelfit.edge_near(ur, r0 + T / 8, T / 4)
-        d = modelfit.edge_near(dr, r0 + T / 8, T / 4)
+        u = modelfit.edge_near(ur, r0 + period / 8, period / 4)
+        d = modelfit.edge_near(dr, r0 + period / 8, period / 4)
         if u is None or d is None:
             fail(f"the nominal run's pair {k} has no single UP or DN pulse")
         ue, de = uf[uf > u], df[df > d]
@@ -177,33 +188,6 @@ def overlap(w, plan, vdd):
             fail(f"the nominal run's pair {k}: UP or DN never fell")
         widths.append(min(ue[0], de[0]) - max(u, d))
     return float(np.mean(widths))
-
-
-def ratio_deck(header, netlist, cells, pumps, v_lock, code):
-    """One operating point: each seed's pump (pumps: {seed: copy name}) with UP on and with DN on."""
-    i1, i0 = code_nodes(code)
-    lines = [
-        "* spe_mismatch: each seed's pump at DC, UP alone and DN alone, vctl held",
-        modelfit.includes(header, netlist).rstrip(),
-        *[f'.include "{path}"' for path in cells],
-        f".param vlock={v_lock:.6f}",
-        "Vdd vdd 0 {vdd}",
-        "Vc vc 0 {vlock}",
-    ]
-    prints = []
-    for seed, name in pumps.items():
-        for way, ins in (("u", "vdd 0 0 vdd"), ("d", "0 vdd vdd 0")):
-            tag = f"{way}{seed}"
-            lines += [f"Va{tag} vc c{tag} 0",
-                      f"xp{tag} {ins} 0 {i1} {i0} ir{tag} 0 c{tag} vdd 0 {name}",
-                      f"xb{tag} c{tag} pb{tag} ir{tag} vdd 0 bias"]
-            prints.append(f"i{tag}")
-    lines += [".options klu", ".control", "op"]
-    lines += [f"let iu{s} = -i(Vau{s})" for s in pumps] + [f"let id{s} = i(Vad{s})" for s in pumps]
-    for k in range(0, len(prints), 8):
-        lines.append("print " + " ".join(prints[k:k + 8]))
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 # ---- the lock point ----
@@ -237,8 +221,9 @@ def chain(header, netlist, folder, vdd, pbias, band, vctl, d_guess, runs):
     fail(f"band {band} at vctl {vctl:.3f} V: no steady rise through the chain in three runs")
 
 
-def lock(header, netlist, folder, vdd):
-    """(band, vctl, tap node rise) of the 1.2 GHz lock point (see the docstring)."""
+def lock(header, netlist, folder, vdd, T):
+    """(band, vctl, tap node rise, K_line) of the lock point of reference period T (see the docstring);
+    K_line = d(8d)/d vctl (s/V) from the secant's last two runs."""
     runs = []
     vlo, vhi = linechar.window(header, netlist, folder)
     pbias = linechar.bias_table(header, netlist, folder, vdd)
@@ -276,19 +261,28 @@ def lock(header, netlist, folder, vdd):
     else:
         if abs(8 * ds[-1] / T - 1) >= LOCK_TOL:
             fail(f"band {band}: no lock point in {LOCK_RUNS} runs (8d {8 * ds[-1] * 1e12:.1f} ps)")
-    note(f"window {vlo:.3f}..{vhi:.3f} V; 8d at its middle: "
+    if len(vs) < 2:
+        d, _ = chain(header, netlist, folder, vdd, pbias, band, vs[-1] + 0.01, ds[-1], runs)
+        vs.append(vs[-1] + 0.01)
+        ds.append(d)
+        vs, ds = vs[::-1], ds[::-1]  # the lock point last
+    k_line = 8 * (ds[-1] - ds[-2]) / (vs[-1] - vs[-2])
+    note(f"{1e-9 / T:.1f} GHz: window {vlo:.3f}..{vhi:.3f} V; 8d at its middle: "
          + ", ".join(f"band {b} {8 * at_mid[b][0] * 1e12:.0f} ps" for b in sorted(at_mid))
-         + f"; lock in band {band} at {vs[-1]:.4f} V (8d {8 * ds[-1] * 1e12:.1f} ps), {len(runs)} chain runs")
-    return band, vs[-1], rise
+         + f"; lock in band {band} at {vs[-1]:.4f} V (8d {8 * ds[-1] * 1e12:.1f} ps), {len(runs)} chain runs; K_line {k_line * 1e12:.0f} ps/V")
+    return band, vs[-1], rise, k_line
 
 
-def offset_run(header, netlist, folder, library, seed, errors, tag, v_lock, code, edge, waves=False):
-    """One offset deck: (plan, charges a pair, waveform, Draw) of seed (None: no draws) at errors."""
-    drawn = spe.draw(library, "spe_core", seed, SIGMA)
+def offset_run(header, netlist, folder, library, seed, errors, tag, point, waves=False, only=None):
+    """One offset deck: (plan, charges a pair, waveform, Draw) of seed (None: no draws) at errors, at
+    point (its period, lock vctl, code and tap edge), the devices of `only`'s subcircuits drawn
+    (every one where None)."""
+    drawn = spe.draw(library, "spe_core", seed, SIGMA, only=only, split=False)
     cells = Path(folder) / f"cells_{tag}.sp"
     cells.write_text(drawn.text)
-    plan = modelfit.pump_plan(errors)
-    deck = offset_deck(header, netlist, cells, drawn.top, v_lock, code, plan, edge, waves)
+    plan = modelfit.pump_plan(errors, period=point["period"])
+    deck = offset_deck(header, netlist, cells, drawn.top, point["vctl"], point["code"], plan, point["edge"], waves)
+
     def tried(text, name):
         # once a run stops with "timestep too small" at TMAX (most do at ff_cold), the rest start at
         # 1 ps: a run that stops so has spent most of its core before it stops
@@ -315,22 +309,185 @@ def offset_run(header, netlist, folder, library, seed, errors, tag, v_lock, code
     return plan, q, w, drawn
 
 
-def seed_offset(run, seed, center):
-    """(offset, Draw, tag) of one seed: pairs at center -/+ E, again about the estimate where it
-    lies over RETRY x E from center."""
+def seed_offset(run, seed, center, label):
+    """(offset, slope, Draw, tag) of one seed: pairs at center -/+ E, again about the estimate where
+    it lies over RETRY x E from center."""
     for attempt in range(2):
-        tag = f"seed{seed}_{attempt}"
+        tag = f"{label}_seed{seed}_{attempt}"
         plan, q, _, drawn = run(seed, (center, center - E, center + E), tag)
-        offset, _, _ = spe.zero_offset(plan["errors"][1:], q[1:])
+        offset, slope, _ = spe.zero_offset(plan["errors"][1:], q[1:])
         if abs(offset - center) <= RETRY * E:
-            return offset, drawn, tag
+            return offset, slope, drawn, tag
         center = offset
     note(f"seed {seed}: the offset {offset * 1e12:+.2f} ps lies over {RETRY * E * 1e12:.0f} ps from the second run's centre; "
          "linear extrapolation kept")
-    return offset, drawn, tag
+    return offset, slope, drawn, tag
 
 
-# ---- the bench ----
+def icp_deck(header, netlist, cells, pumps, v, code):
+    """One operating point: each seed's pump and bias block (pumps: {seed: (pump copy, bias copy)}),
+    UP steadily on and DN steadily on, at vctl v and code."""
+    i1, i0 = code_nodes(code)
+    lines = [
+        "* spe_mismatch: each seed's pump at DC, UP alone and DN alone, vctl held",
+        modelfit.includes(header, netlist).rstrip(),
+        *[f'.include "{path}"' for path in cells],
+        f".param vlock={v:.6f}",
+        "Vdd vdd 0 {vdd}",
+        "Vc vc 0 {vlock}",
+    ]
+    prints = []
+    for seed, (pump, bias) in pumps.items():
+        for way, ins in (("u", "vdd 0 0 vdd"), ("d", "0 vdd vdd 0")):
+            tag = f"{way}{seed}"
+            lines += [f"Va{tag} vc c{tag} 0",
+                      f"xp{tag} {ins} 0 {i1} {i0} ir{tag} 0 c{tag} vdd 0 {pump}",
+                      f"xb{tag} c{tag} pb{tag} ir{tag} vdd 0 {bias}"]
+            prints.append(f"i{tag}")
+    lines += [".options klu", ".control", "op"]
+    lines += [f"let iu{s} = -i(Vau{s})" for s in pumps] + [f"let id{s} = i(Vad{s})" for s in pumps]
+    for k in range(0, len(prints), 8):
+        lines.append("print " + " ".join(prints[k:k + 8]))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def currents(header, netlist, folder, cells, pumps, v, code, name):
+    """{seed: (Iup, Idn)} at vctl v and code, from icp_deck's operating point."""
+    log = spice.run_dc(icp_deck(header, netlist, cells, pumps, v, code), folder, name, note=note)
+    found = spice.measures(log)
+    out = {}
+    for seed in pumps:
+        iu, idn = found.get(f"iu{seed}"), found.get(f"id{seed}")
+        if iu is None or idn is None or not (iu > 0 and idn > 0):
+            fail(f"{name}: the DC run gave no positive UP and DN current for seed {seed} ({iu}, {idn})")
+        out[seed] = (iu, idn)
+    return out
+
+
+def vwin_deck(header, netlist, cells, copies, vdd, way):
+    """A DC sweep of vctl (up or down) through each seed's window comparators (copies: {seed: name})."""
+    a, b = VWIN_SWEEP[way]
+    sweep = f"{a * vdd:.4f} {b * vdd:.4f} {'' if way == 'up' else '-'}{VWIN_STEP}"
+    lines = [
+        f"* spe_mismatch: each seed's window comparators on a DC sweep of vctl, {way}",
+        modelfit.includes(header, netlist).rstrip(),
+        f'.include "{cells}"',
+        "Vdd vdd 0 {vdd}",
+        "Vc vc 0 0",
+    ]
+    outs = []
+    for seed, name in copies.items():
+        lines.append(f"xw{seed} vc hi{seed} lo{seed} ih{seed} il{seed} vdd 0 {name}")
+        outs += [f"v(hi{seed})", f"v(lo{seed})", f"v(ih{seed})", f"v(il{seed})"]
+    lines += [".options klu", ".control", f"dc Vc {sweep}", f"wrdata vwin_{way}.txt {' '.join(outs)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def vwin_margins(header, netlist, folder, library, vdd):
+    """({seed: (accept margin low, high)} (V), {seed: comparators that never trip}) with every device
+    of the window comparators drawn, seed 0 nominal: as the vwin bench reads them, vhi and vih where
+    they first rise on the way up, vlo and vil where they first rise on the way down. A seed whose
+    comparator never trips inside its sweep has no margins; it is listed apart."""
+    copies, texts = {}, []
+    for seed in [0, *SEEDS]:
+        drawn = spe.draw(library, "vwin", seed or None, SIGMA, suffix=f"w{seed}", split=False)
+        copies[seed] = drawn.top
+        texts.append(drawn.text)
+    cells = Path(folder) / "cells_vwin.sp"
+    cells.write_text("".join(texts))
+    trips = {}
+    for way in ("up", "down"):
+        spice.run_dc(vwin_deck(header, netlist, cells, copies, vdd, way), folder, f"vwin_{way}", note=note)
+        names = [f"{k}{s}" for s in copies for k in ("hi", "lo", "ih", "il")]
+        w = spice.read_wrdata(Path(folder) / f"vwin_{way}.txt", names)
+        v = w["time"]  # the swept source's value
+        for name in names:
+            y = w[name]
+            rising = np.where((y[:-1] < vdd / 2) & (y[1:] >= vdd / 2))[0]
+            if rising.size:
+                k = rising[0]
+                trips[(name, way)] = float(v[k] + (vdd / 2 - y[k]) * (v[k + 1] - v[k]) / (y[k + 1] - y[k]))
+    out, stuck = {}, {}
+    for seed in copies:
+        need = [(f"hi{seed}", "up"), (f"ih{seed}", "up"), (f"lo{seed}", "down"), (f"il{seed}", "down")]
+        missing = [n.rstrip("0123456789") for n, way in need if (n, way) not in trips]
+        if missing and seed == 0:
+            fail(f"the nominal comparators {', '.join(missing)} never rose through vdd/2 on the sweep")
+        if missing:  # a comparator that never trips inside the sweep: that seed's window is lost
+            stuck[seed] = missing
+            continue
+        vhi, vih, vlo, vil = (trips[k] for k in need)
+        out[seed] = (vil - vlo, vhi - vih)
+    return out, stuck
+
+
+def measure(ctx, fref, label):
+    """The lock point of reference fref, its nominal offset and the 20 seeds' offsets and currents."""
+    header, netlist, folder, library, vdd, table = ctx
+    T = 1 / fref
+    band, v_lock, rise, k_line = lock(header, netlist, folder, vdd, T)
+    code = table[band]
+    point = dict(period=T, vctl=v_lock, code=code, edge=rise / 0.6)  # the PWL's 0-100 % edge for that 20-80 % rise
+    note(f"{label}: band {band}, pump code {code} (the logic's table), vctl {v_lock:.4f} V, "
+         f"tap node rise {rise * 1e12:.1f} ps (20-80 %)")
+
+    def run(seed, errors, tag, waves=False, only=None):
+        return offset_run(header, netlist, folder, library, seed, errors, tag, point, waves, only)
+
+    plan, q, w, drawn = run(None, NOMINAL, f"{label}_nominal", waves=True)
+    c_nom, slope, nonlin = spe.zero_offset(plan["errors"][2:], q[2:])
+    settle = abs(q[1] - q[3]) / slope
+    if settle > SETTLE_TOL:
+        fail(f"{label}: the nominal run's pair 1 reads {settle * 1e12:.3f} ps of error off pair 3 (> {SETTLE_TOL * 1e12:.2f} ps): "
+             "one settling pair is not enough")
+    t_ovl = overlap(w, plan, vdd)
+    note(f"{label} nominal: offset {c_nom * 1e12:+.3f} ps, {slope * 1e6:.1f} aC a ps of error, nonlinearity {100 * nonlin:.2f} %, "
+         f"pair 1 {settle * 1e12:.3f} ps off pair 3, overlap {t_ovl * 1e12:.1f} ps; {drawn.devices} devices drawn a seed "
+         f"as {drawn.instances} instances (an m = N instance one draw of 15 mV / sqrt(N))")
+    offsets, slopes, pumps, cells = {}, {}, {}, []
+    for seed in SEEDS:
+        offset, sl, drawn, tag = seed_offset(run, seed, c_nom, label)
+        offsets[seed], slopes[seed] = offset, sl
+        suffix = drawn.top.removeprefix("spe_core_")
+        pumps[seed] = (f"cpump_{suffix}_xcp", f"bias_{suffix}_xb")
+        cells.append(Path(folder) / f"cells_{tag}.sp")
+        note(f"{label} seed {seed:2d}: offset {offset * 1e12:+7.2f} ps, {sl * 1e6:.1f} aC a ps")
+    cells.append(Path(folder) / f"cells_{label}_nominal.sp")
+    pumps[0] = ("cpump_nom_xcp", "bias_nom_xb")
+    amps = currents(header, netlist, folder, cells, pumps, v_lock, code, f"{label}_ratio")
+    return dict(band=band, code=code, vctl=v_lock, rise=rise, k_line=k_line, c_nom=c_nom, slope=slope, overlap=t_ovl,
+                offsets=offsets, slopes=slopes, amps=amps, pumps=pumps, cells=cells, run=run, devices=drawn.devices,
+                instances=drawn.instances)
+
+
+def offset_figures(m, prefix):
+    x = np.array(list(m["offsets"].values()))
+    ratio = np.array([m["amps"][s][0] / m["amps"][s][1] for s in SEEDS])
+    icp = np.array([sum(m["amps"][s]) / 2 for s in SEEDS])
+    icp0 = sum(m["amps"][0]) / 2
+    for s in SEEDS:
+        note(f"{prefix} seed {s:2d}: Iup/Idn {ratio[s - 1]:.3f}, Icp {icp[s - 1] * 1e6:.2f} uA")
+    return {
+        f"{prefix}max_ps": float(np.max(np.abs(x)) * 1e12),
+        f"{prefix}rms_ps": float(np.sqrt(np.mean(x ** 2)) * 1e12),
+        f"{prefix}sigma_ps": float(np.std(x) * 1e12),
+        f"{prefix}nominal_ps": m["c_nom"] * 1e12,
+        f"{prefix}overlap_ps": m["overlap"] * 1e12,
+        f"{prefix}ratio_sigma_pct": float(100 * np.std(ratio)),
+        f"{prefix}ratio_min": float(np.min(ratio)),
+        f"{prefix}ratio_max": float(np.max(ratio)),
+        f"{prefix}ratio_nominal": m["amps"][0][0] / m["amps"][0][1],
+        f"{prefix}icp_ua": icp0 * 1e6,
+        f"{prefix}icp_sigma_pct": float(100 * np.std(icp / icp0)),
+        f"{prefix}aC_per_ps": m["slope"] * 1e6,
+        f"{prefix}band": m["band"],
+        f"{prefix}code": m["code"],
+        f"{prefix}vctl_lock_v": m["vctl"],
+        f"{prefix}tap_rise_ps": m["rise"] * 1e12,
+        f"{prefix}k_line_ps_per_v": m["k_line"] * 1e12,
+    }
+
 
 def main():
     header, netlist, folder = spice.environment()
@@ -343,69 +500,71 @@ def main():
     if missing:
         fail(f"no subcircuit {', '.join(missing)} in the netlist")
     core0 = core_seconds()
+    table = ctrlbits.icp_table()
+    ctx = (header, netlist, folder, library, vdd, table)
+    out = {}
 
-    band, v_lock, rise = lock(header, netlist, folder, vdd)
-    code = ctrlbits.icp_table()[band]
-    edge = rise / 0.6  # the PWL's 0 to 100 % edge for that 20 to 80 % rise
-    core_lock = core_seconds() - core0
-    note(f"corner {corner}: band {band}, pump code {code} (the logic's table), vctl {v_lock:.4f} V, "
-         f"tap node rise {rise * 1e12:.1f} ps (20-80 %); lock search {core_lock:.0f} s of core")
+    # 1.2 GHz, every corner: the row
+    m12 = measure(ctx, 1.2e9, "f1200")
+    fig = offset_figures(m12, "spe_")
+    out.update(fig)
+    out["devices"] = m12["devices"]
+    out["instances"] = m12["instances"]
 
-    def run(seed, errors, tag, waves=False):
-        return offset_run(header, netlist, folder, library, seed, errors, tag, v_lock, code, edge, waves)
+    # the groups alone (tt): each seed drawn on one group's devices, the rest nominal
+    if corner in GROUP_CORNERS:
+        for group, only in GROUPS.items():
+            x = []
+            for seed in SEEDS:
+                offset, _, _, _ = seed_offset(lambda s, e, t: m12["run"](s, e, t, only=only), seed, m12["c_nom"], f"g{group}")
+                x.append(offset - m12["c_nom"])
+            out[f"group_{group}_sigma_ps"] = float(np.std(x) * 1e12)
+            out[f"group_{group}_max_ps"] = float(np.max(np.abs(x)) * 1e12)
+            note(f"group {group} alone (devices of {', '.join(sorted(only))}): sigma {np.std(x) * 1e12:.2f} ps, "
+                 f"largest move {np.max(np.abs(x)) * 1e12:.2f} ps off the nominal offset")
 
-    # nominal: settling, linearity, overlap
-    plan, q, w, drawn = run(None, NOMINAL, "nominal", waves=True)
-    c_nom, slope, nonlin = spe.zero_offset(plan["errors"][2:], q[2:])
-    settle = abs(q[1] - q[3]) / slope
-    if settle > SETTLE_TOL:
-        fail(f"the nominal run's pair 1 reads {settle * 1e12:.3f} ps of error off pair 3 (> {SETTLE_TOL * 1e12:.2f} ps): "
-             "one settling pair is not enough")
-    t_ovl = overlap(w, plan, vdd)
-    note(f"nominal: offset {c_nom * 1e12:+.3f} ps, {slope * 1e6:.1f} aC a ps of error, nonlinearity {100 * nonlin:.2f} %, "
-         f"pair 1 {settle * 1e12:.3f} ps off pair 3, overlap {t_ovl * 1e12:.1f} ps; "
-         f"{drawn.devices} devices drawn a seed (each m = N instance as its N devices)")
+    # 600 MHz (tt and ss): its project row
+    if corner in CORNERS_600:
+        m6 = measure(ctx, 0.6e9, "f600")
+        out.update(offset_figures(m6, "spe600_"))
 
-    offsets, pumps, cells = {}, {}, []
-    for seed in SEEDS:
-        offset, drawn, tag = seed_offset(run, seed, c_nom)
-        offsets[seed] = offset
-        pumps[seed] = f"cpump_{drawn.top.removeprefix('spe_core_')}_xcp"
-        cells.append(folder / f"cells_{tag}.sp")
-        note(f"seed {seed:2d}: offset {offset * 1e12:+7.2f} ps")
+    # Icp and G over the seeds at the fitted model's G_max and G_min lock points
+    params, _ = modelfit.fit_into(header, netlist, folder, note=note)
+    gains = loopgain.figures(params, table)
+    note(loopgain.summary(table, gains))
+    for end in ("max", "min"):
+        band, v = gains[f"g_{end}_band"], gains[f"g_{end}_vctl"]
+        amps = currents(header, netlist, folder, m12["cells"], m12["pumps"], v, table[band], f"g{end}_icp")
+        icp = np.array([sum(amps[s]) / 2 for s in [0, *SEEDS]])
+        g = gains[f"g_{end}"] * icp[1:] / icp[0]
+        out.update({
+            f"g{end}_nominal": gains[f"g_{end}"], f"g{end}_band": band, f"g{end}_vctl_v": v,
+            f"g{end}_icp_ua": icp[0] * 1e6,
+            f"g{end}_icp_min_ratio": float(np.min(icp[1:] / icp[0])), f"g{end}_icp_max_ratio": float(np.max(icp[1:] / icp[0])),
+            f"g{end}_icp_sigma_pct": float(100 * np.std(icp[1:] / icp[0])),
+            f"g{end}_seeds_min": float(np.min(g)), f"g{end}_seeds_max": float(np.max(g)),
+        })
+        note(f"G_{end} lock point (band {band}, {v:.3f} V, code {table[band]}): nominal G {gains[f'g_{end}']:.3f}, "
+             f"Icp {icp[0] * 1e6:.2f} uA; over the seeds Icp {np.min(icp[1:]) * 1e6:.2f} to {np.max(icp[1:]) * 1e6:.2f} uA, "
+             f"G {np.min(g):.3f} to {np.max(g):.3f}")
 
-    pumps_nom = {0: "cpump_nom_xcp"}
-    log = spice.run_dc(ratio_deck(header, netlist, cells + [folder / "cells_nominal.sp"], {**pumps_nom, **pumps},
-                                  v_lock, code), folder, "ratio", note=note)
-    found = spice.measures(log)
-    ratio = {}
-    for seed in [0, *SEEDS]:
-        iu, idn = found.get(f"iu{seed}"), found.get(f"id{seed}")
-        if iu is None or idn is None or not (iu > 0 and idn > 0):
-            fail(f"the DC run gave no positive UP and DN current for seed {seed} ({iu}, {idn})")
-        ratio[seed] = (iu / idn, (iu + idn) / 2)
-    seeds_ratio = np.array([ratio[s][0] for s in SEEDS])
+    # the accept window's margins over the seeds, every device of the window comparators drawn
+    margins, stuck = vwin_margins(header, netlist, folder, library, vdd)
     for s in SEEDS:
-        note(f"seed {s:2d}: Iup/Idn {ratio[s][0]:.3f}, Icp {ratio[s][1] * 1e6:.2f} uA")
-    x = np.array(list(offsets.values()))
-    spice.figures({
-        "spe_max_ps": float(np.max(np.abs(x)) * 1e12),
-        "spe_rms_ps": float(np.sqrt(np.mean(x ** 2)) * 1e12),
-        "spe_sigma_ps": float(np.std(x) * 1e12),
-        "spe_nominal_ps": c_nom * 1e12,
-        "overlap_ps": t_ovl * 1e12,
-        "ratio_sigma_pct": float(100 * np.std(seeds_ratio)),
-        "ratio_min": float(np.min(seeds_ratio)),
-        "ratio_max": float(np.max(seeds_ratio)),
-        "ratio_nominal": ratio[0][0],
-        "icp_ua": ratio[0][1] * 1e6,
-        "band": band,
-        "code": code,
-        "vctl_lock_v": v_lock,
-        "tap_rise_ps": rise * 1e12,
-        "devices": drawn.devices,
-        "ngspice_core_s": core_seconds() - core0,
+        if s in stuck:
+            note(f"vwin seed {s:2d}: {', '.join(stuck[s])} never trip inside the sweep: no accept window")
+        else:
+            note(f"vwin seed {s:2d}: accept margins {1e3 * margins[s][0]:.1f} mV low, {1e3 * margins[s][1]:.1f} mV high")
+    tripped = [s for s in SEEDS if s in margins]
+    out.update({
+        "accept_margin_lo_nominal_mv": 1e3 * margins[0][0], "accept_margin_hi_nominal_mv": 1e3 * margins[0][1],
+        "accept_seeds_stuck": len(stuck),
     })
+    if tripped:  # over the seeds whose comparators all trip; accept_seeds_stuck counts the others
+        out["accept_margin_lo_worst_mv"] = float(1e3 * min(margins[s][0] for s in tripped))
+        out["accept_margin_hi_worst_mv"] = float(1e3 * min(margins[s][1] for s in tripped))
+    out["ngspice_core_s"] = core_seconds() - core0
+    spice.figures(out)
 
 
 if __name__ == "__main__":

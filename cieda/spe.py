@@ -6,15 +6,19 @@ N(0, sigma), one draw a device in netlist order, as the mismatch bench draws the
 (benches/mismatch.py, which uses the same draw): every subcircuit instance below the top gets its
 own copy of its subcircuit, so no two instances share a draw, and a seed's copy text can be
 instantiated more than once with the same draws (the pump under pulses and the same pump at DC).
-An instance written with m = N is N parallel devices: it is expanded into its N devices, each with
-its own 15 mV draw (not one draw of 15 mV / sqrt(N)), so the draws are those of N separate
-instances in the same netlist order.
+An instance written with m = N is N parallel devices. A bench chooses how it is drawn, and says
+which: expanded into its N devices, each with its own draw (split=True, the draws of N separate
+instances in the same netlist order), or kept as one instance with one draw of sigma / sqrt(N)
+(split=False, the first-order equivalent: the N currents add, so their offsets average; the
+architecture, Second cut), which keeps the deck's device count and so its run time.
 
     subcircuits(text) -> {name: [lines]}       every .subckt of a netlist (';' comments dropped)
-    draw(library, top, seed, sigma, suffix, only) -> Draw(text, top, devices)
+    draw(library, top, seed, sigma, suffix, only, split) -> Draw(text, top, devices)
                                                per-instance copies of top's tree; seed None: sigma 0;
-                                               a device with m = N drawn as its N devices
+                                               a device with m = N drawn as its N devices (split)
+                                               or as one draw of sigma / sqrt(N)
     parallel(line) -> [lines]                  a device line with m = N as its N devices
+    multiplicity(line) -> N                    a device line's m (1 without it)
     zero_offset(errors, charges) -> (offset, slope, nonlinearity)
                                                the error of zero net charge, by the least-squares line
     rise_time(t, v, vdd) -> s                  the first full rise's 20 to 80 % time
@@ -75,20 +79,20 @@ def _bare(lines):
 class Draw:
     text: str  # the copies' .subckt text, the top last
     top: str  # the top copy's name
-    devices: int  # device instances drawn (every N line in the tree)
+    devices: int  # devices drawn (every N line in the tree; an m = N line counts N)
     offsets: list  # the draws in netlist order, V
+    instances: int = 0  # device lines drawn (an m = N line counts one where it is not split)
 
 
 PARALLEL = re.compile(r"(?i)\s+m\s*=\s*(\S+)")
 
 
-def parallel(line):
-    """A device line as its parallel devices: one line a device, each without `m` (an instance with
-    m = N is N devices on the same four nodes, each drawing its own offset), named NAME_1 .. NAME_N;
-    a line without m (or m=1) as it stands."""
+def multiplicity(line):
+    """The number of parallel devices a device line stands for: its m, 1 without it (SpeError where
+    m is set twice or is not a whole number of one or more)."""
     found = PARALLEL.findall(line)
     if not found:
-        return [line]
+        return 1
     if len(found) > 1:
         raise SpeError(f"'{line.split()[0]}' sets m twice")
     try:
@@ -97,19 +101,30 @@ def parallel(line):
         raise SpeError(f"'{line.split()[0]}': m={found[0]} is not a number") from None
     if count != int(count) or count < 1:
         raise SpeError(f"'{line.split()[0]}': m={found[0]} is not a whole number of devices")
+    return int(count)
+
+
+def parallel(line):
+    """A device line as its parallel devices: one line a device, each without `m` (an instance with
+    m = N is N devices on the same four nodes, each drawing its own offset), named NAME_1 .. NAME_N;
+    a line without m (or m=1) as it stands."""
+    if not PARALLEL.search(line):
+        return [line]
+    count = multiplicity(line)
     bare = PARALLEL.sub("", line)
-    if int(count) == 1:
+    if count == 1:
         return [bare]
     name, rest = bare.split(None, 1)
-    return [f"{name}_{k} {rest}" for k in range(1, int(count) + 1)]
+    return [f"{name}_{k} {rest}" for k in range(1, count + 1)]
 
 
-def draw(library, top, seed, sigma, suffix=None, only=None):
+def draw(library, top, seed, sigma, suffix=None, only=None, split=True):
     """Per-instance copies of top and every subcircuit below it (those named in only, where given;
     the rest stay shared and undrawn), each device with its own delvtrand from numpy's PCG64
     generator seeded with seed (sigma 0 where seed is None). A device written with m = N is
     expanded into its N devices, each with its own draw (cieda.spe.parallel), in place, so the
-    draws keep netlist order."""
+    draws keep netlist order; with split False it stays one instance with one draw of
+    sigma / sqrt(N)."""
     if top.lower() not in library:
         raise SpeError(f"no subcircuit {top} to draw")
     if seed is not None and (not isinstance(seed, int) or seed < 0):
@@ -118,7 +133,7 @@ def draw(library, top, seed, sigma, suffix=None, only=None):
         raise SpeError(f"sigma {sigma} is negative")
     rng = np.random.Generator(np.random.PCG64(0 if seed is None else seed))
     scale = 0.0 if seed is None else sigma
-    out, offsets = [], []
+    out, offsets, instances = [], [], [0]
 
     def copy(name, tag):
         body = library[name]
@@ -130,10 +145,18 @@ def draw(library, top, seed, sigma, suffix=None, only=None):
             if head == "n":  # a device, or N parallel ones: each its own threshold offset
                 if re.search(r"(?i)\bdelvtrand\s*=", line):
                     raise SpeError(f"{name}: '{words[0]}' already sets delvtrand")
-                for device in parallel(line):
-                    value = float(rng.normal(0.0, scale))
-                    offsets.append(value)
-                    lines.append(device + f" delvtrand={value:.6f}")
+                if split:
+                    for device in parallel(line):
+                        value = float(rng.normal(0.0, scale))
+                        offsets.append(value)
+                        instances[0] += 1
+                        lines.append(device + f" delvtrand={value:.6f}")
+                else:
+                    count = multiplicity(line)
+                    value = float(rng.normal(0.0, scale / np.sqrt(count)))
+                    offsets.extend([value] * count)
+                    instances[0] += 1
+                    lines.append(line + f" delvtrand={value:.6f}")
                 continue
             if head == "x":  # an instance: its own copy below it
                 child = words[-1].lower()
@@ -147,7 +170,7 @@ def draw(library, top, seed, sigma, suffix=None, only=None):
         return new
 
     name = copy(top.lower(), suffix or ("nom" if seed is None else f"s{seed}"))
-    return Draw("\n".join(out) + "\n", name, len(offsets), offsets)
+    return Draw("\n".join(out) + "\n", name, len(offsets), offsets, instances[0])
 
 
 def zero_offset(errors, charges):

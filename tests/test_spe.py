@@ -150,3 +150,24 @@ def test_draw_only_copies_the_named_subcircuits():
     d = spe.draw(library(), "top", 3, 0.015, only=("top",))
     assert "x1 in m vdd vss leaf" in d.text and ".subckt leaf_" not in d.text
     assert d.devices == 1  # Nd alone
+
+
+def test_draw_unsplit_gives_one_draw_of_sigma_over_root_n():
+    """split=False keeps an m = N line as one instance with one draw of sigma / sqrt(N): over many
+    seeds the draws' spread is sigma / sqrt(N), and the line keeps its m."""
+    merged = ".subckt c a y vdd vss\nNP y a vdd vdd pmos_lvt nfin=1 m=16\nNN y a vss vss nmos_lvt nfin=2\n.ends\n"
+    lib = spe.subcircuits(merged)
+    d = spe.draw(lib, "c", 7, 0.015, split=False)
+    assert d.devices == 17 and d.instances == 2
+    assert "m=16 delvtrand=" in d.text and d.text.count("pmos_lvt") == 1
+    p = np.array([spe.draw(lib, "c", s, 0.015, split=False).offsets[0] for s in range(1, 2001)])
+    n = np.array([spe.draw(lib, "c", s, 0.015, split=False).offsets[-1] for s in range(1, 2001)])
+    assert abs(np.std(p) / (0.015 / 4) - 1) < 0.06
+    assert abs(np.std(n) / 0.015 - 1) < 0.06
+
+
+def test_multiplicity_reads_m():
+    assert spe.multiplicity("NP y a vdd vdd pmos_lvt nfin=1 m=12") == 12
+    assert spe.multiplicity("NP y a vdd vdd pmos_lvt nfin=1") == 1
+    with pytest.raises(spe.SpeError):
+        spe.multiplicity("NP y a vdd vdd pmos_lvt m=1.5")
