@@ -81,10 +81,8 @@ GROUPS = {  # the groups drawn alone at GROUP_CORNERS: each the subcircuits whos
 }
 GROUP_CORNERS = ("tt",)
 CORNERS_600 = ("tt", "ss")  # the 600 MHz lock point's project row
-VWIN_STEP = 0.002  # V, the comparators' DC sweep step: a trip read within it (0.2 s of core a point at tt)
-# the sweeps as shares of vdd, each from a rail: a start inside the window finds no operating point
-# (the comparators' hysteresis latches), at tt
-VWIN_SWEEP = {"up": (0.0, 1.0), "down": (1.0, 0.0)}
+VWIN_RAMP = "200n"  # vctl 0 to vdd and back at 3.5 mV/ns, the vwin bench's ramp
+VWIN_TMAX = "0.2n"  # largest step: 0.7 mV of ramp
 
 
 def note(message):
@@ -365,30 +363,31 @@ def currents(header, netlist, folder, cells, pumps, v, code, name):
     return out
 
 
-def vwin_deck(header, netlist, cells, copies, vdd, way):
-    """A DC sweep of vctl (up or down) through each seed's window comparators (copies: {seed: name})."""
-    a, b = VWIN_SWEEP[way]
-    sweep = f"{a * vdd:.4f} {b * vdd:.4f} {'' if way == 'up' else '-'}{VWIN_STEP}"
+def vwin_deck(header, netlist, cells, copies):
+    """Each seed's window comparators (copies: {seed: name}) on the vwin bench's ramp of vctl, 0 to
+    vdd in VWIN_RAMP and back (a DC sweep stalls where a comparator's hysteresis latches)."""
     lines = [
-        f"* spe_mismatch: each seed's window comparators on a DC sweep of vctl, {way}",
+        "* spe_mismatch: each seed's window comparators on a slow ramp of vctl, up and back",
         modelfit.includes(header, netlist).rstrip(),
         f'.include "{cells}"',
+        f".param tramp={VWIN_RAMP}",
         "Vdd vdd 0 {vdd}",
-        "Vc vc 0 0",
+        "Vc vc 0 pwl(0 0 {tramp} {vdd} {2*tramp} 0)",
     ]
     outs = []
     for seed, name in copies.items():
         lines.append(f"xw{seed} vc hi{seed} lo{seed} ih{seed} il{seed} vdd 0 {name}")
         outs += [f"v(hi{seed})", f"v(lo{seed})", f"v(ih{seed})", f"v(il{seed})"]
-    lines += [".options klu", ".control", f"dc Vc {sweep}", f"wrdata vwin_{way}.txt {' '.join(outs)}", ".endc", ".end"]
+    lines += [".options method=trap klu", ".control", f"tran {VWIN_TMAX} {2 * spice.number(VWIN_RAMP) * 1e9:.1f}n 0 {VWIN_TMAX}",
+              f"wrdata vwin.txt v(vc) {' '.join(outs)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def vwin_margins(header, netlist, folder, library, vdd):
     """({seed: (accept margin low, high)} (V), {seed: comparators that never trip}) with every device
-    of the window comparators drawn, seed 0 nominal: as the vwin bench reads them, vhi and vih where
-    they first rise on the way up, vlo and vil where they first rise on the way down. A seed whose
-    comparator never trips inside its sweep has no margins; it is listed apart."""
+    of the window comparators drawn, seed 0 nominal: as the vwin bench reads them, the vctl at
+    which vhi and vih first rise on the ramp up, and vlo and vil first rise on the way back. A seed
+    whose comparator never trips on the ramp has no margins; it is listed apart."""
     copies, texts = {}, []
     for seed in [0, *SEEDS]:
         drawn = spe.draw(library, "vwin", seed or None, SIGMA, suffix=f"w{seed}", split=False)
@@ -396,25 +395,28 @@ def vwin_margins(header, netlist, folder, library, vdd):
         texts.append(drawn.text)
     cells = Path(folder) / "cells_vwin.sp"
     cells.write_text("".join(texts))
+    spice.run(vwin_deck(header, netlist, cells, copies), folder, "vwin")
+    names = [f"{k}{s}" for s in copies for k in ("hi", "lo", "ih", "il")]
+    w = spice.read_wrdata(Path(folder) / "vwin.txt", ["vc", *names])
+    t, vc = w["time"], w["vc"]
+    top = int(np.argmax(vc))
     trips = {}
-    for way in ("up", "down"):
-        spice.run_dc(vwin_deck(header, netlist, cells, copies, vdd, way), folder, f"vwin_{way}", note=note)
-        names = [f"{k}{s}" for s in copies for k in ("hi", "lo", "ih", "il")]
-        w = spice.read_wrdata(Path(folder) / f"vwin_{way}.txt", names)
-        v = w["time"]  # the swept source's value
-        for name in names:
-            y = w[name]
-            rising = np.where((y[:-1] < vdd / 2) & (y[1:] >= vdd / 2))[0]
-            if rising.size:
-                k = rising[0]
-                trips[(name, way)] = float(v[k] + (vdd / 2 - y[k]) * (v[k + 1] - v[k]) / (y[k + 1] - y[k]))
+    for name in names:
+        y = w[name]
+        # vhi, vih on the way up; vlo, vil on the way back (the vwin bench's rise=1 of each)
+        part = slice(0, top + 1) if name.startswith(("hi", "ih")) else slice(top, None)
+        yy, vv = y[part], vc[part]
+        rising = np.where((yy[:-1] < vdd / 2) & (yy[1:] >= vdd / 2))[0]
+        if rising.size:
+            k = rising[0]
+            trips[name] = float(vv[k] + (vdd / 2 - yy[k]) * (vv[k + 1] - vv[k]) / (yy[k + 1] - yy[k]))
     out, stuck = {}, {}
     for seed in copies:
-        need = [(f"hi{seed}", "up"), (f"ih{seed}", "up"), (f"lo{seed}", "down"), (f"il{seed}", "down")]
-        missing = [n.rstrip("0123456789") for n, way in need if (n, way) not in trips]
+        need = [f"hi{seed}", f"ih{seed}", f"lo{seed}", f"il{seed}"]
+        missing = [n.rstrip("0123456789") for n in need if n not in trips]
         if missing and seed == 0:
-            fail(f"the nominal comparators {', '.join(missing)} never rose through vdd/2 on the sweep")
-        if missing:  # a comparator that never trips inside the sweep: that seed's window is lost
+            fail(f"the nominal comparators {', '.join(missing)} never rose through vdd/2 on the ramp")
+        if missing:  # a comparator that never trips on the ramp: that seed's window is lost
             stuck[seed] = missing
             continue
         vhi, vih, vlo, vil = (trips[k] for k in need)
