@@ -1,24 +1,26 @@
 """Static phase error under mismatch (signoff bench `spe_mismatch`; the architecture, Static phase
-error under mismatch; the design review R16).
+error under mismatch and Second cut; the design review R16, R26 to R28).
 
 The untrimmed static phase error is the offset of tap 8 from the next tap 0 at which the pump's net
 charge a cycle is zero. Mismatch moves it through the tap 0 and tap 8 buffers, the pfd's two paths
 and the pump's UP/DN current ratio times the reset overlap. Every device instance of the pump
-(cpump), the pfd and the tap buffers of taps 0 and 8 gets a threshold offset `delvtrand` drawn from
-N(0, 15 mV) (ASAP7 has no mismatch models), one draw a device in netlist order, 20 fixed seeds
-(1..20) of numpy's PCG64, each instance its own copy of its subcircuits (cieda.spe.draw, the
-mismatch bench's method). An instance written with m = N (the tap buffers' first inverters) is
-expanded into its N devices, each with its own 15 mV draw, not given one draw of 15 mV / sqrt(N). The bias block, which sets Iunit for UP and DN alike, the consumers'
-loads and the ideal taps carry no draw.
+(cpump), its bias block (the unit-current chain), the pfd and the tap buffers of taps 0 and 8 gets
+a threshold offset `delvtrand` drawn from N(0, 15 mV) (ASAP7 has no mismatch models), one draw a
+device line in netlist order, 20 fixed seeds (1..20) of numpy's PCG64, each instance its own copy
+of its subcircuits (cieda.spe.draw). A line written with m = N (N parallel devices on the same four
+nodes) gets one draw of 15 mV / sqrt(N), the first-order equivalent of N draws (the architecture,
+Second cut), not N separate devices: the deck keeps its size. The consumers' loads and the ideal
+taps carry no draw.
 
-Lock point: the pump's window (cieda.linechar.window), then the line bench's short chain
-(cieda.linechar.chain_deck at the step of cieda.modelfit.chain_tmax) at the window's middle in
-bands 0 and 7, a band estimated from them and its neighbour toward 8d = T: the band whose 8d at
-the middle lies nearest T (in ln), the band with the most margin from the window's edges as the
-loop bench picks it, to first order; then a secant in that band to |8d - T| < LOCK_TOL. The pump
-code is the logic's table code of that band (cieda.ctrlbits.icp_table), the code the chip runs
-there (R18). The chain's last run at the lock point gives the tap node's rise (S1's output,
-loaded as in the line), 20 to 80 %, which sets the ideal taps' edges into the tap buffers.
+Lock point (at 1.2 GHz at every corner, and at 600 MHz at CORNERS_600): the pump's window
+(cieda.linechar.window), then the line bench's short chain (cieda.linechar.chain_deck at the step of
+cieda.modelfit.chain_tmax) at the window's middle in bands 0 and 7, a band estimated from them and
+its neighbour toward 8d = T: the band whose 8d at the middle lies nearest T (in ln), the band with
+the most margin from the window's edges as the loop bench picks it, to first order; then a secant
+in that band to |8d - T| < LOCK_TOL. The pump code is the logic's table code of that band
+(cieda.ctrlbits.icp_table), the code the chip runs there (R18). The chain's last run at the lock
+point gives the tap node's rise (S1's output, loaded as in the line), 20 to 80 %, which sets the
+ideal taps' edges into the tap buffers, and the secant's last two runs K_line = d(8d)/d vctl.
 
 Offset deck (one a seed): ideal tap nodes 0 and 8 (PWL with that edge) into two tap buffers, each
 buffer's output loaded by the pfd's input and two consumer inv loads (three, as in dline); tap 4
@@ -28,25 +30,44 @@ current is integrated over each cycle (tap 0's edge -/+ T/2). en rises before ta
 (cieda.modelfit.pump_plan's timing). Pair 0 settles from the DC point at c, the nominal offset, and
 is not used (from the DC point it reads 1.5 ps of error off a settled pair at ss, the next pair
 0.15 ps: the mirror gates settle over a few ns); pairs 1 and 2 put tap 8 at c - E and c + E, and a
-seed's offset is the zero of the line through their charges (cieda.spe.zero_offset); one that lies
-over 3 E from c is measured again about that estimate (the charge is linear within 2.5 % over -/+ E
-at tt). The nominal deck (no draws, pairs NOMINAL) checks the settling (pair 1 against pair 3, both
-at zero error) and the charge's linearity over three errors. Largest step 2 ps: a seed's offset
-moved 0.1 ps from 1 ps steps (tt, development run) at half the core.
+seed's offset is the zero of the line through their charges (cieda.spe.zero_offset), its slope the
+charge per ps of error; one that lies over 3 E from c is measured again about that estimate. The
+nominal deck (no draws, pairs NOMINAL) checks the settling (pair 1 against pair 3, both at zero
+error) and the charge's linearity over three errors. Largest step 2 ps (1 ps once a run stops
+there).
 
-Up/down ratio: one DC deck holds each seed's pump twice (the same copy, so the same draws), UP
-steadily on and DN steadily on, at the lock vctl, each with its own bias block.
+Groups (GROUP_CORNERS): each seed again with only one group's devices drawn (GROUPS: the pump with
+its bias block, the pfd, the tap buffers), the rest nominal; each group's sigma of offset about the
+nominal offset is its contribution. A group's draws are not the same numbers as in the whole draw
+(the generator runs over that group's devices alone).
 
-Figures:
+Currents (DC): each seed's pump and bias block, UP steadily on and DN steadily on, at the lock vctl
+and code (Iup/Idn and Icp = (Iup + Idn) / 2); and at the fitted model's G_max and G_min lock points
+(cieda.modelfit.fit_into at the corner, cieda.loopgain.figures with the logic's table), where a
+seed's G is the nominal G times its Icp over the nominal Icp (G = q(code) K_line / C_F, q in
+proportion to Icp).
+
+Accept margins: the window comparators (vwin), every device drawn (the same seeds; their own copy
+per seed), all 21 on the vwin bench's ramp of vctl (0 to vdd in 200 ns and back); as the vwin bench
+reads them, vhi and vih where they first rise on the way up, vlo and vil on the way back;
+accept_margin_lo = vil - vlo, accept_margin_hi = vhi - vih. A seed with a comparator that never
+trips on the ramp has no accept window; it is counted in accept_seeds_stuck.
+
+Figures (1.2 GHz: spe_*; 600 MHz: spe600_*):
   spe_max_ps        largest |offset| over the 20 seeds (the row; each seed's offset holds the nominal)
-  spe_rms_ps        rms of the seeds' offsets (about zero)
-  spe_sigma_ps      their standard deviation (about their mean)
+  spe_rms_ps, spe_sigma_ps  rms of the seeds' offsets, and their standard deviation about their mean
   spe_nominal_ps    the offset without mismatch, signed (+: tap 8 late)
-  overlap_ps        the reset overlap at zero error, nominal (UP and DN at the pump's input, vdd/2)
-  ratio_sigma_pct   standard deviation of Iup/Idn over the seeds, DC at the lock vctl
-  ratio_min, ratio_max  its extremes; icp_ua the nominal (Iup + Idn) / 2 at the lock code
-  band, code, vctl_lock_v, tap_rise_ps  the lock point, its code and the tap node's 20-80 % rise
-  devices           devices drawn a seed (an m = N instance counts N); ngspice_core_s  the bench's ngspice core time
+  spe_overlap_ps    the reset overlap at zero error, nominal (UP and DN at the pump's input, vdd/2)
+  spe_ratio_sigma_pct, spe_ratio_min, spe_ratio_max, spe_ratio_nominal  Iup/Idn over the seeds (DC)
+  spe_icp_ua, spe_icp_sigma_pct  the nominal Icp at the lock code, and its spread over the seeds
+  spe_aC_per_ps     the nominal charge a ps of error
+  spe_band, spe_code, spe_vctl_lock_v, spe_tap_rise_ps, spe_k_line_ps_per_v  the lock point
+  group_<g>_sigma_ps, group_<g>_max_ps  (GROUP_CORNERS) each group alone: sigma and largest move
+  g<max|min>_nominal, _band, _vctl_v, _icp_ua, _icp_min_ratio, _icp_max_ratio, _icp_sigma_pct,
+  _seeds_min, _seeds_max   G and Icp over the seeds at the fitted G_max and G_min lock points
+  accept_margin_<lo|hi>_nominal_mv, accept_margin_<lo|hi>_worst_mv, accept_seeds_stuck
+  devices, instances  devices drawn a seed (an m = N line counts N) and the device lines drawn
+  ngspice_core_s    the bench's ngspice core time
 
 Exits non-zero when a simulation fails, a pulse is missing or a charge record is unusable.
 """

@@ -241,15 +241,38 @@ def mismatch_section(name):
              f"{need(f, 'djpp_mismatch_ps', 'mismatch'):.2f} ps (nominal {need(f, 'djpp_nominal_ps', 'mismatch'):.2f}) |",
              f"| 4x clock duty, worst seed; one period's least and greatest | {need(f, 'duty_mismatch_pct', 'mismatch'):.1f} %; "
              f"{need(f, 'duty_period_min_pct', 'mismatch'):.1f} to {need(f, 'duty_period_max_pct', 'mismatch'):.1f} % |",
-             "", "The spe_mismatch bench: the pump, the phase detector and the tap 0 and 8 buffers drawn at 15 mV, "
-             "20 fixed seeds, vctl held at the 1.2 GHz lock point; each seed's static phase error is its offset of "
-             "zero net charge.", "",
-             "| corner | worst seed (ps) | rms (ps) | nominal (ps) | Iup/Idn over seeds |", "|---|---|---|---|---|"]
+             "", "The spe_mismatch bench: the pump with its bias block, the phase detector and the tap 0 and 8 "
+             "buffers drawn at 15 mV (an m = N line one draw of 15 mV / sqrt(N)), 20 fixed seeds, vctl held at the "
+             "lock point of 1.2 GHz (and of 600 MHz at tt and ss); each seed's static phase error is its offset of "
+             "zero net charge. Icp is (Iup + Idn) / 2 at the lock code, DC, over the seeds against the nominal; "
+             "G over the seeds is the fitted G at the G_max lock point times each seed's Icp there.", "",
+             "| corner | reference | band, code | worst seed (ps) | rms (ps) | nominal (ps) | overlap (ps) | "
+             "Iup/Idn sigma | Icp sigma | G at G_max, over seeds |", "|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners():
         g = figures("spe_mismatch", corner)
-        lines.append(f"| {corner} | {need(g, 'spe_max_ps', 'spe_mismatch'):.2f} | {need(g, 'spe_rms_ps', 'spe_mismatch'):.2f} | "
-                     f"{need(g, 'spe_nominal_ps', 'spe_mismatch'):+.2f} | {need(g, 'ratio_min', 'spe_mismatch'):.2f} to "
-                     f"{need(g, 'ratio_max', 'spe_mismatch'):.2f} |")
+        for ref, p in (("1.2 GHz", "spe_"), ("600 MHz", "spe600_")):
+            if f"{p}max_ps" not in g:
+                continue
+            gmax = (f"{need(g, 'gmax_seeds_min', 'spe_mismatch'):.3f} to {need(g, 'gmax_seeds_max', 'spe_mismatch'):.3f}"
+                    if p == "spe_" else "")
+            lines.append(f"| {corner} | {ref} | {need(g, p + 'band', 'spe_mismatch'):.0f}, {need(g, p + 'code', 'spe_mismatch'):.0f} | "
+                         f"{need(g, p + 'max_ps', 'spe_mismatch'):.2f} | {need(g, p + 'rms_ps', 'spe_mismatch'):.2f} | "
+                         f"{need(g, p + 'nominal_ps', 'spe_mismatch'):+.2f} | {need(g, p + 'overlap_ps', 'spe_mismatch'):.1f} | "
+                         f"{need(g, p + 'ratio_sigma_pct', 'spe_mismatch'):.1f} % | {need(g, p + 'icp_sigma_pct', 'spe_mismatch'):.1f} % | "
+                         f"{gmax} |")
+    g = figures("spe_mismatch", "tt")
+    lines += ["", "Each group drawn alone at tt (the rest nominal), the sigma of its offset over the 20 seeds: "
+              f"pump and bias {need(g, 'group_pump_sigma_ps', 'spe_mismatch'):.2f} ps, phase detector "
+              f"{need(g, 'group_pfd_sigma_ps', 'spe_mismatch'):.2f} ps, tap buffers {need(g, 'group_buffers_sigma_ps', 'spe_mismatch'):.2f} ps.",
+              "", "The window comparators drawn alike (the spe_mismatch bench, on the vwin bench's ramp): accept margins at "
+              "the worst seed, low and high, and the seeds with a comparator that never trips.", "",
+              "| corner | low (mV) | high (mV) | nominal low, high (mV) | seeds stuck |", "|---|---|---|---|---|"]
+    for corner in corners():
+        g = figures("spe_mismatch", corner)
+        worst = (f"{need(g, 'accept_margin_lo_worst_mv', 'spe_mismatch'):.1f} | {need(g, 'accept_margin_hi_worst_mv', 'spe_mismatch'):.1f}"
+                 if "accept_margin_lo_worst_mv" in g else "none trips | none trips")
+        lines.append(f"| {corner} | {worst} | {need(g, 'accept_margin_lo_nominal_mv', 'spe_mismatch'):.1f}, "
+                     f"{need(g, 'accept_margin_hi_nominal_mv', 'spe_mismatch'):.1f} | {need(g, 'accept_seeds_stuck', 'spe_mismatch'):.0f} |")
     return "\n".join(lines)
 
 
