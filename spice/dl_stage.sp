@@ -15,7 +15,7 @@ xa in m vctl pbias vdd vss sinv
 xb m out vctl pbias vdd vss sinv
 
 * first inverter's output m
-Cmf m vss {cf*cap_scale} ; fixed load: band 0 at 5.2 GHz out, ss
+Cmf m vss {cf*cap_scale} ; fixed load: band 0 at 5.2 GHz out, ss (5.6 with the 12 + 12 tap buffers)
 Cm0 m m0 {1*cu*cap_scale} ; bank bit 0
 Nm0 m0 b0 vss vss nmos_lvt l=20n nfin=1 ; 1 fin for 1 cu: fast against the edge
 Cm1 m m1 {2*cu*cap_scale} ; bank bit 1
