@@ -6,9 +6,9 @@ the ten tap buffers and dline's own dummy devices) gets a threshold offset `delv
 N(0, 15 mV) (the specification), 20 fixed seeds (1..20) of numpy.random.Generator, one draw a
 device in netlist order (cieda.spe.draw). Every instance gets its own copy of its subcircuits,
 rewritten into the run folder, so no two instances share a draw. Parallel devices written as one
-instance with m = N (sinv's legs and switches, the tap buffers' first inverters) are expanded
-into their N devices, each with its own 15 mV draw, in place: the draws are those of N separate
-instances, not one draw of 15 mV / sqrt(N).
+instance with m = N (sinv's legs and switches, the tap buffers' inverters) get one draw of
+15 mV / sqrt(N), the first-order equivalent of N separate draws (the architecture, Second cut),
+so the deck keeps its size; they are not expanded into N devices.
 
 Lock: the loop forces tap 0 to tap 8 to the reference period T. Every seed's line runs at the
 nominal lock vctl v0; the loop would move vctl by (T - 8d) / K_line, a few mV, which changes every
@@ -98,8 +98,8 @@ CHAINED = ("dline", "dl_stage", "sinv", "tapbuf")  # the subcircuits that are th
 
 def line_copy(library, seed):
     """Text of the per-instance subcircuits for one seed (sigma 0 for seed None), its top name and
-    the devices drawn (an m = N instance counts N: cieda.spe.draw expands it into N draws)."""
-    drawn = spe.draw(library, "dline", seed, SIGMA, only=CHAINED)
+    the devices drawn (an m = N instance counts N: cieda.spe.draw gives it one draw of sigma / sqrt(N))."""
+    drawn = spe.draw(library, "dline", seed, SIGMA, only=CHAINED, split=False)
     return drawn.text, drawn.top, drawn.devices
 
 
@@ -270,8 +270,8 @@ def main():
              f"spacing error {' '.join(f'{e * 1e12:+.2f}' for e in error)} ps")
     _, _, n_dev = line_copy(library, 1)
     n_inst = instances(library)
-    note(f"{n_dev} devices a line, each with its own 15 mV draw ({n_inst} instances in the netlist: each m = N "
-         f"instance expanded into its N devices, not one draw of 15 mV / sqrt(N))")
+    note(f"{n_dev} devices a line as {n_inst} instances in the netlist, each instance one draw: 15 mV, or "
+         f"15 mV / sqrt(N) for an m = N instance (not expanded into its N devices)")
     clocks = [tapclock.from_intervals(T / 8 + error) for error in errors]  # locked: the intervals add up to T
     clock_nominal = tapclock.from_intervals(T / 8 + nominal)
     for (seed, *_), clock in zip(results, clocks):
