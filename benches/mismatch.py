@@ -33,7 +33,7 @@ Figures:
   vctl_lock_v         nominal lock vctl in BAND; kline_ps_per_v its d(8d)/dvctl
   dvctl_sigma_mv      spread of the seeds' lock vctl about it
   lock_check_ps       largest move of a spacing error from first-order lock to a locked run
-  line_devices        devices of dline, each drawn (an m = N instance counts N)
+  line_devices        devices of dline (an m = N instance counts N)
   line_instances      device instances of dline's netlist (what a loop run pays for)
   line_power_uw       dline's supply power at 1.2 GHz, nominal lock (tap buffers included,
                       consumers and bias not)
