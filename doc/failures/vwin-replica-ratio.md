@@ -5,10 +5,10 @@ seeds, every vwin device drawn at 15 mV, an m = N line once at 15 mV / sqrt(N)) 
 ramp deck run by hand with the replica nodes saved; the vwin bench at every corner; 2026-12-22.
 
 What happened. With the first cut drawn, 14 of 20 seeds at tt had a comparator that never tripped.
-The saved nodes show why: on 17 of the 20 seeds X or Y sits at a rail for the whole ramp (X at 0.02
-to 0.08 V or at 0.62 to 0.70 V, nominal 0.565; Y at 0.02 to 0.11 V or at 0.62 to 0.69 V, nominal
-0.265 to 0.31). X low makes vhi and vih high from 0 V (no rising edge); Y high puts vil's trip
-above vdd. The hysteresis latch and the tails are not the cause: the comparators trip wherever
+The saved nodes show why: on every one of the 20 seeds X or Y sits near a rail for the whole ramp
+(X at 0.02 to 0.11 V or 0.60 to 0.70 V on 19 seeds, nominal 0.565; Y at 0.02 to 0.11 V or 0.60 to
+0.69 V on 18, nominal 0.265 to 0.31). X low makes vhi and vih high from 0 V (no rising edge);
+Y high puts vil's trip above vdd. The hysteresis latch and the tails are not the cause: the comparators trip wherever
 their threshold node stays inside the supply.
 
 Cause. X and Y are current-ratio nodes: each balances a replica UP leg against a replica DN leg
@@ -16,8 +16,8 @@ whose ratio is set 9 % (X) and 4 % (Y) off the pump's. Swept alone at tt (vctl 0
 currents change only 2 % per 10 mV of X near 0.57 V and 0.3 % per 10 mV of Y between 0.15 and
 0.39 V (output conductance, not the knee), so 1 % of ratio moves Y by about 30 mV. The ratio runs
 through eight weak-inversion devices (Nprs, Nprd, Nxum against Nqp, Npt, Nnxs, Nnxd, Nxdm; gm/Id
-21 to 29 /V, 30 to 45 % of current per 15 mV): its sigma is near 1 in ln units, a hundred times
-the offsets. No N at the pump's density buys that back within the power (sigma over sqrt(N) needs
+21 to 29 /V, 30 to 45 % of current per 15 mV): its sigma, estimated from those, is near 1 in ln
+units, ten to twenty-five times the offsets. No N at the pump's density buys that back within the power (sigma over sqrt(N) needs
 N in the thousands). The pump's own window edges (|m| = 10 % with its 8 % built-in DN offset, cieda.pumpwindow)
 are as soft, so a replica cannot place them to better than the pump's own mismatch does.
 
@@ -42,16 +42,23 @@ with res_scale so the shift does not move with it); Y the image. Nominal at tt i
 cut's thresholds (vhi 0.560, vlo 0.255), but
 - the knee drifts against the pump's 10 % edge with temperature: vhi 26 mV higher at ss and ff
   (125 C) than the first cut's, 11 mV outside the pump's window at ss; vlo 79 to 125 mV higher at
-  125 C (the accept window 80 mV narrower at ff);
+  125 C (the accept window about 90 mV narrower at ff);
 - at low vctl the tracking reference's Iunit (3.8 uA at tt below 0.25 V, 11.8 uA at 0.56 V) no
   longer covers the quarter leg and the fixed tap on some seeds, and X falls to 0.1 to 0.3 V
   until vctl rises (seeds 4, 15, 16);
 - the 21-copy ramp deck stopped ("timestep too small" at node nb, at the first point with KLU and at
   98 ns with either solver) where one copy ran.
+- a second try kept X's legs (DN cut to 4/10 of its ten one-fin devices, so DN/UP near 0.37, 2.8
+  sigma of the chain) and read X through a resistive divider (0.55 and 5.65 Mohm, a ratio, so
+  neither res_scale nor a Vgs moves it): vhi came out 47, 72, 87 and 36 mV over the first cut's at
+  tt, ss, ff and ff_cold. The knee sits 50 mV differently from the pump's 10 % edge across the
+  corners, so a fixed shift that keeps vhi inside the pump's window at ff takes 45 to 55 mV off
+  the window's top at tt and ff_cold.
 
 Open: a threshold that is both robust to the replica chain's mismatch and placed inside the pump's
 window at every corner: a knee-based node with a shift that follows the pump's edge over temperature,
 or a window defined where the pump's current ratio is steep; and, for accept_margin_high at its
 nominal 25 mV, an input-referred comparator offset near 1.5 mV (sigma), which the present topology
-(diode loads, a second stage referred through a gain near 1.3) reaches only at about 100 times the
-first cut's current: resistor loads (no mismatch) and more first-stage gain are the way there.
+(diode loads, a second stage referred through a gain near 1.3) reaches only at several hundred times
+the first cut's current (the high margin's sigma over the seeds is 39 mV in the first cut, 21 mV
+at four times its current): resistor loads (no mismatch) and more first-stage gain are the way there.
