@@ -416,7 +416,16 @@ def vwin_margins(header, netlist, folder, library, vdd):
         texts.append(drawn.text)
     cells = Path(folder) / "cells_vwin.sp"
     cells.write_text("".join(texts))
-    spice.run(vwin_deck(header, netlist, cells, copies), folder, "vwin")
+    deck = vwin_deck(header, netlist, cells, copies)
+    try:
+        spice.run(deck, folder, "vwin")
+    except spice.SpiceError as error:
+        if "operating point" not in str(error).lower():
+            raise
+        # ff_cold: the 21 copies' operating point found, or not, by the solver's luck (design failure
+        # note pump-static-convergence)
+        note(f"vwin: no operating point; once more with the other sparse solver as vwin_other")
+        spice.run(spice.other_solver(deck), folder, "vwin_other")
     names = [f"{k}{s}" for s in copies for k in ("hi", "lo", "ih", "il")]
     w = spice.read_wrdata(Path(folder) / "vwin.txt", ["vc", *names])
     t, vc = w["time"], w["vc"]
