@@ -1,0 +1,56 @@
+# pfd: a shorter reset overlap raised the charge per ps of error, and at ff_cold broke the bench's fit
+
+Runs: scratch decks built on benches/spe_mismatch.py's lock point and offset deck through
+`signoff sim` (the pfd group drawn alone at tt, 20 seeds; the nominal deck at each corner; a
+dead-zone deck at ss with tap 8 at c, c -/+ 0.25 ps and c -/+ 4 ps), 2026-12-22. Before the second
+cut the overlap read 21.6 ps at tt, 28.8 at ss, 20.0 at ff and 17.0 at ff_cold, with 41.4, 51.1,
+40.3 and 23.5 aC a ps of error.
+
+What happened (each attempt the matched pfd of the landed netlist, or that netlist with its
+flip-flop and output devices doubled to m = 8, and the reset sized as named):
+1. The landed reset (AND pair m = 4, rst driver m = 8) with lighter q nodes (output TGs and
+   inverters m = 2, the flip-flops' qb inverters 2 fins): overlap 13.6 ps at tt, 18.0 at ss; the dead zone stayed
+   closed at ss (charge at -/+ 0.25 ps 1.06 and 0.99 of the slope), but the charge per ps rose to
+   102 aC at tt and 143 at ss (2.5 and 2.8 times): the pump's drivers no longer pass the whole
+   pulse, and the charge grows steeply with width.
+2. Every flip-flop and output device at m = 8, the AND's NMOS pair m = 8: with the rst driver at
+   m = 16 the overlap read 13.0 ps at tt and 16.9 at ss (140 and 202 aC a ps); at m = 8, 17.8 ps
+   at ss (161 aC), where the charge at c - 0.25 ps had the wrong sign at a 0.5 ps step, and a
+   drawn seed at tt gave a falling charge (the bench stops).
+3. The same, rst driver m = 16, with the AND's NMOS pair at m = 4, 3 or 2 (overlap 17.0/22.2,
+   19.0/25.0 and 22.3/29.7 ps at tt/ss; the pfd group 0.52 ps sigma over 40 seeds at m = 4): at
+   m = 4 and 3 the nominal deck at ff_cold (overlap 13.7 and 15.3 ps) reads 13.7 and 13.3 % of
+   nonlinearity at the bench's 2 ps step (the bench stops over 10 %), 3.3 % at a 0.5 ps step;
+   with a 0.05 fF trim capacitor too, 12.9 %. At m = 2 ff_cold holds (3.3 %, overlap 17.9 ps),
+   but with the trim the nominal offset reads -1.91 ps at tt against +1.34 at ff_cold: the spread
+   between them grows with the overlap, past what +/- 1.5 ps allows.
+4. The landed netlist with the AND's NMOS pair at m = 3: overlap 17.6 ps at tt, 49.5 aC a ps
+   (+20 %), nominal offset -1.25 ps; at ff_cold the nominal deck found no operating point with
+   either sparse solver (trouble at the tap buffer's output).
+5. A one-fin NMOS gate as a trim load on ckfb moved the offset 0.15 ps a sigma of its own draw
+   (its gate charge follows its threshold): a trim is a capacitor.
+
+Cause: the pump's input chain (three inverters into the legs' NAND and NOR drivers) passes the whole
+charge of a pulse of about 19 ps at tt and 25 ps at ss at its input (the charge per ps within 3 %
+of the first cut's there); shorter, the charge grows faster than the width: +20 % at 17 ps and
++52 % at 15.4 ps at tt, 2.5 times at 13.6 ps. At ff_cold (code 0,
+one leg a side) the UP and DN chains answer a short pulse differently, and the bench's 2 ps step
+resolves that badly once the overlap is under about 16 ps there with fast flip-flop edges.
+
+Fix: the landed pfd keeps the flip-flops' phase devices at m = 4 (rst driver m = 8, the AND's
+NMOS pair m = 4): overlap 15.5 ps at tt, 20.4 at ss, 14.3 at ff, 12.1 at ff_cold
+(21.7, 28.9, 20.1 and 17.0 before, on the same tap buffers); at ss the charge at c -/+ 0.25 ps is
+-23.0 and +11.7 aC about -4.5 aC at c, a local slope 1.01 times that read at -/+ 4 ps (68.9 aC a
+ps; a 0.25 ps step); the ff_cold deck fits within 4.1 % at the bench's step; the charge per ps
+rises 52 % at tt, 53 % at ss, 55 % at ff and 44 % at ff_cold (63.5, 68.0, 68.2 and 35.5 aC), for
+C_F to absorb. Until C_F grows, the model bench at tt reads bw_ratio 0.0577 against 0.05 (0.0363 in the
+recorded run before the second cut; signoff sim model at tt, 2026-12-22).
+
+Open: every drawn die at ss is not yet safe. With all three groups drawn (the second-cut tap
+buffers of commit 0324d61), seed 13 at ss gives a charge that no longer moves with the error
+(slope -2e-5 C/s: the bench stops) at overlaps of 20.7, 23.4 and 28.3 ps alike (the AND's pair at
+m = 4, 3 and 2, one draw order), while the first-cut pfd's draw order reads 15.3 ps on its seed 13:
+the die's pump or buffers, not the overlap, swallow the pulses, which the pump's own mismatch
+run must find. The m = 8 flip-flop (pfd group 0.52 ps sigma over 40 seeds) needs its overlap
+held near 20 ps at ss without the ff_cold fit's trouble: the bench's step at ff_cold, or a pump
+chain that passes shorter pulses alike on UP and DN.
