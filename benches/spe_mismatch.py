@@ -34,7 +34,11 @@ seed's offset is the zero of the line through their charges (cieda.spe.zero_offs
 charge per ps of error; one that lies over 3 E from c is measured again about that estimate. The
 nominal deck (no draws, pairs NOMINAL) checks the settling (pair 1 against pair 3, both at zero
 error) and the charge's linearity over three errors. Largest step 2 ps (1 ps once a run stops
-there).
+there). A seed whose charge does not rise with the error over c -/+ E (a dead zone on that die, or
+a pump that does not follow its inputs) is measured again over c -/+ WIDE x E; where it does not
+rise there either, the seed has no zero of net charge, no static phase error, and the row reads
+NO_ZERO_PS. A deck whose operating point is not found runs again with the other sparse solver, then
+with RSHUNT (solved()).
 
 Groups (GROUP_CORNERS): each seed again with only one group's devices drawn (GROUPS: the pump with
 its bias block, the pfd, the tap buffers), the rest nominal; each group's sigma of offset about the
@@ -54,7 +58,9 @@ accept_margin_lo = vil - vlo, accept_margin_hi = vhi - vih. A seed with a compar
 trips on the ramp has no accept window; it is counted in accept_seeds_stuck.
 
 Figures (1.2 GHz: spe_*; 600 MHz: spe600_*):
-  spe_max_ps        largest |offset| over the 20 seeds (the row; each seed's offset holds the nominal)
+  spe_max_ps        largest |offset| over the 20 seeds (the row; each seed's offset holds the nominal);
+                    NO_ZERO_PS where a seed's charge does not rise with the error over -/+ WIDE x E
+  spe_no_zero, spe_max_found_ps  the seeds without a zero of net charge, and the largest |offset| of the rest
   spe_rms_ps, spe_sigma_ps  rms of the seeds' offsets, and their standard deviation about their mean
   spe_nominal_ps    the offset without mismatch, signed (+: tap 8 late)
   spe_overlap_ps    the reset overlap at zero error, nominal (UP and DN at the pump's input, vdd/2)
@@ -73,6 +79,7 @@ Exits non-zero when a simulation fails, a pulse is missing or a charge record is
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -102,6 +109,9 @@ GROUPS = {  # the groups drawn alone at GROUP_CORNERS: each the subcircuits whos
 }
 GROUP_CORNERS = ("tt",)
 CORNERS_600 = ("tt", "ss")  # the 600 MHz lock point's project row
+RSHUNT = "1e12"  # ohm, the last try's shunt from every node to ground
+WIDE = 5  # a seed whose charge does not rise over c -/+ E is measured again over c -/+ WIDE x E
+NO_ZERO_PS = 999.0  # the offset counted for a seed whose charge does not rise even there (spe_no_zero)
 VWIN_RAMP = "200n"  # vctl 0 to vdd and back at 3.5 mV/ns, the vwin bench's ramp
 VWIN_TMAX = "0.2n"  # largest step: 0.7 mV of ramp
 
@@ -292,6 +302,31 @@ def lock(header, netlist, folder, vdd, T):
     return band, vs[-1], rise, k_line
 
 
+def with_rshunt(deck):
+    """The deck with RSHUNT from every node to ground (1 pS: 0.7 pA at vdd, against the pump's
+    1 nS holds and its uA currents)."""
+    new, count = re.subn(r"(?m)^(\.options\b.*)$", r"\1 rshunt=" + RSHUNT, deck, count=1)
+    if count != 1:
+        raise spice.SpiceError("the deck has no .options line to add rshunt to")
+    return new
+
+
+def solved(deck, tag, run):
+    """run(deck, tag), and where no operating point is found, once more with the other sparse
+    solver, then with RSHUNT: at ff_cold an operating point is found, or not, by the solver's
+    luck (design failure note pump-static-convergence; a drawn seed's offset deck at ff_cold failed
+    both solvers and solved with RSHUNT, spe-ff-cold-operating-point); the point is unique, so the
+    way it is found moves no result."""
+    tries = [(deck, tag), (spice.other_solver(deck), f"{tag}_other"), (with_rshunt(deck), f"{tag}_rshunt")]
+    for k, (text, name) in enumerate(tries):
+        try:
+            return run(text, name)
+        except spice.SpiceError as error:
+            if "operating point" not in str(error).lower() or k == len(tries) - 1:
+                raise
+            note(f"{name}: no operating point; once more as {tries[k + 1][1]}")
+
+
 def offset_run(header, netlist, folder, library, seed, errors, tag, point, waves=False, only=None):
     """One offset deck: (plan, charges a pair, waveform, Draw) of seed (None: no draws) at errors, at
     point (its period, lock vctl, code and tap edge), the devices of `only`'s subcircuits drawn
@@ -315,15 +350,7 @@ def offset_run(header, netlist, folder, library, seed, errors, tag, point, waves
                 STEP[0] = "1p"
         return modelfit.run_own(text, folder, name, "1p", "1p", note)
 
-    try:
-        tried(deck, tag)
-    except spice.SpiceError as error:
-        if "operating point" not in str(error).lower():
-            raise
-        # ff_cold: an operating point found, or not, by the solver's luck (design failure note
-        # pump-static-convergence); the point is unique, so the other solver moves no result
-        note(f"{tag}: no operating point; once more with the other sparse solver as {tag}_other")
-        tried(spice.other_solver(deck), f"{tag}_other")
+    solved(deck, tag, tried)
     q, w = charges(folder, plan, waves)
     return plan, q, w, drawn
 
@@ -334,7 +361,21 @@ def seed_offset(run, seed, center, label):
     for attempt in range(2):
         tag = f"{label}_seed{seed}_{attempt}"
         plan, q, _, drawn = run(seed, (center, center - E, center + E), tag)
-        offset, slope, _ = spe.zero_offset(plan["errors"][1:], q[1:])
+        try:
+            offset, slope, _ = spe.zero_offset(plan["errors"][1:], q[1:])
+        except spe.SpeError as error:
+            # no rise of charge with the error over -/+ E: a dead zone, or a pump that does not
+            # follow its inputs; measured again over -/+ WIDE x E, and counted without a zero if not there
+            note(f"seed {seed}: {error}; again over -/+ {WIDE * E * 1e12:.0f} ps")
+            tag = f"{label}_seed{seed}_wide"
+            plan, q, _, drawn = run(seed, (center, center - WIDE * E, center + WIDE * E), tag)
+            try:
+                offset, slope, _ = spe.zero_offset(plan["errors"][1:], q[1:])
+            except spe.SpeError as error:
+                note(f"seed {seed}: {error} over -/+ {WIDE * E * 1e12:.0f} ps: no zero of net charge; counted as "
+                     f"{NO_ZERO_PS:.0f} ps (spe_no_zero)")
+                return None, None, drawn, tag
+            return offset, slope, drawn, tag
         if abs(offset - center) <= RETRY * E:
             return offset, slope, drawn, tag
         center = offset
@@ -416,16 +457,7 @@ def vwin_margins(header, netlist, folder, library, vdd):
         texts.append(drawn.text)
     cells = Path(folder) / "cells_vwin.sp"
     cells.write_text("".join(texts))
-    deck = vwin_deck(header, netlist, cells, copies)
-    try:
-        spice.run(deck, folder, "vwin")
-    except spice.SpiceError as error:
-        if "operating point" not in str(error).lower():
-            raise
-        # ff_cold: the 21 copies' operating point found, or not, by the solver's luck (design failure
-        # note pump-static-convergence)
-        note(f"vwin: no operating point; once more with the other sparse solver as vwin_other")
-        spice.run(spice.other_solver(deck), folder, "vwin_other")
+    solved(vwin_deck(header, netlist, cells, copies), "vwin", lambda text, name: spice.run(text, folder, name))
     names = [f"{k}{s}" for s in copies for k in ("hi", "lo", "ih", "il")]
     w = spice.read_wrdata(Path(folder) / "vwin.txt", ["vc", *names])
     t, vc = w["time"], w["vc"]
@@ -484,7 +516,8 @@ def measure(ctx, fref, label):
         suffix = drawn.top.removeprefix("spe_core_")
         pumps[seed] = (f"cpump_{suffix}_xcp", f"bias_{suffix}_xb")
         cells.append(Path(folder) / f"cells_{tag}.sp")
-        note(f"{label} seed {seed:2d}: offset {offset * 1e12:+7.2f} ps, {sl * 1e6:.1f} aC a ps")
+        if offset is not None:
+            note(f"{label} seed {seed:2d}: offset {offset * 1e12:+7.2f} ps, {sl * 1e6:.1f} aC a ps")
     cells.append(Path(folder) / f"cells_{label}_nominal.sp")
     pumps[0] = ("cpump_nom_xcp", "bias_nom_xb")
     amps = currents(header, netlist, folder, cells, pumps, v_lock, code, f"{label}_ratio")
@@ -494,14 +527,20 @@ def measure(ctx, fref, label):
 
 
 def offset_figures(m, prefix):
-    x = np.array(list(m["offsets"].values()))
+    found = [v for v in m["offsets"].values() if v is not None]
+    no_zero = len(m["offsets"]) - len(found)
+    if not found:
+        fail(f"{prefix}: no seed has a zero of net charge")
+    x = np.array(found)
     ratio = np.array([m["amps"][s][0] / m["amps"][s][1] for s in SEEDS])
     icp = np.array([sum(m["amps"][s]) / 2 for s in SEEDS])
     icp0 = sum(m["amps"][0]) / 2
     for s in SEEDS:
         note(f"{prefix} seed {s:2d}: Iup/Idn {ratio[s - 1]:.3f}, Icp {icp[s - 1] * 1e6:.2f} uA")
     return {
-        f"{prefix}max_ps": float(np.max(np.abs(x)) * 1e12),
+        f"{prefix}max_ps": NO_ZERO_PS if no_zero else float(np.max(np.abs(x)) * 1e12),
+        f"{prefix}no_zero": no_zero,
+        f"{prefix}max_found_ps": float(np.max(np.abs(x)) * 1e12),
         f"{prefix}rms_ps": float(np.sqrt(np.mean(x ** 2)) * 1e12),
         f"{prefix}sigma_ps": float(np.std(x) * 1e12),
         f"{prefix}nominal_ps": m["c_nom"] * 1e12,
@@ -549,6 +588,9 @@ def main():
             x = []
             for seed in SEEDS:
                 offset, _, _, _ = seed_offset(lambda s, e, t: m12["run"](s, e, t, only=only), seed, m12["c_nom"], f"g{group}")
+                if offset is None:
+                    out[f"group_{group}_no_zero"] = out.get(f"group_{group}_no_zero", 0) + 1
+                    continue
                 x.append(offset - m12["c_nom"])
             out[f"group_{group}_sigma_ps"] = float(np.std(x) * 1e12)
             out[f"group_{group}_max_ps"] = float(np.max(np.abs(x)) * 1e12)
