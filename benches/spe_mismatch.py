@@ -109,7 +109,7 @@ GROUPS = {  # the groups drawn alone at GROUP_CORNERS: each the subcircuits whos
 }
 GROUP_CORNERS = ("tt",)
 CORNERS_600 = ("tt", "ss")  # the 600 MHz lock point's project row
-RSHUNT = "1e12"  # ohm, the last try's shunt from every node to ground
+RSHUNT = "1e9"  # ohm, the last try's shunt from every node to ground (1e12 left a seed at ff_cold unsolved)
 WIDE = 5  # a seed whose charge does not rise over c -/+ E is measured again over c -/+ WIDE x E
 NO_ZERO_PS = 999.0  # the offset counted for a seed whose charge does not rise even there (spe_no_zero)
 VWIN_RAMP = "200n"  # vctl 0 to vdd and back at 3.5 mV/ns, the vwin bench's ramp
@@ -303,8 +303,8 @@ def lock(header, netlist, folder, vdd, T):
 
 
 def with_rshunt(deck):
-    """The deck with RSHUNT from every node to ground (1 pS: 0.7 pA at vdd, against the pump's
-    1 nS holds and its uA currents)."""
+    """The deck with RSHUNT from every node to ground: 1 nS, 0.4 nA at the held vctl, 0.3 aC a 1.2 GHz
+    cycle through its source, 0.01 ps of offset at 35 aC a ps; 1e-4 of the pump's uA currents."""
     new, count = re.subn(r"(?m)^(\.options\b.*)$", r"\1 rshunt=" + RSHUNT, deck, count=1)
     if count != 1:
         raise spice.SpiceError("the deck has no .options line to add rshunt to")
@@ -342,13 +342,13 @@ def offset_run(header, netlist, folder, library, seed, errors, tag, point, waves
         # 1 ps: a run that stops so has spent most of its core before it stops
         if STEP[0] != "1p":
             try:
-                return modelfit.run_own(text, folder, name, STEP[0], STEP[0], note)
+                return modelfit.run_own(text, folder, name, STEP[0], STEP[0], note, other=False)
             except spice.SpiceError as error:
                 if "timestep too small" not in str(error).lower() or "operating point" in str(error).lower():
                     raise
                 note(f"{name}: timestep too small at a {STEP[0]} step; this and the later runs at 1p")
                 STEP[0] = "1p"
-        return modelfit.run_own(text, folder, name, "1p", "1p", note)
+        return modelfit.run_own(text, folder, name, "1p", "1p", note, other=False)
 
     solved(deck, tag, tried)
     q, w = charges(folder, plan, waves)

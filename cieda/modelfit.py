@@ -239,10 +239,22 @@ def run_stepped(make, folder, name, tmax, note):
                    name, tmax, TMAX_FINE, note)
 
 
-def run_own(deck, folder, name, tmax, fine, note):
+def run_own(deck, folder, name, tmax, fine, note, other=True):
     """spice.run of a deck of this module whose tran line names {TMAX}, at tmax, and finer
-    (stepped(), down to fine) where it stops with 'timestep too small'."""
-    return stepped(lambda step: spice.run(deck.replace("{TMAX}", step), folder, name), name, tmax, fine, note)
+    (stepped(), down to fine) where it stops with 'timestep too small'; where its operating point
+    is not found, once more the same way with the other sparse solver as name_other (other=True):
+    at ff_cold the pfd and pump decks' operating points are found, or not, by the solver's path
+    (design failure notes pump-static-convergence, spe-ff-cold-operating-point; the model bench's
+    pump run of the second-cut pfd at ff_cold solved with SPARSE where KLU failed)."""
+    def run(text, label):
+        return stepped(lambda step: spice.run(text.replace("{TMAX}", step), folder, label), label, tmax, fine, note)
+    try:
+        return run(deck, name)
+    except SpiceError as error:
+        if not other or "operating point" not in str(error).lower():
+            raise
+        note(f"{name}: no operating point; once more with the other sparse solver as {name}_other")
+        return run(spice.other_solver(deck), f"{name}_other")
 
 
 def with_klu(deck):
