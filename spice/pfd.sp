@@ -42,6 +42,9 @@ NP5u  fmu rst vdd vdd pmos_lvt l=20n nfin=1        ; keeper NOR, holds only; rst
 NP6u  fu bu fmu vdd pmos_lvt l=20n nfin=1          ; keeper NOR, series with NP5u
 NN5u  fu bu vss vss nmos_lvt l=20n nfin=1          ; keeper NOR pull-down
 NN6u  fu rst vss vss nmos_lvt l=20n nfin=1         ; keeper NOR pull-down by rst
+NNau  au rst nau vss nmos_lvt l=20n nfin=1 m=2    ; clears the master on rst while ck is high, at once: the keeper NOR alone raced a short rst on a mismatched die at ss
+NNbu  nau ckdu vss vss nmos_lvt l=20n nfin=1 m=2  ; as NNau, off while the input gate is on (ck low): no fight with it
+Cnau  nau vss {cwire}
 NN7u  au ckdu fu vss nmos_lvt l=20n nfin=1         ; master keeper gate, weak against NN3u/NP3u
 NP7u  au ckbu fu vdd pmos_lvt l=20n nfin=1         ; as NN7u
 NN8u  cu ckdu bu vss nmos_lvt l=20n nfin=1 m=4     ; slave input gate, pulls c low on ck's rise: 4 one-fin
@@ -78,6 +81,9 @@ NP5d  fmd rst vdd vdd pmos_lvt l=20n nfin=1        ; as NP5u
 NP6d  fd bd fmd vdd pmos_lvt l=20n nfin=1          ; as NP6u
 NN5d  fd bd vss vss nmos_lvt l=20n nfin=1          ; as NN5u
 NN6d  fd rst vss vss nmos_lvt l=20n nfin=1         ; as NN6u
+NNad  ad rst nad vss nmos_lvt l=20n nfin=1 m=2    ; clears the master on rst while ck is high, at once: the keeper NOR alone raced a short rst on a mismatched die at ss
+NNbd  nad ckdd vss vss nmos_lvt l=20n nfin=1 m=2  ; as NNad, off while the input gate is on (ck low): no fight with it
+Cnad  nad vss {cwire}
 NN7d  ad ckdd fd vss nmos_lvt l=20n nfin=1         ; as NN7u
 NP7d  ad ckbd fd vdd pmos_lvt l=20n nfin=1         ; as NP7u
 NN8d  cd ckdd bd vss nmos_lvt l=20n nfin=1 m=4     ; as NN8u
