@@ -42,8 +42,8 @@ NP5u  fmu rst vdd vdd pmos_lvt l=20n nfin=1        ; keeper NOR, holds only; rst
 NP6u  fu bu fmu vdd pmos_lvt l=20n nfin=1          ; keeper NOR, series with NP5u
 NN5u  fu bu vss vss nmos_lvt l=20n nfin=1          ; keeper NOR pull-down
 NN6u  fu rst vss vss nmos_lvt l=20n nfin=1         ; keeper NOR pull-down by rst
-NNau  au rst nau vss nmos_lvt l=20n nfin=1 m=2    ; clears the master on rst while ck is high, at once: the keeper NOR alone raced a short rst on a mismatched die at ss
-NNbu  nau ckdu vss vss nmos_lvt l=20n nfin=1 m=2  ; as NNau, off while the input gate is on (ck low): no fight with it
+NNmu  au rst nau vss nmos_lvt l=20n nfin=1 m=2    ; clears the master on rst while ck is high, at once: the keeper NOR alone raced a short rst on a mismatched die at ss
+NNku  nau ckdu vss vss nmos_lvt l=20n nfin=1 m=2  ; as NNmu, off while the input gate is on (ck low): no fight with it
 Cnau  nau vss {cwire}
 NN7u  au ckdu fu vss nmos_lvt l=20n nfin=1         ; master keeper gate, weak against NN3u/NP3u
 NP7u  au ckbu fu vdd pmos_lvt l=20n nfin=1         ; as NN7u
@@ -81,8 +81,8 @@ NP5d  fmd rst vdd vdd pmos_lvt l=20n nfin=1        ; as NP5u
 NP6d  fd bd fmd vdd pmos_lvt l=20n nfin=1          ; as NP6u
 NN5d  fd bd vss vss nmos_lvt l=20n nfin=1          ; as NN5u
 NN6d  fd rst vss vss nmos_lvt l=20n nfin=1         ; as NN6u
-NNad  ad rst nad vss nmos_lvt l=20n nfin=1 m=2    ; clears the master on rst while ck is high, at once: the keeper NOR alone raced a short rst on a mismatched die at ss
-NNbd  nad ckdd vss vss nmos_lvt l=20n nfin=1 m=2  ; as NNad, off while the input gate is on (ck low): no fight with it
+NNmd  ad rst nad vss nmos_lvt l=20n nfin=1 m=2    ; clears the master on rst while ck is high, at once: the keeper NOR alone raced a short rst on a mismatched die at ss
+NNkd  nad ckdd vss vss nmos_lvt l=20n nfin=1 m=2  ; as NNmd, off while the input gate is on (ck low): no fight with it
 Cnad  nad vss {cwire}
 NN7d  ad ckdd fd vss nmos_lvt l=20n nfin=1         ; as NN7u
 NP7d  ad ckbd fd vdd pmos_lvt l=20n nfin=1         ; as NP7u
