@@ -51,7 +51,7 @@ and code (Iup/Idn and Icp = (Iup + Idn) / 2); and at the fitted model's G_max an
 seed's G is the nominal G times its Icp over the nominal Icp (G = q(code) K_line / C_F, q in
 proportion to Icp).
 
-Accept margins: the window comparators (vwin), every device drawn (the same seeds; their own copy
+Accept margins (VWIN_CORNERS, to keep CI within its 150 core-minutes): the window comparators (vwin), every device drawn (the same seeds; their own copy
 per seed), all 21 on the vwin bench's ramp of vctl (0 to vdd in 200 ns and back); as the vwin bench
 reads them, vhi and vih where they first rise on the way up, vlo and vil on the way back;
 accept_margin_lo = vil - vlo, accept_margin_hi = vhi - vih. A seed with a comparator that never
@@ -109,6 +109,7 @@ GROUPS = {  # the groups drawn alone at GROUP_CORNERS: each the subcircuits whos
 }
 GROUP_CORNERS = ("tt",)
 CORNERS_600 = ("tt", "ss")  # the 600 MHz lock point's project row
+VWIN_CORNERS = ("tt", "ss")  # the accept margins over the seeds (about 1.5 minutes of core a corner)
 RSHUNT = "1e9"  # ohm, the last try's shunt from every node to ground (1e12 left a seed at ff_cold unsolved)
 WIDE = 5  # a seed whose charge does not rise over c -/+ E is measured again over c -/+ WIDE x E
 NO_ZERO_PS = 999.0  # the offset counted for a seed whose charge does not rise even there (spe_no_zero)
@@ -622,21 +623,22 @@ def main():
              f"Icp {icp[0] * 1e6:.2f} uA; over the seeds Icp {np.min(icp[1:]) * 1e6:.2f} to {np.max(icp[1:]) * 1e6:.2f} uA, "
              f"G {np.min(g):.3f} to {np.max(g):.3f}")
 
-    # the accept window's margins over the seeds, every device of the window comparators drawn
-    margins, stuck = vwin_margins(header, netlist, folder, library, vdd)
-    for s in SEEDS:
-        if s in stuck:
-            note(f"vwin seed {s:2d}: {', '.join(stuck[s])} never trip inside the sweep: no accept window")
-        else:
-            note(f"vwin seed {s:2d}: accept margins {1e3 * margins[s][0]:.1f} mV low, {1e3 * margins[s][1]:.1f} mV high")
-    tripped = [s for s in SEEDS if s in margins]
-    out.update({
-        "accept_margin_lo_nominal_mv": 1e3 * margins[0][0], "accept_margin_hi_nominal_mv": 1e3 * margins[0][1],
-        "accept_seeds_stuck": len(stuck),
-    })
-    if tripped:  # over the seeds whose comparators all trip; accept_seeds_stuck counts the others
-        out["accept_margin_lo_worst_mv"] = float(1e3 * min(margins[s][0] for s in tripped))
-        out["accept_margin_hi_worst_mv"] = float(1e3 * min(margins[s][1] for s in tripped))
+    # the accept window's margins over the seeds, every device of the window comparators drawn (tt, ss)
+    if corner in VWIN_CORNERS:
+        margins, stuck = vwin_margins(header, netlist, folder, library, vdd)
+        for s in SEEDS:
+            if s in stuck:
+                note(f"vwin seed {s:2d}: {', '.join(stuck[s])} never trip inside the sweep: no accept window")
+            else:
+                note(f"vwin seed {s:2d}: accept margins {1e3 * margins[s][0]:.1f} mV low, {1e3 * margins[s][1]:.1f} mV high")
+        tripped = [s for s in SEEDS if s in margins]
+        out.update({
+            "accept_margin_lo_nominal_mv": 1e3 * margins[0][0], "accept_margin_hi_nominal_mv": 1e3 * margins[0][1],
+            "accept_seeds_stuck": len(stuck),
+        })
+        if tripped:  # over the seeds whose comparators all trip; accept_seeds_stuck counts the others
+            out["accept_margin_lo_worst_mv"] = float(1e3 * min(margins[s][0] for s in tripped))
+            out["accept_margin_hi_worst_mv"] = float(1e3 * min(margins[s][1] for s in tripped))
     out["ngspice_core_s"] = core_seconds() - core0
     spice.figures(out)
 

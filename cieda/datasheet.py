@@ -264,11 +264,13 @@ def mismatch_section(name):
     lines += ["", "Each group drawn alone at tt (the rest nominal), the sigma of its offset over the 20 seeds: "
               f"pump and bias {need(g, 'group_pump_sigma_ps', 'spe_mismatch'):.2f} ps, phase detector "
               f"{need(g, 'group_pfd_sigma_ps', 'spe_mismatch'):.2f} ps, tap buffers {need(g, 'group_buffers_sigma_ps', 'spe_mismatch'):.2f} ps.",
-              "", "The window comparators drawn alike (the spe_mismatch bench, on the vwin bench's ramp): accept margins at "
+              "", "The window comparators drawn alike (the spe_mismatch bench at tt and ss, on the vwin bench's ramp): accept margins at "
               "the worst seed, low and high, and the seeds with a comparator that never trips.", "",
               "| corner | low (mV) | high (mV) | nominal low, high (mV) | seeds stuck |", "|---|---|---|---|---|"]
     for corner in corners():
         g = figures("spe_mismatch", corner)
+        if "accept_seeds_stuck" not in g:
+            continue  # the bench draws the comparators at tt and ss
         worst = (f"{need(g, 'accept_margin_lo_worst_mv', 'spe_mismatch'):.1f} | {need(g, 'accept_margin_hi_worst_mv', 'spe_mismatch'):.1f}"
                  if "accept_margin_lo_worst_mv" in g else "none trips | none trips")
         lines.append(f"| {corner} | {worst} | {need(g, 'accept_margin_lo_nominal_mv', 'spe_mismatch'):.1f}, "
