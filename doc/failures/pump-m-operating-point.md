@@ -26,7 +26,7 @@ the mirrors, or of the switches, written nfin=1 m=N (or nfin=2 m=N/2) stops the 
 mirror alone so written, the drivers with m, the seven-stack with m, and the same sizes written as
 one nfin = N instance all sweep in 6 s. The pump with DN on at code 3 sweeps (every DN leg on);
 with DN legs off it does not. A 100 Mohm hold on the off legs' sources instead of 1 Gohm, the DN
-legs' keepers at m = 40, no hold on the DN legs, and itl1/itl2 = 1000 did not help.
+legs' keepers at m = 40, no hold on the DN legs, itl1/itl2 = 1000, and the devices' thermal terminal tied to vss (the model's internal Temp node, named in singular-matrix warnings) did not help.
 
 Cause: not found. It is not the circuit's point (single ops solve, and the same devices as one
 instance sweep): Newton in the OSDI BSIM-CMG devices written with m, with more than one such line
