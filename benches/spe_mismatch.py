@@ -38,7 +38,7 @@ there). A seed whose charge does not rise with the error over c -/+ E (a dead zo
 a pump that does not follow its inputs) is measured again over c -/+ WIDE x E; where it does not
 rise there either, the seed has no zero of net charge, no static phase error, and the row reads
 NO_ZERO_PS. A deck whose operating point is not found runs again with the other sparse solver, then
-with RSHUNT (solved()).
+with rshunt (solved(), cieda.modelfit.with_rshunt).
 
 Groups (GROUP_CORNERS): each seed again with only one group's devices drawn (GROUPS: the pump with
 its bias block, the pfd, the tap buffers), the rest nominal; each group's sigma of offset about the
@@ -79,7 +79,6 @@ Exits non-zero when a simulation fails, a pulse is missing or a charge record is
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -110,7 +109,6 @@ GROUPS = {  # the groups drawn alone at GROUP_CORNERS: each the subcircuits whos
 GROUP_CORNERS = ("tt",)
 CORNERS_600 = ("tt", "ss")  # the 600 MHz lock point's project row
 VWIN_CORNERS = ("tt", "ss")  # the accept margins over the seeds (about 1.5 minutes of core a corner)
-RSHUNT = "1e9"  # ohm, the last try's shunt from every node to ground (1e12 left a seed at ff_cold unsolved)
 WIDE = 5  # a seed whose charge does not rise over c -/+ E is measured again over c -/+ WIDE x E
 NO_ZERO_PS = 999.0  # the offset counted for a seed whose charge does not rise even there (spe_no_zero)
 VWIN_RAMP = "200n"  # vctl 0 to vdd and back at 3.5 mV/ns, the vwin bench's ramp
@@ -303,22 +301,13 @@ def lock(header, netlist, folder, vdd, T):
     return band, vs[-1], rise, k_line
 
 
-def with_rshunt(deck):
-    """The deck with RSHUNT from every node to ground: 1 nS, 0.4 nA at the held vctl, 0.3 aC a 1.2 GHz
-    cycle through its source, 0.01 ps of offset at 35 aC a ps; 1e-4 of the pump's uA currents."""
-    new, count = re.subn(r"(?m)^(\.options\b.*)$", r"\1 rshunt=" + RSHUNT, deck, count=1)
-    if count != 1:
-        raise spice.SpiceError("the deck has no .options line to add rshunt to")
-    return new
-
-
 def solved(deck, tag, run):
     """run(deck, tag), and where no operating point is found, once more with the other sparse
-    solver, then with RSHUNT: at ff_cold an operating point is found, or not, by the solver's
+    solver, then with rshunt 1e9 ohm: at ff_cold an operating point is found, or not, by the solver's
     luck (design failure note pump-static-convergence; a drawn seed's offset deck at ff_cold failed
-    both solvers and solved with RSHUNT, spe-ff-cold-operating-point); the point is unique, so the
+    both solvers and solved with it, spe-ff-cold-operating-point); the point is unique, so the
     way it is found moves no result."""
-    tries = [(deck, tag), (spice.other_solver(deck), f"{tag}_other"), (with_rshunt(deck), f"{tag}_rshunt")]
+    tries = [(deck, tag), (spice.other_solver(deck), f"{tag}_other"), (modelfit.with_rshunt(deck), f"{tag}_rshunt")]
     for k, (text, name) in enumerate(tries):
         try:
             return run(text, name)

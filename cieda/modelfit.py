@@ -242,19 +242,36 @@ def run_stepped(make, folder, name, tmax, note):
 def run_own(deck, folder, name, tmax, fine, note, other=True):
     """spice.run of a deck of this module whose tran line names {TMAX}, at tmax, and finer
     (stepped(), down to fine) where it stops with 'timestep too small'; where its operating point
-    is not found, once more the same way with the other sparse solver as name_other (other=True):
+    is not found, once more the same way with the other sparse solver as name_other, then with
+    rshunt as name_rshunt (other=True):
     at ff_cold the pfd and pump decks' operating points are found, or not, by the solver's path
     (design failure notes pump-static-convergence, spe-ff-cold-operating-point; the model bench's
     pump run of the second-cut pfd at ff_cold solved with SPARSE where KLU failed)."""
     def run(text, label):
         return stepped(lambda step: spice.run(text.replace("{TMAX}", step), folder, label), label, tmax, fine, note)
-    try:
-        return run(deck, name)
-    except SpiceError as error:
-        if not other or "operating point" not in str(error).lower():
-            raise
-        note(f"{name}: no operating point; once more with the other sparse solver as {name}_other")
-        return run(spice.other_solver(deck), f"{name}_other")
+    tries = [(deck, name)]
+    if other:
+        tries += [(spice.other_solver(deck), f"{name}_other"), (with_rshunt(deck), f"{name}_rshunt")]
+    for k, (text, label) in enumerate(tries):
+        try:
+            return run(text, label)
+        except SpiceError as error:
+            if "operating point" not in str(error).lower() or k == len(tries) - 1:
+                raise
+            note(f"{label}: no operating point; once more as {tries[k + 1][1]}")
+
+
+RSHUNT = "1e9"  # ohm from every node to ground, run_own's last try
+
+
+def with_rshunt(deck):
+    """The deck with RSHUNT from every node to ground: 1 nS, 0.4 nA at a held vctl, 0.3 aC a 1.2 GHz
+    cycle through its source (0.01 ps of error at 35 aC a ps), 1e-4 of the pump's uA currents; the
+    model's pump run of the second-cut pfd at ff_cold solved so where both solvers failed."""
+    new, count = re.subn(r"(?m)^(\.options\b.*)$", r"\1 rshunt=" + RSHUNT, deck, count=1)
+    if count != 1:
+        raise SpiceError("the deck has no .options line to add rshunt to")
+    return new
 
 
 def with_klu(deck):
