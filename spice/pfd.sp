@@ -20,7 +20,7 @@ NNif2 ckfi ckfb vss vss nmos_lvt l=20n nfin=1 m=4  ; as NNir2
 Cckrb ckrb vss {cwire}
 Cckri ckri vss {cwire}
 Cckfb ckfb vss {cwire}
-Ctrim ckfb vss {0.08f*cap_scale}                  ; trim: DN's start later, centres the nominal offset over the corners and codes (ideal: no draw)
+Ctrim ckfb vss {0.04f*cap_scale}                  ; trim: DN starts later, centres the nominal offset over the corners and codes (ideal: no draw)
 Cckfi ckfi vss {cwire}
 xim  ckm ckmb vdd vss inv      ; tap 4's inv load
 xim2 ckmb ckmi vdd vss inv     ; tap 4 rise for the retimer
@@ -110,9 +110,9 @@ Cqdb  qdb vss {cwire}
 * AND reset with en: rst = (qu and qd) or not enr, no added delay
 NPa1 x qu vdd vdd pmos_lvt l=20n nfin=2          ; 2 fins: one alone an inv's rise
 NPa2 x qd vdd vdd pmos_lvt l=20n nfin=2          ; 2 fins: as NPa1
-NNa1 x qu xm vss nmos_lvt l=20n nfin=1 m=4       ; series pair, x falls on the later: 4 one-fin
-NNa2 xm qd vss vss nmos_lvt l=20n nfin=1 m=4     ; as NNa1
-NPr1 rst x vdd vdd pmos_lvt l=20n nfin=1 m=8     ; into 20 fins of reset gates: 8 one-fin, sets the overlap with the NAND
+NNa1 x qu xm vss nmos_lvt l=20n nfin=1 m=2       ; series pair, x falls on the later: 2 one-fin, the first cut's overlap
+NNa2 xm qd vss vss nmos_lvt l=20n nfin=1 m=2     ; as NNa1
+NPr1 rst x vdd vdd pmos_lvt l=20n nfin=1 m=5     ; into 24 fins of reset gates: 5 one-fin, the first cut's overlap (a shorter one unsettled the loop at ff_cold)
 NPr2 rst enr vdd vdd pmos_lvt l=20n nfin=2       ; 2 fins: en low, no speed needed
 NNr1 rst x rm vss nmos_lvt l=20n nfin=2          ; 2 fins: series pair, release of rst
 NNr2 rm enr vss vss nmos_lvt l=20n nfin=2        ; 2 fins: as NNr1
