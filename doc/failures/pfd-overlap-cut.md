@@ -54,3 +54,15 @@ the die's pump or buffers, not the overlap, swallow the pulses, which the pump's
 run must find. The m = 8 flip-flop (pfd group 0.52 ps sigma over 40 seeds) needs its overlap
 held near 20 ps at ss without the ff_cold fit's trouble: the bench's step at ff_cold, or a pump
 chain that passes shorter pulses alike on UP and DN.
+
+Addendum (integration, 2026-12-22): with the cut overlap (15.5 ps at tt, 20.4 at ss, 12.1 at
+ff_cold) and C_F at 1.05 pF for the 1.5x charge a ps, signoff sim of the loop bench at ff_cold
+missed loop_settled: the transistor run's charge against error fitted no line within 5 % of its
+span (11.2 uV rms; the four pairs at lock scattered -29 to +18 uV at the same error), where the
+first cut's pfd settles. The reset path went back to the first cut's overlap (AND pair 2 one-fin,
+rst pull-up 5 one-fin into 24 fins with the master clears of pfd-reset-race-mismatch): 21.8,
+29.4, 20.6 and 17.2 ps at tt, ss, ff and ff_cold, 40.8, 41.9, 41.6 and 23.5 aC a ps (the first
+cut's), so C_F went back to 0.7 pF; the m = N matching of the phase and reset paths stays. The
+nominal offset then reads -1.72, -2.12, -0.59 and +1.77 ps with the trim at 0.04 fF (-1.93, -2.56,
+-0.73 and +1.64 at 0.08 fF); the overlap cut, and with it the pump's share through it, stays open
+with the pump's second cut.
