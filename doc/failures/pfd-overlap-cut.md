@@ -66,3 +66,14 @@ cut's), so C_F went back to 0.7 pF; the m = N matching of the phase and reset pa
 nominal offset then reads -1.72, -2.12, -0.59 and +1.77 ps with the trim at 0.04 fF (-1.93, -2.56,
 -0.73 and +1.64 at 0.08 fF); the overlap cut, and with it the pump's share through it, stays open
 with the pump's second cut.
+
+Second addendum (integration, 2026-12-22): with the first cut's overlap back and C_F at 0.7 pF,
+signoff sim of the loop bench still missed loop_settled at ff_cold (fit rms 17.4 uV over 10 pairs,
+over 5 % of the span; the pairs at lock -17, -58, +8, +12 uV at errors of 1.1 to 1.3 ps), and at
+tt the whole transistor loop ran from its preset (-1.7 ps, the block deck's zero-charge error) to
+-11.4 ps in four pairs, its zero-charge offset -9.2 ps, so the bench stopped (no pair at lock).
+The same benches met every row with the first cut's pfd on the second cut's tap buffers (loop at
+ff_cold, signoff sim). Cause not found in the time: the second-cut pfd behaves in the whole loop
+(taps from the line, en from the logic, the bench's preset operating point) unlike in its block
+decks. The first cut's pfd is back in the product; the pfd's second cut (0.48 ps sigma at tt) stays
+open with the pump's.

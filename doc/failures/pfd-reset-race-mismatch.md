@@ -20,3 +20,7 @@ Fix: a two-device stack on each master node, rst over ckd (one-fin, m = 2 each),
 master low while rst is high and ck is high, when the input gate is off (no fight with it). Seed
 13's deck with the stack added (its other draws kept, the stack undrawn) gave single UP and DN
 pulses in every pair.
+
+Not landed: the second-cut pfd that carries this fix went back to the first cut's circuit (failure
+note pfd-overlap-cut, its second addendum), so the product's pfd is the first cut's dffr-based one,
+which met no such race on the bench's 20 seeds at ss with the first cut's draws.
