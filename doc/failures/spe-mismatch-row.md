@@ -39,3 +39,21 @@ sigma on their own.
 
 Open: the row stays missed. What meets it at tt (attempt 3) needs the operating point of the
 split pump solved, the pfd's gain restored and the bench's cost cut before it can land.
+
+Second cut, 2026-12-22 (the architecture, Second cut; the bench now draws the bias block with the
+pump and gives an m = N line one draw of 15 mV / sqrt(N)):
+4. The tap buffers as 12 + 12 one-fin input instances (tapbuf-matching-load), the window
+   comparators as m = N lines at four times their current (vwin-replica-ratio), the pfd's phase and
+   reset paths as m = N lines with a cut overlap (pfd-overlap-cut, pfd-reset-race-mismatch), the
+   first cut's pump. Drawn alone at tt the buffers gave 0.75 ps sigma (1.76 before), the pfd 0.48
+   (1.14), the pump 2.2 to 2.4 (5.1; less through the shorter overlap); all drawn, the worst seed
+   read 6.5 to 9.0 ps at tt, 9.0 at ss (one die at ss without a zero of net charge until the
+   master clear), 5.0 and 5.8 ps at ff (signoff sim). Not landed whole: the pfd's second cut left
+   the whole transistor loop unsettled at ff_cold and at tt drove it to a -9.2 ps zero-charge
+   offset; the buffers and the comparators landed.
+5. The pump's m = N cut at the first cut's density, legs and Iunit 5x, the DN reference 15x:
+   sigma(Iup/Idn) 2.0 to 4.3 % and Icp 2.3 to 3.7 % at tt, ss and ff (46 % and 33 % before), but
+   the pump window's DC sweep and the bench's DC decks find no operating point
+   (pump-m-operating-point); one-fin keepers on the off legs' sources solve tt, ss and ff but not
+   ff_cold's window nor the pump bench's static decks. Not landed.
+The row's figures of the landed design are CI's (signoff/pending).
