@@ -62,3 +62,13 @@ nominal 25 mV, an input-referred comparator offset near 1.5 mV (sigma), which th
 (diode loads, a second stage referred through a gain near 1.3) reaches only at several hundred times
 the first cut's current (the high margin's sigma over the seeds is 39 mV in the first cut, 21 mV
 at four times its current): resistor loads (no mismatch) and more first-stage gain are the way there.
+
+Not landed (integration, 2026-12-22): with this cut's comparators (m = N lines at four times the
+current) in the whole transistor loop, signoff sim of the loop bench at tt moved vctl by +1.6 mV a
+pair over the first two pairs after the clamps' release (-5 to +2 uV with the first cut's
+comparators), so the loop ran from its -1.2 ps preset to a -8.5 ps zero-charge offset and the
+bench stopped (no pair at lock); at ff_cold loop_settled was missed, and loop600 at tt missed
+loop600_start (1.13 ps) and loop600_settled. With the first cut's comparators back, the same
+benches at tt and ss met all 14 rows (signoff sim). Cause not found in the time (the comparators'
+inputs on vctl, their preset operating point in the loop deck, or their outputs into the logic);
+the first cut's vwin is back in the product, and its fault patch with it. Its second cut stays open.
