@@ -50,7 +50,7 @@ pump and gives an m = N line one draw of 15 mV / sqrt(N)):
    read 6.5 to 9.0 ps at tt, 9.0 at ss (one die at ss without a zero of net charge until the
    master clear), 5.0 and 5.8 ps at ff (signoff sim). Not landed whole: the pfd's second cut left
    the whole transistor loop unsettled at ff_cold and at tt drove it to a -9.2 ps zero-charge
-   offset; the buffers and the comparators landed.
+   offset, and the comparators moved vctl in it (vwin-replica-ratio); the buffers landed.
 5. The pump's m = N cut at the first cut's density, legs and Iunit 5x, the DN reference 15x:
    sigma(Iup/Idn) 2.0 to 4.3 % and Icp 2.3 to 3.7 % at tt, ss and ff (46 % and 33 % before), but
    the pump window's DC sweep and the bench's DC decks find no operating point
