@@ -4,18 +4,13 @@
 
 .subckt dl_stage in out vctl pbias b0 b1 b2 vdd vss
 .param cf=1.4f cu=1.1f
-* Cof: the tap node's fixed load less the tap buffer's 18 added input fins (3 + 3 to 12 + 12).
-* A kit inverter input takes 0.058 fF a fin at tt (charge over the tap's 109 ps edge, 3 to 24
-* fins: 0.052 at ss, 0.069 at ff); 0.062 keeps the line bench's bands at tt (band 0's fast edge
-* draws more of the Miller charge before its crossing).
-.param cfo={cf-18*0.062f}
 
 * two starved inverters, non-inverting
 xa in m vctl pbias vdd vss sinv
 xb m out vctl pbias vdd vss sinv
 
 * first inverter's output m
-Cmf m vss {cf*cap_scale} ; fixed load: band 0 at 5.2 GHz out, ss (5.6 with the 12 + 12 tap buffers)
+Cmf m vss {cf*cap_scale} ; fixed load: band 0 at 5.2 GHz out, ss
 Cm0 m m0 {1*cu*cap_scale} ; bank bit 0
 Nm0 m0 b0 vss vss nmos_lvt l=20n nfin=1 ; 1 fin for 1 cu: fast against the edge
 Cm1 m m1 {2*cu*cap_scale} ; bank bit 1
@@ -27,7 +22,7 @@ Cwm1 m1 vss {cwire}
 Cwm2 m2 vss {cwire}
 
 * second inverter's output: the tap
-Cof out vss {cfo*cap_scale} ; fixed load, as Cmf less the tap buffer's added fins
+Cof out vss {cf*cap_scale} ; fixed load, as Cmf
 Co0 out o0 {1*cu*cap_scale} ; bank bit 0
 No0 o0 b0 vss vss nmos_lvt l=20n nfin=1 ; as Nm0
 Co1 out o1 {2*cu*cap_scale} ; bank bit 1

@@ -30,3 +30,11 @@ the first cut's share of the tap node, Cof goes back to N x 1.4 fF with nothing 
 the corners follow as before; until then the line's corners move as above. The 0.6 ps goal needs
 about twice the instances at 1.2 GHz and seven times at 600 MHz (the 127 ps edge): a steeper tap
 edge or a line of N 8 and more, which is the line's to give, not the buffer's.
+
+Not landed (integration, 2026-12-22): with these buffers, `make budget` (the budget bench at ss)
+stopped: one of the line noise deck's operating points at a held edge point returned -2.5e7 A for
+the held node's current (point 10 of the sensitivity ops, its base and its vctl step alike), so
+K_line through the ISF read 6.5e16 ps/V against the chain's -1797 and the bench refused it; the
+random_jitter row would go unmeasured. The first cut's buffers and dl_stage are back in the
+product; the buffers' cut (0.75 to 0.86 ps sigma at tt, against 1.76) stays open with the line's
+cut, which also has to give the tap node its load back at every corner.
