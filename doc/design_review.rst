@@ -130,14 +130,14 @@ gives.
      - fixed
    * - R16 the pump's mirrors decide the static phase error under mismatch
      - high
-     - sigma(Iup/Idn) x overlap at most 2.3 ps: low gm/Id or degenerated mirrors, a shorter overlap
-     - spe_mismatch bench, every corner (.ci/run on clean clones of commits c185baf, 18661b2 and a1eeb58, 2026-12-21, the same figures): worst
-       of 20 seeds 26.25 (tt), 17.23 (ss), 10.96 (ff), 13.30 ps (ff_cold), against 6; drawn one group at
-       a time at tt (signoff sim), the pump alone gives 7.0 ps sigma; three
-       resizings recorded (failure note spe-mismatch-row), the third meets tt (5.54 ps) but leaves
-       the pump window's DC sweep without an operating point and raises the pfd's gain 46 %
-     - pending: ``static_phase_error_mismatch`` missed (signoff/pending), the pump to be redesigned
-       with its window, the pfd's gain and the code table
+     - sigma(Iup/Idn) x overlap at most 1.1 ps (the architecture, Second cut): the mirrors as m = N
+       lines; a shorter overlap. Neither landed: the pump's m = N cut (sigma(Iup/Idn) 2.0 to 4.3 %) has
+       no operating point of its window sweep (failure note pump-m-operating-point), the overlap cut
+       unsettled the whole loop at ff_cold (pfd-overlap-cut)
+     - spe_mismatch bench, every corner (signoff run on a clean clone of commit 4aa6133, 2026-12-22): worst of 20 seeds 22.52 (tt), 18.10
+       (ss), 11.37 (ff), 19.40 ps (ff_cold), against 6; alone at tt the pump gives 5.11 ps sigma, the
+       pfd 1.14, the buffers 1.76; five attempts recorded (failure note spe-mismatch-row)
+     - pending: ``static_phase_error_mismatch`` missed (signoff/pending), the pump's second cut
    * - R17 hold mode has no way out of a harmonic lock
      - medium
      - every restart out of hold mode is an auto RESET with precharge and band search
@@ -219,30 +219,46 @@ gives.
      - fixed
    * - R25 the line's matching needs N of 4 to 6, and power to match
      - high
-     - not built: the line's second cut (N parallel devices on every delay-setting device, the pads and
-       the replica scaled with it) is a later step of the plan (the architecture, Second cut: matching
-       and margin)
-     - the mismatch bench today: tap_spacing 3.10 ps rms, 20.5 ps of 4x period jitter at the worst seed
-       (signoff/pending djpp_mismatch)
+     - not built: the line's second cut is a later step of the plan. The tap buffers' part was tried
+       (12 + 12 one-fin input instances, the tap node's fixed load less their gate: 0.75 to 0.86 ps
+       of offset sigma at tt against 1.76) and not landed: the fixed-load trade holds at tt only, and
+       the budget bench's line noise deck lost an operating point with it (failure note
+       tapbuf-matching-load). The mismatch bench now gives an m = N line one draw of 15 mV / sqrt(N)
+     - mismatch bench at tt (signoff run on a clean clone of commit 4aa6133, 2026-12-22): tap_spacing 3.03 ps rms, 17.79 ps of 4x period jitter at the worst
+       seed (signoff/pending djpp_mismatch)
      - pending: the second cut of the line
    * - R26 at the slow corner the window's top has 45 mV, spent twice
      - high
-     - not built: band 0 faster at ss, degeneration where headroom allows, vwin's pairs and replicas
-       under N and drawn in a mismatch bench
-     - the wire-load record (runs/wireload.md): 1.2 GHz lost at ss with doubled loads (signoff/pending
-       wireload)
-     - pending: the second cut of the line and the pump
+     - partly built: vwin's pairs and replicas drawn in a mismatch bench, the accept margins printed
+       over the seeds (spe_mismatch at tt and ss). The comparators' cut (m = N lines at four times the
+       current) left 8 of 20 seeds stuck (the replica node X at a rail) and moved vctl 1.6 mV a pair in
+       the whole loop: not landed (failure note vwin-replica-ratio); band 0 at ss is the line's cut
+     - spe_mismatch in CI (signoff run on a clean clone of commit 4aa6133, 2026-12-22): 14 of 20 seeds with a comparator that never trips at tt,
+       14 at ss; the worst of the rest -91.6 and -90.4 mV (low, high) at tt (signoff/pending
+       accept_mismatch, wireload)
+     - pending: the comparators' thresholds under mismatch, and the second cut of the line
    * - R27 on a mismatched die the loop gain leaves its range
      - medium
-     - not built: the unit-current chain under N, a change of charge per ps absorbed by C_F, Icp and G
-       printed over the seeds
-     - the spe_mismatch bench today prints neither
+     - Icp and G printed over the seeds at the fitted model's G_max and G_min lock points (spe_mismatch,
+       every corner, the bias block drawn with the pump). The unit-current chain and the pump under N
+       (sigma(Icp) 2.3 to 3.7 %) have no operating point as m = N lines (failure note
+       pump-m-operating-point): not landed
+     - spe_mismatch in CI (signoff run on a clean clone of commit 4aa6133, 2026-12-22): G at the G_max lock point over the seeds up to 0.461 (worst corner
+       ff_cold; at most 0.30 allocated), Icp sigma 23 to 40 % at the 1.2 GHz lock points (signoff/pending
+       gain_mismatch)
      - pending: the second cut of the pump
    * - R28 the static phase error was budgeted at its easiest point
      - high
-     - not built: the budget at code 0, ss's overlap and the measured nominal offset; the 600 MHz row
-     - static_phase_error_mismatch is missed (signoff/pending)
-     - pending: the second cut of the pump
+     - the bench at code 0 and the slow corner as they fall: the 1.2 GHz lock point at every corner
+       (ff_cold's at code 0) and the 600 MHz lock point at tt (code 0) and ss, a project row
+       (static_phase_error_mismatch_600); each group drawn alone at tt. The pfd's cut (0.48 ps sigma,
+       the overlap cut to 20.4 ps at ss with the dead zone closed by the net charge at -/+ 0.25 ps)
+       left the whole loop unsettled at ff_cold and offset at tt: not landed (failure notes
+       pfd-overlap-cut, pfd-reset-race-mismatch)
+     - spe_mismatch in CI (signoff run on a clean clone of commit 4aa6133, 2026-12-22): worst seed 22.52, 18.10, 11.37, 19.40 ps at tt, ss, ff, ff_cold; at 600 MHz 23.73, 23.74 ps at tt
+       and ss; alone at tt the pump 5.11 ps sigma, the pfd 1.14, the buffers 1.76
+     - pending: ``static_phase_error_mismatch`` and ``static_phase_error_mismatch_600`` missed
+       (signoff/pending), the pump's and pfd's second cut
    * - R29 CI within 150 core-minutes did not add up
      - medium
      - the tuning sweep out of CI (the tuning bench, ``make tuning``, recorded in runs/tuning/); the

@@ -26,55 +26,56 @@ circuit, the logic is synthesisable SystemVerilog.
 
 <!-- results: made by `python -m cieda.datasheet` (make datasheet) from runs/signoff; not edited by hand -->
 
-Every row at every corner in .ci/run on a clean clone of commit 6180468 (2026-12-22): exit 0, SIGNOFF OPEN, 42 of 43 spec items, faults 4 of 4, 1034 s of wall time on 8 cores, 6459 s of processor time (107 minutes of one core) (CI 6180468), with its margin, source and run; doc/datasheet.md carries the loop, model, mismatch, budget, wire-load and crossing tables and the plots.
+Every row at every corner in signoff run signoff/cieda.toml on a clean clone of commit 4aa6133 (2026-12-22): the test command's sign-off, 42 of 44 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1377 s of wall time on 8 cores, 132 minutes of processor time (run 4aa6133), with its margin, source and run; doc/datasheet.md carries the loop, model, mismatch, budget, wire-load and crossing tables and the plots.
 
 | row | limit | tt | ss | ff | ff_cold | margin | bench | source | run |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 GHz | 1.151 | 0.6816 | 1.777 | 2.029 | +0.371 GHz | line | schematic (transistors) | CI 6180468 |
-| range_high | >= 4.8 GHz | 8.579 | 5.242 | 11.37 | 13.9 | +0.442 GHz | line | schematic (transistors) | CI 6180468 |
-| band_overlap | >= 10 % | 68.05 | 60.01 | 72.41 | 74.96 | +50 % | line | schematic (transistors) | CI 6180468 |
-| lock_time | <= 1000 cycles | 491.4 | 382.2 | 759.4 | 787.4 | +213 cycles | model | model (fitted to the transistor blocks at the corner) | CI 6180468 |
-| loop_bandwidth | <= 0.05 | 0.03628 | 0.02613 | 0.0319 | 0.04445 | +0.00555 | model | model (fitted to the transistor blocks at the corner) | CI 6180468 |
-| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 6180468 |
-| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 6180468 |
-| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00995 GHz | loop | schematic (transistors) | CI 6180468 |
-| static_phase_error | <= 6 ps | 1.253 | 0.02178 | 0.6409 | 0.9934 | +4.75 ps | loop | schematic (transistors) | CI 6180468 |
-| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI 6180468 |
-| static_phase_error_600 | <= 6 ps | 0.332 | 0.7032 | 1.654 | 0.1647 | +4.35 ps | loop600 | schematic (transistors) | CI 6180468 |
-| period_jitter_dj | <= 10 ps | 1.709 | 1.369 | 0.9677 | 2.057 | +7.94 ps | loop | schematic (transistors) | CI 6180468 |
-| duty_cycle | 45 to 55 % | 49.95 | 49.55 | 50.12 | 50.32 | +4.55 % | loop | schematic (transistors) | CI 6180468 |
-| model_agreement | <= 20 % | 4.988 | 11.24 | 6.389 | 3.761 | +8.76 % | loop | schematic and model | CI 6180468 |
-| power | <= 13 mW | 0.2133 |  |  |  | +12.8 mW | loop | schematic (transistors) | CI 6180468 |
-| power_stretch (stretch) | <= 7 mW | 0.2133 |  |  |  | +6.79 mW | loop | schematic (transistors) | CI 6180468 |
-| tap_spacing | <= 4 ps | 3.105 |  |  |  | +0.895 ps | mismatch | schematic (transistors) | CI 6180468 |
-| static_phase_error_mismatch | <= 6 ps | 26.25 | 17.23 | 10.96 | 13.3 | -20.3 ps (missed) | spe_mismatch | schematic (transistors) | CI 6180468 |
-| random_jitter | <= 5 ps |  | 0.7862 |  |  | +4.21 ps | budget | estimate | CI 6180468 |
-| random_jitter_stretch (stretch) | <= 4 ps |  | 0.7862 |  |  | +3.21 ps | budget | estimate | CI 6180468 |
-| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI 6180468 |
-| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | CI 6180468 |
-| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI 6180468 |
-| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI 6180468 |
-| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI 6180468 |
-| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI 6180468 |
-| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | CI 6180468 |
-| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | CI 6180468 |
-| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | CI 6180468 |
-| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | CI 6180468 |
-| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI 6180468 |
-| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | gain | model (fitted to the transistor blocks at the corner) | CI 6180468 |
-| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI 6180468 |
-| loop_start | <= 1 ps | 0.2027 | 0.3592 | 0.4094 | 0.003018 | +0.591 ps | loop | schematic (transistors) | CI 6180468 |
-| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | CI 6180468 |
-| loop600_start | <= 1 ps | 0.1004 | 0.04853 | 0.05273 | 0.05962 | +0.9 ps | loop600 | schematic (transistors) | CI 6180468 |
-| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | CI 6180468 |
-| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI 6180468 |
-| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI 6180468 |
-| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00498 GHz | loop600 | schematic (transistors) | CI 6180468 |
-| quadrature_order | 78 to 130 ps | 104.6 | 105 | 104.7 | 104.9 | +25 ps | loop | schematic (transistors) | CI 6180468 |
-| accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | CI 6180468 |
-| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | CI 6180468 |
-| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI 6180468 |
-| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI 6180468 |
+| range_low | <= 2.4 GHz | 1.151 | 0.6816 | 1.777 | 2.029 | +0.371 GHz | line | schematic (transistors) | run 4aa6133 |
+| range_high | >= 4.8 GHz | 8.579 | 5.242 | 11.37 | 13.9 | +0.442 GHz | line | schematic (transistors) | run 4aa6133 |
+| band_overlap | >= 10 % | 68.05 | 60.01 | 72.41 | 74.96 | +50 % | line | schematic (transistors) | run 4aa6133 |
+| lock_time | <= 1000 cycles | 491.4 | 382.2 | 759.4 | 787.4 | +213 cycles | model | model (fitted to the transistor blocks at the corner) | run 4aa6133 |
+| loop_bandwidth | <= 0.05 | 0.03628 | 0.02613 | 0.0319 | 0.04445 | +0.00555 | model | model (fitted to the transistor blocks at the corner) | run 4aa6133 |
+| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | run 4aa6133 |
+| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | run 4aa6133 |
+| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00995 GHz | loop | schematic (transistors) | run 4aa6133 |
+| static_phase_error | <= 6 ps | 1.253 | 0.02178 | 0.6409 | 0.9934 | +4.75 ps | loop | schematic (transistors) | run 4aa6133 |
+| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | run 4aa6133 |
+| static_phase_error_600 | <= 6 ps | 0.332 | 0.7032 | 1.654 | 0.1647 | +4.35 ps | loop600 | schematic (transistors) | run 4aa6133 |
+| period_jitter_dj | <= 10 ps | 1.709 | 1.369 | 0.9677 | 2.057 | +7.94 ps | loop | schematic (transistors) | run 4aa6133 |
+| duty_cycle | 45 to 55 % | 49.95 | 49.55 | 50.12 | 50.32 | +4.55 % | loop | schematic (transistors) | run 4aa6133 |
+| model_agreement | <= 20 % | 4.988 | 11.24 | 6.389 | 3.761 | +8.76 % | loop | schematic and model | run 4aa6133 |
+| power | <= 13 mW | 0.2133 |  |  |  | +12.8 mW | loop | schematic (transistors) | run 4aa6133 |
+| power_stretch (stretch) | <= 7 mW | 0.2133 |  |  |  | +6.79 mW | loop | schematic (transistors) | run 4aa6133 |
+| tap_spacing | <= 4 ps | 3.027 |  |  |  | +0.973 ps | mismatch | schematic (transistors) | run 4aa6133 |
+| static_phase_error_mismatch | <= 6 ps | 22.52 | 18.1 | 11.37 | 19.4 | -16.5 ps (missed) | spe_mismatch | schematic (transistors) | run 4aa6133 |
+| random_jitter | <= 5 ps |  | 0.7862 |  |  | +4.21 ps | budget | estimate | run 4aa6133 |
+| random_jitter_stretch (stretch) | <= 4 ps |  | 0.7862 |  |  | +3.21 ps | budget | estimate | run 4aa6133 |
+| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | run 4aa6133 |
+| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | run 4aa6133 |
+| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | run 4aa6133 |
+| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | run 4aa6133 |
+| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | run 4aa6133 |
+| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | run 4aa6133 |
+| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | run 4aa6133 |
+| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | run 4aa6133 |
+| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | run 4aa6133 |
+| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | run 4aa6133 |
+| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | run 4aa6133 |
+| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | gain | model (fitted to the transistor blocks at the corner) | run 4aa6133 |
+| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | run 4aa6133 |
+| static_phase_error_mismatch_600 | <= 6 ps | 23.73 | 23.74 |  |  | -17.7 ps (missed) | spe_mismatch | schematic (transistors) | run 4aa6133 |
+| loop_start | <= 1 ps | 0.2027 | 0.3592 | 0.4094 | 0.003018 | +0.591 ps | loop | schematic (transistors) | run 4aa6133 |
+| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | run 4aa6133 |
+| loop600_start | <= 1 ps | 0.1004 | 0.04853 | 0.05273 | 0.05962 | +0.9 ps | loop600 | schematic (transistors) | run 4aa6133 |
+| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | run 4aa6133 |
+| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | run 4aa6133 |
+| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | run 4aa6133 |
+| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00498 GHz | loop600 | schematic (transistors) | run 4aa6133 |
+| quadrature_order | 78 to 130 ps | 104.6 | 105 | 104.7 | 104.9 | +25 ps | loop | schematic (transistors) | run 4aa6133 |
+| accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | run 4aa6133 |
+| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | run 4aa6133 |
+| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | run 4aa6133 |
+| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | run 4aa6133 |
 
 <!-- end of results -->
 

@@ -1,6 +1,6 @@
 # Cieda: datasheet
 
-Made by `python -m cieda.datasheet` (`make datasheet`) from the recorded runs under runs/ and the hand-written sections under doc/datasheet/; not edited by hand. Every figure names its run; the rows, loop, model and mismatch figures are those of .ci/run on a clean clone of commit 6180468 (2026-12-22): exit 0, SIGNOFF OPEN, 42 of 43 spec items, faults 4 of 4, 1034 s of wall time on 8 cores, 6459 s of processor time (107 minutes of one core) (CI 6180468 in the tables).
+Made by `python -m cieda.datasheet` (`make datasheet`) from the recorded runs under runs/ and the hand-written sections under doc/datasheet/; not edited by hand. Every figure names its run; the rows, loop, model and mismatch figures are those of signoff run signoff/cieda.toml on a clean clone of commit 4aa6133 (2026-12-22): the test command's sign-off, 42 of 44 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1377 s of wall time on 8 cores, 132 minutes of processor time (run 4aa6133 in the tables).
 
 Cieda is a multiplying DLL clock generator, to be placed beside each block of a system on chip
 that needs a fast clock. It takes a 0.6 to 1.2 GHz reference and gives a 2.4 to 4.8 GHz clock
@@ -520,51 +520,52 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 
 | row | limit | tt | ss | ff | ff_cold | margin | bench | source | run |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 GHz | 1.151 | 0.6816 | 1.777 | 2.029 | +0.371 GHz | line | schematic (transistors) | CI 6180468 |
-| range_high | >= 4.8 GHz | 8.579 | 5.242 | 11.37 | 13.9 | +0.442 GHz | line | schematic (transistors) | CI 6180468 |
-| band_overlap | >= 10 % | 68.05 | 60.01 | 72.41 | 74.96 | +50 % | line | schematic (transistors) | CI 6180468 |
-| lock_time | <= 1000 cycles | 491.4 | 382.2 | 759.4 | 787.4 | +213 cycles | model | model (fitted to the transistor blocks at the corner) | CI 6180468 |
-| loop_bandwidth | <= 0.05 | 0.03628 | 0.02613 | 0.0319 | 0.04445 | +0.00555 | model | model (fitted to the transistor blocks at the corner) | CI 6180468 |
-| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 6180468 |
-| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 6180468 |
-| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00995 GHz | loop | schematic (transistors) | CI 6180468 |
-| static_phase_error | <= 6 ps | 1.253 | 0.02178 | 0.6409 | 0.9934 | +4.75 ps | loop | schematic (transistors) | CI 6180468 |
-| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI 6180468 |
-| static_phase_error_600 | <= 6 ps | 0.332 | 0.7032 | 1.654 | 0.1647 | +4.35 ps | loop600 | schematic (transistors) | CI 6180468 |
-| period_jitter_dj | <= 10 ps | 1.709 | 1.369 | 0.9677 | 2.057 | +7.94 ps | loop | schematic (transistors) | CI 6180468 |
-| duty_cycle | 45 to 55 % | 49.95 | 49.55 | 50.12 | 50.32 | +4.55 % | loop | schematic (transistors) | CI 6180468 |
-| model_agreement | <= 20 % | 4.988 | 11.24 | 6.389 | 3.761 | +8.76 % | loop | schematic and model | CI 6180468 |
-| power | <= 13 mW | 0.2133 |  |  |  | +12.8 mW | loop | schematic (transistors) | CI 6180468 |
-| power_stretch (stretch) | <= 7 mW | 0.2133 |  |  |  | +6.79 mW | loop | schematic (transistors) | CI 6180468 |
-| tap_spacing | <= 4 ps | 3.105 |  |  |  | +0.895 ps | mismatch | schematic (transistors) | CI 6180468 |
-| static_phase_error_mismatch | <= 6 ps | 26.25 | 17.23 | 10.96 | 13.3 | -20.3 ps (missed) | spe_mismatch | schematic (transistors) | CI 6180468 |
-| random_jitter | <= 5 ps |  | 0.7862 |  |  | +4.21 ps | budget | estimate | CI 6180468 |
-| random_jitter_stretch (stretch) | <= 4 ps |  | 0.7862 |  |  | +3.21 ps | budget | estimate | CI 6180468 |
-| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI 6180468 |
-| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | CI 6180468 |
-| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI 6180468 |
-| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI 6180468 |
-| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI 6180468 |
-| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI 6180468 |
-| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | CI 6180468 |
-| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | CI 6180468 |
-| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | CI 6180468 |
-| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | CI 6180468 |
-| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI 6180468 |
-| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | gain | model (fitted to the transistor blocks at the corner) | CI 6180468 |
-| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI 6180468 |
-| loop_start | <= 1 ps | 0.2027 | 0.3592 | 0.4094 | 0.003018 | +0.591 ps | loop | schematic (transistors) | CI 6180468 |
-| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | CI 6180468 |
-| loop600_start | <= 1 ps | 0.1004 | 0.04853 | 0.05273 | 0.05962 | +0.9 ps | loop600 | schematic (transistors) | CI 6180468 |
-| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | CI 6180468 |
-| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI 6180468 |
-| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI 6180468 |
-| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00498 GHz | loop600 | schematic (transistors) | CI 6180468 |
-| quadrature_order | 78 to 130 ps | 104.6 | 105 | 104.7 | 104.9 | +25 ps | loop | schematic (transistors) | CI 6180468 |
-| accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | CI 6180468 |
-| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | CI 6180468 |
-| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI 6180468 |
-| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI 6180468 |
+| range_low | <= 2.4 GHz | 1.151 | 0.6816 | 1.777 | 2.029 | +0.371 GHz | line | schematic (transistors) | run 4aa6133 |
+| range_high | >= 4.8 GHz | 8.579 | 5.242 | 11.37 | 13.9 | +0.442 GHz | line | schematic (transistors) | run 4aa6133 |
+| band_overlap | >= 10 % | 68.05 | 60.01 | 72.41 | 74.96 | +50 % | line | schematic (transistors) | run 4aa6133 |
+| lock_time | <= 1000 cycles | 491.4 | 382.2 | 759.4 | 787.4 | +213 cycles | model | model (fitted to the transistor blocks at the corner) | run 4aa6133 |
+| loop_bandwidth | <= 0.05 | 0.03628 | 0.02613 | 0.0319 | 0.04445 | +0.00555 | model | model (fitted to the transistor blocks at the corner) | run 4aa6133 |
+| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | run 4aa6133 |
+| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | run 4aa6133 |
+| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00995 GHz | loop | schematic (transistors) | run 4aa6133 |
+| static_phase_error | <= 6 ps | 1.253 | 0.02178 | 0.6409 | 0.9934 | +4.75 ps | loop | schematic (transistors) | run 4aa6133 |
+| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | run 4aa6133 |
+| static_phase_error_600 | <= 6 ps | 0.332 | 0.7032 | 1.654 | 0.1647 | +4.35 ps | loop600 | schematic (transistors) | run 4aa6133 |
+| period_jitter_dj | <= 10 ps | 1.709 | 1.369 | 0.9677 | 2.057 | +7.94 ps | loop | schematic (transistors) | run 4aa6133 |
+| duty_cycle | 45 to 55 % | 49.95 | 49.55 | 50.12 | 50.32 | +4.55 % | loop | schematic (transistors) | run 4aa6133 |
+| model_agreement | <= 20 % | 4.988 | 11.24 | 6.389 | 3.761 | +8.76 % | loop | schematic and model | run 4aa6133 |
+| power | <= 13 mW | 0.2133 |  |  |  | +12.8 mW | loop | schematic (transistors) | run 4aa6133 |
+| power_stretch (stretch) | <= 7 mW | 0.2133 |  |  |  | +6.79 mW | loop | schematic (transistors) | run 4aa6133 |
+| tap_spacing | <= 4 ps | 3.027 |  |  |  | +0.973 ps | mismatch | schematic (transistors) | run 4aa6133 |
+| static_phase_error_mismatch | <= 6 ps | 22.52 | 18.1 | 11.37 | 19.4 | -16.5 ps (missed) | spe_mismatch | schematic (transistors) | run 4aa6133 |
+| random_jitter | <= 5 ps |  | 0.7862 |  |  | +4.21 ps | budget | estimate | run 4aa6133 |
+| random_jitter_stretch (stretch) | <= 4 ps |  | 0.7862 |  |  | +3.21 ps | budget | estimate | run 4aa6133 |
+| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | run 4aa6133 |
+| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | run 4aa6133 |
+| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | run 4aa6133 |
+| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | run 4aa6133 |
+| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | run 4aa6133 |
+| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | run 4aa6133 |
+| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | run 4aa6133 |
+| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | run 4aa6133 |
+| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | run 4aa6133 |
+| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | run 4aa6133 |
+| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | run 4aa6133 |
+| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | gain | model (fitted to the transistor blocks at the corner) | run 4aa6133 |
+| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | run 4aa6133 |
+| static_phase_error_mismatch_600 | <= 6 ps | 23.73 | 23.74 |  |  | -17.7 ps (missed) | spe_mismatch | schematic (transistors) | run 4aa6133 |
+| loop_start | <= 1 ps | 0.2027 | 0.3592 | 0.4094 | 0.003018 | +0.591 ps | loop | schematic (transistors) | run 4aa6133 |
+| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | run 4aa6133 |
+| loop600_start | <= 1 ps | 0.1004 | 0.04853 | 0.05273 | 0.05962 | +0.9 ps | loop600 | schematic (transistors) | run 4aa6133 |
+| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | run 4aa6133 |
+| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | run 4aa6133 |
+| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | run 4aa6133 |
+| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00498 GHz | loop600 | schematic (transistors) | run 4aa6133 |
+| quadrature_order | 78 to 130 ps | 104.6 | 105 | 104.7 | 104.9 | +25 ps | loop | schematic (transistors) | run 4aa6133 |
+| accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | run 4aa6133 |
+| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | run 4aa6133 |
+| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | run 4aa6133 |
+| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | run 4aa6133 |
 
 ### What each row holds
 
@@ -603,6 +604,7 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 | loop_settled | The static phase error was read only once settled: in one run, its drift a cycle over the measured window, over the loop gain, leaves under 0.5 ps to remove; in the specification's two runs, the settling run settled so, and the static phase error is the transistor run's own fixed point: each cycle's vctl change fits one line of the loop's sign against its phase error within 5 % of their span, the error being that line's zero (1 = settled; the plan's second review) |
 | loop_gain_slow_cold | Loop gain G a reference cycle, largest over the lock points of every in-range reference with each band at its table code, at the slow corner but -40 C: at most 0.26, the bandwidth row's G, where the loop rang before its bias nodes were preset (the design review R23). The gain bench, the model bench's fit and gain figures without its cold starts, is a bench of its own because this row and the fault lpf_half_filter_cap need the fit alone |
 | loop_correction | The transistor loop corrects its phase error with the right sign: vctl moves so that tap 8 comes toward the next tap 0 (1 = right; the specification's two runs: a correction of the right sign) |
+| static_phase_error_mismatch_600 | The static phase error under mismatch at the 600 MHz lock point, its band and code (the design review R28): the same 20 seeds and draws as static_phase_error_mismatch, at most the same 6 ps |
 | loop_start | The transistor run of the two runs starts where it was meant to: its first measured pair's error within 1 ps of the pump's zero-charge error at the lock point, which the line's fit turned into its preset vctl (vctl held at it through the line's power-up, which sagged it 1.5 to 1.8 mV, 4 to 10 ps: the design review R24) |
 | loop_lock_pairs | Period jitter, duty, the count, quadrature and power are read at lock: over at least three consecutive pairs (twelve 4x periods) within 1 ps of the transistors' zero-charge offset, before the reference's frequency step (the design review R24) |
 | loop600_start | At 600 MHz as at 1.2 GHz: the transistor run's first measured pair within 1 ps of its intended start (see loop_start) |
@@ -618,27 +620,27 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 
 ## The transistor loop runs
 
-.ci/run on a clean clone of commit 6180468 (2026-12-22): exit 0, SIGNOFF OPEN, 42 of 43 spec items, faults 4 of 4, 1034 s of wall time on 8 cores, 6459 s of processor time (107 minutes of one core): the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock at the pump's zero-charge error, with four pairs at lock, where period jitter and duty are read within 1 ps of the zero-charge offset, and then a 4 ps step of the reference's period, whose correction gives the sign, the offset and the comparison with the model).
+signoff run signoff/cieda.toml on a clean clone of commit 4aa6133 (2026-12-22): the test command's sign-off, 42 of 44 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1377 s of wall time on 8 cores, 132 minutes of processor time: the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock at the pump's zero-charge error, with four pairs at lock, where period jitter and duty are read within 1 ps of the zero-charge offset, and then a 4 ps step of the reference's period, whose correction gives the sign, the offset and the comparison with the model).
 
 | corner | band, pump code | G by the fit | form | settling run (model): cycles, G, settled error | transistor run: cycles, first pair (from the intended start) | pairs at lock: period jitter, duty (whole run) | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1, 2 | 0.170 | two runs (a single run: 50 cycles, about 31 minutes) | 50, 0.168, -0.62 ps | 14, -1.37 ps (-0.20) | 4: 1.71 ps, 49.95 % (6.08 ps, 49.85 %) | -1.25 ps | 0.154 | right | 5.0 % | 228, 337 |
-| ss | 0, 3 | 0.081 | two runs (a single run: 79 cycles, about 49 minutes) | 79, 0.082, +0.59 ps | 14, -0.04 ps (-0.36) | 4: 1.37 ps, 49.55 % (5.20 ps, 49.43 %) | +0.02 ps | 0.077 | right | 11.2 % | 183, 307 |
-| ff | 3, 1 | 0.154 | two runs (a single run: 53 cycles, about 33 minutes) | 53, 0.166, -0.39 ps | 14, -0.75 ps (-0.41) | 4: 0.97 ps, 50.12 % (5.32 ps, 50.02 %) | -0.64 ps | 0.148 | right | 6.4 % | 214, 311 |
-| ff_cold | 4, 0 | 0.109 | two runs (a single run: 65 cycles, about 40 minutes) | 65, 0.121, +1.29 ps | 14, +1.41 ps (+0.00) | 4: 2.06 ps, 50.32 % (4.42 ps, 50.20 %) | +0.99 ps | 0.110 | right | 3.8 % | 250, 414 |
+| tt | 1, 2 | 0.170 | two runs (a single run: 50 cycles, about 31 minutes) | 50, 0.168, -0.62 ps | 14, -1.37 ps (-0.20) | 4: 1.71 ps, 49.95 % (6.08 ps, 49.85 %) | -1.25 ps | 0.154 | right | 5.0 % | 221, 357 |
+| ss | 0, 3 | 0.081 | two runs (a single run: 79 cycles, about 49 minutes) | 79, 0.082, +0.59 ps | 14, -0.04 ps (-0.36) | 4: 1.37 ps, 49.55 % (5.20 ps, 49.43 %) | +0.02 ps | 0.077 | right | 11.2 % | 174, 326 |
+| ff | 3, 1 | 0.154 | two runs (a single run: 53 cycles, about 33 minutes) | 53, 0.166, -0.39 ps | 14, -0.75 ps (-0.41) | 4: 0.97 ps, 50.12 % (5.32 ps, 50.02 %) | -0.64 ps | 0.148 | right | 6.4 % | 215, 334 |
+| ff_cold | 4, 0 | 0.109 | two runs (a single run: 65 cycles, about 40 minutes) | 65, 0.121, +1.29 ps | 14, +1.41 ps (+0.00) | 4: 2.06 ps, 50.32 % (4.42 ps, 50.20 %) | +0.99 ps | 0.110 | right | 3.8 % | 252, 444 |
 
 At 600 MHz in (loop600), in the band that the model's search settles on:
 
 | corner | band, pump code | G by the fit | form | settling run (model): cycles, G, settled error | transistor run: cycles, first pair (from the intended start) | pairs at lock: period jitter, duty (whole run) | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4, 0 | 0.118 | two runs (a single run: 62 cycles, about 72 minutes) | 62, 0.131, +0.87 ps | 14, +0.42 ps (-0.10) | 4: 1.17 ps, 50.03 % (5.22 ps, 50.08 %) | -0.33 ps | 0.111 | right | 5.2 % | 305, 456 |
-| ss | 2, 1 | 0.104 | two runs (a single run: 67 cycles, about 78 minutes) | 67, 0.111, -0.21 ps | 14, -0.45 ps (-0.05) | 4: 1.40 ps, 49.78 % (4.63 ps, 49.84 %) | -0.70 ps | 0.104 | right | 1.5 % | 283, 420 |
-| ff | 6, 0 | 0.136 | two runs (a single run: 57 cycles, about 66 minutes) | 57, 0.133, -0.95 ps | 14, -0.97 ps (+0.05) | 4: 1.10 ps, 50.07 % (4.10 ps, 50.12 %) | -1.65 ps | 0.143 | right | 1.6 % | 296, 435 |
-| ff_cold | 7, 0 | 0.185 | two runs (a single run: 48 cycles, about 55 minutes) | 48, 0.178, +0.66 ps | 14, +0.53 ps (-0.06) | 4: 1.20 ps, 50.14 % (5.21 ps, 50.18 %) | +0.16 ps | 0.187 | right | 3.8 % | 329, 529 |
+| tt | 4, 0 | 0.118 | two runs (a single run: 62 cycles, about 72 minutes) | 62, 0.131, +0.87 ps | 14, +0.42 ps (-0.10) | 4: 1.17 ps, 50.03 % (5.22 ps, 50.08 %) | -0.33 ps | 0.111 | right | 5.2 % | 339, 499 |
+| ss | 2, 1 | 0.104 | two runs (a single run: 67 cycles, about 78 minutes) | 67, 0.111, -0.21 ps | 14, -0.45 ps (-0.05) | 4: 1.40 ps, 49.78 % (4.63 ps, 49.84 %) | -0.70 ps | 0.104 | right | 1.5 % | 280, 425 |
+| ff | 6, 0 | 0.136 | two runs (a single run: 57 cycles, about 66 minutes) | 57, 0.133, -0.95 ps | 14, -0.97 ps (+0.05) | 4: 1.10 ps, 50.07 % (4.10 ps, 50.12 %) | -1.65 ps | 0.143 | right | 1.6 % | 334, 477 |
+| ff_cold | 7, 0 | 0.185 | two runs (a single run: 48 cycles, about 55 minutes) | 48, 0.178, +0.66 ps | 14, +0.53 ps (-0.06) | 4: 1.20 ps, 50.14 % (5.21 ps, 50.18 %) | +0.16 ps | 0.187 | right | 3.8 % | 343, 545 |
 
 ## Cold start and band search (model)
 
-.ci/run on a clean clone of commit 6180468 (2026-12-22): exit 0, SIGNOFF OPEN, 42 of 43 spec items, faults 4 of 4, 1034 s of wall time on 8 cores, 6459 s of processor time (107 minutes of one core): the model bench, cold starts from reset in auto mode; cycles to lock, band and pump code.
+signoff run signoff/cieda.toml on a clean clone of commit 4aa6133 (2026-12-22): the test command's sign-off, 42 of 44 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1377 s of wall time on 8 cores, 132 minutes of processor time: the model bench, cold starts from reset in auto mode; cycles to lock, band and pump code.
 
 | case | tt | ss | ff | ff_cold |
 |---|---|---|---|---|
@@ -653,28 +655,39 @@ At 600 MHz in (loop600), in the band that the model's search settles on:
 | 1.2 GHz, 60 % | 234 (band 2, code 1) | 382 (band 0, code 3) | 250 (band 2, code 1) | 474 (band 4, code 0) |
 | bw_ratio | 0.0363 | 0.0261 | 0.0319 | 0.0445 |
 | G over the lock points | 0.034 to 0.204 | 0.039 to 0.151 | 0.035 to 0.182 | 0.033 to 0.244 |
-| bench wall time (s) | 154 | 147 | 191 | 290 |
+| bench wall time (s) | 187 | 180 | 238 | 330 |
 
 ## Mismatch
 
-Figures of .ci/run on a clean clone of commit 6180468 (2026-12-22): exit 0, SIGNOFF OPEN, 42 of 43 spec items, faults 4 of 4, 1034 s of wall time on 8 cores, 6459 s of processor time (107 minutes of one core); the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, 15 mV sigma threshold offset per device instance.
+Figures of signoff run signoff/cieda.toml on a clean clone of commit 4aa6133 (2026-12-22): the test command's sign-off, 42 of 44 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1377 s of wall time on 8 cores, 132 minutes of processor time; the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, 15 mV sigma threshold offset per device instance.
 
 | figure | value |
 |---|---|
-| tap spacing error, rms over stages and seeds (row tap_spacing) | 3.10 ps |
-| tap spacing error, largest | 8.03 ps |
-| 8d's sigma over seeds, at a fixed vctl | 9.79 ps |
-| 4x clock period jitter from each seed's tap times, worst seed (not a row; pending djpp_mismatch) | 20.54 ps (nominal 0.16) |
-| 4x clock duty, worst seed; one period's least and greatest | 48.5 %; 47.3 to 52.7 % |
+| tap spacing error, rms over stages and seeds (row tap_spacing) | 3.03 ps |
+| tap spacing error, largest | 7.53 ps |
+| 8d's sigma over seeds, at a fixed vctl | 7.95 ps |
+| 4x clock period jitter from each seed's tap times, worst seed (not a row; pending djpp_mismatch) | 17.79 ps (nominal 0.16) |
+| 4x clock duty, worst seed; one period's least and greatest | 51.2 %; 47.3 to 52.7 % |
 
-The spe_mismatch bench: the pump, the phase detector and the tap 0 and 8 buffers drawn at 15 mV, 20 fixed seeds, vctl held at the 1.2 GHz lock point; each seed's static phase error is its offset of zero net charge.
+The spe_mismatch bench: the pump with its bias block, the phase detector and the tap 0 and 8 buffers drawn at 15 mV (an m = N line one draw of 15 mV / sqrt(N)), 20 fixed seeds, vctl held at the lock point of 1.2 GHz (and of 600 MHz at tt and ss); each seed's static phase error is its offset of zero net charge. Icp is (Iup + Idn) / 2 at the lock code, DC, over the seeds against the nominal; G over the seeds is the fitted G at the G_max lock point times each seed's Icp there.
 
-| corner | worst seed (ps) | rms (ps) | nominal (ps) | Iup/Idn over seeds |
+| corner | reference | band, code | worst seed (ps) | rms (ps) | nominal (ps) | overlap (ps) | Iup/Idn sigma | Icp sigma | G at G_max, over seeds |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 GHz | 1, 2 | 22.52 | 8.05 | -1.25 | 21.6 | 46.0 % | 33.3 % | 0.121 to 0.376 |
+| tt | 600 MHz | 4, 0 | 23.73 | 9.06 | +0.28 | 21.6 | 46.2 % | 41.6 % |  |
+| ss | 1.2 GHz | 0, 3 | 18.10 | 6.02 | +0.18 | 28.8 | 27.9 % | 22.7 % | 0.101 to 0.287 |
+| ss | 600 MHz | 2, 1 | 23.74 | 7.29 | -0.30 | 28.8 | 28.3 % | 26.7 % |  |
+| ff | 1.2 GHz | 3, 1 | 11.37 | 4.19 | -0.51 | 20.0 | 26.0 % | 24.7 % | 0.121 to 0.299 |
+| ff_cold | 1.2 GHz | 4, 0 | 19.40 | 6.80 | +1.53 | 17.0 | 45.6 % | 39.8 % | 0.136 to 0.461 |
+
+Each group drawn alone at tt (the rest nominal), the sigma of its offset over the 20 seeds: pump and bias 5.11 ps, phase detector 1.14 ps, tap buffers 1.76 ps.
+
+The window comparators drawn alike (the spe_mismatch bench at tt and ss, on the vwin bench's ramp): accept margins at the worst seed, low and high, and the seeds with a comparator that never trips.
+
+| corner | low (mV) | high (mV) | nominal low, high (mV) | seeds stuck |
 |---|---|---|---|---|
-| tt | 26.25 | 8.47 | -1.25 | 0.65 to 2.61 |
-| ss | 17.23 | 6.70 | +0.18 | 0.61 to 1.89 |
-| ff | 10.96 | 5.60 | -0.51 | 0.47 to 2.02 |
-| ff_cold | 13.30 | 6.80 | +1.53 | 0.46 to 3.54 |
+| tt | -91.6 | -90.4 | 65.8, 25.4 | 14 |
+| ss | -7.3 | -47.4 | 67.7, 25.1 | 14 |
 
 ## Block figures
 
@@ -815,7 +828,7 @@ Every figure that each block bench printed, at each corner: signoff sim of the b
 
 ## The logic's layout
 
-The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells, timed at the slow and fast corners with a 5 % derate (.ci/run on a clean clone of commit 6180468 (2026-12-22): exit 0, SIGNOFF OPEN, 42 of 43 spec items, faults 4 of 4, 1034 s of wall time on 8 cores, 6459 s of processor time (107 minutes of one core), the flow bench).
+The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells, timed at the slow and fast corners with a 5 % derate (signoff run signoff/cieda.toml on a clean clone of commit 4aa6133 (2026-12-22): the test command's sign-off, 42 of 44 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1377 s of wall time on 8 cores, 132 minutes of processor time, the flow bench).
 
 | figure | value |
 |---|---|
@@ -1267,9 +1280,9 @@ Generated by `python -m cieda.loopsweep --corner tt --points 7.5e+08:0.5,9e+08:0
 |---|---|---|
 | [tuning-tt.png](tuning-tt.png) | tuning curves: every band's 4 / 8d over the pump's window, the tuning bench's sweep at tt | make tuning: runs/tuning/tt.csv (commit a5b0163) |
 | [tuning-ss.png](tuning-ss.png) | the same at ss | make tuning: runs/tuning/ss.csv (commit a5b0163) |
-| [lock-coldstart-tt.png](lock-coldstart-tt.png) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | CI 6180468: the model bench's run folder at tt (f1g2_d50) |
+| [lock-coldstart-tt.png](lock-coldstart-tt.png) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | run 4aa6133: the model bench's run folder at tt (f1g2_d50) |
 | [phase-noise-ss.png](phase-noise-ss.png) | phase noise of the 4x clock by source at ss, an estimate | make budget: the run that runs/budget.md names |
-| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | CI 6180468: the flow bench's run folder |
+| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | run 4aa6133: the flow bench's run folder |
 
 ## Open items
 
@@ -1279,4 +1292,7 @@ signoff/pending at the time of writing: every row not met and every item not bui
 |---|---|
 | wireload | make wireload ran every transistor bench with cwire = 0.3 fF (runs/wireload.md, 2026-12-21 |
 | cieda:spec:static_phase_error_mismatch | missed |
+| cieda:spec:static_phase_error_mismatch_600 | missed |
+| gain_mismatch | not a row |
+| accept_mismatch | not a row |
 | djpp_mismatch | not a row |
