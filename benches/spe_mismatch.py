@@ -38,7 +38,7 @@ there). A seed whose charge does not rise with the error over c -/+ E (a dead zo
 a pump that does not follow its inputs) is measured again over c -/+ WIDE x E; where it does not
 rise there either, the seed has no zero of net charge, no static phase error, and the row reads
 NO_ZERO_PS. A deck whose operating point is not found runs again with the other sparse solver, then
-with rshunt (solved(), cieda.modelfit.with_rshunt).
+with rshunt (cieda.modelfit.with_fallbacks).
 
 Groups (GROUP_CORNERS): each seed again with only one group's devices drawn (GROUPS: the pump with
 its bias block, the pfd, the tap buffers), the rest nominal; each group's sigma of offset about the
@@ -301,22 +301,6 @@ def lock(header, netlist, folder, vdd, T):
     return band, vs[-1], rise, k_line
 
 
-def solved(deck, tag, run):
-    """run(deck, tag), and where no operating point is found, once more with the other sparse
-    solver, then with rshunt 1e9 ohm: at ff_cold an operating point is found, or not, by the solver's
-    luck (design failure note pump-static-convergence; a drawn seed's offset deck at ff_cold failed
-    both solvers and solved with it, spe-ff-cold-operating-point); the point is unique, so the
-    way it is found moves no result."""
-    tries = [(deck, tag), (spice.other_solver(deck), f"{tag}_other"), (modelfit.with_rshunt(deck), f"{tag}_rshunt")]
-    for k, (text, name) in enumerate(tries):
-        try:
-            return run(text, name)
-        except spice.SpiceError as error:
-            if "operating point" not in str(error).lower() or k == len(tries) - 1:
-                raise
-            note(f"{name}: no operating point; once more as {tries[k + 1][1]}")
-
-
 def offset_run(header, netlist, folder, library, seed, errors, tag, point, waves=False, only=None):
     """One offset deck: (plan, charges a pair, waveform, Draw) of seed (None: no draws) at errors, at
     point (its period, lock vctl, code and tap edge), the devices of `only`'s subcircuits drawn
@@ -340,7 +324,8 @@ def offset_run(header, netlist, folder, library, seed, errors, tag, point, waves
                 STEP[0] = "1p"
         return modelfit.run_own(text, folder, name, "1p", "1p", note, other=False)
 
-    solved(deck, tag, tried)
+    # ff_cold: the other solver, then rshunt (design failure note spe-ff-cold-operating-point)
+    modelfit.with_fallbacks(tried, deck, tag, note)
     q, w = charges(folder, plan, waves)
     return plan, q, w, drawn
 
@@ -447,7 +432,8 @@ def vwin_margins(header, netlist, folder, library, vdd):
         texts.append(drawn.text)
     cells = Path(folder) / "cells_vwin.sp"
     cells.write_text("".join(texts))
-    solved(vwin_deck(header, netlist, cells, copies), "vwin", lambda text, name: spice.run(text, folder, name))
+    modelfit.with_fallbacks(lambda text, name: spice.run(text, folder, name), vwin_deck(header, netlist, cells, copies),
+                            "vwin", note)
     names = [f"{k}{s}" for s in copies for k in ("hi", "lo", "ih", "il")]
     w = spice.read_wrdata(Path(folder) / "vwin.txt", ["vc", *names])
     t, vc = w["time"], w["vc"]

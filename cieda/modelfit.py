@@ -249,9 +249,14 @@ def run_own(deck, folder, name, tmax, fine, note, other=True):
     pump run of the second-cut pfd at ff_cold solved with SPARSE where KLU failed)."""
     def run(text, label):
         return stepped(lambda step: spice.run(text.replace("{TMAX}", step), folder, label), label, tmax, fine, note)
-    tries = [(deck, name)]
-    if other:
-        tries += [(spice.other_solver(deck), f"{name}_other"), (with_rshunt(deck), f"{name}_rshunt")]
+    return with_fallbacks(run, deck, name, note) if other else run(deck, name)
+
+
+def with_fallbacks(run, deck, name, note):
+    """run(deck, name), and where its operating point is not found, once more with the other sparse
+    solver as name_other, then with rshunt as name_rshunt: at ff_cold an operating point is found,
+    or not, by the solver's path; the point is unique, so the way it is found moves no result."""
+    tries = [(deck, name), (spice.other_solver(deck), f"{name}_other"), (with_rshunt(deck), f"{name}_rshunt")]
     for k, (text, label) in enumerate(tries):
         try:
             return run(text, label)
