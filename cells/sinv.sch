@@ -6,26 +6,25 @@ S {}
 E {}
 T {sinv: current-starved inverter, the delay line's leaf cell (two make one dl_stage)
 ports: in (in); out (out) = not in, edges set by the starved stacks; vctl, pbias (in)
-Pull-down: three 1-fin input switches (one m=3 instance) in series with three 1-fin starve legs
-at vctl (one m=3 instance, l=40n) in parallel with one 1-fin fixed leg at vdd (l=80n). Pull-up:
-the mirror image, pbias legs and a fixed leg at vss; bias makes the pull-up current equal the
-pull-down current over vctl.
-Leg currents at tt, 0.1 V across the leg: starve about 0 at the window floor (0.19 V) and 3.8 uA
-at the 1.2 GHz lock (0.37 V), fixed 9.6 uA; pbias legs 4.0 uA, fixed pull-up 6.5 uA there.
+Pull-down: 18 1-fin input switches (one m=18 instance) in series with 18 1-fin starve legs
+at vctl (one m=18 instance, l=40n) in parallel with six 1-fin fixed legs at vdd (m=6, l=80n).
+Pull-up: the mirror image, pbias legs and fixed legs at vss; bias makes the pull-up current
+equal the pull-down current over vctl.
+Second cut (N = 6): every delay-setting device is the first cut's times N, as parallel
+devices on the same nodes, and dl_stage's capacitors are N times theirs, so each band's delay
+holds while the offsets average to 1/sqrt(N) and each node's own capacitance dwarfs its wire
+(the design review R25, R26). N = 4 left tap spacing at 1.52 ps rms against the 1.5 ps
+allocation; N = 6 reads 1.24 (failure note line-n4-tap-allocation).
 Why the fixed legs: the pump window reaches down to 0.19 V, where a starve device runs at
-gm/Id near 20 /V; the fixed leg carries the current at the floor, and at the lock the legs move an
-edge by 4.6 %/V of threshold offset (design review R11). Why m=3: threshold offsets are drawn
-per device; on a slow starved input edge the input switches set the trip point, the legs the
-current, and three parallel devices on the same nodes average their offsets; one m=3 instance
-is three devices at one device's simulation cost, and the mismatch benches expand it into three
-draws.
-Nodes at tt: pbias 0.34 V at vctl 0.19 V, 0.26 V at 0.37 V, 0.18 V at 0.55 V.} -420 -640 0 0 0.25 0.25 {}
-C {pfet.sym} -400 -300 0 0 {name=NPB l=40n nfin=1 m=3 why="pbias legs: three 1-fin devices, l=40n for flicker; mirror the bias diode"}
-C {pfet.sym} 80 -300 0 0 {name=NPF l=80n nfin=1 why="fixed pull-up leg: 1 fin, l=80n; carries the current at the window floor"}
-C {pfet.sym} -400 -160 0 0 {name=NPS l=20n nfin=1 m=3 why="input switches: three 1-fin devices average the trip point on a slow edge"}
-C {nfet.sym} -400 20 0 0 {name=NNS l=20n nfin=1 m=3 why="input switches: three 1-fin devices average the trip point on a slow edge"}
-C {nfet.sym} -400 160 0 0 {name=NNV l=40n nfin=1 m=3 why="starve legs at vctl: three 1-fin devices, l=40n for flicker"}
-C {nfet.sym} 80 160 0 0 {name=NNF l=80n nfin=1 why="fixed pull-down leg: 1 fin, l=80n; carries the current at the window floor"}
+gm/Id near 20 /V; the fixed legs carry the current at the floor (design review R11).
+One m=N instance is N devices at one device's simulation cost; the mismatch benches give it
+one draw of 15 mV / sqrt(N).} -420 -640 0 0 0.25 0.25 {}
+C {pfet.sym} -400 -300 0 0 {name=NPB l=40n nfin=1 m=18 why="pbias legs: 3 x N, l=40n for flicker"}
+C {pfet.sym} 80 -300 0 0 {name=NPF l=80n nfin=1 m=6 why="fixed legs, N: the window floor's current"}
+C {pfet.sym} -400 -160 0 0 {name=NPS l=20n nfin=1 m=18 why="input switches, 3 x N: trip point averaged"}
+C {nfet.sym} -400 20 0 0 {name=NNS l=20n nfin=1 m=18 why="input switches, 3 x N: trip point averaged"}
+C {nfet.sym} -400 160 0 0 {name=NNV l=40n nfin=1 m=18 why="starve legs, 3 x N, l=40n for flicker"}
+C {nfet.sym} 80 160 0 0 {name=NNF l=80n nfin=1 m=6 why="fixed legs, N: the window floor's current"}
 C {lab_pin.sym} -380 -270 0 1 {name=l1 lab=xp}
 C {lab_pin.sym} -380 -330 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} -420 -300 0 0 {name=l3 lab=pbias}

@@ -16,12 +16,15 @@ Every figure comes from a recorded run and names it: the whole signoff run of ru
 for the rows, the loop and model tables and the mismatch figures; the records of make targets
 run outside CI (the random jitter budget, wire loads, crossings, the reference sweep, the tuning
 curves of runs/tuning/) name their own. A missing
-record, log or figure stops with an error and writes nothing.
+record, log or figure stops with an error and writes nothing. The datasheet's first page (the
+overview's opening, the key rows at their worst corners with the FoM, the modes and the plots)
+writes 'not in the recorded run' for a key figure that the record lacks.
 """
 
 import argparse
 import csv
 import io
+import math
 import re
 import shutil
 import sys
@@ -46,6 +49,17 @@ END = "<!-- end of results -->"
 
 # hand-written sections, in their order; ports.md and blocks.md hold every block's ports and design
 SECTION_FILES = ("overview.md", "operation.md", "ports.md", "blocks.md")
+MODES = SECTIONS / "modes.md"              # the first page's short word on the modes
+# the first page's key figures: (what, row), in their order; the FoM follows them
+KEY_ROWS = (("output range, low end", "range_low"), ("output range, high end", "range_high"),
+            ("band overlap", "band_overlap"), ("lock time", "lock_time"),
+            ("period jitter (deterministic)", "period_jitter_dj"), ("random jitter (an estimate)", "random_jitter"),
+            ("static phase error, 1.2 GHz", "static_phase_error"),
+            ("static phase error, 600 MHz", "static_phase_error_600"),
+            ("static phase error under mismatch, 1.2 GHz", "static_phase_error_mismatch"),
+            ("static phase error under mismatch, 600 MHz", "static_phase_error_mismatch_600"),
+            ("duty", "duty_cycle"), ("power", "power"))
+MISSING = "not in the recorded run"
 # records of make targets run outside CI: (file, heading, sections left out as bookkeeping)
 RECORDS = (("budget.md", "Random jitter (estimate)", (), ""),
            ("wireload.md", "Wire loads doubled", (),
@@ -178,34 +192,47 @@ def pending_for(row, keys):
     return None
 
 
+def points(row, found, corner):
+    """[(where, value)] of a row's figures at a corner in the record."""
+    return [(where, v) for (r, where), v in found.items() if r == row["name"] and where.split()[0] == corner]
+
+
+def worst(row, found):
+    """(where, value, margin) of the row's figure nearest its limit over the corners, None if none was recorded."""
+    hits = [(where, v, margin(row, v)) for corner in corners() for where, v in points(row, found, corner)]
+    return min(hits, key=lambda hit: hit[2]) if hits else None
+
+
+def margin_text(row, m):
+    """A margin as the tables write it: signed, in the row's unit, '(missed)' outside the limit."""
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    return f"{m:+.3g}{unit}" + ("" if m >= 0 else " (missed)")
+
+
 def rows_table(found, name):
     cs = corners()
     keys = pending_keys()
     lines = ["| row | limit | " + " | ".join(cs) + " | margin | bench | source | run |",
              "|---|---|" + "---|" * len(cs) + "---|---|---|---|"]
     for row in results.rows():
-        cells, worst = [], None
+        cells = []
         for corner in cs:
-            hits = [(where, v) for (r, where), v in found.items() if r == row["name"] and where.split()[0] == corner]
             text = []
-            for where, v in hits:
+            for where, v in points(row, found, corner):
                 extra = where[len(corner):].strip()
                 text.append(f"{v:.4g}" + (f" ({extra})" if extra else ""))
-                m = margin(row, v)
-                worst = m if worst is None else min(worst, m)
             cells.append(", ".join(text))
         stretch = " (stretch)" if row.get("stretch") else ""
-        unit = f" {row['unit']}" if row.get("unit") else ""
         bench = row["figure"].split(".")[0]
-        if worst is None:
+        point = worst(row, found)
+        if point is None:
             key = pending_for(row, keys)
             status = f"not measured; pending ({key})" if key else "not measured"
             lines.append(f"| {row['name']}{stretch} | {results.limit(row)} | " + " | ".join(cells)
                          + f" | {status} | {bench} | {results.source(row)} | |")
             continue
-        verdict = "" if worst >= 0 else " (missed)"
         lines.append(f"| {row['name']}{stretch} | {results.limit(row)} | " + " | ".join(cells)
-                     + f" | {worst:+.3g}{unit}{verdict} | {bench} | {results.source(row)} | {name} |")
+                     + f" | {margin_text(row, point[2])} | {bench} | {results.source(row)} | {name} |")
     return "\n".join(lines)
 
 
@@ -352,14 +379,72 @@ def record_section(file, heading, drop, since):
             + (f" {since}" if since else "") + "\n\n" + demoted(path.read_text(), drop))
 
 
+# ---------------------------------------------------------------- the first page
+
+def fom_db(sigma_ps, power_mw):
+    """The jitter-power figure of merit 10 log10((sigma / 1 s)^2 x P / 1 mW), in dB."""
+    return 10 * math.log10((sigma_ps * 1e-12) ** 2 * power_mw)
+
+
+def key_table(found, label):
+    """The first page's key figures: each key row at its worst corner with its margin and run, then the FoM."""
+    rows = {row["name"]: row for row in results.rows()}
+    lines = ["| figure | row | limit | value | worst corner | margin | run |", "|---|---|---|---|---|---|---|"]
+    for what, name in KEY_ROWS:
+        if name not in rows:
+            raise DatasheetError(f"the key figure {name} is not a row of the signoff configuration")
+        row = rows[name]
+        bench = row["figure"].split(".")[0]
+        point = worst(row, found)
+        if point is None:
+            lines.append(f"| {what} | {name} | {results.limit(row)} | {MISSING} | | | |")
+            continue
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        lines.append(f"| {what} | {name} | {results.limit(row)} | {point[1]:.4g}{unit} | {point[0]} | "
+                     f"{margin_text(row, point[2])} | {label}, {bench} bench |")
+    rj, power = worst(rows["random_jitter"], found), worst(rows["power"], found)
+    if rj is None or power is None:
+        gone = " and ".join(n for n, p in (("random_jitter", rj), ("power", power)) if p is None)
+        lines.append(f"| figure of merit (an estimate) | FoM | no limit | {MISSING} ({gone}) | | | |")
+    else:
+        lines.append(f"| figure of merit (an estimate) | FoM | no limit | {fom_db(rj[1], power[1]):.1f} dB | "
+                     f"random_jitter at {rj[0]}, power at {power[0]} | no limit | "
+                     f"{label}: random_jitter of the budget bench, power of the loop bench |")
+    return "\n".join(lines)
+
+
+def first_page(found, label):
+    """The first page: the overview's opening, the key figures, the modes and the plots."""
+    opening, _ = overview()
+    return "\n\n".join([
+        opening,
+        "## Key figures",
+        f"Each figure at its worst corner (a maximum's largest, a minimum's smallest, a range's nearest an edge) "
+        f"and its margin there, as in the rows' table below; all from {label}. A figure that the record lacks "
+        f"reads '{MISSING}'.",
+        key_table(found, label),
+        "FoM = 10 log10((sigma_RJ / 1 s)^2 x P / 1 mW) dB, with sigma_RJ the random_jitter figure and P the power "
+        "figure; lower is better. It is an estimate, as the random jitter budget is.",
+        read(MODES).strip(),
+        "## Plots",
+        plots_section(label)])
+
+
 # ---------------------------------------------------------------- the documents
+
+def overview():
+    """(the overview's opening, above its first heading; the rest of it)."""
+    head, heading, rest = read(SECTIONS / "overview.md").strip().partition("\n## ")
+    return head.strip(), (heading.strip() + " " + rest) if heading else ""
+
 
 def sections():
     found = []
     for file in SECTION_FILES:
         path = SECTIONS / file
-        if path.is_file():
-            found.append(path.read_text().strip())
+        if path.is_file():  # the overview's opening is on the first page
+            found.append(overview()[1] if file == "overview.md" else path.read_text().strip())
+    found = [text for text in found if text]
     if not found:
         raise DatasheetError(f"{SECTIONS} holds none of {', '.join(SECTION_FILES)}")
     return found
@@ -393,6 +478,7 @@ def datasheet():
              "hand-written sections under doc/datasheet/; not edited by hand. "
              f"Every figure names its run; the rows, loop, model and mismatch figures are those of {name} "
              f"({label} in the tables).",
+             first_page(found, label),
              *sections(),
              "## Rows of the specification and of the project",
              f"Each row's figure at each corner, its margin (the worst corner's distance to the limit, in the row's unit, "
@@ -420,8 +506,6 @@ def datasheet():
              "## The logic's layout",
              flow_section(name),
              *[record_section(*r) for r in RECORDS],
-             "## Plots",
-             plots_section(label),
              "## Open items",
              "signoff/pending at the time of writing: every row not met and every item not built yet.",
              pending_section()]

@@ -375,6 +375,11 @@ def _duty_case(f, duty, run):
         # the mean: the model's phase error a cycle wanders by some ps about it (detector edges on
         # the time step)
         err = np.array([x - float(r0[np.argmin(np.abs(r0 - x))]) for x in r8])
+        # a tap 8 rise whose tap 0 partner falls outside the watch pairs with the rise a period away
+        # (-824 ps at 1.2 GHz once the watch ended between the two): only pairs within half a period
+        err = err[np.abs(err) < 0.5 / f]
+        if err.size < 1:
+            raise CaseError("no tap 8 rise has its tap 0 rise within half a period over the watch")
         if abs(err.mean()) > PHASE_TOL / f:
             out.append(f"tap 8 is {err.mean() * 1e12:+.1f} ps from tap 0 on average (8d - T; {err.min() * 1e12:+.1f} "
                        f"to {err.max() * 1e12:+.1f} ps over {err.size} cycles), over {PHASE_TOL:.0%} of T")

@@ -122,8 +122,11 @@ CLAMP_PAIRS = 2          # two runs: the detector is enabled at the first refere
 RELEASE_PHASE = 0.9      # two runs: the clamps let go 0.9 of a period into the cycle, after the last clamped pair's
                          # pulses and before the next pair's window (its tap 0 edge less T/2, 0.06 to 0.12 T on)
 SETTLE_LIMIT = 0.5e-12   # error still to be removed at the end, at most (measure.settled)
-FIRST_PAIRS = 0          # two runs: pairs after the release left out of the zero-charge fit (none: the pump's
-                         # first switching from rest is in the clamped pairs)
+FIRST_PAIRS = 1          # two runs: pairs after the release left out of the zero-charge fit: the first, whose
+                         # vctl window straddles the clamps' release; with the second cut's line (360 starve gates
+                         # on vctl) vctl settles 0.1 to 0.15 mV off its clamped value within it, 40 to 65 uV off the
+                         # fit, which left ss's fit at 6.7 % of its span (0.4 % without it; failure note
+                         # loop-vctl-clamp-n6). Its phase error still counts for the start and the lock window
 FIT_SHARE = 0.05         # two runs: the zero-charge line must fit each cycle's vctl change within this share
                          # of their span (rms), or the offset it gives is not the loop's fixed point
 ARM_CYCLES = 18          # reference cycles to arm: rst_n low 2, then the reset synchroniser (2 logic

@@ -61,6 +61,9 @@ RST_CYCLES = 2      # reference cycles with rst_n low (asynchronous reset of the
 T_CQ = "30p"        # the logic's clock-to-output time (d_cosim delay)
 CLAMP_G = 0.01      # S, the preset clamps' conductance: 70 ps with the filter's 0.7 pF, 20 ps with a mirror
                     # gate's 200 fF, against a power-up of hundreds of ps
+CLAMP_G_VCTL = 0.1  # S, vctl's clamp: 7 ps with the filter's 0.7 pF; the line's 360 starve gates (N = 6) kick
+                    # vctl by up to 1 mV at power-up and each edge, which 0.01 S let through, so the run
+                    # started 0.3 to 0.4 mV (1.2 ps) off its preset at 1.2 GHz, tt (failure note loop-vctl-clamp-n6)
 RELEASE_RAMP = 20e-12  # s, the clamp's release, a ramp so that no step of the solver meets a jump
 CHGTOL = 1e-17      # C: the truncation-error control's charge floor, under the pump's fF node charges; at the
                     # default 1e-14 it never acts, every step is the largest, and a 2 ps step through the pfd's
@@ -171,7 +174,8 @@ def preset_clamp_lines(release, targets):
     for k, (net, value) in enumerate(targets.items()):
         if not isinstance(net, str) or not re.fullmatch(r"[A-Za-z_][\w.]*", net):
             raise ValueError(f"clamp node {net!r} is not a net name")
-        lines.append(f"Bclamp{k} {net} 0 I = {CLAMP_G:g}*(v({net}) - {_number(net, value):.6g})*v(clamp_ctl)")
+        g = CLAMP_G_VCTL if net == "vctl" else CLAMP_G
+        lines.append(f"Bclamp{k} {net} 0 I = {g:g}*(v({net}) - {_number(net, value):.6g})*v(clamp_ctl)")
     return lines
 
 

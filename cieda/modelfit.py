@@ -99,8 +99,11 @@ RESIDUAL = 0.02                 # the line's fit against its points, at most
 # stopped with "timestep too small" at 3 and 4 ps, and read 0.3 % off at 2 ps. So a chain run's
 # step is its guessed d / LINE_STEPS, whole ps from 1 to 4; from 5 ps on some points stopped at
 # tt as well. A run that stops so is run again at half its step, then at the line bench's 1 ps.
+# With the second cut's line (N = 6) band 0 at ff_cold read 500.7 ps of 8d at 3 ps against 494.6 at
+# 1 ps, a point out of line with its neighbours that bent bands 1, 3 and 4's fits upward at the
+# window's foot; at d / 24 those points run at 2 ps or finer (failure note line-n6-bank-unit).
 TMAX_LINE = "4p"
-LINE_STEPS = 18
+LINE_STEPS = 24
 TMAX_FINE = "1p"
 WINDOW_STEP = 0.01              # V, the window sweep's step: cieda.linechar.window's
 GUESS_FIRST = 150e-12           # band 0's stage delay at vlo, first guess (cieda.linechar.band_edges)
@@ -462,6 +465,13 @@ def full_line(header, netlist, folder, vdd, pbias, band, vctl, step, note, perio
         deck = linechar.line_deck(header, netlist, band, vctl, half, tstop, vdd, pbias, shift)
         if deck.count(".endc") != 1:
             raise SpiceError("the line deck has no single .endc: cieda.linechar's decks changed")
+        # vctl on the loop filter, started at vctl, as the loop holds it: the line's starve gates kick
+        # vctl at each edge, which an ideal source would hide (0.42 ps of 8d at the tt lock point with
+        # the second cut's 360 gates; failure note loop-vctl-clamp-n6)
+        source = f"Vctl vctl 0 {vctl:.6f}\n"
+        if deck.count(source) != 1:
+            raise SpiceError("the line deck has no single vctl source: cieda.linechar's decks changed")
+        deck = deck.replace(source, f"xlpf vctl 0 vdd 0 lpf\n.ic v(vctl)={vctl:.6f}\n")
         return deck.replace(".endc", "wrdata lineref.txt v(ref) v(t0)\n.endc")
 
     run_stepped(make, folder, f"line_b{band}_v{vctl * 1000:.0f}", TMAX_LINE, note)

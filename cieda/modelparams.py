@@ -92,7 +92,14 @@ class Line:
             if band == self.shape_band:
                 self.coef[band] = np.zeros(1)
             else:
-                self.coef[band] = np.polyfit(vb, np.log(db) - self._s(vb), min(FIT_DEGREE, vb.size - 1))
+                for degree in range(min(FIT_DEGREE, vb.size - 1), 0, -1):
+                    self.coef[band] = np.polyfit(vb, np.log(db) - self._s(vb), degree)
+                    # a correction that bends the band's 8d upward anywhere in its span is taken one
+                    # degree lower: at ff_cold the second cut's band 0 is flat at the window's foot
+                    # where the banked bands are steep, and the quadratic overshot there (failure
+                    # note line-n6-bank-unit)
+                    if not np.any(self.kline(band, np.linspace(vb[0], vb[-1], 101)) > 0):
+                        break
 
     def _s(self, x, derivative=False):
         return _pchip(*self._shape, x, derivative)

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-One row for each finding of the design review (R1 to R29) and each case of the plan's second
+One row for each finding of the design review (R1 to R36) and each case of the plan's second
 review (cases 1 to 4, read from the plan and the specification, nothing simulated). Severity is
 the finding's consequence had it stood: high, a row or a mode of the chip fails or reads false;
 medium, a figure or a budget is wrong, or a check costs too much to run; low, a statement is
@@ -278,6 +278,42 @@ gives.
        16.3, spe_mismatch 9.5, mismatch 5.7, logic 4.6, flow 4.5, line 3.7, budget 1.7, gain 1.3, vwin
        0.5, the faults 11.1
      - fixed
+   * - R30 the range rows are read at the pump's window, not where lock is accepted
+     - high
+     - not built: range_low, range_high and band_overlap are still read at the pump window's edges
+     - none yet
+     - pending: the window detector's cut (the third cut), with R34
+   * - R31 the static phase error budget took the worst of 20 seeds at twice sigma, and left out 600 MHz
+     - high
+     - not built: the tap 0 and 8 buffers judged at 600 MHz; the second cut of the line (m = 18 input
+       instances on each tap buffer) is in, its effect on the buffers' sigma at 600 MHz not yet read alone
+     - spe_mismatch in CI (the row figures in the README)
+     - pending: static_phase_error_mismatch and its 600 MHz row (signoff/pending)
+   * - R32 a global shunt is no stand-in for junction leakage
+     - high
+     - not built: cieda.modelfit's fallback ladder still ends with rshunt 1e9
+     - none yet
+     - pending: the pump's third cut, figures of m = N blocks from transients
+   * - R33 in weak inversion the density is not free
+     - medium
+     - not built: the pump and its unit-current chain as m = N lines, sized at ff_cold
+     - none yet
+     - pending: gain_mismatch (signoff/pending)
+   * - R34 more input devices cannot give the accept margins
+     - high
+     - not built: thresholds from one resistor string, first stages of gain 10 or more
+     - none yet
+     - pending: accept_mismatch (signoff/pending)
+   * - R35 vwin moved vctl with nothing to decide
+     - medium
+     - not built: the loop bench does not yet print vwin's net charge on vctl a cycle
+     - none yet
+     - pending: with the window detector's cut
+   * - R36 the block decks and the whole loop disagreed on the offset
+     - medium
+     - not built: the row of the whole loop's zero-charge offset against its own block deck's
+     - none yet
+     - pending: with the pfd's cut
    * - case 1: bands rejected in COARSE block the step FINE needs
      - high
      - only a FINE step marks a band rejected

@@ -1,23 +1,24 @@
 * bias: pbias replica of one sinv, and the pump's unit current
 
 .subckt bias vctl pbias iref vdd vss
-* replica of one sinv
-Nrns pbias vdd rn vss nmos_lvt l=20n nfin=3 ; = three 1-fin input switches, on
-Nrnv rn vctl vss vss nmos_lvt l=40n nfin=3 ; = three 1-fin starve legs
-Nrnf rn vdd vss vss nmos_lvt l=80n nfin=1 ; = the fixed pull-down leg
-Nrps pbias vss rp vdd pmos_lvt l=20n nfin=3 ; = three 1-fin input switches, on
-Nrpb rp pbias vdd vdd pmos_lvt l=40n nfin=3 ; diode: = three 1-fin pbias legs
-Nrpf rp vss vdd vdd pmos_lvt l=80n nfin=1 ; = the fixed pull-up leg
-Cpb pbias vdd {20f*cap_scale} ; steadies pbias against gate kicks
+* replica of one sinv (second cut: N = 6, every device as sinv's m lines, Cpb N x 20f)
+Nrns pbias vdd rn vss nmos_lvt l=20n nfin=1 m=18 ; = the 18 1-fin input switches, on
+Nrnv rn vctl vss vss nmos_lvt l=40n nfin=1 m=18 ; = the 18 1-fin starve legs
+Nrnf rn vdd vss vss nmos_lvt l=80n nfin=1 m=6 ; = the six fixed pull-down legs
+Nrps pbias vss rp vdd pmos_lvt l=20n nfin=1 m=18 ; = the 18 1-fin input switches, on
+Nrpb rp pbias vdd vdd pmos_lvt l=40n nfin=1 m=18 ; diode: = the 18 1-fin pbias legs
+Nrpf rp vss vdd vdd pmos_lvt l=80n nfin=1 m=6 ; = the six fixed pull-up legs
+Cpb pbias vdd {120f*cap_scale} ; steadies pbias against gate kicks: N x 20f for N times the gates
 Cwpb pbias vss {cwire}
 Cwrn rn vss {cwire}
 Cwrp rp vss {cwire}
 
-* pump unit current: the pull-down stack seven times in series
+* pump unit current: the pull-down stack seven times in series, at the first cut's sizes (a
+* sixth of one second-cut sinv's stack), so Icp and G stay where the code table puts them
 * From power-up the pump's mirror gates slew on Iunit alone for tens of ns, so a bench that
 * starts the loop from 0 V presets them.
 Nus1 iref vdd ub1 vss nmos_lvt l=20n nfin=12 ; switch, 4x the sinv's: no throttle at 0.35 V
-Nuv1 ub1 vctl ua1 vss nmos_lvt l=40n nfin=3 ; = three starve legs
+Nuv1 ub1 vctl ua1 vss nmos_lvt l=40n nfin=3 ; = the first cut's three starve legs
 Nuf1 ub1 vdd ua1 vss nmos_lvt l=80n nfin=1 ; = the fixed leg
 Nus2 ua1 vdd ub2 vss nmos_lvt l=20n nfin=12 ; segment 2
 Nuv2 ub2 vctl ua2 vss nmos_lvt l=40n nfin=3 ; segment 2

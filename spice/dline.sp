@@ -14,8 +14,8 @@ xs8 n7 n8 vctl pbias b0 b1 b2 vdd vss dl_stage
 xdld n8 n9 vctl pbias b0 b1 b2 vdd vss dl_stage
 
 * tap 9's dummy stage input
-Nld9p d9 n9 vdd vdd pmos_lvt l=20n nfin=3 ; dummy: a sinv's three P switches
-Nld9n d9 n9 vss vss nmos_lvt l=20n nfin=3 ; dummy: a sinv's three N switches
+Nld9p d9 n9 vdd vdd pmos_lvt l=20n nfin=1 m=18 ; dummy: a sinv's 18 1-fin P switches
+Nld9n d9 n9 vss vss nmos_lvt l=20n nfin=1 m=18 ; dummy: a sinv's 18 1-fin N switches
 Cd9 d9 vss {cwire}
 
 * tap buffers

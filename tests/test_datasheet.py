@@ -61,3 +61,35 @@ def test_block_figures_read_measures_and_printed_figures(tmp_path):
 def test_record_out_must_lie_under_runs(tmp_path, capsys):
     assert datasheet.main(["record", str(tmp_path), "--run", "r", "--label", "l", "--out", str(tmp_path / "x")]) == 1
     assert "not a folder under runs/" in capsys.readouterr().err
+
+
+def test_fom_of_jitter_and_power():
+    assert datasheet.fom_db(1.0, 1.0) == pytest.approx(-240.0)
+    assert datasheet.fom_db(0.786, 0.213) == pytest.approx(-248.8, abs=0.05)
+
+
+def test_worst_corner_is_the_figure_nearest_the_limit():
+    found = {("x", "tt"): 1.0, ("x", "ss"): 3.0, ("x", "ff"): 2.0, ("y", "tt"): 9.0}
+    assert datasheet.worst({"name": "x", "max": 6}, found)[:2] == ("ss", 3.0)
+    assert datasheet.worst({"name": "x", "min": 0}, found)[:2] == ("tt", 1.0)
+    two_sided = {("d", "tt"): 49.9, ("d", "ss"): 54.0, ("d", "ff"): 47.0}
+    assert datasheet.worst({"name": "d", "min": 45, "max": 55}, two_sided) == ("ss", 54.0, pytest.approx(1.0))
+    assert datasheet.worst({"name": "x", "max": 6}, {}) is None
+
+
+def test_first_page_lists_each_key_row_and_the_fom():
+    page = datasheet.first_page(datasheet.values(), "R")
+    for _, name in datasheet.KEY_ROWS:
+        assert f"| {name} |" in page
+    assert "| FoM |" in page and " dB |" in page
+    assert "(missed)" in page  # the mismatch rows are missed in the recorded run and shown so
+    text = datasheet.datasheet()
+    assert text.index("## Key figures") < text.index("## Rows of the specification")
+
+
+def test_key_figure_missing_from_the_record_says_so():
+    found = {k: v for k, v in datasheet.values().items() if k[0] != "power"}
+    table = datasheet.key_table(found, "R")
+    power = [line for line in table.splitlines() if line.startswith("| power |")]
+    assert len(power) == 1 and datasheet.MISSING in power[0]
+    assert f"| FoM | no limit | {datasheet.MISSING} (power) |" in table

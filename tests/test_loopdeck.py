@@ -75,8 +75,8 @@ def test_the_stepped_reference_is_a_pwl_of_the_same_shape(files):
 def test_preset_clamps_hold_each_node_until_their_release(files):
     text = deck(files, clamp_until=2.4e-9, clamps={"xtop.iref": 0.405, "xtop.xcp.vgn": 0.276})
     assert re.search(r"(?m)^Vclamp_ctl clamp_ctl 0 PWL\(0 1 2\.38e-09 1 2\.4e-09 0\)$", text)
-    for net, value in (("vctl", "0.36"), ("xtop.iref", "0.405"), ("xtop.xcp.vgn", "0.276")):
-        assert re.search(rf"(?m)^Bclamp\d {re.escape(net)} 0 I = 0\.01\*\(v\({re.escape(net)}\) - {value}\)\*v\(clamp_ctl\)$", text)
+    for net, value, g in (("vctl", "0.36", "0\\.1"), ("xtop.iref", "0.405", "0\\.01"), ("xtop.xcp.vgn", "0.276", "0\\.01")):
+        assert re.search(rf"(?m)^Bclamp\d {re.escape(net)} 0 I = {g}\*\(v\({re.escape(net)}\) - {value}\)\*v\(clamp_ctl\)$", text)
     with pytest.raises(ValueError, match="clamps need"):
         deck(files, clamps={"xtop.iref": 0.4})
     with pytest.raises(ValueError, match="net name"):

@@ -374,7 +374,7 @@ def test_fit_refuses_bad_inputs(tmp_path):
 
 
 def test_chain_tmax():
-    assert [mf.chain_tmax(d) for d in (10e-12, 37e-12, 58e-12, 72e-12, 400e-12)] == ["1p", "2p", "3p", "4p", "4p"]
+    assert [mf.chain_tmax(d) for d in (10e-12, 37e-12, 58e-12, 72e-12, 96e-12, 400e-12)] == ["1p", "1p", "2p", "3p", "4p", "4p"]
 
 
 def test_ladder_and_stepped():

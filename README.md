@@ -71,6 +71,11 @@ Every row at every corner in signoff run signoff/cieda.toml on a clean clone of 
 | loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | run 4aa6133 |
 | loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | run 4aa6133 |
 | output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00498 GHz | loop600 | schematic (transistors) | run 4aa6133 |
+| djpp_mismatch | <= 10 ps |  |  |  |  | not measured; pending (djpp_mismatch) | mismatch | schematic (transistors) | |
+| duty_mismatch | 45 to 55 % |  |  |  |  | not measured | mismatch | schematic (transistors) | |
+| tap_spacing_allocation | <= 1.5 ps |  |  |  |  | not measured | mismatch | schematic (transistors) | |
+| power_allocation | <= 1.5 mW |  |  |  |  | not measured | loop | schematic (transistors) | |
+| range_high_doubled_wire | >= 4.8 GHz |  |  |  |  | not measured | line | schematic (transistors) | |
 | quadrature_order | 78 to 130 ps | 104.6 | 105 | 104.7 | 104.9 | +25 ps | loop | schematic (transistors) | run 4aa6133 |
 | accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | run 4aa6133 |
 | accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | run 4aa6133 |

@@ -16,6 +16,47 @@ taken through the kit's stock OpenROAD flow. Resistors and capacitors are ideal 
 spread over corners, every local net carries 0.15 fF, and mismatch is a 15 mV sigma threshold
 offset per device instance.
 
+## Key figures
+
+Each figure at its worst corner (a maximum's largest, a minimum's smallest, a range's nearest an edge) and its margin there, as in the rows' table below; all from run 4aa6133. A figure that the record lacks reads 'not in the recorded run'.
+
+| figure | row | limit | value | worst corner | margin | run |
+|---|---|---|---|---|---|---|
+| output range, low end | range_low | <= 2.4 GHz | 2.029 GHz | ff_cold | +0.371 GHz | run 4aa6133, line bench |
+| output range, high end | range_high | >= 4.8 GHz | 5.242 GHz | ss | +0.442 GHz | run 4aa6133, line bench |
+| band overlap | band_overlap | >= 10 % | 60.01 % | ss | +50 % | run 4aa6133, line bench |
+| lock time | lock_time | <= 1000 cycles | 787.4 cycles | ff_cold | +213 cycles | run 4aa6133, model bench |
+| period jitter (deterministic) | period_jitter_dj | <= 10 ps | 2.057 ps | ff_cold | +7.94 ps | run 4aa6133, loop bench |
+| random jitter (an estimate) | random_jitter | <= 5 ps | 0.7862 ps | ss | +4.21 ps | run 4aa6133, budget bench |
+| static phase error, 1.2 GHz | static_phase_error | <= 6 ps | 1.253 ps | tt | +4.75 ps | run 4aa6133, loop bench |
+| static phase error, 600 MHz | static_phase_error_600 | <= 6 ps | 1.654 ps | ff | +4.35 ps | run 4aa6133, loop600 bench |
+| static phase error under mismatch, 1.2 GHz | static_phase_error_mismatch | <= 6 ps | 22.52 ps | tt | -16.5 ps (missed) | run 4aa6133, spe_mismatch bench |
+| static phase error under mismatch, 600 MHz | static_phase_error_mismatch_600 | <= 6 ps | 23.74 ps | ss | -17.7 ps (missed) | run 4aa6133, spe_mismatch bench |
+| duty | duty_cycle | 45 to 55 % | 49.55 % | ss | +4.55 % | run 4aa6133, loop bench |
+| power | power | <= 13 mW | 0.2133 mW | tt | +12.8 mW | run 4aa6133, loop bench |
+| figure of merit (an estimate) | FoM | no limit | -248.8 dB | random_jitter at ss, power at tt | no limit | run 4aa6133: random_jitter of the budget bench, power of the loop bench |
+
+FoM = 10 log10((sigma_RJ / 1 s)^2 x P / 1 mW) dB, with sigma_RJ the random_jitter figure and P the power figure; lower is better. It is an estimate, as the random jitter budget is.
+
+## Modes
+
+cfg_mode picks one of three modes, sampled in RESET at the start of each search: auto (0; 3 is
+reserved and acts as auto), a band search from band 2, then coarse and fine lock; manual band (1),
+cfg_band with no search, failing where auto mode would change band; and hold (2), a warm start in
+FINE from the present vctl with cfg_band and cfg_icp, every later restart an auto search. The
+registers, the modes and the start-up sequence are under [Ports of the IP](#ports-of-the-ip),
+[Operating modes](#operating-modes) and [Start-up sequence](#start-up-sequence) below.
+
+## Plots
+
+| plot | what it shows | drawn from |
+|---|---|---|
+| [tuning-tt.png](tuning-tt.png) | tuning curves: every band's 4 / 8d over the pump's window, the tuning bench's sweep at tt | make tuning: runs/tuning/tt.csv (commit a5b0163) |
+| [tuning-ss.png](tuning-ss.png) | the same at ss | make tuning: runs/tuning/ss.csv (commit a5b0163) |
+| [lock-coldstart-tt.png](lock-coldstart-tt.png) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | run 4aa6133: the model bench's run folder at tt (f1g2_d50) |
+| [phase-noise-ss.png](phase-noise-ss.png) | phase noise of the 4x clock by source at ss, an estimate | make budget: the run that runs/budget.md names |
+| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | run 4aa6133: the flow bench's run folder |
+
 ## Block diagram
 
 ```
@@ -293,7 +334,7 @@ so B lags A by T/8 and their XOR gives the 4x clock.
 Ten equal stages: the input dummy D_in (ref to tap 0), S1 to S8 (tap 0 to tap 8, 8d = T in lock)
 and the load dummy D_ld (tap 8 to tap 9), each tap with one tap buffer. Every tap node sees the
 next stage's input and one tap buffer; tap 9 sees one tap buffer and a dummy stage input (the
-3 N + 3 P fins of a sinv's input switches), so all ten taps carry the same load. Every tap buffer
+18 N + 18 P one-fin input switches of a sinv), so all ten taps carry the same load. Every tap buffer
 drives exactly three inv loads: its consumers plus dummy inv inputs, each dummy's output node
 carrying the wire load.
 
@@ -308,13 +349,23 @@ drive when on, and when off the bottom node floats and takes the capacitor out o
 cu set the band plan: eight bands, adjacent bands overlapping by at least 40 % at every corner
 over the pump's window (the architecture, Budgets, range).
 
+The second cut (the architecture, Second cut: matching and margin; the design review R25, R26)
+makes every delay-setting device N = 6 parallel one-fin devices, written as m = N: sinv's
+switches and starve and pbias legs at m = 18, its fixed legs at m = 6, the bank switches at
+m = 6 at their fins. cf is six times the first cut's (8.4 fF), so band 0 runs faster than the
+first cut against the unchanged 0.15 fF wires, and the slow corner's 1.2 GHz lock point sits
+further under vih; cu is 6.9 times the first cut's (7.6 fF), which keeps the slow bands' lock
+points inside the accept window. The offsets of each delay-setting device average to 1/sqrt(N)
+of one draw, and each node's own capacitance dwarfs its wire.
+
 ### tapbuf
 
-Two static inverters. The first is light on the tap (3 N + 3 P fins of gate, as the next stage's
-input) and split into 1-fin instances: on a slow tap edge its trip point sets when the buffer
-switches, and tap spacing sees the difference of two buffers' trip points, so three instances a
-side average the threshold offsets. Equal N and P instances put the trip point near mid-supply;
-the second inverter, 3 N fins against 2 P, takes up the rest, so the buffer's rise and fall
+Two static inverters. The first is light on the tap (18 N + 18 P one-fin devices of gate, as the
+next stage's input): on a slow tap edge its trip point sets when the buffer switches, and tap
+spacing sees the difference of two buffers' trip points, so eighteen devices a side average the
+threshold offsets. Equal N and P instances put the trip point near mid-supply;
+the second inverter, 9 one-fin N devices against 6 P (three times the
+first cut's 3 against 2, so its input edge stays steep), takes up the rest, so the buffer's rise and fall
 delays match and the buffered taps keep the line's duty cycle.
 
 ### bias
@@ -322,7 +373,7 @@ delays match and the buffered taps keep the line's duty cycle.
 The replica bias of the architecture: one sinv's pull-down stack, switches on, its starve legs at
 vctl and its fixed leg at vdd, sinks the current of a diode-connected copy of the sinv's pull-up
 stack (switches on, fixed leg off, the pbias legs' gate tied to the stack's common node). Each leg
-is one device with the fins of the sinv's instances summed, so the copy is 1:1; the sinv's pbias
+is the sinv's own m = N line (m = 18 or 6 one-fin devices), so the copy is 1:1; the sinv's pbias
 legs repeat the diode's current, and each inverter's pull-up equals its pull-down across vctl and
 corners.
 
@@ -330,7 +381,8 @@ The pump's unit current is self-biased (the design review R9, R23). With a fixed
 gain G = Icp x K_line / C_F followed the line's current and capacitance (K_line = 8 dd/dvctl,
 about 8 d gm/Id with the stage delay d = C V / I) many times over within a band; with Iunit a copy
 of the line's own pull-down current at vctl both cancel, and G keeps only the line's gm/Id. The
-sink is the sinv's pull-down stack seven times in series: series devices act as one seven times as
+sink is the first cut's sinv pull-down stack (three starve fins, a sixth of the second cut's)
+seven times in series, so Icp and G stay where the code table puts them: series devices act as one seven times as
 long, seven starve instances average for matching, and every inner node has a device on, so none
 floats with vctl low. Its switches are four times the sinv's, since the sink's drain sits near
 0.35 V, where 3 fins would throttle the stack at high vctl. Seven segments put G's spread where
@@ -561,6 +613,11 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 | loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | run 4aa6133 |
 | loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | run 4aa6133 |
 | output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00498 GHz | loop600 | schematic (transistors) | run 4aa6133 |
+| djpp_mismatch | <= 10 ps |  |  |  |  | not measured; pending (djpp_mismatch) | mismatch | schematic (transistors) | |
+| duty_mismatch | 45 to 55 % |  |  |  |  | not measured | mismatch | schematic (transistors) | |
+| tap_spacing_allocation | <= 1.5 ps |  |  |  |  | not measured | mismatch | schematic (transistors) | |
+| power_allocation | <= 1.5 mW |  |  |  |  | not measured | loop | schematic (transistors) | |
+| range_high_doubled_wire | >= 4.8 GHz |  |  |  |  | not measured | line | schematic (transistors) | |
 | quadrature_order | 78 to 130 ps | 104.6 | 105 | 104.7 | 104.9 | +25 ps | loop | schematic (transistors) | run 4aa6133 |
 | accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | run 4aa6133 |
 | accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | run 4aa6133 |
@@ -612,6 +669,11 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 | loop600_settled | At 600 MHz as at 1.2 GHz: the static phase error was read only once settled (1 = settled; see loop_settled) |
 | loop600_correction | The transistor loop at 600 MHz corrects its phase error with the right sign (1 = right) |
 | output_frequency_600 | The count at 600 MHz in: the mean output frequency over the measured cycles is four times the reference, within the 0.2 % that output_frequency allows at 4.8 GHz |
+| djpp_mismatch | The 4x clock's period jitter on a mismatched die: each of the 20 seeds' locked tap times combined as the edge combiners and XOR combine them, peak to peak, the worst seed; at most the 10 ps that period_jitter_dj allows the nominal chip (the design review R22, R25) |
+| duty_mismatch | The 4x clock's duty over a reference cycle on a mismatched die, the seed farthest from 50 %, within duty_cycle's 45 to 55 % (the design review R22, R25) |
+| tap_spacing_allocation | Tap spacing under mismatch within the second cut's allocation, 1.5 ps rms (the specification's row allows 4): the worst seed runs 5 to 6.6 times the tap rms, so djpp_mismatch's 10 ps needs it (the design review R25) |
+| power_allocation | Power at 1.2 GHz in, tt, within the second cut's allocation of 1.5 mW (the line N times the first cut's 60 uW, the rest for the pump, the window comparators and the pfd; the design review R25) |
+| range_high_doubled_wire | The fastest band still reaches 4.8 GHz out at the slow corner with every local net's wire load doubled, 0.3 fF (the design review R26): 1.2 GHz in stays held after layout |
 | quadrature_order | c2q's rise after c2i's in the transistor loop: T/8 = 104 ps at 1.2 GHz within 25 %, where the wrong order reads 3T/8 = 313 ps (the design review R10) |
 | accept_margin_low | The accept window's lower edge (vil) lies inside the outer one (vlo), so a band is accepted with room for drift before the DN legs cut off (the plan's second review); 20 mV is a first-cut floor, the drift over temperature not yet measured |
 | accept_margin_high | The accept window's upper edge (vih) lies inside the outer one (vhi), the same at the top; 20 mV is a first-cut floor, the drift over temperature not yet measured |
@@ -1273,16 +1335,6 @@ Generated by `python -m cieda.loopsweep --corner tt --points 7.5e+08:0.5,9e+08:0
 | 1.05 GHz | 50 % | 2 | 1 | 0.117686 | 1 | 1 | 4.20002 | 0.109846 | 1 | 1 | 0.112602 | -0.224075 | 4 | 1.13042 | 4.4089 | 50.0521 | 49.9493 | 119.757 | 5.74206 |
 | 1.2 GHz | 40 % | 1 | 2 | 0.170423 | 1 | 1 | 4.79998 | -1.28005 | 1 | 1 | 0.155427 | -0.348934 | 4 | 1.30972 | 5.23461 | 49.9817 | 49.8868 | 104.642 | 4.66699 |
 | 1.2 GHz | 60 % | 2 | 1 | 0.0570592 | 1 | 1 | 4.8 | 1.82878 | 1 | 1 | 0.0541896 | -0.458774 | 4 | 2.43059 | 4.00421 | 50.0009 | 49.8696 | 105.011 | 5.62328 |
-
-## Plots
-
-| plot | what it shows | drawn from |
-|---|---|---|
-| [tuning-tt.png](tuning-tt.png) | tuning curves: every band's 4 / 8d over the pump's window, the tuning bench's sweep at tt | make tuning: runs/tuning/tt.csv (commit a5b0163) |
-| [tuning-ss.png](tuning-ss.png) | the same at ss | make tuning: runs/tuning/ss.csv (commit a5b0163) |
-| [lock-coldstart-tt.png](lock-coldstart-tt.png) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | run 4aa6133: the model bench's run folder at tt (f1g2_d50) |
-| [phase-noise-ss.png](phase-noise-ss.png) | phase noise of the 4x clock by source at ss, an estimate | make budget: the run that runs/budget.md names |
-| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | run 4aa6133: the flow bench's run folder |
 
 ## Open items
 

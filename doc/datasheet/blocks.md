@@ -18,7 +18,7 @@ so B lags A by T/8 and their XOR gives the 4x clock.
 Ten equal stages: the input dummy D_in (ref to tap 0), S1 to S8 (tap 0 to tap 8, 8d = T in lock)
 and the load dummy D_ld (tap 8 to tap 9), each tap with one tap buffer. Every tap node sees the
 next stage's input and one tap buffer; tap 9 sees one tap buffer and a dummy stage input (the
-3 N + 3 P fins of a sinv's input switches), so all ten taps carry the same load. Every tap buffer
+18 N + 18 P one-fin input switches of a sinv), so all ten taps carry the same load. Every tap buffer
 drives exactly three inv loads: its consumers plus dummy inv inputs, each dummy's output node
 carrying the wire load.
 
@@ -33,13 +33,23 @@ drive when on, and when off the bottom node floats and takes the capacitor out o
 cu set the band plan: eight bands, adjacent bands overlapping by at least 40 % at every corner
 over the pump's window (the architecture, Budgets, range).
 
+The second cut (the architecture, Second cut: matching and margin; the design review R25, R26)
+makes every delay-setting device N = 6 parallel one-fin devices, written as m = N: sinv's
+switches and starve and pbias legs at m = 18, its fixed legs at m = 6, the bank switches at
+m = 6 at their fins. cf is six times the first cut's (8.4 fF), so band 0 runs faster than the
+first cut against the unchanged 0.15 fF wires, and the slow corner's 1.2 GHz lock point sits
+further under vih; cu is 6.9 times the first cut's (7.6 fF), which keeps the slow bands' lock
+points inside the accept window. The offsets of each delay-setting device average to 1/sqrt(N)
+of one draw, and each node's own capacitance dwarfs its wire.
+
 ### tapbuf
 
-Two static inverters. The first is light on the tap (3 N + 3 P fins of gate, as the next stage's
-input) and split into 1-fin instances: on a slow tap edge its trip point sets when the buffer
-switches, and tap spacing sees the difference of two buffers' trip points, so three instances a
-side average the threshold offsets. Equal N and P instances put the trip point near mid-supply;
-the second inverter, 3 N fins against 2 P, takes up the rest, so the buffer's rise and fall
+Two static inverters. The first is light on the tap (18 N + 18 P one-fin devices of gate, as the
+next stage's input): on a slow tap edge its trip point sets when the buffer switches, and tap
+spacing sees the difference of two buffers' trip points, so eighteen devices a side average the
+threshold offsets. Equal N and P instances put the trip point near mid-supply;
+the second inverter, 9 one-fin N devices against 6 P (three times the
+first cut's 3 against 2, so its input edge stays steep), takes up the rest, so the buffer's rise and fall
 delays match and the buffered taps keep the line's duty cycle.
 
 ### bias
@@ -47,7 +57,7 @@ delays match and the buffered taps keep the line's duty cycle.
 The replica bias of the architecture: one sinv's pull-down stack, switches on, its starve legs at
 vctl and its fixed leg at vdd, sinks the current of a diode-connected copy of the sinv's pull-up
 stack (switches on, fixed leg off, the pbias legs' gate tied to the stack's common node). Each leg
-is one device with the fins of the sinv's instances summed, so the copy is 1:1; the sinv's pbias
+is the sinv's own m = N line (m = 18 or 6 one-fin devices), so the copy is 1:1; the sinv's pbias
 legs repeat the diode's current, and each inverter's pull-up equals its pull-down across vctl and
 corners.
 
@@ -55,7 +65,8 @@ The pump's unit current is self-biased (the design review R9, R23). With a fixed
 gain G = Icp x K_line / C_F followed the line's current and capacitance (K_line = 8 dd/dvctl,
 about 8 d gm/Id with the stage delay d = C V / I) many times over within a band; with Iunit a copy
 of the line's own pull-down current at vctl both cancel, and G keeps only the line's gm/Id. The
-sink is the sinv's pull-down stack seven times in series: series devices act as one seven times as
+sink is the first cut's sinv pull-down stack (three starve fins, a sixth of the second cut's)
+seven times in series, so Icp and G stay where the code table puts them: series devices act as one seven times as
 long, seven starve instances average for matching, and every inner node has a device on, so none
 floats with vctl low. Its switches are four times the sinv's, since the sink's drain sits near
 0.35 V, where 3 fins would throttle the stack at high vctl. Seven segments put G's spread where

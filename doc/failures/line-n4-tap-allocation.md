@@ -23,10 +23,11 @@ of N. The first cut's 3.03 ps over the square root of 4 is 1.52 ps, so N = 4 lea
 all. The line's wire loads do not scale with N, so the nodes are only slightly lighter than N
 times the first cut's, and that does not help the spread.
 
-Fix, not landed yet: N = 6. At tt it gives 1.24 ps rms, 7.40 ps of period jitter at the worst
+Fix: N = 6, landed with the line's second cut (with the bank unit at 6.9 times the first cut's:
+failure note line-n6-bank-unit). At tt it gives 1.24 ps rms, 7.40 ps of period jitter at the worst
 seed and 290 uW in the line. The line bench at ss with N = 6 gave these figures:
 - at cwire 0.15 fF: range_high 6.21 GHz, and the 1.2 GHz lock point in band 0 at 0.353 V;
 - at cwire 0.3 fF: range_high 5.98 GHz.
 
-The loop, loop600 and spe_mismatch benches, and the corners other than tt and ss, are not yet run
-on these sizes.
+Those were the experiment's runs; the landed cut's figures are the recorded signoff run's (the
+README's results).
