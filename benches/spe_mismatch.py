@@ -322,7 +322,15 @@ def offset_run(header, netlist, folder, library, seed, errors, tag, point, waves
                     raise
                 note(f"{name}: timestep too small at a {STEP[0]} step; this and the later runs at 1p")
                 STEP[0] = "1p"
-        return modelfit.run_own(text, folder, name, "1p", "1p", note, other=False)
+        try:
+            return modelfit.run_own(text, folder, name, "1p", "1p", note, other=False)
+        except spice.SpiceError as error:
+            # a drawn seed that stops at t = 0 under KLU runs through with the other solver (seed 12 at
+            # 600 MHz, tt, with the line's second cut); the solver moves no result
+            if "timestep too small" not in str(error).lower():
+                raise
+            note(f"{name}: timestep too small at 1p; once more with the other sparse solver as {name}_solver")
+            return modelfit.run_own(spice.other_solver(text), folder, f"{name}_solver", "1p", "1p", note, other=False)
 
     # ff_cold: the other solver, then rshunt (design failure note spe-ff-cold-operating-point)
     modelfit.with_fallbacks(tried, deck, tag, note)

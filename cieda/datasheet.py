@@ -58,6 +58,7 @@ KEY_ROWS = (("output range, low end", "range_low"), ("output range, high end", "
             ("static phase error, 600 MHz", "static_phase_error_600"),
             ("static phase error under mismatch, 1.2 GHz", "static_phase_error_mismatch"),
             ("static phase error under mismatch, 600 MHz", "static_phase_error_mismatch_600"),
+            ("period jitter under mismatch, from the taps", "djpp_mismatch"),
             ("duty", "duty_cycle"), ("power", "power"))
 MISSING = "not in the recorded run"
 # records of make targets run outside CI: (file, heading, sections left out as bookkeeping)
@@ -264,9 +265,12 @@ def mismatch_section(name):
              f"| tap spacing error, rms over stages and seeds (row tap_spacing) | {need(f, 'tap_rms_ps', 'mismatch'):.2f} ps |",
              f"| tap spacing error, largest | {need(f, 'tap_max_ps', 'mismatch'):.2f} ps |",
              f"| 8d's sigma over seeds, at a fixed vctl | {need(f, 'd8_sigma_ps', 'mismatch'):.2f} ps |",
-             f"| 4x clock period jitter from each seed's tap times, worst seed (not a row; pending djpp_mismatch) | "
+             f"| tap spacing error, rms, against the second cut's allocation (row tap_spacing_allocation) | "
+             f"{need(f, 'tap_rms_ps', 'mismatch'):.2f} ps (at most 1.5) |",
+             f"| 4x clock period jitter from each seed's tap times, worst seed (row djpp_mismatch) | "
              f"{need(f, 'djpp_mismatch_ps', 'mismatch'):.2f} ps (nominal {need(f, 'djpp_nominal_ps', 'mismatch'):.2f}) |",
-             f"| 4x clock duty, worst seed; one period's least and greatest | {need(f, 'duty_mismatch_pct', 'mismatch'):.1f} %; "
+             f"| line power, nominal | {need(f, 'line_power_uw', 'mismatch'):.0f} uW |",
+             f"| 4x clock duty, worst seed (row duty_mismatch); one period's least and greatest | {need(f, 'duty_mismatch_pct', 'mismatch'):.1f} %; "
              f"{need(f, 'duty_period_min_pct', 'mismatch'):.1f} to {need(f, 'duty_period_max_pct', 'mismatch'):.1f} % |",
              "", "The spe_mismatch bench: the pump with its bias block, the phase detector and the tap 0 and 8 "
              "buffers drawn at 15 mV (an m = N line one draw of 15 mV / sqrt(N)), 20 fixed seeds, vctl held at the "
@@ -288,6 +292,12 @@ def mismatch_section(name):
                          f"{need(g, p + 'ratio_sigma_pct', 'spe_mismatch'):.1f} % | {need(g, p + 'icp_sigma_pct', 'spe_mismatch'):.1f} % | "
                          f"{gmax} |")
     g = figures("spe_mismatch", "tt")
+    taps, spe = need(f, "djpp_mismatch_ps", "mismatch"), need(g, "spe_max_ps", "spe_mismatch")
+    lines += ["", "The whole 4x clock's period jitter on a mismatched die at tt, an ESTIMATE: the taps' worst seed "
+              f"({taps:.2f} ps, the mismatch bench) plus the static phase error's worst seed ({spe:.2f} ps, the "
+              "spe_mismatch bench; with tap 8 off by e, one 4x period carries e whole, the design review R2), both "
+              f"over the same 20 seed numbers: at most {taps + spe:.1f} ps. The two benches draw different devices, so "
+              "the worst seeds need not be one die, and the sum is a bound, not a figure of one die."]
     lines += ["", "Each group drawn alone at tt (the rest nominal), the sigma of its offset over the 20 seeds: "
               f"pump and bias {need(g, 'group_pump_sigma_ps', 'spe_mismatch'):.2f} ps, phase detector "
               f"{need(g, 'group_pfd_sigma_ps', 'spe_mismatch'):.2f} ps, tap buffers {need(g, 'group_buffers_sigma_ps', 'spe_mismatch'):.2f} ps.",

@@ -465,13 +465,6 @@ def full_line(header, netlist, folder, vdd, pbias, band, vctl, step, note, perio
         deck = linechar.line_deck(header, netlist, band, vctl, half, tstop, vdd, pbias, shift)
         if deck.count(".endc") != 1:
             raise SpiceError("the line deck has no single .endc: cieda.linechar's decks changed")
-        # vctl on the loop filter, started at vctl, as the loop holds it: the line's starve gates kick
-        # vctl at each edge, which an ideal source would hide (0.42 ps of 8d at the tt lock point with
-        # the second cut's 360 gates; failure note loop-vctl-clamp-n6)
-        source = f"Vctl vctl 0 {vctl:.6f}\n"
-        if deck.count(source) != 1:
-            raise SpiceError("the line deck has no single vctl source: cieda.linechar's decks changed")
-        deck = deck.replace(source, f"xlpf vctl 0 vdd 0 lpf\n.ic v(vctl)={vctl:.6f}\n")
         return deck.replace(".endc", "wrdata lineref.txt v(ref) v(t0)\n.endc")
 
     run_stepped(make, folder, f"line_b{band}_v{vctl * 1000:.0f}", TMAX_LINE, note)

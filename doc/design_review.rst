@@ -219,24 +219,26 @@ gives.
      - fixed
    * - R25 the line's matching needs N of 4 to 6, and power to match
      - high
-     - not built: the line's second cut is a later step of the plan. The tap buffers' part was tried
-       (12 + 12 one-fin input instances, the tap node's fixed load less their gate: 0.75 to 0.86 ps
-       of offset sigma at tt against 1.76) and not landed: the fixed-load trade holds at tt only, and
-       the budget bench's line noise deck lost an operating point with it (failure note
-       tapbuf-matching-load). The mismatch bench now gives an m = N line one draw of 15 mV / sqrt(N)
-     - mismatch bench at tt (signoff run on a clean clone of commit 4aa6133, 2026-12-22): tap_spacing 3.03 ps rms, 17.79 ps of 4x period jitter at the worst
-       seed (signoff/pending djpp_mismatch)
-     - pending: the second cut of the line
+     - the line's second cut, N = 6: sinv's switches and starve and pbias legs at m = 18, its fixed
+       legs at m = 6, the bank switches at m = 6, the tap buffers' first inverter at m = 18 and second
+       at 6 + 9 one-fin devices, tap 9's dummy and the bias block's replica as sinv's lines; cf six
+       and cu 6.9 times the first cut's (failure notes line-n4-tap-allocation, line-n6-bank-unit,
+       loop-vctl-clamp-n6); project rows djpp_mismatch, duty_mismatch, tap_spacing_allocation and
+       power_allocation
+     - mismatch bench at tt and loop bench at tt in CI (the README's results): tap_spacing 1.23 ps
+       rms, djpp_mismatch 7.35 ps and duty_mismatch 50.49 % at the worst seed, the line 302 uW,
+       power 0.55 mW
+     - fixed
    * - R26 at the slow corner the window's top has 45 mV, spent twice
      - high
-     - partly built: vwin's pairs and replicas drawn in a mismatch bench, the accept margins printed
-       over the seeds (spe_mismatch at tt and ss). The comparators' cut (m = N lines at four times the
-       current) left 8 of 20 seeds stuck (the replica node X at a rail) and moved vctl 1.6 mV a pair in
-       the whole loop: not landed (failure note vwin-replica-ratio); band 0 at ss is the line's cut
-     - spe_mismatch in CI (signoff run on a clean clone of commit 4aa6133, 2026-12-22): 14 of 20 seeds with a comparator that never trips at tt,
-       14 at ss; the worst of the rest -91.6 and -90.4 mV (low, high) at tt (signoff/pending
-       accept_mismatch, wireload)
-     - pending: the comparators' thresholds under mismatch, and the second cut of the line
+     - band 0 faster against its wires: its fixed load six times the first cut's while the 0.15 fF
+       wires stay, so the 1.2 GHz lock point at ss moves from 0.429 to 0.353 V; project row
+       range_high_doubled_wire (ss, cwire 0.3 fF). vwin's pairs and replicas are drawn in the
+       spe_mismatch bench; their cut is the third cut's (R34)
+     - line bench in CI (the README's results): range_high 6.21 GHz at ss, 5.98 GHz at ss with
+       0.3 fF; the 1.2 GHz lock point at ss in band 0 at 0.353 V, 121 mV under vih (0.4736 V, the
+       vwin bench at ss), 0.367 V at 0.3 fF; every row at 0.3 fF in runs/wireload.md
+     - fixed for the line; the comparators' part pending (accept_mismatch, R34)
    * - R27 on a mismatched die the loop gain leaves its range
      - medium
      - Icp and G printed over the seeds at the fitted model's G_max and G_min lock points (spe_mismatch,

@@ -27,3 +27,16 @@ Fix (cieda.loopdeck, cieda.loopbench):
   still counts for the start and the lock window. At ss the fit's residual is then 0.7 uV, 0.4 %
   of the span, and at tt 3.3 uV, 1.8 %. The offset moves from -2.75 to -2.41 ps at ss and from
   -1.74 to -1.55 ps at tt, which is the first pair's pull taken out.
+
+Two further attempts, not landed. The run's start stays near 1 ps at tt (1.03 ps in a
+`signoff sim` of the loop bench at tt with the bank unit at 7.6 fF):
+- The full-line run, which sets the preset, took vctl on the loop filter block, started at the
+  preset with `.ic`, in place of an ideal source. At the tt lock point this reads 8d 0.42 ps
+  shorter (841.40 against 841.82 ps), and the run started 0.56 ps off. But the shift is 0.32 to
+  1.45 ps and grows at 600 MHz and ff_cold. In the signoff run of commit 94cdb90, loop at ff_cold
+  started +1.02 ps off with one pair at lock, and loop600 at ff had two pairs at lock. The line in
+  the loop sits between the two decks, by an amount that depends on the corner. So the kick is not
+  the whole of it; the pump's pulses on vctl near the tap edges are not modelled by either deck.
+- The clamps were let go over a reference period, falling e-fold by e-fold, so that vctl would
+  leave them at the mean of the kicks. Each clamp then weakened during the last clamped pair, and
+  the pump's mirror gates moved with it. The run at tt started 5.5 ps off, with no pair at lock.
