@@ -64,18 +64,15 @@ MISSING = "not in the recorded run"
 # records of make targets run outside CI: (file, heading, sections left out as bookkeeping)
 RECORDS = (("budget.md", "Random jitter (estimate)", (), ""),
            ("wireload.md", "Wire loads doubled", (),
-            "Its 0.3 fF runs of line, mismatch, spe_mismatch, loop and loop600 were made on commit 5cbb6ce: the "
-            "circuits and the logic are this datasheet's but for parallel devices now written as one instance with "
-            "m = N (the same devices); since then the model's pump carries its static offset, and the loop and "
-            "loop600 benches' transistor run starts in lock and reads its jitter and duty there (the design review "
-            "R24), so their 0.3 fF figures here are of the earlier method."),
+            "Its 0.3 fF runs of line, vwin, mismatch and budget were made on commit 94cdb90, whose circuits are "
+            "this datasheet's; those of loop, loop600 and spe_mismatch on commit a5000cc; the 0.15 fF figures are "
+            "those of the signoff run on a clean clone of commit 94cdb90 (the same circuits; its loop benches' "
+            "full-line preset then took vctl on the loop filter, failure note loop-vctl-clamp-n6)."),
            ("crossings.md", "Crossings of the specification's ranges", ("Runs",),
-            "Made on commit 91ee2af: the circuits and the logic are this datasheet's but for parallel devices now "
-            "written as one instance with m = N (the same devices); the model's pump has since carried its static "
-            "offset; the loop deck has since tightened its charge tolerance and reruns a stopped transistor run at "
-            "1 ps steps (the design review R20), and the window comparators', detectors' and output path's benches "
-            "have since become decks with the same figures (the pump bench's window figures named here are the "
-            "vwin deck's now)."),
+            "Made on commit 94cdb90, whose circuits are this datasheet's; the loop bench's full-line preset then "
+            "took vctl on the loop filter (failure note loop-vctl-clamp-n6), which moves only the X1 loop run's "
+            "start. The deck benches (vwin, cdet, refdet, outpath, div4) did not run at X3: signoff refuses "
+            "res_scale and cap_scale on a deck that never uses them (signoff/pending)."),
            ("loop-sweep.md", "The loop at other references and duties", (), ""))
 PLOTS = (("tuning-tt.png", "tuning curves: every band's 4 / 8d over the pump's window, the tuning bench's sweep at tt",
           "make tuning: runs/tuning/tt.csv (commit {tuning_tt})"),

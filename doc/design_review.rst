@@ -227,7 +227,7 @@ gives.
        power_allocation
      - mismatch bench at tt and loop bench at tt in CI (the README's results): tap_spacing 1.23 ps
        rms, djpp_mismatch 7.35 ps and duty_mismatch 50.49 % at the worst seed, the line 302 uW,
-       power 0.55 mW
+       power 0.56 mW at 1.2 GHz (the signoff run of commit a5000cc)
      - fixed
    * - R26 at the slow corner the window's top has 45 mV, spent twice
      - high

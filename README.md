@@ -26,61 +26,61 @@ circuit, the logic is synthesisable SystemVerilog.
 
 <!-- results: made by `python -m cieda.datasheet` (make datasheet) from runs/signoff; not edited by hand -->
 
-Every row at every corner in signoff run signoff/cieda.toml on a clean clone of commit 4aa6133 (2026-12-22): the test command's sign-off, 42 of 44 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1377 s of wall time on 8 cores, 132 minutes of processor time (run 4aa6133), with its margin, source and run; doc/datasheet.md carries the loop, model, mismatch, budget, wire-load and crossing tables and the plots.
+Every row at every corner in signoff run signoff/cieda.toml on a clean clone of commit a5000cc (2026-12-22): the test command's sign-off, 45 of 49 spec items (the four missed on signoff/pending as written after it), faults 4 of 4, 2355 s of wall time on 8 cores with the machine loaded by other runs (the wire-load, crossing and tuning records), 146 minutes of processor time in its benches and faults (python -m cieda.citime) (run a5000cc), with its margin, source and run; doc/datasheet.md carries the loop, model, mismatch, budget, wire-load and crossing tables and the plots.
 
 | row | limit | tt | ss | ff | ff_cold | margin | bench | source | run |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 GHz | 1.151 | 0.6816 | 1.777 | 2.029 | +0.371 GHz | line | schematic (transistors) | run 4aa6133 |
-| range_high | >= 4.8 GHz | 8.579 | 5.242 | 11.37 | 13.9 | +0.442 GHz | line | schematic (transistors) | run 4aa6133 |
-| band_overlap | >= 10 % | 68.05 | 60.01 | 72.41 | 74.96 | +50 % | line | schematic (transistors) | run 4aa6133 |
-| lock_time | <= 1000 cycles | 491.4 | 382.2 | 759.4 | 787.4 | +213 cycles | model | model (fitted to the transistor blocks at the corner) | run 4aa6133 |
-| loop_bandwidth | <= 0.05 | 0.03628 | 0.02613 | 0.0319 | 0.04445 | +0.00555 | model | model (fitted to the transistor blocks at the corner) | run 4aa6133 |
-| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | run 4aa6133 |
-| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | run 4aa6133 |
-| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00995 GHz | loop | schematic (transistors) | run 4aa6133 |
-| static_phase_error | <= 6 ps | 1.253 | 0.02178 | 0.6409 | 0.9934 | +4.75 ps | loop | schematic (transistors) | run 4aa6133 |
-| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | run 4aa6133 |
-| static_phase_error_600 | <= 6 ps | 0.332 | 0.7032 | 1.654 | 0.1647 | +4.35 ps | loop600 | schematic (transistors) | run 4aa6133 |
-| period_jitter_dj | <= 10 ps | 1.709 | 1.369 | 0.9677 | 2.057 | +7.94 ps | loop | schematic (transistors) | run 4aa6133 |
-| duty_cycle | 45 to 55 % | 49.95 | 49.55 | 50.12 | 50.32 | +4.55 % | loop | schematic (transistors) | run 4aa6133 |
-| model_agreement | <= 20 % | 4.988 | 11.24 | 6.389 | 3.761 | +8.76 % | loop | schematic and model | run 4aa6133 |
-| power | <= 13 mW | 0.2133 |  |  |  | +12.8 mW | loop | schematic (transistors) | run 4aa6133 |
-| power_stretch (stretch) | <= 7 mW | 0.2133 |  |  |  | +6.79 mW | loop | schematic (transistors) | run 4aa6133 |
-| tap_spacing | <= 4 ps | 3.027 |  |  |  | +0.973 ps | mismatch | schematic (transistors) | run 4aa6133 |
-| static_phase_error_mismatch | <= 6 ps | 22.52 | 18.1 | 11.37 | 19.4 | -16.5 ps (missed) | spe_mismatch | schematic (transistors) | run 4aa6133 |
-| random_jitter | <= 5 ps |  | 0.7862 |  |  | +4.21 ps | budget | estimate | run 4aa6133 |
-| random_jitter_stretch (stretch) | <= 4 ps |  | 0.7862 |  |  | +3.21 ps | budget | estimate | run 4aa6133 |
-| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | run 4aa6133 |
-| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | run 4aa6133 |
-| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | run 4aa6133 |
-| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | run 4aa6133 |
-| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | run 4aa6133 |
-| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | run 4aa6133 |
-| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | run 4aa6133 |
-| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | run 4aa6133 |
-| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | run 4aa6133 |
-| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | run 4aa6133 |
-| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | run 4aa6133 |
-| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | gain | model (fitted to the transistor blocks at the corner) | run 4aa6133 |
-| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | run 4aa6133 |
-| static_phase_error_mismatch_600 | <= 6 ps | 23.73 | 23.74 |  |  | -17.7 ps (missed) | spe_mismatch | schematic (transistors) | run 4aa6133 |
-| loop_start | <= 1 ps | 0.2027 | 0.3592 | 0.4094 | 0.003018 | +0.591 ps | loop | schematic (transistors) | run 4aa6133 |
-| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | run 4aa6133 |
-| loop600_start | <= 1 ps | 0.1004 | 0.04853 | 0.05273 | 0.05962 | +0.9 ps | loop600 | schematic (transistors) | run 4aa6133 |
-| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | run 4aa6133 |
-| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | run 4aa6133 |
-| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | run 4aa6133 |
-| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00498 GHz | loop600 | schematic (transistors) | run 4aa6133 |
-| djpp_mismatch | <= 10 ps |  |  |  |  | not measured; pending (djpp_mismatch) | mismatch | schematic (transistors) | |
-| duty_mismatch | 45 to 55 % |  |  |  |  | not measured | mismatch | schematic (transistors) | |
-| tap_spacing_allocation | <= 1.5 ps |  |  |  |  | not measured | mismatch | schematic (transistors) | |
-| power_allocation | <= 1.5 mW |  |  |  |  | not measured | loop | schematic (transistors) | |
-| range_high_doubled_wire | >= 4.8 GHz |  |  |  |  | not measured | line | schematic (transistors) | |
-| quadrature_order | 78 to 130 ps | 104.6 | 105 | 104.7 | 104.9 | +25 ps | loop | schematic (transistors) | run 4aa6133 |
-| accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | run 4aa6133 |
-| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | run 4aa6133 |
-| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | run 4aa6133 |
-| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | run 4aa6133 |
+| range_low | <= 2.4 GHz | 1.04 | 0.614 | 1.616 | 1.843 | +0.557 GHz | line | schematic (transistors) | run a5000cc |
+| range_high | >= 4.8 GHz | 10.27 | 6.209 | 13.76 | 16.82 | +1.41 GHz | line | schematic (transistors) | run a5000cc |
+| band_overlap | >= 10 % | 52.27 | 41.7 | 57.05 | 61.36 | +31.7 % | line | schematic (transistors) | run a5000cc |
+| lock_time | <= 1000 cycles | 487.4 | 450.2 | 747.4 | 839.4 | +161 cycles | model | model (fitted to the transistor blocks at the corner) | run a5000cc |
+| loop_bandwidth | <= 0.05 | 0.04007 | 0.02481 | 0.03285 | 0.04427 | +0.00573 | model | model (fitted to the transistor blocks at the corner) | run a5000cc |
+| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | run a5000cc |
+| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | run a5000cc |
+| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.0099 GHz | loop | schematic (transistors) | run a5000cc |
+| static_phase_error | <= 6 ps | 1.381 | 2.409 | 0.4207 | 1.13 | +3.59 ps | loop | schematic (transistors) | run a5000cc |
+| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | run a5000cc |
+| static_phase_error_600 | <= 6 ps | 0.06227 | 0.5116 | 1.187 | 0.436 | +4.81 ps | loop600 | schematic (transistors) | run a5000cc |
+| period_jitter_dj | <= 10 ps | 2.79 | 3.995 | 0.9373 | 2.061 | +6 ps | loop | schematic (transistors) | run a5000cc |
+| duty_cycle | 45 to 55 % | 49.88 | 49.35 | 50.11 | 50.32 | +4.35 % | loop | schematic (transistors) | run a5000cc |
+| model_agreement | <= 20 % | 9.861 | 6.848 | 12.54 | 9.962 | +7.46 % | loop | schematic and model | run a5000cc |
+| power | <= 13 mW | 0.5627 |  |  |  | +12.4 mW | loop | schematic (transistors) | run a5000cc |
+| power_stretch (stretch) | <= 7 mW | 0.5627 |  |  |  | +6.44 mW | loop | schematic (transistors) | run a5000cc |
+| tap_spacing | <= 4 ps | 1.234 |  |  |  | +2.77 ps | mismatch | schematic (transistors) | run a5000cc |
+| static_phase_error_mismatch | <= 6 ps | 25.28 | 22.2 | 8.999 | 13.62 | -19.3 ps (missed) | spe_mismatch | schematic (transistors) | run a5000cc |
+| random_jitter | <= 5 ps |  | 0.3882 |  |  | +4.61 ps | budget | estimate | run a5000cc |
+| random_jitter_stretch (stretch) | <= 4 ps |  | 0.3882 |  |  | +3.61 ps | budget | estimate | run a5000cc |
+| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | run a5000cc |
+| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | run a5000cc |
+| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | run a5000cc |
+| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | run a5000cc |
+| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | run a5000cc |
+| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | run a5000cc |
+| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | run a5000cc |
+| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | run a5000cc |
+| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | run a5000cc |
+| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | run a5000cc |
+| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | run a5000cc |
+| loop_gain_slow_cold | <= 0.26 |  | 0.1898 (temp=-40) |  |  | +0.0702 | gain | model (fitted to the transistor blocks at the corner) | run a5000cc |
+| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | run a5000cc |
+| static_phase_error_mismatch_600 | <= 6 ps | 22.67 | 18.76 |  |  | -16.7 ps (missed) | spe_mismatch | schematic (transistors) | run a5000cc |
+| loop_start | <= 1 ps | 1.03 | 0.4663 | 0.3757 | 0.06671 | -0.0301 ps (missed) | loop | schematic (transistors) | run a5000cc |
+| loop_lock_pairs | >= 3 | 1 | 4 | 4 | 4 | -2 (missed) | loop | schematic (transistors) | run a5000cc |
+| loop600_start | <= 1 ps | 0.8492 | 0.04355 | 0.4944 | 0.6948 | +0.151 ps | loop600 | schematic (transistors) | run a5000cc |
+| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | run a5000cc |
+| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | run a5000cc |
+| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | run a5000cc |
+| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00497 GHz | loop600 | schematic (transistors) | run a5000cc |
+| djpp_mismatch | <= 10 ps | 7.345 |  |  |  | +2.65 ps | mismatch | schematic (transistors) | run a5000cc |
+| duty_mismatch | 45 to 55 % | 50.49 |  |  |  | +4.51 % | mismatch | schematic (transistors) | run a5000cc |
+| tap_spacing_allocation | <= 1.5 ps | 1.234 |  |  |  | +0.266 ps | mismatch | schematic (transistors) | run a5000cc |
+| power_allocation | <= 1.5 mW | 0.5627 |  |  |  | +0.937 mW | loop | schematic (transistors) | run a5000cc |
+| range_high_doubled_wire | >= 4.8 GHz |  | 5.98 (cwire=0.3f) |  |  | +1.18 GHz | line | schematic (transistors) | run a5000cc |
+| quadrature_order | 78 to 130 ps | 104.4 | 104.5 | 104.6 | 104.8 | +25.2 ps | loop | schematic (transistors) | run a5000cc |
+| accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | run a5000cc |
+| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | run a5000cc |
+| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | run a5000cc |
+| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | run a5000cc |
 
 <!-- end of results -->
 

@@ -1,6 +1,6 @@
 # Cieda: datasheet
 
-Made by `python -m cieda.datasheet` (`make datasheet`) from the recorded runs under runs/ and the hand-written sections under doc/datasheet/; not edited by hand. Every figure names its run; the rows, loop, model and mismatch figures are those of signoff run signoff/cieda.toml on a clean clone of commit 4aa6133 (2026-12-22): the test command's sign-off, 42 of 44 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1377 s of wall time on 8 cores, 132 minutes of processor time (run 4aa6133 in the tables).
+Made by `python -m cieda.datasheet` (`make datasheet`) from the recorded runs under runs/ and the hand-written sections under doc/datasheet/; not edited by hand. Every figure names its run; the rows, loop, model and mismatch figures are those of signoff run signoff/cieda.toml on a clean clone of commit a5000cc (2026-12-22): the test command's sign-off, 45 of 49 spec items (the four missed on signoff/pending as written after it), faults 4 of 4, 2355 s of wall time on 8 cores with the machine loaded by other runs (the wire-load, crossing and tuning records), 146 minutes of processor time in its benches and faults (python -m cieda.citime) (run a5000cc in the tables).
 
 Cieda is a multiplying DLL clock generator, to be placed beside each block of a system on chip
 that needs a fast clock. It takes a 0.6 to 1.2 GHz reference and gives a 2.4 to 4.8 GHz clock
@@ -18,23 +18,24 @@ offset per device instance.
 
 ## Key figures
 
-Each figure at its worst corner (a maximum's largest, a minimum's smallest, a range's nearest an edge) and its margin there, as in the rows' table below; all from run 4aa6133. A figure that the record lacks reads 'not in the recorded run'.
+Each figure at its worst corner (a maximum's largest, a minimum's smallest, a range's nearest an edge) and its margin there, as in the rows' table below; all from run a5000cc. A figure that the record lacks reads 'not in the recorded run'.
 
 | figure | row | limit | value | worst corner | margin | run |
 |---|---|---|---|---|---|---|
-| output range, low end | range_low | <= 2.4 GHz | 2.029 GHz | ff_cold | +0.371 GHz | run 4aa6133, line bench |
-| output range, high end | range_high | >= 4.8 GHz | 5.242 GHz | ss | +0.442 GHz | run 4aa6133, line bench |
-| band overlap | band_overlap | >= 10 % | 60.01 % | ss | +50 % | run 4aa6133, line bench |
-| lock time | lock_time | <= 1000 cycles | 787.4 cycles | ff_cold | +213 cycles | run 4aa6133, model bench |
-| period jitter (deterministic) | period_jitter_dj | <= 10 ps | 2.057 ps | ff_cold | +7.94 ps | run 4aa6133, loop bench |
-| random jitter (an estimate) | random_jitter | <= 5 ps | 0.7862 ps | ss | +4.21 ps | run 4aa6133, budget bench |
-| static phase error, 1.2 GHz | static_phase_error | <= 6 ps | 1.253 ps | tt | +4.75 ps | run 4aa6133, loop bench |
-| static phase error, 600 MHz | static_phase_error_600 | <= 6 ps | 1.654 ps | ff | +4.35 ps | run 4aa6133, loop600 bench |
-| static phase error under mismatch, 1.2 GHz | static_phase_error_mismatch | <= 6 ps | 22.52 ps | tt | -16.5 ps (missed) | run 4aa6133, spe_mismatch bench |
-| static phase error under mismatch, 600 MHz | static_phase_error_mismatch_600 | <= 6 ps | 23.74 ps | ss | -17.7 ps (missed) | run 4aa6133, spe_mismatch bench |
-| duty | duty_cycle | 45 to 55 % | 49.55 % | ss | +4.55 % | run 4aa6133, loop bench |
-| power | power | <= 13 mW | 0.2133 mW | tt | +12.8 mW | run 4aa6133, loop bench |
-| figure of merit (an estimate) | FoM | no limit | -248.8 dB | random_jitter at ss, power at tt | no limit | run 4aa6133: random_jitter of the budget bench, power of the loop bench |
+| output range, low end | range_low | <= 2.4 GHz | 1.843 GHz | ff_cold | +0.557 GHz | run a5000cc, line bench |
+| output range, high end | range_high | >= 4.8 GHz | 6.209 GHz | ss | +1.41 GHz | run a5000cc, line bench |
+| band overlap | band_overlap | >= 10 % | 41.7 % | ss | +31.7 % | run a5000cc, line bench |
+| lock time | lock_time | <= 1000 cycles | 839.4 cycles | ff_cold | +161 cycles | run a5000cc, model bench |
+| period jitter (deterministic) | period_jitter_dj | <= 10 ps | 3.995 ps | ss | +6 ps | run a5000cc, loop bench |
+| random jitter (an estimate) | random_jitter | <= 5 ps | 0.3882 ps | ss | +4.61 ps | run a5000cc, budget bench |
+| static phase error, 1.2 GHz | static_phase_error | <= 6 ps | 2.409 ps | ss | +3.59 ps | run a5000cc, loop bench |
+| static phase error, 600 MHz | static_phase_error_600 | <= 6 ps | 1.187 ps | ff | +4.81 ps | run a5000cc, loop600 bench |
+| static phase error under mismatch, 1.2 GHz | static_phase_error_mismatch | <= 6 ps | 25.28 ps | tt | -19.3 ps (missed) | run a5000cc, spe_mismatch bench |
+| static phase error under mismatch, 600 MHz | static_phase_error_mismatch_600 | <= 6 ps | 22.67 ps | tt | -16.7 ps (missed) | run a5000cc, spe_mismatch bench |
+| period jitter under mismatch, from the taps | djpp_mismatch | <= 10 ps | 7.345 ps | tt | +2.65 ps | run a5000cc, mismatch bench |
+| duty | duty_cycle | 45 to 55 % | 49.35 % | ss | +4.35 % | run a5000cc, loop bench |
+| power | power | <= 13 mW | 0.5627 mW | tt | +12.4 mW | run a5000cc, loop bench |
+| figure of merit (an estimate) | FoM | no limit | -250.7 dB | random_jitter at ss, power at tt | no limit | run a5000cc: random_jitter of the budget bench, power of the loop bench |
 
 FoM = 10 log10((sigma_RJ / 1 s)^2 x P / 1 mW) dB, with sigma_RJ the random_jitter figure and P the power figure; lower is better. It is an estimate, as the random jitter budget is.
 
@@ -51,11 +52,11 @@ registers, the modes and the start-up sequence are under [Ports of the IP](#port
 
 | plot | what it shows | drawn from |
 |---|---|---|
-| [tuning-tt.png](tuning-tt.png) | tuning curves: every band's 4 / 8d over the pump's window, the tuning bench's sweep at tt | make tuning: runs/tuning/tt.csv (commit a5b0163) |
-| [tuning-ss.png](tuning-ss.png) | the same at ss | make tuning: runs/tuning/ss.csv (commit a5b0163) |
-| [lock-coldstart-tt.png](lock-coldstart-tt.png) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | run 4aa6133: the model bench's run folder at tt (f1g2_d50) |
+| [tuning-tt.png](tuning-tt.png) | tuning curves: every band's 4 / 8d over the pump's window, the tuning bench's sweep at tt | make tuning: runs/tuning/tt.csv (commit a5000cc with uncommitted changes) |
+| [tuning-ss.png](tuning-ss.png) | the same at ss | make tuning: runs/tuning/ss.csv (commit a5000cc with uncommitted changes) |
+| [lock-coldstart-tt.png](lock-coldstart-tt.png) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | run a5000cc: the model bench's run folder at tt (f1g2_d50) |
 | [phase-noise-ss.png](phase-noise-ss.png) | phase noise of the 4x clock by source at ss, an estimate | make budget: the run that runs/budget.md names |
-| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | run 4aa6133: the flow bench's run folder |
+| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | run a5000cc: the flow bench's run folder |
 
 ## Block diagram
 
@@ -572,57 +573,57 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 
 | row | limit | tt | ss | ff | ff_cold | margin | bench | source | run |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 GHz | 1.151 | 0.6816 | 1.777 | 2.029 | +0.371 GHz | line | schematic (transistors) | run 4aa6133 |
-| range_high | >= 4.8 GHz | 8.579 | 5.242 | 11.37 | 13.9 | +0.442 GHz | line | schematic (transistors) | run 4aa6133 |
-| band_overlap | >= 10 % | 68.05 | 60.01 | 72.41 | 74.96 | +50 % | line | schematic (transistors) | run 4aa6133 |
-| lock_time | <= 1000 cycles | 491.4 | 382.2 | 759.4 | 787.4 | +213 cycles | model | model (fitted to the transistor blocks at the corner) | run 4aa6133 |
-| loop_bandwidth | <= 0.05 | 0.03628 | 0.02613 | 0.0319 | 0.04445 | +0.00555 | model | model (fitted to the transistor blocks at the corner) | run 4aa6133 |
-| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | run 4aa6133 |
-| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | run 4aa6133 |
-| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00995 GHz | loop | schematic (transistors) | run 4aa6133 |
-| static_phase_error | <= 6 ps | 1.253 | 0.02178 | 0.6409 | 0.9934 | +4.75 ps | loop | schematic (transistors) | run 4aa6133 |
-| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | run 4aa6133 |
-| static_phase_error_600 | <= 6 ps | 0.332 | 0.7032 | 1.654 | 0.1647 | +4.35 ps | loop600 | schematic (transistors) | run 4aa6133 |
-| period_jitter_dj | <= 10 ps | 1.709 | 1.369 | 0.9677 | 2.057 | +7.94 ps | loop | schematic (transistors) | run 4aa6133 |
-| duty_cycle | 45 to 55 % | 49.95 | 49.55 | 50.12 | 50.32 | +4.55 % | loop | schematic (transistors) | run 4aa6133 |
-| model_agreement | <= 20 % | 4.988 | 11.24 | 6.389 | 3.761 | +8.76 % | loop | schematic and model | run 4aa6133 |
-| power | <= 13 mW | 0.2133 |  |  |  | +12.8 mW | loop | schematic (transistors) | run 4aa6133 |
-| power_stretch (stretch) | <= 7 mW | 0.2133 |  |  |  | +6.79 mW | loop | schematic (transistors) | run 4aa6133 |
-| tap_spacing | <= 4 ps | 3.027 |  |  |  | +0.973 ps | mismatch | schematic (transistors) | run 4aa6133 |
-| static_phase_error_mismatch | <= 6 ps | 22.52 | 18.1 | 11.37 | 19.4 | -16.5 ps (missed) | spe_mismatch | schematic (transistors) | run 4aa6133 |
-| random_jitter | <= 5 ps |  | 0.7862 |  |  | +4.21 ps | budget | estimate | run 4aa6133 |
-| random_jitter_stretch (stretch) | <= 4 ps |  | 0.7862 |  |  | +3.21 ps | budget | estimate | run 4aa6133 |
-| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | run 4aa6133 |
-| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | run 4aa6133 |
-| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | run 4aa6133 |
-| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | run 4aa6133 |
-| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | run 4aa6133 |
-| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | run 4aa6133 |
-| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | run 4aa6133 |
-| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | run 4aa6133 |
-| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | run 4aa6133 |
-| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | run 4aa6133 |
-| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | run 4aa6133 |
-| loop_gain_slow_cold | <= 0.26 |  | 0.201 (temp=-40) |  |  | +0.059 | gain | model (fitted to the transistor blocks at the corner) | run 4aa6133 |
-| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | run 4aa6133 |
-| static_phase_error_mismatch_600 | <= 6 ps | 23.73 | 23.74 |  |  | -17.7 ps (missed) | spe_mismatch | schematic (transistors) | run 4aa6133 |
-| loop_start | <= 1 ps | 0.2027 | 0.3592 | 0.4094 | 0.003018 | +0.591 ps | loop | schematic (transistors) | run 4aa6133 |
-| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | run 4aa6133 |
-| loop600_start | <= 1 ps | 0.1004 | 0.04853 | 0.05273 | 0.05962 | +0.9 ps | loop600 | schematic (transistors) | run 4aa6133 |
-| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | run 4aa6133 |
-| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | run 4aa6133 |
-| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | run 4aa6133 |
-| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00498 GHz | loop600 | schematic (transistors) | run 4aa6133 |
-| djpp_mismatch | <= 10 ps |  |  |  |  | not measured; pending (djpp_mismatch) | mismatch | schematic (transistors) | |
-| duty_mismatch | 45 to 55 % |  |  |  |  | not measured | mismatch | schematic (transistors) | |
-| tap_spacing_allocation | <= 1.5 ps |  |  |  |  | not measured | mismatch | schematic (transistors) | |
-| power_allocation | <= 1.5 mW |  |  |  |  | not measured | loop | schematic (transistors) | |
-| range_high_doubled_wire | >= 4.8 GHz |  |  |  |  | not measured | line | schematic (transistors) | |
-| quadrature_order | 78 to 130 ps | 104.6 | 105 | 104.7 | 104.9 | +25 ps | loop | schematic (transistors) | run 4aa6133 |
-| accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | run 4aa6133 |
-| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | run 4aa6133 |
-| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | run 4aa6133 |
-| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | run 4aa6133 |
+| range_low | <= 2.4 GHz | 1.04 | 0.614 | 1.616 | 1.843 | +0.557 GHz | line | schematic (transistors) | run a5000cc |
+| range_high | >= 4.8 GHz | 10.27 | 6.209 | 13.76 | 16.82 | +1.41 GHz | line | schematic (transistors) | run a5000cc |
+| band_overlap | >= 10 % | 52.27 | 41.7 | 57.05 | 61.36 | +31.7 % | line | schematic (transistors) | run a5000cc |
+| lock_time | <= 1000 cycles | 487.4 | 450.2 | 747.4 | 839.4 | +161 cycles | model | model (fitted to the transistor blocks at the corner) | run a5000cc |
+| loop_bandwidth | <= 0.05 | 0.04007 | 0.02481 | 0.03285 | 0.04427 | +0.00573 | model | model (fitted to the transistor blocks at the corner) | run a5000cc |
+| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | run a5000cc |
+| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | run a5000cc |
+| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.0099 GHz | loop | schematic (transistors) | run a5000cc |
+| static_phase_error | <= 6 ps | 1.381 | 2.409 | 0.4207 | 1.13 | +3.59 ps | loop | schematic (transistors) | run a5000cc |
+| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | run a5000cc |
+| static_phase_error_600 | <= 6 ps | 0.06227 | 0.5116 | 1.187 | 0.436 | +4.81 ps | loop600 | schematic (transistors) | run a5000cc |
+| period_jitter_dj | <= 10 ps | 2.79 | 3.995 | 0.9373 | 2.061 | +6 ps | loop | schematic (transistors) | run a5000cc |
+| duty_cycle | 45 to 55 % | 49.88 | 49.35 | 50.11 | 50.32 | +4.35 % | loop | schematic (transistors) | run a5000cc |
+| model_agreement | <= 20 % | 9.861 | 6.848 | 12.54 | 9.962 | +7.46 % | loop | schematic and model | run a5000cc |
+| power | <= 13 mW | 0.5627 |  |  |  | +12.4 mW | loop | schematic (transistors) | run a5000cc |
+| power_stretch (stretch) | <= 7 mW | 0.5627 |  |  |  | +6.44 mW | loop | schematic (transistors) | run a5000cc |
+| tap_spacing | <= 4 ps | 1.234 |  |  |  | +2.77 ps | mismatch | schematic (transistors) | run a5000cc |
+| static_phase_error_mismatch | <= 6 ps | 25.28 | 22.2 | 8.999 | 13.62 | -19.3 ps (missed) | spe_mismatch | schematic (transistors) | run a5000cc |
+| random_jitter | <= 5 ps |  | 0.3882 |  |  | +4.61 ps | budget | estimate | run a5000cc |
+| random_jitter_stretch (stretch) | <= 4 ps |  | 0.3882 |  |  | +3.61 ps | budget | estimate | run a5000cc |
+| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | run a5000cc |
+| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | run a5000cc |
+| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | run a5000cc |
+| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | run a5000cc |
+| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | run a5000cc |
+| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | run a5000cc |
+| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | run a5000cc |
+| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | run a5000cc |
+| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | run a5000cc |
+| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | run a5000cc |
+| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | run a5000cc |
+| loop_gain_slow_cold | <= 0.26 |  | 0.1898 (temp=-40) |  |  | +0.0702 | gain | model (fitted to the transistor blocks at the corner) | run a5000cc |
+| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | run a5000cc |
+| static_phase_error_mismatch_600 | <= 6 ps | 22.67 | 18.76 |  |  | -16.7 ps (missed) | spe_mismatch | schematic (transistors) | run a5000cc |
+| loop_start | <= 1 ps | 1.03 | 0.4663 | 0.3757 | 0.06671 | -0.0301 ps (missed) | loop | schematic (transistors) | run a5000cc |
+| loop_lock_pairs | >= 3 | 1 | 4 | 4 | 4 | -2 (missed) | loop | schematic (transistors) | run a5000cc |
+| loop600_start | <= 1 ps | 0.8492 | 0.04355 | 0.4944 | 0.6948 | +0.151 ps | loop600 | schematic (transistors) | run a5000cc |
+| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | run a5000cc |
+| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | run a5000cc |
+| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | run a5000cc |
+| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00497 GHz | loop600 | schematic (transistors) | run a5000cc |
+| djpp_mismatch | <= 10 ps | 7.345 |  |  |  | +2.65 ps | mismatch | schematic (transistors) | run a5000cc |
+| duty_mismatch | 45 to 55 % | 50.49 |  |  |  | +4.51 % | mismatch | schematic (transistors) | run a5000cc |
+| tap_spacing_allocation | <= 1.5 ps | 1.234 |  |  |  | +0.266 ps | mismatch | schematic (transistors) | run a5000cc |
+| power_allocation | <= 1.5 mW | 0.5627 |  |  |  | +0.937 mW | loop | schematic (transistors) | run a5000cc |
+| range_high_doubled_wire | >= 4.8 GHz |  | 5.98 (cwire=0.3f) |  |  | +1.18 GHz | line | schematic (transistors) | run a5000cc |
+| quadrature_order | 78 to 130 ps | 104.4 | 104.5 | 104.6 | 104.8 | +25.2 ps | loop | schematic (transistors) | run a5000cc |
+| accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | run a5000cc |
+| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | run a5000cc |
+| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | run a5000cc |
+| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | run a5000cc |
 
 ### What each row holds
 
@@ -682,67 +683,71 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 
 ## The transistor loop runs
 
-signoff run signoff/cieda.toml on a clean clone of commit 4aa6133 (2026-12-22): the test command's sign-off, 42 of 44 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1377 s of wall time on 8 cores, 132 minutes of processor time: the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock at the pump's zero-charge error, with four pairs at lock, where period jitter and duty are read within 1 ps of the zero-charge offset, and then a 4 ps step of the reference's period, whose correction gives the sign, the offset and the comparison with the model).
+signoff run signoff/cieda.toml on a clean clone of commit a5000cc (2026-12-22): the test command's sign-off, 45 of 49 spec items (the four missed on signoff/pending as written after it), faults 4 of 4, 2355 s of wall time on 8 cores with the machine loaded by other runs (the wire-load, crossing and tuning records), 146 minutes of processor time in its benches and faults (python -m cieda.citime): the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock at the pump's zero-charge error, with four pairs at lock, where period jitter and duty are read within 1 ps of the zero-charge offset, and then a 4 ps step of the reference's period, whose correction gives the sign, the offset and the comparison with the model).
 
 | corner | band, pump code | G by the fit | form | settling run (model): cycles, G, settled error | transistor run: cycles, first pair (from the intended start) | pairs at lock: period jitter, duty (whole run) | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1, 2 | 0.170 | two runs (a single run: 50 cycles, about 31 minutes) | 50, 0.168, -0.62 ps | 14, -1.37 ps (-0.20) | 4: 1.71 ps, 49.95 % (6.08 ps, 49.85 %) | -1.25 ps | 0.154 | right | 5.0 % | 221, 357 |
-| ss | 0, 3 | 0.081 | two runs (a single run: 79 cycles, about 49 minutes) | 79, 0.082, +0.59 ps | 14, -0.04 ps (-0.36) | 4: 1.37 ps, 49.55 % (5.20 ps, 49.43 %) | +0.02 ps | 0.077 | right | 11.2 % | 174, 326 |
-| ff | 3, 1 | 0.154 | two runs (a single run: 53 cycles, about 33 minutes) | 53, 0.166, -0.39 ps | 14, -0.75 ps (-0.41) | 4: 0.97 ps, 50.12 % (5.32 ps, 50.02 %) | -0.64 ps | 0.148 | right | 6.4 % | 215, 334 |
-| ff_cold | 4, 0 | 0.109 | two runs (a single run: 65 cycles, about 40 minutes) | 65, 0.121, +1.29 ps | 14, +1.41 ps (+0.00) | 4: 2.06 ps, 50.32 % (4.42 ps, 50.20 %) | +0.99 ps | 0.110 | right | 3.8 % | 252, 444 |
+| tt | 1, 2 | 0.161 | two runs (a single run: 52 cycles, about 33 minutes) | 52, 0.182, -1.45 ps | 14, -2.49 ps (-1.03) | 1: 2.79 ps, 49.88 % (7.10 ps, 49.79 %) | -1.38 ps | 0.137 | right | 9.9 % | 453, 676 |
+| ss | 0, 3 | 0.113 | two runs (a single run: 64 cycles, about 40 minutes) | 64, 0.125, -2.06 ps | 14, -2.69 ps (-0.47) | 4: 4.00 ps, 49.35 % (8.45 ps, 49.24 %) | -2.41 ps | 0.100 | right | 6.8 % | 388, 596 |
+| ff | 3, 1 | 0.143 | two runs (a single run: 55 cycles, about 34 minutes) | 55, 0.159, -0.07 ps | 14, -0.56 ps (-0.38) | 4: 0.94 ps, 50.11 % (5.31 ps, 50.01 %) | -0.42 ps | 0.130 | right | 12.5 % | 472, 656 |
+| ff_cold | 4, 0 | 0.098 | two runs (a single run: 70 cycles, about 43 minutes) | 70, 0.110, +1.53 ps | 14, +1.69 ps (+0.07) | 4: 2.06 ps, 50.32 % (4.56 ps, 50.20 %) | +1.13 ps | 0.092 | right | 10.0 % | 478, 830 |
 
 At 600 MHz in (loop600), in the band that the model's search settles on:
 
 | corner | band, pump code | G by the fit | form | settling run (model): cycles, G, settled error | transistor run: cycles, first pair (from the intended start) | pairs at lock: period jitter, duty (whole run) | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4, 0 | 0.118 | two runs (a single run: 62 cycles, about 72 minutes) | 62, 0.131, +0.87 ps | 14, +0.42 ps (-0.10) | 4: 1.17 ps, 50.03 % (5.22 ps, 50.08 %) | -0.33 ps | 0.111 | right | 5.2 % | 339, 499 |
-| ss | 2, 1 | 0.104 | two runs (a single run: 67 cycles, about 78 minutes) | 67, 0.111, -0.21 ps | 14, -0.45 ps (-0.05) | 4: 1.40 ps, 49.78 % (4.63 ps, 49.84 %) | -0.70 ps | 0.104 | right | 1.5 % | 280, 425 |
-| ff | 6, 0 | 0.136 | two runs (a single run: 57 cycles, about 66 minutes) | 57, 0.133, -0.95 ps | 14, -0.97 ps (+0.05) | 4: 1.10 ps, 50.07 % (4.10 ps, 50.12 %) | -1.65 ps | 0.143 | right | 1.6 % | 334, 477 |
-| ff_cold | 7, 0 | 0.185 | two runs (a single run: 48 cycles, about 55 minutes) | 48, 0.178, +0.66 ps | 14, +0.53 ps (-0.06) | 4: 1.20 ps, 50.14 % (5.21 ps, 50.18 %) | +0.16 ps | 0.187 | right | 3.8 % | 343, 545 |
+| tt | 4, 0 | 0.118 | two runs (a single run: 62 cycles, about 72 minutes) | 62, 0.114, +0.57 ps | 14, -0.20 ps (-0.85) | 4: 0.44 ps, 50.01 % (4.32 ps, 50.07 %) | -0.06 ps | 0.112 | right | 2.0 % | 650, 946 |
+| ss | 2, 1 | 0.113 | two runs (a single run: 64 cycles, about 75 minutes) | 64, 0.119, -0.30 ps | 14, -0.43 ps (-0.04) | 4: 1.25 ps, 49.78 % (4.34 ps, 49.83 %) | -0.51 ps | 0.111 | right | 4.4 % | 596, 827 |
+| ff | 6, 0 | 0.149 | two runs (a single run: 54 cycles, about 63 minutes) | 54, 0.149, -0.56 ps | 14, -1.13 ps (-0.49) | 4: 1.24 ps, 50.05 % (4.08 ps, 50.10 %) | -1.19 ps | 0.151 | right | 2.2 % | 617, 868 |
+| ff_cold | 7, 0 | 0.215 | two runs (a single run: 45 cycles, about 52 minutes) | 45, 0.161, +0.49 ps | 14, +0.08 ps (-0.69) | 4: 0.50 ps, 50.12 % (4.66 ps, 50.17 %) | +0.44 ps | 0.212 | right | 3.0 % | 651, 1006 |
 
 ## Cold start and band search (model)
 
-signoff run signoff/cieda.toml on a clean clone of commit 4aa6133 (2026-12-22): the test command's sign-off, 42 of 44 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1377 s of wall time on 8 cores, 132 minutes of processor time: the model bench, cold starts from reset in auto mode; cycles to lock, band and pump code.
+signoff run signoff/cieda.toml on a clean clone of commit a5000cc (2026-12-22): the test command's sign-off, 45 of 49 spec items (the four missed on signoff/pending as written after it), faults 4 of 4, 2355 s of wall time on 8 cores with the machine loaded by other runs (the wire-load, crossing and tuning records), 146 minutes of processor time in its benches and faults (python -m cieda.citime): the model bench, cold starts from reset in auto mode; cycles to lock, band and pump code.
 
 | case | tt | ss | ff | ff_cold |
 |---|---|---|---|---|
-| 0.6 GHz | 491 (band 4, code 0) | 223 (band 2, code 1) | 715 (band 6, code 0) | 787 (band 7, code 0) |
-| 0.75 GHz | 379 (band 3, code 1) | 299 (band 1, code 2) | 591 (band 5, code 0) | 767 (band 7, code 0) |
-| 0.9 GHz | 227 (band 2, code 1) | 267 (band 1, code 2) | 535 (band 4, code 0) | 683 (band 6, code 0) |
-| 1.05 GHz | 218 (band 2, code 1) | 358 (band 0, code 3) | 374 (band 3, code 1) | 482 (band 4, code 0) |
-| 1.2 GHz | 214 (band 2, code 1) | 334 (band 0, code 3) | 230 (band 2, code 1) | 498 (band 4, code 0) |
-| 0.6 GHz, 40 % | 403 (band 4, code 0) | 307 (band 1, code 2) | 759 (band 6, code 0) | 783 (band 7, code 0) |
-| 0.6 GHz, 60 % | 459 (band 4, code 0) | 255 (band 2, code 1) | 679 (band 6, code 0) | 787 (band 7, code 0) |
-| 1.2 GHz, 40 % | 298 (band 1, code 2) | 326 (band 0, code 3) | 226 (band 2, code 1) | 370 (band 4, code 0) |
-| 1.2 GHz, 60 % | 234 (band 2, code 1) | 382 (band 0, code 3) | 250 (band 2, code 1) | 474 (band 4, code 0) |
-| bw_ratio | 0.0363 | 0.0261 | 0.0319 | 0.0445 |
-| G over the lock points | 0.034 to 0.204 | 0.039 to 0.151 | 0.035 to 0.182 | 0.033 to 0.244 |
-| bench wall time (s) | 187 | 180 | 238 | 330 |
+| 0.6 GHz | 487 (band 4, code 0) | 223 (band 2, code 1) | 691 (band 6, code 0) | 839 (band 7, code 0) |
+| 0.75 GHz | 379 (band 3, code 1) | 323 (band 1, code 2) | 467 (band 4, code 0) | 759 (band 7, code 0) |
+| 0.9 GHz | 231 (band 2, code 1) | 287 (band 1, code 2) | 371 (band 3, code 1) | 551 (band 5, code 0) |
+| 1.05 GHz | 222 (band 2, code 1) | 398 (band 0, code 3) | 382 (band 3, code 1) | 474 (band 4, code 0) |
+| 1.2 GHz | 206 (band 2, code 1) | 374 (band 0, code 3) | 234 (band 2, code 1) | 514 (band 4, code 0) |
+| 0.6 GHz, 40 % | 399 (band 4, code 0) | 319 (band 1, code 2) | 747 (band 6, code 0) | 779 (band 7, code 0) |
+| 0.6 GHz, 60 % | 447 (band 4, code 0) | 255 (band 2, code 1) | 651 (band 6, code 0) | 791 (band 7, code 0) |
+| 1.2 GHz, 40 % | 286 (band 1, code 2) | 330 (band 0, code 3) | 234 (band 2, code 1) | 418 (band 4, code 0) |
+| 1.2 GHz, 60 % | 230 (band 2, code 1) | 450 (band 0, code 3) | 262 (band 2, code 1) | 422 (band 4, code 0) |
+| bw_ratio | 0.0401 | 0.0248 | 0.0329 | 0.0443 |
+| G over the lock points | 0.033 to 0.223 | 0.033 to 0.144 | 0.036 to 0.187 | 0.029 to 0.243 |
+| bench wall time (s) | 260 | 228 | 299 | 484 |
 
 ## Mismatch
 
-Figures of signoff run signoff/cieda.toml on a clean clone of commit 4aa6133 (2026-12-22): the test command's sign-off, 42 of 44 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1377 s of wall time on 8 cores, 132 minutes of processor time; the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, 15 mV sigma threshold offset per device instance.
+Figures of signoff run signoff/cieda.toml on a clean clone of commit a5000cc (2026-12-22): the test command's sign-off, 45 of 49 spec items (the four missed on signoff/pending as written after it), faults 4 of 4, 2355 s of wall time on 8 cores with the machine loaded by other runs (the wire-load, crossing and tuning records), 146 minutes of processor time in its benches and faults (python -m cieda.citime); the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, 15 mV sigma threshold offset per device instance.
 
 | figure | value |
 |---|---|
-| tap spacing error, rms over stages and seeds (row tap_spacing) | 3.03 ps |
-| tap spacing error, largest | 7.53 ps |
-| 8d's sigma over seeds, at a fixed vctl | 7.95 ps |
-| 4x clock period jitter from each seed's tap times, worst seed (not a row; pending djpp_mismatch) | 17.79 ps (nominal 0.16) |
-| 4x clock duty, worst seed; one period's least and greatest | 51.2 %; 47.3 to 52.7 % |
+| tap spacing error, rms over stages and seeds (row tap_spacing) | 1.23 ps |
+| tap spacing error, largest | 3.24 ps |
+| 8d's sigma over seeds, at a fixed vctl | 3.31 ps |
+| tap spacing error, rms, against the second cut's allocation (row tap_spacing_allocation) | 1.23 ps (at most 1.5) |
+| 4x clock period jitter from each seed's tap times, worst seed (row djpp_mismatch) | 7.35 ps (nominal 0.15) |
+| line power, nominal | 302 uW |
+| 4x clock duty, worst seed (row duty_mismatch); one period's least and greatest | 50.5 %; 48.9 to 51.1 % |
 
 The spe_mismatch bench: the pump with its bias block, the phase detector and the tap 0 and 8 buffers drawn at 15 mV (an m = N line one draw of 15 mV / sqrt(N)), 20 fixed seeds, vctl held at the lock point of 1.2 GHz (and of 600 MHz at tt and ss); each seed's static phase error is its offset of zero net charge. Icp is (Iup + Idn) / 2 at the lock code, DC, over the seeds against the nominal; G over the seeds is the fitted G at the G_max lock point times each seed's Icp there.
 
 | corner | reference | band, code | worst seed (ps) | rms (ps) | nominal (ps) | overlap (ps) | Iup/Idn sigma | Icp sigma | G at G_max, over seeds |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2 GHz | 1, 2 | 22.52 | 8.05 | -1.25 | 21.6 | 46.0 % | 33.3 % | 0.121 to 0.376 |
-| tt | 600 MHz | 4, 0 | 23.73 | 9.06 | +0.28 | 21.6 | 46.2 % | 41.6 % |  |
-| ss | 1.2 GHz | 0, 3 | 18.10 | 6.02 | +0.18 | 28.8 | 27.9 % | 22.7 % | 0.101 to 0.287 |
-| ss | 600 MHz | 2, 1 | 23.74 | 7.29 | -0.30 | 28.8 | 28.3 % | 26.7 % |  |
-| ff | 1.2 GHz | 3, 1 | 11.37 | 4.19 | -0.51 | 20.0 | 26.0 % | 24.7 % | 0.121 to 0.299 |
-| ff_cold | 1.2 GHz | 4, 0 | 19.40 | 6.80 | +1.53 | 17.0 | 45.6 % | 39.8 % | 0.136 to 0.461 |
+| tt | 1.2 GHz | 1, 2 | 25.28 | 8.38 | -1.52 | 21.6 | 47.8 % | 34.7 % | 0.132 to 0.412 |
+| tt | 600 MHz | 4, 0 | 22.67 | 8.65 | +0.50 | 21.6 | 45.0 % | 40.4 % |  |
+| ss | 1.2 GHz | 0, 3 | 22.20 | 8.20 | -2.22 | 28.9 | 32.8 % | 26.7 % | 0.097 to 0.274 |
+| ss | 600 MHz | 2, 1 | 18.76 | 6.45 | -0.22 | 28.8 | 28.2 % | 26.6 % |  |
+| ff | 1.2 GHz | 3, 1 | 9.00 | 3.91 | -0.28 | 20.1 | 25.5 % | 24.2 % | 0.124 to 0.307 |
+| ff_cold | 1.2 GHz | 4, 0 | 13.62 | 6.10 | +1.65 | 17.0 | 44.2 % | 38.5 % | 0.136 to 0.460 |
 
-Each group drawn alone at tt (the rest nominal), the sigma of its offset over the 20 seeds: pump and bias 5.11 ps, phase detector 1.14 ps, tap buffers 1.76 ps.
+The whole 4x clock's period jitter on a mismatched die at tt, an ESTIMATE: the taps' worst seed (7.35 ps, the mismatch bench) plus the static phase error's worst seed (25.28 ps, the spe_mismatch bench; with tap 8 off by e, one 4x period carries e whole, the design review R2), both over the same 20 seed numbers: at most 32.6 ps. The two benches draw different devices, so the worst seeds need not be one die, and the sum is a bound, not a figure of one die.
+
+Each group drawn alone at tt (the rest nominal), the sigma of its offset over the 20 seeds: pump and bias 5.33 ps, phase detector 1.09 ps, tap buffers 0.68 ps.
 
 The window comparators drawn alike (the spe_mismatch bench at tt and ss, on the vwin bench's ramp): accept margins at the worst seed, low and high, and the seeds with a comparator that never trips.
 
@@ -890,7 +895,7 @@ Every figure that each block bench printed, at each corner: signoff sim of the b
 
 ## The logic's layout
 
-The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells, timed at the slow and fast corners with a 5 % derate (signoff run signoff/cieda.toml on a clean clone of commit 4aa6133 (2026-12-22): the test command's sign-off, 42 of 44 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1377 s of wall time on 8 cores, 132 minutes of processor time, the flow bench).
+The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells, timed at the slow and fast corners with a 5 % derate (signoff run signoff/cieda.toml on a clean clone of commit a5000cc (2026-12-22): the test command's sign-off, 45 of 49 spec items (the four missed on signoff/pending as written after it), faults 4 of 4, 2355 s of wall time on 8 cores with the machine loaded by other runs (the wire-load, crossing and tuning records), 146 minutes of processor time in its benches and faults (python -m cieda.citime), the flow bench).
 
 | figure | value |
 |---|---|
@@ -908,180 +913,203 @@ The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells,
 
 From runs/budget.md, which names its generator, commit and runs.
 
-Generator: `make budget` (`signoff sim signoff/cieda.toml budget --corner ss`, then `python -m cieda.budgetrecord` and `python -m cieda.plots noise`), run on 2026-12-22 at corner ss, commit 5be315d with uncommitted changes.
+Generator: `make budget` (`signoff sim signoff/cieda.toml budget --corner ss`, then `python -m cieda.budgetrecord` and `python -m cieda.plots noise`), run on 2026-12-22 at corner ss, commit 94cdb90 with uncommitted changes.
 
 An estimate, not a measurement: the 4x clock at 4.8 GHz from 1.2 GHz, integrated over 10 kHz to 600 MHz, built from each node's edge sensitivity (charge kicks in a transient) and its device noise at the cycle's bias points (.noise), the pump's and the bias block's noise through the loop at the measured G. The reference is taken as ideal; the detector's flip-flops, the supply and correlation between nodes are left out (cieda.budget).
 
-**rj = 0.786 ps rms (estimate)** against the specification's 5 ps (stretch 4 ps) at ss.
+**rj = 0.388 ps rms (estimate)** against the specification's 5 ps (stretch 4 ps) at ss.
 
 | source group | what it holds | rj (ps rms) | share of the variance | allocation (ps) |
 |---|---|---|---|---|
-| line | the eight stages and the input dummy, high-passed by the loop where it reaches tap 8 | 0.754 | 92.0 % | 2 (line thermal) |
-| tapbuf | the tap buffers of taps 0, 2, 4, 6 (the 4x clock's) and 0, 8 (the detector's) | 0.121 | 2.4 % | in line thermal |
-| bias | pbias's noise from the bias block, through every stage | 0.120 | 2.3 % | 1 (pump and bias) |
-| pump | the pump's noise charge a cycle through the loop | 0.019 | 0.1 % | in pump and bias |
-| outpath | combiner A, the XOR and the output buffer | 0.142 | 3.3 % | 1.5 |
+| line | the eight stages and the input dummy, high-passed by the loop where it reaches tap 8 | 0.352 | 82.2 % | 2 (line thermal) |
+| tapbuf | the tap buffers of taps 0, 2, 4, 6 (the 4x clock's) and 0, 8 (the detector's) | 0.032 | 0.7 % | in line thermal |
+| bias | pbias's noise from the bias block, through every stage | 0.071 | 3.3 % | 1 (pump and bias) |
+| pump | the pump's noise charge a cycle through the loop | 0.026 | 0.5 % | in pump and bias |
+| outpath | combiner A, the XOR and the output buffer | 0.142 | 13.3 % | 1.5 |
 
-Operating point and sensitivities: band 0, pump code 3, vctl 0.4295 V, K_line -1289 ps/V on the chain and -1292 ps/V through the edge sensitivity and the node currents, G 0.0807 a cycle.
+Operating point and sensitivities: band 0, pump code 3, vctl 0.3532 V, K_line -2247 ps/V on the chain and -2443 ps/V through the edge sensitivity and the node currents, G 0.1032 a cycle.
 
 Phase noise L(f) by group (dBc/Hz, from noise.csv):
 
 | offset | line | tapbuf | bias | pump | outpath | total |
 |---|---|---|---|---|---|---|
-| 1e+04 Hz | -117.7 | -127.0 | -183.9 | -138.5 | -124.6 | -116.4 |
-| 9.99e+04 Hz | -123.7 | -133.3 | -173.3 | -141.0 | -133.2 | -122.8 |
-| 9.98e+05 Hz | -125.2 | -135.0 | -159.8 | -141.3 | -137.3 | -124.5 |
-| 9.97e+06 Hz | -124.6 | -136.1 | -143.1 | -142.8 | -138.1 | -124.0 |
-| 9.96e+07 Hz | -123.0 | -139.6 | -138.1 | -158.5 | -138.2 | -122.7 |
-| 6e+08 Hz | -125.0 | -139.8 | -142.1 | -172.4 | -138.2 | -124.6 |
+| 1e+04 Hz | -125.5 | -142.1 | -191.1 | -137.6 | -124.6 | -121.9 |
+| 9.99e+04 Hz | -130.8 | -146.0 | -180.4 | -139.4 | -133.2 | -128.4 |
+| 9.98e+05 Hz | -131.9 | -146.7 | -166.6 | -139.6 | -137.3 | -130.2 |
+| 9.97e+06 Hz | -131.5 | -147.4 | -149.2 | -140.6 | -138.1 | -130.1 |
+| 9.96e+07 Hz | -129.6 | -151.1 | -142.5 | -154.8 | -138.2 | -128.8 |
+| 6e+08 Hz | -131.6 | -151.4 | -146.9 | -168.4 | -138.2 | -130.6 |
 
 Every figure the bench printed:
 
 | figure | value |
 |---|---|
-| rj_rms_ps | 0.786184 |
-| rj_line_ps | 0.753985 |
-| rj_tapbuf_ps | 0.121479 |
-| rj_bias_ps | 0.119751 |
-| rj_pump_ps | 0.0193939 |
+| rj_rms_ps | 0.388216 |
+| rj_line_ps | 0.351888 |
+| rj_tapbuf_ps | 0.0323812 |
+| rj_bias_ps | 0.0708639 |
+| rj_pump_ps | 0.0264281 |
 | rj_outpath_ps | 0.141838 |
-| share_line_pct | 91.9766 |
-| share_tapbuf_pct | 2.38756 |
-| share_bias_pct | 2.32012 |
-| share_pump_pct | 0.0608532 |
-| share_outpath_pct | 3.25488 |
+| share_line_pct | 82.1602 |
+| share_tapbuf_pct | 0.695725 |
+| share_bias_pct | 3.33198 |
+| share_pump_pct | 0.463431 |
+| share_outpath_pct | 13.3486 |
 | band | 0 |
 | icp | 3 |
-| vctl_v | 0.429533 |
-| kline_ps_per_v | -1288.91 |
-| kline_isf_ps_per_v | -1291.53 |
-| kline_isf_err_pct | 0.202754 |
-| kpbias_ps_per_v | 128.031 |
-| g_loop | 0.0807223 |
+| vctl_v | 0.353224 |
+| kline_ps_per_v | -2247.07 |
+| kline_isf_ps_per_v | -2443.33 |
+| kline_isf_err_pct | 8.73419 |
+| kpbias_ps_per_v | 152.788 |
+| g_loop | 0.10316 |
 | cf_pf | 0.840234 |
-| q_ua | 52.6223 |
+| q_ua | 38.574 |
 | t_on_ps | 28.7808 |
-| stage_sigma_fs | 481.034 |
-| tapbuf_sigma_fs | 234.385 |
+| stage_sigma_fs | 223.409 |
+| tapbuf_sigma_fs | 61.9316 |
 | out_set_sigma_fs | 284.739 |
 | out_reset_sigma_fs | 281.295 |
-| d8_chain_ps | 833.23 |
+| d8_chain_ps | 832.165 |
 | isf_linearity_pct | 18.615 |
-| core_s | 99.8 |
+| core_s | 147.8 |
 
 ## Wire loads doubled
 
-From runs/wireload.md, which names its generator, commit and runs. Its 0.3 fF runs of line, mismatch, spe_mismatch, loop and loop600 were made on commit 5cbb6ce: the circuits and the logic are this datasheet's but for parallel devices now written as one instance with m = N (the same devices); since then the model's pump carries its static offset, and the loop and loop600 benches' transistor run starts in lock and reads its jitter and duty there (the design review R24), so their 0.3 fF figures here are of the earlier method.
+From runs/wireload.md, which names its generator, commit and runs. Its 0.3 fF runs of line, vwin, mismatch and budget were made on commit 94cdb90, whose circuits are this datasheet's; those of loop, loop600 and spe_mismatch on commit a5000cc; the 0.15 fF figures are those of the signoff run on a clean clone of commit 94cdb90 (the same circuits; its loop benches' full-line preset then took vctl on the loop filter, failure note loop-vctl-clamp-n6).
 
-Collected 2026-12-21 19:07 by `python -m cieda.wireload --collect --nominal /tmp/ci7/cieda/build/signoff/cieda --note 'The 0.3 fF folders of line, mismatch, spe_mismatch, loop and loop600 come from the run above (their circuits unchanged since: comments only); those of vwin and budget were run on 2026-12-21 on commit 18661b2 (vwin with wire loads on its outputs added) by signoff sim --at cwire=0.3f. The 0.15 fF figures are from .ci/run on a clean clone of commit 18661b2.'` (commit 18661b2f1e50c0c494874ac4718157408f5b1e47) from the run folders below, which an earlier run made; nothing was simulated in this step. That run's own line: Commit 5cbb6ce0ec8d38120a14ac4d3649e5d0a03ed3a4 with changes not committed in the working tree; made 2026-12-21 15:50 by `python -m cieda.wireload --nominal /tmp/ci5/cieda/build/signoff/cieda --cores 4 --together 3`. The 0.3 fF folders of line, mismatch, spe_mismatch, loop and loop600 come from the run above (their circuits unchanged since: comments only); those of vwin and budget were run on 2026-12-21 on commit 18661b2 (vwin with wire loads on its outputs added) by signoff sim --at cwire=0.3f. The 0.15 fF figures are from .ci/run on a clean clone of commit 18661b2.
+Collected 2026-12-22 21:56 by `python -m cieda.wireload --collect --nominal /work/final/build/signoff/cieda --note 'The 0.3 fF folders of line, vwin, mismatch and budget come from python -m cieda.wireload --cores 2 --together 2 on commit 94cdb90 (the same circuits as a5000cc); those of loop and loop600 from python -m cieda.wireload --only loop loop600 spe_mismatch --cores 4 --together 2 on commit a5000cc, and spe_mismatch'"'"'s from python -m cieda.wireload --only spe_mismatch --cores 4 on commit a5000cc. The 0.15 fF figures are those of signoff run on a clean clone of commit a5000cc.'` (commit a5000cc059e8102137426f8fe87f9b4f9f3ef34f) from the run folders below, which an earlier run made; nothing was simulated in this step. That run's own line: Commit a5000cc059e8102137426f8fe87f9b4f9f3ef34f with changes not committed in the working tree; made 2026-12-22 21:55 by `python -m cieda.wireload --only spe_mismatch --nominal /work/full/build/signoff/cieda --cores 4`. The 0.3 fF folders of line, vwin, mismatch and budget come from python -m cieda.wireload --cores 2 --together 2 on commit 94cdb90 (the same circuits as a5000cc); those of loop and loop600 from python -m cieda.wireload --only loop loop600 spe_mismatch --cores 4 --together 2 on commit a5000cc, and spe_mismatch's from python -m cieda.wireload --only spe_mismatch --cores 4 on commit a5000cc. The 0.15 fF figures are those of signoff run on a clean clone of commit a5000cc.
 Each row's figure at the corners' cwire = 0.15 fF and at 0.3 fF (`signoff sim ... --at cwire=0.3f`); margin: distance to the limit in the row's unit, positive inside; moved: margin at 0.3 fF less margin at 0.15 fF.
 
 Run folders:
 
-- line (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/line; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
-- vwin (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/vwin; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
-- mismatch (tt): 0.3 fF in build/signoff/wireload/mismatch; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
-- spe_mismatch (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/spe_mismatch; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
-- loop (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/loop; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
-- loop600 (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/loop600; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
-- budget (ss): 0.3 fF in build/signoff/wireload/budget; 0.15 fF from /tmp/ci7/cieda/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- line (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/line; 0.15 fF from /work/final/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- vwin (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/vwin; 0.15 fF from /work/final/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- mismatch (tt): 0.3 fF in build/signoff/wireload/mismatch; 0.15 fF from /work/final/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- spe_mismatch (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/spe_mismatch; 0.15 fF from /work/final/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- loop (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/loop; 0.15 fF from /work/final/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- loop600 (tt, ss, ff, ff_cold): 0.3 fF in build/signoff/wireload/loop600; 0.15 fF from /work/final/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
+- budget (ss): 0.3 fF in build/signoff/wireload/budget; 0.15 fF from /work/final/build/signoff/cieda/spec/values.csv (given; its commit is not checked here)
 
 | row | bench | corner | limit | at 0.15 fF | at 0.3 fF | margin 0.15 fF | margin 0.3 fF | moved | note |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | line | tt | <= 2.4 GHz | 1.151 | 1.1366 | +1.249 | +1.2634 | +0.01436 | met |
-| range_low | line | ss | <= 2.4 GHz | 0.6816 | missing | +1.7184 | missing | missing | missing at 0.3 fF: line: no band gives 8d = 833 ps inside the window |
-| range_low | line | ff | <= 2.4 GHz | 1.7773 | 1.7494 | +0.62268 | +0.65058 | +0.0279 | met |
-| range_low | line | ff_cold | <= 2.4 GHz | 2.0288 | 1.9989 | +0.3712 | +0.40115 | +0.02995 | met |
-| range_high | line | tt | >= 4.8 GHz | 8.5787 | 7.2512 | +3.7787 | +2.4512 | -1.3274 | met |
-| range_high | line | ss | >= 4.8 GHz | 5.2416 | missing | +0.4416 | missing | missing | missing at 0.3 fF: line: no band gives 8d = 833 ps inside the window |
-| range_high | line | ff | >= 4.8 GHz | 11.373 | 9.5805 | +6.5731 | +4.7805 | -1.7926 | met |
-| range_high | line | ff_cold | >= 4.8 GHz | 13.897 | 11.684 | +9.0969 | +6.8835 | -2.2134 | met |
-| band_overlap | line | tt | >= 10 % | 68.053 | 75.44 | +58.053 | +65.44 | +7.3866 | met |
-| band_overlap | line | ss | >= 10 % | 60.005 | missing | +50.005 | missing | missing | missing at 0.3 fF: line: no band gives 8d = 833 ps inside the window |
-| band_overlap | line | ff | >= 10 % | 72.408 | 77.692 | +62.408 | +67.692 | +5.2844 | met |
-| band_overlap | line | ff_cold | >= 10 % | 74.956 | 79.731 | +64.956 | +69.731 | +4.7749 | met |
-| accept_margin_low | vwin | tt | >= 20 mV | 65.763 | 65.933 | +45.763 | +45.933 | +0.1699 | met |
-| accept_margin_low | vwin | ss | >= 20 mV | 67.696 | 67.809 | +47.696 | +47.809 | +0.1124 | met |
-| accept_margin_low | vwin | ff | >= 20 mV | 87.651 | 87.742 | +67.651 | +67.742 | +0.0904 | met |
-| accept_margin_low | vwin | ff_cold | >= 20 mV | 70.582 | 70.695 | +50.582 | +50.695 | +0.1134 | met |
-| accept_margin_high | vwin | tt | >= 20 mV | 25.402 | 25.382 | +5.4024 | +5.3819 | -0.0205 | met |
-| accept_margin_high | vwin | ss | >= 20 mV | 25.063 | 25.034 | +5.0633 | +5.0338 | -0.0295 | met |
-| accept_margin_high | vwin | ff | >= 20 mV | 30.845 | 30.827 | +10.845 | +10.827 | -0.0186 | met |
-| accept_margin_high | vwin | ff_cold | >= 20 mV | 26.906 | 26.892 | +6.9056 | +6.8918 | -0.0138 | met |
-| tap_spacing | mismatch | tt | <= 4 ps | 3.1046 | 2.9344 | +0.89538 | +1.0656 | +0.17018 | met |
-| static_phase_error_mismatch | spe_mismatch | tt | <= 6 ps | 26.254 | 26.626 | -20.254 | -20.626 | -0.3716 | FAILS at 0.3 fF and at 0.15 fF |
-| static_phase_error_mismatch | spe_mismatch | ss | <= 6 ps | 17.226 | missing | -11.226 | missing | missing | missing at 0.3 fF: spe_mismatch: the waveform never rises from 20% to 80% of vdd; fails at 0.15 fF only |
-| static_phase_error_mismatch | spe_mismatch | ff | <= 6 ps | 10.96 | 21.889 | -4.96 | -15.889 | -10.929 | FAILS at 0.3 fF and at 0.15 fF |
-| static_phase_error_mismatch | spe_mismatch | ff_cold | <= 6 ps | 13.299 | 29.299 | -7.2989 | -23.299 | -16 | FAILS at 0.3 fF and at 0.15 fF |
-| loop_settled | loop | tt | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
-| loop_settled | loop | ss | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| range_high_doubled_wire | line | ss | >= 4.8 GHz | 6.2091 | 5.98 | +1.4091 | +1.18 | -0.22912 | met |
+| range_low | line | tt | <= 2.4 GHz | 1.0401 | 1.0381 | +1.3599 | +1.3619 | +0.00201 | met |
+| range_low | line | ss | <= 2.4 GHz | 0.61401 | 0.61298 | +1.786 | +1.787 | +0.001035 | met |
+| range_low | line | ff | <= 2.4 GHz | 1.6163 | 1.6125 | +0.78367 | +0.78751 | +0.00384 | met |
+| range_low | line | ff_cold | <= 2.4 GHz | 1.843 | 1.8387 | +0.55697 | +0.56128 | +0.00431 | met |
+| range_high | line | tt | >= 4.8 GHz | 10.275 | 9.8684 | +5.4748 | +5.0684 | -0.40644 | met |
+| range_high | line | ss | >= 4.8 GHz | 6.2091 | 5.98 | +1.4091 | +1.18 | -0.22912 | met |
+| range_high | line | ff | >= 4.8 GHz | 13.763 | 13.162 | +8.9628 | +8.3616 | -0.6012 | met |
+| range_high | line | ff_cold | >= 4.8 GHz | 16.82 | 16.11 | +12.02 | +11.31 | -0.7102 | met |
+| band_overlap | line | tt | >= 10 % | 52.274 | 54.868 | +42.274 | +44.868 | +2.5935 | met |
+| band_overlap | line | ss | >= 10 % | 41.702 | 44.588 | +31.702 | +34.588 | +2.8861 | met |
+| band_overlap | line | ff | >= 10 % | 57.051 | 59.835 | +47.051 | +49.835 | +2.7841 | met |
+| band_overlap | line | ff_cold | >= 10 % | 61.363 | 63.596 | +51.363 | +53.596 | +2.2334 | met |
+| accept_margin_low | vwin | tt | >= 20 mV | 65.761 | 65.933 | +45.761 | +45.933 | +0.1718 | met |
+| accept_margin_low | vwin | ss | >= 20 mV | 67.695 | 67.809 | +47.695 | +47.809 | +0.1142 | met |
+| accept_margin_low | vwin | ff | >= 20 mV | 87.65 | 87.742 | +67.65 | +67.742 | +0.0915 | met |
+| accept_margin_low | vwin | ff_cold | >= 20 mV | 70.581 | 70.695 | +50.581 | +50.695 | +0.1147 | met |
+| accept_margin_high | vwin | tt | >= 20 mV | 25.402 | 25.382 | +5.4018 | +5.3819 | -0.0199 | met |
+| accept_margin_high | vwin | ss | >= 20 mV | 25.063 | 25.034 | +5.0629 | +5.0338 | -0.0291 | met |
+| accept_margin_high | vwin | ff | >= 20 mV | 30.845 | 30.827 | +10.845 | +10.827 | -0.0188 | met |
+| accept_margin_high | vwin | ff_cold | >= 20 mV | 26.904 | 26.892 | +6.9042 | +6.8918 | -0.0124 | met |
+| djpp_mismatch | mismatch | tt | <= 10 ps | 7.3453 | 7.3015 | +2.6547 | +2.6985 | +0.04383 | met |
+| duty_mismatch | mismatch | tt | 45 to 55 % | 50.488 | 50.484 | +4.5123 | +4.516 | +0.0037 | met |
+| tap_spacing_allocation | mismatch | tt | <= 1.5 ps | 1.2341 | 1.2286 | +0.26595 | +0.27145 | +0.0055 | met |
+| tap_spacing | mismatch | tt | <= 4 ps | 1.2341 | 1.2286 | +2.766 | +2.7714 | +0.0055 | met |
+| static_phase_error_mismatch_600 | spe_mismatch | tt | <= 6 ps | 22.673 | 999 | -16.673 | -993 | -976.33 | FAILS at 0.3 fF and at 0.15 fF |
+| static_phase_error_mismatch_600 | spe_mismatch | ss | <= 6 ps | 18.756 | 999 | -12.756 | -993 | -980.24 | FAILS at 0.3 fF and at 0.15 fF |
+| static_phase_error_mismatch | spe_mismatch | tt | <= 6 ps | 25.276 | 999 | -19.276 | -993 | -973.72 | FAILS at 0.3 fF and at 0.15 fF |
+| static_phase_error_mismatch | spe_mismatch | ss | <= 6 ps | 22.199 | 999 | -16.199 | -993 | -976.8 | FAILS at 0.3 fF and at 0.15 fF |
+| static_phase_error_mismatch | spe_mismatch | ff | <= 6 ps | 8.9992 | 15.603 | -2.9992 | -9.6027 | -6.6035 | FAILS at 0.3 fF and at 0.15 fF |
+| static_phase_error_mismatch | spe_mismatch | ff_cold | <= 6 ps | 13.619 | 23.335 | -7.6194 | -17.335 | -9.7155 | FAILS at 0.3 fF and at 0.15 fF |
+| loop_settled | loop | tt | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| loop_settled | loop | ss | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
 | loop_settled | loop | ff | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
 | loop_settled | loop | ff_cold | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
-| loop_correction | loop | tt | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
-| loop_correction | loop | ss | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| loop_correction | loop | tt | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| loop_correction | loop | ss | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
 | loop_correction | loop | ff | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
 | loop_correction | loop | ff_cold | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
-| quadrature_order | loop | tt | 78 to 130 ps | 105.11 | missing | +24.889 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
-| quadrature_order | loop | ss | 78 to 130 ps | 105.43 | missing | +24.572 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
-| quadrature_order | loop | ff | 78 to 130 ps | 105.21 | 105.19 | +24.791 | +24.81 | +0.019 | met |
-| quadrature_order | loop | ff_cold | 78 to 130 ps | 105.37 | 105.07 | +24.633 | +24.932 | +0.299 | met |
-| locked | loop | tt | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
-| locked | loop | ss | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| loop_start | loop | tt | <= 1 ps | 1.0301 | 0.44834 | -0.03007 | +0.55166 | +0.58173 | fails at 0.15 fF only |
+| loop_start | loop | ss | <= 1 ps | 0.46633 | 0.33548 | +0.53367 | +0.66452 | +0.13085 | met |
+| loop_start | loop | ff | <= 1 ps | 0.37573 | 0.24583 | +0.62427 | +0.75417 | +0.1299 | met |
+| loop_start | loop | ff_cold | <= 1 ps | 0.066706 | 0.027319 | +0.93329 | +0.97268 | +0.039387 | met |
+| loop_lock_pairs | loop | tt | >= 3 | 1 | 4 | -2 | +1 | +3 | fails at 0.15 fF only |
+| loop_lock_pairs | loop | ss | >= 3 | 4 | 4 | +1 | +1 | +0 | met |
+| loop_lock_pairs | loop | ff | >= 3 | 4 | 4 | +1 | +1 | +0 | met |
+| loop_lock_pairs | loop | ff_cold | >= 3 | 4 | 4 | +1 | +1 | +0 | met |
+| power_allocation | loop | tt | <= 1.5 mW | 0.56271 | 0.58009 | +0.93729 | +0.91991 | -0.017377 | met |
+| quadrature_order | loop | tt | 78 to 130 ps | 104.43 | 104.49 | +25.573 | +25.509 | -0.064 | met |
+| quadrature_order | loop | ss | 78 to 130 ps | 104.47 | 104.58 | +25.533 | +25.419 | -0.114 | met |
+| quadrature_order | loop | ff | 78 to 130 ps | 104.62 | 104.67 | +25.375 | +25.326 | -0.049 | met |
+| quadrature_order | loop | ff_cold | 78 to 130 ps | 104.83 | 104.85 | +25.168 | +25.152 | -0.016 | met |
+| locked | loop | tt | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| locked | loop | ss | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
 | locked | loop | ff | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
 | locked | loop | ff_cold | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
-| locked_typical | loop | tt | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
-| output_frequency | loop | tt | 4.79 to 4.81 GHz | 4.8001 | missing | +0.00992 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
-| output_frequency | loop | ss | 4.79 to 4.81 GHz | 4.7994 | missing | +0.00939 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
-| output_frequency | loop | ff | 4.79 to 4.81 GHz | 4.7999 | 4.8 | +0.0099 | +0.00997 | +7e-05 | met |
-| output_frequency | loop | ff_cold | 4.79 to 4.81 GHz | 4.7995 | 4.8 | +0.00947 | +0.00997 | +0.0005 | met |
-| static_phase_error | loop | tt | <= 6 ps | 1.7162 | missing | +4.2838 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
-| static_phase_error | loop | ss | <= 6 ps | 0.70247 | missing | +5.2975 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
-| static_phase_error | loop | ff | <= 6 ps | 0.97363 | 1.1284 | +5.0264 | +4.8716 | -0.15481 | met |
-| static_phase_error | loop | ff_cold | <= 6 ps | 0.36399 | 0.59522 | +5.636 | +5.4048 | -0.23123 | met |
-| period_jitter_dj | loop | tt | <= 10 ps | 6.397 | missing | +3.603 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
-| period_jitter_dj | loop | ss | <= 10 ps | 5.4217 | missing | +4.5783 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
-| period_jitter_dj | loop | ff | <= 10 ps | 6.7692 | 7.1228 | +3.2308 | +2.8772 | -0.35361 | met |
-| period_jitter_dj | loop | ff_cold | <= 10 ps | 7.8825 | 6.8613 | +2.1175 | +3.1387 | +1.0212 | met |
-| duty_cycle | loop | tt | 45 to 55 % | 50.155 | missing | +4.8448 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
-| duty_cycle | loop | ss | 45 to 55 % | 49.73 | missing | +4.7299 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
-| duty_cycle | loop | ff | 45 to 55 % | 50.345 | 50.205 | +4.6546 | +4.7955 | +0.1409 | met |
-| duty_cycle | loop | ff_cold | 45 to 55 % | 50.532 | 50.295 | +4.4677 | +4.705 | +0.2373 | met |
-| model_agreement | loop | tt | <= 20 % | 3.6561 | missing | +16.344 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
-| model_agreement | loop | ss | <= 20 % | 12.425 | missing | +7.5749 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
-| model_agreement | loop | ff | <= 20 % | 6.9826 | 7.7602 | +13.017 | +12.24 | -0.77757 | met |
-| model_agreement | loop | ff_cold | <= 20 % | 13.163 | 5.5186 | +6.8373 | +14.481 | +7.6441 | met |
-| power | loop | tt | <= 13 mW | 0.20972 | missing | +12.79 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
-| power_stretch (stretch) | loop | tt | <= 7 mW | 0.20972 | missing | +6.7903 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
-| loop600_settled | loop600 | tt | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
-| loop600_settled | loop600 | ss | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| locked_typical | loop | tt | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| output_frequency | loop | tt | 4.79 to 4.81 GHz | 4.8 | 4.8001 | +0.00999 | +0.00994 | -5e-05 | met |
+| output_frequency | loop | ss | 4.79 to 4.81 GHz | 4.8 | 4.8 | +0.00995 | +0.00995 | +0 | met |
+| output_frequency | loop | ff | 4.79 to 4.81 GHz | 4.8 | 4.8 | +0.00997 | +0.00997 | +0 | met |
+| output_frequency | loop | ff_cold | 4.79 to 4.81 GHz | 4.8001 | 4.8001 | +0.0099 | +0.00993 | +3e-05 | met |
+| static_phase_error | loop | tt | <= 6 ps | 1.3811 | 0.99761 | +4.6189 | +5.0024 | +0.38349 | met |
+| static_phase_error | loop | ss | <= 6 ps | 2.4093 | 1.5125 | +3.5907 | +4.4875 | +0.89679 | met |
+| static_phase_error | loop | ff | <= 6 ps | 0.42073 | 0.10962 | +5.5793 | +5.8904 | +0.31111 | met |
+| static_phase_error | loop | ff_cold | <= 6 ps | 1.1304 | 1.5239 | +4.8696 | +4.4761 | -0.39347 | met |
+| period_jitter_dj | loop | tt | <= 10 ps | 2.7897 | 2.015 | +7.2103 | +7.985 | +0.7747 | met |
+| period_jitter_dj | loop | ss | <= 10 ps | 3.995 | 3.1592 | +6.005 | +6.8408 | +0.83579 | met |
+| period_jitter_dj | loop | ff | <= 10 ps | 0.93733 | 0.52002 | +9.0627 | +9.48 | +0.41731 | met |
+| period_jitter_dj | loop | ff_cold | <= 10 ps | 2.061 | 2.2889 | +7.939 | +7.7111 | -0.22795 | met |
+| duty_cycle | loop | tt | 45 to 55 % | 49.879 | 49.717 | +4.879 | +4.7169 | -0.1621 | met |
+| duty_cycle | loop | ss | 45 to 55 % | 49.354 | 49.013 | +4.3541 | +4.013 | -0.3411 | met |
+| duty_cycle | loop | ff | 45 to 55 % | 50.114 | 50.007 | +4.8861 | +4.9929 | +0.1068 | met |
+| duty_cycle | loop | ff_cold | 45 to 55 % | 50.325 | 50.235 | +4.6751 | +4.7653 | +0.0902 | met |
+| model_agreement | loop | tt | <= 20 % | 9.8605 | 7.7986 | +10.139 | +12.201 | +2.0619 | met |
+| model_agreement | loop | ss | <= 20 % | 6.8476 | 2.5285 | +13.152 | +17.472 | +4.3191 | met |
+| model_agreement | loop | ff | <= 20 % | 12.539 | 8.4836 | +7.4609 | +11.516 | +4.0555 | met |
+| model_agreement | loop | ff_cold | <= 20 % | 9.962 | 12.432 | +10.038 | +7.5676 | -2.4704 | met |
+| power | loop | tt | <= 13 mW | 0.56271 | 0.58009 | +12.437 | +12.42 | -0.017377 | met |
+| power_stretch (stretch) | loop | tt | <= 7 mW | 0.56271 | 0.58009 | +6.4373 | +6.4199 | -0.017377 | met (stretch) |
+| loop600_start | loop600 | tt | <= 1 ps | 0.84918 | 0.33131 | +0.15082 | +0.66869 | +0.51788 | met |
+| loop600_start | loop600 | ss | <= 1 ps | 0.043546 | 0.32626 | +0.95645 | +0.67374 | -0.28271 | met |
+| loop600_start | loop600 | ff | <= 1 ps | 0.4944 | 0.44706 | +0.5056 | +0.55294 | +0.047339 | met |
+| loop600_start | loop600 | ff_cold | <= 1 ps | 0.69481 | 0.39202 | +0.30519 | +0.60798 | +0.30279 | met |
+| loop600_lock_pairs | loop600 | tt | >= 3 | 4 | 4 | +1 | +1 | +0 | met |
+| loop600_lock_pairs | loop600 | ss | >= 3 | 4 | 4 | +1 | +1 | +0 | met |
+| loop600_lock_pairs | loop600 | ff | >= 3 | 4 | 4 | +1 | +1 | +0 | met |
+| loop600_lock_pairs | loop600 | ff_cold | >= 3 | 4 | 4 | +1 | +1 | +0 | met |
+| loop600_settled | loop600 | tt | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| loop600_settled | loop600 | ss | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
 | loop600_settled | loop600 | ff | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
 | loop600_settled | loop600 | ff_cold | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
-| loop600_correction | loop600 | tt | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
-| loop600_correction | loop600 | ss | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| loop600_correction | loop600 | tt | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| loop600_correction | loop600 | ss | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
 | loop600_correction | loop600 | ff | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
 | loop600_correction | loop600 | ff_cold | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
-| output_frequency_600 | loop600 | tt | 2.395 to 2.405 GHz | 2.3999 | missing | +0.00488 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
-| output_frequency_600 | loop600 | ss | 2.395 to 2.405 GHz | 2.3998 | missing | +0.00484 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
-| output_frequency_600 | loop600 | ff | 2.395 to 2.405 GHz | 2.4001 | 2.4 | +0.00491 | +0.00498 | +7e-05 | met |
-| output_frequency_600 | loop600 | ff_cold | 2.395 to 2.405 GHz | 2.4001 | 2.4 | +0.00493 | +0.00499 | +6e-05 | met |
-| locked_600 | loop600 | tt | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
-| locked_600 | loop600 | ss | >= 1 | 1 | missing | +0 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
+| output_frequency_600 | loop600 | tt | 2.395 to 2.405 GHz | 2.4 | 2.4 | +0.00497 | +0.00498 | +1e-05 | met |
+| output_frequency_600 | loop600 | ss | 2.395 to 2.405 GHz | 2.4 | 2.4 | +0.00498 | +0.00499 | +1e-05 | met |
+| output_frequency_600 | loop600 | ff | 2.395 to 2.405 GHz | 2.4 | 2.4 | +0.00497 | +0.00497 | +0 | met |
+| output_frequency_600 | loop600 | ff_cold | 2.395 to 2.405 GHz | 2.4 | 2.4 | +0.00497 | +0.00497 | +0 | met |
+| locked_600 | loop600 | tt | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
+| locked_600 | loop600 | ss | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
 | locked_600 | loop600 | ff | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
 | locked_600 | loop600 | ff_cold | >= 1 | 1 | 1 | +0 | +0 | +0 | met |
-| static_phase_error_600 | loop600 | tt | <= 6 ps | 1.6896 | missing | +4.3104 | missing | missing | missing at 0.3 fF: loop: error: band 1: the fitted 8d rises with vctl somewhere in the window |
-| static_phase_error_600 | loop600 | ss | <= 6 ps | 4.2908 | missing | +1.7092 | missing | missing | missing at 0.3 fF: loop: error: no band of the fitted line gives 8d = 833.3 ps inside 0.168 .. 0.514 V |
-| static_phase_error_600 | loop600 | ff | <= 6 ps | 2.8453 | 2.4493 | +3.1547 | +3.5507 | +0.39606 | met |
-| static_phase_error_600 | loop600 | ff_cold | <= 6 ps | 0.61374 | 0.098946 | +5.3863 | +5.9011 | +0.51479 | met |
-| random_jitter | budget | ss | <= 5 ps | 0.78619 | missing | +4.2138 | missing | missing | missing at 0.3 fF: budget: error: no band gives 8d = 833.3 ps inside the window 0.168 .. 0.514 V |
-| random_jitter_stretch (stretch) | budget | ss | <= 4 ps | 0.78619 | missing | +3.2138 | missing | missing | missing at 0.3 fF: budget: error: no band gives 8d = 833.3 ps inside the window 0.168 .. 0.514 V |
+| static_phase_error_600 | loop600 | tt | <= 6 ps | 0.062267 | 0.33025 | +5.9377 | +5.6698 | -0.26798 | met |
+| static_phase_error_600 | loop600 | ss | <= 6 ps | 0.51159 | 0.28088 | +5.4884 | +5.7191 | +0.23071 | met |
+| static_phase_error_600 | loop600 | ff | <= 6 ps | 1.1866 | 1.0574 | +4.8134 | +4.9426 | +0.12924 | met |
+| static_phase_error_600 | loop600 | ff_cold | <= 6 ps | 0.43598 | 0.76616 | +5.564 | +5.2338 | -0.33018 | met |
+| random_jitter | budget | ss | <= 5 ps | 0.38822 | 0.38782 | +4.6118 | +4.6122 | +0.000393 | met |
+| random_jitter_stretch (stretch) | budget | ss | <= 4 ps | 0.38822 | 0.38782 | +3.6118 | +3.6122 | +0.000393 | met (stretch) |
 
 ## Crossings of the specification's ranges
 
-From runs/crossings.md, which names its generator, commit and runs. Made on commit 91ee2af: the circuits and the logic are this datasheet's but for parallel devices now written as one instance with m = N (the same devices); the model's pump has since carried its static offset; the loop deck has since tightened its charge tolerance and reruns a stopped transistor run at 1 ps steps (the design review R20), and the window comparators', detectors' and output path's benches have since become decks with the same figures (the pump bench's window figures named here are the vwin deck's now).
+From runs/crossings.md, which names its generator, commit and runs. Made on commit 94cdb90, whose circuits are this datasheet's; the loop bench's full-line preset then took vctl on the loop filter (failure note loop-vctl-clamp-n6), which moves only the X1 loop run's start. The deck benches (vwin, cdet, refdet, outpath, div4) did not run at X3: signoff refuses res_scale and cap_scale on a deck that never uses them (signoff/pending).
 
-Commit 91ee2af768598c9d2edb09d17e9c0301349bec3d with changes not committed in the working tree; made 2026-12-21 14:49 by `python -m cieda.crossings --collect`.
+Commit 94cdb90cb4c5d63f0f475d6e51ab40ce2bdd6e6a with changes not committed in the working tree; made 2026-12-22 20:31 by `python -m cieda.crossings --cores 3`.
 
-The specification: 0.7 V +/- 5 %, -40 to 125 C, ideal R and C with a 20 % spread. Its corners pair these one way; the crossings pair them the other ways the ranges allow. Each run is one `signoff sim` outside CI (command, exit status and seconds of core in the run's log beside its folder). Rows: each [[spec]] row of the bench (signoff/cieda.toml and signoff/cieda.limits.toml) from the run's spec/values.csv; a row stated at tt only is judged here for information. Checks: the bench's own stated expectations, from its printed figures (the detectors and outpath benches have no row), and the design review R23's G <= 0.26.
+The specification: 0.7 V +/- 5 %, -40 to 125 C, ideal R and C with a 20 % spread. Its corners pair these one way; the crossings pair them the other ways the ranges allow. Each run is one `signoff sim` outside CI (command, exit status and seconds of core in the run's log beside its folder). Rows: each [[spec]] row of the bench (signoff/cieda.toml and signoff/cieda.limits.toml) from the run's spec/values.csv; a row stated at tt only is judged here for information. Checks: the bench's own stated expectations, from its printed figures (the pfd, cdet, refdet, outpath and div4 benches have no row), and the design review R23's G <= 0.26.
 
 - X1, slow and cold: `ss temp=-40`
 - X2, fast and hot at low supply: `ff vdd=0.665`
@@ -1091,236 +1119,344 @@ The specification: 0.7 V +/- 5 %, -40 to 125 C, ideal R and C with a 20 % spread
 
 | crossing | point | model g_max | model lock_cycles | model bw_ratio | loop loop_gain | R23 |
 |---|---|---|---|---|---|---|
-| X1 | ss temp=-40 | 0.20099 | 354.2 | 0.035711 | 0.13373 | G <= 0.26 |
-| X2 | ff vdd=0.665 | 0.18006 | 607.4 | 0.031596 | (not run here) | G <= 0.26 |
-| X3 | ss res_scale=0.8 cap_scale=0.8 | 0.17203 | 367.4 | 0.030046 | (not run here) | G <= 0.26 |
-| X3 | ff res_scale=1.2 cap_scale=1.2 | 0.18123 | 527.4 | 0.031823 | (not run here) | G <= 0.26 |
-| X3 | ff_cold res_scale=1.2 cap_scale=1.2 | 0.22583 | 715.4 | 0.040739 | (not run here) | G <= 0.26 |
+| X1 | ss temp=-40 | 0.1898 | 1100 | 0.033497 |  | G <= 0.26; missing loop_gain |
+| X2 | ff vdd=0.665 | 0.18613 | 595.4 | 0.032779 | (not run here) | G <= 0.26 |
+| X3 | ss res_scale=0.8 cap_scale=0.8 | 0.17378 | 370.2 | 0.030381 | (not run here) | G <= 0.26 |
+| X3 | ff res_scale=1.2 cap_scale=1.2 | 0.18854 | 511.4 | 0.033251 | (not run here) | G <= 0.26 |
+| X3 | ff_cold res_scale=1.2 cap_scale=1.2 | 0.24323 | 707.4 | 0.044356 | (not run here) | G <= 0.26 |
 
 ### X1: slow and cold
 
 | point | bench | row or check | limit | figure | status | note |
 |---|---|---|---|---|---|---|
-| ss temp=-40 | loop | loop_settled | >= 1 | 1 | met |  |
-| ss temp=-40 | loop | loop_correction | >= 1 | 1 | met |  |
-| ss temp=-40 | loop | quadrature_order | 78 to 130 ps | 105.14 | met |  |
-| ss temp=-40 | loop | locked | >= 1 | 1 | met |  |
-| ss temp=-40 | loop | locked_typical | >= 1 | 1 | met | stated at tt only |
-| ss temp=-40 | loop | output_frequency | 4.79 to 4.81 GHz | 4.7998 | met |  |
-| ss temp=-40 | loop | static_phase_error | <= 6 ps | 0.80612 | met |  |
-| ss temp=-40 | loop | period_jitter_dj | <= 10 ps | 5.3042 | met |  |
-| ss temp=-40 | loop | duty_cycle | 45 to 55 % | 50.103 | met |  |
-| ss temp=-40 | loop | model_agreement | <= 20 % | 13.368 | met |  |
-| ss temp=-40 | loop | power | <= 13 mW | 0.16214 | met | stated at tt only |
-| ss temp=-40 | loop | power_stretch (stretch) | <= 7 mW | 0.16214 | met | stated at tt only |
-| ss temp=-40 | loop | loop_gain | <= 0.26 | 0.13373 | met | the design review R23: G <= 0.26 |
-| ss temp=-40 | line | range_low | <= 2.4 GHz | 0.74994 | met |  |
-| ss temp=-40 | line | range_high | >= 4.8 GHz | 6.2421 | met |  |
-| ss temp=-40 | line | band_overlap | >= 10 % | 64.579 | met |  |
-| ss temp=-40 | pump | accept_margin_low | >= 20 mV | 43.401 | met |  |
-| ss temp=-40 | pump | accept_margin_high | >= 20 mV | 21.589 | met |  |
-| ss temp=-40 | detectors | pfd_first_pair_ok | = 1 | 1 | met | detectors bench: 1 expected |
-| ss temp=-40 | detectors | pfd_sign_600_ok | = 1 | 1 | met | detectors bench: 1 expected |
-| ss temp=-40 | detectors | pfd_overlap_ps | <= 40 | 25.238 | met | detectors bench: limit 40 ps at ss |
-| ss temp=-40 | detectors | cdet_early_08 | = 1 | 1 | met | detectors bench: 1 expected |
-| ss temp=-40 | detectors | cdet_early_12 | = 0 | 0 | met | detectors bench: 0 expected |
-| ss temp=-40 | detectors | cdet_win_ok_lock | = 1 | 1 | met | detectors bench: 1 expected |
-| ss temp=-40 | detectors | cdet_win_ok_late12 | = 1 | 1 | met | detectors bench: 1 expected |
-| ss temp=-40 | detectors | cdet_win_ok_late6 | = 0 | 0 | met | detectors bench: 0 expected |
-| ss temp=-40 | detectors | cdet_win_ok_early12 | = 1 | 1 | met | detectors bench: 1 expected |
-| ss temp=-40 | detectors | cdet_win_ok_early6 | = 0 | 0 | met | detectors bench: 0 expected |
-| ss temp=-40 | detectors | cdet_win_ok_harm | = 0 | 0 | met | detectors bench: 0 expected |
-| ss temp=-40 | detectors | cdet_dnc_count_08 | = 2 | 2 | met | detectors bench: 2 expected |
-| ss temp=-40 | detectors | cdet_dnc_blocked | = 1 | 1 | met | detectors bench: 1 expected |
-| ss temp=-40 | detectors | cdet_early_08_600 | = 1 | 1 | met | detectors bench: 1 expected |
-| ss temp=-40 | detectors | cdet_early_12_600 | = 0 | 0 | met | detectors bench: 0 expected |
-| ss temp=-40 | detectors | cdet_win_ok_lock_600 | = 1 | 1 | met | detectors bench: 1 expected |
-| ss temp=-40 | detectors | cdet_win_ok_harm_600 | = 0 | 0 | met | detectors bench: 0 expected |
-| ss temp=-40 | detectors | cdet_dnc_count_08_600 | = 2 | 2 | met | detectors bench: 2 expected |
-| ss temp=-40 | detectors | cdet_dnc_blocked_600 | = 1 | 1 | met | detectors bench: 1 expected |
-| ss temp=-40 | detectors | refdet_ok_running | = 1 | 1 | met | detectors bench: 1 expected |
-| ss temp=-40 | detectors | refdet_fall_ns | >= 3.3 | 10.296 | met | detectors bench: at least 3.3 ns wanted at the fastest corner |
+| ss temp=-40 | loop | loop_settled | >= 1 |  | not measured | 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log |
+| ss temp=-40 | loop | loop_correction | >= 1 |  | not measured | 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log |
+| ss temp=-40 | loop | loop_start | <= 1 ps |  | not measured | 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log |
+| ss temp=-40 | loop | loop_lock_pairs | >= 3 |  | not measured | 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log |
+| ss temp=-40 | loop | power_allocation | <= 1.5 mW |  | not measured | 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log; stated at tt only |
+| ss temp=-40 | loop | quadrature_order | 78 to 130 ps |  | not measured | 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log |
+| ss temp=-40 | loop | locked | >= 1 |  | not measured | 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log |
+| ss temp=-40 | loop | locked_typical | >= 1 |  | not measured | 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log; stated at tt only |
+| ss temp=-40 | loop | output_frequency | 4.79 to 4.81 GHz |  | not measured | 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log |
+| ss temp=-40 | loop | static_phase_error | <= 6 ps |  | not measured | 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log |
+| ss temp=-40 | loop | period_jitter_dj | <= 10 ps |  | not measured | 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log |
+| ss temp=-40 | loop | duty_cycle | 45 to 55 % |  | not measured | 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log |
+| ss temp=-40 | loop | model_agreement | <= 20 % |  | not measured | 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log |
+| ss temp=-40 | loop | power | <= 13 mW |  | not measured | 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log; stated at tt only |
+| ss temp=-40 | loop | power_stretch (stretch) | <= 7 mW |  | not measured | 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log; stated at tt only |
+| ss temp=-40 | loop | loop_gain | <= 0.26 |  | not measured | the design review R23: G <= 0.26; not printed |
+| ss temp=-40 | line | range_high_doubled_wire | >= 4.8 GHz | 7.1314 | met | stated at ss only |
+| ss temp=-40 | line | range_low | <= 2.4 GHz | 0.67507 | met |  |
+| ss temp=-40 | line | range_high | >= 4.8 GHz | 7.411 | met |  |
+| ss temp=-40 | line | band_overlap | >= 10 % | 48.393 | met |  |
+| ss temp=-40 | vwin | accept_margin_low | >= 20 mV | 43.4 | met |  |
+| ss temp=-40 | vwin | accept_margin_high | >= 20 mV | 21.588 | met |  |
+| ss temp=-40 | pfd | pfd_first_pair_ok | = 1 | 1 | met | pfd bench: 1 expected |
+| ss temp=-40 | pfd | pfd_sign_600_ok | = 1 | 1 | met | pfd bench: 1 expected |
+| ss temp=-40 | pfd | pfd_overlap_ps | <= 40 | 25.238 | met | pfd bench: limit 40 ps at ss |
+| ss temp=-40 | cdet | cdet_early_08 | = 1 | 1 | met | cdet bench: 1 expected |
+| ss temp=-40 | cdet | cdet_early_12 | = 0 | 0 | met | cdet bench: 0 expected |
+| ss temp=-40 | cdet | cdet_win_ok_lock | = 1 | 1 | met | cdet bench: 1 expected |
+| ss temp=-40 | cdet | cdet_win_ok_late12 | = 1 | 1 | met | cdet bench: 1 expected |
+| ss temp=-40 | cdet | cdet_win_ok_late6 | = 0 | 0 | met | cdet bench: 0 expected |
+| ss temp=-40 | cdet | cdet_win_ok_early12 | = 1 | 1 | met | cdet bench: 1 expected |
+| ss temp=-40 | cdet | cdet_win_ok_early6 | = 0 | 0 | met | cdet bench: 0 expected |
+| ss temp=-40 | cdet | cdet_win_ok_harm | = 0 | 0 | met | cdet bench: 0 expected |
+| ss temp=-40 | cdet | cdet_dnc_count_08 | = 2 | 2 | met | cdet bench: 2 expected |
+| ss temp=-40 | cdet | cdet_dnc_blocked | = 1 | 1 | met | cdet bench: 1 expected |
+| ss temp=-40 | cdet | cdet_early_08_600 | = 1 | 1 | met | cdet bench: 1 expected |
+| ss temp=-40 | cdet | cdet_early_12_600 | = 0 | 0 | met | cdet bench: 0 expected |
+| ss temp=-40 | cdet | cdet_win_ok_lock_600 | = 1 | 1 | met | cdet bench: 1 expected |
+| ss temp=-40 | cdet | cdet_win_ok_harm_600 | = 0 | 0 | met | cdet bench: 0 expected |
+| ss temp=-40 | cdet | cdet_dnc_count_08_600 | = 2 | 2 | met | cdet bench: 2 expected |
+| ss temp=-40 | cdet | cdet_dnc_blocked_600 | = 1 | 1 | met | cdet bench: 1 expected |
+| ss temp=-40 | refdet | refdet_ok_running | = 1 | 1 | met | refdet bench: 1 expected |
+| ss temp=-40 | refdet | refdet_fall_ns | >= 3.3 | 10.296 | met | refdet bench: at least 3.3 ns wanted at the fastest corner |
 | ss temp=-40 | outpath | arm_hold_ok | = 1 | 1 | met | outpath bench: 1 expected |
 | ss temp=-40 | outpath | first_toggle_ok | = 1 | 1 | met | outpath bench: 1 expected |
-| ss temp=-40 | outpath | div4_start_ok | = 1 | 1 | met | outpath bench: 1 expected |
-| ss temp=-40 | outpath | div4_mhz | 299.7 to 300.3 | 300 | met | outpath bench: 300 expected (within 0.1 %) |
-| ss temp=-40 | outpath | div4_mhz_600 | 149.85 to 150.15 | 150 | met | outpath bench: 150 expected (within 0.1 %) |
 | ss temp=-40 | outpath | quad_lag_ps | 78 to 130 | 104.68 | met | the loop's row quadrature_order, on ideal taps |
 | ss temp=-40 | outpath | duty_pct | 45 to 55 | 49.926 | met | the loop's row duty_cycle, on ideal taps |
 | ss temp=-40 | outpath | djpp_ps | <= 10 | 0.22507 | met | the loop's row period_jitter_dj, on ideal taps |
-| ss temp=-40 | model | lock_time | <= 1000 cycles | 354.2 | met |  |
-| ss temp=-40 | model | loop_bandwidth | <= 0.05 | 0.035711 | met |  |
-| ss temp=-40 | model | g_max | <= 0.26 | 0.20099 | met | the design review R23: G <= 0.26 |
+| ss temp=-40 | div4 | div4_start_ok | = 1 | 1 | met | div4 bench: 1 expected |
+| ss temp=-40 | div4 | div4_mhz | 299.7 to 300.3 | 300 | met | div4 bench: 300 expected (within 0.1 %) |
+| ss temp=-40 | div4 | div4_mhz_600 | 149.85 to 150.15 | 150 | met | div4 bench: 150 expected (within 0.1 %) |
+| ss temp=-40 | model | lock_time | <= 1000 cycles | 1100 | MISSED |  |
+| ss temp=-40 | model | loop_bandwidth | <= 0.05 | 0.033497 | met |  |
+| ss temp=-40 | model | g_max | <= 0.26 | 0.1898 | met | the design review R23: G <= 0.26 |
 
 ### X2: fast and hot at low supply
 
 | point | bench | row or check | limit | figure | status | note |
 |---|---|---|---|---|---|---|
-| ff vdd=0.665 | line | range_low | <= 2.4 GHz | 1.5772 | met |  |
-| ff vdd=0.665 | line | range_high | >= 4.8 GHz | 9.9544 | met |  |
-| ff vdd=0.665 | line | band_overlap | >= 10 % | 70.698 | met |  |
-| ff vdd=0.665 | pump | accept_margin_low | >= 20 mV | 73.687 | met |  |
-| ff vdd=0.665 | pump | accept_margin_high | >= 20 mV | 27.129 | met |  |
-| ff vdd=0.665 | detectors | pfd_first_pair_ok | = 1 | 1 | met | detectors bench: 1 expected |
-| ff vdd=0.665 | detectors | pfd_sign_600_ok | = 1 | 1 | met | detectors bench: 1 expected |
-| ff vdd=0.665 | detectors | pfd_overlap_ps | <= 40 | 22.559 | met | detectors bench: limit 40 ps at ss |
-| ff vdd=0.665 | detectors | cdet_early_08 | = 1 | 1 | met | detectors bench: 1 expected |
-| ff vdd=0.665 | detectors | cdet_early_12 | = 0 | 0 | met | detectors bench: 0 expected |
-| ff vdd=0.665 | detectors | cdet_win_ok_lock | = 1 | 1 | met | detectors bench: 1 expected |
-| ff vdd=0.665 | detectors | cdet_win_ok_late12 | = 1 | 1 | met | detectors bench: 1 expected |
-| ff vdd=0.665 | detectors | cdet_win_ok_late6 | = 0 | 0 | met | detectors bench: 0 expected |
-| ff vdd=0.665 | detectors | cdet_win_ok_early12 | = 1 | 1 | met | detectors bench: 1 expected |
-| ff vdd=0.665 | detectors | cdet_win_ok_early6 | = 0 | 0 | met | detectors bench: 0 expected |
-| ff vdd=0.665 | detectors | cdet_win_ok_harm | = 0 | 0 | met | detectors bench: 0 expected |
-| ff vdd=0.665 | detectors | cdet_dnc_count_08 | = 2 | 2 | met | detectors bench: 2 expected |
-| ff vdd=0.665 | detectors | cdet_dnc_blocked | = 1 | 1 | met | detectors bench: 1 expected |
-| ff vdd=0.665 | detectors | cdet_early_08_600 | = 1 | 1 | met | detectors bench: 1 expected |
-| ff vdd=0.665 | detectors | cdet_early_12_600 | = 0 | 0 | met | detectors bench: 0 expected |
-| ff vdd=0.665 | detectors | cdet_win_ok_lock_600 | = 1 | 1 | met | detectors bench: 1 expected |
-| ff vdd=0.665 | detectors | cdet_win_ok_harm_600 | = 0 | 0 | met | detectors bench: 0 expected |
-| ff vdd=0.665 | detectors | cdet_dnc_count_08_600 | = 2 | 2 | met | detectors bench: 2 expected |
-| ff vdd=0.665 | detectors | cdet_dnc_blocked_600 | = 1 | 1 | met | detectors bench: 1 expected |
-| ff vdd=0.665 | detectors | refdet_ok_running | = 1 | 1 | met | detectors bench: 1 expected |
-| ff vdd=0.665 | detectors | refdet_fall_ns | >= 3.3 | 4.9138 | met | detectors bench: at least 3.3 ns wanted at the fastest corner |
+| ff vdd=0.665 | line | range_high_doubled_wire | >= 4.8 GHz | 11.543 | met | stated at ss only |
+| ff vdd=0.665 | line | range_low | <= 2.4 GHz | 1.4339 | met |  |
+| ff vdd=0.665 | line | range_high | >= 4.8 GHz | 12.043 | met |  |
+| ff vdd=0.665 | line | band_overlap | >= 10 % | 54.287 | met |  |
+| ff vdd=0.665 | vwin | accept_margin_low | >= 20 mV | 73.685 | met |  |
+| ff vdd=0.665 | vwin | accept_margin_high | >= 20 mV | 27.129 | met |  |
+| ff vdd=0.665 | pfd | pfd_first_pair_ok | = 1 | 1 | met | pfd bench: 1 expected |
+| ff vdd=0.665 | pfd | pfd_sign_600_ok | = 1 | 1 | met | pfd bench: 1 expected |
+| ff vdd=0.665 | pfd | pfd_overlap_ps | <= 40 | 22.559 | met | pfd bench: limit 40 ps at ss |
+| ff vdd=0.665 | cdet | cdet_early_08 | = 1 | 1 | met | cdet bench: 1 expected |
+| ff vdd=0.665 | cdet | cdet_early_12 | = 0 | 0 | met | cdet bench: 0 expected |
+| ff vdd=0.665 | cdet | cdet_win_ok_lock | = 1 | 1 | met | cdet bench: 1 expected |
+| ff vdd=0.665 | cdet | cdet_win_ok_late12 | = 1 | 1 | met | cdet bench: 1 expected |
+| ff vdd=0.665 | cdet | cdet_win_ok_late6 | = 0 | 0 | met | cdet bench: 0 expected |
+| ff vdd=0.665 | cdet | cdet_win_ok_early12 | = 1 | 1 | met | cdet bench: 1 expected |
+| ff vdd=0.665 | cdet | cdet_win_ok_early6 | = 0 | 0 | met | cdet bench: 0 expected |
+| ff vdd=0.665 | cdet | cdet_win_ok_harm | = 0 | 0 | met | cdet bench: 0 expected |
+| ff vdd=0.665 | cdet | cdet_dnc_count_08 | = 2 | 2 | met | cdet bench: 2 expected |
+| ff vdd=0.665 | cdet | cdet_dnc_blocked | = 1 | 1 | met | cdet bench: 1 expected |
+| ff vdd=0.665 | cdet | cdet_early_08_600 | = 1 | 1 | met | cdet bench: 1 expected |
+| ff vdd=0.665 | cdet | cdet_early_12_600 | = 0 | 0 | met | cdet bench: 0 expected |
+| ff vdd=0.665 | cdet | cdet_win_ok_lock_600 | = 1 | 1 | met | cdet bench: 1 expected |
+| ff vdd=0.665 | cdet | cdet_win_ok_harm_600 | = 0 | 0 | met | cdet bench: 0 expected |
+| ff vdd=0.665 | cdet | cdet_dnc_count_08_600 | = 2 | 2 | met | cdet bench: 2 expected |
+| ff vdd=0.665 | cdet | cdet_dnc_blocked_600 | = 1 | 1 | met | cdet bench: 1 expected |
+| ff vdd=0.665 | refdet | refdet_ok_running | = 1 | 1 | met | refdet bench: 1 expected |
+| ff vdd=0.665 | refdet | refdet_fall_ns | >= 3.3 | 4.9138 | met | refdet bench: at least 3.3 ns wanted at the fastest corner |
 | ff vdd=0.665 | outpath | arm_hold_ok | = 1 | 1 | met | outpath bench: 1 expected |
 | ff vdd=0.665 | outpath | first_toggle_ok | = 1 | 1 | met | outpath bench: 1 expected |
-| ff vdd=0.665 | outpath | div4_start_ok | = 1 | 1 | met | outpath bench: 1 expected |
-| ff vdd=0.665 | outpath | div4_mhz | 299.7 to 300.3 | 300 | met | outpath bench: 300 expected (within 0.1 %) |
-| ff vdd=0.665 | outpath | div4_mhz_600 | 149.85 to 150.15 | 150 | met | outpath bench: 150 expected (within 0.1 %) |
 | ff vdd=0.665 | outpath | quad_lag_ps | 78 to 130 | 104.72 | met | the loop's row quadrature_order, on ideal taps |
 | ff vdd=0.665 | outpath | duty_pct | 45 to 55 | 50.011 | met | the loop's row duty_cycle, on ideal taps |
 | ff vdd=0.665 | outpath | djpp_ps | <= 10 | 0.20918 | met | the loop's row period_jitter_dj, on ideal taps |
-| ff vdd=0.665 | model | lock_time | <= 1000 cycles | 607.4 | met |  |
-| ff vdd=0.665 | model | loop_bandwidth | <= 0.05 | 0.031596 | met |  |
-| ff vdd=0.665 | model | g_max | <= 0.26 | 0.18006 | met | the design review R23: G <= 0.26 |
+| ff vdd=0.665 | div4 | div4_start_ok | = 1 | 1 | met | div4 bench: 1 expected |
+| ff vdd=0.665 | div4 | div4_mhz | 299.7 to 300.3 | 300 | met | div4 bench: 300 expected (within 0.1 %) |
+| ff vdd=0.665 | div4 | div4_mhz_600 | 149.85 to 150.15 | 150 | met | div4 bench: 150 expected (within 0.1 %) |
+| ff vdd=0.665 | model | lock_time | <= 1000 cycles | 595.4 | met |  |
+| ff vdd=0.665 | model | loop_bandwidth | <= 0.05 | 0.032779 | met |  |
+| ff vdd=0.665 | model | g_max | <= 0.26 | 0.18613 | met | the design review R23: G <= 0.26 |
 
 ### X3: passives against transistors
 
 | point | bench | row or check | limit | figure | status | note |
 |---|---|---|---|---|---|---|
-| ss res_scale=0.8 cap_scale=0.8 | line | range_low | <= 2.4 GHz | 0.99061 | met |  |
-| ss res_scale=0.8 cap_scale=0.8 | line | range_high | >= 4.8 GHz | 6.5288 | met |  |
-| ss res_scale=0.8 cap_scale=0.8 | line | band_overlap | >= 10 % | 67.852 | met |  |
-| ss res_scale=0.8 cap_scale=0.8 | pump | accept_margin_low | >= 20 mV | 63.956 | met |  |
-| ss res_scale=0.8 cap_scale=0.8 | pump | accept_margin_high | >= 20 mV | 24.173 | met |  |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | pfd_first_pair_ok | = 1 | 1 | met | detectors bench: 1 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | pfd_sign_600_ok | = 1 | 1 | met | detectors bench: 1 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | pfd_overlap_ps | <= 40 | 29.469 | met | detectors bench: limit 40 ps at ss |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_early_08 | = 1 | 1 | met | detectors bench: 1 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_early_12 | = 0 | 0 | met | detectors bench: 0 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_win_ok_lock | = 1 | 1 | met | detectors bench: 1 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_win_ok_late12 | = 1 | 1 | met | detectors bench: 1 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_win_ok_late6 | = 0 | 0 | met | detectors bench: 0 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_win_ok_early12 | = 1 | 1 | met | detectors bench: 1 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_win_ok_early6 | = 0 | 0 | met | detectors bench: 0 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_win_ok_harm | = 0 | 0 | met | detectors bench: 0 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_dnc_count_08 | = 2 | 2 | met | detectors bench: 2 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_dnc_blocked | = 1 | 1 | met | detectors bench: 1 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_early_08_600 | = 1 | 1 | met | detectors bench: 1 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_early_12_600 | = 0 | 0 | met | detectors bench: 0 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_win_ok_lock_600 | = 1 | 1 | met | detectors bench: 1 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_win_ok_harm_600 | = 0 | 0 | met | detectors bench: 0 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_dnc_count_08_600 | = 2 | 2 | met | detectors bench: 2 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | cdet_dnc_blocked_600 | = 1 | 1 | met | detectors bench: 1 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | refdet_ok_running | = 1 | 1 | met | detectors bench: 1 expected |
-| ss res_scale=0.8 cap_scale=0.8 | detectors | refdet_fall_ns | >= 3.3 | 8.1504 | met | detectors bench: at least 3.3 ns wanted at the fastest corner |
-| ss res_scale=0.8 cap_scale=0.8 | outpath | arm_hold_ok | = 1 | 1 | met | outpath bench: 1 expected |
-| ss res_scale=0.8 cap_scale=0.8 | outpath | first_toggle_ok | = 1 | 1 | met | outpath bench: 1 expected |
-| ss res_scale=0.8 cap_scale=0.8 | outpath | div4_start_ok | = 1 | 1 | met | outpath bench: 1 expected |
-| ss res_scale=0.8 cap_scale=0.8 | outpath | div4_mhz | 299.7 to 300.3 | 300 | met | outpath bench: 300 expected (within 0.1 %) |
-| ss res_scale=0.8 cap_scale=0.8 | outpath | div4_mhz_600 | 149.85 to 150.15 | 150 | met | outpath bench: 150 expected (within 0.1 %) |
-| ss res_scale=0.8 cap_scale=0.8 | outpath | quad_lag_ps | 78 to 130 | 104.76 | met | the loop's row quadrature_order, on ideal taps |
-| ss res_scale=0.8 cap_scale=0.8 | outpath | duty_pct | 45 to 55 | 49.465 | met | the loop's row duty_cycle, on ideal taps |
-| ss res_scale=0.8 cap_scale=0.8 | outpath | djpp_ps | <= 10 | 0.28399 | met | the loop's row period_jitter_dj, on ideal taps |
-| ss res_scale=0.8 cap_scale=0.8 | model | lock_time | <= 1000 cycles | 367.4 | met |  |
-| ss res_scale=0.8 cap_scale=0.8 | model | loop_bandwidth | <= 0.05 | 0.030046 | met |  |
-| ss res_scale=0.8 cap_scale=0.8 | model | g_max | <= 0.26 | 0.17203 | met | the design review R23: G <= 0.26 |
-| ff res_scale=1.2 cap_scale=1.2 | line | range_low | <= 2.4 GHz | 1.2323 | met |  |
-| ff res_scale=1.2 cap_scale=1.2 | line | range_high | >= 4.8 GHz | 9.2691 | met |  |
-| ff res_scale=1.2 cap_scale=1.2 | line | band_overlap | >= 10 % | 65.246 | met |  |
-| ff res_scale=1.2 cap_scale=1.2 | pump | accept_margin_low | >= 20 mV | 92.533 | met |  |
-| ff res_scale=1.2 cap_scale=1.2 | pump | accept_margin_high | >= 20 mV | 31.701 | met |  |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | pfd_first_pair_ok | = 1 | 1 | met | detectors bench: 1 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | pfd_sign_600_ok | = 1 | 1 | met | detectors bench: 1 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | pfd_overlap_ps | <= 40 | 20.708 | met | detectors bench: limit 40 ps at ss |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_early_08 | = 1 | 1 | met | detectors bench: 1 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_early_12 | = 0 | 0 | met | detectors bench: 0 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_lock | = 1 | 1 | met | detectors bench: 1 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_late12 | = 1 | 1 | met | detectors bench: 1 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_late6 | = 0 | 0 | met | detectors bench: 0 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_early12 | = 1 | 1 | met | detectors bench: 1 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_early6 | = 0 | 0 | met | detectors bench: 0 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_harm | = 0 | 0 | met | detectors bench: 0 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_dnc_count_08 | = 2 | 2 | met | detectors bench: 2 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_dnc_blocked | = 1 | 1 | met | detectors bench: 1 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_early_08_600 | = 1 | 1 | met | detectors bench: 1 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_early_12_600 | = 0 | 0 | met | detectors bench: 0 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_lock_600 | = 1 | 1 | met | detectors bench: 1 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_harm_600 | = 0 | 0 | met | detectors bench: 0 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_dnc_count_08_600 | = 2 | 2 | met | detectors bench: 2 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | cdet_dnc_blocked_600 | = 1 | 1 | met | detectors bench: 1 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | refdet_ok_running | = 1 | 1 | met | detectors bench: 1 expected |
-| ff res_scale=1.2 cap_scale=1.2 | detectors | refdet_fall_ns | >= 3.3 | 6.3171 | met | detectors bench: at least 3.3 ns wanted at the fastest corner |
-| ff res_scale=1.2 cap_scale=1.2 | outpath | arm_hold_ok | = 1 | 1 | met | outpath bench: 1 expected |
-| ff res_scale=1.2 cap_scale=1.2 | outpath | first_toggle_ok | = 1 | 1 | met | outpath bench: 1 expected |
-| ff res_scale=1.2 cap_scale=1.2 | outpath | div4_start_ok | = 1 | 1 | met | outpath bench: 1 expected |
-| ff res_scale=1.2 cap_scale=1.2 | outpath | div4_mhz | 299.7 to 300.3 | 300 | met | outpath bench: 300 expected (within 0.1 %) |
-| ff res_scale=1.2 cap_scale=1.2 | outpath | div4_mhz_600 | 149.85 to 150.15 | 150 | met | outpath bench: 150 expected (within 0.1 %) |
-| ff res_scale=1.2 cap_scale=1.2 | outpath | quad_lag_ps | 78 to 130 | 104.68 | met | the loop's row quadrature_order, on ideal taps |
-| ff res_scale=1.2 cap_scale=1.2 | outpath | duty_pct | 45 to 55 | 50.097 | met | the loop's row duty_cycle, on ideal taps |
-| ff res_scale=1.2 cap_scale=1.2 | outpath | djpp_ps | <= 10 | 0.18288 | met | the loop's row period_jitter_dj, on ideal taps |
-| ff res_scale=1.2 cap_scale=1.2 | model | lock_time | <= 1000 cycles | 527.4 | met |  |
-| ff res_scale=1.2 cap_scale=1.2 | model | loop_bandwidth | <= 0.05 | 0.031823 | met |  |
-| ff res_scale=1.2 cap_scale=1.2 | model | g_max | <= 0.26 | 0.18123 | met | the design review R23: G <= 0.26 |
-| ff_cold res_scale=1.2 cap_scale=1.2 | line | range_low | <= 2.4 GHz | 1.4043 | met |  |
-| ff_cold res_scale=1.2 cap_scale=1.2 | line | range_high | >= 4.8 GHz | 11.294 | met |  |
-| ff_cold res_scale=1.2 cap_scale=1.2 | line | band_overlap | >= 10 % | 68.683 | met |  |
-| ff_cold res_scale=1.2 cap_scale=1.2 | pump | accept_margin_low | >= 20 mV | 73.274 | met |  |
-| ff_cold res_scale=1.2 cap_scale=1.2 | pump | accept_margin_high | >= 20 mV | 27.432 | met |  |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | pfd_first_pair_ok | = 1 | 1 | met | detectors bench: 1 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | pfd_sign_600_ok | = 1 | 1 | met | detectors bench: 1 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | pfd_overlap_ps | <= 40 | 17.649 | met | detectors bench: limit 40 ps at ss |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_early_08 | = 1 | 1 | met | detectors bench: 1 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_early_12 | = 0 | 0 | met | detectors bench: 0 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_lock | = 1 | 1 | met | detectors bench: 1 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_late12 | = 1 | 1 | met | detectors bench: 1 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_late6 | = 0 | 0 | met | detectors bench: 0 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_early12 | = 1 | 1 | met | detectors bench: 1 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_early6 | = 0 | 0 | met | detectors bench: 0 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_harm | = 0 | 0 | met | detectors bench: 0 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_dnc_count_08 | = 2 | 2 | met | detectors bench: 2 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_dnc_blocked | = 1 | 1 | met | detectors bench: 1 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_early_08_600 | = 1 | 1 | met | detectors bench: 1 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_early_12_600 | = 0 | 0 | met | detectors bench: 0 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_lock_600 | = 1 | 1 | met | detectors bench: 1 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_win_ok_harm_600 | = 0 | 0 | met | detectors bench: 0 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_dnc_count_08_600 | = 2 | 2 | met | detectors bench: 2 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | cdet_dnc_blocked_600 | = 1 | 1 | met | detectors bench: 1 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | refdet_ok_running | = 1 | 1 | met | detectors bench: 1 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | detectors | refdet_fall_ns | >= 3.3 | 5.4417 | met | detectors bench: at least 3.3 ns wanted at the fastest corner |
-| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | arm_hold_ok | = 1 | 1 | met | outpath bench: 1 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | first_toggle_ok | = 1 | 1 | met | outpath bench: 1 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | div4_start_ok | = 1 | 1 | met | outpath bench: 1 expected |
-| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | div4_mhz | 299.7 to 300.3 | 300 | met | outpath bench: 300 expected (within 0.1 %) |
-| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | div4_mhz_600 | 149.85 to 150.15 | 150 | met | outpath bench: 150 expected (within 0.1 %) |
-| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | quad_lag_ps | 78 to 130 | 104.61 | met | the loop's row quadrature_order, on ideal taps |
-| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | duty_pct | 45 to 55 | 50.182 | met | the loop's row duty_cycle, on ideal taps |
-| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | djpp_ps | <= 10 | 0.15663 | met | the loop's row period_jitter_dj, on ideal taps |
-| ff_cold res_scale=1.2 cap_scale=1.2 | model | lock_time | <= 1000 cycles | 715.4 | met |  |
-| ff_cold res_scale=1.2 cap_scale=1.2 | model | loop_bandwidth | <= 0.05 | 0.040739 | met |  |
-| ff_cold res_scale=1.2 cap_scale=1.2 | model | g_max | <= 0.26 | 0.22583 | met | the design review R23: G <= 0.26 |
+| ss res_scale=0.8 cap_scale=0.8 | line | range_high_doubled_wire | >= 4.8 GHz | 7.6665 | met | stated at ss only |
+| ss res_scale=0.8 cap_scale=0.8 | line | range_low | <= 2.4 GHz | 0.89876 | met |  |
+| ss res_scale=0.8 cap_scale=0.8 | line | range_high | >= 4.8 GHz | 8.0438 | met |  |
+| ss res_scale=0.8 cap_scale=0.8 | line | band_overlap | >= 10 % | 49.126 | met |  |
+| ss res_scale=0.8 cap_scale=0.8 | vwin | accept_margin_low | >= 20 mV |  | not measured | no spec/vwin/*/command.log or run.log in build/signoff/xing_x3ss_vwin |
+| ss res_scale=0.8 cap_scale=0.8 | vwin | accept_margin_high | >= 20 mV |  | not measured | no spec/vwin/*/command.log or run.log in build/signoff/xing_x3ss_vwin |
+| ss res_scale=0.8 cap_scale=0.8 | pfd | pfd_first_pair_ok | = 1 | 1 | met | pfd bench: 1 expected |
+| ss res_scale=0.8 cap_scale=0.8 | pfd | pfd_sign_600_ok | = 1 | 1 | met | pfd bench: 1 expected |
+| ss res_scale=0.8 cap_scale=0.8 | pfd | pfd_overlap_ps | <= 40 | 29.469 | met | pfd bench: limit 40 ps at ss |
+| ss res_scale=0.8 cap_scale=0.8 | cdet | cdet_early_08 | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet |
+| ss res_scale=0.8 cap_scale=0.8 | cdet | cdet_early_12 | = 0 |  | not measured | cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet |
+| ss res_scale=0.8 cap_scale=0.8 | cdet | cdet_win_ok_lock | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet |
+| ss res_scale=0.8 cap_scale=0.8 | cdet | cdet_win_ok_late12 | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet |
+| ss res_scale=0.8 cap_scale=0.8 | cdet | cdet_win_ok_late6 | = 0 |  | not measured | cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet |
+| ss res_scale=0.8 cap_scale=0.8 | cdet | cdet_win_ok_early12 | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet |
+| ss res_scale=0.8 cap_scale=0.8 | cdet | cdet_win_ok_early6 | = 0 |  | not measured | cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet |
+| ss res_scale=0.8 cap_scale=0.8 | cdet | cdet_win_ok_harm | = 0 |  | not measured | cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet |
+| ss res_scale=0.8 cap_scale=0.8 | cdet | cdet_dnc_count_08 | = 2 |  | not measured | cdet bench: 2 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet |
+| ss res_scale=0.8 cap_scale=0.8 | cdet | cdet_dnc_blocked | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet |
+| ss res_scale=0.8 cap_scale=0.8 | cdet | cdet_early_08_600 | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet |
+| ss res_scale=0.8 cap_scale=0.8 | cdet | cdet_early_12_600 | = 0 |  | not measured | cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet |
+| ss res_scale=0.8 cap_scale=0.8 | cdet | cdet_win_ok_lock_600 | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet |
+| ss res_scale=0.8 cap_scale=0.8 | cdet | cdet_win_ok_harm_600 | = 0 |  | not measured | cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet |
+| ss res_scale=0.8 cap_scale=0.8 | cdet | cdet_dnc_count_08_600 | = 2 |  | not measured | cdet bench: 2 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet |
+| ss res_scale=0.8 cap_scale=0.8 | cdet | cdet_dnc_blocked_600 | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet |
+| ss res_scale=0.8 cap_scale=0.8 | refdet | refdet_ok_running | = 1 |  | not measured | refdet bench: 1 expected; no spec/refdet/*/command.log or run.log in build/signoff/xing_x3ss_refdet |
+| ss res_scale=0.8 cap_scale=0.8 | refdet | refdet_fall_ns | >= 3.3 |  | not measured | refdet bench: at least 3.3 ns wanted at the fastest corner; no spec/refdet/*/command.log or run.log in build/signoff/xing_x3ss_refdet |
+| ss res_scale=0.8 cap_scale=0.8 | outpath | arm_hold_ok | = 1 |  | not measured | outpath bench: 1 expected; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ss_outpath |
+| ss res_scale=0.8 cap_scale=0.8 | outpath | first_toggle_ok | = 1 |  | not measured | outpath bench: 1 expected; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ss_outpath |
+| ss res_scale=0.8 cap_scale=0.8 | outpath | quad_lag_ps | 78 to 130 |  | not measured | the loop's row quadrature_order, on ideal taps; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ss_outpath |
+| ss res_scale=0.8 cap_scale=0.8 | outpath | duty_pct | 45 to 55 |  | not measured | the loop's row duty_cycle, on ideal taps; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ss_outpath |
+| ss res_scale=0.8 cap_scale=0.8 | outpath | djpp_ps | <= 10 |  | not measured | the loop's row period_jitter_dj, on ideal taps; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ss_outpath |
+| ss res_scale=0.8 cap_scale=0.8 | div4 | div4_start_ok | = 1 |  | not measured | div4 bench: 1 expected; no spec/div4/*/command.log or run.log in build/signoff/xing_x3ss_div4 |
+| ss res_scale=0.8 cap_scale=0.8 | div4 | div4_mhz | 299.7 to 300.3 |  | not measured | div4 bench: 300 expected (within 0.1 %); no spec/div4/*/command.log or run.log in build/signoff/xing_x3ss_div4 |
+| ss res_scale=0.8 cap_scale=0.8 | div4 | div4_mhz_600 | 149.85 to 150.15 |  | not measured | div4 bench: 150 expected (within 0.1 %); no spec/div4/*/command.log or run.log in build/signoff/xing_x3ss_div4 |
+| ss res_scale=0.8 cap_scale=0.8 | model | lock_time | <= 1000 cycles | 370.2 | met |  |
+| ss res_scale=0.8 cap_scale=0.8 | model | loop_bandwidth | <= 0.05 | 0.030381 | met |  |
+| ss res_scale=0.8 cap_scale=0.8 | model | g_max | <= 0.26 | 0.17378 | met | the design review R23: G <= 0.26 |
+| ff res_scale=1.2 cap_scale=1.2 | line | range_high_doubled_wire | >= 4.8 GHz | 10.471 | met | stated at ss only |
+| ff res_scale=1.2 cap_scale=1.2 | line | range_low | <= 2.4 GHz | 1.1122 | met |  |
+| ff res_scale=1.2 cap_scale=1.2 | line | range_high | >= 4.8 GHz | 10.848 | met |  |
+| ff res_scale=1.2 cap_scale=1.2 | line | band_overlap | >= 10 % | 50.039 | met |  |
+| ff res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_low | >= 20 mV |  | not measured | no spec/vwin/*/command.log or run.log in build/signoff/xing_x3ff_vwin |
+| ff res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_high | >= 20 mV |  | not measured | no spec/vwin/*/command.log or run.log in build/signoff/xing_x3ff_vwin |
+| ff res_scale=1.2 cap_scale=1.2 | pfd | pfd_first_pair_ok | = 1 | 1 | met | pfd bench: 1 expected |
+| ff res_scale=1.2 cap_scale=1.2 | pfd | pfd_sign_600_ok | = 1 | 1 | met | pfd bench: 1 expected |
+| ff res_scale=1.2 cap_scale=1.2 | pfd | pfd_overlap_ps | <= 40 | 20.708 | met | pfd bench: limit 40 ps at ss |
+| ff res_scale=1.2 cap_scale=1.2 | cdet | cdet_early_08 | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet |
+| ff res_scale=1.2 cap_scale=1.2 | cdet | cdet_early_12 | = 0 |  | not measured | cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet |
+| ff res_scale=1.2 cap_scale=1.2 | cdet | cdet_win_ok_lock | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet |
+| ff res_scale=1.2 cap_scale=1.2 | cdet | cdet_win_ok_late12 | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet |
+| ff res_scale=1.2 cap_scale=1.2 | cdet | cdet_win_ok_late6 | = 0 |  | not measured | cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet |
+| ff res_scale=1.2 cap_scale=1.2 | cdet | cdet_win_ok_early12 | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet |
+| ff res_scale=1.2 cap_scale=1.2 | cdet | cdet_win_ok_early6 | = 0 |  | not measured | cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet |
+| ff res_scale=1.2 cap_scale=1.2 | cdet | cdet_win_ok_harm | = 0 |  | not measured | cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet |
+| ff res_scale=1.2 cap_scale=1.2 | cdet | cdet_dnc_count_08 | = 2 |  | not measured | cdet bench: 2 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet |
+| ff res_scale=1.2 cap_scale=1.2 | cdet | cdet_dnc_blocked | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet |
+| ff res_scale=1.2 cap_scale=1.2 | cdet | cdet_early_08_600 | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet |
+| ff res_scale=1.2 cap_scale=1.2 | cdet | cdet_early_12_600 | = 0 |  | not measured | cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet |
+| ff res_scale=1.2 cap_scale=1.2 | cdet | cdet_win_ok_lock_600 | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet |
+| ff res_scale=1.2 cap_scale=1.2 | cdet | cdet_win_ok_harm_600 | = 0 |  | not measured | cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet |
+| ff res_scale=1.2 cap_scale=1.2 | cdet | cdet_dnc_count_08_600 | = 2 |  | not measured | cdet bench: 2 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet |
+| ff res_scale=1.2 cap_scale=1.2 | cdet | cdet_dnc_blocked_600 | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet |
+| ff res_scale=1.2 cap_scale=1.2 | refdet | refdet_ok_running | = 1 |  | not measured | refdet bench: 1 expected; no spec/refdet/*/command.log or run.log in build/signoff/xing_x3ff_refdet |
+| ff res_scale=1.2 cap_scale=1.2 | refdet | refdet_fall_ns | >= 3.3 |  | not measured | refdet bench: at least 3.3 ns wanted at the fastest corner; no spec/refdet/*/command.log or run.log in build/signoff/xing_x3ff_refdet |
+| ff res_scale=1.2 cap_scale=1.2 | outpath | arm_hold_ok | = 1 |  | not measured | outpath bench: 1 expected; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ff_outpath |
+| ff res_scale=1.2 cap_scale=1.2 | outpath | first_toggle_ok | = 1 |  | not measured | outpath bench: 1 expected; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ff_outpath |
+| ff res_scale=1.2 cap_scale=1.2 | outpath | quad_lag_ps | 78 to 130 |  | not measured | the loop's row quadrature_order, on ideal taps; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ff_outpath |
+| ff res_scale=1.2 cap_scale=1.2 | outpath | duty_pct | 45 to 55 |  | not measured | the loop's row duty_cycle, on ideal taps; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ff_outpath |
+| ff res_scale=1.2 cap_scale=1.2 | outpath | djpp_ps | <= 10 |  | not measured | the loop's row period_jitter_dj, on ideal taps; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ff_outpath |
+| ff res_scale=1.2 cap_scale=1.2 | div4 | div4_start_ok | = 1 |  | not measured | div4 bench: 1 expected; no spec/div4/*/command.log or run.log in build/signoff/xing_x3ff_div4 |
+| ff res_scale=1.2 cap_scale=1.2 | div4 | div4_mhz | 299.7 to 300.3 |  | not measured | div4 bench: 300 expected (within 0.1 %); no spec/div4/*/command.log or run.log in build/signoff/xing_x3ff_div4 |
+| ff res_scale=1.2 cap_scale=1.2 | div4 | div4_mhz_600 | 149.85 to 150.15 |  | not measured | div4 bench: 150 expected (within 0.1 %); no spec/div4/*/command.log or run.log in build/signoff/xing_x3ff_div4 |
+| ff res_scale=1.2 cap_scale=1.2 | model | lock_time | <= 1000 cycles | 511.4 | met |  |
+| ff res_scale=1.2 cap_scale=1.2 | model | loop_bandwidth | <= 0.05 | 0.033251 | met |  |
+| ff res_scale=1.2 cap_scale=1.2 | model | g_max | <= 0.26 | 0.18854 | met | the design review R23: G <= 0.26 |
+| ff_cold res_scale=1.2 cap_scale=1.2 | line | range_high_doubled_wire | >= 4.8 GHz | 12.772 | met | stated at ss only |
+| ff_cold res_scale=1.2 cap_scale=1.2 | line | range_low | <= 2.4 GHz | 1.2664 | met |  |
+| ff_cold res_scale=1.2 cap_scale=1.2 | line | range_high | >= 4.8 GHz | 13.219 | met |  |
+| ff_cold res_scale=1.2 cap_scale=1.2 | line | band_overlap | >= 10 % | 55.148 | met |  |
+| ff_cold res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_low | >= 20 mV |  | not measured | no spec/vwin/*/command.log or run.log in build/signoff/xing_x3ffcold_vwin |
+| ff_cold res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_high | >= 20 mV |  | not measured | no spec/vwin/*/command.log or run.log in build/signoff/xing_x3ffcold_vwin |
+| ff_cold res_scale=1.2 cap_scale=1.2 | pfd | pfd_first_pair_ok | = 1 | 1 | met | pfd bench: 1 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | pfd | pfd_sign_600_ok | = 1 | 1 | met | pfd bench: 1 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | pfd | pfd_overlap_ps | <= 40 | 17.649 | met | pfd bench: limit 40 ps at ss |
+| ff_cold res_scale=1.2 cap_scale=1.2 | cdet | cdet_early_08 | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet |
+| ff_cold res_scale=1.2 cap_scale=1.2 | cdet | cdet_early_12 | = 0 |  | not measured | cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet |
+| ff_cold res_scale=1.2 cap_scale=1.2 | cdet | cdet_win_ok_lock | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet |
+| ff_cold res_scale=1.2 cap_scale=1.2 | cdet | cdet_win_ok_late12 | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet |
+| ff_cold res_scale=1.2 cap_scale=1.2 | cdet | cdet_win_ok_late6 | = 0 |  | not measured | cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet |
+| ff_cold res_scale=1.2 cap_scale=1.2 | cdet | cdet_win_ok_early12 | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet |
+| ff_cold res_scale=1.2 cap_scale=1.2 | cdet | cdet_win_ok_early6 | = 0 |  | not measured | cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet |
+| ff_cold res_scale=1.2 cap_scale=1.2 | cdet | cdet_win_ok_harm | = 0 |  | not measured | cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet |
+| ff_cold res_scale=1.2 cap_scale=1.2 | cdet | cdet_dnc_count_08 | = 2 |  | not measured | cdet bench: 2 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet |
+| ff_cold res_scale=1.2 cap_scale=1.2 | cdet | cdet_dnc_blocked | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet |
+| ff_cold res_scale=1.2 cap_scale=1.2 | cdet | cdet_early_08_600 | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet |
+| ff_cold res_scale=1.2 cap_scale=1.2 | cdet | cdet_early_12_600 | = 0 |  | not measured | cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet |
+| ff_cold res_scale=1.2 cap_scale=1.2 | cdet | cdet_win_ok_lock_600 | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet |
+| ff_cold res_scale=1.2 cap_scale=1.2 | cdet | cdet_win_ok_harm_600 | = 0 |  | not measured | cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet |
+| ff_cold res_scale=1.2 cap_scale=1.2 | cdet | cdet_dnc_count_08_600 | = 2 |  | not measured | cdet bench: 2 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet |
+| ff_cold res_scale=1.2 cap_scale=1.2 | cdet | cdet_dnc_blocked_600 | = 1 |  | not measured | cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet |
+| ff_cold res_scale=1.2 cap_scale=1.2 | refdet | refdet_ok_running | = 1 |  | not measured | refdet bench: 1 expected; no spec/refdet/*/command.log or run.log in build/signoff/xing_x3ffcold_refdet |
+| ff_cold res_scale=1.2 cap_scale=1.2 | refdet | refdet_fall_ns | >= 3.3 |  | not measured | refdet bench: at least 3.3 ns wanted at the fastest corner; no spec/refdet/*/command.log or run.log in build/signoff/xing_x3ffcold_refdet |
+| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | arm_hold_ok | = 1 |  | not measured | outpath bench: 1 expected; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ffcold_outpath |
+| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | first_toggle_ok | = 1 |  | not measured | outpath bench: 1 expected; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ffcold_outpath |
+| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | quad_lag_ps | 78 to 130 |  | not measured | the loop's row quadrature_order, on ideal taps; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ffcold_outpath |
+| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | duty_pct | 45 to 55 |  | not measured | the loop's row duty_cycle, on ideal taps; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ffcold_outpath |
+| ff_cold res_scale=1.2 cap_scale=1.2 | outpath | djpp_ps | <= 10 |  | not measured | the loop's row period_jitter_dj, on ideal taps; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ffcold_outpath |
+| ff_cold res_scale=1.2 cap_scale=1.2 | div4 | div4_start_ok | = 1 |  | not measured | div4 bench: 1 expected; no spec/div4/*/command.log or run.log in build/signoff/xing_x3ffcold_div4 |
+| ff_cold res_scale=1.2 cap_scale=1.2 | div4 | div4_mhz | 299.7 to 300.3 |  | not measured | div4 bench: 300 expected (within 0.1 %); no spec/div4/*/command.log or run.log in build/signoff/xing_x3ffcold_div4 |
+| ff_cold res_scale=1.2 cap_scale=1.2 | div4 | div4_mhz_600 | 149.85 to 150.15 |  | not measured | div4 bench: 150 expected (within 0.1 %); no spec/div4/*/command.log or run.log in build/signoff/xing_x3ffcold_div4 |
+| ff_cold res_scale=1.2 cap_scale=1.2 | model | lock_time | <= 1000 cycles | 707.4 | met |  |
+| ff_cold res_scale=1.2 cap_scale=1.2 | model | loop_bandwidth | <= 0.05 | 0.044356 | met |  |
+| ff_cold res_scale=1.2 cap_scale=1.2 | model | g_max | <= 0.26 | 0.24323 | met | the design review R23: G <= 0.26 |
 
 ### The whole loop at X1 (ss temp=-40)
 
-- form: the specification's two runs; loop_gain (the transistors' G) 0.13373, G by the fit 0.15977, the model's G 0.19081; correction 1, settled 1
-- transistors' phase error a cycle, ps: 5.26 4.87 4.21 3.47 2.85 2.34 1.87 1.44 1.13; settled at -0.80612 ps; overshoot past it 0 ps (free of overshoot)
-- vctl's change over each pair after the first, uV: 257.7 228.9 198.7 172.0 150.1 124.0 103.9 81.6; the bench: zero net charge at -0.806 ps (fit rms 3.81 uV over 8 cycles, under 5 % of their span); dv/de 45.97 uV/ps, G = -dv/de x K_line = 0.134; correction right
-- the model's settling run from the preset, phase error a cycle after arm, ps: 23.77 23.77 19.58 15.82 12.61 10.00 8.18 6.48 5.23 4.12 3.14 2.59 1.94 1.57 1.21 0.79 0.60 0.41 0.37 0.32 0.25 0.13 -0.03 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18 -0.18; settled at -0.18018 ps; overshoot past it 0 ps (free of overshoot)
+- form: form not printed; loop_gain (the transistors' G) , G by the fit , the model's G ; correction , settled 
+- transistors' phase error a cycle, ps: (not printed); settled at  ps; overshoot past it  ps (not measured)
+- vctl's change over each pair after the first, uV: 1345.4 1327.4 -410.3 -597.8 -534.6 -474.2 -414.5 -364.2 -319.5; the bench: zero net charge at -11.601 ps (fit rms 437.80 uV over 9 pairs, OVER 5 % of their span); dv/de 152.15 uV/ps, G = -dv/de x K_line = 0.529; correction right
+- the model's settling run from the preset, phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 -0.59 -0.60 -0.60 -0.61 -0.61 -0.62; settled at  ps; overshoot past it 0 ps (free of overshoot)
 - what the figures mean here: the design failure note loop-fine-en-kick-cold
 
 ### Missed or not measured
 
-- none
+- X1 `ss temp=-40` loop loop_settled: not measured; 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log
+- X1 `ss temp=-40` loop loop_correction: not measured; 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log
+- X1 `ss temp=-40` loop loop_start: not measured; 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log
+- X1 `ss temp=-40` loop loop_lock_pairs: not measured; 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log
+- X1 `ss temp=-40` loop power_allocation: not measured; 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log; stated at tt only
+- X1 `ss temp=-40` loop quadrature_order: not measured; 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log
+- X1 `ss temp=-40` loop locked: not measured; 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log
+- X1 `ss temp=-40` loop locked_typical: not measured; 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log; stated at tt only
+- X1 `ss temp=-40` loop output_frequency: not measured; 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log
+- X1 `ss temp=-40` loop static_phase_error: not measured; 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log
+- X1 `ss temp=-40` loop period_jitter_dj: not measured; 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log
+- X1 `ss temp=-40` loop duty_cycle: not measured; 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log
+- X1 `ss temp=-40` loop model_agreement: not measured; 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log
+- X1 `ss temp=-40` loop power: not measured; 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log; stated at tt only
+- X1 `ss temp=-40` loop power_stretch (stretch): not measured; 1 of 1 runs gave no value: at ss temp=-40.0, the command of bench loop exited with 1: loop: model from the preset (30 s): arm at cycle 16.6, never locked; phase error a cycle after arm, ps: 24.52 24.52 21.08 17.57 14.63 12.26 10.24 8.40 6.73 6.00 4.73 3.92 3.17 2.41 2.02 1.52 1.08 0.93 0.57 0.48 0.34 -0.01 -0.08 -0.14 -0.22 -0.45 -0.48 -0.51 -0.52 -0.53 -0.54 -0.55 -0.56 -0.57 -0.58 ; see build/signoff/xing_x1_loop/spec/loop/ss_temp_-40.0/command.log; stated at tt only
+- X1 `ss temp=-40` loop loop_gain: not measured; the design review R23: G <= 0.26; not printed
+- X1 `ss temp=-40` model lock_time: MISSED (1100 against <= 1000 cycles)
+- X3 `ss res_scale=0.8 cap_scale=0.8` vwin accept_margin_low: not measured; no spec/vwin/*/command.log or run.log in build/signoff/xing_x3ss_vwin
+- X3 `ss res_scale=0.8 cap_scale=0.8` vwin accept_margin_high: not measured; no spec/vwin/*/command.log or run.log in build/signoff/xing_x3ss_vwin
+- X3 `ss res_scale=0.8 cap_scale=0.8` cdet cdet_early_08: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet
+- X3 `ss res_scale=0.8 cap_scale=0.8` cdet cdet_early_12: not measured; cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet
+- X3 `ss res_scale=0.8 cap_scale=0.8` cdet cdet_win_ok_lock: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet
+- X3 `ss res_scale=0.8 cap_scale=0.8` cdet cdet_win_ok_late12: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet
+- X3 `ss res_scale=0.8 cap_scale=0.8` cdet cdet_win_ok_late6: not measured; cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet
+- X3 `ss res_scale=0.8 cap_scale=0.8` cdet cdet_win_ok_early12: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet
+- X3 `ss res_scale=0.8 cap_scale=0.8` cdet cdet_win_ok_early6: not measured; cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet
+- X3 `ss res_scale=0.8 cap_scale=0.8` cdet cdet_win_ok_harm: not measured; cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet
+- X3 `ss res_scale=0.8 cap_scale=0.8` cdet cdet_dnc_count_08: not measured; cdet bench: 2 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet
+- X3 `ss res_scale=0.8 cap_scale=0.8` cdet cdet_dnc_blocked: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet
+- X3 `ss res_scale=0.8 cap_scale=0.8` cdet cdet_early_08_600: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet
+- X3 `ss res_scale=0.8 cap_scale=0.8` cdet cdet_early_12_600: not measured; cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet
+- X3 `ss res_scale=0.8 cap_scale=0.8` cdet cdet_win_ok_lock_600: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet
+- X3 `ss res_scale=0.8 cap_scale=0.8` cdet cdet_win_ok_harm_600: not measured; cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet
+- X3 `ss res_scale=0.8 cap_scale=0.8` cdet cdet_dnc_count_08_600: not measured; cdet bench: 2 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet
+- X3 `ss res_scale=0.8 cap_scale=0.8` cdet cdet_dnc_blocked_600: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ss_cdet
+- X3 `ss res_scale=0.8 cap_scale=0.8` refdet refdet_ok_running: not measured; refdet bench: 1 expected; no spec/refdet/*/command.log or run.log in build/signoff/xing_x3ss_refdet
+- X3 `ss res_scale=0.8 cap_scale=0.8` refdet refdet_fall_ns: not measured; refdet bench: at least 3.3 ns wanted at the fastest corner; no spec/refdet/*/command.log or run.log in build/signoff/xing_x3ss_refdet
+- X3 `ss res_scale=0.8 cap_scale=0.8` outpath arm_hold_ok: not measured; outpath bench: 1 expected; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ss_outpath
+- X3 `ss res_scale=0.8 cap_scale=0.8` outpath first_toggle_ok: not measured; outpath bench: 1 expected; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ss_outpath
+- X3 `ss res_scale=0.8 cap_scale=0.8` outpath quad_lag_ps: not measured; the loop's row quadrature_order, on ideal taps; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ss_outpath
+- X3 `ss res_scale=0.8 cap_scale=0.8` outpath duty_pct: not measured; the loop's row duty_cycle, on ideal taps; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ss_outpath
+- X3 `ss res_scale=0.8 cap_scale=0.8` outpath djpp_ps: not measured; the loop's row period_jitter_dj, on ideal taps; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ss_outpath
+- X3 `ss res_scale=0.8 cap_scale=0.8` div4 div4_start_ok: not measured; div4 bench: 1 expected; no spec/div4/*/command.log or run.log in build/signoff/xing_x3ss_div4
+- X3 `ss res_scale=0.8 cap_scale=0.8` div4 div4_mhz: not measured; div4 bench: 300 expected (within 0.1 %); no spec/div4/*/command.log or run.log in build/signoff/xing_x3ss_div4
+- X3 `ss res_scale=0.8 cap_scale=0.8` div4 div4_mhz_600: not measured; div4 bench: 150 expected (within 0.1 %); no spec/div4/*/command.log or run.log in build/signoff/xing_x3ss_div4
+- X3 `ff res_scale=1.2 cap_scale=1.2` vwin accept_margin_low: not measured; no spec/vwin/*/command.log or run.log in build/signoff/xing_x3ff_vwin
+- X3 `ff res_scale=1.2 cap_scale=1.2` vwin accept_margin_high: not measured; no spec/vwin/*/command.log or run.log in build/signoff/xing_x3ff_vwin
+- X3 `ff res_scale=1.2 cap_scale=1.2` cdet cdet_early_08: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet
+- X3 `ff res_scale=1.2 cap_scale=1.2` cdet cdet_early_12: not measured; cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet
+- X3 `ff res_scale=1.2 cap_scale=1.2` cdet cdet_win_ok_lock: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet
+- X3 `ff res_scale=1.2 cap_scale=1.2` cdet cdet_win_ok_late12: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet
+- X3 `ff res_scale=1.2 cap_scale=1.2` cdet cdet_win_ok_late6: not measured; cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet
+- X3 `ff res_scale=1.2 cap_scale=1.2` cdet cdet_win_ok_early12: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet
+- X3 `ff res_scale=1.2 cap_scale=1.2` cdet cdet_win_ok_early6: not measured; cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet
+- X3 `ff res_scale=1.2 cap_scale=1.2` cdet cdet_win_ok_harm: not measured; cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet
+- X3 `ff res_scale=1.2 cap_scale=1.2` cdet cdet_dnc_count_08: not measured; cdet bench: 2 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet
+- X3 `ff res_scale=1.2 cap_scale=1.2` cdet cdet_dnc_blocked: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet
+- X3 `ff res_scale=1.2 cap_scale=1.2` cdet cdet_early_08_600: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet
+- X3 `ff res_scale=1.2 cap_scale=1.2` cdet cdet_early_12_600: not measured; cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet
+- X3 `ff res_scale=1.2 cap_scale=1.2` cdet cdet_win_ok_lock_600: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet
+- X3 `ff res_scale=1.2 cap_scale=1.2` cdet cdet_win_ok_harm_600: not measured; cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet
+- X3 `ff res_scale=1.2 cap_scale=1.2` cdet cdet_dnc_count_08_600: not measured; cdet bench: 2 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet
+- X3 `ff res_scale=1.2 cap_scale=1.2` cdet cdet_dnc_blocked_600: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ff_cdet
+- X3 `ff res_scale=1.2 cap_scale=1.2` refdet refdet_ok_running: not measured; refdet bench: 1 expected; no spec/refdet/*/command.log or run.log in build/signoff/xing_x3ff_refdet
+- X3 `ff res_scale=1.2 cap_scale=1.2` refdet refdet_fall_ns: not measured; refdet bench: at least 3.3 ns wanted at the fastest corner; no spec/refdet/*/command.log or run.log in build/signoff/xing_x3ff_refdet
+- X3 `ff res_scale=1.2 cap_scale=1.2` outpath arm_hold_ok: not measured; outpath bench: 1 expected; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ff_outpath
+- X3 `ff res_scale=1.2 cap_scale=1.2` outpath first_toggle_ok: not measured; outpath bench: 1 expected; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ff_outpath
+- X3 `ff res_scale=1.2 cap_scale=1.2` outpath quad_lag_ps: not measured; the loop's row quadrature_order, on ideal taps; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ff_outpath
+- X3 `ff res_scale=1.2 cap_scale=1.2` outpath duty_pct: not measured; the loop's row duty_cycle, on ideal taps; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ff_outpath
+- X3 `ff res_scale=1.2 cap_scale=1.2` outpath djpp_ps: not measured; the loop's row period_jitter_dj, on ideal taps; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ff_outpath
+- X3 `ff res_scale=1.2 cap_scale=1.2` div4 div4_start_ok: not measured; div4 bench: 1 expected; no spec/div4/*/command.log or run.log in build/signoff/xing_x3ff_div4
+- X3 `ff res_scale=1.2 cap_scale=1.2` div4 div4_mhz: not measured; div4 bench: 300 expected (within 0.1 %); no spec/div4/*/command.log or run.log in build/signoff/xing_x3ff_div4
+- X3 `ff res_scale=1.2 cap_scale=1.2` div4 div4_mhz_600: not measured; div4 bench: 150 expected (within 0.1 %); no spec/div4/*/command.log or run.log in build/signoff/xing_x3ff_div4
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` vwin accept_margin_low: not measured; no spec/vwin/*/command.log or run.log in build/signoff/xing_x3ffcold_vwin
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` vwin accept_margin_high: not measured; no spec/vwin/*/command.log or run.log in build/signoff/xing_x3ffcold_vwin
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` cdet cdet_early_08: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` cdet cdet_early_12: not measured; cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` cdet cdet_win_ok_lock: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` cdet cdet_win_ok_late12: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` cdet cdet_win_ok_late6: not measured; cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` cdet cdet_win_ok_early12: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` cdet cdet_win_ok_early6: not measured; cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` cdet cdet_win_ok_harm: not measured; cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` cdet cdet_dnc_count_08: not measured; cdet bench: 2 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` cdet cdet_dnc_blocked: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` cdet cdet_early_08_600: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` cdet cdet_early_12_600: not measured; cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` cdet cdet_win_ok_lock_600: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` cdet cdet_win_ok_harm_600: not measured; cdet bench: 0 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` cdet cdet_dnc_count_08_600: not measured; cdet bench: 2 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` cdet cdet_dnc_blocked_600: not measured; cdet bench: 1 expected; no spec/cdet/*/command.log or run.log in build/signoff/xing_x3ffcold_cdet
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` refdet refdet_ok_running: not measured; refdet bench: 1 expected; no spec/refdet/*/command.log or run.log in build/signoff/xing_x3ffcold_refdet
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` refdet refdet_fall_ns: not measured; refdet bench: at least 3.3 ns wanted at the fastest corner; no spec/refdet/*/command.log or run.log in build/signoff/xing_x3ffcold_refdet
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` outpath arm_hold_ok: not measured; outpath bench: 1 expected; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ffcold_outpath
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` outpath first_toggle_ok: not measured; outpath bench: 1 expected; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ffcold_outpath
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` outpath quad_lag_ps: not measured; the loop's row quadrature_order, on ideal taps; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ffcold_outpath
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` outpath duty_pct: not measured; the loop's row duty_cycle, on ideal taps; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ffcold_outpath
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` outpath djpp_ps: not measured; the loop's row period_jitter_dj, on ideal taps; no spec/outpath/*/command.log or run.log in build/signoff/xing_x3ffcold_outpath
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` div4 div4_start_ok: not measured; div4 bench: 1 expected; no spec/div4/*/command.log or run.log in build/signoff/xing_x3ffcold_div4
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` div4 div4_mhz: not measured; div4 bench: 300 expected (within 0.1 %); no spec/div4/*/command.log or run.log in build/signoff/xing_x3ffcold_div4
+- X3 `ff_cold res_scale=1.2 cap_scale=1.2` div4 div4_mhz_600: not measured; div4 bench: 150 expected (within 0.1 %); no spec/div4/*/command.log or run.log in build/signoff/xing_x3ffcold_div4
 
 ## The loop at other references and duties
 
@@ -1342,9 +1478,11 @@ signoff/pending at the time of writing: every row not met and every item not bui
 
 | item | reason (first clause; the whole text in signoff/pending) |
 |---|---|
-| wireload | make wireload ran every transistor bench with cwire = 0.3 fF (runs/wireload.md, 2026-12-21 |
+| cieda:spec:loop_start | missed at tt |
+| cieda:spec:loop_lock_pairs | missed at tt |
 | cieda:spec:static_phase_error_mismatch | missed |
 | cieda:spec:static_phase_error_mismatch_600 | missed |
 | gain_mismatch | not a row |
 | accept_mismatch | not a row |
-| djpp_mismatch | not a row |
+| crossing_x1_lock | not met outside CI: at the crossing X1 (ss at -40 C) the 1.2 GHz lock point lies in band 0 at 0.351 V, 8 mV under vil (0.359 V), so the model bench's cold start at 1.2 GHz and 40 % duty never locks (lock_time 1100 cycles against 1000) and the loop bench's settling run never locks (runs/crossings.md, python -m cieda.crossings on commit 94cdb90, whose circuits are this one's) |
+| crossing_x3_decks | not run |
