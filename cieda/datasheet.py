@@ -73,7 +73,8 @@ RECORDS = (("budget.md", "Random jitter (estimate)", (), ""),
             "took vctl on the loop filter (failure note loop-vctl-clamp-n6), which moves only the X1 loop run's "
             "start. The deck benches (vwin, cdet, refdet, outpath, div4) did not run at X3: signoff refuses "
             "res_scale and cap_scale on a deck that never uses them (signoff/pending)."),
-           ("loop-sweep.md", "The loop at other references and duties", (), ""))
+           ("loop-sweep.md", "The loop at other references and duties", (),
+            "Made on commit 5be315d, with the first cut's line; not run again on the line's second cut."))
 PLOTS = (("tuning-tt.png", "tuning curves: every band's 4 / 8d over the pump's window, the tuning bench's sweep at tt",
           "make tuning: runs/tuning/tt.csv (commit {tuning_tt})"),
          ("tuning-ss.png", "the same at ss", "make tuning: runs/tuning/ss.csv (commit {tuning_ss})"),
@@ -259,11 +260,10 @@ def mismatch_section(name):
     lines = [f"Figures of {name}; the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, "
              "15 mV sigma threshold offset per device instance.", "",
              "| figure | value |", "|---|---|",
-             f"| tap spacing error, rms over stages and seeds (row tap_spacing) | {need(f, 'tap_rms_ps', 'mismatch'):.2f} ps |",
+             f"| tap spacing error, rms over stages and seeds (rows tap_spacing, at most 4, and "
+             f"tap_spacing_allocation, at most 1.5) | {need(f, 'tap_rms_ps', 'mismatch'):.2f} ps |",
              f"| tap spacing error, largest | {need(f, 'tap_max_ps', 'mismatch'):.2f} ps |",
              f"| 8d's sigma over seeds, at a fixed vctl | {need(f, 'd8_sigma_ps', 'mismatch'):.2f} ps |",
-             f"| tap spacing error, rms, against the second cut's allocation (row tap_spacing_allocation) | "
-             f"{need(f, 'tap_rms_ps', 'mismatch'):.2f} ps (at most 1.5) |",
              f"| 4x clock period jitter from each seed's tap times, worst seed (row djpp_mismatch) | "
              f"{need(f, 'djpp_mismatch_ps', 'mismatch'):.2f} ps (nominal {need(f, 'djpp_nominal_ps', 'mismatch'):.2f}) |",
              f"| line power, nominal | {need(f, 'line_power_uw', 'mismatch'):.0f} uW |",
@@ -350,7 +350,9 @@ def blocks_section(folder=BLOCKS):
     name, _ = run_name(folder)
     cs = corners()
     parts = [f"Every figure that each block bench printed, at each corner: {name}. The benches' files name what "
-             "each figure is (the decks' measures, the Python benches' docstrings)."]
+             "each figure is (the decks' measures, the Python benches' docstrings). Its circuits are this "
+             "datasheet's but for the bias block's pbias replica, which the line's second cut made m = N lines; "
+             "the pump bench holds that block, so its figures are of the first cut's replica."]
     for bench in BLOCK_BENCHES:
         found = {c: block_figures(folder, bench, c) for c in cs}
         names = list(dict.fromkeys(n for c in cs for n in found[c]))

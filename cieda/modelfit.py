@@ -273,9 +273,11 @@ RSHUNT = "1e9"  # ohm from every node to ground, run_own's last try
 
 
 def with_rshunt(deck):
-    """The deck with RSHUNT from every node to ground: 1 nS, 0.4 nA at a held vctl, 0.3 aC a 1.2 GHz
-    cycle through its source (0.01 ps of error at 35 aC a ps), 1e-4 of the pump's uA currents; the
-    model's pump run of the second-cut pfd at ff_cold solved so where both solvers failed."""
+    """The deck with RSHUNT from every node to ground. It is no stand-in for junction leakage: it
+    lands on the devices' internal nodes too, and the idle pump, bias, filter and comparators then
+    draw 9 nA from a held vctl at tt and 12 to 18 nA at ss (0.02 to 2.2 nA without it; the design
+    review R32). No paired deck removes its share yet: a run that takes this step says so in its log
+    (signoff/pending shunt_gain_pump)."""
     new, count = re.subn(r"(?m)^(\.options\b.*)$", r"\1 rshunt=" + RSHUNT, deck, count=1)
     if count != 1:
         raise SpiceError("the deck has no .options line to add rshunt to")
@@ -425,9 +427,8 @@ def check_line(line):
     residual = line.residual()
     if not residual <= RESIDUAL:
         raise SpiceError(f"the line's fit is off its points by {100 * residual:.2f} % (> {100 * RESIDUAL:.0f} %)")
-    for band, (v, _) in line.points.items():
-        grid = np.linspace(v[0], v[-1], 101)
-        if np.any(line.kline(band, grid) > 0):
+    for band in line.points:
+        if line.rises(band):
             raise SpiceError(f"band {band}: the fitted 8d rises with vctl somewhere in the window")
     return residual
 

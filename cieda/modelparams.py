@@ -98,7 +98,7 @@ class Line:
                     # degree lower: at ff_cold the second cut's band 0 is flat at the window's foot
                     # where the banked bands are steep, and the quadratic overshot there (failure
                     # note line-n6-bank-unit)
-                    if not np.any(self.kline(band, np.linspace(vb[0], vb[-1], 101)) > 0):
+                    if not self.rises(band):
                         break
 
     def _s(self, x, derivative=False):
@@ -115,6 +115,11 @@ class Line:
         v = self.points[band][0]
         x = np.clip(vctl, v[0], v[-1])
         return 8 * self.d(band, x) * (self._s(x, True) + np.polyval(np.polyder(self.coef[band]), x))
+
+    def rises(self, band):
+        """True where the band's fitted 8d rises with vctl anywhere in its measured span."""
+        v = self.points[band][0]
+        return bool(np.any(self.kline(band, np.linspace(v[0], v[-1], 101)) > 0))
 
     def residual(self):
         """Largest |fit / measured - 1| over every measured point."""
