@@ -26,6 +26,7 @@ R13, R14, R18, R20):
           started in lock (the logic's outputs as sources in their lock state, cieda.loopdeck
           lock_state_lines, the detector on from the first reference rise), at TSTEP steps: vctl
           preset where the line's fit puts tap 8 at the pump's zero-charge error at the lock point,
+          moved by one Newton step on a full line run there at TSTEP (on_full_line),
           and held there through the line's power-up with the pump's mirror gates and its off legs'
           floating sources at their operating point (cieda.loopdeck.preset_clamp_lines, released
           after CLAMP_PAIRS of the detector's pairs: the sag and the kicks that power-up gives them go
@@ -53,6 +54,7 @@ Figures (stdout, as signoff reads them; each names its run in the log, and `form
     lock_pairs    two runs: the pairs that window holds
     start_err_ps  two runs: |the first measured pair's error less the intended start| (the pump's
                   zero-charge error at the lock point), within START_TOL (start_err_signed_ps: signed)
+    offset_gap_ps two runs: |the zero-charge offset less the pump block deck's zero-charge error| (R36)
     step_ps       two runs: the first pair after the frequency step, less the zero-charge offset
     quad_lag_ps   c2q's rise after c2i's (T/8: R10; 3T/8 is the wrong sign)
     power_mw      supply power over the window (every transistor block; the logic is outside)
@@ -176,6 +178,26 @@ def vctl_for(lock, period, error):
     """The preset vctl that moves the full line's 8d to period + error from the lock point
     {vctl, kline, d8_line}: vctl0 = v_lock + (T + e - 8d_line) / K_line."""
     return lock["vctl"] + (period + error - lock["d8_line"]) / lock["kline"]
+
+
+def on_full_line(header, netlist, folder, lock, period, error):
+    """vctl_for's preset moved by one Newton step on the full line run at the transistor run's step.
+
+    K_line is the fit's slope at the lock point, a few mV from the preset, and the fit's full line
+    runs at a 4 ps step where the transistor run takes 2 ps: at tt, 1.2 GHz the preset's 8d read
+    0.57 ps short of its aim from the slope and 0.34 ps more from the step, most of the 1.03 ps
+    the run started off (failure note loop-preset-newton).
+    """
+    vctl = vctl_for(lock, period, error)
+    vdd = param("vdd")
+    pbias = linechar.bias_table(header, netlist, folder, vdd)
+    step = modelfit.Step("preset", log)
+    d8, _ = modelfit.full_line(header, netlist, folder, vdd, pbias, lock["band"], vctl, step, log, period=period,
+                               tmax=f"{TSTEP * 1e12:g}p", name="line_preset")
+    moved = vctl + (period + error - d8) / lock["kline"]
+    step.done(f"the full line at the preset {vctl:.5f} V, at a {TSTEP * 1e12:g} ps step: 8d {d8 * 1e12:.2f} ps against "
+              f"{(period + error) * 1e12:.2f} ps; the preset moves to {moved:.5f} V")
+    return moved
 
 
 def preset(params, period=1 / FREF, lock=None, error=PRESET_ERROR):
@@ -675,8 +697,8 @@ def main(fref=FREF, duty=0.5, bench="loop"):
         err_pct = 100 * measure.phase_step_error(errors, model, WINDOW)
     else:
         error_b = pump.zero
-        vctl_b = vctl_for(lock, period, error_b)
-        log(f"the transistor run starts from vctl {vctl_b:.4f} V, tap 8 late by {error_b * 1e12:+.3f} ps by the line's fit: "
+        vctl_b = on_full_line(header, netlist, folder, lock, period, error_b)
+        log(f"the transistor run starts from vctl {vctl_b:.4f} V, tap 8 late by {error_b * 1e12:+.3f} ps by the full line: "
             f"the pump's zero-charge error at the lock point (the model settled at {model_settled * 1e12:+.3f} ps)")
         ops = operating_point(header, netlist, folder, vctl_b, icp, band=band)
         held = list(SLOW) + floating_nodes(icp)
@@ -689,6 +711,9 @@ def main(fref=FREF, duty=0.5, bench="loop"):
                                                         clamps=clamps)
         out["start_err_signed_ps"] = float(errors[0] - error_b) * 1e12
         out["start_err_ps"] = abs(out["start_err_signed_ps"])
+        out["offset_gap_ps"] = abs(out["spe_signed_ps"] - error_b * 1e12)
+        log(f"the whole loop's zero-charge offset {out['spe_signed_ps']:+.3f} ps against its pump block deck's "
+            f"{error_b * 1e12:+.3f} ps (cieda.pumppoint): {out['offset_gap_ps']:.3f} ps apart")
         log(f"the first compared pair's error {errors[0] * 1e12:+.3f} ps, {out['start_err_signed_ps']:+.3f} ps from the intended "
             f"start ({'within' if abs(errors[0] - error_b) <= START_TOL else 'OUTSIDE'} {START_TOL * 1e12:g} ps)")
         # the lock flag: the settling run's; where the band was the search's, the search's own run

@@ -455,7 +455,7 @@ def lock_point(line, vlo, vhi, period=T_1G2):
     return best
 
 
-def full_line(header, netlist, folder, vdd, pbias, band, vctl, step, note, period=T_1G2):
+def full_line(header, netlist, folder, vdd, pbias, band, vctl, step, note, period=T_1G2, tmax=TMAX_LINE, name=None):
     """(8d, dl_fix) in s from one full dline run at (band, vctl), the reference at 1 / period (1.2 GHz
     unless given): buffered tap 0 to buffered tap 8, and ref to buffered tap 0 (the line bench's
     deck, ref written too)."""
@@ -468,7 +468,7 @@ def full_line(header, netlist, folder, vdd, pbias, band, vctl, step, note, perio
             raise SpiceError("the line deck has no single .endc: cieda.linechar's decks changed")
         return deck.replace(".endc", "wrdata lineref.txt v(ref) v(t0)\n.endc")
 
-    run_stepped(make, folder, f"line_b{band}_v{vctl * 1000:.0f}", TMAX_LINE, note)
+    run_stepped(make, folder, name or f"line_b{band}_v{vctl * 1000:.0f}", tmax, note)
     step.add(tstop)
     d8 = linechar.tap_delay(Path(folder) / "line.txt", "t8", vdd, half)
     if d8 is None:

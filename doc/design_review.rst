@@ -215,7 +215,11 @@ gives.
        1.17, 1.40, 1.10, 1.20 ps at 600 MHz, against 4.4 to 6.1 ps over the whole run with the step's
        cycles; duty 49.55 to 50.32 %; the first pair 0.003 to 0.41 ps from its intended start; four
        pairs at lock everywhere; every zero-charge fit under 5 % of its span (0.34 to 3.13 uV rms),
-       ``model_agreement`` 1.5 to 11.2 %
+       ``model_agreement`` 1.5 to 11.2 %; with the line's second cut the tt run started 1.03 ps off
+       (signoff run on a clean clone of commit a5000cc), from the preset's slope and time step, which
+       a Newton step on a full line run at the preset mends (failure note loop-preset-newton):
+       ``signoff sim`` of loop and loop600 at each corner, 2026-12-23, first pair 0.05 to 0.18 ps from
+       its intended start, four pairs at lock everywhere
      - fixed
    * - R25 the line's matching needs N of 4 to 6, and power to match
      - high
@@ -313,9 +317,14 @@ gives.
      - pending: with the window detector's cut
    * - R36 the block decks and the whole loop disagreed on the offset
      - medium
-     - not built: the row of the whole loop's zero-charge offset against its own block deck's
-     - none yet
-     - pending: with the pfd's cut
+     - the loop benches print the whole loop's zero-charge offset against its own pump block deck's
+       (cieda.pumppoint), as the project rows ``loop_offset_agreement`` and
+       ``loop600_offset_agreement`` (at most 1 ps, every corner); the second cut's pfd, whose loop
+       offset read -9.2 ps against -1.7 ps, is not built: the cause is not yet found
+     - with the first cut's pfd and pump, ``signoff sim`` of loop and loop600 at each corner,
+       2026-12-23: 0.01, 0.21, 0.25 and 0.53 ps apart at 1.2 GHz (tt, ss, ff, ff_cold), 0.71, 0.12
+       0.55 and 0.35 ps at 600 MHz (tt, ss, ff, ff_cold)
+     - pending: the pfd's cut (the architecture's third cut)
    * - case 1: bands rejected in COARSE block the step FINE needs
      - high
      - only a FINE step marks a band rejected

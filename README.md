@@ -66,6 +66,8 @@ Every row at every corner in signoff run signoff/cieda.toml on a clean clone of 
 | static_phase_error_mismatch_600 | <= 6 ps | 22.67 | 18.76 |  |  | -16.7 ps (missed) | spe_mismatch | schematic (transistors) | run a5000cc |
 | loop_start | <= 1 ps | 1.03 | 0.4663 | 0.3757 | 0.06671 | -0.0301 ps (missed) | loop | schematic (transistors) | run a5000cc |
 | loop_lock_pairs | >= 3 | 1 | 4 | 4 | 4 | -2 (missed) | loop | schematic (transistors) | run a5000cc |
+| loop_offset_agreement | <= 1 ps |  |  |  |  | not measured | loop | schematic (transistors) | |
+| loop600_offset_agreement | <= 1 ps |  |  |  |  | not measured | loop600 | schematic (transistors) | |
 | loop600_start | <= 1 ps | 0.8492 | 0.04355 | 0.4944 | 0.6948 | +0.151 ps | loop600 | schematic (transistors) | run a5000cc |
 | loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | run a5000cc |
 | loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | run a5000cc |

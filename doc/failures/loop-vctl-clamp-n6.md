@@ -40,3 +40,6 @@ Two further attempts, not landed. The run's start stays near 1 ps at tt (1.03 ps
 - The clamps were let go over a reference period, falling e-fold by e-fold, so that vctl would
   leave them at the mean of the kicks. Each clamp then weakened during the last clamped pair, and
   the pump's mirror gates moved with it. The run at tt started 5.5 ps off, with no pair at lock.
+
+The miss that these attempts left at tt came mostly from the preset's slope and time step, not
+from the kicks: failure note loop-preset-newton, which mends it.
