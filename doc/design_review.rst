@@ -322,7 +322,7 @@ gives.
        ``loop600_offset_agreement`` (at most 1 ps, every corner); the second cut's pfd, whose loop
        offset read -9.2 ps against -1.7 ps, is not built: the cause is not yet found
      - with the first cut's pfd and pump, ``signoff sim`` of loop and loop600 at each corner,
-       2026-12-23: 0.01, 0.21, 0.25 and 0.53 ps apart at 1.2 GHz (tt, ss, ff, ff_cold), 0.71, 0.12
+       2026-12-23: 0.01, 0.21, 0.25 and 0.53 ps apart at 1.2 GHz (tt, ss, ff, ff_cold), 0.71, 0.12,
        0.55 and 0.35 ps at 600 MHz (tt, ss, ff, ff_cold)
      - pending: the pfd's cut (the architecture's third cut)
    * - case 1: bands rejected in COARSE block the step FINE needs
