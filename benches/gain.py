@@ -7,7 +7,9 @@ this bench runs the model bench's first and last steps without its cold starts:
   fit     cieda.modelfit.fit at this corner, in this run, from the transistor blocks of its `cell`
           list (the model bench's list): the line's points, the pump's charge per phase error at
           every code, the filter's C_F, the window's trip points (model_params.sp and
-          model_fit.json in the run folder)
+          model_fit.json in the run folder). A block deck whose operating point neither sparse
+          solver finds starts from a ramped supply (cieda.modelfit.ramped_start), and the log and
+          the fit's pump note say so: the pump deck at ss and -40 C does (failure note gain-pump-op-n6)
   gain    cieda.loopgain.figures, the model bench's own computation: G = cp_q(code) |K_line| / C_F
           at every lock point of an in-range reference across the outer window, each band at the
           logic's table code (cieda.ctrlbits.icp_table)

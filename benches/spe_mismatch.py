@@ -38,7 +38,7 @@ there). A seed whose charge does not rise with the error over c -/+ E (a dead zo
 a pump that does not follow its inputs) is measured again over c -/+ WIDE x E; where it does not
 rise there either, the seed has no zero of net charge, no static phase error, and the row reads
 NO_ZERO_PS. A deck whose operating point is not found runs again with the other sparse solver, then
-with rshunt (cieda.modelfit.with_fallbacks).
+from a ramped supply (cieda.modelfit.with_fallbacks).
 
 Groups (GROUP_CORNERS): each seed again with only one group's devices drawn (GROUPS: the pump with
 its bias block, the pfd, the tap buffers), the rest nominal; each group's sigma of offset about the
@@ -69,6 +69,7 @@ Figures (1.2 GHz: spe_*; 600 MHz: spe600_*):
   spe_aC_per_ps     the nominal charge a ps of error
   spe_band, spe_code, spe_vctl_lock_v, spe_tap_rise_ps, spe_k_line_ps_per_v  the lock point
   group_<g>_sigma_ps, group_<g>_max_ps  (GROUP_CORNERS) each group alone: sigma and largest move
+  group_ratio  (GROUP_CORNERS) spe_sigma_ps over the groups' root-sum-square
   g<max|min>_nominal, _band, _vctl_v, _icp_ua, _icp_min_ratio, _icp_max_ratio, _icp_sigma_pct,
   _seeds_min, _seeds_max   G and Icp over the seeds at the fitted G_max and G_min lock points
   accept_margin_<lo|hi>_nominal_mv, accept_margin_<lo|hi>_worst_mv, accept_seeds_stuck
@@ -332,7 +333,7 @@ def offset_run(header, netlist, folder, library, seed, errors, tag, point, waves
             note(f"{name}: timestep too small at 1p; once more with the other sparse solver as {name}_solver")
             return modelfit.run_own(spice.other_solver(text), folder, f"{name}_solver", "1p", "1p", note, other=False)
 
-    # ff_cold: the other solver, then rshunt (design failure note spe-ff-cold-operating-point)
+    # ff_cold: the other solver, then a ramped start (design failure notes spe-ff-cold-operating-point, gain-pump-op-n6)
     modelfit.with_fallbacks(tried, deck, tag, note)
     q, w = charges(folder, plan, waves)
     return plan, q, w, drawn
@@ -580,6 +581,12 @@ def main():
             out[f"group_{group}_max_ps"] = float(np.max(np.abs(x)) * 1e12)
             note(f"group {group} alone (devices of {', '.join(sorted(only))}): sigma {np.std(x) * 1e12:.2f} ps, "
                  f"largest move {np.max(np.abs(x)) * 1e12:.2f} ps off the nominal offset")
+        # all drawn together against the groups' root-sum-square: over 1 where the worst seeds' charge
+        # per ps collapsed with their pump current (1.4 in the first cut; the architecture, Third cut)
+        rss = float(np.sqrt(sum(out[f"group_{group}_sigma_ps"] ** 2 for group in GROUPS)))
+        out["group_ratio"] = out["spe_sigma_ps"] / rss
+        note(f"all drawn together: sigma {out['spe_sigma_ps']:.2f} ps, {out['group_ratio']:.2f} times the groups' "
+             f"root-sum-square {rss:.2f} ps")
 
     # 600 MHz (tt and ss): its project row
     if corner in CORNERS_600:

@@ -71,7 +71,10 @@ block simulations in folder, one at a time, and fits every parameter that model/
 The runs' counts, simulated time and core time go to note() step by step. The runs that start
 from a DC point (window, static, filter, vwin) go through cieda.spice.run_dc, which tries the other
 sparse solver where the first finds no point (at ff_cold, design failure note
-pump-static-convergence). Every failure raises cieda.spice.SpiceError with what failed.
+pump-static-convergence); the pump, refdet and cdet runs go through run_own, which tries the other
+solver too and, where neither finds the point, starts the deck from a ramped supply (ramped_start;
+the pump deck at ss and -40 C, failure note gain-pump-op-n6). Every failure raises
+cieda.spice.SpiceError with what failed.
 """
 
 import json
@@ -230,7 +233,8 @@ def stepped(run, name, tmax, fine, note):
         try:
             return run(step)
         except SpiceError as error:
-            if "timestep too small" not in str(error).lower() or k == len(steps) - 1:
+            # an operating point that fails names a too small step too: a finer step finds it no better
+            if "timestep too small" not in str(error).lower() or no_point(error) or k == len(steps) - 1:
                 raise
             note(f"{name}: timestep too small at a {step} step; again at {steps[k + 1]}")
 
@@ -245,43 +249,82 @@ def run_stepped(make, folder, name, tmax, note):
 def run_own(deck, folder, name, tmax, fine, note, other=True):
     """spice.run of a deck of this module whose tran line names {TMAX}, at tmax, and finer
     (stepped(), down to fine) where it stops with 'timestep too small'; where its operating point
-    is not found, once more the same way with the other sparse solver as name_other, then with
-    rshunt as name_rshunt (other=True):
-    at ff_cold the pfd and pump decks' operating points are found, or not, by the solver's path
-    (design failure notes pump-static-convergence, spe-ff-cold-operating-point; the model bench's
-    pump run of the second-cut pfd at ff_cold solved with SPARSE where KLU failed)."""
+    is not found, with_fallbacks() (other=True): at ff_cold the pfd and pump decks' operating points
+    are found, or not, by the solver's path (design failure notes pump-static-convergence,
+    spe-ff-cold-operating-point; the model bench's pump run of the second-cut pfd at ff_cold solved
+    with SPARSE where KLU failed), and at ss and -40 C the pump deck's with neither solver (failure
+    note gain-pump-op-n6)."""
     def run(text, label):
         return stepped(lambda step: spice.run(text.replace("{TMAX}", step), folder, label), label, tmax, fine, note)
     return with_fallbacks(run, deck, name, note) if other else run(deck, name)
 
 
+def no_point(error):
+    return "operating point" in str(error).lower()
+
+
 def with_fallbacks(run, deck, name, note):
     """run(deck, name), and where its operating point is not found, once more with the other sparse
-    solver as name_other, then with rshunt as name_rshunt: at ff_cold an operating point is found,
-    or not, by the solver's path; the point is unique, so the way it is found moves no result."""
-    tries = [(deck, name), (spice.other_solver(deck), f"{name}_other"), (with_rshunt(deck), f"{name}_rshunt")]
-    for k, (text, label) in enumerate(tries):
-        try:
-            return run(text, label)
-        except SpiceError as error:
-            if "operating point" not in str(error).lower() or k == len(tries) - 1:
-                raise
-            note(f"{label}: no operating point; once more as {tries[k + 1][1]}")
+    solver as name_other (the point is unique, so the way it is found moves no result); where that
+    finds none either, the deck starts from a ramped supply (ramped_start, as name_ramp then
+    name_ramped). run(text, label) runs a deck and returns its log's text."""
+    try:
+        return run(deck, name)
+    except SpiceError as error:
+        if not no_point(error):
+            raise
+        note(f"{name}: no operating point; once more as {name}_other")
+    try:
+        return run(spice.other_solver(deck), f"{name}_other")
+    except SpiceError as error:
+        if not no_point(error):
+            raise
+    return ramped_start(run, deck, name, note)
 
 
-RSHUNT = "1e9"  # ohm from every node to ground, run_own's last try
+# The ramped start (the design review R32; known-here, "A nearly floating node" and after). At ss and
+# -40 C the pump deck's idle legs' mirror sources, held by leakage and 1 Gohm alone, settle over
+# microseconds: 86 mV under vctl 200 ns after the ramp, 5.5 mV after 5 us, 5.3 mV after 20 us
+# (failure note gain-pump-op-n6). A step of 1 ns while the supply was below 0.2 V stopped the ramp with 'timestep
+# too small'; a PWL point every 0.1 ns of the ramp holds the step short there, and 10 ns steps then
+# run 5 us in 5 s of core.
+RAMP = 5e-9                     # s, the supply from 0 to vdd
+RAMP_POINTS = 50                # PWL points on the ramp (breakpoints)
+RAMP_TMAX = 10e-9               # s, the ramp run's largest step
+RAMP_SETTLE = (5e-6, 20e-6)     # s, the settling after the ramp: the first, then once more where not settled
+RAMP_WINDOW = 4 * RAMP_TMAX     # s, the printed window at the end, over which the drift is read
+SETTLE_V = 0.1e-3               # V: settled where no node drifts more than this over as long as the deck runs
+RAMPED = "the deck starts from a ramped supply"  # said in the note of a run that takes it
 
 
-def with_rshunt(deck):
-    """The deck with RSHUNT from every node to ground. It is no stand-in for junction leakage: it
-    lands on the devices' internal nodes too, and the idle pump, bias, filter and comparators then
-    draw 9 nA from a held vctl at tt and 12 to 18 nA at ss (0.02 to 2.2 nA without it; the design
-    review R32). No paired deck removes its share yet: a run that takes this step says so in its log
-    (signoff/pending shunt_gain_pump)."""
-    new, count = re.subn(r"(?m)^(\.options\b.*)$", r"\1 rshunt=" + RSHUNT, deck, count=1)
-    if count != 1:
-        raise SpiceError("the deck has no .options line to add rshunt to")
-    return new
+def ramped_start(run, deck, name, note):
+    """run() of the deck from the state its circuit reaches on a ramped supply: a transient of the same
+    circuit (cieda.spice.ramp_deck: the supply ramped from 0 to vdd over RAMP, every other source held
+    at its t = 0 value, under uic) settles RAMP_SETTLE[0], then RAMP_SETTLE[1] where a node still
+    drifts; settled where no node's drift over the last RAMP_WINDOW, scaled to the deck's run, exceeds
+    SETTLE_V. Its last point's node voltages become the deck's .ic lines (cieda.spice.with_ic: held
+    through the operating point, so the devices' internal nodes start consistent), and the deck runs
+    as name_ramped. Each step is written to note(); SpiceError where the circuit does not settle."""
+    length = spice.tran_stop(deck)
+    for k, settle in enumerate(RAMP_SETTLE):
+        text = spice.ramp_deck(deck, ramp=RAMP, points=RAMP_POINTS, settle=settle, window=RAMP_WINDOW, tmax=RAMP_TMAX)
+        span, nodes = spice.ramp_state(run(text, f"{name}_ramp"), deck)
+        drift = {node: (last - first) * length / span for node, (first, last) in nodes.items()}
+        worst = max(drift, key=lambda node: abs(drift[node]))
+        if abs(drift[worst]) <= SETTLE_V:
+            break
+        if k == len(RAMP_SETTLE) - 1:
+            raise SpiceError(f"{name}: the ramped start has not settled {settle * 1e6:g} us after the ramp: {worst} "
+                             f"drifts {drift[worst] * 1e3:+.3f} mV over the deck's {length * 1e9:.2f} ns "
+                             f"(> {SETTLE_V * 1e3:g} mV)")
+        note(f"{name}_ramp: {worst} still drifts {drift[worst] * 1e3:+.3f} mV over the deck's {length * 1e9:.2f} ns "
+             f"{settle * 1e6:g} us after the ramp; once more with {RAMP_SETTLE[k + 1] * 1e6:g} us")
+    note(f"{name}: no operating point with either sparse solver, so {RAMPED} "
+         f"(the design review R32): the supply from 0 to vdd over {RAMP * 1e9:g} ns, every other source held at its "
+         f"t = 0 value, {settle * 1e6:g} us to settle ({name}_ramp); {len(nodes)} nodes' last values as .ic, the "
+         f"largest drift {drift[worst] * 1e3:+.4f} mV ({worst}) over the deck's {length * 1e9:.2f} ns; "
+         f"once more as {name}_ramped")
+    return run(spice.with_ic(deck, {node: last for node, (_, last) in nodes.items()}), f"{name}_ramped")
 
 
 def with_klu(deck):
@@ -964,7 +1007,10 @@ def _fit(header, netlist, folder, note):
     # ---- pump ----
     step = Step("pump", note)
     plan = pump_plan()
-    run_own(pump_deck(header, netlist, v_lock, plan), folder, "pump", TMAX_PUMP, TMAX_FINE, note)
+    said = []
+    run_own(pump_deck(header, netlist, v_lock, plan), folder, "pump", TMAX_PUMP, TMAX_FINE,
+            lambda message: (said.append(message), note(message)))
+    ramped = [message for message in said if RAMPED in message]
     step.add(plan["t_end"])
     found = pump_measure(spice.read_wrdata(folder / "pump.txt", PUMP_WAVES), plan, vdd)
     icp = [float(np.interp(v_lock, pw.vctl, (pw.iup[c] + pw.idn[c]) / 2)) for c in range(CODES)]
@@ -998,7 +1044,8 @@ def _fit(header, netlist, folder, note):
                  "zero net charge at " + ", ".join(f"{found['zero'][c] * 1e12:+.3f}" for c in range(CODES))
                  + " ps of error (the pump's and pfd's static offset, cp_z); "
                  f"coarse leg {static['icoarse'] * 1e6:.2f} uA; shapes of code {SHAPE_CODE}"
-                 + (f", clipped at 0 by up to {100 * clip:.2f} % at a rail" if clip else ""))
+                 + (f", clipped at 0 by up to {100 * clip:.2f} % at a rail" if clip else "")
+                 + (f"; the pump run: {ramped[-1].split(': ', 1)[1]}" if ramped else ""))
 
     # ---- filter ----
     step = Step("filter", note)

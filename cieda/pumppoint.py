@@ -89,7 +89,7 @@ def run(header, netlist, folder, *, vctl, code, note=modelfit.print_to_stderr):
     step.add(plan["t_end"])
     w = spice.read_wrdata(folder / "pumppoint.txt", ["up", "dn", f"i{code}"])
     found = modelfit.pump_measure(w, plan, vdd, codes=(code,), linearity=None)
-    fitted = slice(1, None)  # pair 0 settles from the DC point
+    fitted = slice(1, None)  # pair 0 settles from the DC point (or the ramped start: cieda.modelfit.ramped_start)
     errors, charges = plan["errors"][fitted], np.asarray(found["charges"][code])[fitted]
     slope, offset = np.polyfit(errors, charges, 1)
     bend = float(np.max(np.abs(charges - (offset + slope * errors))) / (slope * np.max(np.abs(errors))))

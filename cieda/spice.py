@@ -245,3 +245,153 @@ def core_time():
         yield
     finally:
         print(f"core_s = {core_seconds():.1f}", flush=True)
+
+
+
+# ---------------------------------------------------------------- a start from a ramped supply
+
+# A deck whose operating point is not found starts from its circuit's state after a ramped supply
+# (the design review R32; known-here, "A nearly floating node" and after): a first transient of the
+# same circuit, its supply sources ramped from 0 to vdd and every other independent source held at
+# its t = 0 value, runs under uic until every node has settled; its last point's node voltages
+# become the deck's .ic lines (cieda.modelfit.ramped_start).
+_SUPPLY = re.compile(r"(?i)(?:dc\s+)?\{\s*vdd\s*\}")  # a supply source's value: {vdd}
+_SOURCE = re.compile(r"(?i)^\s*([vi]\S*)\s+(\S+)\s+(\S+)\s+(.*?)\s*$")
+_SHAPED = re.compile(r"(?i)^(?:dc\s+\S+\s+)?(pwl|pulse|sin|exp)\s*\(\s*(.*?)\s*\)\s*$")
+_DROPPED = re.compile(r"(?i)^\s*\.(tran|ic|nodeset|meas|measure|save|print|plot|four|probe)\b")
+_TRAN = re.compile(r"(?im)^\s*\.?tran\s+(\S+)\s+(\S+)[^\n]*$")
+
+
+def _t0_value(rest, name):
+    """The value at t = 0 of a source's value text: its DC value, or the first value of a PWL (which
+    holds it before its first point), PULSE or EXP (v1), or a SIN's offset."""
+    match = _SHAPED.match(rest)
+    if not match:
+        if re.search(r"(?i)\b(ac|distof\d|trrandom|trnoise|am|sffm)\b|[()]", rest) or not rest:
+            raise SpiceError(f"source {name}: no t = 0 value of '{rest}' to hold in the ramped start")
+        return re.sub(r"(?i)^dc\s+", "", rest)
+    kind, args = match[1].lower(), match[2].replace(",", " ").split()
+    if len(args) < (2 if kind == "pwl" else 1):
+        raise SpiceError(f"source {name}: its {kind} has no value at t = 0 ('{rest}')")
+    return args[1] if kind == "pwl" else args[0]
+
+
+def _top_lines(deck):
+    """(index, line) of the deck's lines outside .subckt ... .ends and .control ... .endc."""
+    depth, control = 0, False
+    for k, line in enumerate(deck.split("\n")):
+        word = line.strip().lower()
+        if word.startswith(".subckt"):
+            depth += 1
+        elif word.startswith(".ends"):
+            depth -= 1
+        elif word.startswith(".control"):
+            control = True
+        elif word.startswith(".endc"):
+            control = False
+        elif not depth and not control:
+            yield k, line
+
+
+def tran_stop(deck):
+    """The stop time (s) of the deck's one tran line (.control's tran or .tran)."""
+    found = _TRAN.findall(deck)
+    if len(found) != 1:
+        raise SpiceError(f"the deck has {len(found)} tran lines, not one")
+    return number(found[0][1])
+
+
+def ramp_deck(deck, *, ramp, points, settle, window, tmax):
+    """The deck of the ramped start: the same circuit with every supply source (a V or I source of
+    value {vdd}) ramped from 0 to vdd over ramp (s), a PWL point every ramp / points on the line (each
+    a breakpoint that holds the solver's step short while the supply is low), and every other
+    independent source held at its t = 0 value; its analyses, measures, .ic and .nodeset lines and
+    .control section replaced by one transient under uic to ramp + settle at a largest step tmax,
+    which prints every vector ('print line all') over its last window (s). SpiceError where the deck
+    has no supply source or a source whose t = 0 value is not known."""
+    if any(line.lstrip().startswith("+") for _, line in _top_lines(deck)):
+        raise SpiceError("the deck continues a line with '+': ramp_deck reads one line an element")
+    lines = deck.split("\n")
+    supplies = 0
+    for k, line in _top_lines(deck):
+        match = _SOURCE.match(line)
+        if not match:
+            continue
+        name, plus, minus, rest = match.groups()
+        if _SUPPLY.fullmatch(rest):
+            steps = " ".join(f"{ramp * j / points:.6g} {{vdd*{j / points:.6g}}}" for j in range(1, points + 1))
+            lines[k] = f"{name} {plus} {minus} pwl(0 0 {steps})"
+            supplies += 1
+        else:
+            lines[k] = f"{name} {plus} {minus} {_t0_value(rest, name)}"
+    if not supplies:
+        raise SpiceError("the deck has no supply source (a source of value {vdd}) to ramp")
+    out, control = [], False
+    for line in lines:
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            control = True
+        if not control and not _DROPPED.match(line) and word not in (".end", ".endc"):
+            out.append(line)
+        if word.startswith(".endc"):
+            control = False
+    while out and not out[-1].strip():
+        out.pop()
+    stop = ramp + settle
+    out += [f"* the ramped start: the supply from 0 to vdd over {ramp * 1e9:g} ns, every other source held at",
+            f"* its t = 0 value, {settle * 1e6:g} us to settle; every vector over the last {window * 1e9:g} ns",
+            ".control",
+            f"tran {ramp / points / 10:.6g} {stop:.6g} {stop - window:.6g} {tmax:.6g} uic",
+            "print line all",
+            ".endc",
+            ".end"]
+    return "\n".join(out) + "\n"
+
+
+def ramp_state(log, deck):
+    """(span, {node: (first, last)}) of the ramped start's printed window: span (s) from its first to
+    its last point, and every node voltage there, subcircuit nodes included (xcp0.u0s); not the
+    devices' own internal nodes or branch currents (names with '#'), nor a node that a top-level
+    independent voltage source drives against ground."""
+    driven = set()
+    for _, line in _top_lines(deck):
+        match = _SOURCE.match(line)
+        if match and match[1].lower().startswith("v") and match[3] == "0":
+            driven.add(match[2].lower())
+    found, span = {}, None
+    for name, values in re.findall(r"(?m)^([A-Za-z_][\w.#]*) = \(\s*([^)]*?)\s*\)\s*$", log):
+        name = name.lower()
+        try:
+            v = [float(x) for x in values.split()]
+        except ValueError:
+            raise SpiceError(f"the ramped start printed '{values[:40]}' for {name}") from None
+        if not v or not all(np.isfinite(v)):
+            raise SpiceError(f"the ramped start printed no finite value of {name}")
+        if name == "time":
+            span = v[-1] - v[0]
+        elif "#" not in name and name not in driven:
+            found[name] = (v[0], v[-1])
+    if span is None or not span > 0 or not found:
+        raise SpiceError("the ramped start printed no window of node voltages ('print line all')")
+    return span, found
+
+
+def with_ic(deck, values):
+    """The deck with an .ic line for each {node: V}. Its tran line keeps no uic: the operating point is
+    then solved with every such node held at its value (ngspice holds .ic nodes through the DC
+    solution and lets them go at t = 0), which leaves only the devices' own internal nodes to solve,
+    and the run starts there with the devices' charges consistent. Under uic the internal nodes
+    start at 0 V and kick the nodes that only leakage holds (known-here, "A nearly floating node")."""
+    found = _TRAN.findall(deck)
+    if len(found) != 1:
+        raise SpiceError(f"the deck has {len(found)} tran lines, not one")
+    if re.search(r"(?im)^\s*\.?tran\b.*\buic\b", deck):
+        raise SpiceError("the deck runs under uic: it solves no operating point to start from .ic lines")
+    if not values:
+        raise SpiceError("no node values to start the deck from")
+    ic = ["* the start: the ramped supply's last point, held through the operating point"]
+    ic += [f".ic v({node})={v:.9g}" for node, v in sorted(values.items())]
+    new, count = re.subn(r"(?m)^(\.control|\.end)\b", lambda m: "\n".join(ic) + "\n" + m[1], deck, count=1)
+    if count != 1:
+        raise SpiceError("the deck has no .control or .end line to put .ic lines before")
+    return new

@@ -297,9 +297,15 @@ gives.
      - pending: static_phase_error_mismatch and its 600 MHz row (signoff/pending)
    * - R32 a global shunt is no stand-in for junction leakage
      - high
-     - not built: cieda.modelfit's fallback ladder still ends with rshunt 1e9
-     - none yet
-     - pending: the pump's third cut, figures of m = N blocks from transients
+     - in part: cieda.modelfit's fallback ladder ends with a start from a ramped supply (the
+       circuit's state after the supply's ramp, held as .ic through the operating point), no shunt
+       anywhere; the pump window, ratio and leakage decks as transients are not built
+     - gain bench at ss and -40 C (``signoff sim``, 2026-12-23): the pump deck took the ramped start,
+       ``loop_gain_slow_cold`` 0.194 (0.190 on the shunt, whose q read 0.7 to 2.7 % low and whose
+       zero 0.36 to 0.80 ps late); a ramp four times slower moved q by at most 0.02 % and the zero by
+       0.0006 ps, and at tt, where the DC point is found, the ramped start gave the same q within
+       0.002 % (failure note gain-pump-op-n6)
+     - pending: the pump's third cut, its window, ratio and leakage figures from transients
    * - R33 in weak inversion the density is not free
      - medium
      - not built: the pump and its unit-current chain as m = N lines, sized at ff_cold

@@ -404,3 +404,60 @@ def test_ladder_and_stepped():
 
     with pytest.raises(SpiceError, match="too small"):
         mf.stepped(never, "x", "4p", "1p", notes.append)
+
+
+def test_with_fallbacks_ends_with_a_ramped_start(monkeypatch):
+    deck = "* d\nVdd vdd 0 {vdd}\nVc vc 0 0.35\nx1 vc vdd 0 leg\n.options method=trap klu\n.control\n" \
+           "tran 0.5p 3438.333p 0 {TMAX}\nwrdata q.txt i(Vc)\n.endc\n.end\n"
+    ran, notes = [], []
+
+    def run(text, label):
+        ran.append((label, text))
+        if label in ("pump", "pump_other"):
+            raise SpiceError("ngspice pump.sp failed (exit 0): Error: The operating point could not be simulated "
+                             "successfully.; Error: Transient op failed, timestep too small")
+        if label == "pump_ramp":
+            # 0.2 mV over the printed 40 ns: 17 uV over the deck's 3.44 ns, settled
+            return "time = ( 4.965e-06 4.985e-06\n\t5.005e-06 )\nx1.m = ( 0.3400 0.3401\n\t0.3402 )\n"
+        return "done"
+
+    assert mf.with_fallbacks(run, deck, "pump", notes.append) == "done"
+    assert [label for label, _ in ran] == ["pump", "pump_other", "pump_ramp", "pump_ramped"]
+    assert ".options method=trap\n" in ran[1][1]
+    assert "uic" in ran[2][1].split(".control")[1] and "pwl(0 0" in ran[2][1]
+    assert ".ic v(x1.m)=0.3402\n.control" in ran[3][1] and "uic" not in ran[3][1]
+    assert mf.RAMPED in notes[-1] and "the design review R32" in notes[-1]
+
+    # a node that still drifts over SETTLE_V over the deck's run: once more with the longer settling, then a failure
+    ran.clear()
+
+    def drifting(text, label):
+        ran.append((label, text))
+        if label.startswith("pump_ramp"):
+            return "time = ( 4.965e-06 5.005e-06 )\nx1.m = ( 0.3400 0.3420 )\n"  # 2 mV in 40 ns: 0.17 mV in 3.44 ns
+        raise SpiceError("Error: The operating point could not be simulated successfully.")
+
+    with pytest.raises(SpiceError, match="not settled 20 us"):
+        mf.with_fallbacks(drifting, deck, "pump", notes.append)
+    assert [label for label, _ in ran] == ["pump", "pump_other", "pump_ramp", "pump_ramp"]
+    assert "tran 1e-11 2.0005e-05 1.9965e-05 1e-08 uic" in ran[3][1]
+
+    # any other failure passes straight through
+    def broken(text, label):
+        raise SpiceError("ngspice x.sp failed (exit 1): unknown subckt")
+
+    with pytest.raises(SpiceError, match="unknown subckt"):
+        mf.with_fallbacks(broken, deck, "pump", notes.append)
+
+
+def test_stepped_does_not_refine_a_failed_operating_point():
+    tried = []
+
+    def run(step):
+        tried.append(step)
+        raise SpiceError("Error: The operating point could not be simulated successfully.; Transient op failed, "
+                         "timestep too small")
+
+    with pytest.raises(SpiceError, match="operating point"):
+        mf.stepped(run, "x", "2p", "1p", lambda message: None)
+    assert tried == ["2p"]

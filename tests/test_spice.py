@@ -146,3 +146,93 @@ def test_cosim_files_are_copied_into_the_run_folder(tmp_path):
     (build / "Y.vvp").write_text("")
     with pytest.raises(spice.SpiceError, match="capital"):
         spice.cosim_paths_relative(f'sim_args=["{build / "Y.vvp"}"]', run)
+
+# ---------------------------------------------------------------- the ramped start
+
+RAMPED = """* pump: a small deck
+.include "header.spice"
+.subckt leg in out vdd vss
+Vx in mid 0
+R1 mid out 1k
+.ends leg
+.param vlock=0.35
+Vdd vdd 0 {vdd}
+Vt0 t0 0 pwl(0.0000p 0 509.1667p 0 524.1667p {vdd} 925.8333p {vdd})
+Vt8 t8 0 pwl(0.0000p {vdd} 509.1667p {vdd} 524.1667p 0)
+Vp p 0 pulse(0.1 0.7 1n 10p 10p 1n 2n)
+Vs s 0 sin(0.2 0.1 1g)
+Vc vc 0 {vlock}
+Iq q 0 dc 1u
+x1 t0 vc vdd 0 leg
+.ic v(vc)=0.3
+.options method=trap klu
+.control
+tran 0.5p 3438.333p 0 {TMAX}
+wrdata pump.txt i(Vc)
+.endc
+.end
+"""
+
+
+def test_ramp_deck_ramps_the_supply_and_holds_every_other_source():
+    out = spice.ramp_deck(RAMPED, ramp=5e-9, points=5, settle=5e-6, window=40e-9, tmax=10e-9)
+    lines = out.split("\n")
+    # the supply on a PWL line from 0 to vdd, a breakpoint every ramp / points
+    assert "Vdd vdd 0 pwl(0 0 1e-09 {vdd*0.2} 2e-09 {vdd*0.4} 3e-09 {vdd*0.6} 4e-09 {vdd*0.8} 5e-09 {vdd*1})" in lines
+    # every other independent source at its t = 0 value
+    for held in ("Vt0 t0 0 0", "Vt8 t8 0 {vdd}", "Vp p 0 0.1", "Vs s 0 0.2", "Vc vc 0 {vlock}", "Iq q 0 1u"):
+        assert held in lines
+    # a subcircuit's own source is left alone; the circuit, its includes and options stay
+    assert "Vx in mid 0" in lines and "x1 t0 vc vdd 0 leg" in lines and ".options method=trap klu" in lines
+    assert '.include "header.spice"' in lines
+    # the deck's own analysis, start and output go; one transient under uic prints every vector at the end
+    assert ".ic v(vc)=0.3" not in out and "wrdata" not in out and "{TMAX}" not in out
+    assert out.count(".control") == 1 and out.count(".endc") == 1 and lines[-2] == ".end"
+    assert "tran 1e-10 5.005e-06 4.965e-06 1e-08 uic" in lines and "print line all" in lines
+
+
+def test_ramp_deck_refuses_what_it_cannot_hold():
+    with pytest.raises(SpiceError, match="no supply source"):
+        spice.ramp_deck(RAMPED.replace("Vdd vdd 0 {vdd}", "Vdd vdd 0 0.7"), ramp=5e-9, points=5, settle=5e-6,
+                        window=40e-9, tmax=10e-9)
+    with pytest.raises(SpiceError, match="Vn"):
+        spice.ramp_deck(RAMPED.replace(".param", "Vn n 0 trnoise(1m 1p 0 0)\n.param"), ramp=5e-9, points=5,
+                        settle=5e-6, window=40e-9, tmax=10e-9)
+    with pytest.raises(SpiceError, match="continues a line"):
+        spice.ramp_deck(RAMPED.replace(".param", "Vn n 0 pwl(0 0\n+ 1n 1)\n.param"), ramp=5e-9, points=5,
+                        settle=5e-6, window=40e-9, tmax=10e-9)
+
+
+RAMP_LOG = """No. of Data Rows : 3
+t0 = (  0.0000000000e+00	0.0000000000e+00	0.0000000000e+00	)
+time = (  4.9650000000e-06	4.9850000000e-06
+	5.0050000000e-06	)
+vc = (  3.5000000000e-01	3.5000000000e-01	3.5000000000e-01	)
+vdd#branch = (  -1.0e-07	-1.0e-07	-1.0e-07	)
+x1.mid = (  3.4000000000e-01	3.4010000000e-01
+	3.4020000000e-01	)
+n.x1.nm1#di = (  1.0e-01	1.0e-01	1.0e-01	)
+xcp0.u0s = (  3.5050000000e-01	3.5050000000e-01	3.5051000000e-01	)
+total = 3.5
+"""
+
+
+def test_ramp_state_reads_the_window_of_node_voltages():
+    span, nodes = spice.ramp_state(RAMP_LOG, RAMPED)
+    assert span == pytest.approx(40e-9)
+    # subcircuit nodes in; branch currents, internal nodes and nodes a top-level source drives out
+    assert nodes == {"x1.mid": (0.34, 0.3402), "xcp0.u0s": (0.3505, 0.35051)}
+    with pytest.raises(SpiceError, match="no window"):
+        spice.ramp_state("No. of Data Rows : 0\n", RAMPED)
+
+
+def test_with_ic_starts_the_deck_from_the_values_through_its_operating_point():
+    out = spice.with_ic(RAMPED, {"xcp0.u0s": 0.35051, "x1.mid": 0.3402})
+    lines = out.split("\n")
+    k = lines.index(".control")
+    assert lines[k - 2:k] == [".ic v(x1.mid)=0.3402", ".ic v(xcp0.u0s)=0.35051"]
+    assert "tran 0.5p 3438.333p 0 {TMAX}" in lines  # no uic: the .ic nodes are held through the operating point
+    assert out.replace("\n".join(lines[k - 3:k]) + "\n", "") == RAMPED
+    with pytest.raises(SpiceError, match="uic"):
+        spice.with_ic(RAMPED.replace("{TMAX}", "{TMAX} uic"), {"a": 1.0})
+    assert spice.tran_stop(RAMPED) == pytest.approx(3438.333e-12)

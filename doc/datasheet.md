@@ -1487,4 +1487,3 @@ signoff/pending at the time of writing: every row not met and every item not bui
 | accept_mismatch | not a row |
 | crossing_x1_lock | not met outside CI: at the crossing X1 (ss at -40 C) the 1.2 GHz lock point lies in band 0 at 0.351 V, 8 mV under vil (0.359 V), so the model bench's cold start at 1.2 GHz and 40 % duty never locks (lock_time 1100 cycles against 1000) and the loop bench's settling run never locks (runs/crossings.md, python -m cieda.crossings on commit 94cdb90, whose circuits are this one's) |
 | crossing_x3_decks | not run |
-| shunt_gain_pump | a figure on a global shunt |

@@ -20,3 +20,6 @@ ps of offset at 35 aC a ps) it solved. The bench's decks now run through one hel
 two solvers and then rshunt 1e9, and the window comparators' ramp does the same. The model's own
 pump run of the second-cut pfd at ff_cold failed KLU and solved with SPARSE: cieda.modelfit's
 block runs now try the other solver where the operating point is not found.
+
+Since: the helper's last step is no longer rshunt 1e9. Where neither solver finds the point, the
+deck starts from a ramped supply, the design review R32 (failure note gain-pump-op-n6).
