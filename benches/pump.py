@@ -8,7 +8,7 @@ pull-down current at vctl, so Icp follows vctl) once spice/bias.sp exists, else 
 
 Figures (SI-prefixed units as named):
   win_lo_v, win_hi_v, win_mid_v  the pump's control window: UP and DN within 10 % at every code
-                                 (cieda.pumpwindow, DC sweep of a held vctl)
+                                 (cieda.pumpwindow, a slow vctl ramp from a ramped supply)
   updn_mismatch_pct              (Iup - Idn) / mean at the window's middle, the worst code, signed
   icp0_ua .. icp3_ua             mean of Iup and Idn at the window's middle, per code
   leak_na                        net current into vctl with everything off (pump at each code, filter

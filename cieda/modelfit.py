@@ -8,9 +8,8 @@ At the corner of header (signoff's SIGNOFF_HEADER), with the transistor blocks o
 block simulations in folder, one at a time, and fits every parameter that model/*.sp reads:
 
   window   vlo, vhi: the pump's control window by cieda.linechar.window's deck and step (the line
-           bench's: cieda.pumpwindow's DC sweep with the bias block's sink), solved with KLU (a
-           third of the core, the same window); the same sweep's UP and DN currents over vctl give
-           the pump's shapes.
+           bench's: cieda.pumpwindow's transient with the bias block's sink); the same sweep's UP
+           and DN currents over vctl give the pump's shapes.
   line     band SHAPE_BAND at SHAPE_POINTS evenly across [vlo, vhi], every other band at POINTS
            (its edges and a quarter in from each); each point S1's delay d on the line bench's
            short chain (cieda.linechar.chain_deck, pbias from cieda.linechar.bias_table, the
@@ -329,7 +328,7 @@ def ramped_start(run, deck, name, note):
 
 def with_klu(deck):
     """The deck solved with KLU: its DC sweeps and operating points cost a third of SPARSE's here
-    (the default in this build), the same figures (the window to every digit, tt)."""
+    (the default in this build), the same figures."""
     new, count = re.subn(r"(?m)^(\.options method=trap)\s*$", r"\1 klu", deck)
     if count != 1:
         raise SpiceError("the deck has no '.options method=trap' line to add KLU to")
@@ -969,15 +968,17 @@ def _fit(header, netlist, folder, note):
 
     # ---- window: the line bench's, its sweep kept for the pump's shapes ----
     step = Step("window", note)
-    pw = pumpwindow.parse(spice.run_dc(with_klu(pumpwindow.deck(header, netlist, iref="bias", step=WINDOW_STEP)),
-                                       folder, "pumpwindow", note=note))
+    # SPARSE: the window's transient costs 4.2 to 4.6 s of core with it, 4.7 to 5.5 s with KLU (tt to
+    # ff_cold; failure note pump-window-transient)
+    pw = pumpwindow.parse(spice.run(pumpwindow.deck(header, netlist, iref="bias", step=WINDOW_STEP),
+                                    folder, "pumpwindow"))
     vlo, vhi = pw.lo, pw.hi
-    step.add()
+    step.add(pumpwindow.START + pumpwindow.RAMP)
     pbias = linechar.bias_table(header, netlist, folder, vdd)
     step.add()
     step.done(f"vlo {vlo:.4f} V, vhi {vhi:.4f} V")
     notes.append(f"window: vlo {vlo:.4f} V, vhi {vhi:.4f} V (UP and DN within 10 % at every code; "
-                 "cieda.linechar.window's sweep, the bias block's sink)")
+                 "cieda.linechar.window's transient, the bias block's sink)")
 
     # ---- line ----
     step = Step("line", note)

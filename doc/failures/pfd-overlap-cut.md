@@ -77,3 +77,46 @@ ff_cold, signoff sim). Cause not found in the time: the second-cut pfd behaves i
 (taps from the line, en from the logic, the bench's preset operating point) unlike in its block
 decks. The first cut's pfd is back in the product; the pfd's second cut (0.48 ps sigma at tt) stays
 open with the pump's.
+
+Third addendum (the second addendum's cause, 2026-12-23): the whole loop's -9.2 ps at tt was the
+window comparators' second cut, not the pfd. At commit e6c3526 the tree held both second cuts: the
+comparators' (m = N lines at four times the current) had landed about 70 minutes before the pfd's
+last change and were taken out 20 minutes after it (failure note vwin-replica-ratio, its last
+paragraph). Runs: signoff sim of the loop bench (1.2 GHz, the specification's two runs) on a copy of
+commit e6c3526 and on the product of commit 8d52511 with the second cut's pfd (the netlist of
+e6c3526); then the first run's transistor deck by hand to 6 ns with the comparators' outputs and the
+pfd's UP and DN written, and the second-cut comparators alone on vctl held at the preset, started
+from the same .ic lines with uic.
+1. e6c3526 as it stands, tt: the pump block deck -1.705 ps; the pairs -3.06, -6.36, -10.82, -11.36
+   ps, vctl +1648.5, +1617.1, -432.7, -506.9 uV a pair; "zero net charge" -9.229 ps at a fit rms of
+   468 uV (over 5 % of the span), no pair at lock: the second addendum's run.
+2. e6c3526 with the first cut's comparators, nothing else changed, tt: the pairs -2.31, -2.22,
+   -2.17, -2.12 ps, vctl -34.8, -19.9, -16.9, -11.6 uV; zero-charge offset -1.815 ps (fit rms 3.27
+   uV), 0.11 ps from the block deck's -1.705 ps; settled. At ff_cold: +0.791 ps against +1.254 (0.46
+   ps apart), fit rms 1.51 uV, the pairs at lock +18.6, +21.3, +17.9, +16.2 uV; settled. (The
+   ff_cold scatter of the second addendum was not rerun with the second-cut comparators.)
+3. The product of commit 8d52511 (the line's second cut at N = 6, the loop bench of the design
+   review R36) with the second cut's pfd: tt -2.110 ps against the block deck's -2.008 (0.10 ps
+   apart, fit rms 2.35 uV, four pairs at lock, settled); ff_cold +0.803 against +1.271 (0.47 ps
+   apart, fit rms 2.52 uV, the pairs at lock +6.2, +5.5, +4.4 uV, settled).
+
+Cause. The comparators' lower edge node Y is a current-ratio node that only its legs' output
+conductance holds (vwin-replica-ratio). The loop deck starts from .ic lines with uic, so the
+devices' charge is not at the operating point: alone on vctl held at 0.3733 V, the second cut's Y
+went from its 0.283 V to 0.60 V within 0.3 ns, then crept back (0.52 V at 1 ns, 0.43 at 2, 0.37 at
+4, 0.32 at 6 ns). While Y lies over vctl, vlo is high: in the loop deck from 0.46 to 4.51 ns, past
+the clamps' release at 2.42 ns. vlo holds every DN leg off (as in failure note
+loop-fine-en-kick-cold), so the first two measured pairs (tap 0 at 3.03 and 3.87 ns) pumped UP
+alone, 1.17 fC a pair into 0.71 pF, and tap 8 came 8.6 ps earlier (3.27 mV at 2.65 ps a mV). The
+pfd's pulses were ordinary throughout (UP 20 to 22 ps, DN 23 to 32 ps as the error grew). A line
+through those pairs is no zero-charge offset. The same start explains vwin-replica-ratio's -1.2 to
+-8.5 ps with the first cut's pfd. The candidates on the pfd's side (the line's tap edges and loads,
+en, the retimer, supply and vctl ripple, the output load, the operating point) were the same in runs
+1 and 2: only the comparators changed, and the 7.5 ps went with them.
+
+Fix: none to the pfd or to its block deck; they agree in the whole loop. The second cut (0.48 ps
+sigma) can come back as it was at e6c3526 once its own rows are rerun (not done here: the loop at tt
+and ff_cold only). The first cut stays in the product until then. For the comparators' second cut:
+start X and Y at their operating point with the pump's mirror gates (the loop bench's preset
+clamps), or give them a path that settles before the release, and have the loop bench read vlo and
+vhi over the measured pairs and stop where either is high.
