@@ -331,7 +331,16 @@ def offset_run(header, netlist, folder, library, seed, errors, tag, point, waves
             if "timestep too small" not in str(error).lower():
                 raise
             note(f"{name}: timestep too small at 1p; once more with the other sparse solver as {name}_solver")
+        try:
             return modelfit.run_own(spice.other_solver(text), folder, f"{name}_solver", "1p", "1p", note, other=False)
+        except spice.SpiceError as error:
+            # with the pfd's second cut, seeds at ff and ff_cold stop at t = 0 with both solvers, from an
+            # operating point the transient cannot leave; the state after a ramped supply runs through
+            if "timestep too small" not in str(error).lower():
+                raise
+        return modelfit.ramped_start(
+            lambda deck, label: modelfit.run_own(deck, folder, label, "1p", "1p", note, other=False), text, name, note,
+            why="its transient stopped at once with either sparse solver")
 
     # ff_cold: the other solver, then a ramped start (design failure notes spe-ff-cold-operating-point, gain-pump-op-n6)
     modelfit.with_fallbacks(tried, deck, tag, note)

@@ -683,8 +683,13 @@ def main(fref=FREF, duty=0.5, bench="loop"):
         f"cycle), {'over' if two else 'within'} the {RUN_BUDGET / 60:.0f} minutes: "
         + ("the specification's two runs" if two else "one run") + f"; fit and preset took {time.time() - start:.0f} s")
 
+    # the settling run of the two runs starts the model at PRESET_ERROR on its own fitted line: vctl0
+    # sets the full line's 8d, which the fit misses by up to 1.3 %, 21 ps of 8d at 600 MHz, ff_cold,
+    # where the model then started 2.4 ps off and its decay held too few cycles to read G (failure
+    # note loop-model-preset)
+    vctl_model = vctl0 if not two else v_lock + PRESET_ERROR / kline
     model, locked_model = model_step(header, params_path, folder, vdd, fref=fref, duty=duty, band=band, icp=icp,
-                                     vctl0=vctl0, cycles=cycles)
+                                     vctl0=vctl_model, cycles=cycles)
     tail = model[-WINDOW:]
     model_settled = float(np.mean(tail))
     model_gain = loop_gain(model, model_settled)

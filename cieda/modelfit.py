@@ -296,7 +296,7 @@ SETTLE_V = 0.1e-3               # V: settled where no node drifts more than this
 RAMPED = "the deck starts from a ramped supply"  # said in the note of a run that takes it
 
 
-def ramped_start(run, deck, name, note):
+def ramped_start(run, deck, name, note, why="no operating point with either sparse solver"):
     """run() of the deck from the state its circuit reaches on a ramped supply: a transient of the same
     circuit (cieda.spice.ramp_deck: the supply ramped from 0 to vdd over RAMP, every other source held
     at its t = 0 value, under uic) settles RAMP_SETTLE[0], then RAMP_SETTLE[1] where a node still
@@ -318,7 +318,7 @@ def ramped_start(run, deck, name, note):
                              f"(> {SETTLE_V * 1e3:g} mV)")
         note(f"{name}_ramp: {worst} still drifts {drift[worst] * 1e3:+.3f} mV over the deck's {length * 1e9:.2f} ns "
              f"{settle * 1e6:g} us after the ramp; once more with {RAMP_SETTLE[k + 1] * 1e6:g} us")
-    note(f"{name}: no operating point with either sparse solver, so {RAMPED} "
+    note(f"{name}: {why}, so {RAMPED} "
          f"(the design review R32): the supply from 0 to vdd over {RAMP * 1e9:g} ns, every other source held at its "
          f"t = 0 value, {settle * 1e6:g} us to settle ({name}_ramp); {len(nodes)} nodes' last values as .ic, the "
          f"largest drift {drift[worst] * 1e3:+.4f} mV ({worst}) over the deck's {length * 1e9:.2f} ns; "
