@@ -64,15 +64,17 @@ MISSING = "not in the recorded run"
 # records of make targets run outside CI: (file, heading, sections left out as bookkeeping)
 RECORDS = (("budget.md", "Random jitter (estimate)", (), ""),
            ("wireload.md", "Wire loads doubled", (),
-            "Its 0.3 fF runs of line, vwin, mismatch and budget were made on commit 94cdb90, whose circuits are "
-            "this datasheet's; those of loop, loop600 and spe_mismatch on commit a5000cc; the 0.15 fF figures are "
-            "those of the signoff run on a clean clone of commit 94cdb90 (the same circuits; its loop benches' "
-            "full-line preset then took vctl on the loop filter, failure note loop-vctl-clamp-n6)."),
+            "Its 0.3 fF runs of line, vwin, mismatch and budget were made on commit 94cdb90, those of loop, loop600 "
+            "and spe_mismatch on commit a5000cc; the 0.15 fF figures are those of the signoff run on a clean clone "
+            "of commit a5000cc. Those commits carry this datasheet's line, pump and window comparators but the "
+            "pfd's first cut, the pump window's DC sweep and the loop preset without its Newton step (failure "
+            "note loop-preset-newton); not run again since."),
            ("crossings.md", "Crossings of the specification's ranges", ("Runs",),
-            "Made on commit 94cdb90, whose circuits are this datasheet's; the loop bench's full-line preset then "
-            "took vctl on the loop filter (failure note loop-vctl-clamp-n6), which moves only the X1 loop run's "
-            "start. The deck benches (vwin, cdet, refdet, outpath, div4) did not run at X3: signoff refuses "
-            "res_scale and cap_scale on a deck that never uses them (signoff/pending)."),
+            "Made on commit 94cdb90, which carries this datasheet's line, pump and window comparators but the "
+            "pfd's first cut and the pump window's DC sweep; the loop bench's full-line preset then took vctl on "
+            "the loop filter (failure note loop-vctl-clamp-n6), which moves only the X1 loop run's start. Not run "
+            "again since. The deck benches (vwin, cdet, refdet, outpath, div4) did not run at X3: signoff refuses "
+            "res_scale and cap_scale on a deck whose text never names them (signoff/pending)."),
            ("loop-sweep.md", "The loop at other references and duties", (),
             "Made on commit 5be315d, with the first cut's line; not run again on the line's second cut."))
 PLOTS = (("tuning-tt.png", "tuning curves: every band's 4 / 8d over the pump's window, the tuning bench's sweep at tt",

@@ -291,24 +291,35 @@ gives.
      - pending: the window detector's cut (the third cut), with R34
    * - R31 the static phase error budget took the worst of 20 seeds at twice sigma, and left out 600 MHz
      - high
-     - not built: the tap 0 and 8 buffers judged at 600 MHz; the second cut of the line (m = 18 input
-       instances on each tap buffer) is in, its effect on the buffers' sigma at 600 MHz not yet read alone
+     - in part: the buffers judged at 600 MHz, drawn alone (``signoff sim`` of spe_mismatch with the
+       buffers group at 600 MHz, 2026-12-23): 1.30 ps at tt and 1.55 ps at ss with the line's second
+       cut (m = 18 inputs), 0.93 and 1.11 ps at m = 36, which moves the band plan so that the logic
+       bench misses four cases at tt (failure note tapbuf-n36-band-plan); the pfd's second cut is in
+       (m = N phase and reset paths, the first cut's overlap): its group reads 0.50 ps at tt, 1.09
+       before; spe_mismatch prints the ratio of all drawn together to the groups' root-sum-square
      - spe_mismatch in CI (the row figures in the README)
      - pending: static_phase_error_mismatch and its 600 MHz row (signoff/pending)
    * - R32 a global shunt is no stand-in for junction leakage
      - high
      - in part: cieda.modelfit's fallback ladder ends with a start from a ramped supply (the
        circuit's state after the supply's ramp, held as .ic through the operating point), no shunt
-       anywhere; the pump window, ratio and leakage decks as transients are not built
+       anywhere; the pump window from a transient from a ramped supply (cieda.pumpwindow: within
+       0.12 mV and 0.06 % of the DC sweep at every corner, a 40 us ramp within 0.08 mV; failure note
+       pump-window-transient); the ratio and leakage decks as transients are not built
      - gain bench at ss and -40 C (``signoff sim``, 2026-12-23): the pump deck took the ramped start,
        ``loop_gain_slow_cold`` 0.194 (0.190 on the shunt, whose q read 0.7 to 2.7 % low and whose
        zero 0.36 to 0.80 ps late); a ramp four times slower moved q by at most 0.02 % and the zero by
        0.0006 ps, and at tt, where the DC point is found, the ramped start gave the same q within
        0.002 % (failure note gain-pump-op-n6)
-     - pending: the pump's third cut, its window, ratio and leakage figures from transients
+     - pending: the pump's third cut, its ratio and leakage figures from transients
    * - R33 in weak inversion the density is not free
      - medium
-     - not built: the pump and its unit-current chain as m = N lines, sized at ff_cold
+     - studied, not built: the pump's mirrors and diodes as one-fin lines at 1/40 of the first cut's
+       density (unit legs m = 960) and its unit-current chain as m lines; over 20 seeds, one die a
+       transient from a ramped supply at each corner's lock points and codes, sigma(Iup/Idn) 1.65 to
+       3.33 % and Icp sigma 1.36 to 2.76 %, Icp within 0.8 % of the first cut's; its idle pump does
+       not simulate and its window's bias lags a fast ramp (failure notes pump-third-cut-transients,
+       pump-window-ramp-lag)
      - none yet
      - pending: gain_mismatch (signoff/pending)
    * - R34 more input devices cannot give the accept margins
@@ -325,12 +336,16 @@ gives.
      - medium
      - the loop benches print the whole loop's zero-charge offset against its own pump block deck's
        (cieda.pumppoint), as the project rows ``loop_offset_agreement`` and
-       ``loop600_offset_agreement`` (at most 1 ps, every corner); the second cut's pfd, whose loop
-       offset read -9.2 ps against -1.7 ps, is not built: the cause is not yet found
-     - with the first cut's pfd and pump, ``signoff sim`` of loop and loop600 at each corner,
-       2026-12-23: 0.01, 0.21, 0.25 and 0.53 ps apart at 1.2 GHz (tt, ss, ff, ff_cold), 0.71, 0.12,
-       0.55 and 0.35 ps at 600 MHz (tt, ss, ff, ff_cold)
-     - pending: the pfd's cut (the architecture's third cut)
+       ``loop600_offset_agreement`` (at most 1 ps, every corner); the cause of the second-cut
+       disagreement (-9.2 ps in the loop against -1.7 ps) was the second cut's window comparators,
+       which were in the tree with that pfd: their threshold node started high in the loop deck, held
+       vlo past the clamps' release and cut the pump's DN legs for two pairs (failure note
+       pfd-overlap-cut, third addendum); with the first cut's comparators the pfd's second cut agrees
+       within 0.1 ps at tt, and it is in the product
+     - loop and loop600 in CI (.ci/run on a clean clone of commit d93aded, 2026-12-23), the pfd's
+       second cut: 0.10, 0.13, 0.14 and 0.47 ps apart at 1.2 GHz (tt, ss, ff, ff_cold), 0.41, 0.07,
+       0.49 and 0.48 ps at 600 MHz
+     - fixed
    * - case 1: bands rejected in COARSE block the step FINE needs
      - high
      - only a FINE step marks a band rejected
