@@ -22,3 +22,16 @@ judges a lock.
 
 Fix: not landed; the product keeps m = 18. The buffers at 6 x N need the band plan retuned with
 them (cf and cu lowered to hold each band's delay), and the logic bench met again at every corner.
+
+## The tap node's fixed load lowered with them (2026-12-23, not landed)
+
+`signoff sim` of line at tt and ss and logic at tt, each on a copy of commit 6e15588 with the tap
+buffers at m = 36 and dl_stage's Cof (the tap node's fixed load only; Cmf, on the inner node, as it
+is) lowered by the buffers' added gate load:
+- Cof = cf - 1.5 fF: range_high 6.16 GHz at ss (6.21 at m = 18), 5.94 GHz at 0.3 fF, band_overlap
+  41.96 %; tt 9.98 GHz, 53.2 %; the logic bench met every case at tt (19 cases, none missed).
+- Cof = cf - 2.0 fF: range_high 6.31 GHz at ss, 6.07 GHz at 0.3 fF, band_overlap 41.0 %; tt
+  10.19 GHz, 52.5 %; the logic bench met every case at tt.
+Not run: the other corners of line and logic, model, the loops, mismatch and spe_mismatch (the
+buffers group at 600 MHz with the lighter tap node), the budget bench's stand-ins at m = 36, and a
+whole CI run. With those, Cof = cf - 1.5 to 2.0 fF is the next attempt at R31's buffers.
