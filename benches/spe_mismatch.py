@@ -312,6 +312,9 @@ def offset_run(header, netlist, folder, library, seed, errors, tag, point, waves
     plan = modelfit.pump_plan(errors, period=point["period"])
     deck = offset_deck(header, netlist, cells, drawn.top, point["vctl"], point["code"], plan, point["edge"], waves)
 
+    def at_1p(text, name):
+        return modelfit.run_own(text, folder, name, "1p", "1p", note, other=False)
+
     def tried(text, name):
         # once a run stops with "timestep too small" at TMAX (most do at ff_cold), the rest start at
         # 1 ps: a run that stops so has spent most of its core before it stops
@@ -324,7 +327,7 @@ def offset_run(header, netlist, folder, library, seed, errors, tag, point, waves
                 note(f"{name}: timestep too small at a {STEP[0]} step; this and the later runs at 1p")
                 STEP[0] = "1p"
         try:
-            return modelfit.run_own(text, folder, name, "1p", "1p", note, other=False)
+            return at_1p(text, name)
         except spice.SpiceError as error:
             # a drawn seed that stops at t = 0 under KLU runs through with the other solver (seed 12 at
             # 600 MHz, tt, with the line's second cut); the solver moves no result
@@ -332,15 +335,13 @@ def offset_run(header, netlist, folder, library, seed, errors, tag, point, waves
                 raise
             note(f"{name}: timestep too small at 1p; once more with the other sparse solver as {name}_solver")
         try:
-            return modelfit.run_own(spice.other_solver(text), folder, f"{name}_solver", "1p", "1p", note, other=False)
+            return at_1p(spice.other_solver(text), f"{name}_solver")
         except spice.SpiceError as error:
             # with the pfd's second cut, seeds at ff and ff_cold stop at t = 0 with both solvers, from an
             # operating point the transient cannot leave; the state after a ramped supply runs through
             if "timestep too small" not in str(error).lower():
                 raise
-        return modelfit.ramped_start(
-            lambda deck, label: modelfit.run_own(deck, folder, label, "1p", "1p", note, other=False), text, name, note,
-            why="its transient stopped at once with either sparse solver")
+        return modelfit.ramped_start(at_1p, text, name, note, why="its transient stopped at once with either sparse solver")
 
     # ff_cold: the other solver, then a ramped start (design failure notes spe-ff-cold-operating-point, gain-pump-op-n6)
     modelfit.with_fallbacks(tried, deck, tag, note)
