@@ -308,14 +308,14 @@ def line_deck(header, netlist, band, vctl, pbias_v, vdd, tstop, kicks, scale, na
         "xtb1 n1 t1 vdd 0 tapbuf",
         *[f"xc1_{k} t1 vdd 0 ln_cons" for k in range(3)],
         "* n0's tap buffer, as sinv input devices: S1's input edge as in the line",
-        "Nl0p l0 n0 vdd vdd pmos_lvt l=20n nfin=1 m=18 ; the buffer's 18 1-fin P inputs",
-        "Nl0n l0 n0 0 0 nmos_lvt l=20n nfin=1 m=18 ; the buffer's 18 1-fin N inputs",
+        "Nl0p l0 n0 vdd vdd pmos_lvt l=20n nfin=1 m=36 ; the buffer's 36 1-fin P inputs",
+        "Nl0n l0 n0 0 0 nmos_lvt l=20n nfin=1 m=36 ; the buffer's 36 1-fin N inputs",
         "Cl0 l0 0 {cwire}",
         "* n2's loads: S3's input and tap 2's buffer, as sinv input devices (dline's tap 9 stand-in)",
         "Nl2ap l2a n2 vdd vdd pmos_lvt l=20n nfin=1 m=18 ; S3's 18 1-fin P input switches",
         "Nl2an l2a n2 0 0 nmos_lvt l=20n nfin=1 m=18 ; S3's 18 1-fin N input switches",
-        "Nl2bp l2b n2 vdd vdd pmos_lvt l=20n nfin=1 m=18 ; tap 2's buffer, P inputs",
-        "Nl2bn l2b n2 0 0 nmos_lvt l=20n nfin=1 m=18 ; tap 2's buffer, N inputs",
+        "Nl2bp l2b n2 vdd vdd pmos_lvt l=20n nfin=1 m=36 ; tap 2's buffer, P inputs",
+        "Nl2bn l2b n2 0 0 nmos_lvt l=20n nfin=1 m=36 ; tap 2's buffer, N inputs",
         "Cl2a l2a 0 {cwire}",
         "Cl2b l2b 0 {cwire}",
         linechar.bank_ic(["xdin", "xs1", "xs2"], band, vdd),
@@ -417,7 +417,9 @@ def noise_deck(header, netlist, body, held, sensed, points, name, sens_sources=(
     for node in sensed:
         lines += [f"Hs_{safe(node)} s_{safe(node)} 0 Vh_{safe(node)} 1",
                   f"Ii_{safe(node)} 0 {node} dc 0 ac 1"]
-    lines += [".options klu=0", ".control"]
+    # noopiter: every op by gmin stepping; the direct Newton once settled a held stage on a point of
+    # no meaning (2^59 A through pbias at ss, pbias +1 mV: failure note tapbuf-n36-band-plan)
+    lines += [".options klu=0 noopiter", ".control"]
     for k, (node, volts) in enumerate(points):
         lines += [f"alter @vh_{safe(n).lower()}[dc] = {volts[n]:.6f}" for n in held]
         lines += [f"noise v(s_{safe(node)}) ii_{safe(node)} dec {NOISE_DEC} 1k 10g",

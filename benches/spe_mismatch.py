@@ -70,8 +70,12 @@ Figures (1.2 GHz: spe_*; 600 MHz: spe600_*):
   spe_band, spe_code, spe_vctl_lock_v, spe_tap_rise_ps, spe_k_line_ps_per_v  the lock point
   group_<g>_sigma_ps, group_<g>_max_ps  (GROUP_CORNERS) each group alone: sigma and largest move
   group_ratio  (GROUP_CORNERS) spe_sigma_ps over the groups' root-sum-square
+  group600_buffers_sigma_ps, group600_buffers_max_ps  (CORNERS_600) the tap buffers alone at 600 MHz
   g<max|min>_nominal, _band, _vctl_v, _icp_ua, _icp_min_ratio, _icp_max_ratio, _icp_sigma_pct,
-  _seeds_min, _seeds_max   G and Icp over the seeds at the fitted G_max and G_min lock points
+  _seeds_min, _seeds_max   G and Icp over the seeds at the fitted G_max and G_min lock points; a seed's
+                    G is the nominal's times its Icp ratio there and its gain_pfd ratio
+  gain_pfd_min_ratio, gain_pfd_max_ratio, gain_pfd_sigma_pct  each seed's charge a ps of error over its
+                    Icp at the 1.2 GHz lock point, against the nominal's
   accept_margin_<lo|hi>_nominal_mv, accept_margin_<lo|hi>_worst_mv, accept_seeds_stuck
   devices, instances  devices drawn a seed (an m = N line counts N) and the device lines drawn
   ngspice_core_s    the bench's ngspice core time
@@ -113,6 +117,7 @@ VWIN_CORNERS = ("tt", "ss")  # the accept margins over the seeds (about 1.5 minu
 WIDE = 5  # a seed whose charge does not rise over c -/+ E is measured again over c -/+ WIDE x E
 NO_ZERO_PS = 999.0  # the offset counted for a seed whose charge does not rise even there (spe_no_zero)
 VWIN_RAMP = "200n"  # vctl 0 to vdd and back at 3.5 mV/ns, the vwin bench's ramp
+PROBE_BIAS = 10e-6  # A through each ideal driver of the offset deck besides its load (only i(Vc) is read)
 VWIN_TMAX = "0.2n"  # largest step: 0.7 mV of ramp
 
 
@@ -174,6 +179,11 @@ def offset_deck(header, netlist, cells, top, v_lock, code, plan, edge, waves=Fal
         f"Vn8 n8 0 {pwl(plan['r8'], plan['f8'], plan['t_end'], edge)}",
         f"Vt4 t4 0 {pwl(plan['r4'], plan['f4'], plan['t_end'], modelfit.EDGE_PUMP)}",
         "Ven en 0 pwl(0 0 20p 0 40p {vdd})",
+        # each ideal driver also carries a fixed current, so no driver's current is ever small: a source's
+        # current converges within abstol (1 pA) plus reltol of itself, and the tap buffers' m = 36 input
+        # lines round their gate currents to about 36 x 6e-14 A, so seeds stopped at once, "timestep too
+        # small", with either solver (failure notes tapbuf-n36-band-plan, pump-third-cut-transients)
+        *[f"Ik{node} {node} 0 {PROBE_BIAS:g}" for node in ("n0", "n8", "t4", "en")],
         f"xcore n0 n8 t4 en {i1} {i0} vc vdd 0 {top}",
         "Vc vc 0 {vlock}",
         "* KLU: SPARSE failed the operating point of the pfd and pump at ff_cold (cieda.modelfit)",
@@ -602,16 +612,40 @@ def main():
     if corner in CORNERS_600:
         m6 = measure(ctx, 0.6e9, "f600")
         out.update(offset_figures(m6, "spe600_"))
+        # the tap 0 and 8 buffers alone at 600 MHz, where the line's edges are slowest (the design review R31)
+        x = []
+        for seed in SEEDS:
+            offset, _, _, _ = seed_offset(lambda s, e, t: m6["run"](s, e, t, only=GROUPS["buffers"]), seed, m6["c_nom"],
+                                          "g600buffers")
+            if offset is None:
+                fail(f"seed {seed}: no zero of net charge at 600 MHz with the buffers alone drawn")
+            x.append(offset - m6["c_nom"])
+        out["group600_buffers_sigma_ps"] = float(np.std(x) * 1e12)
+        out["group600_buffers_max_ps"] = float(np.max(np.abs(x)) * 1e12)
+        note(f"600 MHz, group buffers alone: sigma {np.std(x) * 1e12:.2f} ps, largest move {np.max(np.abs(x)) * 1e12:.2f} ps "
+             "off the nominal offset")
 
     # Icp and G over the seeds at the fitted model's G_max and G_min lock points
     params, _ = modelfit.fit_into(header, netlist, folder, note=note)
     gains = loopgain.figures(params, table)
     note(loopgain.summary(table, gains))
+    # gain_pfd over the seeds: each seed's charge a ps of error over its Icp at the 1.2 GHz lock point,
+    # against the nominal's: what the pfd's and buffers' draws, and the pump's UP/DN ratio, add to Icp's
+    # spread (carried to the G lock points as measured at 1.2 GHz)
+    icp12 = {s: sum(m12["amps"][s]) / 2 for s in [0, *SEEDS]}
+    pfd = np.array([(m12["slopes"][s] / icp12[s]) / (m12["slope"] / icp12[0]) if m12["slopes"].get(s) else np.nan
+                    for s in SEEDS])
+    if np.isnan(pfd).any():
+        fail(f"no charge a ps of error for seeds {[s for s, r in zip(SEEDS, pfd) if np.isnan(r)]}: no gain_pfd over the seeds")
+    out.update({"gain_pfd_min_ratio": float(np.min(pfd)), "gain_pfd_max_ratio": float(np.max(pfd)),
+                "gain_pfd_sigma_pct": float(100 * np.std(pfd))})
+    note(f"gain_pfd over the seeds (1.2 GHz lock point, charge a ps over Icp): {np.min(pfd):.3f} to {np.max(pfd):.3f} "
+         f"of the nominal, sigma {100 * np.std(pfd):.1f} %")
     for end in ("max", "min"):
         band, v = gains[f"g_{end}_band"], gains[f"g_{end}_vctl"]
         amps = currents(header, netlist, folder, m12["cells"], m12["pumps"], v, table[band], f"g{end}_icp")
         icp = np.array([sum(amps[s]) / 2 for s in [0, *SEEDS]])
-        g = gains[f"g_{end}"] * icp[1:] / icp[0]
+        g = gains[f"g_{end}"] * icp[1:] / icp[0] * pfd
         out.update({
             f"g{end}_nominal": gains[f"g_{end}"], f"g{end}_band": band, f"g{end}_vctl_v": v,
             f"g{end}_icp_ua": icp[0] * 1e6,

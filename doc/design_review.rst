@@ -305,7 +305,11 @@ gives.
        circuit's state after the supply's ramp, held as .ic through the operating point), no shunt
        anywhere; the pump window from a transient from a ramped supply (cieda.pumpwindow: within
        0.12 mV and 0.06 % of the DC sweep at every corner, a 40 us ramp within 0.08 mV; failure note
-       pump-window-transient); the ratio and leakage decks as transients are not built
+       pump-window-transient); the ratio and leakage decks as transients are not built. The m = N
+       pump's stops were found to be the probes', not its nodes': an m = N line rounds its terminal
+       currents to about N x 6e-14 A, so a source whose current is a few nA never converges; every
+       ideal driver of spe_mismatch's offset deck carries a fixed 10 uA beside its load (failure
+       notes pump-third-cut-transients, tapbuf-n36-band-plan)
      - gain bench at ss and -40 C (``signoff sim``, 2026-12-23): the pump deck took the ramped start,
        ``loop_gain_slow_cold`` 0.194 (0.190 on the shunt, whose q read 0.7 to 2.7 % low and whose
        zero 0.36 to 0.80 ps late); a ramp four times slower moved q by at most 0.02 % and the zero by
@@ -319,7 +323,13 @@ gives.
        transient from a ramped supply at each corner's lock points and codes, sigma(Iup/Idn) 1.65 to
        3.33 % and Icp sigma 1.36 to 2.76 %, Icp within 0.8 % of the first cut's; its idle pump does
        not simulate and its window's bias lags a fast ramp (failure notes pump-third-cut-transients,
-       pump-window-ramp-lag)
+       pump-window-ramp-lag). Two legs tried with those sizes, outside signoff (2026-12-23): the
+       source-switched legs return their sources' charge to vctl after each pulse (zero-charge offset
+       -122 ps at tt, +2.1 for the first cut) and the mirror lines' fins leak 0.15 % of Icp into vctl
+       at ss (failure note pump-source-switched-charge); drain-switched legs simulate in every state
+       but each pulse carries 1 to 9 fC of drain charge (-79 ps at tt; failure note
+       pump-drain-switched-legs). Both need an off leg's node held at vctl by a unity-gain replica of
+       it, not yet designed
      - none yet
      - pending: gain_mismatch (signoff/pending)
    * - R34 more input devices cannot give the accept margins

@@ -64,6 +64,7 @@ Every row at every corner in .ci/run on a clean clone of commit d93aded (2026-12
 | loop_gain_slow_cold | <= 0.26 |  | 0.1831 (temp=-40) |  |  | +0.0769 | gain | model (fitted to the transistor blocks at the corner) | CI d93aded |
 | loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI d93aded |
 | static_phase_error_mismatch_600 | <= 6 ps | 66.14 | 46.85 |  |  | -60.1 ps (missed) | spe_mismatch | schematic (transistors) | CI d93aded |
+| tapbuf_offset_600 | <= 1.2 ps |  |  |  |  | not measured | spe_mismatch | schematic (transistors) | |
 | loop_start | <= 1 ps | 0.1399 | 0.1494 | 0.134 | 0.224 | +0.776 ps | loop | schematic (transistors) | CI d93aded |
 | loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | CI d93aded |
 | loop_offset_agreement | <= 1 ps | 0.1023 | 0.1314 | 0.1411 | 0.4726 | +0.527 ps | loop | schematic (transistors) | CI d93aded |

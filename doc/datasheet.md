@@ -607,6 +607,7 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 | loop_gain_slow_cold | <= 0.26 |  | 0.1831 (temp=-40) |  |  | +0.0769 | gain | model (fitted to the transistor blocks at the corner) | CI d93aded |
 | loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI d93aded |
 | static_phase_error_mismatch_600 | <= 6 ps | 66.14 | 46.85 |  |  | -60.1 ps (missed) | spe_mismatch | schematic (transistors) | CI d93aded |
+| tapbuf_offset_600 | <= 1.2 ps |  |  |  |  | not measured | spe_mismatch | schematic (transistors) | |
 | loop_start | <= 1 ps | 0.1399 | 0.1494 | 0.134 | 0.224 | +0.776 ps | loop | schematic (transistors) | CI d93aded |
 | loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | CI d93aded |
 | loop_offset_agreement | <= 1 ps | 0.1023 | 0.1314 | 0.1411 | 0.4726 | +0.527 ps | loop | schematic (transistors) | CI d93aded |
@@ -665,6 +666,7 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 | loop_gain_slow_cold | Loop gain G a reference cycle, largest over the lock points of every in-range reference with each band at its table code, at the slow corner but -40 C: at most 0.26, the bandwidth row's G, where the loop rang before its bias nodes were preset (the design review R23). The gain bench, the model bench's fit and gain figures without its cold starts, is a bench of its own because this row and the fault lpf_half_filter_cap need the fit alone |
 | loop_correction | The transistor loop corrects its phase error with the right sign: vctl moves so that tap 8 comes toward the next tap 0 (1 = right; the specification's two runs: a correction of the right sign) |
 | static_phase_error_mismatch_600 | The static phase error under mismatch at the 600 MHz lock point, its band and code (the design review R28): the same 20 seeds and draws as static_phase_error_mismatch, at most the same 6 ps |
+| tapbuf_offset_600 | The tap 0 and 8 buffers' share of the static phase error under mismatch at the 600 MHz lock point: the 20 seeds with only the buffers' devices drawn, the offsets' sigma at most the architecture's 1.2 ps allocation (Third cut: a die with mismatch locks inside its window) |
 | loop_start | The transistor run of the two runs starts where it was meant to: its first measured pair's error within 1 ps of the pump's zero-charge error at the lock point, which the line's fit turned into its preset vctl (vctl held at it through the line's power-up, which sagged it 1.5 to 1.8 mV, 4 to 10 ps: the design review R24) |
 | loop_lock_pairs | Period jitter, duty, the count, quadrature and power are read at lock: over at least three consecutive pairs (twelve 4x periods) within 1 ps of the transistors' zero-charge offset, before the reference's frequency step (the design review R24) |
 | loop_offset_agreement | The whole transistor loop's zero-charge offset at 1.2 GHz within 1 ps of its own pump block deck's at the lock point (cieda.pumppoint): the static phase error under mismatch is read on block decks, so a die's figure stands only as far as they agree (the design review R36) |

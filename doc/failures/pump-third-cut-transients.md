@@ -41,3 +41,31 @@ fins. Over 20 seeds, one die a deck, at each corner's lock points and codes: sig
 to 3.33 % (ff_cold, 600 MHz, code 0, the worst) and Icp sigma 1.36 to 2.76 %, against 4 and 8 %;
 nominal Icp within 0.8 % of the first cut's at every code at tt; a 20 ns ramp gives the 5 ns
 ramp's figures within 0.01 %.
+
+## The stop's cause (2026-12-23, later)
+
+Runs: one cpump and its bias block idle (UP, DN and dnc off) outside signoff at tt, vctl 0.3557 V,
+codes 0 and 1, the supply ramped over 5 ns under `uic`; small decks of one mirror line beside a
+one-fin keeper; the pump window sub-deck and the pump bench's offset decks at tt, ss, ff and
+ff_cold.
+
+Cause: not the circuit's state but the probe. A voltage source's current converges within abstol
+(1 pA) plus reltol of itself, and an m = N line rounds its terminal currents to about N x 6e-14 A
+at 0.36 V (in proportion to the terminal voltage; one nfin = N device rounds as one fin): the idle
+pump's vctl probe read only the values 2^-30, 1.5 x 2^-30 and 2^-31 A, and one m = 960 mirror's
+probe 2^-34 A steps. A probe carrying nA (an idle pump; a DN pump at vctl near 0, where the
+window deck stopped at 60 ns on vpw_d3; a gate input) cannot converge, whatever the off mirror's
+Vds: the one-mirror deck stopped the same with the source held 5 or 100 mV off vctl, with 1 Gohm
+in place of the keeper, with an 8-fin keeper and with KLU, and ran with abstol = 1e-10 or with the
+gate source behind 1 kohm. Newton on the off sources is fine (they sit within 5 uV of vctl).
+
+Fix (benches, not the circuit; made in the study's copy and not landed, since the product's first
+cut needs none): every source on an m = N line carries at least 10 uA. The window deck gives each
+pump its own vctl source and a fixed 10 uA current in the pump's direction through it, taken off in
+.control; the pump bench's offset decks the same. The first cut through that window deck read its
+recorded window (0.1843 to 0.5643 V at tt) and code 0's 11.050 uA.
+The idle current is read with vctl on C_F (0.7 pF x cap_scale) fed by a 0.1 mS transconductance from
+the held voltage, so no branch current is solved: 8 to 13 s of core a deck, and two ramps (5 ns,
+50 ns in 25 segments) agree within 0.01 %. The window then runs at every corner in 5 to 10 s of
+core. The pump bench's static deck (a DC sweep) still finds no point. What the decks then showed
+is failure note pump-source-switched-charge.

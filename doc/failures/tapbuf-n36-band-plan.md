@@ -35,3 +35,51 @@ is) lowered by the buffers' added gate load:
 Not run: the other corners of line and logic, model, the loops, mismatch and spe_mismatch (the
 buffers group at 600 MHz with the lighter tap node), the budget bench's stand-ins at m = 36, and a
 whole CI run. With those, Cof = cf - 1.5 to 2.0 fF is the next attempt at R31's buffers.
+
+## Every bench the candidate touches (2026-12-23, not landed)
+
+`signoff sim` of each bench at each of its corners, one corner a run, on two copies of commit
+d15565e with the tap buffers at m = 36 and Cof = cf - 1.5 fF, against the recorded run (CI on
+commit d93aded, m = 18). The budget bench's stand-ins for tap 0's and tap 2's buffer inputs are at
+m = 36 (they were at 18).
+- line at tt, ss, ff and ff_cold, each also at 0.3 fF wires: every row met. range_high 9.98, 6.16,
+  12.93 and 15.89 GHz (recorded 10.27, 6.21, 13.76, 16.82); range_high_doubled_wire at ss 5.94 GHz
+  (5.98); band_overlap 53.2, 42.0, 58.8, 62.9 % (52.3, 41.7, 57.1, 61.4); range_low within 0.025
+  GHz. At ff_cold the 1.2 GHz lock point moved from band 4 at 0.419 V to band 3 at 0.370 V (the
+  line's choice of the band with the most margin).
+- logic at tt: 19 cases, none missed. mismatch at tt: tap_spacing 1.147 ps rms (1.234), djpp
+  7.26 ps (7.35), duty 50.48 % (50.49); the line 338 uW against 302.
+- budget at ss: exited 1 (random_jitter not measured). K_line through the ISF read 1.7e16 ps/V
+  against the chain's -2448: the line's noise deck found one operating point (tap 1's stage with
+  every line node held, pbias +1 mV) with 2^59 A through pbias and xa's PMOS source node at 0.43 V
+  in place of 0.665; by hand the same point solves at 0.1 mV either side, and with `noopiter` (gmin
+  stepping from the start). Fix (benches/budget.py, with the candidate): the noise deck runs with
+  `noopiter`. Then: random_jitter 0.387 ps (0.388), K_line through the ISF -1.0 % off the chain's
+  (8.5 %), tapbuf 0.027 ps (0.032).
+- gain at ss, -40 C: loop_gain_slow_cold 0.191 (0.183), met.
+- model at tt, ss, ff, ff_cold: lock_time 479, 422, 683, 827 cycles (483, 414, 735, 835),
+  loop_bandwidth 0.0374, 0.0232, 0.0329, 0.0430; met. At ff_cold the 1.2 GHz cases at 40 and 60 %
+  duty lock in band 3 (band 4 before).
+- loop at tt, ss, ff, ff_cold: every row met. static_phase_error 2.03, 3.22, 0.64, 0.09 ps (2.11,
+  3.26, 0.86, 0.79); period_jitter_dj 2.82, 4.70, 1.26, 0.42 ps; power at tt 0.594 mW (0.556);
+  loop_offset_agreement at most 0.156 ps. At ff_cold the loop runs in band 3 at code 1 (band 4 at
+  code 0), its loop gain 0.196 (0.089).
+- loop600 at tt, ss, ff, ff_cold: every row met; static_phase_error_600 0.53, 1.21, 1.62, 0.10 ps
+  (0.58, 1.24, 1.69, 0.08), loop600_offset_agreement at most 0.52 ps.
+- spe_mismatch at tt: no value. The first run exited 1: seed 13 at 1.2 GHz stopped ("timestep too
+  small" at the held vctl source) at 1 ps, with the other solver and from its ramped start; by hand
+  the same deck runs with gear integration. Fix (benches/spe_mismatch.py, with the candidate): such
+  a deck runs once more with gear (on seed 12, which runs with both, gear moved the three pairs'
+  charges by 0.5 to 3.2 aC, under 0.1 ps). The second run, with a loop of the buffers group alone at 600
+  MHz added by hand for this study (not kept), was stopped at the bench's 50 minutes inside that
+  loop (seed 15 of 20), so the rows have no value and the buffers' 600 MHz sigma was not read.
+  What it printed before: 1.2 GHz, 20 seeds, largest offset 43.59 ps (44.69), sigma 11.58 ps
+  (12.03), seed 13 +2.75 ps with gear (+3.23 at m = 18); the buffers group alone 0.51 ps sigma
+  (0.76); 600 MHz, 20 seeds, largest 65.20 ps and sigma 18.83 ps read from its seed lines (66.14,
+  19.48). Both rows still miss their 6 ps, as recorded. Its decks ran slower than in the recorded
+  run: from seed 10 every deck at 1 ps (one stopped at 2 ps) and 31 decks again with the other
+  solver (none in the recorded run); the parts before the added loop took 38.5 minutes (the whole
+  bench 13.4 minutes of core in the recorded run), so the bench's 50 minutes and its CI share are
+  at risk with the candidate.
+Not run: spe_mismatch at ss, ff and ff_cold; the buffers group at 600 MHz with Cof = cf - 1.5 fF;
+Cof = cf - 2.0 fF on any bench (no failure here came from the band plan); a whole CI run.
