@@ -76,6 +76,8 @@ the pump deck at ss and -40 C, failure note gain-pump-op-n6). Every failure rais
 cieda.spice.SpiceError with what failed.
 """
 
+import fcntl
+import hashlib
 import json
 import os
 import re
@@ -85,7 +87,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cieda import ctrlbits, linechar, measure, pumpwindow, spice
+from cieda import ctrlbits, linechar, measure, pumpwindow, spe, spice
 from cieda.modelparams import BANDS, CODES, DELAYS, Filter, Line, ModelParams, ParamError, Pump, Window
 from cieda.spice import SpiceError
 
@@ -929,13 +931,64 @@ def cdet_times(w, plan, vdd):
 
 # ---------------------------------------------------------------- the fit
 
+FIT_CELLS = ("dl_stage", "tapbuf", "bias", "pfd", "cdet", "cpump", "lpf", "vwin", "refdet")
+
+
 def fit(header, netlist, folder, *, note=print_to_stderr):
     """ModelParams at the corner of header from the transistor blocks of netlist (see the module's
-    notes); every failure raises SpiceError."""
+    notes), or the same fit that another bench of the same signoff run made (shared_fit); every
+    failure raises SpiceError."""
     try:
-        return _fit(Path(header), Path(netlist), Path(folder), note)
+        return shared_fit(Path(header), Path(netlist), Path(folder), note)
     except ValueError as error:  # a waveform, plan or parameter that could not be measured or used
         raise SpiceError(f"the model's fit: {error}") from error
+
+
+def fit_key(header, netlist):
+    """A digest of what the fit reads: the corner's header and the text of the subcircuits it
+    instantiates (FIT_CELLS and every subcircuit under them), whatever else the bench's netlist holds."""
+    library = spe.subcircuits(netlist.read_text())
+    need, todo = set(), list(FIT_CELLS)
+    while todo:
+        name = todo.pop()
+        if name in need or name not in library:
+            continue
+        need.add(name)
+        for line in library[name][1:]:
+            words = line.split()
+            if words and words[0].lower().startswith("x"):
+                todo.append([w for w in words if "=" not in w][-1].lower())
+    digest = hashlib.sha256(header.read_bytes())
+    for name in sorted(need):
+        digest.update("\n".join(library[name]).encode())
+    return digest.hexdigest()[:20]
+
+
+def shared_fit(header, netlist, folder, note):
+    """_fit(), once for each corner and netlist in a signoff run: the benches of one run (the folder's
+    nearest ancestor named spec is the run's) that fit the same header and the same subcircuits (fit_key)
+    share it through the run's fitcache folder, one fitting while the others wait on its lock. At tt five
+    benches fitted alike, about a minute of core each (a quarter of the model bench's core). Outside a
+    run's spec folder every call fits."""
+    root = next((parent.parent for parent in folder.resolve().parents if parent.name == "spec"), None)
+    if root is None:
+        return _fit(header, netlist, folder, note)
+    cache = root / "fitcache"
+    cache.mkdir(exist_ok=True)
+    key = fit_key(header, netlist)
+    record = cache / f"{key}.json"
+    with open(cache / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)  # released when the file closes
+        if record.is_file():
+            shared = json.loads(record.read_text())
+            note(f"corner {shared['params']['corner']}: the model's fit made by the {shared['bench']} bench of this run "
+                 f"({shared['folder']}), the same header and subcircuits ({record.name})")
+            return ModelParams.from_record(shared["params"])
+        params = _fit(header, netlist, folder, note)
+        text = json.dumps({"bench": folder.parent.name, "folder": str(folder), "params": params.record()})
+        record.with_suffix(".tmp").write_text(text)
+        record.with_suffix(".tmp").replace(record)
+        return params
 
 
 def fit_into(header, netlist, folder, *, note=print_to_stderr):
@@ -955,7 +1008,7 @@ def _fit(header, netlist, folder, note):
     if not folder.is_dir():
         raise SpiceError(f"the run folder {folder} does not exist")
     text = netlist.read_text().lower()
-    missing = [cell for cell in ("dl_stage", "tapbuf", "bias", "pfd", "cdet", "cpump", "lpf", "vwin", "refdet")
+    missing = [cell for cell in FIT_CELLS
                if f".subckt {cell} " not in text]
     if missing:
         raise SpiceError(f"the netlist {netlist} holds no {', '.join(missing)}: list them in the bench's cells")

@@ -83,3 +83,25 @@ m = 36 (they were at 18).
   at risk with the candidate.
 Not run: spe_mismatch at ss, ff and ff_cold; the buffers group at 600 MHz with Cof = cf - 1.5 fF;
 Cof = cf - 2.0 fF on any bench (no failure here came from the band plan); a whole CI run.
+
+## The offset decks' stops, and the candidate landed (2026-12-23)
+
+Cause of spe_mismatch's stops at tt with the candidate: not the circuit but the deck's ideal
+drivers. A voltage source's current converges within abstol (1 pA) plus reltol of itself, and an
+m = N line rounds its terminal currents to about N x 6e-14 A (failure note
+pump-third-cut-transients): the drivers of tap nodes 0 and 8 carry only the buffers' gate current,
+and at m = 36 its rounding exceeds that tolerance. Seed 13's deck at tt, which stopped with either
+solver and from its ramped start, ran through at 1 ps and at 2 ps once each ideal driver (n0, n8,
+t4, en) also carried a fixed 10 uA from an ideal source beside it (the held vctl's current, the
+only one read, is not touched); its net charge over the run moved 4.5 aC between the two steps.
+Run outside signoff, by hand on that seed's deck: 0.25 ps steps, and abstol = 1e-10, did not
+help at tt; trap with xmu = 0.4 and gear ran it.
+
+Fix, landed with the candidate (the gear fallback above was not kept): spe_mismatch's offset deck
+gives each ideal driver a fixed 10 uA. `signoff sim` of spe_mismatch at tt, ss and ff_cold on a
+copy of the candidate with it: no seed deck stopped at tt or ss (tt 789 s of core against 803 in
+the recorded run, ss 491 against 498); at ff_cold, as in the recorded run, the seeds' operating
+points fail (NaN at every node of the drawn core, gmin and source stepping failing; 14 decks to
+the other solver and the ramped start, 527 s against 522). The figures: worst seed 43.59, 43.51
+and 65.41 ps (tt, ss, ff_cold), 600 MHz 61.27 and 47.59 ps (tt, ss); the buffers group alone at
+1.2 GHz 0.48 ps sigma at tt (0.76 at m = 18). Both mismatch rows still miss, as recorded.
