@@ -66,12 +66,12 @@ RECORDS = (("budget.md", "Random jitter (estimate)", (), ""),
            ("wireload.md", "Wire loads doubled", (),
             "Its 0.3 fF runs of line, vwin, mismatch and budget were made on commit 94cdb90, those of loop, loop600 "
             "and spe_mismatch on commit a5000cc; the 0.15 fF figures are those of the signoff run on a clean clone "
-            "of commit a5000cc. Those commits carry this datasheet's line, pump and window comparators but the "
-            "pfd's first cut, the pump window's DC sweep and the loop preset without its Newton step (failure "
-            "note loop-preset-newton); not run again since."),
+            "of commit a5000cc. Those commits carry this datasheet's pump and window comparators but the tap buffers' 3 x N inputs (the "
+            "line's tap node 1.5 fF heavier), the pfd's first cut, the pump window's DC sweep and the loop preset "
+            "without its Newton step (failure note loop-preset-newton); not run again since."),
            ("crossings.md", "Crossings of the specification's ranges", ("Runs",),
-            "Made on commit 94cdb90, which carries this datasheet's line, pump and window comparators but the "
-            "pfd's first cut and the pump window's DC sweep; the loop bench's full-line preset then took vctl on "
+            "Made on commit 94cdb90, which carries this datasheet's pump and window comparators but the tap "
+            "buffers' 3 x N inputs, the pfd's first cut and the pump window's DC sweep; the loop bench's full-line preset then took vctl on "
             "the loop filter (failure note loop-vctl-clamp-n6), which moves only the X1 loop run's start. Not run "
             "again since. The deck benches (vwin, cdet, refdet, outpath, div4) did not run at X3: signoff refuses "
             "res_scale and cap_scale on a deck whose text never names them (signoff/pending)."),
@@ -275,7 +275,8 @@ def mismatch_section(name):
              "buffers drawn at 15 mV (an m = N line one draw of 15 mV / sqrt(N)), 20 fixed seeds, vctl held at the "
              "lock point of 1.2 GHz (and of 600 MHz at tt and ss); each seed's static phase error is its offset of "
              "zero net charge. Icp is (Iup + Idn) / 2 at the lock code, DC, over the seeds against the nominal; "
-             "G over the seeds is the fitted G at the G_max lock point times each seed's Icp there.", "",
+             "G over the seeds is the fitted G at the G_max lock point times each seed's Icp there and its charge a ps "
+             "of error over Icp at the 1.2 GHz lock point, against the nominal's.", "",
              "| corner | reference | band, code | worst seed (ps) | rms (ps) | nominal (ps) | overlap (ps) | "
              "Iup/Idn sigma | Icp sigma | G at G_max, over seeds |", "|---|---|---|---|---|---|---|---|---|---|"]
     for corner in corners():

@@ -291,14 +291,17 @@ gives.
      - pending: the window detector's cut (the third cut), with R34
    * - R31 the static phase error budget took the worst of 20 seeds at twice sigma, and left out 600 MHz
      - high
-     - in part: the buffers judged at 600 MHz, drawn alone (``signoff sim`` of spe_mismatch with the
-       buffers group at 600 MHz, 2026-12-23): 1.30 ps at tt and 1.55 ps at ss with the line's second
-       cut (m = 18 inputs), 0.93 and 1.11 ps at m = 36, which moves the band plan so that the logic
-       bench misses four cases at tt (failure note tapbuf-n36-band-plan); the pfd's second cut is in
-       (m = N phase and reset paths, the first cut's overlap): its group reads 0.50 ps at tt, 1.09
-       before; spe_mismatch prints the ratio of all drawn together to the groups' root-sum-square
-     - spe_mismatch in CI (the row figures in the README)
-     - pending: static_phase_error_mismatch and its 600 MHz row (signoff/pending)
+     - the buffers judged at 600 MHz: their first inverter at 6 x N one-fin devices a side, the tap
+       node's fixed load 1.5 fF lighter so the bands keep their plan (failure note
+       tapbuf-n36-band-plan); the pfd's second cut (m = N phase and reset paths, the first cut's
+       overlap); spe_mismatch prints each group drawn alone at tt and the ratio of all drawn together
+       to their root-sum-square, and the buffers alone at 600 MHz (row ``tapbuf_offset_600``)
+     - spe_mismatch in CI (.ci/run on a clean clone of commit 5a53a78): ``tapbuf_offset_600`` 0.99 ps
+       at tt and 1.11 ps at ss (at most 1.2; 1.30 and 1.55 at 3 x N); at 1.2 GHz, tt, the groups
+       alone read pump 5.64, pfd 0.53, buffers 0.48 ps sigma, all together 2.05 times their
+       root-sum-square; every bench the buffers touch met at each of its corners
+     - buffers and pfd fixed; pending: static_phase_error_mismatch and its 600 MHz row, the pump's
+       cut (R33, signoff/pending)
    * - R32 a global shunt is no stand-in for junction leakage
      - high
      - in part: cieda.modelfit's fallback ladder ends with a start from a ramped supply (the

@@ -27,7 +27,7 @@ Cwm1 m1 vss {cwire}
 Cwm2 m2 vss {cwire}
 
 * second inverter's output: the tap
-Cof out vss {(cf-0.15e-14)*cap_scale} ; fixed load, as Cmf
+Cof out vss {(cf-0.15e-14)*cap_scale} ; fixed load, as Cmf less the tap buffer's added 6 x N inputs' gate, so the bands stay
 Co0 out o0 {1*cu*cap_scale} ; bank bit 0
 No0 o0 b0 vss vss nmos_lvt l=20n nfin=1 m=6 ; as Nm0
 Co1 out o1 {2*cu*cap_scale} ; bank bit 1

@@ -26,64 +26,64 @@ circuit, the logic is synthesisable SystemVerilog.
 
 <!-- results: made by `python -m cieda.datasheet` (make datasheet) from runs/signoff; not edited by hand -->
 
-Every row at every corner in .ci/run on a clean clone of commit d93aded (2026-12-23): the test command's sign-off, 49 of 51 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1371 s of wall time on 8 cores, 126 minutes of processor time in its benches and faults (python -m cieda.citime) and 126 minutes in everything it ran (CI d93aded), with its margin, source and run; doc/datasheet.md carries the loop, model, mismatch, budget, wire-load and crossing tables and the plots.
+Every row at every corner in .ci/run on a clean clone of commit 5a53a78 (2026-12-23): the test command's sign-off, 50 of 52 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1256 s of wall time on 8 cores, 106 minutes of processor time in its benches and faults (python -m cieda.citime) and 107 minutes in everything it ran (CI 5a53a78), with its margin, source and run; doc/datasheet.md carries the loop, model, mismatch, budget, wire-load and crossing tables and the plots.
 
 | row | limit | tt | ss | ff | ff_cold | margin | bench | source | run |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 GHz | 1.04 | 0.614 | 1.616 | 1.843 | +0.557 GHz | line | schematic (transistors) | CI d93aded |
-| range_high | >= 4.8 GHz | 10.27 | 6.21 | 13.76 | 16.82 | +1.41 GHz | line | schematic (transistors) | CI d93aded |
-| band_overlap | >= 10 % | 52.28 | 41.72 | 57.05 | 61.36 | +31.7 % | line | schematic (transistors) | CI d93aded |
-| lock_time | <= 1000 cycles | 483.4 | 414.2 | 735.4 | 835.4 | +165 cycles | model | model (fitted to the transistor blocks at the corner) | CI d93aded |
-| loop_bandwidth | <= 0.05 | 0.03748 | 0.02329 | 0.03221 | 0.04429 | +0.00571 | model | model (fitted to the transistor blocks at the corner) | CI d93aded |
-| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI d93aded |
-| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI d93aded |
-| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00996 GHz | loop | schematic (transistors) | CI d93aded |
-| static_phase_error | <= 6 ps | 2.11 | 3.259 | 0.8605 | 0.7913 | +2.74 ps | loop | schematic (transistors) | CI d93aded |
-| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI d93aded |
-| static_phase_error_600 | <= 6 ps | 0.5837 | 1.242 | 1.685 | 0.07722 | +4.31 ps | loop600 | schematic (transistors) | CI d93aded |
-| period_jitter_dj | <= 10 ps | 2.89 | 4.682 | 1.271 | 1.385 | +5.32 ps | loop | schematic (transistors) | CI d93aded |
-| duty_cycle | 45 to 55 % | 49.89 | 49.33 | 50.1 | 50.29 | +4.33 % | loop | schematic (transistors) | CI d93aded |
-| model_agreement | <= 20 % | 7.728 | 6.164 | 12.53 | 11.66 | +7.47 % | loop | schematic and model | CI d93aded |
-| power | <= 13 mW | 0.5556 |  |  |  | +12.4 mW | loop | schematic (transistors) | CI d93aded |
-| power_stretch (stretch) | <= 7 mW | 0.5556 |  |  |  | +6.44 mW | loop | schematic (transistors) | CI d93aded |
-| tap_spacing | <= 4 ps | 1.234 |  |  |  | +2.77 ps | mismatch | schematic (transistors) | CI d93aded |
-| static_phase_error_mismatch | <= 6 ps | 44.69 | 43.76 | 29.63 | 48.09 | -42.1 ps (missed) | spe_mismatch | schematic (transistors) | CI d93aded |
-| random_jitter | <= 5 ps |  | 0.3878 |  |  | +4.61 ps | budget | estimate | CI d93aded |
-| random_jitter_stretch (stretch) | <= 4 ps |  | 0.3878 |  |  | +3.61 ps | budget | estimate | CI d93aded |
-| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI d93aded |
-| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | CI d93aded |
-| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI d93aded |
-| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI d93aded |
-| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI d93aded |
-| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI d93aded |
-| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | CI d93aded |
-| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | CI d93aded |
-| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | CI d93aded |
-| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | CI d93aded |
-| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI d93aded |
-| loop_gain_slow_cold | <= 0.26 |  | 0.1831 (temp=-40) |  |  | +0.0769 | gain | model (fitted to the transistor blocks at the corner) | CI d93aded |
-| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI d93aded |
-| static_phase_error_mismatch_600 | <= 6 ps | 66.14 | 46.85 |  |  | -60.1 ps (missed) | spe_mismatch | schematic (transistors) | CI d93aded |
-| tapbuf_offset_600 | <= 1.2 ps |  |  |  |  | not measured | spe_mismatch | schematic (transistors) | |
-| loop_start | <= 1 ps | 0.1399 | 0.1494 | 0.134 | 0.224 | +0.776 ps | loop | schematic (transistors) | CI d93aded |
-| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | CI d93aded |
-| loop_offset_agreement | <= 1 ps | 0.1023 | 0.1314 | 0.1411 | 0.4726 | +0.527 ps | loop | schematic (transistors) | CI d93aded |
-| loop600_offset_agreement | <= 1 ps | 0.4121 | 0.06826 | 0.4872 | 0.4772 | +0.513 ps | loop600 | schematic (transistors) | CI d93aded |
-| loop600_start | <= 1 ps | 0.0225 | 0.08091 | 0.1339 | 0.05936 | +0.866 ps | loop600 | schematic (transistors) | CI d93aded |
-| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | CI d93aded |
-| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI d93aded |
-| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI d93aded |
-| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00496 GHz | loop600 | schematic (transistors) | CI d93aded |
-| djpp_mismatch | <= 10 ps | 7.345 |  |  |  | +2.65 ps | mismatch | schematic (transistors) | CI d93aded |
-| duty_mismatch | 45 to 55 % | 50.49 |  |  |  | +4.51 % | mismatch | schematic (transistors) | CI d93aded |
-| tap_spacing_allocation | <= 1.5 ps | 1.234 |  |  |  | +0.266 ps | mismatch | schematic (transistors) | CI d93aded |
-| power_allocation | <= 1.5 mW | 0.5556 |  |  |  | +0.944 mW | loop | schematic (transistors) | CI d93aded |
-| range_high_doubled_wire | >= 4.8 GHz |  | 5.981 (cwire=0.3f) |  |  | +1.18 GHz | line | schematic (transistors) | CI d93aded |
-| quadrature_order | 78 to 130 ps | 104.4 | 104.4 | 104.6 | 104.7 | +25.3 ps | loop | schematic (transistors) | CI d93aded |
-| accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | CI d93aded |
-| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | CI d93aded |
-| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI d93aded |
-| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI d93aded |
+| range_low | <= 2.4 GHz | 1.034 | 0.6131 | 1.594 | 1.818 | +0.582 GHz | line | schematic (transistors) | CI 5a53a78 |
+| range_high | >= 4.8 GHz | 9.982 | 6.164 | 12.93 | 15.89 | +1.36 GHz | line | schematic (transistors) | CI 5a53a78 |
+| band_overlap | >= 10 % | 53.18 | 41.96 | 58.85 | 62.91 | +32 % | line | schematic (transistors) | CI 5a53a78 |
+| lock_time | <= 1000 cycles | 479.4 | 422.2 | 683.4 | 827.4 | +173 cycles | model | model (fitted to the transistor blocks at the corner) | CI 5a53a78 |
+| loop_bandwidth | <= 0.05 | 0.03738 | 0.02319 | 0.03293 | 0.04301 | +0.00699 | model | model (fitted to the transistor blocks at the corner) | CI 5a53a78 |
+| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 5a53a78 |
+| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 5a53a78 |
+| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00992 GHz | loop | schematic (transistors) | CI 5a53a78 |
+| static_phase_error | <= 6 ps | 2.033 | 3.22 | 0.6388 | 0.08751 | +2.78 ps | loop | schematic (transistors) | CI 5a53a78 |
+| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI 5a53a78 |
+| static_phase_error_600 | <= 6 ps | 0.5252 | 1.208 | 1.622 | 0.09896 | +4.38 ps | loop600 | schematic (transistors) | CI 5a53a78 |
+| period_jitter_dj | <= 10 ps | 2.823 | 4.703 | 1.258 | 0.42 | +5.3 ps | loop | schematic (transistors) | CI 5a53a78 |
+| duty_cycle | 45 to 55 % | 49.89 | 49.33 | 50.1 | 50.22 | +4.33 % | loop | schematic (transistors) | CI 5a53a78 |
+| model_agreement | <= 20 % | 7.679 | 7.465 | 5.057 | 6.9 | +12.3 % | loop | schematic and model | CI 5a53a78 |
+| power | <= 13 mW | 0.5943 |  |  |  | +12.4 mW | loop | schematic (transistors) | CI 5a53a78 |
+| power_stretch (stretch) | <= 7 mW | 0.5943 |  |  |  | +6.41 mW | loop | schematic (transistors) | CI 5a53a78 |
+| tap_spacing | <= 4 ps | 1.147 |  |  |  | +2.85 ps | mismatch | schematic (transistors) | CI 5a53a78 |
+| static_phase_error_mismatch | <= 6 ps | 43.59 | 43.51 | 27.46 | 65.41 | -59.4 ps (missed) | spe_mismatch | schematic (transistors) | CI 5a53a78 |
+| random_jitter | <= 5 ps |  | 0.3872 |  |  | +4.61 ps | budget | estimate | CI 5a53a78 |
+| random_jitter_stretch (stretch) | <= 4 ps |  | 0.3872 |  |  | +3.61 ps | budget | estimate | CI 5a53a78 |
+| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI 5a53a78 |
+| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | CI 5a53a78 |
+| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI 5a53a78 |
+| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI 5a53a78 |
+| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI 5a53a78 |
+| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI 5a53a78 |
+| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | CI 5a53a78 |
+| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | CI 5a53a78 |
+| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | CI 5a53a78 |
+| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | CI 5a53a78 |
+| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI 5a53a78 |
+| loop_gain_slow_cold | <= 0.26 |  | 0.1907 (temp=-40) |  |  | +0.0693 | gain | model (fitted to the transistor blocks at the corner) | CI 5a53a78 |
+| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI 5a53a78 |
+| static_phase_error_mismatch_600 | <= 6 ps | 61.27 | 47.59 |  |  | -55.3 ps (missed) | spe_mismatch | schematic (transistors) | CI 5a53a78 |
+| tapbuf_offset_600 | <= 1.2 ps | 0.9909 | 1.105 |  |  | +0.0946 ps | spe_mismatch | schematic (transistors) | CI 5a53a78 |
+| loop_start | <= 1 ps | 0.03731 | 0.1335 | 0.1592 | 0.1632 | +0.837 ps | loop | schematic (transistors) | CI 5a53a78 |
+| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | CI 5a53a78 |
+| loop_offset_agreement | <= 1 ps | 0.1563 | 0.1241 | 0.1302 | 0.1537 | +0.844 ps | loop | schematic (transistors) | CI 5a53a78 |
+| loop600_offset_agreement | <= 1 ps | 0.426 | 0.1279 | 0.5219 | 0.4794 | +0.478 ps | loop600 | schematic (transistors) | CI 5a53a78 |
+| loop600_start | <= 1 ps | 0.07537 | 0.1104 | 0.1277 | 0.08307 | +0.872 ps | loop600 | schematic (transistors) | CI 5a53a78 |
+| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | CI 5a53a78 |
+| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI 5a53a78 |
+| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI 5a53a78 |
+| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00496 GHz | loop600 | schematic (transistors) | CI 5a53a78 |
+| djpp_mismatch | <= 10 ps | 7.257 |  |  |  | +2.74 ps | mismatch | schematic (transistors) | CI 5a53a78 |
+| duty_mismatch | 45 to 55 % | 50.48 |  |  |  | +4.52 % | mismatch | schematic (transistors) | CI 5a53a78 |
+| tap_spacing_allocation | <= 1.5 ps | 1.147 |  |  |  | +0.353 ps | mismatch | schematic (transistors) | CI 5a53a78 |
+| power_allocation | <= 1.5 mW | 0.5943 |  |  |  | +0.906 mW | loop | schematic (transistors) | CI 5a53a78 |
+| range_high_doubled_wire | >= 4.8 GHz |  | 5.937 (cwire=0.3f) |  |  | +1.14 GHz | line | schematic (transistors) | CI 5a53a78 |
+| quadrature_order | 78 to 130 ps | 104.4 | 104.4 | 104.6 | 104.6 | +25.4 ps | loop | schematic (transistors) | CI 5a53a78 |
+| accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | CI 5a53a78 |
+| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | CI 5a53a78 |
+| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI 5a53a78 |
+| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI 5a53a78 |
 
 <!-- end of results -->
 

@@ -1,6 +1,6 @@
 # Cieda: datasheet
 
-Made by `python -m cieda.datasheet` (`make datasheet`) from the recorded runs under runs/ and the hand-written sections under doc/datasheet/; not edited by hand. Every figure names its run; the rows, loop, model and mismatch figures are those of .ci/run on a clean clone of commit d93aded (2026-12-23): the test command's sign-off, 49 of 51 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1371 s of wall time on 8 cores, 126 minutes of processor time in its benches and faults (python -m cieda.citime) and 126 minutes in everything it ran (CI d93aded in the tables).
+Made by `python -m cieda.datasheet` (`make datasheet`) from the recorded runs under runs/ and the hand-written sections under doc/datasheet/; not edited by hand. Every figure names its run; the rows, loop, model and mismatch figures are those of .ci/run on a clean clone of commit 5a53a78 (2026-12-23): the test command's sign-off, 50 of 52 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1256 s of wall time on 8 cores, 106 minutes of processor time in its benches and faults (python -m cieda.citime) and 107 minutes in everything it ran (CI 5a53a78 in the tables).
 
 Cieda is a multiplying DLL clock generator, to be placed beside each block of a system on chip
 that needs a fast clock. It takes a 0.6 to 1.2 GHz reference and gives a 2.4 to 4.8 GHz clock
@@ -18,24 +18,24 @@ offset per device instance.
 
 ## Key figures
 
-Each figure at its worst corner (a maximum's largest, a minimum's smallest, a range's nearest an edge) and its margin there, as in the rows' table below; all from CI d93aded. A figure that the record lacks reads 'not in the recorded run'.
+Each figure at its worst corner (a maximum's largest, a minimum's smallest, a range's nearest an edge) and its margin there, as in the rows' table below; all from CI 5a53a78. A figure that the record lacks reads 'not in the recorded run'.
 
 | figure | row | limit | value | worst corner | margin | run |
 |---|---|---|---|---|---|---|
-| output range, low end | range_low | <= 2.4 GHz | 1.843 GHz | ff_cold | +0.557 GHz | CI d93aded, line bench |
-| output range, high end | range_high | >= 4.8 GHz | 6.21 GHz | ss | +1.41 GHz | CI d93aded, line bench |
-| band overlap | band_overlap | >= 10 % | 41.72 % | ss | +31.7 % | CI d93aded, line bench |
-| lock time | lock_time | <= 1000 cycles | 835.4 cycles | ff_cold | +165 cycles | CI d93aded, model bench |
-| period jitter (deterministic) | period_jitter_dj | <= 10 ps | 4.682 ps | ss | +5.32 ps | CI d93aded, loop bench |
-| random jitter (an estimate) | random_jitter | <= 5 ps | 0.3878 ps | ss | +4.61 ps | CI d93aded, budget bench |
-| static phase error, 1.2 GHz | static_phase_error | <= 6 ps | 3.259 ps | ss | +2.74 ps | CI d93aded, loop bench |
-| static phase error, 600 MHz | static_phase_error_600 | <= 6 ps | 1.685 ps | ff | +4.31 ps | CI d93aded, loop600 bench |
-| static phase error under mismatch, 1.2 GHz | static_phase_error_mismatch | <= 6 ps | 48.09 ps | ff_cold | -42.1 ps (missed) | CI d93aded, spe_mismatch bench |
-| static phase error under mismatch, 600 MHz | static_phase_error_mismatch_600 | <= 6 ps | 66.14 ps | tt | -60.1 ps (missed) | CI d93aded, spe_mismatch bench |
-| period jitter under mismatch, from the taps | djpp_mismatch | <= 10 ps | 7.345 ps | tt | +2.65 ps | CI d93aded, mismatch bench |
-| duty | duty_cycle | 45 to 55 % | 49.33 % | ss | +4.33 % | CI d93aded, loop bench |
-| power | power | <= 13 mW | 0.5556 mW | tt | +12.4 mW | CI d93aded, loop bench |
-| figure of merit (an estimate) | FoM | no limit | -250.8 dB | random_jitter at ss, power at tt | no limit | CI d93aded: random_jitter of the budget bench, power of the loop bench |
+| output range, low end | range_low | <= 2.4 GHz | 1.818 GHz | ff_cold | +0.582 GHz | CI 5a53a78, line bench |
+| output range, high end | range_high | >= 4.8 GHz | 6.164 GHz | ss | +1.36 GHz | CI 5a53a78, line bench |
+| band overlap | band_overlap | >= 10 % | 41.96 % | ss | +32 % | CI 5a53a78, line bench |
+| lock time | lock_time | <= 1000 cycles | 827.4 cycles | ff_cold | +173 cycles | CI 5a53a78, model bench |
+| period jitter (deterministic) | period_jitter_dj | <= 10 ps | 4.703 ps | ss | +5.3 ps | CI 5a53a78, loop bench |
+| random jitter (an estimate) | random_jitter | <= 5 ps | 0.3872 ps | ss | +4.61 ps | CI 5a53a78, budget bench |
+| static phase error, 1.2 GHz | static_phase_error | <= 6 ps | 3.22 ps | ss | +2.78 ps | CI 5a53a78, loop bench |
+| static phase error, 600 MHz | static_phase_error_600 | <= 6 ps | 1.622 ps | ff | +4.38 ps | CI 5a53a78, loop600 bench |
+| static phase error under mismatch, 1.2 GHz | static_phase_error_mismatch | <= 6 ps | 65.41 ps | ff_cold | -59.4 ps (missed) | CI 5a53a78, spe_mismatch bench |
+| static phase error under mismatch, 600 MHz | static_phase_error_mismatch_600 | <= 6 ps | 61.27 ps | tt | -55.3 ps (missed) | CI 5a53a78, spe_mismatch bench |
+| period jitter under mismatch, from the taps | djpp_mismatch | <= 10 ps | 7.257 ps | tt | +2.74 ps | CI 5a53a78, mismatch bench |
+| duty | duty_cycle | 45 to 55 % | 49.33 % | ss | +4.33 % | CI 5a53a78, loop bench |
+| power | power | <= 13 mW | 0.5943 mW | tt | +12.4 mW | CI 5a53a78, loop bench |
+| figure of merit (an estimate) | FoM | no limit | -250.5 dB | random_jitter at ss, power at tt | no limit | CI 5a53a78: random_jitter of the budget bench, power of the loop bench |
 
 FoM = 10 log10((sigma_RJ / 1 s)^2 x P / 1 mW) dB, with sigma_RJ the random_jitter figure and P the power figure; lower is better. It is an estimate, as the random jitter budget is.
 
@@ -54,9 +54,9 @@ registers, the modes and the start-up sequence are under [Ports of the IP](#port
 |---|---|---|
 | [tuning-tt.png](tuning-tt.png) | tuning curves: every band's 4 / 8d over the pump's window, the tuning bench's sweep at tt | make tuning: runs/tuning/tt.csv (commit a5000cc with uncommitted changes) |
 | [tuning-ss.png](tuning-ss.png) | the same at ss | make tuning: runs/tuning/ss.csv (commit a5000cc with uncommitted changes) |
-| [lock-coldstart-tt.png](lock-coldstart-tt.png) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | CI d93aded: the model bench's run folder at tt (f1g2_d50) |
+| [lock-coldstart-tt.png](lock-coldstart-tt.png) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | CI 5a53a78: the model bench's run folder at tt (f1g2_d50) |
 | [phase-noise-ss.png](phase-noise-ss.png) | phase noise of the 4x clock by source at ss, an estimate | make budget: the run that runs/budget.md names |
-| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | CI d93aded: the flow bench's run folder |
+| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | CI 5a53a78: the flow bench's run folder |
 
 ## Block diagram
 
@@ -361,10 +361,13 @@ of one draw, and each node's own capacitance dwarfs its wire.
 
 ### tapbuf
 
-Two static inverters. The first is light on the tap (18 N + 18 P one-fin devices of gate, as the
-next stage's input): on a slow tap edge its trip point sets when the buffer switches, and tap
-spacing sees the difference of two buffers' trip points, so eighteen devices a side average the
-threshold offsets. Equal N and P instances put the trip point near mid-supply;
+Two static inverters. The first has 36 N + 36 P one-fin devices of gate on the tap: on a slow tap
+edge its trip point sets when the buffer switches, and tap spacing and the static phase error see
+the difference of two buffers' trip points, so thirty-six devices a side average the threshold
+offsets (taps 0 and 8 drawn alone at 600 MHz, where the line's edges are slowest: 1.0 ps sigma at
+tt, 1.1 at ss, the design review R31). Their gate load is taken off each tap node's fixed load
+(cf less 1.5 fF at the second inverter's output), so the bands keep their plan. Equal N and P
+instances put the trip point near mid-supply;
 the second inverter, 9 one-fin N devices against 6 P (three times the
 first cut's 3 against 2, so its input edge stays steep), takes up the rest, so the buffer's rise and fall
 delays match and the buffered taps keep the line's duty cycle.
@@ -573,60 +576,60 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 
 | row | limit | tt | ss | ff | ff_cold | margin | bench | source | run |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 GHz | 1.04 | 0.614 | 1.616 | 1.843 | +0.557 GHz | line | schematic (transistors) | CI d93aded |
-| range_high | >= 4.8 GHz | 10.27 | 6.21 | 13.76 | 16.82 | +1.41 GHz | line | schematic (transistors) | CI d93aded |
-| band_overlap | >= 10 % | 52.28 | 41.72 | 57.05 | 61.36 | +31.7 % | line | schematic (transistors) | CI d93aded |
-| lock_time | <= 1000 cycles | 483.4 | 414.2 | 735.4 | 835.4 | +165 cycles | model | model (fitted to the transistor blocks at the corner) | CI d93aded |
-| loop_bandwidth | <= 0.05 | 0.03748 | 0.02329 | 0.03221 | 0.04429 | +0.00571 | model | model (fitted to the transistor blocks at the corner) | CI d93aded |
-| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI d93aded |
-| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI d93aded |
-| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00996 GHz | loop | schematic (transistors) | CI d93aded |
-| static_phase_error | <= 6 ps | 2.11 | 3.259 | 0.8605 | 0.7913 | +2.74 ps | loop | schematic (transistors) | CI d93aded |
-| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI d93aded |
-| static_phase_error_600 | <= 6 ps | 0.5837 | 1.242 | 1.685 | 0.07722 | +4.31 ps | loop600 | schematic (transistors) | CI d93aded |
-| period_jitter_dj | <= 10 ps | 2.89 | 4.682 | 1.271 | 1.385 | +5.32 ps | loop | schematic (transistors) | CI d93aded |
-| duty_cycle | 45 to 55 % | 49.89 | 49.33 | 50.1 | 50.29 | +4.33 % | loop | schematic (transistors) | CI d93aded |
-| model_agreement | <= 20 % | 7.728 | 6.164 | 12.53 | 11.66 | +7.47 % | loop | schematic and model | CI d93aded |
-| power | <= 13 mW | 0.5556 |  |  |  | +12.4 mW | loop | schematic (transistors) | CI d93aded |
-| power_stretch (stretch) | <= 7 mW | 0.5556 |  |  |  | +6.44 mW | loop | schematic (transistors) | CI d93aded |
-| tap_spacing | <= 4 ps | 1.234 |  |  |  | +2.77 ps | mismatch | schematic (transistors) | CI d93aded |
-| static_phase_error_mismatch | <= 6 ps | 44.69 | 43.76 | 29.63 | 48.09 | -42.1 ps (missed) | spe_mismatch | schematic (transistors) | CI d93aded |
-| random_jitter | <= 5 ps |  | 0.3878 |  |  | +4.61 ps | budget | estimate | CI d93aded |
-| random_jitter_stretch (stretch) | <= 4 ps |  | 0.3878 |  |  | +3.61 ps | budget | estimate | CI d93aded |
-| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI d93aded |
-| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | CI d93aded |
-| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI d93aded |
-| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI d93aded |
-| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI d93aded |
-| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI d93aded |
-| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | CI d93aded |
-| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | CI d93aded |
-| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | CI d93aded |
-| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | CI d93aded |
-| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI d93aded |
-| loop_gain_slow_cold | <= 0.26 |  | 0.1831 (temp=-40) |  |  | +0.0769 | gain | model (fitted to the transistor blocks at the corner) | CI d93aded |
-| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI d93aded |
-| static_phase_error_mismatch_600 | <= 6 ps | 66.14 | 46.85 |  |  | -60.1 ps (missed) | spe_mismatch | schematic (transistors) | CI d93aded |
-| tapbuf_offset_600 | <= 1.2 ps |  |  |  |  | not measured | spe_mismatch | schematic (transistors) | |
-| loop_start | <= 1 ps | 0.1399 | 0.1494 | 0.134 | 0.224 | +0.776 ps | loop | schematic (transistors) | CI d93aded |
-| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | CI d93aded |
-| loop_offset_agreement | <= 1 ps | 0.1023 | 0.1314 | 0.1411 | 0.4726 | +0.527 ps | loop | schematic (transistors) | CI d93aded |
-| loop600_offset_agreement | <= 1 ps | 0.4121 | 0.06826 | 0.4872 | 0.4772 | +0.513 ps | loop600 | schematic (transistors) | CI d93aded |
-| loop600_start | <= 1 ps | 0.0225 | 0.08091 | 0.1339 | 0.05936 | +0.866 ps | loop600 | schematic (transistors) | CI d93aded |
-| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | CI d93aded |
-| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI d93aded |
-| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI d93aded |
-| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00496 GHz | loop600 | schematic (transistors) | CI d93aded |
-| djpp_mismatch | <= 10 ps | 7.345 |  |  |  | +2.65 ps | mismatch | schematic (transistors) | CI d93aded |
-| duty_mismatch | 45 to 55 % | 50.49 |  |  |  | +4.51 % | mismatch | schematic (transistors) | CI d93aded |
-| tap_spacing_allocation | <= 1.5 ps | 1.234 |  |  |  | +0.266 ps | mismatch | schematic (transistors) | CI d93aded |
-| power_allocation | <= 1.5 mW | 0.5556 |  |  |  | +0.944 mW | loop | schematic (transistors) | CI d93aded |
-| range_high_doubled_wire | >= 4.8 GHz |  | 5.981 (cwire=0.3f) |  |  | +1.18 GHz | line | schematic (transistors) | CI d93aded |
-| quadrature_order | 78 to 130 ps | 104.4 | 104.4 | 104.6 | 104.7 | +25.3 ps | loop | schematic (transistors) | CI d93aded |
-| accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | CI d93aded |
-| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | CI d93aded |
-| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI d93aded |
-| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI d93aded |
+| range_low | <= 2.4 GHz | 1.034 | 0.6131 | 1.594 | 1.818 | +0.582 GHz | line | schematic (transistors) | CI 5a53a78 |
+| range_high | >= 4.8 GHz | 9.982 | 6.164 | 12.93 | 15.89 | +1.36 GHz | line | schematic (transistors) | CI 5a53a78 |
+| band_overlap | >= 10 % | 53.18 | 41.96 | 58.85 | 62.91 | +32 % | line | schematic (transistors) | CI 5a53a78 |
+| lock_time | <= 1000 cycles | 479.4 | 422.2 | 683.4 | 827.4 | +173 cycles | model | model (fitted to the transistor blocks at the corner) | CI 5a53a78 |
+| loop_bandwidth | <= 0.05 | 0.03738 | 0.02319 | 0.03293 | 0.04301 | +0.00699 | model | model (fitted to the transistor blocks at the corner) | CI 5a53a78 |
+| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 5a53a78 |
+| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 5a53a78 |
+| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00992 GHz | loop | schematic (transistors) | CI 5a53a78 |
+| static_phase_error | <= 6 ps | 2.033 | 3.22 | 0.6388 | 0.08751 | +2.78 ps | loop | schematic (transistors) | CI 5a53a78 |
+| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI 5a53a78 |
+| static_phase_error_600 | <= 6 ps | 0.5252 | 1.208 | 1.622 | 0.09896 | +4.38 ps | loop600 | schematic (transistors) | CI 5a53a78 |
+| period_jitter_dj | <= 10 ps | 2.823 | 4.703 | 1.258 | 0.42 | +5.3 ps | loop | schematic (transistors) | CI 5a53a78 |
+| duty_cycle | 45 to 55 % | 49.89 | 49.33 | 50.1 | 50.22 | +4.33 % | loop | schematic (transistors) | CI 5a53a78 |
+| model_agreement | <= 20 % | 7.679 | 7.465 | 5.057 | 6.9 | +12.3 % | loop | schematic and model | CI 5a53a78 |
+| power | <= 13 mW | 0.5943 |  |  |  | +12.4 mW | loop | schematic (transistors) | CI 5a53a78 |
+| power_stretch (stretch) | <= 7 mW | 0.5943 |  |  |  | +6.41 mW | loop | schematic (transistors) | CI 5a53a78 |
+| tap_spacing | <= 4 ps | 1.147 |  |  |  | +2.85 ps | mismatch | schematic (transistors) | CI 5a53a78 |
+| static_phase_error_mismatch | <= 6 ps | 43.59 | 43.51 | 27.46 | 65.41 | -59.4 ps (missed) | spe_mismatch | schematic (transistors) | CI 5a53a78 |
+| random_jitter | <= 5 ps |  | 0.3872 |  |  | +4.61 ps | budget | estimate | CI 5a53a78 |
+| random_jitter_stretch (stretch) | <= 4 ps |  | 0.3872 |  |  | +3.61 ps | budget | estimate | CI 5a53a78 |
+| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI 5a53a78 |
+| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | CI 5a53a78 |
+| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI 5a53a78 |
+| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI 5a53a78 |
+| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI 5a53a78 |
+| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI 5a53a78 |
+| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | CI 5a53a78 |
+| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | CI 5a53a78 |
+| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | CI 5a53a78 |
+| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | CI 5a53a78 |
+| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI 5a53a78 |
+| loop_gain_slow_cold | <= 0.26 |  | 0.1907 (temp=-40) |  |  | +0.0693 | gain | model (fitted to the transistor blocks at the corner) | CI 5a53a78 |
+| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI 5a53a78 |
+| static_phase_error_mismatch_600 | <= 6 ps | 61.27 | 47.59 |  |  | -55.3 ps (missed) | spe_mismatch | schematic (transistors) | CI 5a53a78 |
+| tapbuf_offset_600 | <= 1.2 ps | 0.9909 | 1.105 |  |  | +0.0946 ps | spe_mismatch | schematic (transistors) | CI 5a53a78 |
+| loop_start | <= 1 ps | 0.03731 | 0.1335 | 0.1592 | 0.1632 | +0.837 ps | loop | schematic (transistors) | CI 5a53a78 |
+| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | CI 5a53a78 |
+| loop_offset_agreement | <= 1 ps | 0.1563 | 0.1241 | 0.1302 | 0.1537 | +0.844 ps | loop | schematic (transistors) | CI 5a53a78 |
+| loop600_offset_agreement | <= 1 ps | 0.426 | 0.1279 | 0.5219 | 0.4794 | +0.478 ps | loop600 | schematic (transistors) | CI 5a53a78 |
+| loop600_start | <= 1 ps | 0.07537 | 0.1104 | 0.1277 | 0.08307 | +0.872 ps | loop600 | schematic (transistors) | CI 5a53a78 |
+| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | CI 5a53a78 |
+| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI 5a53a78 |
+| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI 5a53a78 |
+| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00496 GHz | loop600 | schematic (transistors) | CI 5a53a78 |
+| djpp_mismatch | <= 10 ps | 7.257 |  |  |  | +2.74 ps | mismatch | schematic (transistors) | CI 5a53a78 |
+| duty_mismatch | 45 to 55 % | 50.48 |  |  |  | +4.52 % | mismatch | schematic (transistors) | CI 5a53a78 |
+| tap_spacing_allocation | <= 1.5 ps | 1.147 |  |  |  | +0.353 ps | mismatch | schematic (transistors) | CI 5a53a78 |
+| power_allocation | <= 1.5 mW | 0.5943 |  |  |  | +0.906 mW | loop | schematic (transistors) | CI 5a53a78 |
+| range_high_doubled_wire | >= 4.8 GHz |  | 5.937 (cwire=0.3f) |  |  | +1.14 GHz | line | schematic (transistors) | CI 5a53a78 |
+| quadrature_order | 78 to 130 ps | 104.4 | 104.4 | 104.6 | 104.6 | +25.4 ps | loop | schematic (transistors) | CI 5a53a78 |
+| accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | CI 5a53a78 |
+| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | CI 5a53a78 |
+| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI 5a53a78 |
+| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI 5a53a78 |
 
 ### What each row holds
 
@@ -689,70 +692,70 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 
 ## The transistor loop runs
 
-.ci/run on a clean clone of commit d93aded (2026-12-23): the test command's sign-off, 49 of 51 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1371 s of wall time on 8 cores, 126 minutes of processor time in its benches and faults (python -m cieda.citime) and 126 minutes in everything it ran: the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock at the pump's zero-charge error, with four pairs at lock, where period jitter and duty are read within 1 ps of the zero-charge offset, and then a 4 ps step of the reference's period, whose correction gives the sign, the offset and the comparison with the model).
+.ci/run on a clean clone of commit 5a53a78 (2026-12-23): the test command's sign-off, 50 of 52 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1256 s of wall time on 8 cores, 106 minutes of processor time in its benches and faults (python -m cieda.citime) and 107 minutes in everything it ran: the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock at the pump's zero-charge error, with four pairs at lock, where period jitter and duty are read within 1 ps of the zero-charge offset, and then a 4 ps step of the reference's period, whose correction gives the sign, the offset and the comparison with the model).
 
 | corner | band, pump code | G by the fit | form | settling run (model): cycles, G, settled error | transistor run: cycles, first pair (from the intended start) | pairs at lock: period jitter, duty (whole run) | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1, 2 | 0.155 | two runs (a single run: 53 cycles, about 33 minutes) | 53, 0.178, -1.89 ps | 14, -2.15 ps (-0.14) | 4: 2.89 ps, 49.89 % (7.21 ps, 49.79 %) | -2.11 ps | 0.136 | right | 7.7 % | 213, 352 |
-| ss | 0, 3 | 0.106 | two runs (a single run: 67 cycles, about 42 minutes) | 67, 0.118, -2.88 ps | 14, -3.28 ps (-0.15) | 4: 4.68 ps, 49.33 % (9.17 ps, 49.21 %) | -3.26 ps | 0.095 | right | 6.2 % | 164, 291 |
-| ff | 3, 1 | 0.141 | two runs (a single run: 56 cycles, about 35 minutes) | 56, 0.157, -0.60 ps | 14, -0.85 ps (-0.13) | 4: 1.27 ps, 50.10 % (5.70 ps, 50.00 %) | -0.86 ps | 0.123 | right | 12.5 % | 196, 308 |
-| ff_cold | 4, 0 | 0.098 | two runs (a single run: 70 cycles, about 43 minutes) | 70, 0.114, +1.41 ps | 14, +1.04 ps (-0.22) | 4: 1.39 ps, 50.29 % (4.38 ps, 50.17 %) | +0.79 ps | 0.089 | right | 11.7 % | 234, 409 |
+| tt | 1, 2 | 0.164 | two runs (a single run: 52 cycles, about 33 minutes) | 52, 0.161, -1.63 ps | 14, -1.91 ps (-0.04) | 4: 2.82 ps, 49.89 % (7.22 ps, 49.79 %) | -2.03 ps | 0.144 | right | 7.7 % | 220, 270 |
+| ss | 0, 3 | 0.102 | two runs (a single run: 68 cycles, about 42 minutes) | 68, 0.119, -2.75 ps | 14, -3.23 ps (-0.13) | 4: 4.70 ps, 49.33 % (9.11 ps, 49.21 %) | -3.22 ps | 0.094 | right | 7.5 % | 188, 230 |
+| ff | 3, 1 | 0.140 | two runs (a single run: 56 cycles, about 35 minutes) | 56, 0.139, -0.16 ps | 14, -0.67 ps (-0.16) | 4: 1.26 ps, 50.10 % (5.64 ps, 50.00 %) | -0.64 ps | 0.119 | right | 5.1 % | 216, 243 |
+| ff_cold | 3, 1 | 0.219 | two runs (a single run: 45 cycles, about 28 minutes) | 45, 0.230, +0.29 ps | 14, +0.08 ps (-0.16) | 4: 0.42 ps, 50.22 % (4.30 ps, 50.14 %) | +0.09 ps | 0.196 | right | 6.9 % | 219, 297 |
 
 At 600 MHz in (loop600), in the band that the model's search settles on:
 
 | corner | band, pump code | G by the fit | form | settling run (model): cycles, G, settled error | transistor run: cycles, first pair (from the intended start) | pairs at lock: period jitter, duty (whole run) | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4, 0 | 0.108 | two runs (a single run: 66 cycles, about 77 minutes) | 66, 0.105, -0.01 ps | 14, -0.19 ps (-0.02) | 4: 0.52 ps, 50.01 % (4.28 ps, 50.06 %) | -0.58 ps | 0.106 | right | 1.5 % | 277, 424 |
-| ss | 2, 1 | 0.106 | two runs (a single run: 66 cycles, about 77 minutes) | 66, 0.113, -1.00 ps | 14, -1.26 ps (-0.08) | 4: 2.12 ps, 49.76 % (4.35 ps, 49.81 %) | -1.24 ps | 0.104 | right | 4.6 % | 244, 369 |
-| ff | 6, 0 | 0.144 | two runs (a single run: 55 cycles, about 64 minutes) | 55, 0.149, -1.07 ps | 14, -1.33 ps (-0.13) | 4: 1.51 ps, 50.04 % (4.06 ps, 50.09 %) | -1.69 ps | 0.141 | right | 3.3 % | 276, 411 |
-| ff_cold | 7, 0 | 0.213 | two runs (a single run: 45 cycles, about 52 minutes) | 45, 0.203, +0.76 ps | 14, +0.50 ps (-0.06) | 4: 0.94 ps, 50.13 % (4.67 ps, 50.17 %) | +0.08 ps | 0.214 | right | 3.2 % | 318, 527 |
+| tt | 4, 0 | 0.113 | two runs (a single run: 64 cycles, about 75 minutes) | 64, 0.113, -0.02 ps | 14, -0.17 ps (-0.08) | 4: 0.66 ps, 50.01 % (4.24 ps, 50.06 %) | -0.53 ps | 0.111 | right | 2.7 % | 251, 337 |
+| ss | 2, 1 | 0.093 | two runs (a single run: 72 cycles, about 84 minutes) | 72, 0.104, -0.78 ps | 14, -1.19 ps (-0.11) | 4: 2.18 ps, 49.76 % (4.28 ps, 49.81 %) | -1.21 ps | 0.091 | right | 2.5 % | 218, 289 |
+| ff | 6, 0 | 0.147 | two runs (a single run: 55 cycles, about 64 minutes) | 55, 0.143, -0.68 ps | 14, -1.23 ps (-0.13) | 4: 1.46 ps, 50.04 % (4.06 ps, 50.09 %) | -1.62 ps | 0.144 | right | 2.1 % | 249, 336 |
+| ff_cold | 7, 0 | 0.211 | two runs (a single run: 45 cycles, about 52 minutes) | 45, 0.202, +0.77 ps | 14, +0.50 ps (-0.08) | 4: 0.91 ps, 50.13 % (4.76 ps, 50.17 %) | +0.10 ps | 0.212 | right | 5.1 % | 280, 428 |
 
 ## Cold start and band search (model)
 
-.ci/run on a clean clone of commit d93aded (2026-12-23): the test command's sign-off, 49 of 51 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1371 s of wall time on 8 cores, 126 minutes of processor time in its benches and faults (python -m cieda.citime) and 126 minutes in everything it ran: the model bench, cold starts from reset in auto mode; cycles to lock, band and pump code.
+.ci/run on a clean clone of commit 5a53a78 (2026-12-23): the test command's sign-off, 50 of 52 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1256 s of wall time on 8 cores, 106 minutes of processor time in its benches and faults (python -m cieda.citime) and 107 minutes in everything it ran: the model bench, cold starts from reset in auto mode; cycles to lock, band and pump code.
 
 | case | tt | ss | ff | ff_cold |
 |---|---|---|---|---|
-| 0.6 GHz | 483 (band 4, code 0) | 223 (band 2, code 1) | 691 (band 6, code 0) | 835 (band 7, code 0) |
-| 0.75 GHz | 383 (band 3, code 1) | 311 (band 1, code 2) | 463 (band 4, code 0) | 759 (band 7, code 0) |
-| 0.9 GHz | 239 (band 2, code 1) | 279 (band 1, code 2) | 391 (band 3, code 1) | 555 (band 5, code 0) |
-| 1.05 GHz | 226 (band 2, code 1) | 398 (band 0, code 3) | 386 (band 3, code 1) | 470 (band 4, code 0) |
-| 1.2 GHz | 210 (band 2, code 1) | 374 (band 0, code 3) | 230 (band 2, code 1) | 510 (band 4, code 0) |
-| 0.6 GHz, 40 % | 399 (band 4, code 0) | 307 (band 1, code 2) | 735 (band 6, code 0) | 787 (band 7, code 0) |
-| 0.6 GHz, 60 % | 455 (band 4, code 0) | 247 (band 2, code 1) | 655 (band 6, code 0) | 795 (band 7, code 0) |
-| 1.2 GHz, 40 % | 282 (band 1, code 2) | 314 (band 0, code 3) | 226 (band 2, code 1) | 442 (band 4, code 0) |
-| 1.2 GHz, 60 % | 230 (band 2, code 1) | 414 (band 0, code 3) | 254 (band 2, code 1) | 394 (band 4, code 0) |
-| bw_ratio | 0.0375 | 0.0233 | 0.0322 | 0.0443 |
-| G over the lock points | 0.030 to 0.210 | 0.031 to 0.136 | 0.036 to 0.183 | 0.030 to 0.243 |
-| bench wall time (s) | 169 | 160 | 199 | 289 |
+| 0.6 GHz | 479 (band 4, code 0) | 231 (band 2, code 1) | 683 (band 6, code 0) | 827 (band 7, code 0) |
+| 0.75 GHz | 379 (band 3, code 1) | 331 (band 1, code 2) | 511 (band 4, code 0) | 755 (band 7, code 0) |
+| 0.9 GHz | 231 (band 2, code 1) | 283 (band 1, code 2) | 411 (band 3, code 1) | 551 (band 5, code 0) |
+| 1.05 GHz | 214 (band 2, code 1) | 394 (band 0, code 3) | 370 (band 3, code 1) | 466 (band 4, code 0) |
+| 1.2 GHz | 214 (band 2, code 1) | 374 (band 0, code 3) | 230 (band 2, code 1) | 490 (band 4, code 0) |
+| 0.6 GHz, 40 % | 403 (band 4, code 0) | 323 (band 1, code 2) | 659 (band 6, code 0) | 723 (band 7, code 0) |
+| 0.6 GHz, 60 % | 443 (band 4, code 0) | 247 (band 2, code 1) | 651 (band 6, code 0) | 799 (band 7, code 0) |
+| 1.2 GHz, 40 % | 286 (band 1, code 2) | 330 (band 0, code 3) | 230 (band 2, code 1) | 250 (band 3, code 1) |
+| 1.2 GHz, 60 % | 230 (band 2, code 1) | 422 (band 0, code 3) | 250 (band 2, code 1) | 346 (band 3, code 1) |
+| bw_ratio | 0.0374 | 0.0232 | 0.0329 | 0.0430 |
+| G over the lock points | 0.031 to 0.209 | 0.032 to 0.136 | 0.035 to 0.187 | 0.038 to 0.237 |
+| bench wall time (s) | 142 | 132 | 158 | 234 |
 
 ## Mismatch
 
-Figures of .ci/run on a clean clone of commit d93aded (2026-12-23): the test command's sign-off, 49 of 51 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1371 s of wall time on 8 cores, 126 minutes of processor time in its benches and faults (python -m cieda.citime) and 126 minutes in everything it ran; the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, 15 mV sigma threshold offset per device instance.
+Figures of .ci/run on a clean clone of commit 5a53a78 (2026-12-23): the test command's sign-off, 50 of 52 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1256 s of wall time on 8 cores, 106 minutes of processor time in its benches and faults (python -m cieda.citime) and 107 minutes in everything it ran; the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, 15 mV sigma threshold offset per device instance.
 
 | figure | value |
 |---|---|
-| tap spacing error, rms over stages and seeds (rows tap_spacing, at most 4, and tap_spacing_allocation, at most 1.5) | 1.23 ps |
-| tap spacing error, largest | 3.24 ps |
-| 8d's sigma over seeds, at a fixed vctl | 3.31 ps |
-| 4x clock period jitter from each seed's tap times, worst seed (row djpp_mismatch) | 7.35 ps (nominal 0.15) |
-| line power, nominal | 302 uW |
-| 4x clock duty, worst seed (row duty_mismatch); one period's least and greatest | 50.5 %; 48.9 to 51.1 % |
+| tap spacing error, rms over stages and seeds (rows tap_spacing, at most 4, and tap_spacing_allocation, at most 1.5) | 1.15 ps |
+| tap spacing error, largest | 2.94 ps |
+| 8d's sigma over seeds, at a fixed vctl | 3.19 ps |
+| 4x clock period jitter from each seed's tap times, worst seed (row djpp_mismatch) | 7.26 ps (nominal 0.15) |
+| line power, nominal | 338 uW |
+| 4x clock duty, worst seed (row duty_mismatch); one period's least and greatest | 50.5 %; 49.0 to 51.0 % |
 
-The spe_mismatch bench: the pump with its bias block, the phase detector and the tap 0 and 8 buffers drawn at 15 mV (an m = N line one draw of 15 mV / sqrt(N)), 20 fixed seeds, vctl held at the lock point of 1.2 GHz (and of 600 MHz at tt and ss); each seed's static phase error is its offset of zero net charge. Icp is (Iup + Idn) / 2 at the lock code, DC, over the seeds against the nominal; G over the seeds is the fitted G at the G_max lock point times each seed's Icp there.
+The spe_mismatch bench: the pump with its bias block, the phase detector and the tap 0 and 8 buffers drawn at 15 mV (an m = N line one draw of 15 mV / sqrt(N)), 20 fixed seeds, vctl held at the lock point of 1.2 GHz (and of 600 MHz at tt and ss); each seed's static phase error is its offset of zero net charge. Icp is (Iup + Idn) / 2 at the lock code, DC, over the seeds against the nominal; G over the seeds is the fitted G at the G_max lock point times each seed's Icp there and its charge a ps of error over Icp at the 1.2 GHz lock point, against the nominal's.
 
 | corner | reference | band, code | worst seed (ps) | rms (ps) | nominal (ps) | overlap (ps) | Iup/Idn sigma | Icp sigma | G at G_max, over seeds |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2 GHz | 1, 2 | 44.69 | 13.15 | -2.05 | 21.9 | 54.8 % | 30.8 % | 0.103 to 0.411 |
-| tt | 600 MHz | 4, 0 | 66.14 | 20.37 | -0.11 | 21.8 | 95.5 % | 41.6 % |  |
-| ss | 1.2 GHz | 0, 3 | 43.76 | 14.26 | -3.17 | 29.5 | 43.7 % | 26.5 % | 0.082 to 0.239 |
-| ss | 600 MHz | 2, 1 | 46.85 | 15.18 | -1.00 | 29.4 | 54.3 % | 30.2 % |  |
-| ff | 1.2 GHz | 3, 1 | 29.63 | 8.79 | -0.64 | 20.6 | 48.2 % | 27.4 % | 0.104 to 0.318 |
-| ff_cold | 1.2 GHz | 4, 0 | 48.09 | 14.51 | +1.30 | 17.0 | 101.7 % | 40.4 % | 0.114 to 0.480 |
+| tt | 1.2 GHz | 1, 2 | 43.59 | 12.75 | -2.15 | 21.8 | 54.0 % | 30.6 % | 0.042 to 0.429 |
+| tt | 600 MHz | 4, 0 | 61.27 | 19.24 | +0.04 | 21.8 | 94.7 % | 41.4 % |  |
+| ss | 1.2 GHz | 0, 3 | 43.51 | 14.13 | -3.10 | 29.4 | 43.5 % | 26.4 % | 0.040 to 0.239 |
+| ss | 600 MHz | 2, 1 | 47.59 | 15.12 | -0.97 | 29.4 | 54.2 % | 30.1 % |  |
+| ff | 1.2 GHz | 3, 1 | 27.46 | 8.31 | -0.48 | 20.6 | 46.6 % | 26.8 % | 0.050 to 0.325 |
+| ff_cold | 1.2 GHz | 3, 1 | 65.41 | 17.07 | +0.20 | 17.0 | 102.6 % | 38.5 % | 0.028 to 0.481 |
 
-The whole 4x clock's period jitter on a mismatched die at tt, an ESTIMATE: the taps' worst seed (7.35 ps, the mismatch bench) plus the static phase error's worst seed (44.69 ps, the spe_mismatch bench; with tap 8 off by e, one 4x period carries e whole, the design review R2), both over the same 20 seed numbers: at most 52.0 ps. The two benches draw different devices, so the worst seeds need not be one die, and the sum is a bound, not a figure of one die.
+The whole 4x clock's period jitter on a mismatched die at tt, an ESTIMATE: the taps' worst seed (7.26 ps, the mismatch bench) plus the static phase error's worst seed (43.59 ps, the spe_mismatch bench; with tap 8 off by e, one 4x period carries e whole, the design review R2), both over the same 20 seed numbers: at most 50.8 ps. The two benches draw different devices, so the worst seeds need not be one die, and the sum is a bound, not a figure of one die.
 
-Each group drawn alone at tt (the rest nominal), the sigma of its offset over the 20 seeds: pump and bias 5.74 ps, phase detector 0.51 ps, tap buffers 0.76 ps.
+Each group drawn alone at tt (the rest nominal), the sigma of its offset over the 20 seeds: pump and bias 5.64 ps, phase detector 0.53 ps, tap buffers 0.48 ps.
 
 The window comparators drawn alike (the spe_mismatch bench at tt and ss, on the vwin bench's ramp): accept margins at the worst seed, low and high, and the seeds with a comparator that never trips.
 
@@ -900,7 +903,7 @@ Every figure that each block bench printed, at each corner: signoff sim of the b
 
 ## The logic's layout
 
-The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells, timed at the slow and fast corners with a 5 % derate (.ci/run on a clean clone of commit d93aded (2026-12-23): the test command's sign-off, 49 of 51 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1371 s of wall time on 8 cores, 126 minutes of processor time in its benches and faults (python -m cieda.citime) and 126 minutes in everything it ran, the flow bench).
+The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells, timed at the slow and fast corners with a 5 % derate (.ci/run on a clean clone of commit 5a53a78 (2026-12-23): the test command's sign-off, 50 of 52 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1256 s of wall time on 8 cores, 106 minutes of processor time in its benches and faults (python -m cieda.citime) and 107 minutes in everything it ran, the flow bench).
 
 | figure | value |
 |---|---|
@@ -981,7 +984,7 @@ Every figure the bench printed:
 
 ## Wire loads doubled
 
-From runs/wireload.md, which names its generator, commit and runs. Its 0.3 fF runs of line, vwin, mismatch and budget were made on commit 94cdb90, those of loop, loop600 and spe_mismatch on commit a5000cc; the 0.15 fF figures are those of the signoff run on a clean clone of commit a5000cc. Those commits carry this datasheet's line, pump and window comparators but the pfd's first cut, the pump window's DC sweep and the loop preset without its Newton step (failure note loop-preset-newton); not run again since.
+From runs/wireload.md, which names its generator, commit and runs. Its 0.3 fF runs of line, vwin, mismatch and budget were made on commit 94cdb90, those of loop, loop600 and spe_mismatch on commit a5000cc; the 0.15 fF figures are those of the signoff run on a clean clone of commit a5000cc. Those commits carry this datasheet's pump and window comparators but the tap buffers' 3 x N inputs (the line's tap node 1.5 fF heavier), the pfd's first cut, the pump window's DC sweep and the loop preset without its Newton step (failure note loop-preset-newton); not run again since.
 
 Collected 2026-12-22 21:56 by `python -m cieda.wireload --collect --nominal /work/final/build/signoff/cieda --note 'The 0.3 fF folders of line, vwin, mismatch and budget come from python -m cieda.wireload --cores 2 --together 2 on commit 94cdb90 (the same circuits as a5000cc); those of loop and loop600 from python -m cieda.wireload --only loop loop600 spe_mismatch --cores 4 --together 2 on commit a5000cc, and spe_mismatch'"'"'s from python -m cieda.wireload --only spe_mismatch --cores 4 on commit a5000cc. The 0.15 fF figures are those of signoff run on a clean clone of commit a5000cc.'` (commit a5000cc059e8102137426f8fe87f9b4f9f3ef34f) from the run folders below, which an earlier run made; nothing was simulated in this step. That run's own line: Commit a5000cc059e8102137426f8fe87f9b4f9f3ef34f with changes not committed in the working tree; made 2026-12-22 21:55 by `python -m cieda.wireload --only spe_mismatch --nominal /work/full/build/signoff/cieda --cores 4`. The 0.3 fF folders of line, vwin, mismatch and budget come from python -m cieda.wireload --cores 2 --together 2 on commit 94cdb90 (the same circuits as a5000cc); those of loop and loop600 from python -m cieda.wireload --only loop loop600 spe_mismatch --cores 4 --together 2 on commit a5000cc, and spe_mismatch's from python -m cieda.wireload --only spe_mismatch --cores 4 on commit a5000cc. The 0.15 fF figures are those of signoff run on a clean clone of commit a5000cc.
 Each row's figure at the corners' cwire = 0.15 fF and at 0.3 fF (`signoff sim ... --at cwire=0.3f`); margin: distance to the limit in the row's unit, positive inside; moved: margin at 0.3 fF less margin at 0.15 fF.
@@ -1110,7 +1113,7 @@ Run folders:
 
 ## Crossings of the specification's ranges
 
-From runs/crossings.md, which names its generator, commit and runs. Made on commit 94cdb90, which carries this datasheet's line, pump and window comparators but the pfd's first cut and the pump window's DC sweep; the loop bench's full-line preset then took vctl on the loop filter (failure note loop-vctl-clamp-n6), which moves only the X1 loop run's start. Not run again since. The deck benches (vwin, cdet, refdet, outpath, div4) did not run at X3: signoff refuses res_scale and cap_scale on a deck whose text never names them (signoff/pending).
+From runs/crossings.md, which names its generator, commit and runs. Made on commit 94cdb90, which carries this datasheet's pump and window comparators but the tap buffers' 3 x N inputs, the pfd's first cut and the pump window's DC sweep; the loop bench's full-line preset then took vctl on the loop filter (failure note loop-vctl-clamp-n6), which moves only the X1 loop run's start. Not run again since. The deck benches (vwin, cdet, refdet, outpath, div4) did not run at X3: signoff refuses res_scale and cap_scale on a deck whose text never names them (signoff/pending).
 
 Commit 94cdb90cb4c5d63f0f475d6e51ab40ce2bdd6e6a with changes not committed in the working tree; made 2026-12-22 20:31 by `python -m cieda.crossings --cores 3`.
 

@@ -44,10 +44,13 @@ of one draw, and each node's own capacitance dwarfs its wire.
 
 ### tapbuf
 
-Two static inverters. The first is light on the tap (18 N + 18 P one-fin devices of gate, as the
-next stage's input): on a slow tap edge its trip point sets when the buffer switches, and tap
-spacing sees the difference of two buffers' trip points, so eighteen devices a side average the
-threshold offsets. Equal N and P instances put the trip point near mid-supply;
+Two static inverters. The first has 36 N + 36 P one-fin devices of gate on the tap: on a slow tap
+edge its trip point sets when the buffer switches, and tap spacing and the static phase error see
+the difference of two buffers' trip points, so thirty-six devices a side average the threshold
+offsets (taps 0 and 8 drawn alone at 600 MHz, where the line's edges are slowest: 1.0 ps sigma at
+tt, 1.1 at ss, the design review R31). Their gate load is taken off each tap node's fixed load
+(cf less 1.5 fF at the second inverter's output), so the bands keep their plan. Equal N and P
+instances put the trip point near mid-supply;
 the second inverter, 9 one-fin N devices against 6 P (three times the
 first cut's 3 against 2, so its input edge stays steep), takes up the rest, so the buffer's rise and fall
 delays match and the buffered taps keep the line's duty cycle.
