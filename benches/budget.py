@@ -2,7 +2,7 @@
 over 10 kHz to 600 MHz, an ESTIMATE from device noise and simulated sensitivities (the
 architecture, Budgets: random jitter; the equations and what they leave out are cieda.budget's).
 
-Operating point, at the corner signoff gives (benches share no results):
+Operating point, at the corner signoff gives (this bench takes no result from another):
   window   the pump's control window (cieda.linechar.window) and pbias over vctl (bias_table)
   lock     the band holding 8d = T at 1.2 GHz with the most margin from the window's edges (the line
            bench's rule): every band at the window's edges until one is too slow at its top; in each

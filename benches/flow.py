@@ -14,7 +14,7 @@ for each of the kit's slow and fast corners with the SDC's 5 % derate. It prints
     setup_slack_fast_ns    the same at the fast corner
     hold_slack_fast_ns
 
-and sends everything else to stderr. Benches share no results, so every run builds the block
+and sends everything else to stderr. This bench takes no result from another, so every run builds the block
 afresh (about 5 minutes on 2 cores). It exits non-zero when the flow or a timing session fails,
 or a figure is missing.
 

@@ -4,7 +4,7 @@
 reference period, so a band covers fout = 4 / 8d from 4 / 8d(vlo) to 4 / 8d(vhi).
 
 Window: cieda.pumpwindow on the transistor cpump with the bias block's reference sink, measured in
-this run at this corner (benches share no results).
+this run at this corner (this bench takes no result from another).
 
 Delay: the ten stages of dline are equal and every tap carries the same load (the next stage's
 input, one tapbuf, three consumer loads on the buffer), so in steady state 8d = 8 x the delay of one

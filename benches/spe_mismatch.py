@@ -531,6 +531,19 @@ def measure(ctx, fref, label):
                 instances=drawn.instances)
 
 
+def group_offsets(m, only, label):
+    """(offsets off the nominal's, seeds without a zero) of the seeds with only the devices of the
+    subcircuits in `only` drawn, at measure()'s lock point m."""
+    x, no_zero = [], 0
+    for seed in SEEDS:
+        offset, _, _, _ = seed_offset(lambda s, e, t: m["run"](s, e, t, only=only), seed, m["c_nom"], label)
+        if offset is None:
+            no_zero += 1
+        else:
+            x.append(offset - m["c_nom"])
+    return np.array(x), no_zero
+
+
 def offset_figures(m, prefix):
     found = [v for v in m["offsets"].values() if v is not None]
     no_zero = len(m["offsets"]) - len(found)
@@ -590,13 +603,9 @@ def main():
     # the groups alone (tt): each seed drawn on one group's devices, the rest nominal
     if corner in GROUP_CORNERS:
         for group, only in GROUPS.items():
-            x = []
-            for seed in SEEDS:
-                offset, _, _, _ = seed_offset(lambda s, e, t: m12["run"](s, e, t, only=only), seed, m12["c_nom"], f"g{group}")
-                if offset is None:
-                    out[f"group_{group}_no_zero"] = out.get(f"group_{group}_no_zero", 0) + 1
-                    continue
-                x.append(offset - m12["c_nom"])
+            x, no_zero = group_offsets(m12, only, f"g{group}")
+            if no_zero:
+                out[f"group_{group}_no_zero"] = no_zero
             out[f"group_{group}_sigma_ps"] = float(np.std(x) * 1e12)
             out[f"group_{group}_max_ps"] = float(np.max(np.abs(x)) * 1e12)
             note(f"group {group} alone (devices of {', '.join(sorted(only))}): sigma {np.std(x) * 1e12:.2f} ps, "
@@ -613,13 +622,9 @@ def main():
         m6 = measure(ctx, 0.6e9, "f600")
         out.update(offset_figures(m6, "spe600_"))
         # the tap 0 and 8 buffers alone at 600 MHz, where the line's edges are slowest (the design review R31)
-        x = []
-        for seed in SEEDS:
-            offset, _, _, _ = seed_offset(lambda s, e, t: m6["run"](s, e, t, only=GROUPS["buffers"]), seed, m6["c_nom"],
-                                          "g600buffers")
-            if offset is None:
-                fail(f"seed {seed}: no zero of net charge at 600 MHz with the buffers alone drawn")
-            x.append(offset - m6["c_nom"])
+        x, no_zero = group_offsets(m6, GROUPS["buffers"], "g600buffers")
+        if no_zero:
+            fail(f"{no_zero} seeds: no zero of net charge at 600 MHz with the buffers alone drawn")
         out["group600_buffers_sigma_ps"] = float(np.std(x) * 1e12)
         out["group600_buffers_max_ps"] = float(np.max(np.abs(x)) * 1e12)
         note(f"600 MHz, group buffers alone: sigma {np.std(x) * 1e12:.2f} ps, largest move {np.max(np.abs(x)) * 1e12:.2f} ps "
