@@ -13,9 +13,12 @@ ranges allow (CROSSINGS):
 Each point runs the benches line, pump, vwin, pfd, cdet, refdet, outpath, div4 and model once, and X1 the whole loop
 bench too, each as `signoff sim signoff/cieda.toml BENCH --corner C --at NAME=VALUE ... -j 1
 --out build/signoff/xing_TAG_BENCH`, with stdout, exit status and the run's seconds of core in
-build/signoff/xing_TAG_BENCH.log. At most --cores (1 to 3) at a time; the model bench runs two
-cases at a time, so it counts two. With --collect nothing runs: the run folders and logs already
-there are read.
+build/signoff/xing_TAG_BENCH.log. Where a point sets res_scale or cap_scale (X3), the vwin and refdet
+decks run as the command benches vwin_command and refdet_command (STAND_IN: the same decks, unchanged,
+on signoff's header and netlist; signoff refuses those parameters on a deck bench whose own text never
+names them, though these decks' cells use them), and their rows are judged from the figures they
+print. At most --cores (1 to 3) at a time; the model bench runs two cases at a time, so it counts
+two. With --collect nothing runs: the run folders and logs already there are read.
 
 From each run: the figures it printed (spec/BENCH/POINT/command.log of a command bench, run.log
 and post.log of a deck bench: `name = number`, ngspice's measure lines too), its
@@ -23,8 +26,10 @@ spec/values.csv rows, each judged against its [[spec]] limit (signoff/cieda.toml
 includes: met, MISSED, or not measured with the reason); for the benches with no row (pfd, cdet,
 refdet, outpath, div4) the benches' own stated expectations (EXPECT); the model bench's lock_cycles and g_max,
 and at X1 the loop bench's loop_gain and its phase error a cycle, against the design review R23's
-G <= 0.26. The table goes to runs/crossings.md with the commit (and whether the tree had changes
-not committed), the date and the command.
+G <= 0.26. The table goes to runs/crossings.md with the commit (its short name and subject, and whether
+the tree had changes not committed), the date and the command: a whole run rewrites the file; a run
+of some points or benches (--only) adds its own record below those there, which stands for its
+points and benches.
 
 Exit status: 0 when every row and check was measured and met; 1 when any was missed or not
 measured; 2 for bad input (an unknown crossing or bench, --cores out of range, a crossing outside
@@ -83,6 +88,11 @@ CROSSINGS = {
 BLOCK_BENCHES = ("line", "pump", "vwin", "pfd", "cdet", "refdet", "outpath", "div4", "model")
 LOOP_AT = "x1"            # the whole loop bench runs at X1 only
 CORES = {"model": 2}      # benches/model.py runs two cases at a time (PARALLEL)
+# deck benches run as command benches of the same deck where a point sets a passive's scale: signoff
+# refuses res_scale and cap_scale on a deck bench whose own text never names them (the pending row
+# crossing_x3_decks); cdet, outpath and div4 have no stand-in, their cells scale no passive
+STAND_IN = {"vwin": "vwin_command", "refdet": "refdet_command"}
+PASSIVES = ("res_scale", "cap_scale")
 
 # The benches with no [[spec]] row state what they expect in their own docstrings; each check is
 # (figure, min, max, source). None: no bound on that side.
@@ -239,8 +249,15 @@ class Job:
     def cores(self):
         return CORES.get(self.bench, 1)
 
+    @property
+    def runs(self):
+        """The signoff bench that runs: the bench, or its command bench where the point scales a passive."""
+        if self.bench in STAND_IN and any(name in PASSIVES for name, _ in self.point.at):
+            return STAND_IN[self.bench]
+        return self.bench
+
     def command(self):
-        words = ["signoff", "sim", CONFIG, self.bench, "--corner", self.point.corner]
+        words = ["signoff", "sim", CONFIG, self.runs, "--corner", self.point.corner]
         for name, value in self.point.at:
             words += ["--at", f"{name}={value}"]
         return words + ["-j", "1", "--out", self.folder]
@@ -267,7 +284,7 @@ def make_jobs(only=None, built=None):
                 jobs.append(Job(point, bench))
     if not jobs:
         raise CrossingsError(f"--only {' '.join(words)} leaves nothing to run (the loop bench runs at X1 only)")
-    if built is not None and (missing := sorted({job.bench for job in jobs} - set(built))):
+    if built is not None and (missing := sorted({job.runs for job in jobs} - set(built))):
         raise CrossingsError(f"no [[bench]] {', '.join(missing)} in {CONFIG}")
     return jobs
 
@@ -370,7 +387,7 @@ def read_run(job, root=None):
         run.finished = datetime.datetime.fromtimestamp(log.stat().st_mtime).strftime("%Y-%m-%d %H:%M")
     run.status, run.core, run.wall = parse_log(said)
     run.reasons = dict(REASON.findall(said))
-    logs = sorted(path for name in LOGS for path in folder.glob(f"spec/{job.bench}/*/{name}"))
+    logs = sorted(path for name in LOGS for path in folder.glob(f"spec/{job.runs}/*/{name}"))
     text = "\n".join(path.read_text(errors="replace") for path in logs)
     run.figures = parse_figures(text)
     run.sequences = parse_sequences(text)
@@ -383,7 +400,7 @@ def read_run(job, root=None):
         except CrossingsError as error:
             run.problem = str(error)
     if not logs:
-        run.problem = run.problem or f"no spec/{job.bench}/*/command.log or run.log in {job.folder}"
+        run.problem = run.problem or f"no spec/{job.runs}/*/command.log or run.log in {job.folder}"
     elif run.status is None:
         run.problem = run.problem or f"{job.log} holds no exit status (the run was cut short?)"
     if run.status not in (None, 0) and not run.figures:
@@ -404,16 +421,23 @@ class Line:
 
 
 def judge_rows(run, rows):
-    """A Line for each [[spec]] row of the run's bench, from its values.csv."""
+    """A Line for each [[spec]] row of the run's bench, from its values.csv; for a bench run as its
+    command bench (STAND_IN), which no row names, from the row's figure as the run printed it."""
     lines = []
+    stand_in = run.job.runs != run.job.bench
     for row in rows:
         if row.bench != run.job.bench:
             continue
         name = row.name + " (stretch)" * row.stretch
         scope = f"stated at {', '.join(row.corners)} only" if row.corners else ""
         found = run.values.get(row.name)
+        if stand_in and not found:
+            value = run.figures.get(row.quantity)
+            found = [(value, "printed")] if value is not None and not math.isnan(value) else None
+            scope = "; ".join(filter(None, [f"{row.quantity} as {run.job.runs} printed it", scope]))
         if not found:
             why = run.reasons.get(row.name) or run.problem or (
+                f"{run.job.runs} printed no number for {row.quantity} (bench exit {run.status})" if stand_in else
                 f"no value in spec/values.csv (bench exit {run.status})" if run.status is not None else "no value")
             lines.append(Line(run.job.bench, name, row.limit(), None, "not measured", "; ".join(filter(None, [why, scope]))))
             continue
@@ -513,30 +537,61 @@ def sequence_text(values, digits=2):
     return " ".join(f"{v:.{digits}f}" for v in values) if values else "(not printed)"
 
 
-def markdown(runs, rows, argv, commit, dirty, when):
-    lines = [
-        "# Crossings of the specification's ranges",
-        "",
-        f"Commit {commit}" + (" with changes not committed in the working tree" if dirty else " (tree clean)")
-        + f"; made {when} by `{shlex.join(['python', '-m', 'cieda.crossings', *argv])}`.",
-        "",
-        "The specification: 0.7 V +/- 5 %, -40 to 125 C, ideal R and C with a 20 % spread. Its corners pair these "
-        "one way; the crossings pair them the other ways the ranges allow. Each run is one `signoff sim` outside CI "
-        "(command, exit status and seconds of core in the run's log beside its folder). Rows: each [[spec]] row of "
-        "the bench (signoff/cieda.toml and signoff/cieda.limits.toml) from the run's spec/values.csv; a row stated "
-        "at tt only is judged here for information. Checks: the bench's own stated expectations, from its "
-        "printed figures (the pfd, cdet, refdet, outpath and div4 benches have no row), and the design review R23's G <= 0.26.",
-        "",
-    ]
-    for crossing, (title, points) in CROSSINGS.items():
-        lines.append(f"- {crossing}, {title}: " + "; ".join(f"`{p.where()}`" for p in points))
-    lines += ["", "## Loop gain G and lock time", ""]
-    lines += table(["crossing", "point", "model g_max", "model lock_cycles", "model bw_ratio", "loop loop_gain", "R23"],
-                   g_table(runs))
-    lines += ["", "## Runs", ""]
+STAND_IN_TEXT = ("Where a point scales a passive (X3), vwin and refdet run as the command benches vwin_command and "
+                 "refdet_command: the same decks, unchanged, on signoff's header and netlist (signoff refuses res_scale "
+                 "and cap_scale on a deck bench whose own text never names them, though these decks' cells use them); "
+                 "their rows are judged from the figures they print.")
+
+
+def markdown(runs, rows, argv, commit, dirty, when, added=False):
+    """The record of the runs: the whole file, or with added, a section to go below the records there."""
+    made = (f"Commit {commit}" + (" with changes not committed in the working tree" if dirty else " (tree clean)")
+            + f"; made {when} by `{shlex.join(['python', '-m', 'cieda.crossings', *argv])}`.")
+    stand_in = any(run.job.runs != run.job.bench for run in runs.values())
+    if added:
+        crossings = ", ".join(dict.fromkeys(run.job.point.crossing for run in runs.values()))
+        benches = ", ".join(dict.fromkeys(bench for _, bench in runs))
+        lines = [f"## A later record: {crossings}; {benches}", "", made, "",
+                 "Its runs stand for their points and benches in place of the records above; each is read as "
+                 "the first record says." + (" " + STAND_IN_TEXT if stand_in else ""), ""]
+    else:
+        lines = [
+            "# Crossings of the specification's ranges",
+            "",
+            made,
+            "",
+            "The specification: 0.7 V +/- 5 %, -40 to 125 C, ideal R and C with a 20 % spread. Its corners pair these "
+            "one way; the crossings pair them the other ways the ranges allow. Each run is one `signoff sim` outside CI "
+            "(command, exit status and seconds of core in the run's log beside its folder). Rows: each [[spec]] row of "
+            "the bench (signoff/cieda.toml and signoff/cieda.limits.toml) from the run's spec/values.csv; a row stated "
+            "at tt only is judged here for information. Checks: the bench's own stated expectations, from its "
+            "printed figures (the pfd, cdet, refdet, outpath and div4 benches have no row), and the design review R23's "
+            "G <= 0.26." + (" " + STAND_IN_TEXT if stand_in else ""),
+            "",
+        ]
+        for crossing, (title, points) in CROSSINGS.items():
+            lines.append(f"- {crossing}, {title}: " + "; ".join(f"`{p.where()}`" for p in points))
+        lines.append("")
+    body = markdown_body(runs, rows)
+    if added:
+        body = ["#" + line if line.startswith("## ") else line for line in body]
+    return "\n".join(lines + body) + "\n"
+
+
+def markdown_body(runs, rows):
+    """The record's sections (## headings): G and lock time where a model or loop run is among the runs,
+    the runs, each crossing's rows and checks, the whole loop, and what was missed or not measured."""
+    lines = []
+    if gains := g_table(runs):
+        lines += ["## Loop gain G and lock time", ""]
+        lines += table(["crossing", "point", "model g_max", "model lock_cycles", "model bw_ratio", "loop loop_gain",
+                        "R23"], gains)
+        lines.append("")
+    lines += ["## Runs", ""]
     rows_runs = []
     for (tag, bench), run in runs.items():
-        rows_runs.append([run.job.point.crossing, run.job.point.where(), bench, run.job.folder,
+        as_run = bench + (f" (as {run.job.runs})" if run.job.runs != bench else "")
+        rows_runs.append([run.job.point.crossing, run.job.point.where(), as_run, run.job.folder,
                           "" if run.status is None else run.status, number(run.core), number(run.wall),
                           run.finished, run.problem])
     lines += table(["crossing", "point", "bench", "run folder", "exit", "core (s)", "wall (s)", "finished", "problem"],
@@ -576,7 +631,7 @@ def markdown(runs, rows, argv, commit, dirty, when):
     lines += [f"- {run.job.point.crossing} `{run.job.point.where()}` {line.bench} {line.name}: {line.status}"
               + (f" ({number(line.value)} against {line.limit})" if line.value is not None else "")
               + (f"; {line.note}" if line.note else "") for run, line in failed] or ["- none"]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def overshoot_word(value):
@@ -592,6 +647,15 @@ def git(*words):
         return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return None
+
+
+def commit_text():
+    """The commit's short name and subject, as the record names it."""
+    short = git("rev-parse", "--short", "HEAD")
+    if not short:
+        return "unknown (git rev-parse --short HEAD failed)"
+    subject = git("log", "-1", "--format=%s")
+    return f'{short} "{subject}"' if subject else short
 
 
 def run_jobs(jobs, cores):
@@ -651,14 +715,17 @@ def main(argv=None):
         print(f"crossings: error: {error}", file=sys.stderr)
         return 2
 
-    commit = git("rev-parse", "HEAD") or "unknown (git rev-parse HEAD failed)"
+    commit = commit_text()
     dirty = bool(git("status", "--porcelain"))
     when = datetime.datetime.now().strftime("%Y-%m-%d %H:%M")
     if not args.collect:
         run_jobs(jobs, args.cores)
     runs = {(job.point.tag, job.bench): read_run(job) for job in jobs}
-    text = markdown(runs, rows, argv, commit, dirty, when)
     record = ROOT / RECORD
+    added = bool(args.only) and record.is_file()
+    text = markdown(runs, rows, argv, commit, dirty, when, added)
+    if added:
+        text = record.read_text().rstrip("\n") + "\n\n" + text
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text(text)
     bad = [(run, line) for run in runs.values() for line in judged_lines(run, rows) if line.status != "met"]

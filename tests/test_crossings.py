@@ -288,3 +288,94 @@ def test_bad_input_stops_before_anything(tmp_path, monkeypatch, capsys):
     assert crossings.main(["--only", "X1", "model", "--cores", "1"]) == 2
     assert "give --cores 2 or more" in capsys.readouterr().err
     assert not (tmp_path / "runs").exists()
+
+
+# ---- vwin and refdet at X3 as the command benches of their decks ----
+
+def test_stand_in_benches_where_a_point_scales_a_passive():
+    assert Job(X3, "vwin").runs == "vwin_command" and Job(X3, "refdet").runs == "refdet_command"
+    assert Job(X1, "vwin").runs == "vwin" and Job(X3, "cdet").runs == "cdet" and Job(X3, "line").runs == "line"
+    assert Job(X3, "vwin").command() == ["signoff", "sim", "signoff/cieda.toml", "vwin_command", "--corner", "ff",
+                                         "--at", "res_scale=1.2", "--at", "cap_scale=1.2", "-j", "1",
+                                         "--out", "build/signoff/xing_x3ff_vwin"]
+    with pytest.raises(CrossingsError, match="no \\[\\[bench\\]\\] vwin_command"):
+        crossings.make_jobs(["x3ss", "vwin"], built=["vwin"])
+    assert [job.runs for job in crossings.make_jobs(["x3ss", "vwin"], built=["vwin_command"])] == ["vwin_command"]
+
+
+def test_the_project_has_the_stand_in_benches():
+    config = crossings.load_config()
+    benches = {entry["name"]: entry for entry in config["bench"]}
+    for bench, stand_in in crossings.STAND_IN.items():
+        assert benches[bench]["deck"] == f"benches/{bench}.sp"
+        assert benches[stand_in]["command"].endswith(f"benches/deck_command.py benches/{bench}.sp")
+        assert benches[stand_in]["cell"] == benches[bench]["cell"]
+
+
+VWIN_ROWS = [Row("accept_margin_low", "vwin", "accept_margin_lo_mv", 20, None, "mV"),
+             Row("accept_margin_high", "vwin", "accept_margin_hi_mv", 20, None, "mV")]
+
+
+def test_judge_rows_of_a_stand_in_from_its_figures():
+    run = Run(Job(X3, "vwin"), status=0, figures={"accept_margin_lo_mv": 63.9, "accept_margin_hi_mv": 19.5})
+    low, high = crossings.judge_rows(run, VWIN_ROWS)
+    assert (low.status, low.value, low.note) == ("met", 63.9, "accept_margin_lo_mv as vwin_command printed it")
+    assert (high.status, high.value) == ("MISSED", 19.5)
+    run = Run(Job(X3, "vwin"), status=1, figures={"accept_margin_lo_mv": math.nan})
+    low, high = crossings.judge_rows(run, VWIN_ROWS)
+    assert low.status == high.status == "not measured"
+    assert low.note.startswith("vwin_command printed no number for accept_margin_lo_mv (bench exit 1)")
+    # a deck bench's rows come from values.csv alone, as before
+    deck = Run(Job(X1, "vwin"), status=0, figures={"accept_margin_lo_mv": 63.9})
+    assert [l.status for l in crossings.judge_rows(deck, VWIN_ROWS)] == ["not measured"] * 2
+
+
+def test_read_run_of_a_stand_in(tmp_path):
+    job = Job(X3, "refdet")
+    point = tmp_path / job.folder / "spec" / "refdet_command" / "ff_cap_scale_1.2_res_scale_1.2"
+    point.mkdir(parents=True)
+    (point / "command.log").write_text("refdet_ok_running = 1\nrefdet_fall_ns = 6.31\ncore_s = 3.7\n")
+    (tmp_path / job.log).write_text("$ signoff sim ...\nexit status 0\ncore 5 s\nwall 5 s\n")
+    run = crossings.read_run(job, tmp_path)
+    assert (run.status, run.problem, run.figures["refdet_fall_ns"]) == (0, "", 6.31)
+    assert [l.status for l in crossings.judge_checks(run)] == ["met", "met"]
+    empty = crossings.read_run(Job(X3, "vwin"), tmp_path)
+    assert empty.problem.startswith("not run")
+
+
+def test_markdown_of_a_later_record():
+    runs = {("x3ff", "vwin"): Run(Job(X3, "vwin"), status=0, core=8.0, wall=10.0,
+                                  figures={"accept_margin_lo_mv": 63.9, "accept_margin_hi_mv": 24.2})}
+    text = crossings.markdown(runs, VWIN_ROWS, ["--only", "X3", "vwin"], 'abc1234 "the subject"', False,
+                              "2026-12-23 14:00", added=True)
+    assert text.startswith("## A later record: X3; vwin\n\nCommit abc1234 \"the subject\" (tree clean); made "
+                           "2026-12-23 14:00 by `python -m cieda.crossings --only X3 vwin`.\n")
+    assert "vwin_command and refdet_command: the same decks, unchanged" in text
+    assert "# Crossings" not in text and "Loop gain" not in text
+    assert "\n### Runs\n" in text and "\n### X3: passives against transistors\n" in text
+    assert "| X3 | ff res_scale=1.2 cap_scale=1.2 | vwin (as vwin_command) | build/signoff/xing_x3ff_vwin | 0 |" in text
+    assert "| ff res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_high | >= 20 mV | 24.2 | met |" in text
+    assert text.endswith("### Missed or not measured\n\n- none\n")
+
+
+def test_a_run_of_some_benches_adds_its_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "cieda.toml").write_text(
+        'include = ["signoff/lim.toml"]\n[[bench]]\nname = "vwin_command"\n[[spec]]\nname = "accept_margin_low"\n'
+        'figure = "vwin.accept_margin_lo_mv"\nmin = 20\nunit = "mV"\n')
+    (tmp_path / "signoff" / "lim.toml").write_text(LIMITS)
+    job = Job(X3, "vwin")
+    point = tmp_path / job.folder / "spec" / "vwin_command" / "ff_cap_scale_1.2_res_scale_1.2"
+    point.mkdir(parents=True)
+    (point / "command.log").write_text("accept_margin_lo_mv = 63.9\n")
+    (tmp_path / job.log).write_text("exit status 0\ncore 8 s\nwall 10 s\n")
+    assert crossings.main(["--collect", "--only", "x3ff", "vwin"]) == 0
+    whole = (tmp_path / "runs" / "crossings.md").read_text()
+    assert whole.startswith("# Crossings of the specification's ranges\n")     # no record yet: a whole one
+    (tmp_path / "runs" / "crossings.md").write_text("# Crossings of the specification's ranges\n\nthe first record\n")
+    assert crossings.main(["--collect", "--only", "x3ff", "vwin"]) == 0
+    text = (tmp_path / "runs" / "crossings.md").read_text()
+    assert text.startswith("# Crossings of the specification's ranges\n\nthe first record\n\n## A later record: X3; vwin\n")
+    assert "| ff res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_low | >= 20 mV | 63.9 | met |" in text
+    assert "0 rows or checks missed" in capsys.readouterr().out
