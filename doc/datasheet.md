@@ -1113,7 +1113,7 @@ Run folders:
 
 ## Crossings of the specification's ranges
 
-From runs/crossings.md, which names its generator, commit and runs. Made on commit 94cdb90, which carries this datasheet's pump and window comparators but the tap buffers' 3 x N inputs, the pfd's first cut and the pump window's DC sweep; the loop bench's full-line preset then took vctl on the loop filter (failure note loop-vctl-clamp-n6), which moves only the X1 loop run's start. Not run again since. The deck benches (vwin, cdet, refdet, outpath, div4) did not run at X3: signoff refuses res_scale and cap_scale on a deck whose text never names them (signoff/pending).
+From runs/crossings.md, which names its generator, commit and runs. Made on commit 94cdb90, which carries this datasheet's pump and window comparators but the tap buffers' 3 x N inputs, the pfd's first cut and the pump window's DC sweep; the loop bench's full-line preset then took vctl on the loop filter (failure note loop-vctl-clamp-n6), which moves only the X1 loop run's start. Not run again since. The deck benches (vwin, cdet, refdet, outpath, div4) did not run at X3: signoff refuses res_scale and cap_scale on a deck whose text never names them (signoff/pending); vwin and refdet ran there later as command benches of the same decks, in the later record below, which names its commit.
 
 Commit 94cdb90cb4c5d63f0f475d6e51ab40ce2bdd6e6a with changes not committed in the working tree; made 2026-12-22 20:31 by `python -m cieda.crossings --cores 3`.
 
@@ -1465,6 +1465,33 @@ The specification: 0.7 V +/- 5 %, -40 to 125 C, ideal R and C with a 20 % spread
 - X3 `ff_cold res_scale=1.2 cap_scale=1.2` div4 div4_start_ok: not measured; div4 bench: 1 expected; no spec/div4/*/command.log or run.log in build/signoff/xing_x3ffcold_div4
 - X3 `ff_cold res_scale=1.2 cap_scale=1.2` div4 div4_mhz: not measured; div4 bench: 300 expected (within 0.1 %); no spec/div4/*/command.log or run.log in build/signoff/xing_x3ffcold_div4
 - X3 `ff_cold res_scale=1.2 cap_scale=1.2` div4 div4_mhz_600: not measured; div4 bench: 150 expected (within 0.1 %); no spec/div4/*/command.log or run.log in build/signoff/xing_x3ffcold_div4
+
+### A later record: X3; vwin, refdet
+
+Commit 6f8dab8 "The vwin and refdet decks as command benches (vwin_command, refdet_command: benches/deck_command.py runs a deck bench's own deck unchanged on signoff's header and netlist, every .meas it names printed or exit 1); python -m cieda.crossings runs them where a point scales a passive (X3) and judges their rows from the printed figures; a run of some points or benches adds its own record, naming its commit and command, below those in runs/crossings.md" (tree clean); made 2026-12-23 13:33 by `python -m cieda.crossings --only X3 vwin refdet --cores 1`.
+
+Its runs stand for their points and benches in place of the records above; each is read as the first record says. Where a point scales a passive (X3), vwin and refdet run as the command benches vwin_command and refdet_command: the same decks, unchanged, on signoff's header and netlist (signoff refuses res_scale and cap_scale on a deck bench whose own text never names them, though these decks' cells use them); their rows are judged from the figures they print.
+
+#### X3: passives against transistors
+
+| point | bench | row or check | limit | figure | status | note |
+|---|---|---|---|---|---|---|
+| ss res_scale=0.8 cap_scale=0.8 | vwin | accept_margin_low | >= 20 mV | 63.954 | met | accept_margin_lo_mv as vwin_command printed it |
+| ss res_scale=0.8 cap_scale=0.8 | vwin | accept_margin_high | >= 20 mV | 24.172 | met | accept_margin_hi_mv as vwin_command printed it |
+| ss res_scale=0.8 cap_scale=0.8 | refdet | refdet_ok_running | = 1 | 1 | met | refdet bench: 1 expected |
+| ss res_scale=0.8 cap_scale=0.8 | refdet | refdet_fall_ns | >= 3.3 | 8.1504 | met | refdet bench: at least 3.3 ns wanted at the fastest corner |
+| ff res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_low | >= 20 mV | 92.532 | met | accept_margin_lo_mv as vwin_command printed it |
+| ff res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_high | >= 20 mV | 31.701 | met | accept_margin_hi_mv as vwin_command printed it |
+| ff res_scale=1.2 cap_scale=1.2 | refdet | refdet_ok_running | = 1 | 1 | met | refdet bench: 1 expected |
+| ff res_scale=1.2 cap_scale=1.2 | refdet | refdet_fall_ns | >= 3.3 | 6.3171 | met | refdet bench: at least 3.3 ns wanted at the fastest corner |
+| ff_cold res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_low | >= 20 mV | 73.272 | met | accept_margin_lo_mv as vwin_command printed it |
+| ff_cold res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_high | >= 20 mV | 27.431 | met | accept_margin_hi_mv as vwin_command printed it |
+| ff_cold res_scale=1.2 cap_scale=1.2 | refdet | refdet_ok_running | = 1 | 1 | met | refdet bench: 1 expected |
+| ff_cold res_scale=1.2 cap_scale=1.2 | refdet | refdet_fall_ns | >= 3.3 | 5.4417 | met | refdet bench: at least 3.3 ns wanted at the fastest corner |
+
+#### Missed or not measured
+
+- none
 
 ## The loop at other references and duties
 
