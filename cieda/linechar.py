@@ -98,6 +98,9 @@ def sources(band, vctl):
         "Vdd vdd 0 {vdd}\n"
         f"Vctl vctl 0 {vctl:.6f}\n"
         + "".join(f"Vb{bit} b{bit} 0 {{{bits[bit]}*vdd}}\n" for bit in range(3))
+        # each band bit's source carries a fixed current: its branch, on the bank switches' m-line gates
+        # alone, did not converge at the stop time of a chain run (failure note line-band-bit-branch)
+        + "".join(f"Rb{bit} b{bit} 0 10k\n" for bit in range(3))
         + "Vir ir 0 {vdd-0.35} ; the pump's PMOS diode holds iref near vdd - 0.35 V\n"
         "xbias vctl pbias ir vdd 0 bias\n"
     )

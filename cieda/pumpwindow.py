@@ -19,11 +19,12 @@ LIMIT = 0.10  # |m| inside the window
 CODES = (0, 1, 2, 3)
 IUNIT_REF = 10e-6  # the ideal sink's current at tt, A (the bias block's before its Iunit followed vctl)
 
-# The transient (s). The supply rises in 2 ns segments: each PWL corner is a breakpoint, which keeps the
+# The transient (s). The supply rises in 0.5 ns segments: each PWL corner is a breakpoint, which keeps the
 # step short while every node leaves 0 V (one 5 ns segment stopped at tt, "timestep too small" at
-# 1.45 ns). vctl rises from 0, not falls from vdd: held at vdd, an m = N pump stopped at ff_cold under KLU.
+# 1.45 ns; 2 ns segments at tt and -40 C at 14.9 ns, on the DN enable NAND's stack node, whose lower
+# device is off there: failure note pump-window-cold-stack). vctl rises from 0, not falls from vdd: held at vdd, an m = N pump stopped at ff_cold under KLU.
 SUPPLY_RISE = 50e-9
-SUPPLY_SEGMENTS = 25
+SUPPLY_SEGMENTS = 100
 START = 300e-9  # vctl leaves 0 V: at 100 ns the first sample still read UP 0.3 % high (tt)
 RAMP = 20e-6  # vctl 0 to vdd: at 1 us the up ramp read Icp 0.9 % low, at 20 us 0.03 % (tt)
 # Breakpoints while vctl is held at 0, each restarting the step: at ss and -40 C the run stopped at

@@ -133,7 +133,7 @@ def test_deck_is_a_transient_from_a_ramped_supply():
     assert all(0 < t < pw.START for t in pw.HOLD)
     assert "Epw_s pw_s 0 pw_x 0 {vdd}" in lines and "Epw_b pw_bv 0 pw_x 0 {vdd}" in lines
     # the times validated at four corners, both solvers and with m lines (failure note pump-window-transient)
-    assert (pw.SUPPLY_RISE, pw.SUPPLY_SEGMENTS, pw.START, pw.RAMP, pw.MOVE) == (50e-9, 25, 300e-9, 20e-6, 0.005)
+    assert (pw.SUPPLY_RISE, pw.SUPPLY_SEGMENTS, pw.START, pw.RAMP, pw.MOVE) == (50e-9, 100, 300e-9, 20e-6, 0.005)
     # saved from the ramp's start, one sample every step x vdd of it (0.005 here), to its end
     assert tstart == pytest.approx(pw.START)
     assert tstep == pytest.approx(pw.RAMP * 0.005)
