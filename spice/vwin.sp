@@ -15,27 +15,48 @@ Cnb nb vss {cwire}
 Cpb pb vss {cwire}
 
 * tracking reference: bias's Iunit sink
-Nqs1 pq vdd qb1 vss nmos_lvt l=20n nfin=12 ; as bias: switch, 4x the sinv's
-Nqv1 qb1 vctl qa1 vss nmos_lvt l=40n nfin=3 ; as bias: the three starve legs
-Nqf1 qb1 vdd qa1 vss nmos_lvt l=80n nfin=1 ; as bias: the fixed leg
-Nqs2 qa1 vdd qb2 vss nmos_lvt l=20n nfin=12 ; segment 2
-Nqv2 qb2 vctl qa2 vss nmos_lvt l=40n nfin=3 ; segment 2
-Nqf2 qb2 vdd qa2 vss nmos_lvt l=80n nfin=1 ; segment 2
-Nqs3 qa2 vdd qb3 vss nmos_lvt l=20n nfin=12 ; segment 3
-Nqv3 qb3 vctl qa3 vss nmos_lvt l=40n nfin=3 ; segment 3
-Nqf3 qb3 vdd qa3 vss nmos_lvt l=80n nfin=1 ; segment 3
-Nqs4 qa3 vdd qb4 vss nmos_lvt l=20n nfin=12 ; segment 4
-Nqv4 qb4 vctl qa4 vss nmos_lvt l=40n nfin=3 ; segment 4
-Nqf4 qb4 vdd qa4 vss nmos_lvt l=80n nfin=1 ; segment 4
-Nqs5 qa4 vdd qb5 vss nmos_lvt l=20n nfin=12 ; segment 5
-Nqv5 qb5 vctl qa5 vss nmos_lvt l=40n nfin=3 ; segment 5
-Nqf5 qb5 vdd qa5 vss nmos_lvt l=80n nfin=1 ; segment 5
-Nqs6 qa5 vdd qb6 vss nmos_lvt l=20n nfin=12 ; segment 6
-Nqv6 qb6 vctl qa6 vss nmos_lvt l=40n nfin=3 ; segment 6
-Nqf6 qb6 vdd qa6 vss nmos_lvt l=80n nfin=1 ; segment 6
-Nqs7 qa6 vdd qb7 vss nmos_lvt l=20n nfin=12 ; segment 7
-Nqv7 qb7 vctl vss vss nmos_lvt l=40n nfin=3 ; segment 7
-Nqf7 qb7 vdd vss vss nmos_lvt l=80n nfin=1 ; segment 7
+Nqs1 pq vdd qb1 vss nmos_lvt l=20n nfin=1 m=24 ; as bias: switch, twice 12 fins
+Nqv1 qb1 vctl qa1 vss nmos_lvt l=40n nfin=1 m=6 ; as bias: twice the three starve legs
+Nqf1 qb1 vdd qa1 vss nmos_lvt l=80n nfin=1 m=2 ; as bias: twice the fixed leg
+Nqs2 qa1 vdd qb2 vss nmos_lvt l=20n nfin=1 m=24 ; segment 2
+Nqv2 qb2 vctl qa2 vss nmos_lvt l=40n nfin=1 m=6 ; segment 2
+Nqf2 qb2 vdd qa2 vss nmos_lvt l=80n nfin=1 m=2 ; segment 2
+Nqs3 qa2 vdd qb3 vss nmos_lvt l=20n nfin=1 m=24 ; segment 3
+Nqv3 qb3 vctl qa3 vss nmos_lvt l=40n nfin=1 m=6 ; segment 3
+Nqf3 qb3 vdd qa3 vss nmos_lvt l=80n nfin=1 m=2 ; segment 3
+Nqs4 qa3 vdd qb4 vss nmos_lvt l=20n nfin=1 m=24 ; segment 4
+Nqv4 qb4 vctl qa4 vss nmos_lvt l=40n nfin=1 m=6 ; segment 4
+Nqf4 qb4 vdd qa4 vss nmos_lvt l=80n nfin=1 m=2 ; segment 4
+Nqs5 qa4 vdd qb5 vss nmos_lvt l=20n nfin=1 m=24 ; segment 5
+Nqv5 qb5 vctl qa5 vss nmos_lvt l=40n nfin=1 m=6 ; segment 5
+Nqf5 qb5 vdd qa5 vss nmos_lvt l=80n nfin=1 m=2 ; segment 5
+Nqs6 qa5 vdd qb6 vss nmos_lvt l=20n nfin=1 m=24 ; segment 6
+Nqv6 qb6 vctl qa6 vss nmos_lvt l=40n nfin=1 m=6 ; segment 6
+Nqf6 qb6 vdd qa6 vss nmos_lvt l=80n nfin=1 m=2 ; segment 6
+Nqs7 qa6 vdd qb7 vss nmos_lvt l=20n nfin=1 m=24 ; segment 7
+Nqv7 qb7 vctl qa7 vss nmos_lvt l=40n nfin=1 m=6 ; segment 7
+Nqf7 qb7 vdd qa7 vss nmos_lvt l=80n nfin=1 m=2 ; segment 7
+Nqs8 qa7 vdd qb8 vss nmos_lvt l=20n nfin=1 m=24 ; segment 8
+Nqv8 qb8 vctl qa8 vss nmos_lvt l=40n nfin=1 m=6 ; segment 8
+Nqf8 qb8 vdd qa8 vss nmos_lvt l=80n nfin=1 m=2 ; segment 8
+Nqs9 qa8 vdd qb9 vss nmos_lvt l=20n nfin=1 m=24 ; segment 9
+Nqv9 qb9 vctl qa9 vss nmos_lvt l=40n nfin=1 m=6 ; segment 9
+Nqf9 qb9 vdd qa9 vss nmos_lvt l=80n nfin=1 m=2 ; segment 9
+Nqs10 qa9 vdd qb10 vss nmos_lvt l=20n nfin=1 m=24 ; segment 10
+Nqv10 qb10 vctl qa10 vss nmos_lvt l=40n nfin=1 m=6 ; segment 10
+Nqf10 qb10 vdd qa10 vss nmos_lvt l=80n nfin=1 m=2 ; segment 10
+Nqs11 qa10 vdd qb11 vss nmos_lvt l=20n nfin=1 m=24 ; segment 11
+Nqv11 qb11 vctl qa11 vss nmos_lvt l=40n nfin=1 m=6 ; segment 11
+Nqf11 qb11 vdd qa11 vss nmos_lvt l=80n nfin=1 m=2 ; segment 11
+Nqs12 qa11 vdd qb12 vss nmos_lvt l=20n nfin=1 m=24 ; segment 12
+Nqv12 qb12 vctl qa12 vss nmos_lvt l=40n nfin=1 m=6 ; segment 12
+Nqf12 qb12 vdd qa12 vss nmos_lvt l=80n nfin=1 m=2 ; segment 12
+Nqs13 qa12 vdd qb13 vss nmos_lvt l=20n nfin=1 m=24 ; segment 13
+Nqv13 qb13 vctl qa13 vss nmos_lvt l=40n nfin=1 m=6 ; segment 13
+Nqf13 qb13 vdd qa13 vss nmos_lvt l=80n nfin=1 m=2 ; segment 13
+Nqs14 qa13 vdd qb14 vss nmos_lvt l=20n nfin=1 m=24 ; segment 14
+Nqv14 qb14 vctl vss vss nmos_lvt l=40n nfin=1 m=6 ; segment 14
+Nqf14 qb14 vdd vss vss nmos_lvt l=80n nfin=1 m=2 ; segment 14
 Npq pq pq vdd vdd pmos_lvt l=60n nfin=12 ; diode, Iunit
 Nqc nq pq vdd vdd pmos_lvt l=60n nfin=3 ; Iunit / 4 into nq
 Nqd nq nq vss vss nmos_lvt l=60n nfin=3 ; diode at Iunit / 4, for nb
@@ -55,12 +76,26 @@ Cqb4 qb4 vss {cwire}
 Cqb5 qb5 vss {cwire}
 Cqb6 qb6 vss {cwire}
 Cqb7 qb7 vss {cwire}
+Cqb8 qb8 vss {cwire}
+Cqb9 qb9 vss {cwire}
+Cqb10 qb10 vss {cwire}
+Cqb11 qb11 vss {cwire}
+Cqb12 qb12 vss {cwire}
+Cqb13 qb13 vss {cwire}
+Cqb14 qb14 vss {cwire}
 Cqa1 qa1 vss {cwire}
 Cqa2 qa2 vss {cwire}
 Cqa3 qa3 vss {cwire}
 Cqa4 qa4 vss {cwire}
 Cqa5 qa5 vss {cwire}
 Cqa6 qa6 vss {cwire}
+Cqa7 qa7 vss {cwire}
+Cqa8 qa8 vss {cwire}
+Cqa9 qa9 vss {cwire}
+Cqa10 qa10 vss {cwire}
+Cqa11 qa11 vss {cwire}
+Cqa12 qa12 vss {cwire}
+Cqa13 qa13 vss {cwire}
 
 * replica biases at a quarter current
 Npr1 pr1 vss vdd vdd pmos_lvt l=20n nfin=1 ; cpump's on UP switches, a quarter
