@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-One row for each finding of the design review (R1 to R36) and each case of the plan's second
+One row for each finding of the design review (R1 to R48) and each case of the plan's second
 review (cases 1 to 4, read from the plan and the specification, nothing simulated). Severity is
 the finding's consequence had it stood: high, a row or a mode of the chip fails or reads false;
 medium, a figure or a budget is wrong, or a check costs too much to run; low, a statement is
@@ -359,6 +359,86 @@ gives.
        second cut: 0.10, 0.13, 0.14 and 0.47 ps apart at 1.2 GHz (tt, ss, ff, ff_cold), 0.41, 0.07,
        0.49 and 0.48 ps at 600 MHz
      - fixed
+   * - R37 one-fin parallel lines cannot match the pump at its current
+     - high
+     - not built: the pump's unit mirrors, diodes and DN reference copy as K x N series-parallel arrays
+       (the architecture, Fourth cut); a first draft (16 one-fin devices in series, each line m = 24 or
+       48, steered legs, a two-pair follower on the steering node) was drawn and not landed: its DN
+       legs delivered 64 nA and its follower did not hold vctl in the first smoke run at tt (failure
+       note pump-fourth-cut-first-edge)
+     - none yet
+     - pending: static_phase_error_mismatch, static_phase_error_mismatch_600, gain_mismatch
+       (signoff/pending)
+   * - R38 the nominal offset is over its allocation at ss
+     - medium
+     - not built: comes with the fourth cut's pump
+     - none yet; the loop bench's static_phase_error at ss in CI is the figure to watch
+     - pending: with the fourth cut's pump
+   * - R39 the loop bench stops at tt and -40 C
+     - high
+     - the pump window's supply ramp in 100 segments of 0.5 ns, each a breakpoint (the 2 ns segments
+       stopped on the DN enable NAND's stack node; failure note pump-window-cold-stack)
+     - the loop bench at tt and -40 C runs through (signoff sim on commit 4773fbd with the change,
+       2026-12-23, 437 s of core): static phase error -1.30 ps, offset agreement 0.21 ps, period
+       jitter 1.59 ps; it does not count lock (lock point 0.3 mV under vil, R30's case); recorded with
+       the crossings (runs/crossings.md)
+     - fixed (the run); lock there pending with R30
+   * - R40 a 'tool:' row with no own check in its place
+     - medium
+     - the vwin and refdet decks, unchanged, as the command benches vwin_command and refdet_command
+       on signoff's header and netlist, run by the crossings script where a point scales a passive
+     - runs/crossings.md, its record of X3 (python -m cieda.crossings --only X3 vwin refdet on commit
+       6f8dab8, 2026-12-23): accept margins 63.95 to 92.53 mV low and 24.17 to 31.70 mV high,
+       refdet_fall_ns 5.44 to 8.15 ns, all met
+     - fixed; crossing_x3_decks stays a 'tool:' row with the own check named
+   * - R41 the loop gain on a mismatched die also follows the bias block
+     - high
+     - the bias block's Iunit sink in 14 series segments, each twice a first-cut segment as one-fin
+       lines, and vwin's copy of it the same: Iunit within 0.4 % of the seven-segment sink over
+       vctl 0.18 to 0.60 V at every corner, the comparators' thresholds within 0.4 mV
+     - the sink alone over 100 fixed seeds, DC points that a ramped-supply transient matched at each
+       corner (outside signoff, 2026-12-23): Iunit sigma 0.7 to 1.25 % against 1.8 to 2.9 %;
+       gain_mismatch's figures in CI stay set by the first-cut pump's mirrors
+     - sink fixed; gain_mismatch pending with the fourth cut's pump
+   * - R42 a drain-switched array rebuilds its channel from vctl at every pulse
+     - high
+     - not built: steered legs into a node held at vctl (the draft of R37 has them; not measured)
+     - none yet
+     - pending: with the fourth cut's pump
+   * - R43 the array diodes move the self-biased Iunit
+     - high
+     - not built: the draft of R37 keeps a degenerated diode on iref at the first cut's drain voltage
+       and feeds the arrays from a copy; not measured
+     - none yet
+     - pending: with the fourth cut's pump
+   * - R44 the UP array's knee lowers the pump's window top
+     - medium
+     - not built
+     - none yet
+     - pending: with the fourth cut's pump
+   * - R45 the arrays' gate load slows the bias nodes
+     - medium
+     - not built; with today's pump the 14-segment sink moves iref's time constant after a 10 mV
+       vctl step from 2.51 to 2.76 ns (tt), 5.11 to 5.36 (ss), 1.81 to 1.91 (ff), 1.26 to 1.51
+       (ff_cold) (transients outside signoff, 2026-12-23)
+     - none yet for the arrays
+     - pending: with the fourth cut's pump
+   * - R46 the cost lands on every pump deck
+     - medium
+     - not built: the shares stay those of the first-cut pump
+     - .ci/run's processor time (the recorded run)
+     - pending: with the fourth cut's pump
+   * - R47 a larger C_F outruns RESET's precharge
+     - medium
+     - not built: C_F stays 0.7 pF
+     - none yet
+     - pending: with the fourth cut's pump, if C_F grows
+   * - R48 thirty seeds and 5 uA understate the ratio's sigma
+     - medium
+     - not built: the sizing deck of at least 100 seeds at each corner's least Iunit comes with the
+       arrays
+     - none yet
+     - pending: with the fourth cut's pump
    * - case 1: bands rejected in COARSE block the step FINE needs
      - high
      - only a FINE step marks a band rejected
