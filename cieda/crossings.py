@@ -9,9 +9,10 @@ ranges allow (CROSSINGS):
   X1    slow and cold: ss at -40 C (0.665 V, res/cap x1.2)
   X2    fast and hot at low supply: ff at 0.665 V (125 C, res/cap x0.8)
   X3    passives against transistors: ss with res/cap x0.8; ff and ff_cold with res/cap x1.2
+  X4    typical and cold: tt at -40 C (0.7 V, res/cap x1.0)
 
-Each point runs the benches line, pump, vwin, pfd, cdet, refdet, outpath, div4 and model once, and X1 the whole loop
-bench too, each as `signoff sim signoff/cieda.toml BENCH --corner C --at NAME=VALUE ... -j 1
+Each point runs the benches line, pump, vwin, pfd, cdet, refdet, outpath, div4 and model once, and X1 and X4 the
+whole loop bench too (LOOP_AT), each as `signoff sim signoff/cieda.toml BENCH --corner C --at NAME=VALUE ... -j 1
 --out build/signoff/xing_TAG_BENCH`, with stdout, exit status and the run's seconds of core in
 build/signoff/xing_TAG_BENCH.log. Where a point sets res_scale or cap_scale (X3), the vwin and refdet
 decks run as the command benches vwin_command and refdet_command (STAND_IN: the same decks, unchanged,
@@ -25,7 +26,7 @@ and post.log of a deck bench: `name = number`, ngspice's measure lines too), its
 spec/values.csv rows, each judged against its [[spec]] limit (signoff/cieda.toml and the files it
 includes: met, MISSED, or not measured with the reason); for the benches with no row (pfd, cdet,
 refdet, outpath, div4) the benches' own stated expectations (EXPECT); the model bench's lock_cycles and g_max,
-and at X1 the loop bench's loop_gain and its phase error a cycle, against the design review R23's
+and at X1 and X4 the loop bench's loop_gain and its phase error a cycle, against the design review R23's
 G <= 0.26. The table goes to runs/crossings.md with the commit (its short name and subject, and whether
 the tree had changes not committed), the date and the command: a whole run rewrites the file; a run
 of some points or benches (--only) adds its own record below those there, which stands for its
@@ -67,7 +68,7 @@ OVERSHOOT_TOL = 0.5       # ps past the settled error still read as no overshoot
 
 @dataclasses.dataclass(frozen=True)
 class Point:
-    crossing: str         # X1, X2, X3
+    crossing: str         # X1, X2, X3, X4
     tag: str              # the run folders' name part
     corner: str
     at: tuple             # ((name, value text), ...) in the order given
@@ -84,9 +85,10 @@ CROSSINGS = {
         Point("X3", "x3ff", "ff", (("res_scale", "1.2"), ("cap_scale", "1.2"))),
         Point("X3", "x3ffcold", "ff_cold", (("res_scale", "1.2"), ("cap_scale", "1.2"))),
     ]),
+    "X4": ("typical and cold", [Point("X4", "x4", "tt", (("temp", "-40"),))]),
 }
 BLOCK_BENCHES = ("line", "pump", "vwin", "pfd", "cdet", "refdet", "outpath", "div4", "model")
-LOOP_AT = "x1"            # the whole loop bench runs at X1 only
+LOOP_AT = ("x1", "x4")    # the points where the whole loop bench runs: X1 and X4
 CORES = {"model": 2}      # benches/model.py runs two cases at a time (PARALLEL)
 # deck benches run as command benches of the same deck where a point sets a passive's scale: signoff
 # refuses res_scale and cap_scale on a deck bench whose own text never names them (the pending row
@@ -142,7 +144,7 @@ EXPECT = {
 
 
 # design failure notes about a run's findings, named beside its section (doc/failures/NAME.md)
-FAILURE_NOTES = {("x1", "loop"): "loop-fine-en-kick-cold"}
+FAILURE_NOTES = {("x1", "loop"): "loop-fine-en-kick-cold", ("x4", "loop"): "pump-window-cold-stack"}
 
 
 class CrossingsError(Exception):
@@ -264,7 +266,7 @@ class Job:
 
 
 def make_jobs(only=None, built=None):
-    """The jobs of every crossing, or of those named in only (crossings X1..X3, point tags, benches):
+    """The jobs of every crossing, or of those named in only (crossings X1..X4, point tags, benches):
     a job is kept when its crossing (or point) and its bench pass each kind of name given."""
     words = [word for one in only or [] for word in one.split(",") if word]
     crossings = {name.upper() for name in words if name.upper() in CROSSINGS}
@@ -279,11 +281,11 @@ def make_jobs(only=None, built=None):
     for point in all_points():
         if (crossings or points) and point.crossing not in crossings and point.tag not in points:
             continue
-        for bench in (("loop",) if point.tag == LOOP_AT else ()) + BLOCK_BENCHES:
+        for bench in (("loop",) if point.tag in LOOP_AT else ()) + BLOCK_BENCHES:
             if not benches or bench in benches:
                 jobs.append(Job(point, bench))
     if not jobs:
-        raise CrossingsError(f"--only {' '.join(words)} leaves nothing to run (the loop bench runs at X1 only)")
+        raise CrossingsError(f"--only {' '.join(words)} leaves nothing to run (the loop bench runs at X1 and X4 only)")
     if built is not None and (missing := sorted({job.runs for job in jobs} - set(built))):
         raise CrossingsError(f"no [[bench]] {', '.join(missing)} in {CONFIG}")
     return jobs
@@ -606,10 +608,12 @@ def markdown_body(runs, rows):
             for line in judged_lines(runs[point.tag, bench], rows):
                 body.append([point.where(), line.bench, line.name, line.limit, number(line.value), line.status, line.note])
         lines += table(["point", "bench", "row or check", "limit", "figure", "status", "note"], body)
-    loop = runs.get((LOOP_AT, "loop"))
-    if loop is not None:
+    for tag in LOOP_AT:
+        loop = runs.get((tag, "loop"))
+        if loop is None:
+            continue
         s = loop_summary(loop)
-        lines += ["", f"## The whole loop at X1 ({loop.job.point.where()})", ""]
+        lines += ["", f"## The whole loop at {loop.job.point.crossing} ({loop.job.point.where()})", ""]
         form = {1.0: "the specification's two runs", 0.0: "one run"}.get(s["two_runs"], "form not printed")
         lines += [
             f"- form: {form}; loop_gain (the transistors' G) {number(s['loop_gain'])}, G by the fit "
@@ -624,7 +628,7 @@ def markdown_body(runs, rows):
             f"settled at {number(s['model_spe_ps'])} ps; overshoot past it {number(s['overshoot_model'])} ps "
             f"({overshoot_word(s['overshoot_model'])})",
         ]
-        if note := FAILURE_NOTES.get((LOOP_AT, "loop")):
+        if note := FAILURE_NOTES.get((tag, "loop")):
             lines.append(f"- what the figures mean here: the design failure note {note}")
     failed = [(run, line) for run in runs.values() for line in judged_lines(run, rows) if line.status != "met"]
     lines += ["", "## Missed or not measured", ""]
@@ -695,7 +699,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python -m cieda.crossings", description=__doc__.split("\n\n")[0])
     parser.add_argument("--cores", type=int, default=MAX_CORES, help=f"cores at a time, 1 to {MAX_CORES} (default {MAX_CORES})")
-    parser.add_argument("--only", nargs="+", metavar="NAME", help="crossings (X1 X2 X3), points (x3ss ...) or benches")
+    parser.add_argument("--only", nargs="+", metavar="NAME", help="crossings (X1 X2 X3 X4), points (x3ss ...) or benches")
     parser.add_argument("--collect", action="store_true", help="run nothing; read the run folders already there")
     args = parser.parse_args(argv)
     try:

@@ -12,6 +12,8 @@ from cieda.crossings import CrossingsError, Job, Point, Row, Run
 LIMITS = """
 kind = "models"
 [[corner]]
+name = "tt"
+[[corner]]
 name = "ss"
 [[corner]]
 name = "ff"
@@ -48,6 +50,7 @@ unit = "mV"
 
 X1 = Point("X1", "x1", "ss", (("temp", "-40"),))
 X3 = Point("X3", "x3ff", "ff", (("res_scale", "1.2"), ("cap_scale", "1.2")))
+X4 = Point("X4", "x4", "tt", (("temp", "-40"),))
 
 COMMAND_LOG = """line: corner ss: pump window 0.20 .. 0.55 V
 fout_low_ghz = 0.9
@@ -108,8 +111,8 @@ def test_points_outside_the_ranges_or_corners_stop(tmp_path):
         crossings.check_points(config, [Point("X9", "x9", "ss", (("temp", "-55"),))])
     with pytest.raises(CrossingsError, match="outside the specification's 0.665 to 0.735"):
         crossings.check_points(config, [Point("X9", "x9", "ff", (("vdd", "0.63"),))])
-    with pytest.raises(CrossingsError, match="corner tt"):
-        crossings.check_points(config, [Point("X9", "x9", "tt", ())])
+    with pytest.raises(CrossingsError, match="corner sf"):
+        crossings.check_points(config, [Point("X9", "x9", "sf", ())])
     with pytest.raises(CrossingsError, match="cwire"):
         crossings.check_points(config, [Point("X9", "x9", "ss", (("cwire", "0.3f"),))])
 
@@ -119,13 +122,14 @@ def test_the_project_crossings_lie_inside_the_ranges():
     crossings.check_points(corners)
     assert [p.where() for p in crossings.all_points()] == [
         "ss temp=-40", "ff vdd=0.665", "ss res_scale=0.8 cap_scale=0.8", "ff res_scale=1.2 cap_scale=1.2",
-        "ff_cold res_scale=1.2 cap_scale=1.2"]
+        "ff_cold res_scale=1.2 cap_scale=1.2", "tt temp=-40"]
+    assert crossings.CROSSINGS["X4"] == ("typical and cold", [X4])
 
 
 def test_jobs_and_their_commands():
     jobs = crossings.make_jobs()
-    assert len(jobs) == 5 * 9 + 1
-    assert [job.bench for job in jobs if job.bench == "loop"] == ["loop"]
+    assert len(jobs) == 6 * 9 + 2
+    assert [job.point.tag for job in jobs if job.bench == "loop"] == ["x1", "x4"]
     assert jobs[0] == Job(X1, "loop")
     assert jobs[0].command() == ["signoff", "sim", "signoff/cieda.toml", "loop", "--corner", "ss", "--at", "temp=-40",
                                  "-j", "1", "--out", "build/signoff/xing_x1_loop"]
@@ -135,6 +139,10 @@ def test_jobs_and_their_commands():
     assert {(job.point.tag, job.bench) for job in only} == {
         (tag, bench) for tag in ("x3ss", "x3ff", "x3ffcold") for bench in ("line", "pump")}
     assert [job.bench for job in crossings.make_jobs(["x1", "loop"])] == ["loop"]
+    assert crossings.make_jobs(["X4", "loop"]) == [Job(X4, "loop")]
+    assert Job(X4, "loop").command() == ["signoff", "sim", "signoff/cieda.toml", "loop", "--corner", "tt", "--at",
+                                         "temp=-40", "-j", "1", "--out", "build/signoff/xing_x4_loop"]
+    assert [job.bench for job in crossings.make_jobs(["X4"])] == ["loop", *crossings.BLOCK_BENCHES]
 
 
 def test_bad_only_names_stop():
@@ -270,6 +278,21 @@ def test_markdown(tmp_path):
     assert "uV: 300.0 250.5 200.0 150.0 120.0 100.0; the bench: zero net charge at +1.100 ps" in text
     assert "- X1 `ss temp=-40` line range_high: MISSED (4.5 against >= 4.8 GHz)" in text
     assert "## X2" not in text
+    assert "\n## The whole loop at X1 (ss temp=-40)\n" in text and "The whole loop at X4" not in text
+    assert "- what the figures mean here: the design failure note loop-fine-en-kick-cold" in text
+
+
+def test_markdown_of_the_loop_at_x4():
+    loop = Run(Job(X4, "loop"), status=1, core=437.0, wall=440.0, figures=crossings.parse_figures(LOOP_LOG),
+               sequences=crossings.parse_sequences(LOOP_LOG))
+    text = crossings.markdown({("x4", "loop"): loop}, [], ["--only", "X4", "loop"], 'abc1234 "s"', False,
+                              "2026-12-23 15:30", added=True)
+    assert text.startswith("## A later record: X4; loop\n")
+    assert "| X4 | tt temp=-40 |  |  |  | 0.21 | G <= 0.26 |" in text
+    assert "| X4 | tt temp=-40 | loop | build/signoff/xing_x4_loop | 1 | 437 | 440 |" in text
+    assert "\n### X4: typical and cold\n" in text
+    assert "\n### The whole loop at X4 (tt temp=-40)\n" in text and "The whole loop at X1" not in text
+    assert "- what the figures mean here: the design failure note pump-window-cold-stack" in text
 
 
 def test_bad_input_stops_before_anything(tmp_path, monkeypatch, capsys):
@@ -283,8 +306,8 @@ def test_bad_input_stops_before_anything(tmp_path, monkeypatch, capsys):
     (tmp_path / "signoff" / "cieda.toml").write_text('include = ["signoff/lim.toml"]\n[[bench]]\nname = "line"\n'
                                                      '[[bench]]\nname = "model"\n')
     (tmp_path / "signoff" / "lim.toml").write_text(LIMITS)
-    assert crossings.main(["--only", "X4"]) == 2
-    assert "unknown name X4" in capsys.readouterr().err
+    assert crossings.main(["--only", "X9"]) == 2
+    assert "unknown name X9" in capsys.readouterr().err
     assert crossings.main(["--only", "X1", "model", "--cores", "1"]) == 2
     assert "give --cores 2 or more" in capsys.readouterr().err
     assert not (tmp_path / "runs").exists()

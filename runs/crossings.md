@@ -7,6 +7,7 @@ The specification: 0.7 V +/- 5 %, -40 to 125 C, ideal R and C with a 20 % spread
 - X1, slow and cold: `ss temp=-40`
 - X2, fast and hot at low supply: `ff vdd=0.665`
 - X3, passives against transistors: `ss res_scale=0.8 cap_scale=0.8`; `ff res_scale=1.2 cap_scale=1.2`; `ff_cold res_scale=1.2 cap_scale=1.2`
+- X4, typical and cold: `tt temp=-40`
 
 ## Loop gain G and lock time
 
