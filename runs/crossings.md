@@ -440,3 +440,56 @@ Its runs stand for their points and benches in place of the records above; each 
 ### Missed or not measured
 
 - none
+
+## A later record: X4; loop
+
+Commit efb5a34 "Crossing X4, typical and cold: tt at -40 C (0.7 V, res/cap x1.0), where the whole loop bench runs as at X1 (LOOP_AT names both points; the record's whole-loop section a point each, X4's naming the failure note pump-window-cold-stack); the crossings' record lists X4 in its header; tests for X4's jobs, commands and record" (tree clean); made 2026-12-23 15:16 by `python -m cieda.crossings --only X4 loop --cores 1`.
+
+Its runs stand for their points and benches in place of the records above; each is read as the first record says.
+
+### Loop gain G and lock time
+
+| crossing | point | model g_max | model lock_cycles | model bw_ratio | loop loop_gain | R23 |
+|---|---|---|---|---|---|---|
+| X4 | tt temp=-40 |  |  |  | 0.17726 | G <= 0.26 |
+
+### Runs
+
+| crossing | point | bench | run folder | exit | core (s) | wall (s) | finished | problem |
+|---|---|---|---|---|---|---|---|---|
+| X4 | tt temp=-40 | loop | build/signoff/xing_x4_loop | 1 | 491 | 495 | 2026-12-23 15:24 |  |
+
+### X4: typical and cold
+
+| point | bench | row or check | limit | figure | status | note |
+|---|---|---|---|---|---|---|
+| tt temp=-40 | loop | loop_settled | >= 1 | 1 | met |  |
+| tt temp=-40 | loop | loop_correction | >= 1 | 1 | met |  |
+| tt temp=-40 | loop | loop_start | <= 1 ps | 0.13587 | met |  |
+| tt temp=-40 | loop | loop_lock_pairs | >= 3 | 4 | met |  |
+| tt temp=-40 | loop | loop_offset_agreement | <= 1 ps | 0.28452 | met |  |
+| tt temp=-40 | loop | power_allocation | <= 1.5 mW | 0.56818 | met | stated at tt only |
+| tt temp=-40 | loop | quadrature_order | 78 to 130 ps | 104.49 | met |  |
+| tt temp=-40 | loop | locked | >= 1 | 0 | MISSED |  |
+| tt temp=-40 | loop | locked_typical | >= 1 | 0 | MISSED | stated at tt only |
+| tt temp=-40 | loop | output_frequency | 4.79 to 4.81 GHz | 4.8 | met |  |
+| tt temp=-40 | loop | static_phase_error | <= 6 ps | 1.3724 | met |  |
+| tt temp=-40 | loop | period_jitter_dj | <= 10 ps | 1.6747 | met |  |
+| tt temp=-40 | loop | duty_cycle | 45 to 55 % | 50.062 | met |  |
+| tt temp=-40 | loop | model_agreement | <= 20 % | 8.7016 | met |  |
+| tt temp=-40 | loop | power | <= 13 mW | 0.56818 | met | stated at tt only |
+| tt temp=-40 | loop | power_stretch (stretch) | <= 7 mW | 0.56818 | met | stated at tt only |
+| tt temp=-40 | loop | loop_gain | <= 0.26 | 0.17726 | met | the design review R23: G <= 0.26 |
+
+### The whole loop at X4 (tt temp=-40)
+
+- form: the specification's two runs; loop_gain (the transistors' G) 0.17726, G by the fit 0.20642, the model's G 0.20477; correction 1, settled 1
+- transistors' phase error a cycle, ps: (not printed); settled at -1.3724 ps; overshoot past it  ps (not measured)
+- vctl's change over each pair after the first, uV: 2.3 3.4 2.3 -200.4 -172.4 -141.5 -116.3 -89.4 -79.0; the bench: zero net charge at -1.372 ps (fit rms 1.49 uV over 9 pairs, under 5 % of their span); dv/de 50.46 uV/ps, G = -dv/de x K_line = 0.177; correction right
+- the model's settling run from the preset, phase error a cycle after arm, ps: 25.35 25.35 20.37 15.89 12.46 9.66 7.55 5.87 4.33 3.15 2.33 1.63 1.16 0.69 0.28 0.09 -0.03 -0.33 -0.39 -0.44 -0.51 -0.62 -0.93 -0.91 -0.90 -0.89 -0.88 -0.87 -0.86 -0.85 -0.83 -0.81 -0.78 -0.74; settled at -0.76362 ps; overshoot past it 0.16638 ps (free of overshoot)
+- what the figures mean here: the design failure note pump-window-cold-stack
+
+### Missed or not measured
+
+- X4 `tt temp=-40` loop locked: MISSED (0 against >= 1)
+- X4 `tt temp=-40` loop locked_typical: MISSED (0 against >= 1); stated at tt only
