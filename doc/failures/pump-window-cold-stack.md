@@ -26,3 +26,11 @@ comparators at tt and -40 C read vil 0.3539 V (vwin bench, signoff sim at tt tem
 point lies 0.3 mV under the accept window, so hold mode never counts lock. That is the design
 review R30's case (failure note line-n6-cold-slow-vil, at ss and -40 C), for the window
 detector's third cut.
+
+Seen again at the crossing X4 (typical and cold: tt at -40 C; the crossings' record, its later
+record "X4; loop", on commit efb5a34, which carries the bias's 14-segment Iunit sink that the run
+above did not): the loop bench ran through (491 s of core), static phase error -1.37 ps, period
+jitter 1.67 ps, duty 50.06 %, lock_pairs 4 (the run above read 1), but locked 0. The fit put the
+1.2 GHz lock point in band 1 at 0.3537 V; the vwin bench at tt and -40 C on the same circuits
+(signoff sim, 2026-12-23) read vil 0.3543 V, so the lock point lies 0.6 mV under the accept
+window. Same cause and the same fix: the window detector's third cut (the design review R30).
