@@ -75,7 +75,8 @@ RECORDS = (("budget.md", "Random jitter (estimate)", (), ""),
             "the loop filter (failure note loop-vctl-clamp-n6), which moves only the X1 loop run's start. Not run "
             "again since. The deck benches (vwin, cdet, refdet, outpath, div4) did not run at X3: signoff refuses "
             "res_scale and cap_scale on a deck whose text never names them (signoff/pending); vwin and refdet ran "
-            "there later as command benches of the same decks, in the later record below, which names its commit."),
+            "there later as command benches of the same decks, and the whole loop at the crossing X4 (tt at -40 C), "
+            "each in a later record below, which names its commit."),
            ("loop-sweep.md", "The loop at other references and duties", (),
             "Made on commit 5be315d, with the first cut's line; not run again on the line's second cut."))
 PLOTS = (("tuning-tt.png", "tuning curves: every band's 4 / 8d over the pump's window, the tuning bench's sweep at tt",

@@ -1113,7 +1113,7 @@ Run folders:
 
 ## Crossings of the specification's ranges
 
-From runs/crossings.md, which names its generator, commit and runs. Made on commit 94cdb90, which carries this datasheet's pump and window comparators but the tap buffers' 3 x N inputs, the pfd's first cut and the pump window's DC sweep; the loop bench's full-line preset then took vctl on the loop filter (failure note loop-vctl-clamp-n6), which moves only the X1 loop run's start. Not run again since. The deck benches (vwin, cdet, refdet, outpath, div4) did not run at X3: signoff refuses res_scale and cap_scale on a deck whose text never names them (signoff/pending); vwin and refdet ran there later as command benches of the same decks, in the later record below, which names its commit.
+From runs/crossings.md, which names its generator, commit and runs. Made on commit 94cdb90, which carries this datasheet's pump and window comparators but the tap buffers' 3 x N inputs, the pfd's first cut and the pump window's DC sweep; the loop bench's full-line preset then took vctl on the loop filter (failure note loop-vctl-clamp-n6), which moves only the X1 loop run's start. Not run again since. The deck benches (vwin, cdet, refdet, outpath, div4) did not run at X3: signoff refuses res_scale and cap_scale on a deck whose text never names them (signoff/pending); vwin and refdet ran there later as command benches of the same decks, and the whole loop at the crossing X4 (tt at -40 C), each in a later record below, which names its commit.
 
 Commit 94cdb90cb4c5d63f0f475d6e51ab40ce2bdd6e6a with changes not committed in the working tree; made 2026-12-22 20:31 by `python -m cieda.crossings --cores 3`.
 
@@ -1122,6 +1122,7 @@ The specification: 0.7 V +/- 5 %, -40 to 125 C, ideal R and C with a 20 % spread
 - X1, slow and cold: `ss temp=-40`
 - X2, fast and hot at low supply: `ff vdd=0.665`
 - X3, passives against transistors: `ss res_scale=0.8 cap_scale=0.8`; `ff res_scale=1.2 cap_scale=1.2`; `ff_cold res_scale=1.2 cap_scale=1.2`
+- X4, typical and cold: `tt temp=-40`
 
 ### Loop gain G and lock time
 
@@ -1492,6 +1493,53 @@ Its runs stand for their points and benches in place of the records above; each 
 #### Missed or not measured
 
 - none
+
+### A later record: X4; loop
+
+Commit efb5a34 "Crossing X4, typical and cold: tt at -40 C (0.7 V, res/cap x1.0), where the whole loop bench runs as at X1 (LOOP_AT names both points; the record's whole-loop section a point each, X4's naming the failure note pump-window-cold-stack); the crossings' record lists X4 in its header; tests for X4's jobs, commands and record" (tree clean); made 2026-12-23 15:16 by `python -m cieda.crossings --only X4 loop --cores 1`.
+
+Its runs stand for their points and benches in place of the records above; each is read as the first record says.
+
+#### Loop gain G and lock time
+
+| crossing | point | model g_max | model lock_cycles | model bw_ratio | loop loop_gain | R23 |
+|---|---|---|---|---|---|---|
+| X4 | tt temp=-40 |  |  |  | 0.17726 | G <= 0.26 |
+
+#### X4: typical and cold
+
+| point | bench | row or check | limit | figure | status | note |
+|---|---|---|---|---|---|---|
+| tt temp=-40 | loop | loop_settled | >= 1 | 1 | met |  |
+| tt temp=-40 | loop | loop_correction | >= 1 | 1 | met |  |
+| tt temp=-40 | loop | loop_start | <= 1 ps | 0.13587 | met |  |
+| tt temp=-40 | loop | loop_lock_pairs | >= 3 | 4 | met |  |
+| tt temp=-40 | loop | loop_offset_agreement | <= 1 ps | 0.28452 | met |  |
+| tt temp=-40 | loop | power_allocation | <= 1.5 mW | 0.56818 | met | stated at tt only |
+| tt temp=-40 | loop | quadrature_order | 78 to 130 ps | 104.49 | met |  |
+| tt temp=-40 | loop | locked | >= 1 | 0 | MISSED |  |
+| tt temp=-40 | loop | locked_typical | >= 1 | 0 | MISSED | stated at tt only |
+| tt temp=-40 | loop | output_frequency | 4.79 to 4.81 GHz | 4.8 | met |  |
+| tt temp=-40 | loop | static_phase_error | <= 6 ps | 1.3724 | met |  |
+| tt temp=-40 | loop | period_jitter_dj | <= 10 ps | 1.6747 | met |  |
+| tt temp=-40 | loop | duty_cycle | 45 to 55 % | 50.062 | met |  |
+| tt temp=-40 | loop | model_agreement | <= 20 % | 8.7016 | met |  |
+| tt temp=-40 | loop | power | <= 13 mW | 0.56818 | met | stated at tt only |
+| tt temp=-40 | loop | power_stretch (stretch) | <= 7 mW | 0.56818 | met | stated at tt only |
+| tt temp=-40 | loop | loop_gain | <= 0.26 | 0.17726 | met | the design review R23: G <= 0.26 |
+
+#### The whole loop at X4 (tt temp=-40)
+
+- form: the specification's two runs; loop_gain (the transistors' G) 0.17726, G by the fit 0.20642, the model's G 0.20477; correction 1, settled 1
+- transistors' phase error a cycle, ps: (not printed); settled at -1.3724 ps; overshoot past it  ps (not measured)
+- vctl's change over each pair after the first, uV: 2.3 3.4 2.3 -200.4 -172.4 -141.5 -116.3 -89.4 -79.0; the bench: zero net charge at -1.372 ps (fit rms 1.49 uV over 9 pairs, under 5 % of their span); dv/de 50.46 uV/ps, G = -dv/de x K_line = 0.177; correction right
+- the model's settling run from the preset, phase error a cycle after arm, ps: 25.35 25.35 20.37 15.89 12.46 9.66 7.55 5.87 4.33 3.15 2.33 1.63 1.16 0.69 0.28 0.09 -0.03 -0.33 -0.39 -0.44 -0.51 -0.62 -0.93 -0.91 -0.90 -0.89 -0.88 -0.87 -0.86 -0.85 -0.83 -0.81 -0.78 -0.74; settled at -0.76362 ps; overshoot past it 0.16638 ps (free of overshoot)
+- what the figures mean here: the design failure note pump-window-cold-stack
+
+#### Missed or not measured
+
+- X4 `tt temp=-40` loop locked: MISSED (0 against >= 1)
+- X4 `tt temp=-40` loop locked_typical: MISSED (0 against >= 1); stated at tt only
 
 ## The loop at other references and duties
 
