@@ -386,11 +386,17 @@ gain G = Icp x K_line / C_F followed the line's current and capacitance (K_line 
 about 8 d gm/Id with the stage delay d = C V / I) many times over within a band; with Iunit a copy
 of the line's own pull-down current at vctl both cancel, and G keeps only the line's gm/Id. The
 sink is the first cut's sinv pull-down stack (three starve fins, a sixth of the second cut's)
-seven times in series, so Icp and G stay where the code table puts them: series devices act as one seven times as
-long, seven starve instances average for matching, and every inner node has a device on, so none
-floats with vctl low. Its switches are four times the sinv's, since the sink's drain sits near
-0.35 V, where 3 fins would throttle the stack at high vctl. Seven segments put G's spread where
-the logic's code table keeps it in 0.03 to 0.26 with the most margin.
+drawn as 14 series segments, each twice a first-cut segment in one-fin lines (switch m = 24,
+starve legs m = 6, fixed leg m = 2): two series elements of twice the width act as one, so the
+current and its vctl dependence stay those of seven segments and Icp and G stay where the code
+table puts them, while 112 one-fin starve and fixed legs average their draws (the design review
+R41: over 100 fixed seeds the sink's own spread of Iunit is 0.7 to 1.25 % at the corners, against
+1.8 to 2.9 % for seven segments of single devices; transients from a ramped supply matched the DC
+points, outside signoff, 2026-12-23). Every inner node has a device on, so none floats with vctl
+low. Its switches are four times the sinv's, since the sink's drain sits near 0.35 V, where 3
+fins would throttle the stack at high vctl. The window comparators' copy of the sink is drawn the
+same way. This stack's length puts G's spread where the logic's code table keeps it in 0.03 to
+0.26 with the most margin.
 
 pbias settles on the replica diode's gm within a fraction of a nanosecond, and the pump's mirror
 gates, held by 200 fF each, lag a change of Iunit by a few nanoseconds; Iunit moves only a few
