@@ -1572,4 +1572,5 @@ signoff/pending at the time of writing: every row not met and every item not bui
 | gain_mismatch | not a row |
 | accept_mismatch | not a row |
 | crossing_x1_lock | not met outside CI: at the crossing X1 (ss at -40 C) the 1.2 GHz lock point lies in band 0 at 0.351 V, 8 mV under vil (0.359 V), so the model bench's cold start at 1.2 GHz and 40 % duty never locks (lock_time 1100 cycles against 1000) and the loop bench's settling run never locks (runs/crossings.md, python -m cieda.crossings on commit 94cdb90, whose circuits are this one's) |
+| crossing_x4_lock | not met outside CI: at the crossing X4 (tt at -40 C) the 1.2 GHz lock point lies in band 1 at 0.3537 V, 0.6 mV under vil (0.3543 V, the vwin bench at tt and -40 C), so the loop bench's settling run never counts lock (locked 0) while the transistor run holds four pairs at lock, static phase error -1.37 ps (runs/crossings.md, its record of X4 |
 | crossing_x3_decks | tool |
