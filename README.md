@@ -26,64 +26,64 @@ circuit, the logic is synthesisable SystemVerilog.
 
 <!-- results: made by `python -m cieda.datasheet` (make datasheet) from runs/signoff; not edited by hand -->
 
-Every row at every corner in .ci/run on a clean clone of commit 5a53a78 (2026-12-23): the test command's sign-off, 50 of 52 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1256 s of wall time on 8 cores, 106 minutes of processor time in its benches and faults (python -m cieda.citime) and 107 minutes in everything it ran (CI 5a53a78), with its margin, source and run; doc/datasheet.md carries the loop, model, mismatch, budget, wire-load and crossing tables and the plots.
+Every row at every corner in .ci/run on a clean clone of commit 40f6cac (2026-12-23): the test command's sign-off, 50 of 52 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 2184 s of wall time on 8 cores with other runs on the machine for part of it, 164 minutes of processor time in its benches and faults (python -m cieda.citime) and 164 minutes in everything it ran (CI 40f6cac), with its margin, source and run; doc/datasheet.md carries the loop, model, mismatch, budget, wire-load and crossing tables and the plots.
 
 | row | limit | tt | ss | ff | ff_cold | margin | bench | source | run |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 GHz | 1.034 | 0.6131 | 1.594 | 1.818 | +0.582 GHz | line | schematic (transistors) | CI 5a53a78 |
-| range_high | >= 4.8 GHz | 9.982 | 6.164 | 12.93 | 15.89 | +1.36 GHz | line | schematic (transistors) | CI 5a53a78 |
-| band_overlap | >= 10 % | 53.18 | 41.96 | 58.85 | 62.91 | +32 % | line | schematic (transistors) | CI 5a53a78 |
-| lock_time | <= 1000 cycles | 479.4 | 422.2 | 683.4 | 827.4 | +173 cycles | model | model (fitted to the transistor blocks at the corner) | CI 5a53a78 |
-| loop_bandwidth | <= 0.05 | 0.03738 | 0.02319 | 0.03293 | 0.04301 | +0.00699 | model | model (fitted to the transistor blocks at the corner) | CI 5a53a78 |
-| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 5a53a78 |
-| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 5a53a78 |
-| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00992 GHz | loop | schematic (transistors) | CI 5a53a78 |
-| static_phase_error | <= 6 ps | 2.033 | 3.22 | 0.6388 | 0.08751 | +2.78 ps | loop | schematic (transistors) | CI 5a53a78 |
-| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI 5a53a78 |
-| static_phase_error_600 | <= 6 ps | 0.5252 | 1.208 | 1.622 | 0.09896 | +4.38 ps | loop600 | schematic (transistors) | CI 5a53a78 |
-| period_jitter_dj | <= 10 ps | 2.823 | 4.703 | 1.258 | 0.42 | +5.3 ps | loop | schematic (transistors) | CI 5a53a78 |
-| duty_cycle | 45 to 55 % | 49.89 | 49.33 | 50.1 | 50.22 | +4.33 % | loop | schematic (transistors) | CI 5a53a78 |
-| model_agreement | <= 20 % | 7.679 | 7.465 | 5.057 | 6.9 | +12.3 % | loop | schematic and model | CI 5a53a78 |
-| power | <= 13 mW | 0.5943 |  |  |  | +12.4 mW | loop | schematic (transistors) | CI 5a53a78 |
-| power_stretch (stretch) | <= 7 mW | 0.5943 |  |  |  | +6.41 mW | loop | schematic (transistors) | CI 5a53a78 |
-| tap_spacing | <= 4 ps | 1.147 |  |  |  | +2.85 ps | mismatch | schematic (transistors) | CI 5a53a78 |
-| static_phase_error_mismatch | <= 6 ps | 43.59 | 43.51 | 27.46 | 65.41 | -59.4 ps (missed) | spe_mismatch | schematic (transistors) | CI 5a53a78 |
-| random_jitter | <= 5 ps |  | 0.3872 |  |  | +4.61 ps | budget | estimate | CI 5a53a78 |
-| random_jitter_stretch (stretch) | <= 4 ps |  | 0.3872 |  |  | +3.61 ps | budget | estimate | CI 5a53a78 |
-| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI 5a53a78 |
-| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | CI 5a53a78 |
-| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI 5a53a78 |
-| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI 5a53a78 |
-| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI 5a53a78 |
-| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI 5a53a78 |
-| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | CI 5a53a78 |
-| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | CI 5a53a78 |
-| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | CI 5a53a78 |
-| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | CI 5a53a78 |
-| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI 5a53a78 |
-| loop_gain_slow_cold | <= 0.26 |  | 0.1907 (temp=-40) |  |  | +0.0693 | gain | model (fitted to the transistor blocks at the corner) | CI 5a53a78 |
-| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI 5a53a78 |
-| static_phase_error_mismatch_600 | <= 6 ps | 61.27 | 47.59 |  |  | -55.3 ps (missed) | spe_mismatch | schematic (transistors) | CI 5a53a78 |
-| tapbuf_offset_600 | <= 1.2 ps | 0.9909 | 1.105 |  |  | +0.0946 ps | spe_mismatch | schematic (transistors) | CI 5a53a78 |
-| loop_start | <= 1 ps | 0.03731 | 0.1335 | 0.1592 | 0.1632 | +0.837 ps | loop | schematic (transistors) | CI 5a53a78 |
-| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | CI 5a53a78 |
-| loop_offset_agreement | <= 1 ps | 0.1563 | 0.1241 | 0.1302 | 0.1537 | +0.844 ps | loop | schematic (transistors) | CI 5a53a78 |
-| loop600_offset_agreement | <= 1 ps | 0.426 | 0.1279 | 0.5219 | 0.4794 | +0.478 ps | loop600 | schematic (transistors) | CI 5a53a78 |
-| loop600_start | <= 1 ps | 0.07537 | 0.1104 | 0.1277 | 0.08307 | +0.872 ps | loop600 | schematic (transistors) | CI 5a53a78 |
-| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | CI 5a53a78 |
-| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI 5a53a78 |
-| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI 5a53a78 |
-| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00496 GHz | loop600 | schematic (transistors) | CI 5a53a78 |
-| djpp_mismatch | <= 10 ps | 7.257 |  |  |  | +2.74 ps | mismatch | schematic (transistors) | CI 5a53a78 |
-| duty_mismatch | 45 to 55 % | 50.48 |  |  |  | +4.52 % | mismatch | schematic (transistors) | CI 5a53a78 |
-| tap_spacing_allocation | <= 1.5 ps | 1.147 |  |  |  | +0.353 ps | mismatch | schematic (transistors) | CI 5a53a78 |
-| power_allocation | <= 1.5 mW | 0.5943 |  |  |  | +0.906 mW | loop | schematic (transistors) | CI 5a53a78 |
-| range_high_doubled_wire | >= 4.8 GHz |  | 5.937 (cwire=0.3f) |  |  | +1.14 GHz | line | schematic (transistors) | CI 5a53a78 |
-| quadrature_order | 78 to 130 ps | 104.4 | 104.4 | 104.6 | 104.6 | +25.4 ps | loop | schematic (transistors) | CI 5a53a78 |
-| accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | CI 5a53a78 |
-| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | CI 5a53a78 |
-| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI 5a53a78 |
-| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI 5a53a78 |
+| range_low | <= 2.4 GHz | 1.034 | 0.6132 | 1.594 | 1.818 | +0.582 GHz | line | schematic (transistors) | CI 40f6cac |
+| range_high | >= 4.8 GHz | 9.982 | 6.164 | 12.93 | 15.89 | +1.36 GHz | line | schematic (transistors) | CI 40f6cac |
+| band_overlap | >= 10 % | 53.19 | 41.97 | 58.85 | 62.91 | +32 % | line | schematic (transistors) | CI 40f6cac |
+| lock_time | <= 1000 cycles | 483.4 | 410.2 | 731.4 | 831.1 | +169 cycles | model | model (fitted to the transistor blocks at the corner) | CI 40f6cac |
+| loop_bandwidth | <= 0.05 | 0.03752 | 0.02385 | 0.03291 | 0.04359 | +0.00641 | model | model (fitted to the transistor blocks at the corner) | CI 40f6cac |
+| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 40f6cac |
+| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 40f6cac |
+| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00995 GHz | loop | schematic (transistors) | CI 40f6cac |
+| static_phase_error | <= 6 ps | 2.058 | 3.26 | 0.6346 | 0.08846 | +2.74 ps | loop | schematic (transistors) | CI 40f6cac |
+| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI 40f6cac |
+| static_phase_error_600 | <= 6 ps | 0.5183 | 1.204 | 1.62 | 0.1037 | +4.38 ps | loop600 | schematic (transistors) | CI 40f6cac |
+| period_jitter_dj | <= 10 ps | 2.616 | 4.382 | 1.205 | 0.3952 | +5.62 ps | loop | schematic (transistors) | CI 40f6cac |
+| duty_cycle | 45 to 55 % | 49.9 | 49.34 | 50.11 | 50.22 | +4.34 % | loop | schematic (transistors) | CI 40f6cac |
+| model_agreement | <= 20 % | 7.926 | 7.526 | 6.912 | 7.4 | +12.1 % | loop | schematic and model | CI 40f6cac |
+| power | <= 13 mW | 0.5929 |  |  |  | +12.4 mW | loop | schematic (transistors) | CI 40f6cac |
+| power_stretch (stretch) | <= 7 mW | 0.5929 |  |  |  | +6.41 mW | loop | schematic (transistors) | CI 40f6cac |
+| tap_spacing | <= 4 ps | 1.147 |  |  |  | +2.85 ps | mismatch | schematic (transistors) | CI 40f6cac |
+| static_phase_error_mismatch | <= 6 ps | 42.01 | 42.55 | 27.16 | 43.71 | -37.7 ps (missed) | spe_mismatch | schematic (transistors) | CI 40f6cac |
+| random_jitter | <= 5 ps |  | 0.3871 |  |  | +4.61 ps | budget | estimate | CI 40f6cac |
+| random_jitter_stretch (stretch) | <= 4 ps |  | 0.3871 |  |  | +3.61 ps | budget | estimate | CI 40f6cac |
+| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI 40f6cac |
+| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | CI 40f6cac |
+| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI 40f6cac |
+| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI 40f6cac |
+| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI 40f6cac |
+| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI 40f6cac |
+| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | CI 40f6cac |
+| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | CI 40f6cac |
+| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | CI 40f6cac |
+| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | CI 40f6cac |
+| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI 40f6cac |
+| loop_gain_slow_cold | <= 0.26 |  | 0.1912 (temp=-40) |  |  | +0.0688 | gain | model (fitted to the transistor blocks at the corner) | CI 40f6cac |
+| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI 40f6cac |
+| static_phase_error_mismatch_600 | <= 6 ps | 62.53 | 46.85 |  |  | -56.5 ps (missed) | spe_mismatch | schematic (transistors) | CI 40f6cac |
+| tapbuf_offset_600 | <= 1.2 ps | 0.9909 | 1.105 |  |  | +0.0947 ps | spe_mismatch | schematic (transistors) | CI 40f6cac |
+| loop_start | <= 1 ps | 0.05674 | 0.04075 | 0.1409 | 0.1771 | +0.823 ps | loop | schematic (transistors) | CI 40f6cac |
+| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | CI 40f6cac |
+| loop_offset_agreement | <= 1 ps | 0.1838 | 0.1419 | 0.1601 | 0.1529 | +0.816 ps | loop | schematic (transistors) | CI 40f6cac |
+| loop600_offset_agreement | <= 1 ps | 0.4197 | 0.1073 | 0.5196 | 0.4783 | +0.48 ps | loop600 | schematic (transistors) | CI 40f6cac |
+| loop600_start | <= 1 ps | 0.07445 | 0.1146 | 0.1307 | 0.09132 | +0.869 ps | loop600 | schematic (transistors) | CI 40f6cac |
+| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | CI 40f6cac |
+| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI 40f6cac |
+| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI 40f6cac |
+| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00496 GHz | loop600 | schematic (transistors) | CI 40f6cac |
+| djpp_mismatch | <= 10 ps | 7.257 |  |  |  | +2.74 ps | mismatch | schematic (transistors) | CI 40f6cac |
+| duty_mismatch | 45 to 55 % | 50.48 |  |  |  | +4.52 % | mismatch | schematic (transistors) | CI 40f6cac |
+| tap_spacing_allocation | <= 1.5 ps | 1.147 |  |  |  | +0.353 ps | mismatch | schematic (transistors) | CI 40f6cac |
+| power_allocation | <= 1.5 mW | 0.5929 |  |  |  | +0.907 mW | loop | schematic (transistors) | CI 40f6cac |
+| range_high_doubled_wire | >= 4.8 GHz |  | 5.937 (cwire=0.3f) |  |  | +1.14 GHz | line | schematic (transistors) | CI 40f6cac |
+| quadrature_order | 78 to 130 ps | 104.5 | 104.5 | 104.6 | 104.6 | +25.4 ps | loop | schematic (transistors) | CI 40f6cac |
+| accept_margin_low | >= 20 mV | 65.89 | 67.81 | 87.73 | 70.62 | +45.9 mV | vwin | schematic (transistors) | CI 40f6cac |
+| accept_margin_high | >= 20 mV | 25.42 | 25.09 | 30.89 | 26.91 | +5.09 mV | vwin | schematic (transistors) | CI 40f6cac |
+| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI 40f6cac |
+| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI 40f6cac |
 
 <!-- end of results -->
 

@@ -1,6 +1,6 @@
 # Cieda: datasheet
 
-Made by `python -m cieda.datasheet` (`make datasheet`) from the recorded runs under runs/ and the hand-written sections under doc/datasheet/; not edited by hand. Every figure names its run; the rows, loop, model and mismatch figures are those of .ci/run on a clean clone of commit 5a53a78 (2026-12-23): the test command's sign-off, 50 of 52 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1256 s of wall time on 8 cores, 106 minutes of processor time in its benches and faults (python -m cieda.citime) and 107 minutes in everything it ran (CI 5a53a78 in the tables).
+Made by `python -m cieda.datasheet` (`make datasheet`) from the recorded runs under runs/ and the hand-written sections under doc/datasheet/; not edited by hand. Every figure names its run; the rows, loop, model and mismatch figures are those of .ci/run on a clean clone of commit 40f6cac (2026-12-23): the test command's sign-off, 50 of 52 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 2184 s of wall time on 8 cores with other runs on the machine for part of it, 164 minutes of processor time in its benches and faults (python -m cieda.citime) and 164 minutes in everything it ran (CI 40f6cac in the tables).
 
 Cieda is a multiplying DLL clock generator, to be placed beside each block of a system on chip
 that needs a fast clock. It takes a 0.6 to 1.2 GHz reference and gives a 2.4 to 4.8 GHz clock
@@ -18,24 +18,24 @@ offset per device instance.
 
 ## Key figures
 
-Each figure at its worst corner (a maximum's largest, a minimum's smallest, a range's nearest an edge) and its margin there, as in the rows' table below; all from CI 5a53a78. A figure that the record lacks reads 'not in the recorded run'.
+Each figure at its worst corner (a maximum's largest, a minimum's smallest, a range's nearest an edge) and its margin there, as in the rows' table below; all from CI 40f6cac. A figure that the record lacks reads 'not in the recorded run'.
 
 | figure | row | limit | value | worst corner | margin | run |
 |---|---|---|---|---|---|---|
-| output range, low end | range_low | <= 2.4 GHz | 1.818 GHz | ff_cold | +0.582 GHz | CI 5a53a78, line bench |
-| output range, high end | range_high | >= 4.8 GHz | 6.164 GHz | ss | +1.36 GHz | CI 5a53a78, line bench |
-| band overlap | band_overlap | >= 10 % | 41.96 % | ss | +32 % | CI 5a53a78, line bench |
-| lock time | lock_time | <= 1000 cycles | 827.4 cycles | ff_cold | +173 cycles | CI 5a53a78, model bench |
-| period jitter (deterministic) | period_jitter_dj | <= 10 ps | 4.703 ps | ss | +5.3 ps | CI 5a53a78, loop bench |
-| random jitter (an estimate) | random_jitter | <= 5 ps | 0.3872 ps | ss | +4.61 ps | CI 5a53a78, budget bench |
-| static phase error, 1.2 GHz | static_phase_error | <= 6 ps | 3.22 ps | ss | +2.78 ps | CI 5a53a78, loop bench |
-| static phase error, 600 MHz | static_phase_error_600 | <= 6 ps | 1.622 ps | ff | +4.38 ps | CI 5a53a78, loop600 bench |
-| static phase error under mismatch, 1.2 GHz | static_phase_error_mismatch | <= 6 ps | 65.41 ps | ff_cold | -59.4 ps (missed) | CI 5a53a78, spe_mismatch bench |
-| static phase error under mismatch, 600 MHz | static_phase_error_mismatch_600 | <= 6 ps | 61.27 ps | tt | -55.3 ps (missed) | CI 5a53a78, spe_mismatch bench |
-| period jitter under mismatch, from the taps | djpp_mismatch | <= 10 ps | 7.257 ps | tt | +2.74 ps | CI 5a53a78, mismatch bench |
-| duty | duty_cycle | 45 to 55 % | 49.33 % | ss | +4.33 % | CI 5a53a78, loop bench |
-| power | power | <= 13 mW | 0.5943 mW | tt | +12.4 mW | CI 5a53a78, loop bench |
-| figure of merit (an estimate) | FoM | no limit | -250.5 dB | random_jitter at ss, power at tt | no limit | CI 5a53a78: random_jitter of the budget bench, power of the loop bench |
+| output range, low end | range_low | <= 2.4 GHz | 1.818 GHz | ff_cold | +0.582 GHz | CI 40f6cac, line bench |
+| output range, high end | range_high | >= 4.8 GHz | 6.164 GHz | ss | +1.36 GHz | CI 40f6cac, line bench |
+| band overlap | band_overlap | >= 10 % | 41.97 % | ss | +32 % | CI 40f6cac, line bench |
+| lock time | lock_time | <= 1000 cycles | 831.1 cycles | ff_cold | +169 cycles | CI 40f6cac, model bench |
+| period jitter (deterministic) | period_jitter_dj | <= 10 ps | 4.382 ps | ss | +5.62 ps | CI 40f6cac, loop bench |
+| random jitter (an estimate) | random_jitter | <= 5 ps | 0.3871 ps | ss | +4.61 ps | CI 40f6cac, budget bench |
+| static phase error, 1.2 GHz | static_phase_error | <= 6 ps | 3.26 ps | ss | +2.74 ps | CI 40f6cac, loop bench |
+| static phase error, 600 MHz | static_phase_error_600 | <= 6 ps | 1.62 ps | ff | +4.38 ps | CI 40f6cac, loop600 bench |
+| static phase error under mismatch, 1.2 GHz | static_phase_error_mismatch | <= 6 ps | 43.71 ps | ff_cold | -37.7 ps (missed) | CI 40f6cac, spe_mismatch bench |
+| static phase error under mismatch, 600 MHz | static_phase_error_mismatch_600 | <= 6 ps | 62.53 ps | tt | -56.5 ps (missed) | CI 40f6cac, spe_mismatch bench |
+| period jitter under mismatch, from the taps | djpp_mismatch | <= 10 ps | 7.257 ps | tt | +2.74 ps | CI 40f6cac, mismatch bench |
+| duty | duty_cycle | 45 to 55 % | 49.34 % | ss | +4.34 % | CI 40f6cac, loop bench |
+| power | power | <= 13 mW | 0.5929 mW | tt | +12.4 mW | CI 40f6cac, loop bench |
+| figure of merit (an estimate) | FoM | no limit | -250.5 dB | random_jitter at ss, power at tt | no limit | CI 40f6cac: random_jitter of the budget bench, power of the loop bench |
 
 FoM = 10 log10((sigma_RJ / 1 s)^2 x P / 1 mW) dB, with sigma_RJ the random_jitter figure and P the power figure; lower is better. It is an estimate, as the random jitter budget is.
 
@@ -54,9 +54,9 @@ registers, the modes and the start-up sequence are under [Ports of the IP](#port
 |---|---|---|
 | [tuning-tt.png](tuning-tt.png) | tuning curves: every band's 4 / 8d over the pump's window, the tuning bench's sweep at tt | make tuning: runs/tuning/tt.csv (commit f863efb) |
 | [tuning-ss.png](tuning-ss.png) | the same at ss | make tuning: runs/tuning/ss.csv (commit f863efb) |
-| [lock-coldstart-tt.png](lock-coldstart-tt.png) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | CI 5a53a78: the model bench's run folder at tt (f1g2_d50) |
+| [lock-coldstart-tt.png](lock-coldstart-tt.png) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | CI 40f6cac: the model bench's run folder at tt (f1g2_d50) |
 | [phase-noise-ss.png](phase-noise-ss.png) | phase noise of the 4x clock by source at ss, an estimate | make budget: the run that runs/budget.md names |
-| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | CI 5a53a78: the flow bench's run folder |
+| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | CI 40f6cac: the flow bench's run folder |
 
 ## Block diagram
 
@@ -582,60 +582,60 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 
 | row | limit | tt | ss | ff | ff_cold | margin | bench | source | run |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 GHz | 1.034 | 0.6131 | 1.594 | 1.818 | +0.582 GHz | line | schematic (transistors) | CI 5a53a78 |
-| range_high | >= 4.8 GHz | 9.982 | 6.164 | 12.93 | 15.89 | +1.36 GHz | line | schematic (transistors) | CI 5a53a78 |
-| band_overlap | >= 10 % | 53.18 | 41.96 | 58.85 | 62.91 | +32 % | line | schematic (transistors) | CI 5a53a78 |
-| lock_time | <= 1000 cycles | 479.4 | 422.2 | 683.4 | 827.4 | +173 cycles | model | model (fitted to the transistor blocks at the corner) | CI 5a53a78 |
-| loop_bandwidth | <= 0.05 | 0.03738 | 0.02319 | 0.03293 | 0.04301 | +0.00699 | model | model (fitted to the transistor blocks at the corner) | CI 5a53a78 |
-| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 5a53a78 |
-| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 5a53a78 |
-| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00992 GHz | loop | schematic (transistors) | CI 5a53a78 |
-| static_phase_error | <= 6 ps | 2.033 | 3.22 | 0.6388 | 0.08751 | +2.78 ps | loop | schematic (transistors) | CI 5a53a78 |
-| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI 5a53a78 |
-| static_phase_error_600 | <= 6 ps | 0.5252 | 1.208 | 1.622 | 0.09896 | +4.38 ps | loop600 | schematic (transistors) | CI 5a53a78 |
-| period_jitter_dj | <= 10 ps | 2.823 | 4.703 | 1.258 | 0.42 | +5.3 ps | loop | schematic (transistors) | CI 5a53a78 |
-| duty_cycle | 45 to 55 % | 49.89 | 49.33 | 50.1 | 50.22 | +4.33 % | loop | schematic (transistors) | CI 5a53a78 |
-| model_agreement | <= 20 % | 7.679 | 7.465 | 5.057 | 6.9 | +12.3 % | loop | schematic and model | CI 5a53a78 |
-| power | <= 13 mW | 0.5943 |  |  |  | +12.4 mW | loop | schematic (transistors) | CI 5a53a78 |
-| power_stretch (stretch) | <= 7 mW | 0.5943 |  |  |  | +6.41 mW | loop | schematic (transistors) | CI 5a53a78 |
-| tap_spacing | <= 4 ps | 1.147 |  |  |  | +2.85 ps | mismatch | schematic (transistors) | CI 5a53a78 |
-| static_phase_error_mismatch | <= 6 ps | 43.59 | 43.51 | 27.46 | 65.41 | -59.4 ps (missed) | spe_mismatch | schematic (transistors) | CI 5a53a78 |
-| random_jitter | <= 5 ps |  | 0.3872 |  |  | +4.61 ps | budget | estimate | CI 5a53a78 |
-| random_jitter_stretch (stretch) | <= 4 ps |  | 0.3872 |  |  | +3.61 ps | budget | estimate | CI 5a53a78 |
-| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI 5a53a78 |
-| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | CI 5a53a78 |
-| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI 5a53a78 |
-| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI 5a53a78 |
-| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI 5a53a78 |
-| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI 5a53a78 |
-| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | CI 5a53a78 |
-| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | CI 5a53a78 |
-| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | CI 5a53a78 |
-| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | CI 5a53a78 |
-| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI 5a53a78 |
-| loop_gain_slow_cold | <= 0.26 |  | 0.1907 (temp=-40) |  |  | +0.0693 | gain | model (fitted to the transistor blocks at the corner) | CI 5a53a78 |
-| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI 5a53a78 |
-| static_phase_error_mismatch_600 | <= 6 ps | 61.27 | 47.59 |  |  | -55.3 ps (missed) | spe_mismatch | schematic (transistors) | CI 5a53a78 |
-| tapbuf_offset_600 | <= 1.2 ps | 0.9909 | 1.105 |  |  | +0.0946 ps | spe_mismatch | schematic (transistors) | CI 5a53a78 |
-| loop_start | <= 1 ps | 0.03731 | 0.1335 | 0.1592 | 0.1632 | +0.837 ps | loop | schematic (transistors) | CI 5a53a78 |
-| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | CI 5a53a78 |
-| loop_offset_agreement | <= 1 ps | 0.1563 | 0.1241 | 0.1302 | 0.1537 | +0.844 ps | loop | schematic (transistors) | CI 5a53a78 |
-| loop600_offset_agreement | <= 1 ps | 0.426 | 0.1279 | 0.5219 | 0.4794 | +0.478 ps | loop600 | schematic (transistors) | CI 5a53a78 |
-| loop600_start | <= 1 ps | 0.07537 | 0.1104 | 0.1277 | 0.08307 | +0.872 ps | loop600 | schematic (transistors) | CI 5a53a78 |
-| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | CI 5a53a78 |
-| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI 5a53a78 |
-| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI 5a53a78 |
-| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00496 GHz | loop600 | schematic (transistors) | CI 5a53a78 |
-| djpp_mismatch | <= 10 ps | 7.257 |  |  |  | +2.74 ps | mismatch | schematic (transistors) | CI 5a53a78 |
-| duty_mismatch | 45 to 55 % | 50.48 |  |  |  | +4.52 % | mismatch | schematic (transistors) | CI 5a53a78 |
-| tap_spacing_allocation | <= 1.5 ps | 1.147 |  |  |  | +0.353 ps | mismatch | schematic (transistors) | CI 5a53a78 |
-| power_allocation | <= 1.5 mW | 0.5943 |  |  |  | +0.906 mW | loop | schematic (transistors) | CI 5a53a78 |
-| range_high_doubled_wire | >= 4.8 GHz |  | 5.937 (cwire=0.3f) |  |  | +1.14 GHz | line | schematic (transistors) | CI 5a53a78 |
-| quadrature_order | 78 to 130 ps | 104.4 | 104.4 | 104.6 | 104.6 | +25.4 ps | loop | schematic (transistors) | CI 5a53a78 |
-| accept_margin_low | >= 20 mV | 65.76 | 67.69 | 87.65 | 70.58 | +45.8 mV | vwin | schematic (transistors) | CI 5a53a78 |
-| accept_margin_high | >= 20 mV | 25.4 | 25.06 | 30.85 | 26.9 | +5.06 mV | vwin | schematic (transistors) | CI 5a53a78 |
-| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI 5a53a78 |
-| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI 5a53a78 |
+| range_low | <= 2.4 GHz | 1.034 | 0.6132 | 1.594 | 1.818 | +0.582 GHz | line | schematic (transistors) | CI 40f6cac |
+| range_high | >= 4.8 GHz | 9.982 | 6.164 | 12.93 | 15.89 | +1.36 GHz | line | schematic (transistors) | CI 40f6cac |
+| band_overlap | >= 10 % | 53.19 | 41.97 | 58.85 | 62.91 | +32 % | line | schematic (transistors) | CI 40f6cac |
+| lock_time | <= 1000 cycles | 483.4 | 410.2 | 731.4 | 831.1 | +169 cycles | model | model (fitted to the transistor blocks at the corner) | CI 40f6cac |
+| loop_bandwidth | <= 0.05 | 0.03752 | 0.02385 | 0.03291 | 0.04359 | +0.00641 | model | model (fitted to the transistor blocks at the corner) | CI 40f6cac |
+| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 40f6cac |
+| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 40f6cac |
+| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00995 GHz | loop | schematic (transistors) | CI 40f6cac |
+| static_phase_error | <= 6 ps | 2.058 | 3.26 | 0.6346 | 0.08846 | +2.74 ps | loop | schematic (transistors) | CI 40f6cac |
+| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI 40f6cac |
+| static_phase_error_600 | <= 6 ps | 0.5183 | 1.204 | 1.62 | 0.1037 | +4.38 ps | loop600 | schematic (transistors) | CI 40f6cac |
+| period_jitter_dj | <= 10 ps | 2.616 | 4.382 | 1.205 | 0.3952 | +5.62 ps | loop | schematic (transistors) | CI 40f6cac |
+| duty_cycle | 45 to 55 % | 49.9 | 49.34 | 50.11 | 50.22 | +4.34 % | loop | schematic (transistors) | CI 40f6cac |
+| model_agreement | <= 20 % | 7.926 | 7.526 | 6.912 | 7.4 | +12.1 % | loop | schematic and model | CI 40f6cac |
+| power | <= 13 mW | 0.5929 |  |  |  | +12.4 mW | loop | schematic (transistors) | CI 40f6cac |
+| power_stretch (stretch) | <= 7 mW | 0.5929 |  |  |  | +6.41 mW | loop | schematic (transistors) | CI 40f6cac |
+| tap_spacing | <= 4 ps | 1.147 |  |  |  | +2.85 ps | mismatch | schematic (transistors) | CI 40f6cac |
+| static_phase_error_mismatch | <= 6 ps | 42.01 | 42.55 | 27.16 | 43.71 | -37.7 ps (missed) | spe_mismatch | schematic (transistors) | CI 40f6cac |
+| random_jitter | <= 5 ps |  | 0.3871 |  |  | +4.61 ps | budget | estimate | CI 40f6cac |
+| random_jitter_stretch (stretch) | <= 4 ps |  | 0.3871 |  |  | +3.61 ps | budget | estimate | CI 40f6cac |
+| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI 40f6cac |
+| logic_cases | >= 6 | 19 |  |  |  | +13 | logic | model with the logic (RTL) | CI 40f6cac |
+| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI 40f6cac |
+| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI 40f6cac |
+| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI 40f6cac |
+| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI 40f6cac |
+| flow_setup_slow | >= 0 ns | 0.0282 |  |  |  | +0.0282 ns | flow | routed logic | CI 40f6cac |
+| flow_hold_slow | >= 0 ns | 0.0417 |  |  |  | +0.0417 ns | flow | routed logic | CI 40f6cac |
+| flow_setup_fast | >= 0 ns | 0.1082 |  |  |  | +0.108 ns | flow | routed logic | CI 40f6cac |
+| flow_hold_fast | >= 0 ns | 0.0181 |  |  |  | +0.0181 ns | flow | routed logic | CI 40f6cac |
+| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI 40f6cac |
+| loop_gain_slow_cold | <= 0.26 |  | 0.1912 (temp=-40) |  |  | +0.0688 | gain | model (fitted to the transistor blocks at the corner) | CI 40f6cac |
+| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI 40f6cac |
+| static_phase_error_mismatch_600 | <= 6 ps | 62.53 | 46.85 |  |  | -56.5 ps (missed) | spe_mismatch | schematic (transistors) | CI 40f6cac |
+| tapbuf_offset_600 | <= 1.2 ps | 0.9909 | 1.105 |  |  | +0.0947 ps | spe_mismatch | schematic (transistors) | CI 40f6cac |
+| loop_start | <= 1 ps | 0.05674 | 0.04075 | 0.1409 | 0.1771 | +0.823 ps | loop | schematic (transistors) | CI 40f6cac |
+| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | CI 40f6cac |
+| loop_offset_agreement | <= 1 ps | 0.1838 | 0.1419 | 0.1601 | 0.1529 | +0.816 ps | loop | schematic (transistors) | CI 40f6cac |
+| loop600_offset_agreement | <= 1 ps | 0.4197 | 0.1073 | 0.5196 | 0.4783 | +0.48 ps | loop600 | schematic (transistors) | CI 40f6cac |
+| loop600_start | <= 1 ps | 0.07445 | 0.1146 | 0.1307 | 0.09132 | +0.869 ps | loop600 | schematic (transistors) | CI 40f6cac |
+| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | CI 40f6cac |
+| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI 40f6cac |
+| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI 40f6cac |
+| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00496 GHz | loop600 | schematic (transistors) | CI 40f6cac |
+| djpp_mismatch | <= 10 ps | 7.257 |  |  |  | +2.74 ps | mismatch | schematic (transistors) | CI 40f6cac |
+| duty_mismatch | 45 to 55 % | 50.48 |  |  |  | +4.52 % | mismatch | schematic (transistors) | CI 40f6cac |
+| tap_spacing_allocation | <= 1.5 ps | 1.147 |  |  |  | +0.353 ps | mismatch | schematic (transistors) | CI 40f6cac |
+| power_allocation | <= 1.5 mW | 0.5929 |  |  |  | +0.907 mW | loop | schematic (transistors) | CI 40f6cac |
+| range_high_doubled_wire | >= 4.8 GHz |  | 5.937 (cwire=0.3f) |  |  | +1.14 GHz | line | schematic (transistors) | CI 40f6cac |
+| quadrature_order | 78 to 130 ps | 104.5 | 104.5 | 104.6 | 104.6 | +25.4 ps | loop | schematic (transistors) | CI 40f6cac |
+| accept_margin_low | >= 20 mV | 65.89 | 67.81 | 87.73 | 70.62 | +45.9 mV | vwin | schematic (transistors) | CI 40f6cac |
+| accept_margin_high | >= 20 mV | 25.42 | 25.09 | 30.89 | 26.91 | +5.09 mV | vwin | schematic (transistors) | CI 40f6cac |
+| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI 40f6cac |
+| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI 40f6cac |
 
 ### What each row holds
 
@@ -698,46 +698,46 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 
 ## The transistor loop runs
 
-.ci/run on a clean clone of commit 5a53a78 (2026-12-23): the test command's sign-off, 50 of 52 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1256 s of wall time on 8 cores, 106 minutes of processor time in its benches and faults (python -m cieda.citime) and 107 minutes in everything it ran: the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock at the pump's zero-charge error, with four pairs at lock, where period jitter and duty are read within 1 ps of the zero-charge offset, and then a 4 ps step of the reference's period, whose correction gives the sign, the offset and the comparison with the model).
+.ci/run on a clean clone of commit 40f6cac (2026-12-23): the test command's sign-off, 50 of 52 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 2184 s of wall time on 8 cores with other runs on the machine for part of it, 164 minutes of processor time in its benches and faults (python -m cieda.citime) and 164 minutes in everything it ran: the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock at the pump's zero-charge error, with four pairs at lock, where period jitter and duty are read within 1 ps of the zero-charge offset, and then a 4 ps step of the reference's period, whose correction gives the sign, the offset and the comparison with the model).
 
 | corner | band, pump code | G by the fit | form | settling run (model): cycles, G, settled error | transistor run: cycles, first pair (from the intended start) | pairs at lock: period jitter, duty (whole run) | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1, 2 | 0.164 | two runs (a single run: 52 cycles, about 33 minutes) | 52, 0.161, -1.63 ps | 14, -1.91 ps (-0.04) | 4: 2.82 ps, 49.89 % (7.22 ps, 49.79 %) | -2.03 ps | 0.144 | right | 7.7 % | 220, 270 |
-| ss | 0, 3 | 0.102 | two runs (a single run: 68 cycles, about 42 minutes) | 68, 0.119, -2.75 ps | 14, -3.23 ps (-0.13) | 4: 4.70 ps, 49.33 % (9.11 ps, 49.21 %) | -3.22 ps | 0.094 | right | 7.5 % | 188, 230 |
-| ff | 3, 1 | 0.140 | two runs (a single run: 56 cycles, about 35 minutes) | 56, 0.139, -0.16 ps | 14, -0.67 ps (-0.16) | 4: 1.26 ps, 50.10 % (5.64 ps, 50.00 %) | -0.64 ps | 0.119 | right | 5.1 % | 216, 243 |
-| ff_cold | 3, 1 | 0.219 | two runs (a single run: 45 cycles, about 28 minutes) | 45, 0.230, +0.29 ps | 14, +0.08 ps (-0.16) | 4: 0.42 ps, 50.22 % (4.30 ps, 50.14 %) | +0.09 ps | 0.196 | right | 6.9 % | 219, 297 |
+| tt | 1, 2 | 0.164 | two runs (a single run: 52 cycles, about 33 minutes) | 52, 0.161, -1.63 ps | 14, -1.82 ps (+0.06) | 4: 2.62 ps, 49.90 % (7.02 ps, 49.80 %) | -2.06 ps | 0.145 | right | 7.9 % | 311, 387 |
+| ss | 0, 3 | 0.104 | two runs (a single run: 67 cycles, about 42 minutes) | 67, 0.121, -2.93 ps | 14, -3.08 ps (+0.04) | 4: 4.38 ps, 49.34 % (8.89 ps, 49.23 %) | -3.26 ps | 0.098 | right | 7.5 % | 252, 308 |
+| ff | 3, 1 | 0.139 | two runs (a single run: 56 cycles, about 35 minutes) | 56, 0.141, -0.15 ps | 14, -0.62 ps (-0.14) | 4: 1.20 ps, 50.11 % (5.59 ps, 50.00 %) | -0.63 ps | 0.116 | right | 6.9 % | 302, 333 |
+| ff_cold | 3, 1 | 0.222 | two runs (a single run: 44 cycles, about 28 minutes) | 44, 0.233, +0.17 ps | 14, +0.06 ps (-0.18) | 4: 0.40 ps, 50.22 % (4.35 ps, 50.14 %) | +0.09 ps | 0.195 | right | 7.4 % | 380, 506 |
 
 At 600 MHz in (loop600), in the band that the model's search settles on:
 
 | corner | band, pump code | G by the fit | form | settling run (model): cycles, G, settled error | transistor run: cycles, first pair (from the intended start) | pairs at lock: period jitter, duty (whole run) | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4, 0 | 0.113 | two runs (a single run: 64 cycles, about 75 minutes) | 64, 0.113, -0.02 ps | 14, -0.17 ps (-0.08) | 4: 0.66 ps, 50.01 % (4.24 ps, 50.06 %) | -0.53 ps | 0.111 | right | 2.7 % | 251, 337 |
-| ss | 2, 1 | 0.093 | two runs (a single run: 72 cycles, about 84 minutes) | 72, 0.104, -0.78 ps | 14, -1.19 ps (-0.11) | 4: 2.18 ps, 49.76 % (4.28 ps, 49.81 %) | -1.21 ps | 0.091 | right | 2.5 % | 218, 289 |
-| ff | 6, 0 | 0.147 | two runs (a single run: 55 cycles, about 64 minutes) | 55, 0.143, -0.68 ps | 14, -1.23 ps (-0.13) | 4: 1.46 ps, 50.04 % (4.06 ps, 50.09 %) | -1.62 ps | 0.144 | right | 2.1 % | 249, 336 |
-| ff_cold | 7, 0 | 0.211 | two runs (a single run: 45 cycles, about 52 minutes) | 45, 0.202, +0.77 ps | 14, +0.50 ps (-0.08) | 4: 0.91 ps, 50.13 % (4.76 ps, 50.17 %) | +0.10 ps | 0.212 | right | 5.1 % | 280, 428 |
+| tt | 4, 0 | 0.113 | two runs (a single run: 64 cycles, about 75 minutes) | 64, 0.113, -0.05 ps | 14, -0.17 ps (-0.07) | 4: 0.65 ps, 50.01 % (4.26 ps, 50.06 %) | -0.52 ps | 0.110 | right | 2.4 % | 525, 631 |
+| ss | 2, 1 | 0.090 | two runs (a single run: 74 cycles, about 87 minutes) | 74, 0.103, -0.96 ps | 14, -1.21 ps (-0.11) | 4: 2.29 ps, 49.75 % (4.32 ps, 49.81 %) | -1.20 ps | 0.087 | right | 2.4 % | 437, 533 |
+| ff | 6, 0 | 0.147 | two runs (a single run: 55 cycles, about 64 minutes) | 55, 0.143, -0.67 ps | 14, -1.23 ps (-0.13) | 4: 1.43 ps, 50.04 % (4.05 ps, 50.09 %) | -1.62 ps | 0.143 | right | 2.2 % | 517, 648 |
+| ff_cold | 7, 0 | 0.211 | two runs (a single run: 45 cycles, about 52 minutes) | 45, 0.206, +0.64 ps | 14, +0.49 ps (-0.09) | 4: 0.93 ps, 50.13 % (4.75 ps, 50.17 %) | +0.10 ps | 0.211 | right | 5.4 % | 574, 790 |
 
 ## Cold start and band search (model)
 
-.ci/run on a clean clone of commit 5a53a78 (2026-12-23): the test command's sign-off, 50 of 52 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1256 s of wall time on 8 cores, 106 minutes of processor time in its benches and faults (python -m cieda.citime) and 107 minutes in everything it ran: the model bench, cold starts from reset in auto mode; cycles to lock, band and pump code.
+.ci/run on a clean clone of commit 40f6cac (2026-12-23): the test command's sign-off, 50 of 52 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 2184 s of wall time on 8 cores with other runs on the machine for part of it, 164 minutes of processor time in its benches and faults (python -m cieda.citime) and 164 minutes in everything it ran: the model bench, cold starts from reset in auto mode; cycles to lock, band and pump code.
 
 | case | tt | ss | ff | ff_cold |
 |---|---|---|---|---|
-| 0.6 GHz | 479 (band 4, code 0) | 231 (band 2, code 1) | 683 (band 6, code 0) | 827 (band 7, code 0) |
-| 0.75 GHz | 379 (band 3, code 1) | 331 (band 1, code 2) | 511 (band 4, code 0) | 755 (band 7, code 0) |
-| 0.9 GHz | 231 (band 2, code 1) | 283 (band 1, code 2) | 411 (band 3, code 1) | 551 (band 5, code 0) |
-| 1.05 GHz | 214 (band 2, code 1) | 394 (band 0, code 3) | 370 (band 3, code 1) | 466 (band 4, code 0) |
-| 1.2 GHz | 214 (band 2, code 1) | 374 (band 0, code 3) | 230 (band 2, code 1) | 490 (band 4, code 0) |
-| 0.6 GHz, 40 % | 403 (band 4, code 0) | 323 (band 1, code 2) | 659 (band 6, code 0) | 723 (band 7, code 0) |
-| 0.6 GHz, 60 % | 443 (band 4, code 0) | 247 (band 2, code 1) | 651 (band 6, code 0) | 799 (band 7, code 0) |
-| 1.2 GHz, 40 % | 286 (band 1, code 2) | 330 (band 0, code 3) | 230 (band 2, code 1) | 250 (band 3, code 1) |
-| 1.2 GHz, 60 % | 230 (band 2, code 1) | 422 (band 0, code 3) | 250 (band 2, code 1) | 346 (band 3, code 1) |
-| bw_ratio | 0.0374 | 0.0232 | 0.0329 | 0.0430 |
-| G over the lock points | 0.031 to 0.209 | 0.032 to 0.136 | 0.035 to 0.187 | 0.038 to 0.237 |
-| bench wall time (s) | 142 | 132 | 158 | 234 |
+| 0.6 GHz | 483 (band 4, code 0) | 223 (band 2, code 1) | 731 (band 6, code 0) | 827 (band 7, code 0) |
+| 0.75 GHz | 379 (band 3, code 1) | 319 (band 1, code 2) | 511 (band 4, code 0) | 831 (band 7, code 0) |
+| 0.9 GHz | 239 (band 2, code 1) | 275 (band 1, code 2) | 399 (band 3, code 1) | 555 (band 5, code 0) |
+| 1.05 GHz | 222 (band 2, code 1) | 402 (band 0, code 3) | 382 (band 3, code 1) | 466 (band 4, code 0) |
+| 1.2 GHz | 202 (band 2, code 1) | 370 (band 0, code 3) | 234 (band 2, code 1) | 610 (band 4, code 0) |
+| 0.6 GHz, 40 % | 395 (band 4, code 0) | 319 (band 1, code 2) | 647 (band 6, code 0) | 707 (band 7, code 0) |
+| 0.6 GHz, 60 % | 443 (band 4, code 0) | 247 (band 2, code 1) | 651 (band 6, code 0) | 783 (band 7, code 0) |
+| 1.2 GHz, 40 % | 286 (band 1, code 2) | 314 (band 0, code 3) | 230 (band 2, code 1) | 378 (band 3, code 1) |
+| 1.2 GHz, 60 % | 230 (band 2, code 1) | 410 (band 0, code 3) | 254 (band 2, code 1) | 342 (band 3, code 1) |
+| bw_ratio | 0.0375 | 0.0239 | 0.0329 | 0.0436 |
+| G over the lock points | 0.030 to 0.210 | 0.032 to 0.139 | 0.035 to 0.187 | 0.040 to 0.240 |
+| bench wall time (s) | 187 | 172 | 200 | 372 |
 
 ## Mismatch
 
-Figures of .ci/run on a clean clone of commit 5a53a78 (2026-12-23): the test command's sign-off, 50 of 52 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1256 s of wall time on 8 cores, 106 minutes of processor time in its benches and faults (python -m cieda.citime) and 107 minutes in everything it ran; the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, 15 mV sigma threshold offset per device instance.
+Figures of .ci/run on a clean clone of commit 40f6cac (2026-12-23): the test command's sign-off, 50 of 52 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 2184 s of wall time on 8 cores with other runs on the machine for part of it, 164 minutes of processor time in its benches and faults (python -m cieda.citime) and 164 minutes in everything it ran; the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, 15 mV sigma threshold offset per device instance.
 
 | figure | value |
 |---|---|
@@ -752,23 +752,23 @@ The spe_mismatch bench: the pump with its bias block, the phase detector and the
 
 | corner | reference | band, code | worst seed (ps) | rms (ps) | nominal (ps) | overlap (ps) | Iup/Idn sigma | Icp sigma | G at G_max, over seeds |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.2 GHz | 1, 2 | 43.59 | 12.75 | -2.15 | 21.8 | 54.0 % | 30.6 % | 0.042 to 0.429 |
-| tt | 600 MHz | 4, 0 | 61.27 | 19.24 | +0.04 | 21.8 | 94.7 % | 41.4 % |  |
-| ss | 1.2 GHz | 0, 3 | 43.51 | 14.13 | -3.10 | 29.4 | 43.5 % | 26.4 % | 0.040 to 0.239 |
-| ss | 600 MHz | 2, 1 | 47.59 | 15.12 | -0.97 | 29.4 | 54.2 % | 30.1 % |  |
-| ff | 1.2 GHz | 3, 1 | 27.46 | 8.31 | -0.48 | 20.6 | 46.6 % | 26.8 % | 0.050 to 0.325 |
-| ff_cold | 1.2 GHz | 3, 1 | 65.41 | 17.07 | +0.20 | 17.0 | 102.6 % | 38.5 % | 0.028 to 0.481 |
+| tt | 1.2 GHz | 1, 2 | 42.01 | 12.49 | -2.15 | 21.8 | 53.3 % | 29.2 % | 0.045 to 0.421 |
+| tt | 600 MHz | 4, 0 | 62.53 | 19.51 | +0.04 | 21.8 | 93.5 % | 40.2 % |  |
+| ss | 1.2 GHz | 0, 3 | 42.55 | 13.97 | -3.09 | 29.4 | 43.3 % | 25.2 % | 0.043 to 0.237 |
+| ss | 600 MHz | 2, 1 | 46.85 | 15.02 | -0.97 | 29.4 | 54.0 % | 29.2 % |  |
+| ff | 1.2 GHz | 3, 1 | 27.16 | 8.26 | -0.47 | 20.6 | 46.5 % | 26.0 % | 0.052 to 0.319 |
+| ff_cold | 1.2 GHz | 4, 0 | 43.71 | 13.53 | +1.34 | 17.0 | 97.2 % | 38.4 % | 0.034 to 0.455 |
 
-The whole 4x clock's period jitter on a mismatched die at tt, an ESTIMATE: the taps' worst seed (7.26 ps, the mismatch bench) plus the static phase error's worst seed (43.59 ps, the spe_mismatch bench; with tap 8 off by e, one 4x period carries e whole, the design review R2), both over the same 20 seed numbers: at most 50.8 ps. The two benches draw different devices, so the worst seeds need not be one die, and the sum is a bound, not a figure of one die.
+The whole 4x clock's period jitter on a mismatched die at tt, an ESTIMATE: the taps' worst seed (7.26 ps, the mismatch bench) plus the static phase error's worst seed (42.01 ps, the spe_mismatch bench; with tap 8 off by e, one 4x period carries e whole, the design review R2), both over the same 20 seed numbers: at most 49.3 ps. The two benches draw different devices, so the worst seeds need not be one die, and the sum is a bound, not a figure of one die.
 
-Each group drawn alone at tt (the rest nominal), the sigma of its offset over the 20 seeds: pump and bias 5.64 ps, phase detector 0.53 ps, tap buffers 0.48 ps.
+Each group drawn alone at tt (the rest nominal), the sigma of its offset over the 20 seeds: pump and bias 5.59 ps, phase detector 0.53 ps, tap buffers 0.47 ps.
 
 The window comparators drawn alike (the spe_mismatch bench at tt and ss, on the vwin bench's ramp): accept margins at the worst seed, low and high, and the seeds with a comparator that never trips.
 
 | corner | low (mV) | high (mV) | nominal low, high (mV) | seeds stuck |
 |---|---|---|---|---|
-| tt | -91.6 | -90.4 | 65.8, 25.4 | 14 |
-| ss | -7.3 | -47.4 | 67.7, 25.1 | 14 |
+| tt | -354.4 | -38.1 | 65.9, 25.4 | 17 |
+| ss | -69.2 | -67.6 | 67.8, 25.1 | 16 |
 
 ## Block figures
 
@@ -909,7 +909,7 @@ Every figure that each block bench printed, at each corner: signoff sim of the b
 
 ## The logic's layout
 
-The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells, timed at the slow and fast corners with a 5 % derate (.ci/run on a clean clone of commit 5a53a78 (2026-12-23): the test command's sign-off, 50 of 52 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 1256 s of wall time on 8 cores, 106 minutes of processor time in its benches and faults (python -m cieda.citime) and 107 minutes in everything it ran, the flow bench).
+The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells, timed at the slow and fast corners with a 5 % derate (.ci/run on a clean clone of commit 40f6cac (2026-12-23): the test command's sign-off, 50 of 52 spec items (the two missed on signoff/pending as written after it), faults 4 of 4, 2184 s of wall time on 8 cores with other runs on the machine for part of it, 164 minutes of processor time in its benches and faults (python -m cieda.citime) and 164 minutes in everything it ran, the flow bench).
 
 | figure | value |
 |---|---|
