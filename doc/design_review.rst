@@ -378,10 +378,10 @@ gives.
      - high
      - the pump window's supply ramp in 100 segments of 0.5 ns, each a breakpoint (the 2 ns segments
        stopped on the DN enable NAND's stack node; failure note pump-window-cold-stack)
-     - the loop bench at tt and -40 C runs through (signoff sim on commit 4773fbd with the change,
-       2026-12-23, 437 s of core): static phase error -1.30 ps, offset agreement 0.21 ps, period
-       jitter 1.59 ps; it does not count lock (lock point 0.3 mV under vil, R30's case); recorded with
-       the crossings (runs/crossings.md)
+     - the loop bench at tt and -40 C, the crossing X4 (runs/crossings.md, its record of X4: python -m
+       cieda.crossings --only X4 loop --cores 1 on commit efb5a34, 2026-12-23, 491 s of core): static
+       phase error -1.37 ps, period jitter 1.67 ps, duty 50.06 %, G 0.177, lock_pairs 4; locked 0, as
+       the lock point lies 0.6 mV under vil (R30's case, pending crossing_x4_lock)
      - fixed (the run); lock there pending with R30
    * - R40 a 'tool:' row with no own check in its place
      - medium
