@@ -8,8 +8,11 @@ the fit needs is in its `cell` list. Three steps, all in this run at this corner
           points, the filter, the detectors' delays) and the model's parameter file
           (model_params.sp; model_fit.json holds the fitted numbers and every band's points)
   cases   cold starts from reset in auto mode with the logic's reset values (cfg_lockcnt 32) at
-          0.6, 0.75, 0.9, 1.05 and 1.2 GHz with 50 % duty, and at 0.6 and 1.2 GHz with 40 and 60 %
+          0.6 to 1.2 GHz in 0.1 GHz steps with 50 % duty, and at 0.6 and 1.2 GHz with 40 and 60 %
           duty (the design review R5, R6), each run until locked rises or MAX_CYCLES
+  drift   cieda.drift: each 50 % case's band held while the die moves to each end of -40 to 125 C
+          other than the corner's own, at the same process and supply; its lock point there on the
+          line's short chain and the vwin block's trips there
   gain    cieda.loopgain: the loop gain G = cp_q(code) |K_line| / C_F at every lock point of an
           in-range reference (8d from 0.833 to 1.667 ns) across the outer window [vlo, vhi], each band
           at the logic's table code (cieda.ctrlbits.icp_table), and the bandwidth over the reference
@@ -26,6 +29,11 @@ Figures:
                          locked in (TAG: f0g6_d50 for 0.6 GHz at 50 % duty)
   code_mismatch          cases whose code at lock differs from the table's for their band (0)
   fit_residual_pct       the line fit's worst error at a measured point
+  drift_margin_mv        least over the held cases and ends: the lock point's distance inside
+                         [vlo, vhi] at the end (mV, negative outside; a lock point past vdd reads
+                         as if at vdd, a bound)
+  TAG_vctl_END, TAG_drift_END_mv   each held case's lock point and margin at that end (END: m40, 125)
+  drift_lo_END, drift_hi_END       vlo and vhi there (V)
 
 The datasheet's tuning curves (every band at ten points over the pump's window) are the tuning
 bench's (benches/tuning.py, `make tuning`), run outside CI; this bench does not sweep them.
@@ -41,10 +49,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from cieda import ctrlbits, loopgain, modeldeck, modelfit  # noqa: E402
+from cieda import ctrlbits, drift, loopgain, modeldeck, modelfit  # noqa: E402
 from cieda.spice import SpiceError, environment, figures  # noqa: E402
 
-CASES = [(0.6e9, 0.5), (0.75e9, 0.5), (0.9e9, 0.5), (1.05e9, 0.5), (1.2e9, 0.5),
+CASES = [(0.6e9, 0.5), (0.7e9, 0.5), (0.8e9, 0.5), (0.9e9, 0.5), (1.0e9, 0.5), (1.1e9, 0.5), (1.2e9, 0.5),
          (0.6e9, 0.4), (0.6e9, 0.6), (1.2e9, 0.4), (1.2e9, 0.6)]
 MAX_CYCLES = 1100    # the row's 1000 and a margin: a case not locked by then reads over the limit
 PARALLEL = 2         # cases run at a time
@@ -101,6 +109,29 @@ def main():
             mismatch += 1
             note(f"{name}: locked with code {code}, the table gives {table[band]} for band {band}")
     out["lock_cycles"] = round(worst, 1)
+
+    # each 50 % case's band held while the temperature moves to each end of the range
+    t0 = drift.corner_temp(header)
+    held_cases = [(tag(fref, duty), band, 1 / fref) for (fref, duty), (_, band, _, _) in zip(CASES, runs) if duty == 0.5]
+    vdd = modelfit.header_params(header)["vdd"]
+    ends = drift.ends(t0)
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        found = list(pool.map(lambda t: drift.held(header, netlist, folder, vdd, params.line, held_cases, t, note), ends))
+    least = None
+    for temp, at in zip(ends, found):
+        name_t = drift.tag(temp)
+        out[f"drift_lo_{name_t}"] = round(at["window"].lo, 4)
+        out[f"drift_hi_{name_t}"] = round(at["window"].hi, 4)
+        for name, band, _, vctl, where, m in at["cases"]:
+            out[f"{name}_vctl_{name_t}"] = round(vctl, 4)
+            out[f"{name}_drift_{name_t}_mv"] = round(1e3 * m, 1)
+            if least is None or m < least[0]:
+                least = (m, name, band, temp, where)
+    if least is None:
+        raise SpiceError(f"no end of the range to move to from {t0:g} C")
+    out["drift_margin_mv"] = round(1e3 * least[0], 1)
+    note(f"drift: the least margin {1e3 * least[0]:.1f} mV, {least[1]} in band {least[2]} moved from {t0:g} to "
+         f"{least[3]:g} C" + ("" if least[4] == "inside" else f" (lock point {least[4]} the searched span: a bound)"))
     out["code_mismatch"] = mismatch
     out["fit_residual_pct"] = 100 * params.line.residual()
     figures(out)

@@ -44,7 +44,8 @@ SOURCES = {
 SETTLING = "model's settling run (two runs; the search's run at loop600)"
 ROW_SOURCES = {"model_agreement": "schematic and model", "locked": SETTLING, "locked_typical": SETTLING,
                "locked_600": SETTLING, "loop_settled": "model's settling run and the transistor run",
-               "loop600_settled": "model's settling run and the transistor run"}
+               "loop600_settled": "model's settling run and the transistor run",
+               "drift_margin": "model's search, then the transistor line and vwin at each end"}
 
 
 def source(row):

@@ -21,9 +21,7 @@ from pathlib import Path
 from cieda.loopbench import WINDOW  # the single run's measured window, in reference cycles
 
 CORNERS = ("tt", "ss", "ff", "ff_cold")
-CASES = {"f0g6_d50": "0.6 GHz", "f0g75_d50": "0.75 GHz", "f0g9_d50": "0.9 GHz", "f1g05_d50": "1.05 GHz",
-         "f1g2_d50": "1.2 GHz", "f0g6_d40": "0.6 GHz, 40 %", "f0g6_d60": "0.6 GHz, 60 %",
-         "f1g2_d40": "1.2 GHz, 40 %", "f1g2_d60": "1.2 GHz, 60 %"}
+CASE = re.compile(r"^f(\d+(?:g\d+)?)_d(\d+)_cycles$")  # a cold start's figure: f0g6_d50_cycles
 
 
 def figures(text):
@@ -89,18 +87,33 @@ def loop_table(folder, bench="loop"):
     return "\n".join(rows)
 
 
+def cases(f):
+    """{tag: label} of the cold starts the model bench printed at every corner (50 % duty first,
+    then by frequency); ValueError where the corners disagree or none printed any."""
+    found = {corner: {m[0][:-len("_cycles")]: (m[1].replace("g", "."), int(m[2]))
+                      for m in (CASE.match(name) for name in figs) if m} for corner, figs in f.items()}
+    first = found[CORNERS[0]]
+    if not first or any(set(found[c]) != set(first) for c in CORNERS):
+        raise ValueError("the model bench's logs do not hold the same cold starts at every corner")
+    order = sorted(first, key=lambda tag: (first[tag][1] != 50, float(first[tag][0]), first[tag][1]))
+    return {tag: f"{first[tag][0]} GHz" + ("" if first[tag][1] == 50 else f", {first[tag][1]} %") for tag in order}
+
+
 def model_table(folder):
     texts = {corner: log(folder, "model", corner) for corner in CORNERS}
     f = {corner: figures(text) for corner, text in texts.items()}
     rows = ["| case | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     try:
-        for case, name in CASES.items():
+        for case, name in cases(f).items():
             rows.append(f"| {name} | " + " | ".join(
                 f"{float(f[c][case + '_cycles']):.0f} (band {f[c][case + '_band']}, code {f[c][case + '_code']})"
                 for c in CORNERS) + " |")
         rows.append("| bw_ratio | " + " | ".join(f"{float(f[c]['bw_ratio']):.4f}" for c in CORNERS) + " |")
         rows.append("| G over the lock points | " + " | ".join(
             f"{float(f[c]['g_min']):.3f} to {float(f[c]['g_max']):.3f}" for c in CORNERS) + " |")
+        if "drift_margin_mv" in f[CORNERS[0]]:
+            rows.append("| drift margin, least (mV) | " + " | ".join(
+                f"{float(f[c]['drift_margin_mv']):.1f}" for c in CORNERS) + " |")
     except KeyError as error:
         raise ValueError(f"a model bench log lacks the figure {error}") from None
     rows.append("| bench wall time (s) | " + " | ".join(

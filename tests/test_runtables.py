@@ -24,8 +24,20 @@ def test_log_without_the_sizing_fails(tmp_path):
 
 
 def test_model_log_without_a_case_fails(tmp_path):
-    with pytest.raises(ValueError, match="lacks the figure"):
+    with pytest.raises(ValueError, match="do not hold the same cold starts"):
         runtables.model_table(logs(tmp_path, "model", "bw_ratio = 0.03\nmodel: the bench took 5 s\n"))
+
+
+def test_model_log_without_a_case_figure_fails(tmp_path):
+    with pytest.raises(ValueError, match="lacks the figure"):
+        runtables.model_table(logs(tmp_path, "model", "f0g6_d50_cycles = 300\nbw_ratio = 0.03\nmodel: the bench took 5 s\n"))
+
+
+def test_model_cases_come_from_the_log_in_order():
+    f = {c: {"f1g2_d40_cycles": "1", "f0g7_d50_cycles": "1", "f1_d50_cycles": "1", "f0g6_d60_cycles": "1"}
+         for c in runtables.CORNERS}
+    assert list(runtables.cases(f).items()) == [("f0g7_d50", "0.7 GHz"), ("f1_d50", "1 GHz"),
+                                                ("f0g6_d60", "0.6 GHz, 60 %"), ("f1g2_d40", "1.2 GHz, 40 %")]
 
 
 def test_figures_reads_name_value_lines():
