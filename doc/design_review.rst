@@ -448,8 +448,14 @@ gives.
      - medium
      - inner comparators vih and vil; accept and count lock only inside them
      - vwin bench (a plain deck) in CI, every corner: ``accept_margin_low``, ``accept_margin_high``;
-       seq bench auto cases; the fault vwin_accept_input_fins is caught by ``accept_margin_high``
-     - fixed; the 20 mV floor is a first cut, the drift over temperature not measured
+       seq bench auto cases; the fault vwin_vil_tap is caught by ``accept_margin_low``
+     - fixed; the drift over temperature is the next row's
+   * - drift: a band locked at 25 C lost lock at 125 C
+     - high
+     - vil and vlo from a string, vih from a zero-TC diode, rising with temperature (failure note
+       vwin-drift-window)
+     - model bench in CI, every corner: ``drift_margin``
+     - fixed
    * - case 3: static phase error runs can end before the error settles
      - medium
      - runs sized by count from the loop gain; the bench prints ``settled``; in the two runs the

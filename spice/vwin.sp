@@ -1,4 +1,4 @@
-* vwin: window comparators on vctl, thresholds from pump replicas
+* vwin: window comparators on vctl: vhi from a pump replica, the others from fixed references
 
 .include ../build/xschem/inv.spice
 
@@ -106,44 +106,40 @@ Nnxs nx pt vdd vdd pmos_lvt l=60n nfin=10 ; 10/12 of pt: X's DN/UP 9 % under the
 Nnxd nx nx nx2 vss nmos_lvt l=60n nfin=3 ; cpump's vgn diode, a quarter
 Nnx2 nx2 vdd nx1 vss nmos_lvt l=20n nfin=1 ; cpump's on DN switches
 Nnx1 nx1 vdd vss vss nmos_lvt l=20n nfin=1 ; second replica switch
-Nnys ny pt vdd vdd pmos_lvt l=60n nfin=11 ; with Nnys2 11.4/12 of pt: Y's DN/UP 4 % over
-Nnys2 ny pt vdd vdd pmos_lvt l=140n nfin=1 ; trim, 0.4 fin: vlo 25 mV over the edge hot
-Nnyd ny ny ny2 vss nmos_lvt l=60n nfin=3 ; cpump's vgn diode, a quarter
-Nny2 ny2 vdd ny1 vss nmos_lvt l=20n nfin=1 ; replica switch
-Nny1 ny1 vdd vss vss nmos_lvt l=20n nfin=1 ; second replica switch
 Cpr1 pr1 vss {cwire}
 Cpr2 pr2 vss {cwire}
 Cpr pr vss {cwire}
 Cnx nx vss {cwire}
 Cnx2 nx2 vss {cwire}
 Cnx1 nx1 vss {cwire}
-Cny ny vss {cwire}
-Cny2 ny2 vss {cwire}
-Cny1 ny1 vss {cwire}
 
-* edge nodes X (upper) and Y (lower)
+* vhi's edge node X
 Nxu1 xu1 vss vdd vdd pmos_lvt l=20n nfin=1 ; UP upper switch, an eighth
 Nxu2 xu2 vss xu1 vdd pmos_lvt l=20n nfin=1 ; lower switch
 Nxum x pr xu2 vdd pmos_lvt l=60n nfin=3 ; UP unit mirror, an eighth
 Nxdm x nx xd2 vss nmos_lvt l=60n nfin=3 ; DN unit mirror, an eighth
 Nxd2 xd2 vdd xd1 vss nmos_lvt l=20n nfin=1 ; DN upper switch
 Nxd1 xd1 vdd vss vss nmos_lvt l=20n nfin=1 ; DN lower switch
-Nyu1 yu1 vss vdd vdd pmos_lvt l=20n nfin=1 ; UP upper switch, an eighth
-Nyu2 yu2 vss yu1 vdd pmos_lvt l=20n nfin=1 ; lower switch
-Nyum y pr yu2 vdd pmos_lvt l=60n nfin=3 ; UP unit mirror, an eighth
-Nydm y ny yd2 vss nmos_lvt l=60n nfin=3 ; DN unit mirror, an eighth
-Nyd2 yd2 vdd yd1 vss nmos_lvt l=20n nfin=1 ; DN upper switch
-Nyd1 yd1 vdd vss vss nmos_lvt l=20n nfin=1 ; DN lower switch
 Cxu1 xu1 vss {cwire}
 Cxu2 xu2 vss {cwire}
 Cx x vss {cwire}
 Cxd2 xd2 vss {cwire}
 Cxd1 xd1 vss {cwire}
-Cyu1 yu1 vss {cwire}
-Cyu2 yu2 vss {cwire}
-Cy y vss {cwire}
-Cyd2 yd2 vss {cwire}
-Cyd1 yd1 vss {cwire}
+
+* vil and vlo: one string across the supply, flat over temperature as the line's low lock points
+Rs1 vdd til {820k*res_scale} ; til 0.414 vdd: 0.29 V at tt
+Rs2 til tlo {100k*res_scale} ; tlo 0.343 vdd: 0.24 V, over the pump's floor cold
+Rs3 tlo vss {480k*res_scale} ; 1.4 Mohm in all, 0.5 uA
+Ctil til vss {20f*cap_scale} ; steadies the tap against the comparator
+Ctlo tlo vss {20f*cap_scale} ; as Ctil
+
+* vih's reference: a fraction of an NMOS diode at its zero-temperature-coefficient point
+Nzp zt pb vdd vdd pmos_lvt l=60n nfin=24 ; twice pb's current, 5 uA
+Nzd zt zt vss vss nmos_lvt l=80n nfin=1 ; 0.41 V within 7 mV from -40 to 125 C at 5 uA
+Rz1 zt tih {117k*res_scale} ; tih 0.88 of zt, 0.36 V
+Rz2 tih vss {883k*res_scale} ; 1 Mohm, 0.4 uA
+Czt zt vss {cwire}
+Ctih tih vss {20f*cap_scale} ; as Ctil
 
 * vhi: NMOS pair, vctl against x
 Nhat hat nb vss vss nmos_lvt l=60n nfin=1 ; tail, 0.83 uA
@@ -160,12 +156,10 @@ Chat hat vss {cwire}
 Cha1 ha1 vss {cwire}
 Cha2 ha2 vss {cwire}
 
-* vih: as vhi, tripping at x - m_hi
+* vih: as vhi against tih, tripping n kT/q ln 8 over it (0.2 mV/K, as the line's high lock points warm)
 Nit it nb vss vss nmos_lvt l=60n nfin=1 ; tail
-Ni1 ia1 vctl it vss nmos_lvt l=60n nfin=4 ; input vctl
-Ni2 ia2 x is vss nmos_lvt l=60n nfin=4 ; input threshold
-Ris is it {68k*res_scale} ; m_hi = 0.42 uA (half the tail) x 68 kohm = 28 mV, 25 mV in vctl
-Cis is vss {cwire}
+Ni1 ia1 vctl it vss nmos_lvt l=60n nfin=1 m=2 ; input vctl, weak inversion
+Ni2 ia2 tih it vss nmos_lvt l=60n nfin=1 m=16 ; input threshold, eight times Ni1: 60 mV at 25 C
 Nil1 ia1 ia1 vdd vdd pmos_lvt l=60n nfin=4 ; diode load
 Nil2 ia2 ia2 vdd vdd pmos_lvt l=60n nfin=4 ; diode load
 Nix1 ia1 ia2 vdd vdd pmos_lvt l=60n nfin=1 ; hysteresis
@@ -177,10 +171,10 @@ Cit it vss {cwire}
 Cia1 ia1 vss {cwire}
 Cia2 ia2 vss {cwire}
 
-* vlo: PMOS pair, vctl against y
+* vlo: PMOS pair, vctl against tlo
 Nlat lat pb vdd vdd pmos_lvt l=60n nfin=4 ; tail, 0.83 uA
 Nla1 la1 vctl lat vdd pmos_lvt l=60n nfin=4 ; input vctl
-Nla2 la2 y lat vdd pmos_lvt l=60n nfin=4 ; input threshold
+Nla2 la2 tlo lat vdd pmos_lvt l=60n nfin=4 ; input threshold
 Nll1 la1 la1 vss vss nmos_lvt l=60n nfin=4 ; diode load
 Nll2 la2 la2 vss vss nmos_lvt l=60n nfin=4 ; diode load
 Nlx1 la1 la2 vss vss nmos_lvt l=60n nfin=1 ; hysteresis
@@ -192,12 +186,10 @@ Clat lat vss {cwire}
 Cla1 la1 vss {cwire}
 Cla2 la2 vss {cwire}
 
-* vil: as vlo, tripping at y + m_lo
+* vil: as vlo, against til
 Njt jt pb vdd vdd pmos_lvt l=60n nfin=4 ; tail
 Nj1 ja1 vctl jt vdd pmos_lvt l=60n nfin=4 ; input vctl
-Nj2 ja2 y js vdd pmos_lvt l=60n nfin=4 ; input threshold
-Rjs jt js {145k*res_scale} ; m_lo = 0.42 uA x 145 kohm = 60 mV
-Cjs js vss {cwire}
+Nj2 ja2 til jt vdd pmos_lvt l=60n nfin=4 ; input threshold
 Njl1 ja1 ja1 vss vss nmos_lvt l=60n nfin=4 ; diode load
 Njl2 ja2 ja2 vss vss nmos_lvt l=60n nfin=4 ; diode load
 Njx1 ja1 ja2 vss vss nmos_lvt l=60n nfin=1 ; hysteresis

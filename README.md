@@ -82,6 +82,7 @@ Every row at every corner in .ci/run on a clean clone of commit 40f6cac (2026-12
 | quadrature_order | 78 to 130 ps | 104.5 | 104.5 | 104.6 | 104.6 | +25.4 ps | loop | schematic (transistors) | CI 40f6cac |
 | accept_margin_low | >= 20 mV | 65.89 | 67.81 | 87.73 | 70.62 | +45.9 mV | vwin | schematic (transistors) | CI 40f6cac |
 | accept_margin_high | >= 20 mV | 25.42 | 25.09 | 30.89 | 26.91 | +5.09 mV | vwin | schematic (transistors) | CI 40f6cac |
+| drift_margin | >= 0 mV |  |  |  |  | not measured | model | model's search, then the transistor line and vwin at each end | |
 | band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI 40f6cac |
 | sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI 40f6cac |
 

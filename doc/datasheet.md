@@ -146,7 +146,7 @@ period; tap k is the delay line's buffered tap k, which rises k stage delays d a
 | early | out | coarse: tap 4 rises before tap 0 falls |
 | win_ok | out | lock windows good and no harmonic lock |
 | vhi, vlo | out | vctl outside the pump's control window, above / below |
-| vih, vil | out | vctl outside the accept window (the control window less the drift margins), above / below |
+| vih, vil | out | vctl outside the accept window (the part of the control window whose lock points keep their band over temperature), above / below |
 | c2i, c2q | out | 2x clocks in quadrature: c2q lags c2i by T/8 |
 | clk4x | out | 4x clock (buffered XOR of c2i and c2q) |
 | vctl | out | control voltage, for probing and presets |
@@ -260,9 +260,9 @@ them through two-flop synchronisers.
 |---|---|---|
 | vctl | in | control voltage (gate loads only) |
 | vhi | out | vctl above the pump window's upper edge (UP mirror out of headroom), full swing |
-| vlo | out | vctl below the lower edge (DN mirror out of headroom); cuts cpump's DN legs (the design review R7) |
-| vih | out | vctl above the upper edge less the margin m_hi: outside the accept window (the design review R5, R6) |
-| vil | out | vctl below the lower edge plus the margin m_lo: outside the accept window |
+| vlo | out | vctl below the outer window, over the pump's lower edge (DN mirror out of headroom); cuts cpump's DN legs (the design review R7) |
+| vih | out | vctl above the accept window, whose lock points stay under vhi as the die warms (the design review R5, R6) |
+| vil | out | vctl below the accept window, whose lock points stay over vlo as the die cools |
 | vdd, vss | supply | supply and ground |
 
 ### refdet
@@ -462,38 +462,40 @@ at every corner.
 
 ### vwin
 
-Thresholds (the design review R5, R6). A window edge is where cpump's UP and DN currents differ by
-10 % (cieda.pumpwindow), and two replica nodes find it. On node X an eighth of a UP leg (switches
-on, mirror at the pump's current density) sources into an eighth of a DN leg whose replica is
-biased 9 % under the pump's own DN/UP ratio (11/12), so X settles where UP has lost 9 % to its
-headroom: the upper edge. On node Y the DN replica is biased 4 % over the pump's ratio, so Y
-settles where DN has lost headroom, above the lower edge. The lower edge lies where the mismatch
-curve is flat, so a few per cent of bias moves Y by tens of mV; 4 % rather than 10 % keeps Y a
-little over the edge at 125 C, where the line's gm/Id, and with it the loop gain, falls steeply
-toward the window's floor. The replicas track process, supply and temperature as the pump does,
-and their current follows vctl as the pump's does: they are biased from a copy of the bias
-block's unit-current sink, a quarter of it into each replica branch, through nq and pt, which
-stand for nb and pb in the same mirror steps (a step more or less moves a ratio by a few per cent
-through the devices' output conductance). The comparators' tails and margins keep a
-(vdd - Vgs) / R reference.
+Thresholds (the design review R5, R6). The outer window's upper edge is where cpump's UP and DN
+currents differ by 10 % (cieda.pumpwindow), and a replica node finds it: on node X an eighth of a
+UP leg (switches on, mirror at the pump's current density) sources into an eighth of a DN leg whose
+replica is biased 9 % under the pump's own DN/UP ratio (11/12), so X settles where UP has lost 9 %
+to its headroom. The replica tracks process, supply and temperature as the pump does, and its
+current follows vctl as the pump's does: it is biased from a copy of the bias block's unit-current
+sink, a quarter of it into the replica branch, through nq and pt, which stand for nb and pb in the
+same mirror steps (a step more or less moves a ratio by a few per cent through the devices' output
+conductance). The other three thresholds come from fixed references, because the lock points they
+guard do not follow the pump: vlo and vil from one resistor string across the supply (0.343 and
+0.414 of vdd), vih from an NMOS diode at its zero-temperature-coefficient point (l = 80n at 5 uA,
+0.41 V), divided to 0.88 of it and raised by its comparator's pair, whose threshold side has eight
+times the fins of the vctl side, by n kT/q ln 8: about 60 mV at 25 C, rising 0.2 mV/K. vlo lies
+above the pump's lower window edge at every corner and temperature: the edge moves only from 0.17
+to 0.20 V over -40 to 125 C, where the earlier replica of it put vlo 20 mV over it at 125 C and
+100 mV over it at -40 C (failure note vwin-drift-window).
 
 Drift margins (the plan's second review, case 2; the design review R5). A running part keeps its
-band while the temperature moves, and at a fixed frequency vctl then moves by as much as the starve
-devices' gate voltage at fixed current (a design estimate from DC sweeps of the kit's NMOS at
-l = 20n and 40n at every process corner, made while sizing the comparators and not kept as a
-bench): from -40 to 125 C, about 60 mV near the window's floor
-(where hot is faster, so vctl falls as the part warms) and 15 to 40 mV near its top (past the
-zero-temperature-coefficient point near 0.45 V). So m_lo = 60 mV above the lower edge and m_hi = 25
-mV below the upper edge; the architecture's band overlap of about 40 % spends 2 m plus 10 % drift.
-Each margin is a resistor in the source of a comparator's threshold-side input, carrying half the
-tail current, m = (I_tail / 2) x R, so m follows (vdd - Vgs). The replica nodes move with vctl, so
-a margin in vctl is m / (1 - dX/dvctl): X falls with vctl near the top, so m_hi is set a few mV
-over its 25 mV.
+band while the temperature moves, so every lock point that the search accepts at one temperature
+must stay inside [vlo, vhi] at every other. The line's lock points barely move with temperature
+low in the window (the starve devices near their zero-temperature-coefficient point), and high in
+it they rise as the part warms, the tuning curve flattening while vhi falls: band 2's 1.2 GHz lock
+point at tt moved from 0.50 V at 25 C to 0.65 V at 125 C, against vhi 0.51 V there, under the
+earlier window (failure note vwin-drift-window). So the accept
+window is set where the lock points are safe: vil flat at 0.29 V (tt), vih 0.41 V at -40 C, 0.43 V
+at 25 C and 0.45 V at 125 C, following the line's own drift. The model bench's row drift_margin
+checks it at each corner: every reference from 0.6 to 1.2 GHz in 0.1 GHz steps, the band the auto
+search locks in held while the die moves to each end of -40 to 125 C, the lock point there on the
+transistor line against vlo and vhi there (cieda.drift).
 
 Comparators: the comparator with internal hysteresis of Allen and Holberg, "CMOS Analog Circuit
 Design", section 8.4: a differential pair with a cross-coupled load (the cross devices a quarter
-of the diode loads), a second stage and an inv. NMOS inputs serve the upper thresholds (0.45 to
-0.62 V), PMOS inputs the lower ones (0.15 to 0.30 V), for headroom.
+of the diode loads), a second stage and an inv. NMOS inputs serve the upper thresholds (0.40 to
+0.62 V), PMOS inputs the lower ones (0.22 to 0.31 V), for headroom.
 
 ### refdet
 
@@ -634,6 +636,7 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 | quadrature_order | 78 to 130 ps | 104.5 | 104.5 | 104.6 | 104.6 | +25.4 ps | loop | schematic (transistors) | CI 40f6cac |
 | accept_margin_low | >= 20 mV | 65.89 | 67.81 | 87.73 | 70.62 | +45.9 mV | vwin | schematic (transistors) | CI 40f6cac |
 | accept_margin_high | >= 20 mV | 25.42 | 25.09 | 30.89 | 26.91 | +5.09 mV | vwin | schematic (transistors) | CI 40f6cac |
+| drift_margin | >= 0 mV |  |  |  |  | not measured | model | model's search, then the transistor line and vwin at each end | |
 | band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI 40f6cac |
 | sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI 40f6cac |
 
@@ -691,8 +694,9 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 | power_allocation | Power at 1.2 GHz in, tt, within the second cut's allocation of 1.5 mW (the line N times the first cut's 60 uW, the rest for the pump, the window comparators and the pfd; the design review R25) |
 | range_high_doubled_wire | The fastest band still reaches 4.8 GHz out at the slow corner with every local net's wire load doubled, 0.3 fF (the design review R26): 1.2 GHz in stays held after layout |
 | quadrature_order | c2q's rise after c2i's in the transistor loop: T/8 = 104 ps at 1.2 GHz within 25 %, where the wrong order reads 3T/8 = 313 ps (the design review R10) |
-| accept_margin_low | The accept window's lower edge (vil) lies inside the outer one (vlo), so a band is accepted with room for drift before the DN legs cut off (the plan's second review); 20 mV is a first-cut floor, the drift over temperature not yet measured |
-| accept_margin_high | The accept window's upper edge (vih) lies inside the outer one (vhi), the same at the top; 20 mV is a first-cut floor, the drift over temperature not yet measured |
+| accept_margin_low | The accept window's lower edge (vil) lies inside the outer one (vlo), so a band is accepted with room before the DN legs cut off (the plan's second review); the room a lock point needs over temperature is the row drift_margin's |
+| accept_margin_high | The accept window's upper edge (vih) lies inside the outer one (vhi), the same at the top; the room a lock point needs over temperature is the row drift_margin's |
+| drift_margin | A locked part keeps its lock while the temperature moves: at each reference from 0.6 to 1.2 GHz in 0.1 GHz steps, the band that the auto search locks in at the corner (the model's cold start with the logic) held at each end of -40 to 125 C at the same process and supply; the least distance of its lock point there (the transistor line's short chain) inside that end's vlo to vhi (the vwin block there) at least 0 |
 | band_search_coarse_rejection | A band rejected in COARSE is still taken back by a FINE step, only FINE marking a band rejected (the plan's second review; 1 = the sequence case passed) |
 | sequence_cases | Failed cases of the control logic's sequence test against its stand-in of the loop |
 

@@ -145,38 +145,40 @@ at every corner.
 
 ### vwin
 
-Thresholds (the design review R5, R6). A window edge is where cpump's UP and DN currents differ by
-10 % (cieda.pumpwindow), and two replica nodes find it. On node X an eighth of a UP leg (switches
-on, mirror at the pump's current density) sources into an eighth of a DN leg whose replica is
-biased 9 % under the pump's own DN/UP ratio (11/12), so X settles where UP has lost 9 % to its
-headroom: the upper edge. On node Y the DN replica is biased 4 % over the pump's ratio, so Y
-settles where DN has lost headroom, above the lower edge. The lower edge lies where the mismatch
-curve is flat, so a few per cent of bias moves Y by tens of mV; 4 % rather than 10 % keeps Y a
-little over the edge at 125 C, where the line's gm/Id, and with it the loop gain, falls steeply
-toward the window's floor. The replicas track process, supply and temperature as the pump does,
-and their current follows vctl as the pump's does: they are biased from a copy of the bias
-block's unit-current sink, a quarter of it into each replica branch, through nq and pt, which
-stand for nb and pb in the same mirror steps (a step more or less moves a ratio by a few per cent
-through the devices' output conductance). The comparators' tails and margins keep a
-(vdd - Vgs) / R reference.
+Thresholds (the design review R5, R6). The outer window's upper edge is where cpump's UP and DN
+currents differ by 10 % (cieda.pumpwindow), and a replica node finds it: on node X an eighth of a
+UP leg (switches on, mirror at the pump's current density) sources into an eighth of a DN leg whose
+replica is biased 9 % under the pump's own DN/UP ratio (11/12), so X settles where UP has lost 9 %
+to its headroom. The replica tracks process, supply and temperature as the pump does, and its
+current follows vctl as the pump's does: it is biased from a copy of the bias block's unit-current
+sink, a quarter of it into the replica branch, through nq and pt, which stand for nb and pb in the
+same mirror steps (a step more or less moves a ratio by a few per cent through the devices' output
+conductance). The other three thresholds come from fixed references, because the lock points they
+guard do not follow the pump: vlo and vil from one resistor string across the supply (0.343 and
+0.414 of vdd), vih from an NMOS diode at its zero-temperature-coefficient point (l = 80n at 5 uA,
+0.41 V), divided to 0.88 of it and raised by its comparator's pair, whose threshold side has eight
+times the fins of the vctl side, by n kT/q ln 8: about 60 mV at 25 C, rising 0.2 mV/K. vlo lies
+above the pump's lower window edge at every corner and temperature: the edge moves only from 0.17
+to 0.20 V over -40 to 125 C, where the earlier replica of it put vlo 20 mV over it at 125 C and
+100 mV over it at -40 C (failure note vwin-drift-window).
 
 Drift margins (the plan's second review, case 2; the design review R5). A running part keeps its
-band while the temperature moves, and at a fixed frequency vctl then moves by as much as the starve
-devices' gate voltage at fixed current (a design estimate from DC sweeps of the kit's NMOS at
-l = 20n and 40n at every process corner, made while sizing the comparators and not kept as a
-bench): from -40 to 125 C, about 60 mV near the window's floor
-(where hot is faster, so vctl falls as the part warms) and 15 to 40 mV near its top (past the
-zero-temperature-coefficient point near 0.45 V). So m_lo = 60 mV above the lower edge and m_hi = 25
-mV below the upper edge; the architecture's band overlap of about 40 % spends 2 m plus 10 % drift.
-Each margin is a resistor in the source of a comparator's threshold-side input, carrying half the
-tail current, m = (I_tail / 2) x R, so m follows (vdd - Vgs). The replica nodes move with vctl, so
-a margin in vctl is m / (1 - dX/dvctl): X falls with vctl near the top, so m_hi is set a few mV
-over its 25 mV.
+band while the temperature moves, so every lock point that the search accepts at one temperature
+must stay inside [vlo, vhi] at every other. The line's lock points barely move with temperature
+low in the window (the starve devices near their zero-temperature-coefficient point), and high in
+it they rise as the part warms, the tuning curve flattening while vhi falls: band 2's 1.2 GHz lock
+point at tt moved from 0.50 V at 25 C to 0.65 V at 125 C, against vhi 0.51 V there, under the
+earlier window (failure note vwin-drift-window). So the accept
+window is set where the lock points are safe: vil flat at 0.29 V (tt), vih 0.41 V at -40 C, 0.43 V
+at 25 C and 0.45 V at 125 C, following the line's own drift. The model bench's row drift_margin
+checks it at each corner: every reference from 0.6 to 1.2 GHz in 0.1 GHz steps, the band the auto
+search locks in held while the die moves to each end of -40 to 125 C, the lock point there on the
+transistor line against vlo and vhi there (cieda.drift).
 
 Comparators: the comparator with internal hysteresis of Allen and Holberg, "CMOS Analog Circuit
 Design", section 8.4: a differential pair with a cross-coupled load (the cross devices a quarter
-of the diode loads), a second stage and an inv. NMOS inputs serve the upper thresholds (0.45 to
-0.62 V), PMOS inputs the lower ones (0.15 to 0.30 V), for headroom.
+of the diode loads), a second stage and an inv. NMOS inputs serve the upper thresholds (0.40 to
+0.62 V), PMOS inputs the lower ones (0.22 to 0.31 V), for headroom.
 
 ### refdet
 

@@ -19,7 +19,7 @@ period; tap k is the delay line's buffered tap k, which rises k stage delays d a
 | early | out | coarse: tap 4 rises before tap 0 falls |
 | win_ok | out | lock windows good and no harmonic lock |
 | vhi, vlo | out | vctl outside the pump's control window, above / below |
-| vih, vil | out | vctl outside the accept window (the control window less the drift margins), above / below |
+| vih, vil | out | vctl outside the accept window (the part of the control window whose lock points keep their band over temperature), above / below |
 | c2i, c2q | out | 2x clocks in quadrature: c2q lags c2i by T/8 |
 | clk4x | out | 4x clock (buffered XOR of c2i and c2q) |
 | vctl | out | control voltage, for probing and presets |
@@ -133,9 +133,9 @@ them through two-flop synchronisers.
 |---|---|---|
 | vctl | in | control voltage (gate loads only) |
 | vhi | out | vctl above the pump window's upper edge (UP mirror out of headroom), full swing |
-| vlo | out | vctl below the lower edge (DN mirror out of headroom); cuts cpump's DN legs (the design review R7) |
-| vih | out | vctl above the upper edge less the margin m_hi: outside the accept window (the design review R5, R6) |
-| vil | out | vctl below the lower edge plus the margin m_lo: outside the accept window |
+| vlo | out | vctl below the outer window, over the pump's lower edge (DN mirror out of headroom); cuts cpump's DN legs (the design review R7) |
+| vih | out | vctl above the accept window, whose lock points stay under vhi as the die warms (the design review R5, R6) |
+| vil | out | vctl below the accept window, whose lock points stay over vlo as the die cools |
 | vdd, vss | supply | supply and ground |
 
 ### refdet
