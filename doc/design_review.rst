@@ -380,9 +380,10 @@ gives.
        stopped on the DN enable NAND's stack node; failure note pump-window-cold-stack)
      - the loop bench at tt and -40 C, the crossing X4 (runs/crossings.md, its record of X4: python -m
        cieda.crossings --only X4 loop --cores 1 on commit efb5a34, 2026-12-23, 491 s of core): static
-       phase error -1.37 ps, period jitter 1.67 ps, duty 50.06 %, G 0.177, lock_pairs 4; locked 0, as
-       the lock point lies 0.6 mV under vil (R30's case, pending crossing_x4_lock)
-     - fixed (the run); lock there pending with R30
+       phase error -1.37 ps, period jitter 1.67 ps, duty 50.06 %, G 0.177, lock_pairs 4; locked there
+       since the accept window's redraw (its later record of X1 and X4, commit aaab1a3: locked 1,
+       static phase error 1.36 ps)
+     - fixed
    * - R40 a 'tool:' row with no own check in its place
      - medium
      - the vwin and refdet decks, unchanged, as the command benches vwin_command and refdet_command

@@ -493,3 +493,97 @@ Its runs stand for their points and benches in place of the records above; each 
 
 - X4 `tt temp=-40` loop locked: MISSED (0 against >= 1)
 - X4 `tt temp=-40` loop locked_typical: MISSED (0 against >= 1); stated at tt only
+
+## A later record: X1, X4; loop, model
+
+Commit aaab1a3 "CI shares: model 23 core-minutes (its drift step and seven cold starts at 50 % duty), loop 20, loop600 31, logic 4, from .ci/run on a clean clone of commit 0df9dfc; they add up to 149.5 as before" (tree clean); made 2026-12-24 03:44 by `python -m cieda.crossings --only X1 X4 model loop --cores 3`.
+
+Its runs stand for their points and benches in place of the records above; each is read as the first record says.
+
+### Loop gain G and lock time
+
+| crossing | point | model g_max | model lock_cycles | model bw_ratio | loop loop_gain | R23 |
+|---|---|---|---|---|---|---|
+| X1 | ss temp=-40 | 0.19117 | 426.6 | 0.033767 | 0.13407 | G <= 0.26 |
+| X4 | tt temp=-40 | 0.22979 | 511.2 | 0.041554 | 0.17601 | G <= 0.26 |
+
+### Runs
+
+| crossing | point | bench | run folder | exit | core (s) | wall (s) | finished | problem |
+|---|---|---|---|---|---|---|---|---|
+| X1 | ss temp=-40 | loop | build/signoff/xing_x1_loop | 0 | 378 | 380 | 2026-12-24 03:50 |  |
+| X1 | ss temp=-40 | model | build/signoff/xing_x1_model | 0 | 340 | 255 | 2026-12-24 03:48 |  |
+| X4 | tt temp=-40 | loop | build/signoff/xing_x4_loop | 0 | 425 | 425 | 2026-12-24 03:55 |  |
+| X4 | tt temp=-40 | model | build/signoff/xing_x4_model | 0 | 350 | 275 | 2026-12-24 03:55 |  |
+
+### X1: slow and cold
+
+| point | bench | row or check | limit | figure | status | note |
+|---|---|---|---|---|---|---|
+| ss temp=-40 | loop | loop_settled | >= 1 | 1 | met |  |
+| ss temp=-40 | loop | loop_correction | >= 1 | 1 | met |  |
+| ss temp=-40 | loop | loop_start | <= 1 ps | 0.039464 | met |  |
+| ss temp=-40 | loop | loop_lock_pairs | >= 3 | 4 | met |  |
+| ss temp=-40 | loop | loop_offset_agreement | <= 1 ps | 0.07122 | met |  |
+| ss temp=-40 | loop | power_allocation | <= 1.5 mW | 0.37788 | met | stated at tt only |
+| ss temp=-40 | loop | quadrature_order | 78 to 130 ps | 104.51 | met |  |
+| ss temp=-40 | loop | locked | >= 1 | 1 | met |  |
+| ss temp=-40 | loop | locked_typical | >= 1 | 1 | met | stated at tt only |
+| ss temp=-40 | loop | output_frequency | 4.79 to 4.81 GHz | 4.8 | met |  |
+| ss temp=-40 | loop | static_phase_error | <= 6 ps | 1.8115 | met |  |
+| ss temp=-40 | loop | period_jitter_dj | <= 10 ps | 2.5182 | met |  |
+| ss temp=-40 | loop | duty_cycle | 45 to 55 % | 49.859 | met |  |
+| ss temp=-40 | loop | model_agreement | <= 20 % | 7.6885 | met |  |
+| ss temp=-40 | loop | power | <= 13 mW | 0.37788 | met | stated at tt only |
+| ss temp=-40 | loop | power_stretch (stretch) | <= 7 mW | 0.37788 | met | stated at tt only |
+| ss temp=-40 | loop | loop_gain | <= 0.26 | 0.13407 | met | the design review R23: G <= 0.26 |
+| ss temp=-40 | model | drift_margin | >= 0 mV | 66.7 | met |  |
+| ss temp=-40 | model | lock_time | <= 1000 cycles | 426.6 | met |  |
+| ss temp=-40 | model | loop_bandwidth | <= 0.05 | 0.033767 | met |  |
+| ss temp=-40 | model | g_max | <= 0.26 | 0.19117 | met | the design review R23: G <= 0.26 |
+
+### X4: typical and cold
+
+| point | bench | row or check | limit | figure | status | note |
+|---|---|---|---|---|---|---|
+| tt temp=-40 | loop | loop_settled | >= 1 | 1 | met |  |
+| tt temp=-40 | loop | loop_correction | >= 1 | 1 | met |  |
+| tt temp=-40 | loop | loop_start | <= 1 ps | 0.13662 | met |  |
+| tt temp=-40 | loop | loop_lock_pairs | >= 3 | 4 | met |  |
+| tt temp=-40 | loop | loop_offset_agreement | <= 1 ps | 0.26702 | met |  |
+| tt temp=-40 | loop | power_allocation | <= 1.5 mW | 0.56806 | met | stated at tt only |
+| tt temp=-40 | loop | quadrature_order | 78 to 130 ps | 104.48 | met |  |
+| tt temp=-40 | loop | locked | >= 1 | 1 | met |  |
+| tt temp=-40 | loop | locked_typical | >= 1 | 1 | met | stated at tt only |
+| tt temp=-40 | loop | output_frequency | 4.79 to 4.81 GHz | 4.8 | met |  |
+| tt temp=-40 | loop | static_phase_error | <= 6 ps | 1.355 | met |  |
+| tt temp=-40 | loop | period_jitter_dj | <= 10 ps | 1.7038 | met |  |
+| tt temp=-40 | loop | duty_cycle | 45 to 55 % | 50.065 | met |  |
+| tt temp=-40 | loop | model_agreement | <= 20 % | 6.951 | met |  |
+| tt temp=-40 | loop | power | <= 13 mW | 0.56806 | met | stated at tt only |
+| tt temp=-40 | loop | power_stretch (stretch) | <= 7 mW | 0.56806 | met | stated at tt only |
+| tt temp=-40 | loop | loop_gain | <= 0.26 | 0.17601 | met | the design review R23: G <= 0.26 |
+| tt temp=-40 | model | drift_margin | >= 0 mV | 69 | met |  |
+| tt temp=-40 | model | lock_time | <= 1000 cycles | 511.2 | met |  |
+| tt temp=-40 | model | loop_bandwidth | <= 0.05 | 0.041554 | met |  |
+| tt temp=-40 | model | g_max | <= 0.26 | 0.22979 | met | the design review R23: G <= 0.26 |
+
+### The whole loop at X1 (ss temp=-40)
+
+- form: the specification's two runs; loop_gain (the transistors' G) 0.13407, G by the fit 0.15609, the model's G 0.16381; correction 1, settled 1
+- transistors' phase error a cycle, ps: (not printed); settled at -1.8115 ps; overshoot past it  ps (not measured)
+- vctl's change over each pair after the first, uV: -1.8 -1.3 -1.2 -153.0 -139.0 -118.7 -99.7 -86.9 -74.1; the bench: zero net charge at -1.811 ps (fit rms 1.02 uV over 9 pairs, under 5 % of their span); dv/de 37.71 uV/ps, G = -dv/de x K_line = 0.134; correction right
+- the model's settling run from the preset, phase error a cycle after arm, ps: 25.43 25.43 21.36 17.81 14.54 12.03 9.88 7.78 6.47 5.12 3.96 2.93 2.25 1.50 0.99 0.53 0.12 -0.14 -0.50 -0.59 -0.65 -0.72 -1.20 -1.22 -1.25 -1.28 -1.31 -1.34 -1.42 -1.45 -1.48 -1.50 -1.53 -1.55 -1.58 -1.59 -1.60 -1.61 -1.62 -1.69 -1.86; settled at -1.5265 ps; overshoot past it 0.33354 ps (free of overshoot)
+- what the figures mean here: the design failure note loop-fine-en-kick-cold
+
+### The whole loop at X4 (tt temp=-40)
+
+- form: the specification's two runs; loop_gain (the transistors' G) 0.17601, G by the fit 0.20642, the model's G 0.20477; correction 1, settled 1
+- transistors' phase error a cycle, ps: (not printed); settled at -1.355 ps; overshoot past it  ps (not measured)
+- vctl's change over each pair after the first, uV: 2.6 2.6 1.0 -202.0 -169.8 -141.0 -115.0 -90.9 -77.6; the bench: zero net charge at -1.355 ps (fit rms 1.11 uV over 9 pairs, under 5 % of their span); dv/de 50.10 uV/ps, G = -dv/de x K_line = 0.176; correction right
+- the model's settling run from the preset, phase error a cycle after arm, ps: 25.35 25.35 20.37 15.89 12.46 9.66 7.55 5.87 4.33 3.15 2.33 1.63 1.16 0.69 0.28 0.09 -0.03 -0.33 -0.39 -0.44 -0.51 -0.62 -0.93 -0.91 -0.90 -0.89 -0.88 -0.87 -0.86 -0.85 -0.83 -0.81 -0.78 -0.73; settled at -0.76346 ps; overshoot past it 0.16654 ps (free of overshoot)
+- what the figures mean here: the design failure note pump-window-cold-stack
+
+### Missed or not measured
+
+- none
