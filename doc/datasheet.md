@@ -486,8 +486,9 @@ low in the window (the starve devices near their zero-temperature-coefficient po
 it they rise as the part warms, the tuning curve flattening while vhi falls: band 2's 1.2 GHz lock
 point at tt moved from 0.50 V at 25 C to 0.65 V at 125 C, against vhi 0.51 V there, under the
 earlier window (failure note vwin-drift-window). So the accept
-window is set where the lock points are safe: vil flat at 0.29 V (tt), vih 0.41 V at -40 C, 0.43 V
-at 25 C and 0.45 V at 125 C, following the line's own drift. The model bench's row drift_margin
+window is set where the lock points are safe: at tt vil 0.284, 0.285 and 0.287 V at -40, 25 and 125
+C, vih 0.409, 0.426 and 0.453 V, following the line's own drift (the vwin bench at tt and those
+temperatures, signoff sim on commit 1dca350). The model bench's row drift_margin
 checks it at each corner: every reference from 0.6 to 1.2 GHz in 0.1 GHz steps, the band the auto
 search locks in held while the die moves to each end of -40 to 125 C, the lock point there on the
 transistor line against vlo and vhi there (cieda.drift).
