@@ -11,7 +11,8 @@ the model's fit needs is in its `cell` list. All in this run, at this corner:
           1.2 GHz; the reference stopped and back; steps 0.6 -> 1.2 and 1.2 -> 0.6 GHz in auto
           and in hold mode; manual band right and wrong; rst_n in lock; search cases made in the
           fitted line (no band holds the reference, a gap between two bands, lock points in each
-          margin zone). A search case's run gets its own parameter file, the fitted one with its
+          margin zone, and the slowest band holding 0.6 GHz only in the lower margin zone, in manual
+          and in hold mode). A search case's run gets its own parameter file, the fitted one with its
           line edited (the design review R15). Runs go two at a time.
 
 Each case prints what it expects (stderr) and one line on stdout:

@@ -49,6 +49,8 @@ INSIDE = 10e-3       # a neighbour's lock point at least this far inside the acc
 SLOPE = 4.0          # least d ln d / dvctl (1/V) where a case places a lock point in a margin zone
 FREQS = (0.6e9, 0.75e9, 0.9e9, 1.05e9, 1.2e9)
 F_SEARCH = 1.2e9     # the search cases' reference (the design review R15: inside 0.6 to 1.2 GHz)
+F_END = 0.6e9        # the end-band cases' reference: the slowest band holds it, as band 7 at ff_cold
+END_BAND = 7         # the slowest band
 START_BAND = ctrlbits.search_band()  # where an auto search starts (the logic's SearchBand)
 
 
@@ -527,6 +529,31 @@ def _manual_right_case(run, band):
                 f"COARSE, no search, band unchanged, locked and held", check)
 
 
+def _kept_case(name, run, band, expects):
+    """Manual or hold mode in a band whose lock point lies in a margin zone: that band alone from FINE
+    on, locked with vctl between the accept and the outer window, no cal_fail."""
+    def check(res, m):
+        miss = _need(m, "lock", "watched")
+        if miss:
+            return [miss]
+        d = res.digital
+        t0 = first(d, "fine_en", md.RST_TIME, m["watched"])
+        if t0 is None:
+            return ["no FINE (fine_en never rose)"]
+        out = []
+        hist = [b for _, b in band_history(d, t0, m["watched"])]
+        if hist != [band]:
+            out.append(f"bands {hist} from FINE on, not band {band} alone")
+        p = holds(d, "cal_fail", "0", md.RST_TIME, m["watched"])
+        if p:
+            out.append(p)
+        t_lock = first(d, "locked", md.RST_TIME, m["watched"])
+        if t_lock is None:
+            return out + ["locked never rose"]
+        return out + lock_held(d, t_lock, m["watched"], lol=False, window="outer")
+    return Case(name, run, expects, check)
+
+
 def _rst_case(f, run):
     def check(res, m):
         miss = _need(m, "relock", "watched2", "rst", "release")
@@ -693,5 +720,29 @@ def runs(params, table):
                               f"cfg_lockcnt {LOCKCNT_RESET}. Rule: FINE steps {k} -> {k - 1}, then would step back into "
                               f"the band it rejected, and instead accepts band {k - 1} as it stands: locked with vctl "
                               f"outside the accept window but inside the outer one"))
+    # the slowest band holding F_END alone, its lock point in the lower margin zone (as band 7 at
+    # ff_cold with 600 MHz in): auto mode keeps it as it stands, and so must manual and hold mode
+    T_end = 1 / F_END
+    v_end = z["low"][0]
+    sc_end = T_end / (8 * float(line.d(END_BAND, v_end)))
+    end_line, _, t_end = placed_band(scaled_line(line, {b: sc_end for b in range(mp.BANDS)}), END_BAND, v_end, T_end, SLOPE)
+    p_end = None if z["low"][1] >= ZONE_MIN else f"the lower margin zone is {z['low'][1] * 1e3:.1f} mV wide, under {ZONE_MIN * 1e3:.0f} mV"
+    inside = [b for b in range(mp.BANDS) if lock_vctl(end_line, b, T_end, w.il, w.ih) is not None]
+    if p_end is None and inside:
+        p_end = f"bands {inside} hold {F_END / 1e9:g} GHz inside the accept window in the placed line"
+    end_steps = tuple(lock_steps(F_END))
+    how = (f"every delay scaled by {sc_end:.3f} (band {END_BAND} steepened by {t_end:.2f} /V) so that band "
+           f"{END_BAND}'s {F_END / 1e9:g} GHz lock point lies between vlo and vil ({v_end:.3f} V) and no band's "
+           f"inside the accept window; cfg_lockcnt {LOCKCNT_RESET}")
+    cases.append(_kept_case("manual_end_low", add(Run("manual_end_low", F_END, mode="manual", band=END_BAND,
+                                                      steps=end_steps, lockcnt=LOCKCNT_RESET,
+                                                      edit=lambda p, l=end_line: with_line(p, l)), p_end),
+                            END_BAND, f"manual mode, band {END_BAND}: {how}. Rule: manual mode keeps the band that "
+                            f"auto mode keeps as it stands: locked with vctl between vlo and vil, no cal_fail"))
+    cases.append(_kept_case("hold_end_low", add(Run("hold_end_low", F_END, mode="hold", band=END_BAND, icp=table[END_BAND],
+                                                    vctl0=v_end, steps=end_steps, lockcnt=LOCKCNT_RESET,
+                                                    edit=lambda p, l=end_line: with_line(p, l)), p_end),
+                            END_BAND, f"hold mode, band {END_BAND}, code {table[END_BAND]}, from its lock point: {how}. "
+                            f"Rule: hold mode sets locked wherever auto mode would: locked with vctl between vlo and vil"))
     cases.append(_rst_case(1.2e9, up))
     return out, cases

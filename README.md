@@ -158,10 +158,11 @@ the same loop-gain figures (`g_max` and the rest, from the same code, `cieda.loo
 alone, without the cold starts, for the row loop_gain_slow_cold at ss and -40 C; the tuning bench
 (`make tuning`, outside CI) sweeps every band at ten points after the same fit for the datasheet's
 tuning curves. The logic bench
-closes the model's loop around the RTL in 19 self-checking cases (locks at five references, 40
+closes the model's loop around the RTL in 21 self-checking cases (locks at five references, 40
 and 60 % duty, a reference stop, steps in auto and hold mode, manual bands right and wrong, a
-reset while locked, and search cases made in the fitted line: no band holds the reference, a gap,
-lock points in each margin zone); each case states what it expects, and a miss stays listed. The
+reset while locked, and cases made in the fitted line: no band holds the reference, a gap, lock
+points in each margin zone, and the slowest band holding 0.6 GHz only in the lower margin zone in
+manual and in hold mode); each case states what it expects, and a miss stays listed. The
 loop bench runs the model from the transistor run's preset and compares the two phase-step
 responses (model_agreement).
 
