@@ -457,6 +457,12 @@ gives.
        vwin-drift-window)
      - model bench in CI, every corner: ``drift_margin``
      - fixed
+   * - manual and hold mode failed in a band auto mode keeps as it stands
+     - medium
+     - they never step; a lock point in a margin zone is kept as it stands (failure note
+       logic-manual-hold-margin-zone)
+     - logic bench in CI: cases ``manual_end_low``, ``hold_end_low``
+     - fixed
    * - case 3: static phase error runs can end before the error settles
      - medium
      - runs sized by count from the loop gain; the bench prints ``settled``; in the two runs the

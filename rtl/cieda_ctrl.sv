@@ -273,7 +273,9 @@ module cieda_ctrl #(
 
       // FINE: phase detector on; lock count; band judged at the fine lock point (R6)
       // A step goes one band toward the accept window and rejects the band it leaves; a band whose
-      // neighbour on that side was rejected, or that has none, is accepted as it stands.
+      // neighbour on that side was rejected, or that has none, is accepted as it stands. Manual and
+      // hold mode never step: their band is kept as it stands wherever its lock point lies inside
+      // the outer window, and manual mode fails at the outer edge.
       StFine: begin
         good_d   = good_now ? good_q + 6'd1 : '0;
         out_d    = outside_now ? out_q + 6'd1 : '0;
@@ -282,30 +284,31 @@ module cieda_ctrl #(
         if (good_now && (good_q + 6'd1 >= lock_target)) begin
           state_d = StLocked;
           bad_d   = '0;
-        end else if (mode_q != ModeHold) begin
-          if (cnt_q >= 8'(FineTimeoutCycles)) begin
-            state_d = StFail;
-          end else if (!asis_q && (want_faster || want_slower)) begin
-            if (!searching) begin
-              state_d = StFail;                                  // manual band cannot hold
-            end else if ((want_faster && band_q == 3'd0) || (want_slower && band_q == 3'd7)) begin
-              if (want_faster ? outer_high : outer_low) begin
-                state_d = StFail;                                // past an end band: out of reach
-              end else begin
-                asis_d = 1'b1;                                   // an end band, its lock point in a
-                good_d = '0;                                     // margin zone: kept as it stands
-              end
-            end else if (want_faster ? rej_q[band_q - 3'd1] : rej_q[band_q + 3'd1]) begin
-              asis_d = 1'b1;                                     // neighbour rejected: keep this band
-              good_d = '0;
-            end else begin
-              rej_d[band_q] = 1'b1;
-              band_d   = want_faster ? band_q - 3'd1 : band_q + 3'd1;
-              cnt_d    = '0;
-              good_d   = '0;
-              out_d    = '0;
-              inside_d = 1'b0;
+        end else if (mode_q == ModeHold) begin
+          if (!asis_q && (want_faster || want_slower) && !(want_faster ? outer_high : outer_low)) begin
+            asis_d = 1'b1;                                       // lock point in a margin zone: kept
+            good_d = '0;                                         // as it stands (no watchdog in hold)
+          end
+        end else if (cnt_q >= 8'(FineTimeoutCycles)) begin
+          state_d = StFail;
+        end else if (!asis_q && (want_faster || want_slower)) begin
+          if (!searching || (want_faster && band_q == 3'd0) || (want_slower && band_q == 3'd7)) begin
+            if (want_faster ? outer_high : outer_low) begin
+              state_d = StFail;                                  // manual band, or past an end band:
+            end else begin                                       // out of reach
+              asis_d = 1'b1;                                     // manual or end band, its lock point in
+              good_d = '0;                                       // a margin zone: kept as it stands
             end
+          end else if (want_faster ? rej_q[band_q - 3'd1] : rej_q[band_q + 3'd1]) begin
+            asis_d = 1'b1;                                       // neighbour rejected: keep this band
+            good_d = '0;
+          end else begin
+            rej_d[band_q] = 1'b1;
+            band_d   = want_faster ? band_q - 3'd1 : band_q + 3'd1;
+            cnt_d    = '0;
+            good_d   = '0;
+            out_d    = '0;
+            inside_d = 1'b0;
           end
         end
       end

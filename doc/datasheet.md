@@ -43,8 +43,10 @@ FoM = 10 log10((sigma_RJ / 1 s)^2 x P / 1 mW) dB, with sigma_RJ the random_jitte
 
 cfg_mode picks one of three modes, sampled in RESET at the start of each search: auto (0; 3 is
 reserved and acts as auto), a band search from band 2, then coarse and fine lock; manual band (1),
-cfg_band with no search, failing where auto mode would change band; and hold (2), a warm start in
-FINE from the present vctl with cfg_band and cfg_icp, every later restart an auto search. The
+cfg_band with no search, locking wherever its lock point lies inside the outer window (a lock point
+in a margin zone kept as it stands, as auto mode keeps an end band) and failing where vctl reaches
+that window's edge; and hold (2), a warm start in FINE from the present vctl with cfg_band and
+cfg_icp, which locks as manual mode does, every later restart an auto search. The
 registers, the modes and the start-up sequence are under [Ports of the IP](#ports-of-the-ip),
 [Operating modes](#operating-modes) and [Start-up sequence](#start-up-sequence) below.
 
@@ -106,8 +108,8 @@ them in RESET at the start of each search and holds them everywhere else.
 | cfg_mode | mode | what the logic does |
 |---|---|---|
 | 0 | auto | band search from band 2 (the slowest whose delay at full drive stays under two reference periods at every corner), coarse lock, fine lock, lock count |
-| 1 | manual band | cfg_band, no search: where auto mode would step to another band, manual mode fails |
-| 2 | hold | warm start: FINE at once from the present vctl with cfg_band and cfg_icp, no precharge, no band judgement; every later restart is an auto search with precharge |
+| 1 | manual band | cfg_band, no search: a lock point in a margin zone is kept as it stands (locked with vctl inside the outer window); manual mode fails where vctl reaches vhi or vlo |
+| 2 | hold | warm start: FINE at once from the present vctl with cfg_band and cfg_icp, no precharge, no band step (a lock point in a margin zone kept as it stands), no watchdog; every later restart is an auto search with precharge |
 | 3 | reserved | acts as auto |
 
 ## Start-up sequence
@@ -116,7 +118,7 @@ them in RESET at the start of each search and holds them everywhere else.
 |---|---|---|
 | RESET (0) | vctl_rst high (precharge vctl to vdd, shortest delay), for 8 logic cycles | to COARSE (hold mode: to FINE after 2 cycles, no precharge) |
 | COARSE (1) | coarse_en: the coarse detector pulls vctl down monotonically | tap 4's rise meets tap 0's fall (early falls): to FINE; too slow at full drive or too fast: one band faster or slower, restart |
-| FINE (2) | fine_en, arm: the phase detector drives vctl, the pump code from the band's table entry | win_ok and vctl inside the window for cfg_lockcnt cycles: LOCKED; vctl leaves the accept window: one band toward it |
+| FINE (2) | fine_en, arm: the phase detector drives vctl, the pump code from the band's table entry | win_ok and vctl inside the window for cfg_lockcnt cycles: LOCKED; vctl leaves the accept window: one band toward it (auto mode), or the band kept as it stands (manual and hold mode, an end band, a band beside a rejected one) |
 | LOCKED (3) | fine_en, arm, locked | win_ok low or vctl outside the window for 4 logic cycles: lol, RESET with a fresh search |
 | FAIL (4) | cal_fail, arm low, vctl parked at vdd | rst_n only |
 
@@ -567,9 +569,11 @@ no band; at band 0 or band 7 such an outcome goes on to FINE instead, with arm h
 has left vhi and vlo. FINE judges the band at its fine lock point (the design review R6) and steps
 one band toward the accept window when vctl leaves it after being inside, reaches vhi or vlo, or
 settles outside it with win_ok; only such a step rejects the band it leaves. A band whose
-neighbour on the step's side was rejected, or that has none there, is accepted as it stands. FAIL
-comes when vctl reaches vhi in band 0 or vlo in band 7, after too many coarse restarts, or on a
-watchdog; no decision comes from elapsed time (the design review R5).
+neighbour on the step's side was rejected, or that has none there, is accepted as it stands.
+Manual and hold mode never step: their band is accepted as it stands where its lock point lies in a
+margin zone, so they lock wherever auto mode keeps a band. FAIL comes when vctl reaches vhi in band
+0 or vlo in band 7, or either in manual mode, after too many coarse restarts, or on a watchdog (none
+in hold mode); no decision comes from elapsed time (the design review R5).
 
 Hold mode is the warm start of the transistor loop run (the design review R1): FINE at once with
 cfg_band and cfg_icp from the vctl that was there. It serves one start: after it, every restart is

@@ -250,9 +250,11 @@ no band; at band 0 or band 7 such an outcome goes on to FINE instead, with arm h
 has left vhi and vlo. FINE judges the band at its fine lock point (the design review R6) and steps
 one band toward the accept window when vctl leaves it after being inside, reaches vhi or vlo, or
 settles outside it with win_ok; only such a step rejects the band it leaves. A band whose
-neighbour on the step's side was rejected, or that has none there, is accepted as it stands. FAIL
-comes when vctl reaches vhi in band 0 or vlo in band 7, after too many coarse restarts, or on a
-watchdog; no decision comes from elapsed time (the design review R5).
+neighbour on the step's side was rejected, or that has none there, is accepted as it stands.
+Manual and hold mode never step: their band is accepted as it stands where its lock point lies in a
+margin zone, so they lock wherever auto mode keeps a band. FAIL comes when vctl reaches vhi in band
+0 or vlo in band 7, or either in manual mode, after too many coarse restarts, or on a watchdog (none
+in hold mode); no decision comes from elapsed time (the design review R5).
 
 Hold mode is the warm start of the transistor loop run (the design review R1): FINE at once with
 cfg_band and cfg_icp from the vctl that was there. It serves one start: after it, every restart is

@@ -25,8 +25,8 @@ them in RESET at the start of each search and holds them everywhere else.
 | cfg_mode | mode | what the logic does |
 |---|---|---|
 | 0 | auto | band search from band 2 (the slowest whose delay at full drive stays under two reference periods at every corner), coarse lock, fine lock, lock count |
-| 1 | manual band | cfg_band, no search: where auto mode would step to another band, manual mode fails |
-| 2 | hold | warm start: FINE at once from the present vctl with cfg_band and cfg_icp, no precharge, no band judgement; every later restart is an auto search with precharge |
+| 1 | manual band | cfg_band, no search: a lock point in a margin zone is kept as it stands (locked with vctl inside the outer window); manual mode fails where vctl reaches vhi or vlo |
+| 2 | hold | warm start: FINE at once from the present vctl with cfg_band and cfg_icp, no precharge, no band step (a lock point in a margin zone kept as it stands), no watchdog; every later restart is an auto search with precharge |
 | 3 | reserved | acts as auto |
 
 ## Start-up sequence
@@ -35,7 +35,7 @@ them in RESET at the start of each search and holds them everywhere else.
 |---|---|---|
 | RESET (0) | vctl_rst high (precharge vctl to vdd, shortest delay), for 8 logic cycles | to COARSE (hold mode: to FINE after 2 cycles, no precharge) |
 | COARSE (1) | coarse_en: the coarse detector pulls vctl down monotonically | tap 4's rise meets tap 0's fall (early falls): to FINE; too slow at full drive or too fast: one band faster or slower, restart |
-| FINE (2) | fine_en, arm: the phase detector drives vctl, the pump code from the band's table entry | win_ok and vctl inside the window for cfg_lockcnt cycles: LOCKED; vctl leaves the accept window: one band toward it |
+| FINE (2) | fine_en, arm: the phase detector drives vctl, the pump code from the band's table entry | win_ok and vctl inside the window for cfg_lockcnt cycles: LOCKED; vctl leaves the accept window: one band toward it (auto mode), or the band kept as it stands (manual and hold mode, an end band, a band beside a rejected one) |
 | LOCKED (3) | fine_en, arm, locked | win_ok low or vctl outside the window for 4 logic cycles: lol, RESET with a fresh search |
 | FAIL (4) | cal_fail, arm low, vctl parked at vdd | rst_n only |
 
