@@ -242,8 +242,41 @@ def rows_table(found, name):
 def about_table():
     lines = ["| row | what it holds |", "|---|---|"]
     for row in results.rows():
-        lines.append(f"| {row['name']} | {row.get('about', '').replace('|', '/')} |")
+        about = row.get('about', '').replace('|', '/')
+        if row["name"] in LOOP_BAND_ROWS:
+            about += (" (taken in the band with the most margin, which the loop table names; the auto search can "
+                      "lock in another band, whose figures differ)")
+        lines.append(f"| {row['name']} | {about} |")
     return "\n".join(lines)
+
+
+# the rows that the 1.2 GHz loop bench reads in its own band, beside which the band is named
+LOOP_BAND_ROWS = ("power", "power_stretch", "power_allocation")
+
+
+def loop_band_note(label, folder=RECORD):
+    """A sentence: the 1.2 GHz loop figures come from the band with the most margin, and where the
+    auto search (the model bench's cold start at 1.2 GHz and 50 % duty, the same run) locks in
+    another band."""
+    other, same = [], []
+    for corner in runtables.CORNERS:
+        text = read(Path(folder) / "spec" / "loop" / corner / "command.log")
+        match = re.search(r"band (\d), pump code \d \(the table's", text)
+        if not match:
+            raise DatasheetError(f"the loop bench's log at {corner} names no band")
+        searched = int(need(figures("model", corner, folder), "f1g2_d50_band", f"model bench's {corner}"))
+        if searched != int(match[1]):
+            other.append(f"band {searched} at {corner} (the loop: band {match[1]})")
+        else:
+            same.append(corner)
+    if other:
+        where = (f"In {label} the auto search locked 1.2 GHz (the model bench's cold start) in " + "; ".join(other)
+                 + (f"; in the loop's own band at {' and '.join(same)}." if same else "."))
+    else:
+        where = f"In {label} the auto search locked 1.2 GHz in the loop's own band at every corner (the model bench's cold starts)."
+    return ("The 1.2 GHz loop figures (static phase error, period jitter, duty, power, quadrature) are taken in the "
+            "band with the most margin, which the loop table names; the auto search, which the registers' reset "
+            "values select, can lock in another band, whose figures differ. " + where)
 
 
 # ---------------------------------------------------------------- bench figures
@@ -439,6 +472,7 @@ def first_page(found, label):
         key_table(found, label),
         "FoM = 10 log10((sigma_RJ / 1 s)^2 x P / 1 mW) dB, with sigma_RJ the random_jitter figure and P the power "
         "figure; lower is better. It is an estimate, as the random jitter budget is.",
+        loop_band_note(label),
         read(MODES).strip(),
         "## Plots",
         plots_section(label)])
@@ -507,6 +541,7 @@ def datasheet():
              "pump's zero-charge error, with four pairs at lock, where period jitter and duty are read within 1 ps of the "
              "zero-charge offset, and then a 4 ps step of the reference's period, whose correction gives the sign, the "
              "offset and the comparison with the model).",
+             loop_band_note(label),
              runtables.loop_table(spec),
              "At 600 MHz in (loop600), in the band that the model's search settles on:",
              runtables.loop_table(spec, "loop600"),

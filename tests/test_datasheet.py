@@ -93,3 +93,23 @@ def test_key_figure_missing_from_the_record_says_so():
     power = [line for line in table.splitlines() if line.startswith("| power |")]
     assert len(power) == 1 and datasheet.MISSING in power[0]
     assert f"| FoM | no limit | {datasheet.MISSING} (power) |" in table
+
+
+def test_loop_band_note_names_the_corners_where_the_search_differs(tmp_path):
+    bands = {"tt": (1, 1), "ss": (0, 0), "ff": (3, 2), "ff_cold": (3, 2)}
+    for corner, (loop, search) in bands.items():
+        for bench, text in (("loop", f"loop: band {loop}, pump code 1 (the table's; G by the fit 0.1): ...\n"),
+                            ("model", f"f1g2_d50_band = {search}\n")):
+            (tmp_path / "spec" / bench / corner).mkdir(parents=True)
+            (tmp_path / "spec" / bench / corner / "command.log").write_text(text)
+    note = datasheet.loop_band_note("CI x", tmp_path)
+    assert "band 2 at ff (the loop: band 3); band 2 at ff_cold (the loop: band 3); in the loop's own band at tt and ss." in note
+
+
+def test_loop_band_note_without_a_band_fails(tmp_path):
+    for corner in ("tt", "ss", "ff", "ff_cold"):
+        for bench in ("loop", "model"):
+            (tmp_path / "spec" / bench / corner).mkdir(parents=True)
+            (tmp_path / "spec" / bench / corner / "command.log").write_text("f1g2_d50_band = 1\n")
+    with pytest.raises(datasheet.DatasheetError, match="names no band"):
+        datasheet.loop_band_note("CI x", tmp_path)

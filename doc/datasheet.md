@@ -39,6 +39,8 @@ Each figure at its worst corner (a maximum's largest, a minimum's smallest, a ra
 
 FoM = 10 log10((sigma_RJ / 1 s)^2 x P / 1 mW) dB, with sigma_RJ the random_jitter figure and P the power figure; lower is better. It is an estimate, as the random jitter budget is.
 
+The 1.2 GHz loop figures (static phase error, period jitter, duty, power, quadrature) are taken in the band with the most margin, which the loop table names; the auto search, which the registers' reset values select, can lock in another band, whose figures differ. In CI 0df9dfc the auto search locked 1.2 GHz (the model bench's cold start) in band 2 at ff (the loop: band 3); band 2 at ff_cold (the loop: band 3); in the loop's own band at tt and ss.
+
 ## Modes
 
 cfg_mode picks one of three modes, sampled in RESET at the start of each search: auto (0; 3 is
@@ -92,7 +94,7 @@ trigger (arm) and start in quadrature, and their XOR gives the 4x clock.
 | cfg_icp[1:0] | in | register: pump code in hold mode; reset value 1 |
 | cfg_lockcnt[5:0] | in | register: logic cycles of good lock before locked (0 acts as 1); reset value 32 |
 | clk4x | out | 4x clock, 2.4 to 4.8 GHz, into 10 fF |
-| c2i, c2q | out | 2x clocks in quadrature: c2q lags c2i by T/8 |
+| c2i, c2q | out | 2x clocks in quadrature: c2q lags c2i by T/8; for later work: leave unloaded, since any load beyond the XOR skews clk4x's periods and duty |
 | locked | out | status: the loop is locked |
 | lol | out | status: sticky loss of lock since rst_n |
 | cal_fail | out | status: the band search found no band that holds the reference |
@@ -149,7 +151,7 @@ period; tap k is the delay line's buffered tap k, which rises k stage delays d a
 | win_ok | out | lock windows good and no harmonic lock |
 | vhi, vlo | out | vctl outside the pump's control window, above / below |
 | vih, vil | out | vctl outside the accept window (the part of the control window whose lock points keep their band over temperature), above / below |
-| c2i, c2q | out | 2x clocks in quadrature: c2q lags c2i by T/8 |
+| c2i, c2q | out | 2x clocks in quadrature: c2q lags c2i by T/8; for later work: leave unloaded, since any load beyond the XOR skews clk4x's periods and duty |
 | clk4x | out | 4x clock (buffered XOR of c2i and c2q) |
 | vctl | out | control voltage, for probing and presets |
 | vdd, vss | supply | supply and ground |
@@ -663,8 +665,8 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 | period_jitter_dj | Deterministic period jitter, peak-to-peak, at 4.8 GHz |
 | duty_cycle | Output duty cycle at 4.8 GHz |
 | model_agreement | Largest difference of the model's phase-step response from the transistors', as a share of the step |
-| power | Supply power of every transistor block at 4.8 GHz |
-| power_stretch | Stretch: supply power at 4.8 GHz |
+| power | Supply power of every transistor block at 4.8 GHz (taken in the band with the most margin, which the loop table names; the auto search can lock in another band, whose figures differ) |
+| power_stretch | Stretch: supply power at 4.8 GHz (taken in the band with the most margin, which the loop table names; the auto search can lock in another band, whose figures differ) |
 | tap_spacing | Tap spacing error, rms over stages and seeds, line locked at 1.2 GHz |
 | static_phase_error_mismatch | Largest untrimmed static phase error over 20 fixed seeds of 15 mV sigma threshold offset per device (ASAP7 has no mismatch models), with every device of the pump, the phase detector and the tap buffers of taps 0 and 8 mismatched, at every corner since the reset overlap grows at the slow one |
 | random_jitter | Estimated random jitter, 10 kHz to 600 MHz, 4.8 GHz from 1.2 GHz |
@@ -696,7 +698,7 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 | djpp_mismatch | The 4x clock's period jitter on a mismatched die: each of the 20 seeds' locked tap times combined as the edge combiners and XOR combine them, peak to peak, the worst seed; at most the 10 ps that period_jitter_dj allows the nominal chip (the design review R22, R25) |
 | duty_mismatch | The 4x clock's duty over a reference cycle on a mismatched die, the seed farthest from 50 %, within duty_cycle's 45 to 55 % (the design review R22, R25) |
 | tap_spacing_allocation | Tap spacing under mismatch within the second cut's allocation, 1.5 ps rms (the specification's row allows 4): the worst seed runs 5 to 6.6 times the tap rms, so djpp_mismatch's 10 ps needs it (the design review R25) |
-| power_allocation | Power at 1.2 GHz in, tt, within the second cut's allocation of 1.5 mW (the line N times the first cut's 60 uW, the rest for the pump, the window comparators and the pfd; the design review R25) |
+| power_allocation | Power at 1.2 GHz in, tt, within the second cut's allocation of 1.5 mW (the line N times the first cut's 60 uW, the rest for the pump, the window comparators and the pfd; the design review R25) (taken in the band with the most margin, which the loop table names; the auto search can lock in another band, whose figures differ) |
 | range_high_doubled_wire | The fastest band still reaches 4.8 GHz out at the slow corner with every local net's wire load doubled, 0.3 fF (the design review R26): 1.2 GHz in stays held after layout |
 | quadrature_order | c2q's rise after c2i's in the transistor loop: T/8 = 104 ps at 1.2 GHz within 25 %, where the wrong order reads 3T/8 = 313 ps (the design review R10) |
 | accept_margin_low | The accept window's lower edge (vil) lies inside the outer one (vlo), so a band is accepted with room before the DN legs cut off (the plan's second review); the room a lock point needs over temperature is the row drift_margin's |
@@ -708,6 +710,8 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 ## The transistor loop runs
 
 .ci/run on a clean clone of commit 0df9dfc (2026-12-24): the test command's sign-off, 51 of 53 spec items (the two missed on signoff/pending), faults 4 of 4, 1733 s of wall time on 8 cores, 144.8 minutes of processor time in its benches and faults (python -m cieda.citime) and 145 minutes in everything it ran: the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock at the pump's zero-charge error, with four pairs at lock, where period jitter and duty are read within 1 ps of the zero-charge offset, and then a 4 ps step of the reference's period, whose correction gives the sign, the offset and the comparison with the model).
+
+The 1.2 GHz loop figures (static phase error, period jitter, duty, power, quadrature) are taken in the band with the most margin, which the loop table names; the auto search, which the registers' reset values select, can lock in another band, whose figures differ. In CI 0df9dfc the auto search locked 1.2 GHz (the model bench's cold start) in band 2 at ff (the loop: band 3); band 2 at ff_cold (the loop: band 3); in the loop's own band at tt and ss.
 
 | corner | band, pump code | G by the fit | form | settling run (model): cycles, G, settled error | transistor run: cycles, first pair (from the intended start) | pairs at lock: period jitter, duty (whole run) | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -9,7 +9,7 @@
 | cfg_icp[1:0] | in | register: pump code in hold mode; reset value 1 |
 | cfg_lockcnt[5:0] | in | register: logic cycles of good lock before locked (0 acts as 1); reset value 32 |
 | clk4x | out | 4x clock, 2.4 to 4.8 GHz, into 10 fF |
-| c2i, c2q | out | 2x clocks in quadrature: c2q lags c2i by T/8 |
+| c2i, c2q | out | 2x clocks in quadrature: c2q lags c2i by T/8; for later work: leave unloaded, since any load beyond the XOR skews clk4x's periods and duty |
 | locked | out | status: the loop is locked |
 | lol | out | status: sticky loss of lock since rst_n |
 | cal_fail | out | status: the band search found no band that holds the reference |

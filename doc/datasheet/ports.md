@@ -20,7 +20,7 @@ period; tap k is the delay line's buffered tap k, which rises k stage delays d a
 | win_ok | out | lock windows good and no harmonic lock |
 | vhi, vlo | out | vctl outside the pump's control window, above / below |
 | vih, vil | out | vctl outside the accept window (the part of the control window whose lock points keep their band over temperature), above / below |
-| c2i, c2q | out | 2x clocks in quadrature: c2q lags c2i by T/8 |
+| c2i, c2q | out | 2x clocks in quadrature: c2q lags c2i by T/8; for later work: leave unloaded, since any load beyond the XOR skews clk4x's periods and duty |
 | clk4x | out | 4x clock (buffered XOR of c2i and c2q) |
 | vctl | out | control voltage, for probing and presets |
 | vdd, vss | supply | supply and ground |
