@@ -2,7 +2,6 @@
 
     ends(t0) -> the ends of the specification's range other than the corner's own temperature
     header_at(header, temp, folder) -> a copy of the corner's header at another temperature
-    window_at(header, netlist, folder, vdd, note) -> the window comparators' trips there (modelfit.Window)
     lock_at(...) -> (vctl, where) of 8d = period in one band on the short chain there
     margin(vctl, window) -> the lock point's least distance inside [lo, hi] (V, negative outside)
 
@@ -19,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cieda import linechar, modelfit, spice
+from cieda import linechar, modelfit
 from cieda.spice import SpiceError
 
 RANGE = (-40.0, 125.0)   # C, the specification's temperatures
@@ -57,13 +56,6 @@ def header_at(header, temp, folder):
     path = Path(folder) / f"header_{tag(temp)}.spice"
     path.write_text(new)
     return path
-
-
-def window_at(header, netlist, folder, vdd, note):
-    """The window comparators' trips at header's temperature (the fit's DC sweeps up and down)."""
-    spice.run_dc(modelfit.vwin_deck(header, netlist, vdd), folder, "vwin", note=note)
-    return modelfit.vwin_trips(spice.read_wrdata(Path(folder) / "vwin_up.txt", modelfit.VWIN_WAVES),
-                               spice.read_wrdata(Path(folder) / "vwin_down.txt", modelfit.VWIN_WAVES), vdd)
 
 
 def lock_at(header, netlist, folder, vdd, pbias, band, period, v0, k0, step, note):
@@ -133,17 +125,9 @@ def start(line, band, period):
     """(vctl, K_line) where the corner's fitted band gives 8d = period, its measured span's nearer end
     where it does not reach it: the secant's start at another temperature."""
     v = line.points[band][0]
-    lo, hi = float(v[0]), float(v[-1])
-    f = lambda x: 8 * float(line.d(band, x)) - period  # noqa: E731, falls with x
-    if f(lo) <= 0:
-        x = lo
-    elif f(hi) >= 0:
-        x = hi
-    else:
-        for _ in range(60):
-            mid = (lo + hi) / 2
-            lo, hi = (mid, hi) if f(mid) > 0 else (lo, mid)
-        x = (lo + hi) / 2
+    x = modelfit.band_lock(line, band, period, float(v[0]), float(v[-1]))
+    if x is None:
+        x = float(v[0]) if 8 * float(line.d(band, v[0])) <= period else float(v[-1])
     return x, float(line.kline(band, x))
 
 
@@ -153,7 +137,7 @@ def held(header, netlist, folder, vdd, line, cases, temp, note):
     sub = Path(folder).resolve() / f"drift_{tag(temp)}"
     sub.mkdir(exist_ok=True)
     hdr = header_at(header, temp, sub)
-    window = window_at(hdr, netlist, sub, vdd, note)
+    window = modelfit.vwin_window(hdr, netlist, sub, vdd, note)
     pbias = linechar.bias_table(hdr, netlist, sub, vdd)
     step = modelfit.Step(f"drift at {temp:g} C", note)
     found = []

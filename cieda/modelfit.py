@@ -477,20 +477,27 @@ def check_line(line):
     return residual
 
 
+def band_lock(line, band, period, vlo, vhi):
+    """vctl in [vlo, vhi] (and the band's measured span) where the band's fitted 8d = period, or None."""
+    v = line.points[band][0]
+    lo, hi = max(vlo, v[0]), min(vhi, v[-1])
+    f = lambda x: 8 * line.d(band, x) - period  # noqa: E731, falls with x
+    if not (lo < hi and f(lo) >= 0 >= f(hi)):
+        return None
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if f(mid) > 0 else (lo, mid)
+    return (lo + hi) / 2
+
+
 def lock_point(line, vlo, vhi, period=T_1G2):
     """(band, vctl, margin, K_line) where the fitted 8d = period, the band with the most margin from
     the window's edges; SpiceError if no band holds it inside [vlo, vhi]."""
     best = None
     for band in range(BANDS):
-        v = line.points[band][0]
-        lo, hi = max(vlo, v[0]), min(vhi, v[-1])
-        f = lambda x: 8 * line.d(band, x) - period  # noqa: E731, falls with x
-        if not (lo < hi and f(lo) >= 0 >= f(hi)):
+        x = band_lock(line, band, period, vlo, vhi)
+        if x is None:
             continue
-        for _ in range(60):
-            mid = (lo + hi) / 2
-            lo, hi = (mid, hi) if f(mid) > 0 else (lo, mid)
-        x = (lo + hi) / 2
         margin = min(x - vlo, vhi - x)
         if best is None or margin > best[2]:
             best = (band, x, margin, float(line.kline(band, x)))
@@ -774,6 +781,13 @@ def vwin_deck(header, netlist, vdd):
 
 
 VWIN_WAVES = ["vhi", "vlo", "vih", "vil"]
+
+
+def vwin_window(header, netlist, folder, vdd, note):
+    """The window comparators' trips (Window) from vwin_deck's DC sweeps up and down, run in folder."""
+    spice.run_dc(vwin_deck(header, netlist, vdd), folder, "vwin", note=note)
+    return vwin_trips(spice.read_wrdata(Path(folder) / "vwin_up.txt", VWIN_WAVES),
+                      spice.read_wrdata(Path(folder) / "vwin_down.txt", VWIN_WAVES), vdd)
 
 
 def trip(v, y, level, rising_output):
@@ -1119,10 +1133,8 @@ def _fit(header, netlist, folder, note):
 
     # ---- window comparators ----
     step = Step("vwin", note)
-    spice.run_dc(vwin_deck(header, netlist, vdd), folder, "vwin", note=note)
+    window = vwin_window(header, netlist, folder, vdd, note)
     step.add()
-    window = vwin_trips(spice.read_wrdata(folder / "vwin_up.txt", VWIN_WAVES),
-                        spice.read_wrdata(folder / "vwin_down.txt", VWIN_WAVES), vdd)
     step.done(f"lo {window.lo:.4f}, il {window.il:.4f}, ih {window.ih:.4f}, hi {window.hi:.4f} V, h {window.h * 1e3:.2f} mV")
     notes.append(f"vwin: lo {window.lo:.4f}, il {window.il:.4f}, ih {window.ih:.4f}, hi {window.hi:.4f} V, hysteresis "
                  f"{window.h * 1e3:.2f} mV (DC sweeps up and down, {VWIN_STEP * 1e3:g} mV steps)")
