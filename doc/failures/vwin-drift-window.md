@@ -45,3 +45,10 @@ script over the nine tables reads at least 39 mV of drift margin and no referenc
 The model bench then read drift_margin 45.0 mV at tt, 76.4 at ss, 60.7 at ff and 63.1 at ff_cold,
 lock_time at most 691 cycles (ff_cold, from 831) and bw_ratio unchanged; at tt 1.2 GHz now locks in
 band 1 at 0.36 V. The replica node Y and the margin resistors are gone.
+
+The new vih pair and the sink's copy are m = N lines, so the trips were checked in a transient from
+a ramped supply (the vwin bench's deck with vdd rising over 5 ns from 0 with uic and vctl held at
+vdd / 2, then the bench's ramp; run by hand on the netlists of CI 6c47e65): vhi, vih, vlo and vil as
+they set agree with the vwin bench's to 0.1 mV at tt, ss, ff and ff_cold. The model's DC sweeps,
+which the drift step reads at each end, put vlo 5 to 6 mV higher and vhi 5 to 8 mV lower than
+those transients: the margins they give are the smaller.
