@@ -68,20 +68,7 @@ def tag(fref, duty):
 
 def cold_start(header, params, folder, fref, duty):
     """One case: (cycles from rst_n's release to locked, or MAX_CYCLES; band; code; locked)."""
-    name = tag(fref, duty)
-    start = time.time()
-    result = modeldeck.run(header, params, folder, name=name, segments=[modeldeck.Segment(0.0, fref, duty)],
-                           tstop=MAX_CYCLES / fref + modeldeck.RST_TIME, mode="auto", lockcnt=32,
-                           stop_on_lock=True, probes=("vctl",))
-    rises = result.digital["locked"].rises()
-    locked = rises.size > 0
-    t_end = rises[0] if locked else result.tend
-    cycles = (t_end - modeldeck.RST_TIME) * fref
-    band = sum(int(result.digital[f"b{k}"].at(t_end) == "1") << k for k in range(3))
-    code = sum(int(result.digital[f"i{k}"].at(t_end) == "1") << k for k in range(2))
-    note(f"{name}: {'locked' if locked else 'NOT locked'} after {cycles:.0f} reference cycles in band {band}, "
-         f"code {code} ({time.time() - start:.0f} s)")
-    return (cycles if locked else float(MAX_CYCLES)), band, code, locked
+    return modeldeck.cold_start(header, params, folder, fref, duty, MAX_CYCLES, tag(fref, duty), note)
 
 
 def main():

@@ -11,8 +11,10 @@ ranges allow (CROSSINGS):
   X3    passives against transistors: ss with res/cap x0.8; ff and ff_cold with res/cap x1.2
   X4    typical and cold: tt at -40 C (0.7 V, res/cap x1.0)
 
-Each point runs the benches line, pump, vwin, pfd, cdet, refdet, outpath, div4 and model once, and X1 and X4 the
-whole loop bench too (LOOP_AT), each as `signoff sim signoff/cieda.toml BENCH --corner C --at NAME=VALUE ... -j 1
+Each point runs the benches line, pump, vwin, pfd, cdet, refdet, outpath, div4 and model once, X1 and X4 the
+whole loop bench too (LOOP_AT), and X3's ss and ff points the drift bench (DRIFT_AT: the model fitted and
+searched at each end of -40 to 125 C, each band held while the die moves to the other end; ff_cold's point is
+ff's there), each as `signoff sim signoff/cieda.toml BENCH --corner C --at NAME=VALUE ... -j 1
 --out build/signoff/xing_TAG_BENCH`, with stdout, exit status and the run's seconds of core in
 build/signoff/xing_TAG_BENCH.log. Where a point sets res_scale or cap_scale (X3), the vwin and refdet
 decks run as the command benches vwin_command and refdet_command (STAND_IN: the same decks, unchanged,
@@ -25,7 +27,7 @@ From each run: the figures it printed (spec/BENCH/POINT/command.log of a command
 and post.log of a deck bench: `name = number`, ngspice's measure lines too), its
 spec/values.csv rows, each judged against its [[spec]] limit (signoff/cieda.toml and the files it
 includes: met, MISSED, or not measured with the reason); for the benches with no row (pfd, cdet,
-refdet, outpath, div4) the benches' own stated expectations (EXPECT); the model bench's lock_cycles and g_max,
+refdet, outpath, div4, drift) the benches' own stated expectations (EXPECT); the model bench's lock_cycles and g_max,
 and at X1 and X4 the loop bench's loop_gain and its phase error a cycle, against the design review R23's
 G <= 0.26. The table goes to runs/crossings.md with the commit (its short name and subject, and whether
 the tree had changes not committed), the date and the command: a whole run rewrites the file; a run
@@ -89,7 +91,10 @@ CROSSINGS = {
 }
 BLOCK_BENCHES = ("line", "pump", "vwin", "pfd", "cdet", "refdet", "outpath", "div4", "model")
 LOOP_AT = ("x1", "x4")    # the points where the whole loop bench runs: X1 and X4
-CORES = {"model": 2}      # benches/model.py runs two cases at a time (PARALLEL)
+# the points where the drift bench runs: X3's ss and ff points (the bench searches at both ends of
+# -40 to 125 C, so ff_cold's point, the same process, supply and passives, is ff's)
+DRIFT_AT = ("x3ss", "x3ff")
+CORES = {"model": 2, "drift": 2}  # benches/model.py runs two cases at a time, benches/drift.py two ends (PARALLEL)
 # deck benches run as command benches of the same deck where a point sets a passive's scale: signoff
 # refuses res_scale and cap_scale on a deck bench whose own text never names them (the pending row
 # crossing_x3_decks); cdet, outpath and div4 have no stand-in, their cells scale no passive
@@ -139,6 +144,10 @@ EXPECT = {
         ("div4_mhz_600", 149.85, 150.15, "div4 bench: 150 expected (within 0.1 %)"),
     ],
     "model": [("g_max", None, G_LIMIT, "the design review R23: G <= 0.26")],
+    "drift": [
+        ("drift_ends_margin_mv", 0, None, "drift bench: a part locked at either end keeps its lock at the other"),
+        ("drift_not_locked", 0, 0, "drift bench: every search locks"),
+    ],
     "loop": [("loop_gain", None, G_LIMIT, "the design review R23: G <= 0.26")],
 }
 
@@ -265,6 +274,15 @@ class Job:
         return words + ["-j", "1", "--out", self.folder]
 
 
+ALL_BENCHES = ("loop",) + BLOCK_BENCHES + ("drift",)
+
+
+def benches_at(point):
+    """The benches that run at point, in order: the loop first where it runs, the drift bench last."""
+    return ((("loop",) if point.tag in LOOP_AT else ()) + BLOCK_BENCHES
+            + (("drift",) if point.tag in DRIFT_AT else ()))
+
+
 def make_jobs(only=None, built=None):
     """The jobs of every crossing, or of those named in only (crossings X1..X4, point tags, benches):
     a job is kept when its crossing (or point) and its bench pass each kind of name given."""
@@ -272,20 +290,21 @@ def make_jobs(only=None, built=None):
     crossings = {name.upper() for name in words if name.upper() in CROSSINGS}
     tags = {point.tag for point in all_points()}
     points = {name for name in words if name in tags}
-    benches = {name for name in words if name in BLOCK_BENCHES + ("loop",)}
+    benches = {name for name in words if name in ALL_BENCHES}
     if unknown := [name for name in words if name.upper() not in CROSSINGS and name not in tags
-                   and name not in BLOCK_BENCHES + ("loop",)]:
+                   and name not in ALL_BENCHES]:
         raise CrossingsError(f"unknown name {', '.join(unknown)} for --only: crossings {', '.join(CROSSINGS)}, points "
-                             f"{', '.join(sorted(tags))}, benches {', '.join(BLOCK_BENCHES + ('loop',))}")
+                             f"{', '.join(sorted(tags))}, benches {', '.join(ALL_BENCHES)}")
     jobs = []
     for point in all_points():
         if (crossings or points) and point.crossing not in crossings and point.tag not in points:
             continue
-        for bench in (("loop",) if point.tag in LOOP_AT else ()) + BLOCK_BENCHES:
+        for bench in benches_at(point):
             if not benches or bench in benches:
                 jobs.append(Job(point, bench))
     if not jobs:
-        raise CrossingsError(f"--only {' '.join(words)} leaves nothing to run (the loop bench runs at X1 and X4 only)")
+        raise CrossingsError(f"--only {' '.join(words)} leaves nothing to run (the loop bench runs at X1 and X4 only, "
+                             "the drift bench at X3's ss and ff points only)")
     if built is not None and (missing := sorted({job.runs for job in jobs} - set(built))):
         raise CrossingsError(f"no [[bench]] {', '.join(missing)} in {CONFIG}")
     return jobs
@@ -567,7 +586,7 @@ def markdown(runs, rows, argv, commit, dirty, when, added=False):
             "(command, exit status and seconds of core in the run's log beside its folder). Rows: each [[spec]] row of "
             "the bench (signoff/cieda.toml and signoff/cieda.limits.toml) from the run's spec/values.csv; a row stated "
             "at tt only is judged here for information. Checks: the bench's own stated expectations, from its "
-            "printed figures (the pfd, cdet, refdet, outpath and div4 benches have no row), and the design review R23's "
+            "printed figures (the pfd, cdet, refdet, outpath, div4 and drift benches have no row), and the design review R23's "
             "G <= 0.26." + (" " + STAND_IN_TEXT if stand_in else ""),
             "",
         ]
@@ -599,7 +618,7 @@ def markdown_body(runs, rows):
     lines += table(["crossing", "point", "bench", "run folder", "exit", "core (s)", "wall (s)", "finished", "problem"],
                    rows_runs)
     for crossing, (title, points) in CROSSINGS.items():
-        chosen = [(point, bench) for point in points for bench in ("loop",) + BLOCK_BENCHES if (point.tag, bench) in runs]
+        chosen = [(point, bench) for point in points for bench in ALL_BENCHES if (point.tag, bench) in runs]
         if not chosen:
             continue
         lines += ["", f"## {crossing}: {title}", ""]

@@ -19,6 +19,8 @@ while the reference is high first takes it low at its start. Edges are TEDGE, 0 
         -> deck text
     run(header, params, folder, **build's keywords) -> Result (analog waveforms, digital traces,
         the time the run ended)
+    cold_start(header, params, folder, fref, duty, max_cycles, name, note) -> (cycles to locked,
+        band, code, locked): a cold start from reset in auto mode at the logic's reset values
 
 resets are (time, length) pulses of rst_n low after the power-up's own (rst_n low for RST_TIME).
 stop_on_lock ends the run when locked rises. Every failure raises cieda.spice.SpiceError.
@@ -45,6 +47,7 @@ logic), so that a bench can run the logic it compiled itself.
 
 import math
 import re
+import time
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
@@ -389,6 +392,24 @@ def run(header, params, folder, *, name="model", minutes=30, **keywords):
     deck = build(header, params, folder, name=name, **keywords)
     text = spice_run(deck, folder, name, minutes=minutes)
     return read(folder, name, probes, text, len(keywords.get("script") or ()))
+
+
+def cold_start(header, params, folder, fref, duty, max_cycles, name, note):
+    """A cold start from reset in auto mode with the logic's reset values (cfg_lockcnt 32) at fref and
+    duty, run until locked rises or max_cycles reference cycles after rst_n's release: (cycles to
+    locked, max_cycles where it never locked; the band and pump code it ended in; locked)."""
+    start = time.time()
+    result = run(header, params, folder, name=name, segments=[Segment(0.0, fref, duty)],
+                 tstop=max_cycles / fref + RST_TIME, mode="auto", lockcnt=32, stop_on_lock=True, probes=("vctl",))
+    rises = result.digital["locked"].rises()
+    locked = rises.size > 0
+    t_end = rises[0] if locked else result.tend
+    cycles = (t_end - RST_TIME) * fref
+    band = sum(int(result.digital[f"b{k}"].at(t_end) == "1") << k for k in range(3))
+    code = sum(int(result.digital[f"i{k}"].at(t_end) == "1") << k for k in range(2))
+    note(f"{name}: {'locked' if locked else 'NOT locked'} after {cycles:.0f} reference cycles in band {band}, "
+         f"code {code} ({time.time() - start:.0f} s)")
+    return (cycles if locked else float(max_cycles)), band, code, locked
 
 
 def read(folder, name, probes, text, steps=0):

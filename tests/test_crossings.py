@@ -128,12 +128,13 @@ def test_the_project_crossings_lie_inside_the_ranges():
 
 def test_jobs_and_their_commands():
     jobs = crossings.make_jobs()
-    assert len(jobs) == 6 * 9 + 2
+    assert len(jobs) == 6 * 9 + 2 + 2
     assert [job.point.tag for job in jobs if job.bench == "loop"] == ["x1", "x4"]
+    assert [job.point.tag for job in jobs if job.bench == "drift"] == ["x3ss", "x3ff"]
     assert jobs[0] == Job(X1, "loop")
     assert jobs[0].command() == ["signoff", "sim", "signoff/cieda.toml", "loop", "--corner", "ss", "--at", "temp=-40",
                                  "-j", "1", "--out", "build/signoff/xing_x1_loop"]
-    assert Job(X3, "model").cores == 2 and Job(X3, "line").cores == 1
+    assert Job(X3, "model").cores == 2 and Job(X3, "drift").cores == 2 and Job(X3, "line").cores == 1
     assert Job(X3, "line").command()[5:10] == ["ff", "--at", "res_scale=1.2", "--at", "cap_scale=1.2"]
     only = crossings.make_jobs(["X3", "line,pump"])
     assert {(job.point.tag, job.bench) for job in only} == {
@@ -143,6 +144,9 @@ def test_jobs_and_their_commands():
     assert Job(X4, "loop").command() == ["signoff", "sim", "signoff/cieda.toml", "loop", "--corner", "tt", "--at",
                                          "temp=-40", "-j", "1", "--out", "build/signoff/xing_x4_loop"]
     assert [job.bench for job in crossings.make_jobs(["X4"])] == ["loop", *crossings.BLOCK_BENCHES]
+    assert [job.bench for job in crossings.make_jobs(["x3ss"])] == [*crossings.BLOCK_BENCHES, "drift"]
+    with pytest.raises(CrossingsError, match="the drift bench at X3's ss and ff points only"):
+        crossings.make_jobs(["X4", "drift"])
 
 
 def test_bad_only_names_stop():
