@@ -587,3 +587,39 @@ Its runs stand for their points and benches in place of the records above; each 
 ### Missed or not measured
 
 - none
+
+## A later record: X3; vwin, drift
+
+Commit f68b0b7 "The drift bench: a part locked at either end of -40 to 125 C held while the die moves to the other end (benches/drift.py, no row: the model fitted and searched at both ends at the corner's process, supply and passives, 0.6 to 1.2 GHz in 0.1 GHz steps, each band's lock point at the other end on the transistor line's short chain against the vwin block's trips there); the crossings run it at X3's ss and ff points and expect drift_ends_margin_mv at least 0 and every search locked (ff_cold's point is ff's there); the cold start moves from the model bench into cieda.modeldeck.cold_start, shared by both" (tree clean); made 2026-12-24 10:56 by `python -m cieda.crossings --only X3 vwin drift --cores 3`.
+
+Its runs stand for their points and benches in place of the records above; each is read as the first record says. Where a point scales a passive (X3), vwin and refdet run as the command benches vwin_command and refdet_command: the same decks, unchanged, on signoff's header and netlist (signoff refuses res_scale and cap_scale on a deck bench whose own text never names them, though these decks' cells use them); their rows are judged from the figures they print.
+
+### Runs
+
+| crossing | point | bench | run folder | exit | core (s) | wall (s) | finished | problem |
+|---|---|---|---|---|---|---|---|---|
+| X3 | ss res_scale=0.8 cap_scale=0.8 | vwin (as vwin_command) | build/signoff/xing_x3ss_vwin | 0 | 22 | 25 | 2026-12-24 10:56 |  |
+| X3 | ss res_scale=0.8 cap_scale=0.8 | drift | build/signoff/xing_x3ss_drift | 0 | 876 | 535 | 2026-12-24 11:05 |  |
+| X3 | ff res_scale=1.2 cap_scale=1.2 | vwin (as vwin_command) | build/signoff/xing_x3ff_vwin | 0 | 20 | 20 | 2026-12-24 10:57 |  |
+| X3 | ff res_scale=1.2 cap_scale=1.2 | drift | build/signoff/xing_x3ff_drift | 0 | 957 | 595 | 2026-12-24 11:15 |  |
+| X3 | ff_cold res_scale=1.2 cap_scale=1.2 | vwin (as vwin_command) | build/signoff/xing_x3ffcold_vwin | 0 | 21 | 25 | 2026-12-24 10:57 |  |
+
+### X3: passives against transistors
+
+| point | bench | row or check | limit | figure | status | note |
+|---|---|---|---|---|---|---|
+| ss res_scale=0.8 cap_scale=0.8 | vwin | accept_margin_low | >= 20 mV | 46.623 | met | accept_margin_lo_mv as vwin_command printed it |
+| ss res_scale=0.8 cap_scale=0.8 | vwin | accept_margin_high | >= 20 mV | 9.7146 | MISSED | accept_margin_hi_mv as vwin_command printed it |
+| ss res_scale=0.8 cap_scale=0.8 | drift | drift_ends_margin_mv | >= 0 | -25.4 | MISSED | drift bench: a part locked at either end keeps its lock at the other |
+| ss res_scale=0.8 cap_scale=0.8 | drift | drift_not_locked | = 0 | 0 | met | drift bench: every search locks |
+| ff res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_low | >= 20 mV | 51.955 | met | accept_margin_lo_mv as vwin_command printed it |
+| ff res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_high | >= 20 mV | 121.43 | met | accept_margin_hi_mv as vwin_command printed it |
+| ff res_scale=1.2 cap_scale=1.2 | drift | drift_ends_margin_mv | >= 0 | 64.2 | met | drift bench: a part locked at either end keeps its lock at the other |
+| ff res_scale=1.2 cap_scale=1.2 | drift | drift_not_locked | = 0 | 0 | met | drift bench: every search locks |
+| ff_cold res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_low | >= 20 mV | 52.143 | met | accept_margin_lo_mv as vwin_command printed it |
+| ff_cold res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_high | >= 20 mV | 218.89 | met | accept_margin_hi_mv as vwin_command printed it |
+
+### Missed or not measured
+
+- X3 `ss res_scale=0.8 cap_scale=0.8` vwin accept_margin_high: MISSED (9.7146 against >= 20 mV); accept_margin_hi_mv as vwin_command printed it
+- X3 `ss res_scale=0.8 cap_scale=0.8` drift drift_ends_margin_mv: MISSED (-25.4 against >= 0); drift bench: a part locked at either end keeps its lock at the other
