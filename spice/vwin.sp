@@ -1,4 +1,4 @@
-* vwin: window comparators on vctl: vhi from a pump replica, the others from fixed references
+* vwin: window comparators on vctl: vhi from a pump replica, the others from one resistor string
 
 .include ../build/xschem/inv.spice
 
@@ -126,20 +126,14 @@ Cx x vss {cwire}
 Cxd2 xd2 vss {cwire}
 Cxd1 xd1 vss {cwire}
 
-* vil and vlo: one string across the supply, flat over temperature as the line's low lock points
-Rs1 vdd til {820k*res_scale} ; til 0.414 vdd: 0.29 V at tt
+* vih's threshold, vil and vlo: one string across the supply, ratios alone, whatever the resistors' spread
+Rs0 vdd tih {710k*res_scale} ; tih 0.493 vdd: 0.345 V at tt
+Rs1 tih til {110k*res_scale} ; til 0.414 vdd: 0.29 V at tt
 Rs2 til tlo {100k*res_scale} ; tlo 0.343 vdd: 0.24 V, over the pump's floor cold
 Rs3 tlo vss {480k*res_scale} ; 1.4 Mohm in all, 0.5 uA
-Ctil til vss {20f*cap_scale} ; steadies the tap against the comparator
-Ctlo tlo vss {20f*cap_scale} ; as Ctil
-
-* vih's reference: a fraction of an NMOS diode at its zero-temperature-coefficient point
-Nzp zt pb vdd vdd pmos_lvt l=60n nfin=24 ; twice pb's current, 5 uA
-Nzd zt zt vss vss nmos_lvt l=80n nfin=1 ; 0.41 V within 7 mV from -40 to 125 C at 5 uA
-Rz1 zt tih {117k*res_scale} ; tih 0.88 of zt, 0.36 V
-Rz2 tih vss {883k*res_scale} ; 1 Mohm, 0.4 uA
-Czt zt vss {cwire}
-Ctih tih vss {20f*cap_scale} ; as Ctil
+Ctih tih vss {20f*cap_scale} ; steadies the tap against the comparator
+Ctil til vss {20f*cap_scale} ; as Ctih
+Ctlo tlo vss {20f*cap_scale} ; as Ctih
 
 * vhi: NMOS pair, vctl against x
 Nhat hat nb vss vss nmos_lvt l=60n nfin=1 ; tail, 0.83 uA
@@ -156,10 +150,10 @@ Chat hat vss {cwire}
 Cha1 ha1 vss {cwire}
 Cha2 ha2 vss {cwire}
 
-* vih: as vhi against tih, tripping n kT/q ln 8 over it (0.2 mV/K, as the line's high lock points warm)
+* vih: as vhi against tih, tripping n kT/q ln 16 over it (0.28 mV/K, as the line's high lock points warm)
 Nit it nb vss vss nmos_lvt l=60n nfin=1 ; tail
 Ni1 ia1 vctl it vss nmos_lvt l=60n nfin=1 m=2 ; input vctl, weak inversion
-Ni2 ia2 tih it vss nmos_lvt l=60n nfin=1 m=16 ; input threshold, eight times Ni1: 60 mV at 25 C
+Ni2 ia2 tih it vss nmos_lvt l=60n nfin=1 m=32 ; input threshold, 16 times Ni1: 76 mV at 25 C
 Nil1 ia1 ia1 vdd vdd pmos_lvt l=60n nfin=4 ; diode load
 Nil2 ia2 ia2 vdd vdd pmos_lvt l=60n nfin=4 ; diode load
 Nix1 ia1 ia2 vdd vdd pmos_lvt l=60n nfin=1 ; hysteresis
