@@ -453,9 +453,15 @@ gives.
      - fixed; the drift over temperature is the next row's
    * - drift: a band locked at 25 C lost lock at 125 C
      - high
-     - vil and vlo from a string, vih from a zero-TC diode, rising with temperature (failure note
-       vwin-drift-window)
+     - vil and vlo from a string, vih rising with temperature by its pair's fin ratio (failure
+       note vwin-drift-window)
      - model bench in CI, every corner: ``drift_margin``
+     - fixed
+   * - drift: low resistors on a slow die raised vih, a band locked cold lost lock hot
+     - high
+     - vih's threshold a tap of the vil and vlo string, its pair 16:1 (failure note
+       vwin-drift-resistor-spread)
+     - drift bench at X3's points, the crossings' record: ``drift_ends_margin_mv``
      - fixed
    * - manual and hold mode failed in a band auto mode keeps as it stands
      - medium

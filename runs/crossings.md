@@ -623,3 +623,38 @@ Its runs stand for their points and benches in place of the records above; each 
 
 - X3 `ss res_scale=0.8 cap_scale=0.8` vwin accept_margin_high: MISSED (9.7146 against >= 20 mV); accept_margin_hi_mv as vwin_command printed it
 - X3 `ss res_scale=0.8 cap_scale=0.8` drift drift_ends_margin_mv: MISSED (-25.4 against >= 0); drift bench: a part locked at either end keeps its lock at the other
+
+## A later record: X3; vwin, drift
+
+Commit dc4a88c "vwin: vih's threshold from the resistor string (tih 0.493 of vdd, Rs0 710k over the old string's top) in place of the NMOS diode fed from pb, its comparator's pair at 16:1 (n kT/q ln 16, 0.28 mV/K) in place of 8:1, so vih follows no resistor spread: the diode's current, (vdd - Vgs) / Rref, and the pair's step grew with it, vih 26 mV higher at -40 C with resistors x0.8 than x1.2 at ss, where a part locked cold in band 2 at 1.0 GHz passed vhi by 125 C. DC sweeps of the block (modelfit's) over tt, ss, ff x -40, 25, 125 C x res_scale 0.8, 1.0, 1.2: vih within 1.5 mV over the resistors' spread (26 to 38 mV before), at tt as before to 0.2 mV (0.405, 0.421, 0.448 V); ss 0.387, 0.403, 0.431 V; ff 0.421, 0.439, 0.465 V; the four ends' trips from a ramped supply agree with the DC-started ramp within 0.6 mV at tt, ss, ff, ff_cold and ss x0.8 at -40 and 125 C. The drift bench (signoff sim drift, uncommitted tree equal to this commit): drift_ends_margin_mv 45.6 mV at ss x0.8 (-25.4 before), 66.2 at ff x1.2 (64.2), at the corners 69.0 (tt), 29.0 (ss), 60.7 (ff); X3's vwin deck: accept_margin_high 60.2 mV at ss x0.8 (9.7 before)" (tree clean); made 2026-12-24 14:15 by `python -m cieda.crossings --only X3 vwin drift --cores 3`.
+
+Its runs stand for their points and benches in place of the records above; each is read as the first record says. Where a point scales a passive (X3), vwin and refdet run as the command benches vwin_command and refdet_command: the same decks, unchanged, on signoff's header and netlist (signoff refuses res_scale and cap_scale on a deck bench whose own text never names them, though these decks' cells use them); their rows are judged from the figures they print.
+
+### Runs
+
+| crossing | point | bench | run folder | exit | core (s) | wall (s) | finished | problem |
+|---|---|---|---|---|---|---|---|---|
+| X3 | ss res_scale=0.8 cap_scale=0.8 | vwin (as vwin_command) | build/signoff/xing_x3ss_vwin | 0 | 22 | 25 | 2026-12-24 14:15 |  |
+| X3 | ss res_scale=0.8 cap_scale=0.8 | drift | build/signoff/xing_x3ss_drift | 0 | 899 | 640 | 2026-12-24 14:26 |  |
+| X3 | ff res_scale=1.2 cap_scale=1.2 | vwin (as vwin_command) | build/signoff/xing_x3ff_vwin | 0 | 18 | 20 | 2026-12-24 14:16 |  |
+| X3 | ff res_scale=1.2 cap_scale=1.2 | drift | build/signoff/xing_x3ff_drift | 0 | 1006 | 740 | 2026-12-24 14:38 |  |
+| X3 | ff_cold res_scale=1.2 cap_scale=1.2 | vwin (as vwin_command) | build/signoff/xing_x3ffcold_vwin | 0 | 23 | 25 | 2026-12-24 14:16 |  |
+
+### X3: passives against transistors
+
+| point | bench | row or check | limit | figure | status | note |
+|---|---|---|---|---|---|---|
+| ss res_scale=0.8 cap_scale=0.8 | vwin | accept_margin_low | >= 20 mV | 46.589 | met | accept_margin_lo_mv as vwin_command printed it |
+| ss res_scale=0.8 cap_scale=0.8 | vwin | accept_margin_high | >= 20 mV | 60.244 | met | accept_margin_hi_mv as vwin_command printed it |
+| ss res_scale=0.8 cap_scale=0.8 | drift | drift_ends_margin_mv | >= 0 | 45.6 | met | drift bench: a part locked at either end keeps its lock at the other |
+| ss res_scale=0.8 cap_scale=0.8 | drift | drift_not_locked | = 0 | 0 | met | drift bench: every search locks |
+| ff res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_low | >= 20 mV | 51.828 | met | accept_margin_lo_mv as vwin_command printed it |
+| ff res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_high | >= 20 mV | 74.906 | met | accept_margin_hi_mv as vwin_command printed it |
+| ff res_scale=1.2 cap_scale=1.2 | drift | drift_ends_margin_mv | >= 0 | 66.2 | met | drift bench: a part locked at either end keeps its lock at the other |
+| ff res_scale=1.2 cap_scale=1.2 | drift | drift_not_locked | = 0 | 0 | met | drift bench: every search locks |
+| ff_cold res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_low | >= 20 mV | 51.881 | met | accept_margin_lo_mv as vwin_command printed it |
+| ff_cold res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_high | >= 20 mV | 178.65 | met | accept_margin_hi_mv as vwin_command printed it |
+
+### Missed or not measured
+
+- none
