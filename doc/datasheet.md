@@ -474,11 +474,13 @@ to its headroom. The replica tracks process, supply and temperature as the pump 
 current follows vctl as the pump's does: it is biased from a copy of the bias block's unit-current
 sink, a quarter of it into the replica branch, through nq and pt, which stand for nb and pb in the
 same mirror steps (a step more or less moves a ratio by a few per cent through the devices' output
-conductance). The other three thresholds come from fixed references, because the lock points they
-guard do not follow the pump: vlo and vil from one resistor string across the supply (0.343 and
-0.414 of vdd), vih from an NMOS diode at its zero-temperature-coefficient point (l = 80n at 5 uA,
-0.41 V), divided to 0.88 of it and raised by its comparator's pair, whose threshold side has eight
-times the fins of the vctl side, by n kT/q ln 8: about 60 mV at 25 C, rising 0.2 mV/K. vlo lies
+conductance). The other three thresholds come from one resistor string across the
+supply, because the lock points they guard do not follow the pump: vlo and vil at 0.343 and 0.414
+of vdd, and vih's threshold at 0.493 of vdd, raised by its comparator's pair, whose threshold side
+has 16 times the fins of the vctl side, by n kT/q ln 16: about 76 mV at 25 C, rising 0.28 mV/K.
+Being ratios of one string, they follow no resistor spread: vih moves under 1.5 mV from resistors
+x0.8 to x1.2 at tt, ss and ff at -40, 25 and 125 C (the fit's DC sweeps of the block; a reference
+whose current came through a resistor moved it 26 to 38 mV, failure note vwin-drift-resistor-spread). vlo lies
 above the pump's lower window edge at every corner and temperature: the edge moves only from 0.17
 to 0.20 V over -40 to 125 C, where the earlier replica of it put vlo 20 mV over it at 125 C and
 100 mV over it at -40 C (failure note vwin-drift-window).
@@ -490,12 +492,18 @@ low in the window (the starve devices near their zero-temperature-coefficient po
 it they rise as the part warms, the tuning curve flattening while vhi falls: band 2's 1.2 GHz lock
 point at tt moved from 0.50 V at 25 C to 0.65 V at 125 C, against vhi 0.51 V there, under the
 earlier window (failure note vwin-drift-window). So the accept
-window is set where the lock points are safe: at tt vil 0.284, 0.285 and 0.287 V at -40, 25 and 125
-C, vih 0.409, 0.426 and 0.453 V, following the line's own drift (the vwin bench at tt and those
-temperatures, signoff sim on commit 1dca350). The model bench's row drift_margin
-checks it at each corner: every reference from 0.6 to 1.2 GHz in 0.1 GHz steps, the band the auto
-search locks in held while the die moves to each end of -40 to 125 C, the lock point there on the
-transistor line against vlo and vhi there (cieda.drift).
+window is set where the lock points are safe: at tt vil 0.284, 0.284 and 0.287 V at -40, 25 and 125
+C, vih 0.409, 0.426 and 0.454 V, following the line's own drift (the vwin bench at tt and those
+temperatures, signoff sim on commit dc4a88c). The model bench's row drift_margin checks it at each
+corner: every reference from 0.6 to 1.2 GHz in 0.1 GHz steps, the band the auto search locks in
+held while the die moves to each end of -40 to 125 C, the lock point there on the transistor line
+against vlo and vhi there (cieda.drift). The drift bench, outside CI, searches at both ends of the
+range instead, with the model fitted at each, and holds each band while the die moves to the other
+end: its least margin reads 69.0 mV at tt, 29.0 at ss and 60.7 at ff (ff_cold's the same, the same
+process, supply and passives), and at the crossing X3, where the resistors' and capacitors' spread
+runs against the process's, 45.6 mV at ss with x0.8 and 66.2 at ff with x1.2 (signoff sim of the
+drift bench at the corners, on a working tree whose benches and blocks equal those of commit dc4a88c; the crossings' record of X3 for the
+crossing).
 
 Comparators: the comparator with internal hysteresis of Allen and Holberg, "CMOS Analog Circuit
 Design", section 8.4: a differential pair with a cross-coupled load (the cross devices a quarter
@@ -788,66 +796,68 @@ The window comparators drawn alike (the spe_mismatch bench at tt and ss, on the 
 
 ## Block figures
 
-Every figure that each block bench printed, at each corner: signoff sim of the block benches at every corner, commit 718e124, 2026-12-21. The benches' files name what each figure is (the decks' measures, the Python benches' docstrings). Its circuits are this datasheet's but for the bias block's pbias replica, which the line's second cut made m = N lines; the pump bench holds that block, so its figures are of the first cut's replica.
+Every figure that each block bench printed, at each corner: signoff sim of the block benches at every corner, commit 2ef83f7, 2026-12-24. The benches' files name what each figure is (the decks' measures, the Python benches' docstrings). Its circuits are this datasheet's but for the bias block's pbias replica, which the line's second cut made m = N lines; the pump bench holds that block, so its figures are of the first cut's replica.
 
 ### vwin
 
 | figure | tt | ss | ff | ff_cold |
 |---|---|---|---|---|
-| vhi_v | 0.56 | 0.4987 | 0.5441 | 0.6043 |
-| vih_v | 0.5346 | 0.4736 | 0.5132 | 0.5774 |
-| vlo_v | 0.2556 | 0.1842 | 0.1874 | 0.286 |
-| vil_v | 0.3214 | 0.2519 | 0.2751 | 0.3566 |
-| vhi_back | 0.5487 | 0.4813 | 0.5325 | 0.5956 |
-| vih_back | 0.522 | 0.4541 | 0.5003 | 0.5675 |
-| vlo_back | 0.2776 | 0.2017 | 0.1997 | 0.3039 |
-| vil_back | 0.3517 | 0.2809 | 0.2924 | 0.3772 |
-| accept_margin_lo_mv | 65.76 | 67.69 | 87.65 | 70.58 |
-| accept_margin_hi_mv | 25.4 | 25.06 | 30.85 | 26.9 |
-| hyst_mv | 30.3 | 28.95 | 17.3 | 20.62 |
-| vwin_power_uw | 38.05 | 25.07 | 53.69 | 59.01 |
+| vhi_v | 0.5601 | 0.4986 | 0.544 | 0.6043 |
+| vih_v | 0.4262 | 0.4359 | 0.471 | 0.427 |
+| vlo_v | 0.2351 | 0.2249 | 0.2505 | 0.2471 |
+| vil_v | 0.2845 | 0.2716 | 0.3023 | 0.2991 |
+| vhi_back | 0.549 | 0.4816 | 0.5327 | 0.5958 |
+| vih_back | 0.415 | 0.4238 | 0.4607 | 0.417 |
+| vlo_back | 0.2455 | 0.2359 | 0.2598 | 0.2562 |
+| vil_back | 0.2949 | 0.2827 | 0.3116 | 0.3082 |
+| accept_margin_lo_mv | 49.32 | 46.72 | 51.82 | 52 |
+| accept_margin_hi_mv | 133.9 | 62.69 | 73.02 | 177.4 |
+| hyst_mv | 11.25 | 16.92 | 11.29 | 9.998 |
+| vwin_power_uw | 32.64 | 21.53 | 45.78 | 50.52 |
 
 ### pump
 
 | figure | tt | ss | ff | ff_cold |
 |---|---|---|---|---|
-| win_lo_v | 0.1843 | 0.1682 | 0.1662 | 0.1887 |
-| win_hi_v | 0.5642 | 0.5137 | 0.5666 | 0.6058 |
-| win_mid_v | 0.3742 | 0.3409 | 0.3664 | 0.3972 |
-| updn_mismatch_pct | 2.703 | 2.055 | 1.59 | 2.671 |
-| icp0_ua | 11.05 | 6.943 | 14.79 | 17.77 |
-| icp1_ua | 22.1 | 13.89 | 29.57 | 35.54 |
-| icp2_ua | 33.15 | 20.83 | 44.36 | 53.3 |
-| icp3_ua | 44.21 | 27.77 | 59.15 | 71.07 |
-| leak_na | -0.3426 | -3.199 | -3.832 | -0.4858 |
-| leak_ps_1g2 | 0.01287 | 0.2004 | 0.1945 | 0.01129 |
-| leak_ps_600 | 0.02575 | 0.4009 | 0.389 | 0.02257 |
+| win_lo_v | 0.1843 | 0.1682 | 0.1662 | 0.1886 |
+| win_hi_v | 0.5643 | 0.5139 | 0.5668 | 0.6059 |
+| win_mid_v | 0.3743 | 0.341 | 0.3665 | 0.3973 |
+| updn_mismatch_pct | 2.724 | 2.094 | 1.6 | 2.682 |
+| icp0_ua | 11.06 | 6.938 | 14.78 | 17.79 |
+| icp1_ua | 22.12 | 13.88 | 29.56 | 35.58 |
+| icp2_ua | 33.18 | 20.81 | 44.34 | 53.37 |
+| icp3_ua | 44.24 | 27.75 | 59.12 | 71.16 |
+| leak_na | -0.3748 | -3.263 | -3.913 | -0.5093 |
+| leak_ps_1g2 | 0.0141 | 0.2051 | 0.1942 | 0.01185 |
+| leak_ps_600 | 0.0282 | 0.4103 | 0.3885 | 0.0237 |
 | leak_code | 0 | 0 | 0 | 0 |
-| icp_least_ua | 7.462 | 4.738 | 9.609 | 11.88 |
-| pump_power_uw | 16.12 | 9.602 | 21.95 | 27.46 |
-| bias_power_uw | 25.59 | 14.99 | 34.45 | 43.46 |
-| pump_offset_ps_1g2 | 2.091 | 3.797 | 2.307 | 0.5371 |
-| pump_offset_ps_600 | 0.7436 | 2.223 | 1.086 | -0.684 |
-| icoarse_ua | 21.81 | 13.74 | 29.34 | 35.07 |
-| dn_cut_na | 0.03069 | 0.03206 | 0.06868 | 0.04795 |
+| icp_least_ua | 7.481 | 4.743 | 9.622 | 11.93 |
+| pump_power_uw | 16.09 | 9.579 | 21.89 | 27.43 |
+| bias_power_uw | 153.6 | 89.95 | 206.7 | 260.8 |
+| pump_offset_ps_1g2 | 2.089 | 3.8 | 2.311 | 0.5395 |
+| pump_offset_ps_600 | 0.7398 | 2.222 | 1.088 | -0.6817 |
+| icoarse_ua | 21.83 | 13.75 | 29.34 | 35.12 |
+| dn_cut_na | 0.03425 | 0.03766 | 0.07744 | 0.05047 |
 | precharge_ns | 6.507 | 11.94 | 4.573 | 3.628 |
+| core_s | 81.2 | 74.9 | 68.3 | 75 |
 
 ### pfd
 
 | figure | tt | ss | ff | ff_cold |
 |---|---|---|---|---|
-| pfd_overlap_ps | 22.23 | 29.47 | 20.71 | 17.65 |
-| pfd_skew_ps | -0.07629 | -0.08516 | -0.09096 | -0.07365 |
-| pfd_cross_ps | 0.3921 | 0.7147 | 0.4155 | 0.2719 |
-| pfd_delay_ps | 35.54 | 46.67 | 31.56 | 27.8 |
-| pfd_swing | 1.012 | 1.006 | 1.006 | 1.015 |
-| pfd_dead_zone_ps | 0.25 | 0.25 | 0.25 | 0.25 |
-| pfd_gain | 1.173 | 1.183 | 1.173 | 1.161 |
+| pfd_overlap_ps | 22.43 | 30.25 | 21.09 | 17.57 |
+| pfd_skew_ps | -0.3392 | -0.5178 | -0.2529 | -0.2246 |
+| pfd_cross_ps | 2.281 | 2.953 | 2.195 | 1.913 |
+| pfd_delay_ps | 34.49 | 44.9 | 31.24 | 27.45 |
+| pfd_swing | 1.017 | 1.011 | 1.01 | 1.021 |
+| pfd_dead_zone_ps | 0.5 | 0.5 | 0.25 | 0.25 |
+| pfd_gain | 1.148 | 1.151 | 1.152 | 1.135 |
 | pfd_first_pair_ok | 1 | 1 | 1 | 1 |
-| pfd_en_clear_ps | 43.48 | 56.41 | 39.76 | 34.9 |
-| pfd_overlap_600_ps | 22.24 | 29.49 | 20.72 | 17.65 |
+| pfd_en_clear_ps | 41.8 | 54.04 | 38.2 | 33.64 |
+| pfd_overlap_600_ps | 22.44 | 30.26 | 21.09 | 17.57 |
 | pfd_sign_600_ok | 1 | 1 | 1 | 1 |
-| pfd_power_uw | 9.648 | 8.703 | 13.09 | 11.42 |
+| pfd_power_uw | 12.56 | 11.24 | 17.35 | 14.98 |
+| core_s | 60.6 | 58 | 52.5 | 57.5 |
 
 ### cdet
 
@@ -914,6 +924,7 @@ Every figure that each block bench printed, at each corner: signoff sim of the b
 | xorbuf_asym_ps | 0.3493 | 1.129 | 0.03556 | -0.04607 |
 | djpp_tap8err_ps | 5.57 | 5.702 | 5.558 | 5.435 |
 | dj_growth_ps | 5.368 | 5.418 | 5.375 | 5.278 |
+| core_s | 0.3 | 0.2 | 0.2 | 0.3 |
 
 ### div4
 
@@ -1643,6 +1654,57 @@ Its runs stand for their points and benches in place of the records above; each 
 - vctl's change over each pair after the first, uV: 2.6 2.6 1.0 -202.0 -169.8 -141.0 -115.0 -90.9 -77.6; the bench: zero net charge at -1.355 ps (fit rms 1.11 uV over 9 pairs, under 5 % of their span); dv/de 50.10 uV/ps, G = -dv/de x K_line = 0.176; correction right
 - the model's settling run from the preset, phase error a cycle after arm, ps: 25.35 25.35 20.37 15.89 12.46 9.66 7.55 5.87 4.33 3.15 2.33 1.63 1.16 0.69 0.28 0.09 -0.03 -0.33 -0.39 -0.44 -0.51 -0.62 -0.93 -0.91 -0.90 -0.89 -0.88 -0.87 -0.86 -0.85 -0.83 -0.81 -0.78 -0.73; settled at -0.76346 ps; overshoot past it 0.16654 ps (free of overshoot)
 - what the figures mean here: the design failure note pump-window-cold-stack
+
+#### Missed or not measured
+
+- none
+
+### A later record: X3; vwin, drift
+
+Commit f68b0b7 "The drift bench: a part locked at either end of -40 to 125 C held while the die moves to the other end (benches/drift.py, no row: the model fitted and searched at both ends at the corner's process, supply and passives, 0.6 to 1.2 GHz in 0.1 GHz steps, each band's lock point at the other end on the transistor line's short chain against the vwin block's trips there); the crossings run it at X3's ss and ff points and expect drift_ends_margin_mv at least 0 and every search locked (ff_cold's point is ff's there); the cold start moves from the model bench into cieda.modeldeck.cold_start, shared by both" (tree clean); made 2026-12-24 10:56 by `python -m cieda.crossings --only X3 vwin drift --cores 3`.
+
+Its runs stand for their points and benches in place of the records above; each is read as the first record says. Where a point scales a passive (X3), vwin and refdet run as the command benches vwin_command and refdet_command: the same decks, unchanged, on signoff's header and netlist (signoff refuses res_scale and cap_scale on a deck bench whose own text never names them, though these decks' cells use them); their rows are judged from the figures they print.
+
+#### X3: passives against transistors
+
+| point | bench | row or check | limit | figure | status | note |
+|---|---|---|---|---|---|---|
+| ss res_scale=0.8 cap_scale=0.8 | vwin | accept_margin_low | >= 20 mV | 46.623 | met | accept_margin_lo_mv as vwin_command printed it |
+| ss res_scale=0.8 cap_scale=0.8 | vwin | accept_margin_high | >= 20 mV | 9.7146 | MISSED | accept_margin_hi_mv as vwin_command printed it |
+| ss res_scale=0.8 cap_scale=0.8 | drift | drift_ends_margin_mv | >= 0 | -25.4 | MISSED | drift bench: a part locked at either end keeps its lock at the other |
+| ss res_scale=0.8 cap_scale=0.8 | drift | drift_not_locked | = 0 | 0 | met | drift bench: every search locks |
+| ff res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_low | >= 20 mV | 51.955 | met | accept_margin_lo_mv as vwin_command printed it |
+| ff res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_high | >= 20 mV | 121.43 | met | accept_margin_hi_mv as vwin_command printed it |
+| ff res_scale=1.2 cap_scale=1.2 | drift | drift_ends_margin_mv | >= 0 | 64.2 | met | drift bench: a part locked at either end keeps its lock at the other |
+| ff res_scale=1.2 cap_scale=1.2 | drift | drift_not_locked | = 0 | 0 | met | drift bench: every search locks |
+| ff_cold res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_low | >= 20 mV | 52.143 | met | accept_margin_lo_mv as vwin_command printed it |
+| ff_cold res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_high | >= 20 mV | 218.89 | met | accept_margin_hi_mv as vwin_command printed it |
+
+#### Missed or not measured
+
+- X3 `ss res_scale=0.8 cap_scale=0.8` vwin accept_margin_high: MISSED (9.7146 against >= 20 mV); accept_margin_hi_mv as vwin_command printed it
+- X3 `ss res_scale=0.8 cap_scale=0.8` drift drift_ends_margin_mv: MISSED (-25.4 against >= 0); drift bench: a part locked at either end keeps its lock at the other
+
+### A later record: X3; vwin, drift
+
+Commit dc4a88c "vwin: vih's threshold from the resistor string (tih 0.493 of vdd, Rs0 710k over the old string's top) in place of the NMOS diode fed from pb, its comparator's pair at 16:1 (n kT/q ln 16, 0.28 mV/K) in place of 8:1, so vih follows no resistor spread: the diode's current, (vdd - Vgs) / Rref, and the pair's step grew with it, vih 26 mV higher at -40 C with resistors x0.8 than x1.2 at ss, where a part locked cold in band 2 at 1.0 GHz passed vhi by 125 C. DC sweeps of the block (modelfit's) over tt, ss, ff x -40, 25, 125 C x res_scale 0.8, 1.0, 1.2: vih within 1.5 mV over the resistors' spread (26 to 38 mV before), at tt as before to 0.2 mV (0.405, 0.421, 0.448 V); ss 0.387, 0.403, 0.431 V; ff 0.421, 0.439, 0.465 V; the four ends' trips from a ramped supply agree with the DC-started ramp within 0.6 mV at tt, ss, ff, ff_cold and ss x0.8 at -40 and 125 C. The drift bench (signoff sim drift, uncommitted tree equal to this commit): drift_ends_margin_mv 45.6 mV at ss x0.8 (-25.4 before), 66.2 at ff x1.2 (64.2), at the corners 69.0 (tt), 29.0 (ss), 60.7 (ff); X3's vwin deck: accept_margin_high 60.2 mV at ss x0.8 (9.7 before)" (tree clean); made 2026-12-24 14:15 by `python -m cieda.crossings --only X3 vwin drift --cores 3`.
+
+Its runs stand for their points and benches in place of the records above; each is read as the first record says. Where a point scales a passive (X3), vwin and refdet run as the command benches vwin_command and refdet_command: the same decks, unchanged, on signoff's header and netlist (signoff refuses res_scale and cap_scale on a deck bench whose own text never names them, though these decks' cells use them); their rows are judged from the figures they print.
+
+#### X3: passives against transistors
+
+| point | bench | row or check | limit | figure | status | note |
+|---|---|---|---|---|---|---|
+| ss res_scale=0.8 cap_scale=0.8 | vwin | accept_margin_low | >= 20 mV | 46.589 | met | accept_margin_lo_mv as vwin_command printed it |
+| ss res_scale=0.8 cap_scale=0.8 | vwin | accept_margin_high | >= 20 mV | 60.244 | met | accept_margin_hi_mv as vwin_command printed it |
+| ss res_scale=0.8 cap_scale=0.8 | drift | drift_ends_margin_mv | >= 0 | 45.6 | met | drift bench: a part locked at either end keeps its lock at the other |
+| ss res_scale=0.8 cap_scale=0.8 | drift | drift_not_locked | = 0 | 0 | met | drift bench: every search locks |
+| ff res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_low | >= 20 mV | 51.828 | met | accept_margin_lo_mv as vwin_command printed it |
+| ff res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_high | >= 20 mV | 74.906 | met | accept_margin_hi_mv as vwin_command printed it |
+| ff res_scale=1.2 cap_scale=1.2 | drift | drift_ends_margin_mv | >= 0 | 66.2 | met | drift bench: a part locked at either end keeps its lock at the other |
+| ff res_scale=1.2 cap_scale=1.2 | drift | drift_not_locked | = 0 | 0 | met | drift bench: every search locks |
+| ff_cold res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_low | >= 20 mV | 51.881 | met | accept_margin_lo_mv as vwin_command printed it |
+| ff_cold res_scale=1.2 cap_scale=1.2 | vwin | accept_margin_high | >= 20 mV | 178.65 | met | accept_margin_hi_mv as vwin_command printed it |
 
 #### Missed or not measured
 
