@@ -18,7 +18,7 @@ Figures (END, OTHER: m40, 125):
   drift_ends_margin_mv          least over both ends' cases: the held lock point's distance inside
                                 [vlo, vhi] at the other end (mV, negative outside; a lock point past
                                 vdd reads as if at vdd, a bound)
-  drift_not_locked              cases whose search did not lock within MAX_CYCLES (their last band
+  drift_not_locked              cases whose search did not lock within modeldeck.COLD_CYCLES (their last band
                                 is held all the same)
   END_TAG_band, END_TAG_code, END_TAG_cycles    the search's band, pump code and cycles to lock at END
   END_TAG_vctl_OTHER, END_TAG_drift_OTHER_mv    the held lock point and its margin at the other end
@@ -40,7 +40,6 @@ from cieda.spice import SpiceError, environment, figures  # noqa: E402
 
 REFS = (0.6e9, 0.7e9, 0.8e9, 0.9e9, 1.0e9, 1.1e9, 1.2e9)   # Hz, 50 % duty
 DUTY = 0.5
-MAX_CYCLES = 1100    # as the model bench: the row lock_time's 1000 and a margin
 PARALLEL = 2         # the two ends at a time
 
 
@@ -62,7 +61,7 @@ def searched(header, netlist, folder, t0, temp):
     found = []
     for fref in REFS:
         name = f"{drift.tag(temp)}_{tag(fref)}"
-        cycles, band, code, locked = modeldeck.cold_start(hdr, path, sub, fref, DUTY, MAX_CYCLES, name, note)
+        cycles, band, code, locked = modeldeck.cold_start(hdr, path, sub, fref, DUTY, modeldeck.COLD_CYCLES, name, note)
         found.append((tag(fref), band, code, cycles, locked))
     return hdr, params, found
 

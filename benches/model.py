@@ -54,7 +54,7 @@ from cieda.spice import SpiceError, environment, figures  # noqa: E402
 
 CASES = [(0.6e9, 0.5), (0.7e9, 0.5), (0.8e9, 0.5), (0.9e9, 0.5), (1.0e9, 0.5), (1.1e9, 0.5), (1.2e9, 0.5),
          (0.6e9, 0.4), (0.6e9, 0.6), (1.2e9, 0.4), (1.2e9, 0.6)]
-MAX_CYCLES = 1100    # the row's 1000 and a margin: a case not locked by then reads over the limit
+MAX_CYCLES = modeldeck.COLD_CYCLES  # a case not locked by then reads over the limit
 PARALLEL = 2         # cases run at a time
 
 

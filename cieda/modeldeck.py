@@ -82,6 +82,7 @@ LOGIC_DIGITAL = [bit for bit in ctrlbits.INPUTS[:9] + ctrlbits.OUTPUTS if bit !=
 WATCH = ("locked", "cal_fail", "lol", "arm", "ref_ok")  # nodes a script's Until may wait on
 SYNC_MAX = 1e-6     # longest common period of the clocks a Switch joins (s)
 SYNC_MARGIN = 50e-12  # least distance of a Switch's instant from any edge of its two sources (s)
+COLD_CYCLES = 1100  # a cold start's run, reference cycles: the row lock_time's 1000 and a margin
 
 
 @dataclass

@@ -153,13 +153,14 @@ to its headroom. The replica tracks process, supply and temperature as the pump 
 current follows vctl as the pump's does: it is biased from a copy of the bias block's unit-current
 sink, a quarter of it into the replica branch, through nq and pt, which stand for nb and pb in the
 same mirror steps (a step more or less moves a ratio by a few per cent through the devices' output
-conductance). The other three thresholds come from one resistor string across the
-supply, because the lock points they guard do not follow the pump: vlo and vil at 0.343 and 0.414
-of vdd, and vih's threshold at 0.493 of vdd, raised by its comparator's pair, whose threshold side
-has 16 times the fins of the vctl side, by n kT/q ln 16: about 76 mV at 25 C, rising 0.28 mV/K.
-Being ratios of one string, they follow no resistor spread: vih moves under 1.5 mV from resistors
-x0.8 to x1.2 at tt, ss and ff at -40, 25 and 125 C (the fit's DC sweeps of the block; a reference
-whose current came through a resistor moved it 26 to 38 mV, failure note vwin-drift-resistor-spread). vlo lies
+conductance). The other three thresholds come from one resistor string across the supply, because
+the lock points they guard do not follow the pump: vlo and vil at 0.343 and 0.414 of vdd, and vih's
+threshold at 0.493 of vdd, raised by its comparator's pair, whose threshold side has 16 times the
+fins of the vctl side, by n kT/q ln 16: about 76 mV at 25 C, rising 0.28 mV/K. Being ratios of one
+string, they follow no resistor spread: vih moves under 1.5 mV from resistors x0.8 to x1.2 at tt,
+ss and ff at -40, 25 and 125 C (the fit's DC sweeps of the block of commit dc4a88c, run by a script
+outside the repository; a reference whose current came through a resistor moved it 26 to 38 mV,
+failure note vwin-drift-resistor-spread). vlo lies
 above the pump's lower window edge at every corner and temperature: the edge moves only from 0.17
 to 0.20 V over -40 to 125 C, where the earlier replica of it put vlo 20 mV over it at 125 C and
 100 mV over it at -40 C (failure note vwin-drift-window).
@@ -178,11 +179,11 @@ corner: every reference from 0.6 to 1.2 GHz in 0.1 GHz steps, the band the auto 
 held while the die moves to each end of -40 to 125 C, the lock point there on the transistor line
 against vlo and vhi there (cieda.drift). The drift bench, outside CI, searches at both ends of the
 range instead, with the model fitted at each, and holds each band while the die moves to the other
-end: its least margin reads 69.0 mV at tt, 29.0 at ss and 60.7 at ff (ff_cold's the same, the same
-process, supply and passives), and at the crossing X3, where the resistors' and capacitors' spread
-runs against the process's, 45.6 mV at ss with x0.8 and 66.2 at ff with x1.2 (signoff sim of the
-drift bench at the corners, on a working tree whose benches and blocks equal those of commit dc4a88c; the crossings' record of X3 for the
-crossing).
+end: its least margin reads 69.0 mV at tt, 29.0 at ss and 60.7 at ff, which stands for ff_cold too
+(the same process, supply and passives), and at the crossing X3, where the resistors' and
+capacitors' spread runs against the process's, 45.6 mV at ss with x0.8 and 66.2 at ff with x1.2
+(signoff sim of the drift bench at the corners, on a working tree whose benches and blocks equal
+those of commit dc4a88c; the crossings' record of X3 for the crossing).
 
 Comparators: the comparator with internal hysteresis of Allen and Holberg, "CMOS Analog Circuit
 Design", section 8.4: a differential pair with a cross-coupled load (the cross devices a quarter
