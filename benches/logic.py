@@ -7,8 +7,9 @@ the model's fit needs is in its `cell` list. All in this run, at this corner:
           model_params.sp in the run's folder
   logic   rtl/*.sv compiled by Icarus into the run's folder (the logic as it stands, not a build)
   cases   cieda.logiccases: runs of the model deck (cieda.modeldeck) with the logic through
-          d_cosim; lock at 0.6, 0.75, 0.9, 1.05 and 1.2 GHz; 40 % duty at 0.6 GHz and 60 % at
-          1.2 GHz; the reference stopped and back; steps 0.6 -> 1.2 and 1.2 -> 0.6 GHz in auto
+          d_cosim; lock at 0.6, 0.75, 0.9, 1.05 and 1.2 GHz; cfg_lockcnt 0 at 1.2 GHz against a
+          run with the reset value 32; 40 % duty at 0.6 GHz and 60 % at 1.2 GHz; the reference
+          stopped and back; steps 0.6 -> 1.2 and 1.2 -> 0.6 GHz in auto
           and in hold mode; manual band right and wrong; rst_n in lock; search cases made in the
           fitted line (no band holds the reference, a gap between two bands, lock points in each
           margin zone, and the slowest band holding 0.6 GHz only in the lower margin zone, in manual
@@ -134,8 +135,16 @@ def run_cases(header, params, folder, vvp, table):
         else:
             result, asserts = results[case.run]
             problems = [f"the logic's assertion: {a}" for a in asserts[:2]]
+            extra = ()
+            if case.reference:
+                other = runs[case.reference]
+                if other.premise:
+                    raise SpiceError(f"case {case.name}: its reference run {other.name} was not made: {other.premise}")
+                ref_result, ref_asserts = results[case.reference]
+                problems += [f"the logic's assertion in {other.name}: {a}" for a in ref_asserts[:2]]
+                extra = ((ref_result, other.marks(ref_result)),)
             try:
-                problems += case.check(result, run.marks(result))
+                problems += case.check(result, run.marks(result), *extra)
             except VcdError as error:
                 raise SpiceError(f"case {case.name}: {error}") from None
         if not run.premise:

@@ -11,6 +11,8 @@ that begins with a lock shows that lock as well), but every case keeps its own v
     Run.params(params) -> the ModelParams the run uses (the fitted ones, or a case's own edit of
                           the fitted line, the design review R15)
     Case.check(result, marks) -> list of what was wrong (empty: pass); marks: {step label: time}
+    Case.check(result, marks, reference) -> the same, for a case that compares its run with another
+                          (Case.reference names it; reference: that run's (result, marks))
 
 Runs hold cfg_lockcnt at LOCKCNT, not the reset value 32, where the count is not what a case
 reads (the reset bench checks the reset value, the model bench locks with it): a lock costs the
@@ -252,7 +254,8 @@ class Case:
     name: str
     run: str
     expects: str                 # what the case expects, and the rule it checks
-    check: object = field(repr=False)  # (Result, marks) -> list of problems
+    check: object = field(repr=False)  # (Result, marks[, (Result, marks) of reference]) -> list of problems
+    reference: str = None        # the run the case compares its own with, or None
 
 
 def watch(f):
@@ -352,6 +355,43 @@ def _lock_case(f, run):
     return Case(f"lock_{tag(f)}", run,
                 f"from reset in auto mode at {f / 1e9:g} GHz: locked rises and stays, arm high, clk4x at "
                 f"4 x fref, cal_fail and lol low, vctl inside the accept window", check)
+
+
+def _lockcnt_case(lockcnt, f, run, reference):
+    """cfg_lockcnt lockcnt from reset at f: locked as with the reset value (the reference run), in
+    the band that it locked in, and that run's search stepped in FINE (else the case tests nothing)."""
+    def band_at_lock(res, m, what):
+        miss = _need(m, "lock", "watched")
+        if miss:
+            return None, None, [f"{what}: {miss}"]
+        t_lock = first(res.digital, "locked", md.RST_TIME, m["watched"])
+        if t_lock is None:
+            return None, None, [f"{what}: locked never rose"]
+        return t_lock, bus(res.digital, BAND, t_lock), []
+
+    def check(res, m, ref):
+        ref_res, ref_m = ref
+        _, ref_band, out = band_at_lock(ref_res, ref_m, f"the reset value's run ({reference})")
+        if not out:
+            t_fine = first(ref_res.digital, "fine_en", md.RST_TIME, ref_m["watched"])
+            if t_fine is None or len(band_history(ref_res.digital, t_fine, ref_m["watched"])) < 2:
+                out.append(f"the reset value's run ({reference}) made no step in FINE: the case tests nothing")
+        t_lock, band, miss = band_at_lock(res, m, f"cfg_lockcnt {lockcnt}")
+        if miss:
+            return out + miss
+        d = res.digital
+        out += lock_held(d, t_lock, m["watched"], lol=False)
+        out += [p for p in (holds(d, "lol", "0", md.RST_TIME, m["watched"]),
+                            holds(d, "cal_fail", "0", md.RST_TIME, m["watched"])) if p]
+        if ref_band is not None and band != ref_band:
+            out.append(f"locked in band {band}, not in band {ref_band} as with cfg_lockcnt {LOCKCNT_RESET}")
+        return out
+    return Case(f"lockcnt{lockcnt}_{tag(f)}", run,
+                f"from reset in auto mode at {f / 1e9:g} GHz with cfg_lockcnt {lockcnt}, where the reset value's "
+                f"search steps in FINE ({reference}): locked rises and stays, lol and cal_fail low, clk4x at 4 x fref, "
+                f"vctl inside the accept window, in the band that cfg_lockcnt {LOCKCNT_RESET} locks in. Rule: FINE "
+                f"judges a band only on samples taken after its entry or its last step, whatever cfg_lockcnt is",
+                check, reference=reference)
 
 
 def _duty_case(f, duty, run):
@@ -612,6 +652,13 @@ def runs(params, table):
         if f not in lock_runs:
             lock_runs[f] = add(Run(f"lock_{tag(f)}", f, steps=tuple(lock_steps(f))))
         cases.append(_lock_case(f, lock_runs[f]))
+
+    # the least lock count where FINE steps (at tt the search's first band lies above vih at 1.2 GHz),
+    # against the reset value's run
+    ref = add(Run(f"lockcnt{LOCKCNT_RESET}_{tag(F_SEARCH)}", F_SEARCH, steps=tuple(lock_steps(F_SEARCH)),
+                  lockcnt=LOCKCNT_RESET))
+    cases.append(_lockcnt_case(0, F_SEARCH, add(Run(f"lockcnt0_{tag(F_SEARCH)}", F_SEARCH,
+                                                     steps=tuple(lock_steps(F_SEARCH)), lockcnt=0)), ref))
 
     for f, duty in ((0.6e9, 0.4), (1.2e9, 0.6)):
         cases.append(_duty_case(f, duty, add(Run(f"duty_{tag(f, duty)}", f, duty, steps=tuple(lock_steps(f)),
