@@ -481,3 +481,9 @@ gives.
      - fixed-seed mismatch run of the pump's mirrors, the pfd and the tap buffers at held vctl
      - spe_mismatch bench in CI, every corner (as R16)
      - built; the row is missed (R16)
+   * - cfg_lockcnt 0 to 2: FINE judged on samples of the band before
+     - medium
+     - judged on samples of the present band; a search steps after 8 outside samples at least
+       (failure note logic-lockcnt-stale-samples)
+     - logic bench at tt: case ``lockcnt0_1g2``
+     - fixed

@@ -15,6 +15,8 @@ module cieda_ctrl #(
   parameter int unsigned HoldResetCycles     = 2,    // hold mode's RESET, no precharge
   parameter int unsigned CoarseSettleCycles  = 4,    // 2 synchroniser + 2 samples
   parameter int unsigned FineSettleCycles    = 4,    // FINE's settling before vhi, vlo
+  parameter int unsigned FreshCycles         = 2,    // FINE's judgements: the synchroniser's depth
+  parameter int unsigned OutsideCycles       = 8,    // a search's least outside count: a step's slew
   parameter int unsigned EndSettleCycles     = 32,   // an end band's settling, a slow slew
   parameter int unsigned LossCycles          = 4,    // bad cycles for loss of lock
   parameter int unsigned CoarseTimeoutCycles = 250,  // COARSE watchdog, at most 255
@@ -159,13 +161,26 @@ module cieda_ctrl #(
   logic       lost_q, lost_d;         // reference lost while locked
 
   // ---- Next state ----
-  logic [5:0] lock_target;
+  logic [5:0] lock_target, out_target;
+  logic       fresh;                  // FINE: the sample judged was taken after its entry or last step
   logic       in_lock_win, good_now, outside_now, bad_now;
   logic       coarse_slow, coarse_fast, coarse_done;
   logic       want_faster, want_slower;
   logic       searching;              // auto mode: steps allowed
 
   assign lock_target = (lockcnt_q == 6'd0) ? 6'd1 : lockcnt_q;
+  // FINE judges on samples of the present band: cnt_q restarts at FINE's entry and at each step,
+  // and the sample that win_ok_s to vil_s carry at cnt_q = c was taken at the (c - 1)th clk_l edge
+  // after that, so from cnt_q = FreshCycles on it was taken in FINE with the present band. The
+  // counts may still hold older samples, but no target of 1 or 2 (cfg_lockcnt 0 to 2) is met on
+  // them alone; a target of 3 or more is reached no earlier than cnt_q = 2 anyway.
+  assign fresh       = (cnt_q >= 8'(FreshCycles));
+  // A search steps only on a lock point settled outside the accept window: after FINE's entry or a
+  // step vctl may still be slewing toward the band's lock point (at ff and ff_cold, 0.6 and 0.7 GHz,
+  // rising from under vil): an outside count of 4 can end within that slew, one of 8 outlasts it at
+  // every corner and reference in the model. Manual and hold mode never step: there the count is
+  // cfg_lockcnt's. From cfg_lockcnt 8 on this floor is never reached.
+  assign out_target  = (searching && lock_target < 6'(OutsideCycles)) ? 6'(OutsideCycles) : lock_target;
   assign in_lock_win = asis_q ? (~vhi_s & ~vlo_s) : (~vih_s & ~vil_s);
   assign good_now    = win_ok_s & in_lock_win;
   assign outside_now = win_ok_s & (vih_s | vil_s);
@@ -188,9 +203,9 @@ module cieda_ctrl #(
 
   // FINE: lock point outside the accept window
   assign want_faster = (vih_hi2 & inside_q) | outer_high
-                     | (vih_s & outside_now & (out_q + 6'd1 >= lock_target));
+                     | (vih_s & outside_now & fresh & (out_q + 6'd1 >= out_target));
   assign want_slower = (vil_hi2 & inside_q) | outer_low
-                     | (vil_s & outside_now & (out_q + 6'd1 >= lock_target));
+                     | (vil_s & outside_now & fresh & (out_q + 6'd1 >= out_target));
 
   always_comb begin
     state_d    = state_q;
@@ -281,7 +296,7 @@ module cieda_ctrl #(
         out_d    = outside_now ? out_q + 6'd1 : '0;
         inside_d = inside_q | (vih_lo2 & vil_lo2);
         endw_d   = endw_q & ~(vhi_lo2 & vlo_lo2);
-        if (good_now && (good_q + 6'd1 >= lock_target)) begin
+        if (good_now && fresh && (good_q + 6'd1 >= lock_target)) begin
           state_d = StLocked;
           bad_d   = '0;
         end else if (mode_q == ModeHold) begin

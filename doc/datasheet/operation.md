@@ -35,7 +35,7 @@ them in RESET at the start of each search and holds them everywhere else.
 |---|---|---|
 | RESET (0) | vctl_rst high (precharge vctl to vdd, shortest delay), for 8 logic cycles | to COARSE (hold mode: to FINE after 2 cycles, no precharge) |
 | COARSE (1) | coarse_en: the coarse detector pulls vctl down monotonically | tap 4's rise meets tap 0's fall (early falls): to FINE; too slow at full drive or too fast: one band faster or slower, restart |
-| FINE (2) | fine_en, arm: the phase detector drives vctl, the pump code from the band's table entry | win_ok and vctl inside the window for cfg_lockcnt cycles: LOCKED; vctl leaves the accept window: one band toward it (auto mode), or the band kept as it stands (manual and hold mode, an end band, a band beside a rejected one) |
+| FINE (2) | fine_en, arm: the phase detector drives vctl, the pump code from the band's table entry | win_ok and vctl inside the window for cfg_lockcnt cycles: LOCKED; vctl outside the accept window for cfg_lockcnt cycles (at least 8 in a search, the slew after a step): one band toward it (auto mode), or the band kept as it stands (manual and hold mode, an end band, a band beside a rejected one); both judged from FINE's third cycle after its entry or a step on, on samples taken since |
 | LOCKED (3) | fine_en, arm, locked | win_ok low or vctl outside the window for 4 logic cycles: lol, RESET with a fresh search |
 | FAIL (4) | cal_fail, arm low, vctl parked at vdd | rst_n only |
 
