@@ -358,39 +358,36 @@ def _lock_case(f, run):
 
 
 def _lockcnt_case(lockcnt, f, run, reference):
-    """cfg_lockcnt lockcnt from reset at f: locked as with the reset value (the reference run), in
-    the band that it locked in, and that run's search stepped in FINE (else the case tests nothing)."""
-    def band_at_lock(res, m, what):
-        miss = _need(m, "lock", "watched")
-        if miss:
-            return None, None, [f"{what}: {miss}"]
-        t_lock = first(res.digital, "locked", md.RST_TIME, m["watched"])
-        if t_lock is None:
-            return None, None, [f"{what}: locked never rose"]
-        return t_lock, bus(res.digital, BAND, t_lock), []
+    """cfg_lockcnt lockcnt from reset at f: the lock case's checks, in the band that the reset
+    value's run (reference) locked in, and that run's search stepped in FINE (else the case tests
+    nothing)."""
+    locks = _lock_case(f, run).check
+
+    def band_at_lock(res, m):
+        """The band where locked first rose over the run's watch, or None."""
+        t_lock = None if m.get("watched") is None else first(res.digital, "locked", md.RST_TIME, m["watched"])
+        return None if t_lock is None else bus(res.digital, BAND, t_lock)
 
     def check(res, m, ref):
         ref_res, ref_m = ref
-        _, ref_band, out = band_at_lock(ref_res, ref_m, f"the reset value's run ({reference})")
-        if not out:
+        ref_band, out = band_at_lock(ref_res, ref_m), []
+        if ref_band is None:
+            out.append(f"the reset value's run ({reference}) never locked within its watch")
+        else:
             t_fine = first(ref_res.digital, "fine_en", md.RST_TIME, ref_m["watched"])
             if t_fine is None or len(band_history(ref_res.digital, t_fine, ref_m["watched"])) < 2:
                 out.append(f"the reset value's run ({reference}) made no step in FINE: the case tests nothing")
-        t_lock, band, miss = band_at_lock(res, m, f"cfg_lockcnt {lockcnt}")
-        if miss:
-            return out + miss
-        d = res.digital
-        out += lock_held(d, t_lock, m["watched"], lol=False)
-        out += [p for p in (holds(d, "lol", "0", md.RST_TIME, m["watched"]),
-                            holds(d, "cal_fail", "0", md.RST_TIME, m["watched"])) if p]
-        if ref_band is not None and band != ref_band:
+        out += locks(res, m)
+        band = band_at_lock(res, m)
+        if None not in (band, ref_band) and band != ref_band:
             out.append(f"locked in band {band}, not in band {ref_band} as with cfg_lockcnt {LOCKCNT_RESET}")
         return out
     return Case(f"lockcnt{lockcnt}_{tag(f)}", run,
                 f"from reset in auto mode at {f / 1e9:g} GHz with cfg_lockcnt {lockcnt}, where the reset value's "
                 f"search steps in FINE ({reference}): locked rises and stays, lol and cal_fail low, clk4x at 4 x fref, "
                 f"vctl inside the accept window, in the band that cfg_lockcnt {LOCKCNT_RESET} locks in. Rule: FINE "
-                f"judges a band only on samples taken after its entry or its last step, whatever cfg_lockcnt is",
+                f"judges a band only on samples taken after its entry or its last step, and a search steps "
+                f"only on a lock point settled outside the accept window, whatever cfg_lockcnt is",
                 check, reference=reference)
 
 
