@@ -39,6 +39,8 @@ from cieda import modelparams as mp
 LOCKCNT = 8          # cfg_lockcnt where the count is not what a case reads (see above)
 LOCKCNT_RESET = 32   # the register bank's reset value: the search cases that judge a band in FINE
 WATCH = 8            # logic cycles watched after each lock or failure
+SLEW_WATCH = 40      # logic cycles watched after a lock off 50 % duty: FINE starts at the coarse point, and
+                     # vctl's slew to the lock point takes up to 16 of them (ss, 1 GHz at 60 %, cfg_lockcnt 0)
 STOP_TIME = 200e-9   # the reference's stop (the design review R7)
 RST_LOW = 5e-9       # rst_n's pulse while locked
 REF_OK_MAX = 20e-9   # ref_ok falls within this of the last reference edge and rises within it of the first
@@ -264,6 +266,7 @@ def watch(f):
 
 def tag(f, duty=None):
     name = f"{f / 1e9:g}".replace(".", "g")
+    name = name if "g" in name else f"{name}g0"
     return name if duty is None else f"{name}_d{duty * 100:.0f}"
 
 
@@ -357,10 +360,12 @@ def _lock_case(f, run):
                 f"4 x fref, cal_fail and lol low, vctl inside the accept window", check)
 
 
-def _lockcnt_case(lockcnt, f, run, reference):
-    """cfg_lockcnt lockcnt from reset at f: the lock case's checks, in the band that the reset
-    value's run (reference) locked in, and that run's search stepped in FINE (else the case tests
-    nothing)."""
+def _lockcnt_case(lockcnt, f, run, reference, duty=0.5):
+    """cfg_lockcnt lockcnt from reset at f and duty: the lock case's checks, in the band that the
+    reset value's run (reference) locked in. At 50 % duty the coarse point is the lock point, and
+    the case needs the reset value's search to step in FINE (else it tests nothing); off 50 % FINE
+    starts away from the lock point at any band, and the run is watched for SLEW_WATCH logic cycles
+    after its lock."""
     locks = _lock_case(f, run).check
 
     def band_at_lock(res, m):
@@ -373,7 +378,7 @@ def _lockcnt_case(lockcnt, f, run, reference):
         ref_band, out = band_at_lock(ref_res, ref_m), []
         if ref_band is None:
             out.append(f"the reset value's run ({reference}) never locked within its watch")
-        else:
+        elif duty == 0.5:
             t_fine = first(ref_res.digital, "fine_en", md.RST_TIME, ref_m["watched"])
             if t_fine is None or len(band_history(ref_res.digital, t_fine, ref_m["watched"])) < 2:
                 out.append(f"the reset value's run ({reference}) made no step in FINE: the case tests nothing")
@@ -382,12 +387,19 @@ def _lockcnt_case(lockcnt, f, run, reference):
         if None not in (band, ref_band) and band != ref_band:
             out.append(f"locked in band {band}, not in band {ref_band} as with cfg_lockcnt {LOCKCNT_RESET}")
         return out
-    return Case(f"lockcnt{lockcnt}_{tag(f)}", run,
-                f"from reset in auto mode at {f / 1e9:g} GHz with cfg_lockcnt {lockcnt}, where the reset value's "
-                f"search steps in FINE ({reference}): locked rises and stays, lol and cal_fail low, clk4x at 4 x fref, "
-                f"vctl inside the accept window, in the band that cfg_lockcnt {LOCKCNT_RESET} locks in. Rule: FINE "
-                f"judges a band only on samples taken after its entry or its last step, and a search steps "
-                f"only on a lock point settled outside the accept window, whatever cfg_lockcnt is",
+    if duty == 0.5:
+        where = (f"at {f / 1e9:g} GHz with cfg_lockcnt {lockcnt}, where the reset value's search steps in FINE "
+                 f"({reference}): locked rises and stays")
+    else:
+        where = (f"at {f / 1e9:g} GHz and {duty:.0%} duty with cfg_lockcnt {lockcnt}, where FINE starts at the "
+                 f"coarse point, 8d = 2 x duty x T, and vctl slews to the lock point ({reference} the reset "
+                 f"value's run): locked rises and stays over {SLEW_WATCH} logic cycles")
+    return Case(f"lockcnt{lockcnt}_{tag(f, None if duty == 0.5 else duty)}", run,
+                f"from reset in auto mode {where}, lol and cal_fail low, clk4x at 4 x fref, vctl inside the accept "
+                f"window, in the band that cfg_lockcnt {LOCKCNT_RESET} locks in. Rule: FINE judges a band only on "
+                f"samples taken after its entry or its last step, locked waits for the lock point and not for "
+                f"vctl's passage through the window, and a search steps only on a lock point settled outside the "
+                f"accept window, whatever cfg_lockcnt is",
                 check, reference=reference)
 
 
@@ -656,6 +668,14 @@ def runs(params, table):
                   lockcnt=LOCKCNT_RESET))
     cases.append(_lockcnt_case(0, F_SEARCH, add(Run(f"lockcnt0_{tag(F_SEARCH)}", F_SEARCH,
                                                      steps=tuple(lock_steps(F_SEARCH)), lockcnt=0)), ref))
+    # cfg_lockcnt 0 off 50 % duty, against the reset value's run: the band that COARSE ends in holds
+    # 1.15 GHz at 59 % only above vih at tt, and 1 GHz at 60 % only above vhi at ss (the model's sweeps
+    # at tt, 1.05 to 1.2 GHz, and at ss, 0.95 to 1.05 GHz, 55 to 60 % duty)
+    for f, duty in ((1.15e9, 0.59), (1.0e9, 0.6)):
+        ref = add(Run(f"lockcnt{LOCKCNT_RESET}_{tag(f, duty)}", f, duty, steps=tuple(lock_steps(f)),
+                      lockcnt=LOCKCNT_RESET))
+        cases.append(_lockcnt_case(0, f, add(Run(f"lockcnt0_{tag(f, duty)}", f, duty, lockcnt=0, steps=(
+            ("lock", md.Until("locked")), ("watched", md.Wait(SLEW_WATCH * 4 / f))))), ref, duty=duty))
 
     for f, duty in ((0.6e9, 0.4), (1.2e9, 0.6)):
         cases.append(_duty_case(f, duty, add(Run(f"duty_{tag(f, duty)}", f, duty, steps=tuple(lock_steps(f)),
