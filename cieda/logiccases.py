@@ -16,7 +16,8 @@ that begins with a lock shows that lock as well), but every case keeps its own v
 
 Runs hold cfg_lockcnt at LOCKCNT, not the reset value 32, where the count is not what a case
 reads (the reset bench checks the reset value, the model bench locks with it): a lock costs the
-model a cycle of simulation a logic cycle of count. The search cases that judge a band in FINE
+model a cycle of simulation a logic cycle of count. In auto mode the logic counts at least 16
+(its SettleCycles) whatever cfg_lockcnt is, so there LOCKCNT acts as 16. The search cases that judge a band in FINE
 keep the reset value (LOCKCNT_RESET): FINE steps when vctl settles outside the accept window with
 win_ok for cfg_lockcnt cycles, and with a short count a loop still on its way to a lock point in
 a margin zone locks inside the accept window before it gets there (seen with 8: the rule under
@@ -397,9 +398,9 @@ def _lockcnt_case(lockcnt, f, run, reference, duty=0.5):
     return Case(f"lockcnt{lockcnt}_{tag(f, None if duty == 0.5 else duty)}", run,
                 f"from reset in auto mode {where}, lol and cal_fail low, clk4x at 4 x fref, vctl inside the accept "
                 f"window, in the band that cfg_lockcnt {LOCKCNT_RESET} locks in. Rule: FINE judges a band only on "
-                f"samples taken after its entry or its last step, locked waits for the lock point and not for "
-                f"vctl's passage through the window, and a search steps only on a lock point settled outside the "
-                f"accept window, whatever cfg_lockcnt is",
+                f"samples taken after its entry or its last step, and in a search the lock and outside counts are "
+                f"at least 16 whatever cfg_lockcnt is, so that locked waits for the lock point, not for vctl's "
+                f"passage through the window, and a step for a lock point settled outside the accept window",
                 check, reference=reference)
 
 

@@ -483,7 +483,12 @@ gives.
      - built; the row is missed (R16)
    * - cfg_lockcnt 0 to 2: FINE judged on samples of the band before
      - medium
-     - judged on samples of the present band; a search steps after 8 outside samples at least
+     - judged on samples of the present band; a search's outside count has a floor (next row)
        (failure note logic-lockcnt-stale-samples)
      - logic bench at tt: case ``lockcnt0_1g2``
+     - fixed
+   * - cfg_lockcnt under 16 off 50 % duty: locked or stepped on the slew from the coarse point
+     - medium
+     - a search's lock and outside counts at least 16 (failure note logic-lockcnt-slew-lock)
+     - logic bench at tt: ``lockcnt0_1g15_d59``; at ss (signoff sim): ``lockcnt0_1g0_d60``
      - fixed

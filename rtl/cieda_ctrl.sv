@@ -16,7 +16,7 @@ module cieda_ctrl #(
   parameter int unsigned CoarseSettleCycles  = 4,    // 2 synchroniser + 2 samples
   parameter int unsigned FineSettleCycles    = 4,    // FINE's settling before vhi, vlo
   parameter int unsigned FreshCycles         = 2,    // FINE's judgements: the synchroniser's depth
-  parameter int unsigned OutsideCycles       = 8,    // a search's least outside count: a step's slew
+  parameter int unsigned SettleCycles        = 16,   // a search's least lock and outside counts: vctl's slew
   parameter int unsigned EndSettleCycles     = 32,   // an end band's settling, a slow slew
   parameter int unsigned LossCycles          = 4,    // bad cycles for loss of lock
   parameter int unsigned CoarseTimeoutCycles = 250,  // COARSE watchdog, at most 255
@@ -42,7 +42,7 @@ module cieda_ctrl #(
   input  logic [1:0] cfg_mode,     // 0 auto, 1 manual, 2 hold, 3 as auto
   input  logic [2:0] cfg_band,     // band in manual and hold mode
   input  logic [1:0] cfg_icp,      // pump code in hold mode
-  input  logic [5:0] cfg_lockcnt,  // good cycles before LOCKED, 0 as 1
+  input  logic [5:0] cfg_lockcnt,  // good cycles before LOCKED, 0 as 1, at least 16 in a search
 
   // analog controls
   output logic       vctl_rst,     // vctl precharge (RESET, FAIL)
@@ -161,26 +161,29 @@ module cieda_ctrl #(
   logic       lost_q, lost_d;         // reference lost while locked
 
   // ---- Next state ----
-  logic [5:0] lock_target, out_target;
+  logic [5:0] lock_target;
   logic       fresh;                  // FINE: the sample judged was taken after its entry or last step
   logic       in_lock_win, good_now, outside_now, bad_now;
   logic       coarse_slow, coarse_fast, coarse_done;
   logic       want_faster, want_slower;
   logic       searching;              // auto mode: steps allowed
 
-  assign lock_target = (lockcnt_q == 6'd0) ? 6'd1 : lockcnt_q;
   // FINE judges on samples of the present band: cnt_q restarts at FINE's entry and at each step,
   // and the sample that win_ok_s to vil_s carry at cnt_q = c was taken at the (c - 1)th clk_l edge
   // after that, so from cnt_q = FreshCycles on it was taken in FINE with the present band. The
-  // counts may still hold older samples, but no target of 1 or 2 (cfg_lockcnt 0 to 2) is met on
-  // them alone; a target of 3 or more is reached no earlier than cnt_q = 2 anyway.
+  // counts may still hold older samples, but no target of 1 or 2 is met on them alone; a target of
+  // 3 or more is reached no earlier than cnt_q = 2 anyway.
   assign fresh       = (cnt_q >= 8'(FreshCycles));
-  // A search steps only on a lock point settled outside the accept window: after FINE's entry or a
-  // step vctl may still be slewing toward the band's lock point (at ff and ff_cold, 0.6 and 0.7 GHz,
-  // rising from under vil): an outside count of 4 can end within that slew, one of 8 outlasts it at
-  // every corner and reference in the model. Manual and hold mode never step: there the count is
-  // cfg_lockcnt's. From cfg_lockcnt 8 on this floor is never reached.
-  assign out_target  = (searching && lock_target < 6'(OutsideCycles)) ? 6'(OutsideCycles) : lock_target;
+  // A search judges a band at its lock point, not on vctl's way there: FINE starts at the coarse
+  // point, 8d = 2 x duty x T, or after a step at the band before's lock point, and vctl slews to
+  // the band's lock point, crossing the accept window on its way or lying outside it for a while.
+  // In the model that slew held vctl above vih for 8 logic cycles from the coarse point at 45 %
+  // duty, and crept to a lock point just past vih over 11 at 60 % (tt, 1.05 GHz): counts of 8 ended
+  // within it, 16 outlast it at every corner, reference (0.6 to 1.2 GHz in 0.05 GHz steps) and duty
+  // (40 to 60 % in 5 % steps) swept in the model. Manual and hold mode never step: there the count
+  // is cfg_lockcnt's (0 as 1). From cfg_lockcnt 16 on this floor is never reached.
+  assign lock_target = (searching && lockcnt_q < 6'(SettleCycles)) ? 6'(SettleCycles)
+                     : (lockcnt_q == 6'd0) ? 6'd1 : lockcnt_q;
   assign in_lock_win = asis_q ? (~vhi_s & ~vlo_s) : (~vih_s & ~vil_s);
   assign good_now    = win_ok_s & in_lock_win;
   assign outside_now = win_ok_s & (vih_s | vil_s);
@@ -203,9 +206,9 @@ module cieda_ctrl #(
 
   // FINE: lock point outside the accept window
   assign want_faster = (vih_hi2 & inside_q) | outer_high
-                     | (vih_s & outside_now & fresh & (out_q + 6'd1 >= out_target));
+                     | (vih_s & outside_now & fresh & (out_q + 6'd1 >= lock_target));
   assign want_slower = (vil_hi2 & inside_q) | outer_low
-                     | (vil_s & outside_now & fresh & (out_q + 6'd1 >= out_target));
+                     | (vil_s & outside_now & fresh & (out_q + 6'd1 >= lock_target));
 
   always_comb begin
     state_d    = state_q;

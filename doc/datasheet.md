@@ -92,7 +92,7 @@ trigger (arm) and start in quadrature, and their XOR gives the 4x clock.
 | cfg_mode[1:0] | in | register: 0 auto, 1 manual band, 2 hold, 3 reserved (acts as auto); reset value 0 |
 | cfg_band[2:0] | in | register: band of manual and hold mode (an auto search starts at band 2); reset value 3 |
 | cfg_icp[1:0] | in | register: pump code in hold mode; reset value 1 |
-| cfg_lockcnt[5:0] | in | register: logic cycles of good lock before locked (0 acts as 1); reset value 32 |
+| cfg_lockcnt[5:0] | in | register: logic cycles of good lock before locked (0 acts as 1; in auto mode at least 16); reset value 32 |
 | clk4x | out | 4x clock, 2.4 to 4.8 GHz, into 10 fF |
 | c2i, c2q | out | 2x clocks in quadrature: c2q lags c2i by T/8; for later work: leave unloaded, since any load beyond the XOR skews clk4x's periods and duty |
 | locked | out | status: the loop is locked |
@@ -120,7 +120,7 @@ them in RESET at the start of each search and holds them everywhere else.
 |---|---|---|
 | RESET (0) | vctl_rst high (precharge vctl to vdd, shortest delay), for 8 logic cycles | to COARSE (hold mode: to FINE after 2 cycles, no precharge) |
 | COARSE (1) | coarse_en: the coarse detector pulls vctl down monotonically | tap 4's rise meets tap 0's fall (early falls): to FINE; too slow at full drive or too fast: one band faster or slower, restart |
-| FINE (2) | fine_en, arm: the phase detector drives vctl, the pump code from the band's table entry | win_ok and vctl inside the window for cfg_lockcnt cycles: LOCKED; vctl outside the accept window for cfg_lockcnt cycles (at least 8 in a search, the slew after a step): one band toward it (auto mode), or the band kept as it stands (manual and hold mode, an end band, a band beside a rejected one); both judged from FINE's third cycle after its entry or a step on, on samples taken since |
+| FINE (2) | fine_en, arm: the phase detector drives vctl, the pump code from the band's table entry | win_ok and vctl inside the window for cfg_lockcnt cycles: LOCKED; vctl outside the accept window for cfg_lockcnt cycles: one band toward it (auto mode), or the band kept as it stands (manual and hold mode, an end band, a band beside a rejected one); in auto mode both counts are at least 16, for vctl's slew from the coarse point or a step to the lock point; both judged from FINE's third cycle after its entry or a step on, on samples taken since |
 | LOCKED (3) | fine_en, arm, locked | win_ok low or vctl outside the window for 4 logic cycles: lol, RESET with a fresh search |
 | FAIL (4) | cal_fail, arm low, vctl parked at vdd | rst_n only |
 
