@@ -40,8 +40,9 @@ from cieda import modelparams as mp
 LOCKCNT = 8          # cfg_lockcnt where the count is not what a case reads (see above)
 LOCKCNT_RESET = 32   # the register bank's reset value: the search cases that judge a band in FINE
 WATCH = 8            # logic cycles watched after each lock or failure
-SLEW_WATCH = 40      # logic cycles watched after a lock off 50 % duty: FINE starts at the coarse point, and
-                     # vctl's slew to the lock point takes up to 16 of them (ss, 1 GHz at 60 %, cfg_lockcnt 0)
+SLEW_WATCH = 40      # logic cycles watched after a lock off 50 % duty: FINE starts at the coarse point and vctl
+                     # slews to the lock point (a lock on that slew, ss at 1 GHz and 60 %, ended in lol and a
+                     # restart 9 logic cycles later in the logic before its search's floor on the lock count)
 STOP_TIME = 200e-9   # the reference's stop (the design review R7)
 RST_LOW = 5e-9       # rst_n's pulse while locked
 REF_OK_MAX = 20e-9   # ref_ok falls within this of the last reference edge and rises within it of the first
