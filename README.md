@@ -26,65 +26,65 @@ circuit, the logic is synthesisable SystemVerilog.
 
 <!-- results: made by `python -m cieda.datasheet` (make datasheet) from runs/signoff; not edited by hand -->
 
-Every row at every corner in .ci/run on a clean clone of commit 1f28950 (2026-12-24): the test command's sign-off, 51 of 53 spec items (the two missed on signoff/pending), faults 4 of 4, 3187 s of wall time on 8 cores, 269.4 minutes of processor time in its benches and faults (python -m cieda.citime) and 270 minutes in everything it ran (CI 1f28950), with its margin, source and run; doc/datasheet.md carries the loop, model, mismatch, budget, wire-load and crossing tables and the plots.
+Every row at every corner in .ci/run on a clean clone of commit 28581a0 (2026-12-26): the test command's sign-off, 51 of 53 spec items (the two missed on signoff/pending), faults 4 of 4, 2292 s of wall time on 8 cores, 185.0 minutes of processor time in its benches and faults (python -m cieda.citime) and 185 minutes in everything it ran (CI 28581a0), with its margin, source and run; doc/datasheet.md carries the loop, model, mismatch, budget, wire-load and crossing tables and the plots.
 
 | row | limit | tt | ss | ff | ff_cold | margin | bench | source | run |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 GHz | 1.034 | 0.6132 | 1.594 | 1.818 | +0.582 GHz | line | schematic (transistors) | CI 1f28950 |
-| range_high | >= 4.8 GHz | 9.982 | 6.164 | 12.93 | 15.89 | +1.36 GHz | line | schematic (transistors) | CI 1f28950 |
-| band_overlap | >= 10 % | 53.19 | 41.97 | 58.85 | 62.91 | +32 % | line | schematic (transistors) | CI 1f28950 |
-| lock_time | <= 1000 cycles | 371.4 | 430.6 | 659.4 | 691.4 | +309 cycles | model | model (fitted to the transistor blocks at the corner) | CI 1f28950 |
-| loop_bandwidth | <= 0.05 | 0.03752 | 0.02385 | 0.03291 | 0.04359 | +0.00641 | model | model (fitted to the transistor blocks at the corner) | CI 1f28950 |
-| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 1f28950 |
-| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 1f28950 |
-| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00995 GHz | loop | schematic (transistors) | CI 1f28950 |
-| static_phase_error | <= 6 ps | 2.027 | 3.181 | 0.6509 | 0.07933 | +2.82 ps | loop | schematic (transistors) | CI 1f28950 |
-| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI 1f28950 |
-| static_phase_error_600 | <= 6 ps | 1.769 | 1.195 | 1.596 | 0.1753 | +4.23 ps | loop600 | schematic (transistors) | CI 1f28950 |
-| period_jitter_dj | <= 10 ps | 2.596 | 4.378 | 1.195 | 0.4102 | +5.62 ps | loop | schematic (transistors) | CI 1f28950 |
-| duty_cycle | 45 to 55 % | 49.9 | 49.34 | 50.11 | 50.22 | +4.34 % | loop | schematic (transistors) | CI 1f28950 |
-| model_agreement | <= 20 % | 7.907 | 8.061 | 6.72 | 6.263 | +11.9 % | loop | schematic and model | CI 1f28950 |
-| power | <= 13 mW | 0.5909 |  |  |  | +12.4 mW | loop | schematic (transistors) | CI 1f28950 |
-| power_stretch (stretch) | <= 7 mW | 0.5909 |  |  |  | +6.41 mW | loop | schematic (transistors) | CI 1f28950 |
-| tap_spacing | <= 4 ps | 1.147 |  |  |  | +2.85 ps | mismatch | schematic (transistors) | CI 1f28950 |
-| static_phase_error_mismatch | <= 6 ps | 42.01 | 42.55 | 27.16 | 43.71 | -37.7 ps (missed) | spe_mismatch | schematic (transistors) | CI 1f28950 |
-| random_jitter | <= 5 ps |  | 0.3871 |  |  | +4.61 ps | budget | estimate | CI 1f28950 |
-| random_jitter_stretch (stretch) | <= 4 ps |  | 0.3871 |  |  | +3.61 ps | budget | estimate | CI 1f28950 |
-| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI 1f28950 |
-| logic_cases | >= 6 | 22 |  |  |  | +16 | logic | model with the logic (RTL) | CI 1f28950 |
-| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI 1f28950 |
-| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI 1f28950 |
-| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI 1f28950 |
-| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI 1f28950 |
-| flow_setup_slow | >= 0 ns | 0.031 |  |  |  | +0.031 ns | flow | routed logic | CI 1f28950 |
-| flow_hold_slow | >= 0 ns | 0.0393 |  |  |  | +0.0393 ns | flow | routed logic | CI 1f28950 |
-| flow_setup_fast | >= 0 ns | 0.1102 |  |  |  | +0.11 ns | flow | routed logic | CI 1f28950 |
-| flow_hold_fast | >= 0 ns | 0.0171 |  |  |  | +0.0171 ns | flow | routed logic | CI 1f28950 |
-| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI 1f28950 |
-| loop_gain_slow_cold | <= 0.26 |  | 0.1912 (temp=-40) |  |  | +0.0688 | gain | model (fitted to the transistor blocks at the corner) | CI 1f28950 |
-| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI 1f28950 |
-| static_phase_error_mismatch_600 | <= 6 ps | 62.53 | 46.85 |  |  | -56.5 ps (missed) | spe_mismatch | schematic (transistors) | CI 1f28950 |
-| tapbuf_offset_600 | <= 1.2 ps | 0.9909 | 1.105 |  |  | +0.0947 ps | spe_mismatch | schematic (transistors) | CI 1f28950 |
-| loop_start | <= 1 ps | 0.04031 | 0.03283 | 0.1391 | 0.1752 | +0.825 ps | loop | schematic (transistors) | CI 1f28950 |
-| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | CI 1f28950 |
-| loop_offset_agreement | <= 1 ps | 0.1529 | 0.06236 | 0.1764 | 0.162 | +0.824 ps | loop | schematic (transistors) | CI 1f28950 |
-| loop600_offset_agreement | <= 1 ps | 0.2565 | 0.09856 | 0.4959 | 0.4926 | +0.504 ps | loop600 | schematic (transistors) | CI 1f28950 |
-| loop600_start | <= 1 ps | 0.083 | 0.1122 | 0.1373 | 0.02789 | +0.863 ps | loop600 | schematic (transistors) | CI 1f28950 |
-| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | CI 1f28950 |
-| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI 1f28950 |
-| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI 1f28950 |
-| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00496 GHz | loop600 | schematic (transistors) | CI 1f28950 |
-| djpp_mismatch | <= 10 ps | 7.257 |  |  |  | +2.74 ps | mismatch | schematic (transistors) | CI 1f28950 |
-| duty_mismatch | 45 to 55 % | 50.48 |  |  |  | +4.52 % | mismatch | schematic (transistors) | CI 1f28950 |
-| tap_spacing_allocation | <= 1.5 ps | 1.147 |  |  |  | +0.353 ps | mismatch | schematic (transistors) | CI 1f28950 |
-| power_allocation | <= 1.5 mW | 0.5909 |  |  |  | +0.909 mW | loop | schematic (transistors) | CI 1f28950 |
-| range_high_doubled_wire | >= 4.8 GHz |  | 5.937 (cwire=0.3f) |  |  | +1.14 GHz | line | schematic (transistors) | CI 1f28950 |
-| quadrature_order | 78 to 130 ps | 104.5 | 104.5 | 104.6 | 104.6 | +25.4 ps | loop | schematic (transistors) | CI 1f28950 |
-| accept_margin_low | >= 20 mV | 49.32 | 46.72 | 51.82 | 52 | +26.7 mV | vwin | schematic (transistors) | CI 1f28950 |
-| accept_margin_high | >= 20 mV | 133.9 | 62.69 | 73.02 | 177.4 | +42.7 mV | vwin | schematic (transistors) | CI 1f28950 |
-| drift_margin | >= 0 mV | 45 | 76.4 | 60.7 | 63.1 | +45 mV | model | model's search, then the transistor line and vwin at each end | CI 1f28950 |
-| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI 1f28950 |
-| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI 1f28950 |
+| range_low | <= 2.4 GHz | 1.034 | 0.6132 | 1.594 | 1.818 | +0.582 GHz | line | schematic (transistors) | CI 28581a0 |
+| range_high | >= 4.8 GHz | 9.982 | 6.164 | 12.93 | 15.89 | +1.36 GHz | line | schematic (transistors) | CI 28581a0 |
+| band_overlap | >= 10 % | 53.19 | 41.97 | 58.85 | 62.91 | +32 % | line | schematic (transistors) | CI 28581a0 |
+| lock_time | <= 1000 cycles | 371.4 | 430.6 | 659.4 | 691.4 | +309 cycles | model | model (fitted to the transistor blocks at the corner) | CI 28581a0 |
+| loop_bandwidth | <= 0.05 | 0.03752 | 0.02385 | 0.03291 | 0.04359 | +0.00641 | model | model (fitted to the transistor blocks at the corner) | CI 28581a0 |
+| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 28581a0 |
+| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 28581a0 |
+| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00995 GHz | loop | schematic (transistors) | CI 28581a0 |
+| static_phase_error | <= 6 ps | 2.027 | 3.181 | 0.6509 | 0.07933 | +2.82 ps | loop | schematic (transistors) | CI 28581a0 |
+| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI 28581a0 |
+| static_phase_error_600 | <= 6 ps | 1.769 | 1.195 | 1.596 | 0.1753 | +4.23 ps | loop600 | schematic (transistors) | CI 28581a0 |
+| period_jitter_dj | <= 10 ps | 2.596 | 4.378 | 1.195 | 0.4102 | +5.62 ps | loop | schematic (transistors) | CI 28581a0 |
+| duty_cycle | 45 to 55 % | 49.9 | 49.34 | 50.11 | 50.22 | +4.34 % | loop | schematic (transistors) | CI 28581a0 |
+| model_agreement | <= 20 % | 7.907 | 8.061 | 6.72 | 6.263 | +11.9 % | loop | schematic and model | CI 28581a0 |
+| power | <= 13 mW | 0.5909 |  |  |  | +12.4 mW | loop | schematic (transistors) | CI 28581a0 |
+| power_stretch (stretch) | <= 7 mW | 0.5909 |  |  |  | +6.41 mW | loop | schematic (transistors) | CI 28581a0 |
+| tap_spacing | <= 4 ps | 1.147 |  |  |  | +2.85 ps | mismatch | schematic (transistors) | CI 28581a0 |
+| static_phase_error_mismatch | <= 6 ps | 42.01 | 42.55 | 27.16 | 43.71 | -37.7 ps (missed) | spe_mismatch | schematic (transistors) | CI 28581a0 |
+| random_jitter | <= 5 ps |  | 0.3871 |  |  | +4.61 ps | budget | estimate | CI 28581a0 |
+| random_jitter_stretch (stretch) | <= 4 ps |  | 0.3871 |  |  | +3.61 ps | budget | estimate | CI 28581a0 |
+| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI 28581a0 |
+| logic_cases | >= 6 | 24 |  |  |  | +18 | logic | model with the logic (RTL) | CI 28581a0 |
+| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI 28581a0 |
+| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI 28581a0 |
+| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI 28581a0 |
+| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI 28581a0 |
+| flow_setup_slow | >= 0 ns | 0.0286 |  |  |  | +0.0286 ns | flow | routed logic | CI 28581a0 |
+| flow_hold_slow | >= 0 ns | 0.0397 |  |  |  | +0.0397 ns | flow | routed logic | CI 28581a0 |
+| flow_setup_fast | >= 0 ns | 0.1083 |  |  |  | +0.108 ns | flow | routed logic | CI 28581a0 |
+| flow_hold_fast | >= 0 ns | 0.0203 |  |  |  | +0.0203 ns | flow | routed logic | CI 28581a0 |
+| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI 28581a0 |
+| loop_gain_slow_cold | <= 0.26 |  | 0.1912 (temp=-40) |  |  | +0.0688 | gain | model (fitted to the transistor blocks at the corner) | CI 28581a0 |
+| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI 28581a0 |
+| static_phase_error_mismatch_600 | <= 6 ps | 62.53 | 46.85 |  |  | -56.5 ps (missed) | spe_mismatch | schematic (transistors) | CI 28581a0 |
+| tapbuf_offset_600 | <= 1.2 ps | 0.9909 | 1.105 |  |  | +0.0947 ps | spe_mismatch | schematic (transistors) | CI 28581a0 |
+| loop_start | <= 1 ps | 0.04031 | 0.03283 | 0.1391 | 0.1752 | +0.825 ps | loop | schematic (transistors) | CI 28581a0 |
+| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | CI 28581a0 |
+| loop_offset_agreement | <= 1 ps | 0.1529 | 0.06236 | 0.1764 | 0.162 | +0.824 ps | loop | schematic (transistors) | CI 28581a0 |
+| loop600_offset_agreement | <= 1 ps | 0.2565 | 0.09856 | 0.4959 | 0.4926 | +0.504 ps | loop600 | schematic (transistors) | CI 28581a0 |
+| loop600_start | <= 1 ps | 0.083 | 0.1122 | 0.1373 | 0.02789 | +0.863 ps | loop600 | schematic (transistors) | CI 28581a0 |
+| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | CI 28581a0 |
+| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI 28581a0 |
+| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI 28581a0 |
+| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00496 GHz | loop600 | schematic (transistors) | CI 28581a0 |
+| djpp_mismatch | <= 10 ps | 7.257 |  |  |  | +2.74 ps | mismatch | schematic (transistors) | CI 28581a0 |
+| duty_mismatch | 45 to 55 % | 50.48 |  |  |  | +4.52 % | mismatch | schematic (transistors) | CI 28581a0 |
+| tap_spacing_allocation | <= 1.5 ps | 1.147 |  |  |  | +0.353 ps | mismatch | schematic (transistors) | CI 28581a0 |
+| power_allocation | <= 1.5 mW | 0.5909 |  |  |  | +0.909 mW | loop | schematic (transistors) | CI 28581a0 |
+| range_high_doubled_wire | >= 4.8 GHz |  | 5.937 (cwire=0.3f) |  |  | +1.14 GHz | line | schematic (transistors) | CI 28581a0 |
+| quadrature_order | 78 to 130 ps | 104.5 | 104.5 | 104.6 | 104.6 | +25.4 ps | loop | schematic (transistors) | CI 28581a0 |
+| accept_margin_low | >= 20 mV | 49.32 | 46.72 | 51.82 | 52 | +26.7 mV | vwin | schematic (transistors) | CI 28581a0 |
+| accept_margin_high | >= 20 mV | 133.9 | 62.69 | 73.02 | 177.4 | +42.7 mV | vwin | schematic (transistors) | CI 28581a0 |
+| drift_margin | >= 0 mV | 45 | 76.4 | 60.7 | 63.1 | +45 mV | model | model's search, then the transistor line and vwin at each end | CI 28581a0 |
+| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI 28581a0 |
+| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI 28581a0 |
 
 <!-- end of results -->
 

@@ -1,6 +1,6 @@
 # Cieda: datasheet
 
-Made by `python -m cieda.datasheet` (`make datasheet`) from the recorded runs under runs/ and the hand-written sections under doc/datasheet/; not edited by hand. Every figure names its run; the rows, loop, model and mismatch figures are those of .ci/run on a clean clone of commit 1f28950 (2026-12-24): the test command's sign-off, 51 of 53 spec items (the two missed on signoff/pending), faults 4 of 4, 3187 s of wall time on 8 cores, 269.4 minutes of processor time in its benches and faults (python -m cieda.citime) and 270 minutes in everything it ran (CI 1f28950 in the tables).
+Made by `python -m cieda.datasheet` (`make datasheet`) from the recorded runs under runs/ and the hand-written sections under doc/datasheet/; not edited by hand. Every figure names its run; the rows, loop, model and mismatch figures are those of .ci/run on a clean clone of commit 28581a0 (2026-12-26): the test command's sign-off, 51 of 53 spec items (the two missed on signoff/pending), faults 4 of 4, 2292 s of wall time on 8 cores, 185.0 minutes of processor time in its benches and faults (python -m cieda.citime) and 185 minutes in everything it ran (CI 28581a0 in the tables).
 
 Cieda is a multiplying DLL clock generator, to be placed beside each block of a system on chip
 that needs a fast clock. It takes a 0.6 to 1.2 GHz reference and gives a 2.4 to 4.8 GHz clock
@@ -18,28 +18,28 @@ offset per device instance.
 
 ## Key figures
 
-Each figure at its worst corner (a maximum's largest, a minimum's smallest, a range's nearest an edge) and its margin there, as in the rows' table below; all from CI 1f28950. A figure that the record lacks reads 'not in the recorded run'.
+Each figure at its worst corner (a maximum's largest, a minimum's smallest, a range's nearest an edge) and its margin there, as in the rows' table below; all from CI 28581a0. A figure that the record lacks reads 'not in the recorded run'.
 
 | figure | row | limit | value | worst corner | margin | run |
 |---|---|---|---|---|---|---|
-| output range, low end | range_low | <= 2.4 GHz | 1.818 GHz | ff_cold | +0.582 GHz | CI 1f28950, line bench |
-| output range, high end | range_high | >= 4.8 GHz | 6.164 GHz | ss | +1.36 GHz | CI 1f28950, line bench |
-| band overlap | band_overlap | >= 10 % | 41.97 % | ss | +32 % | CI 1f28950, line bench |
-| lock time | lock_time | <= 1000 cycles | 691.4 cycles | ff_cold | +309 cycles | CI 1f28950, model bench |
-| period jitter (deterministic) | period_jitter_dj | <= 10 ps | 4.378 ps | ss | +5.62 ps | CI 1f28950, loop bench |
-| random jitter (an estimate) | random_jitter | <= 5 ps | 0.3871 ps | ss | +4.61 ps | CI 1f28950, budget bench |
-| static phase error, 1.2 GHz | static_phase_error | <= 6 ps | 3.181 ps | ss | +2.82 ps | CI 1f28950, loop bench |
-| static phase error, 600 MHz | static_phase_error_600 | <= 6 ps | 1.769 ps | tt | +4.23 ps | CI 1f28950, loop600 bench |
-| static phase error under mismatch, 1.2 GHz | static_phase_error_mismatch | <= 6 ps | 43.71 ps | ff_cold | -37.7 ps (missed) | CI 1f28950, spe_mismatch bench |
-| static phase error under mismatch, 600 MHz | static_phase_error_mismatch_600 | <= 6 ps | 62.53 ps | tt | -56.5 ps (missed) | CI 1f28950, spe_mismatch bench |
-| period jitter under mismatch, from the taps | djpp_mismatch | <= 10 ps | 7.257 ps | tt | +2.74 ps | CI 1f28950, mismatch bench |
-| duty | duty_cycle | 45 to 55 % | 49.34 % | ss | +4.34 % | CI 1f28950, loop bench |
-| power | power | <= 13 mW | 0.5909 mW | tt | +12.4 mW | CI 1f28950, loop bench |
-| figure of merit (an estimate) | FoM | no limit | -250.5 dB | random_jitter at ss, power at tt | no limit | CI 1f28950: random_jitter of the budget bench, power of the loop bench |
+| output range, low end | range_low | <= 2.4 GHz | 1.818 GHz | ff_cold | +0.582 GHz | CI 28581a0, line bench |
+| output range, high end | range_high | >= 4.8 GHz | 6.164 GHz | ss | +1.36 GHz | CI 28581a0, line bench |
+| band overlap | band_overlap | >= 10 % | 41.97 % | ss | +32 % | CI 28581a0, line bench |
+| lock time | lock_time | <= 1000 cycles | 691.4 cycles | ff_cold | +309 cycles | CI 28581a0, model bench |
+| period jitter (deterministic) | period_jitter_dj | <= 10 ps | 4.378 ps | ss | +5.62 ps | CI 28581a0, loop bench |
+| random jitter (an estimate) | random_jitter | <= 5 ps | 0.3871 ps | ss | +4.61 ps | CI 28581a0, budget bench |
+| static phase error, 1.2 GHz | static_phase_error | <= 6 ps | 3.181 ps | ss | +2.82 ps | CI 28581a0, loop bench |
+| static phase error, 600 MHz | static_phase_error_600 | <= 6 ps | 1.769 ps | tt | +4.23 ps | CI 28581a0, loop600 bench |
+| static phase error under mismatch, 1.2 GHz | static_phase_error_mismatch | <= 6 ps | 43.71 ps | ff_cold | -37.7 ps (missed) | CI 28581a0, spe_mismatch bench |
+| static phase error under mismatch, 600 MHz | static_phase_error_mismatch_600 | <= 6 ps | 62.53 ps | tt | -56.5 ps (missed) | CI 28581a0, spe_mismatch bench |
+| period jitter under mismatch, from the taps | djpp_mismatch | <= 10 ps | 7.257 ps | tt | +2.74 ps | CI 28581a0, mismatch bench |
+| duty | duty_cycle | 45 to 55 % | 49.34 % | ss | +4.34 % | CI 28581a0, loop bench |
+| power | power | <= 13 mW | 0.5909 mW | tt | +12.4 mW | CI 28581a0, loop bench |
+| figure of merit (an estimate) | FoM | no limit | -250.5 dB | random_jitter at ss, power at tt | no limit | CI 28581a0: random_jitter of the budget bench, power of the loop bench |
 
 FoM = 10 log10((sigma_RJ / 1 s)^2 x P / 1 mW) dB, with sigma_RJ the random_jitter figure and P the power figure; lower is better. It is an estimate, as the random jitter budget is.
 
-The 1.2 GHz loop figures (static phase error, period jitter, duty, power, quadrature) are taken in the band with the most margin, which the loop table names; the auto search, which the registers' reset values select, can lock in another band, whose figures differ. In CI 1f28950 the auto search locked 1.2 GHz (the model bench's cold start) in band 2 at ff (the loop: band 3); band 2 at ff_cold (the loop: band 3); in the loop's own band at tt and ss.
+The 1.2 GHz loop figures (static phase error, period jitter, duty, power, quadrature) are taken in the band with the most margin, which the loop table names; the auto search, which the registers' reset values select, can lock in another band, whose figures differ. In CI 28581a0 the auto search locked 1.2 GHz (the model bench's cold start) in band 2 at ff (the loop: band 3); band 2 at ff_cold (the loop: band 3); in the loop's own band at tt and ss.
 
 ## Modes
 
@@ -58,9 +58,9 @@ registers, the modes and the start-up sequence are under [Ports of the IP](#port
 |---|---|---|
 | [tuning-tt.png](tuning-tt.png) | tuning curves: every band's 4 / 8d over the pump's window, the tuning bench's sweep at tt | make tuning: runs/tuning/tt.csv (commit 548512b) |
 | [tuning-ss.png](tuning-ss.png) | the same at ss | make tuning: runs/tuning/ss.csv (commit 548512b) |
-| [lock-coldstart-tt.png](lock-coldstart-tt.png) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | CI 1f28950: the model bench's run folder at tt (f1g2_d50) |
+| [lock-coldstart-tt.png](lock-coldstart-tt.png) | lock transient: a cold start at 1.2 GHz from reset, vctl, the sequencer's state and the band, the model bench at tt | CI 28581a0: the model bench's run folder at tt (f1g2_d50) |
 | [phase-noise-ss.png](phase-noise-ss.png) | phase noise of the 4x clock by source at ss, an estimate | make budget: the run that runs/budget.md names |
-| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | CI 1f28950: the flow bench's run folder |
+| [flow-layout.png](flow-layout.png) | the logic's routed layout, the stock flow's own final picture | CI 28581a0: the flow bench's run folder |
 
 ## Block diagram
 
@@ -600,61 +600,61 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 
 | row | limit | tt | ss | ff | ff_cold | margin | bench | source | run |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | <= 2.4 GHz | 1.034 | 0.6132 | 1.594 | 1.818 | +0.582 GHz | line | schematic (transistors) | CI 1f28950 |
-| range_high | >= 4.8 GHz | 9.982 | 6.164 | 12.93 | 15.89 | +1.36 GHz | line | schematic (transistors) | CI 1f28950 |
-| band_overlap | >= 10 % | 53.19 | 41.97 | 58.85 | 62.91 | +32 % | line | schematic (transistors) | CI 1f28950 |
-| lock_time | <= 1000 cycles | 371.4 | 430.6 | 659.4 | 691.4 | +309 cycles | model | model (fitted to the transistor blocks at the corner) | CI 1f28950 |
-| loop_bandwidth | <= 0.05 | 0.03752 | 0.02385 | 0.03291 | 0.04359 | +0.00641 | model | model (fitted to the transistor blocks at the corner) | CI 1f28950 |
-| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 1f28950 |
-| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 1f28950 |
-| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00995 GHz | loop | schematic (transistors) | CI 1f28950 |
-| static_phase_error | <= 6 ps | 2.027 | 3.181 | 0.6509 | 0.07933 | +2.82 ps | loop | schematic (transistors) | CI 1f28950 |
-| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI 1f28950 |
-| static_phase_error_600 | <= 6 ps | 1.769 | 1.195 | 1.596 | 0.1753 | +4.23 ps | loop600 | schematic (transistors) | CI 1f28950 |
-| period_jitter_dj | <= 10 ps | 2.596 | 4.378 | 1.195 | 0.4102 | +5.62 ps | loop | schematic (transistors) | CI 1f28950 |
-| duty_cycle | 45 to 55 % | 49.9 | 49.34 | 50.11 | 50.22 | +4.34 % | loop | schematic (transistors) | CI 1f28950 |
-| model_agreement | <= 20 % | 7.907 | 8.061 | 6.72 | 6.263 | +11.9 % | loop | schematic and model | CI 1f28950 |
-| power | <= 13 mW | 0.5909 |  |  |  | +12.4 mW | loop | schematic (transistors) | CI 1f28950 |
-| power_stretch (stretch) | <= 7 mW | 0.5909 |  |  |  | +6.41 mW | loop | schematic (transistors) | CI 1f28950 |
-| tap_spacing | <= 4 ps | 1.147 |  |  |  | +2.85 ps | mismatch | schematic (transistors) | CI 1f28950 |
-| static_phase_error_mismatch | <= 6 ps | 42.01 | 42.55 | 27.16 | 43.71 | -37.7 ps (missed) | spe_mismatch | schematic (transistors) | CI 1f28950 |
-| random_jitter | <= 5 ps |  | 0.3871 |  |  | +4.61 ps | budget | estimate | CI 1f28950 |
-| random_jitter_stretch (stretch) | <= 4 ps |  | 0.3871 |  |  | +3.61 ps | budget | estimate | CI 1f28950 |
-| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI 1f28950 |
-| logic_cases | >= 6 | 22 |  |  |  | +16 | logic | model with the logic (RTL) | CI 1f28950 |
-| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI 1f28950 |
-| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI 1f28950 |
-| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI 1f28950 |
-| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI 1f28950 |
-| flow_setup_slow | >= 0 ns | 0.031 |  |  |  | +0.031 ns | flow | routed logic | CI 1f28950 |
-| flow_hold_slow | >= 0 ns | 0.0393 |  |  |  | +0.0393 ns | flow | routed logic | CI 1f28950 |
-| flow_setup_fast | >= 0 ns | 0.1102 |  |  |  | +0.11 ns | flow | routed logic | CI 1f28950 |
-| flow_hold_fast | >= 0 ns | 0.0171 |  |  |  | +0.0171 ns | flow | routed logic | CI 1f28950 |
-| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI 1f28950 |
-| loop_gain_slow_cold | <= 0.26 |  | 0.1912 (temp=-40) |  |  | +0.0688 | gain | model (fitted to the transistor blocks at the corner) | CI 1f28950 |
-| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI 1f28950 |
-| static_phase_error_mismatch_600 | <= 6 ps | 62.53 | 46.85 |  |  | -56.5 ps (missed) | spe_mismatch | schematic (transistors) | CI 1f28950 |
-| tapbuf_offset_600 | <= 1.2 ps | 0.9909 | 1.105 |  |  | +0.0947 ps | spe_mismatch | schematic (transistors) | CI 1f28950 |
-| loop_start | <= 1 ps | 0.04031 | 0.03283 | 0.1391 | 0.1752 | +0.825 ps | loop | schematic (transistors) | CI 1f28950 |
-| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | CI 1f28950 |
-| loop_offset_agreement | <= 1 ps | 0.1529 | 0.06236 | 0.1764 | 0.162 | +0.824 ps | loop | schematic (transistors) | CI 1f28950 |
-| loop600_offset_agreement | <= 1 ps | 0.2565 | 0.09856 | 0.4959 | 0.4926 | +0.504 ps | loop600 | schematic (transistors) | CI 1f28950 |
-| loop600_start | <= 1 ps | 0.083 | 0.1122 | 0.1373 | 0.02789 | +0.863 ps | loop600 | schematic (transistors) | CI 1f28950 |
-| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | CI 1f28950 |
-| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI 1f28950 |
-| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI 1f28950 |
-| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00496 GHz | loop600 | schematic (transistors) | CI 1f28950 |
-| djpp_mismatch | <= 10 ps | 7.257 |  |  |  | +2.74 ps | mismatch | schematic (transistors) | CI 1f28950 |
-| duty_mismatch | 45 to 55 % | 50.48 |  |  |  | +4.52 % | mismatch | schematic (transistors) | CI 1f28950 |
-| tap_spacing_allocation | <= 1.5 ps | 1.147 |  |  |  | +0.353 ps | mismatch | schematic (transistors) | CI 1f28950 |
-| power_allocation | <= 1.5 mW | 0.5909 |  |  |  | +0.909 mW | loop | schematic (transistors) | CI 1f28950 |
-| range_high_doubled_wire | >= 4.8 GHz |  | 5.937 (cwire=0.3f) |  |  | +1.14 GHz | line | schematic (transistors) | CI 1f28950 |
-| quadrature_order | 78 to 130 ps | 104.5 | 104.5 | 104.6 | 104.6 | +25.4 ps | loop | schematic (transistors) | CI 1f28950 |
-| accept_margin_low | >= 20 mV | 49.32 | 46.72 | 51.82 | 52 | +26.7 mV | vwin | schematic (transistors) | CI 1f28950 |
-| accept_margin_high | >= 20 mV | 133.9 | 62.69 | 73.02 | 177.4 | +42.7 mV | vwin | schematic (transistors) | CI 1f28950 |
-| drift_margin | >= 0 mV | 45 | 76.4 | 60.7 | 63.1 | +45 mV | model | model's search, then the transistor line and vwin at each end | CI 1f28950 |
-| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI 1f28950 |
-| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI 1f28950 |
+| range_low | <= 2.4 GHz | 1.034 | 0.6132 | 1.594 | 1.818 | +0.582 GHz | line | schematic (transistors) | CI 28581a0 |
+| range_high | >= 4.8 GHz | 9.982 | 6.164 | 12.93 | 15.89 | +1.36 GHz | line | schematic (transistors) | CI 28581a0 |
+| band_overlap | >= 10 % | 53.19 | 41.97 | 58.85 | 62.91 | +32 % | line | schematic (transistors) | CI 28581a0 |
+| lock_time | <= 1000 cycles | 371.4 | 430.6 | 659.4 | 691.4 | +309 cycles | model | model (fitted to the transistor blocks at the corner) | CI 28581a0 |
+| loop_bandwidth | <= 0.05 | 0.03752 | 0.02385 | 0.03291 | 0.04359 | +0.00641 | model | model (fitted to the transistor blocks at the corner) | CI 28581a0 |
+| locked | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 28581a0 |
+| locked_typical | >= 1 | 1 |  |  |  | +0 | loop | model's settling run (two runs; the search's run at loop600) | CI 28581a0 |
+| output_frequency | 4.79 to 4.81 GHz | 4.8 | 4.8 | 4.8 | 4.8 | +0.00995 GHz | loop | schematic (transistors) | CI 28581a0 |
+| static_phase_error | <= 6 ps | 2.027 | 3.181 | 0.6509 | 0.07933 | +2.82 ps | loop | schematic (transistors) | CI 28581a0 |
+| locked_600 | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run (two runs; the search's run at loop600) | CI 28581a0 |
+| static_phase_error_600 | <= 6 ps | 1.769 | 1.195 | 1.596 | 0.1753 | +4.23 ps | loop600 | schematic (transistors) | CI 28581a0 |
+| period_jitter_dj | <= 10 ps | 2.596 | 4.378 | 1.195 | 0.4102 | +5.62 ps | loop | schematic (transistors) | CI 28581a0 |
+| duty_cycle | 45 to 55 % | 49.9 | 49.34 | 50.11 | 50.22 | +4.34 % | loop | schematic (transistors) | CI 28581a0 |
+| model_agreement | <= 20 % | 7.907 | 8.061 | 6.72 | 6.263 | +11.9 % | loop | schematic and model | CI 28581a0 |
+| power | <= 13 mW | 0.5909 |  |  |  | +12.4 mW | loop | schematic (transistors) | CI 28581a0 |
+| power_stretch (stretch) | <= 7 mW | 0.5909 |  |  |  | +6.41 mW | loop | schematic (transistors) | CI 28581a0 |
+| tap_spacing | <= 4 ps | 1.147 |  |  |  | +2.85 ps | mismatch | schematic (transistors) | CI 28581a0 |
+| static_phase_error_mismatch | <= 6 ps | 42.01 | 42.55 | 27.16 | 43.71 | -37.7 ps (missed) | spe_mismatch | schematic (transistors) | CI 28581a0 |
+| random_jitter | <= 5 ps |  | 0.3871 |  |  | +4.61 ps | budget | estimate | CI 28581a0 |
+| random_jitter_stretch (stretch) | <= 4 ps |  | 0.3871 |  |  | +3.61 ps | budget | estimate | CI 28581a0 |
+| logic_bench | <= 0 | 0 |  |  |  | +0 | logic | model with the logic (RTL) | CI 28581a0 |
+| logic_cases | >= 6 | 24 |  |  |  | +18 | logic | model with the logic (RTL) | CI 28581a0 |
+| logic_reset | <= 0 | 0 |  |  |  | +0 | reset | logic simulation (RTL) | CI 28581a0 |
+| flow_period | <= 3.334 ns | 3.333 |  |  |  | +0.001 ns | flow | routed logic | CI 28581a0 |
+| flow_derate | >= 5 % | 5 |  |  |  | +0 % | flow | routed logic | CI 28581a0 |
+| flow_violations | <= 0 | 0 |  |  |  | +0 | flow | routed logic | CI 28581a0 |
+| flow_setup_slow | >= 0 ns | 0.0286 |  |  |  | +0.0286 ns | flow | routed logic | CI 28581a0 |
+| flow_hold_slow | >= 0 ns | 0.0397 |  |  |  | +0.0397 ns | flow | routed logic | CI 28581a0 |
+| flow_setup_fast | >= 0 ns | 0.1083 |  |  |  | +0.108 ns | flow | routed logic | CI 28581a0 |
+| flow_hold_fast | >= 0 ns | 0.0203 |  |  |  | +0.0203 ns | flow | routed logic | CI 28581a0 |
+| loop_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | model's settling run and the transistor run | CI 28581a0 |
+| loop_gain_slow_cold | <= 0.26 |  | 0.1912 (temp=-40) |  |  | +0.0688 | gain | model (fitted to the transistor blocks at the corner) | CI 28581a0 |
+| loop_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop | schematic (transistors) | CI 28581a0 |
+| static_phase_error_mismatch_600 | <= 6 ps | 62.53 | 46.85 |  |  | -56.5 ps (missed) | spe_mismatch | schematic (transistors) | CI 28581a0 |
+| tapbuf_offset_600 | <= 1.2 ps | 0.9909 | 1.105 |  |  | +0.0947 ps | spe_mismatch | schematic (transistors) | CI 28581a0 |
+| loop_start | <= 1 ps | 0.04031 | 0.03283 | 0.1391 | 0.1752 | +0.825 ps | loop | schematic (transistors) | CI 28581a0 |
+| loop_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop | schematic (transistors) | CI 28581a0 |
+| loop_offset_agreement | <= 1 ps | 0.1529 | 0.06236 | 0.1764 | 0.162 | +0.824 ps | loop | schematic (transistors) | CI 28581a0 |
+| loop600_offset_agreement | <= 1 ps | 0.2565 | 0.09856 | 0.4959 | 0.4926 | +0.504 ps | loop600 | schematic (transistors) | CI 28581a0 |
+| loop600_start | <= 1 ps | 0.083 | 0.1122 | 0.1373 | 0.02789 | +0.863 ps | loop600 | schematic (transistors) | CI 28581a0 |
+| loop600_lock_pairs | >= 3 | 4 | 4 | 4 | 4 | +1 | loop600 | schematic (transistors) | CI 28581a0 |
+| loop600_settled | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | model's settling run and the transistor run | CI 28581a0 |
+| loop600_correction | >= 1 | 1 | 1 | 1 | 1 | +0 | loop600 | schematic (transistors) | CI 28581a0 |
+| output_frequency_600 | 2.395 to 2.405 GHz | 2.4 | 2.4 | 2.4 | 2.4 | +0.00496 GHz | loop600 | schematic (transistors) | CI 28581a0 |
+| djpp_mismatch | <= 10 ps | 7.257 |  |  |  | +2.74 ps | mismatch | schematic (transistors) | CI 28581a0 |
+| duty_mismatch | 45 to 55 % | 50.48 |  |  |  | +4.52 % | mismatch | schematic (transistors) | CI 28581a0 |
+| tap_spacing_allocation | <= 1.5 ps | 1.147 |  |  |  | +0.353 ps | mismatch | schematic (transistors) | CI 28581a0 |
+| power_allocation | <= 1.5 mW | 0.5909 |  |  |  | +0.909 mW | loop | schematic (transistors) | CI 28581a0 |
+| range_high_doubled_wire | >= 4.8 GHz |  | 5.937 (cwire=0.3f) |  |  | +1.14 GHz | line | schematic (transistors) | CI 28581a0 |
+| quadrature_order | 78 to 130 ps | 104.5 | 104.5 | 104.6 | 104.6 | +25.4 ps | loop | schematic (transistors) | CI 28581a0 |
+| accept_margin_low | >= 20 mV | 49.32 | 46.72 | 51.82 | 52 | +26.7 mV | vwin | schematic (transistors) | CI 28581a0 |
+| accept_margin_high | >= 20 mV | 133.9 | 62.69 | 73.02 | 177.4 | +42.7 mV | vwin | schematic (transistors) | CI 28581a0 |
+| drift_margin | >= 0 mV | 45 | 76.4 | 60.7 | 63.1 | +45 mV | model | model's search, then the transistor line and vwin at each end | CI 28581a0 |
+| band_search_coarse_rejection | >= 1 | 1 |  |  |  | +0 | seq | logic simulation (RTL) | CI 28581a0 |
+| sequence_cases | <= 0 | 0 |  |  |  | +0 | seq | logic simulation (RTL) | CI 28581a0 |
 
 ### What each row holds
 
@@ -718,29 +718,29 @@ Each row's figure at each corner, its margin (the worst corner's distance to the
 
 ## The transistor loop runs
 
-.ci/run on a clean clone of commit 1f28950 (2026-12-24): the test command's sign-off, 51 of 53 spec items (the two missed on signoff/pending), faults 4 of 4, 3187 s of wall time on 8 cores, 269.4 minutes of processor time in its benches and faults (python -m cieda.citime) and 270 minutes in everything it ran: the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock at the pump's zero-charge error, with four pairs at lock, where period jitter and duty are read within 1 ps of the zero-charge offset, and then a 4 ps step of the reference's period, whose correction gives the sign, the offset and the comparison with the model).
+.ci/run on a clean clone of commit 28581a0 (2026-12-26): the test command's sign-off, 51 of 53 spec items (the two missed on signoff/pending), faults 4 of 4, 2292 s of wall time on 8 cores, 185.0 minutes of processor time in its benches and faults (python -m cieda.citime) and 185 minutes in everything it ran: the loop bench at 1.2 GHz (the specification's two runs at every corner: the settling run on the model fitted in the same bench, then ten reference cycles on transistors alone, started in lock at the pump's zero-charge error, with four pairs at lock, where period jitter and duty are read within 1 ps of the zero-charge offset, and then a 4 ps step of the reference's period, whose correction gives the sign, the offset and the comparison with the model).
 
-The 1.2 GHz loop figures (static phase error, period jitter, duty, power, quadrature) are taken in the band with the most margin, which the loop table names; the auto search, which the registers' reset values select, can lock in another band, whose figures differ. In CI 1f28950 the auto search locked 1.2 GHz (the model bench's cold start) in band 2 at ff (the loop: band 3); band 2 at ff_cold (the loop: band 3); in the loop's own band at tt and ss.
+The 1.2 GHz loop figures (static phase error, period jitter, duty, power, quadrature) are taken in the band with the most margin, which the loop table names; the auto search, which the registers' reset values select, can lock in another band, whose figures differ. In CI 28581a0 the auto search locked 1.2 GHz (the model bench's cold start) in band 2 at ff (the loop: band 3); band 2 at ff_cold (the loop: band 3); in the loop's own band at tt and ss.
 
 | corner | band, pump code | G by the fit | form | settling run (model): cycles, G, settled error | transistor run: cycles, first pair (from the intended start) | pairs at lock: period jitter, duty (whole run) | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1, 2 | 0.164 | two runs (a single run: 52 cycles, about 33 minutes) | 52, 0.160, -1.67 ps | 14, -1.83 ps (+0.04) | 4: 2.60 ps, 49.90 % (7.02 ps, 49.80 %) | -2.03 ps | 0.143 | right | 7.9 % | 456, 581 |
-| ss | 0, 3 | 0.104 | two runs (a single run: 67 cycles, about 42 minutes) | 67, 0.121, -2.93 ps | 14, -3.09 ps (+0.03) | 4: 4.38 ps, 49.34 % (8.86 ps, 49.23 %) | -3.18 ps | 0.096 | right | 8.1 % | 392, 483 |
-| ff | 3, 1 | 0.139 | two runs (a single run: 56 cycles, about 35 minutes) | 56, 0.141, -0.15 ps | 14, -0.61 ps (-0.14) | 4: 1.20 ps, 50.11 % (5.54 ps, 50.00 %) | -0.65 ps | 0.116 | right | 6.7 % | 478, 543 |
-| ff_cold | 3, 1 | 0.222 | two runs (a single run: 44 cycles, about 28 minutes) | 44, 0.233, +0.17 ps | 14, +0.07 ps (-0.18) | 4: 0.41 ps, 50.22 % (4.37 ps, 50.14 %) | +0.08 ps | 0.197 | right | 6.3 % | 535, 753 |
+| tt | 1, 2 | 0.164 | two runs (a single run: 52 cycles, about 33 minutes) | 52, 0.160, -1.67 ps | 14, -1.83 ps (+0.04) | 4: 2.60 ps, 49.90 % (7.02 ps, 49.80 %) | -2.03 ps | 0.143 | right | 7.9 % | 363, 414 |
+| ss | 0, 3 | 0.104 | two runs (a single run: 67 cycles, about 42 minutes) | 67, 0.121, -2.93 ps | 14, -3.09 ps (+0.03) | 4: 4.38 ps, 49.34 % (8.86 ps, 49.23 %) | -3.18 ps | 0.096 | right | 8.1 % | 307, 394 |
+| ff | 3, 1 | 0.139 | two runs (a single run: 56 cycles, about 35 minutes) | 56, 0.141, -0.15 ps | 14, -0.61 ps (-0.14) | 4: 1.20 ps, 50.11 % (5.54 ps, 50.00 %) | -0.65 ps | 0.116 | right | 6.7 % | 343, 385 |
+| ff_cold | 3, 1 | 0.222 | two runs (a single run: 44 cycles, about 28 minutes) | 44, 0.233, +0.17 ps | 14, +0.07 ps (-0.18) | 4: 0.41 ps, 50.22 % (4.37 ps, 50.14 %) | +0.08 ps | 0.197 | right | 6.3 % | 386, 523 |
 
 At 600 MHz in (loop600), in the band that the model's search settles on:
 
 | corner | band, pump code | G by the fit | form | settling run (model): cycles, G, settled error | transistor run: cycles, first pair (from the intended start) | pairs at lock: period jitter, duty (whole run) | zero-charge offset (static phase error) | G from charge against error | correction | model_err_pct | transistor run, bench (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3, 1 | 0.194 | two runs (a single run: 47 cycles, about 54 minutes) | 47, 0.188, -1.43 ps | 14, -1.60 ps (-0.08) | 4: 2.00 ps, 49.97 % (4.24 ps, 50.01 %) | -1.77 ps | 0.186 | right | 5.4 % | 711, 831 |
-| ss | 2, 1 | 0.090 | two runs (a single run: 74 cycles, about 87 minutes) | 74, 0.103, -0.96 ps | 14, -1.21 ps (-0.11) | 4: 2.26 ps, 49.76 % (4.32 ps, 49.81 %) | -1.20 ps | 0.087 | right | 2.2 % | 607, 743 |
-| ff | 6, 0 | 0.147 | two runs (a single run: 55 cycles, about 64 minutes) | 55, 0.143, -0.67 ps | 14, -1.24 ps (-0.14) | 4: 1.46 ps, 50.04 % (4.07 ps, 50.09 %) | -1.60 ps | 0.142 | right | 2.2 % | 732, 861 |
-| ff_cold | 6, 0 | 0.190 | two runs (a single run: 48 cycles, about 55 minutes) | 48, 0.178, +0.33 ps | 14, +0.29 ps (-0.03) | 4: 0.72 ps, 50.12 % (4.42 ps, 50.17 %) | -0.18 ps | 0.189 | right | 4.9 % | 773, 1096 |
+| tt | 3, 1 | 0.194 | two runs (a single run: 47 cycles, about 54 minutes) | 47, 0.188, -1.43 ps | 14, -1.60 ps (-0.08) | 4: 2.00 ps, 49.97 % (4.24 ps, 50.01 %) | -1.77 ps | 0.186 | right | 5.4 % | 453, 535 |
+| ss | 2, 1 | 0.090 | two runs (a single run: 74 cycles, about 87 minutes) | 74, 0.103, -0.96 ps | 14, -1.21 ps (-0.11) | 4: 2.26 ps, 49.76 % (4.32 ps, 49.81 %) | -1.20 ps | 0.087 | right | 2.2 % | 375, 455 |
+| ff | 6, 0 | 0.147 | two runs (a single run: 55 cycles, about 64 minutes) | 55, 0.143, -0.67 ps | 14, -1.24 ps (-0.14) | 4: 1.46 ps, 50.04 % (4.07 ps, 50.09 %) | -1.60 ps | 0.142 | right | 2.2 % | 427, 544 |
+| ff_cold | 6, 0 | 0.190 | two runs (a single run: 48 cycles, about 55 minutes) | 48, 0.178, +0.33 ps | 14, +0.29 ps (-0.03) | 4: 0.72 ps, 50.12 % (4.42 ps, 50.17 %) | -0.18 ps | 0.189 | right | 4.9 % | 500, 703 |
 
 ## Cold start and band search (model)
 
-.ci/run on a clean clone of commit 1f28950 (2026-12-24): the test command's sign-off, 51 of 53 spec items (the two missed on signoff/pending), faults 4 of 4, 3187 s of wall time on 8 cores, 269.4 minutes of processor time in its benches and faults (python -m cieda.citime) and 270 minutes in everything it ran: the model bench, cold starts from reset in auto mode; cycles to lock, band and pump code.
+.ci/run on a clean clone of commit 28581a0 (2026-12-26): the test command's sign-off, 51 of 53 spec items (the two missed on signoff/pending), faults 4 of 4, 2292 s of wall time on 8 cores, 185.0 minutes of processor time in its benches and faults (python -m cieda.citime) and 185 minutes in everything it ran: the model bench, cold starts from reset in auto mode; cycles to lock, band and pump code.
 
 | case | tt | ss | ff | ff_cold |
 |---|---|---|---|---|
@@ -758,11 +758,11 @@ At 600 MHz in (loop600), in the band that the model's search settles on:
 | bw_ratio | 0.0375 | 0.0239 | 0.0329 | 0.0436 |
 | G over the lock points | 0.030 to 0.210 | 0.050 to 0.139 | 0.035 to 0.187 | 0.040 to 0.240 |
 | drift margin, least (mV) | 45.0 | 76.4 | 60.7 | 63.1 |
-| bench wall time (s) | 352 | 348 | 422 | 536 |
+| bench wall time (s) | 228 | 279 | 312 | 387 |
 
 ## Mismatch
 
-Figures of .ci/run on a clean clone of commit 1f28950 (2026-12-24): the test command's sign-off, 51 of 53 spec items (the two missed on signoff/pending), faults 4 of 4, 3187 s of wall time on 8 cores, 269.4 minutes of processor time in its benches and faults (python -m cieda.citime) and 270 minutes in everything it ran; the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, 15 mV sigma threshold offset per device instance.
+Figures of .ci/run on a clean clone of commit 28581a0 (2026-12-26): the test command's sign-off, 51 of 53 spec items (the two missed on signoff/pending), faults 4 of 4, 2292 s of wall time on 8 cores, 185.0 minutes of processor time in its benches and faults (python -m cieda.citime) and 185 minutes in everything it ran; the mismatch bench at tt: the line locked at 1.2 GHz, 20 fixed seeds, 15 mV sigma threshold offset per device instance.
 
 | figure | value |
 |---|---|
@@ -937,17 +937,17 @@ Every figure that each block bench printed, at each corner: signoff sim of the b
 
 ## The logic's layout
 
-The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells, timed at the slow and fast corners with a 5 % derate (.ci/run on a clean clone of commit 1f28950 (2026-12-24): the test command's sign-off, 51 of 53 spec items (the two missed on signoff/pending), faults 4 of 4, 3187 s of wall time on 8 cores, 269.4 minutes of processor time in its benches and faults (python -m cieda.citime) and 270 minutes in everything it ran, the flow bench).
+The logic (cieda_ctrl) through the kit's stock OpenROAD flow on ASAP7 LVT cells, timed at the slow and fast corners with a 5 % derate (.ci/run on a clean clone of commit 28581a0 (2026-12-26): the test command's sign-off, 51 of 53 spec items (the two missed on signoff/pending), faults 4 of 4, 2292 s of wall time on 8 cores, 185.0 minutes of processor time in its benches and faults (python -m cieda.citime) and 185 minutes in everything it ran, the flow bench).
 
 | figure | value |
 |---|---|
 | clk_l period closed (ns) | 3.333 |
 | routing violations | 0 |
-| setup slack, slow (ns) | 0.031 |
-| hold slack, slow (ns) | 0.0393 |
-| setup slack, fast (ns) | 0.1102 |
-| hold slack, fast (ns) | 0.0171 |
-| standard cells (no fill, decap or tap), their area | 702, 93.4 um2 |
+| setup slack, slow (ns) | 0.0286 |
+| hold slack, slow (ns) | 0.0397 |
+| setup slack, fast (ns) | 0.1083 |
+| hold slack, fast (ns) | 0.0203 |
+| standard cells (no fill, decap or tap), their area | 684, 90.4 um2 |
 
 ![The logic's routed layout](flow-layout.png)
 
