@@ -10,10 +10,10 @@ the model's fit needs is in its `cell` list. All in this run, at this corner:
           d_cosim; lock at 0.6, 0.75, 0.9, 1.05 and 1.2 GHz; cfg_lockcnt 0 at 1.2 GHz, at 1.15 GHz
           and 59 % duty and at 1 GHz and 60 %, each against a run with the reset value 32; 40 %
           duty at 0.6 GHz and 60 % at 1.2 GHz; the reference stopped and back; steps 0.6 -> 1.2
-          and 1.2 -> 0.6 GHz in auto and in hold mode; manual band right and wrong; rst_n in lock; search cases made in the
-          fitted line (no band holds the reference, a gap between two bands, lock points in each
-          margin zone, and the slowest band holding 0.6 GHz only in the lower margin zone, in manual
-          and in hold mode). A search case's run gets its own parameter file, the fitted one with its
+          and 1.2 -> 0.6 GHz in auto and in hold mode; manual band right and wrong; rst_n in lock;
+          search cases made in the fitted line (no band holds the reference, a gap between two
+          bands, lock points in each margin zone, and the slowest band holding 0.6 GHz only in the
+          lower margin zone, in manual and in hold mode). A search case's run gets its own parameter file, the fitted one with its
           line edited (the design review R15). Runs go two at a time.
 
 Each case prints what it expects (stderr) and one line on stdout:

@@ -16,12 +16,12 @@ that begins with a lock shows that lock as well), but every case keeps its own v
 
 Runs hold cfg_lockcnt at LOCKCNT, not the reset value 32, where the count is not what a case
 reads (the reset bench checks the reset value, the model bench locks with it): a lock costs the
-model a cycle of simulation a logic cycle of count. In auto mode the logic counts at least 16
-(its SettleCycles) whatever cfg_lockcnt is, so there LOCKCNT acts as 16. The search cases that judge a band in FINE
-keep the reset value (LOCKCNT_RESET): FINE steps when vctl settles outside the accept window with
-win_ok for cfg_lockcnt cycles, and with a short count a loop still on its way to a lock point in
-a margin zone locks inside the accept window before it gets there (seen with 8: the rule under
-test never acted). After each lock or failure a run goes on for WATCH logic cycles, over which
+model a cycle of simulation a logic cycle of count; in auto mode the logic's floor on its counts
+(SettleCycles) applies to LOCKCNT. The search cases that judge a band in FINE keep the reset value
+(LOCKCNT_RESET): FINE steps when vctl settles outside the accept window with win_ok for
+cfg_lockcnt cycles, and with a short count a loop still on its way to a lock point in a margin
+zone locks inside the accept window before it gets there (seen with 8: the rule under test never
+acted). After each lock or failure a run goes on for WATCH logic cycles, over which
 the case watches the outputs; a lock that has not come within lock_bound(cfg_lockcnt) logic
 cycles ends the run (the case then fails, never hangs).
 
@@ -262,8 +262,8 @@ class Case:
     reference: str = None        # the run the case compares its own with, or None
 
 
-def watch(f):
-    return md.Wait(WATCH * 4 / f)
+def watch(f, cycles=WATCH):
+    return md.Wait(cycles * 4 / f)
 
 
 def tag(f, duty=None):
@@ -400,7 +400,7 @@ def _lockcnt_case(lockcnt, f, run, reference, duty=0.5):
                 f"from reset in auto mode {where}, lol and cal_fail low, clk4x at 4 x fref, vctl inside the accept "
                 f"window, in the band that cfg_lockcnt {LOCKCNT_RESET} locks in. Rule: FINE judges a band only on "
                 f"samples taken after its entry or its last step, and in a search the lock and outside counts are "
-                f"at least 16 whatever cfg_lockcnt is, so that locked waits for the lock point, not for vctl's "
+                f"at least the logic's floor (SettleCycles) whatever cfg_lockcnt is, so that locked waits for the lock point, not for vctl's "
                 f"passage through the window, and a step for a lock point settled outside the accept window",
                 check, reference=reference)
 
@@ -644,8 +644,8 @@ def runs(params, table):
         out[run.name] = run
         return run.name
 
-    def lock_steps(f):
-        return [("lock", md.Until("locked")), ("watched", watch(f))]
+    def lock_steps(f, cycles=WATCH):
+        return [("lock", md.Until("locked")), ("watched", watch(f, cycles))]
 
     cases = []
     # reference steps in auto mode (0.6 -> 1.2 then rst_n in lock; 1.2 -> 0.6)
@@ -676,8 +676,8 @@ def runs(params, table):
     for f, duty in ((1.15e9, 0.59), (1.0e9, 0.6)):
         ref = add(Run(f"lockcnt{LOCKCNT_RESET}_{tag(f, duty)}", f, duty, steps=tuple(lock_steps(f)),
                       lockcnt=LOCKCNT_RESET))
-        cases.append(_lockcnt_case(0, f, add(Run(f"lockcnt0_{tag(f, duty)}", f, duty, lockcnt=0, steps=(
-            ("lock", md.Until("locked")), ("watched", md.Wait(SLEW_WATCH * 4 / f))))), ref, duty=duty))
+        cases.append(_lockcnt_case(0, f, add(Run(f"lockcnt0_{tag(f, duty)}", f, duty, lockcnt=0,
+                                                 steps=tuple(lock_steps(f, SLEW_WATCH)))), ref, duty=duty))
 
     for f, duty in ((0.6e9, 0.4), (1.2e9, 0.6)):
         cases.append(_duty_case(f, duty, add(Run(f"duty_{tag(f, duty)}", f, duty, steps=tuple(lock_steps(f)),
